@@ -1,0 +1,55 @@
+# ------------------------------------------------------------------------------
+# Makefile   build, tests and sign-off of kelforwardclock
+# ------------------------------------------------------------------------------
+
+PYTHON   ?= /usr/bin/python3
+SIGNOFF  ?= signoff
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+RTL      := $(wildcard rtl/*.sv)
+COSIM    := build/cosim/kfc_cosim.so
+LOCK_RUN := build/signoff/kelforwardclock.sim.loop/spec/loop/tt
+
+.PHONY: all cosim test unit signoff lock clean
+
+all: cosim
+
+# ------------------------------------------------------------------------------
+# Logic for d_cosim
+# ------------------------------------------------------------------------------
+
+cosim: $(COSIM)
+
+$(COSIM): $(RTL) tb/kfc_cosim.sv
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module kfc_cosim -Wno-fatal \
+	    $(addprefix ../../,$(RTL)) ../../tb/kfc_cosim.sv > vlnggen.log 2>&1 \
+	    || { cat vlnggen.log; exit 1; }
+	test -f build/cosim/verilated.so || { cat build/cosim/vlnggen.log; exit 1; }
+	mv build/cosim/verilated.so $@
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: all unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	    echo "== $(SIGNOFF) run $$config"; \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
+
+# ------------------------------------------------------------------------------
+# Closed loop at typical
+# ------------------------------------------------------------------------------
+
+lock: all
+	$(SIGNOFF) sim signoff/kelforwardclock.toml loop --corner tt
+	$(PYTHON) doc/plots/plot_lock.py $(LOCK_RUN)/loop_cycles.json doc/plots/lock_tt.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,374 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# loop.py   closed loop on transistors with the logic in d_cosim
+# ------------------------------------------------------------------------------
+
+import argparse
+import json
+import os
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent / "model"))
+
+import loop_gains  # noqa: E402
+import loop_metrics  # noqa: E402
+import spice  # noqa: E402
+import waveform  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Operating point
+# ------------------------------------------------------------------------------
+
+FREF = 250e6
+FCW = 16
+TREF = 1 / FREF
+STEP = 2e-12             # maximum time step, fits and loop alike
+CYCLES = 48              # reference cycles of the loop run from its start
+START_SLOT = 0.75        # first aligned edge lies this far into a slot
+PHASE_OFFSET = 2         # steps added to PHV at alignment, so e(0) = 3
+TDC_DELAY = 15e-12       # reference edge to the samplers' decision, first guess
+SYNC_EDGES = 2           # reference edges the logic spends leaving reset
+LOOP_DELAY = 3.3         # reference cycles from a sample to the fine bank
+FIT_STOP = 6.5e-9
+FIT_SETTLE = 1.5e-9
+REF_FIRST = 3.0e-9       # earliest first reference edge of the loop run
+RESET_RELEASE = 2.0e-9
+WORKERS = 4
+CHECK_WORD = 0x4B464331
+
+ROOT = Path(os.environ.get("ROOT", HERE.parent)).resolve()
+COSIM = ROOT / "build" / "cosim" / "kfc_cosim.so"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def names(prefix, count):
+    return [f"{prefix}{index}" for index in range(count)]
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+
+def deck(header, netlist, vdd, wire, stop, ref_first=None, release=None, saves=()):
+    """The whole analog top level with the logic; ref idles low when ref_first is None."""
+    analog = ROOT / "analog" / "kfc_analog.sp"
+    lines = [
+        "* kelforwardclock closed loop",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {analog}",
+        f".param wire={wire}",
+        "",
+        "* supply and enable",
+        "Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+        "Ven en 0 PWL(0 0 20p 0 35p {vdd})",
+        "",
+        "* reference source and its driver",
+    ]
+    if ref_first is None:
+        lines.append("Vrefsrc refsrc 0 0")
+    else:
+        lines.append(f"Vrefsrc refsrc 0 PULSE(0 {{vdd}} {ref_first - 10e-12:.6e} 20p 20p "
+                     f"{TREF / 2 - 20e-12:.6e} {TREF:.6e})")
+    lines += [
+        "xrefdrv refsrc refmid vdd vss ref_inverter_small",
+        "xrefbuf refmid ref vdd vss ref_inverter_large",
+        "",
+        "* static controls: trim at mid-scale, detector idle",
+    ]
+    for index, name in enumerate(names("ti", 6) + names("tq", 6)):
+        level = "{vdd}" if index % 6 == 5 else "0"
+        lines.append(f"V{name} {name} 0 {level}")
+    lines += ["Vcmpclk cmp_clk 0 0", "Vchop chop 0 0", ""]
+
+    # logic and bridges
+    release_text = "0" if release is None else f"PWL(0 0 {release:.6e} 0 {release + 15e-12:.6e} {{vdd}})"
+    lines += [
+        "* logic in d_cosim",
+        f"Vrstn rstn 0 {release_text}",
+        f".model to_logic adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} "
+        "rise_delay=1e-12 fall_delay=1e-12)",
+        f".model to_analog dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} "
+        "input_load=1e-15 t_rise=15e-12 t_fall=15e-12)",
+        f'.model kfc_logic d_cosim(simulation="{COSIM}" delay=50e-12)',
+    ]
+    analog_in = ["ref", "div_clk", "rstn"] + names("q", 14)
+    lines.append("Ain [" + " ".join(analog_in) + "] [" + " ".join("d_" + n for n in analog_in) + "] to_logic")
+    lines.append("Alogic [" + " ".join("d_" + n for n in analog_in) + "] ["
+                 + " ".join("d_" + n for n in names("c", 7) + names("f", 32)) + "] kfc_logic")
+    controls = names("c", 7) + names("f", 32)
+    lines.append("Aout [" + " ".join("d_" + n for n in controls) + "] [" + " ".join(controls) + "] to_analog")
+    lines += [
+        "",
+        "* analog top level",
+        "xa vdd vss en ref " + " ".join(names("c", 7) + names("f", 32) + names("ti", 6) + names("tq", 6))
+        + " cmp_clk chop " + " ".join(names("q", 14)) + " div_clk clk_i clk_q cmp_i cmp_q kfc_analog",
+        "",
+        REF_DRIVER,
+        f".tran 1p {stop:.6e} 0 {STEP:.3e}",
+        ".control",
+        "set filetype=binary",
+        "run",
+        "write run.raw time " + " ".join(f"v({name})" for name in saves),
+        "rusage totiter",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+REF_DRIVER = """* reference driver, two inverters of transistors
+.subckt ref_inverter_small in out vdd vss
+Nrp out in vdd vdd pmos_lvt l=20n nfin=4
+Nrn out in vss vss nmos_lvt l=20n nfin=4
+.ends
+.subckt ref_inverter_large in out vdd vss
+Nrp out in vdd vdd pmos_lvt l=20n nfin=16
+Nrn out in vss vss nmos_lvt l=20n nfin=16
+.ends
+"""
+
+PHASES = [f"xa.ph{index}" for index in range(8)]
+
+
+def write_presets(folder, coarse, tune, alpha_mant=0, alpha_shift=0, rho_mant=0, rho_shift=0):
+    words = [FCW, coarse, int(round(tune * 4096)), alpha_mant, alpha_shift, rho_mant, rho_shift,
+             PHASE_OFFSET, CHECK_WORD] + [0] * 7
+    Path(folder, "kfc_preset.hex").write_text("".join(f"{word:08x}\n" for word in words))
+
+# ------------------------------------------------------------------------------
+# Fits at the corner
+# ------------------------------------------------------------------------------
+
+
+def free_run(context, coarse, fine, tag, with_ref_edge=False):
+    """Frequency of the loop deck held in reset at fixed codes, and its slot boundaries."""
+    folder = context["dir"] / f"fit_c{coarse}_f{fine}{tag}"
+    folder.mkdir(parents=True, exist_ok=True)
+    write_presets(folder, coarse, fine)
+    ref_first = FIT_STOP - 0.3e-9 if with_ref_edge else None
+    text = deck(context["header"], context["netlist"], context["vdd"], context["wire"], FIT_STOP,
+                ref_first=ref_first, saves=["refsrc", "ref"] + PHASES)
+    spice.run(text, folder, "fit")
+    data = spice.read_raw(folder / "run.raw")
+    t = data["time"]
+    phases = [data[f"v({name})"] for name in PHASES]
+    boundaries, index = waveform.slot_edges(t, phases)
+    settled = boundaries[boundaries >= FIT_SETTLE]
+    periods = settled[8:] - settled[:-8]
+    if periods.size < 40:
+        raise BenchError(f"{folder.name}: too few settled cycles to time")
+    half = periods.size // 2
+    drift = abs(periods[:half].mean() / periods[half:].mean() - 1)
+    if drift > 200e-6:
+        raise BenchError(f"{folder.name}: the period still moves by {drift * 1e6:.0f} ppm after settling")
+    result = dict(frequency=1 / periods.mean(), boundaries=boundaries, first_index=int(index[0]))
+    if with_ref_edge:
+        vdd = context["vdd"]
+        source = waveform.crossings(t, data["v(refsrc)"], vdd / 2, "rise")
+        arrival = waveform.crossings(t, data["v(ref)"], vdd / 2, "rise")
+        if source.size != 1 or arrival.size != 1:
+            raise BenchError("the reference driver's edge was not seen once")
+        result["driver_delay"] = float(arrival[0] - source[0])
+    return result
+
+
+def fit(context):
+    """Coarse code nearest FCW * fref at fine code 16, KFINE, and the fractional tune."""
+    target = FCW * FREF
+    with ThreadPoolExecutor(WORKERS) as pool:
+        probe = [0, 40, 80, 127]
+        found = dict(zip(probe, pool.map(lambda code: free_run(context, code, 16, "")["frequency"], probe)))
+        # 1/f^2 is close to linear in the capacitance, so in the coarse code
+        codes = np.array(sorted(found))
+        inverse = np.array([found[code] ** -2 for code in codes])
+        guess = int(np.clip(np.round(np.interp(target ** -2, inverse, codes)), 1, 126))
+        near = [guess - 1, guess, guess + 1]
+        jobs = [(code, 16) for code in near] + [(guess, 12), (guess, 20)]
+        table = dict(zip(jobs, pool.map(lambda job: free_run(context, job[0], job[1], "")["frequency"], jobs)))
+    kfine = (table[(guess, 12)] - table[(guess, 20)]) / 8
+    if kfine <= 0:
+        raise BenchError(f"the fine bank raises the frequency (KFINE {kfine / 1e6:.2f} MHz)")
+    coarse = min(near, key=lambda code: abs(table[(code, 16)] - target))
+    estimate = 16 + (table[(coarse, 16)] - target) / kfine
+    base = int(np.floor(estimate))
+    if not 4 <= base <= 27:
+        raise BenchError(f"the nearest band needs fine code {estimate:.1f}, outside 4 to 28")
+    with ThreadPoolExecutor(2) as pool:
+        low, high = pool.map(lambda fine: free_run(context, coarse, fine, "_edge", with_ref_edge=(fine == base)),
+                             [base, base + 1])
+    step = low["frequency"] - high["frequency"]
+    if step <= 0:
+        raise BenchError("fine codes next to the preset do not lower the frequency")
+    tune = base + (low["frequency"] - target) / step
+    return dict(coarse=coarse, tune=tune, base=base, kfine=kfine, step=step, start=low,
+                f_base=low["frequency"], f_fit=low["frequency"] - (tune - base) * step,
+                table={f"{code},{fine}": value for (code, fine), value in table.items()} | {
+                    f"{probe_code},16": value for probe_code, value in found.items()})
+
+# ------------------------------------------------------------------------------
+# Loop run
+# ------------------------------------------------------------------------------
+
+
+def place_reference(fitted):
+    """First source edge such that the aligned edge lies START_SLOT into a slot.
+
+    Up to the reset release the loop run repeats the fit run at the base code.
+    After it the MASH dithers the fine bank around the fitted tune, so the phase
+    runs on at the fitted frequency.
+    """
+    start = fitted["start"]
+    boundaries, first_index = start["boundaries"], start["first_index"]
+    if not boundaries[0] < RESET_RELEASE < boundaries[-1]:
+        raise BenchError("the reset release lies outside the timed part of the fit run")
+    at_release = first_index + waveform.cycle_phase(boundaries, [RESET_RELEASE])[0]
+    first = REF_FIRST
+    aligned = first + SYNC_EDGES * TREF + start["driver_delay"] + TDC_DELAY
+    phase = at_release + 8 * fitted["f_fit"] * (aligned - RESET_RELEASE)
+    shift = (START_SLOT - (phase % 1.0)) % 1.0
+    return first + shift / (8 * fitted["f_fit"])
+
+
+def run_loop(context, fitted, gains):
+    folder = context["dir"] / "loop"
+    folder.mkdir(parents=True, exist_ok=True)
+    write_presets(folder, fitted["coarse"], fitted["tune"], gains["alpha_mant"], gains["alpha_shift"],
+                  gains["rho_mant"], gains["rho_shift"])
+    ref_first = place_reference(fitted)
+    stop = ref_first + (SYNC_EDGES + CYCLES + 1) * TREF
+    text = deck(context["header"], context["netlist"], context["vdd"], context["wire"], stop,
+                ref_first=ref_first, release=RESET_RELEASE, saves=["ref"] + PHASES)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = spice.run(text, folder, "loop", minutes=90)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return log, spice.read_raw(folder / "run.raw"), cpu, folder
+
+# ------------------------------------------------------------------------------
+# Measurement
+# ------------------------------------------------------------------------------
+
+
+def measure(context, fitted, gains, log, data):
+    vdd = context["vdd"]
+    rows = [row for row in loop_metrics.parse_log(log) if row["k"] >= 0]
+    if len(rows) < CYCLES:
+        raise BenchError(f"the logic logged {len(rows)} loop cycles, not {CYCLES}")
+    rows = rows[:CYCLES]
+    if [row["k"] for row in rows] != list(range(CYCLES)):
+        raise BenchError("the logic's cycle numbers are not consecutive from 0")
+
+    t = data["time"]
+    ref_edges = waveform.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    boundaries, first_index = waveform.slot_edges(t, [data[f"v({name})"] for name in PHASES])
+    first_index = int(first_index[0])
+    aligned = rows[0]["n"] - 1
+    if aligned != SYNC_EDGES:
+        raise BenchError(f"the loop aligned on reference edge {aligned}, not {SYNC_EDGES}")
+    edges = ref_edges[aligned:aligned + CYCLES + 1]
+    if edges.size < CYCLES + 1:
+        raise BenchError("the run ended before the last reference edge")
+
+    # waveform phase at the samplers' own instant, in the logic's count
+    decoded = np.array([rows[0]["phv"] + loop_metrics.wrap(row["phv"] - rows[0]["phv"]) for row in rows], float)
+    delay, _ = loop_metrics.sampling_offset(boundaries, first_index, edges[:CYCLES], decoded)
+    phase = waveform.step_phase(boundaries, first_index, edges + delay)
+    offset = 8 * np.round(np.median(decoded - np.floor(phase[:CYCLES])) / 8)
+    seen = phase[:CYCLES] + offset
+    reference = rows[0]["phr"] + 8 * FCW * np.arange(CYCLES)
+    logged = np.array([rows[0]["phr"] + loop_metrics.wrap(row["phr"] - rows[0]["phr"]) for row in rows], float)
+    if np.any(logged != reference):
+        raise BenchError("the logged reference phase does not advance by 8 * FCW")
+    error_steps = reference - seen
+    if not 1.0 < error_steps[0] <= 1.5:
+        raise BenchError(f"the run started {error_steps[0]:.3f} steps behind the lock point, "
+                         "outside 1.0 to 1.5; the reference placement missed")
+    errors = np.array([row["e"] for row in rows], float)
+    tune = np.array([row["tw"] for row in rows], float) / 4096
+    frequency = np.diff(phase) / (8 * TREF)
+
+    figures = {
+        "loop.settle_cycles": loop_metrics.settle_cycles(error_steps, 1.0, errors),
+        "loop.settle_quarter_cycles": loop_metrics.settle_cycles(error_steps, 0.25, errors),
+        "loop.count_errors": loop_metrics.count_errors(decoded, seen),
+        "loop.filter_errors": loop_metrics.filter_errors(errors, tune, gains["alpha"], gains["rho"],
+                                                         fitted["tune"]),
+        "loop.response_errors": loop_metrics.response_errors(errors, frequency, int(np.ceil(LOOP_DELAY))),
+        "loop.start_error_deg": float(error_steps[0] * 45),
+        "loop.first_error": int(errors[0]),
+        "loop.tdc_delay_ps": delay * 1e12,
+    }
+    figures["loop.sign_errors"] = figures["loop.filter_errors"] + figures["loop.response_errors"]
+    cycles = dict(k=list(range(CYCLES)), error_steps=error_steps.tolist(), e=errors.tolist(),
+                  tune=tune.tolist(), code=[row["code"] for row in rows], frequency=frequency.tolist(),
+                  time=edges[:CYCLES].tolist())
+    return figures, cycles
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--fit-only", action="store_true", help="stop after the preset fit")
+    options = parser.parse_args()
+    started = time.time()
+    header, netlist = spice.signoff_inputs()
+    if not COSIM.is_file():
+        raise BenchError(f"{COSIM} is missing; build it with make")
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    context = dict(header=header, netlist=netlist, dir=folder,
+                   vdd=float(os.environ.get("SIGNOFF_VDD", "nan")),
+                   wire=float(os.environ.get("SIGNOFF_WIRE", "1")))
+    if not np.isfinite(context["vdd"]):
+        raise BenchError("SIGNOFF_VDD is not set")
+
+    text = Path(netlist).read_text() + (ROOT / "analog" / "kfc_analog.sp").read_text() + REF_DRIVER
+    driver = spice.transistor_count(text, "ref_inverter_small") + spice.transistor_count(text, "ref_inverter_large")
+    print(f"loop.devices = {spice.transistor_count(text, 'kfc_analog') + driver}")
+
+    fitted = fit(context)
+    gains = loop_gains.design(fitted["kfine"], FREF, LOOP_DELAY)
+    print(f"loop.preset_coarse = {fitted['coarse']}")
+    print(f"loop.preset_tune = {fitted['tune']:.4f}")
+    print(f"loop.kfine_mhz = {fitted['kfine'] / 1e6:.4f}")
+    print(f"loop.fit_ghz = {fitted['f_fit'] / 1e9:.6f}")
+    print(f"loop.alpha = {gains['alpha']:.6f}")
+    print(f"loop.rho = {gains['rho']:.6f}")
+    if options.fit_only:
+        return 0
+
+    log, data, cpu, run_folder = run_loop(context, fitted, gains)
+    figures, cycles = measure(context, fitted, gains, log, data)
+    (folder / "loop_cycles.json").write_text(json.dumps(dict(
+        corner=os.environ.get("SIGNOFF_CORNER", ""), fit={k: v for k, v in fitted.items() if k != "start"},
+        gains=gains, figures=figures, cycles=cycles), indent=1))
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"loop.run_cpu_s = {cpu:.1f}")
+    total = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"loop.cpu_s = {total.ru_utime + total.ru_stime:.1f}")
+    print(f"loop.wall_s = {time.time() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, spice.SimulationError, waveform.WaveformError, loop_metrics.MetricsError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,150 @@
+# ------------------------------------------------------------------------------
+# loop_metrics.py   settling, count and sign figures of the loop run
+# ------------------------------------------------------------------------------
+
+import re
+
+import numpy as np
+
+
+class MetricsError(ValueError):
+    pass
+
+
+LINE = re.compile(r"^KFC n=(-?\d+) k=(-?\d+) phv=(-?\d+) phr=(-?\d+) e=(-?\d+) tw=(-?\d+) code=(-?\d+)\s*$")
+FIELDS = ("n", "k", "phv", "phr", "e", "tw", "code")
+
+
+def parse_log(text):
+    """The logic's per-cycle lines; any line that starts KFC but does not parse fails."""
+    rows = []
+    for line in text.splitlines():
+        if not line.startswith("KFC"):
+            continue
+        match = LINE.match(line.strip())
+        if not match:
+            raise MetricsError(f"unreadable logic line: {line.strip()!r}")
+        rows.append(dict(zip(FIELDS, (int(value) for value in match.groups()))))
+    if not rows:
+        raise MetricsError("the logic printed no KFC line")
+    return rows
+
+
+def wrap(value, bits=16):
+    """A difference of two wrapping counters, as a signed number."""
+    half = 1 << (bits - 1)
+    return ((int(value) + half) % (1 << bits)) - half
+
+
+def settle_cycles(error_steps, window, signs=None):
+    """Cycles until |error| stays within window to the end of the run.
+
+    error_steps holds the waveform phase error at each reference edge from the
+    start. A run that ends outside the window, or whose decoded error never took
+    both signs (signs given), has not settled and returns len(error_steps) + 1.
+    """
+    error = np.asarray(error_steps, dtype=float)
+    if error.ndim != 1 or error.size == 0 or not np.all(np.isfinite(error)):
+        raise MetricsError("the phase error must be a non-empty finite series")
+    if window <= 0:
+        raise MetricsError("the window must be positive")
+    never = error.size + 1
+    if signs is not None:
+        signs = np.asarray(signs)
+        if not (np.any(signs > 0) and np.any(signs < 0)):
+            return never
+    outside = np.nonzero(np.abs(error) > window)[0]
+    if outside.size == 0:
+        return 0
+    last = int(outside[-1])
+    if last == error.size - 1:
+        return never
+    return last + 1
+
+
+def count_errors(decoded, waveform):
+    """Cycles whose decoded phase is more than one step from floor(waveform phase)."""
+    decoded = np.asarray(decoded, dtype=float)
+    waveform = np.asarray(waveform, dtype=float)
+    if decoded.shape != waveform.shape or decoded.size == 0:
+        raise MetricsError("decoded and waveform phases must be equal non-empty series")
+    return int(np.count_nonzero(np.abs(decoded - np.floor(waveform)) > 1))
+
+
+def filter_errors(errors, tune, alpha, rho, preset, lsb=2.0 ** -12):
+    """Cycles where the tuning word did not follow TW = I - alpha*e, I -= rho*e.
+
+    Every logged word must equal the filter's own result within one LSB of
+    rounding, which catches a wrong sign, a dropped proportional step and a
+    truncated gain alike.
+    """
+    errors = np.asarray(errors, dtype=float)
+    tune = np.asarray(tune, dtype=float)
+    if errors.shape != tune.shape or errors.size == 0:
+        raise MetricsError("phase errors and tuning words must be equal non-empty series")
+    integrator = preset - rho * np.cumsum(errors)
+    expected = np.clip(integrator - alpha * errors, 0.0, 33.0 - lsb)
+    return int(np.count_nonzero(np.abs(tune - expected) > 1.5 * lsb))
+
+
+def response_errors(errors, frequency, delay):
+    """Cycles where the DCO frequency moved against a large phase error.
+
+    errors[k] is the decoded error at reference edge k and frequency[k] the
+    DCO's mean frequency over reference cycle k, from the waveform. A positive
+    error (DCO behind) must raise the frequency once the delay has passed. For
+    every edge with |e| of 3 or more, the mean over the two cycles after the
+    delay is compared with the mean over the cycle before the edge and the one
+    it starts, and an opposite sign counts. Errors of one half step are left
+    out, because in lock they alternate within the delay.
+    """
+    errors = np.asarray(errors, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    if errors.shape != frequency.shape or errors.size < delay + 4:
+        raise MetricsError("errors and frequencies must be equal series longer than the delay")
+    if not np.all(np.isfinite(frequency)):
+        raise MetricsError("a frequency is not finite")
+    count = 0
+    for k in range(errors.size - delay - 2):
+        if abs(errors[k]) < 3:
+            continue
+        before = frequency[max(0, k - 1):k + 1].mean()
+        after = frequency[k + delay + 1:k + delay + 3].mean()
+        if np.sign(after - before) != np.sign(errors[k]):
+            count += 1
+    return count
+
+
+def sampling_offset(boundaries, first_index, edges, decoded, span=40e-12, resolution=0.25e-12):
+    """Delay from the reference edge to the TDC's effective sampling instant.
+
+    For each trial delay the waveform phase at every edge plus that delay is
+    compared with the decoded phase (as one constant multiple of 8 apart); the
+    middle of the widest run of delays with the fewest mismatches is returned
+    with that count. In lock the phase sits on a slot edge, which pins it.
+    """
+    from waveform import step_phase
+
+    edges = np.asarray(edges, dtype=float)
+    decoded = np.asarray(decoded, dtype=float)
+    if edges.shape != decoded.shape or edges.size == 0:
+        raise MetricsError("edges and decoded phases must be equal non-empty series")
+    trials = np.arange(-span, span + resolution / 2, resolution)
+    misses = []
+    for delay in trials:
+        seen = np.floor(step_phase(boundaries, first_index, edges + delay))
+        shift = 8 * np.round(np.median(decoded - seen) / 8)
+        misses.append(int(np.count_nonzero(decoded != seen + shift)))
+    misses = np.array(misses)
+    best = misses.min()
+    good = (misses == best).astype(int)
+    # widest run of equally good delays
+    runs, start = [], None
+    for index, flag in enumerate(np.append(good, 0)):
+        if flag and start is None:
+            start = index
+        elif not flag and start is not None:
+            runs.append((index - start, start, index - 1))
+            start = None
+    _, first, last = max(runs)
+    return float((trials[first] + trials[last]) / 2), int(best)

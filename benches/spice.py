@@ -1,0 +1,151 @@
+# ------------------------------------------------------------------------------
+# spice.py   ngspice runs for the command benches
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+
+# ngspice can stop a transient early and still exit 0, so these lines void a run
+FATAL = re.compile(r"(^|\s)(error|fatal|aborted|timestep too small|singular matrix|"
+                   r"could not find|unknown (model|subckt|parameter)|simulation interrupted)",
+                   re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def signoff_inputs():
+    """Header and netlist of the corner, as signoff hands them to a command bench."""
+    paths = {}
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = os.environ.get(key)
+        if not value or not Path(value).is_file():
+            raise SimulationError(f"{key} is not set to a file")
+        paths[key] = Path(value).resolve()
+    return paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"]
+
+
+def write_spiceinit(folder, extra=()):
+    lines = ["set num_threads=1", f"osdi {OSDI}", *extra]
+    Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck, folder, name, minutes=30, env=None):
+    """Run one deck in batch mode in its own folder and return the log text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=env,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              timeout=minutes * 60, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+    log = done.stdout.decode(errors="replace")
+    log_path.write_text(log)
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {done.returncode}, see {log_path}")
+    for line in log.splitlines():
+        if FATAL.search(line) and "warning" not in line.lower():
+            raise SimulationError(f"{name}: {line.strip()} (see {log_path})")
+    return log
+
+
+def measures(log, names):
+    """Values printed by .meas or print as 'name = number'; every name must be there."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise SimulationError(f"no value printed for {', '.join(missing)}")
+    return {name: found[name.lower()] for name in names}
+
+
+def read_raw(path):
+    """Vectors of an ngspice binary raw file, by lower-case name."""
+    data = Path(path).read_bytes()
+    header_end = data.find(b"Binary:\n")
+    if header_end < 0:
+        raise SimulationError(f"{path} is not a binary ngspice raw file")
+    header = data[:header_end].decode(errors="replace").splitlines()
+    fields = {}
+    names = []
+    reading = False
+    for line in header:
+        if reading:
+            parts = line.split()
+            if len(parts) >= 2:
+                names.append(parts[1].lower())
+            continue
+        key, _, value = line.partition(":")
+        fields[key.strip().lower()] = value.strip()
+        if key.strip().lower() == "variables":
+            reading = True
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise SimulationError(f"{path} has no variable or point count") from None
+    if len(names) != count:
+        raise SimulationError(f"{path} lists {len(names)} variables, not {count}")
+    if "complex" in fields.get("flags", "").lower():
+        raise SimulationError(f"{path} holds complex data, which is not read here")
+    body = data[header_end + len(b"Binary:\n"):]
+    if len(body) < 8 * count * points:
+        raise SimulationError(f"{path} ends early")
+    values = np.frombuffer(body, dtype="<f8", count=count * points)
+    table = values.reshape(points, count)
+    return {name: table[:, index].copy() for index, name in enumerate(names)}
+
+
+def transistor_count(text, top):
+    """Transistors under one instance of top, through every level of subcircuit."""
+    bodies, current = {}, None
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            current = words[1].lower()
+            bodies[current] = []
+        elif head == ".ends":
+            current = None
+        elif current is not None:
+            bodies[current].append(words)
+
+    def count(name, trail=()):
+        if name not in bodies:
+            raise SimulationError(f"subcircuit {name} is not defined")
+        if name in trail:
+            raise SimulationError(f"subcircuit {name} instantiates itself")
+        total = 0
+        for words in bodies[name]:
+            kind = words[0][0].lower()
+            if kind == "n" or kind == "m":
+                total += 1
+            elif kind == "x":
+                cell = next(word for word in reversed(words[1:]) if "=" not in word).lower()
+                total += count(cell, trail + (name,))
+        return total
+
+    return count(top.lower())

@@ -1,0 +1,128 @@
+# ------------------------------------------------------------------------------
+# test_loop_metrics.py   settling, count and sign figures
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+import loop_metrics as metrics
+
+# Log lines
+
+def test_parse_log_reads_every_field():
+    rows = metrics.parse_log("noise\nKFC n=5 k=0 phv=100 phr=102 e=3 tw=65536 code=16\n")
+    assert rows == [dict(n=5, k=0, phv=100, phr=102, e=3, tw=65536, code=16)]
+
+
+def test_parse_log_refuses_a_garbled_line():
+    with pytest.raises(metrics.MetricsError):
+        metrics.parse_log("KFC n=5 k=0 phv=100 phr=1O2 e=3 tw=65536 code=16\n")
+    with pytest.raises(metrics.MetricsError):
+        metrics.parse_log("no lines at all\n")
+
+
+def test_wrap_takes_the_short_way():
+    assert metrics.wrap(65535) == -1
+    assert metrics.wrap(3) == 3
+
+# Settling
+
+def test_settle_counts_the_last_excursion():
+    error = [1.25, 1.1, 0.9, 1.05, 0.6, 0.2, -0.1, 0.1]
+    assert metrics.settle_cycles(error, 1.0) == 4
+    assert metrics.settle_cycles(error, 0.25) == 5
+
+
+def test_settle_is_order_sensitive():
+    error = [0.1, -0.1, 0.2, 0.6, 1.05, 0.9, 1.1, 1.25]
+    assert metrics.settle_cycles(error, 1.0) == len(error) + 1
+
+
+def test_settle_needs_both_signs():
+    error = [1.25, 1.0, 0.9, 0.8, 0.8, 0.8]
+    signs = [3, 1, 1, 1, 1, 1]
+    assert metrics.settle_cycles(error, 1.0) == 1
+    assert metrics.settle_cycles(error, 1.0, signs) == len(error) + 1
+    assert metrics.settle_cycles(error, 1.0, [3, 1, -1, 1, -1, 1]) == 1
+
+
+def test_settle_refuses_bad_input():
+    with pytest.raises(metrics.MetricsError):
+        metrics.settle_cycles([], 1.0)
+    with pytest.raises(metrics.MetricsError):
+        metrics.settle_cycles([0.1, np.nan], 1.0)
+    with pytest.raises(metrics.MetricsError):
+        metrics.settle_cycles([0.1], 0.0)
+
+# Decoded count
+
+def test_count_errors_allows_one_step():
+    waveform = np.array([10.75, 20.5, 31.1, 40.9])
+    assert metrics.count_errors([10, 20, 31, 40], waveform) == 0
+    assert metrics.count_errors([11, 21, 32, 39], waveform) == 0
+    assert metrics.count_errors([10, 28, 31, 40], waveform) == 1
+    assert metrics.count_errors([10, 20, 31, 42], waveform) == 1
+
+
+def test_count_errors_refuses_unequal_series():
+    with pytest.raises(metrics.MetricsError):
+        metrics.count_errors([1, 2], [1.5])
+
+# Filter arithmetic
+
+def test_filter_errors_accepts_the_right_filter():
+    alpha, rho, preset = 0.25, 1 / 256, 16.5
+    errors = np.array([3, 3, 1, 1, -1, 1, -1])
+    integrator = preset - rho * np.cumsum(errors)
+    tune = integrator - alpha * errors
+    assert metrics.filter_errors(errors, tune, alpha, rho, preset) == 0
+
+
+def test_filter_errors_catches_sign_truncation_and_factor_two():
+    alpha, rho, preset = 0.25, 1 / 256, 16.5
+    errors = np.array([3, 3, 1, 1, -1, 1, -1])
+    integrator = preset - rho * np.cumsum(errors)
+    reversed_sign = integrator + alpha * errors
+    truncated = integrator
+    doubled = integrator - 2 * alpha * errors
+    assert metrics.filter_errors(errors, reversed_sign, alpha, rho, preset) == 7
+    assert metrics.filter_errors(errors, truncated, alpha, rho, preset) == 7
+    assert metrics.filter_errors(errors, doubled, alpha, rho, preset) == 7
+
+# Transistor response
+
+def test_response_errors_sign():
+    errors = np.array([3, 3, 3, 1, 1, -1, 1, -1, 1, -1])
+    rising = np.array([4.0, 4.0, 4.0, 4.004, 4.004, 4.004, 4.003, 4.002, 4.002, 4.002])
+    assert metrics.response_errors(errors, rising, delay=1) == 0
+    assert metrics.response_errors(errors, 8.008 - rising, delay=1) == 3
+    assert metrics.response_errors(-errors, rising, delay=1) == 3
+
+
+def test_response_errors_counts_no_movement():
+    errors = np.array([3, 3, 3, 1, 1, -1, 1, -1])
+    assert metrics.response_errors(errors, np.full(8, 4.0), delay=1) == 3
+
+
+def test_response_errors_refuses_short_input():
+    with pytest.raises(metrics.MetricsError):
+        metrics.response_errors([3, 1], [4.0, 4.0], delay=3)
+
+# TDC sampling instant
+
+def test_sampling_offset_recovers_a_known_delay():
+    # reference edges dither across the slot edge, as in lock
+    slot = 31.25e-12
+    boundaries = np.arange(600) * slot
+    dither = np.array([-0.04, 0.03, -0.02, 0.05, -0.03, 0.02, 0.04, -0.05])
+    for delay in (12e-12, -7e-12):
+        edges = (40 + 64 * np.arange(8) + dither) * slot - delay
+        decoded = np.floor((edges + delay) / slot) + 16
+        found, misses = metrics.sampling_offset(boundaries, 0, edges, decoded)
+        assert misses == 0
+        assert found == pytest.approx(delay, abs=1.0e-12)
+
+
+def test_sampling_offset_refuses_unequal_input():
+    with pytest.raises(metrics.MetricsError):
+        metrics.sampling_offset(np.arange(10) * 1e-12, 0, [1e-12, 2e-12], [1])

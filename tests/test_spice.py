@@ -1,0 +1,80 @@
+# ------------------------------------------------------------------------------
+# test_spice.py   ngspice runner and raw reader
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+import spice
+
+DIVIDER = """* divider
+V1 in 0 PWL(0 0 1n 1)
+R1 in out 3k
+R2 out 0 1k
+.tran 10p 1n
+.control
+run
+write divider.raw v(in) v(out)
+meas tran vend find v(out) at=1n
+print vend
+.endc
+.end
+"""
+
+
+def test_run_reads_a_known_divider(tmp_path):
+    log = spice.run(DIVIDER, tmp_path, "divider")
+    assert spice.measures(log, ["vend"])["vend"] == pytest.approx(0.25, rel=1e-6)
+    data = spice.read_raw(tmp_path / "divider.raw")
+    assert set(data) >= {"time", "v(in)", "v(out)"}
+    assert np.allclose(data["v(out)"], data["v(in)"] / 4, atol=1e-9)
+
+
+def test_run_fails_on_an_error(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.run(DIVIDER.replace("R2 out 0 1k", "X2 out 0 nosuchcell"), tmp_path, "broken")
+
+
+def test_measures_needs_every_name():
+    with pytest.raises(spice.SimulationError):
+        spice.measures("vend = 0.25\n", ["vend", "vmax"])
+
+
+def test_read_raw_refuses_a_cut_file(tmp_path):
+    spice.run(DIVIDER, tmp_path, "divider")
+    data = (tmp_path / "divider.raw").read_bytes()
+    (tmp_path / "cut.raw").write_bytes(data[:-100])
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw(tmp_path / "cut.raw")
+    (tmp_path / "text.raw").write_text("not a raw file\n")
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw(tmp_path / "text.raw")
+
+
+def test_signoff_inputs_need_the_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(spice.SimulationError):
+        spice.signoff_inputs()
+
+
+def test_transistor_count_through_levels():
+    text = """.subckt inv a y vdd vss
+Np y a vdd vdd pmos_lvt nfin=2
+Nn y a vss vss nmos_lvt nfin=2
+.ends
+.subckt pair a y vdd vss
+x1 a b vdd vss inv
+x2 b y vdd vss
++ inv
+C1 b vss 1f
+.ends
+.subckt top a y vdd vss
+x1 a b vdd vss pair
+x2 b y vdd vss inv
+.ends
+"""
+    assert spice.transistor_count(text, "inv") == 2
+    assert spice.transistor_count(text, "pair") == 4
+    assert spice.transistor_count(text, "top") == 6
+    with pytest.raises(spice.SimulationError):
+        spice.transistor_count(text.replace("x2 b y vdd vss inv\n.ends\n", "x2 b y vdd vss nand\n.ends\n"), "top")
