@@ -20,13 +20,15 @@ all: cosim
 
 cosim: $(COSIM)
 
+# vlnggen names its library after the first .v file, so with only .sv sources
+# it writes a hidden .so that is renamed here.
 $(COSIM): $(RTL) tb/kfc_cosim.sv
 	rm -rf build/cosim && mkdir -p build/cosim
-	cd build/cosim && ngspice vlnggen -- --top-module kfc_cosim -Wno-fatal \
+	cd build/cosim && ngspice vlnggen -- --top-module kfc_cosim \
 	    $(addprefix ../../,$(RTL)) ../../tb/kfc_cosim.sv > vlnggen.log 2>&1 \
 	    || { cat vlnggen.log; exit 1; }
-	test -f build/cosim/verilated.so || { cat build/cosim/vlnggen.log; exit 1; }
-	mv build/cosim/verilated.so $@
+	test -f build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
+	mv build/cosim/.so $@
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -5,8 +5,8 @@
 .subckt kfc_dcd vdd vss clk_i clk_q cmp_clk chop cmp_i cmp_q
 
 * chop complement
-NMCHOPP chopb chop vdd vdd pmos_lvt l=20n nfin=1    $ drives four switch gates
-NMCHOPN chopb chop vss vss nmos_lvt l=20n nfin=1
+NMCHOPP chopb chop vdd vdd pmos_lvt l=20n nfin=1   $ four switch gates, no hurry
+NMCHOPN chopb chop vss vss nmos_lvt l=20n nfin=1   $ pairs with NMCHOPP
 CWCHOPB chopb vss {0.15f*wire*cspread}
 
 * detectors
@@ -16,52 +16,56 @@ XQ vdd vss clk_q cmp_clk chop chopb cmp_q kfc_dcd_lane
 .ends kfc_dcd
 
 * ------------------------------------------------------------------------------
-* One detector lane
+* Detector lane
 * ------------------------------------------------------------------------------
 
 .subckt kfc_dcd_lane vdd vss clk cmp_clk chop chopb cmp
 
 * sharpening inverter
-NMSHP sharp clk vdd vss pmos_lvt l=20n nfin=1       $ light load on the clock
-NMSHN sharp clk vss vss nmos_lvt l=20n nfin=1
+NMSHP sharp clk vdd vdd pmos_lvt l=20n nfin=1   $ light load on the clock
+NMSHN sharp clk vss vss nmos_lvt l=20n nfin=1   $ light load on the clock
 
 * first pole
 RAVG  sharp    avg      {100k*rspread}
 CAVG  avg      vss      {12f*cspread}
 
 * The divider legs run through an on PMOS and an on NMOS of the sharpening
-* inverter's size, so the on-resistance split of that inverter, up to 3.6k
-* at slow, is copied into the reference instead of showing up as duty error.
+* inverter's size, so the on-resistance split of that inverter (up to 3.6k
+* at slow) is copied into the reference instead of showing up as duty error.
 NMREFP ref_high vss vdd vdd pmos_lvt l=20n nfin=1   $ copy of NMSHP
 NMREFN ref_low  vdd vss vss nmos_lvt l=20n nfin=1   $ copy of NMSHN
-RREFH ref_high ref      {100k*rspread}
-RREFL ref      ref_low  {100k*rspread}
-CREF  ref      vss      {24f*cspread}              $ half the source resistance of avg
+RREFH  ref_high ref_mid  {100k*rspread}
+RREFL  ref_mid  ref_low  {100k*rspread}
 
-* chopper
-NMSW1 plus  ref chopb vss nmos_lvt l=20n nfin=1    $ no dc current, 12k at mid-rail
-NMSW2 minus avg chopb vss nmos_lvt l=20n nfin=1
-NMSW3 plus  avg chop  vss nmos_lvt l=20n nfin=1
-NMSW4 minus ref chop  vss nmos_lvt l=20n nfin=1
+* The series resistor raises the reference source impedance to that of avg,
+* so the common-mode kickback of the comparator decays alike on both sides.
+RREF   ref_mid  ref      {50k*rspread}
+CREF   ref      vss      {12f*cspread}
 
 * second pole
-RPLUS  plus     in_plus  {200k*rspread}
-RMINUS minus    in_minus {200k*rspread}
-CPLUS  in_plus  vss      {6f*cspread}
-CMINUS in_minus vss      {6f*cspread}
+RAVG2  avg      avg_slow {200k*rspread}
+RREF2  ref      ref_slow {200k*rspread}
+CAVG2  avg_slow vss      {6f*cspread}
+CREF2  ref_slow vss      {6f*cspread}
+
+* chopper
+NMSW1 in_plus  chopb ref_slow vss nmos_lvt l=20n nfin=1   $ no dc current, 12k at mid-rail
+NMSW2 in_minus chopb avg_slow vss nmos_lvt l=20n nfin=1   $ same as NMSW1
+NMSW3 in_plus  chop  avg_slow vss nmos_lvt l=20n nfin=1   $ same as NMSW1
+NMSW4 in_minus chop  ref_slow vss nmos_lvt l=20n nfin=1   $ same as NMSW1
 
 * StrongARM comparator
-NMTAIL tail        cmp_clk  vss         vss nmos_lvt l=20n nfin=4   $ fast integration
-NMINP  drain_plus  in_plus  tail        vss nmos_lvt l=20n nfin=2   $ small kickback
-NMINM  drain_minus in_minus tail        vss nmos_lvt l=20n nfin=2
-NMLNP  latch_plus  cmp      drain_plus  vss nmos_lvt l=20n nfin=2
-NMLNM  cmp         latch_plus drain_minus vss nmos_lvt l=20n nfin=2
-NMLPP  latch_plus  cmp      vdd         vdd pmos_lvt l=20n nfin=2
-NMLPM  cmp         latch_plus vdd       vdd pmos_lvt l=20n nfin=2
-NMPRP  latch_plus  cmp_clk  vdd         vdd pmos_lvt l=20n nfin=1   $ 5 ns to precharge
-NMPRM  cmp         cmp_clk  vdd         vdd pmos_lvt l=20n nfin=1
-NMPDP  drain_plus  cmp_clk  vdd         vdd pmos_lvt l=20n nfin=1
-NMPDM  drain_minus cmp_clk  vdd         vdd pmos_lvt l=20n nfin=1
+NMTAIL tail        cmp_clk    vss         vss nmos_lvt l=20n nfin=4   $ decides in under 0.1 ns
+NMINP  drain_plus  in_plus    tail        vss nmos_lvt l=20n nfin=2   $ small kickback
+NMINM  drain_minus in_minus   tail        vss nmos_lvt l=20n nfin=2   $ small kickback
+NMLNP  latch_plus  cmp        drain_plus  vss nmos_lvt l=20n nfin=2   $ regeneration
+NMLNM  cmp         latch_plus drain_minus vss nmos_lvt l=20n nfin=2   $ regeneration
+NMLPP  latch_plus  cmp        vdd         vdd pmos_lvt l=20n nfin=2   $ holds the high side
+NMLPM  cmp         latch_plus vdd         vdd pmos_lvt l=20n nfin=2   $ holds the high side
+NMPRP  latch_plus  cmp_clk    vdd         vdd pmos_lvt l=20n nfin=1   $ 5 ns to precharge
+NMPRM  cmp         cmp_clk    vdd         vdd pmos_lvt l=20n nfin=1   $ 5 ns to precharge
+NMPDP  drain_plus  cmp_clk    vdd         vdd pmos_lvt l=20n nfin=1   $ clears the last decision
+NMPDM  drain_minus cmp_clk    vdd         vdd pmos_lvt l=20n nfin=1   $ clears the last decision
 
 * Load latch_plus like cmp, which drives one logic input, to keep the latch balanced.
 CDUMMY latch_plus vss {0.5f*cspread}
@@ -69,17 +73,18 @@ CDUMMY latch_plus vss {0.5f*cspread}
 * wire loads
 CW1  sharp       vss {0.15f*wire*cspread}
 CW2  avg         vss {0.15f*wire*cspread}
-CW3  ref         vss {0.15f*wire*cspread}
-CW4  ref_high    vss {0.15f*wire*cspread}
-CW5  ref_low     vss {0.15f*wire*cspread}
-CW6  plus        vss {0.15f*wire*cspread}
-CW7  minus       vss {0.15f*wire*cspread}
-CW8  in_plus     vss {0.15f*wire*cspread}
-CW9  in_minus    vss {0.15f*wire*cspread}
-CW10 tail        vss {0.15f*wire*cspread}
-CW11 drain_plus  vss {0.15f*wire*cspread}
-CW12 drain_minus vss {0.15f*wire*cspread}
-CW13 latch_plus  vss {0.15f*wire*cspread}
-CW14 cmp         vss {0.15f*wire*cspread}
+CW3  ref_high    vss {0.15f*wire*cspread}
+CW4  ref_low     vss {0.15f*wire*cspread}
+CW5  ref_mid     vss {0.15f*wire*cspread}
+CW6  ref         vss {0.15f*wire*cspread}
+CW7  avg_slow    vss {0.15f*wire*cspread}
+CW8  ref_slow    vss {0.15f*wire*cspread}
+CW9  in_plus     vss {0.15f*wire*cspread}
+CW10 in_minus    vss {0.15f*wire*cspread}
+CW11 tail        vss {0.15f*wire*cspread}
+CW12 drain_plus  vss {0.15f*wire*cspread}
+CW13 drain_minus vss {0.15f*wire*cspread}
+CW14 latch_plus  vss {0.15f*wire*cspread}
+CW15 cmp         vss {0.15f*wire*cspread}
 
 .ends kfc_dcd_lane

@@ -3,37 +3,68 @@
 * ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
-* Toggle stage, negative-edge TSPC
+* Toggle stage on the falling clock edge
 * ------------------------------------------------------------------------------
-* The output is dynamic while clock is high. It feeds its own input, the next
-* stage's clock and the TDC, so it is never loaded by anything but gates.
+* Negative-edge TSPC. The output is dynamic while clock is high. The precharged
+* node carry rises as soon as out is about to fall, so it clocks the next stage
+* one gate earlier than out would. It returns low when clock rises.
 
-.subckt kfc_div8_toggle vdd vss clock out
+.subckt kfc_div8_toggle_fall vdd vss clock out carry
 
 * input latch, transparent while clock is high
-NMN1  feed_n  out    vss     vss  nmos_lvt l=20n nfin=2   $ minimum, off critical path
-NMN2  sense   clock  feed_n  vss  nmos_lvt l=20n nfin=2   $ minimum
-NMP1  sense   out    vdd     vdd  pmos_lvt l=20n nfin=2   $ minimum
+NMN1  feed    out    vss     vss  nmos_lvt l=20n nfin=1   $ half a cycle to settle
+NMN2  sense   clock  feed    vss  nmos_lvt l=20n nfin=1   $ half a cycle to settle
+NMP1  sense   out    vdd     vdd  pmos_lvt l=20n nfin=1   $ half a cycle to settle
 
 * precharge-low stage
-NMN3  charge  clock  vss     vss  nmos_lvt l=20n nfin=2   $ minimum
-NMP2  charge  sense  pull    vdd  pmos_lvt l=20n nfin=2   $ series pull-up, carry path
-NMP3  pull    clock  vdd     vdd  pmos_lvt l=20n nfin=2   $ series pull-up, carry path
+NMN3  carry   clock  vss     vss  nmos_lvt l=20n nfin=1   $ half a cycle to discharge
+NMP2  carry   sense  pull    vdd  pmos_lvt l=20n nfin=5   $ carry path, gate not on a clock
+NMP3  pull    clock  vdd     vdd  pmos_lvt l=20n nfin=4   $ carry path, limited by clock load
 
 * output stage
-NMN4  out     charge vss     vss  nmos_lvt l=20n nfin=2   $ falling edge clocks next stage
+NMN4  out     carry  vss     vss  nmos_lvt l=20n nfin=3   $ st0 fall
 NMP4  out     clock  hold    vdd  pmos_lvt l=20n nfin=2   $ series pull-up
-NMP5  hold    charge vdd     vdd  pmos_lvt l=20n nfin=2   $ series pull-up
+NMP5  hold    carry  vdd     vdd  pmos_lvt l=20n nfin=2   $ series pull-up
 
 * wire loads
-Cfeed    feed_n  vss  {0.15f*wire*cspread}
-Csense   sense   vss  {0.15f*wire*cspread}
-Ccharge  charge  vss  {0.15f*wire*cspread}
-Cpull    pull    vss  {0.15f*wire*cspread}
-Chold    hold    vss  {0.15f*wire*cspread}
-Cout     out     vss  {0.15f*wire*cspread}
+Cfeed   feed   vss  {0.15f*wire*cspread}
+Csense  sense  vss  {0.15f*wire*cspread}
+Ccarry  carry  vss  {0.15f*wire*cspread}
+Cpull   pull   vss  {0.15f*wire*cspread}
+Chold   hold   vss  {0.15f*wire*cspread}
 
-.ends kfc_div8_toggle
+.ends kfc_div8_toggle_fall
+
+* ------------------------------------------------------------------------------
+* Toggle stage on the rising clock edge
+* ------------------------------------------------------------------------------
+* Positive-edge TSPC. The output is dynamic while clock is low.
+
+.subckt kfc_div8_toggle_rise vdd vss clock out early
+
+* input latch, transparent while clock is low
+NMP1  feed    out    vdd     vdd  pmos_lvt l=20n nfin=1   $ half a cycle to settle
+NMP2  sense   clock  feed    vdd  pmos_lvt l=20n nfin=1   $ half a cycle to settle
+NMN1  sense   out    vss     vss  nmos_lvt l=20n nfin=1   $ half a cycle to settle
+
+* precharge-high stage
+NMP3  early   clock  vdd     vdd  pmos_lvt l=20n nfin=1   $ half a cycle to precharge
+NMN2  early   sense  pull    vss  nmos_lvt l=20n nfin=5   $ carry path, series pair
+NMN3  pull    clock  vss     vss  nmos_lvt l=20n nfin=5   $ carry path, series pair
+
+* output stage
+NMP4  out     early  vdd     vdd  pmos_lvt l=20n nfin=3   $ out rise, then st1 fall
+NMN4  out     clock  hold    vss  nmos_lvt l=20n nfin=2   $ off carry path, light load on carry0
+NMN5  hold    early  vss     vss  nmos_lvt l=20n nfin=2   $ off carry path, light load on early1
+
+* wire loads
+Cfeed   feed   vss  {0.15f*wire*cspread}
+Csense  sense  vss  {0.15f*wire*cspread}
+Cearly  early  vss  {0.15f*wire*cspread}
+Cpull   pull   vss  {0.15f*wire*cspread}
+Chold   hold   vss  {0.15f*wire*cspread}
+
+.ends kfc_div8_toggle_rise
 
 * ------------------------------------------------------------------------------
 * Retiming flip-flop, C2MOS master and slave
@@ -61,44 +92,8 @@ Cmaster    master    vss  {0.15f*wire*cspread}
 Cmaster_n  master_n  vss  {0.15f*wire*cspread}
 Cslave_p   slave_p   vss  {0.15f*wire*cspread}
 Cslave_n   slave_n   vss  {0.15f*wire*cspread}
-Cq         q         vss  {0.15f*wire*cspread}
 
 .ends kfc_div8_retime
-
-* ------------------------------------------------------------------------------
-* Retiming flip-flop with a second output
-* ------------------------------------------------------------------------------
-* Two slave data pairs share the clocked devices, so q and copy carry the same
-* level on separate nets. The outputs are dynamic while rise_clock is low.
-
-.subckt kfc_div8_retime_split vdd vss rise_clock fall_clock d q copy
-
-* master, transparent while rise_clock is low
-NMP1  master_p  d           vdd       vdd  pmos_lvt l=20n nfin=1   $ timing has two slots of slack
-NMP2  master    rise_clock  master_p  vdd  pmos_lvt l=20n nfin=1   $ light clock load
-NMN1  master    fall_clock  master_n  vss  nmos_lvt l=20n nfin=1   $ light clock load
-NMN2  master_n  d           vss       vss  nmos_lvt l=20n nfin=1   $ light load on st
-
-* shared slave clock devices
-NMP3  slave_p   fall_clock  vdd       vdd  pmos_lvt l=20n nfin=2   $ feeds both outputs
-NMN3  slave_n   rise_clock  vss       vss  nmos_lvt l=20n nfin=2   $ feeds both outputs
-
-* slave data pairs
-NMP4  q         master      slave_p   vdd  pmos_lvt l=20n nfin=2   $ drives TDC gate
-NMN4  q         master      slave_n   vss  nmos_lvt l=20n nfin=2   $ drives TDC gate
-NMP5  copy      master      slave_p   vdd  pmos_lvt l=20n nfin=2   $ drives logic input
-NMN5  copy      master      slave_n   vss  nmos_lvt l=20n nfin=2   $ drives logic input
-
-* wire loads
-Cmaster_p  master_p  vss  {0.15f*wire*cspread}
-Cmaster    master    vss  {0.15f*wire*cspread}
-Cmaster_n  master_n  vss  {0.15f*wire*cspread}
-Cslave_p   slave_p   vss  {0.15f*wire*cspread}
-Cslave_n   slave_n   vss  {0.15f*wire*cspread}
-Cq         q         vss  {0.15f*wire*cspread}
-Ccopy      copy      vss  {0.15f*wire*cspread}
-
-.ends kfc_div8_retime_split
 
 * ------------------------------------------------------------------------------
 * Divider
@@ -112,18 +107,27 @@ NMP1  ph0_bar  ph0  vdd  vdd  pmos_lvt l=20n nfin=2   $ standard clock input
 NMN2  ph4_bar  ph4  vss  vss  nmos_lvt l=20n nfin=2   $ standard clock input
 NMP2  ph4_bar  ph4  vdd  vdd  pmos_lvt l=20n nfin=2   $ standard clock input
 
-* ripple count, bit k toggles on the falling edge of bit k-1
-Xbit0  vdd vss ph0_bar  st0  kfc_div8_toggle
-Xbit1  vdd vss st0      st1  kfc_div8_toggle
-Xbit2  vdd vss st1      st2  kfc_div8_toggle
+* ripple count
+Xbit0  vdd vss ph0_bar  st0     carry0  kfc_div8_toggle_fall
+Xbit1  vdd vss carry0   state1  early1  kfc_div8_toggle_rise
+Xbit2  vdd vss early1   st2     carry2  kfc_div8_toggle_fall
+
+* bit 1 output
+NMN3  st1  state1  vss  vss  nmos_lvt l=20n nfin=2   $ drives TDC gate and flop
+NMP3  st1  state1  vdd  vdd  pmos_lvt l=20n nfin=2   $ drives TDC gate and flop
 
 * retiming on ph4 rise, with ph0_bar standing in for the true ph4
-Xsr0  vdd vss ph0_bar ph4_bar st0 sr0          kfc_div8_retime
-Xsr1  vdd vss ph0_bar ph4_bar st1 sr1          kfc_div8_retime
-Xsr2  vdd vss ph0_bar ph4_bar st2 sr2 div_clk  kfc_div8_retime_split
+Xsr0  vdd vss ph0_bar ph4_bar st0 sr0  kfc_div8_retime
+Xsr1  vdd vss ph0_bar ph4_bar st1 sr1  kfc_div8_retime
+Xsr2  vdd vss ph0_bar ph4_bar st2 sr2  kfc_div8_retime
 
-* wire loads
+* div_clk is sr2 on its own port, since a buffer would exceed the device cap
+Rdiv_clk  sr2  div_clk  {100*rspread}   $ short local wire
+
+* wire loads, internal nets only because the top level loads every route
+* between blocks
 Cph0_bar  ph0_bar  vss  {0.15f*wire*cspread}
 Cph4_bar  ph4_bar  vss  {0.15f*wire*cspread}
+Cstate1   state1   vss  {0.15f*wire*cspread}
 
 .ends kfc_div8

@@ -3,86 +3,94 @@
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
-* One chain
+* Trimmed chain
 * ------------------------------------------------------------------------------
 
 .subckt kfc_iqbuf_chain vdd vss in t0 t1 t2 t3 t4 t5 out
 
-* standard clock input
-NMA   a     in    vss   vss   nmos_lvt l=20n nfin=2     $ equal to every phase tap
-NPA   a     in    vdd   vdd   pmos_lvt l=20n nfin=2     $ equal to every phase tap
+* clock input
+NMIN    first     in      vss     vss  nmos_lvt l=20n nfin=2   $ one standard clock input
+NPIN    first     in      vdd     vdd  pmos_lvt l=20n nfin=2   $ one standard clock input
 
 * skew stage
-NMB   mn    a     vss   vss   nmos_lvt l=20n nfin=6     $ fanout 3 from the clock input
-NPB   mp    a     vdd   vdd   pmos_lvt l=20n nfin=6     $ fanout 3 from the clock input
-RN    mn    b     {13.7k*rspread}         $ pull-down floor at code 63 off
-RP    mp    b     {13.7k*rspread}         $ pull-up floor at code 0 off
-CB    b     vss   {2f*cspread}              $ sets the trim step with the legs
+NMSKEW  lower     first   vss     vss  nmos_lvt l=20n nfin=12  $ stronger than any leg setting
+NPSKEW  upper     first   vdd     vdd  pmos_lvt l=20n nfin=12  $ stronger than any leg setting
+RNBASE  lower     skew    {5.5k*rspread}
+RPBASE  upper     skew    {5.5k*rspread}
 
-* pull-down legs, on when the bit is 1
-NMT0  xn0   t0    mn    vss   nmos_lvt l=20n nfin=1     $ binary, same current density
-RN0   xn0   b     {288k*rspread}
-NMT1  xn1   t1    mn    vss   nmos_lvt l=20n nfin=2     $ binary, same current density
-RN1   xn1   b     {144k*rspread}
-NMT2  xn2   t2    mn    vss   nmos_lvt l=20n nfin=4     $ binary, same current density
-RN2   xn2   b     {72k*rspread}
-NMT3  xn3   t3    mn    vss   nmos_lvt l=20n nfin=8     $ binary, same current density
-RN3   xn3   b     {36k*rspread}
-NMT4  xn4   t4    mn    vss   nmos_lvt l=20n nfin=16    $ binary, same current density
-RN4   xn4   b     {18k*rspread}
-NMT5  xn5   t5    mn    vss   nmos_lvt l=20n nfin=32    $ binary, same current density
-RN5   xn5   b     {9k*rspread}
+* Each leg is a switch in series with a resistor. The switch sits on the skew
+* node, so that one leg of every bit loads it whatever the code. The resistors
+* set the weights because the switches alone are far too strong. A 1 speeds
+* the fall of the skew node and slows its rise, so the duty cycle of the
+* output rises with the code.
 
-* pull-up legs, on when the bit is 0
-NPT0  xp0   t0    mp    vdd   pmos_lvt l=20n nfin=1     $ binary, same current density
-RP0   xp0   b     {288k*rspread}
-NPT1  xp1   t1    mp    vdd   pmos_lvt l=20n nfin=2     $ binary, same current density
-RP1   xp1   b     {144k*rspread}
-NPT2  xp2   t2    mp    vdd   pmos_lvt l=20n nfin=4     $ binary, same current density
-RP2   xp2   b     {72k*rspread}
-NPT3  xp3   t3    mp    vdd   pmos_lvt l=20n nfin=8     $ binary, same current density
-RP3   xp3   b     {36k*rspread}
-NPT4  xp4   t4    mp    vdd   pmos_lvt l=20n nfin=16    $ binary, same current density
-RP4   xp4   b     {18k*rspread}
-NPT5  xp5   t5    mp    vdd   pmos_lvt l=20n nfin=32    $ binary, same current density
-RP5   xp5   b     {9k*rspread}
+* pull-down legs, on for a 1
+NMLEG0  skew      t0      legn0   vss  nmos_lvt l=20n nfin=1   $ binary, equal current density
+RNLEG0  legn0     lower   {50k*rspread}
+NMLEG1  skew      t1      legn1   vss  nmos_lvt l=20n nfin=2   $ binary, equal current density
+RNLEG1  legn1     lower   {25k*rspread}
+NMLEG2  skew      t2      legn2   vss  nmos_lvt l=20n nfin=4   $ binary, equal current density
+RNLEG2  legn2     lower   {12.5k*rspread}
+NMLEG3  skew      t3      legn3   vss  nmos_lvt l=20n nfin=8   $ binary, equal current density
+RNLEG3  legn3     lower   {6.25k*rspread}
+NMLEG4  skew      t4      legn4   vss  nmos_lvt l=20n nfin=16  $ binary, equal current density
+RNLEG4  legn4     lower   {3.125k*rspread}
+NMLEG5  skew      t5      legn5   vss  nmos_lvt l=20n nfin=32  $ binary, equal current density
+RNLEG5  legn5     lower   {1.5625k*rspread}
+
+* pull-up legs, on for a 0
+NPLEG0  skew      t0      legp0   vdd  pmos_lvt l=20n nfin=1   $ binary, equal current density
+RPLEG0  legp0     upper   {50k*rspread}
+NPLEG1  skew      t1      legp1   vdd  pmos_lvt l=20n nfin=2   $ binary, equal current density
+RPLEG1  legp1     upper   {25k*rspread}
+NPLEG2  skew      t2      legp2   vdd  pmos_lvt l=20n nfin=4   $ binary, equal current density
+RPLEG2  legp2     upper   {12.5k*rspread}
+NPLEG3  skew      t3      legp3   vdd  pmos_lvt l=20n nfin=8   $ binary, equal current density
+RPLEG3  legp3     upper   {6.25k*rspread}
+NPLEG4  skew      t4      legp4   vdd  pmos_lvt l=20n nfin=16  $ binary, equal current density
+RPLEG4  legp4     upper   {3.125k*rspread}
+NPLEG5  skew      t5      legp5   vdd  pmos_lvt l=20n nfin=32  $ binary, equal current density
+RPLEG5  legp5     upper   {1.5625k*rspread}
 
 * output driver
-NMC   out   b     vss   vss   nmos_lvt l=20n nfin=8     $ fanout 4 into the pad stage
-NPC   out   b     vdd   vdd   pmos_lvt l=20n nfin=8     $ fanout 4 into the pad stage
+NMOUT   out       skew    vss     vss  nmos_lvt l=20n nfin=8   $ fanout 2 into the pad copy
+NPOUT   out       skew    vdd     vdd  pmos_lvt l=20n nfin=8   $ fanout 2 into the pad copy
 
-* pad driver input stage copy
-NML   pad   out   vss   vss   nmos_lvt l=20n nfin=16    $ pad driver input stage
-NPL   pad   out   vdd   vdd   pmos_lvt l=20n nfin=16    $ pad driver input stage
+* pad driver input stage
+NMPAD   pad       out     vss     vss  nmos_lvt l=20n nfin=16  $ copy of the pad input
+NPPAD   pad       out     vdd     vdd  pmos_lvt l=20n nfin=16  $ copy of the pad input
 
 * wire loads
-CWa     a     vss   {0.15f*wire*cspread}
-CWmn    mn    vss   {0.15f*wire*cspread}
-CWmp    mp    vss   {0.15f*wire*cspread}
-CWb     b     vss   {0.15f*wire*cspread}
-CWxn0   xn0   vss   {0.15f*wire*cspread}
-CWxn1   xn1   vss   {0.15f*wire*cspread}
-CWxn2   xn2   vss   {0.15f*wire*cspread}
-CWxn3   xn3   vss   {0.15f*wire*cspread}
-CWxn4   xn4   vss   {0.15f*wire*cspread}
-CWxn5   xn5   vss   {0.15f*wire*cspread}
-CWxp0   xp0   vss   {0.15f*wire*cspread}
-CWxp1   xp1   vss   {0.15f*wire*cspread}
-CWxp2   xp2   vss   {0.15f*wire*cspread}
-CWxp3   xp3   vss   {0.15f*wire*cspread}
-CWxp4   xp4   vss   {0.15f*wire*cspread}
-CWxp5   xp5   vss   {0.15f*wire*cspread}
-CWout   out   vss   {0.15f*wire*cspread}
-CWpad   pad   vss   {0.15f*wire*cspread}
+CWFIRST  first     vss     {0.15f*wire*cspread}
+CWLOWER  lower     vss     {0.15f*wire*cspread}
+CWUPPER  upper     vss     {0.15f*wire*cspread}
+CWSKEW   skew      vss     {0.15f*wire*cspread}
+CWLEGN0  legn0     vss     {0.15f*wire*cspread}
+CWLEGN1  legn1     vss     {0.15f*wire*cspread}
+CWLEGN2  legn2     vss     {0.15f*wire*cspread}
+CWLEGN3  legn3     vss     {0.15f*wire*cspread}
+CWLEGN4  legn4     vss     {0.15f*wire*cspread}
+CWLEGN5  legn5     vss     {0.15f*wire*cspread}
+CWLEGP0  legp0     vss     {0.15f*wire*cspread}
+CWLEGP1  legp1     vss     {0.15f*wire*cspread}
+CWLEGP2  legp2     vss     {0.15f*wire*cspread}
+CWLEGP3  legp3     vss     {0.15f*wire*cspread}
+CWLEGP4  legp4     vss     {0.15f*wire*cspread}
+CWLEGP5  legp5     vss     {0.15f*wire*cspread}
+CWOUT    out       vss     {0.15f*wire*cspread}
+CWPAD    pad       vss     {0.15f*wire*cspread}
 
 .ends kfc_iqbuf_chain
 
 * ------------------------------------------------------------------------------
-* I and Q
+* Buffer
 * ------------------------------------------------------------------------------
 
 .subckt kfc_iqbuf vdd vss ph0 ph2 ti0 ti1 ti2 ti3 ti4 ti5 tq0 tq1 tq2 tq3 tq4 tq5
 + clk_i clk_q
-XI vdd vss ph0 ti0 ti1 ti2 ti3 ti4 ti5 clk_i kfc_iqbuf_chain
-XQ vdd vss ph2 tq0 tq1 tq2 tq3 tq4 tq5 clk_q kfc_iqbuf_chain
+
+* Both chains invert, so clk_i is the complement of ph0.
+XI  vdd vss ph0 ti0 ti1 ti2 ti3 ti4 ti5 clk_i kfc_iqbuf_chain
+XQ  vdd vss ph2 tq0 tq1 tq2 tq3 tq4 tq5 clk_q kfc_iqbuf_chain
+
 .ends kfc_iqbuf

@@ -59,14 +59,22 @@ Cph4     ph4     0  {0.15f*wire*cspread}
 
 Xdut  vdd_divider 0 ph0 ph4 st0 st1 st2 sr0 sr1 sr2 div_clk  kfc_div8
 
-* one TDC sampler gate on each state bit
+* one TDC sampler gate and the route to it on each state bit
 NMS0  0  st0  0  0  nmos_lvt l=20n nfin=2
 NMS1  0  st1  0  0  nmos_lvt l=20n nfin=2
 NMS2  0  st2  0  0  nmos_lvt l=20n nfin=2
 NMR0  0  sr0  0  0  nmos_lvt l=20n nfin=2
 NMR1  0  sr1  0  0  nmos_lvt l=20n nfin=2
 NMR2  0  sr2  0  0  nmos_lvt l=20n nfin=2
-Cdiv_clk  div_clk  0  {0.5f*cspread}
+Cst0      st0      0  {0.15f*wire*cspread}
+Cst1      st1      0  {0.15f*wire*cspread}
+Cst2      st2      0  {0.15f*wire*cspread}
+Csr0      sr0      0  {0.15f*wire*cspread}
+Csr1      sr1      0  {0.15f*wire*cspread}
+Csr2      sr2      0  {0.15f*wire*cspread}
+
+* logic input and its route
+Cdiv_clk  div_clk  0  {(0.5f+0.15f*wire)*cspread}
 
 * ------------------------------------------------------------------------------
 * Analysis
@@ -92,9 +100,11 @@ Cdiv_clk  div_clk  0  {0.5f*cspread}
 .meas tran divider_current avg i(Vdivider) from={tstop-16*period} to={tstop}
 .meas tran div8.power_uw param='-divider_current*vdd*1e6'
 
+* div8_check.py reads the raw file and prints div8.count_errors. Run the deck
+* in a scratch folder, since the file is written to the working directory.
 .control
 run
-write div8_dev.raw v(ph0) v(ph4) v(st0) v(st1) v(st2) v(sr0) v(sr1) v(sr2) v(div_clk) v(vdd_divider) v(xdut.ph0_bar) v(xdut.ph4_bar)
+write div8_dev.raw v(ph0) v(ph4) v(st0) v(st1) v(st2) v(sr0) v(sr1) v(sr2) v(div_clk) v(vdd_divider)
 quit
 .endc
 

@@ -102,7 +102,7 @@ CWDQ  dcd_q  0      {0.15f*wire*cspread}
 .meas tran iq_fall  trig v(clk_i) val={vdd/2} fall=5 targ v(clk_q) val={vdd/2} fall=5
 .meas tran high_i   trig v(clk_i) val={vdd/2} rise=4 targ v(clk_i) val={vdd/2} fall=5
 .meas tran high_q   trig v(clk_q) val={vdd/2} rise=4 targ v(clk_q) val={vdd/2} fall=5
-.meas tran delay_i  trig v(ph0)   val={vdd/2} rise=4 targ v(clk_i) val={vdd/2} fall=5
+.meas tran delay_i  trig v(ph0)   val={vdd/2} rise=4 targ v(clk_i) val={vdd/2} fall=4
 .meas tran current  avg  i(VBUF)  from={start+3*per} to={start+6*per}
 
 .meas tran iq.spacing_rise_ps  param='(iq_rise-per/4)*1e12'

@@ -30,17 +30,20 @@ import waveform  # noqa: E402
 FREF = 250e6
 FCW = 16
 TREF = 1 / FREF
-STEP = 2e-12             # maximum time step, fits and loop alike
-CYCLES = 48              # reference cycles of the loop run from its start
+STEP = 1.999e-12         # maximum time step, fits and loop alike
+STOP_PAD = 0.7e-12       # keeps the stop time off the step grid
+CYCLES = int(os.environ.get("KFC_LOOP_CYCLES", "48"))   # reference cycles from the start
 START_SLOT = 0.75        # first aligned edge lies this far into a slot
 PHASE_OFFSET = 2         # steps added to PHV at alignment, so e(0) = 3
 TDC_DELAY = 15e-12       # reference edge to the samplers' decision, first guess
 SYNC_EDGES = 2           # reference edges the logic spends leaving reset
-LOOP_DELAY = 3.3         # reference cycles from a sample to the fine bank
+REPORT_LAG = 2           # a sample's line is printed two reference edges later
+LOOP_DELAY = 2.85        # reference cycles from a sample to the fine bank, measured in the logic
 FIT_STOP = 6.5e-9
 FIT_SETTLE = 1.5e-9
-REF_FIRST = 3.0e-9       # earliest first reference edge of the loop run
-RESET_RELEASE = 2.0e-9
+STARTUP = 0.4e-9         # the ring's first crossings are not yet in order
+REF_FIRST = 7.0e-9       # nominal first reference edge of the loop run
+RESET_RELEASE = 1.0e-9
 WORKERS = 4
 CHECK_WORD = 0x4B464331
 
@@ -50,6 +53,12 @@ COSIM = ROOT / "build" / "cosim" / "kfc_cosim.so"
 
 class BenchError(RuntimeError):
     pass
+
+
+def phase_slots(data):
+    """Slot boundaries of the saved phases once the ring has started."""
+    keep = data["time"] >= STARTUP
+    return waveform.slot_edges(data["time"][keep], [data[f"v({name})"][keep] for name in PHASES])
 
 
 def names(prefix, count):
@@ -70,10 +79,14 @@ def deck(header, netlist, vdd, wire, stop, ref_first=None, release=None, saves=(
         f".include {analog}",
         f".param wire={wire}",
         "",
-        "* supply and enable",
+        "* supply, enable and a running ring",
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
-        "Ven en 0 PWL(0 0 20p 0 35p {vdd})",
+        "Ven en 0 {vdd}",
+        "* The run starts from the ring's operating point with one stage pushed off it:",
+        "* the bank capacitors then hold the charge of a running ring, where a start",
+        "* from a supply ramp leaves them tens of nanoseconds of drift.",
+        ".ic v(xa.xdco.ring0)=0.5 v(xa.xdco.ring4)=0.2",
         "",
         "* reference source and its driver",
     ]
@@ -104,11 +117,13 @@ def deck(header, netlist, vdd, wire, stop, ref_first=None, release=None, saves=(
         "input_load=1e-15 t_rise=15e-12 t_fall=15e-12)",
         f'.model kfc_logic d_cosim(simulation="{COSIM}" delay=50e-12)',
     ]
-    analog_in = ["ref", "div_clk", "rstn"] + names("q", 14)
+    # d_cosim takes each list most significant bit first: din = {q13..q0, rst_n, div_clk, ref}
+    # and the outputs coarse[6:0] then fine[31:0]
+    analog_in = ["refsrc", "div_clk", "rstn"] + names("q", 14)
     lines.append("Ain [" + " ".join(analog_in) + "] [" + " ".join("d_" + n for n in analog_in) + "] to_logic")
-    lines.append("Alogic [" + " ".join("d_" + n for n in analog_in) + "] ["
-                 + " ".join("d_" + n for n in names("c", 7) + names("f", 32)) + "] kfc_logic")
-    controls = names("c", 7) + names("f", 32)
+    inputs = ["d_" + n for n in reversed(analog_in)]
+    controls = list(reversed(names("c", 7))) + list(reversed(names("f", 32)))
+    lines.append("Alogic [" + " ".join(inputs) + "] [" + " ".join("d_" + n for n in controls) + "] kfc_logic")
     lines.append("Aout [" + " ".join("d_" + n for n in controls) + "] [" + " ".join(controls) + "] to_analog")
     lines += [
         "",
@@ -117,10 +132,9 @@ def deck(header, netlist, vdd, wire, stop, ref_first=None, release=None, saves=(
         + " cmp_clk chop " + " ".join(names("q", 14)) + " div_clk clk_i clk_q cmp_i cmp_q kfc_analog",
         "",
         REF_DRIVER,
-        f".tran 1p {stop:.6e} 0 {STEP:.3e}",
         ".control",
         "set filetype=binary",
-        "run",
+        f"tran 1p {stop + STOP_PAD:.7e} 0 {STEP:.4e}",
         "write run.raw time " + " ".join(f"v({name})" for name in saves),
         "rusage totiter",
         ".endc",
@@ -153,19 +167,16 @@ def write_presets(folder, coarse, tune, alpha_mant=0, alpha_shift=0, rho_mant=0,
 # ------------------------------------------------------------------------------
 
 
-def free_run(context, coarse, fine, tag, with_ref_edge=False):
+def free_run(context, coarse, fine, tag):
     """Frequency of the loop deck held in reset at fixed codes, and its slot boundaries."""
     folder = context["dir"] / f"fit_c{coarse}_f{fine}{tag}"
     folder.mkdir(parents=True, exist_ok=True)
     write_presets(folder, coarse, fine)
-    ref_first = FIT_STOP - 0.3e-9 if with_ref_edge else None
     text = deck(context["header"], context["netlist"], context["vdd"], context["wire"], FIT_STOP,
-                ref_first=ref_first, saves=["refsrc", "ref"] + PHASES)
+                saves=PHASES)
     spice.run(text, folder, "fit")
     data = spice.read_raw(folder / "run.raw")
-    t = data["time"]
-    phases = [data[f"v({name})"] for name in PHASES]
-    boundaries, index = waveform.slot_edges(t, phases)
+    boundaries, index = phase_slots(data)
     settled = boundaries[boundaries >= FIT_SETTLE]
     periods = settled[8:] - settled[:-8]
     if periods.size < 40:
@@ -174,15 +185,7 @@ def free_run(context, coarse, fine, tag, with_ref_edge=False):
     drift = abs(periods[:half].mean() / periods[half:].mean() - 1)
     if drift > 200e-6:
         raise BenchError(f"{folder.name}: the period still moves by {drift * 1e6:.0f} ppm after settling")
-    result = dict(frequency=1 / periods.mean(), boundaries=boundaries, first_index=int(index[0]))
-    if with_ref_edge:
-        vdd = context["vdd"]
-        source = waveform.crossings(t, data["v(refsrc)"], vdd / 2, "rise")
-        arrival = waveform.crossings(t, data["v(ref)"], vdd / 2, "rise")
-        if source.size != 1 or arrival.size != 1:
-            raise BenchError("the reference driver's edge was not seen once")
-        result["driver_delay"] = float(arrival[0] - source[0])
-    return result
+    return dict(frequency=1 / periods.mean(), boundaries=boundaries, first_index=int(index[0]))
 
 
 def fit(context):
@@ -207,13 +210,12 @@ def fit(context):
     if not 4 <= base <= 27:
         raise BenchError(f"the nearest band needs fine code {estimate:.1f}, outside 4 to 28")
     with ThreadPoolExecutor(2) as pool:
-        low, high = pool.map(lambda fine: free_run(context, coarse, fine, "_edge", with_ref_edge=(fine == base)),
-                             [base, base + 1])
+        low, high = pool.map(lambda fine: free_run(context, coarse, fine, ""), [base, base + 1])
     step = low["frequency"] - high["frequency"]
     if step <= 0:
         raise BenchError("fine codes next to the preset do not lower the frequency")
     tune = base + (low["frequency"] - target) / step
-    return dict(coarse=coarse, tune=tune, base=base, kfine=kfine, step=step, start=low,
+    return dict(coarse=coarse, tune=tune, base=base, kfine=kfine, step=step,
                 f_base=low["frequency"], f_fit=low["frequency"] - (tune - base) * step,
                 table={f"{code},{fine}": value for (code, fine), value in table.items()} | {
                     f"{probe_code},16": value for probe_code, value in found.items()})
@@ -223,39 +225,58 @@ def fit(context):
 # ------------------------------------------------------------------------------
 
 
-def place_reference(fitted):
-    """First source edge such that the aligned edge lies START_SLOT into a slot.
-
-    Up to the reset release the loop run repeats the fit run at the base code.
-    After it the MASH dithers the fine bank around the fitted tune, so the phase
-    runs on at the fitted frequency.
-    """
-    start = fitted["start"]
-    boundaries, first_index = start["boundaries"], start["first_index"]
-    if not boundaries[0] < RESET_RELEASE < boundaries[-1]:
-        raise BenchError("the reset release lies outside the timed part of the fit run")
-    at_release = first_index + waveform.cycle_phase(boundaries, [RESET_RELEASE])[0]
-    first = REF_FIRST
-    aligned = first + SYNC_EDGES * TREF + start["driver_delay"] + TDC_DELAY
-    phase = at_release + 8 * fitted["f_fit"] * (aligned - RESET_RELEASE)
-    shift = (START_SLOT - (phase % 1.0)) % 1.0
-    return first + shift / (8 * fitted["f_fit"])
-
-
-def run_loop(context, fitted, gains):
-    folder = context["dir"] / "loop"
+def loop_deck(context, folder, fitted, gains, ref_first, stop):
     folder.mkdir(parents=True, exist_ok=True)
     write_presets(folder, fitted["coarse"], fitted["tune"], gains["alpha_mant"], gains["alpha_shift"],
                   gains["rho_mant"], gains["rho_shift"])
-    ref_first = place_reference(fitted)
-    stop = ref_first + (SYNC_EDGES + CYCLES + 1) * TREF
-    text = deck(context["header"], context["netlist"], context["vdd"], context["wire"], stop,
+    return deck(context["header"], context["netlist"], context["vdd"], context["wire"], stop,
                 ref_first=ref_first, release=RESET_RELEASE, saves=["ref"] + PHASES)
+
+
+def aligned_edge(rows):
+    """Index of the reference edge whose sample the loop aligned on (from 0)."""
+    starts = [row["n"] - 1 for row in rows if row["k"] == 0]
+    if len(starts) != 1:
+        raise BenchError("the logic never left reset, or left it twice")
+    return starts[0]
+
+
+def place_reference(context, fitted, gains):
+    """First source edge such that the aligned sample lies START_SLOT into a slot.
+
+    A short run of the loop deck up to the aligned edge gives the DCO phase
+    there. Nothing before that edge depends on the reference's timing but the
+    samplers' kickback, so moving the reference by less than a slot moves the
+    sample by exactly that much.
+    """
+    folder = context["dir"] / "place"
+    aligned_time = REF_FIRST + SYNC_EDGES * TREF
+    text = loop_deck(context, folder, fitted, gains, REF_FIRST, aligned_time + 0.3e-9)
+    log = spice.run(text, folder, "place")
+    rows = loop_metrics.parse_log(log)
+    if aligned_edge(rows) != SYNC_EDGES:
+        raise BenchError(f"the loop aligns on reference edge {aligned_edge(rows)}, not {SYNC_EDGES}")
+    data = spice.read_raw(folder / "run.raw")
+    edges = waveform.crossings(data["time"], data["v(ref)"], context["vdd"] / 2, "rise")
+    if edges.size != SYNC_EDGES + 1:
+        raise BenchError(f"the placement run saw {edges.size} reference edges")
+    boundaries, index = phase_slots(data)
+    phase = waveform.step_phase(boundaries, int(index[0]), [edges[-1] + TDC_DELAY])[0]
+    slot = (boundaries[-1] - boundaries[-9]) / 8
+    return REF_FIRST + ((START_SLOT - phase % 1.0) % 1.0) * slot
+
+
+def run_loop(context, fitted, gains):
+    ref_first = place_reference(context, fitted, gains)
+    folder = context["dir"] / "loop"
+    stop = ref_first + (SYNC_EDGES + CYCLES + REPORT_LAG) * TREF + 0.2e-9
+    text = loop_deck(context, folder, fitted, gains, ref_first, stop)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = spice.run(text, folder, "loop", minutes=90)
+    log = spice.run(text, folder, "loop", minutes=100)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return log, spice.read_raw(folder / "run.raw"), cpu, folder
+    return log, spice.read_raw(folder / "run.raw"), cpu
+
 
 # ------------------------------------------------------------------------------
 # Measurement
@@ -264,20 +285,18 @@ def run_loop(context, fitted, gains):
 
 def measure(context, fitted, gains, log, data):
     vdd = context["vdd"]
-    rows = [row for row in loop_metrics.parse_log(log) if row["k"] >= 0]
-    if len(rows) < CYCLES:
-        raise BenchError(f"the logic logged {len(rows)} loop cycles, not {CYCLES}")
-    rows = rows[:CYCLES]
-    if [row["k"] for row in rows] != list(range(CYCLES)):
-        raise BenchError("the logic's cycle numbers are not consecutive from 0")
+    every = loop_metrics.parse_log(log)
+    aligned = aligned_edge(every)
+    if aligned != SYNC_EDGES:
+        raise BenchError(f"the loop aligned on reference edge {aligned}, not {SYNC_EDGES}")
+    rows = [row for row in every if REPORT_LAG <= row["k"] < CYCLES + REPORT_LAG]
+    if [row["k"] - REPORT_LAG for row in rows] != list(range(CYCLES)):
+        raise BenchError(f"the logic did not log loop cycles 0 to {CYCLES - 1} in order")
 
     t = data["time"]
     ref_edges = waveform.crossings(t, data["v(ref)"], vdd / 2, "rise")
-    boundaries, first_index = waveform.slot_edges(t, [data[f"v({name})"] for name in PHASES])
+    boundaries, first_index = phase_slots(data)
     first_index = int(first_index[0])
-    aligned = rows[0]["n"] - 1
-    if aligned != SYNC_EDGES:
-        raise BenchError(f"the loop aligned on reference edge {aligned}, not {SYNC_EDGES}")
     edges = ref_edges[aligned:aligned + CYCLES + 1]
     if edges.size < CYCLES + 1:
         raise BenchError("the run ended before the last reference edge")
@@ -305,7 +324,7 @@ def measure(context, fitted, gains, log, data):
         "loop.settle_quarter_cycles": loop_metrics.settle_cycles(error_steps, 0.25, errors),
         "loop.count_errors": loop_metrics.count_errors(decoded, seen),
         "loop.filter_errors": loop_metrics.filter_errors(errors, tune, gains["alpha"], gains["rho"],
-                                                         fitted["tune"]),
+                                                         round(fitted["tune"] * 4096) / 4096),
         "loop.response_errors": loop_metrics.response_errors(errors, frequency, int(np.ceil(LOOP_DELAY))),
         "loop.start_error_deg": float(error_steps[0] * 45),
         "loop.first_error": int(errors[0]),
@@ -325,6 +344,7 @@ def measure(context, fitted, gains, log, data):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--fit-only", action="store_true", help="stop after the preset fit")
+    parser.add_argument("--preset", help="COARSE,TUNE,KFINE_HZ of an earlier fit, to skip it while designing")
     options = parser.parse_args()
     started = time.time()
     header, netlist = spice.signoff_inputs()
@@ -341,7 +361,11 @@ def main():
     driver = spice.transistor_count(text, "ref_inverter_small") + spice.transistor_count(text, "ref_inverter_large")
     print(f"loop.devices = {spice.transistor_count(text, 'kfc_analog') + driver}")
 
-    fitted = fit(context)
+    if options.preset:
+        coarse, tune, kfine = options.preset.split(",")
+        fitted = dict(coarse=int(coarse), tune=float(tune), kfine=float(kfine), f_fit=FCW * FREF)
+    else:
+        fitted = fit(context)
     gains = loop_gains.design(fitted["kfine"], FREF, LOOP_DELAY)
     print(f"loop.preset_coarse = {fitted['coarse']}")
     print(f"loop.preset_tune = {fitted['tune']:.4f}")
@@ -352,7 +376,7 @@ def main():
     if options.fit_only:
         return 0
 
-    log, data, cpu, run_folder = run_loop(context, fitted, gains)
+    log, data, cpu = run_loop(context, fitted, gains)
     figures, cycles = measure(context, fitted, gains, log, data)
     (folder / "loop_cycles.json").write_text(json.dumps(dict(
         corner=os.environ.get("SIGNOFF_CORNER", ""), fit={k: v for k, v in fitted.items() if k != "start"},

@@ -11,19 +11,20 @@ class MetricsError(ValueError):
     pass
 
 
-LINE = re.compile(r"^KFC n=(-?\d+) k=(-?\d+) phv=(-?\d+) phr=(-?\d+) e=(-?\d+) tw=(-?\d+) code=(-?\d+)\s*$")
+LINE = re.compile(r"KFC n=(-?\d+) k=(-?\d+) phv=(-?\d+) phr=(-?\d+) e=(-?\d+) tw=(-?\d+) code=(-?\d+)(?=\s|$)")
 FIELDS = ("n", "k", "phv", "phr", "e", "tw", "code")
 
 
 def parse_log(text):
-    """The logic's per-cycle lines; any line that starts KFC but does not parse fails."""
+    """The logic's per-cycle lines, wherever ngspice's progress output put them.
+
+    Every occurrence of 'KFC ' must parse, so a garbled line fails.
+    """
     rows = []
-    for line in text.splitlines():
-        if not line.startswith("KFC"):
-            continue
-        match = LINE.match(line.strip())
+    for start in [match.start() for match in re.finditer(r"KFC ", text)]:
+        match = LINE.match(text, start)
         if not match:
-            raise MetricsError(f"unreadable logic line: {line.strip()!r}")
+            raise MetricsError(f"unreadable logic line: {text[start:start + 80]!r}")
         rows.append(dict(zip(FIELDS, (int(value) for value in match.groups()))))
     if not rows:
         raise MetricsError("the logic printed no KFC line")
@@ -83,7 +84,7 @@ def filter_errors(errors, tune, alpha, rho, preset, lsb=2.0 ** -12):
     if errors.shape != tune.shape or errors.size == 0:
         raise MetricsError("phase errors and tuning words must be equal non-empty series")
     integrator = preset - rho * np.cumsum(errors)
-    expected = np.clip(integrator - alpha * errors, 0.0, 33.0 - lsb)
+    expected = np.clip(integrator - alpha * errors, 0.0, 32.0)
     return int(np.count_nonzero(np.abs(tune - expected) > 1.5 * lsb))
 
 

@@ -14,6 +14,11 @@ def test_parse_log_reads_every_field():
     assert rows == [dict(n=5, k=0, phv=100, phr=102, e=3, tw=65536, code=16)]
 
 
+def test_parse_log_reads_a_line_behind_progress_output():
+    rows = metrics.parse_log(" Reference value :  1.1e-08KFC n=4 k=-1 phv=0 phr=0 e=0 tw=67584 code=16\n")
+    assert rows[0]["n"] == 4 and rows[0]["tw"] == 67584
+
+
 def test_parse_log_refuses_a_garbled_line():
     with pytest.raises(metrics.MetricsError):
         metrics.parse_log("KFC n=5 k=0 phv=100 phr=1O2 e=3 tw=65536 code=16\n")

@@ -1,0 +1,396 @@
+# ------------------------------------------------------------------------------
+# dco.py   kfc_dco range, bands, fine step and start-up
+# ------------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
+import waveform  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Codes and limits
+# ------------------------------------------------------------------------------
+
+COARSE_BITS = 7
+FINE_CELLS  = 32
+COARSE_MAX  = 2 ** COARSE_BITS - 1
+FINE_LOW    = 4
+FINE_HIGH   = 28
+FINE_SEARCH = 16
+BAND_LOW    = 3.5
+BAND_HIGH   = 4.5
+KFINE_AT    = 4.0
+SPACING_TOL = 0.03
+
+STEP_PS       = 2
+SEARCH_CODES  = (0, 32, 64, 96, COARSE_MAX)
+SEARCH_MARGIN = 2
+SETTLE_CYCLES = 1.0
+TIMED_CYCLES  = 3
+SEGMENT_CYCLES = 4.2
+START_CYCLES  = 8
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Band measures
+# ------------------------------------------------------------------------------
+
+def band_table(points):
+    """Frequencies in GHz keyed (coarse, fine); rejects codes out of range and bad values."""
+    table = {}
+    for key, value in dict(points).items():
+        try:
+            coarse, fine = key
+        except (TypeError, ValueError):
+            raise MeasurementError(f"code {key!r} is not a (coarse, fine) pair") from None
+        if not (isinstance(coarse, int) and 0 <= coarse <= COARSE_MAX):
+            raise MeasurementError(f"coarse code {coarse!r} out of range")
+        if not (isinstance(fine, int) and 0 <= fine <= FINE_CELLS):
+            raise MeasurementError(f"fine code {fine!r} out of range")
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise MeasurementError(f"f({coarse}, {fine}) = {value!r} is not a frequency")
+        table[(coarse, fine)] = float(value)
+    return table
+
+
+def band(table, coarse):
+    """Top and bottom of one band, f(c, 4) and f(c, 28)."""
+    try:
+        top, bottom = table[(coarse, FINE_LOW)], table[(coarse, FINE_HIGH)]
+    except KeyError:
+        raise MeasurementError(f"band {coarse} lacks fine code {FINE_LOW} or {FINE_HIGH}") from None
+    if top <= bottom:
+        raise MeasurementError(f"band {coarse} does not fall with the fine code "
+                               f"({top:.4f} GHz at {FINE_LOW}, {bottom:.4f} GHz at {FINE_HIGH})")
+    return top, bottom
+
+
+def timed_bands(table):
+    return sorted({coarse for coarse, fine in table if fine in (FINE_LOW, FINE_HIGH)})
+
+
+def touching_bands(table, low=BAND_LOW, high=BAND_HIGH):
+    """Bands whose usable range meets low..high GHz."""
+    touching = []
+    for coarse in timed_bands(table):
+        top, bottom = band(table, coarse)
+        if top >= low and bottom <= high:
+            touching.append(coarse)
+    if not touching:
+        raise MeasurementError(f"no timed band reaches {low} to {high} GHz")
+    return touching
+
+
+def band_pairs(table, low=BAND_LOW, high=BAND_HIGH):
+    """Adjacent pairs (c, c+1) of which at least one band meets low..high GHz.
+
+    Both bands of every such pair must have been timed, so the timed set must
+    reach one band past the window on each side.
+    """
+    touching = touching_bands(table, low, high)
+    pairs = sorted({(c - 1, c) for c in touching if c > 0} |
+                   {(c, c + 1) for c in touching if c < COARSE_MAX})
+    timed = set(timed_bands(table))
+    missing = sorted({c for pair in pairs for c in pair} - timed)
+    if missing:
+        raise MeasurementError(f"bands {missing} next to the window were not timed")
+    return pairs
+
+
+def overlap(table, coarse):
+    """Overlap of bands c and c+1 as a share of band c."""
+    top, bottom = band(table, coarse)
+    lower_top, _ = band(table, coarse + 1)
+    return (lower_top - bottom) / (top - bottom)
+
+
+def coarse_step_codes(table, coarse):
+    """Step from band c to c+1 at fine code 4, in fine codes of band c."""
+    top, bottom = band(table, coarse)
+    lower_top, _ = band(table, coarse + 1)
+    return (top - lower_top) * (FINE_HIGH - FINE_LOW) / (top - bottom)
+
+
+def overlap_min_pct(table, low=BAND_LOW, high=BAND_HIGH):
+    return 100 * min(overlap(table, c) for c, _ in band_pairs(table, low, high))
+
+
+def step_max_codes(table, low=BAND_LOW, high=BAND_HIGH):
+    return max(coarse_step_codes(table, c) for c, _ in band_pairs(table, low, high))
+
+
+def kfine_mhz(table, target=KFINE_AT):
+    """Fine step of the timed band whose centre lies nearest the target, in MHz."""
+    bands = timed_bands(table)
+    if not bands:
+        raise MeasurementError("no band was timed")
+    centre = {c: sum(band(table, c)) / 2 for c in bands}
+    nearest = min(bands, key=lambda c: (abs(centre[c] - target), c))
+    top, bottom = band(table, nearest)
+    return 1000 * (top - bottom) / (FINE_HIGH - FINE_LOW)
+
+
+def select_bands(search, low=BAND_LOW, high=BAND_HIGH, margin=SEARCH_MARGIN):
+    """Coarse codes to time, from a search at one fine code.
+
+    The period is close to linear in the coarse code, so it is interpolated
+    between the searched codes. The window is widened by margin codes each way.
+    """
+    points = sorted((int(c), float(f)) for c, f in dict(search).items())
+    if len(points) < 2:
+        raise MeasurementError("the search needs two or more coarse codes")
+    codes = np.array([c for c, _ in points], dtype=float)
+    periods = np.array([1 / f if f > 0 and math.isfinite(f) else np.nan for _, f in points])
+    if np.any(~np.isfinite(periods)) or np.any(np.diff(periods) <= 0):
+        raise MeasurementError("the search frequencies must fall as the coarse code rises")
+    grid = np.arange(0, COARSE_MAX + 1)
+    period = np.interp(grid, codes, periods)
+    inside = grid[(period >= 1 / high) & (period <= 1 / low)]
+    if inside.size == 0:
+        if period[0] > 1 / low:
+            raise MeasurementError(f"every band runs below {low} GHz")
+        if period[-1] < 1 / high:
+            raise MeasurementError(f"every band runs above {high} GHz")
+        inside = grid[[int(np.argmin(np.abs(period - 2 / (low + high))))]]
+    first = max(0, int(inside[0]) - margin)
+    last = min(COARSE_MAX, int(inside[-1]) + margin)
+    return list(range(first, last + 1))
+
+
+def phase_spacing(edges, end):
+    """Spacing of each ph[k] after ph[k-1], in eighths of a period, over the last full period."""
+    if len(edges) != 8 or any(len(e) < 3 for e in edges):
+        raise MeasurementError("every phase needs three or more rising edges")
+    last = [e[e < end][-2] if np.sum(e < end) >= 2 else np.nan for e in edges]
+    period = edges[0][-1] - edges[0][-2]
+    spacing = []
+    for k in range(8):
+        start = last[(k - 1) % 8]
+        later = edges[k][edges[k] > start]
+        if not math.isfinite(start) or later.size == 0:
+            raise MeasurementError(f"ph{k} has no edge after ph{(k - 1) % 8}")
+        spacing.append((later[0] - start) / (period / 8))
+    return spacing
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def bit_source(name, node, levels, times, shift=0.0, edge=15e-12):
+    """A control bit held at 0 or vdd, switching with 15 ps edges at the segment bounds."""
+    if all(level == levels[0] for level in levels):
+        return f"{name} {node} 0 {'{vdd}' if levels[0] else 0}"
+    points = [f"0 {'{vdd}' if levels[0] else 0}"]
+    for start, before, after in zip(times[1:], levels[:-1], levels[1:]):
+        if before != after:
+            points.append(f"{start + shift:.12g} {'{vdd}' if before else 0}")
+            points.append(f"{start + shift + edge:.12g} {'{vdd}' if after else 0}")
+    return f"{name} {node} 0 PWL({' '.join(points)})"
+
+
+def deck(header, netlist, wire, segments, startup=False, probes=("ph0",), shift=0.0):
+    """One transient through a list of (coarse, fine, seconds) segments, cut to whole picoseconds."""
+    times = [0.0]
+    for _, _, length in segments:
+        times.append(round(times[-1] * 1e12 + max(1, round(length * 1e12))) * 1e-12)
+    lines = [f"* kfc_dco bench, {len(segments)} segments",
+             f".include {header}",
+             f".include {netlist}",
+             f".param wire={wire}",
+             ""]
+
+    if startup:
+        lines += ["VDD  vdd 0 PWL(0 0 200p {vdd})", "VEN  en vdd 0"]
+    else:
+        lines += ["VDD  vdd 0 {vdd}", "VEN  en 0 {vdd}"]
+    ports = " ".join([f"c{i}" for i in range(COARSE_BITS)] + [f"f{j}" for j in range(FINE_CELLS)] +
+                     [f"ph{k}" for k in range(8)])
+    lines.append(f"XDCO vdd 0 en {ports} kfc_dco")
+
+    for i in range(COARSE_BITS):
+        levels = [(coarse >> i) & 1 for coarse, _, _ in segments]
+        lines.append(bit_source(f"VC{i}", f"c{i}", levels, times, shift))
+    for j in range(FINE_CELLS):
+        levels = [int(j < fine) for _, fine, _ in segments]
+        lines.append(bit_source(f"VF{j}", f"f{j}", levels, times, shift))
+
+    lines.append("")
+    lines.append("* two sampler gates on every phase")
+    for k in range(8):
+        for gate in "ab":
+            lines.append(f"NS{k}{gate} 0 ph{k} 0 0 nmos_lvt l=20n nfin=2")
+    lines.append("* divider and I/Q buffer clock inputs")
+    for k, count in ((0, 2), (2, 1), (4, 1)):
+        for index in range(count):
+            tag = f"{k}{'ab'[index]}"
+            lines.append(f"NCP{tag} clk{tag} ph{k} vdd vdd pmos_lvt l=20n nfin=2")
+            lines.append(f"NCN{tag} clk{tag} ph{k} 0 0 nmos_lvt l=20n nfin=2")
+            lines.append(f"CCW{tag} clk{tag} 0 {{0.15f*wire*cspread}}")
+
+    # Without .ic the even ring would have to leave its metastable point first,
+    # which costs more simulated time than the measurement itself.
+    if not startup:
+        high = " ".join(f"v(xdco.ring{q})={{vdd}}" for q in (5, 6, 7))
+        low = " ".join(f"v(xdco.ring{q})=0" for q in (1, 2, 3))
+        lines.append(f".ic {high} {low} v(xdco.ring0)={{vdd/2}} v(xdco.ring4)={{vdd/2}}")
+    lines += ["",
+              ".options method=trap",
+              f".tran {STEP_PS}p {times[-1]:.12g} 0 {STEP_PS}p",
+              ".control",
+              "run",
+              f"write {{raw}} {' '.join(f'v({p})' for p in probes)}",
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines), times
+
+
+def simulate(folder, name, text, probes):
+    text = text.replace("{raw}", f"{name}.raw")
+    spice.run(text, folder, name)
+    data = spice.read_raw(Path(folder, f"{name}.raw"))
+    return data["time"], [data[f"v({p})"] for p in probes]
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def segment_frequencies(time, value, times, periods):
+    """Mean frequency in GHz over the timed part of each segment."""
+    level = (np.max(value) + np.min(value)) / 2
+    edges = waveform.crossings(time, value, level)
+    result = []
+    for start, end, period in zip(times[:-1], times[1:], periods):
+        inside = edges[(edges > start + SETTLE_CYCLES * period) & (edges < end)]
+        if inside.size < TIMED_CYCLES:
+            raise MeasurementError(f"too few edges between {start * 1e9:.2f} and {end * 1e9:.2f} ns")
+        result.append(waveform.frequency(inside) / 1e9)
+    return result
+
+
+def timed_run(setup, name, codes, periods):
+    header, netlist, wire, folder = setup
+    segments = [(c, f, SEGMENT_CYCLES * period)
+                for (c, f), period in zip(codes, periods)]
+    text, times = deck(header, netlist, wire, segments)
+    try:
+        time, (ph0,) = simulate(folder, name, text, ("ph0",))
+    except spice.SimulationError as error:
+        # ngspice has stopped with "timestep too small" on a code edge that fell a
+        # rounding error away from a time point, so the edges move by half a step once.
+        log = Path(folder, f"{name}.log")
+        if not log.is_file() or "timestep too small" not in log.read_text().lower():
+            raise
+        text, times = deck(header, netlist, wire, segments, shift=STEP_PS * 0.5e-12)
+        time, (ph0,) = simulate(folder, name, text, ("ph0",))
+    return dict(zip(codes, segment_frequencies(time, ph0, times, periods)))
+
+
+def startup_run(setup, name, coarse, fine, period):
+    header, netlist, wire, folder = setup
+    probes = tuple(f"ph{k}" for k in range(8))
+    length = 0.6e-9 + START_CYCLES * period
+    text, _ = deck(header, netlist, wire, [(coarse, fine, length)], startup=True, probes=probes)
+    time, values = simulate(folder, name, text, probes)
+    tail = time > time[-1] / 2
+    edges = [waveform.crossings(time, v, (np.max(v[tail]) + np.min(v[tail])) / 2) for v in values]
+    spacing = phase_spacing(edges, time[-1])
+    return all(abs(s - 1) <= SPACING_TOL for s in spacing), spacing
+
+
+def chunks(items, count):
+    size = math.ceil(len(items) / count)
+    return [items[i:i + size] for i in range(0, len(items), size)]
+
+
+def main():
+    parser = argparse.ArgumentParser(description="kfc_dco sign-off bench")
+    parser.add_argument("--jobs", type=int, default=4, help="ngspice processes at once")
+    jobs = max(1, min(4, parser.parse_args().jobs))
+
+    header, netlist = spice.signoff_inputs()
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise spice.SimulationError("SIGNOFF_DIR is not set")
+    folder = Path(folder).resolve()
+    wire = float(os.environ.get("SIGNOFF_WIRE", "1"))
+    setup = (header, netlist, f"{wire:g}", folder)
+
+    # search and the fast start-up
+    search_codes = [(0, 0)] + [(c, FINE_SEARCH) for c in SEARCH_CODES] + [(COARSE_MAX, FINE_CELLS)]
+    search_periods = [(1 + 3 * c / COARSE_MAX) / 7e9 for c, _ in search_codes]
+    with ThreadPoolExecutor(jobs) as pool:
+        search_job = pool.submit(timed_run, setup, "search", search_codes, search_periods)
+        fast_job = pool.submit(startup_run, setup, "startup_high", 0, 0, 1 / 4e9)
+        search = search_job.result()
+        f_max, f_min = search[(0, 0)], search[(COARSE_MAX, FINE_CELLS)]
+        slow_job = pool.submit(startup_run, setup, "startup_low", COARSE_MAX, FINE_CELLS, 1 / (f_min * 1e9))
+
+        # bands around the window at fine codes 4 and 28
+        known = [(c, 1 / search[(c, FINE_SEARCH)]) for c in SEARCH_CODES]
+        bands = select_bands({c: search[(c, FINE_SEARCH)] for c in SEARCH_CODES})
+        table = {}
+        for attempt in range(3):
+            codes = [(c, f) for c in bands for f in (FINE_LOW, FINE_HIGH)]
+            periods = [1.03e-9 * float(np.interp(c, *zip(*known))) for c, _ in codes]
+            parts = chunks(list(zip(codes, periods)), max(1, jobs - 1))
+            band_jobs = [pool.submit(timed_run, setup, f"bands{attempt}{index}",
+                                     [c for c, _ in part], [p for _, p in part])
+                         for index, part in enumerate(parts)]
+            for job in band_jobs:
+                table.update(job.result())
+            try:
+                band_pairs(band_table(table))
+                break
+            except MeasurementError:
+                if attempt == 2:
+                    raise
+            timed = timed_bands(table)
+            touching = touching_bands(band_table(table))
+            wanted = set(range(max(0, touching[0] - 1), min(COARSE_MAX, touching[-1] + 1) + 1))
+            bands = sorted(wanted - set(timed))
+        fast_ok, fast_spacing = fast_job.result()
+        slow_ok, slow_spacing = slow_job.result()
+
+    table = band_table(table)
+    figures = {
+        "dco.f_min_ghz":       f_min,
+        "dco.f_max_ghz":       f_max,
+        "dco.overlap_min_pct": overlap_min_pct(table),
+        "dco.step_max_codes":  step_max_codes(table),
+        "dco.kfine_mhz":       kfine_mhz(table),
+        "dco.startup_ok":      int(fast_ok and slow_ok),
+    }
+
+    lines = [f"{c:3d} {table[(c, FINE_LOW)]:.4f} {table[(c, FINE_HIGH)]:.4f}" for c in timed_bands(table)]
+    spacing = " ".join(f"{s:.3f}" for s in fast_spacing + slow_spacing)
+    Path(folder, "bands.txt").write_text(
+        f"# wire={wire:g}  coarse  f(c,{FINE_LOW})  f(c,{FINE_HIGH})  GHz\n" + "\n".join(lines) +
+        "\n# search " + " ".join(f"{c}/{f}:{v:.4f}" for (c, f), v in search.items()) +
+        f"\n# start-up spacing, all off then all on: {spacing}\n")
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} could not be measured")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, MeasurementError, waveform.WaveformError) as error:
+        print(f"dco bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,149 @@
+==================================
+kelforwardclock design review
+==================================
+
+1. Scope
+========
+
+The architecture was reviewed before any design work by reviewers who had
+only the requirements and the plan. They worked concrete cases through it and
+reported faults that they could show. A second reading of the plan added the
+cases C1 to C4. Each fault below names its failing case, its severity, the fix
+and the run or test that covers it. A test that is not built yet says so, and
+its row stands in signoff/pending.
+
+2. Findings
+===========
+
+The findings of the review are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - With e = PHR - PHV the loop reads zero across a whole 36 ps step, so
+       the ring wanders inside it (6.4 to 8.8 ps rms in two loop models).
+     - blocks jitter
+     - The error is taken in half steps, e = 2(PHR - PHV) - 1, so the loop
+       locks to a slot edge and the TDC acts as a bang-bang detector.
+     - The logic computes e this way and the loop bench checks every logged
+       tuning word against the filter with that e. The jitter estimate from
+       the quantized loop and the known-answer run without the half step
+       are not built yet (pending).
+   * - R2
+     - Chopped comparator decisions that must agree stall the duty trim 2 to
+       3% from 50% when the offset exceeds the residual error.
+     - blocks duty
+     - Two interleaved 6-bit searches, one straight and one swapped, and the
+       mean code is programmed. Trim range of +/-12%.
+     - kfc_dcd is built as a first cut. The trim logic, the logic bench case
+       with +/-30 mV offsets and the duty bench are not built yet (pending).
+   * - R3
+     - A stopped reference freezes lock, loss of lock and the bus, so the
+       alarm never reaches a status read.
+     - blocks the stopped-reference case
+     - The watchdog clears lock and sets the flags directly, and register
+       reads are combinational.
+     - Not built yet: the watchdog, the register block and the bring-up case
+       (pending).
+   * - R4
+     - A toggle-synchronised TW load tears a word that REF rewrites every
+       4 ns, moving the fine bank by up to 16 codes.
+     - breaks lock in silicon
+     - A four-entry FIFO with Gray pointers carries TW into the divided
+       domain.
+     - The FIFO is in the logic. Its read-age assertion runs in the logic's
+       Verilator testbench (tb/kfc_core_tb.sv) over FCW 14 to 18.
+   * - R5
+     - An FCW outside 14 to 18 locks, and 20 to 28 run the divided domain
+       above its 600 MHz timing.
+     - blocks the out-of-range case
+     - The sequencer rejects such an FCW at once.
+     - Not built yet: sequencer and bring-up cases (pending).
+   * - R6
+     - The band search judges at fine code 16 and can keep a band a whole
+       coarse step away, so the fine code pegs.
+     - blocks lock at the range ends
+     - The chosen band and its neighbour are counted and the nearer kept.
+       Band above is judged at code 0, fine 4 and band below at code 127,
+       fine 28.
+     - Not built yet: band search and its logic bench cases (pending).
+   * - R7
+     - 650 devices for 48 cycles at 1 ps take 31 minutes a corner.
+     - cuts the CI margin
+     - The loop deck stays under 500 devices and the bench fits only what
+       the presets need.
+     - The loop bench prints loop.devices and its CPU time at every corner
+       (section 3).
+   * - R8
+     - The benches' CPU budgets were too low for the TDC sweep and the trim.
+     - cuts the CI margin
+     - Budgets restated, seeds run in parallel, times recorded.
+     - Each built bench prints its CPU time. The tdc, iq, duty and power
+       benches are not built yet (pending).
+   * - R9
+     - A 16-cycle KFINE count with a 2-bit mantissa leaves the bandwidth
+       between 3.5 and 7.1 MHz.
+     - cuts the peaking margin
+     - 32-cycle counts at fine codes 4 and 28, 3-bit mantissas, gains set
+       on the discrete-time model with the measured delay.
+     - The loop bench sets its gains from the measured KFINE on the
+       discrete-time model (model/loop_gains.py). Calibration in the logic
+       and the bandwidth rows with forced counts are not built yet
+       (pending).
+   * - R10
+     - A 45 degree start decodes inside one step, so settling reads zero even
+       for a loop whose tuning word never reaches the fine bank.
+     - lock rows cannot fail
+     - The run starts 56 degrees behind the lock point, settling is taken
+       from the waveform phase at the samplers' instant, and the decoded
+       error must take both signs. Every logged tuning word must follow the
+       filter exactly and the DCO frequency must follow large errors.
+     - The loop bench (section 3). The run with the fine bank disconnected
+       is recorded in section 3.
+   * - R11
+     - Unequal loads on ph0 and ph2 lag I against Q by 1.5 to 5 ps.
+     - blocks I/Q spacing
+     - Every phase buffer carries the same clocked load, with dummy clock
+       inputs in the DCO.
+     - The DCO's dummies are in kfc_dco. The iq bench is not built yet
+       (pending).
+   * - C1
+     - A locked band absorbs only a few degrees of drift before the fine
+       code saturates and the search sweeps the forwarded clock.
+     - blocks the temperature range
+     - Band hopping with the integrator preload, and temperature and supply
+       ramps in the logic bench that must hold lock.
+     - Not built yet (pending).
+   * - C2
+     - Locked bandwidth and peaking follow the bang-bang gain, about four
+       times the linear one, so a linear model underestimates both.
+     - bandwidth and peaking rows
+     - Measure bandwidth and peaking with small phase modulation on the
+       quantized loop, and lower the gains once locked.
+     - Not built yet: the model bench (pending).
+   * - C3
+     - Two divided-clock counters with no defined alignment disagree by one
+       depending on whether div_clk starts high or low.
+     - lock fails
+     - One rising-edge counter and a copy of it taken on the falling edge.
+     - The logic uses one counter and its copy. The Verilator testbench
+       decodes every slot with div_clk starting high and starting low.
+   * - C4
+     - A one-step settling window lets a run that moved only 11 degrees pass.
+     - lock rows cannot fail
+     - The decoded error must take both signs before the run counts as
+       settled, and a project row holds the phase within a quarter step.
+     - The loop bench prints loop.settle_quarter_cycles (row
+       lock_quarter_step) beside loop.settle_cycles.
+
+3. Loop runs
+============
+
+The figures of the loop runs are filled in from the runs that made them.

@@ -1,0 +1,215 @@
+// -----------------------------------------------------------------------------
+// kfc_core.sv   ADPLL loop logic, reference and divided domains
+// -----------------------------------------------------------------------------
+
+module kfc_core (
+  input  logic               ref_clk,
+  input  logic               div_clk,
+  input  logic               rst_n,
+  input  logic [13:0]        tdc_q,
+  input  logic [5:0]         fcw,
+  input  logic [6:0]         preset_coarse,
+  input  logic [17:0]        preset_tune,
+  input  logic [2:0]         alpha_mant,
+  input  logic [3:0]         alpha_shift,
+  input  logic [2:0]         rho_mant,
+  input  logic [3:0]         rho_shift,
+  input  logic [3:0]         phase_offset,
+  output logic [6:0]         coarse,
+  output logic [31:0]        fine,
+  output logic signed [7:0]  phase_error,
+  output logic [17:0]        tune_word,
+  output logic [15:0]        phv,
+  output logic [15:0]        phr,
+  output logic [15:0]        cycle,
+  output logic [15:0]        bubbles,
+  output logic [5:0]         fine_code
+);
+
+  // rst_div_n is also the data input of the reference reset synchroniser,
+  // which orders the two releases.
+  /* verilator lint_off SYNCASYNCNET */
+  logic        rst_div_n;
+  /* verilator lint_on SYNCASYNCNET */
+  logic        rst_ref_n;
+  logic        div_running;
+
+  logic [9:0]  count_rise;
+  logic [9:0]  count_fall;
+  logic [9:0]  count_rise_sample;
+  logic [9:0]  count_fall_sample;
+  logic [13:0] tdc_sample;
+  logic        sampled;
+  logic        aligned;
+
+  logic [15:0] phase;
+  logic        bubble;
+  logic [15:0] target;
+  logic [15:0] difference;
+  logic signed [17:0] error_wide;
+  logic signed [7:0]  error_next;
+
+  logic [17:0] tune_next;
+  logic [17:0] tune;
+  logic        word_ready;
+  logic [17:0] word_data;
+  logic [17:0] word;
+  logic signed [3:0] offset;
+
+  assign coarse = preset_coarse;
+
+  // ---------------------------------------------------------------------------
+  // Resets
+  // ---------------------------------------------------------------------------
+
+  // The reference domain leaves reset after the divided domain, so the cycle
+  // counts are consistent by the first reference edge that is decoded.
+  kfc_reset_sync div_reset (
+    .clk        (div_clk),
+    .rst_n      (rst_n),
+    .release_n  (1'b1),
+    .sync_rst_n (rst_div_n)
+  );
+
+  kfc_reset_sync ref_reset (
+    .clk        (ref_clk),
+    .rst_n      (rst_n),
+    .release_n  (rst_div_n),
+    .sync_rst_n (rst_ref_n)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Phase sampling
+  // ---------------------------------------------------------------------------
+
+  kfc_cycle_counter cycle_counter (
+    .div_clk    (div_clk),
+    .rst_n      (rst_div_n),
+    .count_rise (count_rise),
+    .count_fall (count_fall)
+  );
+
+  // The TDC word is only valid while ref_clk is high.
+  always_ff @(negedge ref_clk or negedge rst_ref_n)
+    if (!rst_ref_n) tdc_sample <= '1;
+    else            tdc_sample <= tdc_q;
+
+  // Both counts cross without synchronisers. The decoder only uses the one
+  // that is at least 13 TDC steps from its update at this instant.
+  always_ff @(posedge ref_clk or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      count_rise_sample <= '0;
+      count_fall_sample <= '0;
+    end else begin
+      count_rise_sample <= count_rise;
+      count_fall_sample <= count_fall;
+    end
+
+  kfc_phase_decoder phase_decoder (
+    .tdc        (tdc_sample),
+    .count_rise (count_rise_sample),
+    .count_fall (count_fall_sample),
+    .phase      (phase),
+    .bubble     (bubble)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Reference phase and error
+  // ---------------------------------------------------------------------------
+
+  assign target     = aligned ? phr + {7'd0, fcw, 3'd0} : phase + {12'd0, phase_offset};
+  assign difference = target - phase;
+  assign error_wide = {difference[15], difference, 1'b1} - 18'sd2;
+  assign error_next = error_wide > 127  ? 8'sd127  :
+                      error_wide < -128 ? -8'sd128 : error_wide[7:0];
+
+  // Timing: the path from tdc_sample through the decoder and the filter to
+  // these registers is half a reference period.
+  always_ff @(posedge ref_clk or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      sampled     <= 1'b0;
+      aligned     <= 1'b0;
+      phv         <= '0;
+      phr         <= '0;
+      phase_error <= '0;
+      cycle       <= '0;
+      bubbles     <= '0;
+    end else begin
+      sampled <= 1'b1;
+      cycle   <= cycle + 16'd1;
+      if (sampled) begin
+        aligned     <= 1'b1;
+        phv         <= phase;
+        phr         <= target;
+        phase_error <= error_next;
+        if (bubble && bubbles != '1)
+          bubbles <= bubbles + 16'd1;
+      end
+    end
+
+  // ---------------------------------------------------------------------------
+  // Loop filter
+  // ---------------------------------------------------------------------------
+
+  kfc_loop_filter loop_filter (
+    .ref_clk     (ref_clk),
+    .update      (sampled),
+    .error       (error_next),
+    .preset_tune (preset_tune),
+    .alpha_mant  (alpha_mant),
+    .alpha_shift (alpha_shift),
+    .rho_mant    (rho_mant),
+    .rho_shift   (rho_shift),
+    .tune_next   (tune_next),
+    .tune        (tune)
+  );
+
+  assign tune_word = rst_ref_n ? tune : preset_tune;
+
+  // ---------------------------------------------------------------------------
+  // Crossing to the divided domain
+  // ---------------------------------------------------------------------------
+
+  kfc_tune_fifo tune_fifo (
+    .write_clk   (ref_clk),
+    .write_rst_n (rst_ref_n),
+    .write       (sampled),
+    .write_data  (tune_next),
+    .read_clk    (div_clk),
+    .read_rst_n  (rst_div_n),
+    .read        (word_ready),
+    .read_data   (word_data)
+  );
+
+  always_ff @(posedge div_clk or negedge rst_div_n)
+    if (!rst_div_n) div_running <= 1'b0;
+    else            div_running <= 1'b1;
+
+  // The last word is kept while the FIFO is empty.
+  always_ff @(posedge div_clk)
+    if (!div_running)    word <= preset_tune;
+    else if (word_ready) word <= word_data;
+
+  // ---------------------------------------------------------------------------
+  // Fine bank
+  // ---------------------------------------------------------------------------
+
+  kfc_mash mash (
+    .clk      (div_clk),
+    .rst_n    (rst_div_n),
+    .fraction (word[11:0]),
+    .offset   (offset)
+  );
+
+  kfc_fine_encoder fine_encoder (
+    .clk          (div_clk),
+    .rst_n        (rst_div_n),
+    .hold         (!div_running),
+    .integer_code (word[17:12]),
+    .offset       (offset),
+    .preset_code  (preset_tune[17:12]),
+    .code         (fine_code),
+    .fine         (fine)
+  );
+
+endmodule

@@ -1,0 +1,23 @@
+// -----------------------------------------------------------------------------
+// kfc_reset_sync.sv   two-flop reset release synchroniser
+// -----------------------------------------------------------------------------
+
+module kfc_reset_sync (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic release_n,
+  output logic sync_rst_n
+);
+
+  logic stage;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      stage      <= 1'b0;
+      sync_rst_n <= 1'b0;
+    end else begin
+      stage      <= release_n;
+      sync_rst_n <= stage;
+    end
+
+endmodule

@@ -1,0 +1,74 @@
+# kelforwardclock
+
+kelforwardclock is an integer-N, phase-domain all-digital PLL on ASAP7
+low-threshold FinFETs. It multiplies a 250 MHz reference by an integer
+frequency control word (FCW) of 14 to 18 and drives the 3.5 to 4.5 GHz
+quadrature forwarded clock of a die-to-die link. The supply is 0.7 V ±5% and
+the range −40 to 110 °C. Phase is counted in eighths of a DCO period, and the
+fine bank of the ring DCO is dithered by a MASH 1-1-1 clocked at fRF/8. The
+design is pre-layout: the analog blocks are hand-written SPICE on the kit's
+predictive models, and the loop logic is synthesisable SystemVerilog
+co-simulated with the transistors through ngspice's d_cosim and Verilator.
+
+## 1. Block diagram
+
+```
+             +------------------------------ kfc_analog (transistors) ---------------------------+
+ REF ------->| kfc_tdc <-- ph[7:0] -- kfc_dco --> ph0, ph2 --> kfc_iqbuf --> CLK_I, CLK_Q ------->|
+ 250 MHz     |   ^  |                  ^    ^      |  ph0, ph4          |                         |
+             |   |  |    st[2:0], sr[2:0]   |      +--> kfc_div8 --+    +--> kfc_dcd --> cmp_i/q   |
+             +---|--|------------------|----|----------------------|-----------------------|-----+
+                 |  | q[13:0]          |    | c[6:0], f[31:0]      | div_clk (fRF/8)       |
+                 |  v                  |    |                      v                       v
+             +--------------------------------- kfc_core (SystemVerilog) -----------------------+
+             | reference domain, 250 MHz: phase decoder, reference accumulator, P+I filter     |
+             | divided domain, fRF/8: FIFO read, MASH 1-1-1, fine-bank encoder, cycle counter   |
+             +----------------------------------------------------------------------------------+
+```
+
+The blocks are listed in the following table.
+
+| block     | file                 | contents                                                            |
+|-----------|----------------------|---------------------------------------------------------------------|
+| kfc_dco   | analog/kfc_dco.sp    | four-stage pseudo-differential ring, 7-bit coarse and 32-cell fine bank, eight phase buffers |
+| kfc_div8  | analog/kfc_div8.sp   | three TSPC toggle stages from ph0, state retimed on ph4             |
+| kfc_tdc   | analog/kfc_tdc.sp    | 14 StrongARM samplers on REF: eight phases and the divider state    |
+| kfc_iqbuf | analog/kfc_iqbuf.sp  | two inverter chains with 6-bit duty trim, pad-driver input copies   |
+| kfc_dcd   | analog/kfc_dcd.sp    | RC duty detector into a chopped StrongARM comparator                |
+| kfc_core  | rtl/                 | loop logic                                                          |
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Use
+
+Two commands serve day to day:
+
+| command     | what it does                                                                       |
+|-------------|------------------------------------------------------------------------------------|
+| `make lock` | runs the closed loop on transistors at the typical corner and writes doc/plots/lock_tt.png |
+| `make test` | builds everything from source, runs the project's tests, then `signoff run` on each configuration in signoff/, as CI does |
+
+The project needs these tools on the PATH: ngspice 45 with d_cosim and its
+vlnggen script, Verilator, Python 3 with NumPy, Matplotlib and pytest, GNU
+make, and `signoff`, the sign-off command of this machine. `signoff` judges
+every row of the specification from the project's benches. Its last line is
+the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list, signoff/pending, which CI
+prints.
+
+The ASAP7 kit is read from $PDK_ROOT (/opt/pdk/asap7).
+
+## 4. Layout of the repository
+
+| folder    | contents                                                  |
+|-----------|-----------------------------------------------------------|
+| analog/   | one SPICE subcircuit a block, and kfc_analog.sp above them |
+| rtl/      | the loop logic                                            |
+| tb/       | the co-simulation wrapper and the logic's testbench       |
+| benches/  | sign-off and development benches and their measurement code |
+| model/    | the discrete-time loop model                              |
+| signoff/  | the configuration, the locked limits and the pending list |
+| doc/      | design review, failure notes and plots                    |
+| tests/    | tests of the measurement code                             |
