@@ -7,12 +7,15 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 RTL      := $(wildcard rtl/*.sv)
+TB_MODEL := tb/kfc_dco_model.sv tb/kfc_div8_model.sv tb/kfc_tdc_model.sv tb/kfc_loop_harness.sv \
+            tb/kfc_gain_check.sv tb/kfc_mash_check.sv tb/kfc_core_tb.sv
+LOGIC_TB := build/tb/kfc_core_tb
 COSIM    := build/cosim/kfc_cosim.so
 LOCK_RUN := build/signoff/kelforwardclock.sim.loop/spec/loop/tt
 
-.PHONY: all cosim test unit signoff lock clean
+.PHONY: all cosim tb test unit signoff lock clean
 
-all: cosim
+all: cosim tb
 
 # ------------------------------------------------------------------------------
 # Logic for d_cosim
@@ -31,12 +34,25 @@ $(COSIM): $(RTL) tb/kfc_cosim.sv
 	mv build/cosim/.so $@
 
 # ------------------------------------------------------------------------------
+# Logic testbench on behavioural stand-ins
+# ------------------------------------------------------------------------------
+
+tb: $(LOGIC_TB)
+
+$(LOGIC_TB): $(RTL) $(TB_MODEL)
+	mkdir -p build/tb
+	verilator --binary --timing -j 2 --timescale 1ps/1fs --top-module kfc_core_tb \
+	    --Mdir build/tb/obj -o kfc_core_tb $(RTL) $(TB_MODEL) > build/tb/verilator.log 2>&1 \
+	    || { cat build/tb/verilator.log; exit 1; }
+	cp build/tb/obj/kfc_core_tb $@
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
 test: all unit signoff
 
-unit:
+unit: tb
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff: all

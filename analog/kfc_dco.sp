@@ -137,62 +137,64 @@ CWD7b   dummy7b  vss      {0.15f*wire*cspread}
 * ------------------------------------------------------------------------------
 * The switch nodes of the banks sit at vbias, about a third of vdd. An open
 * switch then stays off over its full swing and a closed one keeps its drive.
+* Starting the ring lifts every switch node through the bank capacitors, so
+* the cell resistors return them in about 1 ns and the divider is stiff.
 RB1     vdd      vbias    {53.6k*rspread}
 RB2     vbias    vss      {26.4k*rspread}
 CB      vbias    vss      {100f*cspread}
 CWBIAS  vbias    vss      {0.15f*wire*cspread}
 
 * coarse bank, binary
-XC0    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 c0   vbias vss kfc_dco_cell cap=2.2f fins=3
-XC1    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 c1   vbias vss kfc_dco_cell cap=4.4f fins=6
-XC2    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 c2   vbias vss kfc_dco_cell cap=8.8f fins=12
-XC3    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 c3   vbias vss kfc_dco_cell cap=17.6f fins=24
-XC4    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 c4   vbias vss kfc_dco_cell cap=35.2f fins=48
-XC5    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 c5   vbias vss kfc_dco_cell cap=70.4f fins=96
-XC6    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 c6   vbias vss kfc_dco_cell cap=140.8f fins=192
+XC0    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 c0   vbias vss kfc_dco_coarse cap=2.732f fins=3
+XC1    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 c1   vbias vss kfc_dco_coarse cap=5.17f fins=6
+XC2    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 c2   vbias vss kfc_dco_coarse cap=10.15f fins=12
+XC3    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 c3   vbias vss kfc_dco_coarse cap=20.11f fins=24
+XC4    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 c4   vbias vss kfc_dco_coarse cap=40.12f fins=48
+XC5    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 c5   vbias vss kfc_dco_coarse cap=80.07f fins=96
+XC6    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 c6   vbias vss kfc_dco_coarse cap=160f fins=192
 
 * fine bank, unit cells
-XF0    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f0   vbias vss kfc_dco_cell cap=0.34f fins=1
-XF1    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f1   vbias vss kfc_dco_cell cap=0.34f fins=1
-XF2    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f2   vbias vss kfc_dco_cell cap=0.34f fins=1
-XF3    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f3   vbias vss kfc_dco_cell cap=0.34f fins=1
-XF4    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f4   vbias vss kfc_dco_cell cap=0.34f fins=1
-XF5    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f5   vbias vss kfc_dco_cell cap=0.34f fins=1
-XF6    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f6   vbias vss kfc_dco_cell cap=0.34f fins=1
-XF7    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f7   vbias vss kfc_dco_cell cap=0.34f fins=1
-XF8    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f8   vbias vss kfc_dco_cell cap=0.34f fins=1
-XF9    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f9   vbias vss kfc_dco_cell cap=0.34f fins=1
-XF10   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f10  vbias vss kfc_dco_cell cap=0.34f fins=1
-XF11   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f11  vbias vss kfc_dco_cell cap=0.34f fins=1
-XF12   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f12  vbias vss kfc_dco_cell cap=0.34f fins=1
-XF13   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f13  vbias vss kfc_dco_cell cap=0.34f fins=1
-XF14   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f14  vbias vss kfc_dco_cell cap=0.34f fins=1
-XF15   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f15  vbias vss kfc_dco_cell cap=0.34f fins=1
-XF16   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f16  vbias vss kfc_dco_cell cap=0.34f fins=1
-XF17   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f17  vbias vss kfc_dco_cell cap=0.34f fins=1
-XF18   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f18  vbias vss kfc_dco_cell cap=0.34f fins=1
-XF19   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f19  vbias vss kfc_dco_cell cap=0.34f fins=1
-XF20   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f20  vbias vss kfc_dco_cell cap=0.34f fins=1
-XF21   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f21  vbias vss kfc_dco_cell cap=0.34f fins=1
-XF22   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f22  vbias vss kfc_dco_cell cap=0.34f fins=1
-XF23   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f23  vbias vss kfc_dco_cell cap=0.34f fins=1
-XF24   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f24  vbias vss kfc_dco_cell cap=0.34f fins=1
-XF25   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f25  vbias vss kfc_dco_cell cap=0.34f fins=1
-XF26   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f26  vbias vss kfc_dco_cell cap=0.34f fins=1
-XF27   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f27  vbias vss kfc_dco_cell cap=0.34f fins=1
-XF28   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f28  vbias vss kfc_dco_cell cap=0.34f fins=1
-XF29   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f29  vbias vss kfc_dco_cell cap=0.34f fins=1
-XF30   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f30  vbias vss kfc_dco_cell cap=0.34f fins=1
-XF31   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f31  vbias vss kfc_dco_cell cap=0.34f fins=1
+XF0    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f0   vbias vss kfc_dco_fine
+XF1    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f1   vbias vss kfc_dco_fine
+XF2    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f2   vbias vss kfc_dco_fine
+XF3    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f3   vbias vss kfc_dco_fine
+XF4    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f4   vbias vss kfc_dco_fine
+XF5    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f5   vbias vss kfc_dco_fine
+XF6    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f6   vbias vss kfc_dco_fine
+XF7    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f7   vbias vss kfc_dco_fine
+XF8    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f8   vbias vss kfc_dco_fine
+XF9    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f9   vbias vss kfc_dco_fine
+XF10   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f10  vbias vss kfc_dco_fine
+XF11   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f11  vbias vss kfc_dco_fine
+XF12   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f12  vbias vss kfc_dco_fine
+XF13   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f13  vbias vss kfc_dco_fine
+XF14   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f14  vbias vss kfc_dco_fine
+XF15   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f15  vbias vss kfc_dco_fine
+XF16   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f16  vbias vss kfc_dco_fine
+XF17   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f17  vbias vss kfc_dco_fine
+XF18   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f18  vbias vss kfc_dco_fine
+XF19   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f19  vbias vss kfc_dco_fine
+XF20   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f20  vbias vss kfc_dco_fine
+XF21   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f21  vbias vss kfc_dco_fine
+XF22   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f22  vbias vss kfc_dco_fine
+XF23   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f23  vbias vss kfc_dco_fine
+XF24   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f24  vbias vss kfc_dco_fine
+XF25   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f25  vbias vss kfc_dco_fine
+XF26   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f26  vbias vss kfc_dco_fine
+XF27   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f27  vbias vss kfc_dco_fine
+XF28   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f28  vbias vss kfc_dco_fine
+XF29   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f29  vbias vss kfc_dco_fine
+XF30   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f30  vbias vss kfc_dco_fine
+XF31   ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 f31  vbias vss kfc_dco_fine
 
 .ends kfc_dco
 
 * ------------------------------------------------------------------------------
-* Bank cell
+* Bank cells
 * ------------------------------------------------------------------------------
 * One switch per stage pair closes a capacitor from each node of the pair onto
 * a common point, which is a virtual ground for the antiphase taps.
-.subckt kfc_dco_cell ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 ctl vbias vss
+.subckt kfc_dco_coarse ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 ctl vbias vss
 + cap=1f fins=1
 * switch fins follow the capacitor, for the same time constant
 NS0     mid0     ctl      mid4   vss   nmos_lvt  l=20n  nfin={fins}
@@ -207,14 +209,14 @@ C4      ring4    mid4     {cap*cspread}
 C5      ring5    mid5     {cap*cspread}
 C6      ring6    mid6     {cap*cspread}
 C7      ring7    mid7     {cap*cspread}
-R0      mid0     vbias    {2meg*rspread*0.34f/cap}
-R1      mid1     vbias    {2meg*rspread*0.34f/cap}
-R2      mid2     vbias    {2meg*rspread*0.34f/cap}
-R3      mid3     vbias    {2meg*rspread*0.34f/cap}
-R4      mid4     vbias    {2meg*rspread*0.34f/cap}
-R5      mid5     vbias    {2meg*rspread*0.34f/cap}
-R6      mid6     vbias    {2meg*rspread*0.34f/cap}
-R7      mid7     vbias    {2meg*rspread*0.34f/cap}
+R0      mid0     vbias    {1n/cap*rspread}
+R1      mid1     vbias    {1n/cap*rspread}
+R2      mid2     vbias    {1n/cap*rspread}
+R3      mid3     vbias    {1n/cap*rspread}
+R4      mid4     vbias    {1n/cap*rspread}
+R5      mid5     vbias    {1n/cap*rspread}
+R6      mid6     vbias    {1n/cap*rspread}
+R7      mid7     vbias    {1n/cap*rspread}
 CW0     mid0     vss      {0.15f*wire*cspread}
 CW1     mid1     vss      {0.15f*wire*cspread}
 CW2     mid2     vss      {0.15f*wire*cspread}
@@ -223,4 +225,45 @@ CW4     mid4     vss      {0.15f*wire*cspread}
 CW5     mid5     vss      {0.15f*wire*cspread}
 CW6     mid6     vss      {0.15f*wire*cspread}
 CW7     mid7     vss      {0.15f*wire*cspread}
-.ends kfc_dco_cell
+.ends kfc_dco_coarse
+
+* The fine cell switches a larger capacitor against a fixed load on each
+* switch node. Its step then depends less on the wire load of those nodes.
+.subckt kfc_dco_fine ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 ctl vbias vss
+NS0     mid0     ctl      mid4   vss   nmos_lvt  l=20n  nfin=2    $ short against the capacitor
+NS1     mid1     ctl      mid5   vss   nmos_lvt  l=20n  nfin=2
+NS2     mid2     ctl      mid6   vss   nmos_lvt  l=20n  nfin=2
+NS3     mid3     ctl      mid7   vss   nmos_lvt  l=20n  nfin=2
+C0      ring0    mid0     {0.6f*cspread}
+C1      ring1    mid1     {0.6f*cspread}
+C2      ring2    mid2     {0.6f*cspread}
+C3      ring3    mid3     {0.6f*cspread}
+C4      ring4    mid4     {0.6f*cspread}
+C5      ring5    mid5     {0.6f*cspread}
+C6      ring6    mid6     {0.6f*cspread}
+C7      ring7    mid7     {0.6f*cspread}
+CL0     mid0     vss      {1f*cspread}
+CL1     mid1     vss      {1f*cspread}
+CL2     mid2     vss      {1f*cspread}
+CL3     mid3     vss      {1f*cspread}
+CL4     mid4     vss      {1f*cspread}
+CL5     mid5     vss      {1f*cspread}
+CL6     mid6     vss      {1f*cspread}
+CL7     mid7     vss      {1f*cspread}
+R0      mid0     vbias    {1.67meg*rspread}
+R1      mid1     vbias    {1.67meg*rspread}
+R2      mid2     vbias    {1.67meg*rspread}
+R3      mid3     vbias    {1.67meg*rspread}
+R4      mid4     vbias    {1.67meg*rspread}
+R5      mid5     vbias    {1.67meg*rspread}
+R6      mid6     vbias    {1.67meg*rspread}
+R7      mid7     vbias    {1.67meg*rspread}
+CW0     mid0     vss      {0.15f*wire*cspread}
+CW1     mid1     vss      {0.15f*wire*cspread}
+CW2     mid2     vss      {0.15f*wire*cspread}
+CW3     mid3     vss      {0.15f*wire*cspread}
+CW4     mid4     vss      {0.15f*wire*cspread}
+CW5     mid5     vss      {0.15f*wire*cspread}
+CW6     mid6     vss      {0.15f*wire*cspread}
+CW7     mid7     vss      {0.15f*wire*cspread}
+.ends kfc_dco_fine

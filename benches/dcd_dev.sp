@@ -3,8 +3,8 @@
 * dcd_dev.sp   duty error, settling and power of kfc_dcd
 * ------------------------------------------------------------------------------
 
-.include /work/runs/dev/tt.sp
-.include /work/main/analog/kfc_dcd.sp
+.include corners/tt.sp
+.include ../analog/kfc_dcd.sp
 
 * ------------------------------------------------------------------------------
 * Parameters

@@ -30,13 +30,14 @@ BAND_HIGH   = 4.5
 KFINE_AT    = 4.0
 SPACING_TOL = 0.03
 
-STEP_PS       = 2
-SEARCH_CODES  = (0, 32, 64, 96, COARSE_MAX)
-SEARCH_MARGIN = 2
-SETTLE_CYCLES = 1.0
-TIMED_CYCLES  = 3
-SEGMENT_CYCLES = 4.2
-START_CYCLES  = 8
+STEP_PS        = 2
+SEARCH_CODES   = (0, 32, 64, 96, COARSE_MAX)
+SEARCH_MARGIN  = 2
+LEAD_CYCLES    = 3
+SEGMENT_CYCLES = 3.4
+SETTLE_CYCLES  = 0.8
+TIMED_EDGES    = 2
+START_CYCLES   = 8
 
 
 class MeasurementError(ValueError):
@@ -189,19 +190,19 @@ def phase_spacing(edges, end):
 # Decks
 # ------------------------------------------------------------------------------
 
-def bit_source(name, node, levels, times, shift=0.0, edge=15e-12):
+def bit_source(name, node, levels, times, edge=15e-12):
     """A control bit held at 0 or vdd, switching with 15 ps edges at the segment bounds."""
     if all(level == levels[0] for level in levels):
-        return f"{name} {node} 0 {'{vdd}' if levels[0] else 0}"
+        return f"{name} {node}_drive 0 {'{vdd}' if levels[0] else 0}"
     points = [f"0 {'{vdd}' if levels[0] else 0}"]
     for start, before, after in zip(times[1:], levels[:-1], levels[1:]):
         if before != after:
-            points.append(f"{start + shift:.12g} {'{vdd}' if before else 0}")
-            points.append(f"{start + shift + edge:.12g} {'{vdd}' if after else 0}")
-    return f"{name} {node} 0 PWL({' '.join(points)})"
+            points.append(f"{start:.12g} {'{vdd}' if before else 0}")
+            points.append(f"{start + edge:.12g} {'{vdd}' if after else 0}")
+    return f"{name} {node}_drive 0 PWL({' '.join(points)})"
 
 
-def deck(header, netlist, wire, segments, startup=False, probes=("ph0",), shift=0.0):
+def deck(header, netlist, wire, segments, startup=False, probes=("ph0",)):
     """One transient through a list of (coarse, fine, seconds) segments, cut to whole picoseconds."""
     times = [0.0]
     for _, _, length in segments:
@@ -213,19 +214,24 @@ def deck(header, netlist, wire, segments, startup=False, probes=("ph0",), shift=
              ""]
 
     if startup:
-        lines += ["VDD  vdd 0 PWL(0 0 200p {vdd})", "VEN  en vdd 0"]
+        lines += ["VDD  vdd 0 PWL(0 0 200p {vdd})", "VEN  en_drive vdd 0"]
     else:
-        lines += ["VDD  vdd 0 {vdd}", "VEN  en 0 {vdd}"]
+        lines += ["VDD  vdd 0 {vdd}", "VEN  en_drive 0 {vdd}"]
     ports = " ".join([f"c{i}" for i in range(COARSE_BITS)] + [f"f{j}" for j in range(FINE_CELLS)] +
                      [f"ph{k}" for k in range(8)])
     lines.append(f"XDCO vdd 0 en {ports} kfc_dco")
 
+    # Every control source drives through 100 ohm. Tied straight to the gates,
+    # their near-zero branch currents stalled ngspice with "timestep too small".
     for i in range(COARSE_BITS):
         levels = [(coarse >> i) & 1 for coarse, _, _ in segments]
-        lines.append(bit_source(f"VC{i}", f"c{i}", levels, times, shift))
+        lines.append(bit_source(f"VC{i}", f"c{i}", levels, times))
     for j in range(FINE_CELLS):
         levels = [int(j < fine) for _, fine, _ in segments]
-        lines.append(bit_source(f"VF{j}", f"f{j}", levels, times, shift))
+        lines.append(bit_source(f"VF{j}", f"f{j}", levels, times))
+    controls = ["en"] + [f"c{i}" for i in range(COARSE_BITS)] + [f"f{j}" for j in range(FINE_CELLS)]
+    for node in controls:
+        lines.append(f"RD{node} {node}_drive {node} 100")
 
     lines.append("")
     lines.append("* two sampler gates on every phase")
@@ -276,28 +282,25 @@ def segment_frequencies(time, value, times, periods):
     result = []
     for start, end, period in zip(times[:-1], times[1:], periods):
         inside = edges[(edges > start + SETTLE_CYCLES * period) & (edges < end)]
-        if inside.size < TIMED_CYCLES:
+        if inside.size < TIMED_EDGES:
             raise MeasurementError(f"too few edges between {start * 1e9:.2f} and {end * 1e9:.2f} ns")
         result.append(waveform.frequency(inside) / 1e9)
     return result
 
 
 def timed_run(setup, name, codes, periods):
+    """Frequencies in GHz of a list of codes, timed one after another in one transient.
+
+    A lead segment at the first code lets the ring settle from its .ic, which
+    takes longer than the settling after a code step.
+    """
     header, netlist, wire, folder = setup
-    segments = [(c, f, SEGMENT_CYCLES * period)
-                for (c, f), period in zip(codes, periods)]
+    segments = [(*codes[0], LEAD_CYCLES * periods[0])]
+    segments += [(c, f, SEGMENT_CYCLES * period) for (c, f), period in zip(codes, periods)]
     text, times = deck(header, netlist, wire, segments)
-    try:
-        time, (ph0,) = simulate(folder, name, text, ("ph0",))
-    except spice.SimulationError as error:
-        # ngspice has stopped with "timestep too small" on a code edge that fell a
-        # rounding error away from a time point, so the edges move by half a step once.
-        log = Path(folder, f"{name}.log")
-        if not log.is_file() or "timestep too small" not in log.read_text().lower():
-            raise
-        text, times = deck(header, netlist, wire, segments, shift=STEP_PS * 0.5e-12)
-        time, (ph0,) = simulate(folder, name, text, ("ph0",))
-    return dict(zip(codes, segment_frequencies(time, ph0, times, periods)))
+    time, (ph0,) = simulate(folder, name, text, ("ph0",))
+    found = segment_frequencies(time, ph0, times, [periods[0]] + list(periods))
+    return dict(zip(codes, found[1:]))
 
 
 def startup_run(setup, name, coarse, fine, period):
@@ -330,9 +333,10 @@ def main():
     wire = float(os.environ.get("SIGNOFF_WIRE", "1"))
     setup = (header, netlist, f"{wire:g}", folder)
 
-    # search and the fast start-up
+    # coarse search and the all-off start-up
     search_codes = [(0, 0)] + [(c, FINE_SEARCH) for c in SEARCH_CODES] + [(COARSE_MAX, FINE_CELLS)]
-    search_periods = [(1 + 3 * c / COARSE_MAX) / 7e9 for c, _ in search_codes]
+    # period guesses on the slow side, so that every segment holds enough edges
+    search_periods = [(1 + 4 * c / COARSE_MAX) / 5e9 for c, _ in search_codes]
     with ThreadPoolExecutor(jobs) as pool:
         search_job = pool.submit(timed_run, setup, "search", search_codes, search_periods)
         fast_job = pool.submit(startup_run, setup, "startup_high", 0, 0, 1 / 4e9)
@@ -363,6 +367,8 @@ def main():
             touching = touching_bands(band_table(table))
             wanted = set(range(max(0, touching[0] - 1), min(COARSE_MAX, touching[-1] + 1) + 1))
             bands = sorted(wanted - set(timed))
+            if not bands:
+                raise MeasurementError("the timed bands do not bracket the window")
         fast_ok, fast_spacing = fast_job.result()
         slow_ok, slow_spacing = slow_job.result()
 

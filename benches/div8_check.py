@@ -17,7 +17,7 @@ import waveform   # noqa: E402
 BENCHES = Path(__file__).resolve().parent
 DECK = BENCHES / "div8_dev.sp"
 BLOCK = BENCHES.parent / "analog" / "kfc_div8.sp"
-HEADERS = Path("/work/runs/dev")
+HEADERS = Path(__file__).resolve().parent / "corners"
 FIGURES = ["div8.ripple_ps", "div8.retime_ps", "div8.power_uw"]
 
 STATE = ["st0", "st1", "st2"]
@@ -218,7 +218,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="kfc_div8 count check")
     parser.add_argument("raw", nargs="?", help="raw file of div8_dev.sp to check")
     parser.add_argument("--run", action="store_true", help="run the deck first")
-    parser.add_argument("--folder", default="/work/runs/div8/sweep")
+    parser.add_argument("--folder", default="build/div8")
     parser.add_argument("--corner", nargs="+", default=["tt"])
     parser.add_argument("--freq", nargs="+", type=float, default=[4.5])
     parser.add_argument("--wire", nargs="+", type=int, default=[1])

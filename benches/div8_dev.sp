@@ -3,7 +3,7 @@ kfc_div8 development testbench
 * div8_dev.sp   divider count, delays and power at 4.5 GHz
 * ------------------------------------------------------------------------------
 
-.include /work/runs/dev/tt.sp
+.include corners/tt.sp
 .param wire=1
 
 .param freq   = 4.5g

@@ -3,7 +3,7 @@ kfc_iqbuf development testbench
 * iqbuf_dev.sp   I/Q buffer spacing, duty and power
 * ==============================================================================
 
-.include /work/runs/dev/tt.sp
+.include corners/tt.sp
 .include ../analog/kfc_iqbuf.sp
 
 * ------------------------------------------------------------------------------

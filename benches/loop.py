@@ -33,18 +33,20 @@ TREF = 1 / FREF
 STEP = 1.999e-12         # maximum time step, fits and loop alike
 STOP_PAD = 0.7e-12       # keeps the stop time off the step grid
 CYCLES = int(os.environ.get("KFC_LOOP_CYCLES", "48"))   # reference cycles from the start
-START_SLOT = 0.75        # first aligned edge lies this far into a slot
+START_SLOT = 0.6         # aligned sample planned this far into a slot, 1.4 steps from the lock point
 PHASE_OFFSET = 2         # steps added to PHV at alignment, so e(0) = 3
-TDC_DELAY = 15e-12       # reference edge to the samplers' decision, first guess
+TDC_DELAY = 5e-12        # reference edge to the samplers' decision, as measured in lock at tt
+START_RANGE = (1.2, 1.75)  # accepted start in steps: at least 54 degrees, and e(0) = 3
 SYNC_EDGES = 2           # reference edges the logic spends leaving reset
 REPORT_LAG = 2           # a sample's line is printed two reference edges later
 LOOP_DELAY = 2.85        # reference cycles from a sample to the fine bank, measured in the logic
-FIT_STOP = 6.5e-9
-FIT_SETTLE = 1.5e-9
+FIT_STOP = 5.0e-9        # fits of the preset codes
+PROBE_STOP = 4.0e-9      # coarse probes, which need less precision
+FIT_SETTLE = 2.0e-9
 STARTUP = 0.4e-9         # the ring's first crossings are not yet in order
 REF_FIRST = 7.0e-9       # nominal first reference edge of the loop run
 RESET_RELEASE = 1.0e-9
-WORKERS = 4
+WORKERS = 6
 CHECK_WORD = 0x4B464331
 
 ROOT = Path(os.environ.get("ROOT", HERE.parent)).resolve()
@@ -87,6 +89,10 @@ def deck(header, netlist, vdd, wire, stop, ref_first=None, release=None, saves=(
         "* the bank capacitors then hold the charge of a running ring, where a start",
         "* from a supply ramp leaves them tens of nanoseconds of drift.",
         ".ic v(xa.xdco.ring0)=0.5 v(xa.xdco.ring4)=0.2",
+        "* The operating point of the whole deck fails at the fast corner without a",
+        "* 1 Gohm shunt on every node, which is far above any resistance in the blocks.",
+        "* Trap stops there with too small a step at random times, so every run uses gear.",
+        ".options rshunt=1e9 gminsteps=200 method=gear",
         "",
         "* reference source and its driver",
     ]
@@ -167,23 +173,23 @@ def write_presets(folder, coarse, tune, alpha_mant=0, alpha_shift=0, rho_mant=0,
 # ------------------------------------------------------------------------------
 
 
-def free_run(context, coarse, fine, tag):
+def free_run(context, coarse, fine, stop=FIT_STOP, drift_limit=200e-6, settle=FIT_SETTLE):
     """Frequency of the loop deck held in reset at fixed codes, and its slot boundaries."""
-    folder = context["dir"] / f"fit_c{coarse}_f{fine}{tag}"
+    folder = context["dir"] / f"fit_c{coarse}_f{fine}"
     folder.mkdir(parents=True, exist_ok=True)
     write_presets(folder, coarse, fine)
-    text = deck(context["header"], context["netlist"], context["vdd"], context["wire"], FIT_STOP,
+    text = deck(context["header"], context["netlist"], context["vdd"], context["wire"], stop,
                 saves=PHASES)
     spice.run(text, folder, "fit")
     data = spice.read_raw(folder / "run.raw")
     boundaries, index = phase_slots(data)
-    settled = boundaries[boundaries >= FIT_SETTLE]
+    settled = boundaries[boundaries >= settle]
     periods = settled[8:] - settled[:-8]
-    if periods.size < 40:
+    if periods.size < 16:
         raise BenchError(f"{folder.name}: too few settled cycles to time")
     half = periods.size // 2
     drift = abs(periods[:half].mean() / periods[half:].mean() - 1)
-    if drift > 200e-6:
+    if drift > drift_limit:
         raise BenchError(f"{folder.name}: the period still moves by {drift * 1e6:.0f} ppm after settling")
     return dict(frequency=1 / periods.mean(), boundaries=boundaries, first_index=int(index[0]))
 
@@ -191,34 +197,50 @@ def free_run(context, coarse, fine, tag):
 def fit(context):
     """Coarse code nearest FCW * fref at fine code 16, KFINE, and the fractional tune."""
     target = FCW * FREF
+    table = {}
+
+    def measure_all(jobs, pool):
+        jobs = [job for job in dict.fromkeys(jobs) if job not in table]
+        for job, result in zip(jobs, pool.map(lambda job: free_run(context, *job), jobs)):
+            table[job] = result["frequency"]
+
     with ThreadPoolExecutor(WORKERS) as pool:
-        probe = [0, 40, 80, 127]
-        found = dict(zip(probe, pool.map(lambda code: free_run(context, code, 16, "")["frequency"], probe)))
-        # 1/f^2 is close to linear in the capacitance, so in the coarse code
-        codes = np.array(sorted(found))
-        inverse = np.array([found[code] ** -2 for code in codes])
-        guess = int(np.clip(np.round(np.interp(target ** -2, inverse, codes)), 1, 126))
-        near = [guess - 1, guess, guess + 1]
-        jobs = [(code, 16) for code in near] + [(guess, 12), (guess, 20)]
-        table = dict(zip(jobs, pool.map(lambda job: free_run(context, job[0], job[1], "")["frequency"], jobs)))
-    kfine = (table[(guess, 12)] - table[(guess, 20)]) / 8
+        probes = [0, 20, 40, 60, 80, 127]
+        found = dict(zip(probes, pool.map(
+            lambda code: free_run(context, code, 16, PROBE_STOP, 3e-3, 1.0e-9)["frequency"], probes)))
+        codes = np.array(probes)
+        period = np.array([1 / found[code] for code in probes])
+        guess = int(np.clip(np.round(np.interp(1 / target, period, codes)), 1, 126))
+
+        # walk to the code whose band centre is nearest, with its neighbours timed
+        for _ in range(4):
+            measure_all([(guess - 1, 16), (guess, 16), (guess + 1, 16), (guess, 12), (guess, 20)], pool)
+            timed = sorted(code for code, fine in table if fine == 16)
+            coarse = min(timed, key=lambda code: abs(table[(code, 16)] - target))
+            if coarse == guess:
+                break
+            guess = int(np.clip(coarse, 1, 126))
+        else:
+            raise BenchError("the coarse search did not settle on a band")
+
+    kfine = (table[(coarse, 12)] - table[(coarse, 20)]) / 8
     if kfine <= 0:
         raise BenchError(f"the fine bank raises the frequency (KFINE {kfine / 1e6:.2f} MHz)")
-    coarse = min(near, key=lambda code: abs(table[(code, 16)] - target))
     estimate = 16 + (table[(coarse, 16)] - target) / kfine
     base = int(np.floor(estimate))
     if not 4 <= base <= 27:
         raise BenchError(f"the nearest band needs fine code {estimate:.1f}, outside 4 to 28")
     with ThreadPoolExecutor(2) as pool:
-        low, high = pool.map(lambda fine: free_run(context, coarse, fine, ""), [base, base + 1])
+        low, high = pool.map(lambda fine: free_run(context, coarse, fine), [base, base + 1])
     step = low["frequency"] - high["frequency"]
     if step <= 0:
         raise BenchError("fine codes next to the preset do not lower the frequency")
     tune = base + (low["frequency"] - target) / step
     return dict(coarse=coarse, tune=tune, base=base, kfine=kfine, step=step,
                 f_base=low["frequency"], f_fit=low["frequency"] - (tune - base) * step,
-                table={f"{code},{fine}": value for (code, fine), value in table.items()} | {
-                    f"{probe_code},16": value for probe_code, value in found.items()})
+                table={f"{code},{fine}": value for (code, fine), value in table.items()}
+                | {f"{code},16 probe": value for code, value in found.items()})
+
 
 # ------------------------------------------------------------------------------
 # Loop run
@@ -312,9 +334,9 @@ def measure(context, fitted, gains, log, data):
     if np.any(logged != reference):
         raise BenchError("the logged reference phase does not advance by 8 * FCW")
     error_steps = reference - seen
-    if not 1.0 < error_steps[0] <= 1.5:
-        raise BenchError(f"the run started {error_steps[0]:.3f} steps behind the lock point, "
-                         "outside 1.0 to 1.5; the reference placement missed")
+    if not START_RANGE[0] <= error_steps[0] <= START_RANGE[1]:
+        raise BenchError(f"the run started {error_steps[0]:.3f} steps behind the lock point, outside "
+                         f"{START_RANGE[0]} to {START_RANGE[1]}; the reference placement missed")
     errors = np.array([row["e"] for row in rows], float)
     tune = np.array([row["tw"] for row in rows], float) / 4096
     frequency = np.diff(phase) / (8 * TREF)

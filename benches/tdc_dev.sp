@@ -4,7 +4,7 @@ kfc_tdc development testbench
 * tdc_dev.sp   kfc_tdc decisions, threshold, resolve time and power
 * ------------------------------------------------------------------------------
 
-.include /work/runs/dev/tt.sp
+.include corners/tt.sp
 .include ../analog/kfc_tdc.sp
 
 .param wire=1
