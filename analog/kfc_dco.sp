@@ -12,10 +12,10 @@
 * Enable and supply header
 * ------------------------------------------------------------------------------
 * The resistor takes the place of the PMOS half of an enable inverter, which
-* keeps the block within its transistor count. It draws about 1 uA while enabled.
+* keeps the block within its transistor count. It draws 1.4 uA while enabled.
 NEN     enb      en       vss    vss   nmos_lvt  l=20n  nfin=1    $ only holds enb low
 REN     vdd      enb      {500k*rspread}
-NHEAD   vring    enb      vdd    vdd   pmos_lvt  l=20n  nfin=900  $ light starving, 40 mV drop
+NHEAD   vring    enb      vdd    vdd   pmos_lvt  l=20n  nfin=900  $ light starving, 44 mV drop at tt
 CWENB   enb      vss      {0.15f*wire*cspread}
 CWRING  vring    vss      {0.15f*wire*cspread}
 
@@ -144,7 +144,7 @@ RB2     vbias    vss      {26.4k*rspread}
 CB      vbias    vss      {100f*cspread}
 CWBIAS  vbias    vss      {0.15f*wire*cspread}
 
-* coarse bank, binary
+* coarse bank, binary, low bits trimmed for even carries
 XC0    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 c0   vbias vss kfc_dco_coarse cap=2.732f fins=3
 XC1    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 c1   vbias vss kfc_dco_coarse cap=5.17f fins=6
 XC2    ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 c2   vbias vss kfc_dco_coarse cap=10.15f fins=12

@@ -34,8 +34,8 @@ STEP_PS        = 2
 SEARCH_CODES   = (0, 32, 64, 96, COARSE_MAX)
 SEARCH_MARGIN  = 2
 LEAD_CYCLES    = 3
-SEGMENT_CYCLES = 3.4
-SETTLE_CYCLES  = 0.8
+SEGMENT_CYCLES = 2.9
+SETTLE_CYCLES  = 0.6
 TIMED_EDGES    = 2
 START_CYCLES   = 8
 
@@ -391,7 +391,7 @@ def main():
     for name, value in figures.items():
         if not math.isfinite(value):
             raise MeasurementError(f"{name} could not be measured")
-        print(f"{name} = {value:.6g}")
+        print(f"{name.split('.', 1)[1]} = {value:.6g}")
 
 
 if __name__ == "__main__":

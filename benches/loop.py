@@ -381,7 +381,7 @@ def main():
 
     text = Path(netlist).read_text() + (ROOT / "analog" / "kfc_analog.sp").read_text() + REF_DRIVER
     driver = spice.transistor_count(text, "ref_inverter_small") + spice.transistor_count(text, "ref_inverter_large")
-    print(f"loop.devices = {spice.transistor_count(text, 'kfc_analog') + driver}")
+    print(f"devices = {spice.transistor_count(text, 'kfc_analog') + driver}")
 
     if options.preset:
         coarse, tune, kfine = options.preset.split(",")
@@ -389,12 +389,12 @@ def main():
     else:
         fitted = fit(context)
     gains = loop_gains.design(fitted["kfine"], FREF, LOOP_DELAY)
-    print(f"loop.preset_coarse = {fitted['coarse']}")
-    print(f"loop.preset_tune = {fitted['tune']:.4f}")
-    print(f"loop.kfine_mhz = {fitted['kfine'] / 1e6:.4f}")
-    print(f"loop.fit_ghz = {fitted['f_fit'] / 1e9:.6f}")
-    print(f"loop.alpha = {gains['alpha']:.6f}")
-    print(f"loop.rho = {gains['rho']:.6f}")
+    print(f"preset_coarse = {fitted['coarse']}")
+    print(f"preset_tune = {fitted['tune']:.4f}")
+    print(f"kfine_mhz = {fitted['kfine'] / 1e6:.4f}")
+    print(f"fit_ghz = {fitted['f_fit'] / 1e9:.6f}")
+    print(f"alpha = {gains['alpha']:.6f}")
+    print(f"rho = {gains['rho']:.6f}")
     if options.fit_only:
         return 0
 
@@ -404,11 +404,12 @@ def main():
         corner=os.environ.get("SIGNOFF_CORNER", ""), fit={k: v for k, v in fitted.items() if k != "start"},
         gains=gains, figures=figures, cycles=cycles), indent=1))
     for name, value in figures.items():
+        name = name.split(".", 1)[1]
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"loop.run_cpu_s = {cpu:.1f}")
+    print(f"run_cpu_s = {cpu:.1f}")
     total = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"loop.cpu_s = {total.ru_utime + total.ru_stime:.1f}")
-    print(f"loop.wall_s = {time.time() - started:.1f}")
+    print(f"cpu_s = {total.ru_utime + total.ru_stime:.1f}")
+    print(f"wall_s = {time.time() - started:.1f}")
     return 0
 
 
