@@ -35,13 +35,22 @@ STOP_PAD = 0.7e-12       # keeps the stop time off the step grid
 CYCLES = int(os.environ.get("KFC_LOOP_CYCLES", "48"))   # reference cycles from the start
 START_SLOT = 0.6         # aligned sample planned this far into a slot, 1.4 steps from the lock point
 PHASE_OFFSET = 2         # steps added to PHV at alignment, so e(0) = 3
-TDC_DELAY = 5e-12        # reference edge to the samplers' decision, as measured in lock at tt
+# reference edge to the samplers' decision: 8.1 ps measured in lock at tt, the
+# other corners moved by the TDC bench's own change against tt
+TDC_DELAY = {"tt": 8e-12, "ss": 14.5e-12, "ff": 3.5e-12}
 START_RANGE = (1.2, 1.75)  # accepted start in steps: at least 54 degrees, and e(0) = 3
 SYNC_EDGES = 2           # reference edges the logic spends leaving reset
 REPORT_LAG = 2           # a sample's line is printed two reference edges later
 LOOP_DELAY = 2.85        # reference cycles from a sample to the fine bank, measured in the logic
 FIT_STOP = 5.0e-9        # fits of the preset codes
 PROBE_STOP = 4.0e-9      # coarse probes, which need less precision
+# The samplers load the phases differently while REF is high and low, which
+# moves the ring by about 0.05%, and the ring keeps drifting for some 10 ns
+# after REF starts. The preset fit therefore runs with REF toggling and times
+# two whole reference periods after that.
+CLOCKED_REF = 0.5e-9
+CLOCKED_SETTLE = CLOCKED_REF + 3 * TREF - 20e-12
+CLOCKED_STOP = CLOCKED_REF + 5 * TREF + 20e-12
 FIT_SETTLE = 2.0e-9
 STARTUP = 0.4e-9         # the ring's first crossings are not yet in order
 REF_FIRST = 7.0e-9       # nominal first reference edge of the loop run
@@ -173,13 +182,17 @@ def write_presets(folder, coarse, tune, alpha_mant=0, alpha_shift=0, rho_mant=0,
 # ------------------------------------------------------------------------------
 
 
-def free_run(context, coarse, fine, stop=FIT_STOP, drift_limit=200e-6, settle=FIT_SETTLE):
-    """Frequency of the loop deck held in reset at fixed codes, and its slot boundaries."""
-    folder = context["dir"] / f"fit_c{coarse}_f{fine}"
+def free_run(context, coarse, fine, stop=FIT_STOP, drift_limit=200e-6, settle=FIT_SETTLE, clocked=False):
+    """Frequency of the loop deck held in reset at fixed codes, and its slot boundaries.
+
+    A clocked run drives the reference as in the loop, so the samplers load the
+    phases as they do there; it times whole reference periods.
+    """
+    folder = context["dir"] / f"fit_c{coarse}_f{fine}{'_clocked' if clocked else ''}"
     folder.mkdir(parents=True, exist_ok=True)
     write_presets(folder, coarse, fine)
     text = deck(context["header"], context["netlist"], context["vdd"], context["wire"], stop,
-                saves=PHASES)
+                ref_first=CLOCKED_REF if clocked else None, saves=PHASES)
     spice.run(text, folder, "fit")
     data = spice.read_raw(folder / "run.raw")
     boundaries, index = phase_slots(data)
@@ -231,7 +244,8 @@ def fit(context):
     if not 4 <= base <= 27:
         raise BenchError(f"the nearest band needs fine code {estimate:.1f}, outside 4 to 28")
     with ThreadPoolExecutor(2) as pool:
-        low, high = pool.map(lambda fine: free_run(context, coarse, fine), [base, base + 1])
+        low, high = pool.map(lambda fine: free_run(context, coarse, fine, CLOCKED_STOP, 500e-6, CLOCKED_SETTLE,
+                                                   clocked=True), [base, base + 1])
     step = low["frequency"] - high["frequency"]
     if step <= 0:
         raise BenchError("fine codes next to the preset do not lower the frequency")
@@ -283,7 +297,8 @@ def place_reference(context, fitted, gains):
     if edges.size != SYNC_EDGES + 1:
         raise BenchError(f"the placement run saw {edges.size} reference edges")
     boundaries, index = phase_slots(data)
-    phase = waveform.step_phase(boundaries, int(index[0]), [edges[-1] + TDC_DELAY])[0]
+    delay = TDC_DELAY.get(os.environ.get("SIGNOFF_PROCESS", "tt"), TDC_DELAY["tt"])
+    phase = waveform.step_phase(boundaries, int(index[0]), [edges[-1] + delay])[0]
     slot = (boundaries[-1] - boundaries[-9]) / 8
     return REF_FIRST + ((START_SLOT - phase % 1.0) % 1.0) * slot
 
@@ -334,20 +349,23 @@ def measure(context, fitted, gains, log, data):
     if np.any(logged != reference):
         raise BenchError("the logged reference phase does not advance by 8 * FCW")
     error_steps = reference - seen
-    if not START_RANGE[0] <= error_steps[0] <= START_RANGE[1]:
-        raise BenchError(f"the run started {error_steps[0]:.3f} steps behind the lock point, outside "
-                         f"{START_RANGE[0]} to {START_RANGE[1]}; the reference placement missed")
+    # a start outside the planned range leaves the run without a settling figure
+    started = START_RANGE[0] <= error_steps[0] <= START_RANGE[1]
+    if not started:
+        print(f"loop bench: the run started {error_steps[0]:.3f} steps behind the lock point, outside "
+              f"{START_RANGE[0]} to {START_RANGE[1]}, so it counts as not settled", file=sys.stderr)
     errors = np.array([row["e"] for row in rows], float)
     tune = np.array([row["tw"] for row in rows], float) / 4096
     frequency = np.diff(phase) / (8 * TREF)
 
     figures = {
-        "loop.settle_cycles": loop_metrics.settle_cycles(error_steps, 1.0, errors),
-        "loop.settle_quarter_cycles": loop_metrics.settle_cycles(error_steps, 0.25, errors),
+        "loop.settle_cycles": loop_metrics.settle_cycles(error_steps, 1.0, errors) if started else CYCLES + 1,
+        "loop.settle_quarter_cycles": (loop_metrics.settle_cycles(error_steps, 0.25, errors)
+                                       if started else CYCLES + 1),
         "loop.count_errors": loop_metrics.count_errors(decoded, seen),
         "loop.filter_errors": loop_metrics.filter_errors(errors, tune, gains["alpha"], gains["rho"],
                                                          round(fitted["tune"] * 4096) / 4096),
-        "loop.response_errors": loop_metrics.response_errors(errors, frequency, int(np.ceil(LOOP_DELAY))),
+        "loop.response_errors": loop_metrics.response_errors(tune, frequency, int(np.ceil(LOOP_DELAY))),
         "loop.start_error_deg": float(error_steps[0] * 45),
         "loop.first_error": int(errors[0]),
         "loop.tdc_delay_ps": delay * 1e12,

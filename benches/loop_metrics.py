@@ -88,30 +88,31 @@ def filter_errors(errors, tune, alpha, rho, preset, lsb=2.0 ** -12):
     return int(np.count_nonzero(np.abs(tune - expected) > 1.5 * lsb))
 
 
-def response_errors(errors, frequency, delay):
-    """Cycles where the DCO frequency moved against a large phase error.
+def response_errors(tune, frequency, delay, threshold=0.3, width=3):
+    """Cycles where the DCO frequency moved the same way as the tuning word.
 
-    errors[k] is the decoded error at reference edge k and frequency[k] the
-    DCO's mean frequency over reference cycle k, from the waveform. A positive
-    error (DCO behind) must raise the frequency once the delay has passed. For
-    every edge with |e| of 3 or more, the mean over the two cycles after the
-    delay is compared with the mean over the cycle before the edge and the one
-    it starts, and an opposite sign counts. Errors of one half step are left
-    out, because in lock they alternate within the delay.
+    tune[k] is the tuning word after reference edge k and frequency[k] the
+    DCO's mean frequency over reference cycle k, from the waveform. More fine
+    cells lower the frequency. Wherever the mean tuning word over the width
+    cycles after the delay differs by threshold codes or more from its mean
+    over the width cycles up to k, the mean frequency must move the other way;
+    no movement counts as an error too.
     """
-    errors = np.asarray(errors, dtype=float)
+    tune = np.asarray(tune, dtype=float)
     frequency = np.asarray(frequency, dtype=float)
-    if errors.shape != frequency.shape or errors.size < delay + 4:
-        raise MetricsError("errors and frequencies must be equal series longer than the delay")
-    if not np.all(np.isfinite(frequency)):
-        raise MetricsError("a frequency is not finite")
+    if tune.shape != frequency.shape or tune.size < delay + 2 * width + 1:
+        raise MetricsError("tuning words and frequencies must be equal series longer than the windows")
+    if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(tune)):
+        raise MetricsError("a tuning word or frequency is not finite")
     count = 0
-    for k in range(errors.size - delay - 2):
-        if abs(errors[k]) < 3:
+    for k in range(width - 1, tune.size - delay - width):
+        before = slice(k - width + 1, k + 1)
+        after = slice(k + delay + 1, k + delay + 1 + width)
+        step = tune[after].mean() - tune[before].mean()
+        if abs(step) < threshold:
             continue
-        before = frequency[max(0, k - 1):k + 1].mean()
-        after = frequency[k + delay + 1:k + delay + 3].mean()
-        if np.sign(after - before) != np.sign(errors[k]):
+        change = frequency[after].mean() - frequency[before].mean()
+        if np.sign(change) != -np.sign(step):
             count += 1
     return count
 

@@ -97,21 +97,26 @@ def test_filter_errors_catches_sign_truncation_and_factor_two():
 # Transistor response
 
 def test_response_errors_sign():
-    errors = np.array([3, 3, 3, 1, 1, -1, 1, -1, 1, -1])
-    rising = np.array([4.0, 4.0, 4.0, 4.004, 4.004, 4.004, 4.003, 4.002, 4.002, 4.002])
-    assert metrics.response_errors(errors, rising, delay=1) == 0
-    assert metrics.response_errors(errors, 8.008 - rising, delay=1) == 3
-    assert metrics.response_errors(-errors, rising, delay=1) == 3
+    tune = np.array([20.0] * 4 + [19.4] * 8)
+    rising = np.where(np.arange(12) >= 6, 4.0024, 4.0)
+    assert metrics.response_errors(tune, rising, delay=1) == 0
+    assert metrics.response_errors(tune, 8.0024 - rising, delay=1) > 0
+    assert metrics.response_errors(40.0 - tune, rising, delay=1) > 0
 
 
 def test_response_errors_counts_no_movement():
-    errors = np.array([3, 3, 3, 1, 1, -1, 1, -1])
-    assert metrics.response_errors(errors, np.full(8, 4.0), delay=1) == 3
+    tune = np.array([20.0] * 4 + [19.4] * 8)
+    assert metrics.response_errors(tune, np.full(12, 4.0), delay=1) > 0
+
+
+def test_response_errors_skips_small_steps():
+    tune = np.array([20.0] * 4 + [19.9] * 8)
+    assert metrics.response_errors(tune, np.full(12, 4.0), delay=1) == 0
 
 
 def test_response_errors_refuses_short_input():
     with pytest.raises(metrics.MetricsError):
-        metrics.response_errors([3, 1], [4.0, 4.0], delay=3)
+        metrics.response_errors([20.0, 19.0], [4.0, 4.0], delay=3)
 
 # TDC sampling instant
 
