@@ -146,4 +146,30 @@ The findings of the review are listed in the following table.
 3. Loop runs
 ============
 
-The figures of the loop runs are filled in from the runs that made them.
+The loop bench (benches/loop.py) fits the preset codes on the whole loop deck
+at the corner, places the reference so that the aligned sample lies about
+1.4 steps behind the lock point, and runs the transistor deck for 48 reference
+cycles with the logic in d_cosim. Its figures at each corner come from the
+schematic and are listed in the README. The runs below were made outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - run
+     - result
+   * - Fine bank disconnected (tests/faults/fine_bank_open.patch applied to
+       a copy), tt, presets of the intact fit, loop bench run by hand
+     - Start 57.2 degrees behind, e = 3 at first. The ring ran 84 MHz fast
+       with no fine cell on, e reached -128 by cycle 24 and the phase error
+       ended at -125 steps. loop.settle_cycles 49 (not settled), so the row
+       lock_tt fails as it must (R10). No count or filter error.
+   * - CPU time of the whole transistor run (R7), tt, signoff sim of the
+       bench loop with four such runs sharing 8 cores
+     - 497 devices. The 48-cycle run alone took 2637 s (44 minutes) of CPU,
+       and the bench with its fits 3748 s (62 minutes), 56 minutes of wall
+       time. This is over the 30 minutes a corner that the specification
+       allows for one transistor run, so the corners are planned for the
+       two-run route: the settling run on the fitted behavioural oscillator
+       and dividers, and ten cycles on transistors started in lock. The tt
+       row is kept met by the whole run here.

@@ -39,7 +39,24 @@ The blocks are listed in the following table.
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures in the following tables come from the CI run of `signoff run
+signoff/kelforwardclock.toml` on the schematic (configuration
+kelforwardclock, kind models). None comes from a layout, and no jitter figure
+is given yet. The corners are tt (0.700 V, 25 °C), slow (ss, 0.665 V, 110 °C,
+passives +15%) and fast (ff, 0.735 V, −40 °C, passives −15%).
+
+The DCO bench (benches/dco.py, bench dco) gave the following figures.
+
+| figure | limit | tt | slow | fast | tt, wire 2 | slow, wire 2 | fast, wire 2 |
+|--------|-------|----|------|------|------------|--------------|--------------|
+| lowest frequency, all capacitors on | ≤ 3.5 GHz | 1.863 | 1.106 | 3.175 | 1.858 | 1.102 | 3.168 |
+| highest frequency, all off | ≥ 4.5 GHz | 7.003 | 5.065 | 9.301 | 6.853 | 4.925 | 9.161 |
+| smallest band overlap | ≥ 25% | 45.1 | 45.2 | 44.9 | 31.9 | 34.9 | 33.9 |
+| largest coarse step, fine codes | ≤ 18 | 13.2 | 13.1 | 13.2 | 16.3 | 15.6 | 15.9 |
+| KFINE near 4 GHz, MHz | | 4.05 | 6.98 | 2.12 | 3.65 | 6.39 | 1.96 |
+| eight-phase start-up | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+
+LOOP_RESULTS
 
 ## 3. Use
 
