@@ -141,7 +141,8 @@ The findings of the review are listed in the following table.
      - The decoded error must take both signs before the run counts as
        settled, and a project row holds the phase within a quarter step.
      - The loop bench prints loop.settle_quarter_cycles (row
-       lock_quarter_step) beside loop.settle_cycles.
+       lock_quarter_step) beside loop.settle_cycles. Neither is met at tt
+       yet (section 3 and signoff/pending).
 
 3. Loop runs
 ============
@@ -171,5 +172,6 @@ schematic and are listed in the README. The runs below were made outside CI.
        time. This is over the 30 minutes a corner that the specification
        allows for one transistor run, so the corners are planned for the
        two-run route: the settling run on the fitted behavioural oscillator
-       and dividers, and ten cycles on transistors started in lock. The tt
-       row is kept met by the whole run here.
+       and dividers, and ten cycles on transistors started in lock. In the CI
+       run (all three corners at once) the 48 cycles took 2723 s of CPU at tt
+       and 2662 s at slow, and the whole CI run about 70 minutes.

@@ -23,8 +23,9 @@ def main(source, target):
     upper.axhline(0, color="gray", linewidth=0.5)
     upper.set_ylabel("phase error (TDC steps)")
     upper.legend(fontsize=8)
-    upper.set_title(f"Closed loop on transistors, corner {run['corner']}, schematic "
-                    f"(settled in {figures['loop.settle_cycles']} cycles)", fontsize=9)
+    settle = figures["loop.settle_cycles"]
+    verdict = f"settled in {settle} cycles" if settle <= len(cycles["k"]) else "not settled"
+    upper.set_title(f"Closed loop on transistors, corner {run['corner']}, schematic ({verdict})", fontsize=9)
 
     lower.plot(cycles["k"], cycles["tune"], "o-", markersize=3)
     lower.set_ylabel("tuning word (fine codes)")

@@ -56,7 +56,34 @@ The DCO bench (benches/dco.py, bench dco) gave the following figures.
 | KFINE near 4 GHz, MHz | | 4.05 | 6.98 | 2.12 | 3.65 | 6.39 | 1.96 |
 | eight-phase start-up | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 
-LOOP_RESULTS
+The loop bench (benches/loop.py, bench loop) runs the whole transistor deck
+(497 devices) with the logic in d_cosim for 48 reference cycles at FCW 16. It
+gave the following figures in the same CI run.
+
+| figure | limit | tt | slow | fast |
+|--------|-------|----|------|------|
+| start behind the lock point | planned 63° | 62.6° | 59.1° | 59.8° |
+| cycles to settle within one step, e both signs (lock_tt, lock) | ≤ 40 | not settled (49) | not settled (49) | 8 |
+| cycles to settle within a quarter step | ≤ 40 | not settled (49) | not settled (49) | 21 |
+| decoded phase off the waveform by more than a step (count) | 0 | 0 | 0 | 0 |
+| tuning words off the filter / frequency against the tuning word (correction_sign) | 0 | 0 / 2 | 0 / 0 | 0 / 3 |
+| preset: coarse code, tune, KFINE | | 34, 21.05, 4.04 MHz | 9, 12.83, 6.95 MHz | 88, 15.61, 2.11 MHz |
+| CPU time of the 48-cycle run | | 2723 s | 2662 s | 2934 s |
+
+The loop locks at fast but not yet at tt and slow. Every decoded error and
+tuning word is right, but once the MASH dithers the fine bank the ring tunes
+at about a third of its static fine step, so it runs off the fitted preset by
+more than the proportional step can take up in 48 cycles
+(doc/notes/loop-preset-offset.md).
+These rows stand in signoff/pending. The CPU time of one whole transistor run
+is over the 30 minutes a corner that the specification allows, so the corners
+are planned to move to its two-run route. Run by hand at tt with the fine bank
+disconnected (tests/faults/fine_bank_open.patch), the loop did not settle
+either, as it must. Run by hand at tt with the preset set to 21.4 codes, where
+the first run's in-loop frequencies cross 4 GHz, the same bench settled in 11
+cycles (27 within a quarter step). The plot doc/plots/lock_tt.png, made by
+`make lock`, shows the CI run at tt.
+
 
 ## 3. Use
 

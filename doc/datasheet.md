@@ -60,7 +60,14 @@ The logic kfc_core has the ports listed in the following table.
 
 ## 4. Performance
 
-LOOP_TABLE
+The closed loop on transistors was run by the loop bench in CI at tt, slow and
+fast (schematic, 497 devices, FCW 16, 48 reference cycles). The decoded phase
+matched the waveform in every cycle and every tuning word followed the filter,
+and the loop settled at fast in 8 cycles, but it did not settle at tt or slow within 48 cycles, because the ring
+runs off its fitted preset once the loop runs. The figures of each corner are
+in the README, section 2, and the open rows in signoff/pending. The DCO's
+range, band overlap, coarse step and start-up meet their limits at all three
+corners with wire loads single and doubled (README, section 2).
 
 ## 5. Block figures
 
