@@ -137,10 +137,12 @@ CWD7b   dummy7b  vss      {0.15f*wire*cspread}
 * ------------------------------------------------------------------------------
 * The switch nodes of the banks sit at vbias, about a third of vdd. An open
 * switch then stays off over its full swing and a closed one keeps its drive.
-* Starting the ring lifts every switch node through the bank capacitors, so
-* the cell resistors return them in about 1 ns and the divider is stiff.
-RB1     vdd      vbias    {53.6k*rspread}
-RB2     vbias    vss      {26.4k*rspread}
+* Every start and code change couples the ring's mean voltage into the switch
+* nodes through about 3 pF of bank, and vbias must return within a few
+* nanoseconds or the ring drifts for tens of them. The divider's 880 ohm
+* against that load settles in 2.6 ns at 175 uA.
+RB1     vdd      vbias    {2.68k*rspread}                  $ 175 uA with RB2
+RB2     vbias    vss      {1.32k*rspread}                  $ vbias = 0.33 vdd
 CB      vbias    vss      {100f*cspread}
 CWBIAS  vbias    vss      {0.15f*wire*cspread}
 
