@@ -6,6 +6,7 @@
 import argparse
 import json
 import os
+import re
 import resource
 import sys
 import time
@@ -60,6 +61,7 @@ CHECK_WORD = 0x4B464331
 
 ROOT = Path(os.environ.get("ROOT", HERE.parent)).resolve()
 COSIM = ROOT / "build" / "cosim" / "kfc_cosim.so"
+DECK = HERE / "loop.sp"
 
 
 class BenchError(RuntimeError):
@@ -81,93 +83,34 @@ def names(prefix, count):
 
 
 def deck(header, netlist, vdd, wire, stop, ref_first=None, release=None, saves=()):
-    """The whole analog top level with the logic; ref idles low when ref_first is None."""
-    analog = ROOT / "analog" / "kfc_analog.sp"
-    lines = [
-        "* kelforwardclock closed loop",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {analog}",
-        f".param wire={wire}",
-        "",
-        "* supply, enable and a running ring",
-        "Vdd vdd 0 {vdd}",
-        "Vss vss 0 0",
-        "Ven en 0 {vdd}",
-        "* The run starts from the ring's operating point with one stage pushed off it:",
-        "* the bank capacitors then hold the charge of a running ring, where a start",
-        "* from a supply ramp leaves them tens of nanoseconds of drift.",
-        ".ic v(xa.xdco.ring0)=0.5 v(xa.xdco.ring4)=0.2",
-        "* The operating point of the whole deck fails at the fast corner without a",
-        "* 1 Gohm shunt on every node, which is far above any resistance in the blocks.",
-        "* Trap stops there with too small a step at random times, so every run uses gear.",
-        ".options rshunt=1e9 gminsteps=200 method=gear",
-        "",
-        "* reference source and its driver",
-    ]
+    """benches/loop.sp filled in for one run; ref idles low when ref_first is None."""
     if ref_first is None:
-        lines.append("Vrefsrc refsrc 0 0")
+        reference = "0"
     else:
-        lines.append(f"Vrefsrc refsrc 0 PULSE(0 {{vdd}} {ref_first - 10e-12:.6e} 20p 20p "
+        reference = (f"PULSE(0 {{vdd}} {ref_first - 10e-12:.6e} 20p 20p "
                      f"{TREF / 2 - 20e-12:.6e} {TREF:.6e})")
-    lines += [
-        "xrefdrv refsrc refmid vdd vss ref_inverter_small",
-        "xrefbuf refmid ref vdd vss ref_inverter_large",
-        "",
-        "* static controls: trim at mid-scale, detector idle",
-    ]
-    for index, name in enumerate(names("ti", 6) + names("tq", 6)):
-        level = "{vdd}" if index % 6 == 5 else "0"
-        lines.append(f"V{name} {name} 0 {level}")
-    lines += ["Vcmpclk cmp_clk 0 0", "Vchop chop 0 0", ""]
+    reset = "0" if release is None else f"PWL(0 0 {release:.6e} 0 {release + 15e-12:.6e} {{vdd}})"
+    fields = {
+        "HEADER":     str(header),
+        "NETLIST":    str(netlist),
+        "ANALOG":     str(ROOT / "analog" / "kfc_analog.sp"),
+        "WIRE":       f"{wire:g}",
+        "REF_SOURCE": reference,
+        "RELEASE":    reset,
+        "THRESHOLD":  f"{vdd / 2:.4f}",
+        "VDD":        f"{vdd:.4f}",
+        "COSIM":      str(COSIM),
+        "STOP":       f"{stop + STOP_PAD:.7e}",
+        "STEP":       f"{STEP:.4e}",
+        "SAVES":      " ".join(f"v({name})" for name in saves),
+    }
+    text = DECK.read_text()
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", value)
+    if re.search(r"@[A-Z_]+@", text):
+        raise BenchError(f"{DECK.name} holds a field that the bench does not fill")
+    return text
 
-    # logic and bridges
-    release_text = "0" if release is None else f"PWL(0 0 {release:.6e} 0 {release + 15e-12:.6e} {{vdd}})"
-    lines += [
-        "* logic in d_cosim",
-        f"Vrstn rstn 0 {release_text}",
-        f".model to_logic adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} "
-        "rise_delay=1e-12 fall_delay=1e-12)",
-        f".model to_analog dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} "
-        "input_load=1e-15 t_rise=15e-12 t_fall=15e-12)",
-        f'.model kfc_logic d_cosim(simulation="{COSIM}" delay=50e-12)',
-    ]
-    # d_cosim takes each list most significant bit first: din = {q13..q0, rst_n, div_clk, ref}
-    # and the outputs coarse[6:0] then fine[31:0]
-    analog_in = ["refsrc", "div_clk", "rstn"] + names("q", 14)
-    lines.append("Ain [" + " ".join(analog_in) + "] [" + " ".join("d_" + n for n in analog_in) + "] to_logic")
-    inputs = ["d_" + n for n in reversed(analog_in)]
-    controls = list(reversed(names("c", 7))) + list(reversed(names("f", 32)))
-    lines.append("Alogic [" + " ".join(inputs) + "] [" + " ".join("d_" + n for n in controls) + "] kfc_logic")
-    lines.append("Aout [" + " ".join("d_" + n for n in controls) + "] [" + " ".join(controls) + "] to_analog")
-    lines += [
-        "",
-        "* analog top level",
-        "xa vdd vss en ref " + " ".join(names("c", 7) + names("f", 32) + names("ti", 6) + names("tq", 6))
-        + " cmp_clk chop " + " ".join(names("q", 14)) + " div_clk clk_i clk_q cmp_i cmp_q kfc_analog",
-        "",
-        REF_DRIVER,
-        ".control",
-        "set filetype=binary",
-        f"tran 1p {stop + STOP_PAD:.7e} 0 {STEP:.4e}",
-        "write run.raw time " + " ".join(f"v({name})" for name in saves),
-        "rusage totiter",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-REF_DRIVER = """* reference driver, two inverters of transistors
-.subckt ref_inverter_small in out vdd vss
-Nrp out in vdd vdd pmos_lvt l=20n nfin=4
-Nrn out in vss vss nmos_lvt l=20n nfin=4
-.ends
-.subckt ref_inverter_large in out vdd vss
-Nrp out in vdd vdd pmos_lvt l=20n nfin=16
-Nrn out in vss vss nmos_lvt l=20n nfin=16
-.ends
-"""
 
 PHASES = [f"xa.ph{index}" for index in range(8)]
 
@@ -358,6 +301,9 @@ def measure(context, fitted, gains, log, data):
     tune = np.array([row["tw"] for row in rows], float) / 4096
     frequency = np.diff(phase) / (8 * TREF)
 
+    # ring at the preset codes, before the first word reaches the bank
+    preset = loop_metrics.window_frequency(boundaries, ref_edges[1], ref_edges[aligned + int(LOOP_DELAY)])
+
     figures = {
         "loop.settle_cycles": loop_metrics.settle_cycles(error_steps, 1.0, errors) if started else CYCLES + 1,
         "loop.settle_quarter_cycles": (loop_metrics.settle_cycles(error_steps, 0.25, errors)
@@ -366,11 +312,16 @@ def measure(context, fitted, gains, log, data):
         "loop.filter_errors": loop_metrics.filter_errors(errors, tune, gains["alpha"], gains["rho"],
                                                          round(fitted["tune"] * 4096) / 4096),
         "loop.response_errors": loop_metrics.response_errors(tune, frequency, int(np.ceil(LOOP_DELAY))),
+        "loop.formula_errors": loop_metrics.error_formula_errors(rows),
+        "loop.phase_sign_errors": loop_metrics.phase_sign_errors(errors, error_steps),
+        "loop.preset_ghz": preset / 1e9,
+        "loop.preset_offset_ppm": (preset / fitted["f_fit"] - 1) * 1e6,
         "loop.start_error_deg": float(error_steps[0] * 45),
         "loop.first_error": int(errors[0]),
         "loop.tdc_delay_ps": delay * 1e12,
     }
-    figures["loop.sign_errors"] = figures["loop.filter_errors"] + figures["loop.response_errors"]
+    figures["loop.sign_errors"] = sum(figures[f"loop.{name}"] for name in
+                                      ("filter_errors", "response_errors", "formula_errors", "phase_sign_errors"))
     cycles = dict(k=list(range(CYCLES)), error_steps=error_steps.tolist(), e=errors.tolist(),
                   tune=tune.tolist(), code=[row["code"] for row in rows], frequency=frequency.tolist(),
                   time=edges[:CYCLES].tolist())
@@ -397,7 +348,7 @@ def main():
     if not np.isfinite(context["vdd"]):
         raise BenchError("SIGNOFF_VDD is not set")
 
-    text = Path(netlist).read_text() + (ROOT / "analog" / "kfc_analog.sp").read_text() + REF_DRIVER
+    text = Path(netlist).read_text() + (ROOT / "analog" / "kfc_analog.sp").read_text() + DECK.read_text()
     driver = spice.transistor_count(text, "ref_inverter_small") + spice.transistor_count(text, "ref_inverter_large")
     print(f"devices = {spice.transistor_count(text, 'kfc_analog') + driver}")
 
@@ -410,7 +361,6 @@ def main():
     print(f"preset_coarse = {fitted['coarse']}")
     print(f"preset_tune = {fitted['tune']:.4f}")
     print(f"kfine_mhz = {fitted['kfine'] / 1e6:.4f}")
-    print(f"fit_ghz = {fitted['f_fit'] / 1e9:.6f}")
     print(f"alpha = {gains['alpha']:.6f}")
     print(f"rho = {gains['rho']:.6f}")
     if options.fit_only:

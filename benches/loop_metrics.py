@@ -91,12 +91,14 @@ def filter_errors(errors, tune, alpha, rho, preset, lsb=2.0 ** -12):
 def response_errors(tune, frequency, delay, threshold=0.3, width=3):
     """Cycles where the DCO frequency moved the same way as the tuning word.
 
-    tune[k] is the tuning word after reference edge k and frequency[k] the
-    DCO's mean frequency over reference cycle k, from the waveform. More fine
-    cells lower the frequency. Wherever the mean tuning word over the width
-    cycles after the delay differs by threshold codes or more from its mean
-    over the width cycles up to k, the mean frequency must move the other way;
-    no movement counts as an error too.
+    tune[k] is the tuning word written after reference edge k and frequency[k]
+    the DCO's mean frequency over reference cycle k, from the waveform. A word
+    reaches the fine bank delay cycles after it is written, so frequency[k +
+    delay] answers tune[k]. More fine cells lower the frequency. Wherever the
+    mean word over the width cycles after k differs by threshold codes or more
+    from its mean over the width cycles up to k, the mean frequency over the
+    same windows moved on by delay must move the other way; no movement counts
+    as an error too.
     """
     tune = np.asarray(tune, dtype=float)
     frequency = np.asarray(frequency, dtype=float)
@@ -107,14 +109,57 @@ def response_errors(tune, frequency, delay, threshold=0.3, width=3):
     count = 0
     for k in range(width - 1, tune.size - delay - width):
         before = slice(k - width + 1, k + 1)
-        after = slice(k + delay + 1, k + delay + 1 + width)
+        after = slice(k + 1, k + 1 + width)
         step = tune[after].mean() - tune[before].mean()
         if abs(step) < threshold:
             continue
-        change = frequency[after].mean() - frequency[before].mean()
+        answered_before = slice(k - width + 1 + delay, k + 1 + delay)
+        answered_after = slice(k + 1 + delay, k + 1 + width + delay)
+        change = frequency[answered_after].mean() - frequency[answered_before].mean()
         if np.sign(change) != -np.sign(step):
             count += 1
     return count
+
+
+def error_formula_errors(rows, limit=(-128, 127)):
+    """Logged rows whose e is not 2 * (PHR - PHV) - 1, saturated to eight bits."""
+    if not rows:
+        raise MetricsError("no logged rows to check")
+    count = 0
+    for row in rows:
+        expected = int(np.clip(2 * wrap(row["phr"] - row["phv"]) - 1, *limit))
+        if row["e"] != expected:
+            count += 1
+    return count
+
+
+def phase_sign_errors(errors, error_steps, margin=0.1):
+    """Cycles whose decoded e has the opposite sign to the waveform phase error.
+
+    error_steps is the reference phase less the waveform DCO phase at the
+    samplers' instant, in TDC steps, so a late DCO is positive, as e must be.
+    Within margin steps of the slot edge the TDC's own offset decides, and no
+    cycle there is counted.
+    """
+    errors = np.asarray(errors, dtype=float)
+    error_steps = np.asarray(error_steps, dtype=float)
+    if errors.shape != error_steps.shape or errors.size == 0:
+        raise MetricsError("decoded errors and waveform errors must be equal non-empty series")
+    if not np.all(np.isfinite(errors)) or not np.all(np.isfinite(error_steps)):
+        raise MetricsError("a decoded or waveform error is not finite")
+    clear = np.abs(error_steps) > margin
+    return int(np.count_nonzero(clear & (np.sign(errors) != np.sign(error_steps))))
+
+
+def window_frequency(boundaries, start, stop):
+    """Mean frequency of an eight-phase clock over whole slots between two times."""
+    boundaries = np.asarray(boundaries, dtype=float)
+    if not np.all(np.isfinite(boundaries)) or np.any(np.diff(boundaries) <= 0):
+        raise MetricsError("slot boundaries must be finite and rising")
+    inside = boundaries[(boundaries >= start) & (boundaries <= stop)]
+    if inside.size < 17:
+        raise MetricsError(f"fewer than two periods between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return (inside.size - 1) / 8 / (inside[-1] - inside[0])
 
 
 def sampling_offset(boundaries, first_index, edges, decoded, span=40e-12, resolution=0.25e-12):

@@ -96,17 +96,37 @@ def test_filter_errors_catches_sign_truncation_and_factor_two():
 
 # Transistor response
 
-def test_response_errors_sign():
-    tune = np.array([20.0] * 4 + [19.4] * 8)
-    rising = np.where(np.arange(12) >= 6, 4.0024, 4.0)
-    assert metrics.response_errors(tune, rising, delay=1) == 0
-    assert metrics.response_errors(tune, 8.0024 - rising, delay=1) > 0
-    assert metrics.response_errors(40.0 - tune, rising, delay=1) > 0
+def delayed_dco(tune, delay, kfine=4.04e6, centre=4.0e9, sign=1.0):
+    """Mean frequency over each reference cycle of a DCO whose bank follows the
+    tuning words delay cycles late (fractional), sign +1 for the right way."""
+    tune = np.asarray(tune, dtype=float)
+    whole, part = int(np.floor(delay)), delay - np.floor(delay)
+    seen = np.empty_like(tune)
+    for k in range(tune.size):
+        old, new = tune[max(k - whole - 1, 0)], tune[max(k - whole, 0)]
+        seen[k] = (1 - part) * new + part * old
+    return centre - sign * kfine * (seen - tune[0])
 
 
-def test_response_errors_counts_no_movement():
-    tune = np.array([20.0] * 4 + [19.4] * 8)
-    assert metrics.response_errors(tune, np.full(12, 4.0), delay=1) > 0
+LOOP_WORDS = np.array([20.0] * 3 + [19.2, 19.3, 19.4, 19.4, 19.5, 20.1, 20.0, 20.4, 20.3]
+                      + [20.3] * 4 + [19.6] * 6 + [20.2] * 6)
+
+
+def test_response_errors_accepts_a_delayed_dco_of_the_right_sign():
+    frequency = delayed_dco(LOOP_WORDS, 2.85)
+    assert metrics.response_errors(LOOP_WORDS, frequency, delay=3) == 0
+
+
+def test_response_errors_catches_reversed_and_unresponsive_dcos():
+    reversed_dco = delayed_dco(LOOP_WORDS, 2.85, sign=-1.0)
+    assert metrics.response_errors(LOOP_WORDS, reversed_dco, delay=3) >= 3
+    assert metrics.response_errors(LOOP_WORDS, np.full(LOOP_WORDS.size, 4.0e9), delay=3) >= 3
+
+
+def test_response_errors_needs_the_delay():
+    # judged without the delay, the same right DCO shows errors
+    frequency = delayed_dco(LOOP_WORDS, 2.85)
+    assert metrics.response_errors(LOOP_WORDS, frequency, delay=0) > 0
 
 
 def test_response_errors_skips_small_steps():
@@ -117,6 +137,73 @@ def test_response_errors_skips_small_steps():
 def test_response_errors_refuses_short_input():
     with pytest.raises(metrics.MetricsError):
         metrics.response_errors([20.0, 19.0], [4.0, 4.0], delay=3)
+    with pytest.raises(metrics.MetricsError):
+        metrics.response_errors(LOOP_WORDS, np.full(LOOP_WORDS.size, np.nan), delay=3)
+
+# Sign of e
+
+def logged(phv, phr, e):
+    return dict(n=0, k=0, phv=phv, phr=phr, e=e, tw=0, code=0)
+
+
+def test_error_formula_accepts_half_steps_and_saturation():
+    rows = [logged(100, 102, 3), logged(100, 100, -1), logged(65535, 1, 3), logged(0, 200, 127)]
+    assert metrics.error_formula_errors(rows) == 0
+
+
+def test_error_formula_catches_an_inverted_or_whole_step_error():
+    rows = [logged(100, 102, -3), logged(100, 101, 1), logged(100, 101, 2)]
+    assert metrics.error_formula_errors(rows) == 2
+    with pytest.raises(metrics.MetricsError):
+        metrics.error_formula_errors([])
+
+
+def test_phase_sign_accepts_the_right_sign():
+    waveform = np.array([1.4, 0.9, 0.3, -0.2, 0.05, -0.05, -0.6])
+    decoded = np.array([3, 1, 1, -1, -1, 1, -1])
+    assert metrics.phase_sign_errors(decoded, waveform) == 0
+
+
+def test_phase_sign_catches_an_inverted_e():
+    # the DCO is 0.6 step late for ten cycles and e reads -1
+    waveform = np.full(10, 0.6)
+    assert metrics.phase_sign_errors(np.full(10, -1), waveform) == 10
+    assert metrics.phase_sign_errors(np.full(10, 1), -waveform) == 10
+    assert metrics.phase_sign_errors(np.full(10, 1), waveform) == 0
+
+
+def test_phase_sign_ignores_the_slot_edge_only():
+    waveform = np.array([0.08, -0.08, 0.12, -0.12])
+    decoded = np.array([-1, 1, -1, 1])
+    assert metrics.phase_sign_errors(decoded, waveform) == 2
+
+
+def test_phase_sign_refuses_bad_input():
+    with pytest.raises(metrics.MetricsError):
+        metrics.phase_sign_errors([1, -1], [0.5])
+    with pytest.raises(metrics.MetricsError):
+        metrics.phase_sign_errors([1, -1], [0.5, np.inf])
+
+# Ring frequency over a window
+
+def test_window_frequency_of_a_known_ring():
+    boundaries = np.arange(400) * (1 / 4.0e9 / 8)
+    assert metrics.window_frequency(boundaries, 5e-9, 20e-9) == pytest.approx(4.0e9, rel=1e-9)
+
+
+def test_window_frequency_moves_with_one_fine_code():
+    # one code of 4.04 MHz from 4 GHz is 1010 ppm
+    slow = np.arange(400) * (1 / (4.0e9 - 4.04e6) / 8)
+    found = metrics.window_frequency(slow, 5e-9, 20e-9)
+    assert (found / 4.0e9 - 1) * 1e6 == pytest.approx(-1010, abs=1)
+
+
+def test_window_frequency_refuses_a_short_window():
+    boundaries = np.arange(400) * (1 / 4.0e9 / 8)
+    with pytest.raises(metrics.MetricsError):
+        metrics.window_frequency(boundaries, 5e-9, 5.3e-9)
+    with pytest.raises(metrics.MetricsError):
+        metrics.window_frequency(boundaries[::-1], 5e-9, 20e-9)
 
 # TDC sampling instant
 

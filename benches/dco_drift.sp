@@ -1,0 +1,187 @@
+* kfc_dco drift bench
+* ------------------------------------------------------------------------------
+* dco_drift.sp   kfc_dco drift after a supply ramp or an MSB step
+* ------------------------------------------------------------------------------
+
+.include corners/tt.sp
+.include ../analog/kfc_dco.sp
+
+* ------------------------------------------------------------------------------
+* Parameters
+* ------------------------------------------------------------------------------
+* With toggled = 0 the ring starts from the supply ramp at coarse and the
+* windows are timed from 0. With toggled = 1 it starts with c6 inverted and
+* c6 steps back to coarse at t_msb, from which the windows are timed.
+
+.param wire    = 1
+.param coarse  = 34
+.param fine    = 16
+.param toggled = 0
+.param edge    = 15p
+.param t_msb   = 32n
+.param t_start = {toggled ? t_msb : 0}
+.param t_stop  = {t_start + 60.2n}
+
+.param b0      = {floor(coarse/1)  - 2*floor(coarse/2)}
+.param b1      = {floor(coarse/2)  - 2*floor(coarse/4)}
+.param b2      = {floor(coarse/4)  - 2*floor(coarse/8)}
+.param b3      = {floor(coarse/8)  - 2*floor(coarse/16)}
+.param b4      = {floor(coarse/16) - 2*floor(coarse/32)}
+.param b5      = {floor(coarse/32) - 2*floor(coarse/64)}
+.param b6      = {floor(coarse/64) - 2*floor(coarse/128)}
+.param b6_lead = {abs(b6 - toggled)}
+
+.csparam t_start = {t_start}
+
+* ------------------------------------------------------------------------------
+* Supply and enable
+* ------------------------------------------------------------------------------
+
+VDD   vdd       0 PWL(0 0 200p {vdd})
+VEN   en_drive  vdd 0
+
+XDCO  vdd 0 en
++     c0 c1 c2 c3 c4 c5 c6
++     f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
++     f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
++     ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
++     kfc_dco
+
+* ------------------------------------------------------------------------------
+* Coarse and fine codes
+* ------------------------------------------------------------------------------
+
+VC0   c0_drive  0 {vdd*b0}
+VC1   c1_drive  0 {vdd*b1}
+VC2   c2_drive  0 {vdd*b2}
+VC3   c3_drive  0 {vdd*b3}
+VC4   c4_drive  0 {vdd*b4}
+VC5   c5_drive  0 {vdd*b5}
+VC6   c6_drive  0 PWL(0 {vdd*b6_lead} {t_msb} {vdd*b6_lead} {t_msb + edge} {vdd*b6})
+
+VF0   f0_drive  0 {fine > 0  ? vdd : 0}
+VF1   f1_drive  0 {fine > 1  ? vdd : 0}
+VF2   f2_drive  0 {fine > 2  ? vdd : 0}
+VF3   f3_drive  0 {fine > 3  ? vdd : 0}
+VF4   f4_drive  0 {fine > 4  ? vdd : 0}
+VF5   f5_drive  0 {fine > 5  ? vdd : 0}
+VF6   f6_drive  0 {fine > 6  ? vdd : 0}
+VF7   f7_drive  0 {fine > 7  ? vdd : 0}
+VF8   f8_drive  0 {fine > 8  ? vdd : 0}
+VF9   f9_drive  0 {fine > 9  ? vdd : 0}
+VF10  f10_drive 0 {fine > 10 ? vdd : 0}
+VF11  f11_drive 0 {fine > 11 ? vdd : 0}
+VF12  f12_drive 0 {fine > 12 ? vdd : 0}
+VF13  f13_drive 0 {fine > 13 ? vdd : 0}
+VF14  f14_drive 0 {fine > 14 ? vdd : 0}
+VF15  f15_drive 0 {fine > 15 ? vdd : 0}
+VF16  f16_drive 0 {fine > 16 ? vdd : 0}
+VF17  f17_drive 0 {fine > 17 ? vdd : 0}
+VF18  f18_drive 0 {fine > 18 ? vdd : 0}
+VF19  f19_drive 0 {fine > 19 ? vdd : 0}
+VF20  f20_drive 0 {fine > 20 ? vdd : 0}
+VF21  f21_drive 0 {fine > 21 ? vdd : 0}
+VF22  f22_drive 0 {fine > 22 ? vdd : 0}
+VF23  f23_drive 0 {fine > 23 ? vdd : 0}
+VF24  f24_drive 0 {fine > 24 ? vdd : 0}
+VF25  f25_drive 0 {fine > 25 ? vdd : 0}
+VF26  f26_drive 0 {fine > 26 ? vdd : 0}
+VF27  f27_drive 0 {fine > 27 ? vdd : 0}
+VF28  f28_drive 0 {fine > 28 ? vdd : 0}
+VF29  f29_drive 0 {fine > 29 ? vdd : 0}
+VF30  f30_drive 0 {fine > 30 ? vdd : 0}
+VF31  f31_drive 0 {fine > 31 ? vdd : 0}
+
+* Every control bit drives its gate through 100 ohm. Tied straight to the
+* gates, the near-zero branch currents stalled ngspice with too small a step.
+RDen  en  en_drive  100
+RDc0  c0  c0_drive  100
+RDc1  c1  c1_drive  100
+RDc2  c2  c2_drive  100
+RDc3  c3  c3_drive  100
+RDc4  c4  c4_drive  100
+RDc5  c5  c5_drive  100
+RDc6  c6  c6_drive  100
+RDf0  f0  f0_drive  100
+RDf1  f1  f1_drive  100
+RDf2  f2  f2_drive  100
+RDf3  f3  f3_drive  100
+RDf4  f4  f4_drive  100
+RDf5  f5  f5_drive  100
+RDf6  f6  f6_drive  100
+RDf7  f7  f7_drive  100
+RDf8  f8  f8_drive  100
+RDf9  f9  f9_drive  100
+RDf10 f10 f10_drive 100
+RDf11 f11 f11_drive 100
+RDf12 f12 f12_drive 100
+RDf13 f13 f13_drive 100
+RDf14 f14 f14_drive 100
+RDf15 f15 f15_drive 100
+RDf16 f16 f16_drive 100
+RDf17 f17 f17_drive 100
+RDf18 f18 f18_drive 100
+RDf19 f19 f19_drive 100
+RDf20 f20 f20_drive 100
+RDf21 f21 f21_drive 100
+RDf22 f22 f22_drive 100
+RDf23 f23 f23_drive 100
+RDf24 f24 f24_drive 100
+RDf25 f25 f25_drive 100
+RDf26 f26 f26_drive 100
+RDf27 f27 f27_drive 100
+RDf28 f28 f28_drive 100
+RDf29 f29 f29_drive 100
+RDf30 f30 f30_drive 100
+RDf31 f31 f31_drive 100
+
+* ------------------------------------------------------------------------------
+* Phase loads
+* ------------------------------------------------------------------------------
+
+* two sampler gates on every phase
+NS0a  0 ph0 0 0 nmos_lvt l=20n nfin=2
+NS0b  0 ph0 0 0 nmos_lvt l=20n nfin=2
+NS1a  0 ph1 0 0 nmos_lvt l=20n nfin=2
+NS1b  0 ph1 0 0 nmos_lvt l=20n nfin=2
+NS2a  0 ph2 0 0 nmos_lvt l=20n nfin=2
+NS2b  0 ph2 0 0 nmos_lvt l=20n nfin=2
+NS3a  0 ph3 0 0 nmos_lvt l=20n nfin=2
+NS3b  0 ph3 0 0 nmos_lvt l=20n nfin=2
+NS4a  0 ph4 0 0 nmos_lvt l=20n nfin=2
+NS4b  0 ph4 0 0 nmos_lvt l=20n nfin=2
+NS5a  0 ph5 0 0 nmos_lvt l=20n nfin=2
+NS5b  0 ph5 0 0 nmos_lvt l=20n nfin=2
+NS6a  0 ph6 0 0 nmos_lvt l=20n nfin=2
+NS6b  0 ph6 0 0 nmos_lvt l=20n nfin=2
+NS7a  0 ph7 0 0 nmos_lvt l=20n nfin=2
+NS7b  0 ph7 0 0 nmos_lvt l=20n nfin=2
+
+* divider and I/Q buffer clock inputs
+NCP0a clk0a ph0 vdd vdd pmos_lvt l=20n nfin=2
+NCN0a clk0a ph0 0   0   nmos_lvt l=20n nfin=2
+CCW0a clk0a 0   {0.15f*wire*cspread}
+NCP0b clk0b ph0 vdd vdd pmos_lvt l=20n nfin=2
+NCN0b clk0b ph0 0   0   nmos_lvt l=20n nfin=2
+CCW0b clk0b 0   {0.15f*wire*cspread}
+NCP2a clk2a ph2 vdd vdd pmos_lvt l=20n nfin=2
+NCN2a clk2a ph2 0   0   nmos_lvt l=20n nfin=2
+CCW2a clk2a 0   {0.15f*wire*cspread}
+NCP4a clk4a ph4 vdd vdd pmos_lvt l=20n nfin=2
+NCN4a clk4a ph4 0   0   nmos_lvt l=20n nfin=2
+CCW4a clk4a 0   {0.15f*wire*cspread}
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+
+.options method=trap
+.tran 1p {t_stop} 0 1p
+
+.control
+run
+print t_start
+write dco_drift.raw v(ph0)
+.endc
+
+.end

@@ -1,0 +1,113 @@
+* kelforwardclock closed loop with the logic in d_cosim
+* ------------------------------------------------------------------------------
+* loop.sp   closed loop, transistors and logic
+* ------------------------------------------------------------------------------
+* benches/loop.py fills the marked fields: the corner's header and netlist,
+* the wire load, the bridge levels, the reference and reset timing, the stop
+* time and the saved nodes. The logic reads its preset codes from
+* kfc_preset.hex in the run folder.
+
+.include @HEADER@
+.include @NETLIST@
+.include @ANALOG@
+.param wire=@WIRE@
+
+* ------------------------------------------------------------------------------
+* Supply, enable and a running ring
+* ------------------------------------------------------------------------------
+Vdd     vdd    0 {vdd}
+Vss     vss    0 0
+Ven     en     0 {vdd}
+
+* The run starts from the ring's operating point with one stage pushed off it,
+* which saves the nanoseconds of a start from the ring's metastable point.
+.ic v(xa.xdco.ring0)=0.5 v(xa.xdco.ring4)=0.2
+
+* The operating point of the whole deck fails at the fast corner without a
+* 1 Gohm shunt on every node, which is far above any resistance in the blocks.
+* Trap stops there with too small a step at random times, so every run uses gear.
+.options rshunt=1e9 gminsteps=200 method=gear
+
+* ------------------------------------------------------------------------------
+* Reference source and its driver
+* ------------------------------------------------------------------------------
+Vrefsrc refsrc 0 @REF_SOURCE@
+xrefdrv refsrc refmid vdd vss ref_inverter_small
+xrefbuf refmid ref    vdd vss ref_inverter_large
+
+.subckt ref_inverter_small in out vdd vss
+Nrp     out    in     vdd    vdd   pmos_lvt  l=20n  nfin=4
+Nrn     out    in     vss    vss   nmos_lvt  l=20n  nfin=4
+.ends
+.subckt ref_inverter_large in out vdd vss
+Nrp     out    in     vdd    vdd   pmos_lvt  l=20n  nfin=16
+Nrn     out    in     vss    vss   nmos_lvt  l=20n  nfin=16
+.ends
+
+* ------------------------------------------------------------------------------
+* Static controls, trim at mid-scale, detector idle
+* ------------------------------------------------------------------------------
+Vti0     ti0    0 0
+Vti1     ti1    0 0
+Vti2     ti2    0 0
+Vti3     ti3    0 0
+Vti4     ti4    0 0
+Vti5     ti5    0 {vdd}
+Vtq0     tq0    0 0
+Vtq1     tq1    0 0
+Vtq2     tq2    0 0
+Vtq3     tq3    0 0
+Vtq4     tq4    0 0
+Vtq5     tq5    0 {vdd}
+Vcmpclk cmp_clk 0 0
+Vchop   chop    0 0
+
+* ------------------------------------------------------------------------------
+* Logic in d_cosim
+* ------------------------------------------------------------------------------
+* d_cosim takes each port list most significant bit first, so the inputs are
+* {q13..q0, rst_n, div_clk, ref} and the outputs {coarse[6:0], fine[31:0]}.
+Vrstn   rstn   0 @RELEASE@
+.model to_logic adc_bridge(in_low=@THRESHOLD@ in_high=@THRESHOLD@
++ rise_delay=1e-12 fall_delay=1e-12)
+.model to_analog dac_bridge(out_low=0 out_high=@VDD@ out_undef=@THRESHOLD@
++ input_load=1e-15 t_rise=15e-12 t_fall=15e-12)
+.model kfc_logic d_cosim(simulation="@COSIM@" delay=50e-12)
+
+Ain
++ [refsrc div_clk rstn q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13]
++ [d_refsrc d_div_clk d_rstn d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10 d_q11
++ d_q12 d_q13]
++ to_logic
+Alogic
++ [d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 d_rstn
++ d_div_clk d_refsrc]
++ [d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_f31 d_f30 d_f29 d_f28 d_f27 d_f26 d_f25 d_f24 d_f23
++ d_f22 d_f21 d_f20 d_f19 d_f18 d_f17 d_f16 d_f15 d_f14 d_f13 d_f12 d_f11 d_f10 d_f9 d_f8
++ d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0]
++ kfc_logic
+Aout
++ [d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_f31 d_f30 d_f29 d_f28 d_f27 d_f26 d_f25 d_f24 d_f23
++ d_f22 d_f21 d_f20 d_f19 d_f18 d_f17 d_f16 d_f15 d_f14 d_f13 d_f12 d_f11 d_f10 d_f9 d_f8
++ d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0]
++ [c6 c5 c4 c3 c2 c1 c0 f31 f30 f29 f28 f27 f26 f25 f24 f23 f22 f21 f20 f19 f18 f17 f16 f15
++ f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0]
++ to_analog
+
+* ------------------------------------------------------------------------------
+* Analog top level
+* ------------------------------------------------------------------------------
+xa vdd vss en ref
++ c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18
++ f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 ti0 ti1 ti2 ti3 ti4 ti5 tq0 tq1 tq2
++ tq3 tq4 tq5 cmp_clk chop q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 div_clk clk_i
++ clk_q cmp_i cmp_q
++ kfc_analog
+
+.control
+set filetype=binary
+tran 1p @STOP@ 0 @STEP@
+write run.raw time @SAVES@
+rusage totiter
+.endc
+.end
