@@ -72,19 +72,23 @@ def count_errors(decoded, waveform):
     return int(np.count_nonzero(np.abs(decoded - np.floor(waveform)) > 1))
 
 
-def filter_errors(errors, tune, alpha, rho, preset, lsb=2.0 ** -12):
+def filter_errors(errors, tune, alpha, rho, preset, lsb=2.0 ** -12, span=(3.0, 28.0)):
     """Cycles where the tuning word did not follow TW = I - alpha*e, I -= rho*e.
 
     Every logged word must equal the filter's own result within one LSB of
     rounding, which catches a wrong sign, a dropped proportional step and a
-    truncated gain alike.
+    truncated gain alike. The filter holds I and TW inside span.
     """
     errors = np.asarray(errors, dtype=float)
     tune = np.asarray(tune, dtype=float)
     if errors.shape != tune.shape or errors.size == 0:
         raise MetricsError("phase errors and tuning words must be equal non-empty series")
-    integrator = preset - rho * np.cumsum(errors)
-    expected = np.clip(integrator - alpha * errors, 0.0, 32.0)
+    integrator = np.empty_like(errors)
+    held = preset
+    for index, error in enumerate(errors):
+        held = min(max(held - rho * error, span[0]), span[1])
+        integrator[index] = held
+    expected = np.clip(integrator - alpha * errors, *span)
     return int(np.count_nonzero(np.abs(tune - expected) > 1.5 * lsb))
 
 

@@ -94,6 +94,19 @@ def test_filter_errors_catches_sign_truncation_and_factor_two():
     assert metrics.filter_errors(errors, truncated, alpha, rho, preset) == 7
     assert metrics.filter_errors(errors, doubled, alpha, rho, preset) == 7
 
+def test_filter_errors_holds_the_clamp():
+    # the integrator runs into 28 codes and waits there, as in the logic
+    alpha, rho, preset = 0.25, 0.05, 27.8
+    errors = np.array([-3, -3, -3, -3, -3, 1, 1, 1])
+    held, clamped = preset, []
+    for error in errors:
+        held = min(held - rho * error, 28.0)
+        clamped.append(min(held - alpha * error, 28.0))
+    assert metrics.filter_errors(errors, np.array(clamped), alpha, rho, preset) == 0
+    free = preset - rho * np.cumsum(errors) - alpha * errors
+    assert metrics.filter_errors(errors, free, alpha, rho, preset) >= 5
+
+
 # Transistor response
 
 def delayed_dco(tune, delay, kfine=4.04e6, centre=4.0e9, sign=1.0):
