@@ -8,7 +8,9 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 RTL      := $(wildcard rtl/*.sv)
 TB_MODEL := tb/kfc_dco_model.sv tb/kfc_div8_model.sv tb/kfc_tdc_model.sv tb/kfc_loop_harness.sv \
-            tb/kfc_gain_check.sv tb/kfc_mash_check.sv tb/kfc_core_tb.sv
+            tb/kfc_gain_check.sv tb/kfc_mash_check.sv tb/kfc_mean_code_check.sv \
+            tb/kfc_first_order_modulator.sv tb/kfc_noise_shape_check.sv \
+            tb/kfc_filter_range_check.sv tb/kfc_core_tb.sv
 LOGIC_TB := build/tb/kfc_core_tb
 COSIM    := build/cosim/kfc_cosim.so
 LOCK_RUN := build/signoff/kelforwardclock.sim.loop/spec/loop/tt

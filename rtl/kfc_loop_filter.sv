@@ -15,8 +15,12 @@ module kfc_loop_filter (
   output logic [17:0]       tune
 );
 
-  localparam int FRACTION = 12;
-  localparam logic signed [24:0] TUNE_MAX = 25'sd32 <<< FRACTION;
+  // The MASH adds -3 to +4 codes, so a word inside 3 to 28 never reaches the
+  // encoder's clamp at either end of the 32-cell bank, where its mean would
+  // be biased.
+  localparam int                 FRACTION = 12;
+  localparam logic signed [24:0] TUNE_MIN = 25'sd3  <<< FRACTION;
+  localparam logic signed [24:0] TUNE_MAX = 25'sd28 <<< FRACTION;
 
   logic [17:0]       integral;
   logic [17:0]       integral_next;
@@ -51,7 +55,7 @@ module kfc_loop_filter (
   endfunction
 
   function automatic logic [17:0] limit(input logic signed [24:0] value);
-    if (value < 0)        return 18'd0;
+    if (value < TUNE_MIN) return 18'(TUNE_MIN);
     if (value > TUNE_MAX) return 18'(TUNE_MAX);
     return value[17:0];
   endfunction
@@ -69,7 +73,9 @@ module kfc_loop_filter (
   assign tune_next     = limit($signed({7'd0, integral_next}) - alpha_term);
 
   // The preset is loaded until the first update, without using the reset
-  // net as a synchronous input.
+  // net as a synchronous input. A preset outside 3 to 28 is loaded as it is,
+  // so the bank starts on the code that the rest of the core presets, and the
+  // first update brings both registers inside the range.
   always_ff @(posedge ref_clk)
     if (!update) begin
       integral <= preset_tune;

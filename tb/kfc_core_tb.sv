@@ -6,7 +6,7 @@
 
 module kfc_core_tb;
 
-  localparam int  RUNS       = 24;
+  localparam int  RUNS       = 27;
   localparam real TIMEOUT_PS = 3.0e6;
 
   logic [RUNS-1:0] done;
@@ -299,6 +299,24 @@ module kfc_core_tb;
   // ---------------------------------------------------------------------------
 
   kfc_mash_check mash_check (.done (done[23]), .pass (pass[23]));
+
+  // ---------------------------------------------------------------------------
+  // Case 7: mean fine code at both ends of the tuning span
+  // ---------------------------------------------------------------------------
+
+  kfc_mean_code_check mean_code_check (.done (done[24]), .pass (pass[24]));
+
+  // ---------------------------------------------------------------------------
+  // Case 8: MASH noise shape against a first-order reference
+  // ---------------------------------------------------------------------------
+
+  kfc_noise_shape_check noise_shape_check (.done (done[25]), .pass (pass[25]));
+
+  // ---------------------------------------------------------------------------
+  // Case 9: loop filter clamp and preset load
+  // ---------------------------------------------------------------------------
+
+  kfc_filter_range_check filter_range_check (.done (done[26]), .pass (pass[26]));
 
   // ---------------------------------------------------------------------------
   // Summary

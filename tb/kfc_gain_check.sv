@@ -72,7 +72,7 @@ module kfc_gain_check (
           error = 8'(e);
           #1;
           expected = int'(PRESET) - expected_term(m, s, e);
-          expected = expected < 0 ? 0 : expected > 32 * 4096 ? 32 * 4096 : expected;
+          expected = expected < 3 * 4096 ? 3 * 4096 : expected > 28 * 4096 ? 28 * 4096 : expected;
           checked++;
           if (int'(tune_next) != expected) begin
             if (wrong == 0) begin

@@ -21,6 +21,6 @@ def test_logic_testbench():
     passed, failed = (int(value) for value in closing[0])
     verdicts = re.findall(r"^(PASS|FAIL) (case .*?):", output, re.MULTILINE)
     assert len(verdicts) == passed + failed
-    assert passed >= 24
+    assert passed >= 27
     failing = {name for verdict, name in verdicts if verdict == "FAIL"}
     assert failing <= set(KNOWN_MISSES), f"new failures: {sorted(failing - set(KNOWN_MISSES))}"
