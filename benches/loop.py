@@ -187,7 +187,7 @@ def fit(context):
     if not 4 <= base <= 27:
         raise BenchError(f"the nearest band needs fine code {estimate:.1f}, outside 4 to 28")
     with ThreadPoolExecutor(2) as pool:
-        low, high = pool.map(lambda fine: free_run(context, coarse, fine, CLOCKED_STOP, 500e-6, CLOCKED_SETTLE,
+        low, high = pool.map(lambda fine: free_run(context, coarse, fine, CLOCKED_STOP, 40e-6, CLOCKED_SETTLE,
                                                    clocked=True), [base, base + 1])
     step = low["frequency"] - high["frequency"]
     if step <= 0:
