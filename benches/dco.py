@@ -1,10 +1,12 @@
 # ------------------------------------------------------------------------------
-# dco.py   kfc_dco range, bands, fine step and start-up
+# dco.py   kfc_dco range, bands, fine step, start-up and drift
 # ------------------------------------------------------------------------------
 
 import argparse
 import math
 import os
+import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -38,6 +40,17 @@ SEGMENT_CYCLES = 2.9
 SETTLE_CYCLES  = 0.6
 TIMED_EDGES    = 2
 START_CYCLES   = 8
+
+DRIFT_EARLY  = 20e-9
+DRIFT_LATE   = 50e-9
+DRIFT_WINDOW = 10e-9
+WINDOW_EDGES = 10
+DITHER_CODES = (12, 20)
+
+DRIFT_DECK   = Path(__file__).resolve().with_name("dco_drift.sp")
+DITHER_DECK  = Path(__file__).resolve().with_name("dco_dither.sp")
+HEADER_LINE  = ".include corners/tt.sp"
+NETLIST_LINE = ".include ../analog/kfc_dco.sp"
 
 
 class MeasurementError(ValueError):
@@ -143,11 +156,10 @@ def kfine_mhz(table, target=KFINE_AT):
     return 1000 * (top - bottom) / (FINE_HIGH - FINE_LOW)
 
 
-def select_bands(search, low=BAND_LOW, high=BAND_HIGH, margin=SEARCH_MARGIN):
-    """Coarse codes to time, from a search at one fine code.
+def search_period(search):
+    """Every coarse code and its period in ns, interpolated from a search at one fine code.
 
-    The period is close to linear in the coarse code, so it is interpolated
-    between the searched codes. The window is widened by margin codes each way.
+    The period is close to linear in the coarse code.
     """
     points = sorted((int(c), float(f)) for c, f in dict(search).items())
     if len(points) < 2:
@@ -157,7 +169,12 @@ def select_bands(search, low=BAND_LOW, high=BAND_HIGH, margin=SEARCH_MARGIN):
     if np.any(~np.isfinite(periods)) or np.any(np.diff(periods) <= 0):
         raise MeasurementError("the search frequencies must fall as the coarse code rises")
     grid = np.arange(0, COARSE_MAX + 1)
-    period = np.interp(grid, codes, periods)
+    return grid, np.interp(grid, codes, periods)
+
+
+def select_bands(search, low=BAND_LOW, high=BAND_HIGH, margin=SEARCH_MARGIN):
+    """Coarse codes to time, from a search at one fine code, widened by margin codes each way."""
+    grid, period = search_period(search)
     inside = grid[(period >= 1 / high) & (period <= 1 / low)]
     if inside.size == 0:
         if period[0] > 1 / low:
@@ -168,6 +185,12 @@ def select_bands(search, low=BAND_LOW, high=BAND_HIGH, margin=SEARCH_MARGIN):
     first = max(0, int(inside[0]) - margin)
     last = min(COARSE_MAX, int(inside[-1]) + margin)
     return list(range(first, last + 1))
+
+
+def nearest_code(search, target=KFINE_AT):
+    """Coarse code whose interpolated frequency at the search's fine code lies nearest target GHz."""
+    grid, period = search_period(search)
+    return int(grid[np.argmin(np.abs(1 / period - target))])
 
 
 def phase_spacing(edges, end):
@@ -187,8 +210,103 @@ def phase_spacing(edges, end):
 
 
 # ------------------------------------------------------------------------------
+# Drift and dither measures
+# ------------------------------------------------------------------------------
+
+def edge_times(edges):
+    if edges is None:
+        raise MeasurementError("no edge times were given")
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasurementError("edge times must be a finite 1-D list")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError("edge times must rise strictly")
+    return edges
+
+
+def finite_time(value, name):
+    if not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise MeasurementError(f"{name} = {value!r} is not a time")
+    return float(value)
+
+
+def window_frequency(edges, start, length=DRIFT_WINDOW):
+    """Frequency in Hz over the whole periods between the edges inside start..start+length."""
+    edges = edge_times(edges)
+    start = finite_time(start, "window start")
+    inside = edges[(edges >= start) & (edges <= start + length)]
+    if inside.size < WINDOW_EDGES:
+        raise MeasurementError(f"{inside.size} edges between {start * 1e9:.2f} and "
+                               f"{(start + length) * 1e9:.2f} ns, fewer than {WINDOW_EDGES}")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def drift_ppm(edges, start):
+    """Signed frequency change in ppm from the window 20 ns after start to the one 50 ns after.
+
+    The windows' frequencies in GHz come back with it.
+    """
+    start = finite_time(start, "start")
+    early = window_frequency(edges, start + DRIFT_EARLY)
+    late = window_frequency(edges, start + DRIFT_LATE)
+    return 1e6 * (late / early - 1), early / 1e9, late / 1e9
+
+
+def worst_drift_ppm(ramp, msb):
+    """Larger magnitude of the drifts after the supply ramp and after the MSB step."""
+    for name, value in (("ramp", ramp), ("msb", msb)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasurementError(f"the {name} drift {value!r} is not a number")
+    return max(abs(ramp), abs(msb))
+
+
+def phase_frequency(edges, start, end):
+    """Mean frequency in GHz from start to end, from the ring's phase at both times.
+
+    Under a dithered code the period wobbles, so whole periods would end at
+    different points of the dither. Taking the phase at times a whole number
+    of dither periods apart cancels the wobble.
+    """
+    edges = edge_times(edges)
+    start, end = finite_time(start, "start"), finite_time(end, "end")
+    inside = np.sum((edges >= start) & (edges <= end))
+    if end <= start or inside < WINDOW_EDGES:
+        raise MeasurementError(f"{inside} edges between {start * 1e9:.2f} and {end * 1e9:.2f} ns, "
+                               f"fewer than {WINDOW_EDGES}")
+    try:
+        phase = waveform.cycle_phase(edges, [start, end])
+    except waveform.WaveformError as error:
+        raise MeasurementError(f"no phase from {start * 1e9:.2f} to {end * 1e9:.2f} ns: {error}") from None
+    return (phase[1] - phase[0]) / (end - start) / 1e9
+
+
+def fine_step_mhz(f_low, f_high, codes=DITHER_CODES):
+    """Fine step in MHz a code, from the frequencies in GHz at two fine codes."""
+    for value in (f_low, f_high):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise MeasurementError(f"{value!r} is not a frequency")
+    low, high = codes
+    return 1000 * (f_low - f_high) / (high - low)
+
+
+# ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
+
+def fill_deck(template, header, netlist, values):
+    """A development deck with the corner's header and netlist included and .param values set."""
+    text = template
+    for line, path in ((HEADER_LINE, header), (NETLIST_LINE, netlist)):
+        if text.count(line) != 1:
+            raise spice.SimulationError(f"the deck holds {text.count(line)} lines '{line}', not one")
+        text = text.replace(line, f".include {path}")
+    for name, value in values.items():
+        pattern = re.compile(rf"^(\.param {re.escape(name)}\s*=).*$", re.MULTILINE)
+        text, count = pattern.subn(lambda match: f"{match.group(1)} {value}", text)
+        if count != 1:
+            raise spice.SimulationError(f"the deck sets .param {name} {count} times, not once")
+    return text
+
 
 def bit_source(name, node, levels, times, edge=15e-12):
     """A control bit held at 0 or vdd, switching with 15 ps edges at the segment bounds."""
@@ -315,6 +433,43 @@ def startup_run(setup, name, coarse, fine, period):
     return all(abs(s - 1) <= SPACING_TOL for s in spacing), spacing
 
 
+def ring_edges(time, value, after):
+    """Rising edges of one phase at its mid level, taken where the supply has settled."""
+    settled = value[time >= after]
+    if settled.size < 2:
+        raise MeasurementError(f"the run ends before {after * 1e9:.2f} ns")
+    return waveform.crossings(time, value, (np.max(settled) + np.min(settled)) / 2)
+
+
+def drift_run(setup, name, coarse, toggled):
+    """Drift after a supply ramp at coarse, or after a step of c6 back to coarse."""
+    header, netlist, wire, folder = setup
+    values = {"wire": wire, "coarse": coarse, "fine": FINE_SEARCH, "toggled": int(toggled)}
+    text = fill_deck(DRIFT_DECK.read_text(), header, netlist, values)
+    run_folder = Path(folder, name)
+    log = spice.run(text, run_folder, "dco_drift")
+    start = spice.measures(log, ["t_start"])["t_start"]
+    data = spice.read_raw(run_folder / "dco_drift.raw")
+    edges = ring_edges(data["time"], data["v(ph0)"], start + DRIFT_EARLY)
+    return drift_ppm(edges, start)
+
+
+def dither_run(setup, name, coarse):
+    """Frequencies in GHz of the four segments of the dither deck at coarse."""
+    header, netlist, wire, folder = setup
+    low, high = DITHER_CODES
+    values = {"wire": wire, "coarse": coarse, "low": low, "high": high}
+    text = fill_deck(DITHER_DECK.read_text(), header, netlist, values)
+    run_folder = Path(folder, name)
+    log = spice.run(text, run_folder, "dco_dither")
+    bounds = spice.measures(log, ["end1", "end2", "end3", "end4", "timed"])
+    ends = [bounds[key] for key in ("end1", "end2", "end3", "end4")]
+    data = spice.read_raw(run_folder / "dco_dither.raw")
+    edges = ring_edges(data["time"], data["v(ph0)"], ends[0] - bounds["timed"])
+    found = [phase_frequency(edges, end - bounds["timed"], end) for end in ends]
+    return dict(zip(("static_low", "dither_low", "dither_high", "static_high"), found))
+
+
 def chunks(items, count):
     size = math.ceil(len(items) / count)
     return [items[i:i + size] for i in range(0, len(items), size)]
@@ -342,6 +497,13 @@ def main():
         fast_job = pool.submit(startup_run, setup, "startup_high", 0, 0, 1 / 4e9)
         search = search_job.result()
         f_max, f_min = search[(0, 0)], search[(COARSE_MAX, FINE_CELLS)]
+
+        # Drift and dither go first. They are the longest runs, and the band
+        # runs then share whichever process is left.
+        coarse = nearest_code({c: search[(c, FINE_SEARCH)] for c in SEARCH_CODES})
+        msb_job = pool.submit(drift_run, setup, "drift_msb", coarse, True)
+        ramp_job = pool.submit(drift_run, setup, "drift_ramp", coarse, False)
+        dither_job = pool.submit(dither_run, setup, "dither", coarse)
         slow_job = pool.submit(startup_run, setup, "startup_low", COARSE_MAX, FINE_CELLS, 1 / (f_min * 1e9))
 
         # bands around the window at fine codes 4 and 28
@@ -371,15 +533,23 @@ def main():
                 raise MeasurementError("the timed bands do not bracket the window")
         fast_ok, fast_spacing = fast_job.result()
         slow_ok, slow_spacing = slow_job.result()
+        ramp_ppm, ramp_early, ramp_late = ramp_job.result()
+        msb_ppm, msb_early, msb_late = msb_job.result()
+        dither = dither_job.result()
 
     table = band_table(table)
     figures = {
-        "dco.f_min_ghz":       f_min,
-        "dco.f_max_ghz":       f_max,
-        "dco.overlap_min_pct": overlap_min_pct(table),
-        "dco.step_max_codes":  step_max_codes(table),
-        "dco.kfine_mhz":       kfine_mhz(table),
-        "dco.startup_ok":      int(fast_ok and slow_ok),
+        "dco.f_min_ghz":        f_min,
+        "dco.f_max_ghz":        f_max,
+        "dco.overlap_min_pct":  overlap_min_pct(table),
+        "dco.step_max_codes":   step_max_codes(table),
+        "dco.kfine_mhz":        kfine_mhz(table),
+        "dco.startup_ok":       int(fast_ok and slow_ok),
+        "dco.drift_ppm":        worst_drift_ppm(ramp_ppm, msb_ppm),
+        "dco.drift_ramp_ppm":   abs(ramp_ppm),
+        "dco.drift_msb_ppm":    abs(msb_ppm),
+        "dco.kfine_static_mhz": fine_step_mhz(dither["static_low"], dither["static_high"]),
+        "dco.kfine_dither_mhz": fine_step_mhz(dither["dither_low"], dither["dither_high"]),
     }
 
     lines = [f"{c:3d} {table[(c, FINE_LOW)]:.4f} {table[(c, FINE_HIGH)]:.4f}" for c in timed_bands(table)]
@@ -388,6 +558,23 @@ def main():
         f"# wire={wire:g}  coarse  f(c,{FINE_LOW})  f(c,{FINE_HIGH})  GHz\n" + "\n".join(lines) +
         "\n# search " + " ".join(f"{c}/{f}:{v:.4f}" for (c, f), v in search.items()) +
         f"\n# start-up spacing, all off then all on: {spacing}\n")
+
+    low, high = DITHER_CODES
+    early = f"{DRIFT_EARLY * 1e9:g}-{(DRIFT_EARLY + DRIFT_WINDOW) * 1e9:g} ns"
+    late = f"{DRIFT_LATE * 1e9:g}-{(DRIFT_LATE + DRIFT_WINDOW) * 1e9:g} ns"
+    Path(folder, "drift.txt").write_text(
+        f"# wire={wire:g}  coarse {coarse}  fine {FINE_SEARCH}  windows after the start, GHz\n"
+        f"# start  {early:>12}  {late:>12}  change ppm\n"
+        f"ramp     {ramp_early:12.7f}  {ramp_late:12.7f}  {ramp_ppm:+10.2f}\n"
+        f"msb      {msb_early:12.7f}  {msb_late:12.7f}  {msb_ppm:+10.2f}\n"
+        f"# dither at coarse {coarse}, GHz over each segment's timed part\n"
+        f"static {low:2d}  {dither['static_low']:.7f}\n"
+        f"dither {low:2d}  {dither['dither_low']:.7f}\n"
+        f"dither {high:2d}  {dither['dither_high']:.7f}\n"
+        f"static {high:2d}  {dither['static_high']:.7f}\n")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["dco.cpu_s"] = usage.ru_utime + usage.ru_stime
     for name, value in figures.items():
         if not math.isfinite(value):
             raise MeasurementError(f"{name} could not be measured")

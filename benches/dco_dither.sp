@@ -12,8 +12,10 @@
 * Four segments at one coarse code: fine code low, low dithered by one code
 * each way, high dithered likewise, then high. A dithered code changes every
 * update, as the MASH clocked at 500 MHz can, so one dither period is two
-* updates. Each segment is timed over its last timed seconds, a whole number
-* of dither periods after a settle of one.
+* updates. Each segment is timed over a whole number of dither periods that
+* end half an update before the segment does, so that the ring's phase is
+* read midway through an update, where it grows linearly between two edges.
+* The ring starts from .ic and takes about 15 ns to settle, hence the lead.
 
 .param wire    = 1
 .param coarse  = 34
@@ -22,14 +24,19 @@
 .param edge    = 15p
 .param update  = 2n
 .param period  = {2*update}
-.param lead    = 8n
+.param lead    = 16n
 .param settle  = {period}
-.param timed   = {2*period}
+.param timed   = {period}
 .param t1      = {lead + timed}
 .param t2      = {t1 + settle + timed}
 .param t3      = {t2 + settle + timed}
 .param t4      = {t3 + settle + timed}
-.param pulses  = {round((settle + timed)/period)}
+.param pulses  = {floor((settle + timed)/period + 0.5)}
+.param t_stop  = {t4 + 0.5n}
+.param end1    = {t1 - update/2}
+.param end2    = {t2 - update/2}
+.param end3    = {t3 - update/2}
+.param end4    = {t4 - update/2}
 
 .param b0      = {floor(coarse/1)  - 2*floor(coarse/2)}
 .param b1      = {floor(coarse/2)  - 2*floor(coarse/4)}
@@ -39,10 +46,10 @@
 .param b5      = {floor(coarse/32) - 2*floor(coarse/64)}
 .param b6      = {floor(coarse/64) - 2*floor(coarse/128)}
 
-.csparam t1    = {t1}
-.csparam t2    = {t2}
-.csparam t3    = {t3}
-.csparam t4    = {t4}
+.csparam end1  = {end1}
+.csparam end2  = {end2}
+.csparam end3  = {end3}
+.csparam end4  = {end4}
 .csparam timed = {timed}
 
 * ------------------------------------------------------------------------------
@@ -182,11 +189,11 @@ CCW4a clk4a 0   {0.15f*wire*cspread}
 +   v(xdco.ring0)={vdd/2} v(xdco.ring4)={vdd/2}
 
 .options method=trap
-.tran 1p {t4} 0 1p
+.tran 2p {t_stop} 0 2p
 
 .control
 run
-print t1 t2 t3 t4 timed
+print end1 end2 end3 end4 timed
 write dco_dither.raw v(ph0)
 .endc
 

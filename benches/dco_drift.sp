@@ -175,8 +175,10 @@ CCW4a clk4a 0   {0.15f*wire*cspread}
 * Run
 * ------------------------------------------------------------------------------
 
+* At tt a 1 ps step moved the ring by 330 ppm but its drift by 0.3 ppm,
+* and the crossings in a 10 ns window resolve better than 1 ppm at 2 ps.
 .options method=trap
-.tran 1p {t_stop} 0 1p
+.tran 2p {t_stop} 0 2p
 
 .control
 run

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_dco_bench.py   band measures of the kfc_dco bench
+# test_dco_bench.py   band, drift and dither measures of the kfc_dco bench
 # ------------------------------------------------------------------------------
 
 import math
@@ -206,3 +206,184 @@ def test_phase_spacing_needs_edges_on_every_phase():
     edges[5] = edges[5][:1]
     with pytest.raises(dco.MeasurementError):
         dco.phase_spacing(edges, 10e-9)
+
+
+# ------------------------------------------------------------------------------
+# Drift after a start
+# ------------------------------------------------------------------------------
+
+def edge_train(pieces, offset=0.37, stop=70e-9):
+    """Rising edges of a ring whose frequency is constant between the times in pieces.
+
+    pieces is a list of (from_time, frequency in Hz). The first edge falls at
+    phase offset, so that no edge sits on a window bound.
+    """
+    edges, phase, time = [], offset, 0.0
+    bounds = [t for t, _ in pieces[1:]] + [stop]
+    for (start, frequency), end in zip(pieces, bounds):
+        n = math.ceil(phase)
+        while start + (n - phase) / frequency < end:
+            edges.append(start + (n - phase) / frequency)
+            n += 1
+        phase += (end - start) * frequency
+    return np.array(edges)
+
+
+@pytest.mark.parametrize("ppm", [37.0, -37.0, 2.5])
+def test_drift_of_a_known_step(ppm):
+    edges = edge_train([(0.0, 4.0e9), (40e-9, 4.0e9 * (1 + ppm * 1e-6))])
+    drift, early, late = dco.drift_ppm(edges, 0.0)
+    assert drift == pytest.approx(ppm, abs=0.05)
+    assert early == pytest.approx(4.0, rel=1e-9)
+    assert late == pytest.approx(4.0 * (1 + ppm * 1e-6), rel=1e-9)
+
+
+def test_drift_is_timed_from_the_start():
+    # a step at 62 ns lies between the windows when they start at 32 ns, after both at 0
+    edges = edge_train([(0.0, 3.9e9), (62e-9, 3.9e9 * (1 + 15e-6))], stop=100e-9)
+    assert dco.drift_ppm(edges, 32e-9)[0] == pytest.approx(15.0, abs=0.05)
+    assert dco.drift_ppm(edges, 0.0)[0] == pytest.approx(0.0, abs=0.05)
+
+
+def test_window_times_whole_periods():
+    edges = edge_train([(0.0, 4.0e9)], offset=0.9)
+    assert dco.window_frequency(edges, 20e-9) == pytest.approx(4.0e9, rel=1e-12)
+
+
+def test_drift_with_too_few_edges_raises():
+    with pytest.raises(dco.MeasurementError):
+        dco.drift_ppm(edge_train([(0.0, 4.0e9)], stop=52e-9), 0.0)
+    with pytest.raises(dco.MeasurementError):
+        dco.drift_ppm(edge_train([(0.0, 0.5e9)]), 0.0)
+
+
+@pytest.mark.parametrize("edges, start", [
+    (None, 0.0),
+    ([], 0.0),
+    (np.array([1e-9, float("nan"), 3e-9]), 0.0),
+    (edge_train([(0.0, 4.0e9)])[::-1], 0.0),
+    (edge_train([(0.0, 4.0e9)]), float("nan")),
+    (edge_train([(0.0, 4.0e9)]), None),
+])
+def test_drift_of_missing_or_garbled_edges_raises(edges, start):
+    with pytest.raises(dco.MeasurementError):
+        dco.drift_ppm(edges, start)
+
+
+def test_worst_drift_in_both_orders():
+    assert dco.worst_drift_ppm(3.0, -12.5) == pytest.approx(12.5)
+    assert dco.worst_drift_ppm(-12.5, 3.0) == pytest.approx(12.5)
+    assert dco.worst_drift_ppm(14.0, 2.0) == pytest.approx(14.0)
+    assert dco.worst_drift_ppm(2.0, 14.0) == pytest.approx(14.0)
+
+
+@pytest.mark.parametrize("ramp, msb", [
+    (None, 3.0),
+    (3.0, None),
+    (float("nan"), 3.0),
+    (3.0, float("inf")),
+    ("3.0", 1.0),
+])
+def test_worst_drift_of_a_missing_figure_raises(ramp, msb):
+    with pytest.raises(dco.MeasurementError):
+        dco.worst_drift_ppm(ramp, msb)
+
+
+def test_drift_code_is_the_band_nearest_4_ghz():
+    assert dco.nearest_code(linear_search()) == 32
+    assert dco.nearest_code(linear_search(), target=5.0) == 17
+
+
+# ------------------------------------------------------------------------------
+# Dithered fine step
+# ------------------------------------------------------------------------------
+
+def dithered_train(mean, swing, update=2e-9, stop=40e-9):
+    """Edges of a ring whose frequency is mean*(1 + swing) and mean*(1 - swing) in turn."""
+    pieces = [(t, mean * (1 + swing if k % 2 == 0 else 1 - swing))
+              for k, t in enumerate(np.arange(0.0, stop, update))]
+    return edge_train(pieces, stop=stop)
+
+
+def test_phase_frequency_over_whole_dither_periods():
+    # bounds in the middle of an update, where the phase between edges is linear
+    edges = dithered_train(4.0e9, 1e-3)
+    assert dco.phase_frequency(edges, 9e-9, 17e-9) == pytest.approx(4.0, rel=1e-9)
+    assert dco.phase_frequency(edges, 13e-9, 37e-9) == pytest.approx(4.0, rel=1e-9)
+    edges = dithered_train(4.02e9, 1e-3)
+    assert dco.phase_frequency(edges, 9e-9, 17e-9) == pytest.approx(4.02, rel=1e-9)
+
+
+def test_fine_step_of_known_segments():
+    # static 4.040 and 4.008 GHz, dithered 4.0396 and 4.0084 GHz, codes 12 and 20
+    assert dco.fine_step_mhz(4.040, 4.008) == pytest.approx(4.0)
+    assert dco.fine_step_mhz(4.0396, 4.0084) == pytest.approx(3.9)
+    assert dco.fine_step_mhz(4.008, 4.040) == pytest.approx(-4.0)
+    assert dco.fine_step_mhz(4.040, 4.024, codes=(12, 16)) == pytest.approx(4.0)
+
+
+def test_dithered_fine_step_from_edges():
+    low = dithered_train(4.040e9, 1e-3)
+    high = dithered_train(4.008e9, 1e-3)
+    step = dco.fine_step_mhz(dco.phase_frequency(low, 9e-9, 17e-9),
+                             dco.phase_frequency(high, 9e-9, 17e-9))
+    assert step == pytest.approx(4.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("f_low, f_high", [
+    (float("nan"), 4.0),
+    (4.0, None),
+    (0.0, 4.0),
+    (4.0, -4.0),
+])
+def test_fine_step_of_a_bad_frequency_raises(f_low, f_high):
+    with pytest.raises(dco.MeasurementError):
+        dco.fine_step_mhz(f_low, f_high)
+
+
+def test_phase_frequency_with_too_few_edges_raises():
+    edges = dithered_train(4.0e9, 1e-3)
+    with pytest.raises(dco.MeasurementError):
+        dco.phase_frequency(edges, 8e-9, 9e-9)
+    with pytest.raises(dco.MeasurementError):
+        dco.phase_frequency(edges, 30e-9, 50e-9)
+    with pytest.raises(dco.MeasurementError):
+        dco.phase_frequency(None, 8e-9, 16e-9)
+
+
+# ------------------------------------------------------------------------------
+# Deck filling
+# ------------------------------------------------------------------------------
+
+TEMPLATE = """* title
+.include corners/tt.sp
+.include ../analog/kfc_dco.sp
+.param wire    = 1
+.param coarse  = 34
+.param coarse2 = 3
+"""
+
+
+def test_fill_deck_sets_includes_and_values():
+    text = dco.fill_deck(TEMPLATE, "/h/slow.sp", "/n/kfc_dco.sp", {"wire": 2, "coarse": 9})
+    assert ".include /h/slow.sp" in text
+    assert ".include /n/kfc_dco.sp" in text
+    assert ".param wire    = 2" in text
+    assert ".param coarse  = 9" in text
+    assert ".param coarse2 = 3" in text
+
+
+def test_fill_deck_without_a_value_raises():
+    with pytest.raises(dco.spice.SimulationError):
+        dco.fill_deck(TEMPLATE, "/h", "/n", {"fine": 16})
+    with pytest.raises(dco.spice.SimulationError):
+        dco.fill_deck(TEMPLATE.replace("corners/tt.sp", "tt.sp"), "/h", "/n", {})
+
+
+@pytest.mark.parametrize("deck, values", [
+    (dco.DRIFT_DECK, {"wire": 1, "coarse": 34, "fine": 16, "toggled": 1}),
+    (dco.DITHER_DECK, {"wire": 1, "coarse": 34, "low": 12, "high": 20}),
+])
+def test_bench_decks_take_every_value(deck, values):
+    text = dco.fill_deck(deck.read_text(), "/h", "/n", values)
+    assert text.count(".include /h") == 1 and text.count(".include /n") == 1
