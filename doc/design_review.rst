@@ -8,9 +8,12 @@ kelforwardclock design review
 The architecture was reviewed before any design work by reviewers who had
 only the requirements and the plan. They worked concrete cases through it and
 reported faults that they could show. A second reading of the plan added the
-cases C1 to C4. Each fault below names its failing case, its severity, the fix
-and the run or test that covers it. A test that is not built yet says so, and
-its row stands in signoff/pending.
+cases C1 to C4. The first loop on transistors was then reviewed from its
+netlists, its bench and its lock waveform (L1 to L6), and the plan's changes
+after it were read with a discrete-time model of the quantized loop (P1 to
+P4). Each fault below names its failing case, its severity, the fix and the
+run or test that covers it. A test that is not built yet says so, and its row
+stands in signoff/pending.
 
 2. Findings
 ===========
@@ -141,8 +144,88 @@ The findings of the review are listed in the following table.
      - The decoded error must take both signs before the run counts as
        settled, and a project row holds the phase within a quarter step.
      - The loop bench prints loop.settle_quarter_cycles (row
-       lock_quarter_step) beside loop.settle_cycles. Neither is met at tt
-       yet (section 3 and signoff/pending).
+       lock_quarter_step) beside loop.settle_cycles (section 3).
+   * - L1
+     - At fixed codes the ring drifted 750 ppm over 200 ns after a start,
+       because the bank's switch nodes returned through a 17.7 kohm divider
+       loaded by about 3 pF. The integrator chased the ramp and the loop did
+       not settle at tt or slow.
+     - breaks lock
+     - The bank bias divider is 2.68k/1.32k, which settles in about 2.6 ns.
+     - The DCO bench prints dco.drift_ppm after a supply ramp and after a
+       coarse MSB step (rows dco_drift and dco_drift_wire2). The loop bench
+       at tt settles in 8 cycles (section 3).
+   * - L2
+     - The pending rows blamed the dithered fine bank for the preset offset,
+       but the bank tunes at its static step once the loop delay is taken
+       into account.
+     - misleading pending rows
+     - The rows, the README and the preset-offset note name the measured
+       cause (L1).
+     - The DCO bench prints kfine_dither_mhz beside kfine_static_mhz.
+   * - L3
+     - The response check took the tuning words and the frequencies over the
+       same cycles, so a word step was judged against frequencies that the
+       previous word set. A perfect DCO gave 2 errors.
+     - breaks correction_sign
+     - The frequency windows are moved on by the loop delay (3 cycles).
+     - Known-answer tests with a DCO that follows the words 2.85 cycles late
+       (no error), a reversed and an unresponsive DCO (errors in both), and
+       the same right DCO judged without the delay (errors).
+   * - L4
+     - correction_sign could not catch a wrong sign of e, because e was never
+       set against the waveform.
+     - row cannot fail
+     - Every logged e must equal 2(PHR - PHV) - 1, and a cycle whose e has
+       the opposite sign to the waveform phase error beyond 0.1 step counts
+       as a sign error. Both add to loop.sign_errors.
+     - Measurement tests with e inverted and with a whole-step formula,
+       which must fail.
+   * - L5
+     - The printed fit frequency equalled the target by construction.
+     - figure cannot fail
+     - The loop bench prints the ring's frequency in the loop run at the
+       preset codes (loop.preset_ghz) and its distance from the fit
+       (loop.preset_offset_ppm). The clocked preset fits fail when their two
+       halves differ by more than 40 ppm.
+     - A measurement test in which one fine code of offset moves the figure
+       by 1010 ppm.
+   * - L6
+     - The filter let TW reach the ends of the fine bank, where the MASH mean
+       is biased, and the MASH case passed a first-order modulator.
+     - minor
+     - The integrator and TW are clamped to 3.0 to 28.0 codes.
+     - Logic testbench cases 7 (mean code at 3.0, 3.5, 27.5 and 28.0), 8
+       (third-order noise shape, with a first-order reference that must be
+       rejected) and 9 (the clamp with a preset outside the span).
+   * - P1
+     - A hop preloaded with one stored band step can be 3 codes wrong and
+       loses lock at slow.
+     - breaks lock
+     - Each transition's step is learned after its first crossing, and hops
+       run on the acquisition gains.
+     - Not built yet: band hopping and its logic bench case (pending).
+   * - P2
+     - Cutting the gains after lock drops the bandwidth under 2 MHz for any
+       disturbance of a step or more.
+     - breaks bandwidth and peaking
+     - Only the weight of e = +/-1 is reduced.
+     - Not built yet: the model bench (pending).
+   * - P3
+     - The two runs could not produce a model agreement that can fail.
+     - breaks model_agreement
+     - The transistor run holds the acquisition gains and moves the
+       reference after five cycles; the settling run's DCO sits at the ring's
+       measured frequency.
+     - Not built yet: the two-run loop bench (pending).
+   * - P4
+     - The 15 and 200 CPU-minute caps could not be met.
+     - cuts the CI margin
+     - Caps restated from the measured rate: 25 CPU minutes for the
+       transistor run, 35 for the loop bench, 320 for all of CI.
+     - Each bench prints its CPU seconds and the README tables them with
+       CI's wall time. The 48-cycle transistor run is still over 25 minutes
+       (pending).
 
 3. Loop runs
 ============
