@@ -234,7 +234,8 @@ The loop bench (benches/loop.py) fits the preset codes on the whole loop deck
 at the corner, places the reference so that the aligned sample lies about
 1.4 steps behind the lock point, and runs the transistor deck for 48 reference
 cycles with the logic in d_cosim. Its figures at each corner come from the
-schematic and are listed in the README. The runs below were made outside CI.
+schematic and are listed in the README. The runs below were made outside CI,
+except where the CI run is named.
 
 .. list-table::
    :header-rows: 1
@@ -243,18 +244,20 @@ schematic and are listed in the README. The runs below were made outside CI.
    * - run
      - result
    * - Fine bank disconnected (tests/faults/fine_bank_open.patch applied to
-       a copy), tt, presets of the intact fit, loop bench run by hand
+       a copy), tt, presets of the intact fit (coarse 34, tune 21.69),
+       loop bench run by hand with the bank bias of section 2 (L1)
+     - @FBO@
+   * - Fine bank disconnected, the same case with the earlier bank bias
      - Start 57.2 degrees behind, e = 3 at first. The ring ran 84 MHz fast
        with no fine cell on, e reached -128 by cycle 24 and the phase error
-       ended at -125 steps. loop.settle_cycles 49 (not settled), so the row
-       lock_tt fails as it must (R10). No count or filter error.
-   * - CPU time of the whole transistor run (R7), tt, signoff sim of the
-       bench loop with four such runs sharing 8 cores
-     - 497 devices. The 48-cycle run alone took 2637 s (44 minutes) of CPU,
-       and the bench with its fits 3748 s (62 minutes), 56 minutes of wall
-       time. This is over the 30 minutes a corner that the specification
-       allows for one transistor run, so the corners are planned for the
-       two-run route: the settling run on the fitted behavioural oscillator
-       and dividers, and ten cycles on transistors started in lock. In the CI
-       run (all three corners at once) the 48 cycles took 2723 s of CPU at tt
-       and 2662 s at slow, and the whole CI run about 70 minutes.
+       ended at -125 steps. loop.settle_cycles 49 (not settled).
+   * - CPU time of the whole transistor run (R7, P4), CI run of all three
+       corners at once on 8 cores with the DCO bench
+     - 497 devices. The 48-cycle run took 2369 s of CPU at tt, 2294 s at
+       slow and 2520 s at fast, and the bench with its fits 3746 s,
+       3612 s and 3845 s. This is over the 30 minutes a corner that the
+       specification allows for one transistor run and over the 25 CPU
+       minutes that the plan gives the transistor run, so the corners are
+       planned for the two-run route: the settling run on the fitted
+       behavioural oscillator and dividers, and a short run on transistors
+       started in lock.

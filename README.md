@@ -39,51 +39,78 @@ The blocks are listed in the following table.
 
 ## 2. Results
 
-The figures in the following tables come from the CI run of `signoff run
-signoff/kelforwardclock.toml` on the schematic (configuration
-kelforwardclock, kind models). None comes from a layout, and no jitter figure
-is given yet. The corners are tt (0.700 V, 25 °C), slow (ss, 0.665 V, 110 °C,
-passives +15%) and fast (ff, 0.735 V, −40 °C, passives −15%).
+The figures in the following tables come from one run of `.ci/run` on a clean
+clone of this project at commit f18fbe5 (configuration kelforwardclock, kind
+models, `signoff run signoff/kelforwardclock.toml`), on the schematic. The
+commits after it change documents, the pending list and the order of the
+benches in the configuration. None comes from a
+layout, and no jitter figure is given yet. The corners are tt (0.700 V,
+25 °C), slow (ss, 0.665 V, 110 °C, passives +15%) and fast (ff, 0.735 V,
+−40 °C, passives −15%).
 
 The DCO bench (benches/dco.py, bench dco) gave the following figures.
 
 | figure | limit | tt | slow | fast | tt, wire 2 | slow, wire 2 | fast, wire 2 |
 |--------|-------|----|------|------|------------|--------------|--------------|
-| lowest frequency, all capacitors on | ≤ 3.5 GHz | 1.863 | 1.106 | 3.175 | 1.858 | 1.102 | 3.168 |
-| highest frequency, all off | ≥ 4.5 GHz | 7.003 | 5.065 | 9.301 | 6.853 | 4.925 | 9.161 |
-| smallest band overlap | ≥ 25% | 45.1 | 45.2 | 44.9 | 31.9 | 34.9 | 33.9 |
-| largest coarse step, fine codes | ≤ 18 | 13.2 | 13.1 | 13.2 | 16.3 | 15.6 | 15.9 |
-| KFINE near 4 GHz, MHz | | 4.05 | 6.98 | 2.12 | 3.65 | 6.39 | 1.96 |
+| lowest frequency, all capacitors on, GHz | ≤ 3.5 | 1.863 | 1.106 | 3.175 | 1.858 | 1.103 | 3.168 |
+| highest frequency, all off, GHz | ≥ 4.5 | 7.004 | 5.067 | 9.302 | 6.854 | 4.927 | 9.161 |
+| smallest band overlap, % | ≥ 25 | 43.3 | 43.3 | 44.5 | 31.9 | 35.2 | 34.1 |
+| largest coarse step, fine codes | ≤ 18 | 13.6 | 13.6 | 13.3 | 16.3 | 15.6 | 15.8 |
+| drift after a start, ppm (dco_drift) | ≤ 20 | 3.5 | 19.1 | 0.2 | 1.5 | 7.0 | 3.3 |
+| drift after a supply ramp, ppm | | 3.5 | 19.1 | 0.2 | 1.5 | 7.0 | 1.4 |
+| drift after a coarse MSB step, ppm | | 0.1 | 1.9 | 0.1 | 0.7 | 1.9 | 3.3 |
+| KFINE near 4 GHz, MHz | | 3.95 | 6.98 | 2.12 | 3.64 | 6.37 | 1.95 |
+| KFINE static / dithered at 500 MHz, MHz | | 3.96 / 3.96 | 6.95 / 6.97 | 2.12 / 2.12 | 3.65 / 3.65 | 6.35 / 6.36 | 1.96 / 1.96 |
 | eight-phase start-up | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+
+The slow corner's drift after a supply ramp is the closest margin of the
+bench. A 150 ns run of the same deck by hand showed the ring settling with a
+time constant of about 5 ns after the ramp, so the 20 to 30 ns window still
+holds the tail of the start.
 
 The loop bench (benches/loop.py, bench loop) runs the whole transistor deck
 (497 devices) with the logic in d_cosim for 48 reference cycles at FCW 16. It
-gave the following figures in the same CI run.
+gave the following figures in the same run.
 
 | figure | limit | tt | slow | fast |
 |--------|-------|----|------|------|
-| start behind the lock point | planned 63° | 62.6° | 59.1° | 59.8° |
-| cycles to settle within one step, e both signs (lock_tt, lock) | ≤ 40 | not settled (49) | not settled (49) | 8 |
-| cycles to settle within a quarter step | ≤ 40 | not settled (49) | not settled (49) | 21 |
+| start behind the lock point | planned 63° | 62.5° | 62.8° | 59.7° |
+| cycles to settle within one step, e both signs (lock_tt, lock) | ≤ 40 | 8 | 8 | 7 |
+| cycles to settle within a quarter step (lock_quarter_step) | ≤ 40 | 24 | 21 | 24 |
 | decoded phase off the waveform by more than a step (count) | 0 | 0 | 0 | 0 |
-| tuning words off the filter / frequency against the tuning word (correction_sign) | 0 | 0 / 2 | 0 / 0 | 0 / 3 |
-| preset: coarse code, tune, KFINE | | 34, 21.05, 4.04 MHz | 9, 12.83, 6.95 MHz | 88, 15.61, 2.11 MHz |
-| CPU time of the 48-cycle run | | 2723 s | 2662 s | 2934 s |
+| sign errors (correction_sign) | 0 | 0 | 0 | 0 |
+| of which tuning words off the filter | | 0 | 0 | 0 |
+| of which frequency moving with the tuning word, 3 cycles later | | 0 | 0 | 0 |
+| of which e not 2(PHR − PHV) − 1 | | 0 | 0 | 0 |
+| of which e against the waveform's phase error | | 0 | 0 | 0 |
+| preset: coarse code, tune, KFINE | | 34, 21.69, 4.05 MHz | 9, 13.61, 6.96 MHz | 88, 15.80, 2.11 MHz |
+| ring at the preset codes in the loop run, off the fit | | +19 ppm | +66 ppm | −16 ppm |
+| CPU time of the 48-cycle run | | 2369 s | 2294 s | 2520 s |
 
-The loop locks at fast but not yet at tt and slow. Every decoded error and
-tuning word is right, but once the MASH dithers the fine bank the ring tunes
-at about a third of its static fine step, so it runs off the fitted preset by
-more than the proportional step can take up in 48 cycles
-(doc/notes/loop-preset-offset.md).
-These rows stand in signoff/pending. The CPU time of one whole transistor run
-is over the 30 minutes a corner that the specification allows, so the corners
-are planned to move to its two-run route. Run by hand at tt with the fine bank
-disconnected (tests/faults/fine_bank_open.patch), the loop did not settle
-either, as it must. Run by hand at tt with the preset set to 21.4 codes, where
-the first run's in-loop frequencies cross 4 GHz, the same bench settled in 11
-cycles (27 within a quarter step). The plot doc/plots/lock_tt.png, made by
-`make lock`, shows the CI run at tt.
+The loop settles at every corner, and every decoded phase, error and tuning
+word is right. The cause of the first loop's miss at tt and slow was the bank
+bias of the DCO, which drifted 750 ppm over 200 ns after a start
+(doc/notes/kfc_dco-bias-drift.md and doc/notes/loop-preset-offset.md). The
+fine bank tunes at its static step also when it is dithered.
 
+The whole transistor run takes about 40 CPU minutes a corner, over the 30
+minutes a corner that the specification allows for it, so the lock rows are
+planned to move to its two-run route. Run by hand at tt with the fine bank
+disconnected (tests/faults/fine_bank_open.patch applied to a copy, presets of
+the intact fit), the loop did not settle, as it must (doc/design_review.rst,
+section 3). The plot doc/plots/lock_tt.png, made by `make lock`, shows the tt
+run of the same CI run.
+
+Every bench prints its CPU seconds. The following table lists them for the
+same run, which took 76 minutes of wall time on 8 cores.
+
+| bench | plan | tt | slow | fast | tt, wire 2 | slow, wire 2 | fast, wire 2 |
+|-------|------|----|------|------|------------|--------------|--------------|
+| dco | 8 min | 1395 s | 1304 s | 1690 s | 1378 s | 1258 s | 1635 s |
+| loop | 35 min | 3746 s | 3612 s | 3845 s | | | |
+
+Both benches run over their plan, and together they took 331 CPU minutes,
+over the 320 that the plan gives all of CI (signoff/pending).
 
 ## 3. Use
 

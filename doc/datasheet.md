@@ -61,13 +61,22 @@ The logic kfc_core has the ports listed in the following table.
 ## 4. Performance
 
 The closed loop on transistors was run by the loop bench in CI at tt, slow and
-fast (schematic, 497 devices, FCW 16, 48 reference cycles). The decoded phase
-matched the waveform in every cycle and every tuning word followed the filter,
-and the loop settled at fast in 8 cycles, but it did not settle at tt or slow within 48 cycles, because the ring
-runs off its fitted preset once the loop runs. The figures of each corner are
-in the README, section 2, and the open rows in signoff/pending. The DCO's
-range, band overlap, coarse step and start-up meet their limits at all three
-corners with wire loads single and doubled (README, section 2).
+fast (schematic, 497 devices, FCW 16, 48 reference cycles from about 63°
+behind the lock point). It settled within one TDC step in 8 cycles at tt,
+8 at slow and 7 at fast, and within a quarter step in 24, 21 and
+24 cycles. The decoded phase matched the waveform in every cycle,
+every tuning word followed the filter, and no correction went against the
+phase error. The figures of each corner are in the README, section 2.
+
+The DCO covers 3.5 to 4.5 GHz at all three corners with wire loads single and
+doubled, with adjacent bands overlapping by at least 31.9% and a coarse step
+of at most 16.3 fine codes. At fixed codes its frequency holds within 19.1 ppm
+between 20 and 60 ns after a start (slow corner, supply ramp). The fine step
+KFINE near 4 GHz is 3.95 MHz at tt, 6.98 MHz at slow and 2.12 MHz at fast, the
+same within 0.3% when the bank is dithered at 500 MHz. These figures come from
+the DCO bench on the schematic in the same CI run. The tuning word is held
+between 3.0 and 28.0 fine codes, where the MASH's swing of −3 to +4 fits the
+32-cell bank.
 
 ## 5. Block figures
 
