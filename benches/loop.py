@@ -74,9 +74,6 @@ def phase_slots(data):
     return waveform.slot_edges(data["time"][keep], [data[f"v({name})"][keep] for name in PHASES])
 
 
-def names(prefix, count):
-    return [f"{prefix}{index}" for index in range(count)]
-
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
