@@ -246,7 +246,14 @@ except where the CI run is named.
    * - Fine bank disconnected (tests/faults/fine_bank_open.patch applied to
        a copy), tt, presets of the intact fit (coarse 34, tune 21.69),
        loop bench run by hand with the bank bias of section 2 (L1)
-     - @FBO@
+     - Start 61.3 degrees behind, e = 3 at first. With no fine cell on, the
+       ring ran at 4.0889 GHz, 22200 ppm above the fit, whatever the tuning
+       word. TW reached its 28.0 clamp by cycle 6, e reached -128 by cycle
+       24 and the phase error ended at -132 steps. loop.settle_cycles 49
+       (not settled), so lock_tt fails as it must (R10). No count, filter,
+       formula or phase-sign error, and one response error (the frequency
+       did not answer the tuning word), so correction_sign fails too. The
+       48-cycle run took 2002 CPU seconds with the machine otherwise idle.
    * - Fine bank disconnected, the same case with the earlier bank bias
      - Start 57.2 degrees behind, e = 3 at first. The ring ran 84 MHz fast
        with no fine cell on, e reached -128 by cycle 24 and the phase error
