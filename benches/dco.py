@@ -238,7 +238,7 @@ def window_frequency(edges, start, length=DRIFT_WINDOW):
     if inside.size < WINDOW_EDGES:
         raise MeasurementError(f"{inside.size} edges between {start * 1e9:.2f} and "
                                f"{(start + length) * 1e9:.2f} ns, fewer than {WINDOW_EDGES}")
-    return (inside.size - 1) / (inside[-1] - inside[0])
+    return waveform.frequency(inside)
 
 
 def drift_ppm(edges, start):

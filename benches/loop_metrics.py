@@ -157,13 +157,15 @@ def phase_sign_errors(errors, error_steps, margin=0.1):
 
 def window_frequency(boundaries, start, stop):
     """Mean frequency of an eight-phase clock over whole slots between two times."""
+    from waveform import frequency
+
     boundaries = np.asarray(boundaries, dtype=float)
     if not np.all(np.isfinite(boundaries)) or np.any(np.diff(boundaries) <= 0):
         raise MetricsError("slot boundaries must be finite and rising")
     inside = boundaries[(boundaries >= start) & (boundaries <= stop)]
     if inside.size < 17:
         raise MetricsError(f"fewer than two periods between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
-    return (inside.size - 1) / 8 / (inside[-1] - inside[0])
+    return frequency(inside) / 8
 
 
 def sampling_offset(boundaries, first_index, edges, decoded, span=40e-12, resolution=0.25e-12):
