@@ -260,9 +260,11 @@ except where the CI run is named.
        ended at -125 steps. loop.settle_cycles 49 (not settled).
    * - CPU time of the whole transistor run (R7, P4), CI run of all three
        corners at once on 8 cores with the DCO bench
-     - 497 devices. The 48-cycle run took 2369 s of CPU at tt, 2294 s at
-       slow and 2520 s at fast, and the bench with its fits 3746 s,
-       3612 s and 3845 s. This is over the 30 minutes a corner that the
+     - 497 devices. The 48-cycle run took 2192 s of CPU at tt, 2124 s at
+       slow and 2293 s at fast, and the bench with its fits 3300 s,
+       3201 s and 3525 s (CI run at cd5a0f1, 67 minutes of wall time). An
+       earlier CI run with every core oversubscribed took 2369, 2294 and
+       2520 s for the 48 cycles. This is over the 30 minutes a corner that the
        specification allows for one transistor run and over the 25 CPU
        minutes that the plan gives the transistor run, so the corners are
        planned for the two-run route: the settling run on the fitted

@@ -39,11 +39,10 @@ The blocks are listed in the following table.
 
 ## 2. Results
 
-The figures in the following tables come from one run of `.ci/run` on a clean
-clone of this project at commit f18fbe5 (configuration kelforwardclock, kind
-models, `signoff run signoff/kelforwardclock.toml`), on the schematic. The
-commits after it change documents, the pending list and the order of the
-benches in the configuration. None comes from a
+The figures in the following tables come from a run of `.ci/run` on a clean
+clone of this project at commit cd5a0f1 (configuration kelforwardclock, kind
+models, `signoff run signoff/kelforwardclock.toml`), on the schematic. An
+earlier run at commit f18fbe5 gave the same figures apart from CPU time. None comes from a
 layout, and no jitter figure is given yet. The corners are tt (0.700 V,
 25 °C), slow (ss, 0.665 V, 110 °C, passives +15%) and fast (ff, 0.735 V,
 −40 °C, passives −15%).
@@ -85,7 +84,7 @@ gave the following figures in the same run.
 | of which e against the waveform's phase error | | 0 | 0 | 0 |
 | preset: coarse code, tune, KFINE | | 34, 21.69, 4.05 MHz | 9, 13.61, 6.96 MHz | 88, 15.80, 2.11 MHz |
 | ring at the preset codes in the loop run, off the fit | | +19 ppm | +66 ppm | −16 ppm |
-| CPU time of the 48-cycle run | | 2369 s | 2294 s | 2520 s |
+| CPU time of the 48-cycle run | | 2192 s | 2124 s | 2293 s |
 
 The loop settles at every corner, and every decoded phase, error and tuning
 word is right. The cause of the first loop's miss at tt and slow was the bank
@@ -93,7 +92,7 @@ bias of the DCO, which drifted 750 ppm over 200 ns after a start
 (doc/notes/kfc_dco-bias-drift.md and doc/notes/loop-preset-offset.md). The
 fine bank tunes at its static step also when it is dithered.
 
-The whole transistor run takes about 40 CPU minutes a corner, over the 30
+The whole transistor run takes 35 to 42 CPU minutes a corner, over the 30
 minutes a corner that the specification allows for it, so the lock rows are
 planned to move to its two-run route. Run by hand at tt with the fine bank
 disconnected (tests/faults/fine_bank_open.patch applied to a copy, presets of
@@ -102,15 +101,18 @@ steps, as it must (doc/design_review.rst, section 3). The plot doc/plots/lock_tt
 run of the same CI run.
 
 Every bench prints its CPU seconds. The following table lists them for the
-same run, which took 76 minutes of wall time on 8 cores.
+same run, which took 67 minutes of wall time on 8 cores.
 
 | bench | plan | tt | slow | fast | tt, wire 2 | slow, wire 2 | fast, wire 2 |
 |-------|------|----|------|------|------------|--------------|--------------|
-| dco | 8 min | 1395 s | 1304 s | 1690 s | 1378 s | 1258 s | 1635 s |
-| loop | 35 min | 3746 s | 3612 s | 3845 s | | | |
+| dco | 8 min | 1166 s | 1068 s | 1371 s | 1137 s | 1045 s | 1335 s |
+| loop | 35 min | 3300 s | 3201 s | 3525 s | | | |
 
-Both benches run over their plan, and together they took 331 CPU minutes,
-over the 320 that the plan gives all of CI (signoff/pending).
+Both benches run over their plan. Together they took 286 CPU minutes, within
+the 320 that the plan gives all of CI, but the run at f18fbe5, with the DCO
+bench started first and every core oversubscribed, took 331 (76 minutes of
+wall time). On a 2-core machine 286 CPU minutes would take about 143 minutes,
+over CI's 120 (signoff/pending).
 
 ## 3. Use
 
