@@ -15,7 +15,7 @@ LOGIC_TB := build/tb/kfc_core_tb
 COSIM    := build/cosim/kfc_cosim.so
 LOCK_RUN := build/signoff/kelforwardclock.sim.loop/spec/loop/tt
 
-.PHONY: all cosim tb test unit signoff lock clean
+.PHONY: all cosim tb test unit signoff lock lock-full clean
 
 all: cosim tb
 
@@ -68,8 +68,50 @@ signoff: all
 # ------------------------------------------------------------------------------
 
 lock: all
-	$(SIGNOFF) sim signoff/kelforwardclock.toml loop --corner tt
+	KFC_LOOP_FULL=0 $(SIGNOFF) sim signoff/kelforwardclock.toml loop --corner tt
 	$(PYTHON) doc/plots/plot_lock.py $(LOCK_RUN)/loop_cycles.json doc/plots/lock_tt.png
+
+# The whole 48-cycle transistor loop takes 35 to 45 CPU minutes, so it is not
+# part of CI; its figures are recorded by hand.
+lock-full: all
+	KFC_LOOP_FULL=1 $(SIGNOFF) sim signoff/kelforwardclock.toml loop --corner tt
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Reset test in Icarus
+# ------------------------------------------------------------------------------
+
+.PHONY: reset
+
+reset:
+	$(PYTHON) benches/reset.py
+
+# ------------------------------------------------------------------------------
+# Fitted block models
+# ------------------------------------------------------------------------------
+
+.PHONY: fits model-tt
+
+# example fit files from the known presets
+fits:
+	$(PYTHON) model/sketch_fits.py
+
+# model bench at typical, with the fit file in its run folder
+model-tt:
+	$(SIGNOFF) sim signoff/kelforwardclock.toml model --corner tt
+
+# ------------------------------------------------------------------------------
+# Logic bench and C bring-up
+# ------------------------------------------------------------------------------
+
+.PHONY: logic bringup
+
+# The bench makes its own Verilator builds in build/logic.
+logic:
+	$(PYTHON) benches/logic.py
+
+bringup:
+	$(MAKE) -C sw BUILD=$(CURDIR)/build/sw
+	build/sw/kfc_bringup +fit=tests/cases/fit_tt.txt

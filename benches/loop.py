@@ -1,14 +1,17 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# loop.py   closed loop on transistors with the logic in d_cosim
+# loop.py   settling, transistor and model runs of the closed loop
 # ------------------------------------------------------------------------------
 
 import argparse
+import importlib
 import json
 import os
 import re
 import resource
+import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -32,10 +35,19 @@ FREF = 250e6
 FCW = 16
 TREF = 1 / FREF
 STEP = 1.999e-12         # maximum time step, fits and loop alike
+SETTLE_STEP = 0.999e-12  # maximum time step of the behavioural deck
 STOP_PAD = 0.7e-12       # keeps the stop time off the step grid
-CYCLES = int(os.environ.get("KFC_LOOP_CYCLES", "48"))   # reference cycles from the start
-START_SLOT = 0.6         # aligned sample planned this far into a slot, 1.4 steps from the lock point
+FULL = os.environ.get("KFC_LOOP_FULL", "0") == "1"      # whole 48-cycle transistor run in place of the two runs
+CYCLES = int(os.environ.get("KFC_LOOP_CYCLES", "48"))   # reference cycles of the settling or whole run
+START_SLOT = 0.6         # whole run: aligned sample this far into a slot, 1.4 steps from the lock point
+SETTLE_SLOT = 0.75       # settling run: 1.25 steps (56 degrees) from the lock point
 PHASE_OFFSET = 2         # steps added to PHV at alignment, so e(0) = 3
+LOCK_SLOT = 0.1          # transistor run: 0.1 step past the lock point's slot edge
+LOCK_OFFSET = 0          # so PHR sits on that edge and e(0) = -1
+LOCK_RANGE = (-0.5, 0.5)  # accepted start of the transistor run in steps
+MOVE_CYCLE = 5           # transistor run: cycles in lock before the reference moves
+MOVE_AFTER = 17          # cycles after the move
+SETTLED_FROM = 20e-9     # the ring's own settling after a start
 # reference edge to the samplers' decision: 8.1 ps measured in lock at tt, the
 # other corners moved by the TDC bench's own change against tt
 TDC_DELAY = {"tt": 8e-12, "ss": 14.5e-12, "ff": 3.5e-12}
@@ -43,8 +55,8 @@ START_RANGE = (1.2, 1.75)  # accepted start in steps: at least 54 degrees, and e
 SYNC_EDGES = 2           # reference edges the logic spends leaving reset
 REPORT_LAG = 2           # a sample's line is printed two reference edges later
 LOOP_DELAY = 2.85        # reference cycles from a sample to the fine bank, measured in the logic
-FIT_STOP = 5.0e-9        # fits of the preset codes
-PROBE_STOP = 4.0e-9      # coarse probes, which need less precision
+FIT_STOP = 4.0e-9        # coarse walk and KFINE
+PROBE_STOP = 3.0e-9      # coarse probes, which need less precision
 # The samplers load the phases differently while REF is high and low, which
 # moves the ring by about 0.05%, and the ring keeps drifting for some 10 ns
 # after REF starts. The preset fit therefore runs with REF toggling and times
@@ -52,47 +64,112 @@ PROBE_STOP = 4.0e-9      # coarse probes, which need less precision
 CLOCKED_REF = 0.5e-9
 CLOCKED_SETTLE = CLOCKED_REF + 3 * TREF - 20e-12
 CLOCKED_STOP = CLOCKED_REF + 5 * TREF + 20e-12
+AIM_STOP = 6.8e-9        # free run that aims the threshold sweep
+SWEEP_FIRST = 1.0e-9     # first aimed REF edge of the sweep
+SWEEP_OFFSETS = np.arange(-5.0, 5.01, 0.5) * 1e-12   # REF edge against the aimed slot edge
+SWEEP_HIGH = 110e-12     # REF high time of a sweep pulse, one pulse a DCO cycle
 FIT_SETTLE = 2.0e-9
 STARTUP = 0.4e-9         # the ring's first crossings are not yet in order
 REF_FIRST = 7.0e-9       # nominal first reference edge of the loop run
 RESET_RELEASE = 1.0e-9
-WORKERS = 6
+WORKERS = min(6, len(os.sched_getaffinity(0)), int(os.environ.get("KFC_LOOP_WORKERS", "6")))
 CHECK_WORD = 0x4B464331
 
 ROOT = Path(os.environ.get("ROOT", HERE.parent)).resolve()
 COSIM = ROOT / "build" / "cosim" / "kfc_cosim.so"
 DECK = HERE / "loop.sp"
+SETTLE_DECK = HERE / "loop_settle.sp"
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def phase_slots(data):
+PHASES = [f"xa.ph{index}" for index in range(8)]
+SETTLE_PHASES = [f"ph{index}" for index in range(8)]
+STATES = [f"xa.st{index}" for index in range(3)] + [f"xa.sr{index}" for index in range(3)] + ["div_clk"]
+SAMPLERS = [f"q{index}" for index in range(8)]
+BANK = [f"f{index}" for index in range(32)]
+
+
+def phase_slots(data, names=PHASES):
     """Slot boundaries of the saved phases once the ring has started."""
     keep = data["time"] >= STARTUP
-    return waveform.slot_edges(data["time"][keep], [data[f"v({name})"][keep] for name in PHASES])
+    return waveform.slot_edges(data["time"][keep], [data[f"v({name})"][keep] for name in names])
 
+
+def run_timed(text, folder, name, minutes=30):
+    """spice.run, also returning the CPU seconds of this ngspice process alone.
+
+    The runs of the bench overlap in threads, so the children's total cannot
+    be split between them; the process is therefore reaped here with wait4.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.write_spiceinit(folder)
+    (folder / f"{name}.sp").write_text(text)
+    log_path = folder / f"{name}.log"
+    with open(log_path, "wb") as output:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        timer = threading.Timer(minutes * 60, process.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    log = log_path.read_text(errors="replace")
+    if process.returncode != 0:
+        raise spice.SimulationError(f"{name}: ngspice exited {process.returncode} (a kill after {minutes} "
+                                    f"minutes exits -9), see {log_path}")
+    for line in log.splitlines():
+        if spice.FATAL.search(line) and "warning" not in line.lower():
+            raise spice.SimulationError(f"{name}: {line.strip()} (see {log_path})")
+    return log, usage.ru_utime + usage.ru_stime
 
 # ------------------------------------------------------------------------------
-# Deck
+# Decks
 # ------------------------------------------------------------------------------
 
 
-def deck(header, netlist, vdd, wire, stop, ref_first=None, release=None, saves=()):
-    """benches/loop.sp filled in for one run; ref idles low when ref_first is None."""
+def pulse_train(edges, high, vdd, rise=20e-12):
+    """PWL source of REF pulses whose rising edges cross mid-rail at the given times."""
+    points = ["0 0"]
+    for edge in edges:
+        for time, level in ((edge - rise / 2, 0), (edge + rise / 2, vdd),
+                            (edge + high - rise / 2, vdd), (edge + high + rise / 2, 0)):
+            points.append(f"{time:.6e} {level:g}")
+    return "PWL(" + " ".join(points) + ")"
+
+
+def fill(template, fields):
+    text = template.read_text()
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", value)
+    if re.search(r"@[A-Z_0-9]+@", text):
+        raise BenchError(f"{template.name} holds a field that the bench does not fill")
+    return text
+
+
+def reference_source(ref_first, edges):
+    if edges is not None:
+        return edges
     if ref_first is None:
-        reference = "0"
-    else:
-        reference = (f"PULSE(0 {{vdd}} {ref_first - 10e-12:.6e} 20p 20p "
-                     f"{TREF / 2 - 20e-12:.6e} {TREF:.6e})")
+        return "0"
+    return (f"PULSE(0 {{vdd}} {ref_first - 10e-12:.6e} 20p 20p "
+            f"{TREF / 2 - 20e-12:.6e} {TREF:.6e})")
+
+
+def deck(header, netlist, vdd, wire, stop, ref_first=None, release=None, saves=(), edges=None):
+    """benches/loop.sp filled in for one run; ref idles low when ref_first and edges are None."""
     reset = "0" if release is None else f"PWL(0 0 {release:.6e} 0 {release + 15e-12:.6e} {{vdd}})"
-    fields = {
+    return fill(DECK, {
         "HEADER":     str(header),
         "NETLIST":    str(netlist),
         "ANALOG":     str(ROOT / "analog" / "kfc_analog.sp"),
         "WIRE":       f"{wire:g}",
-        "REF_SOURCE": reference,
+        "REF_SOURCE": reference_source(ref_first, edges),
         "RELEASE":    reset,
         "THRESHOLD":  f"{vdd / 2:.4f}",
         "VDD":        f"{vdd:.4f}",
@@ -100,21 +177,42 @@ def deck(header, netlist, vdd, wire, stop, ref_first=None, release=None, saves=(
         "STOP":       f"{stop + STOP_PAD:.7e}",
         "STEP":       f"{STEP:.4e}",
         "SAVES":      " ".join(f"v({name})" for name in saves),
-    }
-    text = DECK.read_text()
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", value)
-    if re.search(r"@[A-Z_]+@", text):
-        raise BenchError(f"{DECK.name} holds a field that the bench does not fill")
-    return text
+    })
 
 
-PHASES = [f"xa.ph{index}" for index in range(8)]
+def settle_deck(header, vdd, model, stop, ref_first, release, saves=()):
+    """benches/loop_settle.sp filled in with the fitted model of the corner."""
+    frequency = model["f_nominal"]
+    reset = f"PWL(0 0 {release:.6e} 0 {release + 15e-12:.6e} {{vdd}})"
+    return fill(SETTLE_DECK, {
+        "HEADER":       str(header),
+        "F_NOMINAL":    f"{frequency:.9e}",
+        "F_BASE":       f"{model['f_base']:.9e}",
+        "F_STEP":       f"{model['step']:.6e}",
+        "BASE_CODE":    f"{model['base']:d}",
+        "TDC_OFFSET":   f"{model['threshold'] * frequency:.6e}",
+        "STATE_OFFSET": f"{model['threshold'] * frequency:.6e}",
+        "ST0":          f"{model['delays']['st0'] * frequency:.6e}",
+        "ST1":          f"{model['delays']['st1'] * frequency:.6e}",
+        "ST2":          f"{model['delays']['st2'] * frequency:.6e}",
+        "SR":           f"{model['delays']['sr'] * frequency:.6e}",
+        "CLK":          f"{model['delays']['div_clk'] * frequency:.6e}",
+        "CLK_Q":        f"{model['clk_q']:.4e}",
+        "REF_SOURCE":   reference_source(ref_first, None),
+        "RELEASE":      reset,
+        "THRESHOLD":    f"{vdd / 2:.4f}",
+        "VDD":          f"{vdd:.4f}",
+        "COSIM":        str(COSIM),
+        "STOP":         f"{stop + STOP_PAD:.7e}",
+        "STEP":         f"{SETTLE_STEP:.4e}",
+        "SAVES":        " ".join(f"v({name})" for name in saves),
+    })
 
 
-def write_presets(folder, coarse, tune, alpha_mant=0, alpha_shift=0, rho_mant=0, rho_shift=0):
+def write_presets(folder, coarse, tune, alpha_mant=0, alpha_shift=0, rho_mant=0, rho_shift=0,
+                  offset=PHASE_OFFSET):
     words = [FCW, coarse, int(round(tune * 4096)), alpha_mant, alpha_shift, rho_mant, rho_shift,
-             PHASE_OFFSET, CHECK_WORD] + [0] * 7
+             offset, CHECK_WORD] + [0] * 7
     Path(folder, "kfc_preset.hex").write_text("".join(f"{word:08x}\n" for word in words))
 
 # ------------------------------------------------------------------------------
@@ -122,17 +220,18 @@ def write_presets(folder, coarse, tune, alpha_mant=0, alpha_shift=0, rho_mant=0,
 # ------------------------------------------------------------------------------
 
 
-def free_run(context, coarse, fine, stop=FIT_STOP, drift_limit=200e-6, settle=FIT_SETTLE, clocked=False):
+def free_run(context, coarse, fine, stop=FIT_STOP, drift_limit=200e-6, settle=FIT_SETTLE, clocked=False,
+             saves=(), name=None):
     """Frequency of the loop deck held in reset at fixed codes, and its slot boundaries.
 
     A clocked run drives the reference as in the loop, so the samplers load the
     phases as they do there; it times whole reference periods.
     """
-    folder = context["dir"] / f"fit_c{coarse}_f{fine}{'_clocked' if clocked else ''}"
+    folder = context["dir"] / (name or f"fit_c{coarse}_f{fine}{'_clocked' if clocked else ''}")
     folder.mkdir(parents=True, exist_ok=True)
     write_presets(folder, coarse, fine)
     text = deck(context["header"], context["netlist"], context["vdd"], context["wire"], stop,
-                ref_first=CLOCKED_REF if clocked else None, saves=PHASES)
+                ref_first=CLOCKED_REF if clocked else None, saves=PHASES + list(saves))
     spice.run(text, folder, "fit")
     data = spice.read_raw(folder / "run.raw")
     boundaries, index = phase_slots(data)
@@ -144,11 +243,34 @@ def free_run(context, coarse, fine, stop=FIT_STOP, drift_limit=200e-6, settle=FI
     drift = abs(periods[:half].mean() / periods[half:].mean() - 1)
     if drift > drift_limit:
         raise BenchError(f"{folder.name}: the period still moves by {drift * 1e6:.0f} ppm after settling")
-    return dict(frequency=1 / periods.mean(), boundaries=boundaries, first_index=int(index[0]))
+    return dict(frequency=1 / periods.mean(), boundaries=boundaries, first_index=int(index[0]), data=data)
+
+
+def divider_delays(data, boundaries, first_index, vdd):
+    """Median delays of the divider's outputs after the ph0 (state) and ph4 (retimed) slot edges."""
+    index = (first_index + np.arange(boundaries.size)) % 8
+    delays = {}
+    for name, node, after in (("st0", "xa.st0", 0), ("st1", "xa.st1", 0), ("st2", "xa.st2", 0),
+                              ("sr", "xa.sr0", 4), ("div_clk", "div_clk", 4)):
+        key = f"v({node})"
+        if key not in data:
+            raise BenchError(f"the fit run did not save {node}")
+        keep = data["time"] >= STARTUP
+        edges = np.concatenate([waveform.crossings(data["time"][keep], data[key][keep], vdd / 2, edge)
+                                for edge in ("rise", "fall")])
+        starts = boundaries[index == after]
+        edges = edges[edges > starts[0]]
+        if edges.size < 2:
+            raise BenchError(f"{node} does not toggle in the fit run")
+        delays[name] = float(np.median(edges - starts[np.searchsorted(starts, edges) - 1]))
+    if not 0 < delays["st0"] <= delays["st1"] <= delays["st2"] < TREF:
+        raise BenchError("the divider's bit delays are not in ripple order: " +
+                         ", ".join(f"{name} {value * 1e12:.1f} ps" for name, value in delays.items()))
+    return delays
 
 
 def fit(context):
-    """Coarse code nearest FCW * fref at fine code 16, KFINE, and the fractional tune."""
+    """Coarse code nearest FCW * fref at fine code 16, KFINE, the fractional tune, divider delays."""
     target = FCW * FREF
     table = {}
 
@@ -183,30 +305,124 @@ def fit(context):
     base = int(np.floor(estimate))
     if not 4 <= base <= 27:
         raise BenchError(f"the nearest band needs fine code {estimate:.1f}, outside 4 to 28")
-    with ThreadPoolExecutor(2) as pool:
-        low, high = pool.map(lambda fine: free_run(context, coarse, fine, CLOCKED_STOP, 40e-6, CLOCKED_SETTLE,
-                                                   clocked=True), [base, base + 1])
+
+    # the clocked pair sets the preset, and the free run at the base code aims the sweep
+    jobs = [dict(coarse=coarse, fine=base, stop=CLOCKED_STOP, drift_limit=40e-6, settle=CLOCKED_SETTLE,
+                 clocked=True, saves=STATES),
+            dict(coarse=coarse, fine=base + 1, stop=CLOCKED_STOP, drift_limit=40e-6, settle=CLOCKED_SETTLE,
+                 clocked=True),
+            dict(coarse=coarse, fine=base, stop=AIM_STOP, name=f"aim_c{coarse}_f{base}")]
+    with ThreadPoolExecutor(min(3, WORKERS)) as pool:
+        low, high, aim = pool.map(lambda job: free_run(context, **job), jobs)
     step = low["frequency"] - high["frequency"]
     if step <= 0:
         raise BenchError("fine codes next to the preset do not lower the frequency")
     tune = base + (low["frequency"] - target) / step
-    return dict(coarse=coarse, tune=tune, base=base, kfine=kfine, step=step,
-                f_base=low["frequency"], f_fit=low["frequency"] - (tune - base) * step,
+    delays = divider_delays(low["data"], low["boundaries"], low["first_index"], context["vdd"])
+    coarse_step = (table[(coarse - 1, 16)] - table[(coarse + 1, 16)]) / 2 / kfine
+    return dict(coarse=coarse, tune=tune, base=base, kfine=kfine, step=step, coarse_step=coarse_step,
+                f_base=low["frequency"], f_fit=low["frequency"] - (tune - base) * step, delays=delays,
+                aim=dict(boundaries=aim["boundaries"].tolist(), first_index=aim["first_index"]),
                 table={f"{code},{fine}": value for (code, fine), value in table.items()}
                 | {f"{code},16 probe": value for code, value in found.items()})
 
+# ------------------------------------------------------------------------------
+# TDC threshold sweep
+# ------------------------------------------------------------------------------
+
+
+def sweep_edges(aim, lock_slot, guess, driver):
+    """Source edges aimed at the lock slot's edges of the aim run, stepped across the guessed threshold."""
+    boundaries = np.asarray(aim["boundaries"])
+    index = (aim["first_index"] + np.arange(boundaries.size)) % 8
+    targets = boundaries[(index == lock_slot) & (boundaries >= SWEEP_FIRST)]
+    if targets.size < SWEEP_OFFSETS.size:
+        raise BenchError(f"the aim run holds {targets.size} edges of slot {lock_slot}, "
+                         f"not {SWEEP_OFFSETS.size}")
+    targets = targets[:SWEEP_OFFSETS.size]
+    return targets, targets - guess - driver + SWEEP_OFFSETS
+
+
+def sweep(context, fitted, lock_slot, guess, driver):
+    """Threshold of the TDC at the lock point's slot edge, its clock-to-q and hold, on transistors."""
+    targets, sources = sweep_edges(fitted["aim"], lock_slot, guess, driver)
+    folder = context["dir"] / "sweep"
+    folder.mkdir(parents=True, exist_ok=True)
+    write_presets(folder, fitted["coarse"], fitted["base"])
+    vdd = context["vdd"]
+    stop = sources[-1] + 2 * SWEEP_HIGH
+    text = deck(context["header"], context["netlist"], vdd, context["wire"], stop,
+                edges=pulse_train(sources, SWEEP_HIGH, vdd), saves=["ref"] + PHASES + SAMPLERS)
+    _, cpu = run_timed(text, folder, "sweep")
+    data = spice.read_raw(folder / "run.raw")
+    return sweep_threshold(data, lock_slot, vdd) | dict(cpu_s=cpu)
+
+
+def sweep_threshold(data, lock_slot, vdd):
+    t = data["time"]
+    rises = waveform.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    falls = waveform.crossings(t, data["v(ref)"], vdd / 2, "fall")
+    if rises.size != SWEEP_OFFSETS.size or falls.size != rises.size:
+        raise BenchError(f"the sweep saw {rises.size} REF pulses, not {SWEEP_OFFSETS.size}")
+    boundaries, index = phase_slots(data)
+    slot_index = (int(index[0]) + np.arange(boundaries.size)) % 8
+    edges = boundaries[slot_index == lock_slot]
+    positions, slots, clk_q, unresolved, decided = [], [], [], 0, []
+    for pulse, (rise, fall) in enumerate(zip(rises, falls)):
+        nearest = edges[np.argmin(np.abs(edges - rise))]
+        levels = [float(np.interp(fall - 2e-12, t, data[f"v({name})"])) for name in SAMPLERS]
+        # A REF edge right on the threshold leaves the latch still deciding at
+        # the fall. It is left out, and the resolved edges on either side bound it.
+        if any(abs(level - vdd / 2) < 0.3 * vdd for level in levels):
+            unresolved += 1
+            continue
+        slot, bubble = loop_metrics.thermometer_slot([int(level > vdd / 2) for level in levels])
+        if bubble:
+            raise BenchError(f"the sweep read a bubble at {rise * 1e9:.4f} ns")
+        positions.append(rise - nearest)
+        slots.append(slot)
+        decided.append(pulse)
+        for name in SAMPLERS:
+            change = waveform.crossings(t, data[f"v({name})"], vdd / 2, "rise")
+            change = np.concatenate([change, waveform.crossings(t, data[f"v({name})"], vdd / 2, "fall")])
+            change = change[(change > rise) & (change < fall)]
+            clk_q.extend((change - rise).tolist())
+    threshold, resolution = loop_metrics.edge_threshold(positions, slots, lock_slot)
+    if not clk_q:
+        raise BenchError("no sampler changed its decision in the sweep")
+
+    # a latched word holds through REF low; otherwise the earliest change after a fall ends it
+    held = []
+    for fall, rise in [(falls[pulse], rises[pulse + 1]) for pulse in decided if pulse + 1 < rises.size]:
+        changes = [change for name in SAMPLERS for edge in ("rise", "fall")
+                   for change in waveform.crossings(t, data[f"v({name})"], vdd / 2, edge) if fall < change < rise]
+        held.append(min(changes, default=rise) - fall)
+    low = float(np.min(rises[1:] - falls[:-1]))
+    if unresolved > 2:
+        raise BenchError(f"{unresolved} sweep edges left the samplers undecided at the fall")
+    return dict(threshold=threshold, resolution=resolution, clk_q=float(np.median(clk_q)), unresolved=unresolved,
+                hold=float(min(held)), latched=bool(min(held) >= low), positions=positions, slots=slots)
 
 # ------------------------------------------------------------------------------
-# Loop run
+# Runs of the loop
 # ------------------------------------------------------------------------------
 
 
-def loop_deck(context, folder, fitted, gains, ref_first, stop):
+def loop_deck(context, folder, fitted, gains, ref_first, stop, offset=PHASE_OFFSET, edges=None, saves=()):
     folder.mkdir(parents=True, exist_ok=True)
     write_presets(folder, fitted["coarse"], fitted["tune"], gains["alpha_mant"], gains["alpha_shift"],
-                  gains["rho_mant"], gains["rho_shift"])
+                  gains["rho_mant"], gains["rho_shift"], offset)
     return deck(context["header"], context["netlist"], context["vdd"], context["wire"], stop,
-                ref_first=ref_first, release=RESET_RELEASE, saves=["ref"] + PHASES)
+                ref_first=ref_first, release=RESET_RELEASE, saves=["ref"] + PHASES + list(saves),
+                edges=edges)
+
+
+def model_deck(context, folder, fitted, gains, model, ref_first, stop):
+    folder.mkdir(parents=True, exist_ok=True)
+    write_presets(folder, fitted["coarse"], fitted["tune"], gains["alpha_mant"], gains["alpha_shift"],
+                  gains["rho_mant"], gains["rho_shift"], PHASE_OFFSET)
+    return settle_deck(context["header"], context["vdd"], model, stop, ref_first, RESET_RELEASE,
+                       saves=["ref"] + SETTLE_PHASES)
 
 
 def aligned_edge(rows):
@@ -217,122 +433,302 @@ def aligned_edge(rows):
     return starts[0]
 
 
-def place_reference(context, fitted, gains):
-    """First source edge such that the aligned sample lies START_SLOT into a slot.
+def place_reference(folder, text, names, delay, vdd, slot_target):
+    """First source edge such that the aligned sample lies slot_target into a slot.
 
-    A short run of the loop deck up to the aligned edge gives the DCO phase
-    there. Nothing before that edge depends on the reference's timing but the
+    A short run of the deck up to the aligned edge gives the DCO phase there.
+    Nothing before that edge depends on the reference's timing but the
     samplers' kickback, so moving the reference by less than a slot moves the
-    sample by exactly that much.
+    sample by exactly that much. Returns the edge, the slot that the sample
+    then lies in and the delay of the reference driver.
     """
-    folder = context["dir"] / "place"
-    aligned_time = REF_FIRST + SYNC_EDGES * TREF
-    text = loop_deck(context, folder, fitted, gains, REF_FIRST, aligned_time + 0.3e-9)
     log = spice.run(text, folder, "place")
     rows = loop_metrics.parse_log(log)
     if aligned_edge(rows) != SYNC_EDGES:
         raise BenchError(f"the loop aligns on reference edge {aligned_edge(rows)}, not {SYNC_EDGES}")
     data = spice.read_raw(folder / "run.raw")
-    edges = waveform.crossings(data["time"], data["v(ref)"], context["vdd"] / 2, "rise")
+    edges = waveform.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
     if edges.size != SYNC_EDGES + 1:
         raise BenchError(f"the placement run saw {edges.size} reference edges")
-    boundaries, index = phase_slots(data)
-    delay = TDC_DELAY.get(os.environ.get("SIGNOFF_PROCESS", "tt"), TDC_DELAY["tt"])
+    boundaries, index = phase_slots(data, names)
     phase = waveform.step_phase(boundaries, int(index[0]), [edges[-1] + delay])[0]
     slot = (boundaries[-1] - boundaries[-9]) / 8
-    return REF_FIRST + ((START_SLOT - phase % 1.0) % 1.0) * slot
+    move = (slot_target - phase % 1.0) % 1.0
+    lock_slot = int(np.floor(phase + move)) % 8
+    driver = edges[0] - REF_FIRST
+    return REF_FIRST + move * slot, lock_slot, driver
 
 
-def run_loop(context, fitted, gains):
-    ref_first = place_reference(context, fitted, gains)
+def tdc_delay_guess():
+    return TDC_DELAY.get(os.environ.get("SIGNOFF_PROCESS", "tt"), TDC_DELAY["tt"])
+
+
+def moved_edges(ref_first, count, move_edge, shift):
+    edges = ref_first + TREF * np.arange(count)
+    edges[move_edge:] += shift
+    return edges
+
+
+def run_transistors(context, fitted, gains, placed):
+    """Every block on transistors, started in lock, the reference moved by a step after MOVE_CYCLE."""
+    ref_first, _, _ = placed
+    cycles = MOVE_CYCLE + MOVE_AFTER
+    folder = context["dir"] / "transistor"
+    count = SYNC_EDGES + cycles + REPORT_LAG + 1
+    edges = moved_edges(ref_first, count, SYNC_EDGES + MOVE_CYCLE, 1 / (8 * fitted["f_fit"]))
+    stop = edges[-1] - TREF + 0.2e-9
+    text = loop_deck(context, folder, fitted, gains, None, stop, LOCK_OFFSET,
+                     edges=pulse_train(edges, TREF / 2, context["vdd"]), saves=BANK)
+    log, cpu = run_timed(text, folder, "loop", minutes=60)
+    return log, spice.read_raw(folder / "run.raw"), cpu
+
+
+def run_settle(context, fitted, gains, model):
+    """Behavioural DCO, divider and TDC with the logic in d_cosim, from 56 degrees behind."""
+    folder = context["dir"] / "settle_place"
+    text = model_deck(context, folder, fitted, gains, model, REF_FIRST, REF_FIRST + SYNC_EDGES * TREF + 0.3e-9)
+    ref_first, _, _ = place_reference(folder, text, SETTLE_PHASES, model["threshold"], context["vdd"], SETTLE_SLOT)
+    folder = context["dir"] / "settle"
+    stop = ref_first + (SYNC_EDGES + CYCLES + REPORT_LAG) * TREF + 0.2e-9
+    text = model_deck(context, folder, fitted, gains, model, ref_first, stop)
+    log, cpu = run_timed(text, folder, "settle")
+    return log, spice.read_raw(folder / "run.raw"), cpu
+
+
+def run_full(context, fitted, gains):
+    """The whole transistor loop from 1.4 steps behind, for make lock-full."""
+    folder = context["dir"] / "place"
+    text = loop_deck(context, folder, fitted, gains, REF_FIRST, REF_FIRST + SYNC_EDGES * TREF + 0.3e-9)
+    ref_first, _, _ = place_reference(folder, text, PHASES, tdc_delay_guess(), context["vdd"], START_SLOT)
     folder = context["dir"] / "loop"
     stop = ref_first + (SYNC_EDGES + CYCLES + REPORT_LAG) * TREF + 0.2e-9
     text = loop_deck(context, folder, fitted, gains, ref_first, stop)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = spice.run(text, folder, "loop", minutes=100)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    log, cpu = run_timed(text, folder, "loop", minutes=100)
     return log, spice.read_raw(folder / "run.raw"), cpu
-
 
 # ------------------------------------------------------------------------------
 # Measurement
 # ------------------------------------------------------------------------------
 
 
-def measure(context, fitted, gains, log, data):
-    vdd = context["vdd"]
+def trace(log, data, vdd, cycles, names=PHASES, tdc_delay=None):
+    """Logged rows and the waveform phase error of each loop cycle."""
     every = loop_metrics.parse_log(log)
     aligned = aligned_edge(every)
     if aligned != SYNC_EDGES:
         raise BenchError(f"the loop aligned on reference edge {aligned}, not {SYNC_EDGES}")
-    rows = [row for row in every if REPORT_LAG <= row["k"] < CYCLES + REPORT_LAG]
-    if [row["k"] - REPORT_LAG for row in rows] != list(range(CYCLES)):
-        raise BenchError(f"the logic did not log loop cycles 0 to {CYCLES - 1} in order")
+    rows = [row for row in every if REPORT_LAG <= row["k"] < cycles + REPORT_LAG]
+    if [row["k"] - REPORT_LAG for row in rows] != list(range(cycles)):
+        raise BenchError(f"the logic did not log loop cycles 0 to {cycles - 1} in order")
 
     t = data["time"]
     ref_edges = waveform.crossings(t, data["v(ref)"], vdd / 2, "rise")
-    boundaries, first_index = phase_slots(data)
+    boundaries, first_index = phase_slots(data, names)
     first_index = int(first_index[0])
-    edges = ref_edges[aligned:aligned + CYCLES + 1]
-    if edges.size < CYCLES + 1:
+    edges = ref_edges[aligned:aligned + cycles + 1]
+    if edges.size < cycles + 1:
         raise BenchError("the run ended before the last reference edge")
 
     # waveform phase at the samplers' own instant, in the logic's count
     decoded = np.array([rows[0]["phv"] + loop_metrics.wrap(row["phv"] - rows[0]["phv"]) for row in rows], float)
-    delay, _ = loop_metrics.sampling_offset(boundaries, first_index, edges[:CYCLES], decoded)
-    phase = waveform.step_phase(boundaries, first_index, edges + delay)
-    offset = 8 * np.round(np.median(decoded - np.floor(phase[:CYCLES])) / 8)
-    seen = phase[:CYCLES] + offset
-    reference = rows[0]["phr"] + 8 * FCW * np.arange(CYCLES)
+    if tdc_delay is None:
+        tdc_delay, _ = loop_metrics.sampling_offset(boundaries, first_index, edges[:cycles], decoded)
+    phase = waveform.step_phase(boundaries, first_index, edges + tdc_delay)
+    offset = 8 * np.round(np.median(decoded - np.floor(phase[:cycles])) / 8)
+    seen = phase[:cycles] + offset
+    reference = rows[0]["phr"] + 8 * FCW * np.arange(cycles)
     logged = np.array([rows[0]["phr"] + loop_metrics.wrap(row["phr"] - rows[0]["phr"]) for row in rows], float)
     if np.any(logged != reference):
         raise BenchError("the logged reference phase does not advance by 8 * FCW")
-    error_steps = reference - seen
+    return dict(rows=rows, aligned=aligned, ref_edges=ref_edges, boundaries=boundaries, first_index=first_index,
+                edges=edges, decoded=decoded, seen=seen, delay=tdc_delay, error_steps=reference - seen,
+                errors=np.array([row["e"] for row in rows], float),
+                tune=np.array([row["tw"] for row in rows], float) / 4096,
+                frequency=np.diff(phase) / (8 * TREF))
+
+
+def checks(run, fitted, gains, cycles):
+    """Count and sign checks of one run's cycles."""
+    figures = {
+        "count_errors": loop_metrics.count_errors(run["decoded"], run["seen"]),
+        "filter_errors": loop_metrics.filter_errors(run["errors"], run["tune"], gains["alpha"], gains["rho"],
+                                                    round(fitted["tune"] * 4096) / 4096),
+        "response_errors": loop_metrics.response_errors(run["tune"], run["frequency"], int(np.ceil(LOOP_DELAY))),
+        "formula_errors": loop_metrics.error_formula_errors(run["rows"]),
+        "phase_sign_errors": loop_metrics.phase_sign_errors(run["errors"], run["error_steps"]),
+    }
+    figures["sign_errors"] = sum(figures[name] for name in
+                                 ("filter_errors", "response_errors", "formula_errors", "phase_sign_errors"))
+    return figures
+
+
+def settle_figures(run, window_name="settle"):
+    error_steps, errors = run["error_steps"], run["errors"]
+    cycles = error_steps.size
     # a start outside the planned range leaves the run without a settling figure
     started = START_RANGE[0] <= error_steps[0] <= START_RANGE[1]
     if not started:
-        print(f"loop bench: the run started {error_steps[0]:.3f} steps behind the lock point, outside "
-              f"{START_RANGE[0]} to {START_RANGE[1]}, so it counts as not settled", file=sys.stderr)
-    errors = np.array([row["e"] for row in rows], float)
-    tune = np.array([row["tw"] for row in rows], float) / 4096
-    frequency = np.diff(phase) / (8 * TREF)
-
-    # ring at the preset codes, before the first word reaches the bank
-    preset = loop_metrics.window_frequency(boundaries, ref_edges[1], ref_edges[aligned + int(LOOP_DELAY)])
-
-    figures = {
-        "loop.settle_cycles": loop_metrics.settle_cycles(error_steps, 1.0, errors) if started else CYCLES + 1,
-        "loop.settle_quarter_cycles": (loop_metrics.settle_cycles(error_steps, 0.25, errors)
-                                       if started else CYCLES + 1),
-        "loop.count_errors": loop_metrics.count_errors(decoded, seen),
-        "loop.filter_errors": loop_metrics.filter_errors(errors, tune, gains["alpha"], gains["rho"],
-                                                         round(fitted["tune"] * 4096) / 4096),
-        "loop.response_errors": loop_metrics.response_errors(tune, frequency, int(np.ceil(LOOP_DELAY))),
-        "loop.formula_errors": loop_metrics.error_formula_errors(rows),
-        "loop.phase_sign_errors": loop_metrics.phase_sign_errors(errors, error_steps),
-        "loop.preset_ghz": preset / 1e9,
-        "loop.preset_offset_ppm": (preset / fitted["f_fit"] - 1) * 1e6,
-        "loop.start_error_deg": float(error_steps[0] * 45),
-        "loop.first_error": int(errors[0]),
-        "loop.tdc_delay_ps": delay * 1e12,
+        print(f"loop bench: the {window_name} run started {error_steps[0]:.3f} steps behind the lock point, "
+              f"outside {START_RANGE[0]} to {START_RANGE[1]}, so it counts as not settled", file=sys.stderr)
+    return {
+        "settle_cycles": loop_metrics.settle_cycles(error_steps, 1.0, errors) if started else cycles + 1,
+        "settle_quarter_cycles": loop_metrics.settle_cycles(error_steps, 0.25, errors) if started else cycles + 1,
+        "settle_start_deg": float(error_steps[0] * 45),
+        "settle_first_error": int(errors[0]),
     }
-    figures["loop.sign_errors"] = sum(figures[f"loop.{name}"] for name in
-                                      ("filter_errors", "response_errors", "formula_errors", "phase_sign_errors"))
-    cycles = dict(k=list(range(CYCLES)), error_steps=error_steps.tolist(), e=errors.tolist(),
-                  tune=tune.tolist(), code=[row["code"] for row in rows], frequency=frequency.tolist(),
-                  time=edges[:CYCLES].tolist())
-    return figures, cycles
+
+
+def tdc_load_ppm(run, data, vdd, kfine):
+    """Ring frequency in the REF-high halves against the REF-low halves, fine-bank code taken out."""
+    t = data["time"]
+    rises = waveform.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    falls = waveform.crossings(t, data["v(ref)"], vdd / 2, "fall")
+    halves = [row for row in waveform.half_periods(rises, falls, SETTLED_FROM) if row[1] <= run["edges"][-1]]
+    if len(halves) < 8:
+        raise BenchError(f"only {len(halves)} settled REF halves to compare")
+    begin = np.array([row[0] for row in halves])
+    end = np.array([row[1] for row in halves])
+    high = np.array([row[2] for row in halves])
+    advances = np.diff(waveform.step_phase(run["boundaries"], run["first_index"],
+                                           np.stack([begin, end]).ravel()).reshape(2, -1), axis=0)[0] / 8
+    code = sum(data[f"v({name})"] for name in BANK) / vdd
+    codes = [waveform.time_average(t, code, start, stop) for start, stop in zip(begin, end)]
+    return loop_metrics.ref_state_split_ppm(end - begin, advances, high, codes, kfine)
+
+
+def twin_fit(fitted, sweep_result, path):
+    """Fit file of the real-number models from this bench's own measurements at the corner."""
+    import fit as model_fit
+
+    coarse, base = fitted["coarse"], fitted["base"]
+    values = model_fit.sketch_dco(coarse, fitted["tune"], fitted["step"], [2 ** i for i in range(7)],
+                                  fitted["coarse_step"], fitted["f_fit"], rows=(coarse,))
+    period_base = 1e12 / fitted["f_base"]
+    fine_ps = 1e12 / (fitted["f_base"] - fitted["step"]) - period_base
+    values[f"dco_band_fine_ps_{coarse}"] = fine_ps
+    values[f"dco_band_ps_{coarse}"] = period_base - base * fine_ps
+    delays = fitted["delays"]
+    values |= {"div_st0_ps": delays["st0"] * 1e12, "div_st1_ps": delays["st1"] * 1e12,
+               "div_st2_ps": delays["st2"] * 1e12, "div_sr_ps": delays["sr"] * 1e12,
+               "div_clk_ps": delays["div_clk"] * 1e12}
+    threshold = sweep_result["threshold"] * 1e12
+    values |= {f"tdc_offset_ps_{k}": threshold for k in range(8)}
+    values |= {"tdc_state_offset_ps": threshold, "tdc_aperture_ps": sweep_result["resolution"] * 1e12,
+               "tdc_clk_q_ps": sweep_result["clk_q"] * 1e12, "tdc_precharge_ps": sweep_result["hold"] * 1e12,
+               "tdc_latched": float(sweep_result["latched"])}
+    model_fit.write_fit(path, values, [
+        f"{Path(path).name}   fit of the loop bench's step twin",
+        "",
+        "Generated by benches/loop.py from its own runs at this corner: the clocked",
+        "preset fit (DCO band and divider delays) and the TDC threshold sweep at the",
+        "lock point's slot edge, whose value every sampler takes."])
+
+
+def agreement(context, fitted, gains, transistor_run, sweep_result):
+    """Largest gap between the step twin and the transistor run after the move, in % of a step."""
+    twin = importlib.import_module("step_twin")
+    path = context["dir"] / "twin_fit.txt"
+    twin_fit(fitted, sweep_result, path)
+    measured = transistor_run["error_steps"]
+    workdir = context["dir"] / "twin"
+    workdir.mkdir(parents=True, exist_ok=True)
+    # The twin moves its reference edges earlier for a positive move, and takes
+    # the offset that puts its own first decision on the measured start.
+    model = twin.run_twin(str(path), FCW, fitted["coarse"], int(round(fitted["tune"] * 4096)),
+                          {key: gains[key] for key in ("alpha_mant", "alpha_shift", "rho_mant", "rho_shift")},
+                          max(0, int(np.ceil(measured[0]))), float(measured[0]), -1.0, MOVE_CYCLE,
+                          int(measured.size), str(workdir))
+    if len(model) != measured.size:
+        raise BenchError(f"the twin returned {len(model)} cycles, not {measured.size}")
+    return loop_metrics.step_error_pct(model, measured, MOVE_CYCLE), list(map(float, model))
 
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
 
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def cycle_table(run):
+    return dict(k=list(range(run["error_steps"].size)), error_steps=run["error_steps"].tolist(),
+                e=run["errors"].tolist(), tune=run["tune"].tolist(), code=[row["code"] for row in run["rows"]],
+                frequency=run["frequency"].tolist(), time=run["edges"][:-1].tolist())
+
+
+def preset_figures(run, fitted):
+    """The ring at the preset codes, before the first word reaches the bank."""
+    preset = loop_metrics.window_frequency(run["boundaries"], run["ref_edges"][1],
+                                           run["ref_edges"][run["aligned"] + int(LOOP_DELAY)])
+    return {"preset_ghz": preset / 1e9, "preset_offset_ppm": (preset / fitted["f_fit"] - 1) * 1e6}
+
+
+def main_full(context, fitted, gains):
+    log, data, cpu = run_full(context, fitted, gains)
+    run = trace(log, data, context["vdd"], CYCLES)
+    figures = settle_figures(run, "whole") | checks(run, fitted, gains, CYCLES) | preset_figures(run, fitted)
+    figures |= {"tdc_delay_ps": run["delay"] * 1e12, "run_cpu_s": cpu}
+    figures = {key.replace("settle_start_deg", "start_error_deg").replace("settle_first_error", "first_error"): value
+               for key, value in figures.items()}
+    return figures, dict(full=cycle_table(run))
+
+
+def main_two_runs(context, fitted, gains):
+    vdd = context["vdd"]
+    folder = context["dir"] / "transistor_place"
+    text = loop_deck(context, folder, fitted, gains, REF_FIRST, REF_FIRST + SYNC_EDGES * TREF + 0.3e-9, LOCK_OFFSET)
+    placed = place_reference(folder, text, PHASES, tdc_delay_guess(), vdd, LOCK_SLOT)
+
+    with ThreadPoolExecutor(min(2, WORKERS)) as pool:
+        transistor_job = pool.submit(run_transistors, context, fitted, gains, placed)
+        sweep_job = pool.submit(sweep, context, fitted, placed[1], tdc_delay_guess(), placed[2])
+        measured = sweep_job.result()
+        transistor_log, transistor_data, transistor_cpu = transistor_job.result()
+
+    transistor = trace(transistor_log, transistor_data, vdd, MOVE_CYCLE + MOVE_AFTER)
+    if not LOCK_RANGE[0] <= transistor["error_steps"][0] <= LOCK_RANGE[1]:
+        raise BenchError(f"the transistor run started {transistor['error_steps'][0]:.3f} steps from the lock "
+                         f"point, outside {LOCK_RANGE[0]} to {LOCK_RANGE[1]}")
+    preset = preset_figures(transistor, fitted)
+
+    # the model ring runs at the transistor ring's own frequency at the preset codes
+    ring = preset["preset_ghz"] * 1e9
+    model = dict(f_nominal=ring, f_base=ring + (fitted["tune"] - fitted["base"]) * fitted["step"],
+                 step=fitted["step"], base=fitted["base"], delays=fitted["delays"],
+                 threshold=measured["threshold"], clk_q=measured["clk_q"])
+    settle_log, settle_data, settle_cpu = run_settle(context, fitted, gains, model)
+    settle = trace(settle_log, settle_data, vdd, CYCLES, SETTLE_PHASES, measured["threshold"])
+
+    figures = settle_figures(settle)
+    figures["settle_count_errors"] = loop_metrics.count_errors(settle["decoded"], settle["seen"])
+    figures["settle_filter_errors"] = checks(settle, fitted, gains, CYCLES)["filter_errors"]
+    figures |= checks(transistor, fitted, gains, MOVE_CYCLE + MOVE_AFTER) | preset
+    figures["start_error_deg"] = float(transistor["error_steps"][0] * 45)
+    figures["tdc_delay_ps"] = transistor["delay"] * 1e12
+    figures["tdc_threshold_ps"] = measured["threshold"] * 1e12
+    figures["tdc_load_ppm"] = abs(tdc_load_ppm(transistor, transistor_data, vdd, fitted["step"]))
+    figures["settle_cpu_s"] = settle_cpu
+    figures["sweep_cpu_s"] = measured["cpu_s"]
+    figures["transistor_cpu_s"] = transistor_cpu
+    tables = dict(settle=cycle_table(settle), transistor=cycle_table(transistor), move_cycle=MOVE_CYCLE)
+    failure = None
+    try:
+        figures["step_error_pct"], tables["twin"] = agreement(context, fitted, gains, transistor, measured)
+    except ModuleNotFoundError as error:
+        if error.name != "step_twin":
+            raise
+        failure = "model/step_twin.py is missing, so the row model_agreement has no figure"
+    except Exception as error:  # noqa: BLE001 (the twin's own errors end the bench after the figures)
+        failure = f"the step twin failed: {error}"
+    return figures, tables, failure
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--fit-only", action="store_true", help="stop after the preset fit")
-    parser.add_argument("--preset", help="COARSE,TUNE,KFINE_HZ of an earlier fit, to skip it while designing")
+    parser.add_argument("--fit-file", help="fit.json of an earlier run at the same corner, to skip the fit")
     options = parser.parse_args()
     started = time.time()
     header, netlist = spice.signoff_inputs()
@@ -349,32 +745,29 @@ def main():
     driver = spice.transistor_count(text, "ref_inverter_small") + spice.transistor_count(text, "ref_inverter_large")
     print(f"devices = {spice.transistor_count(text, 'kfc_analog') + driver}")
 
-    if options.preset:
-        coarse, tune, kfine = options.preset.split(",")
-        fitted = dict(coarse=int(coarse), tune=float(tune), kfine=float(kfine), f_fit=FCW * FREF)
+    if options.fit_file:
+        fitted = json.loads(Path(options.fit_file).read_text())
     else:
         fitted = fit(context)
+        (folder / "fit.json").write_text(json.dumps(fitted, indent=1))
     gains = loop_gains.design(fitted["kfine"], FREF, LOOP_DELAY)
-    print(f"preset_coarse = {fitted['coarse']}")
-    print(f"preset_tune = {fitted['tune']:.4f}")
-    print(f"kfine_mhz = {fitted['kfine'] / 1e6:.4f}")
-    print(f"alpha = {gains['alpha']:.6f}")
-    print(f"rho = {gains['rho']:.6f}")
+    report({"preset_coarse": fitted["coarse"], "preset_tune": fitted["tune"], "kfine_mhz": fitted["kfine"] / 1e6,
+            "fit_ghz": fitted["f_fit"] / 1e9, "alpha": gains["alpha"], "rho": gains["rho"]})
+    report({f"ripple_{name}_ps": value * 1e12 for name, value in fitted["delays"].items()})
     if options.fit_only:
         return 0
 
-    log, data, cpu = run_loop(context, fitted, gains)
-    figures, cycles = measure(context, fitted, gains, log, data)
+    figures, tables, failure = (main_full(context, fitted, gains) + (None,) if FULL
+                                else main_two_runs(context, fitted, gains))
     (folder / "loop_cycles.json").write_text(json.dumps(dict(
-        corner=os.environ.get("SIGNOFF_CORNER", ""), fit={k: v for k, v in fitted.items() if k != "start"},
-        gains=gains, figures=figures, cycles=cycles), indent=1))
-    for name, value in figures.items():
-        name = name.split(".", 1)[1]
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"run_cpu_s = {cpu:.1f}")
+        corner=os.environ.get("SIGNOFF_CORNER", ""), full=FULL, fit={k: v for k, v in fitted.items() if k != "aim"},
+        gains=gains, figures=figures, cycles=tables), indent=1))
+    report(figures)
     total = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {total.ru_utime + total.ru_stime:.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
+    if failure:
+        raise BenchError(failure)
     return 0
 
 
@@ -382,5 +775,5 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (BenchError, spice.SimulationError, waveform.WaveformError, loop_metrics.MetricsError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
+        print(f"loop bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -201,3 +201,86 @@ def sampling_offset(boundaries, first_index, edges, decoded, span=40e-12, resolu
             start = None
     _, first, last = max(runs)
     return float((trials[first] + trials[last]) / 2), int(best)
+
+
+def ref_state_split_ppm(durations, advances, high, codes=None, kfine_hz=None):
+    """Ring frequency in the REF-high halves less that in the REF-low halves, in ppm.
+
+    advances holds the DCO cycles run in each half and durations its length. The
+    fine bank changes code at the divided clock, so each half's mean code is
+    given and its share (kfine_hz a code, more cells slower) is taken out first.
+    """
+    durations = np.asarray(durations, dtype=float)
+    advances = np.asarray(advances, dtype=float)
+    high = np.asarray(high, dtype=bool)
+    if not (durations.shape == advances.shape == high.shape) or durations.ndim != 1:
+        raise MetricsError("durations, advances and REF states must be equal series")
+    if not np.all(np.isfinite(durations)) or not np.all(np.isfinite(advances)) or np.any(durations <= 0):
+        raise MetricsError("a half period or phase advance is not finite and positive")
+    if high.all() or not high.any():
+        raise MetricsError("REF-high and REF-low halves are both needed")
+    frequency = advances / durations
+    if codes is not None:
+        codes = np.asarray(codes, dtype=float)
+        if codes.shape != durations.shape or not np.all(np.isfinite(codes)):
+            raise MetricsError("one finite mean code is needed for every half")
+        if kfine_hz is None or not kfine_hz > 0:
+            raise MetricsError("the fine step must be positive to take the code out")
+        mean_code = np.sum(codes * durations) / durations.sum()
+        frequency = frequency + kfine_hz * (codes - mean_code)
+
+    def mean(mask):
+        return np.sum(frequency[mask] * durations[mask]) / durations[mask].sum()
+
+    return float((mean(high) - mean(~high)) / mean(np.ones_like(high)) * 1e6)
+
+
+def thermometer_slot(bits):
+    """Slot of an eight-bit sampler word, the nearest valid code with ties to the lower slot."""
+    bits = [int(bit) for bit in bits]
+    if len(bits) != 8 or any(bit not in (0, 1) for bit in bits):
+        raise MetricsError("a sampler word has eight bits of 0 or 1")
+    best, slot = 9, 0
+    for candidate in range(8):
+        code = [1 if (candidate - k) % 8 < 4 else 0 for k in range(8)]
+        distance = sum(a != b for a, b in zip(code, bits))
+        if distance < best:
+            best, slot = distance, candidate
+    return slot, best != 0
+
+
+def edge_threshold(positions, slots, after_slot):
+    """Delay from a REF edge to the TDC's effective sampling instant at one slot edge.
+
+    positions holds each REF edge less the time of the slot edge it was aimed
+    at, and slots the slot decoded there. A REF edge that decodes after_slot
+    has sampled past the edge, one that decodes the slot before has not. The
+    two groups must be separated in position, and the threshold lies halfway
+    across the gap; the gap is returned as its resolution.
+    """
+    positions = np.asarray(positions, dtype=float)
+    slots = np.asarray(slots)
+    if positions.shape != slots.shape or positions.ndim != 1 or not np.all(np.isfinite(positions)):
+        raise MetricsError("one finite position is needed for every decoded slot")
+    before = (after_slot - 1) % 8
+    if np.any((slots != after_slot) & (slots != before)):
+        raise MetricsError(f"the sweep decoded a slot other than {before} and {after_slot}")
+    late, early = positions[slots == after_slot], positions[slots == before]
+    if late.size == 0 or early.size == 0:
+        raise MetricsError("the sweep did not cross the slot edge")
+    if early.max() >= late.min():
+        raise MetricsError("the sweep's decisions are not ordered in position")
+    return float(-(early.max() + late.min()) / 2), float(late.min() - early.max())
+
+
+def step_error_pct(model, measured, move_cycle, step=1.0):
+    """Largest gap between model and measured phase error from the move on, in % of the step."""
+    model = np.asarray(model, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    if model.shape != measured.shape or model.ndim != 1 or not 0 <= move_cycle < model.size:
+        raise MetricsError("model and measured phases must be equal series that reach the move")
+    if not np.all(np.isfinite(model)) or not np.all(np.isfinite(measured)):
+        raise MetricsError("a model or measured phase is not finite")
+    if not step > 0:
+        raise MetricsError("the step must be positive")
+    return float(np.max(np.abs(model[move_cycle:] - measured[move_cycle:])) / step * 100)

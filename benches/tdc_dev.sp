@@ -14,7 +14,9 @@ kfc_tdc development testbench
 * ------------------------------------------------------------------------------
 * Only the second reference edge is measured, so that it follows a full
 * evaluation and precharge. The tail and stack nodes of each sampler float
-* during precharge, and a first edge from rest reads up to 0.5 ps off.
+* during precharge, and a first edge from rest reads up to 0.5 ps off. The
+* first edge comes half a DCO period late, so it takes the complement of
+* every decision and each output must flip at the measured edge.
 
 .param period      = 222.222p
 .param phase_edge  = 30p
@@ -39,7 +41,10 @@ NN  y  a  vss  vss  nmos_lvt  l=20n  nfin={nfin_n}
 * Reference driver
 * ------------------------------------------------------------------------------
 
-VREF   ref_in   0  PULSE(0 {vdd} {ref_start} 20p 20p {ref_period/2-20p} {ref_period})
+VREF   ref_in   0  PWL(0 0 {ref_start+period/2} 0 {ref_start+period/2+20p} {vdd}
++                       {ref_start+period/2+ref_period/2} {vdd}
++                       {ref_start+period/2+ref_period/2+20p} 0
++                       {ref_start+ref_period} 0 {ref_start+ref_period+20p} {vdd})
 XREF1  ref_in   ref_b    vdd_drv  0  tdc_dev_inv  nfin_n=2  nfin_p=2
 XREF2  ref_b    ref      vdd_drv  0  tdc_dev_inv  nfin_n=8  nfin_p=8
 CREF   ref      0        {0.15f*wire*cspread}
@@ -81,13 +86,17 @@ XPH7  ph_in7  ph7  vdd_drv  0  tdc_dev_phase
 * ------------------------------------------------------------------------------
 * Quiet copy of ph3 and ph7
 * ------------------------------------------------------------------------------
-* Two samplers held in precharge load this pair like the real ones, so the
-* difference from ph3 is the kickback.
+* Two input inverters and two samplers held in precharge load this pair like
+* the real ones, so the difference from ph3 is the kickback.
 
 XQP3  ph_in3  quiet3  vdd_drv  0  tdc_dev_phase
 XQP7  ph_in7  quiet7  vdd_drv  0  tdc_dev_phase
-XQS3  vdd_drv  0  0  quiet3  quiet7  quiet_q3  kfc_tdc_sense
-XQS7  vdd_drv  0  0  quiet7  quiet3  quiet_q7  kfc_tdc_sense
+XQI3  quiet3  quiet_d7  vdd_drv  0  tdc_dev_inv  nfin_n=2  nfin_p=2
+XQI7  quiet7  quiet_d3  vdd_drv  0  tdc_dev_inv  nfin_n=2  nfin_p=2
+XQS3  vdd_drv  0  0  quiet_d3  quiet_d7  quiet_q3  kfc_tdc_sense
+XQS7  vdd_drv  0  0  quiet_d7  quiet_d3  quiet_q7  kfc_tdc_sense
+CQD3  quiet_d3  0  {0.15f*wire*cspread}
+CQD7  quiet_d7  0  {0.15f*wire*cspread}
 CQQ3  quiet_q3  0  {0.5f*cspread}
 CQQ7  quiet_q7  0  {0.5f*cspread}
 
@@ -141,27 +150,38 @@ CQ13  q13  0  {0.5f*cspread}
 * ------------------------------------------------------------------------------
 * Observers
 * ------------------------------------------------------------------------------
-* lag follows the slowest sampler, the higher of its two outputs falling last.
-* errors counts outputs against the pattern for an edge between the ph2 and
-* ph3 crossings, with st = 1 and sr = 0.
+* lag follows the slowest StrongARM stage, the higher of its two sense nodes
+* falling last. errors counts outputs against the pattern for an edge between
+* the ph2 and ph3 crossings, with st = 1 and sr = 0. worst is the largest
+* distance of any output from that pattern, and held the largest distance from
+* its complement, which the outputs must keep through the precharge before.
 
-BLAG  lag  0  V=max(max(max(max(min(v(q0),v(xtdc.x0.qb)), min(v(q1),v(xtdc.x1.qb))),
-+     max(min(v(q2),v(xtdc.x2.qb)), min(v(q3),v(xtdc.x3.qb)))),
-+     max(max(min(v(q4),v(xtdc.x4.qb)), min(v(q5),v(xtdc.x5.qb))),
-+     max(min(v(q6),v(xtdc.x6.qb)), min(v(q7),v(xtdc.x7.qb))))),
-+     max(max(max(min(v(q8),v(xtdc.x8.qb)), min(v(q9),v(xtdc.x9.qb))),
-+     max(min(v(q10),v(xtdc.x10.qb)), min(v(q11),v(xtdc.x11.qb)))),
-+     max(min(v(q12),v(xtdc.x12.qb)), min(v(q13),v(xtdc.x13.qb)))))
+BLAG  lag  0  V=max(max(max(max(min(v(xtdc.x0.sense),v(xtdc.x0.sense_b)),
++     min(v(xtdc.x1.sense),v(xtdc.x1.sense_b))),
++     max(min(v(xtdc.x2.sense),v(xtdc.x2.sense_b)), min(v(xtdc.x3.sense),v(xtdc.x3.sense_b)))),
++     max(max(min(v(xtdc.x4.sense),v(xtdc.x4.sense_b)), min(v(xtdc.x5.sense),v(xtdc.x5.sense_b))),
++     max(min(v(xtdc.x6.sense),v(xtdc.x6.sense_b)), min(v(xtdc.x7.sense),v(xtdc.x7.sense_b))))),
++     max(max(max(min(v(xtdc.x8.sense),v(xtdc.x8.sense_b)), min(v(xtdc.x9.sense),v(xtdc.x9.sense_b))),
++     max(min(v(xtdc.x10.sense),v(xtdc.x10.sense_b)), min(v(xtdc.x11.sense),v(xtdc.x11.sense_b)))),
++     max(min(v(xtdc.x12.sense),v(xtdc.x12.sense_b)), min(v(xtdc.x13.sense),v(xtdc.x13.sense_b)))))
 
 BERR  errors  0  V=(v(q0)<{vdd/2}) + (v(q1)<{vdd/2}) + (v(q2)<{vdd/2}) + (v(q3)>{vdd/2})
 +     + (v(q4)>{vdd/2}) + (v(q5)>{vdd/2}) + (v(q6)>{vdd/2}) + (v(q7)<{vdd/2})
 +     + (v(q8)<{vdd/2}) + (v(q9)<{vdd/2}) + (v(q10)<{vdd/2})
 +     + (v(q11)>{vdd/2}) + (v(q12)>{vdd/2}) + (v(q13)>{vdd/2})
 
+BWORST  worst  0  V=max(max(max(max({vdd}-v(q0), {vdd}-v(q1)), max({vdd}-v(q2), v(q3))),
++     max(max(v(q4), v(q5)), max(v(q6), {vdd}-v(q7)))),
++     max(max(max({vdd}-v(q8), {vdd}-v(q9)), max({vdd}-v(q10), v(q11))),
++     max(v(q12), v(q13))))
+
+BHELD   held   0  V=max(max(max(max(v(q0), v(q1)), max(v(q2), {vdd}-v(q3))),
++     max(max({vdd}-v(q4), {vdd}-v(q5)), max({vdd}-v(q6), v(q7)))),
++     max(max(max(v(q8), v(q9)), max(v(q10), {vdd}-v(q11))),
++     max({vdd}-v(q12), {vdd}-v(q13))))
+
 BKICK  kick  0  V=abs(v(ph3)-v(quiet3))
 BD37   d37   0  V=v(ph3)-v(ph7)
-BQMIN  qmin  0  V=min(min(min(min(v(q0),v(q1)),min(v(q2),v(q3))),min(min(v(q4),v(q5)),min(v(q6),v(q7)))),
-+      min(min(min(v(q8),v(q9)),min(v(q10),v(q11))),min(v(q12),v(q13))))
 
 * ------------------------------------------------------------------------------
 * Figures
@@ -183,6 +203,10 @@ let low     = supply / 10
 let top     = supply * 0.9
 meas tran edge          when v(ref)=$&half rise=2
 meas tran resolve_s     trig v(ref) val=$&half rise=2 targ v(lag) val=$&low td=4n fall=1
+meas tran valid_s       trig v(ref) val=$&half rise=2 targ v(worst) val=$&half td=4n fall=last
+meas tran settled_s     trig v(ref) val=$&half rise=2 targ v(worst) val=$&low td=4n fall=last
+meas tran first_edge    when v(ref)=$&half rise=1
+meas tran held_v        max v(held) from=1n to=4.1n
 meas tran lead_s        trig v(st0) val=$&half rise=1 targ v(ref) val=$&half rise=2
 meas tran state_high    find v(st0) when v(ref)=$&half rise=2
 meas tran state_errors  find v(errors) at=5.2n
@@ -191,11 +215,13 @@ meas tran kick_v        max v(kick) from=4.15n to=4.25n
 meas tran fall_live     when v(ph3)=$&half fall=1 td=4.25n
 meas tran fall_quiet    when v(quiet3)=$&half fall=1 td=4.25n
 meas tran vref_v        min v(xtdc.vref) from=1n to=5.3n
-meas tran precharge_v   min v(qmin) from=2.4n to=4.1n
 meas tran rise_s        trig v(ph3) val=$&low rise=1 td=3.9n targ v(ph3) val=$&top rise=1 td=3.9n
 meas tran fall_s        trig v(ph3) val=$&top fall=1 td=3.9n targ v(ph3) val=$&low fall=1 td=3.9n
 
 let resolve_ps    = resolve_s * 1e12
+let valid_ps      = valid_s * 1e12
+let settled_ps    = settled_s * 1e12
+let held_mv       = held_v * 1e3
 let lead_ps       = lead_s * 1e12
 let margin_mv     = (supply - state_high) * 1e3
 let power_uw      = -current * supply * 1e6
@@ -205,6 +231,9 @@ let vref_mv       = (half - vref_v) * 1e3
 let rise_ps       = rise_s * 1e12
 let fall_ps       = fall_s * 1e12
 set resolve_ps    = "$&resolve_ps"
+set valid_ps      = "$&valid_ps"
+set settled_ps    = "$&settled_ps"
+set held_mv       = "$&held_mv"
 set lead_ps       = "$&lead_ps"
 set margin_mv     = "$&margin_mv"
 set errors        = "$&state_errors"
@@ -214,7 +243,6 @@ set kick_ps       = "$&kick_ps"
 set vref_mv       = "$&vref_mv"
 set rise_ps       = "$&rise_ps"
 set fall_ps       = "$&fall_ps"
-set precharge_v   = "$&precharge_v"
 set half          = "$&half"
 set low           = "$&low"
 set high          = "$&supply"
@@ -239,8 +267,10 @@ while $count < 8
   let check = edge + 1e-9
   meas tran q_end    find v(q3) at=$&check
   meas tran qb_end   find v(xtdc.x3.qb) at=$&check
+  meas tran s_end    find v(xtdc.x3.sense) at=$&check
+  meas tran sb_end   find v(xtdc.x3.sense_b) at=$&check
   let offset = (edge - cross) * 1e12
-  let gap = abs(q_end - qb_end)
+  let gap = min(abs(q_end - qb_end), abs(s_end - sb_end))
   if gap < 0.8 * $high
     let open = $open + 1
     set open = "$&open"
@@ -274,7 +304,9 @@ echo tdc.power_uw = $power_uw
 echo tdc.kickback_mv = $kick_mv
 echo tdc.kickback_ps = $kick_ps
 echo tdc.vref_dip_mv = $vref_mv
-echo tdc.precharge_min_v = $precharge_v
+echo tdc.q_valid_ps = $valid_ps
+echo tdc.q_settled_ps = $settled_ps
+echo tdc.q_held_mv = $held_mv
 echo tdc.phase_rise_ps = $rise_ps
 echo tdc.phase_fall_ps = $fall_ps
 .endc

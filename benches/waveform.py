@@ -90,3 +90,39 @@ def step_phase(boundaries, first_index, times):
     that starts the first of them. Within a slot the phase is interpolated.
     """
     return first_index + cycle_phase(boundaries, times)
+
+
+def time_average(time, value, start, stop):
+    """Mean of a sampled waveform between two times, by the trapezoid rule."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise WaveformError("time and value must be equal 1-D arrays of two or more points")
+    if not stop > start or start < time[0] or stop > time[-1]:
+        raise WaveformError(f"the window {start:.4e} to {stop:.4e} is empty or outside the waveform")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
+def half_periods(rises, falls, start=None):
+    """Alternate halves of a clock as (begin, end, high) rows, in time order.
+
+    Every half lies between two consecutive edges, and the edges must alternate.
+    Halves that begin before start are left out.
+    """
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    edges = np.concatenate([rises, falls])
+    rising = np.concatenate([np.ones(rises.size, bool), np.zeros(falls.size, bool)])
+    order = np.argsort(edges, kind="stable")
+    edges, rising = edges[order], rising[order]
+    if edges.size < 2:
+        raise WaveformError("fewer than two clock edges")
+    if np.any(rising[1:] == rising[:-1]):
+        raise WaveformError("the clock's rising and falling edges do not alternate")
+    rows = [(edges[i], edges[i + 1], bool(rising[i])) for i in range(edges.size - 1)]
+    if start is not None:
+        rows = [row for row in rows if row[0] >= start]
+    return rows

@@ -15,6 +15,11 @@ module kfc_core (
   input  logic [2:0]         rho_mant,
   input  logic [3:0]         rho_shift,
   input  logic [3:0]         phase_offset,
+  input  logic               close       = 1'b1,
+  input  logic [3:0]         sign_shift  = 4'd0,
+  input  logic signed [18:0] preload     = '0,
+  input  logic signed [7:0]  phase_step  = '0,
+  input  logic               hold        = 1'b0,
   output logic [6:0]         coarse,
   output logic [31:0]        fine,
   output logic signed [7:0]  phase_error,
@@ -25,6 +30,10 @@ module kfc_core (
   output logic [15:0]        bubbles,
   output logic [5:0]         fine_code
 );
+
+  // The inputs from close to hold default to a closed loop on the preset
+  // codes, which is how the co-simulation wrapper and the core testbench
+  // instantiate the core.
 
   // rst_div_n is also the data input of the reference reset synchroniser,
   // which orders the two releases.
@@ -51,12 +60,23 @@ module kfc_core (
 
   logic [17:0] tune_next;
   logic [17:0] tune;
+  logic        update;
+  logic        small_error;
+  logic [4:0]  alpha_shift_sum;
+  logic [4:0]  rho_shift_sum;
+  logic [3:0]  alpha_shift_used;
+  logic [3:0]  rho_shift_used;
+  logic [17:0] write_data;
+  logic        write;
+  logic        write_full;
+  logic [24:0] open_word;
+  logic [1:0]  refresh;
   logic        word_ready;
   logic [17:0] word_data;
+  logic [6:0]  word_coarse_data;
   logic [17:0] word;
+  logic [6:0]  word_coarse;
   logic signed [3:0] offset;
-
-  assign coarse = preset_coarse;
 
   // ---------------------------------------------------------------------------
   // Resets
@@ -117,7 +137,10 @@ module kfc_core (
   // Reference phase and error
   // ---------------------------------------------------------------------------
 
-  assign target     = aligned ? phr + {7'd0, fcw, 3'd0} : phase + {12'd0, phase_offset};
+  // While the loop is open the reference follows the DCO, so the error is
+  // small again on the first closed cycle.
+  assign target     = aligned ? phr + {7'd0, fcw, 3'd0} + 16'(phase_step)
+                              : phase + {12'd0, phase_offset};
   assign difference = target - phase;
   assign error_wide = {difference[15], difference, 1'b1} - 18'sd2;
   assign error_next = error_wide > 127  ? 8'sd127  :
@@ -138,7 +161,7 @@ module kfc_core (
       sampled <= 1'b1;
       cycle   <= cycle + 16'd1;
       if (sampled) begin
-        aligned     <= 1'b1;
+        aligned     <= close;
         phv         <= phase;
         phr         <= target;
         phase_error <= error_next;
@@ -151,15 +174,25 @@ module kfc_core (
   // Loop filter
   // ---------------------------------------------------------------------------
 
+  // An error of one half step is weighted down by sign_shift on both paths,
+  // which saturates at the filter's smallest gain.
+  assign update           = sampled && close;
+  assign small_error      = error_next == 8'sd1 || error_next == -8'sd1;
+  assign alpha_shift_sum  = {1'b0, alpha_shift} + (small_error ? {1'b0, sign_shift} : 5'd0);
+  assign rho_shift_sum    = {1'b0, rho_shift}   + (small_error ? {1'b0, sign_shift} : 5'd0);
+  assign alpha_shift_used = alpha_shift_sum[4] ? 4'd15 : alpha_shift_sum[3:0];
+  assign rho_shift_used   = rho_shift_sum[4]   ? 4'd15 : rho_shift_sum[3:0];
+
   kfc_loop_filter loop_filter (
     .ref_clk     (ref_clk),
-    .update      (sampled),
+    .update      (update),
     .error       (error_next),
     .preset_tune (preset_tune),
     .alpha_mant  (alpha_mant),
-    .alpha_shift (alpha_shift),
+    .alpha_shift (alpha_shift_used),
     .rho_mant    (rho_mant),
-    .rho_shift   (rho_shift),
+    .rho_shift   (rho_shift_used),
+    .preload     (update ? preload : 19'sd0),
     .tune_next   (tune_next),
     .tune        (tune)
   );
@@ -170,25 +203,54 @@ module kfc_core (
   // Crossing to the divided domain
   // ---------------------------------------------------------------------------
 
+  // With the loop open the FIFO is written when the preset changes and on
+  // every fourth cycle. A write every cycle fills it while the search visits
+  // slow bands, and a dropped write would delay a code change past the
+  // count's settling time. The refresh replaces a word that the divided
+  // domain ignored while hold was asserted.
+  assign write_data = update ? tune_next : preset_tune;
+  assign write      = sampled && (update || refresh == 2'd0 || {preset_coarse, preset_tune} != open_word);
+
+  always_ff @(posedge ref_clk or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      open_word <= '1;
+      refresh   <= '0;
+    end else begin
+      refresh <= refresh + 2'd1;
+      if (write && !write_full)
+        open_word <= {preset_coarse, write_data};
+    end
+
   kfc_tune_fifo tune_fifo (
-    .write_clk   (ref_clk),
-    .write_rst_n (rst_ref_n),
-    .write       (sampled),
-    .write_data  (tune_next),
-    .read_clk    (div_clk),
-    .read_rst_n  (rst_div_n),
-    .read        (word_ready),
-    .read_data   (word_data)
+    .write_clk    (ref_clk),
+    .write_rst_n  (rst_ref_n),
+    .write        (write),
+    .write_data   (write_data),
+    .write_coarse (preset_coarse),
+    .write_full   (write_full),
+    .read_clk     (div_clk),
+    .read_rst_n   (rst_div_n),
+    .read         (word_ready),
+    .read_data    (word_data),
+    .read_coarse  (word_coarse_data)
   );
 
   always_ff @(posedge div_clk or negedge rst_div_n)
     if (!rst_div_n) div_running <= 1'b0;
     else            div_running <= 1'b1;
 
-  // The last word is kept while the FIFO is empty.
+  // The last word is kept while the FIFO is empty, and also while hold is
+  // asserted, because a stopped reference leaves nothing valid to read.
   always_ff @(posedge div_clk)
-    if (!div_running)    word <= preset_tune;
-    else if (word_ready) word <= word_data;
+    if (!div_running) begin
+      word        <= preset_tune;
+      word_coarse <= preset_coarse;
+    end else if (word_ready && !hold) begin
+      word        <= word_data;
+      word_coarse <= word_coarse_data;
+    end
+
+  assign coarse = rst_div_n ? word_coarse : preset_coarse;
 
   // ---------------------------------------------------------------------------
   // Fine bank

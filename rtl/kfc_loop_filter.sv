@@ -11,6 +11,7 @@ module kfc_loop_filter (
   input  logic [3:0]        alpha_shift,
   input  logic [2:0]        rho_mant,
   input  logic [3:0]        rho_shift,
+  input  logic signed [18:0] preload = '0,
   output logic [17:0]       tune_next,
   output logic [17:0]       tune
 );
@@ -69,7 +70,7 @@ module kfc_loop_filter (
 
   // A positive error means the DCO is late, and more fine cells slow it, so
   // both paths subtract.
-  assign integral_next = limit($signed({7'd0, integral}) - rho_term);
+  assign integral_next = limit($signed({7'd0, integral}) - rho_term + 25'(preload));
   assign tune_next     = limit($signed({7'd0, integral_next}) - alpha_term);
 
   // The preset is loaded until the first update, without using the reset

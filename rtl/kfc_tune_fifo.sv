@@ -7,13 +7,18 @@ module kfc_tune_fifo (
   input  logic        write_rst_n,
   input  logic        write,
   input  logic [17:0] write_data,
+  input  logic [6:0]  write_coarse = 7'd0,
+  output logic        write_full,
   input  logic        read_clk,
   input  logic        read_rst_n,
   output logic        read,
-  output logic [17:0] read_data
+  output logic [17:0] read_data,
+  output logic [6:0]  read_coarse
 );
 
-  logic [17:0] memory [4];
+  // The coarse code shares each entry with its tuning word, so a band hop
+  // and its integrator preload reach the banks in the same divided cycle.
+  logic [24:0] memory [4];
 
   logic [2:0] write_binary;
   logic [2:0] write_gray;
@@ -34,7 +39,8 @@ module kfc_tune_fifo (
   // Write side, reference clock
   // ---------------------------------------------------------------------------
 
-  assign full = write_gray == (read_gray_sync ^ 3'b110);
+  assign full       = write_gray == (read_gray_sync ^ 3'b110);
+  assign write_full = full;
 
   always_ff @(posedge write_clk or negedge write_rst_n)
     if (!write_rst_n) begin
@@ -55,7 +61,7 @@ module kfc_tune_fifo (
     end
 
   always_ff @(posedge write_clk)
-    if (write && !full) memory[write_binary[1:0]] <= write_data;
+    if (write && !full) memory[write_binary[1:0]] <= {write_coarse, write_data};
 
   // ---------------------------------------------------------------------------
   // Read side, divided clock
@@ -82,6 +88,6 @@ module kfc_tune_fifo (
       read_gray   <= gray(read_binary + 3'd1);
     end
 
-  assign read_data = memory[read_binary[1:0]];
+  assign {read_coarse, read_data} = memory[read_binary[1:0]];
 
 endmodule

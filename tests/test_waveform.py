@@ -77,3 +77,25 @@ def test_garbled_input_fails():
         waveform.frequency([1e-9])
     with pytest.raises(waveform.WaveformError):
         waveform.cycle_phase([0.0, 1.0], [1.5])
+
+
+def test_time_average_of_a_ramp_and_a_step():
+    time = np.linspace(0.0, 10.0, 101)
+    assert waveform.time_average(time, time, 2.0, 4.0) == pytest.approx(3.0)
+    step = (time >= 5.0).astype(float)
+    assert waveform.time_average(time, step, 0.0, 10.0) == pytest.approx(0.5, abs=0.01)
+    assert waveform.time_average(time, step, 5.0, 10.0) == pytest.approx(1.0)
+    with pytest.raises(waveform.WaveformError):
+        waveform.time_average(time, time, 4.0, 2.0)
+    with pytest.raises(waveform.WaveformError):
+        waveform.time_average(time, time, -1.0, 2.0)
+
+
+def test_half_periods_alternate_in_either_start():
+    rows = waveform.half_periods([1.0, 3.0], [2.0, 4.0])
+    assert rows == [(1.0, 2.0, True), (2.0, 3.0, False), (3.0, 4.0, True)]
+    rows = waveform.half_periods([2.0, 4.0], [1.0, 3.0])
+    assert [row[2] for row in rows] == [False, True, False]
+    assert waveform.half_periods([1.0, 3.0], [2.0, 4.0], start=2.0)[0] == (2.0, 3.0, False)
+    with pytest.raises(waveform.WaveformError):
+        waveform.half_periods([1.0, 2.0], [3.0])

@@ -1,0 +1,206 @@
+// -----------------------------------------------------------------------------
+// kfc_dco_model.sv   fitted real-number DCO with eight phases
+// -----------------------------------------------------------------------------
+
+`timescale 1ps/1fs
+
+/* verilator lint_off ZERODLY */
+
+module kfc_dco_model #(
+  parameter int START_SLOT = 0
+) (
+  input  logic [6:0]  coarse,
+  input  logic [31:0] fine,
+  output logic [7:0]  ph
+);
+
+  // ---------------------------------------------------------------------------
+  // Fit file
+  // ---------------------------------------------------------------------------
+
+  real    fit [string];
+  string  fit_path;
+
+  function automatic real key(input string name);
+    if (!fit.exists(name))
+      $fatal(1, "kfc_dco_model: %s has no key %s", fit_path, name);
+    return fit[name];
+  endfunction
+
+  function automatic bit is_number(input string word);
+    foreach (word[i])
+      if (!(word[i] inside {["0":"9"], "+", "-", ".", "e", "E"}))
+        return 1'b0;
+    return word.len() > 0;
+  endfunction
+
+  // $sscanf in Verilator gives -1 when a line ends before its format, so the
+  // words are split here and each line must hold exactly a name and a number.
+  task automatic read_fit();
+    int    fd;
+    int    line_number;
+    int    fields;
+    string line;
+    string words [$];
+    string word;
+    real   value;
+
+    if (!$value$plusargs("fit=%s", fit_path))
+      $fatal(1, "kfc_dco_model: no +fit=PATH given");
+    fd = $fopen(fit_path, "r");
+    if (fd == 0)
+      $fatal(1, "kfc_dco_model: cannot open %s", fit_path);
+    line_number = 0;
+    while ($fgets(line, fd) > 0) begin
+      line_number++;
+      words.delete();
+      word = "";
+      foreach (line[i])
+        if (line[i] inside {" ", "\t", "\n", "\r"}) begin
+          if (word.len() > 0) words.push_back(word);
+          word = "";
+        end else
+          word = {word, string'(line[i])};
+      if (word.len() > 0) words.push_back(word);
+      if (words.size() == 0 || words[0].substr(0, 0) == "#")
+        continue;
+      fields = words.size() == 2 && is_number(words[1]) ? $sscanf(words[1], "%f", value) : 0;
+      if (fields != 1)
+        $fatal(1, "kfc_dco_model: %s line %0d is not a name and a number", fit_path, line_number);
+      if (fit.exists(words[0]))
+        $fatal(1, "kfc_dco_model: %s sets %s twice", fit_path, words[0]);
+      fit[words[0]] = value;
+    end
+    $fclose(fd);
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Period equations
+  // ---------------------------------------------------------------------------
+
+  // A band with a measured row has its own period and fine step. Any other
+  // code runs on the bit model
+  //   T = t0 + sum(c[i] * coarse_ps[i]) + n * fine_ps.
+  real t0_ps;
+  real coarse_ps [7];
+  real fine_ps;
+  real scale;
+  real band_ps      [int];
+  real band_fine_ps [int];
+  real period_min_ps;
+  real period_max_ps;
+
+  function automatic real bit_model_ps(input logic [6:0] code, input int count);
+    real sum;
+    sum = t0_ps + real'(count) * fine_ps;
+    for (int i = 0; i < 7; i++)
+      if (code[i]) sum = sum + coarse_ps[i];
+    return sum;
+  endfunction
+
+  function automatic bit in_table(input logic [6:0] code);
+    return band_ps.exists(int'(code));
+  endfunction
+
+  function automatic real period_ps(input logic [6:0] code, input logic [31:0] cells);
+    int count;
+    count = $countones(cells);
+    if (in_table(code))
+      return scale * (band_ps[int'(code)] + real'(count) * band_fine_ps[int'(code)]);
+    return scale * bit_model_ps(code, count);
+  endfunction
+
+  initial begin
+    read_fit();
+    t0_ps   = key("dco_t0_ps");
+    fine_ps = key("dco_fine_ps");
+    scale   = key("dco_period_scale");
+    for (int i = 0; i < 7; i++)
+      coarse_ps[i] = key($sformatf("dco_coarse_ps_%0d", i));
+    for (int c = 0; c < 128; c++)
+      if (fit.exists($sformatf("dco_band_ps_%0d", c))) begin
+        band_ps[c]      = key($sformatf("dco_band_ps_%0d", c));
+        band_fine_ps[c] = key($sformatf("dco_band_fine_ps_%0d", c));
+      end
+    if (scale <= 0.0)
+      $fatal(1, "kfc_dco_model: period scale %g must be positive", scale);
+
+    // A period that is not positive anywhere means a broken fit
+    period_min_ps = key("dco_period_min_ps");
+    period_max_ps = key("dco_period_max_ps");
+    for (int c = 0; c < 128; c++)
+      if (bit_model_ps(7'(c), 0) <= 0.0)
+        $fatal(1, "kfc_dco_model: period %.3f ps at coarse %0d", bit_model_ps(7'(c), 0), c);
+  end
+
+  // ---------------------------------------------------------------------------
+  // Code checks
+  // ---------------------------------------------------------------------------
+
+  // A code off the table runs on the bit model, and one whose period lies
+  // outside the measured span more than 10% is extrapolated. Both happen
+  // in a band search, so they are counted rather than stopped.
+  int          untimed_changes;
+  int          outside_changes;
+  int          unknown_codes;
+  logic [6:0]  last_coarse;
+
+  function automatic void check_codes();
+    real period;
+    if ($isunknown(coarse) || $isunknown(fine)) begin
+      unknown_codes++;
+      $error("kfc_dco_model: unknown code, coarse %b fine %b", coarse, fine);
+    end else if (coarse != last_coarse) begin
+      last_coarse = coarse;
+      period      = period_ps(coarse, 32'd0);
+      if (!in_table(coarse))
+        untimed_changes++;
+      if (period < 0.9 * period_min_ps || period > 1.1 * period_max_ps)
+        outside_changes++;
+    end
+  endfunction
+
+  final
+    if (untimed_changes > 0)
+      $display("kfc_dco_model: %0d coarse changes, %0d of them outside the measured span, ran on the bit model",
+               untimed_changes, outside_changes);
+
+  // ---------------------------------------------------------------------------
+  // Ring
+  // ---------------------------------------------------------------------------
+
+  real    slot_time;
+  real    edge_time;
+  longint slots;
+
+  // Phase in TDC steps since time zero, plus START_SLOT
+  function automatic real phase_at(input real time_ps);
+    return real'(slots) + (time_ps - edge_time) / slot_time;
+  endfunction
+
+  // The absolute edge time is kept in a real, so rounding of each delay to
+  // the time precision does not accumulate. The code is read once a slot.
+  initial begin
+    untimed_changes = 0;
+    outside_changes = 0;
+    unknown_codes   = 0;
+    last_coarse     = 7'h7f;
+    slots           = longint'(START_SLOT);
+    edge_time       = 0.0;
+    for (int k = 0; k < 8; k++)
+      ph[k] = ((START_SLOT - k) % 8 + 8) % 8 < 4;
+    #1;
+    check_codes();
+    slot_time = period_ps(coarse, fine) / 8.0;
+    forever begin
+      #(edge_time + slot_time - $realtime);
+      edge_time = edge_time + slot_time;
+      slots     = slots + 1;
+      ph[int'(slots % 8)]       = 1'b1;
+      ph[int'((slots + 4) % 8)] = 1'b0;
+      check_codes();
+      slot_time = period_ps(coarse, fine) / 8.0;
+    end
+  end
+
+endmodule

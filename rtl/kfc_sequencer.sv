@@ -1,0 +1,641 @@
+// -----------------------------------------------------------------------------
+// kfc_sequencer.sv   start-up, calibration, lock and band hopping
+// -----------------------------------------------------------------------------
+
+module kfc_sequencer (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               enable,
+  input  logic               start,
+  input  logic               manual,
+  input  logic               hold_gains,
+  input  logic               hop_enable,
+  input  logic               ref_missing,
+  input  logic [5:0]         fcw,
+  input  logic [6:0]         manual_coarse,
+  input  logic [17:0]        manual_tune,
+  input  logic [13:0]        gain,
+  input  logic [3:0]         lock_window,
+  input  logic [5:0]         lock_count,
+  input  logic [3:0]         lock_shift,
+  input  logic [15:0]        phv,
+  input  logic signed [7:0]  phase_error,
+  input  logic [17:0]        tune_word,
+  output logic [3:0]         state,
+  output logic [6:0]         coarse_code,
+  output logic [17:0]        preset_tune,
+  output logic               close,
+  output logic [3:0]         sign_shift,
+  output logic signed [18:0] preload,
+  output logic               lock,
+  output logic               loss_of_lock,
+  output logic               band_above,
+  output logic               band_below,
+  output logic               closing,
+  output logic [9:0]         kfine,
+  output logic               gain_load,
+  output logic [13:0]        gain_value
+);
+
+  // ---------------------------------------------------------------------------
+  // States, as read in STATUS
+  // ---------------------------------------------------------------------------
+
+  localparam logic [3:0] OFF      = 4'd0;
+  localparam logic [3:0] START    = 4'd1;
+  localparam logic [3:0] SEARCH   = 4'd2;
+  localparam logic [3:0] NEAREST  = 4'd3;
+  localparam logic [3:0] REACH    = 4'd4;
+  localparam logic [3:0] KFINE    = 4'd5;
+  localparam logic [3:0] CALC     = 4'd6;
+  localparam logic [3:0] ACQUIRE  = 4'd7;
+  localparam logic [3:0] LOCKED   = 4'd8;
+  localparam logic [3:0] HOP      = 4'd9;
+  localparam logic [3:0] MANUAL   = 4'd10;
+  localparam logic [3:0] FAILED   = 4'd11;
+  localparam logic [3:0] REF_LOST = 4'd12;
+
+  // ---------------------------------------------------------------------------
+  // Timing and limits
+  // ---------------------------------------------------------------------------
+
+  // A code written at edge n reaches the banks by n+5 (FIFO read within
+  // 16 ns) and the DCO settles 20 ns later. PHV reaches this block two edges
+  // after its TDC sample, so the first count sample is taken 12 edges after
+  // the change.
+  localparam int          SETTLE_CYCLES  = 11;
+  localparam int          START_CYCLES   = 16;
+  localparam int          SHORT_COUNT    = 8;
+  localparam int          LONG_COUNT     = 32;
+  localparam logic [6:0]  MID_CODE       = 7'd64;
+  localparam logic [5:0]  SEARCH_FINE    = 6'd16;
+  localparam logic [5:0]  FAST_FINE      = 6'd4;
+  localparam logic [5:0]  SLOW_FINE      = 6'd28;
+  localparam logic [5:0]  FCW_MIN        = 6'd14;
+  localparam logic [5:0]  FCW_MAX        = 6'd18;
+  localparam int          LOSS_ERROR     = 9;
+  localparam int          ACQUIRE_LIMIT  = 1023;
+  localparam logic [5:0]  HOP_HIGH       = 6'd26;
+  localparam logic [5:0]  HOP_LOW        = 6'd6;
+  localparam int          HOP_RUN        = 16;
+  localparam int          HOP_SETTLE     = 8;
+  localparam int          HOP_LIMIT      = 512;
+  localparam logic [5:0]  END_HIGH       = 6'd28;
+  localparam logic [5:0]  END_LOW        = 6'd3;
+  localparam int          END_RUN        = 64;
+  localparam logic [17:0] TUNE_MIN       = 18'd3  << 12;
+  localparam logic [17:0] TUNE_MAX       = 18'd28 << 12;
+
+  // KFINE is counted across 24 fine codes and the tuning word has 12
+  // fraction bits, so a count difference times 24 * 4096 / KFINE is a word.
+  localparam logic [17:0] WORD_PER_SPAN  = 18'd98304;
+
+  // ---------------------------------------------------------------------------
+  // Declarations
+  // ---------------------------------------------------------------------------
+
+  logic        enable_seen;
+
+  logic        measuring;
+  logic        long_count;
+  logic [5:0]  timer;
+  logic [15:0] phv_start;
+  logic        count_done;
+  logic [15:0] count;
+  logic [15:0] target;
+
+  logic [2:0]  bit_index;
+  logic [6:0]  code;
+  logic [6:0]  last_trial;
+  logic [15:0] last_count;
+  logic        have_code;
+  logic [15:0] code_count;
+  logic [6:0]  other;
+  logic [15:0] other_count;
+  logic [6:0]  chosen;
+  logic        pick_other;
+  logic [6:0]  best;
+  logic [15:0] best_count;
+  logic [15:0] slow_count;
+  logic [15:0] fast_count;
+
+  logic        divide_start;
+  logic        divide_busy;
+  logic [27:0] preset_numerator;
+  logic [27:0] step_numerator;
+  logic [18:0] preset_quotient;
+  logic [18:0] step_quotient;
+  logic        preset_below;
+  logic        preset_busy;
+  logic        step_busy;
+  logic [17:0] band_step;
+
+  logic [10:0] run;
+  logic [5:0]  lock_run;
+  logic [1:0]  closed_cycles;
+  logic [9:0]  hop_timer;
+  logic [4:0]  high_run;
+  logic [4:0]  low_run;
+  logic [6:0]  end_run;
+  logic [6:0]  hop_index;
+  logic [17:0] hop_before;
+  logic [11:0] hop_steps [127];
+  logic [126:0] hop_known;
+
+  logic [7:0]  error_size;
+  logic        small_error;
+  logic [5:0]  fine_integer;
+  logic [17:0] alpha_unit;
+  logic [3:0]  alpha_shift_used;
+  logic [17:0] integral_estimate;
+  logic [17:0] learned;
+  logic [6:0]  up_index;
+  logic [6:0]  down_index;
+  logic [17:0] up_step;
+  logic [17:0] down_step;
+
+  // ---------------------------------------------------------------------------
+  // Frequency count
+  // ---------------------------------------------------------------------------
+
+  // Counts are PHV differences over 8 or 32 cycles, compared with the
+  // reference's 8 * FCW steps a cycle.
+  assign count_done = measuring && timer == 6'd0;
+  assign count      = phv - phv_start;
+  assign target     = long_count ? {5'd0, fcw, 5'd0} << 3 : {7'd0, fcw, 3'd0} << 3;
+
+  function automatic logic [15:0] distance(input logic [15:0] value, input logic [15:0] goal);
+    return value > goal ? value - goal : goal - value;
+  endfunction
+
+  // ---------------------------------------------------------------------------
+  // Preset and band step
+  // ---------------------------------------------------------------------------
+
+  // preset = 4 + (count at fine 4 - target) * 24 / KFINE codes, and the band
+  // step scales the 8-cycle difference of the two bands to 32 cycles.
+  function automatic logic [15:0] limit(input logic [15:0] value, input logic [15:0] most);
+    return value > most ? most : value;
+  endfunction
+
+  assign preset_below     = fast_count < target;
+  assign preset_numerator = 28'(limit(distance(fast_count, target), 16'd1023)) * 28'(WORD_PER_SPAN);
+  assign step_numerator   = 28'(limit(distance(code_count, other_count), 16'd511)) * 28'(WORD_PER_SPAN) << 2;
+
+  kfc_divider preset_divider (
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .start       (divide_start),
+    .numerator   (preset_numerator),
+    .denominator (kfine),
+    .busy        (preset_busy),
+    .quotient    (preset_quotient)
+  );
+
+  kfc_divider step_divider (
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .start       (divide_start),
+    .numerator   (step_numerator),
+    .denominator (kfine),
+    .busy        (step_busy),
+    .quotient    (step_quotient)
+  );
+
+  assign divide_busy = preset_busy || step_busy;
+
+  function automatic logic [17:0] preset_word(input logic below, input logic [18:0] quotient);
+    logic signed [20:0] word;
+
+    word = 21'(FAST_FINE) <<< 12;
+    word = below ? word - 21'(quotient) : word + 21'(quotient);
+    if (word < 21'(TUNE_MIN)) return TUNE_MIN;
+    if (word > 21'(TUNE_MAX)) return TUNE_MAX;
+    return word[17:0];
+  endfunction
+
+  kfc_gain_table gain_table (
+    .count (kfine),
+    .gain  (gain_value)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Lock and hop terms
+  // ---------------------------------------------------------------------------
+
+  assign error_size   = phase_error < 0 ? 8'(-phase_error) : 8'(phase_error);
+  assign small_error  = error_size <= 8'd1;
+  assign fine_integer = tune_word[17:12];
+
+  // The integrator is recovered from the tuning word as TW + alpha * e, with
+  // the filter's rounding for shifts above 12. It is only read while |e| = 1.
+  assign alpha_shift_used = 5'(gain[6:3]) + 5'(sign_shift) > 5'd15 ? 4'd15 : gain[6:3] + sign_shift;
+
+  function automatic logic [17:0] unit_term(input logic [2:0] mant, input logic [3:0] shift);
+    logic [17:0] rounded;
+    int          drop;
+
+    if (shift <= 4'd12)
+      return 18'(mant) << (12 - int'(shift));
+    drop    = int'(shift) - 12;
+    rounded = (18'(mant) + (18'd1 << (drop - 1))) >> drop;
+    return rounded == 18'd0 && mant != 3'd0 ? 18'd1 : rounded;
+  endfunction
+
+  assign alpha_unit = unit_term(gain[2:0], alpha_shift_used);
+
+  assign integral_estimate = phase_error[7] ? tune_word - alpha_unit : tune_word + alpha_unit;
+  assign learned           = integral_estimate > hop_before ? integral_estimate - hop_before
+                                                            : hop_before - integral_estimate;
+
+  // A hop up crosses transition n between codes n and n+1
+  assign pick_other = distance(other_count, target) < distance(code_count, target);
+  assign best       = pick_other ? other : code;
+  assign best_count = pick_other ? other_count : code_count;
+
+  assign up_index   = coarse_code;
+  assign down_index = coarse_code - 7'd1;
+  assign up_step    = hop_known[up_index]   ? {hop_steps[up_index],   6'd0} : band_step;
+  assign down_step  = hop_known[down_index] ? {hop_steps[down_index], 6'd0} : band_step;
+
+  // ---------------------------------------------------------------------------
+  // Sequencer
+  // ---------------------------------------------------------------------------
+
+  assign sign_shift = state == LOCKED && !hold_gains ? lock_shift :
+                      state == MANUAL && lock && !hold_gains ? lock_shift : 4'd0;
+
+  always_ff @(posedge clk)
+    if (state == HOP && hop_timer >= 10'(HOP_SETTLE) && small_error)
+      hop_steps[hop_index] <= learned[17:6];
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state         <= OFF;
+      enable_seen   <= 1'b0;
+      coarse_code   <= MID_CODE;
+      preset_tune   <= {SEARCH_FINE, 12'd0};
+      close         <= 1'b0;
+      preload       <= '0;
+      lock          <= 1'b0;
+      loss_of_lock  <= 1'b0;
+      band_above    <= 1'b0;
+      band_below    <= 1'b0;
+      closing       <= 1'b0;
+      kfine         <= '0;
+      gain_load     <= 1'b0;
+      measuring     <= 1'b0;
+      long_count    <= 1'b0;
+      timer         <= '0;
+      phv_start     <= '0;
+      bit_index     <= '0;
+      code          <= '0;
+      last_trial    <= '0;
+      last_count    <= '0;
+      have_code     <= 1'b0;
+      code_count    <= '0;
+      other         <= '0;
+      other_count   <= '0;
+      chosen        <= '0;
+      slow_count    <= '0;
+      fast_count    <= '0;
+      divide_start  <= 1'b0;
+      band_step     <= '0;
+      run           <= '0;
+      lock_run      <= '0;
+      closed_cycles <= '0;
+      hop_timer     <= '0;
+      high_run      <= '0;
+      low_run       <= '0;
+      end_run       <= '0;
+      hop_index     <= '0;
+      hop_before    <= '0;
+      hop_known     <= '0;
+    end else begin
+      enable_seen  <= enable;
+      band_above   <= 1'b0;
+      band_below   <= 1'b0;
+      closing      <= 1'b0;
+      gain_load    <= 1'b0;
+      divide_start <= 1'b0;
+      preload      <= '0;
+      run          <= run + 11'd1;
+
+      // count window
+      if (measuring) begin
+        if (timer == (long_count ? 6'(LONG_COUNT) : 6'(SHORT_COUNT)))
+          phv_start <= phv;
+        timer <= timer - 6'd1;
+        if (timer == 6'd0)
+          measuring <= 1'b0;
+      end
+
+      // lock counter
+      closed_cycles <= close ? (closed_cycles == 2'd3 ? 2'd3 : closed_cycles + 2'd1) : 2'd0;
+      if (closed_cycles != 2'd3 || error_size > 8'(lock_window))
+        lock_run <= '0;
+      else if (lock_run != lock_count)
+        lock_run <= lock_run + 6'd1;
+
+      // -----------------------------------------------------------------------
+      // Restarts
+      // -----------------------------------------------------------------------
+
+      if (!enable) begin
+        state        <= OFF;
+        coarse_code  <= MID_CODE;
+        preset_tune  <= {SEARCH_FINE, 12'd0};
+        close        <= 1'b0;
+        lock         <= 1'b0;
+        loss_of_lock <= 1'b0;
+        measuring    <= 1'b0;
+      end else if (start || !enable_seen) begin
+        state        <= manual ? MANUAL : START;
+        coarse_code  <= manual ? manual_coarse : MID_CODE;
+        preset_tune  <= manual ? manual_tune : {SEARCH_FINE, 12'd0};
+        close        <= 1'b0;
+        lock         <= 1'b0;
+        loss_of_lock <= 1'b0;
+        measuring    <= 1'b0;
+        hop_known    <= '0;
+        run          <= '0;
+      end else if (ref_missing) begin
+        state        <= REF_LOST;
+        close        <= 1'b0;
+        lock         <= 1'b0;
+        loss_of_lock <= 1'b1;
+        measuring    <= 1'b0;
+      end else begin
+
+        case (state)
+
+          OFF: ;
+
+          // -------------------------------------------------------------------
+          // Step 1, mid-scale start
+          // -------------------------------------------------------------------
+
+          START:
+            if (run == 11'(START_CYCLES - 1))
+              state <= SEARCH;
+
+          // -------------------------------------------------------------------
+          // Step 2, range check and binary search
+          // -------------------------------------------------------------------
+
+          SEARCH:
+            if (!measuring) begin
+              if (fcw > FCW_MAX) begin
+                band_above <= 1'b1;
+                state      <= FAILED;
+              end else if (fcw < FCW_MIN) begin
+                band_below <= 1'b1;
+                state      <= FAILED;
+              end else begin
+                bit_index   <= 3'd6;
+                code        <= '0;
+                have_code   <= 1'b0;
+                last_trial  <= MID_CODE;
+                coarse_code <= MID_CODE;
+                preset_tune <= {SEARCH_FINE, 12'd0};
+                long_count  <= 1'b0;
+                measuring   <= 1'b1;
+                timer       <= 6'(SETTLE_CYCLES + SHORT_COUNT);
+              end
+            end else if (count_done) begin
+              // A DCO still faster than the target keeps the bit
+              last_count <= count;
+              if (count > target) begin
+                code       <= last_trial;
+                have_code  <= 1'b1;
+                code_count <= count;
+              end
+              if (bit_index == 3'd0)
+                state <= NEAREST;
+              else begin
+                bit_index   <= bit_index - 3'd1;
+                last_trial  <= (count > target ? last_trial : code) | (7'd1 << (bit_index - 3'd1));
+                coarse_code <= (count > target ? last_trial : code) | (7'd1 << (bit_index - 3'd1));
+                measuring   <= 1'b1;
+                timer       <= 6'(SETTLE_CYCLES + SHORT_COUNT);
+              end
+            end
+
+          // -------------------------------------------------------------------
+          // Nearer of the found band and its neighbour
+          // -------------------------------------------------------------------
+
+          // The last trial was either the found code or the code above it, so
+          // at most one of the pair still needs a count. Code 127 is paired
+          // with 126.
+          NEAREST:
+            if (!measuring) begin
+              other <= code == 7'd127 ? 7'd126 : code + 7'd1;
+              if (code != 7'd127 && last_trial == code + 7'd1) begin
+                other_count <= last_count;
+                if (have_code) begin
+                  state <= REACH;
+                end else begin
+                  coarse_code <= code;
+                  measuring   <= 1'b1;
+                  timer       <= 6'(SETTLE_CYCLES + SHORT_COUNT);
+                end
+              end else begin
+                coarse_code <= code == 7'd127 ? 7'd126 : code + 7'd1;
+                measuring   <= 1'b1;
+                timer       <= 6'(SETTLE_CYCLES + SHORT_COUNT);
+              end
+            end else if (count_done) begin
+              if (coarse_code == code)
+                code_count <= count;
+              else
+                other_count <= count;
+              state <= REACH;
+            end
+
+          // -------------------------------------------------------------------
+          // Reach at the ends of the coarse range
+          // -------------------------------------------------------------------
+
+          REACH:
+            if (!measuring) begin
+              chosen      <= best;
+              coarse_code <= best;
+              if (best == 7'd0 && best_count < target) begin
+                preset_tune <= {FAST_FINE, 12'd0};
+                measuring   <= 1'b1;
+                timer       <= 6'(SETTLE_CYCLES + SHORT_COUNT);
+              end else if (best == 7'd127 && best_count > target) begin
+                preset_tune <= {SLOW_FINE, 12'd0};
+                measuring   <= 1'b1;
+                timer       <= 6'(SETTLE_CYCLES + SHORT_COUNT);
+              end else
+                state <= KFINE;
+            end else if (count_done) begin
+              if (chosen == 7'd0 && count < target) begin
+                band_above <= 1'b1;
+                state      <= FAILED;
+              end else if (chosen == 7'd127 && count > target) begin
+                band_below <= 1'b1;
+                state      <= FAILED;
+              end else
+                state <= KFINE;
+            end
+
+          // -------------------------------------------------------------------
+          // Step 3, KFINE at fine codes 28 and 4
+          // -------------------------------------------------------------------
+
+          KFINE:
+            if (!measuring) begin
+              coarse_code <= chosen;
+              preset_tune <= {SLOW_FINE, 12'd0};
+              long_count  <= 1'b1;
+              measuring   <= 1'b1;
+              timer       <= 6'(SETTLE_CYCLES + LONG_COUNT);
+            end else if (count_done) begin
+              if (preset_tune[17:12] == SLOW_FINE) begin
+                slow_count  <= count;
+                preset_tune <= {FAST_FINE, 12'd0};
+                measuring   <= 1'b1;
+                timer       <= 6'(SETTLE_CYCLES + LONG_COUNT);
+              end else begin
+                fast_count   <= count;
+                kfine        <= count > slow_count ? 10'(limit(count - slow_count, 16'd1023)) : 10'd0;
+                divide_start <= 1'b1;
+                state        <= CALC;
+              end
+            end
+
+          // -------------------------------------------------------------------
+          // Preset, band step and gains
+          // -------------------------------------------------------------------
+
+          // The dividers start on the edge that leaves KFINE
+          CALC:
+            if (!divide_start && !divide_busy) begin
+              band_step   <= step_quotient[18] ? '1 : step_quotient[17:0];
+              preset_tune <= preset_word(preset_below, preset_quotient);
+              gain_load   <= 1'b1;
+              state       <= ACQUIRE;
+            end
+
+          // -------------------------------------------------------------------
+          // Step 4 and 5, closed loop until lock
+          // -------------------------------------------------------------------
+
+          ACQUIRE: begin
+            if (!close) begin
+              close   <= 1'b1;
+              closing <= 1'b1;
+              run     <= '0;
+            end
+            if (lock_run == lock_count && lock_count != 6'd0) begin
+              lock         <= 1'b1;
+              loss_of_lock <= 1'b0;
+              high_run     <= '0;
+              low_run      <= '0;
+              end_run      <= '0;
+              state        <= LOCKED;
+            end else if (close && run == 11'(ACQUIRE_LIMIT)) begin
+              loss_of_lock <= 1'b1;
+              close        <= 1'b0;
+              state        <= SEARCH;
+            end
+          end
+
+          // -------------------------------------------------------------------
+          // Step 6 and 7, tracking and band hopping
+          // -------------------------------------------------------------------
+
+          LOCKED: begin
+            high_run <= fine_integer > HOP_HIGH ? (high_run == 5'(HOP_RUN) ? high_run : high_run + 5'd1) : '0;
+            low_run  <= fine_integer < HOP_LOW  ? (low_run  == 5'(HOP_RUN) ? low_run  : low_run  + 5'd1) : '0;
+            end_run  <= (coarse_code == 7'd127 && fine_integer >= END_HIGH)
+                     || (coarse_code == 7'd0   && fine_integer <= END_LOW) ? end_run + 7'd1 : '0;
+
+            if (error_size > 8'(LOSS_ERROR) || end_run == 7'(END_RUN - 1)) begin
+              lock         <= 1'b0;
+              loss_of_lock <= 1'b1;
+              close        <= 1'b0;
+              state        <= SEARCH;
+            end else if (hop_enable && small_error && high_run == 5'(HOP_RUN) && coarse_code != 7'd127) begin
+              coarse_code <= coarse_code + 7'd1;
+              preload     <= -19'(up_step);
+              hop_index   <= up_index;
+              hop_before  <= integral_estimate;
+              hop_timer   <= '0;
+              state       <= HOP;
+            end else if (hop_enable && small_error && low_run == 5'(HOP_RUN) && coarse_code != 7'd0) begin
+              coarse_code <= coarse_code - 7'd1;
+              preload     <= 19'(down_step);
+              hop_index   <= down_index;
+              hop_before  <= integral_estimate;
+              hop_timer   <= '0;
+              state       <= HOP;
+            end
+          end
+
+          // The |e| > 9 rule waits until |e| <= 1 returns, for at most 512
+          // cycles, and the step of this transition is learned at that point.
+          HOP: begin
+            hop_timer <= hop_timer + 10'd1;
+            high_run  <= '0;
+            low_run   <= '0;
+            end_run   <= '0;
+            if (hop_timer >= 10'(HOP_SETTLE) && small_error) begin
+              hop_known[hop_index] <= 1'b1;
+              state                <= LOCKED;
+            end else if (hop_timer == 10'(HOP_LIMIT - 1))
+              state <= LOCKED;
+          end
+
+          // -------------------------------------------------------------------
+          // Manual codes
+          // -------------------------------------------------------------------
+
+          MANUAL: begin
+            coarse_code <= manual_coarse;
+            if (fcw > FCW_MAX || fcw < FCW_MIN) begin
+              band_above <= fcw > FCW_MAX;
+              band_below <= fcw < FCW_MIN;
+              close      <= 1'b0;
+              lock       <= 1'b0;
+              state      <= FAILED;
+            end else if (!close) begin
+              close   <= 1'b1;
+              closing <= 1'b1;
+            end else if (lock && error_size > 8'(LOSS_ERROR)) begin
+              lock         <= 1'b0;
+              loss_of_lock <= 1'b1;
+            end else if (!lock && lock_run == lock_count && lock_count != 6'd0) begin
+              lock         <= 1'b1;
+              loss_of_lock <= 1'b0;
+            end
+          end
+
+          // -------------------------------------------------------------------
+          // Errors and a returning reference
+          // -------------------------------------------------------------------
+
+          FAILED: begin
+            coarse_code <= MID_CODE;
+            preset_tune <= {SEARCH_FINE, 12'd0};
+            close       <= 1'b0;
+          end
+
+          REF_LOST:
+            if (manual) begin
+              coarse_code <= manual_coarse;
+              preset_tune <= manual_tune;
+              state       <= MANUAL;
+            end else
+              state <= SEARCH;
+
+          default: state <= OFF;
+
+        endcase
+      end
+    end
+
+endmodule

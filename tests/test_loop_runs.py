@@ -1,0 +1,352 @@
+# ------------------------------------------------------------------------------
+# test_loop_runs.py   settling, REF-state and agreement figures
+# ------------------------------------------------------------------------------
+
+import sys
+import types
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+import loop  # noqa: E402
+import loop_metrics as metrics  # noqa: E402
+import waveform  # noqa: E402
+
+VDD = 0.7
+RING = 4.0e9
+SAMPLE = 1e-12
+
+# ------------------------------------------------------------------------------
+# Synthetic runs
+# ------------------------------------------------------------------------------
+
+
+def ring_run(error_steps, delay=8e-12, ref_first=7e-9, fcw=16):
+    """Waveforms and log of a loop whose phase error (steps, DCO late) is known at each edge.
+
+    The ring runs at RING between reference edges and takes up each cycle's
+    change of error evenly over the cycle before the next edge. The logic's
+    lines follow benches/loop.sp: two edges leaving reset, then two edges of lag.
+    """
+    error_steps = np.asarray(error_steps, dtype=float)
+    cycles = error_steps.size
+    count = loop.SYNC_EDGES + cycles + loop.REPORT_LAG + 1
+    edges = ref_first + loop.TREF * np.arange(count)
+    sample = edges + delay
+    # DCO phase in steps at each sampling instant, the target being 8 * fcw a cycle
+    target = 1000.0 + 8 * fcw * np.arange(count)
+    steps = np.concatenate([np.full(loop.SYNC_EDGES, error_steps[0]), error_steps,
+                            np.full(count - loop.SYNC_EDGES - cycles, error_steps[-1])])
+    phase_at = target - steps
+    time = np.arange(0.0, edges[-1] + 0.3e-9, SAMPLE)
+    knots = np.concatenate([[0.0], sample, [time[-1]]])
+    values = np.concatenate([[phase_at[0] - 8 * RING * sample[0]], phase_at,
+                             [phase_at[-1] + 8 * RING * (time[-1] - sample[-1])]])
+    # linear between sampling instants, plus the ring's own 4 GHz
+    ramp = 8 * RING * time
+    correction = np.interp(time, knots, values - 8 * RING * knots)
+    phase = ramp + correction
+    data = {"time": time}
+    for k in range(8):
+        data[f"v(ph{k})"] = VDD / 2 + VDD / 2 * np.sin(2 * np.pi * (phase / 8 - k / 8))
+    ref = np.zeros_like(time)
+    for edge in edges:
+        ref[(time >= edge) & (time < edge + loop.TREF / 2)] = VDD
+    data["v(ref)"] = ref
+    lines = []
+    for n in range(1, count + 1):
+        k = n - 1 - loop.SYNC_EDGES
+        index = min(max(k - loop.REPORT_LAG, 0), cycles - 1) + loop.SYNC_EDGES
+        phv = int(np.floor(phase_at[index] + 2e-9))
+        phr = int(target[index])
+        e = int(np.clip(2 * (phr - phv) - 1, -128, 127))
+        lines.append(f"KFC n={n} k={k if k >= 0 else -1} phv={phv % 65536} phr={phr % 65536} "
+                     f"e={e} tw={int(21.5 * 4096)} code=21")
+    return "\n".join(lines) + "\n", data
+
+
+def trace_of(errors, **options):
+    log, data = ring_run(errors, **options)
+    # the square-edged ref of the synthetic run crosses mid-rail half a sample late
+    return loop.trace(log, data, VDD, len(errors), loop.SETTLE_PHASES, 8e-12 - SAMPLE / 2)
+
+
+def test_trace_recovers_the_phase_error():
+    errors = np.array([1.25, 1.1, 0.8, 0.45, 0.2, -0.1, 0.05, -0.02])
+    run = trace_of(errors)
+    assert run["error_steps"] == pytest.approx(errors, abs=0.05)
+    assert list(run["errors"][:3]) == [3.0, 3.0, 1.0]
+
+
+def test_settling_run_settles_at_a_known_cycle():
+    errors = np.array([1.25, 1.2, 1.05, 0.9, 0.6, 0.35, 0.2, -0.1, 0.1, -0.05, 0.08, -0.1])
+    figures = loop.settle_figures(trace_of(errors))
+    assert figures["settle_cycles"] == 3
+    assert figures["settle_quarter_cycles"] == 6
+    assert figures["settle_first_error"] == 3
+    assert figures["settle_start_deg"] == pytest.approx(56.25, abs=1.0)
+
+
+def test_settling_run_needs_both_signs_and_a_planned_start():
+    one_sided = np.array([1.25, 1.0, 0.8, 0.6, 0.4, 0.3, 0.2, 0.2, 0.2, 0.2])
+    figures = loop.settle_figures(trace_of(one_sided))
+    assert figures["settle_cycles"] == one_sided.size + 1
+    late_start = np.array([0.6, 0.4, 0.2, -0.1, 0.1, -0.1, 0.1, -0.1])
+    assert loop.settle_figures(trace_of(late_start))["settle_cycles"] == late_start.size + 1
+
+
+def test_trace_refuses_a_garbled_or_short_log():
+    errors = np.array([1.25, 1.0, 0.7, 0.4, 0.1, -0.1])
+    log, data = ring_run(errors)
+    with pytest.raises(metrics.MetricsError):
+        loop.trace(log.replace("phv=", "phv=x", 1), data, VDD, errors.size, loop.SETTLE_PHASES, 8e-12)
+    with pytest.raises(metrics.MetricsError):
+        loop.trace("", data, VDD, errors.size, loop.SETTLE_PHASES, 8e-12)
+    short = "\n".join(log.splitlines()[:-3]) + "\n"
+    with pytest.raises(loop.BenchError):
+        loop.trace(short, data, VDD, errors.size, loop.SETTLE_PHASES, 8e-12)
+
+# ------------------------------------------------------------------------------
+# REF-state load
+# ------------------------------------------------------------------------------
+
+
+def split_halves(ppm, high_first=True, count=40, codes=None, kfine=4e6):
+    durations = np.full(count, loop.TREF / 2)
+    high = (np.arange(count) % 2 == 0) == high_first
+    frequency = RING * (1 + ppm * 1e-6 * high)
+    if codes is not None:
+        frequency = frequency - kfine * (codes - codes.mean())
+    return durations, frequency * durations, high
+
+
+def test_ref_split_reads_a_known_ppm_in_both_orders():
+    for high_first in (True, False):
+        durations, advances, high = split_halves(50, high_first)
+        assert metrics.ref_state_split_ppm(durations, advances, high) == pytest.approx(50, abs=0.01)
+        durations, advances, high = split_halves(-120, high_first)
+        assert metrics.ref_state_split_ppm(durations, advances, high) == pytest.approx(-120, abs=0.01)
+
+
+def test_ref_split_takes_the_fine_code_out():
+    rng = np.random.default_rng(7)
+    codes = 21 + rng.integers(-3, 5, 40).astype(float)
+    durations, advances, high = split_halves(40, codes=codes)
+    found = metrics.ref_state_split_ppm(durations, advances, high, codes, 4e6)
+    assert found == pytest.approx(40, abs=0.01)
+    # without the code the MASH pattern swamps the load
+    assert abs(metrics.ref_state_split_ppm(durations, advances, high) - 40) > 20
+
+
+def test_ref_split_refuses_bad_input():
+    durations, advances, high = split_halves(50)
+    with pytest.raises(metrics.MetricsError):
+        metrics.ref_state_split_ppm(durations, advances, np.ones_like(high))
+    with pytest.raises(metrics.MetricsError):
+        metrics.ref_state_split_ppm(durations[:-1], advances, high)
+    with pytest.raises(metrics.MetricsError):
+        metrics.ref_state_split_ppm(durations, advances, high, codes=np.full(high.size, 21.0))
+
+
+def test_tdc_load_from_waveforms():
+    # the ring runs 200 ppm fast while REF is high, one code of the bank being 4 MHz
+    time = np.arange(0.0, 60e-9, 0.5e-12)
+    ref = ((time - 1e-9) % loop.TREF < loop.TREF / 2) & (time >= 1e-9)
+    frequency = RING * (1 + 200e-6 * ref)
+    phase = np.cumsum(frequency) * 0.5e-12 * 8
+    data = {"time": time, "v(ref)": ref * VDD}
+    for name in loop.BANK:
+        data[f"v({name})"] = np.zeros_like(time)
+    for k in range(8):
+        data[f"v(ph{k})"] = VDD / 2 + VDD / 2 * np.sin(2 * np.pi * (phase / 8 - k / 8))
+    boundaries, index = loop.phase_slots(data, loop.SETTLE_PHASES)
+    run = dict(boundaries=boundaries, first_index=int(index[0]), edges=np.array([1e-9, 59e-9]))
+    assert loop.tdc_load_ppm(run, data, VDD, 4e6) == pytest.approx(200, abs=3)
+
+# ------------------------------------------------------------------------------
+# TDC threshold sweep
+# ------------------------------------------------------------------------------
+
+
+def test_thermometer_slot_and_bubble():
+    for slot in range(8):
+        bits = [1 if (slot - k) % 8 < 4 else 0 for k in range(8)]
+        assert metrics.thermometer_slot(bits) == (slot, False)
+    assert metrics.thermometer_slot([1, 1, 0, 1, 0, 0, 0, 1])[1]
+    with pytest.raises(metrics.MetricsError):
+        metrics.thermometer_slot([1, 0, 2, 0, 0, 0, 0, 0])
+
+
+def test_edge_threshold_recovers_a_known_delay_in_both_orders():
+    positions = np.arange(-4.0, 4.01, 0.5) * 1e-12 - 8e-12
+    slots = np.where(positions + 8.2e-12 > 0, 3, 2)
+    for order in (slice(None), slice(None, None, -1)):
+        threshold, resolution = metrics.edge_threshold(positions[order], slots[order], 3)
+        assert threshold == pytest.approx(8.25e-12, abs=1e-15)
+        assert resolution == pytest.approx(0.5e-12)
+    # the slot before 0 is 7
+    threshold, _ = metrics.edge_threshold(positions, np.where(slots == 3, 0, 7), 0)
+    assert threshold == pytest.approx(8.25e-12, abs=1e-15)
+
+
+def test_edge_threshold_refuses_a_sweep_that_misses_or_is_out_of_order():
+    positions = np.arange(-4.0, 4.01, 0.5) * 1e-12
+    with pytest.raises(metrics.MetricsError):
+        metrics.edge_threshold(positions, np.full(positions.size, 3), 3)
+    mixed = np.where(positions > 0, 3, 2)
+    mixed[2] = 3
+    with pytest.raises(metrics.MetricsError):
+        metrics.edge_threshold(positions, mixed, 3)
+    with pytest.raises(metrics.MetricsError):
+        metrics.edge_threshold(positions, np.where(positions > 0, 3, 5), 3)
+
+# ------------------------------------------------------------------------------
+# Agreement with the step twin
+# ------------------------------------------------------------------------------
+
+
+def quantized_loop(gain, start=-0.1, move=1.0, move_cycle=5, cycles=22, alpha=0.21875, rho=0.0029296875,
+                   kd=0.128, delay=3):
+    """Phase error in steps (DCO late) of the bang-bang loop with its delay, gains scaled by gain."""
+    error, integral, words, trajectory = start, 0.0, [0.0] * delay, []
+    for k in range(cycles):
+        if k == move_cycle:
+            error -= move
+        trajectory.append(error)
+        e = 2 * np.ceil(error) - 1
+        integral -= gain * rho * e
+        words.append(integral - gain * alpha * e)
+        error += kd * words[-1 - delay]
+    return np.array(trajectory)
+
+
+def test_agreement_fails_half_and_twice_the_gain():
+    known = quantized_loop(1.0)
+    assert metrics.step_error_pct(quantized_loop(1.0), known, 5) == pytest.approx(0.0)
+    assert metrics.step_error_pct(quantized_loop(0.5), known, 5) > 20
+    assert metrics.step_error_pct(quantized_loop(2.0), known, 5) > 20
+    assert metrics.step_error_pct(known, quantized_loop(0.5), 5) > 20
+
+
+def test_agreement_ignores_the_cycles_before_the_move():
+    known = quantized_loop(1.0)
+    model = known.copy()
+    model[:5] += 0.5
+    assert metrics.step_error_pct(model, known, 5) == pytest.approx(0.0)
+    with pytest.raises(metrics.MetricsError):
+        metrics.step_error_pct(model[:-1], known, 5)
+    with pytest.raises(metrics.MetricsError):
+        metrics.step_error_pct(np.full(known.size, np.nan), known, 5)
+
+
+FITTED = dict(coarse=34, tune=21.69, base=21, kfine=4.05e6, step=4.02e6, coarse_step=12.3,
+              f_base=4.00277e9, f_fit=4.00277e9 - 0.69 * 4.02e6,
+              delays=dict(st0=15e-12, st1=23e-12, st2=31e-12, sr=15e-12, div_clk=18e-12))
+SWEEP = dict(threshold=8.25e-12, resolution=0.5e-12, clk_q=38e-12, hold=140e-12, latched=True)
+GAINS = dict(alpha_mant=7, alpha_shift=5, rho_mant=3, rho_shift=10)
+
+
+def test_twin_gets_the_bench_fit_and_the_same_move(tmp_path, monkeypatch):
+    import fit as model_fit
+
+    calls = []
+
+    def run_twin(fit_path, fcw, coarse, tune_word, gains, phase_offset, start_steps, move_steps, move_cycle,
+                 cycles, workdir):
+        calls.append(dict(fit=model_fit.read_fit(fit_path), fcw=fcw, coarse=coarse, tune_word=tune_word,
+                          gains=gains, start=start_steps, move=move_steps, move_cycle=move_cycle))
+        return list(quantized_loop(0.5, start=start_steps, cycles=cycles))
+
+    monkeypatch.setitem(sys.modules, "step_twin", types.SimpleNamespace(run_twin=run_twin))
+    measured = dict(error_steps=quantized_loop(1.0))
+    pct, model = loop.agreement(dict(dir=tmp_path), FITTED, GAINS, measured, SWEEP)
+    assert pct > 20 and len(model) == 22
+    call = calls[0]
+    assert (call["fcw"], call["coarse"], call["tune_word"]) == (16, 34, round(21.69 * 4096))
+    # the transistor run's edges come later, which the twin takes as a negative move
+    assert (call["start"], call["move"], call["move_cycle"]) == (pytest.approx(-0.1), -1.0, 5)
+    values = call["fit"]
+    assert values["tdc_offset_ps_3"] == pytest.approx(8.25)
+    assert values["div_st2_ps"] == pytest.approx(31.0)
+    # the twin's DCO sits at the clocked fit's frequencies in the preset band
+    assert 1e12 / model_fit.period_ps(values, 34, 21) == pytest.approx(FITTED["f_base"], rel=1e-6)
+    assert 1e12 / model_fit.period_ps(values, 34, 22) == pytest.approx(FITTED["f_base"] - 4.02e6, rel=1e-6)
+
+
+def test_twin_with_a_wrong_length_fails(tmp_path, monkeypatch):
+    monkeypatch.setitem(sys.modules, "step_twin",
+                        types.SimpleNamespace(run_twin=lambda *arguments: [0.0] * 5))
+    with pytest.raises(loop.BenchError):
+        loop.agreement(dict(dir=tmp_path), FITTED, GAINS, dict(error_steps=quantized_loop(1.0)), SWEEP)
+
+# ------------------------------------------------------------------------------
+# Reference move
+# ------------------------------------------------------------------------------
+
+
+def test_move_delays_every_edge_from_the_move_on():
+    edges = loop.moved_edges(7e-9, 10, 7, 1 / (8 * RING))
+    steps = np.diff(edges)
+    assert steps[:6] == pytest.approx(np.full(6, loop.TREF))
+    assert steps[6] == pytest.approx(loop.TREF + 31.25e-12)
+    assert steps[7:] == pytest.approx(np.full(2, loop.TREF))
+
+
+def test_pulse_train_crosses_mid_rail_at_the_edges():
+    edges = np.array([1e-9, 5e-9])
+    source = loop.pulse_train(edges, 2e-9, VDD)
+    values = [float(word) for word in source[4:-1].split()]
+    time, level = np.array(values[0::2]), np.array(values[1::2])
+    grid = np.arange(0, 8e-9, 0.1e-12)
+    rises = waveform.crossings(grid, np.interp(grid, time, level), VDD / 2, "rise")
+    assert rises == pytest.approx(edges, abs=0.2e-12)
+
+
+def sweep_run(threshold, lock_slot=3, clk_q=30e-12, precharge=None):
+    """Ring, REF pulses aimed across one slot edge and latched sampler words."""
+    slot = 1 / RING / 8
+    time = np.arange(0.0, 8e-9, 0.25e-12)
+    phase = time / slot
+    data = {"time": time, "v(ref)": np.zeros_like(time)}
+    for k in range(8):
+        data[f"v(xa.ph{k})"] = VDD / 2 + VDD / 2 * np.sin(2 * np.pi * (phase / 8 - k / 8))
+    targets = (lock_slot + 8 * (4 + np.arange(loop.SWEEP_OFFSETS.size))) * slot
+    rises = targets - 8e-12 + loop.SWEEP_OFFSETS
+    words = np.zeros((8, time.size))
+    for index, rise in enumerate(rises):
+        data["v(ref)"][(time >= rise) & (time < rise + loop.SWEEP_HIGH)] = VDD
+        seen = int(np.floor((rise + threshold) / slot)) % 8
+        bits = [1 if (seen - k) % 8 < 4 else 0 for k in range(8)]
+        later = time >= rise + clk_q
+        for k in range(8):
+            words[k, later] = bits[k]
+        if precharge is not None:
+            words[:, time >= rise + loop.SWEEP_HIGH + precharge] = 1
+    for k in range(8):
+        data[f"v(q{k})"] = words[k] * VDD
+    return data
+
+
+def test_sweep_reads_a_known_threshold():
+    found = loop.sweep_threshold(sweep_run(8.2e-12), 3, VDD)
+    assert found["threshold"] == pytest.approx(8.25e-12, abs=0.3e-12)
+    assert found["resolution"] == pytest.approx(0.5e-12, abs=0.3e-12)
+    assert found["clk_q"] == pytest.approx(30e-12, abs=0.5e-12)
+    assert found["latched"]
+    found = loop.sweep_threshold(sweep_run(6.1e-12, lock_slot=0), 0, VDD)
+    assert found["threshold"] == pytest.approx(6.25e-12, abs=0.3e-12)
+
+
+def test_sweep_sees_a_word_that_is_not_held():
+    found = loop.sweep_threshold(sweep_run(8.2e-12, precharge=20e-12), 3, VDD)
+    assert not found["latched"]
+    assert found["hold"] == pytest.approx(20e-12, abs=0.5e-12)
+    assert found["threshold"] == pytest.approx(8.25e-12, abs=0.3e-12)
+
+
+def test_sweep_fails_when_it_misses_the_edge():
+    with pytest.raises(metrics.MetricsError):
+        loop.sweep_threshold(sweep_run(20e-12), 3, VDD)
