@@ -94,7 +94,7 @@ reset:
 
 .PHONY: fits model-tt
 
-# example fit files from the known presets
+# fast example fit from the known presets
 fits:
 	$(PYTHON) model/sketch_fits.py
 

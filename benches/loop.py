@@ -55,20 +55,23 @@ START_RANGE = (1.2, 1.75)  # accepted start in steps: at least 54 degrees, and e
 SYNC_EDGES = 2           # reference edges the logic spends leaving reset
 REPORT_LAG = 2           # a sample's line is printed two reference edges later
 LOOP_DELAY = 2.85        # reference cycles from a sample to the fine bank, measured in the logic
-FIT_STOP = 4.0e-9        # coarse walk and KFINE
-PROBE_STOP = 3.0e-9      # coarse probes, which need less precision
-# The samplers load the phases differently while REF is high and low, which
-# moves the ring by about 0.05%, and the ring keeps drifting for some 10 ns
-# after REF starts. The preset fit therefore runs with REF toggling and times
-# two whole reference periods after that.
+# The walk, KFINE and the fine step compare runs over the same window, so the
+# ring's own drift after a start cancels and a short run will do.
+FIT_SETTLE = 1.0e-9
+FIT_STOP = 2.5e-9
+PROBES = (20, 60)        # the ring's period is close to linear in the coarse code
+# The samplers load the phases differently while REF is high and low, and the
+# ring keeps drifting for some 10 ns after a start. The preset fit therefore
+# runs with REF toggling and times two whole reference periods from 12.5 ns,
+# about where the transistor run measures the ring at its preset.
 CLOCKED_REF = 0.5e-9
 CLOCKED_SETTLE = CLOCKED_REF + 3 * TREF - 20e-12
 CLOCKED_STOP = CLOCKED_REF + 5 * TREF + 20e-12
 AIM_STOP = 6.8e-9        # free run that aims the threshold sweep
+AIM_SETTLE = 2.0e-9
 SWEEP_FIRST = 1.0e-9     # first aimed REF edge of the sweep
 SWEEP_OFFSETS = np.arange(-5.0, 5.01, 0.5) * 1e-12   # REF edge against the aimed slot edge
 SWEEP_HIGH = 110e-12     # REF high time of a sweep pulse, one pulse a DCO cycle
-FIT_SETTLE = 2.0e-9
 STARTUP = 0.4e-9         # the ring's first crossings are not yet in order
 REF_FIRST = 7.0e-9       # nominal first reference edge of the loop run
 RESET_RELEASE = 1.0e-9
@@ -269,27 +272,47 @@ def divider_delays(data, boundaries, first_index, vdd):
     return delays
 
 
+def paired_step(low, high, start, stop, limit=40e-6):
+    """Frequency of one free run less another over the same window.
+
+    Both rings drift alike after a start, so the ratio of their periods must
+    hold within limit between the window's halves.
+    """
+    periods = []
+    for run in (low, high):
+        inside = run["boundaries"][(run["boundaries"] >= start) & (run["boundaries"] <= stop)]
+        span = inside[8:] - inside[:-8]
+        if span.size < 16:
+            raise BenchError(f"too few cycles between {start * 1e9:.2f} and {stop * 1e9:.2f} ns to time")
+        periods.append(span)
+    halves = [(span[:span.size // 2].mean(), span[span.size // 2:].mean()) for span in periods]
+    drift = abs((halves[1][0] / halves[0][0]) / (halves[1][1] / halves[0][1]) - 1)
+    if drift > limit:
+        raise BenchError(f"the two runs' period ratio moves by {drift * 1e6:.0f} ppm within the window")
+    return 1 / periods[0].mean() - 1 / periods[1].mean()
+
+
 def fit(context):
     """Coarse code nearest FCW * fref at fine code 16, KFINE, the fractional tune, divider delays."""
     target = FCW * FREF
-    table = {}
+    table, runs = {}, {}
 
     def measure_all(jobs, pool):
         jobs = [job for job in dict.fromkeys(jobs) if job not in table]
         for job, result in zip(jobs, pool.map(lambda job: free_run(context, *job), jobs)):
             table[job] = result["frequency"]
+            runs[job] = result
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        probes = [0, 20, 40, 60, 80, 127]
-        found = dict(zip(probes, pool.map(
-            lambda code: free_run(context, code, 16, PROBE_STOP, 3e-3, 1.0e-9)["frequency"], probes)))
-        codes = np.array(probes)
-        period = np.array([1 / found[code] for code in probes])
-        guess = int(np.clip(np.round(np.interp(1 / target, period, codes)), 1, 126))
+        measure_all([(code, 16) for code in PROBES], pool)
+        slope, intercept = np.polyfit(PROBES, [1 / table[(code, 16)] for code in PROBES], 1)
+        if slope <= 0:
+            raise BenchError("the coarse bank does not slow the ring")
+        guess = int(np.clip(np.round((1 / target - intercept) / slope), 1, 126))
 
         # walk to the code whose band centre is nearest, with its neighbours timed
         for _ in range(4):
-            measure_all([(guess - 1, 16), (guess, 16), (guess + 1, 16), (guess, 12), (guess, 20)], pool)
+            measure_all([(guess - 1, 16), (guess, 16), (guess + 1, 16)], pool)
             timed = sorted(code for code, fine in table if fine == 16)
             coarse = min(timed, key=lambda code: abs(table[(code, 16)] - target))
             if coarse == guess:
@@ -297,8 +320,9 @@ def fit(context):
             guess = int(np.clip(coarse, 1, 126))
         else:
             raise BenchError("the coarse search did not settle on a band")
+        measure_all([(coarse, 12), (coarse, 20)], pool)
 
-    kfine = (table[(coarse, 12)] - table[(coarse, 20)]) / 8
+    kfine = paired_step(runs[(coarse, 12)], runs[(coarse, 20)], FIT_SETTLE, FIT_STOP) / 8
     if kfine <= 0:
         raise BenchError(f"the fine bank raises the frequency (KFINE {kfine / 1e6:.2f} MHz)")
     estimate = 16 + (table[(coarse, 16)] - target) / kfine
@@ -306,15 +330,15 @@ def fit(context):
     if not 4 <= base <= 27:
         raise BenchError(f"the nearest band needs fine code {estimate:.1f}, outside 4 to 28")
 
-    # the clocked pair sets the preset, and the free run at the base code aims the sweep
+    # The clocked run sets the preset. The free run at the base code aims the
+    # sweep and, against a short one at base + 1, gives the fine step there.
     jobs = [dict(coarse=coarse, fine=base, stop=CLOCKED_STOP, drift_limit=40e-6, settle=CLOCKED_SETTLE,
                  clocked=True, saves=STATES),
-            dict(coarse=coarse, fine=base + 1, stop=CLOCKED_STOP, drift_limit=40e-6, settle=CLOCKED_SETTLE,
-                 clocked=True),
-            dict(coarse=coarse, fine=base, stop=AIM_STOP, name=f"aim_c{coarse}_f{base}")]
+            dict(coarse=coarse, fine=base, stop=AIM_STOP, settle=AIM_SETTLE, name=f"aim_c{coarse}_f{base}"),
+            dict(coarse=coarse, fine=base + 1)]
     with ThreadPoolExecutor(min(3, WORKERS)) as pool:
-        low, high, aim = pool.map(lambda job: free_run(context, **job), jobs)
-    step = low["frequency"] - high["frequency"]
+        low, aim, high = pool.map(lambda job: free_run(context, **job), jobs)
+    step = paired_step(aim, high, FIT_SETTLE, FIT_STOP)
     if step <= 0:
         raise BenchError("fine codes next to the preset do not lower the frequency")
     tune = base + (low["frequency"] - target) / step
@@ -323,8 +347,7 @@ def fit(context):
     return dict(coarse=coarse, tune=tune, base=base, kfine=kfine, step=step, coarse_step=coarse_step,
                 f_base=low["frequency"], f_fit=low["frequency"] - (tune - base) * step, delays=delays,
                 aim=dict(boundaries=aim["boundaries"].tolist(), first_index=aim["first_index"]),
-                table={f"{code},{fine}": value for (code, fine), value in table.items()}
-                | {f"{code},16 probe": value for code, value in found.items()})
+                table={f"{code},{fine}": value for (code, fine), value in table.items()})
 
 # ------------------------------------------------------------------------------
 # TDC threshold sweep
@@ -502,7 +525,7 @@ def run_full(context, fitted, gains):
     ref_first, _, _ = place_reference(folder, text, PHASES, tdc_delay_guess(), context["vdd"], START_SLOT)
     folder = context["dir"] / "loop"
     stop = ref_first + (SYNC_EDGES + CYCLES + REPORT_LAG) * TREF + 0.2e-9
-    text = loop_deck(context, folder, fitted, gains, ref_first, stop)
+    text = loop_deck(context, folder, fitted, gains, ref_first, stop, saves=BANK)
     log, cpu = run_timed(text, folder, "loop", minutes=100)
     return log, spice.read_raw(folder / "run.raw"), cpu
 
@@ -511,8 +534,8 @@ def run_full(context, fitted, gains):
 # ------------------------------------------------------------------------------
 
 
-def trace(log, data, vdd, cycles, names=PHASES, tdc_delay=None):
-    """Logged rows and the waveform phase error of each loop cycle."""
+def trace(log, data, vdd, cycles, names=PHASES, tdc_delay=None, bank=False):
+    """Logged rows and the waveform phase error of each loop cycle, with the bank's applied code if saved."""
     every = loop_metrics.parse_log(log)
     aligned = aligned_edge(every)
     if aligned != SYNC_EDGES:
@@ -540,20 +563,35 @@ def trace(log, data, vdd, cycles, names=PHASES, tdc_delay=None):
     logged = np.array([rows[0]["phr"] + loop_metrics.wrap(row["phr"] - rows[0]["phr"]) for row in rows], float)
     if np.any(logged != reference):
         raise BenchError("the logged reference phase does not advance by 8 * FCW")
-    return dict(rows=rows, aligned=aligned, ref_edges=ref_edges, boundaries=boundaries, first_index=first_index,
-                edges=edges, decoded=decoded, seen=seen, delay=tdc_delay, error_steps=reference - seen,
-                errors=np.array([row["e"] for row in rows], float),
-                tune=np.array([row["tw"] for row in rows], float) / 4096,
-                frequency=np.diff(phase) / (8 * TREF))
+    result = dict(rows=rows, aligned=aligned, ref_edges=ref_edges, boundaries=boundaries, first_index=first_index,
+                  edges=edges, decoded=decoded, seen=seen, delay=tdc_delay, error_steps=reference - seen,
+                  errors=np.array([row["e"] for row in rows], float),
+                  tune=np.array([row["tw"] for row in rows], float) / 4096,
+                  frequency=np.diff(phase) / (8 * np.diff(edges)))
+    if bank:
+        missing = [name for name in BANK if f"v({name})" not in data]
+        if missing:
+            raise BenchError(f"the run did not save the fine-bank inputs {', '.join(missing)}")
+        result["code"] = loop_metrics.applied_codes(t, [data[f"v({name})"] for name in BANK], vdd, edges)
+    return result
 
 
-def checks(run, fitted, gains, cycles):
-    """Count and sign checks of one run's cycles."""
+def filter_check(run, fitted, gains):
+    return loop_metrics.filter_errors(run["errors"], run["tune"], gains["alpha"], gains["rho"],
+                                      round(fitted["tune"] * 4096) / 4096)
+
+
+def checks(run, fitted, gains):
+    """Count and sign checks of one run's cycles, the DCO judged against the bank's applied code."""
+    response = loop_metrics.response_errors(run["tune"], run["code"], run["frequency"], fitted["step"],
+                                            int(np.ceil(LOOP_DELAY)))
     figures = {
         "count_errors": loop_metrics.count_errors(run["decoded"], run["seen"]),
-        "filter_errors": loop_metrics.filter_errors(run["errors"], run["tune"], gains["alpha"], gains["rho"],
-                                                    round(fitted["tune"] * 4096) / 4096),
-        "response_errors": loop_metrics.response_errors(run["tune"], run["frequency"], int(np.ceil(LOOP_DELAY))),
+        "filter_errors": filter_check(run, fitted, gains),
+        "response_errors": response["errors"],
+        "response_judged": response["judged"],
+        "response_held": response["held"],
+        "response_noise_khz": response["noise_hz"] / 1e3,
         "formula_errors": loop_metrics.error_formula_errors(run["rows"]),
         "phase_sign_errors": loop_metrics.phase_sign_errors(run["errors"], run["error_steps"]),
     }
@@ -653,9 +691,12 @@ def report(figures):
 
 
 def cycle_table(run):
-    return dict(k=list(range(run["error_steps"].size)), error_steps=run["error_steps"].tolist(),
-                e=run["errors"].tolist(), tune=run["tune"].tolist(), code=[row["code"] for row in run["rows"]],
-                frequency=run["frequency"].tolist(), time=run["edges"][:-1].tolist())
+    table = dict(k=list(range(run["error_steps"].size)), error_steps=run["error_steps"].tolist(),
+                 e=run["errors"].tolist(), tune=run["tune"].tolist(), code=[row["code"] for row in run["rows"]],
+                 frequency=run["frequency"].tolist(), time=run["edges"][:-1].tolist())
+    if "code" in run:
+        table["applied_code"] = run["code"].tolist()
+    return table
 
 
 def preset_figures(run, fitted):
@@ -667,8 +708,8 @@ def preset_figures(run, fitted):
 
 def main_full(context, fitted, gains):
     log, data, cpu = run_full(context, fitted, gains)
-    run = trace(log, data, context["vdd"], CYCLES)
-    figures = settle_figures(run, "whole") | checks(run, fitted, gains, CYCLES) | preset_figures(run, fitted)
+    run = trace(log, data, context["vdd"], CYCLES, bank=True)
+    figures = settle_figures(run, "whole") | checks(run, fitted, gains) | preset_figures(run, fitted)
     figures |= {"tdc_delay_ps": run["delay"] * 1e12, "run_cpu_s": cpu}
     figures = {key.replace("settle_start_deg", "start_error_deg").replace("settle_first_error", "first_error"): value
                for key, value in figures.items()}
@@ -687,7 +728,7 @@ def main_two_runs(context, fitted, gains):
         measured = sweep_job.result()
         transistor_log, transistor_data, transistor_cpu = transistor_job.result()
 
-    transistor = trace(transistor_log, transistor_data, vdd, MOVE_CYCLE + MOVE_AFTER)
+    transistor = trace(transistor_log, transistor_data, vdd, MOVE_CYCLE + MOVE_AFTER, bank=True)
     if not LOCK_RANGE[0] <= transistor["error_steps"][0] <= LOCK_RANGE[1]:
         raise BenchError(f"the transistor run started {transistor['error_steps'][0]:.3f} steps from the lock "
                          f"point, outside {LOCK_RANGE[0]} to {LOCK_RANGE[1]}")
@@ -703,8 +744,8 @@ def main_two_runs(context, fitted, gains):
 
     figures = settle_figures(settle)
     figures["settle_count_errors"] = loop_metrics.count_errors(settle["decoded"], settle["seen"])
-    figures["settle_filter_errors"] = checks(settle, fitted, gains, CYCLES)["filter_errors"]
-    figures |= checks(transistor, fitted, gains, MOVE_CYCLE + MOVE_AFTER) | preset
+    figures["settle_filter_errors"] = filter_check(settle, fitted, gains)
+    figures |= checks(transistor, fitted, gains) | preset
     figures["start_error_deg"] = float(transistor["error_steps"][0] * 45)
     figures["tdc_delay_ps"] = transistor["delay"] * 1e12
     figures["tdc_threshold_ps"] = measured["threshold"] * 1e12
@@ -752,7 +793,7 @@ def main():
         (folder / "fit.json").write_text(json.dumps(fitted, indent=1))
     gains = loop_gains.design(fitted["kfine"], FREF, LOOP_DELAY)
     report({"preset_coarse": fitted["coarse"], "preset_tune": fitted["tune"], "kfine_mhz": fitted["kfine"] / 1e6,
-            "fit_ghz": fitted["f_fit"] / 1e9, "alpha": gains["alpha"], "rho": gains["rho"]})
+            "alpha": gains["alpha"], "rho": gains["rho"]})
     report({f"ripple_{name}_ps": value * 1e12 for name, value in fitted["delays"].items()})
     if options.fit_only:
         return 0

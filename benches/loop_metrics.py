@@ -92,37 +92,93 @@ def filter_errors(errors, tune, alpha, rho, preset, lsb=2.0 ** -12, span=(3.0, 2
     return int(np.count_nonzero(np.abs(tune - expected) > 1.5 * lsb))
 
 
-def response_errors(tune, frequency, delay, threshold=0.3, width=3):
-    """Cycles where the DCO frequency moved the same way as the tuning word.
+def applied_codes(time, levels, vdd, edges, rail=0.1, undecided=0.05):
+    """Mean number of fine cells switched in over each interval between edges.
 
-    tune[k] is the tuning word written after reference edge k and frequency[k]
-    the DCO's mean frequency over reference cycle k, from the waveform. A word
-    reaches the fine bank delay cycles after it is written, so frequency[k +
-    delay] answers tune[k]. More fine cells lower the frequency. Wherever the
-    mean word over the width cycles after k differs by threshold codes or more
-    from its mean over the width cycles up to k, the mean frequency over the
-    same windows moved on by delay must move the other way; no movement counts
-    as an error too.
+    levels holds the voltage of every fine-bank input (one row a cell, as the
+    bench saved them). A bit that sits between 10 and 90 % of vdd for more than
+    undecided of an interval, or leaves the rails, is garbled and fails.
+    """
+    from waveform import time_average
+
+    time = np.asarray(time, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    try:
+        levels = np.asarray(levels, dtype=float) / vdd
+    except ValueError as error:
+        raise MetricsError(f"the fine-bank record is ragged: {error}") from None
+    if levels.ndim != 2 or levels.shape[1] != time.size or time.size < 2 or levels.shape[0] == 0:
+        raise MetricsError("one fine-bank waveform a cell is needed, on the time axis of the run")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(time)) and np.all(np.diff(time) > 0)):
+        raise MetricsError("the fine-bank record holds a non-finite level or a time out of order")
+    if edges.ndim != 1 or edges.size < 2 or np.any(np.diff(edges) <= 0) or edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MetricsError("the intervals must be rising edges inside the fine-bank record")
+    if levels.min() < -rail or levels.max() > 1 + rail:
+        raise MetricsError(f"a fine-bank level leaves the rails ({levels.min():.2f} to {levels.max():.2f} of vdd)")
+
+    # time spent between the rails, per interval
+    middle = ((levels > rail) & (levels < 1 - rail)).any(axis=0).astype(float)
+    count = levels.sum(axis=0)
+    codes = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        if time_average(time, middle, start, stop) > undecided:
+            raise MetricsError(f"a fine-bank bit is undecided between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+        codes.append(time_average(time, count, start, stop))
+    return np.array(codes)
+
+
+def response_errors(tune, code, frequency, kfine_hz, delay, threshold=0.3, width=3, margin=4.0, floor_hz=1e3):
+    """Windows where the DCO frequency did not follow the fine bank's applied code.
+
+    tune[k] is the word written after reference edge k, and code[k] and
+    frequency[k] are the bank's mean applied code and the DCO's mean frequency
+    over reference cycle k. Windows are chosen where the word steps by
+    threshold codes or more and are moved on by delay, as the word reaches the
+    bank that late. The applied code, not the word, sets the expected change,
+    because the MASH dither over a window is as large as a word step.
+
+    Where the expected change reaches margin times the noise of a difference of
+    two window means, the window is judged and the frequency must move that
+    way by at least half of it. Otherwise the window is held and the frequency
+    must stay within that band of the expected change. Windows taken with none
+    judged count one error, since nothing then shows that the DCO follows.
     """
     tune = np.asarray(tune, dtype=float)
+    code = np.asarray(code, dtype=float)
     frequency = np.asarray(frequency, dtype=float)
-    if tune.shape != frequency.shape or tune.size < delay + 2 * width + 1:
-        raise MetricsError("tuning words and frequencies must be equal series longer than the windows")
-    if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(tune)):
-        raise MetricsError("a tuning word or frequency is not finite")
-    count = 0
+    if not (tune.shape == code.shape == frequency.shape) or tune.ndim != 1 or tune.size < delay + 2 * width + 1:
+        raise MetricsError("tuning words, applied codes and frequencies must be equal series longer than the windows")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(tune)) and np.all(np.isfinite(code))):
+        raise MetricsError("a tuning word, applied code or frequency is not finite")
+    if not kfine_hz > 0:
+        raise MetricsError("the fine step must be positive")
+
+    # frequency noise left after code and drift
+    basis = np.stack([np.ones_like(code), code, np.arange(code.size, dtype=float)], axis=1)
+    solution = np.linalg.lstsq(basis, frequency, rcond=None)[0]
+    residual = frequency - basis @ solution
+    noise = max(float(np.sqrt(np.sum(residual ** 2) / (code.size - basis.shape[1]))), floor_hz)
+    spread = noise * np.sqrt(2.0 / width)
+
+    errors, judged, held = 0, 0, 0
     for k in range(width - 1, tune.size - delay - width):
         before = slice(k - width + 1, k + 1)
         after = slice(k + 1, k + 1 + width)
-        step = tune[after].mean() - tune[before].mean()
-        if abs(step) < threshold:
+        if abs(tune[after].mean() - tune[before].mean()) < threshold:
             continue
         answered_before = slice(k - width + 1 + delay, k + 1 + delay)
         answered_after = slice(k + 1 + delay, k + 1 + width + delay)
+        expected = -kfine_hz * (code[answered_after].mean() - code[answered_before].mean())
         change = frequency[answered_after].mean() - frequency[answered_before].mean()
-        if np.sign(change) != -np.sign(step):
-            count += 1
-    return count
+        if abs(expected) >= margin * spread:
+            judged += 1
+            errors += int(change * np.sign(expected) < abs(expected) / 2)
+        else:
+            held += 1
+            errors += int(abs(change - expected) > margin * spread)
+    if held and not judged:
+        errors += 1
+    return dict(errors=errors, judged=judged, held=held, noise_hz=noise)
 
 
 def error_formula_errors(rows, limit=(-128, 127)):

@@ -42,7 +42,7 @@ TDC_DECK    = HERE / "model_tdc.sp"
 DECK_CODES  = 10
 
 # DCO segments: the first code also runs the lead out of the initial state
-SEARCH_CODES = [(0, 0), (16, 16), (32, 16), (48, 16), (64, 16), (96, 16)]
+SEARCH_CODES = [(0, 16), (16, 16), (32, 16), (48, 16), (64, 16), (96, 16)]
 SEARCH_SEG   = 1.8e-9
 TABLE_SEG    = 1.2e-9
 LEAD         = 1.0e-9
@@ -425,11 +425,14 @@ def jitter_estimate(header, netlist, folder, values, gains, fcw=FCWS[0]):
 
     frequency = fcw * FREF
     coarse = min(fit.bands(values), key=lambda c: abs(1e12 / fit.period_ps(values, c, 16) - frequency))
-    noise = dco_noise.measure(header, netlist, Path(folder, "dco_noise"))
-    params = {"fref_hz": FREF, "fcw": fcw, "kfine_hz": fit.kfine_hz(values, coarse, frequency),
-              "dco_dbc_1mhz": noise["white_1mhz_dbc"], "dco_flicker_hz": noise["flicker_corner_hz"],
-              "mash_hz": frequency / 8, **gains}
-    result = noise_budget.budget(params)
+    try:
+        noise = dco_noise.measure(header, netlist, Path(folder, "dco_noise"))
+        params = {"fref_hz": FREF, "fcw": fcw, "kfine_hz": fit.kfine_hz(values, coarse, frequency),
+                  "dco_dbc_1mhz": noise["white_1mhz_dbc"], "dco_flicker_hz": noise["flicker_corner_hz"],
+                  "mash_hz": frequency / 8, **gains}
+        result = noise_budget.budget(params)
+    except (dco_noise.MeasurementError, noise_budget.BudgetError) as error:
+        raise BenchError(f"jitter estimate: {error}") from None
     Path(folder, "jitter.txt").write_text(
         "".join(f"{key} = {value:.6g}\n" for key, value in {**params, **result}.items()
                 if isinstance(value, (int, float))))

@@ -27,12 +27,11 @@ NETLIST_LINES = (".include ../analog/kfc_dco.sp",
                  ".include ../analog/kfc_div8.sp",
                  ".include ../analog/kfc_tdc.sp")
 BLOCKS        = ("kfc_dco", "kfc_div8", "kfc_tdc")
-CORNERS       = {"tt": "tt", "slow": "slow", "fast": "fast"}
+CORNERS       = ("tt", "slow", "fast")
 
-SETTLE  = 6.0e-9     # windows that start earlier are not timed
-GUARD   = 150e-12    # kept clear of each REF edge, so kickback is not timed
+SETTLE      = 6.0e-9     # windows that start earlier are not timed
+GUARD       = 150e-12    # kept clear of each REF edge, so kickback is not timed
 MIN_WINDOWS = 5
-LIMIT_PPM   = 50
 
 
 class MeasurementError(ValueError):
@@ -164,7 +163,7 @@ def inputs(corner, netlists):
     if os.environ.get("SIGNOFF_HEADER") or os.environ.get("SIGNOFF_NETLIST"):
         header, netlist = spice.signoff_inputs()
         return header, [netlist]
-    header = HERE / "corners" / f"{CORNERS[corner]}.sp"
+    header = HERE / "corners" / f"{corner}.sp"
     if netlists:
         paths = [Path(path).resolve() for path in netlists]
     else:
@@ -189,9 +188,9 @@ def supply(header):
 
 def main():
     parser = argparse.ArgumentParser(description="kfc_tdc phase load against the state of REF")
-    parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
+    parser.add_argument("--corner", choices=CORNERS, default="tt")
     parser.add_argument("--netlist", nargs="+", help="netlists in place of the analog blocks")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_WORKDIR", "tdc_load_run"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "tdc_load_run"))
     parser.add_argument("--coarse", type=int, default=34)
     parser.add_argument("--fine", type=int, default=21)
     parser.add_argument("--wire", type=float, default=float(os.environ.get("SIGNOFF_WIRE", "1")))

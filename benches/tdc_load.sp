@@ -205,7 +205,9 @@ RDf31 f31  f31_drive  100
 * Run
 * ------------------------------------------------------------------------------
 
-.options method=trap
+* The operating point fails at the fast corner without a 1 Gohm shunt on
+* every node, as in the loop deck. No resistance in the blocks comes near it.
+.options method=trap rshunt=1e9 gminsteps=200
 .tran {step} {stop} 0 {step}
 
 .control

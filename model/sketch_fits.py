@@ -15,13 +15,12 @@ import fit  # noqa: E402
 WEIGHTS    = (1.0, 1.952, 3.903, 7.829, 15.572, 31.303, 63.073)
 STEP_CODES = 12.6
 
-# The tt example is a measured fit from benches/model.py instead. Divider
-# delays and the TDC's clock to q are that fit's, scaled by 1.5 for slow and
-# 0.7 for fast, and the TDC offsets are the centres of the bench's sweep.
+# The tt and slow examples are measured fits from benches/model.py instead.
+# Divider delays and the TDC's clock to q are the tt fit's scaled by 0.7, and
+# the TDC offset is the centre of the bench's first sweep at ff.
 # corner       coarse  tune   KFINE   divider delays (st0, st1, st2, sr, clk)  TDC (offset, clk-q)
 PRESETS = {
-    "slow": (9,  13.61, 6.96e6, (31.8, 45.9, 48.7, 20.6, 29.1), (16.7, 88.4)),
-    "fast": (88, 15.80, 2.11e6, (14.8, 21.4, 22.7, 9.6, 13.6),  (5.7, 41.2)),
+    "fast": (88, 15.80, 2.11e6, (14.8, 21.4, 22.7, 9.6, 13.6), (-1.2, 32.6)),
 }
 
 

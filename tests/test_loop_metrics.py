@@ -109,49 +109,144 @@ def test_filter_errors_holds_the_clamp():
 
 # Transistor response
 
-def delayed_dco(tune, delay, kfine=4.04e6, centre=4.0e9, sign=1.0):
-    """Mean frequency over each reference cycle of a DCO whose bank follows the
-    tuning words delay cycles late (fractional), sign +1 for the right way."""
+KFINE = 4.0e6
+
+
+def bank_follows(tune, delay):
+    """Applied code of a bank that takes each word delay cycles late (fractional), without dither."""
     tune = np.asarray(tune, dtype=float)
     whole, part = int(np.floor(delay)), delay - np.floor(delay)
     seen = np.empty_like(tune)
     for k in range(tune.size):
         old, new = tune[max(k - whole - 1, 0)], tune[max(k - whole, 0)]
         seen[k] = (1 - part) * new + part * old
-    return centre - sign * kfine * (seen - tune[0])
+    return seen
+
+
+def ring(code, sign=1.0, noise=39e3, seed=3):
+    """Cycle frequencies of a DCO that follows the applied code, sign +1 for the right way."""
+    code = np.asarray(code, dtype=float)
+    jitter = np.random.default_rng(seed).normal(0.0, noise, code.size)
+    return 4.0e9 - sign * KFINE * (code - code[0]) + jitter
 
 
 LOOP_WORDS = np.array([20.0] * 3 + [19.2, 19.3, 19.4, 19.4, 19.5, 20.1, 20.0, 20.4, 20.3]
                       + [20.3] * 4 + [19.6] * 6 + [20.2] * 6)
 
+# words of a move in lock and the bank's applied mean code in each cycle: the
+# word rises by 0.46 codes at cycle 5, yet the applied mean over cycles 8 to 10
+# is 0.06 codes below that over cycles 5 to 7, because of the MASH dither
+MOVE_WORDS = np.array([21.86] * 5 + [22.32] * 3 + [21.90] * 14)
+MOVE_CODES = np.array([21.50, 21.57, 21.50, 22.00, 21.21, 22.01, 22.37, 22.37, 22.00, 22.50, 22.07,
+                       21.57, 22.00, 22.36, 22.00, 21.50, 22.07, 21.93, 21.64, 21.93, 22.07, 21.93])
 
-def test_response_errors_accepts_a_delayed_dco_of_the_right_sign():
-    frequency = delayed_dco(LOOP_WORDS, 2.85)
-    assert metrics.response_errors(LOOP_WORDS, frequency, delay=3) == 0
+
+def test_response_errors_accepts_a_bank_of_the_right_sign():
+    code = bank_follows(LOOP_WORDS, 2.85)
+    result = metrics.response_errors(LOOP_WORDS, code, ring(code), KFINE, delay=3)
+    assert result["errors"] == 0 and result["judged"] >= 3
+    assert result["noise_hz"] == pytest.approx(39e3, rel=0.4)
 
 
 def test_response_errors_catches_reversed_and_unresponsive_dcos():
-    reversed_dco = delayed_dco(LOOP_WORDS, 2.85, sign=-1.0)
-    assert metrics.response_errors(LOOP_WORDS, reversed_dco, delay=3) >= 3
-    assert metrics.response_errors(LOOP_WORDS, np.full(LOOP_WORDS.size, 4.0e9), delay=3) >= 3
+    code = bank_follows(LOOP_WORDS, 2.85)
+    assert metrics.response_errors(LOOP_WORDS, code, ring(code, sign=-1.0), KFINE, delay=3)["errors"] >= 3
+    assert metrics.response_errors(LOOP_WORDS, code, ring(code, sign=0.0), KFINE, delay=3)["errors"] >= 3
 
 
-def test_response_errors_needs_the_delay():
-    # judged without the delay, the same right DCO shows errors
-    frequency = delayed_dco(LOOP_WORDS, 2.85)
-    assert metrics.response_errors(LOOP_WORDS, frequency, delay=0) > 0
+def test_response_errors_follows_the_applied_code_through_dither():
+    result = metrics.response_errors(MOVE_WORDS, MOVE_CODES, ring(MOVE_CODES), KFINE, delay=3)
+    assert result["errors"] == 0 and result["judged"] == 3 and result["held"] == 0
+    # judged against the word, as before, the window after the move fails
+    words = metrics.response_errors(MOVE_WORDS, bank_follows(MOVE_WORDS, 2.85), ring(MOVE_CODES), KFINE,
+                                    delay=3)
+    assert words["errors"] >= 1
 
 
-def test_response_errors_skips_small_steps():
+def test_response_errors_catches_a_dco_against_a_dithered_bank():
+    reversed_dco = metrics.response_errors(MOVE_WORDS, MOVE_CODES, ring(MOVE_CODES, sign=-1.0), KFINE, delay=3)
+    assert reversed_dco["errors"] == 3
+    stuck = metrics.response_errors(MOVE_WORDS, MOVE_CODES, ring(MOVE_CODES, sign=0.0), KFINE, delay=3)
+    assert stuck["errors"] == 3
+
+
+def test_response_errors_holds_a_window_whose_code_stays():
+    # the word steps at cycle 4 and the dither takes it up, so the applied mean
+    # stays exactly; the step at cycle 14 reaches the bank at cycle 17
+    words = np.array([20.0] * 4 + [20.5] * 10 + [19.5] * 10)
+    codes = np.array([20.0] * 17 + [19.5] * 7) + np.tile([0.3, -0.1, -0.2], 8)
+    result = metrics.response_errors(words, codes, ring(codes), KFINE, delay=3)
+    assert (result["errors"], result["judged"], result["held"]) == (0, 5, 3)
+    # a ring that moves while the code is held is wrong
+    moved = ring(codes)
+    moved[8:] += 1.0e6
+    assert metrics.response_errors(words, codes, moved, KFINE, delay=3)["errors"] >= 1
+    # a run whose windows are all held shows nothing, and counts one error
+    alone = metrics.response_errors(words[:14], codes[:14], ring(codes[:14]), KFINE, delay=3)
+    assert (alone["errors"], alone["judged"], alone["held"]) == (1, 0, 3)
+
+
+def test_response_errors_skips_small_word_steps():
     tune = np.array([20.0] * 4 + [19.9] * 8)
-    assert metrics.response_errors(tune, np.full(12, 4.0), delay=1) == 0
+    result = metrics.response_errors(tune, tune, np.full(12, 4.0e9), KFINE, delay=1)
+    assert result == dict(errors=0, judged=0, held=0, noise_hz=1e3)
 
 
 def test_response_errors_refuses_short_input():
     with pytest.raises(metrics.MetricsError):
-        metrics.response_errors([20.0, 19.0], [4.0, 4.0], delay=3)
+        metrics.response_errors([20.0, 19.0], [20.0, 19.0], [4.0, 4.0], KFINE, delay=3)
     with pytest.raises(metrics.MetricsError):
-        metrics.response_errors(LOOP_WORDS, np.full(LOOP_WORDS.size, np.nan), delay=3)
+        metrics.response_errors(LOOP_WORDS, LOOP_WORDS, np.full(LOOP_WORDS.size, np.nan), KFINE, delay=3)
+    with pytest.raises(metrics.MetricsError):
+        metrics.response_errors(LOOP_WORDS, LOOP_WORDS[:-1], ring(LOOP_WORDS), KFINE, delay=3)
+
+# Applied code from the bank inputs
+
+def bank_record(counts, period=4e-9, sample=5e-12, rise=10e-12):
+    """Thermometer bank levels holding counts[i] cells for each half of successive periods."""
+    time = np.arange(0.0, period * len(counts) / 2 + sample / 2, sample)
+    held = np.asarray(counts)[np.minimum((time // (period / 2)).astype(int), len(counts) - 1)]
+    levels = np.array([(held > cell).astype(float) for cell in range(32)]) * VDD_BANK
+    # finite edges through mid-rail
+    kernel = np.ones(int(rise / sample)) / int(rise / sample)
+    levels = np.array([np.convolve(row, kernel, mode="same") for row in levels])
+    levels[:, :len(kernel)] = levels[:, len(kernel):len(kernel) + 1]
+    return time, levels
+
+
+VDD_BANK = 0.7
+
+
+def test_applied_codes_averages_each_interval():
+    time, levels = bank_record([22, 21, 23, 23, 20, 24])
+    codes = metrics.applied_codes(time, levels, VDD_BANK, [0.0, 4e-9, 8e-9, 12e-9])
+    assert codes == pytest.approx([21.5, 23.0, 22.0], abs=0.01)
+    # intervals of unequal halves weight by time
+    codes = metrics.applied_codes(time, levels, VDD_BANK, [1e-9, 4e-9])
+    assert codes == pytest.approx([(22 * 1 + 21 * 2) / 3], abs=0.01)
+
+
+def test_applied_codes_refuses_a_garbled_or_missing_record():
+    time, levels = bank_record([22, 21, 23, 23])
+    edges = [0.0, 4e-9, 8e-9]
+    stuck = levels.copy()
+    stuck[5, 100:400] = VDD_BANK / 2
+    with pytest.raises(metrics.MetricsError):
+        metrics.applied_codes(time, stuck, VDD_BANK, edges)
+    spiked = levels.copy()
+    spiked[3, 50] = 2 * VDD_BANK
+    with pytest.raises(metrics.MetricsError):
+        metrics.applied_codes(time, spiked, VDD_BANK, edges)
+    broken = levels.copy()
+    broken[7, 10] = np.nan
+    with pytest.raises(metrics.MetricsError):
+        metrics.applied_codes(time, broken, VDD_BANK, edges)
+    with pytest.raises(metrics.MetricsError):
+        metrics.applied_codes(time, [row for row in levels[:31]] + [levels[31][:-5]], VDD_BANK, edges)
+    with pytest.raises(metrics.MetricsError):
+        metrics.applied_codes(time, np.empty((0, time.size)), VDD_BANK, edges)
+    with pytest.raises(metrics.MetricsError):
+        metrics.applied_codes(time, levels, VDD_BANK, [0.0, 9e-9])
 
 # Sign of e
 

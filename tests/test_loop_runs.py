@@ -98,6 +98,31 @@ def test_settling_run_needs_both_signs_and_a_planned_start():
     assert loop.settle_figures(trace_of(late_start))["settle_cycles"] == late_start.size + 1
 
 
+def test_trace_frequency_ignores_a_reference_move():
+    # a ring at exactly 4 GHz, sampled by edges that move one step later from cycle 5
+    cycles, delay = 10, 8e-12
+    count = loop.SYNC_EDGES + cycles + loop.REPORT_LAG + 1
+    edges = loop.moved_edges(7e-9, count, loop.SYNC_EDGES + 5, 1 / (8 * RING))
+    time = np.arange(0.0, edges[-1] + 0.3e-9, SAMPLE)
+    phase = 8 * RING * time + 0.4
+    data = {"time": time, "v(ref)": np.zeros_like(time)}
+    for k in range(8):
+        data[f"v(ph{k})"] = VDD / 2 + VDD / 2 * np.sin(2 * np.pi * (phase / 8 - k / 8))
+    for edge in edges:
+        data["v(ref)"][(time >= edge) & (time < edge + loop.TREF / 2)] = VDD
+    sampled = 8 * RING * (edges + delay) + 0.4
+    lines = []
+    for n in range(1, count + 1):
+        k = n - 1 - loop.SYNC_EDGES
+        index = min(max(k - loop.REPORT_LAG, 0), cycles - 1) + loop.SYNC_EDGES
+        phv = int(np.floor(sampled[index]))
+        phr = int(np.floor(sampled[loop.SYNC_EDGES])) + 128 * (index - loop.SYNC_EDGES)
+        lines.append(f"KFC n={n} k={k if k >= 0 else -1} phv={phv} phr={phr} e={2 * (phr - phv) - 1} tw=88000 code=21")
+    run = loop.trace("\n".join(lines) + "\n", data, VDD, cycles, loop.SETTLE_PHASES, delay - SAMPLE / 2)
+    assert run["frequency"] == pytest.approx(np.full(cycles, RING), rel=2e-6)
+    assert run["error_steps"][5] - run["error_steps"][4] == pytest.approx(-1.0, abs=0.04)
+
+
 def test_trace_refuses_a_garbled_or_short_log():
     errors = np.array([1.25, 1.0, 0.7, 0.4, 0.1, -0.1])
     log, data = ring_run(errors)
@@ -108,6 +133,21 @@ def test_trace_refuses_a_garbled_or_short_log():
     short = "\n".join(log.splitlines()[:-3]) + "\n"
     with pytest.raises(loop.BenchError):
         loop.trace(short, data, VDD, errors.size, loop.SETTLE_PHASES, 8e-12)
+
+
+def test_trace_reads_the_applied_code_and_needs_every_bank_input():
+    errors = np.array([1.25, 1.0, 0.7, 0.4, 0.1, -0.1])
+    log, data = ring_run(errors)
+    # 22 cells switched in, one more in the second half of every reference cycle
+    late = (data["time"] % loop.TREF) >= loop.TREF / 2
+    for cell in range(32):
+        data[f"v(f{cell})"] = np.full(data["time"].size, VDD if cell < 22 else 0.0)
+    data["v(f22)"] = np.where(late, VDD, 0.0)
+    run = loop.trace(log, data, VDD, errors.size, loop.SETTLE_PHASES, 8e-12 - SAMPLE / 2, bank=True)
+    assert run["code"] == pytest.approx(np.full(errors.size, 22.5), abs=0.01)
+    del data["v(f31)"]
+    with pytest.raises(loop.BenchError):
+        loop.trace(log, data, VDD, errors.size, loop.SETTLE_PHASES, 8e-12 - SAMPLE / 2, bank=True)
 
 # ------------------------------------------------------------------------------
 # REF-state load
@@ -350,3 +390,112 @@ def test_sweep_sees_a_word_that_is_not_held():
 def test_sweep_fails_when_it_misses_the_edge():
     with pytest.raises(metrics.MetricsError):
         loop.sweep_threshold(sweep_run(20e-12), 3, VDD)
+
+# ------------------------------------------------------------------------------
+# Divider delays
+# ------------------------------------------------------------------------------
+
+
+def divider_run(delays):
+    """Eight phases and a ripple count whose outputs follow ph0 (state) or ph4 (retimed)."""
+    slot = 1 / RING / 8
+    time = np.arange(0.0, 6e-9, 0.25e-12)
+    phase = time / slot
+    data = {"time": time}
+    for k in range(8):
+        data[f"v(xa.ph{k})"] = VDD / 2 + VDD / 2 * np.sin(2 * np.pi * (phase / 8 - k / 8))
+    for name, node, after, bit in (("st0", "xa.st0", 0, 0), ("st1", "xa.st1", 0, 1), ("st2", "xa.st2", 0, 2),
+                                   ("sr", "xa.sr0", 4, 0), ("div_clk", "div_clk", 4, 2)):
+        count = np.floor((time - delays[name]) * RING - after / 8)
+        data[f"v({node})"] = ((count.astype(int) >> bit) & 1) * VDD
+    return data
+
+
+def test_divider_delays_recover_known_ripple():
+    delays = dict(st0=12e-12, st1=24e-12, st2=27e-12, sr=5e-12, div_clk=16e-12)
+    data = divider_run(delays)
+    boundaries, index = loop.phase_slots(data)
+    found = loop.divider_delays(data, boundaries, int(index[0]), VDD)
+    for name, value in delays.items():
+        assert found[name] == pytest.approx(value, abs=0.5e-12), name
+
+
+def test_divider_delays_refuse_a_ripple_out_of_order():
+    data = divider_run(dict(st0=30e-12, st1=24e-12, st2=27e-12, sr=5e-12, div_clk=16e-12))
+    boundaries, index = loop.phase_slots(data)
+    with pytest.raises(loop.BenchError):
+        loop.divider_delays(data, boundaries, int(index[0]), VDD)
+
+# ------------------------------------------------------------------------------
+# Fits
+# ------------------------------------------------------------------------------
+
+
+def ring_edges(frequency, stop=2.5e-9, drift=0.0):
+    """Slot boundaries of a ring whose frequency rises by drift (relative) per ns."""
+    time = np.arange(0.4e-9, stop, 0.05e-12)
+    phase = np.cumsum(8 * frequency * (1 + drift * time / 1e-9)) * 0.05e-12
+    return dict(boundaries=np.interp(np.arange(np.ceil(phase[0]), phase[-1]), phase, time), first_index=0)
+
+
+def test_paired_step_cancels_a_common_drift_in_both_orders():
+    low, high = ring_edges(4.004e9, drift=100e-6), ring_edges(4.0e9, drift=100e-6)
+    assert loop.paired_step(low, high, 1e-9, 2.5e-9) == pytest.approx(4.0e6, rel=0.01)
+    assert loop.paired_step(high, low, 1e-9, 2.5e-9) == pytest.approx(-4.0e6, rel=0.01)
+
+
+def test_paired_step_refuses_a_pair_that_drifts_apart():
+    low, high = ring_edges(4.004e9, drift=100e-6), ring_edges(4.0e9, drift=-100e-6)
+    with pytest.raises(loop.BenchError):
+        loop.paired_step(low, high, 1e-9, 2.5e-9)
+    with pytest.raises(loop.BenchError):
+        loop.paired_step(low, ring_edges(4.0e9), 1e-9, 1.2e-9)
+
+
+def model_ring(coarse, fine, clocked=False):
+    """Ring frequency of a bank 3.05 ps a coarse code and 4 MHz a fine code."""
+    return 1 / (144.96e-12 + 3.05e-12 * coarse) - 4.0e6 * (fine - 16) + (100e3 if clocked else 0.0)
+
+
+def test_fit_finds_the_band_and_runs_nothing_unused(monkeypatch):
+    calls = []
+
+    def fake_run(context, coarse, fine, stop=loop.FIT_STOP, drift_limit=200e-6, settle=loop.FIT_SETTLE,
+                 clocked=False, saves=(), name=None):
+        calls.append((coarse, fine, clocked, stop))
+        frequency = model_ring(coarse, fine, clocked)
+        return dict(frequency=frequency, data={}, **ring_edges(frequency))
+
+    monkeypatch.setattr(loop, "free_run", fake_run)
+    monkeypatch.setattr(loop, "divider_delays", lambda *args: {})
+    fitted = loop.fit(dict(vdd=VDD))
+    assert fitted["coarse"] == 34 and fitted["base"] == 21
+    assert fitted["kfine"] == pytest.approx(4.0e6, rel=0.01) and fitted["step"] == pytest.approx(4.0e6, rel=0.01)
+    # the clocked ring sets the preset: 4 GHz at tune = base + (f - 4 GHz) / step
+    expected = 21 + (model_ring(34, 21, True) - 4.0e9) / 4.0e6
+    assert fitted["tune"] == pytest.approx(expected, abs=0.01)
+    assert sorted(calls) == sorted([(20, 16, False, loop.FIT_STOP), (60, 16, False, loop.FIT_STOP),
+                                    (33, 16, False, loop.FIT_STOP), (34, 16, False, loop.FIT_STOP),
+                                    (35, 16, False, loop.FIT_STOP), (34, 12, False, loop.FIT_STOP),
+                                    (34, 20, False, loop.FIT_STOP), (34, 21, True, loop.CLOCKED_STOP),
+                                    (34, 21, False, loop.AIM_STOP), (34, 22, False, loop.FIT_STOP)])
+
+# ------------------------------------------------------------------------------
+# Whole transistor run
+# ------------------------------------------------------------------------------
+
+
+def test_whole_run_reports_its_settling_from_the_waveform(monkeypatch):
+    errors = np.array([1.4, 1.3, 1.1, 0.8, 0.5, 0.2, -0.1, 0.1, -0.05, 0.05, -0.1, 0.1])
+    log, data = ring_run(errors)
+    data = {key.replace("v(ph", "v(xa.ph"): value for key, value in data.items()}
+    data |= {f"v(f{cell})": np.full(data["time"].size, VDD if cell < 21 else 0.0) for cell in range(32)}
+    monkeypatch.setattr(loop, "CYCLES", errors.size)
+    monkeypatch.setattr(loop, "TDC_DELAY", {"tt": 8e-12 - SAMPLE / 2})
+    monkeypatch.setattr(loop, "run_full", lambda context, fitted, gains: (log, data, 1234.0))
+    figures, tables = loop.main_full(dict(vdd=VDD), dict(FITTED, tune=21.5), dict(alpha=0.21875, rho=0.0029296875))
+    assert figures["settle_cycles"] == 3
+    assert figures["first_error"] == 3 and figures["start_error_deg"] == pytest.approx(63, abs=2)
+    assert figures["count_errors"] == 0 and figures["run_cpu_s"] == 1234.0
+    assert figures["response_errors"] == 0 and figures["response_judged"] == 0
+    assert len(tables["full"]["k"]) == errors.size

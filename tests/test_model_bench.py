@@ -48,6 +48,9 @@ def test_table_codes_take_the_nearest_band_and_the_next():
     assert codes == [(30, 4), (30, 28), (31, 4), (31, 28)]
     codes = model.table_codes(search, fcws=(14,))
     assert codes[0][0] == round((1e12 / 3.5e9 - 100) / 5)
+    # a slow ring reaches 4 GHz between the first two search codes
+    slow = {(c, 16): 1e12 / (200 + 5 * c) for c in (0, 16, 32, 48, 64, 96)}
+    assert model.table_codes(slow, fcws=(16,))[0] == (10, 4)
     with pytest.raises(model.BenchError):
         model.table_codes({(0, 16): 4e9, (16, 16): 5e9})
 

@@ -101,21 +101,23 @@ def test_fit_rejects_bad_points():
 # File format
 # ------------------------------------------------------------------------------
 
-def test_examples_meet_their_presets():
-    for corner, coarse, tune, kfine in (("slow", 9, 13.61, 6.96e6), ("fast", 88, 15.80, 2.11e6)):
-        values = fit.read_fit(CASES / f"fit_{corner}.txt")
-        assert 1e12 / fit.period_ps(values, coarse, tune) == pytest.approx(4e9, rel=1e-6)
-        assert fit.kfine_hz(values, coarse) == pytest.approx(kfine, rel=1e-6)
-        assert 1e12 / fit.period_ps(values, 0, 4) > 4.5e9
-        assert 1e12 / fit.period_ps(values, 127, 28) < 3.5e9
+def test_sketched_fast_example_meets_its_preset():
+    values = fit.read_fit(CASES / "fit_fast.txt")
+    assert 1e12 / fit.period_ps(values, 88, 15.80) == pytest.approx(4e9, rel=1e-6)
+    assert fit.kfine_hz(values, 88) == pytest.approx(2.11e6, rel=1e-6)
+    assert 1e12 / fit.period_ps(values, 0, 4) > 4.5e9
+    assert 1e12 / fit.period_ps(values, 127, 28) < 3.5e9
 
 
-def test_measured_tt_example_holds_the_bands_near_4_ghz():
-    values = fit.read_fit(CASES / "fit_tt.txt")
-    assert fit.bands(values) == [25, 26, 30, 31, 35, 36, 40, 41, 46, 47]
-    # 4 GHz lies inside band 35's fine range, at about 4.0 MHz a cell
-    assert 1e12 / fit.period_ps(values, 35, 4) > 4e9 > 1e12 / fit.period_ps(values, 35, 28)
-    assert fit.kfine_hz(values, 35) == pytest.approx(4.05e6, rel=0.03)
+@pytest.mark.parametrize("corner, kfine", [("tt", 4.05e6), ("slow", 6.96e6)])
+def test_measured_examples_hold_a_band_at_4_ghz(corner, kfine):
+    values = fit.read_fit(CASES / f"fit_{corner}.txt")
+    assert len(fit.bands(values)) == 10
+    reach = [c for c in fit.bands(values)
+             if 1e12 / fit.period_ps(values, c, 4) > 4e9 > 1e12 / fit.period_ps(values, c, 28)]
+    assert reach
+    # the DCO bench's KFINE at 4 GHz, within 3%
+    assert fit.kfine_hz(values, reach[0]) == pytest.approx(kfine, rel=0.03)
     assert 1e12 / fit.period_ps(values, 0, 4) > 4.5e9
     assert 1e12 / fit.period_ps(values, 127, 28) < 3.5e9
 
@@ -139,9 +141,9 @@ def key_line(name, replace):
     key_line("div_sr_ps", lambda line: line + " ps"),
     key_line("tdc_aperture_ps", lambda line: line.split()[0] + " two"),
     key_line("tdc_latched", lambda line: line + "\ntdc_latched 1"),
-    key_line("dco_band_ps_35", lambda line: line.replace("_35", "_x")),
-    key_line("dco_band_ps_35", lambda line: line.replace("_35", "_300")),
-    key_line("dco_band_fine_ps_36", lambda line: "# " + line),
+    key_line(r"dco_band_ps_\d+", lambda line: re.sub(r"_\d+ ", "_x ", line)),
+    key_line(r"dco_band_ps_\d+", lambda line: re.sub(r"_\d+ ", "_300 ", line)),
+    key_line(r"dco_band_fine_ps_\d+", lambda line: "# " + line),
     lambda text: "",
 ])
 def test_garbled_fit_fails(tmp_path, change):

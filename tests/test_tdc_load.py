@@ -172,3 +172,17 @@ def test_deck_without_header_line_fails():
 def test_parameter_missing_from_deck_fails():
     with pytest.raises(spice.SimulationError):
         tdc_load.fill_deck(tdc_load.DECK.read_text(), "h.sp", ["n.sp"], {"missing_code": 1})
+
+
+def test_supply_read_from_each_corner_header():
+    corners = Path(__file__).resolve().parents[1] / "benches" / "corners"
+    assert tdc_load.supply(corners / "tt.sp") == pytest.approx(0.7)
+    assert tdc_load.supply(corners / "slow.sp") == pytest.approx(0.665)
+    assert tdc_load.supply(corners / "fast.sp") == pytest.approx(0.735)
+
+
+def test_header_without_supply_fails(tmp_path):
+    header = tmp_path / "nokit.sp"
+    header.write_text("* nokit corner\n.param rspread=1.0\n")
+    with pytest.raises(spice.SimulationError):
+        tdc_load.supply(header)

@@ -4,7 +4,7 @@
 
 The DCO, the divide-by-8 and the TDC of kelforwardclock have real-number SystemVerilog models that Verilator runs with `--timing`. The models are `kfc_dco_model`, `kfc_div8_model` and `kfc_tdc_model` in this folder. They keep the ports of the behavioural stand-ins in tb/, except that the DCO also takes the coarse code. Every parameter is read at time 0 from a fit file named by the plusarg `+fit=PATH`. A missing plusarg, a missing key, a key set twice or a line that is not a name and a number stops the simulation with `$fatal`.
 
-benches/model.py measures the blocks on transistors at a corner and writes the fit file. Example fits for tt, slow and fast are kept in tests/cases/fit_{tt,slow,fast}.txt, and their first lines say which generator made them.
+benches/model.py measures the blocks on transistors at a corner and writes the fit file. Example fits for tt, slow and fast are kept in tests/cases/fit_{tt,slow,fast}.txt, and their first lines say which generator and run made them. The tt and slow files come from the model bench, and the fast file is sketched from the known presets by model/sketch_fits.py.
 
 ## 2. Fit file
 
@@ -48,7 +48,7 @@ The divider keys are listed in the following table. Each delay is counted from t
 
 ### 2.3 TDC
 
-The TDC keys are listed in the following table. Each sampler decides on its input as it stood a fixed time after the reference edge, so a positive offset means that the sampler needs the reference later to see a phase edge.
+The TDC keys are listed in the following table. Each sampler decides on its input as it stood a fixed time after the reference edge, so with a positive offset a sampler still sees a phase edge that comes up to that long after the reference edge.
 
 | key | meaning |
 | --- | --- |
@@ -88,7 +88,7 @@ The runs of the bench are listed in the following table.
 
 | run | content |
 | --- | --- |
-| dco_search | six codes from (0, 0) to (96, 16), 1.8 ns each |
+| dco_search | coarse codes 0, 16, 32, 48, 64 and 96 at fine code 16, 1.8 ns each |
 | dco_table0, dco_table1 | for each FCW of 14 to 18, the band nearest its frequency and the next slower band, at fine codes 4 and 28, 1.2 ns each |
 | div8 | the divider at 4 GHz from driven phases, 20 cycles |
 | tdc_coarse | 17 reference edges in 2 ps steps across the ph0 rise, within 16 ps of the threshold expected for the process |
@@ -117,11 +117,13 @@ The figures printed are listed in the following table.
 
 A run that does not lock leaves bw_min_mhz, bw_max_mhz and peaking_db unprinted, so their rows fail, and lock_us is then printed as 10 us. The model has no noise of its own, so in the 0.3-step runs the sign detector's gain is set by the modulation and not by the ring's jitter.
 
+The fit's `tdc_aperture_ps` is the gap between the two sweep points on either side of the threshold, the width within which the bench locates it. `tdc_clk_q_ps` comes from the state sampler, whose input is far from its edges, because a phase sampler within a fraction of a picosecond of its threshold regenerates slowly (`tdc_slowest_ps`).
+
 The samplers are identical and equally loaded, so the threshold measured on ph0 and ph4 is given to all eight and to the state samplers. The difference between the two is written as `tdc_offset_split_ps`, which the model does not read.
 
-## 5. Noise budget
+## 6. Noise budget
 
-### 5.1 Model
+### 6.1 Model
 
 The random jitter of kelforwardclock is estimated by `model/noise_budget.py`, and every figure of this section is an estimate from the model. The loop is described at the DCO rate after I. L. Syllaios and P. T. Balsara, "Multi-Clock Domain Analysis and Modeling of All-Digital Frequency Synthesizers" (sections III and IV). The tuning word is held for a reference cycle (HR1), the MASH 1-1-1 output is held for eight DCO cycles (HR2, clock fRF/8), and the DCO integrates both. Sampling at the reference couples every offset with its FCW images at multiples of fREF. Equation (2) of that paper is solved exactly over those images rather than through the approximation of its equation (10). The LTI prediction is the time-invariant part alone, the first term of its equation (9). Two images whose spacing is a multiple of fRF/8 carry the same modulator error and are added coherently. This happens at every even FCW, and at FCW 16 for every second image, because the MASH clock is then exactly twice fREF.
 
@@ -129,7 +131,7 @@ The TDC is not modelled as white quantization noise. The ring drifts well under 
 
 The gain of e on the continuous phase error, measured on that run, is the detector gain of the multi-rate model, which gives the DCO term alone and the MASH term. The run holds the MASH only as the reference edges sample it, folded from above 125 MHz. That part is found by running the same loop, made linear with the measured gain, on the MASH alone, and its power is taken out of the run and replaced by the MASH term of the multi-rate model. A quantized run on the MASH alone agrees with its linear twin within 10% at FCW 14 and 16 (tests/test_noise_quantized.py). The TDC term is the part of the remainder above the DCO term, and it is given as zero where the linear DCO term exceeds the remainder. Jitter is integrated from 10 kHz to 125 MHz.
 
-### 5.2 Interface
+### 6.2 Interface
 
 `budget(params)` takes a dict with the keys in the following table and returns the figures in the next one.
 
@@ -164,7 +166,7 @@ The returned figures are listed in the following table. All are in ps rms from 1
 
 A missing key, a non-integer FCW, a MASH clock that is not fRF divided by an integer, a TDC step that does not fit the FCW or a shift outside 0 to 3 raises an error. `tracking_response(params, amplitude_steps, shift, frequencies_hz)` gives the bandwidth and peaking of the quantized, noisy loop under sinusoidal phase modulation of the reference. `quantized_loop.step_response(error, move_steps, move_cycle, fref_hz)` gives them from the DCO phase error of a run after a reference move, for example one from `step_twin.run_twin`. `model/noise_budget.py` run as a script prints the budget at FCW 14 to 18 for given KFINE and DCO noise.
 
-### 5.3 Published example
+### 6.3 Published example
 
 The model is checked on the example of section V of the same paper: F(z) = 2^-3 + 2^-8/(z - 1), 40 MHz reference, FCW 25, 1 GHz, 10 kHz/LSB, a DCO with a -162 dBc/Hz floor and -130 dBc/Hz at 1 MHz, and the MASH 1-1-1 at fRF/4. Its own time-domain run models the loop at the DCO rate with a linear phase detector and a MASH 1-1-1 on the tuning word, for 262144 reference cycles (seed 7). Spectra are compared as means over bands of a sixth of a decade from 10 kHz to 100 MHz. The results of `noise_budget.example_check()` (tests/test_noise_example.py, and model/plot_noise_example.py, which draws doc/plots/noise_example.png) are listed in the following table.
 
@@ -175,9 +177,9 @@ The model is checked on the example of section V of the same paper: F(z) = 2^-3 
 
 The model agrees within 2 dB and the LTI prediction does not. The gap lies below about 30 kHz, where the DCO floor folded from the reference images exceeds the loop-suppressed DCO noise.
 
-### 5.4 Slow corner
+### 6.4 Slow corner
 
-The slow-corner figures use KFINE of 6.98 MHz near 4 GHz from the DCO bench, scaled as f², with the gains that `loop_gains.design` sets for that KFINE. The DCO noise is the schematic estimate of model/dco_noise.py at the slow corner (coarse 9, fine 14, 4.00 GHz), a white part of -94.9 dBc/Hz at 1 MHz with a 1/f³ corner at 76 kHz (doc/notes/model-dco-noise-estimate.md), scaled as f². The budget with the LOCKCFG shift of section 5.5 is listed in the following table (`model/noise_budget.py --kfine-4ghz 6.98e6 --dco-dbc -94.9 --flicker-hz 76e3 --lock-shift 0 1 2 3 --tracking`). doc/plots/phase_noise.png shows the spectra at FCW 14 (`model/plot_phase_noise.py`).
+The slow-corner figures use KFINE of 6.98 MHz near 4 GHz from the DCO bench, scaled as f², with the gains that `loop_gains.design` sets for that KFINE. The DCO noise is the schematic estimate of model/dco_noise.py at the slow corner (coarse 9, fine 14, 4.00 GHz), a white part of -94.9 dBc/Hz at 1 MHz with a 1/f³ corner at 76 kHz (doc/notes/model-dco-noise-estimate.md), scaled as f². The budget with the LOCKCFG shift of section 6.5 is listed in the following table (`model/noise_budget.py --kfine-4ghz 6.98e6 --dco-dbc -94.9 --flicker-hz 76e3 --lock-shift 0 1 2 3 --tracking`). doc/plots/phase_noise.png shows the spectra at FCW 14 (`model/plot_phase_noise.py`).
 
 | FCW | rj_ps | run_ps | mash_edges_ps | tdc_dco_ps | dco_ps | tdc_ps | mash_ps |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -187,11 +189,11 @@ The slow-corner figures use KFINE of 6.98 MHz near 4 GHz from the DCO bench, sca
 | 17 | 1.28 | 2.03 | 1.81 | 0.92 | 0.72 | 0.58 | 0.89 |
 | 18 | 1.24 | 2.06 | 1.84 | 0.91 | 0.73 | 0.55 | 0.84 |
 
-The estimate is largest at FCW 16, where the coherent images of section 5.1 raise the MASH noise that the TDC samples, which lowers the detector gain. The MASH term exceeds its LTI prediction (0.46 to 0.75 ps), because the modulator noise folded from the reference images fills the band up to the loop bandwidth. With the half step removed (e = 2(PHR - PHV)), FCW 14, KFINE 7 MHz and the acquisition gains, the same model gives 7.66 ps against 2.29 ps with it (tests/test_noise_quantized.py).
+The estimate is largest at FCW 16, where the coherent images of section 6.1 raise the MASH noise that the TDC samples, which lowers the detector gain. The MASH term exceeds its LTI prediction (0.46 to 0.75 ps), because the modulator noise folded from the reference images fills the band up to the loop bandwidth. With the half step removed (e = 2(PHR - PHV)), FCW 14, KFINE 7 MHz and the acquisition gains, the same model gives 7.66 ps against 2.29 ps with it (tests/test_noise_quantized.py).
 
-### 5.5 Bang-bang gain and LOCKCFG shift
+### 6.5 Bang-bang gain and LOCKCFG shift
 
-In lock e is a sign, so its gain on the phase error rises as the jitter falls. On the quantized loop with the noise of section 5.4 the ratio to the linear gain is 3.85 to 5.39 over FCW 14 to 18 with the acquisition gains, and 4.45 to 6.93 with the shift below. A shift taken from that ratio alone (2) is too deep. Under phase modulation of 0.3 steps the error is set by the modulation, the ratio falls to about 2, and the bandwidth drops under 2 MHz. The bandwidth and peaking over FCW 14 to 18 (same command) are listed in the following table, with modulation frequencies of 0.3 to 60 MHz and 16384 cycles a point after 2048 to settle.
+In lock e is a sign, so its gain on the phase error rises as the jitter falls. On the quantized loop with the noise of section 6.4 the ratio to the linear gain is 3.85 to 5.39 over FCW 14 to 18 with the acquisition gains, and 4.45 to 6.93 with the shift below. A shift taken from that ratio alone (2) is too deep. Under phase modulation of 0.3 steps the error is set by the modulation, the ratio falls to about 2, and the bandwidth drops under 2 MHz. The bandwidth and peaking over FCW 14 to 18 (same command) are listed in the following table, with modulation frequencies of 0.3 to 60 MHz and 16384 cycles a point after 2048 to settle.
 
 | shift | bandwidth, 0.3 steps | peaking, 0.3 steps | bandwidth, 3 steps | peaking, 3 steps |
 | --- | --- | --- | --- | --- |
@@ -202,6 +204,6 @@ In lock e is a sign, so its gain on the phase error rises as the jitter falls. O
 
 The LOCKCFG weight shift (bits 13:10) is 1. It keeps the bandwidth within 2 to 12 MHz and the peaking under 2 dB for both amplitudes at every FCW, and it gives lower jitter than shift 0 (1.24 to 1.55 ps against 1.83 to 2.38 ps). It also met both limits with the DCO noise 5 and 9 dB higher with a 1 MHz corner (the same command with `--dco-dbc -90` or `-86`, `--flicker-hz 1e6` and shift 1), at 2.43 to 3.98 MHz with a peaking of at most 1.52 dB, and the estimate then rose to 1.77 to 2.03 ps and 2.60 to 2.97 ps.
 
-### 5.6 Limits of the estimate
+### 6.6 Limits of the estimate
 
 Reference and supply noise are not included. The quantized run samples the DCO at the reference edges, so its DCO noise above 125 MHz is folded into the band, and the MASH part that is taken out of it rests on the linearized loop. The filter is taken in floating point, and the FIFO delay is a fixed 3.3 cycles. The DCO noise was estimated at one code and corner and is scaled as f² to the other FCWs.
