@@ -35,40 +35,50 @@ The findings of the review are listed in the following table.
      - blocks jitter
      - The error is taken in half steps, e = 2(PHR - PHV) - 1, so the loop
        locks to a slot edge and the TDC acts as a bang-bang detector.
-     - The logic computes e this way and the loop bench checks every logged
-       tuning word against the filter with that e. The jitter estimate from
-       the quantized loop and the known-answer run without the half step
-       are not built yet (pending).
+     - The logic computes e this way and the loop bench checks every logged e
+       against 2(PHR - PHV) - 1. The noise budget's quantized loop
+       (model/noise_budget.py) gives the jitter estimate at slow, and its
+       test with the half step removed reports 7.66 ps against 2.29 ps with
+       it at FCW 14 (model).
    * - R2
      - Chopped comparator decisions that must agree stall the duty trim 2 to
        3% from 50% when the offset exceeds the residual error.
      - blocks duty
      - Two interleaved 6-bit searches, one straight and one swapped, and the
        mean code is programmed. Trim range of +/-12%.
-     - kfc_dcd is built as a first cut. The trim logic, the logic bench case
-       with +/-30 mV offsets and the duty bench are not built yet (pending).
+     - The trim logic (rtl/kfc_duty_trim.sv) runs the two interleaved searches. The
+       logic bench case with comparator offsets of +30 and -30 mV ends within
+       49.88 to 50.12% (model). The duty bench on transistors is not built
+       yet (pending).
    * - R3
      - A stopped reference freezes lock, loss of lock and the bus, so the
        alarm never reaches a status read.
      - blocks the stopped-reference case
      - The watchdog clears lock and sets the flags directly, and register
        reads are combinational.
-     - Not built yet: the watchdog, the register block and the bring-up case
-       (pending).
+     - The watchdog (rtl/kfc_watchdog.sv) clears lock and sets the flags without a
+       reference edge, and reads are combinational. The logic bench stops REF
+       for 1 us: lock falls 130 ns after the stop, ERROR reads reference lost
+       after the return and the loop relocks in 1236 ns. The bring-up code's
+       stopped-reference case returns the reference-lost code (model).
    * - R4
      - A toggle-synchronised TW load tears a word that REF rewrites every
        4 ns, moving the fine bank by up to 16 codes.
      - breaks lock in silicon
      - A four-entry FIFO with Gray pointers carries TW into the divided
        domain.
-     - The FIFO is in the logic. Its read-age assertion runs in the logic's
-       Verilator testbench (tb/kfc_core_tb.sv) over FCW 14 to 18.
+     - The FIFO is in the logic. Its read-age assertion runs in the logic bench on
+       every read of every closed-loop case, at FCW 14 to 18 on the fits of
+       the three corners with random phases between REF and div_clk (ages 3.2
+       to 6.9 ns in lock).
    * - R5
      - An FCW outside 14 to 18 locks, and 20 to 28 run the divided domain
        above its 600 MHz timing.
      - blocks the out-of-range case
      - The sequencer rejects such an FCW at once.
-     - Not built yet: sequencer and bring-up cases (pending).
+     - The sequencer rejects an FCW outside 14 to 18 at once. Logic bench cases and
+       bring-up cases with FCW 13 and 19 at the fits of every corner end in
+       band below and band above and the C codes -2 and -1.
    * - R6
      - The band search judges at fine code 16 and can keep a band a whole
        coarse step away, so the fine code pegs.
@@ -76,7 +86,9 @@ The findings of the review are listed in the following table.
      - The chosen band and its neighbour are counted and the nearer kept.
        Band above is judged at code 0, fine 4 and band below at code 127,
        fine 28.
-     - Not built yet: band search and its logic bench cases (pending).
+     - Logic bench cases with a model DCO whose coarse step is 18 codes (0.75 of the
+       usable span, tuning word 24.6 after lock) and with f(0, 16) < 4.5 GHz
+       < f(0, 4) at FCW 18 (locks on code 0).
    * - R7
      - 650 devices for 48 cycles at 1 ps take 31 minutes a corner.
      - cuts the CI margin
@@ -96,10 +108,11 @@ The findings of the review are listed in the following table.
      - cuts the peaking margin
      - 32-cycle counts at fine codes 4 and 28, 3-bit mantissas, gains set
        on the discrete-time model with the measured delay.
-     - The loop bench sets its gains from the measured KFINE on the
-       discrete-time model (model/loop_gains.py). Calibration in the logic
-       and the bandwidth rows with forced counts are not built yet
-       (pending).
+     - Calibration counts 32 cycles at fine codes 4 and 28 and sets the gains from a
+       table generated on the discrete-time model (model/gain_table.py). The
+       model bench measures bandwidth and peaking at FCW 14 to 18 at every
+       corner. The runs with the KFINE counts forced 2 steps high and low are
+       not built yet (pending).
    * - R10
      - A 45 degree start decodes inside one step, so settling reads zero even
        for a loop whose tuning word never reaches the fine bank.
@@ -123,21 +136,30 @@ The findings of the review are listed in the following table.
      - blocks the temperature range
      - Band hopping with the integrator preload, and temperature and supply
        ramps in the logic bench that must hold lock.
-     - Not built yet (pending).
+     - Band hopping with learned steps (rtl/kfc_sequencer.sv). The logic bench ramps
+       -40 to 110 degC and back at -0.09 %/degC with band steps alternating
+       between 10 and 13 codes: 13 hops, no loss of lock. The first crossing
+       of a transition whose step differs from the calibrated one moves the
+       phase by 9.0 steps (pending, hop-first-crossing).
    * - C2
      - Locked bandwidth and peaking follow the bang-bang gain, about four
        times the linear one, so a linear model underestimates both.
      - bandwidth and peaking rows
      - Measure bandwidth and peaking with small phase modulation on the
        quantized loop, and lower the gains once locked.
-     - Not built yet: the model bench (pending).
+     - The weight of e = +/-1 after lock is halved (LOCKCFG). The noise budget's
+       quantized loop measures the sign detector's gain at 3.9 to 5.4 times
+       the linear one with noise alone and about 2 under 0.3-step modulation,
+       and the model bench measures bandwidth and peaking with modulation of
+       0.3 and 3 steps on the logic and fitted models. Those runs carry no
+       DCO noise (pending, bandwidth-with-noise).
    * - C3
      - Two divided-clock counters with no defined alignment disagree by one
        depending on whether div_clk starts high or low.
      - lock fails
      - One rising-edge counter and a copy of it taken on the falling edge.
-     - The logic uses one counter and its copy. The Verilator testbench
-       decodes every slot with div_clk starting high and starting low.
+     - The logic uses one counter and its copy. The logic bench decodes every slot
+       and locks with div_clk starting high and starting low.
    * - C4
      - A one-step settling window lets a run that moved only 11 degrees pass.
      - lock rows cannot fail
@@ -204,13 +226,16 @@ The findings of the review are listed in the following table.
      - breaks lock
      - Each transition's step is learned after its first crossing, and hops
        run on the acquisition gains.
-     - Not built yet: band hopping and its logic bench case (pending).
+     - The logic bench's temperature ramp (C1): 13 hops without loss of lock, the
+       largest excursion 9.0 steps on a first crossing.
    * - P2
      - Cutting the gains after lock drops the bandwidth under 2 MHz for any
        disturbance of a step or more.
      - breaks bandwidth and peaking
      - Only the weight of e = +/-1 is reduced.
-     - Not built yet: the model bench (pending).
+     - Shift 1 keeps 3.08 to 3.63 MHz at 0.3 steps and at most 1.49 dB at FCW 14 to
+       18 in the noise budget's quantized loop, where shift 2 falls to 1.60
+       MHz. The model bench prints bandwidth and peaking at every corner.
    * - P3
      - The two runs could not produce a model agreement that can fail.
      - breaks model_agreement

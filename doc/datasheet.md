@@ -13,19 +13,31 @@ from the schematic or from the model. No figure comes from a layout.
 
 A four-stage pseudo-differential ring (kfc_dco) gives eight phases, one TDC
 step apart. At each reference edge, kfc_tdc samples the phases and the state
-of the divide-by-8 (kfc_div8), and the logic (kfc_core) decodes the DCO phase
+of the divide-by-8 (kfc_div8), and the logic decodes the DCO phase
 PHV = 64·W + 8·S + P in TDC steps. The reference accumulator adds 8·FCW a
 cycle, and the phase error is taken in half steps, e = 2·(PHR − PHV) − 1, so
 the loop locks to a slot edge, where e alternates between −1 and +1. A P+I
-filter sets the tuning word TW in fine-bank codes with 12 fractional bits. TW
-crosses into the divided domain through a four-entry Gray-pointer FIFO, and a
-MASH 1-1-1 clocked by div_clk (fRF/8) dithers the 32-cell fine bank with its
-fraction. More fine cells lower the frequency, so a positive e lowers TW.
+filter sets the tuning word TW in fine-bank codes with 12 fractional bits,
+held between 3.0 and 28.0 codes. TW crosses into the divided domain through a
+four-entry Gray-pointer FIFO, and a MASH 1-1-1 clocked by div_clk (fRF/8)
+dithers the 32-cell fine bank with its fraction. More fine cells lower the
+frequency, so a positive e lowers TW.
 
-The loop starts from preset codes. At the first reference edge after reset
-the accumulator is aligned to the decoded phase plus a preset offset of two
-steps, so a start between one and two steps behind the lock point decodes as
-e = 3.
+After reset the sequencer of kfc_top starts the DCO at coarse code 64, rejects
+an FCW outside 14 to 18, finds the band by a binary search of frequency counts
+at fine code 16 and keeps the nearer of the chosen band and its neighbour. It
+then measures KFINE from 32-cycle counts at fine codes 4 and 28 and the band
+step from the neighbouring band, sets the gains from a table made on the
+discrete-time loop model, and closes the loop with the integrator preset from
+the last count. Lock is asserted after 32 cycles with |e| ≤ 1. In lock the
+weight of e = ±1 is halved, while |e| ≥ 3 keeps the acquisition gains. When
+the fine code stays beyond 6 or 26 for 16 cycles, the coarse code steps toward
+the middle and the integrator is preloaded by that transition's band step,
+both through the FIFO in one word. Each transition's step is learned after its
+first crossing. A reference watchdog on div_clk clears lock and flags the
+reference lost after 64 divided cycles without a reference toggle. The duty
+trim runs two interleaved 6-bit searches for each output, one with the
+comparator straight and one swapped, and programs their mean.
 
 ## 3. Interfaces
 
@@ -45,38 +57,54 @@ The analog top level kfc_analog has the ports listed in the following table.
 | clk_i, clk_q | out | forwarded clocks |
 | cmp_i, cmp_q | out | detector decisions |
 
-The logic kfc_core has the ports listed in the following table.
+The logic top kfc_top has the ports listed in the following table.
 
 | port | width | function |
 |------|-------|----------|
 | ref_clk, div_clk, rst_n | 1 | clocks and asynchronous reset |
 | tdc_q | 14 | sampler outputs, registered on the falling edge of ref_clk |
-| fcw | 6 | frequency control word |
-| preset_coarse, preset_tune | 7, 18 | start codes; TW has 12 fractional bits |
-| alpha_mant, alpha_shift, rho_mant, rho_shift | 3, 4, 3, 4 | filter gains, mantissa·2^−shift fine codes per half step |
-| phase_offset | 4 | alignment offset in TDC steps |
+| cmp_i, cmp_q | 1 | duty detector decisions |
+| bus_write, bus_addr, bus_wdata | 1, 4, 16 | register writes on ref_clk |
+| bus_rdata | 16 | register read, combinational from bus_addr |
 | coarse, fine | 7, 32 | bank controls |
-| phase_error, tune_word, phv, phr, cycle | 8, 18, 16, 16, 16 | observation |
+| trim_i, trim_q | 6, 6 | duty trim codes |
+| cmp_clk, chop | 1 | detector comparator clock and input swap |
+| lock, loss_of_lock, ref_lost | 1 | status |
+
+The registers are listed in the following table.
+
+| address | name | contents | reset |
+|---------|------|----------|-------|
+| 0 | CTRL | 0 enable, 1 start (reads 0), 2 manual, 3 trim enable, 4 hold gains, 5 hop enable | 0x29 |
+| 1 | FCW | 5:0 frequency control word | 16 |
+| 2 | STATUS | 0 lock, 1 loss of lock, 2 reference lost, 3 trim done, 7:4 sequencer state | |
+| 3 | ERROR | sticky, cleared by writing 1: 0 band above, 1 band below, 2 trim failed, 3 reference lost | 0 |
+| 4 | COARSE | 6:0 band in use, written in manual mode | |
+| 5 | TUNE | tuning word bits 17:2, written as the manual preset | |
+| 6 | GAIN | 2:0 α mantissa, 6:3 α shift, 9:7 ρ mantissa, 13:10 ρ shift | 0x29AF |
+| 7 | KFINE | count difference between fine codes 4 and 28 over 32 cycles, TDC steps | |
+| 8 | TRIM | 5:0 I code, 11:6 Q code | 32, 32 |
+| 9 | LOCKCFG | 3:0 lock window, 9:4 lock count, 13:10 right shift of the gains for e = ±1 | 1, 32, 1 |
+| 10 | PHSTEP | 7:0 signed one-time reference phase step, TDC steps | |
+
+The sequencer states read in STATUS are listed in the following table.
+
+| code | state | code | state |
+|------|-------|------|-------|
+| 0 | off | 7 | loop closed, acquiring |
+| 1 | start, 16 cycles at coarse 64 | 8 | locked |
+| 2 | FCW check and binary search | 9 | band hop |
+| 3 | nearer-band count | 10 | manual codes |
+| 4 | reach check at the range ends | 11 | failed |
+| 5 | KFINE counts | 12 | reference lost |
+| 6 | preset, band step and gains | | |
+
+The C bring-up code (sw/kfc_bringup.c) drives these registers. It returns 0
+on lock, −1 for band above, −2 for band below and −4 for reference lost.
 
 ## 4. Performance
 
-The closed loop on transistors was run by the loop bench in CI at tt, slow and
-fast (schematic, 497 devices, FCW 16, 48 reference cycles from about 63°
-behind the lock point). It settled within one TDC step in 8 cycles at tt,
-8 at slow and 7 at fast, and within a quarter step in 24, 21 and
-24 cycles. The decoded phase matched the waveform in every cycle,
-every tuning word followed the filter, and no correction went against the
-phase error. The figures of each corner are in the README, section 2.
-
-The DCO covers 3.5 to 4.5 GHz at all three corners with wire loads single and
-doubled, with adjacent bands overlapping by at least 31.9% and a coarse step
-of at most 16.3 fine codes. At fixed codes its frequency holds within 19.1 ppm
-between 20 and 60 ns after a start (slow corner, supply ramp). The fine step
-KFINE near 4 GHz is 3.95 MHz at tt, 6.98 MHz at slow and 2.12 MHz at fast, the
-same within 0.3% when the bank is dithered at 500 MHz. These figures come from
-the DCO bench on the schematic in the same CI run. The tuning word is held
-between 3.0 and 28.0 fine codes, where the MASH's swing of −3 to +4 fits the
-32-cell bank.
+@PERFORMANCE@
 
 ## 5. Block figures
 
@@ -99,6 +127,6 @@ not sign-off benches and are not rerun by CI.
 
 Every row of the specification is judged by `signoff run` on
 signoff/kelforwardclock.toml. The rows that are not met or not built yet are
-listed with their reasons in signoff/pending, which CI prints. Random jitter,
-the duty cycle after trim, the I/Q spacing over mismatch, power, the model's
-rows, the logic bench and the flow are not built yet.
+listed with their reasons in signoff/pending, which CI prints. The duty cycle
+after trim and the I/Q spacing over mismatch on transistors, the TDC decode
+bench, power and the flow are not built yet.

@@ -27,3 +27,5 @@ The transistor run meets its 25 CPU minutes, but the whole bench does not meet t
 The response error falls in the window after the move, where e = -3 for three cycles raises the tuning word by 0.45 codes. Over the two windows that the check compares (cycles 5 to 7 and 8 to 10), the bank's own mean code, read from the saved bank inputs, was 22.25 and 22.19, because the MASH dither over three reference cycles is as large as the step. A fit of the 22 cycle frequencies to that code gave -4.03 MHz a code with 39 kHz rms left over, so the ring follows the bank the right way. The check compares the ring with the tuning word, not with the bank code, and the miss stays listed.
 
 The cycle frequencies of that run were first taken over one nominal reference period, which put the reference move into cycle 4 as a 31 MHz jump. They are now taken over the measured edge interval. loop.response_errors and the other figures were measured again from the same run's log and waveforms with that change, and none of them moved.
+
+The response check now judges the ring against the bank's applied code (doc/notes/loop-response-applied-code.md). Measured again from the same run, loop.response_errors and loop.sign_errors are 0.
