@@ -35,6 +35,7 @@ FREF = 250e6
 FCW = 16
 TREF = 1 / FREF
 STEP = 1.999e-12         # maximum time step, fits and loop alike
+SWEEP_STEP = 0.999e-12   # the threshold sweep stops at 2 ps at the fast corner
 SETTLE_STEP = 0.999e-12  # maximum time step of the behavioural deck
 STOP_PAD = 0.7e-12       # keeps the stop time off the step grid
 FULL = os.environ.get("KFC_LOOP_FULL", "0") == "1"      # whole 48-cycle transistor run in place of the two runs
@@ -48,9 +49,10 @@ LOCK_RANGE = (-0.5, 0.5)  # accepted start of the transistor run in steps
 MOVE_CYCLE = 5           # transistor run: cycles in lock before the reference moves
 MOVE_AFTER = 17          # cycles after the move
 SETTLED_FROM = 20e-9     # the ring's own settling after a start
-# reference edge to the samplers' decision: 8.1 ps measured in lock at tt, the
-# other corners moved by the TDC bench's own change against tt
-TDC_DELAY = {"tt": 8e-12, "ss": 14.5e-12, "ff": 3.5e-12}
+# reference edge to the samplers' decision: 8.1 ps from the threshold sweep at
+# tt with the latched samplers, the other corners moved by the change of
+# benches/tdc_dev.sp's threshold against tt (slow +1.8 ps, fast -1.0 ps)
+TDC_DELAY = {"tt": 8.1e-12, "ss": 9.9e-12, "ff": 7.1e-12}
 START_RANGE = (1.2, 1.75)  # accepted start in steps: at least 54 degrees, and e(0) = 3
 SYNC_EDGES = 2           # reference edges the logic spends leaving reset
 REPORT_LAG = 2           # a sample's line is printed two reference edges later
@@ -164,7 +166,7 @@ def reference_source(ref_first, edges):
             f"{TREF / 2 - 20e-12:.6e} {TREF:.6e})")
 
 
-def deck(header, netlist, vdd, wire, stop, ref_first=None, release=None, saves=(), edges=None):
+def deck(header, netlist, vdd, wire, stop, ref_first=None, release=None, saves=(), edges=None, step=STEP):
     """benches/loop.sp filled in for one run; ref idles low when ref_first and edges are None."""
     reset = "0" if release is None else f"PWL(0 0 {release:.6e} 0 {release + 15e-12:.6e} {{vdd}})"
     return fill(DECK, {
@@ -178,7 +180,7 @@ def deck(header, netlist, vdd, wire, stop, ref_first=None, release=None, saves=(
         "VDD":        f"{vdd:.4f}",
         "COSIM":      str(COSIM),
         "STOP":       f"{stop + STOP_PAD:.7e}",
-        "STEP":       f"{STEP:.4e}",
+        "STEP":       f"{step:.4e}",
         "SAVES":      " ".join(f"v({name})" for name in saves),
     })
 
@@ -375,7 +377,8 @@ def sweep(context, fitted, lock_slot, guess, driver):
     vdd = context["vdd"]
     stop = sources[-1] + 2 * SWEEP_HIGH
     text = deck(context["header"], context["netlist"], vdd, context["wire"], stop,
-                edges=pulse_train(sources, SWEEP_HIGH, vdd), saves=["ref"] + PHASES + SAMPLERS)
+                edges=pulse_train(sources, SWEEP_HIGH, vdd), saves=["ref"] + PHASES + SAMPLERS,
+                step=SWEEP_STEP)
     _, cpu = run_timed(text, folder, "sweep")
     data = spice.read_raw(folder / "run.raw")
     return sweep_threshold(data, lock_slot, vdd) | dict(cpu_s=cpu)

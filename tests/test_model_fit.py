@@ -101,15 +101,7 @@ def test_fit_rejects_bad_points():
 # File format
 # ------------------------------------------------------------------------------
 
-def test_sketched_fast_example_meets_its_preset():
-    values = fit.read_fit(CASES / "fit_fast.txt")
-    assert 1e12 / fit.period_ps(values, 88, 15.80) == pytest.approx(4e9, rel=1e-6)
-    assert fit.kfine_hz(values, 88) == pytest.approx(2.11e6, rel=1e-6)
-    assert 1e12 / fit.period_ps(values, 0, 4) > 4.5e9
-    assert 1e12 / fit.period_ps(values, 127, 28) < 3.5e9
-
-
-@pytest.mark.parametrize("corner, kfine", [("tt", 4.05e6), ("slow", 6.96e6)])
+@pytest.mark.parametrize("corner, kfine", [("tt", 4.05e6), ("slow", 6.96e6), ("fast", 2.12e6)])
 def test_measured_examples_hold_a_band_at_4_ghz(corner, kfine):
     values = fit.read_fit(CASES / f"fit_{corner}.txt")
     assert len(fit.bands(values)) == 10
