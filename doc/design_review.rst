@@ -94,14 +94,16 @@ The findings of the review are listed in the following table.
      - cuts the CI margin
      - The loop deck stays under 500 devices and the bench fits only what
        the presets need.
-     - The loop bench prints loop.devices and its CPU time at every corner
+     - The loop bench prints loop.devices (637 with the TDC's output latches and
+       input inverters) and its CPU time. The 48-cycle transistor run is kept
+       as make lock-full, outside CI, and the lock rows use the two runs
        (section 3).
    * - R8
      - The benches' CPU budgets were too low for the TDC sweep and the trim.
      - cuts the CI margin
      - Budgets restated, seeds run in parallel, times recorded.
-     - Each built bench prints its CPU time. The tdc, iq, duty and power
-       benches are not built yet (pending).
+     - Each built bench prints its CPU time, and the README tables them. The tdc,
+       iq, duty and power benches are not built yet (pending).
    * - R9
      - A 16-cycle KFINE count with a 2-bit mantissa leaves the bandwidth
        between 3.5 and 7.1 MHz.
@@ -121,8 +123,12 @@ The findings of the review are listed in the following table.
        from the waveform phase at the samplers' instant, and the decoded
        error must take both signs. Every logged tuning word must follow the
        filter exactly and the DCO frequency must follow large errors.
-     - The loop bench (section 3). The run with the fine bank disconnected
-       is recorded in section 3.
+     - The settling run starts 56 degrees behind the lock point and takes its
+       settling figure from the waveform phase, with e required to take both
+       signs. The transistor run checks every logged tuning word against the
+       filter and the ring's frequency against the applied bank code. The
+       fine-bank fault was run on the earlier whole-transistor route (section
+       3).
    * - R11
      - Unequal loads on ph0 and ph2 lag I against Q by 1.5 to 5 ps.
      - blocks I/Q spacing
@@ -165,8 +171,8 @@ The findings of the review are listed in the following table.
      - lock rows cannot fail
      - The decoded error must take both signs before the run counts as
        settled, and a project row holds the phase within a quarter step.
-     - The loop bench prints loop.settle_quarter_cycles (row
-       lock_quarter_step) beside loop.settle_cycles (section 3).
+     - The loop bench prints loop.settle_quarter_cycles (row lock_quarter_step) from
+       the settling run beside loop.settle_cycles (section 3).
    * - L1
      - At fixed codes the ring drifted 750 ppm over 200 ns after a start,
        because the bank's switch nodes returned through a 17.7 kohm divider
@@ -191,9 +197,13 @@ The findings of the review are listed in the following table.
        previous word set. A perfect DCO gave 2 errors.
      - breaks correction_sign
      - The frequency windows are moved on by the loop delay (3 cycles).
-     - Known-answer tests with a DCO that follows the words 2.85 cycles late
-       (no error), a reversed and an unresponsive DCO (errors in both), and
-       the same right DCO judged without the delay (errors).
+     - Known-answer tests with a DCO that follows the words 2.85 cycles late (no
+       error), a reversed and an unresponsive DCO (errors in both), and the
+       same right DCO judged without the delay (errors). Since the MASH
+       dither over three cycles can be as large as a small word step, the
+       ring is now judged against the bank's applied mean code, with tests
+       where the word rises while the applied code falls (doc/notes/loop-
+       response-applied-code.md).
    * - L4
      - correction_sign could not catch a wrong sign of e, because e was never
        set against the waveform.
@@ -242,25 +252,32 @@ The findings of the review are listed in the following table.
      - The transistor run holds the acquisition gains and moves the
        reference after five cycles; the settling run's DCO sits at the ring's
        measured frequency.
-     - Not built yet: the two-run loop bench (pending).
+     - The transistor run holds the preset acquisition gains, moves REF by one step
+       after five cycles and runs 17 more. The step twin (model/step_twin.py)
+       runs the logic's datapath on the fitted real-number models with the
+       same gains, start and move. At tt the largest gap was 16.8% of the
+       step (hand run). A test shows that a twin with half and with twice the
+       gain differs from the nominal one by 44.8% and 70.4%.
    * - P4
      - The 15 and 200 CPU-minute caps could not be met.
      - cuts the CI margin
      - Caps restated from the measured rate: 25 CPU minutes for the
        transistor run, 35 for the loop bench, 320 for all of CI.
-     - Each bench prints its CPU seconds and the README tables them with
-       CI's wall time. The 48-cycle transistor run is still over 25 minutes
-       (pending).
+     - Each bench prints its CPU seconds and the README tables them with CI's wall
+       time. At tt the transistor run took 1456 CPU seconds, within 25
+       minutes, but the loop bench took 3263, over 35 (pending).
 
 3. Loop runs
 ============
 
-The loop bench (benches/loop.py) fits the preset codes on the whole loop deck
-at the corner, places the reference so that the aligned sample lies about
-1.4 steps behind the lock point, and runs the transistor deck for 48 reference
-cycles with the logic in d_cosim. Its figures at each corner come from the
-schematic and are listed in the README. The runs below were made outside CI,
-except where the CI run is named.
+The loop bench (benches/loop.py) makes the two runs that the specification
+allows. It fits the preset codes on the whole loop deck at the corner, sweeps
+REF across the lock point's slot edge in 0.5 ps steps on transistors, and then
+runs the settling run (behavioural DCO and divider fitted at the corner, the
+TDC as its fitted model, the logic in d_cosim, 48 cycles from 56 degrees
+behind) and the transistor run (every block on transistors, started in lock,
+REF moved by one step after five cycles, 17 cycles more). The runs below were
+made outside CI, except where the CI run is named.
 
 .. list-table::
    :header-rows: 1
@@ -268,9 +285,29 @@ except where the CI run is named.
 
    * - run
      - result
+   * - Two runs at tt, hand run of the loop bench with the latched TDC
+       (637 devices)
+     - Settling run (model): settled in 5 cycles, 22 within a quarter step,
+       e took both signs. Transistor run (schematic): no count error, no
+       filter, formula or phase-sign error, one response error in the window
+       after the move, where the tuning word rose 0.45 codes but the applied
+       bank code fell 0.06. Re-measured against the applied code, the
+       response part gave no error. Step twin 16.8%, REF-state split
+       23.6 ppm, ring 21.9 ppm above the fit. 3263 CPU seconds, of which
+       1456 for the transistor run.
+   * - Loop deck at slow, fit probes at coarse 0, 20, 40 and 60
+     - No operating point since the samplers' input inverters (gmin and
+       source stepping fail, every node NaN), so the bench gives no figure
+       at slow. The attempts are listed in
+       doc/notes/loop-slow-operating-point.md.
+   * - Threshold sweep at fast, 2 ps maximum step
+     - Stopped 4.04 ns into the run with too small a step. The same deck ran
+       to its end at 1 ps, which the sweep now uses.
    * - Fine bank disconnected (tests/faults/fine_bank_open.patch applied to
        a copy), tt, presets of the intact fit (coarse 34, tune 21.69),
-       loop bench run by hand with the bank bias of section 2 (L1)
+       whole 48-cycle transistor loop run by hand with the bank bias of
+       section 2 (L1), before the two runs, the latched TDC and the response
+       check on the applied code
      - Start 61.3 degrees behind, e = 3 at first. With no fine cell on, the
        ring ran at 4.0889 GHz, 22200 ppm above the fit, whatever the tuning
        word. TW reached its 28.0 clamp by cycle 6, e reached -128 by cycle
@@ -283,8 +320,9 @@ except where the CI run is named.
      - Start 57.2 degrees behind, e = 3 at first. The ring ran 84 MHz fast
        with no fine cell on, e reached -128 by cycle 24 and the phase error
        ended at -125 steps. loop.settle_cycles 49 (not settled).
-   * - CPU time of the whole transistor run (R7, P4), CI run of all three
-       corners at once on 8 cores with the DCO bench
+   * - CPU time of the whole 48-cycle transistor run (R7, P4), CI run of
+       all three corners at once on 8 cores with the DCO bench, before the
+       two runs
      - 497 devices. The 48-cycle run took 2192 s of CPU at tt, 2124 s at
        slow and 2293 s at fast, and the bench with its fits 3300 s,
        3201 s and 3525 s (CI run at cd5a0f1, 67 minutes of wall time). An

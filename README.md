@@ -7,7 +7,8 @@ quadrature forwarded clock of a die-to-die link. The supply is 0.7 V ±5% and
 the range −40 to 110 °C. Phase is counted in eighths of a DCO period, and the
 fine bank of the ring DCO is dithered by a MASH 1-1-1 clocked at fRF/8. The
 design is pre-layout: the analog blocks are hand-written SPICE on the kit's
-predictive models, and the loop logic is synthesisable SystemVerilog
+predictive models, and the logic, from the loop filter to the start-up
+sequencer and the register block, is synthesisable SystemVerilog
 co-simulated with the transistors through ngspice's d_cosim and Verilator.
 
 ## 1. Block diagram
@@ -20,9 +21,11 @@ co-simulated with the transistors through ngspice's d_cosim and Verilator.
              +---|--|------------------|----|----------------------|-----------------------|-----+
                  |  | q[13:0]          |    | c[6:0], f[31:0]      | div_clk (fRF/8)       |
                  |  v                  |    |                      v                       v
-             +--------------------------------- kfc_core (SystemVerilog) -----------------------+
-             | reference domain, 250 MHz: phase decoder, reference accumulator, P+I filter     |
-             | divided domain, fRF/8: FIFO read, MASH 1-1-1, fine-bank encoder, cycle counter   |
+             +--------------------------------- kfc_top (SystemVerilog) ------------------------+
+             | reference domain, 250 MHz: phase decoder, reference accumulator, P+I filter,    |
+             | sequencer, band search, gain calibration, band hopping, duty trim, registers    |
+             | divided domain, fRF/8: FIFO read, MASH 1-1-1, fine-bank encoder, cycle counter, |
+             | reference watchdog                                                              |
              +----------------------------------------------------------------------------------+
 ```
 
@@ -32,22 +35,22 @@ The blocks are listed in the following table.
 |-----------|----------------------|---------------------------------------------------------------------|
 | kfc_dco   | analog/kfc_dco.sp    | four-stage pseudo-differential ring, 7-bit coarse and 32-cell fine bank, eight phase buffers |
 | kfc_div8  | analog/kfc_div8.sp   | three TSPC toggle stages from ph0, state retimed on ph4             |
-| kfc_tdc   | analog/kfc_tdc.sp    | 14 StrongARM samplers on REF: eight phases and the divider state    |
+| kfc_tdc   | analog/kfc_tdc.sp    | 14 sense-amplifier flip-flops on REF behind input inverters: eight phases and the divider state |
 | kfc_iqbuf | analog/kfc_iqbuf.sp  | two inverter chains with 6-bit duty trim, pad-driver input copies   |
 | kfc_dcd   | analog/kfc_dcd.sp    | RC duty detector into a chopped StrongARM comparator                |
-| kfc_core  | rtl/                 | loop logic                                                          |
+| kfc_top   | rtl/                 | loop logic, sequencer, watchdog, duty trim and register block (kfc_core is its loop datapath) |
+| models    | model/               | real-number SystemVerilog models of kfc_dco, kfc_div8 and kfc_tdc, the noise budget |
+| bring-up  | sw/                  | C bring-up code on the registers                                    |
 
 ## 2. Results
 
-The figures in the following tables come from a run of `.ci/run` on a clean
-clone of this project at commit cd5a0f1 (configuration kelforwardclock, kind
-models, `signoff run signoff/kelforwardclock.toml`), on the schematic. An
-earlier run at commit f18fbe5 gave the same figures apart from CPU time. None comes from a
-layout, and no jitter figure is given yet. The corners are tt (0.700 V,
-25 °C), slow (ss, 0.665 V, 110 °C, passives +15%) and fast (ff, 0.735 V,
-−40 °C, passives −15%).
+The corners are tt (0.700 V, 25 °C), slow (ss, 0.665 V, 110 °C, passives
++15%) and fast (ff, 0.735 V, −40 °C, passives −15%). No figure comes from a
+layout. Each table names the run that made it.
 
-The DCO bench (benches/dco.py, bench dco) gave the following figures.
+The DCO bench (benches/dco.py, bench dco) gave the following figures in a
+run of `.ci/run` on a clean clone at commit cd5a0f1 (schematic). kfc_dco and
+its bench have not changed since.
 
 | figure | limit | tt | slow | fast | tt, wire 2 | slow, wire 2 | fast, wire 2 |
 |--------|-------|----|------|------|------------|--------------|--------------|
@@ -67,69 +70,64 @@ bench. A 150 ns run of the same deck by hand showed the ring settling with a
 time constant of about 5 ns after the ramp, so the 20 to 30 ns window still
 holds the tail of the start.
 
-The loop bench (benches/loop.py, bench loop) runs the whole transistor deck
-(497 devices) with the logic in d_cosim for 48 reference cycles at FCW 16. It
-gave the following figures in the same run.
+@LOOP@
+
+The model bench (benches/model.py, bench model) measures the blocks at the
+corner, writes the fit of the real-number models and runs the logic on them in
+Verilator. Its figures come from the model fitted to schematic runs, in hand
+runs of `signoff sim` of the bench at each corner (tt and slow before fe3a392
+with the same netlists, fast at 1f05e77).
 
 | figure | limit | tt | slow | fast |
 |--------|-------|----|------|------|
-| start behind the lock point | planned 63° | 62.5° | 62.8° | 59.7° |
-| cycles to settle within one step, e both signs (lock_tt, lock) | ≤ 40 | 8 | 8 | 7 |
-| cycles to settle within a quarter step (lock_quarter_step) | ≤ 40 | 24 | 21 | 24 |
-| decoded phase off the waveform by more than a step (count) | 0 | 0 | 0 | 0 |
-| sign errors (correction_sign) | 0 | 0 | 0 | 0 |
-| of which tuning words off the filter | | 0 | 0 | 0 |
-| of which frequency moving with the tuning word, 3 cycles later | | 0 | 0 | 0 |
-| of which e not 2(PHR − PHV) − 1 | | 0 | 0 | 0 |
-| of which e against the waveform's phase error | | 0 | 0 | 0 |
-| preset: coarse code, tune, KFINE | | 34, 21.69, 4.05 MHz | 9, 13.61, 6.96 MHz | 88, 15.80, 2.11 MHz |
-| ring at the preset codes in the loop run, off the fit | | +19 ppm | +66 ppm | −16 ppm |
-| CPU time of the 48-cycle run | | 2192 s | 2124 s | 2293 s |
+| lock flag after reset release, worst of FCW 14 to 18, µs (lock_time) | ≤ 2 | 1.40 | 1.86 | 1.31 |
+| bandwidth, lowest and highest of FCW 14 to 18, MHz | 2 to 12 | 3.13 to 3.88 | 3.09 to 3.70 | 3.14 to 3.59 |
+| jitter-transfer peaking, dB | < 2 | 1.69 | 1.68 | 1.55 |
+| bring-up cases failed of run | 0 | 0 of 6 | 0 of 6 | 0 of 6 |
+| KFINE, MHz | | 4.01 | 7.01 | 2.13 |
+| CPU time, s | | 451 | 513 | 445 |
 
-The loop settles at every corner, and every decoded phase, error and tuning
-word is right. The cause of the first loop's miss at tt and slow was the bank
-bias of the DCO, which drifted 750 ppm over 200 ns after a start
-(doc/notes/kfc_dco-bias-drift.md and doc/notes/loop-preset-offset.md). The
-fine bank tunes at its static step also when it is dithered.
+The random jitter at the slow corner, 10 kHz to 125 MHz, is estimated at
+1.41 ps rms at FCW 14 (limit 5 ps, stretch 4 ps). The estimate combines the
+DCO's phase noise from transistor .noise at 32 bias points and its impulse
+sensitivity from 47 charge kicks (−94.5 dBc/Hz at 1 MHz from 4 GHz, 1/f³
+corner 76 kHz), the TDC term from a time-domain run of the quantized loop and
+the MASH term of the multi-rate model with its aliasing. It is an estimate, and
+it leaves out resistor and supply noise (doc/notes/model-dco-noise-estimate.md).
+The budget's check on the published example agrees with its own time-domain
+simulation within 0.72 dB and differs from the LTI prediction by 5.8 to 6.5 dB
+below 30 kHz (doc/plots/noise_example.png, model).
 
-The whole transistor run takes 35 to 42 CPU minutes a corner, over the 30
-minutes a corner that the specification allows for it, so the lock rows are
-planned to move to its two-run route. Run by hand at tt with the fine bank
-disconnected (tests/faults/fine_bank_open.patch applied to a copy, presets of
-the intact fit), the loop did not settle and the phase error ended at −132
-steps, as it must (doc/design_review.rst, section 3). The plot doc/plots/lock_tt.png, made by `make lock`, shows the tt
-run of the same CI run.
+The logic bench (benches/logic.py, bench logic) closes the loops of kfc_top
+around the fitted models of the three corners. Its last hand run at fe3a392's
+RTL passed all 82 checks, among them lock at FCW 14 to 18 on each fit, FCW 13
+and 19 rejected, a calibration that cannot succeed, a duty trim with ±30 mV
+comparator offsets, a stopped reference and a temperature ramp from −40 to
+110 °C with 13 band hops and no loss of lock. The largest phase excursion in a
+hop was 9.0 TDC steps, on the first crossing of a transition whose step differs
+from the calibrated one. The Icarus reset test (bench reset) found no unknown
+output.
 
-Every bench prints its CPU seconds. The following table lists them for the
-same run, which took 67 minutes of wall time on 8 cores.
+@CPU@
 
-| bench | plan | tt | slow | fast | tt, wire 2 | slow, wire 2 | fast, wire 2 |
-|-------|------|----|------|------|------------|--------------|--------------|
-| dco | 8 min | 1166 s | 1068 s | 1371 s | 1137 s | 1045 s | 1335 s |
-| loop | 35 min | 3300 s | 3201 s | 3525 s | | | |
-
-Both benches run over their plan. Together they took 286 CPU minutes, within
-the 320 that the plan gives all of CI, but the run at f18fbe5, with the DCO
-bench started first and every core oversubscribed, took 331 (76 minutes of
-wall time). On a 2-core machine 286 CPU minutes would take about 143 minutes,
-over CI's 120 (signoff/pending).
 
 ## 3. Use
 
 Two commands serve day to day:
 
-| command     | what it does                                                                       |
-|-------------|------------------------------------------------------------------------------------|
-| `make lock` | runs the closed loop on transistors at the typical corner and writes doc/plots/lock_tt.png |
-| `make test` | builds everything from source, runs the project's tests, then `signoff run` on each configuration in signoff/, as CI does |
+| command          | what it does                                                                       |
+|------------------|------------------------------------------------------------------------------------|
+| `make lock`      | runs the loop bench's two runs at the typical corner and writes doc/plots/lock_tt.png |
+| `make test`      | builds everything from source, runs the project's tests, then `signoff run` on each configuration in signoff/, as CI does |
+| `make lock-full` | runs the whole 48-cycle transistor loop at the typical corner (not part of CI)      |
 
 The project needs these tools on the PATH: ngspice 45 with d_cosim and its
-vlnggen script, Verilator, Python 3 with NumPy, Matplotlib and pytest, GNU
-make, and `signoff`, the sign-off command of this machine. `signoff` judges
-every row of the specification from the project's benches. Its last line is
-the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list, signoff/pending, which CI
-prints.
+vlnggen script, Verilator, Icarus Verilog, gcc and g++, Python 3 with NumPy,
+Matplotlib and pytest, GNU make, and `signoff`, the sign-off command of this
+machine. `signoff` judges every row of the specification from the project's
+benches. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list,
+signoff/pending, which CI prints.
 
 The ASAP7 kit is read from $PDK_ROOT (/opt/pdk/asap7).
 
@@ -138,10 +136,11 @@ The ASAP7 kit is read from $PDK_ROOT (/opt/pdk/asap7).
 | folder    | contents                                                  |
 |-----------|-----------------------------------------------------------|
 | analog/   | one SPICE subcircuit a block, and kfc_analog.sp above them |
-| rtl/      | the loop logic                                            |
-| tb/       | the co-simulation wrapper and the logic's testbench       |
+| rtl/      | the logic                                                 |
+| tb/       | the co-simulation wrapper, the logic bench and the reset test |
+| sw/       | the C bring-up code and its Verilator harness             |
 | benches/  | sign-off and development benches and their measurement code |
-| model/    | the discrete-time loop model                              |
+| model/    | real-number models, fits, the step twin, the noise budget and the loop gain design |
 | signoff/  | the configuration, the locked limits and the pending list |
-| doc/      | design review, failure notes and plots                    |
-| tests/    | tests of the measurement code                             |
+| doc/      | datasheet, design review, failure notes and plots         |
+| tests/    | tests of the measurement code, test cases and planted faults |

@@ -104,7 +104,39 @@ on lock, −1 for band above, −2 for band below and −4 for reference lost.
 
 ## 4. Performance
 
-@PERFORMANCE@
+The figures of this section are listed with their runs in the README,
+section 2. They come from the schematic or from the model fitted to schematic
+runs, as each sentence says, and none from a layout.
+
+The DCO covers 3.5 to 4.5 GHz at all three corners with wire loads single and
+doubled, with adjacent bands overlapping by at least 31.9% and a coarse step
+of at most 16.3 fine codes. At fixed codes its frequency holds within 19.1 ppm
+between 20 and 60 ns after a start (slow corner, supply ramp). The fine step
+KFINE near 4 GHz is 3.95 MHz at tt, 6.98 MHz at slow and 2.12 MHz at fast, the
+same within 0.3% when the bank is dithered at 500 MHz (DCO bench, schematic,
+CI run at cd5a0f1).
+
+On the model fitted at each corner, the sequencer raises the lock flag 1.31 to
+1.86 µs after reset release (worst of FCW 14 to 18, at the slow corner), within
+the 2 µs of the specification and over the plan's 1.0 µs budget. The
+closed-loop bandwidth lies between 3.09 and 3.88 MHz over FCW 14 to 18 and the
+three corners, with at most 1.69 dB of peaking, both measured by phase
+modulation of the reference by 0.3 and 3 TDC steps. The bring-up code locks at
+each corner and returns its error codes for FCW 13 and 19 and a stopped
+reference. The random jitter at the slow corner is estimated at 1.41 ps rms
+from 10 kHz to 125 MHz (limit 5 ps, stretch 4 ps). The estimate rests on the
+DCO's noise from transistor .noise and impulse sensitivity
+(−94.5 dBc/Hz at 1 MHz from 4 GHz) and on the TDC and MASH terms of the
+multi-rate noise budget, and it leaves out resistor and supply noise.
+doc/plots/phase_noise.png shows the phase noise by source.
+
+@LOOP@
+
+The TDC's samplers hold their decision while REF is low, from 33 to 67 ps
+after the REF edge over the corners until the next edge. With one inverter in
+front of each sampler input, the ring's frequency differs by +0.2, +2.5 and
+−0.5 ppm between the REF-high and REF-low halves at tt, slow and fast
+(benches/tdc_load.sp, schematic), against the limit of 50 ppm.
 
 ## 5. Block figures
 
@@ -116,8 +148,9 @@ not sign-off benches and are not rerun by CI.
 |-------|--------|----|------|------|------|
 | kfc_div8 | carry ripple at 4.5 GHz, wire 1 / 2 | 31.3 / 35.8 ps | 41.9 / 50.5 ps | 24.0 / 26.0 ps | div8_dev.sp |
 | kfc_div8 | retime delay at 4.5 GHz, wire 1 | 18.5 ps | 26.4 ps | 13.5 ps | div8_dev.sp |
-| kfc_tdc | sampling delay after the REF edge | 14.9 ps | 21.2 ps | 10.4 ps | tdc_dev.sp |
-| kfc_tdc | worst resolve time | 248 ps | 267 ps | 135 ps | tdc_dev.sp |
+| kfc_tdc | q valid after the REF edge | 47.5 ps | 66.8 ps | 33.0 ps | tdc_dev.sp |
+| kfc_tdc | slowest resolve time in the threshold search | 237 ps | 240 ps | 125 ps | tdc_dev.sp |
+| kfc_tdc | REF-high against REF-low ring frequency | +0.2 ppm | +2.5 ppm | −0.5 ppm | tdc_load.sp |
 | kfc_iqbuf | duty at code 32, 4.5 GHz | 49.7% | 50.0% | 49.6% | iqbuf_dev.sp |
 | kfc_iqbuf | duty at codes 0 / 63, 4.5 GHz | 36.5 / 61.3% | 36.2 / 62.2% | 36.7 / 60.9% | iqbuf_dev.sp |
 | kfc_dcd | error after chopping, 4.5 GHz | −0.18% | −0.27% | −0.13% | dcd_dev.sp |
