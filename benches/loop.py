@@ -62,6 +62,7 @@ LOOP_DELAY = 2.85        # reference cycles from a sample to the fine bank, meas
 FIT_SETTLE = 1.0e-9
 FIT_STOP = 2.5e-9
 PROBES = (20, 60)        # the ring's period is close to linear in the coarse code
+PROBE_STOP = 4.0e-9      # code 60 runs near 2 GHz at slow, so its probe needs 3 ns of cycles
 # The samplers load the phases differently while REF is high and low, and the
 # ring keeps drifting for some 10 ns after a start. The preset fit therefore
 # runs with REF toggling and times two whole reference periods from 12.5 ns,
@@ -299,14 +300,14 @@ def fit(context):
     target = FCW * FREF
     table, runs = {}, {}
 
-    def measure_all(jobs, pool):
+    def measure_all(jobs, pool, stop=FIT_STOP):
         jobs = [job for job in dict.fromkeys(jobs) if job not in table]
-        for job, result in zip(jobs, pool.map(lambda job: free_run(context, *job), jobs)):
+        for job, result in zip(jobs, pool.map(lambda job: free_run(context, *job, stop=stop), jobs)):
             table[job] = result["frequency"]
             runs[job] = result
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        measure_all([(code, 16) for code in PROBES], pool)
+        measure_all([(code, 16) for code in PROBES], pool, PROBE_STOP)
         slope, intercept = np.polyfit(PROBES, [1 / table[(code, 16)] for code in PROBES], 1)
         if slope <= 0:
             raise BenchError("the coarse bank does not slow the ring")

@@ -28,6 +28,14 @@ Ven     en     0 {vdd}
 * Trap stops there with too small a step at random times, so every run uses gear.
 .options rshunt=1e9 gminsteps=200 method=gear
 
+* The samplers' input inverters sit at their switching point with the ring,
+* and the operating point then fails at the slow corner. Guesses on the rails
+* of the corner's own supply let it converge; 0.7 V at slow still failed.
+.nodeset v(xa.xtdc.phd0)=0     v(xa.xtdc.phd1)=0     v(xa.xtdc.phd2)=0     v(xa.xtdc.phd3)=0
+.nodeset v(xa.xtdc.phd4)=@VDD@ v(xa.xtdc.phd5)=@VDD@ v(xa.xtdc.phd6)=@VDD@ v(xa.xtdc.phd7)=@VDD@
+.nodeset v(xa.xtdc.stb0)=@VDD@ v(xa.xtdc.stb1)=@VDD@ v(xa.xtdc.stb2)=@VDD@
+.nodeset v(xa.xtdc.srb0)=@VDD@ v(xa.xtdc.srb1)=@VDD@ v(xa.xtdc.srb2)=@VDD@
+
 * ------------------------------------------------------------------------------
 * Reference source and its driver
 * ------------------------------------------------------------------------------

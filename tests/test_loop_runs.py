@@ -474,7 +474,7 @@ def test_fit_finds_the_band_and_runs_nothing_unused(monkeypatch):
     # the clocked ring sets the preset: 4 GHz at tune = base + (f - 4 GHz) / step
     expected = 21 + (model_ring(34, 21, True) - 4.0e9) / 4.0e6
     assert fitted["tune"] == pytest.approx(expected, abs=0.01)
-    assert sorted(calls) == sorted([(20, 16, False, loop.FIT_STOP), (60, 16, False, loop.FIT_STOP),
+    assert sorted(calls) == sorted([(20, 16, False, loop.PROBE_STOP), (60, 16, False, loop.PROBE_STOP),
                                     (33, 16, False, loop.FIT_STOP), (34, 16, False, loop.FIT_STOP),
                                     (35, 16, False, loop.FIT_STOP), (34, 12, False, loop.FIT_STOP),
                                     (34, 20, False, loop.FIT_STOP), (34, 21, True, loop.CLOCKED_STOP),

@@ -1,21 +1,30 @@
 # Loop bench: the whole deck finds no operating point at the slow corner
 
-Every run of benches/loop.sp at the slow corner stops before its first time point. Gmin stepping and source stepping both fail, the transient operating point ends with "timestep too small", and every node voltage is NaN. The fit's probe runs at coarse codes 0, 20, 40 and 60 all fail this way, so the loop bench ends in its fit and prints no figure at slow. At tt and fast the same deck starts.
+Every run of benches/loop.sp at the slow corner stopped before its first time point. Gmin stepping and source stepping both fail, the transient operating point ends with "timestep too small", and every node voltage is NaN. The fit's probe runs at coarse codes 0, 20, 40 and 60 all fail this way, so the loop bench ended in its fit and printed no figure at slow. At tt and fast the same deck started.
 
 Cause: the samplers' input inverters that kfc_tdc gained for the REF-state phase load (doc/notes/kfc_tdc-phase-load.md). The same deck at slow, coarse 0, starts with the previous kfc_tdc, and with the output latches but without the input inverters.
 
-Attempts, each on the failing deck at slow, coarse 0 or 20, fine 16, with a 5 ps transient:
+Attempts, each on the failing deck at slow with a 5 ps transient:
 
 | attempt | result |
 |---------|--------|
-| .nodeset of every latch output (q low, qb high) | fails |
-| .ic of every latch output and sense node | fails |
-| gminsteps 2000, srcsteps 200, itl1 and itl6 1000 | fails |
-| .ic of the input inverters' outputs on the rails | fails |
-| .nodeset of the input inverters' outputs on the rails (0.665 V), coarse 0 | starts |
-| the same with 0.7 V, coarse 20, inside the loop bench | fails |
+| .nodeset of every latch output (q low, qb high), coarse 0 | fails |
+| .ic of every latch output and sense node, coarse 0 | fails |
+| gminsteps 2000, srcsteps 200, itl1 and itl6 1000, coarse 0 | fails |
+| gmin 1e-10, coarse 20 | fails |
+| .ic of the input inverters' outputs on the rails, coarse 0 | fails |
+| .nodeset of the input inverters' outputs on 0 and 0.7 V, coarse 20 | fails |
+| .nodeset of the input inverters' outputs on 0 and 0.665 V (the slow supply), coarse 0 and 20 | starts |
 | output latches without the input inverters, coarse 0 | starts |
+| no operating point (uic), coarse 20 | starts, from every node at 0 V |
 
-Fix: not found yet. The rows of the loop bench stand in signoff/pending at slow. The next step is to give each inverter a defined operating point that does not depend on the ring's metastable point, or to start the deck from a saved transient state.
+Fix: benches/loop.sp seeds the operating point with the input inverters'
+outputs on the rails of the corner's own supply. The source stepping then
+completes. The margin is thin, since a guess 35 mV above the rail still
+fails, so a failure at a new code or corner is to be expected and shows as a
+failed fit run.
+
+At slow the fit's probe at coarse code 60 runs near 2 GHz, so a 2.5 ns probe
+held too few cycles to time. The two probes now run for 4 ns.
 
 The threshold sweep at the fast corner also stopped with too small a step 4.04 ns into its run, where a REF edge came close to the samplers' threshold. With a 1 ps maximum step the same deck ran to its end, so the sweep now runs at 1 ps.
