@@ -28,3 +28,11 @@ At slow the fit's probe at coarse code 60 runs near 2 GHz, so a 2.5 ns probe
 held too few cycles to time. The two probes now run for 4 ns.
 
 The threshold sweep at the fast corner also stopped with too small a step 4.04 ns into its run, where a REF edge came close to the samplers' threshold. With a 1 ps maximum step the same deck ran to its end, so the sweep now runs at 1 ps.
+
+With the operating point found, the slow corner's run stops one step later.
+The clocked preset run times the ring from 12.5 to 20.5 ns after its start,
+and at slow its two halves differ by 45 ppm against the 40 ppm that the fit
+allows, because the ring still settles from its start (the DCO bench's drift
+after a supply ramp is 19.1 ppm at slow between its 20 and 50 ns windows).
+The next step is to time the clocked run from 20 ns, where the DCO bench
+shows the ring settled.
