@@ -70,13 +70,38 @@ bench. A 150 ns run of the same deck by hand showed the ring settling with a
 time constant of about 5 ns after the ramp, so the 20 to 30 ns window still
 holds the tail of the start.
 
-@LOOP@
+The loop bench (benches/loop.py, bench loop) makes the two runs that stand
+in for the whole transistor loop at FCW 16. The settling run has the DCO and
+the divider as behavioural models fitted at the corner and the TDC as its
+fitted model (model), and starts 56° behind the lock point. The transistor
+run has every block on transistors (637 devices, schematic), starts in lock,
+and moves REF by one TDC step after five cycles. The logic is in d_cosim in
+both. The figures come from the run of `.ci/run` on a clean clone at commit
+1c5b59a.
+
+| figure | limit | tt | slow | fast |
+|--------|-------|----|------|------|
+| cycles to settle within one step, e both signs (settling run; lock_tt, lock) | ≤ 40 | 5 | no figure | 6 |
+| cycles to settle within a quarter step (settling run; lock_quarter_step) | ≤ 40 | 16 | no figure | 21 |
+| decoded phase off the waveform by more than a step (transistor run; count) | 0 | 0 | no figure | 0 |
+| corrections of the wrong sign (transistor run; correction_sign) | 0 | 0 | no figure | 0 |
+| largest gap from the step twin, % of the step (model_agreement) | ≤ 20 | 19.4 | no figure | 13.0 |
+| ring in REF-high against REF-low halves, ppm (tdc_load) | ≤ 50 | 26.3 | no figure | 25.9 |
+| ring at the preset codes, off the fit, ppm | | +160 | | −8 |
+| TDC threshold from the sweep, ps | | 7.65 | | 6.50 |
+| CPU time of the transistor run / whole bench, s | 1500 / 2100 | 1643 / 3197 | | 1666 / 3348 |
+
+At slow the bench ends in its preset fit, where the two halves of the clocked
+run differ by 45 ppm against the 40 ppm that the fit allows, because the ring
+is still settling 12 to 20 ns after its start (doc/notes/loop-slow-operating-point.md).
+A hand run with the clocked run timed from 20.5 ns passed the fit at slow. The
+slow rows stand in signoff/pending. The agreement at tt, 19.4%, is close to its
+limit. The plot doc/plots/lock_tt.png shows both runs at tt from the same CI run.
 
 The model bench (benches/model.py, bench model) measures the blocks at the
 corner, writes the fit of the real-number models and runs the logic on them in
-Verilator. Its figures come from the model fitted to schematic runs, in hand
-runs of `signoff sim` of the bench at each corner (tt and slow before fe3a392
-with the same netlists, fast at 1f05e77).
+Verilator. Its figures come from the model fitted to schematic runs, in the same CI
+run at commit 1c5b59a.
 
 | figure | limit | tt | slow | fast |
 |--------|-------|----|------|------|
@@ -99,8 +124,8 @@ simulation within 0.72 dB and differs from the LTI prediction by 5.8 to 6.5 dB
 below 30 kHz (doc/plots/noise_example.png, model).
 
 The logic bench (benches/logic.py, bench logic) closes the loops of kfc_top
-around the fitted models of the three corners. Its last hand run at fe3a392's
-RTL passed all 82 checks, among them lock at FCW 14 to 18 on each fit, FCW 13
+around the fitted models of the three corners. In the same CI run it passed all 82
+checks, among them lock at FCW 14 to 18 on each fit, FCW 13
 and 19 rejected, a calibration that cannot succeed, a duty trim with ±30 mV
 comparator offsets, a stopped reference and a temperature ramp from −40 to
 110 °C with 13 band hops and no loss of lock. The largest phase excursion in a
@@ -108,7 +133,26 @@ hop was 9.0 TDC steps, on the first crossing of a transition whose step differs
 from the calibrated one. The Icarus reset test (bench reset) found no unknown
 output.
 
-@CPU@
+Every bench prints its CPU seconds. The following table lists them for the
+same CI run, which took 78 minutes of wall time on 8 cores.
+
+| bench | plan | tt | slow | fast | tt, wire 2 | slow, wire 2 | fast, wire 2 |
+|-------|------|----|------|------|------------|--------------|--------------|
+| dco | 8 min | 1335 s | 1234 s | 1652 s | 1307 s | 1199 s | 1606 s |
+| loop | 35 min | 3197 s | ended in its fit | 3348 s | | | |
+| model | 15 min | 427 s | 601 s | 537 s | | | |
+| logic | | 303 s (one run, no corner) | | | | | |
+| reset | | 0.1 s (one run, no corner) | | | | | |
+
+The three planted faults took 1545 CPU seconds together (the model bench
+at three corners with a fine-bank capacitor at a tenth, the logic bench with
+the farther band kept, and the reset test with an unreset state). The benches
+and faults printed 305 CPU minutes in all. The slow loop run printed no time,
+because it stopped in its fit, and the fits took about 15 CPU minutes at tt,
+so the whole run comes to about 320 CPU minutes, at the plan's limit. The
+loop bench is over its 35 minutes at tt and fast and the DCO bench over its 8
+at every corner (signoff/pending). On a 2-core machine the run would take about
+160 minutes, over CI's 120, and the 30-minute aim is missed.
 
 
 ## 3. Use

@@ -130,7 +130,15 @@ DCO's noise from transistor .noise and impulse sensitivity
 multi-rate noise budget, and it leaves out resistor and supply noise.
 doc/plots/phase_noise.png shows the phase noise by source.
 
-@LOOP@
+The closed loop was run by the loop bench in CI (commit 1c5b59a) as the two
+runs that the specification allows, at FCW 16. The settling run, on the DCO
+and divider models fitted at the corner, settled within one TDC step in 5
+cycles at tt and 6 at fast, and within a quarter step in 16 and 21 cycles
+(model). The transistor run, started in lock with REF moved by one step,
+decoded every phase right and made no correction of the wrong sign at tt and
+fast, and its DCO phase followed the fitted models' within 19.4% and 13.0% of
+the step (schematic against model). At slow the bench stops in its preset fit,
+so the lock rows are not met there yet (signoff/pending).
 
 The TDC's samplers hold their decision while REF is low, from 33 to 67 ps
 after the REF edge over the corners until the next edge. With one inverter in
