@@ -36,3 +36,11 @@ allows, because the ring still settles from its start (the DCO bench's drift
 after a supply ramp is 19.1 ppm at slow between its 20 and 50 ns windows).
 The next step is to time the clocked run from 20 ns, where the DCO bench
 shows the ring settled.
+
+A hand run of the loop bench at slow with the clocked run timed from 20.5 to
+28.5 ns (the committed bench times it from 12.5 ns, and that change is not in
+the tree) passed the fit and gave: settling run 4 cycles within one step but
+not within a quarter step in 48 cycles (49), transistor run with no count or
+sign error and no response window taken, agreement 17.0%, REF-state split
+23.8 ppm, ring 199 ppm above the fit, 3040 CPU seconds. So the quarter-step
+row would still be missed at slow.
