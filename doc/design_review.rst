@@ -295,6 +295,17 @@ made outside CI, except where the CI run is named.
        response part gave no error. Step twin 16.8%, REF-state split
        23.6 ppm, ring 21.9 ppm above the fit. 3263 CPU seconds, of which
        1456 for the transistor run.
+   * - Two runs in the CI run at 1c5b59a, tt, slow and fast
+     - tt: settled in 5 cycles (16 within a quarter step), no count or sign
+       error, agreement 19.4%, REF-state split 26.3 ppm, ring 160 ppm above
+       the fit, 3197 CPU seconds. fast: 6 (21), no count or sign error,
+       13.0%, 25.9 ppm, -8 ppm, 3348 s. slow: ended in the preset fit, whose
+       halves differed by 45 ppm (limit 40).
+   * - Slow, hand run with the clocked preset run timed from 20.5 ns (not in
+       the tree)
+     - Fit passed. Settled in 4 cycles but not within a quarter step in 48
+       cycles, no count or sign error, agreement 17.0%, REF-state split
+       23.8 ppm, ring 199 ppm above the fit, 3040 CPU seconds.
    * - Loop deck at slow, fit probes at coarse 0, 20, 40 and 60
      - No operating point since the samplers' input inverters (gmin and
        source stepping fail, every node NaN), so the bench gives no figure
