@@ -64,7 +64,7 @@ AMPLITUDES   = (0.3, 3.0)
 TONES_MHZ    = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0, 7.0, 8.0, 10.0, 12.0, 15.0, 20.0, 30.0)
 TONE_PERIODS = 4               # the first is left out as settling
 MODEL_SOURCES = [ROOT / "model" / name for name in
-                 ("kfc_dco_model.sv", "kfc_div8_model.sv", "kfc_tdc_model.sv", "kfc_model_tb.sv")]
+                 ("kfc_fit.sv", "kfc_dco_model.sv", "kfc_div8_model.sv", "kfc_tdc_model.sv", "kfc_model_tb.sv")]
 
 
 class BenchError(RuntimeError):

@@ -20,61 +20,11 @@ module kfc_div8_model #(
   // Fit file
   // ---------------------------------------------------------------------------
 
-  real    fit [string];
-  string  fit_path;
+  kfc_fit_pkg::fit_file fit;
 
   function automatic real key(input string name);
-    if (!fit.exists(name))
-      $fatal(1, "kfc_div8_model: %s has no key %s", fit_path, name);
-    return fit[name];
+    return fit.key(name);
   endfunction
-
-  function automatic bit is_number(input string word);
-    foreach (word[i])
-      if (!(word[i] inside {["0":"9"], "+", "-", ".", "e", "E"}))
-        return 1'b0;
-    return word.len() > 0;
-  endfunction
-
-  // $sscanf in Verilator gives -1 when a line ends before its format, so the
-  // words are split here and each line must hold exactly a name and a number.
-  task automatic read_fit();
-    int    fd;
-    int    line_number;
-    int    fields;
-    string line;
-    string words [$];
-    string word;
-    real   value;
-
-    if (!$value$plusargs("fit=%s", fit_path))
-      $fatal(1, "kfc_div8_model: no +fit=PATH given");
-    fd = $fopen(fit_path, "r");
-    if (fd == 0)
-      $fatal(1, "kfc_div8_model: cannot open %s", fit_path);
-    line_number = 0;
-    while ($fgets(line, fd) > 0) begin
-      line_number++;
-      words.delete();
-      word = "";
-      foreach (line[i])
-        if (line[i] inside {" ", "\t", "\n", "\r"}) begin
-          if (word.len() > 0) words.push_back(word);
-          word = "";
-        end else
-          word = {word, string'(line[i])};
-      if (word.len() > 0) words.push_back(word);
-      if (words.size() == 0 || words[0].substr(0, 0) == "#")
-        continue;
-      fields = words.size() == 2 && is_number(words[1]) ? $sscanf(words[1], "%f", value) : 0;
-      if (fields != 1)
-        $fatal(1, "kfc_div8_model: %s line %0d is not a name and a number", fit_path, line_number);
-      if (fit.exists(words[0]))
-        $fatal(1, "kfc_div8_model: %s sets %s twice", fit_path, words[0]);
-      fit[words[0]] = value;
-    end
-    $fclose(fd);
-  endtask
 
   // ---------------------------------------------------------------------------
   // Delays
@@ -89,7 +39,8 @@ module kfc_div8_model #(
   real clk_ps;
 
   initial begin
-    read_fit();
+    fit = new("kfc_div8_model");
+    fit.read();
     st0_ps = key("div_st0_ps");
     st1_ps = key("div_st1_ps");
     st2_ps = key("div_st2_ps");

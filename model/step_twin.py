@@ -12,7 +12,7 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
-MODELS = [HERE / name for name in ("kfc_dco_model.sv", "kfc_div8_model.sv", "kfc_tdc_model.sv",
+MODELS = [HERE / name for name in ("kfc_fit.sv", "kfc_dco_model.sv", "kfc_div8_model.sv", "kfc_tdc_model.sv",
                                    "kfc_twin_tb.sv")]
 GAIN_KEYS = ("alpha_mant", "alpha_shift", "rho_mant", "rho_shift")
 LINE = re.compile(r"^TWIN (\d+) (\S+) (-?\d+) (-?\d+)$")

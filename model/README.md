@@ -2,9 +2,9 @@
 
 ## 1. Design
 
-The DCO, the divide-by-8 and the TDC of kelforwardclock have real-number SystemVerilog models that Verilator runs with `--timing`. The models are `kfc_dco_model`, `kfc_div8_model` and `kfc_tdc_model` in this folder. They keep the ports of the behavioural stand-ins in tb/, except that the DCO also takes the coarse code. Every parameter is read at time 0 from a fit file named by the plusarg `+fit=PATH`. A missing plusarg, a missing key, a key set twice or a line that is not a name and a number stops the simulation with `$fatal`.
+The DCO, the divide-by-8 and the TDC of kelforwardclock have real-number SystemVerilog models that Verilator runs with `--timing`. The models are `kfc_dco_model`, `kfc_div8_model` and `kfc_tdc_model` in this folder. They keep the ports of the behavioural stand-ins in tb/, except that the DCO also takes the coarse code. Every parameter is read at time 0 from a fit file named by the plusarg `+fit=PATH`, by the reader class of `kfc_fit_pkg` (kfc_fit.sv), which every build compiles ahead of the models. A missing plusarg, a missing key, a key set twice or a line that is not a name and a number stops the simulation with `$fatal`.
 
-benches/model.py measures the blocks on transistors at a corner and writes the fit file. Example fits for tt, slow and fast are kept in tests/cases/fit_{tt,slow,fast}.txt, and their first lines say which generator and run made them. The tt and slow files come from the model bench, and the fast file is sketched from the known presets by model/sketch_fits.py.
+benches/model.py measures the blocks on transistors at a corner and writes the fit file. Example fits for tt, slow and fast are kept in tests/cases/fit_{tt,slow,fast}.txt, and their first lines say which generator and run made them. All three come from runs of the model bench. model/sketch_fits.py sketches a fit from known presets where no run exists.
 
 ## 2. Fit file
 
