@@ -63,13 +63,17 @@ FIT_SETTLE = 1.0e-9
 FIT_STOP = 2.5e-9
 PROBES = (20, 60)        # the ring's period is close to linear in the coarse code
 PROBE_STOP = 4.0e-9      # code 60 runs near 2 GHz at slow, so its probe needs 3 ns of cycles
-# The samplers load the phases differently while REF is high and low, and the
-# ring keeps drifting for some 10 ns after a start. The preset fit therefore
-# runs with REF toggling and times two whole reference periods from 12.5 ns,
-# about where the transistor run measures the ring at its preset.
-CLOCKED_REF = 0.5e-9
-CLOCKED_SETTLE = CLOCKED_REF + 3 * TREF - 20e-12
-CLOCKED_STOP = CLOCKED_REF + 5 * TREF + 20e-12
+# The preset is fitted on the ring as the loop runs it: REF toggling, the logic
+# out of reset with zero gains, and the MASH dithering the fine bank, so the
+# samplers' load and the bank's switching are both in the fit. A fraction of
+# 1/2 repeats the MASH 1-1-1 every four div_clk updates (32 ring cycles), so
+# whole repeats time the ring without the dither's wobble. The ring still
+# settles for some 20 ns after its start.
+DITHER_REF = 0.5e-9
+DITHER_FRACTION = 0.5
+MASH_CYCLES = 32
+DITHER_FROM = 20e-9
+DITHER_STOP = DITHER_FROM + 2 * MASH_CYCLES / 3.95e9 + 0.4e-9
 AIM_STOP = 6.8e-9        # free run that aims the threshold sweep
 AIM_SETTLE = 2.0e-9
 SWEEP_FIRST = 1.0e-9     # first aimed REF edge of the sweep
@@ -226,18 +230,13 @@ def write_presets(folder, coarse, tune, alpha_mant=0, alpha_shift=0, rho_mant=0,
 # ------------------------------------------------------------------------------
 
 
-def free_run(context, coarse, fine, stop=FIT_STOP, drift_limit=200e-6, settle=FIT_SETTLE, clocked=False,
-             saves=(), name=None):
-    """Frequency of the loop deck held in reset at fixed codes, and its slot boundaries.
-
-    A clocked run drives the reference as in the loop, so the samplers load the
-    phases as they do there; it times whole reference periods.
-    """
-    folder = context["dir"] / (name or f"fit_c{coarse}_f{fine}{'_clocked' if clocked else ''}")
+def free_run(context, coarse, fine, stop=FIT_STOP, drift_limit=200e-6, settle=FIT_SETTLE, name=None):
+    """Frequency of the loop deck held in reset at fixed codes, and its slot boundaries."""
+    folder = context["dir"] / (name or f"fit_c{coarse}_f{fine}")
     folder.mkdir(parents=True, exist_ok=True)
     write_presets(folder, coarse, fine)
     text = deck(context["header"], context["netlist"], context["vdd"], context["wire"], stop,
-                ref_first=CLOCKED_REF if clocked else None, saves=PHASES + list(saves))
+                saves=PHASES)
     spice.run(text, folder, "fit")
     data = spice.read_raw(folder / "run.raw")
     boundaries, index = phase_slots(data)
@@ -250,6 +249,49 @@ def free_run(context, coarse, fine, stop=FIT_STOP, drift_limit=200e-6, settle=FI
     if drift > drift_limit:
         raise BenchError(f"{folder.name}: the period still moves by {drift * 1e6:.0f} ppm after settling")
     return dict(frequency=1 / periods.mean(), boundaries=boundaries, first_index=int(index[0]), data=data)
+
+
+def mash_frequency(boundaries, start, limit=40e-6):
+    """Ring frequency over two whole MASH repeats from start; their halves may differ by limit."""
+    boundaries = np.asarray(boundaries, dtype=float)
+    span = 8 * MASH_CYCLES
+    settled = boundaries[boundaries >= start]
+    if settled.size < 2 * span + 1:
+        raise BenchError(f"{settled.size} slot edges after {start * 1e9:.1f} ns, fewer than two MASH repeats")
+    first = MASH_CYCLES / (settled[span] - settled[0])
+    second = MASH_CYCLES / (settled[2 * span] - settled[span])
+    drift = abs(first / second - 1)
+    if drift > limit:
+        raise BenchError(f"the dithered ring still moves by {drift * 1e6:.0f} ppm after {start * 1e9:.1f} ns")
+    return 2 * MASH_CYCLES / (settled[2 * span] - settled[0])
+
+
+def held_word(log, word):
+    """Number of logged loop cycles; each must carry the preset word, as the gains are zero."""
+    rows = [row for row in loop_metrics.parse_log(log) if row["k"] >= 0]
+    if not rows:
+        raise BenchError("the dithered fit run logged no loop cycle")
+    moved = [row for row in rows if row["tw"] != word]
+    if moved:
+        raise BenchError(f"the tuning word left the preset {word} in the dithered fit run "
+                         f"(tw = {moved[0]['tw']} at n = {moved[0]['n']})")
+    return len(rows)
+
+
+def dithered_run(context, coarse, base):
+    """Frequency of the loop deck at coarse and the fine word base + 1/2, the logic running with zero gains."""
+    folder = context["dir"] / f"fit_c{coarse}_f{base}_dithered"
+    folder.mkdir(parents=True, exist_ok=True)
+    tune = base + DITHER_FRACTION
+    write_presets(folder, coarse, tune)
+    text = deck(context["header"], context["netlist"], context["vdd"], context["wire"], DITHER_STOP,
+                ref_first=DITHER_REF, release=RESET_RELEASE, saves=PHASES + STATES)
+    log = spice.run(text, folder, "fit")
+    held_word(log, int(round(tune * 4096)))
+    data = spice.read_raw(folder / "run.raw")
+    boundaries, index = phase_slots(data)
+    return dict(frequency=mash_frequency(boundaries, DITHER_FROM), boundaries=boundaries,
+                first_index=int(index[0]), data=data)
 
 
 def divider_delays(data, boundaries, first_index, vdd):
@@ -333,22 +375,23 @@ def fit(context):
     if not 4 <= base <= 27:
         raise BenchError(f"the nearest band needs fine code {estimate:.1f}, outside 4 to 28")
 
-    # The clocked run sets the preset. The free run at the base code aims the
+    # The dithered run sets the preset. The free run at the base code aims the
     # sweep and, against a short one at base + 1, gives the fine step there.
-    jobs = [dict(coarse=coarse, fine=base, stop=CLOCKED_STOP, drift_limit=40e-6, settle=CLOCKED_SETTLE,
-                 clocked=True, saves=STATES),
-            dict(coarse=coarse, fine=base, stop=AIM_STOP, settle=AIM_SETTLE, name=f"aim_c{coarse}_f{base}"),
-            dict(coarse=coarse, fine=base + 1)]
     with ThreadPoolExecutor(min(3, WORKERS)) as pool:
-        low, aim, high = pool.map(lambda job: free_run(context, **job), jobs)
+        dithered_job = pool.submit(dithered_run, context, coarse, base)
+        aim_job = pool.submit(free_run, context, coarse, base, stop=AIM_STOP, settle=AIM_SETTLE,
+                              name=f"aim_c{coarse}_f{base}")
+        high_job = pool.submit(free_run, context, coarse, base + 1)
+        low, aim, high = dithered_job.result(), aim_job.result(), high_job.result()
     step = paired_step(aim, high, FIT_SETTLE, FIT_STOP)
     if step <= 0:
         raise BenchError("fine codes next to the preset do not lower the frequency")
-    tune = base + (low["frequency"] - target) / step
+    f_base = low["frequency"] + DITHER_FRACTION * step
+    tune = base + (f_base - target) / step
     delays = divider_delays(low["data"], low["boundaries"], low["first_index"], context["vdd"])
     coarse_step = (table[(coarse - 1, 16)] - table[(coarse + 1, 16)]) / 2 / kfine
     return dict(coarse=coarse, tune=tune, base=base, kfine=kfine, step=step, coarse_step=coarse_step,
-                f_base=low["frequency"], f_fit=low["frequency"] - (tune - base) * step, delays=delays,
+                f_base=f_base, f_fit=f_base - (tune - base) * step, delays=delays,
                 aim=dict(boundaries=aim["boundaries"].tolist(), first_index=aim["first_index"]),
                 table={f"{code},{fine}": value for (code, fine), value in table.items()})
 
@@ -661,7 +704,7 @@ def twin_fit(fitted, sweep_result, path):
     model_fit.write_fit(path, values, [
         f"{Path(path).name}   fit of the loop bench's step twin",
         "",
-        "Generated by benches/loop.py from its own runs at this corner: the clocked",
+        "Generated by benches/loop.py from its own runs at this corner: the dithered",
         "preset fit (DCO band and divider delays) and the TDC threshold sweep at the",
         "lock point's slot edge, whose value every sampler takes."])
 
@@ -703,17 +746,31 @@ def cycle_table(run):
     return table
 
 
-def preset_figures(run, fitted):
-    """The ring at the preset codes, before the first word reaches the bank."""
-    preset = loop_metrics.window_frequency(run["boundaries"], run["ref_edges"][1],
-                                           run["ref_edges"][run["aligned"] + int(LOOP_DELAY)])
-    return {"preset_ghz": preset / 1e9, "preset_offset_ppm": (preset / fitted["f_fit"] - 1) * 1e6}
+def preset_figures(run, data, vdd, fitted):
+    """The ring before the first correction reaches the bank, referred to the preset word.
+
+    Over a few cycles the MASH's code wanders off its mean, so the ring is
+    referred from the code that the bank applied in the window to the preset.
+    """
+    start, stop = run["ref_edges"][1], run["ref_edges"][run["aligned"] + int(LOOP_DELAY)]
+    boundaries = np.asarray(run["boundaries"])
+    inside = boundaries[(boundaries >= start) & (boundaries <= stop)]
+    ring = loop_metrics.window_frequency(boundaries, start, stop)
+    missing = [name for name in BANK if f"v({name})" not in data]
+    if missing:
+        raise BenchError(f"the run did not save the fine-bank inputs {', '.join(missing)}")
+    code = sum(data[f"v({name})"] for name in BANK) / vdd
+    applied = waveform.time_average(data["time"], code, inside[0], inside[-1])
+    preset = ring + (applied - fitted["tune"]) * fitted["step"]
+    return {"preset_ghz": preset / 1e9, "preset_code": applied,
+            "preset_offset_ppm": (preset / fitted["f_fit"] - 1) * 1e6}
 
 
 def main_full(context, fitted, gains):
     log, data, cpu = run_full(context, fitted, gains)
     run = trace(log, data, context["vdd"], CYCLES, bank=True)
-    figures = settle_figures(run, "whole") | checks(run, fitted, gains) | preset_figures(run, fitted)
+    figures = settle_figures(run, "whole") | checks(run, fitted, gains)
+    figures |= preset_figures(run, data, context["vdd"], fitted)
     figures |= {"tdc_delay_ps": run["delay"] * 1e12, "run_cpu_s": cpu}
     figures = {key.replace("settle_start_deg", "start_error_deg").replace("settle_first_error", "first_error"): value
                for key, value in figures.items()}
@@ -736,7 +793,7 @@ def main_two_runs(context, fitted, gains):
     if not LOCK_RANGE[0] <= transistor["error_steps"][0] <= LOCK_RANGE[1]:
         raise BenchError(f"the transistor run started {transistor['error_steps'][0]:.3f} steps from the lock "
                          f"point, outside {LOCK_RANGE[0]} to {LOCK_RANGE[1]}")
-    preset = preset_figures(transistor, fitted)
+    preset = preset_figures(transistor, transistor_data, vdd, fitted)
 
     # the model ring runs at the transistor ring's own frequency at the preset codes
     ring = preset["preset_ghz"] * 1e9

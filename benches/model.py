@@ -63,8 +63,18 @@ HOLD_CYCLES  = 200
 AMPLITUDES   = (0.3, 3.0)
 TONES_MHZ    = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0, 7.0, 8.0, 10.0, 12.0, 15.0, 20.0, 30.0)
 TONE_PERIODS = 4               # the first is left out as settling
+KFINE_FORCED = (2, -2)         # offsets of the KFINE count, TDC steps
+NOISE_SEED   = 1
 MODEL_SOURCES = [ROOT / "model" / name for name in
                  ("kfc_fit.sv", "kfc_dco_model.sv", "kfc_div8_model.sv", "kfc_tdc_model.sv", "kfc_model_tb.sv")]
+
+# DCO phase noise. model/dco_noise.py costs 130 to 210 CPU seconds a run,
+# more than a corner's allowance, so it runs at the slow corner alone. The
+# other corners take the slow corner's estimate from the note "DCO phase
+# noise estimate" (section 2). Hand runs at tt and fast gave white FM 3.5 and
+# 6.9 dB below it, so those corners run with more DCO noise than their own.
+NOISE_CORNER = "slow"
+NOISE_SLOW   = {"white_1mhz_dbc": -94.9, "flicker_corner_hz": 76e3, "frequency_ghz": 4.00}
 
 
 class BenchError(RuntimeError):
@@ -324,7 +334,8 @@ def build_model(folder):
 
 
 def run_model(binary, fit_path, fcw, folder, name, timeout=LOCK_TIMEOUT, extra=()):
-    args = [str(binary), f"+fit={fit_path}", f"+fcw={fcw}", f"+timeout_cycles={timeout}", *extra]
+    args = [str(binary), f"+fit={fit_path}", f"+fcw={fcw}", f"+timeout_cycles={timeout}",
+            f"+dco_noise_seed={NOISE_SEED}", *extra]
     done = subprocess.run(args, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=600)
     text = done.stdout.decode(errors="replace")
     Path(folder, f"{name}.log").write_text(text)
@@ -343,6 +354,39 @@ def calibrated_gains(text):
     gain, lockcfg = int(match.group(1)), int(match.group(2))
     return {"alpha_mant": gain & 7, "alpha_shift": gain >> 3 & 15, "rho_mant": gain >> 7 & 7,
             "rho_shift": gain >> 10 & 15, "lock_shift": lockcfg >> 10 & 15}
+
+
+def calibrated_kfine(text):
+    """KFINE count at lock and the count at fine code 28 before and after each forced change."""
+    counts = re.findall(r"^KFINE (\d+)$", text, re.MULTILINE)
+    if len(counts) != 1:
+        raise BenchError(f"the model log holds {len(counts)} KFINE counts at lock, not one")
+    changes = [(int(before), int(after)) for before, after in
+               re.findall(r"^MISCOUNT (\d+) (\d+)$", text, re.MULTILINE)]
+    if len(changes) != len(re.findall(r"^MISCOUNT", text, re.MULTILINE)):
+        raise BenchError("the model log holds an unreadable MISCOUNT line")
+    return int(counts[0]), changes
+
+
+def check_forced(text, offset, nominal):
+    """The forced run's KFINE must be the nominal run's moved by offset, through a changed count.
+
+    Both runs are identical up to the calibration's count at fine code 28,
+    so any other difference means the change did not reach the sequencer.
+    """
+    kfine, changes = calibrated_kfine(text)
+    if offset == 0:
+        if changes:
+            raise BenchError("a nominal run changed its calibration count")
+        return kfine
+    if not changes:
+        raise BenchError(f"the count was not changed by {offset:+d}")
+    wrong = [(before, after) for before, after in changes if (before - after) % 65536 != offset % 65536]
+    if wrong:
+        raise BenchError(f"the count moved from {wrong[0][0]} to {wrong[0][1]}, not by {offset:+d}")
+    if kfine != min(max(nominal + offset, 0), 1023):
+        raise BenchError(f"KFINE came out {kfine} against {nominal} nominal, not {offset:+d} from it")
+    return kfine
 
 
 def lock_time_us(text):
@@ -415,23 +459,108 @@ def bandwidth_peaking(tones_hz, response):
 
 
 # ------------------------------------------------------------------------------
+# Phase modulation runs
+# ------------------------------------------------------------------------------
+
+def modulation_name(fcw, amplitude, offset):
+    return f"pm_fcw{fcw}_{amplitude:g}" + (f"_kfine{offset:+d}" if offset else "")
+
+
+def modulation_run(binary, fit_path, folder, case, timeout, nominal=None):
+    """Bandwidth, peaking, KFINE and gains of one run; a forced run is checked against its nominal KFINE."""
+    fcw, amplitude, offset = case
+    tones, _ = tone_list()
+    tones_hz = [mhz * 1e6 for mhz in TONES_MHZ]
+    name = modulation_name(fcw, amplitude, offset)
+    text = run_model(binary, fit_path, fcw, folder, name, timeout,
+                     (f"+amplitude={amplitude}", f"+tones={tones}", f"+hold_cycles={HOLD_CYCLES}",
+                      f"+kfine_offset={offset}"))
+    if lock_time_us(text) is None:
+        raise BenchError(f"{name}: no lock before the modulation")
+    kfine = check_forced(text, offset, nominal)
+    response = tone_response(text, fcw, tones_hz)
+    bandwidth, peaking = bandwidth_peaking(tones_hz, response)
+    Path(folder, f"{name}.txt").write_text(
+        "# tone MHz  gain dB  phase deg\n" +
+        "".join(f"{hz / 1e6:8.3f} {20 * np.log10(abs(h)):8.3f} {np.degrees(np.angle(h)):8.2f}\n"
+                for hz, h in zip(tones_hz, response)))
+    return {"fcw": fcw, "amplitude": amplitude, "offset": offset, "kfine": kfine,
+            "gains": calibrated_gains(text), "bandwidth": bandwidth, "peaking": peaking}
+
+
+def modulation_runs(binary, fit_path, folder, jobs=JOBS):
+    """Every FCW and amplitude with the calibrated KFINE count, then with it forced."""
+    _, lengths = tone_list()
+    timeout = LOCK_TIMEOUT + HOLD_CYCLES + sum(lengths) + 10
+    nominal_cases = [(fcw, amplitude, 0) for fcw in FCWS for amplitude in AMPLITUDES]
+    forced_cases = [(fcw, amplitude, offset)
+                    for offset in KFINE_FORCED for fcw in FCWS for amplitude in AMPLITUDES]
+    with ThreadPoolExecutor(jobs) as pool:
+        nominal = list(pool.map(lambda case: modulation_run(binary, fit_path, folder, case, timeout), nominal_cases))
+        counts = {(r["fcw"], r["amplitude"]): r["kfine"] for r in nominal}
+        forced = list(pool.map(lambda case: modulation_run(binary, fit_path, folder, case, timeout,
+                                                           counts[case[:2]]), forced_cases))
+    return nominal + forced
+
+
+def modulation_figures(results):
+    """Bandwidth span and peaking over all runs, the nominal runs and the forced runs."""
+    groups = {"": results,
+              "nominal_": [r for r in results if r["offset"] == 0],
+              "forced_": [r for r in results if r["offset"] != 0]}
+    figures = {}
+    for label, group in groups.items():
+        if not group:
+            raise BenchError(f"no {label.strip('_') or 'modulation'} runs to judge")
+        figures[f"model.bw_{label}min_mhz"] = min(r["bandwidth"] for r in group) / 1e6
+        figures[f"model.bw_{label}max_mhz"] = max(r["bandwidth"] for r in group) / 1e6
+        figures[f"model.peaking_{label}db"] = max(r["peaking"] for r in group)
+    return figures
+
+
+def modulation_table(results):
+    lines = ["# FCW  steps  KFINE offset  KFINE   alpha      rho          bw MHz  peaking dB"]
+    for r in sorted(results, key=lambda r: (r["fcw"], r["amplitude"], r["offset"])):
+        g = r["gains"]
+        alpha = g["alpha_mant"] * 2.0 ** -g["alpha_shift"]
+        rho = g["rho_mant"] * 2.0 ** -g["rho_shift"]
+        lines.append(f"  {r['fcw']:3d}  {r['amplitude']:5g}  {r['offset']:+12d}  {r['kfine']:5d}  "
+                     f"{alpha:9.6f}  {rho:11.8f}  {r['bandwidth'] / 1e6:6.3f}  {r['peaking']:10.3f}")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
 # Jitter estimate
 # ------------------------------------------------------------------------------
 
-def jitter_estimate(header, netlist, folder, values, gains, fcw=FCWS[0]):
-    """Integrated jitter estimate in ps at the lowest FCW, with the DCO noise measured here."""
+def dco_phase_noise(header, netlist, folder, corner):
+    """White level at 1 MHz, flicker corner and carrier of the DCO phase noise, and their source."""
+    if corner != NOISE_CORNER:
+        return dict(NOISE_SLOW), f"the {NOISE_CORNER} corner's estimate, not measured at {corner}"
     import dco_noise
+
+    try:
+        noise = dco_noise.measure(header, netlist, Path(folder, "dco_noise"))
+    except dco_noise.MeasurementError as error:
+        raise BenchError(f"DCO phase noise: {error}") from None
+    for key in NOISE_SLOW:
+        if not math.isfinite(noise.get(key, math.nan)):
+            raise BenchError(f"DCO phase noise: no finite {key}")
+    return noise, f"measured at {corner} by model/dco_noise.py"
+
+
+def jitter_estimate(folder, values, gains, noise, fcw=FCWS[0]):
+    """Integrated jitter estimate in ps at the lowest FCW, with the DCO noise given."""
     import noise_budget
 
     frequency = fcw * FREF
     coarse = min(fit.bands(values), key=lambda c: abs(1e12 / fit.period_ps(values, c, 16) - frequency))
     try:
-        noise = dco_noise.measure(header, netlist, Path(folder, "dco_noise"))
         params = {"fref_hz": FREF, "fcw": fcw, "kfine_hz": fit.kfine_hz(values, coarse, frequency),
                   "dco_dbc_1mhz": noise["white_1mhz_dbc"], "dco_flicker_hz": noise["flicker_corner_hz"],
                   "mash_hz": frequency / 8, **gains}
         result = noise_budget.budget(params)
-    except (dco_noise.MeasurementError, noise_budget.BudgetError) as error:
+    except noise_budget.BudgetError as error:
         raise BenchError(f"jitter estimate: {error}") from None
     Path(folder, "jitter.txt").write_text(
         "".join(f"{key} = {value:.6g}\n" for key, value in {**params, **result}.items()
@@ -442,6 +571,32 @@ def jitter_estimate(header, netlist, folder, values, gains, fcw=FCWS[0]):
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
+
+def cpu_seconds():
+    """CPU seconds of this process and of every child it has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime + time.process_time()
+
+
+class StageClock:
+    """CPU seconds of each stage of the bench, in order."""
+
+    def __init__(self):
+        self.start = self.last = cpu_seconds()
+        self.stages = {}
+
+    def mark(self, name):
+        now = cpu_seconds()
+        self.stages[name] = self.stages.get(name, 0.0) + now - self.last
+        self.last = now
+
+    def total(self):
+        return cpu_seconds() - self.start
+
+    def table(self):
+        return "# stage              CPU s\n" + "".join(f"{name:<20} {seconds:7.1f}\n"
+                                                    for name, seconds in self.stages.items())
+
 
 def corner_process():
     process = os.environ.get("SIGNOFF_PROCESS", "").lower()
@@ -477,7 +632,7 @@ def measure_blocks(setup, vdd, process):
 
 
 def main():
-    started = time.process_time()
+    clock = StageClock()
     header, netlist = spice.signoff_inputs()
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -495,12 +650,30 @@ def main():
 
     # block fits
     values, measured, tdc = measure_blocks(setup, vdd, process)
+    clock.mark("block fits")
+
+    # DCO phase noise, an estimate at every corner
+    noise, noise_source = dco_phase_noise(header, netlist, folder, corner)
+    values[fit.NOISE_KEY] = fit.noise_dbc(noise["white_1mhz_dbc"], noise["frequency_ghz"] * 1e9)
+    if corner != NOISE_CORNER:
+        print(f"model bench: the DCO model runs with the {NOISE_CORNER} corner's phase noise estimate "
+              f"({values[fit.NOISE_KEY]:.2f} dBc/Hz white at 1 MHz from 4 GHz), because model/dco_noise.py "
+              f"runs at the {NOISE_CORNER} corner only", file=sys.stderr)
+    Path(folder, "noise.txt").write_text(
+        f"# DCO phase noise estimate, {noise_source}\n"
+        f"white_1mhz_dbc     {noise['white_1mhz_dbc']:.3f}\n"
+        f"frequency_ghz      {noise['frequency_ghz']:.4f}\n"
+        f"flicker_corner_hz  {noise['flicker_corner_hz']:.4g}\n"
+        f"{fit.NOISE_KEY} {values[fit.NOISE_KEY]:.3f}\n")
+    clock.mark("dco noise")
+
     fit_path = folder / "fit.txt"
     fit.write_fit(fit_path, values, [
         f"fit.txt   fitted block models at the {corner} corner",
         "",
         f"Generated by benches/model.py from its ngspice runs in {folder.name}/ at the {corner} corner",
-        f"(process {process}, vdd {vdd:g} V, wire {wire}). Schematic netlists, no extraction."])
+        f"(process {process}, vdd {vdd:g} V, wire {wire}). Schematic netlists, no extraction.",
+        f"DCO phase noise: {noise_source}. Flicker FM is not modelled."])
     bands = fit.bands(values)
     centre = min(bands, key=lambda c: abs(1e12 / fit.period_ps(values, c, 16) - 16 * FREF))
     figures = {
@@ -510,6 +683,7 @@ def main():
         "model.tdc_clk_q_ps":     tdc["clk_q"],
         "model.tdc_slowest_ps":   tdc["slowest"],
         "model.div_ripple_ps":    values["div_st2_ps"],
+        "model.noise_dbc":        values[fit.NOISE_KEY],
     }
 
     # cold start at every FCW
@@ -522,6 +696,7 @@ def main():
         if locked is None:
             print(f"model bench: no lock at FCW {fcw} within {LOCK_TIMEOUT} cycles", file=sys.stderr)
     figures["model.lock_us"] = max(locks)
+    clock.mark("build and cold start")
 
     # bring-up cases of the C runner on the same fit
     try:
@@ -532,46 +707,29 @@ def main():
             "".join(f"{'PASS' if ok else 'FAIL'} {name}: {detail}\n" for ok, name, detail in cases["verdicts"]))
     except bringup.BringupError as error:
         print(f"model bench: no bring-up figures, {error}", file=sys.stderr)
+    clock.mark("bring-up")
 
-    # jitter estimate at the slow corner only, with the gains calibration set
-    if corner == "slow":
+    # jitter estimate at the noise corner only, with the gains calibration set
+    if corner == NOISE_CORNER:
         if lock_time_us(logs[FCWS[0]]) is None:
             print(f"model bench: no jitter estimate, FCW {FCWS[0]} did not lock", file=sys.stderr)
         else:
-            figures["model.rj_ps"] = jitter_estimate(header, netlist, folder, values,
-                                                     calibrated_gains(logs[FCWS[0]]))
+            figures["model.rj_ps"] = jitter_estimate(folder, values, calibrated_gains(logs[FCWS[0]]), noise)
+    clock.mark("jitter estimate")
 
-    # bandwidth and peaking by phase modulation after the cold start; an FCW
-    # that did not lock leaves these figures unprinted, so their rows fail
-    tones, lengths = tone_list()
-    tones_hz = [mhz * 1e6 for mhz in TONES_MHZ]
-    bandwidths, peaks = [], []
-    timeout = LOCK_TIMEOUT + HOLD_CYCLES + sum(lengths) + 10
+    # bandwidth and peaking by phase modulation after the cold start, with the
+    # calibrated KFINE count and with it forced; an FCW that did not lock
+    # leaves these figures unprinted, so their rows fail
     unlocked = [fcw for fcw, lock in zip(FCWS, locks) if lock >= LOCK_TIMEOUT / FREF * 1e6]
-    for fcw in FCWS if not unlocked else ():
-        for amplitude in AMPLITUDES:
-            name = f"pm_fcw{fcw}_{amplitude:g}"
-            text = run_model(binary, fit_path, fcw, folder, name, timeout,
-                             (f"+amplitude={amplitude}", f"+tones={tones}", f"+hold_cycles={HOLD_CYCLES}"))
-            if lock_time_us(text) is None:
-                raise BenchError(f"{name}: no lock before the modulation")
-            response = tone_response(text, fcw, tones_hz)
-            bandwidth, peaking = bandwidth_peaking(tones_hz, response)
-            Path(folder, f"{name}.txt").write_text(
-                "# tone MHz  gain dB  phase deg\n" +
-                "".join(f"{hz / 1e6:8.3f} {20 * np.log10(abs(h)):8.3f} {np.degrees(np.angle(h)):8.2f}\n"
-                        for hz, h in zip(tones_hz, response)))
-            bandwidths.append(bandwidth)
-            peaks.append(peaking)
     if unlocked:
         print(f"model bench: no bandwidth or peaking, FCW {unlocked} did not lock", file=sys.stderr)
     else:
-        figures["model.bw_min_mhz"] = min(bandwidths) / 1e6
-        figures["model.bw_max_mhz"] = max(bandwidths) / 1e6
-        figures["model.peaking_db"] = max(peaks)
-
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["model.cpu_s"] = usage.ru_utime + usage.ru_stime + time.process_time() - started
+        results = modulation_runs(binary, fit_path, folder)
+        Path(folder, "modulation.txt").write_text(modulation_table(results))
+        figures.update(modulation_figures(results))
+    clock.mark("modulation")
+    Path(folder, "cpu.txt").write_text(clock.table())
+    figures["model.cpu_s"] = clock.total()
     for name, value in figures.items():
         if not math.isfinite(value):
             raise BenchError(f"{name} could not be measured")

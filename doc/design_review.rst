@@ -113,8 +113,11 @@ The findings of the review are listed in the following table.
      - Calibration counts 32 cycles at fine codes 4 and 28 and sets the gains from a
        table generated on the discrete-time model (model/gain_table.py). The
        model bench measures bandwidth and peaking at FCW 14 to 18 at every
-       corner. The runs with the KFINE counts forced 2 steps high and low are
-       not built yet (pending).
+       corner, with the calibrated count and with the count forced 2 steps
+       high and low in the model's testbench. Runs at slow and tt: 2.92 to
+       3.89 MHz and at most 1.70 dB at slow, 2.94 to 3.85 MHz and at most
+       1.75 dB at tt, forced runs included (doc/notes/model-kfine-forced-
+       counts.md). Fast was not run outside CI.
    * - R10
      - A 45 degree start decodes inside one step, so settling reads zero even
        for a loop whose tuning word never reaches the fine bank.
@@ -157,8 +160,10 @@ The findings of the review are listed in the following table.
        quantized loop measures the sign detector's gain at 3.9 to 5.4 times
        the linear one with noise alone and about 2 under 0.3-step modulation,
        and the model bench measures bandwidth and peaking with modulation of
-       0.3 and 3 steps on the logic and fitted models. Those runs carry no
-       DCO noise (pending, bandwidth-with-noise).
+       0.3 and 3 steps on the logic and fitted models, with the DCO's
+       estimated phase noise in the model (white frequency noise at the level
+       measured at slow, which tt and fast use as well) (doc/notes/model-
+       noiseless-dco.md).
    * - C3
      - Two divided-clock counters with no defined alignment disagree by one
        depending on whether div_clk starts high or low.
@@ -218,10 +223,16 @@ The findings of the review are listed in the following table.
      - figure cannot fail
      - The loop bench prints the ring's frequency in the loop run at the
        preset codes (loop.preset_ghz) and its distance from the fit
-       (loop.preset_offset_ppm). The clocked preset fits fail when their two
-       halves differ by more than 40 ppm.
+       (loop.preset_offset_ppm), referred to the preset word through the
+       bank's applied mean code, because over 12 ns the MASH wanders a tenth
+       of a code off its mean. The preset fit runs the ring with the logic at
+       zero gains and the MASH at a fraction of 1/2, over two whole MASH
+       repeats from 20 ns, and fails when they differ by more than 40 ppm.
      - A measurement test in which one fine code of offset moves the figure
-       by 1010 ppm.
+       by 1010 ppm. Tests of the applied-code reference (a ring at 4 GHz with
+       the bank at 21 and the preset at 21.5 reads 0 ppm, and 1000 ppm with
+       the bank at 22), of the MASH timing (a dither pattern read over half a
+       repeat is 0.5% off, over whole repeats exact) and of the held word.
    * - L6
      - The filter let TW reach the ends of the fine bank, where the MASH mean
        is biased, and the MASH case passed a first-order modulator.
@@ -306,6 +317,18 @@ made outside CI, except where the CI run is named.
      - Fit passed. Settled in 4 cycles but not within a quarter step in 48
        cycles, no count or sign error, agreement 17.0%, REF-state split
        23.8 ppm, ring 199 ppm above the fit, 3040 CPU seconds.
+   * - Slow, signoff sim of the bench loop with the preset fitted on the
+       running loop (logic at zero gains, MASH at a half code, two MASH repeats
+       from 20 ns) and the preset figure referred through the applied code
+     - Fit passed (tune 13.628 against 13.623 from the REF-toggling fit in
+       reset). Settled in 6 cycles, 28 within a quarter step, no count or
+       sign error, REF-state split 26.2 ppm, ring 38 ppm below the fit at the
+       preset word, agreement 20.1% (limit 20, doc/notes/loop-twin-mash-
+       phase.md). 3600 CPU seconds beside two other benches, of which 1878
+       for the transistor run. The earlier hand run's 49 cycles to a quarter
+       step came from its settling model, which took the ring 199 ppm fast
+       from the preset figure before that figure was referred through the
+       applied code (doc/notes/loop-preset-offset.md).
    * - Loop deck at slow, fit probes at coarse 0, 20, 40 and 60
      - No operating point since the samplers' input inverters (gmin and
        source stepping fail, every node NaN), so the bench gives no figure

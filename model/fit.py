@@ -20,6 +20,11 @@ DIV_KEYS = ["div_st0_ps", "div_st1_ps", "div_st2_ps", "div_sr_ps", "div_clk_ps"]
 TDC_KEYS = ([f"tdc_offset_ps_{k}" for k in range(8)] +
             ["tdc_state_offset_ps", "tdc_aperture_ps", "tdc_clk_q_ps", "tdc_precharge_ps", "tdc_latched"])
 
+# Optional: without it the DCO model is noiseless
+NOISE_KEY     = "dco_noise_dbc_1mhz"
+NOISE_CARRIER = 4e9
+NOISE_RANGE   = (-160.0, -60.0)
+
 NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 BAND = re.compile(r"^dco_band(_fine)?_ps_(\d+)$")
 
@@ -71,6 +76,9 @@ def check(values, source="fit"):
         for key in (f"dco_band_ps_{c}", f"dco_band_fine_ps_{c}"):
             if key not in values:
                 raise FitError(f"{source} lacks {key}")
+    if NOISE_KEY in values and not NOISE_RANGE[0] <= values[NOISE_KEY] <= NOISE_RANGE[1]:
+        raise FitError(f"{source}: {NOISE_KEY} {values[NOISE_KEY]:g} lies outside "
+                       f"{NOISE_RANGE[0]:g} to {NOISE_RANGE[1]:g} dBc/Hz")
 
 
 def bands(values):
@@ -83,9 +91,11 @@ def write_fit(path, values, comments):
     check(values, path)
     lines = [f"# {line}" if line else "#" for line in comments]
     table = [key for c in bands(values) for key in (f"dco_band_ps_{c}", f"dco_band_fine_ps_{c}")]
-    known = DCO_KEYS + table + DIV_KEYS + TDC_KEYS
-    groups = [("DCO bit model", DCO_KEYS), ("DCO band table", table), ("divider", DIV_KEYS),
-              ("TDC", TDC_KEYS), ("other", sorted(key for key in values if key not in known))]
+    noise = [NOISE_KEY] if NOISE_KEY in values else []
+    known = DCO_KEYS + table + noise + DIV_KEYS + TDC_KEYS
+    groups = [("DCO bit model", DCO_KEYS), ("DCO band table", table), ("DCO phase noise", noise),
+              ("divider", DIV_KEYS), ("TDC", TDC_KEYS),
+              ("other", sorted(key for key in values if key not in known))]
     for title, keys in groups:
         if keys:
             lines += ["", f"# {title}"]
@@ -191,6 +201,21 @@ def kfine_hz(values, coarse, frequency_hz=4e9):
     """Fine step in Hz a cell near frequency_hz in one band."""
     step = values.get(f"dco_band_fine_ps_{coarse}", values["dco_fine_ps"])
     return values["dco_period_scale"] * step * 1e-12 * frequency_hz ** 2
+
+
+def noise_dbc(white_dbc, frequency_hz):
+    """The noise key from the white part of L(1 MHz) measured at frequency_hz.
+
+    L(f) is carried to 4 GHz with the square of the frequency, which holds
+    the edge-time walk of the ring constant, as the DCO model and the noise
+    budget assume.
+    """
+    for name, value in (("white level", white_dbc), ("frequency", frequency_hz)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise FitError(f"the noise {name} {value!r} is not a finite number")
+    if not frequency_hz > 0:
+        raise FitError(f"{frequency_hz!r} is not a frequency")
+    return white_dbc + 20 * math.log10(NOISE_CARRIER / frequency_hz)
 
 
 def sketch_dco(coarse, tune, kfine, weights, step_codes, frequency_hz=4e9, rows=()):

@@ -117,6 +117,77 @@ module kfc_dco_model #(
                untimed_changes, outside_changes);
 
   // ---------------------------------------------------------------------------
+  // Phase noise
+  // ---------------------------------------------------------------------------
+
+  // White frequency noise walks the edge times. The fit gives the white part
+  // of L(f) at 1 MHz from 4 GHz, and the edge-time variance per unit time
+  // taken from it holds in every band, so L(f) follows the square of the
+  // ring frequency. A fit without the key leaves the ring noiseless, and the
+  // draws come from a generator of this model alone, so a seed gives the
+  // same run in any testbench.
+  localparam real NOISE_OFFSET_HZ  = 1.0e6;
+  localparam real NOISE_CARRIER_HZ = 4.0e9;
+  localparam real TWO_PI           = 6.283185307179586;
+
+  bit              noisy;
+  real             noise_dbc;
+  real             walk_ps;
+  longint unsigned noise_state;
+  bit              spare_ready;
+  real             spare;
+
+  // xorshift64*, uniform in (0, 1)
+  function automatic real uniform();
+    noise_state = noise_state ^ (noise_state >> 12);
+    noise_state = noise_state ^ (noise_state << 25);
+    noise_state = noise_state ^ (noise_state >> 27);
+    return (real'((noise_state * 64'h2545_f491_4f6c_dd1d) >> 11) + 0.5) / 9007199254740992.0;
+  endfunction
+
+  // Box-Muller, the second draw kept for the next call
+  function automatic real gaussian();
+    real radius;
+    real angle;
+    if (spare_ready) begin
+      spare_ready = 1'b0;
+      return spare;
+    end
+    radius      = $sqrt(-2.0 * $ln(uniform()));
+    angle       = TWO_PI * uniform();
+    spare       = radius * $sin(angle);
+    spare_ready = 1'b1;
+    return radius * $cos(angle);
+  endfunction
+
+  // Called by the ring after the fit has been read
+  function automatic void setup_noise();
+    int seed;
+    noisy       = fit.has("dco_noise_dbc_1mhz");
+    noise_dbc   = noisy ? key("dco_noise_dbc_1mhz") : 0.0;
+    walk_ps     = 0.0;
+    spare_ready = 1'b0;
+    if (!$value$plusargs("dco_noise_seed=%d", seed))
+      seed = 1;
+    noise_state = 64'h9e37_79b9_7f4a_7c15 ^ longint'(seed);
+    if (noisy) begin
+      if (noise_dbc < -160.0 || noise_dbc > -60.0)
+        $fatal(1, "kfc_dco_model: phase noise %g dBc/Hz at 1 MHz is out of range", noise_dbc);
+      walk_ps = 10.0 ** (noise_dbc / 10.0) * (NOISE_OFFSET_HZ / NOISE_CARRIER_HZ) ** 2 * 1.0e12;
+      $display("kfc_dco_model: white FM of %.2f dBc/Hz at 1 MHz from 4 GHz, seed %0d", noise_dbc, seed);
+    end
+  endfunction
+
+  // One slot of the ring at the present code, with its share of the walk
+  function automatic real next_slot();
+    real nominal;
+    nominal = period_ps(coarse, fine) / 8.0;
+    if (!noisy)
+      return nominal;
+    return nominal + $sqrt(walk_ps * nominal) * gaussian();
+  endfunction
+
+  // ---------------------------------------------------------------------------
   // Ring
   // ---------------------------------------------------------------------------
 
@@ -141,8 +212,9 @@ module kfc_dco_model #(
     for (int k = 0; k < 8; k++)
       ph[k] = ((START_SLOT - k) % 8 + 8) % 8 < 4;
     #1;
+    setup_noise();
     check_codes();
-    slot_time = period_ps(coarse, fine) / 8.0;
+    slot_time = next_slot();
     forever begin
       #(edge_time + slot_time - $realtime);
       edge_time = edge_time + slot_time;
@@ -150,7 +222,7 @@ module kfc_dco_model #(
       ph[int'(slots % 8)]       = 1'b1;
       ph[int'((slots + 4) % 8)] = 1'b0;
       check_codes();
-      slot_time = period_ps(coarse, fine) / 8.0;
+      slot_time = next_slot();
     end
   end
 

@@ -20,6 +20,7 @@ module kfc_model_tb;
   int  fcw;
   int  timeout_cycles;
   int  hold_cycles;
+  int  kfine_offset;
   real amplitude_steps;
   int  tones;
   real tone_hz     [TONES_MAX];
@@ -38,6 +39,8 @@ module kfc_model_tb;
       hold_cycles = 200;
     if (!$value$plusargs("amplitude=%g", amplitude_steps))
       amplitude_steps = 0.0;
+    if (!$value$plusargs("kfine_offset=%d", kfine_offset))
+      kfine_offset = 0;
 
     // +tones=f1:n1,f2:n2 gives each tone in Hz and its length in cycles
     tones = 0;
@@ -169,7 +172,37 @@ module kfc_model_tb;
     lock_time = $realtime - RELEASE_PS;
     $display("LOCK %.1f", lock_time);
     $display("GAIN %0d LOCKCFG %0d", dut.gain, dut.lockcfg);
+    $display("KFINE %0d", dut.kfine);
   end
+
+  // ---------------------------------------------------------------------------
+  // Miscounted calibration
+  // ---------------------------------------------------------------------------
+
+  // +kfine_offset=N raises the KFINE count by N TDC steps. The count at fine
+  // code 28 is lowered by N as soon as the sequencer has taken it, so the
+  // count at fine code 4 and the run up to that point stay as they were.
+  // The force is released at once, and the register keeps the forced value
+  // until the next calibration writes it.
+  localparam logic [3:0] KFINE_STATE = 4'd5;
+  localparam logic [5:0] FAST_FINE   = 6'd4;
+
+  bit          miscounted;
+  logic [15:0] slow_count;
+
+  initial miscounted = 1'b0;
+
+  always @(negedge ref_clk)
+    if (dut.sequencer.state != KFINE_STATE)
+      miscounted = 1'b0;
+    else if (kfine_offset != 0 && !miscounted && dut.sequencer.measuring
+             && dut.sequencer.preset_tune[17:12] == FAST_FINE) begin
+      slow_count = dut.sequencer.slow_count;
+      force dut.sequencer.slow_count = slow_count - 16'(kfine_offset);
+      release dut.sequencer.slow_count;
+      miscounted = 1'b1;
+      $display("MISCOUNT %0d %0d", slow_count, dut.sequencer.slow_count);
+    end
 
   // ---------------------------------------------------------------------------
   // Reference with phase modulation

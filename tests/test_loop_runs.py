@@ -452,33 +452,117 @@ def test_paired_step_refuses_a_pair_that_drifts_apart():
         loop.paired_step(low, ring_edges(4.0e9), 1e-9, 1.2e-9)
 
 
-def model_ring(coarse, fine, clocked=False):
-    """Ring frequency of a bank 3.05 ps a coarse code and 4 MHz a fine code."""
-    return 1 / (144.96e-12 + 3.05e-12 * coarse) - 4.0e6 * (fine - 16) + (100e3 if clocked else 0.0)
+def model_ring(coarse, fine, dithered=False):
+    """Ring frequency of a bank 3.05 ps a coarse code and 4 MHz a fine code; the dither adds 100 kHz."""
+    return 1 / (144.96e-12 + 3.05e-12 * coarse) - 4.0e6 * (fine - 16) + (100e3 if dithered else 0.0)
 
 
 def test_fit_finds_the_band_and_runs_nothing_unused(monkeypatch):
     calls = []
 
-    def fake_run(context, coarse, fine, stop=loop.FIT_STOP, drift_limit=200e-6, settle=loop.FIT_SETTLE,
-                 clocked=False, saves=(), name=None):
-        calls.append((coarse, fine, clocked, stop))
-        frequency = model_ring(coarse, fine, clocked)
+    def fake_run(context, coarse, fine, stop=loop.FIT_STOP, drift_limit=200e-6, settle=loop.FIT_SETTLE, name=None):
+        calls.append((coarse, fine, stop))
+        frequency = model_ring(coarse, fine)
+        return dict(frequency=frequency, data={}, **ring_edges(frequency))
+
+    def fake_dithered(context, coarse, base):
+        calls.append((coarse, base + loop.DITHER_FRACTION, loop.DITHER_STOP))
+        frequency = model_ring(coarse, base + loop.DITHER_FRACTION, True)
         return dict(frequency=frequency, data={}, **ring_edges(frequency))
 
     monkeypatch.setattr(loop, "free_run", fake_run)
+    monkeypatch.setattr(loop, "dithered_run", fake_dithered)
     monkeypatch.setattr(loop, "divider_delays", lambda *args: {})
     fitted = loop.fit(dict(vdd=VDD))
     assert fitted["coarse"] == 34 and fitted["base"] == 21
     assert fitted["kfine"] == pytest.approx(4.0e6, rel=0.01) and fitted["step"] == pytest.approx(4.0e6, rel=0.01)
-    # the clocked ring sets the preset: 4 GHz at tune = base + (f - 4 GHz) / step
+    # the dithered ring sets the preset: 4 GHz at tune = base + (f(base) + 100 kHz - 4 GHz) / step
     expected = 21 + (model_ring(34, 21, True) - 4.0e9) / 4.0e6
-    assert fitted["tune"] == pytest.approx(expected, abs=0.01)
-    assert sorted(calls) == sorted([(20, 16, False, loop.PROBE_STOP), (60, 16, False, loop.PROBE_STOP),
-                                    (33, 16, False, loop.FIT_STOP), (34, 16, False, loop.FIT_STOP),
-                                    (35, 16, False, loop.FIT_STOP), (34, 12, False, loop.FIT_STOP),
-                                    (34, 20, False, loop.FIT_STOP), (34, 21, True, loop.CLOCKED_STOP),
-                                    (34, 21, False, loop.AIM_STOP), (34, 22, False, loop.FIT_STOP)])
+    assert fitted["tune"] == pytest.approx(expected, abs=0.003)
+    assert fitted["f_base"] == pytest.approx(model_ring(34, 21, True), abs=10e3)
+    assert sorted(calls) == sorted([(20, 16, loop.PROBE_STOP), (60, 16, loop.PROBE_STOP),
+                                    (33, 16, loop.FIT_STOP), (34, 16, loop.FIT_STOP),
+                                    (35, 16, loop.FIT_STOP), (34, 12, loop.FIT_STOP),
+                                    (34, 20, loop.FIT_STOP), (34, 21.5, loop.DITHER_STOP),
+                                    (34, 21, loop.AIM_STOP), (34, 22, loop.FIT_STOP)])
+
+
+def dithered_edges(mean, pattern, stop=40e-9, drift=0.0):
+    """Slot boundaries of a ring whose period follows a repeating pattern, one entry a cycle."""
+    pattern = np.asarray(pattern, dtype=float)
+    cycles = int(stop * mean * 1.2)
+    periods = (1 / mean) * (1 + pattern[np.arange(cycles) % pattern.size])
+    periods *= 1 - drift * np.arange(cycles) / cycles
+    starts = np.concatenate([[0.3e-9], 0.3e-9 + np.cumsum(periods)])
+    return np.concatenate([starts[:-1, None] + periods[:, None] * np.arange(8) / 8], axis=1).ravel()
+
+
+def test_mash_frequency_times_whole_repeats_of_the_dither():
+    # periods 1% long in the first half of each 32-cycle repeat and 1% short in the second
+    pattern = np.where(np.arange(loop.MASH_CYCLES) < loop.MASH_CYCLES // 2, 0.01, -0.01)
+    edges = dithered_edges(4.0e9, pattern)
+    expected = 1 / ((1 / 4.0e9) * (1 + pattern).mean())
+    for start in (20e-9, 20.13e-9, 21.7e-9):
+        assert loop.mash_frequency(edges, start) == pytest.approx(expected, rel=2e-6)
+    # half a repeat would read the long or the short half alone, 1% off
+    half = loop.MASH_CYCLES // 2
+    settled = edges[edges >= 20e-9]
+    assert abs(half / (settled[8 * half] - settled[0]) / expected - 1) > 0.005
+
+
+def test_mash_frequency_refuses_a_drifting_ring_and_a_short_run():
+    pattern = np.zeros(loop.MASH_CYCLES)
+    with pytest.raises(loop.BenchError):
+        loop.mash_frequency(dithered_edges(4.0e9, pattern, drift=2e-3), 20e-9)
+    with pytest.raises(loop.BenchError):
+        loop.mash_frequency(dithered_edges(4.0e9, pattern, stop=25e-9), 20e-9)
+    assert loop.mash_frequency(dithered_edges(4.0e9, pattern), 20e-9) == pytest.approx(4.0e9, rel=1e-6)
+
+
+def test_held_word_needs_every_running_cycle_on_the_preset():
+    line = "KFC n={n} k={k} phv=1 phr=2 e=-1 tw={tw} code=13\n"
+    word = int(13.5 * 4096)
+    log = "".join(line.format(n=n, k=n - 3, tw=0 if n < 3 else word) for n in range(1, 9))
+    assert loop.held_word(log, word) == 6
+    with pytest.raises(loop.BenchError):
+        loop.held_word(log.replace(f"n=6 k=3 phv=1 phr=2 e=-1 tw={word}", f"n=6 k=3 phv=1 phr=2 e=-1 tw={word + 1}"),
+                       word)
+    with pytest.raises(loop.BenchError):
+        loop.held_word("".join(line.format(n=n, k=-1, tw=word) for n in range(1, 4)), word)
+    with pytest.raises(metrics.MetricsError):
+        loop.held_word("KFC n=1 k=0 phv=1 tw=\n", word)
+
+
+def bank_data(data, levels):
+    """Fine-bank inputs on the waveform's time base, cell j high for j < levels(time)."""
+    time = data["time"]
+    code = levels(time)
+    return data | {f"v(f{cell})": np.where(cell < code, VDD, 0.0) for cell in range(32)}
+
+
+def test_preset_refers_the_ring_to_the_preset_through_the_applied_code():
+    # the ring runs at 4 GHz with the bank at code 21 while the preset is 21.5 at 4 MHz a code,
+    # so at the preset it would run at 3.998 GHz
+    log, data = ring_run(np.zeros(8))
+    run = loop.trace(log, data, VDD, 8, loop.SETTLE_PHASES, 8e-12 - SAMPLE / 2)
+    data = bank_data(data, lambda time: np.full(time.size, 21))
+    fitted = dict(tune=21.5, step=4.0e6, f_fit=3.998e9)
+    figures = loop.preset_figures(run, data, VDD, fitted)
+    assert figures["preset_code"] == pytest.approx(21.0, abs=1e-6)
+    assert figures["preset_ghz"] == pytest.approx(3.998, abs=2e-6)
+    assert abs(figures["preset_offset_ppm"]) < 1
+    # a fit 1 MHz lower leaves the ring 250 ppm above it; with the code at 22, 1000 ppm below
+    assert loop.preset_figures(run, data, VDD, dict(fitted, f_fit=3.997e9))["preset_offset_ppm"] == \
+        pytest.approx(250, abs=1)
+    high = bank_data(data, lambda time: np.full(time.size, 22))
+    assert loop.preset_figures(run, high, VDD, fitted)["preset_offset_ppm"] == pytest.approx(1000, abs=1)
+
+
+def test_preset_needs_the_bank_inputs():
+    log, data = ring_run(np.zeros(8))
+    run = loop.trace(log, data, VDD, 8, loop.SETTLE_PHASES, 8e-12 - SAMPLE / 2)
+    with pytest.raises(loop.BenchError):
+        loop.preset_figures(run, data, VDD, dict(tune=21.5, step=4.0e6, f_fit=3.998e9))
 
 # ------------------------------------------------------------------------------
 # Whole transistor run

@@ -3,11 +3,19 @@
 # ------------------------------------------------------------------------------
 
 import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 import model
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import fit  # noqa: E402
 
 VDD = 0.7
 
@@ -217,3 +225,166 @@ def test_calibrated_gains_decode_the_registers():
         model.calibrated_gains("LOCK 1.0\nGAIN x LOCKCFG 2561\n")
     with pytest.raises(model.BenchError):
         model.calibrated_gains("LOCK 1.0\n")
+
+
+# ------------------------------------------------------------------------------
+# Forced KFINE counts
+# ------------------------------------------------------------------------------
+
+def forced_log(kfine, changes=()):
+    lines = ["LOCK 1700000.0", "GAIN 13209 LOCKCFG 1537", f"KFINE {kfine}"]
+    return "\n".join([f"MISCOUNT {before} {after}" for before, after in changes] + lines + ["DONE x"])
+
+
+def test_kfine_and_count_changes_are_read():
+    assert model.calibrated_kfine(forced_log(171)) == (171, [])
+    assert model.calibrated_kfine(forced_log(173, [(3999, 3997)])) == (173, [(3999, 3997)])
+    with pytest.raises(model.BenchError):
+        model.calibrated_kfine("LOCK 1.0\nDONE x")
+    with pytest.raises(model.BenchError):
+        model.calibrated_kfine(forced_log(171) + "\nKFINE 171")
+    with pytest.raises(model.BenchError):
+        model.calibrated_kfine(forced_log(171).replace("LOCK", "MISCOUNT 3999\nLOCK"))
+
+
+def test_forced_count_must_move_kfine_by_the_offset():
+    assert model.check_forced(forced_log(171), 0, None) == 171
+    assert model.check_forced(forced_log(173, [(3999, 3997)]), 2, 171) == 173
+    assert model.check_forced(forced_log(169, [(3999, 4001)]), -2, 171) == 169
+    assert model.check_forced(forced_log(0, [(10, 12)]), -2, 1) == 0
+    bad = [
+        (forced_log(171, [(3999, 3997)]), 0, None),      # a nominal run with a change
+        (forced_log(173), 2, 171),                       # no change made
+        (forced_log(169, [(3999, 4001)]), 2, 171),       # the wrong sign
+        (forced_log(175, [(3999, 3997)]), 2, 171),       # KFINE off the nominal
+        (forced_log(173, [(3999, 3997), (3999, 3998)]), 2, 171),
+    ]
+    for text, offset, nominal in bad:
+        with pytest.raises(model.BenchError):
+            model.check_forced(text, offset, nominal)
+
+
+def test_figures_fold_nominal_and_forced_runs():
+    def run(offset, bandwidth_mhz, peaking):
+        return {"fcw": 16, "amplitude": 0.3, "offset": offset, "kfine": 171 + offset,
+                "gains": {"alpha_mant": 1, "alpha_shift": 3, "rho_mant": 7, "rho_shift": 12},
+                "bandwidth": bandwidth_mhz * 1e6, "peaking": peaking}
+    results = [run(0, 3.2, 1.1), run(0, 3.6, 1.4), run(2, 2.9, 0.9), run(-2, 3.9, 1.8)]
+    figures = model.modulation_figures(results)
+    assert figures["model.bw_nominal_min_mhz"] == pytest.approx(3.2)
+    assert figures["model.bw_nominal_max_mhz"] == pytest.approx(3.6)
+    assert figures["model.peaking_nominal_db"] == pytest.approx(1.4)
+    assert figures["model.bw_forced_min_mhz"] == pytest.approx(2.9)
+    assert figures["model.bw_forced_max_mhz"] == pytest.approx(3.9)
+    assert figures["model.peaking_forced_db"] == pytest.approx(1.8)
+    assert figures["model.bw_min_mhz"] == pytest.approx(2.9)
+    assert figures["model.bw_max_mhz"] == pytest.approx(3.9)
+    assert figures["model.peaking_db"] == pytest.approx(1.8)
+    table = model.modulation_table(results).splitlines()
+    assert len(table) == 5 and "0.125000" in table[1]
+    with pytest.raises(model.BenchError):
+        model.modulation_figures(results[:2])
+    assert model.modulation_name(16, 0.3, 0) == "pm_fcw16_0.3"
+    assert model.modulation_name(16, 3.0, -2) == "pm_fcw16_3_kfine-2"
+
+
+def test_corners_without_a_noise_run_take_the_slow_estimate(tmp_path):
+    noise, source = model.dco_phase_noise("/none.sp", "/none.sp", tmp_path, "tt")
+    assert noise == model.NOISE_SLOW
+    assert "slow" in source and "not measured at tt" in source
+    assert not any(tmp_path.iterdir())
+
+
+# ------------------------------------------------------------------------------
+# DCO model phase noise
+# ------------------------------------------------------------------------------
+
+NOISE_TB = """
+module noise_tb;
+  logic [7:0]  ph;
+  logic [6:0]  coarse = 7'd9;
+  logic [31:0] fine   = 32'h3fff;
+  int          samples;
+
+  kfc_dco_model dco (.coarse (coarse), .fine (fine), .ph (ph));
+
+  initial begin
+    if (!$value$plusargs("samples=%d", samples))
+      samples = 16;
+    #1000;
+    for (int k = 0; k < samples; k++) begin
+      #4000;
+      $display("P %.9f", dco.phase_at($realtime));
+    end
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.fixture(scope="module")
+def noise_tb(tmp_path_factory):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not on PATH")
+    folder = tmp_path_factory.mktemp("dco_noise_tb")
+    (folder / "noise_tb.sv").write_text(NOISE_TB)
+    sources = [ROOT / "model" / "kfc_fit.sv", ROOT / "model" / "kfc_dco_model.sv", folder / "noise_tb.sv"]
+    done = subprocess.run(["verilator", "--binary", "--timing", "-j", "1", "--timescale", "1ps/1fs",
+                           "--top-module", "noise_tb", "--Mdir", str(folder / "obj"), "-o", "noise_tb",
+                           *map(str, sources)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    assert done.returncode == 0, done.stdout.decode(errors="replace")[-2000:]
+    return folder / "obj" / "noise_tb"
+
+
+def dco_phases(binary, fit_path, samples, seed=1):
+    done = subprocess.run([str(binary), f"+fit={fit_path}", f"+samples={samples}", f"+dco_noise_seed={seed}"],
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=300)
+    text = done.stdout.decode(errors="replace")
+    assert done.returncode == 0, text[-2000:]
+    phases = np.array([float(line.split()[1]) for line in text.splitlines() if line.startswith("P ")])
+    assert phases.size == samples
+    return phases
+
+
+def test_dco_model_walks_as_white_fm(noise_tb, tmp_path):
+    values = fit.read_fit(ROOT / "tests" / "cases" / "fit_slow.txt")
+    slot_ps = fit.period_ps(values, 9, 14) / 8
+    level = -80.0
+    values[fit.NOISE_KEY] = level
+    fit.write_fit(tmp_path / "noisy.txt", values, ["slow example with DCO noise"])
+
+    # edge-time variance c t with c = L(1 MHz) (1 MHz / 4 GHz)^2, in slots^2
+    walk_ps = 10 ** (level / 10) * (1e6 / 4e9) ** 2 * 1e12
+    phases = dco_phases(noise_tb, tmp_path / "noisy.txt", 8001)
+    for span in (1, 8):
+        steps = np.diff(phases[::span])
+        expected = walk_ps * 4000 * span / slot_ps ** 2
+        assert np.mean(steps) == pytest.approx(4000 * span / slot_ps, rel=1e-3)
+        assert np.var(steps) == pytest.approx(expected, rel=0.15)
+
+    # the same seed repeats, another one differs
+    again = dco_phases(noise_tb, tmp_path / "noisy.txt", 200)
+    assert np.array_equal(again, phases[:200])
+    other = dco_phases(noise_tb, tmp_path / "noisy.txt", 200, seed=7)
+    assert not np.allclose(other, phases[:200], atol=1e-6)
+
+
+def test_dco_model_without_the_key_is_noiseless(noise_tb):
+    values = fit.read_fit(ROOT / "tests" / "cases" / "fit_slow.txt")
+    phases = dco_phases(noise_tb, ROOT / "tests" / "cases" / "fit_slow.txt", 400)
+    steps = np.diff(phases)
+    assert np.ptp(steps) < 1e-6
+    assert steps[0] == pytest.approx(4000 / (fit.period_ps(values, 9, 14) / 8), rel=1e-9)
+
+
+def test_stage_clock_counts_child_processes():
+    clock = model.StageClock()
+    subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
+    clock.mark("child")
+    clock.mark("nothing")
+    clock.mark("child")
+    assert list(clock.stages) == ["child", "nothing"]
+    assert clock.stages["child"] > 0.02
+    assert clock.stages["nothing"] < 0.01
+    assert clock.total() >= sum(clock.stages.values())
+    assert clock.table().splitlines()[1].startswith("child")

@@ -150,3 +150,39 @@ def test_garbled_fit_fails(tmp_path, change):
 def test_missing_fit_fails(tmp_path):
     with pytest.raises(fit.FitError):
         fit.read_fit(tmp_path / "none.txt")
+
+
+# ------------------------------------------------------------------------------
+# DCO phase noise key
+# ------------------------------------------------------------------------------
+
+def test_noise_level_is_carried_to_4_ghz_with_the_square_of_f():
+    assert fit.noise_dbc(-94.9, 4e9) == pytest.approx(-94.9, abs=1e-9)
+    # a ring measured at 2 GHz shows 6.02 dB more at 4 GHz, one at 8 GHz 6.02 dB less
+    assert fit.noise_dbc(-100.0, 2e9) == pytest.approx(-93.979, abs=1e-3)
+    assert fit.noise_dbc(-100.0, 8e9) == pytest.approx(-106.021, abs=1e-3)
+    for white, frequency in ((float("nan"), 4e9), (-94.9, 0.0), (-94.9, -4e9), ("x", 4e9)):
+        with pytest.raises(fit.FitError):
+            fit.noise_dbc(white, frequency)
+
+
+def test_noise_key_is_kept_and_checked(tmp_path):
+    values = fit.read_fit(CASES / "fit_slow.txt")
+    values[fit.NOISE_KEY] = -94.9
+    fit.write_fit(tmp_path / "noisy.txt", values, ["slow example with DCO noise"])
+    text = (tmp_path / "noisy.txt").read_text()
+    assert "# DCO phase noise\ndco_noise_dbc_1mhz" in text
+    assert fit.read_fit(tmp_path / "noisy.txt")[fit.NOISE_KEY] == pytest.approx(-94.9)
+    for level in (-40.0, -200.0):
+        (tmp_path / "bad.txt").write_text(text.replace("-94.900000", f"{level:.6f}"))
+        with pytest.raises(fit.FitError):
+            fit.read_fit(tmp_path / "bad.txt")
+    (tmp_path / "bad.txt").write_text(text.replace("-94.900000", "-94.9dB"))
+    with pytest.raises(fit.FitError):
+        fit.read_fit(tmp_path / "bad.txt")
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_committed_examples_stay_noiseless(corner):
+    # the logic bench and the step twin read these and must stay deterministic
+    assert fit.NOISE_KEY not in fit.read_fit(CASES / f"fit_{corner}.txt")

@@ -121,7 +121,14 @@ On the model fitted at each corner, the sequencer raises the lock flag 1.31 to
 the 2 µs of the specification and over the plan's 1.0 µs budget. The
 closed-loop bandwidth lies between 3.09 and 3.88 MHz over FCW 14 to 18 and the
 three corners, with at most 1.69 dB of peaking, both measured by phase
-modulation of the reference by 0.3 and 3 TDC steps. The bring-up code locks at
+modulation of the reference by 0.3 and 3 TDC steps on the noiseless model (CI
+run at 1c5b59a). With the DCO's estimated phase noise in the model and with
+the KFINE count of the calibration also forced 2 steps high and low, runs of
+the model bench at slow and tt gave 2.92 to 3.89 MHz with at most 1.70 dB at
+slow and 2.94 to 3.85 MHz with at most 1.75 dB at tt (signoff sim of the bench
+model, model fitted to schematic runs). The DCO noise is estimated at the slow
+corner only, and tt and fast run with that estimate, which is 3.5 and 6.9 dB
+above their own. The bring-up code locks at
 each corner and returns its error codes for FCW 13 and 19 and a stopped
 reference. The random jitter at the slow corner is estimated at 1.41 ps rms
 from 10 kHz to 125 MHz (limit 5 ps, stretch 4 ps). The estimate rests on the
@@ -137,8 +144,12 @@ cycles at tt and 6 at fast, and within a quarter step in 16 and 21 cycles
 (model). The transistor run, started in lock with REF moved by one step,
 decoded every phase right and made no correction of the wrong sign at tt and
 fast, and its DCO phase followed the fitted models' within 19.4% and 13.0% of
-the step (schematic against model). At slow the bench stops in its preset fit,
-so the lock rows are not met there yet (signoff/pending).
+the step (schematic against model). At slow, a run of the loop bench with the
+preset fitted on the running loop (signoff sim of the bench loop, slow)
+settled in 6 cycles, 28 within a quarter step, with no count or sign error, and
+the twin followed the transistor run within 20.1% of the step, just over the
+limit of 20% (signoff/pending), because the MASH dither of the two runs is not
+in step.
 
 The TDC's samplers hold their decision while REF is low, from 33 to 67 ps
 after the REF edge over the corners until the next edge. With one inverter in

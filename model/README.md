@@ -34,6 +34,8 @@ The DCO keys are listed in the following table.
 
 `dco_period_scale` is set by `fit.pin_frequency` when the model must match a ring measured at one code, for example at the preset codes of the loop bench.
 
+The optional key `dco_noise_dbc_1mhz` gives the white part of the DCO's phase noise at 1 MHz from a 4 GHz carrier, in dBc/Hz. With it, each slot of the ring model is lengthened by a Gaussian time whose variance grows with the period, which is white frequency noise, from its own generator (`+dco_noise_seed`, 1 unless given). Without it the ring is noiseless, as the step twin and the logic bench need. The flicker part is not modelled.
+
 ### 2.2 Divider
 
 The divider keys are listed in the following table. Each delay is counted from the rising edge named.
@@ -97,6 +99,7 @@ The runs of the bench are listed in the following table.
 | bringup | the C bring-up runner of sw/ on the same fit file |
 | dco_noise | DCO phase noise from model/dco_noise.py, at the slow corner only |
 | pm_fcwN_A | cold start, then 17 tones of A steps of reference phase modulation from 0.5 to 30 MHz |
+| pm_fcwN_A_kfine+2, pm_fcwN_A_kfine-2 | the same with the calibration's KFINE count forced 2 steps high or low by the testbench (`+kfine_offset`) |
 
 The figures printed are listed in the following table.
 
@@ -109,13 +112,16 @@ The figures printed are listed in the following table.
 | tdc_slowest_ps | slowest decision of any sampler, which comes from a phase sampler near its threshold |
 | div_ripple_ps | ph0 to st2 in the 7 to 0 carry |
 | lock_us | worst lock time over FCW 14 to 18 from reset release, 10 us when a run does not lock |
-| bw_min_mhz, bw_max_mhz | lowest and highest -3 dB frequency of the jitter transfer over FCW 14 to 18 and both amplitudes |
+| bw_min_mhz, bw_max_mhz | lowest and highest -3 dB frequency of the jitter transfer over FCW 14 to 18, both amplitudes and the calibrated and forced KFINE counts |
 | peaking_db | largest gain of the jitter transfer over the same runs |
+| bw_nominal_min_mhz, bw_nominal_max_mhz, peaking_nominal_db | the same over the runs with the calibrated count |
+| bw_forced_min_mhz, bw_forced_max_mhz, peaking_forced_db | the same over the runs with the count forced |
+| noise_dbc | the DCO noise key that the model ran with |
 | bringup_failures, bringup_cases | failed and run cases of the C bring-up runner |
 | rj_ps | integrated jitter estimate from model/noise_budget.py at FCW 14 with the gains that calibration set there, slow corner only |
 | cpu_s | CPU seconds of the bench and every process it started |
 
-A run that does not lock leaves bw_min_mhz, bw_max_mhz and peaking_db unprinted, so their rows fail, and lock_us is then printed as 10 us. The model has no noise of its own, so in the 0.3-step runs the sign detector's gain is set by the modulation and not by the ring's jitter.
+A run that does not lock leaves bw_min_mhz, bw_max_mhz and peaking_db unprinted, so their rows fail, and lock_us is then printed as 10 us. The DCO noise is measured at the slow corner only, because model/dco_noise.py takes 130 to 210 CPU seconds a run. The tt and fast corners run with the slow corner's estimate (-94.9 dBc/Hz), which lies 3.5 and 6.9 dB above their own estimates from hand runs, and the bench prints a line saying so.
 
 The fit's `tdc_aperture_ps` is the gap between the two sweep points on either side of the threshold, the width within which the bench locates it. `tdc_clk_q_ps` comes from the state sampler, whose input is far from its edges, because a phase sampler within a fraction of a picosecond of its threshold regenerates slowly (`tdc_slowest_ps`).
 

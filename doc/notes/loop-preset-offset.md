@@ -20,3 +20,13 @@ The second fit took up a third of the offset. The third attempt found the cause.
 | 3 | bank bias divider 2.68k/1.32k, clocked fit unchanged, tune 21.69 | start 62.5 degrees, e = 3, settled in 8 cycles (24 within a quarter step), no count, filter, formula, response or phase-sign error; the ring at the preset codes ran 19 ppm above the fit |
 
 The figures of attempt 3 come from `signoff sim` of the bench loop at tt on the schematic, measured again with the bench's present measurement code from the same run's log and waveforms. The DCO bench prints the dithered KFINE beside the static one, and its row dco_drift holds the drift under 20 ppm.
+
+## The offset printed by the CI run at 1c5b59a
+
+That CI run printed the ring 160 ppm above the fit at tt and 8 ppm below it at fast, and a hand run at slow gave 199 ppm above. The figure timed the ring from the second REF edge to the edge where the first correction reaches the bank, 12 ns or 48 ring cycles, and set it against the fit at the preset word. Over so few updates the MASH's code wanders off its mean by a tenth of a code or more, and a code is 1000 ppm at tt and 1750 ppm at slow. In those windows the bank applied a mean code of 21.50 against a preset of 21.69 at tt, and 13.48 against 13.62 at slow.
+
+Fix: the figure now refers the ring to the preset word through the mean code that the bank applied in the same window, the time average of the 32 bank inputs. Measured again from the waveforms of the same runs, the offsets are +27 ppm at tt, +8 ppm at fast and -46 ppm at slow. Over the rest of those runs, in windows of two reference periods, the ring stayed within +9 to +44 ppm of the fit at tt, -45 to +4 ppm at fast and -66 to +49 ppm at slow.
+
+The settling run's behavioural ring takes its frequency from this figure. At slow it therefore ran 199 ppm fast, about 0.11 codes off the preset, and with rho at 0.0017 codes a cycle the integrator could not take that up within the run. The phase sat 0.2 to 0.4 steps off the lock point with e = -1 from cycle 22 to the end, which is the 49 cycles to a quarter step of that hand run.
+
+The preset fit itself now runs the ring as the loop does, with the logic out of reset at zero gains and the fine word at base + 1/2, whose MASH pattern repeats every 32 ring cycles. It is timed over two such repeats from 20 ns. At slow it gave 4.004405 GHz at code (9, 13) against 4.004368 GHz from the fit with the logic in reset, so the dither moves the ring by 9 ppm in the loop (signoff sim of the bench loop at slow, schematic).

@@ -44,3 +44,11 @@ not within a quarter step in 48 cycles (49), transistor run with no count or
 sign error and no response window taken, agreement 17.0%, REF-state split
 23.8 ppm, ring 199 ppm above the fit, 3040 CPU seconds. So the quarter-step
 row would still be missed at slow.
+
+The fit now times the ring from 20 ns, over two whole MASH repeats with the
+logic running at zero gains (doc/notes/loop-preset-offset.md). A run of the
+bench at slow with that fit (signoff sim of the bench loop, slow, schematic)
+passed the fit and gave 6 cycles to settle, 28 within a quarter step, no count
+or sign error, a REF-state split of 26.2 ppm and an agreement of 20.1%. The
+49 cycles of the hand run came from its settling model, which had taken the
+ring 199 ppm fast from a preset figure that the MASH's wander had set off.
