@@ -709,12 +709,25 @@ def twin_fit(fitted, sweep_result, path):
         "lock point's slot edge, whose value every sampler takes."])
 
 
-def agreement(context, fitted, gains, transistor_run, sweep_result):
-    """Largest gap between the step twin and the transistor run after the move, in % of a step."""
+def agreement(context, fitted, gains, transistor_run, transistor_data, sweep_result):
+    """Largest gap between the step twin and the transistor run after the move, in % of a step.
+
+    The twin's MASH starts in the transistor run's state at its first decoded
+    edge, read from the bank's code, and that edge sits at the same place of
+    the divided period, so that both runs carry the same dither.
+    """
     twin = importlib.import_module("step_twin")
     path = context["dir"] / "twin_fit.txt"
     twin_fit(fitted, sweep_result, path)
     measured = transistor_run["error_steps"]
+    missing = [name for name in BANK if f"v({name})" not in transistor_data]
+    if missing:
+        raise BenchError(f"the transistor run did not save the fine-bank inputs {', '.join(missing)}")
+    code = sum(transistor_data[f"v({name})"] for name in BANK) / context["vdd"]
+    word = int(round(fitted["tune"] * 4096))
+    updates = loop_metrics.mash_updates(transistor_data["time"], code, transistor_run["boundaries"],
+                                        transistor_run["edges"][0], word, RESET_RELEASE + 7.5e-12)
+    place = int(transistor_run["decoded"][0]) % 64
     workdir = context["dir"] / "twin"
     workdir.mkdir(parents=True, exist_ok=True)
     # The twin moves its reference edges earlier for a positive move, and takes
@@ -722,7 +735,7 @@ def agreement(context, fitted, gains, transistor_run, sweep_result):
     model = twin.run_twin(str(path), FCW, fitted["coarse"], int(round(fitted["tune"] * 4096)),
                           {key: gains[key] for key in ("alpha_mant", "alpha_shift", "rho_mant", "rho_shift")},
                           max(0, int(np.ceil(measured[0]))), float(measured[0]), -1.0, MOVE_CYCLE,
-                          int(measured.size), str(workdir))
+                          int(measured.size), str(workdir), mash_updates=updates, place=place)
     if len(model) != measured.size:
         raise BenchError(f"the twin returned {len(model)} cycles, not {measured.size}")
     return loop_metrics.step_error_pct(model, measured, MOVE_CYCLE), list(map(float, model))
@@ -817,7 +830,8 @@ def main_two_runs(context, fitted, gains):
     tables = dict(settle=cycle_table(settle), transistor=cycle_table(transistor), move_cycle=MOVE_CYCLE)
     failure = None
     try:
-        figures["step_error_pct"], tables["twin"] = agreement(context, fitted, gains, transistor, measured)
+        figures["step_error_pct"], tables["twin"] = agreement(context, fitted, gains, transistor, transistor_data,
+                                                              measured)
     except ModuleNotFoundError as error:
         if error.name != "step_twin":
             raise

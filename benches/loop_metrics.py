@@ -340,3 +340,68 @@ def step_error_pct(model, measured, move_cycle, step=1.0):
     if not step > 0:
         raise MetricsError("the step must be positive")
     return float(np.max(np.abs(model[move_cycle:] - measured[move_cycle:])) / step * 100)
+
+
+def mash_offsets(fraction, count):
+    """Offsets of kfc_mash after reset for a held 12-bit fraction, one per div_clk update."""
+    if not 0 <= int(fraction) < 4096 or count < 0:
+        raise MetricsError(f"fraction {fraction} is not 12 bits or count {count} is negative")
+    sums = [0, 0, 0]
+    carry2_delayed = carry3_delayed = carry3_delayed_twice = 0
+    offsets = []
+    for _ in range(count):
+        next1 = sums[0] + int(fraction)
+        next2 = sums[1] + (next1 & 4095)
+        next3 = sums[2] + (next2 & 4095)
+        carry1, carry2, carry3 = next1 >> 12, next2 >> 12, next3 >> 12
+        offsets.append(carry1 + carry2 - carry2_delayed + carry3 - 2 * carry3_delayed + carry3_delayed_twice)
+        sums = [next1 & 4095, next2 & 4095, next3 & 4095]
+        carry2_delayed, carry3_delayed_twice, carry3_delayed = carry2, carry3_delayed, carry3
+    return offsets
+
+
+def mash_updates(time, code, boundaries, instant, word, release, most=32, guard=150e-12):
+    """kfc_mash updates made before instant, read from the fine bank's code.
+
+    code is the bank's code over time (cells switched in). Its steps fall on
+    one slot edge of the divided period, 64 slot edges apart. The modulator
+    leaves reset two div_clk edges after release (kfc_reset_sync) and updates
+    from the third, and under the held preset word the codes of every period
+    since then follow its pattern from the start. Of the counts whose codes fit
+    the pattern, exactly one must agree with the updates counted after release.
+    """
+    time = np.asarray(time, dtype=float)
+    code = np.asarray(code, dtype=float)
+    boundaries = np.asarray(boundaries, dtype=float)
+    if time.shape != code.shape or time.ndim != 1 or time.size < 2 or boundaries.size < 65:
+        raise MetricsError("a bank code on the run's time axis and the ring's slot edges are needed")
+    levels = np.round(code)
+    steps = time[1:][np.diff(levels) != 0]
+    steps = steps[(steps > boundaries[0]) & (steps < boundaries[-1])]
+    if steps.size < 2:
+        raise MetricsError("the bank code never steps, so its update edge cannot be found")
+    index = np.searchsorted(boundaries, steps) - 1
+    place = int(np.bincount(index % 64, minlength=64).argmax())
+    delay = float(np.median((steps - boundaries[index])[index % 64 == place]))
+    updates = boundaries[place::64] + delay
+    last = int(np.searchsorted(updates, instant)) - 1
+    if last < 1 or last + 1 >= updates.size:
+        raise MetricsError(f"no bank update before {instant * 1e9:.3f} ns")
+    seen = []
+    for start, stop in zip(updates[:last + 1], updates[1:last + 2]):
+        value = float(np.interp((start + stop) / 2, time, code))
+        if abs(value - round(value)) > 0.1:
+            raise MetricsError(f"the bank code reads {value:.2f} mid-period at {(start + stop) / 2 * 1e9:.3f} ns")
+        seen.append(round(value))
+    offsets = mash_offsets(word & 4095, most)
+    whole = word >> 12
+    found = [count for count in range(1, min(most, len(seen)) + 1)
+             if all(min(max(whole + offsets[i], 0), 32) == seen[len(seen) - count + i] for i in range(count))]
+    after = updates[:last + 1]
+    counted = int(np.sum(after > release)) - 2
+    near = np.any(np.abs(after - release) < guard)
+    agreeing = [count for count in found if count == counted or (near and abs(count - counted) == 1)]
+    if len(agreeing) != 1:
+        raise MetricsError(f"the bank codes {seen} up to {instant * 1e9:.3f} ns fit the modulator's pattern "
+                           f"after {found} updates, against {counted} counted after release")
+    return agreeing[0]

@@ -266,7 +266,8 @@ The findings of the review are listed in the following table.
      - The transistor run holds the preset acquisition gains, moves REF by one step
        after five cycles and runs 17 more. The step twin (model/step_twin.py)
        runs the logic's datapath on the fitted real-number models with the
-       same gains, start and move. At tt the largest gap was 16.8% of the
+       same gains, start and move, and with its MASH started in the
+       transistor run's state, read from the bank's code. At tt the largest gap was 16.8% of the
        step (hand run). A test shows that a twin with half and with twice the
        gain differs from the nominal one by 44.8% and 70.4%.
    * - P4
@@ -323,7 +324,8 @@ made outside CI, except where the CI run is named.
      - Fit passed (tune 13.628 against 13.623 from the REF-toggling fit in
        reset). Settled in 6 cycles, 28 within a quarter step, no count or
        sign error, REF-state split 26.2 ppm, ring 38 ppm below the fit at the
-       preset word, agreement 20.1% (limit 20, doc/notes/loop-twin-mash-
+       preset word, agreement 20.1% (limit 20), 1.9% with the twin's MASH
+       started in the transistor run's state (doc/notes/loop-twin-mash-
        phase.md). 3600 CPU seconds beside two other benches, of which 1878
        for the transistor run. The earlier hand run's 49 cycles to a quarter
        step came from its settling model, which took the ring 199 ppm fast

@@ -28,6 +28,8 @@ module kfc_twin_tb;
   int          cycles;
   real         start_steps;
   real         move_steps;
+  int          mash_updates;
+  int          slot_shift;
 
   function automatic int integer_arg(input string name);
     int value;
@@ -56,6 +58,12 @@ module kfc_twin_tb;
     cycles        = integer_arg("cycles");
     start_steps   = real_arg("start_steps");
     move_steps    = real_arg("move_steps");
+    if (!$value$plusargs("mash_updates=%d", mash_updates))
+      mash_updates = -1;
+    if (!$value$plusargs("slot_shift=%d", slot_shift))
+      slot_shift = 0;
+    if (slot_shift < 0 || slot_shift > 63)
+      $fatal(1, "kfc_twin_tb: slot shift %0d is not 0 to 63", slot_shift);
     if (real'(phase_offset) - start_steps < 0.0 || real'(phase_offset) - start_steps >= 1.0)
       $fatal(1, "kfc_twin_tb: a start of %g steps needs a phase offset of %0d", start_steps,
              int'($ceil(start_steps)));
@@ -174,10 +182,15 @@ module kfc_twin_tb;
     // first decoded edge
     #(REF_PERIOD_PS / 2.0 - 200.0);
     @(ph);
+    repeat (slot_shift) @(ph);
     fraction   = real'(phase_offset) - start_steps;
     target     = dco.edge_time + (1.0 + fraction) * dco.slot_time - sampler_offset();
     first_edge = target > $realtime ? target : target + 8.0 * dco.slot_time;
     #(first_edge - $realtime);
+    if (mash_updates >= 0)
+      fork
+        load_mash(mash_updates);
+      join_none
 
     nominal_slot = REF_PERIOD_PS / (8.0 * real'(fcw));
     edge_index   = 0;
@@ -191,6 +204,62 @@ module kfc_twin_tb;
       #(target - $realtime);
     end
   end
+
+  // ---------------------------------------------------------------------------
+  // Modulator state
+  // ---------------------------------------------------------------------------
+
+  // The transistor run's MASH has made a known number of updates on the
+  // preset word by its first decoded edge. Loading the same state here, with
+  // the edge at the same place in the divided period, puts the twin's dither
+  // in step with it, because the dither moves the phase by more than the
+  // loop's own response differs.
+  task automatic load_mash(input int updates);
+    logic [11:0] fraction;
+    logic [12:0] next1, next2, next3;
+    logic [11:0] sum1, sum2, sum3;
+    logic        carry2_delayed, carry3_delayed, carry3_delayed_twice;
+    int          offset;
+    int          code;
+
+    fraction = 12'(preset_tune);
+    {sum1, sum2, sum3} = '0;
+    {carry2_delayed, carry3_delayed, carry3_delayed_twice} = '0;
+    offset = 0;
+    for (int update = 0; update < updates; update++) begin
+      next1  = {1'b0, sum1} + {1'b0, fraction};
+      next2  = {1'b0, sum2} + {1'b0, next1[11:0]};
+      next3  = {1'b0, sum3} + {1'b0, next2[11:0]};
+      offset = int'(next1[12]) + int'(next2[12]) - int'(carry2_delayed) + int'(next3[12])
+             - 2 * int'(carry3_delayed) + int'(carry3_delayed_twice);
+      sum1 = next1[11:0];
+      sum2 = next2[11:0];
+      sum3 = next3[11:0];
+      carry2_delayed       = next2[12];
+      carry3_delayed_twice = carry3_delayed;
+      carry3_delayed       = next3[12];
+    end
+    code = preset_tune / 4096 + offset;
+    code = code < 0 ? 0 : code > 32 ? 32 : code;
+
+    force dut.mash.sum1                 = sum1;
+    force dut.mash.sum2                 = sum2;
+    force dut.mash.sum3                 = sum3;
+    force dut.mash.carry2_delayed       = carry2_delayed;
+    force dut.mash.carry3_delayed       = carry3_delayed;
+    force dut.mash.carry3_delayed_twice = carry3_delayed_twice;
+    force dut.fine_encoder.code         = 6'(code);
+    force dut.fine_encoder.fine_reg     = 32'((64'd1 << code) - 1);
+    #1;
+    release dut.mash.sum1;
+    release dut.mash.sum2;
+    release dut.mash.sum3;
+    release dut.mash.carry2_delayed;
+    release dut.mash.carry3_delayed;
+    release dut.mash.carry3_delayed_twice;
+    release dut.fine_encoder.code;
+    release dut.fine_encoder.fine_reg;
+  endtask
 
   // ---------------------------------------------------------------------------
   // Phase error
@@ -215,8 +284,10 @@ module kfc_twin_tb;
 
       truth   = true_phase[logged];
       decoded = longint'(dut.phase);
-      if (logged == 0)
+      if (logged == 0) begin
         origin = decoded - longint'($floor(truth));
+        $display("TWIN_START place=%0d", decoded % 64);
+      end
       else if (16'(decoded - origin) != 16'(longint'($floor(truth))))
         decode_errors++;
       error_steps = real'(16'(dut.target - 16'(origin))) - truth;

@@ -17,6 +17,7 @@ MODELS = [HERE / name for name in ("kfc_fit.sv", "kfc_dco_model.sv", "kfc_div8_m
 GAIN_KEYS = ("alpha_mant", "alpha_shift", "rho_mant", "rho_shift")
 LINE = re.compile(r"^TWIN (\d+) (\S+) (-?\d+) (-?\d+)$")
 DONE = re.compile(r"^TWIN_DONE decode_errors=(\d+) bubbles=(\d+) aperture_hits=(\d+)$")
+START = re.compile(r"^TWIN_START place=(\d+)$")
 
 
 class TwinError(RuntimeError):
@@ -99,6 +100,8 @@ def parse(text, cycles):
             if not math.isfinite(value):
                 raise TwinError(f"cycle {match.group(1)} has no finite phase error")
             errors.append(value)
+        elif START.match(line.strip()):
+            continue
         elif line.startswith("TWIN"):
             finished = DONE.match(line.strip())
             if finished is None:
@@ -113,23 +116,51 @@ def parse(text, cycles):
     return errors
 
 
+def start_place(text):
+    """Place of the first decoded edge in the divided period, in slots from 0 to 63."""
+    places = [int(match.group(1)) for match in map(START.match, map(str.strip, text.splitlines())) if match]
+    if len(places) != 1:
+        raise TwinError(f"the twin logged {len(places)} start places, not one")
+    return places[0]
+
+
 def run_twin(fit_path, fcw, coarse, tune_word, gains, phase_offset, start_steps, move_steps,
-             move_cycle, cycles, workdir):
+             move_cycle, cycles, workdir, mash_updates=None, place=None):
     """DCO phase error in TDC steps at each reference edge, positive when the DCO is late.
 
     The first value is the start error at the first decoded edge, and the
-    reference phase moves by move_steps at edge move_cycle.
+    reference phase moves by move_steps at edge move_cycle. With mash_updates
+    and place, the first decoded edge sits at that place of the divided period
+    and the MASH starts from the state after that many updates on the preset
+    word, as in a transistor run; a first run finds the twin's own place.
     """
     args = arguments(fit_path, fcw, coarse, tune_word, gains, phase_offset, start_steps, move_steps,
                      move_cycle, cycles)
+    if (mash_updates is None) != (place is None):
+        raise TwinError("the MASH state needs both its update count and the start place")
+    if mash_updates is not None:
+        for value, low, high, name in ((mash_updates, 0, 4096, "mash_updates"), (place, 0, 63, "place")):
+            if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
+                raise TwinError(f"{name} = {value!r} is not an integer from {low} to {high}")
     workdir = Path(workdir)
     binary = build(workdir)
-    done = subprocess.run([str(binary), *args], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                          cwd=workdir, timeout=120, env=dict(os.environ))
-    text = done.stdout.decode(errors="replace")
-    (workdir / "twin.log").write_text(text)
-    if done.returncode != 0:
-        raise TwinError(f"the twin exited {done.returncode}: {text.strip().splitlines()[-1:]}")
+
+    def once(extra):
+        done = subprocess.run([str(binary), *args, *extra], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              cwd=workdir, timeout=120, env=dict(os.environ))
+        text = done.stdout.decode(errors="replace")
+        (workdir / "twin.log").write_text(text)
+        if done.returncode != 0:
+            raise TwinError(f"the twin exited {done.returncode}: {text.strip().splitlines()[-1:]}")
+        return text
+
+    if mash_updates is None:
+        return parse(once([]), cycles)
+    found = start_place(once([f"+mash_updates={mash_updates}", "+slot_shift=0"]))
+    shift = (place - found) % 64
+    text = once([f"+mash_updates={mash_updates}", f"+slot_shift={shift}"])
+    if start_place(text) != place:
+        raise TwinError(f"the twin started at place {start_place(text)} after a shift of {shift}, not {place}")
     return parse(text, cycles)
 
 

@@ -331,3 +331,64 @@ def test_sampling_offset_recovers_a_known_delay():
 def test_sampling_offset_refuses_unequal_input():
     with pytest.raises(metrics.MetricsError):
         metrics.sampling_offset(np.arange(10) * 1e-12, 0, [1e-12, 2e-12], [1])
+
+
+# ------------------------------------------------------------------------------
+# MASH state from the bank code
+# ------------------------------------------------------------------------------
+
+def test_mash_offsets_hold_the_fraction_with_third_order_shaping():
+    assert metrics.mash_offsets(2048, 8) == [0, 2, -1, 1, 0, 2, -1, 1]
+    assert metrics.mash_offsets(0, 16) == [0] * 16
+    for fraction in (1, 1000, 2573, 4095):
+        offsets = np.array(metrics.mash_offsets(fraction, 4096))
+        assert offsets.mean() == pytest.approx(fraction / 4096, abs=4 / 4096)
+        assert offsets.min() >= -3 and offsets.max() <= 4
+        # the running sum of the error is a second difference of the last stage's error
+        error = np.cumsum(offsets - fraction / 4096)
+        assert np.max(np.abs(error)) < 4 and np.max(np.abs(np.cumsum(error))) < 2
+    # a first-order modulator's error sum grows without bound on its double sum
+    first = np.floor((np.arange(1, 4097) * 1000) / 4096) - np.floor((np.arange(4096) * 1000) / 4096)
+    assert np.max(np.abs(np.cumsum(np.cumsum(first - 1000 / 4096)))) > 2
+    with pytest.raises(metrics.MetricsError):
+        metrics.mash_offsets(4096, 4)
+
+
+def mash_record(word, release, edge_place=5, delay=60e-12, stop=24e-9, garble=None):
+    """Bank code and slot edges of a 4 GHz ring whose MASH starts two divided edges after release."""
+    time = np.arange(0.0, stop, 1e-12)
+    boundaries = 0.1e-9 + np.arange(0.0, stop - 0.2e-9, 31.25e-12)
+    updates = boundaries[edge_place::64] + delay
+    first = int(np.searchsorted(updates, release)) + 2
+    offsets = metrics.mash_offsets(word & 4095, updates.size)
+    code = np.full(time.size, float(word >> 12))
+    for count, update in enumerate(updates[first:], start=1):
+        code[time >= update] = (word >> 12) + offsets[count - 1]
+    if garble is not None:
+        code[(time > garble) & (time < garble + 0.3e-9)] += 0.5
+    return time, code, boundaries, updates, first
+
+
+def test_mash_updates_counts_the_modulator_from_its_release():
+    word = 13 * 4096 + 2573
+    for release, updates_before in ((1.0e-9, 5), (1.0e-9, 7), (2.3e-9, 4)):
+        time, code, boundaries, updates, first = mash_record(word, release)
+        instant = updates[first + updates_before - 1] + 0.7e-9
+        assert metrics.mash_updates(time, code, boundaries, instant, word, release) == updates_before
+
+
+def test_mash_updates_refuses_a_code_off_the_pattern_or_garbled():
+    word = 13 * 4096 + 2573
+    time, code, boundaries, updates, first = mash_record(word, 1.0e-9)
+    instant = updates[first + 4] + 0.7e-9
+    # the same record read with another fraction, or one update later in the pattern
+    with pytest.raises(metrics.MetricsError):
+        metrics.mash_updates(time, code, boundaries, instant, word + 700, 1.0e-9)
+    with pytest.raises(metrics.MetricsError):
+        metrics.mash_updates(time, code, boundaries, instant, word, 1.0e-9 - 2e-9)
+    mid = (updates[first + 2] + updates[first + 3]) / 2 - 0.15e-9
+    time, garbled, boundaries, updates, first = mash_record(word, 1.0e-9, garble=mid)
+    with pytest.raises(metrics.MetricsError):
+        metrics.mash_updates(time, garbled, boundaries, instant, word, 1.0e-9)
+    with pytest.raises(metrics.MetricsError):
+        metrics.mash_updates(time, np.full(time.size, 13.0), boundaries, instant, word, 1.0e-9)

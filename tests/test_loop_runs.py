@@ -295,16 +295,26 @@ def test_twin_gets_the_bench_fit_and_the_same_move(tmp_path, monkeypatch):
     calls = []
 
     def run_twin(fit_path, fcw, coarse, tune_word, gains, phase_offset, start_steps, move_steps, move_cycle,
-                 cycles, workdir):
+                 cycles, workdir, mash_updates=None, place=None):
         calls.append(dict(fit=model_fit.read_fit(fit_path), fcw=fcw, coarse=coarse, tune_word=tune_word,
-                          gains=gains, start=start_steps, move=move_steps, move_cycle=move_cycle))
+                          gains=gains, start=start_steps, move=move_steps, move_cycle=move_cycle,
+                          mash_updates=mash_updates, place=place))
         return list(quantized_loop(0.5, start=start_steps, cycles=cycles))
 
+    def mash_updates(time, code, boundaries, instant, word, release):
+        calls.append(dict(code=float(code[0]), instant=instant, word=word, release=release))
+        return 5
+
     monkeypatch.setitem(sys.modules, "step_twin", types.SimpleNamespace(run_twin=run_twin))
-    measured = dict(error_steps=quantized_loop(1.0))
-    pct, model = loop.agreement(dict(dir=tmp_path), FITTED, GAINS, measured, SWEEP)
+    monkeypatch.setattr(loop.loop_metrics, "mash_updates", mash_updates)
+    measured, data = transistor_record()
+    pct, model = loop.agreement(dict(dir=tmp_path, vdd=VDD), FITTED, GAINS, measured, data, SWEEP)
     assert pct > 20 and len(model) == 22
-    call = calls[0]
+    # the bank's code and the preset word go to the modulator's count, which reaches the twin with the place
+    assert calls[0]["code"] == pytest.approx(21) and calls[0]["word"] == round(21.69 * 4096)
+    assert calls[0]["instant"] == 15e-9 and calls[0]["release"] == pytest.approx(loop.RESET_RELEASE, abs=20e-12)
+    call = calls[1]
+    assert (call["mash_updates"], call["place"]) == (5, 388 % 64)
     assert (call["fcw"], call["coarse"], call["tune_word"]) == (16, 34, round(21.69 * 4096))
     # the transistor run's edges come later, which the twin takes as a negative move
     assert (call["start"], call["move"], call["move_cycle"]) == (pytest.approx(-0.1), -1.0, 5)
@@ -316,11 +326,31 @@ def test_twin_gets_the_bench_fit_and_the_same_move(tmp_path, monkeypatch):
     assert 1e12 / model_fit.period_ps(values, 34, 22) == pytest.approx(FITTED["f_base"] - 4.02e6, rel=1e-6)
 
 
+def transistor_record():
+    """A transistor run's trace and waveforms as the agreement reads them, the bank at code 21."""
+    time = np.linspace(0.0, 20e-9, 11)
+    data = {"time": time} | {f"v(f{cell})": np.full(time.size, VDD if cell < 21 else 0.0) for cell in range(32)}
+    run = dict(error_steps=quantized_loop(1.0), boundaries=np.arange(0.0, 20e-9, 31.25e-12),
+               edges=np.array([15e-9, 19e-9]), decoded=np.array([388.0, 516.0]))
+    return run, data
+
+
 def test_twin_with_a_wrong_length_fails(tmp_path, monkeypatch):
     monkeypatch.setitem(sys.modules, "step_twin",
-                        types.SimpleNamespace(run_twin=lambda *arguments: [0.0] * 5))
+                        types.SimpleNamespace(run_twin=lambda *arguments, **options: [0.0] * 5))
+    monkeypatch.setattr(loop.loop_metrics, "mash_updates", lambda *arguments: 5)
+    measured, data = transistor_record()
     with pytest.raises(loop.BenchError):
-        loop.agreement(dict(dir=tmp_path), FITTED, GAINS, dict(error_steps=quantized_loop(1.0)), SWEEP)
+        loop.agreement(dict(dir=tmp_path, vdd=VDD), FITTED, GAINS, measured, data, SWEEP)
+
+
+def test_twin_needs_the_bank_record(tmp_path, monkeypatch):
+    monkeypatch.setitem(sys.modules, "step_twin",
+                        types.SimpleNamespace(run_twin=lambda *arguments, **options: [0.0] * 22))
+    measured, data = transistor_record()
+    del data["v(f7)"]
+    with pytest.raises(loop.BenchError):
+        loop.agreement(dict(dir=tmp_path, vdd=VDD), FITTED, GAINS, measured, data, SWEEP)
 
 # ------------------------------------------------------------------------------
 # Reference move

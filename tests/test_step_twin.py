@@ -78,6 +78,29 @@ def test_half_and_twice_the_gain_leave_the_nominal_trajectory(workdir, pinned):
     assert nominal[-1] < max(nominal[5:]) - 0.5
 
 
+def test_mash_state_and_place_reach_the_twin(workdir, pinned):
+    def placed(updates, place, start=0.5):
+        return step_twin.run_twin(pinned, 16, 34, TUNE, OPEN, 1, start, 0.0, 5, 10, workdir,
+                                  mash_updates=updates, place=place)
+
+    base = placed(5, 4)
+    assert base == placed(5, 4)
+    assert base[0] == pytest.approx(0.5, abs=0.02)
+    assert step_twin.start_place((workdir / "twin.log").read_text()) == 4
+    assert placed(5, 37)[0] == pytest.approx(0.5, abs=0.02)
+    assert step_twin.start_place((workdir / "twin.log").read_text()) == 37
+    # with the gains open the phase follows the dither alone, so another
+    # modulator state or place gives another trajectory
+    assert step_twin.largest_gap(base, placed(6, 4), 1.0) > 0.02
+    assert step_twin.largest_gap(base, placed(5, 36), 1.0) > 0.02
+    with pytest.raises(step_twin.TwinError):
+        step_twin.run_twin(pinned, 16, 34, TUNE, OPEN, 1, 0.5, 0.0, 5, 10, workdir, mash_updates=5)
+    with pytest.raises(step_twin.TwinError):
+        placed(5, 64)
+    with pytest.raises(step_twin.TwinError):
+        step_twin.start_place("TWIN_START place=3\nTWIN_START place=4\n")
+
+
 def test_largest_gap_takes_the_worst_cycle_in_either_order():
     first, second = [0.0, 0.5, 1.0], [0.0, 0.2, 1.4]
     assert step_twin.largest_gap(first, second, 2.0) == pytest.approx(0.2)

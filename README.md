@@ -86,7 +86,7 @@ at commit 1c5b59a. The slow figures come from a run of the bench at slow
 | cycles to settle within a quarter step (settling run; lock_quarter_step) | ≤ 40 | 16 | 28 | 21 |
 | decoded phase off the waveform by more than a step (transistor run; count) | 0 | 0 | 0 | 0 |
 | corrections of the wrong sign (transistor run; correction_sign) | 0 | 0 | 0 | 0 |
-| largest gap from the step twin, % of the step (model_agreement) | ≤ 20 | 19.4 | 20.1 | 13.0 |
+| largest gap from the step twin, % of the step (model_agreement) | ≤ 20 | 7.6 | 1.9 | 1.9 |
 | ring in REF-high against REF-low halves, ppm (tdc_load) | ≤ 50 | 26.3 | 26.2 | 25.9 |
 | ring at the preset word, off the fit, ppm | | +27 | −38 | +8 |
 | TDC threshold from the sweep, ps | | 7.65 | 8.59 | 6.50 |
@@ -97,10 +97,12 @@ the fine word at a half code, and times two whole repeats of the MASH pattern
 from 20 ns. The ring's offset at the preset word is referred to the preset
 through the bank's applied mean code. The CI run had printed +160 ppm at tt and
 −8 ppm at fast without that reference, and the tt and fast offsets above are
-measured again from that run's waveforms (doc/notes/loop-preset-offset.md). At
-slow the twin misses the transistor run by 20.1% of the step, because the
-MASH dither of the two runs is not in step (doc/notes/loop-twin-mash-phase.md),
-so model_agreement stands in signoff/pending. The response part of the sign
+measured again from that run's waveforms (doc/notes/loop-preset-offset.md). The
+step twin starts its MASH in the transistor run's state, read from the bank's
+code, so that both runs carry the same dither. Before that it missed by 19.4%,
+20.1% and 13.0% of the step at tt, slow and fast, and the figures in the table
+come from the twin run again on the saved waveforms of the same runs
+(doc/notes/loop-twin-mash-phase.md). The response part of the sign
 check took no window at slow, because with alpha at 0.125 no three-cycle mean of
 the tuning word moved by the 0.3 codes that a window needs, so the sign rests
 there on the filter, formula and phase checks. The

@@ -146,10 +146,10 @@ decoded every phase right and made no correction of the wrong sign at tt and
 fast, and its DCO phase followed the fitted models' within 19.4% and 13.0% of
 the step (schematic against model). At slow, a run of the loop bench with the
 preset fitted on the running loop (signoff sim of the bench loop, slow)
-settled in 6 cycles, 28 within a quarter step, with no count or sign error, and
-the twin followed the transistor run within 20.1% of the step, just over the
-limit of 20% (signoff/pending), because the MASH dither of the two runs is not
-in step.
+settled in 6 cycles, 28 within a quarter step, with no count or sign error.
+With the twin's MASH started in the transistor run's state, the twin followed
+the transistor runs within 7.6%, 1.9% and 1.9% of the step at tt, slow and
+fast (twin run again on the saved waveforms of those runs).
 
 The TDC's samplers hold their decision while REF is low, from 33 to 67 ps
 after the REF edge over the corners until the next edge. With one inverter in
