@@ -137,23 +137,47 @@ XDCO vdd 0 en c0 c1 c2 c3 c4 c5 c6
 +    f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 +    ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 kfc_dco
 
-* two sampler gates on every phase, as the TDC puts there
-NS0a 0 ph0 0 0 nmos_lvt l=20n nfin=2
-NS0b 0 ph0 0 0 nmos_lvt l=20n nfin=2
-NS1a 0 ph1 0 0 nmos_lvt l=20n nfin=2
-NS1b 0 ph1 0 0 nmos_lvt l=20n nfin=2
-NS2a 0 ph2 0 0 nmos_lvt l=20n nfin=2
-NS2b 0 ph2 0 0 nmos_lvt l=20n nfin=2
-NS3a 0 ph3 0 0 nmos_lvt l=20n nfin=2
-NS3b 0 ph3 0 0 nmos_lvt l=20n nfin=2
-NS4a 0 ph4 0 0 nmos_lvt l=20n nfin=2
-NS4b 0 ph4 0 0 nmos_lvt l=20n nfin=2
-NS5a 0 ph5 0 0 nmos_lvt l=20n nfin=2
-NS5b 0 ph5 0 0 nmos_lvt l=20n nfin=2
-NS6a 0 ph6 0 0 nmos_lvt l=20n nfin=2
-NS6b 0 ph6 0 0 nmos_lvt l=20n nfin=2
-NS7a 0 ph7 0 0 nmos_lvt l=20n nfin=2
-NS7b 0 ph7 0 0 nmos_lvt l=20n nfin=2
+* TDC input inverter on every phase, driving two sampler gates as in kfc_tdc
+NTP0 tdc0 ph0 vdd vdd pmos_lvt l=20n nfin=2
+NTN0 tdc0 ph0 0   0   nmos_lvt l=20n nfin=2
+NS0a 0    tdc0 0 0 nmos_lvt l=20n nfin=2
+NS0b 0    tdc0 0 0 nmos_lvt l=20n nfin=2
+CWT0 tdc0 0 {0.15f*wire*cspread}
+NTP1 tdc1 ph1 vdd vdd pmos_lvt l=20n nfin=2
+NTN1 tdc1 ph1 0   0   nmos_lvt l=20n nfin=2
+NS1a 0    tdc1 0 0 nmos_lvt l=20n nfin=2
+NS1b 0    tdc1 0 0 nmos_lvt l=20n nfin=2
+CWT1 tdc1 0 {0.15f*wire*cspread}
+NTP2 tdc2 ph2 vdd vdd pmos_lvt l=20n nfin=2
+NTN2 tdc2 ph2 0   0   nmos_lvt l=20n nfin=2
+NS2a 0    tdc2 0 0 nmos_lvt l=20n nfin=2
+NS2b 0    tdc2 0 0 nmos_lvt l=20n nfin=2
+CWT2 tdc2 0 {0.15f*wire*cspread}
+NTP3 tdc3 ph3 vdd vdd pmos_lvt l=20n nfin=2
+NTN3 tdc3 ph3 0   0   nmos_lvt l=20n nfin=2
+NS3a 0    tdc3 0 0 nmos_lvt l=20n nfin=2
+NS3b 0    tdc3 0 0 nmos_lvt l=20n nfin=2
+CWT3 tdc3 0 {0.15f*wire*cspread}
+NTP4 tdc4 ph4 vdd vdd pmos_lvt l=20n nfin=2
+NTN4 tdc4 ph4 0   0   nmos_lvt l=20n nfin=2
+NS4a 0    tdc4 0 0 nmos_lvt l=20n nfin=2
+NS4b 0    tdc4 0 0 nmos_lvt l=20n nfin=2
+CWT4 tdc4 0 {0.15f*wire*cspread}
+NTP5 tdc5 ph5 vdd vdd pmos_lvt l=20n nfin=2
+NTN5 tdc5 ph5 0   0   nmos_lvt l=20n nfin=2
+NS5a 0    tdc5 0 0 nmos_lvt l=20n nfin=2
+NS5b 0    tdc5 0 0 nmos_lvt l=20n nfin=2
+CWT5 tdc5 0 {0.15f*wire*cspread}
+NTP6 tdc6 ph6 vdd vdd pmos_lvt l=20n nfin=2
+NTN6 tdc6 ph6 0   0   nmos_lvt l=20n nfin=2
+NS6a 0    tdc6 0 0 nmos_lvt l=20n nfin=2
+NS6b 0    tdc6 0 0 nmos_lvt l=20n nfin=2
+CWT6 tdc6 0 {0.15f*wire*cspread}
+NTP7 tdc7 ph7 vdd vdd pmos_lvt l=20n nfin=2
+NTN7 tdc7 ph7 0   0   nmos_lvt l=20n nfin=2
+NS7a 0    tdc7 0 0 nmos_lvt l=20n nfin=2
+NS7b 0    tdc7 0 0 nmos_lvt l=20n nfin=2
+CWT7 tdc7 0 {0.15f*wire*cspread}
 
 * divider and I/Q buffer clock inputs
 NCP0a clk0a ph0 vdd vdd pmos_lvt l=20n nfin=2
