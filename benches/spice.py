@@ -111,16 +111,21 @@ def read_raw(path):
     return {name: table[:, index].copy() for index, name in enumerate(names)}
 
 
-def transistor_count(text, top):
-    """Transistors under one instance of top, through every level of subcircuit."""
-    bodies, current = {}, None
+def joined_lines(text):
+    """Lines of a netlist with every '+' continuation joined to the line before."""
     lines = []
     for raw in text.splitlines():
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:]
         else:
             lines.append(raw)
-    for line in lines:
+    return lines
+
+
+def transistor_count(text, top):
+    """Transistors under one instance of top, through every level of subcircuit."""
+    bodies, current = {}, None
+    for line in joined_lines(text):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue

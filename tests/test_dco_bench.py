@@ -11,6 +11,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import dco  # noqa: E402
+import spice  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Synthetic bands
@@ -483,14 +484,8 @@ def test_drift_deck_takes_every_value():
 
 def transistors(text):
     """(name, drain, gate, model, nfin, l) of every transistor line, continuations joined."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
     found = []
-    for line in lines:
+    for line in spice.joined_lines(text):
         words = line.split()
         if len(words) < 6 or not words[0].upper().startswith("N"):
             continue
