@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -33,8 +34,17 @@ def signoff_inputs():
 
 
 def write_spiceinit(folder, extra=()):
+    """The run folder's .spiceinit, replaced whole.
+
+    Runs of one bench can share a folder, and an ngspice starting while the
+    file was being rewritten read it empty and ran without the device models,
+    so the file is written aside and renamed into place.
+    """
     lines = ["set num_threads=1", f"osdi {OSDI}", *extra]
-    Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+    target = Path(folder, ".spiceinit")
+    staged = Path(folder, f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    staged.write_text("\n".join(lines) + "\n")
+    os.replace(staged, target)
 
 
 def run(deck, folder, name, minutes=30, env=None):

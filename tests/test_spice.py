@@ -78,3 +78,19 @@ x2 b y vdd vss inv
     assert spice.transistor_count(text, "top") == 6
     with pytest.raises(spice.SimulationError):
         spice.transistor_count(text.replace("x2 b y vdd vss inv\n.ends\n", "x2 b y vdd vss nand\n.ends\n"), "top")
+
+
+def test_spiceinit_is_replaced_whole_from_many_threads(tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+
+    expected = f"set num_threads=1\nosdi {spice.OSDI}\n"
+    seen = []
+
+    def write_and_read(_):
+        spice.write_spiceinit(tmp_path)
+        seen.append((tmp_path / ".spiceinit").read_text())
+
+    with ThreadPoolExecutor(8) as pool:
+        list(pool.map(write_and_read, range(64)))
+    assert set(seen) == {expected}
+    assert sorted(path.name for path in tmp_path.iterdir()) == [".spiceinit"]
