@@ -41,15 +41,14 @@ SETTLE_CYCLES  = 0.6
 TIMED_EDGES    = 2
 START_CYCLES   = 8
 
-DRIFT_EARLY   = 20e-9
-DRIFT_LATE    = 50e-9
-DRIFT_WINDOW  = 10e-9
-WINDOW_EDGES  = 10
-DITHER_CODES  = (12, 20)
-SEGMENT_ENDS  = ("end1", "end2", "end3", "end4")
-SEGMENT_NAMES = ("static_low", "dither_low", "dither_high", "static_high")
+DRIFT_EARLY  = 20e-9
+DRIFT_LATE   = 50e-9
+DRIFT_WINDOW = 10e-9
+WINDOW_EDGES = 10
+DITHER_CODES = (12, 20)
 
 DRIFT_DECK   = Path(__file__).resolve().with_name("dco_drift.sp")
+DITHER_DECK  = Path(__file__).resolve().with_name("dco_dither.sp")
 HEADER_LINE  = ".include corners/tt.sp"
 NETLIST_LINE = ".include ../analog/kfc_dco.sp"
 
@@ -281,38 +280,6 @@ def phase_frequency(edges, start, end):
     return (phase[1] - phase[0]) / (end - start) / 1e9
 
 
-def start_figures(edges, bounds):
-    """Ramp drift from 0, MSB drift from t_msb and the fine segments' frequencies in GHz.
-
-    The three parts of the run must not overlap: the MSB step comes after the
-    ramp's late window, and every fine segment's timed part after the MSB's.
-    """
-    if not isinstance(bounds, dict):
-        raise MeasurementError("no segment bounds were given")
-    keys = ["t_msb", *SEGMENT_ENDS, "timed"]
-    missing = [key for key in keys if key not in bounds]
-    if missing:
-        raise MeasurementError(f"no value for {', '.join(missing)}")
-    t_msb = finite_time(bounds["t_msb"], "t_msb")
-    timed = finite_time(bounds["timed"], "timed")
-    if timed <= 0:
-        raise MeasurementError(f"timed = {timed!r} is not a length")
-    ends = [finite_time(bounds[key], key) for key in SEGMENT_ENDS]
-    starts = [end - timed for end in ends]
-    if t_msb < DRIFT_LATE + DRIFT_WINDOW:
-        raise MeasurementError(f"the MSB step at {t_msb * 1e9:.2f} ns falls inside the ramp windows")
-    if starts[0] < t_msb + DRIFT_LATE + DRIFT_WINDOW:
-        raise MeasurementError(f"the fine segments start at {starts[0] * 1e9:.2f} ns, "
-                               f"inside the MSB windows")
-    if any(later < end for end, later in zip(ends[:-1], starts[1:])):
-        raise MeasurementError("the fine segments overlap or run out of order")
-
-    ramp = drift_ppm(edges, 0.0)
-    msb = drift_ppm(edges, t_msb)
-    fine = [phase_frequency(edges, start, end) for start, end in zip(starts, ends)]
-    return ramp, msb, dict(zip(SEGMENT_NAMES, fine))
-
-
 def fine_step_mhz(f_low, f_high, codes=DITHER_CODES):
     """Fine step in MHz a code, from the frequencies in GHz at two fine codes."""
     for value in (f_low, f_high):
@@ -477,18 +444,33 @@ def ring_edges(time, value, after):
     return waveform.crossings(time, value, (np.max(settled) + np.min(settled)) / 2)
 
 
-def drift_run(setup, name, coarse):
-    """Ramp and MSB drifts and the four fine segments of the drift deck at coarse."""
+def drift_run(setup, name, coarse, toggled):
+    """Drift after a supply ramp at coarse, or after a step of c6 back to coarse."""
     header, netlist, wire, folder = setup
-    low, high = DITHER_CODES
-    values = {"wire": wire, "coarse": coarse, "fine": FINE_SEARCH, "low": low, "high": high}
+    values = {"wire": wire, "coarse": coarse, "fine": FINE_SEARCH, "toggled": int(toggled)}
     text = fill_deck(DRIFT_DECK.read_text(), header, netlist, values)
     run_folder = Path(folder, name)
     log = spice.run(text, run_folder, "dco_drift")
-    bounds = spice.measures(log, ["t_msb"] + list(SEGMENT_ENDS) + ["timed"])
+    start = spice.measures(log, ["t_start"])["t_start"]
     data = spice.read_raw(run_folder / "dco_drift.raw")
-    edges = ring_edges(data["time"], data["v(ph0)"], DRIFT_EARLY)
-    return start_figures(edges, bounds)
+    edges = ring_edges(data["time"], data["v(ph0)"], start + DRIFT_EARLY)
+    return drift_ppm(edges, start)
+
+
+def dither_run(setup, name, coarse):
+    """Frequencies in GHz of the four segments of the dither deck at coarse."""
+    header, netlist, wire, folder = setup
+    low, high = DITHER_CODES
+    values = {"wire": wire, "coarse": coarse, "low": low, "high": high}
+    text = fill_deck(DITHER_DECK.read_text(), header, netlist, values)
+    run_folder = Path(folder, name)
+    log = spice.run(text, run_folder, "dco_dither")
+    bounds = spice.measures(log, ["end1", "end2", "end3", "end4", "timed"])
+    ends = [bounds[key] for key in ("end1", "end2", "end3", "end4")]
+    data = spice.read_raw(run_folder / "dco_dither.raw")
+    edges = ring_edges(data["time"], data["v(ph0)"], ends[0] - bounds["timed"])
+    found = [phase_frequency(edges, end - bounds["timed"], end) for end in ends]
+    return dict(zip(("static_low", "dither_low", "dither_high", "static_high"), found))
 
 
 def chunks(items, count):
@@ -519,10 +501,12 @@ def main():
         search = search_job.result()
         f_max, f_min = search[(0, 0)], search[(COARSE_MAX, FINE_CELLS)]
 
-        # The drift run goes first. It is the longest run by far, and the band
-        # runs then share whichever processes are left.
+        # Drift and dither go first. They are the longest runs, and the band
+        # runs then share whichever process is left.
         coarse = nearest_code({c: search[(c, FINE_SEARCH)] for c in SEARCH_CODES})
-        drift_job = pool.submit(drift_run, setup, "drift", coarse)
+        msb_job = pool.submit(drift_run, setup, "drift_msb", coarse, True)
+        ramp_job = pool.submit(drift_run, setup, "drift_ramp", coarse, False)
+        dither_job = pool.submit(dither_run, setup, "dither", coarse)
         slow_job = pool.submit(startup_run, setup, "startup_low", COARSE_MAX, FINE_CELLS, 1 / (f_min * 1e9))
 
         # bands around the window at fine codes 4 and 28
@@ -552,7 +536,9 @@ def main():
                 raise MeasurementError("the timed bands do not bracket the window")
         fast_ok, fast_spacing = fast_job.result()
         slow_ok, slow_spacing = slow_job.result()
-        (ramp_ppm, ramp_early, ramp_late), (msb_ppm, msb_early, msb_late), dither = drift_job.result()
+        ramp_ppm, ramp_early, ramp_late = ramp_job.result()
+        msb_ppm, msb_early, msb_late = msb_job.result()
+        dither = dither_job.result()
 
     table = band_table(table)
     figures = {

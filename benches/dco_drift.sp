@@ -1,6 +1,6 @@
-* kfc_dco drift and dither bench
+* kfc_dco drift bench
 * ------------------------------------------------------------------------------
-* dco_drift.sp   kfc_dco drift after starts, fine step with dither
+* dco_drift.sp   kfc_dco drift after a supply ramp or an MSB step
 * ------------------------------------------------------------------------------
 
 .include corners/tt.sp
@@ -9,47 +9,18 @@
 * ------------------------------------------------------------------------------
 * Parameters
 * ------------------------------------------------------------------------------
-* One transient at one coarse code. The ring starts from the supply ramp at
-* fine code 16, and the ramp drift is timed from 0. c6 inverts at t_flip and
-* steps back to coarse at t_msb, from which the MSB drift is timed. At slow a
-* 20 ns lead moved the MSB drift by 0.02 ppm against 32 ns, and 12 ns by
-* 0.23 ppm.
-*
-* Four fine segments follow the MSB windows: low, low dithered by one code
-* each way, high dithered likewise, then high. A dithered code changes every
-* update, as the MASH clocked at 500 MHz can, so one dither period is two
-* updates. Each segment settles for one dither period and is timed over the
-* next, which ends half an update before the segment does, so that the ring's
-* phase is read midway through an update, where it grows linearly between two
-* edges. After the step from fine code 16 this settling put the first segment
-* 1.4 ppm off a 16 ns settle.
+* With toggled = 0 the ring starts from the supply ramp at coarse and the
+* windows are timed from 0. With toggled = 1 it starts with c6 inverted and
+* c6 steps back to coarse at t_msb, from which the windows are timed.
 
 .param wire    = 1
 .param coarse  = 34
 .param fine    = 16
-.param low     = 12
-.param high    = 20
-.param lead    = 20n
+.param toggled = 0
 .param edge    = 15p
-.param span    = 60.2n
-.param update  = 2n
-.param period  = {2*update}
-.param settle  = {period}
-.param timed   = {period}
-
-.param t_flip  = {span}
-.param t_msb   = {t_flip + lead}
-.param t_fine  = {t_msb + span}
-.param t1      = {t_fine + settle + timed}
-.param t2      = {t1 + settle + timed}
-.param t3      = {t2 + settle + timed}
-.param t4      = {t3 + settle + timed}
-.param pulses  = {floor((settle + timed)/period + 0.5)}
-.param t_stop  = {t4 + 0.5n}
-.param end1    = {t1 - update/2}
-.param end2    = {t2 - update/2}
-.param end3    = {t3 - update/2}
-.param end4    = {t4 - update/2}
+.param t_msb   = 32n
+.param t_start = {toggled ? t_msb : 0}
+.param t_stop  = {t_start + 60.2n}
 
 .param b0      = {floor(coarse/1)  - 2*floor(coarse/2)}
 .param b1      = {floor(coarse/2)  - 2*floor(coarse/4)}
@@ -58,36 +29,12 @@
 .param b4      = {floor(coarse/16) - 2*floor(coarse/32)}
 .param b5      = {floor(coarse/32) - 2*floor(coarse/64)}
 .param b6      = {floor(coarse/64) - 2*floor(coarse/128)}
+.param b6_lead = {abs(b6 - toggled)}
 
-.csparam t_msb = {t_msb}
-.csparam end1  = {end1}
-.csparam end2  = {end2}
-.csparam end3  = {end3}
-.csparam end4  = {end4}
-.csparam timed = {timed}
+.csparam t_start = {t_start}
 
 * ------------------------------------------------------------------------------
-* Fine cell drive
-* ------------------------------------------------------------------------------
-* The static level of each segment plus, in the two dithered segments, a
-* train of whole pulses on cells low-1 and low, or high-1 and high. Both
-* cells of a pair rise and fall together, so the code steps by two.
-
-.subckt fine_drive cell index=0
-VS    static  0       PWL(0 {index < fine ? vdd : 0}
-+                         {t_fine} {index < fine ? vdd : 0} {t_fine + edge} {index < low ? vdd : 0}
-+                         {t1} {index < low ? vdd : 0} {t1 + edge} {index < low - 1 ? vdd : 0}
-+                         {t2} {index < low - 1 ? vdd : 0} {t2 + edge} {index < high - 1 ? vdd : 0}
-+                         {t3} {index < high - 1 ? vdd : 0} {t3 + edge} {index < high ? vdd : 0})
-VDL   dither  static  PULSE(0 {index == low - 1 || index == low ? vdd : 0}
-+                           {t1} {edge} {edge} {update - edge} {period} {pulses})
-VDH   drive   dither  PULSE(0 {index == high - 1 || index == high ? vdd : 0}
-+                           {t2} {edge} {edge} {update - edge} {period} {pulses})
-RD    cell    drive   100
-.ends fine_drive
-
-* ------------------------------------------------------------------------------
-* Supply, enable and coarse code
+* Supply and enable
 * ------------------------------------------------------------------------------
 
 VDD   vdd       0 PWL(0 0 200p {vdd})
@@ -100,18 +47,53 @@ XDCO  vdd 0 en
 +     ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 +     kfc_dco
 
+* ------------------------------------------------------------------------------
+* Coarse and fine codes
+* ------------------------------------------------------------------------------
+
 VC0   c0_drive  0 {vdd*b0}
 VC1   c1_drive  0 {vdd*b1}
 VC2   c2_drive  0 {vdd*b2}
 VC3   c3_drive  0 {vdd*b3}
 VC4   c4_drive  0 {vdd*b4}
 VC5   c5_drive  0 {vdd*b5}
-VC6   c6_drive  0 PWL(0 {vdd*b6} {t_flip} {vdd*b6} {t_flip + edge} {vdd*(1 - b6)}
-+                     {t_msb} {vdd*(1 - b6)} {t_msb + edge} {vdd*b6})
+VC6   c6_drive  0 PWL(0 {vdd*b6_lead} {t_msb} {vdd*b6_lead} {t_msb + edge} {vdd*b6})
 
-* Every control bit drives its gate through 100 ohm, the fine cells inside
-* fine_drive. Tied straight to the gates, the near-zero branch currents
-* stalled ngspice with too small a step.
+VF0   f0_drive  0 {fine > 0  ? vdd : 0}
+VF1   f1_drive  0 {fine > 1  ? vdd : 0}
+VF2   f2_drive  0 {fine > 2  ? vdd : 0}
+VF3   f3_drive  0 {fine > 3  ? vdd : 0}
+VF4   f4_drive  0 {fine > 4  ? vdd : 0}
+VF5   f5_drive  0 {fine > 5  ? vdd : 0}
+VF6   f6_drive  0 {fine > 6  ? vdd : 0}
+VF7   f7_drive  0 {fine > 7  ? vdd : 0}
+VF8   f8_drive  0 {fine > 8  ? vdd : 0}
+VF9   f9_drive  0 {fine > 9  ? vdd : 0}
+VF10  f10_drive 0 {fine > 10 ? vdd : 0}
+VF11  f11_drive 0 {fine > 11 ? vdd : 0}
+VF12  f12_drive 0 {fine > 12 ? vdd : 0}
+VF13  f13_drive 0 {fine > 13 ? vdd : 0}
+VF14  f14_drive 0 {fine > 14 ? vdd : 0}
+VF15  f15_drive 0 {fine > 15 ? vdd : 0}
+VF16  f16_drive 0 {fine > 16 ? vdd : 0}
+VF17  f17_drive 0 {fine > 17 ? vdd : 0}
+VF18  f18_drive 0 {fine > 18 ? vdd : 0}
+VF19  f19_drive 0 {fine > 19 ? vdd : 0}
+VF20  f20_drive 0 {fine > 20 ? vdd : 0}
+VF21  f21_drive 0 {fine > 21 ? vdd : 0}
+VF22  f22_drive 0 {fine > 22 ? vdd : 0}
+VF23  f23_drive 0 {fine > 23 ? vdd : 0}
+VF24  f24_drive 0 {fine > 24 ? vdd : 0}
+VF25  f25_drive 0 {fine > 25 ? vdd : 0}
+VF26  f26_drive 0 {fine > 26 ? vdd : 0}
+VF27  f27_drive 0 {fine > 27 ? vdd : 0}
+VF28  f28_drive 0 {fine > 28 ? vdd : 0}
+VF29  f29_drive 0 {fine > 29 ? vdd : 0}
+VF30  f30_drive 0 {fine > 30 ? vdd : 0}
+VF31  f31_drive 0 {fine > 31 ? vdd : 0}
+
+* Every control bit drives its gate through 100 ohm. Tied straight to the
+* gates, the near-zero branch currents stalled ngspice with too small a step.
 RDen  en  en_drive  100
 RDc0  c0  c0_drive  100
 RDc1  c1  c1_drive  100
@@ -120,117 +102,111 @@ RDc3  c3  c3_drive  100
 RDc4  c4  c4_drive  100
 RDc5  c5  c5_drive  100
 RDc6  c6  c6_drive  100
-
-* ------------------------------------------------------------------------------
-* Fine codes
-* ------------------------------------------------------------------------------
-
-XF0   f0   fine_drive index=0
-XF1   f1   fine_drive index=1
-XF2   f2   fine_drive index=2
-XF3   f3   fine_drive index=3
-XF4   f4   fine_drive index=4
-XF5   f5   fine_drive index=5
-XF6   f6   fine_drive index=6
-XF7   f7   fine_drive index=7
-XF8   f8   fine_drive index=8
-XF9   f9   fine_drive index=9
-XF10  f10  fine_drive index=10
-XF11  f11  fine_drive index=11
-XF12  f12  fine_drive index=12
-XF13  f13  fine_drive index=13
-XF14  f14  fine_drive index=14
-XF15  f15  fine_drive index=15
-XF16  f16  fine_drive index=16
-XF17  f17  fine_drive index=17
-XF18  f18  fine_drive index=18
-XF19  f19  fine_drive index=19
-XF20  f20  fine_drive index=20
-XF21  f21  fine_drive index=21
-XF22  f22  fine_drive index=22
-XF23  f23  fine_drive index=23
-XF24  f24  fine_drive index=24
-XF25  f25  fine_drive index=25
-XF26  f26  fine_drive index=26
-XF27  f27  fine_drive index=27
-XF28  f28  fine_drive index=28
-XF29  f29  fine_drive index=29
-XF30  f30  fine_drive index=30
-XF31  f31  fine_drive index=31
+RDf0  f0  f0_drive  100
+RDf1  f1  f1_drive  100
+RDf2  f2  f2_drive  100
+RDf3  f3  f3_drive  100
+RDf4  f4  f4_drive  100
+RDf5  f5  f5_drive  100
+RDf6  f6  f6_drive  100
+RDf7  f7  f7_drive  100
+RDf8  f8  f8_drive  100
+RDf9  f9  f9_drive  100
+RDf10 f10 f10_drive 100
+RDf11 f11 f11_drive 100
+RDf12 f12 f12_drive 100
+RDf13 f13 f13_drive 100
+RDf14 f14 f14_drive 100
+RDf15 f15 f15_drive 100
+RDf16 f16 f16_drive 100
+RDf17 f17 f17_drive 100
+RDf18 f18 f18_drive 100
+RDf19 f19 f19_drive 100
+RDf20 f20 f20_drive 100
+RDf21 f21 f21_drive 100
+RDf22 f22 f22_drive 100
+RDf23 f23 f23_drive 100
+RDf24 f24 f24_drive 100
+RDf25 f25 f25_drive 100
+RDf26 f26 f26_drive 100
+RDf27 f27 f27_drive 100
+RDf28 f28 f28_drive 100
+RDf29 f29 f29_drive 100
+RDf30 f30 f30_drive 100
+RDf31 f31 f31_drive 100
 
 * ------------------------------------------------------------------------------
 * Phase loads
 * ------------------------------------------------------------------------------
 
-* TDC input inverter on every phase, driving two sampler gates
-NTP0  tdc0  ph0   vdd  vdd  pmos_lvt  l=20n  nfin=2
-NTN0  tdc0  ph0   0    0    nmos_lvt  l=20n  nfin=2
-NS0a  0     tdc0  0    0    nmos_lvt  l=20n  nfin=2
-NS0b  0     tdc0  0    0    nmos_lvt  l=20n  nfin=2
-CWT0  tdc0  0     {0.15f*wire*cspread}
-NTP1  tdc1  ph1   vdd  vdd  pmos_lvt  l=20n  nfin=2
-NTN1  tdc1  ph1   0    0    nmos_lvt  l=20n  nfin=2
-NS1a  0     tdc1  0    0    nmos_lvt  l=20n  nfin=2
-NS1b  0     tdc1  0    0    nmos_lvt  l=20n  nfin=2
-CWT1  tdc1  0     {0.15f*wire*cspread}
-NTP2  tdc2  ph2   vdd  vdd  pmos_lvt  l=20n  nfin=2
-NTN2  tdc2  ph2   0    0    nmos_lvt  l=20n  nfin=2
-NS2a  0     tdc2  0    0    nmos_lvt  l=20n  nfin=2
-NS2b  0     tdc2  0    0    nmos_lvt  l=20n  nfin=2
-CWT2  tdc2  0     {0.15f*wire*cspread}
-NTP3  tdc3  ph3   vdd  vdd  pmos_lvt  l=20n  nfin=2
-NTN3  tdc3  ph3   0    0    nmos_lvt  l=20n  nfin=2
-NS3a  0     tdc3  0    0    nmos_lvt  l=20n  nfin=2
-NS3b  0     tdc3  0    0    nmos_lvt  l=20n  nfin=2
-CWT3  tdc3  0     {0.15f*wire*cspread}
-NTP4  tdc4  ph4   vdd  vdd  pmos_lvt  l=20n  nfin=2
-NTN4  tdc4  ph4   0    0    nmos_lvt  l=20n  nfin=2
-NS4a  0     tdc4  0    0    nmos_lvt  l=20n  nfin=2
-NS4b  0     tdc4  0    0    nmos_lvt  l=20n  nfin=2
-CWT4  tdc4  0     {0.15f*wire*cspread}
-NTP5  tdc5  ph5   vdd  vdd  pmos_lvt  l=20n  nfin=2
-NTN5  tdc5  ph5   0    0    nmos_lvt  l=20n  nfin=2
-NS5a  0     tdc5  0    0    nmos_lvt  l=20n  nfin=2
-NS5b  0     tdc5  0    0    nmos_lvt  l=20n  nfin=2
-CWT5  tdc5  0     {0.15f*wire*cspread}
-NTP6  tdc6  ph6   vdd  vdd  pmos_lvt  l=20n  nfin=2
-NTN6  tdc6  ph6   0    0    nmos_lvt  l=20n  nfin=2
-NS6a  0     tdc6  0    0    nmos_lvt  l=20n  nfin=2
-NS6b  0     tdc6  0    0    nmos_lvt  l=20n  nfin=2
-CWT6  tdc6  0     {0.15f*wire*cspread}
-NTP7  tdc7  ph7   vdd  vdd  pmos_lvt  l=20n  nfin=2
-NTN7  tdc7  ph7   0    0    nmos_lvt  l=20n  nfin=2
-NS7a  0     tdc7  0    0    nmos_lvt  l=20n  nfin=2
-NS7b  0     tdc7  0    0    nmos_lvt  l=20n  nfin=2
-CWT7  tdc7  0     {0.15f*wire*cspread}
+* TDC input inverter on every phase, driving two sampler gates as in kfc_tdc
+NTP0  tdc0 ph0 vdd vdd pmos_lvt l=20n nfin=2
+NTN0  tdc0 ph0 0   0   nmos_lvt l=20n nfin=2
+NS0a  0    tdc0 0 0 nmos_lvt l=20n nfin=2
+NS0b  0    tdc0 0 0 nmos_lvt l=20n nfin=2
+CWT0  tdc0 0   {0.15f*wire*cspread}
+NTP1  tdc1 ph1 vdd vdd pmos_lvt l=20n nfin=2
+NTN1  tdc1 ph1 0   0   nmos_lvt l=20n nfin=2
+NS1a  0    tdc1 0 0 nmos_lvt l=20n nfin=2
+NS1b  0    tdc1 0 0 nmos_lvt l=20n nfin=2
+CWT1  tdc1 0   {0.15f*wire*cspread}
+NTP2  tdc2 ph2 vdd vdd pmos_lvt l=20n nfin=2
+NTN2  tdc2 ph2 0   0   nmos_lvt l=20n nfin=2
+NS2a  0    tdc2 0 0 nmos_lvt l=20n nfin=2
+NS2b  0    tdc2 0 0 nmos_lvt l=20n nfin=2
+CWT2  tdc2 0   {0.15f*wire*cspread}
+NTP3  tdc3 ph3 vdd vdd pmos_lvt l=20n nfin=2
+NTN3  tdc3 ph3 0   0   nmos_lvt l=20n nfin=2
+NS3a  0    tdc3 0 0 nmos_lvt l=20n nfin=2
+NS3b  0    tdc3 0 0 nmos_lvt l=20n nfin=2
+CWT3  tdc3 0   {0.15f*wire*cspread}
+NTP4  tdc4 ph4 vdd vdd pmos_lvt l=20n nfin=2
+NTN4  tdc4 ph4 0   0   nmos_lvt l=20n nfin=2
+NS4a  0    tdc4 0 0 nmos_lvt l=20n nfin=2
+NS4b  0    tdc4 0 0 nmos_lvt l=20n nfin=2
+CWT4  tdc4 0   {0.15f*wire*cspread}
+NTP5  tdc5 ph5 vdd vdd pmos_lvt l=20n nfin=2
+NTN5  tdc5 ph5 0   0   nmos_lvt l=20n nfin=2
+NS5a  0    tdc5 0 0 nmos_lvt l=20n nfin=2
+NS5b  0    tdc5 0 0 nmos_lvt l=20n nfin=2
+CWT5  tdc5 0   {0.15f*wire*cspread}
+NTP6  tdc6 ph6 vdd vdd pmos_lvt l=20n nfin=2
+NTN6  tdc6 ph6 0   0   nmos_lvt l=20n nfin=2
+NS6a  0    tdc6 0 0 nmos_lvt l=20n nfin=2
+NS6b  0    tdc6 0 0 nmos_lvt l=20n nfin=2
+CWT6  tdc6 0   {0.15f*wire*cspread}
+NTP7  tdc7 ph7 vdd vdd pmos_lvt l=20n nfin=2
+NTN7  tdc7 ph7 0   0   nmos_lvt l=20n nfin=2
+NS7a  0    tdc7 0 0 nmos_lvt l=20n nfin=2
+NS7b  0    tdc7 0 0 nmos_lvt l=20n nfin=2
+CWT7  tdc7 0   {0.15f*wire*cspread}
 
 * divider and I/Q buffer clock inputs
-NCP0a clk0a ph0   vdd  vdd  pmos_lvt  l=20n  nfin=2
-NCN0a clk0a ph0   0    0    nmos_lvt  l=20n  nfin=2
-CCW0a clk0a 0     {0.15f*wire*cspread}
-NCP0b clk0b ph0   vdd  vdd  pmos_lvt  l=20n  nfin=2
-NCN0b clk0b ph0   0    0    nmos_lvt  l=20n  nfin=2
-CCW0b clk0b 0     {0.15f*wire*cspread}
-NCP2a clk2a ph2   vdd  vdd  pmos_lvt  l=20n  nfin=2
-NCN2a clk2a ph2   0    0    nmos_lvt  l=20n  nfin=2
-CCW2a clk2a 0     {0.15f*wire*cspread}
-NCP4a clk4a ph4   vdd  vdd  pmos_lvt  l=20n  nfin=2
-NCN4a clk4a ph4   0    0    nmos_lvt  l=20n  nfin=2
-CCW4a clk4a 0     {0.15f*wire*cspread}
+NCP0a clk0a ph0 vdd vdd pmos_lvt l=20n nfin=2
+NCN0a clk0a ph0 0   0   nmos_lvt l=20n nfin=2
+CCW0a clk0a 0   {0.15f*wire*cspread}
+NCP0b clk0b ph0 vdd vdd pmos_lvt l=20n nfin=2
+NCN0b clk0b ph0 0   0   nmos_lvt l=20n nfin=2
+CCW0b clk0b 0   {0.15f*wire*cspread}
+NCP2a clk2a ph2 vdd vdd pmos_lvt l=20n nfin=2
+NCN2a clk2a ph2 0   0   nmos_lvt l=20n nfin=2
+CCW2a clk2a 0   {0.15f*wire*cspread}
+NCP4a clk4a ph4 vdd vdd pmos_lvt l=20n nfin=2
+NCN4a clk4a ph4 0   0   nmos_lvt l=20n nfin=2
+CCW4a clk4a 0   {0.15f*wire*cspread}
 
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-* At slow, against 2 ps, a 1 ps step moved the ramp drift by 0.24 ppm and a
-* 4 ps step by 12 ppm, most of it in the crossings of the coarser samples.
 
+* At tt a 1 ps step moved the ring by 330 ppm but its drift by 0.3 ppm,
+* and the crossings in a 10 ns window resolve better than 1 ppm at 2 ps.
 .options method=trap
-.save v(ph0)
 .tran 2p {t_stop} 0 2p
 
 .control
 run
-print t_msb end1 end2 end3 end4 timed
+print t_start
 write dco_drift.raw v(ph0)
 .endc
 

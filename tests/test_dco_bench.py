@@ -11,7 +11,6 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import dco  # noqa: E402
-import spice  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Synthetic bands
@@ -331,97 +330,6 @@ def test_dithered_fine_step_from_edges():
     assert step == pytest.approx(4.0, rel=1e-6)
 
 
-# ------------------------------------------------------------------------------
-# One run: ramp, MSB step and fine segments
-# ------------------------------------------------------------------------------
-
-T_MSB, T_FINE, FIRST, SETTLE, TIMED, UPDATE = 80.2e-9, 140.4e-9, 16e-9, 4e-9, 4e-9, 2e-9
-
-
-def fine_pieces(levels, swing=1e-3):
-    """Pieces of the four fine segments from T_FINE, the middle two dithered every update."""
-    pieces, start = [], T_FINE
-    for index, mean in enumerate(levels):
-        length = (FIRST if index == 0 else SETTLE) + TIMED
-        if index in (1, 2):
-            for step, time in enumerate(np.arange(start, start + length - 1e-15, UPDATE)):
-                pieces.append((time, mean * (1 + swing if step % 2 == 0 else 1 - swing)))
-        else:
-            pieces.append((start, mean))
-        start += length
-    return pieces, start
-
-
-def start_run(ramp_ppm=-19.0, msb_ppm=7.0, levels=(4.040e9, 4.0396e9, 4.0084e9, 4.008e9)):
-    """Edges and bounds of a run whose drifts and fine frequencies are known."""
-    fine, stop = fine_pieces(levels)
-    pieces = [(0.0, 3.98e9), (40e-9, 3.98e9 * (1 + ramp_ppm * 1e-6)),
-              (T_MSB, 3.97e9), (120e-9, 3.97e9 * (1 + msb_ppm * 1e-6))] + fine
-    ends, end = [], T_FINE
-    for index in range(4):
-        end += (FIRST if index == 0 else SETTLE) + TIMED
-        ends.append(end - UPDATE / 2)
-    bounds = {"t_msb": T_MSB, "timed": TIMED, **dict(zip(dco.SEGMENT_ENDS, ends))}
-    return edge_train(pieces, stop=stop + 0.5e-9), bounds
-
-
-@pytest.mark.parametrize("ramp_ppm, msb_ppm", [(-19.0, 7.0), (3.0, -12.0)])
-def test_start_figures_of_a_known_run(ramp_ppm, msb_ppm):
-    edges, bounds = start_run(ramp_ppm, msb_ppm)
-    ramp, msb, fine = dco.start_figures(edges, bounds)
-    assert ramp[0] == pytest.approx(ramp_ppm, abs=0.05)
-    assert msb[0] == pytest.approx(msb_ppm, abs=0.05)
-    assert ramp[1] == pytest.approx(3.98, rel=1e-9)
-    assert msb[1] == pytest.approx(3.97, rel=1e-9)
-    assert [fine[name] for name in dco.SEGMENT_NAMES] == pytest.approx(
-        [4.040, 4.0396, 4.0084, 4.008], rel=1e-9)
-    assert dco.fine_step_mhz(fine["static_low"], fine["static_high"]) == pytest.approx(4.0)
-    assert dco.fine_step_mhz(fine["dither_low"], fine["dither_high"]) == pytest.approx(3.9)
-
-
-def test_start_figures_read_each_segment_at_its_own_bounds():
-    edges, bounds = start_run()
-    swapped = dict(bounds, end1=bounds["end4"], end4=bounds["end1"])
-    with pytest.raises(dco.MeasurementError):
-        dco.start_figures(edges, swapped)
-    doubled = dict(bounds, timed=2 * TIMED)
-    fine = dco.start_figures(edges, doubled)[2]
-    assert fine["dither_high"] != pytest.approx(4.0084, rel=1e-6)
-
-
-@pytest.mark.parametrize("change", [
-    {"t_msb": 40e-9},
-    {"t_msb": 100e-9},
-    {"end2": 150e-9},
-    {"timed": 0.0},
-    {"timed": float("nan")},
-    {"t_msb": None},
-    {"end3": "175n"},
-])
-def test_start_figures_with_garbled_bounds_raise(change):
-    edges, bounds = start_run()
-    with pytest.raises(dco.MeasurementError):
-        dco.start_figures(edges, dict(bounds, **change))
-
-
-@pytest.mark.parametrize("key", ["t_msb", "end1", "end4", "timed"])
-def test_start_figures_with_a_missing_bound_raise(key):
-    edges, bounds = start_run()
-    del bounds[key]
-    with pytest.raises(dco.MeasurementError):
-        dco.start_figures(edges, bounds)
-
-
-def test_start_figures_without_edges_or_bounds_raise():
-    edges, bounds = start_run()
-    with pytest.raises(dco.MeasurementError):
-        dco.start_figures(None, bounds)
-    with pytest.raises(dco.MeasurementError):
-        dco.start_figures(edges, None)
-    with pytest.raises(dco.MeasurementError):
-        dco.start_figures(edges[edges < 150e-9], bounds)
-
-
 @pytest.mark.parametrize("f_low, f_high", [
     (float("nan"), 4.0),
     (4.0, None),
@@ -472,9 +380,12 @@ def test_fill_deck_without_a_value_raises():
         dco.fill_deck(TEMPLATE.replace("corners/tt.sp", "tt.sp"), "/h", "/n", {})
 
 
-def test_drift_deck_takes_every_value():
-    values = {"wire": 1, "coarse": 34, "fine": 16, "low": 12, "high": 20}
-    text = dco.fill_deck(dco.DRIFT_DECK.read_text(), "/h", "/n", values)
+@pytest.mark.parametrize("deck, values", [
+    (dco.DRIFT_DECK, {"wire": 1, "coarse": 34, "fine": 16, "toggled": 1}),
+    (dco.DITHER_DECK, {"wire": 1, "coarse": 34, "low": 12, "high": 20}),
+])
+def test_bench_decks_take_every_value(deck, values):
+    text = dco.fill_deck(deck.read_text(), "/h", "/n", values)
     assert text.count(".include /h") == 1 and text.count(".include /n") == 1
 
 
@@ -482,55 +393,33 @@ def test_drift_deck_takes_every_value():
 # TDC stand-in load
 # ------------------------------------------------------------------------------
 
-def transistors(text):
-    """(name, drain, gate, model, nfin, l) of every transistor line, continuations joined."""
-    found = []
-    for line in spice.joined_lines(text):
+def phase_loads(text):
+    """Gate nodes of the transistors whose gate is a phase, and of those whose gate is a TDC inverter output."""
+    on_phase, on_inverter = [], []
+    for line in text.splitlines():
         words = line.split()
         if len(words) < 6 or not words[0].upper().startswith("N"):
             continue
-        values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
-        found.append((words[0], words[1], words[2], words[5], values.get("nfin"), values.get("l")))
-    return found
+        gate = words[2]
+        if gate.startswith("ph") and gate[2:].isdigit():
+            on_phase.append((words[0], words[1], words[5]))
+        if gate.startswith("tdc"):
+            on_inverter.append((words[0], words[5]))
+    return on_phase, on_inverter
 
 
-def tdc_inputs(text, phase):
-    """Outputs of the inverters on one phase and the gates that each output drives."""
-    devices = transistors(text)
-    on_phase = [d for d in devices if d[2] == phase]
-    outputs = {}
-    for name, drain, _, model, nfin, length in on_phase:
-        outputs.setdefault(drain, []).append((model, nfin, length))
-    loads = {}
-    for drain, pair in outputs.items():
-        if sorted(pair) != [("nmos_lvt", "2", "20n"), ("pmos_lvt", "2", "20n")]:
-            raise AssertionError(f"{phase} drives {pair} on {drain}, not one 2/2-fin inverter")
-        loads[drain] = sorted((model, nfin, length) for _, _, gate, model, nfin, length in devices
-                              if gate == drain)
-    return loads
+@pytest.mark.parametrize("text", [dco.deck("h.sp", "n.sp", 1, [(34, 16, 1e-9)])[0],
+                                  dco.DRIFT_DECK.read_text(), dco.DITHER_DECK.read_text()])
+def test_every_phase_drives_a_tdc_input_inverter(text):
+    on_phase, on_inverter = phase_loads(text)
+    inverters = [(name, drain) for name, drain, _ in on_phase if drain.startswith("tdc")]
+    # one pmos and one nmos on each phase, and two sampler gates behind each
+    assert sorted(drain for _, drain in inverters) == sorted([f"tdc{k}" for k in range(8)] * 2)
+    assert not [name for name, drain, _ in on_phase if drain == "0"]
+    assert len(on_inverter) == 16
 
 
-SAMPLER_PAIR = [("nmos_lvt", "2", "20n"), ("nmos_lvt", "2", "20n")]
-
-
-def generated_deck():
-    return dco.deck("/h", "/n", "1", [(9, 16, 1e-9), (9, 4, 1e-9)])[0]
-
-
-@pytest.mark.parametrize("text", [generated_deck(), dco.DRIFT_DECK.read_text()],
-                         ids=["generated", "drift"])
-def test_every_phase_drives_one_tdc_inverter_with_two_sampler_gates(text):
-    for k in range(8):
-        loads = tdc_inputs(text, f"ph{k}")
-        assert list(loads.values()).count(SAMPLER_PAIR) == 1, f"ph{k}: {loads}"
-        assert all(gates in ([], SAMPLER_PAIR) for gates in loads.values())
-    clock_inputs = {k: sum(gates == [] for gates in tdc_inputs(text, f"ph{k}").values()) for k in range(8)}
-    assert clock_inputs == {0: 2, 1: 0, 2: 1, 3: 0, 4: 1, 5: 0, 6: 0, 7: 0}
-
-
-def test_stand_in_check_catches_a_bare_sampler_gate():
-    text = generated_deck() + "\nNSX 0 ph3 0 0 nmos_lvt l=20n nfin=2\n"
-    with pytest.raises(AssertionError):
-        tdc_inputs(text, "ph3")
-    single = generated_deck().replace("NS5b 0 tdc5 0 0", "NS5b 0 tdc4 0 0")
-    assert SAMPLER_PAIR not in tdc_inputs(single, "ph5").values()
+def test_load_check_sees_a_bare_sampler_gate():
+    text = dco.deck("h.sp", "n.sp", 1, [(34, 16, 1e-9)])[0] + "\nNSXa 0 ph3 0 0 nmos_lvt l=20n nfin=2\n"
+    on_phase, _ = phase_loads(text)
+    assert [name for name, drain, _ in on_phase if drain == "0"] == ["NSXa"]

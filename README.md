@@ -50,11 +50,10 @@ layout. Each table names the run that made it.
 
 The DCO bench (benches/dco.py, bench dco) gave the following figures in a
 run of `.ci/run` on a clean clone at commit cd5a0f1 (schematic). kfc_dco has
-not changed since. The bench now runs its drift starts and dither segments in
-one transient and loads each phase with the TDC's input inverter, and a run of
-it at slow, wire 1 (`signoff sim`) gave a ramp drift of 17.3 ppm, an MSB drift
-of 1.8 ppm and KFINE static / dithered of 6.98 / 6.97 MHz, with the band
-figures within their noise of the table (doc/notes/dco-bench-cpu.md).
+not changed since. The bench now loads each phase with the TDC's input
+inverter, and a run of it at slow, wire 1 (`signoff sim`) gave a ramp drift of
+17.3 ppm with the band figures within their noise of the table
+(doc/notes/dco-bench-cpu.md).
 
 | figure | limit | tt | slow | fast | tt, wire 2 | slow, wire 2 | fast, wire 2 |
 |--------|-------|----|------|------|------------|--------------|--------------|

@@ -40,54 +40,10 @@ The band figures were taken the same way. The following table gives them, with a
 
 At 3 ps and 4 ps the overlap and the coarse step move by three to four times their noise, and at 3 ps the start-up spacing reached 0.018 of its 0.03 tolerance. Every run therefore keeps the 2 ps step.
 
-## 3. Changes
+## 3. One transient, tried and undone
 
-The ramp start, the MSB step and the dithered fine segments share one transient in benches/dco_drift.sp, and benches/dco_dither.sp is gone. The ring starts from the supply ramp at the drift code and fine code 16 and is timed from 0 as before. At 60.2 ns c6 inverts, and 20 ns later it steps back, from which the MSB drift is timed. The four fine segments follow the MSB windows, each settling for one dither period. The run is 173 ns long, against 197 ns for the three runs that it replaces. It saves only ph0, because all node voltages of its 86,000 time points would take about 0.7 GB.
+The ramp start, the MSB step and the dithered fine segments were put into one 173 ns transient (c6 inverted 60.2 ns after the ramp and stepped back 20 ns later, the four fine segments after the MSB windows), against 197 ns in the three runs. On a quiet machine at slow, wire 1, the bench then took 965 CPU seconds against 1175 s, with the same figures within their noise (ramp drift 17.28 ppm with the new load). In the CI run at ef5441b, beside the other benches, the same bench took 1499 s at slow and 1655 s at tt, more than the three-run bench had taken in CI, and at fast the single run passed the 30-minute guard of benches/spice.py at both wire loads, so the bench gave no figure there. The CPU time of a run grows with the load on the machine, and one serial run is the longest pole of the bench. The three runs are therefore back, with the stand-in load below, and the bench stays over its 8 minutes (signoff/pending).
 
-The MSB lead and the first segment's settling were chosen on hand runs of that deck (slow, coarse 9, wire 1). The following table lists them.
+## 4. Stand-in load
 
-| variant | MSB drift | static 12 | kfine_static | kfine_dither |
-|---------|-----------|-----------|--------------|--------------|
-| 12 ns lead, 8 ns first settle | +1.604 ppm | 4.0153666 GHz | 6.9856 MHz | 6.9722 MHz |
-| 20 ns lead, 4 ns first settle (bench) | +1.829 ppm | 4.0153562 GHz | 6.9812 MHz | 6.9693 MHz |
-| 20 ns lead, 16 ns first settle | +1.829 ppm | 4.0153617 GHz | 6.9832 MHz | 6.9708 MHz |
-| 32 ns lead, 4 ns first settle | +1.852 ppm | 4.0153545 GHz | 6.9811 MHz | 6.9690 MHz |
-| separate dither deck, 16 ns after .ic | | 4.0150670 GHz | 6.9467 MHz | 6.9657 MHz |
-
-The separate dither deck read fine code 12 from 16 to 20 ns after its .ic start, while the ring was still 72 ppm slow. In the shared run the ring has run for 140 ns, so kfine_static rose by 0.5% to the settled value. The other figures of the bench keep their definitions.
-
-Each phase now drives one inverter (pmos_lvt and nmos_lvt, two fins, l=20n) whose output carries two nmos_lvt nfin=2 sampler gates and a 0.15 fF wire load, as in kfc_tdc. The deck writer in benches/dco.py and benches/dco_drift.sp carry the same load. This adds 16 transistors, about 6% of the CPU time a point. The ramp drift at slow fell from 19.13 to 17.28 ppm with this load alone, since the first 60 ns of the shared run are those of the former ramp run.
-
-## 4. Results
-
-The old bench ran twice at slow, wire 1, on the schematic. The first run, through signoff sim, shared the machine with other simulations. The second was started by hand with the same header and netlist while the machine was otherwise idle. The new bench ran once through signoff sim ("signoff sim, dco bench, slow corner, wire 1, schematic") on an idle machine. The following table gives their CPU time, user and system. The simulated time fell by 10% and the work a point rose by 6%, so most of the measured gain comes from running three fewer processes side by side. The aim of 600 s at slow is not met, because the drift's two 60 ns spans alone take about 120 ns at the 2 ps step that its figure needs.
-
-| run | before, loaded | before, quiet | after, quiet |
-|-----|----------------|---------------|--------------|
-| search | 72 s | 44 s | 66 s |
-| startup_high | 12 s | 13 s | 18 s |
-| startup_low | 41 s | 37 s | 28 s |
-| bands (three runs) | 158 s | 163 s | 128 s |
-| drift_ramp, drift_msb, dither | 1043 s | 918 s | |
-| drift (shared run) | | | 724 s |
-| cpu_s | 1326 s | 1175 s | 965 s |
-| simulated time | 246.8 ns | 246.8 ns | 222.8 ns |
-
-The following table compares the printed figures of the quiet run before with the run after.
-
-| figure | before | after |
-|--------|--------|-------|
-| f_min_ghz | 1.10604 | 1.10604 |
-| f_max_ghz | 5.06723 | 5.06725 |
-| overlap_min_pct | 43.3489 | 43.3232 |
-| step_max_codes | 13.5963 | 13.6024 |
-| kfine_mhz | 6.98008 | 6.9752 |
-| startup_ok | 1 | 1 |
-| drift_ppm | 19.1335 | 17.2783 |
-| drift_ramp_ppm | 19.1335 | 17.2783 |
-| drift_msb_ppm | 1.87569 | 1.8293 |
-| kfine_static_mhz | 6.94679 | 6.9812 |
-| kfine_dither_mhz | 6.9654 | 6.9693 |
-| cpu_s | 1174.54 | 964.94 |
-
-The band figures moved with the load alone, by less than their noise. The tt and fast corners and wire 2 were not run.
+The bench's decks and its deck writer load each phase with one inverter (pmos_lvt and nmos_lvt, 2 fins, l = 20 nm), whose output drives two sampler input gates and 0.15 fF of wire, as kfc_tdc does. The same change was made to benches/model_dco.sp and benches/dco_isf.sp. At slow, wire 1, the ramp drift moved from 19.13 to 17.28 ppm with the new load, and the band figures moved by less than their noise.
