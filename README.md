@@ -48,24 +48,21 @@ The corners are tt (0.700 V, 25 °C), slow (ss, 0.665 V, 110 °C, passives
 +15%) and fast (ff, 0.735 V, −40 °C, passives −15%). No figure comes from a
 layout. Each table names the run that made it.
 
-The DCO bench (benches/dco.py, bench dco) gave the following figures in a
-run of `.ci/run` on a clean clone at commit cd5a0f1 (schematic). kfc_dco has
-not changed since. The bench now loads each phase with the TDC's input
-inverter, and a run of it at slow, wire 1 (`signoff sim`) gave a ramp drift of
-17.3 ppm with the band figures within their noise of the table
-(doc/notes/dco-bench-cpu.md).
+The DCO bench (benches/dco.py, bench dco) gave the following figures in the
+run of `.ci/run` on a clean clone at commit f9c3455 (schematic). Each phase is
+loaded by the TDC's input inverter, as in kfc_tdc.
 
 | figure | limit | tt | slow | fast | tt, wire 2 | slow, wire 2 | fast, wire 2 |
 |--------|-------|----|------|------|------------|--------------|--------------|
 | lowest frequency, all capacitors on, GHz | ≤ 3.5 | 1.863 | 1.106 | 3.175 | 1.858 | 1.103 | 3.168 |
-| highest frequency, all off, GHz | ≥ 4.5 | 7.004 | 5.067 | 9.302 | 6.854 | 4.927 | 9.161 |
-| smallest band overlap, % | ≥ 25 | 43.3 | 43.3 | 44.5 | 31.9 | 35.2 | 34.1 |
-| largest coarse step, fine codes | ≤ 18 | 13.6 | 13.6 | 13.3 | 16.3 | 15.6 | 15.8 |
-| drift after a start, ppm (dco_drift) | ≤ 20 | 3.5 | 19.1 | 0.2 | 1.5 | 7.0 | 3.3 |
-| drift after a supply ramp, ppm | | 3.5 | 19.1 | 0.2 | 1.5 | 7.0 | 1.4 |
-| drift after a coarse MSB step, ppm | | 0.1 | 1.9 | 0.1 | 0.7 | 1.9 | 3.3 |
-| KFINE near 4 GHz, MHz | | 3.95 | 6.98 | 2.12 | 3.64 | 6.37 | 1.95 |
-| KFINE static / dithered at 500 MHz, MHz | | 3.96 / 3.96 | 6.95 / 6.97 | 2.12 / 2.12 | 3.65 / 3.65 | 6.35 / 6.36 | 1.96 / 1.96 |
+| highest frequency, all off, GHz | ≥ 4.5 | 7.004 | 5.067 | 9.302 | 6.854 | 4.927 | 9.162 |
+| smallest band overlap, % | ≥ 25 | 43.2 | 43.3 | 44.5 | 31.8 | 35.2 | 34.4 |
+| largest coarse step, fine codes | ≤ 18 | 13.6 | 13.6 | 13.3 | 16.4 | 15.6 | 15.8 |
+| drift after a start, ppm (dco_drift) | ≤ 20 | 2.2 | 16.7 | 0.3 | 0.4 | 10.1 | 3.4 |
+| drift after a supply ramp, ppm | | 2.2 | 16.7 | 0.1 | 0.0 | 10.1 | 3.4 |
+| drift after a coarse MSB step, ppm | | 0.2 | 1.8 | 0.3 | 0.4 | 1.6 | 1.6 |
+| KFINE near 4 GHz, MHz | | 3.96 | 6.98 | 2.12 | 3.64 | 6.38 | 1.96 |
+| KFINE static / dithered at 500 MHz, MHz | | 3.96 / 3.96 | 6.95 / 6.97 | 2.12 / 2.12 | 3.65 / 3.65 | 6.34 / 6.36 | 1.96 / 1.96 |
 | eight-phase start-up | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 
 The slow corner's drift after a supply ramp is the closest margin of the
@@ -113,17 +110,21 @@ plot doc/plots/lock_tt.png shows both runs at tt from the CI run.
 
 The model bench (benches/model.py, bench model) measures the blocks at the
 corner, writes the fit of the real-number models and runs the logic on them in
-Verilator. Its figures come from the model fitted to schematic runs, in the same CI
-run at commit 1c5b59a.
+Verilator. Bandwidth and peaking are the worst over FCW 14 to 18, modulation
+of 0.3 and 3 steps, and the KFINE count as calibrated and forced 2 steps high
+and low, with the DCO's estimated phase noise in the model (the slow corner's
+estimate at every corner). Its figures come from the model fitted to
+schematic runs, in the CI run at commit f9c3455.
 
 | figure | limit | tt | slow | fast |
 |--------|-------|----|------|------|
-| lock flag after reset release, worst of FCW 14 to 18, µs (lock_time) | ≤ 2 | 1.40 | 1.86 | 1.31 |
-| bandwidth, lowest and highest of FCW 14 to 18, MHz | 2 to 12 | 3.13 to 3.88 | 3.09 to 3.70 | 3.14 to 3.59 |
-| jitter-transfer peaking, dB | < 2 | 1.69 | 1.68 | 1.55 |
+| lock flag after reset release, worst of FCW 14 to 18, µs (lock_time) | ≤ 2 | 1.67 | 1.81 | 1.31 |
+| bandwidth, lowest and highest, MHz | 2 to 12 | 3.00 to 3.86 | 2.99 to 3.93 | 2.91 to 3.66 |
+| jitter-transfer peaking, dB | < 2 | 1.74 | 1.70 | 1.72 |
+| bandwidth and peaking with the calibrated count only | | 3.05 to 3.84, 1.74 | 3.01 to 3.51, 1.68 | 3.06 to 3.51, 1.53 |
 | bring-up cases failed of run | 0 | 0 of 6 | 0 of 6 | 0 of 6 |
-| KFINE, MHz | | 4.01 | 7.01 | 2.13 |
-| CPU time, s | | 451 | 513 | 445 |
+| KFINE, MHz | | 4.01 | 7.01 | 2.12 |
+| CPU time, s | | 633 | 837 | 658 |
 
 The random jitter at the slow corner, 10 kHz to 125 MHz, is estimated at
 1.41 ps rms at FCW 14 (limit 5 ps, stretch 4 ps). The estimate combines the

@@ -110,25 +110,24 @@ runs, as each sentence says, and none from a layout.
 
 The DCO covers 3.5 to 4.5 GHz at all three corners with wire loads single and
 doubled, with adjacent bands overlapping by at least 31.9% and a coarse step
-of at most 16.3 fine codes. At fixed codes its frequency holds within 19.1 ppm
+of at most 16.4 fine codes. At fixed codes its frequency holds within 16.7 ppm
 between 20 and 60 ns after a start (slow corner, supply ramp). The fine step
-KFINE near 4 GHz is 3.95 MHz at tt, 6.98 MHz at slow and 2.12 MHz at fast, the
+KFINE near 4 GHz is 3.96 MHz at tt, 6.98 MHz at slow and 2.12 MHz at fast, the
 same within 0.3% when the bank is dithered at 500 MHz (DCO bench, schematic,
-CI run at cd5a0f1).
+CI run at f9c3455).
 
 On the model fitted at each corner, the sequencer raises the lock flag 1.31 to
-1.86 µs after reset release (worst of FCW 14 to 18, at the slow corner), within
+1.81 µs after reset release (worst of FCW 14 to 18, at the slow corner), within
 the 2 µs of the specification and over the plan's 1.0 µs budget. The
 closed-loop bandwidth lies between 3.09 and 3.88 MHz over FCW 14 to 18 and the
 three corners, with at most 1.69 dB of peaking, both measured by phase
 modulation of the reference by 0.3 and 3 TDC steps on the noiseless model (CI
 run at 1c5b59a). With the DCO's estimated phase noise in the model and with
-the KFINE count of the calibration also forced 2 steps high and low, runs of
-the model bench at slow and tt gave 2.92 to 3.89 MHz with at most 1.70 dB at
-slow and 2.94 to 3.85 MHz with at most 1.75 dB at tt (signoff sim of the bench
-model, model fitted to schematic runs). The DCO noise is estimated at the slow
-corner only, and tt and fast run with that estimate, which is 3.5 and 6.9 dB
-above their own. The bring-up code locks at
+the KFINE count of the calibration also forced 2 steps high and low, the
+bandwidth lies between 2.91 and 3.93 MHz with at most 1.74 dB of peaking over
+the three corners (model bench, model fitted to schematic runs, CI run at
+f9c3455). The DCO noise is estimated at the slow corner only, and tt and fast
+run with that estimate, which is 3.5 and 6.9 dB above their own. The bring-up code locks at
 each corner and returns its error codes for FCW 13 and 19 and a stopped
 reference. The random jitter at the slow corner is estimated at 1.41 ps rms
 from 10 kHz to 125 MHz (limit 5 ps, stretch 4 ps). The estimate rests on the
