@@ -318,6 +318,13 @@ made outside CI, except where the CI run is named.
      - Fit passed. Settled in 4 cycles but not within a quarter step in 48
        cycles, no count or sign error, agreement 17.0%, REF-state split
        23.8 ppm, ring 199 ppm above the fit, 3040 CPU seconds.
+   * - Two runs in the CI run at f9c3455, tt, slow and fast, with the
+       preset fitted on the running loop and the twin's MASH in step
+     - tt: settled in 6 cycles (23 within a quarter step), no count or sign
+       error, agreement 0.55%, REF-state split 13.8 ppm, ring 1.6 ppm above
+       the fit, 3606 CPU seconds. slow: 6 (28), no error, 1.93%, 26.2 ppm,
+       -38.0 ppm, 3430 s. fast: 6 (20), no error, 10.45%, 26.6 ppm, +3.5 ppm,
+       3783 s.
    * - Slow, signoff sim of the bench loop with the preset fitted on the
        running loop (logic at zero gains, MASH at a half code, two MASH repeats
        from 20 ns) and the preset figure referred through the applied code

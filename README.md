@@ -76,37 +76,34 @@ the divider as behavioural models fitted at the corner and the TDC as its
 fitted model (model), and starts 56° behind the lock point. The transistor
 run has every block on transistors (637 devices, schematic), starts in lock,
 and moves REF by one TDC step after five cycles. The logic is in d_cosim in
-both. The tt and fast figures come from the run of `.ci/run` on a clean clone
-at commit 1c5b59a. The slow figures come from a run of the bench at slow
-(`signoff sim`) with the preset fit and the preset figure of the present bench.
+both. The figures come from the run of `.ci/run` on a clean clone at commit
+f9c3455.
 
 | figure | limit | tt | slow | fast |
 |--------|-------|----|------|------|
-| cycles to settle within one step, e both signs (settling run; lock_tt, lock) | ≤ 40 | 5 | 6 | 6 |
-| cycles to settle within a quarter step (settling run; lock_quarter_step) | ≤ 40 | 16 | 28 | 21 |
+| cycles to settle within one step, e both signs (settling run; lock_tt, lock) | ≤ 40 | 6 | 6 | 6 |
+| cycles to settle within a quarter step (settling run; lock_quarter_step) | ≤ 40 | 23 | 28 | 20 |
 | decoded phase off the waveform by more than a step (transistor run; count) | 0 | 0 | 0 | 0 |
 | corrections of the wrong sign (transistor run; correction_sign) | 0 | 0 | 0 | 0 |
-| largest gap from the step twin, % of the step (model_agreement) | ≤ 20 | 7.6 | 1.9 | 1.9 |
-| ring in REF-high against REF-low halves, ppm (tdc_load) | ≤ 50 | 26.3 | 26.2 | 25.9 |
-| ring at the preset word, off the fit, ppm | | +27 | −38 | +8 |
+| response windows judged in the sign check | | 3 | 0 | 5 |
+| largest gap from the step twin, % of the step (model_agreement) | ≤ 20 | 0.55 | 1.93 | 10.45 |
+| ring in REF-high against REF-low halves, ppm (tdc_load) | ≤ 50 | 13.8 | 26.2 | 26.6 |
+| ring at the preset word, off the fit, ppm | | +1.6 | −38.0 | +3.5 |
 | TDC threshold from the sweep, ps | | 7.65 | 8.59 | 6.50 |
-| CPU time of the transistor run / whole bench, s | 1500 / 2100 | 1643 / 3197 | 1878 / 3600 | 1666 / 3348 |
+| CPU time of the transistor run / whole bench, s | 1500 / 2100 | 1752 / 3606 | 1683 / 3430 | 1858 / 3783 |
 
 The preset fit runs the loop deck with the logic out of reset at zero gains and
 the fine word at a half code, and times two whole repeats of the MASH pattern
 from 20 ns. The ring's offset at the preset word is referred to the preset
-through the bank's applied mean code. The CI run had printed +160 ppm at tt and
-−8 ppm at fast without that reference, and the tt and fast offsets above are
-measured again from that run's waveforms (doc/notes/loop-preset-offset.md). The
+through the bank's applied mean code (doc/notes/loop-preset-offset.md). The
 step twin starts its MASH in the transistor run's state, read from the bank's
-code, so that both runs carry the same dither. Before that it missed by 19.4%,
-20.1% and 13.0% of the step at tt, slow and fast, and the figures in the table
-come from the twin run again on the saved waveforms of the same runs
-(doc/notes/loop-twin-mash-phase.md). The response part of the sign
-check took no window at slow, because with alpha at 0.125 no three-cycle mean of
-the tuning word moved by the 0.3 codes that a window needs, so the sign rests
-there on the filter, formula and phase checks. The
-plot doc/plots/lock_tt.png shows both runs at tt from the CI run.
+code, so that both runs carry the same dither. Before that it missed by 19.4%
+and 13.0% of the step at tt and fast in the CI run at 1c5b59a, and by 20.1% at
+slow in a run of the bench (doc/notes/loop-twin-mash-phase.md). The response
+part of the sign check took no window at slow, because with alpha at 0.125 no
+three-cycle mean of the tuning word moved by the 0.3 codes that a window needs,
+so the sign rests there on the filter, formula and phase checks. The plot
+doc/plots/lock_tt.png shows both runs at tt from the CI run.
 
 The model bench (benches/model.py, bench model) measures the blocks at the
 corner, writes the fit of the real-number models and runs the logic on them in

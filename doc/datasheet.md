@@ -136,19 +136,15 @@ DCO's noise from transistor .noise and impulse sensitivity
 multi-rate noise budget, and it leaves out resistor and supply noise.
 doc/plots/phase_noise.png shows the phase noise by source.
 
-The closed loop was run by the loop bench in CI (commit 1c5b59a) as the two
+The closed loop was run by the loop bench in CI (commit f9c3455) as the two
 runs that the specification allows, at FCW 16. The settling run, on the DCO
-and divider models fitted at the corner, settled within one TDC step in 5
-cycles at tt and 6 at fast, and within a quarter step in 16 and 21 cycles
-(model). The transistor run, started in lock with REF moved by one step,
-decoded every phase right and made no correction of the wrong sign at tt and
-fast, and its DCO phase followed the fitted models' within 19.4% and 13.0% of
-the step (schematic against model). At slow, a run of the loop bench with the
-preset fitted on the running loop (signoff sim of the bench loop, slow)
-settled in 6 cycles, 28 within a quarter step, with no count or sign error.
-With the twin's MASH started in the transistor run's state, the twin followed
-the transistor runs within 7.6%, 1.9% and 1.9% of the step at tt, slow and
-fast (twin run again on the saved waveforms of those runs).
+and divider models fitted at the corner, settled within one TDC step in 6
+cycles at every corner, and within a quarter step in 23, 28 and 20 cycles at
+tt, slow and fast (model). The transistor run, started in lock with REF moved
+by one step, decoded every phase right and made no correction of the wrong
+sign at every corner, and its DCO phase followed the step twin's within
+0.55%, 1.93% and 10.45% of the step (schematic against model, with the
+twin's MASH started in the transistor run's state).
 
 The TDC's samplers hold their decision while REF is low, from 33 to 67 ps
 after the REF edge over the corners until the next edge. With one inverter in
