@@ -145,25 +145,22 @@ from the calibrated one. The Icarus reset test (bench reset) found no unknown
 output.
 
 Every bench prints its CPU seconds. The following table lists them for the
-same CI run, which took 78 minutes of wall time on 8 cores.
+CI run at f9c3455, which took about 95 minutes of wall time on 8 cores.
 
 | bench | plan | tt | slow | fast | tt, wire 2 | slow, wire 2 | fast, wire 2 |
 |-------|------|----|------|------|------------|--------------|--------------|
-| dco | 8 min | 1335 s | 1234 s | 1652 s | 1307 s | 1199 s | 1606 s |
-| loop | 35 min | 3197 s | ended in its fit | 3348 s | | | |
-| model | 15 min | 427 s | 601 s | 537 s | | | |
-| logic | | 303 s (one run, no corner) | | | | | |
+| dco | 8 min | 1792 s | 1676 s | 2160 s | 1751 s | 1611 s | 2071 s |
+| loop | 35 min | 3606 s | 3430 s | 3783 s | | | |
+| model | 15 min | 633 s | 837 s | 658 s | | | |
+| logic | | 331 s (one run, no corner) | | | | | |
 | reset | | 0.1 s (one run, no corner) | | | | | |
 
-The three planted faults took 1545 CPU seconds together (the model bench
-at three corners with a fine-bank capacitor at a tenth, the logic bench with
-the farther band kept, and the reset test with an unreset state). The benches
-and faults printed 305 CPU minutes in all. The slow loop run printed no time,
-because it stopped in its fit, and the fits took about 15 CPU minutes at tt,
-so the whole run comes to about 320 CPU minutes, at the plan's limit. The
-loop bench is over its 35 minutes at tt and fast and the DCO bench over its 8
-at every corner (signoff/pending). On a 2-core machine the run would take about
-160 minutes, over CI's 120, and the 30-minute aim is missed.
+The benches printed 406 CPU minutes before the planted faults, over the plan's
+320 minutes for benches and faults together. Each bench takes 20 to 40% more
+CPU time in CI, where all of them run at once, than it takes alone (the DCO
+bench took 1199 to 1652 s a run at 1c5b59a and 965 s at slow alone with a
+quieter machine). The loop bench is over its 35 minutes and the DCO bench over
+its 8 at every corner (signoff/pending). The 30-minute aim is missed.
 
 
 ## 3. Use
