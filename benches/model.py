@@ -653,18 +653,27 @@ def main():
     clock.mark("block fits")
 
     # DCO phase noise, an estimate at every corner
-    noise, noise_source = dco_phase_noise(header, netlist, folder, corner)
-    values[fit.NOISE_KEY] = fit.noise_dbc(noise["white_1mhz_dbc"], noise["frequency_ghz"] * 1e9)
-    if corner != NOISE_CORNER:
-        print(f"model bench: the DCO model runs with the {NOISE_CORNER} corner's phase noise estimate "
-              f"({values[fit.NOISE_KEY]:.2f} dBc/Hz white at 1 MHz from 4 GHz), because model/dco_noise.py "
-              f"runs at the {NOISE_CORNER} corner only", file=sys.stderr)
-    Path(folder, "noise.txt").write_text(
-        f"# DCO phase noise estimate, {noise_source}\n"
-        f"white_1mhz_dbc     {noise['white_1mhz_dbc']:.3f}\n"
-        f"frequency_ghz      {noise['frequency_ghz']:.4f}\n"
-        f"flicker_corner_hz  {noise['flicker_corner_hz']:.4g}\n"
-        f"{fit.NOISE_KEY} {values[fit.NOISE_KEY]:.3f}\n")
+    # A DCO whose noise cannot be estimated still has its cold start and
+    # bring-up measured, on the noiseless model, while jitter, bandwidth and
+    # peaking stay unprinted, so their rows fail.
+    try:
+        noise, noise_source = dco_phase_noise(header, netlist, folder, corner)
+    except BenchError as error:
+        noise = None
+        print(f"model bench: {error}; lock and bring-up run on the noiseless model, and no jitter, "
+              f"bandwidth or peaking is printed", file=sys.stderr)
+    if noise is not None:
+        values[fit.NOISE_KEY] = fit.noise_dbc(noise["white_1mhz_dbc"], noise["frequency_ghz"] * 1e9)
+        if corner != NOISE_CORNER:
+            print(f"model bench: the DCO model runs with the {NOISE_CORNER} corner's phase noise estimate "
+                  f"({values[fit.NOISE_KEY]:.2f} dBc/Hz white at 1 MHz from 4 GHz), because model/dco_noise.py "
+                  f"runs at the {NOISE_CORNER} corner only", file=sys.stderr)
+        Path(folder, "noise.txt").write_text(
+            f"# DCO phase noise estimate, {noise_source}\n"
+            f"white_1mhz_dbc     {noise['white_1mhz_dbc']:.3f}\n"
+            f"frequency_ghz      {noise['frequency_ghz']:.4f}\n"
+            f"flicker_corner_hz  {noise['flicker_corner_hz']:.4g}\n"
+            f"{fit.NOISE_KEY} {values[fit.NOISE_KEY]:.3f}\n")
     clock.mark("dco noise")
 
     fit_path = folder / "fit.txt"
@@ -683,8 +692,9 @@ def main():
         "model.tdc_clk_q_ps":     tdc["clk_q"],
         "model.tdc_slowest_ps":   tdc["slowest"],
         "model.div_ripple_ps":    values["div_st2_ps"],
-        "model.noise_dbc":        values[fit.NOISE_KEY],
     }
+    if noise is not None:
+        figures["model.noise_dbc"] = values[fit.NOISE_KEY]
 
     # cold start at every FCW
     binary = build_model(folder)
@@ -710,7 +720,7 @@ def main():
     clock.mark("bring-up")
 
     # jitter estimate at the noise corner only, with the gains calibration set
-    if corner == NOISE_CORNER:
+    if corner == NOISE_CORNER and noise is not None:
         if lock_time_us(logs[FCWS[0]]) is None:
             print(f"model bench: no jitter estimate, FCW {FCWS[0]} did not lock", file=sys.stderr)
         else:
@@ -723,7 +733,7 @@ def main():
     unlocked = [fcw for fcw, lock in zip(FCWS, locks) if lock >= LOCK_TIMEOUT / FREF * 1e6]
     if unlocked:
         print(f"model bench: no bandwidth or peaking, FCW {unlocked} did not lock", file=sys.stderr)
-    else:
+    elif noise is not None:
         results = modulation_runs(binary, fit_path, folder)
         Path(folder, "modulation.txt").write_text(modulation_table(results))
         figures.update(modulation_figures(results))
