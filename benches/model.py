@@ -659,7 +659,7 @@ def main():
     try:
         noise, noise_source = dco_phase_noise(header, netlist, folder, corner)
     except BenchError as error:
-        noise = None
+        noise, noise_source = None, f"none, the estimate failed ({error})"
         print(f"model bench: {error}; lock and bring-up run on the noiseless model, and no jitter, "
               f"bandwidth or peaking is printed", file=sys.stderr)
     if noise is not None:
