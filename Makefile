@@ -15,9 +15,32 @@ LOGIC_TB := build/tb/kfc_core_tb
 COSIM    := build/cosim/kfc_cosim.so
 LOCK_RUN := build/signoff/kelforwardclock.sim.loop/spec/loop/tt
 
-.PHONY: all cosim tb test unit signoff lock lock-full clean
+.PHONY: all deps cosim tb test unit signoff lock lock-full clean
 
-all: cosim tb
+all: deps cosim tb
+
+# ------------------------------------------------------------------------------
+# Packages
+# ------------------------------------------------------------------------------
+
+# Debian packages that the build, the benches, the plots and the tests import;
+# the image provides ngspice, Verilator, Icarus and signoff.
+PACKAGES := g++ python3-numpy python3-matplotlib python3-pytest
+TOOLS    := ngspice verilator iverilog gcc signoff
+
+deps:
+	@missing=""; \
+	for package in $(PACKAGES); do \
+	    dpkg-query -W -f='$${Status}' $$package 2>/dev/null | grep -q "ok installed" || missing="$$missing $$package"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	    echo "== installing$$missing"; \
+	    apt-get update -qq && DEBIAN_FRONTEND=noninteractive \
+	        apt-get install -y -qq --no-install-recommends $$missing >/dev/null || exit 1; \
+	fi
+	@for tool in $(TOOLS); do \
+	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
 
 # ------------------------------------------------------------------------------
 # Logic for d_cosim
@@ -54,7 +77,7 @@ $(LOGIC_TB): $(RTL) $(TB_MODEL)
 
 test: all unit signoff
 
-unit: tb
+unit: deps tb
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff: all

@@ -22,6 +22,22 @@ class SimulationError(RuntimeError):
     pass
 
 
+def workers():
+    """ngspice processes that a bench may run at once: the cores that signoff gives it.
+
+    signoff hands every bench run its cores through OMP_NUM_THREADS (one in CI),
+    so a bench runs its simulations one after another unless it is given more.
+    """
+    value = os.environ.get("OMP_NUM_THREADS", "1")
+    try:
+        count = int(value)
+    except ValueError:
+        raise SimulationError(f"OMP_NUM_THREADS is {value!r}, not a count of cores") from None
+    if count < 1:
+        raise SimulationError(f"OMP_NUM_THREADS is {count}, not a count of cores")
+    return min(count, len(os.sched_getaffinity(0)))
+
+
 def signoff_inputs():
     """Header and netlist of the corner, as signoff hands them to a command bench."""
     paths = {}

@@ -94,3 +94,19 @@ def test_spiceinit_is_replaced_whole_from_many_threads(tmp_path):
         list(pool.map(write_and_read, range(64)))
     assert set(seen) == {expected}
     assert sorted(path.name for path in tmp_path.iterdir()) == [".spiceinit"]
+
+
+def test_workers_follow_the_cores_given(monkeypatch):
+    monkeypatch.setenv("OMP_NUM_THREADS", "1")
+    assert spice.workers() == 1
+    monkeypatch.setenv("OMP_NUM_THREADS", "3")
+    assert spice.workers() == min(3, len(__import__("os").sched_getaffinity(0)))
+    monkeypatch.delenv("OMP_NUM_THREADS")
+    assert spice.workers() == 1
+
+
+@pytest.mark.parametrize("value", ["0", "-2", "two", ""])
+def test_workers_refuse_a_garbled_count(monkeypatch, value):
+    monkeypatch.setenv("OMP_NUM_THREADS", value)
+    with pytest.raises(spice.SimulationError):
+        spice.workers()
