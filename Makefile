@@ -14,6 +14,7 @@ TB_MODEL := tb/kfc_dco_model.sv tb/kfc_div8_model.sv tb/kfc_tdc_model.sv tb/kfc_
 LOGIC_TB := build/tb/kfc_core_tb
 COSIM    := build/cosim/kfc_cosim.so
 LOCK_RUN := build/signoff/kelforwardclock.sim.loop/spec/loop/tt
+FULL_OUT := build/lock-full
 
 .PHONY: all deps cosim tb test unit signoff lock lock-full clean
 
@@ -80,10 +81,15 @@ test: all unit signoff
 unit: deps tb
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
+# The CPU table is printed whatever the verdict, and the verdict sets the exit.
 signoff: all
 	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "== $(SIGNOFF) run $$config"; \
-	    $(SIGNOFF) run $$config || exit 1; \
+	    $(SIGNOFF) run $$config; status=$$?; \
+	    echo "== CPU of the bench runs of $$name"; \
+	    $(PYTHON) benches/cpu_table.py build/signoff/$$name || exit 1; \
+	    [ $$status -eq 0 ] || exit $$status; \
 	done
 
 # ------------------------------------------------------------------------------
@@ -94,10 +100,15 @@ lock: all
 	KFC_LOOP_FULL=0 $(SIGNOFF) sim signoff/kelforwardclock.toml loop --corner tt
 	$(PYTHON) doc/plots/plot_lock.py $(LOCK_RUN)/loop_cycles.json doc/plots/lock_tt.png
 
-# The whole 48-cycle transistor loop takes 35 to 45 CPU minutes, so it is not
-# part of CI; its figures are recorded by hand.
+# The whole 48-cycle transistor loop at typical, in its own folder. It takes
+# about an hour of CPU and is not part of CI. signoff judges the rows that its
+# figures feed, and loop_full.py lists them with the rows that only the two
+# runs feed (no reference move, no step twin).
 lock-full: all
-	KFC_LOOP_FULL=1 $(SIGNOFF) sim signoff/kelforwardclock.toml loop --corner tt
+	rm -f $(FULL_OUT).log
+	-KFC_LOOP_FULL=1 $(SIGNOFF) sim signoff/kelforwardclock.toml loop --corner tt --out $(FULL_OUT) \
+	    > $(FULL_OUT).log 2>&1
+	$(PYTHON) benches/loop_full.py $(FULL_OUT).log $(FULL_OUT)/spec/loop/tt/loop_cycles.json
 
 clean:
 	rm -rf build

@@ -16,8 +16,10 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
 
-WORKERS = 2
+import spice  # noqa: E402
+
 RUN_TIMEOUT = 900
 BUILD_TIMEOUT = 900
 FITS = ("tt", "slow", "fast")
@@ -200,13 +202,14 @@ def main():
     if unknown or not groups:
         raise BenchError(f"unknown groups {sorted(unknown)}")
     table = {name: table[name] for name in groups}
-    with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = {name: pool.submit(build, name, top, parameters, sources, folder, 2 if len(table) == 1 else 1)
+    workers = spice.workers()
+    with ThreadPoolExecutor(workers) as pool:
+        jobs = {name: pool.submit(build, name, top, parameters, sources, folder, workers if len(table) == 1 else 1)
                 for name, (top, parameters, sources) in table.items()}
         binaries = {name: job.result() for name, job in jobs.items()}
 
     runs = plan(ROOT, binaries, fits)
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(workers) as pool:
         jobs = [(label, pool.submit(run, binary, arguments, label, folder)) for binary, arguments, label in runs]
         results = [(label, *job.result()) for label, job in jobs]
 
@@ -227,6 +230,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, OSError, subprocess.SubprocessError) as error:
+    except (BenchError, spice.SimulationError, OSError, subprocess.SubprocessError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         sys.exit(1)

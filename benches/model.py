@@ -33,7 +33,6 @@ import waveform  # noqa: E402
 
 FREF        = 250e6
 FCWS        = (14, 15, 16, 17, 18)
-JOBS        = 2
 HEADER_LINE = ".include corners/tt.sp"
 
 DCO_DECK    = HERE / "model_dco.sp"
@@ -488,14 +487,14 @@ def modulation_run(binary, fit_path, folder, case, timeout, nominal=None):
             "gains": calibrated_gains(text), "bandwidth": bandwidth, "peaking": peaking}
 
 
-def modulation_runs(binary, fit_path, folder, jobs=JOBS):
+def modulation_runs(binary, fit_path, folder, jobs=None):
     """Every FCW and amplitude with the calibrated KFINE count, then with it forced."""
     _, lengths = tone_list()
     timeout = LOCK_TIMEOUT + HOLD_CYCLES + sum(lengths) + 10
     nominal_cases = [(fcw, amplitude, 0) for fcw in FCWS for amplitude in AMPLITUDES]
     forced_cases = [(fcw, amplitude, offset)
                     for offset in KFINE_FORCED for fcw in FCWS for amplitude in AMPLITUDES]
-    with ThreadPoolExecutor(jobs) as pool:
+    with ThreadPoolExecutor(jobs or spice.workers()) as pool:
         nominal = list(pool.map(lambda case: modulation_run(binary, fit_path, folder, case, timeout), nominal_cases))
         counts = {(r["fcw"], r["amplitude"]): r["kfine"] for r in nominal}
         forced = list(pool.map(lambda case: modulation_run(binary, fit_path, folder, case, timeout,
@@ -540,7 +539,7 @@ def dco_phase_noise(header, netlist, folder, corner):
     import dco_noise
 
     try:
-        noise = dco_noise.measure(header, netlist, Path(folder, "dco_noise"))
+        noise = dco_noise.measure(header, netlist, Path(folder, "dco_noise"), jobs=spice.workers())
     except dco_noise.MeasurementError as error:
         raise BenchError(f"DCO phase noise: {error}") from None
     for key in NOISE_SLOW:
@@ -607,7 +606,7 @@ def corner_process():
 
 def measure_blocks(setup, vdd, process):
     """Fit keys of the three blocks and the figures of their runs."""
-    with ThreadPoolExecutor(JOBS) as pool:
+    with ThreadPoolExecutor(spice.workers()) as pool:
         tdc_job = pool.submit(tdc_two_sweeps, setup, vdd, TDC_CENTRE[process])
         search = pool.submit(dco_run, setup, "dco_search", SEARCH_CODES, SEARCH_SEG).result()
         codes = table_codes(search)
