@@ -40,6 +40,7 @@ SETTLE_STEP = 0.999e-12  # maximum time step of the behavioural deck
 STOP_PAD = 0.7e-12       # keeps the stop time off the step grid
 FULL = os.environ.get("KFC_LOOP_FULL", "0") == "1"      # whole 48-cycle transistor run in place of the two runs
 CYCLES = int(os.environ.get("KFC_LOOP_CYCLES", "48"))   # reference cycles of the settling or whole run
+METHOD = os.environ.get("KFC_LOOP_METHOD", "gear")      # integration method of every transistor run
 START_SLOT = 0.6         # whole run: aligned sample this far into a slot, 1.4 steps from the lock point
 SETTLE_SLOT = 0.75       # settling run: 1.25 steps (56 degrees) from the lock point
 PHASE_OFFSET = 2         # steps added to PHV at alignment, so e(0) = 3
@@ -57,37 +58,32 @@ START_RANGE = (1.2, 1.75)  # accepted start in steps: at least 54 degrees, and e
 SYNC_EDGES = 2           # reference edges the logic spends leaving reset
 REPORT_LAG = 2           # a sample's line is printed two reference edges later
 LOOP_DELAY = 2.85        # reference cycles from a sample to the fine bank, measured in the logic
-# The walk, KFINE and the fine step compare runs over the same window, so the
-# ring's own drift after a start cancels and a short run will do.
+PRESET_TOLERANCE_PPM = 40  # ring at the preset word in the transistor run against the fit
+# The walk and the fine step compare runs over the same window, so the ring's
+# own drift after a start cancels and a short run will do.
 FIT_SETTLE = 1.0e-9
 FIT_STOP = 2.5e-9
 PROBES = (20, 60)        # the ring's period is close to linear in the coarse code
 PROBE_STOP = 4.0e-9      # code 60 runs near 2 GHz at slow, so its probe needs 3 ns of cycles
-# The preset is fitted on the ring as the loop runs it: REF toggling, the logic
-# out of reset with zero gains, and the MASH dithering the fine bank, so the
-# samplers' load and the bank's switching are both in the fit. A fraction of
-# 1/2 repeats the MASH 1-1-1 every four div_clk updates (32 ring cycles), so
-# whole repeats time the ring without the dither's wobble. The ring still
-# settles for some 20 ns after its start.
-DITHER_REF = 0.5e-9
-DITHER_FRACTION = 0.5
-MASH_CYCLES = 32
-DITHER_FROM = 20e-9
-DITHER_STOP = DITHER_FROM + 2 * MASH_CYCLES / 3.95e9 + 0.4e-9
-AIM_STOP = 6.8e-9        # free run that aims the threshold sweep
-AIM_SETTLE = 2.0e-9
+# KFINE near 4 GHz from the DCO bench, used only to pick the first fine code
+KFINE_GUESS = {"tt": 3.96e6, "ss": 6.98e6, "ff": 2.12e6}
 SWEEP_FIRST = 1.0e-9     # first aimed REF edge of the sweep
 SWEEP_OFFSETS = np.arange(-5.0, 5.01, 0.5) * 1e-12   # REF edge against the aimed slot edge
 SWEEP_HIGH = 110e-12     # REF high time of a sweep pulse, one pulse a DCO cycle
 STARTUP = 0.4e-9         # the ring's first crossings are not yet in order
-REF_FIRST = 7.0e-9       # nominal first reference edge of the loop run
-RESET_RELEASE = 1.0e-9
-WORKERS = min(6, len(os.sched_getaffinity(0)), int(os.environ.get("KFC_LOOP_WORKERS", "6")))
+# The divided domain leaves reset on the second div_clk rise after the
+# release, at most 4.4 ns into a run at 4 GHz, and the reference domain only
+# follows on the REF edges after that.
+RESET_RELEASE = 0.2e-9
+REF_FIRST = 4.7e-9       # nominal first reference edge of the loop runs
+RELEASE_MARGIN = 0.3e-9
+REPORT_PULSE = 0.15e-9   # REF high and low time of the edges that only print the last cycles
 CHECK_WORD = 0x4B464331
 
 ROOT = Path(os.environ.get("ROOT", HERE.parent)).resolve()
 COSIM = ROOT / "build" / "cosim" / "kfc_cosim.so"
 DECK = HERE / "loop.sp"
+FIT_DECK = HERE / "loop_fit.sp"
 SETTLE_DECK = HERE / "loop_settle.sp"
 
 
@@ -97,9 +93,10 @@ class BenchError(RuntimeError):
 
 PHASES = [f"xa.ph{index}" for index in range(8)]
 SETTLE_PHASES = [f"ph{index}" for index in range(8)]
-STATES = [f"xa.st{index}" for index in range(3)] + [f"xa.sr{index}" for index in range(3)] + ["div_clk"]
 SAMPLERS = [f"q{index}" for index in range(8)]
 BANK = [f"f{index}" for index in range(32)]
+FIT_PHASES = [f"ph{index}" for index in range(8)]
+FIT_STATES = {"st0": "st0", "st1": "st1", "st2": "st2", "sr": "sr0", "div_clk": "div_clk"}
 
 
 def phase_slots(data, names=PHASES):
@@ -144,9 +141,13 @@ def run_timed(text, folder, name, minutes=30):
 
 
 def pulse_train(edges, high, vdd, rise=20e-12):
-    """PWL source of REF pulses whose rising edges cross mid-rail at the given times."""
+    """PWL source of REF pulses whose rising edges cross mid-rail at the given times.
+
+    high is one high time for every pulse or a list of them.
+    """
     points = ["0 0"]
-    for edge in edges:
+    highs = np.broadcast_to(np.asarray(high, dtype=float), (len(edges),))
+    for edge, high in zip(edges, highs):
         for time, level in ((edge - rise / 2, 0), (edge + rise / 2, vdd),
                             (edge + high - rise / 2, vdd), (edge + high + rise / 2, 0)):
             points.append(f"{time:.6e} {level:g}")
@@ -173,12 +174,15 @@ def reference_source(ref_first, edges):
 
 def deck(header, netlist, vdd, wire, stop, ref_first=None, release=None, saves=(), edges=None, step=STEP):
     """benches/loop.sp filled in for one run; ref idles low when ref_first and edges are None."""
+    if not saves:
+        raise BenchError("a run must name the nodes that it saves")
     reset = "0" if release is None else f"PWL(0 0 {release:.6e} 0 {release + 15e-12:.6e} {{vdd}})"
     return fill(DECK, {
         "HEADER":     str(header),
         "NETLIST":    str(netlist),
         "ANALOG":     str(ROOT / "analog" / "kfc_analog.sp"),
         "WIRE":       f"{wire:g}",
+        "METHOD":     METHOD,
         "REF_SOURCE": reference_source(ref_first, edges),
         "RELEASE":    reset,
         "THRESHOLD":  f"{vdd / 2:.4f}",
@@ -230,20 +234,50 @@ def write_presets(folder, coarse, tune, alpha_mant=0, alpha_shift=0, rho_mant=0,
 # ------------------------------------------------------------------------------
 
 
-def free_run(context, coarse, fine, stop=FIT_STOP, drift_limit=200e-6, settle=FIT_SETTLE, name=None):
-    """Frequency of the loop deck held in reset at fixed codes, and its slot boundaries."""
-    folder = context["dir"] / (name or f"fit_c{coarse}_f{fine}")
+def fit_deck(context, folder, coarse, fine, stop, ref_first=None, saves=()):
+    """benches/loop_fit.sp filled in for one run at fixed codes; ref idles low when ref_first is None."""
+    if not saves:
+        raise BenchError("a run must name the nodes that it saves")
     folder.mkdir(parents=True, exist_ok=True)
     write_presets(folder, coarse, fine)
-    text = deck(context["header"], context["netlist"], context["vdd"], context["wire"], stop,
-                saves=PHASES)
-    spice.run(text, folder, "fit")
-    data = spice.read_raw(folder / "run.raw")
-    boundaries, index = phase_slots(data)
-    settled = boundaries[boundaries >= settle]
-    periods = settled[8:] - settled[:-8]
+    vdd = context["vdd"]
+    return fill(FIT_DECK, {
+        "HEADER":     str(context["header"]),
+        "NETLIST":    str(context["netlist"]),
+        "WIRE":       f"{context['wire']:g}",
+        "METHOD":     METHOD,
+        "REF_SOURCE": reference_source(ref_first, None),
+        "THRESHOLD":  f"{vdd / 2:.4f}",
+        "VDD":        f"{vdd:.4f}",
+        "COSIM":      str(COSIM),
+        "STOP":       f"{stop + STOP_PAD:.7e}",
+        "STEP":       f"{STEP:.4e}",
+        "SAVES":      " ".join(f"v({name})" for name in saves),
+    })
+
+
+def add_cpu(context, group, seconds):
+    with context["cpu_lock"]:
+        context["cpu"][group] = context["cpu"].get(group, 0.0) + seconds
+
+
+def window_periods(boundaries, start, stop):
+    inside = boundaries[(boundaries >= start) & (boundaries <= stop)]
+    periods = inside[8:] - inside[:-8]
     if periods.size < 16:
-        raise BenchError(f"{folder.name}: too few settled cycles to time")
+        raise BenchError(f"too few cycles between {start * 1e9:.2f} and {stop * 1e9:.2f} ns to time")
+    return periods
+
+
+def free_run(context, coarse, fine, stop=FIT_STOP, drift_limit=200e-6, name=None):
+    """Frequency of the fit deck at fixed codes from FIT_SETTLE to FIT_STOP, and its slot boundaries."""
+    folder = context["dir"] / (name or f"fit_c{coarse}_f{fine}")
+    text = fit_deck(context, folder, coarse, fine, stop, saves=FIT_PHASES)
+    _, cpu = run_timed(text, folder, "fit")
+    add_cpu(context, "fit", cpu)
+    data = spice.read_raw(folder / "run.raw")
+    boundaries, index = phase_slots(data, FIT_PHASES)
+    periods = window_periods(boundaries, FIT_SETTLE, stop)
     half = periods.size // 2
     drift = abs(periods[:half].mean() / periods[half:].mean() - 1)
     if drift > drift_limit:
@@ -251,55 +285,59 @@ def free_run(context, coarse, fine, stop=FIT_STOP, drift_limit=200e-6, settle=FI
     return dict(frequency=1 / periods.mean(), boundaries=boundaries, first_index=int(index[0]), data=data)
 
 
-def mash_frequency(boundaries, start, limit=40e-6):
-    """Ring frequency over two whole MASH repeats from start; their halves may differ by limit."""
-    boundaries = np.asarray(boundaries, dtype=float)
-    span = 8 * MASH_CYCLES
-    settled = boundaries[boundaries >= start]
-    if settled.size < 2 * span + 1:
-        raise BenchError(f"{settled.size} slot edges after {start * 1e9:.1f} ns, fewer than two MASH repeats")
-    first = MASH_CYCLES / (settled[span] - settled[0])
-    second = MASH_CYCLES / (settled[2 * span] - settled[span])
-    drift = abs(first / second - 1)
-    if drift > limit:
-        raise BenchError(f"the dithered ring still moves by {drift * 1e6:.0f} ppm after {start * 1e9:.1f} ns")
-    return 2 * MASH_CYCLES / (settled[2 * span] - settled[0])
+def preset_window(driver):
+    """The transistor run's window for loop.preset_offset_ppm: REF edge 1 to the first correction at the bank."""
+    first = REF_FIRST + driver
+    return first + TREF, first + (SYNC_EDGES + int(LOOP_DELAY)) * TREF
 
 
-def held_word(log, word):
-    """Number of logged loop cycles; each must carry the preset word, as the gains are zero."""
-    rows = [row for row in loop_metrics.parse_log(log) if row["k"] >= 0]
-    if not rows:
-        raise BenchError("the dithered fit run logged no loop cycle")
-    moved = [row for row in rows if row["tw"] != word]
-    if moved:
-        raise BenchError(f"the tuning word left the preset {word} in the dithered fit run "
-                         f"(tw = {moved[0]['tw']} at n = {moved[0]['n']})")
-    return len(rows)
+def release_edges(data, vdd):
+    """div_clk rises after the reset release: the second frees the divided domain, the fourth dithers the bank."""
+    rises = waveform.crossings(data["time"], data["v(div_clk)"], vdd / 2, "rise")
+    rises = rises[rises > RESET_RELEASE + 7.5e-12]
+    if rises.size < 4:
+        raise BenchError("div_clk rose fewer than four times after the reset release")
+    if rises[1] > REF_FIRST - 10e-12 - RELEASE_MARGIN:
+        raise BenchError(f"the divided domain leaves reset at {rises[1] * 1e9:.2f} ns, too close to the first "
+                         f"REF edge at {REF_FIRST * 1e9:.2f} ns for the logic to align on edge {SYNC_EDGES}")
+    return rises[1], rises[3]
 
 
-def dithered_run(context, coarse, base):
-    """Frequency of the loop deck at coarse and the fine word base + 1/2, the logic running with zero gains."""
-    folder = context["dir"] / f"fit_c{coarse}_f{base}_dithered"
-    folder.mkdir(parents=True, exist_ok=True)
-    tune = base + DITHER_FRACTION
-    write_presets(folder, coarse, tune)
-    text = deck(context["header"], context["netlist"], context["vdd"], context["wire"], DITHER_STOP,
-                ref_first=DITHER_REF, release=RESET_RELEASE, saves=PHASES + STATES)
-    log = spice.run(text, folder, "fit")
-    held_word(log, int(round(tune * 4096)))
+def anchor_run(context, coarse, fine):
+    """The fit deck at fixed codes through the transistor run's preset window, REF toggling as there.
+
+    Its frequency in that window sets the preset, its slot edges aim the
+    threshold sweep and place the transistor run's reference, and it gives the
+    REF driver's delay and the divider's delays.
+    """
+    vdd = context["vdd"]
+    folder = context["dir"] / f"anchor_c{coarse}_f{fine}"
+    stop = preset_window(0.0)[1] + 0.2e-9
+    text = fit_deck(context, folder, coarse, fine, stop, ref_first=REF_FIRST,
+                    saves=["refsrc", "ref"] + FIT_PHASES + list(FIT_STATES.values()))
+    _, cpu = run_timed(text, folder, "fit")
+    add_cpu(context, "fit", cpu)
     data = spice.read_raw(folder / "run.raw")
-    boundaries, index = phase_slots(data)
-    return dict(frequency=mash_frequency(boundaries, DITHER_FROM), boundaries=boundaries,
-                first_index=int(index[0]), data=data)
+    boundaries, index = phase_slots(data, FIT_PHASES)
+    periods = window_periods(boundaries, FIT_SETTLE, FIT_STOP)
+    sources = waveform.crossings(data["time"], data["v(refsrc)"], vdd / 2, "rise")
+    buffered = waveform.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
+    if sources.size < SYNC_EDGES + int(LOOP_DELAY) or buffered.size != sources.size:
+        raise BenchError(f"the anchor run saw {sources.size} REF source edges and {buffered.size} REF edges")
+    driver = float(np.median(buffered - sources))
+    released, dithered = release_edges(data, vdd)
+    window = loop_metrics.window_frequency(boundaries, *preset_window(driver))
+    return dict(frequency=1 / periods.mean(), window_frequency=window, boundaries=boundaries,
+                first_index=int(index[0]), data=data, driver=driver, released=float(released),
+                dithered=float(dithered))
 
 
 def divider_delays(data, boundaries, first_index, vdd):
     """Median delays of the divider's outputs after the ph0 (state) and ph4 (retimed) slot edges."""
     index = (first_index + np.arange(boundaries.size)) % 8
     delays = {}
-    for name, node, after in (("st0", "xa.st0", 0), ("st1", "xa.st1", 0), ("st2", "xa.st2", 0),
-                              ("sr", "xa.sr0", 4), ("div_clk", "div_clk", 4)):
+    for name, after in (("st0", 0), ("st1", 0), ("st2", 0), ("sr", 4), ("div_clk", 4)):
+        node = FIT_STATES[name]
         key = f"v({node})"
         if key not in data:
             raise BenchError(f"the fit run did not save {node}")
@@ -323,13 +361,7 @@ def paired_step(low, high, start, stop, limit=40e-6):
     Both rings drift alike after a start, so the ratio of their periods must
     hold within limit between the window's halves.
     """
-    periods = []
-    for run in (low, high):
-        inside = run["boundaries"][(run["boundaries"] >= start) & (run["boundaries"] <= stop)]
-        span = inside[8:] - inside[:-8]
-        if span.size < 16:
-            raise BenchError(f"too few cycles between {start * 1e9:.2f} and {stop * 1e9:.2f} ns to time")
-        periods.append(span)
+    periods = [window_periods(run["boundaries"], start, stop) for run in (low, high)]
     halves = [(span[:span.size // 2].mean(), span[span.size // 2:].mean()) for span in periods]
     drift = abs((halves[1][0] / halves[0][0]) / (halves[1][1] / halves[0][1]) - 1)
     if drift > limit:
@@ -338,61 +370,80 @@ def paired_step(low, high, start, stop, limit=40e-6):
 
 
 def fit(context):
-    """Coarse code nearest FCW * fref at fine code 16, KFINE, the fractional tune, divider delays."""
+    """Coarse code nearest FCW * fref at fine code 16, the fine step at the preset, the tune, divider delays.
+
+    Every run is a static code on the fit deck. The preset is interpolated
+    between the two fine codes either side of it: the MASH's dither tunes the
+    bank at its static step (the DCO bench's dithered KFINE is within 0.3% of
+    the static one), and a static run needs no time for the logic to start.
+    """
     target = FCW * FREF
     table, runs = {}, {}
 
-    def measure_all(jobs, pool, stop=FIT_STOP):
-        jobs = [job for job in dict.fromkeys(jobs) if job not in table]
-        for job, result in zip(jobs, pool.map(lambda job: free_run(context, *job, stop=stop), jobs)):
-            table[job] = result["frequency"]
-            runs[job] = result
+    def measure(jobs):
+        # longest first, so that a second core is not left with the long run alone
+        jobs = sorted((job for job in dict.fromkeys(jobs) if job[:2] not in table), key=lambda job: -job[2])
+        with ThreadPoolExecutor(spice.workers()) as pool:
+            for job, result in zip(jobs, pool.map(lambda job: free_run(context, *job), jobs)):
+                table[job[:2]] = result["frequency"]
+                runs[job[:2]] = result
 
-    with ThreadPoolExecutor(WORKERS) as pool:
-        measure_all([(code, 16) for code in PROBES], pool, PROBE_STOP)
-        slope, intercept = np.polyfit(PROBES, [1 / table[(code, 16)] for code in PROBES], 1)
-        if slope <= 0:
-            raise BenchError("the coarse bank does not slow the ring")
-        guess = int(np.clip(np.round((1 / target - intercept) / slope), 1, 126))
+    measure([(code, 16, PROBE_STOP if code == max(PROBES) else FIT_STOP) for code in PROBES])
+    slope, intercept = np.polyfit(PROBES, [1 / table[(code, 16)] for code in PROBES], 1)
+    if slope <= 0:
+        raise BenchError("the coarse bank does not slow the ring")
+    guess = int(np.clip(np.round((1 / target - intercept) / slope), 1, 126))
 
-        # walk to the code whose band centre is nearest, with its neighbours timed
-        for _ in range(4):
-            measure_all([(guess - 1, 16), (guess, 16), (guess + 1, 16)], pool)
-            timed = sorted(code for code, fine in table if fine == 16)
-            coarse = min(timed, key=lambda code: abs(table[(code, 16)] - target))
-            if coarse == guess:
-                break
-            guess = int(np.clip(coarse, 1, 126))
-        else:
-            raise BenchError("the coarse search did not settle on a band")
-        measure_all([(coarse, 12), (coarse, 20)], pool)
+    # walk to the code whose band centre is nearest, with its neighbours timed
+    for _ in range(4):
+        measure([(guess - 1, 16, FIT_STOP), (guess, 16, FIT_STOP), (guess + 1, 16, FIT_STOP)])
+        timed = sorted(code for code, fine in table if fine == 16)
+        coarse = min(timed, key=lambda code: abs(table[(code, 16)] - target))
+        if coarse == guess:
+            break
+        guess = int(np.clip(coarse, 1, 126))
+    else:
+        raise BenchError("the coarse search did not settle on a band")
 
-    kfine = paired_step(runs[(coarse, 12)], runs[(coarse, 20)], FIT_SETTLE, FIT_STOP) / 8
-    if kfine <= 0:
-        raise BenchError(f"the fine bank raises the frequency (KFINE {kfine / 1e6:.2f} MHz)")
-    estimate = 16 + (table[(coarse, 16)] - target) / kfine
-    base = int(np.floor(estimate))
-    if not 4 <= base <= 27:
-        raise BenchError(f"the nearest band needs fine code {estimate:.1f}, outside 4 to 28")
+    # The anchor runs through the preset window at the fine code nearest the
+    # preset; a short run at the code on the preset's other side gives the step.
+    process = os.environ.get("SIGNOFF_PROCESS", "tt")
+    kfine = KFINE_GUESS.get(process, KFINE_GUESS["tt"])
+    code = int(np.clip(np.round(16 + (table[(coarse, 16)] - target) / kfine), 4, 27))
+    anchor = None
+    for _ in range(3):
+        if anchor is None or anchor["code"] != code:
+            anchor = anchor_run(context, coarse, code) | dict(code=code)
+            table[(coarse, code)] = anchor["frequency"]
+            runs[(coarse, code)] = anchor
+            if code != 16:
+                kfine = (table[(coarse, 16)] - table[(coarse, code)]) / (code - 16)
+        tune = code + (anchor["window_frequency"] - target) / kfine
+        base = int(np.floor(tune))
+        if not 4 <= base <= 27:
+            raise BenchError(f"the nearest band needs fine code {tune:.2f}, outside 4 to 28")
+        if code not in (base, base + 1):
+            code = int(np.round(tune))
+            continue
+        measure([(coarse, base, FIT_STOP), (coarse, base + 1, FIT_STOP)])
+        step = paired_step(runs[(coarse, base)], runs[(coarse, base + 1)], FIT_SETTLE, FIT_STOP)
+        if step <= 0:
+            raise BenchError("fine codes next to the preset do not lower the frequency")
+        tune = code + (anchor["window_frequency"] - target) / step
+        if int(np.floor(tune)) == base:
+            break
+        kfine = step
+        code = int(np.round(tune))
+    else:
+        raise BenchError("the fine codes either side of the preset did not settle")
 
-    # The dithered run sets the preset. The free run at the base code aims the
-    # sweep and, against a short one at base + 1, gives the fine step there.
-    with ThreadPoolExecutor(min(3, WORKERS)) as pool:
-        dithered_job = pool.submit(dithered_run, context, coarse, base)
-        aim_job = pool.submit(free_run, context, coarse, base, stop=AIM_STOP, settle=AIM_SETTLE,
-                              name=f"aim_c{coarse}_f{base}")
-        high_job = pool.submit(free_run, context, coarse, base + 1)
-        low, aim, high = dithered_job.result(), aim_job.result(), high_job.result()
-    step = paired_step(aim, high, FIT_SETTLE, FIT_STOP)
-    if step <= 0:
-        raise BenchError("fine codes next to the preset do not lower the frequency")
-    f_base = low["frequency"] + DITHER_FRACTION * step
-    tune = base + (f_base - target) / step
-    delays = divider_delays(low["data"], low["boundaries"], low["first_index"], context["vdd"])
-    coarse_step = (table[(coarse - 1, 16)] - table[(coarse + 1, 16)]) / 2 / kfine
-    return dict(coarse=coarse, tune=tune, base=base, kfine=kfine, step=step, coarse_step=coarse_step,
+    f_base = anchor["window_frequency"] + (code - base) * step
+    delays = divider_delays(anchor["data"], anchor["boundaries"], anchor["first_index"], context["vdd"])
+    coarse_step = (table[(coarse - 1, 16)] - table[(coarse + 1, 16)]) / 2 / step
+    return dict(coarse=coarse, tune=tune, base=base, kfine=step, step=step, coarse_step=coarse_step,
                 f_base=f_base, f_fit=f_base - (tune - base) * step, delays=delays,
-                aim=dict(boundaries=aim["boundaries"].tolist(), first_index=aim["first_index"]),
+                aim=dict(boundaries=anchor["boundaries"].tolist(), first_index=anchor["first_index"], code=code,
+                         driver=anchor["driver"], released=anchor["released"], dithered=anchor["dithered"]),
                 table={f"{code},{fine}": value for (code, fine), value in table.items()})
 
 # ------------------------------------------------------------------------------
@@ -417,15 +468,16 @@ def sweep(context, fitted, lock_slot, guess, driver):
     targets, sources = sweep_edges(fitted["aim"], lock_slot, guess, driver)
     folder = context["dir"] / "sweep"
     folder.mkdir(parents=True, exist_ok=True)
-    write_presets(folder, fitted["coarse"], fitted["base"])
+    write_presets(folder, fitted["coarse"], fitted["aim"]["code"])
     vdd = context["vdd"]
     stop = sources[-1] + 2 * SWEEP_HIGH
     text = deck(context["header"], context["netlist"], vdd, context["wire"], stop,
                 edges=pulse_train(sources, SWEEP_HIGH, vdd), saves=["ref"] + PHASES + SAMPLERS,
                 step=SWEEP_STEP)
     _, cpu = run_timed(text, folder, "sweep")
+    add_cpu(context, "sweep", cpu)
     data = spice.read_raw(folder / "run.raw")
-    return sweep_threshold(data, lock_slot, vdd) | dict(cpu_s=cpu)
+    return sweep_threshold(data, lock_slot, vdd)
 
 
 def sweep_threshold(data, lock_slot, vdd):
@@ -503,7 +555,7 @@ def aligned_edge(rows):
     return starts[0]
 
 
-def place_reference(folder, text, names, delay, vdd, slot_target):
+def place_reference(context, group, folder, text, names, delay, slot_target):
     """First source edge such that the aligned sample lies slot_target into a slot.
 
     A short run of the deck up to the aligned edge gives the DCO phase there.
@@ -512,7 +564,9 @@ def place_reference(folder, text, names, delay, vdd, slot_target):
     sample by exactly that much. Returns the edge, the slot that the sample
     then lies in and the delay of the reference driver.
     """
-    log = spice.run(text, folder, "place")
+    vdd = context["vdd"]
+    log, cpu = run_timed(text, folder, "place")
+    add_cpu(context, group, cpu)
     rows = loop_metrics.parse_log(log)
     if aligned_edge(rows) != SYNC_EDGES:
         raise BenchError(f"the loop aligns on reference edge {aligned_edge(rows)}, not {SYNC_EDGES}")
@@ -533,23 +587,60 @@ def tdc_delay_guess():
     return TDC_DELAY.get(os.environ.get("SIGNOFF_PROCESS", "tt"), TDC_DELAY["tt"])
 
 
+def place_from_aim(fitted, delay, slot_target):
+    """First source edge of the transistor run such that its aligned sample lies slot_target into a slot.
+
+    The anchor run of the fit starts as the transistor run does, so its slot
+    edges give the ring's phase at the aligned edge once the phase that the
+    preset's other fine codes add is taken in: the integer code until the
+    logic dithers the bank, the tune after. Returns the edge, the slot that
+    the sample then lies in and the delay of the reference driver.
+    """
+    aim = fitted["aim"]
+    boundaries = np.asarray(aim["boundaries"])
+    instant = REF_FIRST + SYNC_EDGES * TREF + aim["driver"] + delay
+    if instant > boundaries[-9]:
+        raise BenchError("the anchor run ends before the transistor run's aligned edge")
+    phase = waveform.step_phase(boundaries, aim["first_index"], [instant])[0]
+    phase += 8 * fitted["step"] * ((aim["code"] - fitted["base"]) * aim["dithered"]
+                                   + (aim["code"] - fitted["tune"]) * (instant - aim["dithered"]))
+    near = boundaries[boundaries <= instant][-9:]
+    slot = (near[-1] - near[0]) / 8
+    move = (slot_target - phase % 1.0) % 1.0
+    lock_slot = int(np.floor(phase + move)) % 8
+    return REF_FIRST + move * slot, lock_slot, aim["driver"]
+
+
 def moved_edges(ref_first, count, move_edge, shift):
     edges = ref_first + TREF * np.arange(count)
     edges[move_edge:] += shift
     return edges
 
 
+def transistor_edges(ref_first, cycles, shift):
+    """REF edges of the transistor run and their high times.
+
+    The logic prints a sample's line REPORT_LAG edges later. After the edge
+    that closes the last cycle, the edges that only print the last lines
+    follow at REPORT_PULSE, since no figure reads the ring beyond it.
+    """
+    edges = moved_edges(ref_first, SYNC_EDGES + cycles + 1, SYNC_EDGES + MOVE_CYCLE, shift)
+    report = edges[-1] + 2 * REPORT_PULSE * np.arange(1, REPORT_LAG)
+    highs = np.full(edges.size + report.size, TREF / 2)
+    highs[edges.size - 1:] = REPORT_PULSE
+    return np.concatenate([edges, report]), highs
+
+
 def run_transistors(context, fitted, gains, placed):
     """Every block on transistors, started in lock, the reference moved by a step after MOVE_CYCLE."""
     ref_first, _, _ = placed
-    cycles = MOVE_CYCLE + MOVE_AFTER
     folder = context["dir"] / "transistor"
-    count = SYNC_EDGES + cycles + REPORT_LAG + 1
-    edges = moved_edges(ref_first, count, SYNC_EDGES + MOVE_CYCLE, 1 / (8 * fitted["f_fit"]))
-    stop = edges[-1] - TREF + 0.2e-9
+    edges, highs = transistor_edges(ref_first, MOVE_CYCLE + MOVE_AFTER, 1 / (8 * fitted["f_fit"]))
+    stop = edges[-1] + 50e-12
     text = loop_deck(context, folder, fitted, gains, None, stop, LOCK_OFFSET,
-                     edges=pulse_train(edges, TREF / 2, context["vdd"]), saves=BANK)
+                     edges=pulse_train(edges, highs, context["vdd"]), saves=BANK)
     log, cpu = run_timed(text, folder, "loop", minutes=60)
+    add_cpu(context, "transistor", cpu)
     return log, spice.read_raw(folder / "run.raw"), cpu
 
 
@@ -557,11 +648,13 @@ def run_settle(context, fitted, gains, model):
     """Behavioural DCO, divider and TDC with the logic in d_cosim, from 56 degrees behind."""
     folder = context["dir"] / "settle_place"
     text = model_deck(context, folder, fitted, gains, model, REF_FIRST, REF_FIRST + SYNC_EDGES * TREF + 0.3e-9)
-    ref_first, _, _ = place_reference(folder, text, SETTLE_PHASES, model["threshold"], context["vdd"], SETTLE_SLOT)
+    ref_first, _, _ = place_reference(context, "settle", folder, text, SETTLE_PHASES, model["threshold"],
+                                      SETTLE_SLOT)
     folder = context["dir"] / "settle"
     stop = ref_first + (SYNC_EDGES + CYCLES + REPORT_LAG) * TREF + 0.2e-9
     text = model_deck(context, folder, fitted, gains, model, ref_first, stop)
     log, cpu = run_timed(text, folder, "settle")
+    add_cpu(context, "settle", cpu)
     return log, spice.read_raw(folder / "run.raw"), cpu
 
 
@@ -569,11 +662,12 @@ def run_full(context, fitted, gains):
     """The whole transistor loop from 1.4 steps behind, for make lock-full."""
     folder = context["dir"] / "place"
     text = loop_deck(context, folder, fitted, gains, REF_FIRST, REF_FIRST + SYNC_EDGES * TREF + 0.3e-9)
-    ref_first, _, _ = place_reference(folder, text, PHASES, tdc_delay_guess(), context["vdd"], START_SLOT)
+    ref_first, _, _ = place_reference(context, "transistor", folder, text, PHASES, tdc_delay_guess(), START_SLOT)
     folder = context["dir"] / "loop"
     stop = ref_first + (SYNC_EDGES + CYCLES + REPORT_LAG) * TREF + 0.2e-9
     text = loop_deck(context, folder, fitted, gains, ref_first, stop, saves=BANK)
     log, cpu = run_timed(text, folder, "loop", minutes=100)
+    add_cpu(context, "transistor", cpu)
     return log, spice.read_raw(folder / "run.raw"), cpu
 
 # ------------------------------------------------------------------------------
@@ -704,9 +798,9 @@ def twin_fit(fitted, sweep_result, path):
     model_fit.write_fit(path, values, [
         f"{Path(path).name}   fit of the loop bench's step twin",
         "",
-        "Generated by benches/loop.py from its own runs at this corner: the dithered",
-        "preset fit (DCO band and divider delays) and the TDC threshold sweep at the",
-        "lock point's slot edge, whose value every sampler takes."])
+        "Generated by benches/loop.py from its own runs at this corner: the preset",
+        "fit on benches/loop_fit.sp (DCO band and divider delays) and the TDC",
+        "threshold sweep at the lock point's slot edge, whose value every sampler takes."])
 
 
 def agreement(context, fitted, gains, transistor_run, transistor_data, sweep_result):
@@ -792,15 +886,14 @@ def main_full(context, fitted, gains):
 
 def main_two_runs(context, fitted, gains):
     vdd = context["vdd"]
-    folder = context["dir"] / "transistor_place"
-    text = loop_deck(context, folder, fitted, gains, REF_FIRST, REF_FIRST + SYNC_EDGES * TREF + 0.3e-9, LOCK_OFFSET)
-    placed = place_reference(folder, text, PHASES, tdc_delay_guess(), vdd, LOCK_SLOT)
+    placed = place_from_aim(fitted, tdc_delay_guess(), LOCK_SLOT)
 
-    with ThreadPoolExecutor(min(2, WORKERS)) as pool:
+    # the transistor run first, since it is the longest
+    with ThreadPoolExecutor(min(2, spice.workers())) as pool:
         transistor_job = pool.submit(run_transistors, context, fitted, gains, placed)
         sweep_job = pool.submit(sweep, context, fitted, placed[1], tdc_delay_guess(), placed[2])
+        transistor_log, transistor_data, _ = transistor_job.result()
         measured = sweep_job.result()
-        transistor_log, transistor_data, transistor_cpu = transistor_job.result()
 
     transistor = trace(transistor_log, transistor_data, vdd, MOVE_CYCLE + MOVE_AFTER, bank=True)
     if not LOCK_RANGE[0] <= transistor["error_steps"][0] <= LOCK_RANGE[1]:
@@ -813,7 +906,7 @@ def main_two_runs(context, fitted, gains):
     model = dict(f_nominal=ring, f_base=ring + (fitted["tune"] - fitted["base"]) * fitted["step"],
                  step=fitted["step"], base=fitted["base"], delays=fitted["delays"],
                  threshold=measured["threshold"], clk_q=measured["clk_q"])
-    settle_log, settle_data, settle_cpu = run_settle(context, fitted, gains, model)
+    settle_log, settle_data, _ = run_settle(context, fitted, gains, model)
     settle = trace(settle_log, settle_data, vdd, CYCLES, SETTLE_PHASES, measured["threshold"])
 
     figures = settle_figures(settle)
@@ -824,21 +917,32 @@ def main_two_runs(context, fitted, gains):
     figures["tdc_delay_ps"] = transistor["delay"] * 1e12
     figures["tdc_threshold_ps"] = measured["threshold"] * 1e12
     figures["tdc_load_ppm"] = abs(tdc_load_ppm(transistor, transistor_data, vdd, fitted["step"]))
-    figures["settle_cpu_s"] = settle_cpu
-    figures["sweep_cpu_s"] = measured["cpu_s"]
-    figures["transistor_cpu_s"] = transistor_cpu
     tables = dict(settle=cycle_table(settle), transistor=cycle_table(transistor), move_cycle=MOVE_CYCLE)
-    failure = None
+    failures = [message for message in [preset_failure(preset["preset_offset_ppm"])] if message]
+    before = children_cpu()
     try:
         figures["step_error_pct"], tables["twin"] = agreement(context, fitted, gains, transistor, transistor_data,
                                                               measured)
     except ModuleNotFoundError as error:
         if error.name != "step_twin":
             raise
-        failure = "model/step_twin.py is missing, so the row model_agreement has no figure"
+        failures.append("model/step_twin.py is missing, so the row model_agreement has no figure")
     except Exception as error:  # noqa: BLE001 (the twin's own errors end the bench after the figures)
-        failure = f"the step twin failed: {error}"
-    return figures, tables, failure
+        failures.append(f"the step twin failed: {error}")
+    add_cpu(context, "twin", children_cpu() - before)
+    return figures, tables, "; ".join(failures) or None
+
+
+def preset_failure(offset_ppm):
+    """Why the ring at the preset word fails the fit, or None."""
+    if np.isfinite(offset_ppm) and abs(offset_ppm) <= PRESET_TOLERANCE_PPM:
+        return None
+    return f"the ring at the preset word is {offset_ppm:+.1f} ppm off the fit, beyond {PRESET_TOLERANCE_PPM} ppm"
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -846,6 +950,7 @@ def main():
     parser.add_argument("--fit-only", action="store_true", help="stop after the preset fit")
     parser.add_argument("--fit-file", help="fit.json of an earlier run at the same corner, to skip the fit")
     options = parser.parse_args()
+    options.fit_only |= os.environ.get("KFC_LOOP_FIT_ONLY", "0") == "1"
     started = time.time()
     header, netlist = spice.signoff_inputs()
     if not COSIM.is_file():
@@ -853,9 +958,12 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     context = dict(header=header, netlist=netlist, dir=folder,
                    vdd=float(os.environ.get("SIGNOFF_VDD", "nan")),
-                   wire=float(os.environ.get("SIGNOFF_WIRE", "1")))
+                   wire=float(os.environ.get("SIGNOFF_WIRE", "1")),
+                   cpu={}, cpu_lock=threading.Lock())
     if not np.isfinite(context["vdd"]):
         raise BenchError("SIGNOFF_VDD is not set")
+    if METHOD not in ("gear", "trap"):
+        raise BenchError(f"KFC_LOOP_METHOD is {METHOD!r}, not gear or trap")
 
     text = Path(netlist).read_text() + (ROOT / "analog" / "kfc_analog.sp").read_text() + DECK.read_text()
     driver = spice.transistor_count(text, "ref_inverter_small") + spice.transistor_count(text, "ref_inverter_large")
@@ -870,7 +978,12 @@ def main():
     report({"preset_coarse": fitted["coarse"], "preset_tune": fitted["tune"], "kfine_mhz": fitted["kfine"] / 1e6,
             "alpha": gains["alpha"], "rho": gains["rho"]})
     report({f"ripple_{name}_ps": value * 1e12 for name, value in fitted["delays"].items()})
+    report({"fit_anchor_code": fitted["aim"]["code"], "ref_driver_ps": fitted["aim"]["driver"] * 1e12})
+    # every transistor figure of the bench, the fit's included, comes from this method
+    report({"integration_gear": int(METHOD == "gear")})
     if options.fit_only:
+        report({f"{group}_cpu_s": seconds for group, seconds in context["cpu"].items()})
+        print(f"cpu_s = {children_cpu():.1f}")
         return 0
 
     figures, tables, failure = (main_full(context, fitted, gains) + (None,) if FULL
@@ -879,8 +992,8 @@ def main():
         corner=os.environ.get("SIGNOFF_CORNER", ""), full=FULL, fit={k: v for k, v in fitted.items() if k != "aim"},
         gains=gains, figures=figures, cycles=tables), indent=1))
     report(figures)
-    total = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {total.ru_utime + total.ru_stime:.1f}")
+    report({f"{group}_cpu_s": seconds for group, seconds in context["cpu"].items()})
+    print(f"cpu_s = {children_cpu():.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
     if failure:
         raise BenchError(failure)

@@ -3,9 +3,9 @@
 * loop.sp   closed loop, transistors and logic
 * ------------------------------------------------------------------------------
 * benches/loop.py fills the marked fields: the corner's header and netlist,
-* the wire load, the bridge levels, the reference and reset timing, the stop
-* time and the saved nodes. The logic reads its preset codes from
-* kfc_preset.hex in the run folder.
+* the wire load, the integration method, the bridge levels, the reference and
+* reset timing, the stop time and the saved nodes. The logic reads its preset
+* codes from kfc_preset.hex in the run folder.
 
 .include @HEADER@
 .include @NETLIST@
@@ -25,8 +25,11 @@ Ven     en     0 {vdd}
 
 * The operating point of the whole deck fails at the fast corner without a
 * 1 Gohm shunt on every node, which is far above any resistance in the blocks.
-* Trap stops there with too small a step at random times, so every run uses gear.
-.options rshunt=1e9 gminsteps=200 method=gear
+* Trap stopped there with too small a step at random times, so the runs use
+* gear (KFC_LOOP_METHOD selects trap for a recorded comparison). Gear moves
+* the ring by about 1100 ppm against trap, so every figure of the bench is a
+* gear figure and the preset fit runs under the same method.
+.options rshunt=1e9 gminsteps=200 method=@METHOD@
 
 * The samplers' input inverters sit at their switching point with the ring,
 * and the operating point then fails at the slow corner. Guesses on the rails
@@ -114,6 +117,7 @@ xa vdd vss en ref
 
 .control
 set filetype=binary
+save @SAVES@
 tran 1p @STOP@ 0 @STEP@
 write run.raw time @SAVES@
 rusage totiter

@@ -57,5 +57,5 @@ def test_settle_deck_fills_the_fitted_model():
 
 def test_deck_takes_a_pulse_train_for_the_reference():
     source = loop.pulse_train([1e-9, 1.25e-9], 110e-12, 0.7)
-    text = loop.deck("corner.sp", "cells.sp", 0.7, 1, 2e-9, edges=source)
+    text = loop.deck("corner.sp", "cells.sp", 0.7, 1, 2e-9, edges=source, saves=loop.PHASES)
     assert f"Vrefsrc refsrc 0 {source}\n" in text
