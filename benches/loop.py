@@ -72,8 +72,9 @@ SWEEP_OFFSETS = np.arange(-5.0, 5.01, 0.5) * 1e-12   # REF edge against the aime
 SWEEP_HIGH = 110e-12     # REF high time of a sweep pulse, one pulse a DCO cycle
 STARTUP = 0.4e-9         # the ring's first crossings are not yet in order
 # The divided domain leaves reset on the second div_clk rise after the
-# release, at most 4.4 ns into a run at 4 GHz, and the reference domain only
-# follows on the REF edges after that.
+# release, 4.1 ns into the run at slow, since the divider's first rise waits
+# for eight ring cycles. The reference domain only follows on the REF edges
+# after that.
 RESET_RELEASE = 0.2e-9
 REF_FIRST = 4.7e-9       # nominal first reference edge of the loop runs
 RELEASE_MARGIN = 0.3e-9
@@ -405,8 +406,8 @@ def fit(context):
     else:
         raise BenchError("the coarse search did not settle on a band")
 
-    # The anchor runs through the preset window at the fine code nearest the
-    # preset; a short run at the code on the preset's other side gives the step.
+    # The anchor runs through the preset window at a fine code beside the
+    # preset, and a short run at the code on its other side gives the step.
     process = os.environ.get("SIGNOFF_PROCESS", "tt")
     kfine = KFINE_GUESS.get(process, KFINE_GUESS["tt"])
     code = int(np.clip(np.round(16 + (table[(coarse, 16)] - target) / kfine), 4, 27))
