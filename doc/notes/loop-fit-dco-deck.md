@@ -61,7 +61,7 @@ The bench was run at slow with `OMP_NUM_THREADS=1 signoff sim signoff/kelforward
 | TDC threshold from the sweep, ps | | 8.59 | 8.55 |
 | start of the transistor run, degrees | | | −5.27 |
 
-The transistor run started 0.12 steps from the lock point, placed from the anchor run alone.
+The transistor run started 0.12 steps from the lock point, placed from the anchor run alone. The fit alone, run before through the same command with KFC_LOOP_FIT_ONLY=1 (the script's --fit-only), gave the same codes and took 415 CPU seconds in seven runs, against 890 s in ten runs of the loop deck at tt before (doc/notes/loop-fit-cpu.md). The fit deck's operating point was also checked at tt (coarse 34, fine 21) and fast (coarse 77, fine 16) with the hand-run headers of benches/corners, and converged at both. Neither corner was run through the bench.
 
 ## 6. The step twin and the ring's drift
 
