@@ -39,7 +39,7 @@ The transistor run took 50987 time points over 101.1 ns, an average step of 1.98
 
 ## 4. Result
 
-The bench was run at slow with `OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml loop --corner slow --out build/sim-loop-slow` at 2b5c5a7, on the schematic, on this 8-core machine shared with three other engineers' runs (load about 5). The same short fit-deck run took 15.9 CPU seconds at one time of that morning and 26 to 35 s at others, so the machine's speed varied by up to a factor of two. To compare like with like, the transistor run of the previous timing (reset released at 1 ns, first REF edge at 7 ns, both report periods, every node kept) was run by hand beside it on the same fitted codes.
+The bench was run at slow with `OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml loop --corner slow --out build/sim-loop-slow` at 2b5c5a7, on the schematic, on this 8-core machine shared with three other engineers' runs (load about 5). The same short fit-deck run took 15.9 CPU seconds at one time of that morning and 26 to 35 s at others, so the machine's speed varied by up to a factor of two. To compare like with like, the transistor run of the previous timing (reset released at 1 ns, first REF edge at 7 ns, both report periods, every node kept) was run by hand beside it on the same fitted codes. The following table lists the bench's CPU seconds.
 
 | figure | CI at f9c3455 | this run |
 |--------|---------------|----------|
