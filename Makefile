@@ -138,3 +138,20 @@ logic:
 bringup:
 	$(MAKE) -C sw BUILD=$(CURDIR)/build/sw
 	build/sw/kfc_bringup +fit=tests/cases/fit_tt.txt
+
+# ------------------------------------------------------------------------------
+# DCO dithered fine step and tuning plot
+# ------------------------------------------------------------------------------
+
+.PHONY: dco-dither dco-tuning
+
+# The dithered fine step feeds no row, so it runs here and not in CI; its
+# figures are recorded by hand, failures too. CORNER is tt, slow or fast.
+dco-dither:
+	$(PYTHON) benches/dco.py dither --corner $(or $(CORNER),tt) --wire $(or $(WIRE),1) \
+	    --out build/dco-dither-$(or $(CORNER),tt)-wire$(or $(WIRE),1)
+
+# DCO_RUNS holds the DCO bench's run folders at tt, slow and fast
+dco-tuning:
+	$(PYTHON) doc/plots/plot_dco_tuning.py --out doc/plots/dco_tuning.png \
+	    $(if $(DCO_RUN),--run "$(DCO_RUN)") $(or $(DCO_RUNS),build/signoff)

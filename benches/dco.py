@@ -3,12 +3,14 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import json
 import math
 import os
 import re
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import time
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -41,14 +43,21 @@ SETTLE_CYCLES  = 0.6
 TIMED_EDGES    = 2
 START_CYCLES   = 8
 
-DRIFT_EARLY  = 20e-9
-DRIFT_LATE   = 50e-9
-DRIFT_WINDOW = 10e-9
-WINDOW_EDGES = 10
-DITHER_CODES = (12, 20)
+DRIFT_EARLY   = 20e-9
+DRIFT_LATE    = 50e-9
+DRIFT_WINDOW  = 10e-9
+DRIFT_STOP    = 60.2e-9
+DRIFT_STEP_PS = 4
+MSB_LEAD      = 20e-9
+WINDOW_EDGES  = 10
+FIT_RESIDUAL  = 0.1
+DITHER_CODES  = (12, 20)
 
-DRIFT_DECK   = Path(__file__).resolve().with_name("dco_drift.sp")
-DITHER_DECK  = Path(__file__).resolve().with_name("dco_dither.sp")
+BENCHES      = Path(__file__).resolve().parent
+DRIFT_DECK   = BENCHES / "dco_drift.sp"
+DITHER_DECK  = BENCHES / "dco_dither.sp"
+CORNERS      = BENCHES / "corners"
+NETLIST      = BENCHES.parent / "analog" / "kfc_dco.sp"
 HEADER_LINE  = ".include corners/tt.sp"
 NETLIST_LINE = ".include ../analog/kfc_dco.sp"
 
@@ -231,14 +240,30 @@ def finite_time(value, name):
 
 
 def window_frequency(edges, start, length=DRIFT_WINDOW):
-    """Frequency in Hz over the whole periods between the edges inside start..start+length."""
+    """Frequency in Hz of a least-squares line through every edge inside start..start+length.
+
+    Every edge time carries the error of its interpolation between time
+    points, which a line through all of them averages out, so the drift
+    runs can take a longer step than two edges would allow.
+    """
     edges = edge_times(edges)
     start = finite_time(start, "window start")
     inside = edges[(edges >= start) & (edges <= start + length)]
     if inside.size < WINDOW_EDGES:
         raise MeasurementError(f"{inside.size} edges between {start * 1e9:.2f} and "
                                f"{(start + length) * 1e9:.2f} ns, fewer than {WINDOW_EDGES}")
-    return waveform.frequency(inside)
+    count = np.arange(inside.size) - (inside.size - 1) / 2
+    centred = inside - inside.mean()
+    period = np.dot(count, centred) / np.dot(count, count)
+    if not period > 0:
+        raise MeasurementError(f"the edges from {start * 1e9:.2f} ns give no period")
+
+    # A lost or doubled edge would bend the line rather than break it
+    residual = np.max(np.abs(centred - period * count))
+    if residual > FIT_RESIDUAL * period:
+        raise MeasurementError(f"an edge from {start * 1e9:.2f} ns lies {residual / period:.2f} "
+                               f"periods off the line through the window")
+    return 1 / period
 
 
 def drift_ppm(edges, start):
@@ -287,6 +312,42 @@ def fine_step_mhz(f_low, f_high, codes=DITHER_CODES):
             raise MeasurementError(f"{value!r} is not a frequency")
     low, high = codes
     return 1000 * (f_low - f_high) / (high - low)
+
+
+def cubic_crossings(time, value, level):
+    """Rising crossings of level on the cubic through two time points either side.
+
+    A straight line between points 4 ps apart misplaces a ring edge by tens
+    of femtoseconds, by an amount that beats with the ring's period. A
+    crossing with fewer than two points on either side is dropped.
+    """
+    linear = waveform.crossings(time, value, level)
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    above = value > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    keep = (index >= 1) & (index <= time.size - 3)
+    index, guess = index[keep], linear[keep]
+    around = index[:, None] + np.arange(-1, 3)
+    t, v = time[around], value[around] - level
+    if np.any(np.diff(t, axis=1) <= 0):
+        raise MeasurementError("two time points around an edge coincide")
+
+    # Newton form of the cubic, solved from the linear crossing
+    d01 = (v[:, 1] - v[:, 0]) / (t[:, 1] - t[:, 0])
+    d12 = (v[:, 2] - v[:, 1]) / (t[:, 2] - t[:, 1])
+    d23 = (v[:, 3] - v[:, 2]) / (t[:, 3] - t[:, 2])
+    d012 = (d12 - d01) / (t[:, 2] - t[:, 0])
+    d123 = (d23 - d12) / (t[:, 3] - t[:, 1])
+    d0123 = (d123 - d012) / (t[:, 3] - t[:, 0])
+    x = guess
+    for _ in range(6):
+        a, b, c = x - t[:, 0], x - t[:, 1], x - t[:, 2]
+        inner = d012 + c * d0123
+        slope = d01 + b * inner + a * (inner + b * d0123)
+        if np.any(slope <= 0):
+            raise MeasurementError("the waveform does not rise through an edge")
+        x = np.clip(x - (v[:, 0] + a * (d01 + b * inner)) / slope, t[:, 1], t[:, 2])
+    return x
 
 
 # ------------------------------------------------------------------------------
@@ -409,25 +470,34 @@ def segment_frequencies(time, value, times, periods):
     return result
 
 
-def timed_run(setup, name, codes, periods):
-    """Frequencies in GHz of a list of codes, timed one after another in one transient.
+def timed_segments(codes, periods):
+    """Segments of a timed run: a lead at the first code, then each code in turn.
 
-    A lead segment at the first code lets the ring settle from its .ic, which
-    takes longer than the settling after a code step.
+    The lead lets the ring settle from its .ic, which takes longer than the
+    settling after a code step.
     """
-    header, netlist, wire, folder = setup
     segments = [(*codes[0], LEAD_CYCLES * periods[0])]
     segments += [(c, f, SEGMENT_CYCLES * period) for (c, f), period in zip(codes, periods)]
-    text, times = deck(header, netlist, wire, segments)
+    return segments
+
+
+def timed_run(setup, name, codes, periods):
+    """Frequencies in GHz of a list of codes, timed one after another in one transient."""
+    header, netlist, wire, folder = setup
+    text, times = deck(header, netlist, wire, timed_segments(codes, periods))
     time, (ph0,) = simulate(folder, name, text, ("ph0",))
     found = segment_frequencies(time, ph0, times, [periods[0]] + list(periods))
     return dict(zip(codes, found[1:]))
 
 
+def startup_length(period):
+    return 0.6e-9 + START_CYCLES * period
+
+
 def startup_run(setup, name, coarse, fine, period):
     header, netlist, wire, folder = setup
     probes = tuple(f"ph{k}" for k in range(8))
-    length = 0.6e-9 + START_CYCLES * period
+    length = startup_length(period)
     text, _ = deck(header, netlist, wire, [(coarse, fine, length)], startup=True, probes=probes)
     time, values = simulate(folder, name, text, probes)
     tail = time > time[-1] / 2
@@ -438,16 +508,21 @@ def startup_run(setup, name, coarse, fine, period):
 
 def ring_edges(time, value, after):
     """Rising edges of one phase at its mid level, taken where the supply has settled."""
-    settled = value[time >= after]
+    settled = value[np.asarray(time) >= after]
     if settled.size < 2:
         raise MeasurementError(f"the run ends before {after * 1e9:.2f} ns")
-    return waveform.crossings(time, value, (np.max(settled) + np.min(settled)) / 2)
+    return cubic_crossings(time, value, (np.max(settled) + np.min(settled)) / 2)
+
+
+def drift_length(toggled):
+    return (MSB_LEAD if toggled else 0.0) + DRIFT_STOP
 
 
 def drift_run(setup, name, coarse, toggled):
     """Drift after a supply ramp at coarse, or after a step of c6 back to coarse."""
     header, netlist, wire, folder = setup
-    values = {"wire": wire, "coarse": coarse, "fine": FINE_SEARCH, "toggled": int(toggled)}
+    values = {"wire": wire, "coarse": coarse, "fine": FINE_SEARCH, "toggled": int(toggled),
+              "step": f"{DRIFT_STEP_PS}p", "t_msb": f"{MSB_LEAD * 1e9:g}n"}
     text = fill_deck(DRIFT_DECK.read_text(), header, netlist, values)
     run_folder = Path(folder, name)
     log = spice.run(text, run_folder, "dco_drift")
@@ -478,67 +553,146 @@ def chunks(items, count):
     return [items[i:i + size] for i in range(0, len(items), size)]
 
 
-def main():
-    parser = argparse.ArgumentParser(description="kfc_dco sign-off bench")
-    parser.add_argument("--jobs", type=int, default=4, help="ngspice processes at once")
-    jobs = max(1, min(4, parser.parse_args().jobs))
+def time_points(length, step_ps):
+    return length / (step_ps * 1e-12)
 
+
+def run_longest_first(jobs, workers):
+    """Results of (name, points, function, args) jobs, run on workers processes, most time points first.
+
+    With one worker every run waits for the one before, so the bench never
+    holds more ngspice processes than the cores that it was given. A failed
+    run cancels those not yet started.
+    """
+    if workers < 1:
+        raise spice.SimulationError(f"{workers} workers cannot run a simulation")
+    queue = sorted(jobs, key=lambda job: -job[1])
+    results, running, failure = {}, {}, None
+    with ThreadPoolExecutor(workers) as pool:
+        while queue or running:
+            while queue and len(running) < workers and failure is None:
+                name, _, function, args = queue.pop(0)
+                running[pool.submit(timed_job, function, *args)] = name
+            if not running:
+                break
+            done, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in done:
+                name = running.pop(future)
+                if future.exception() is not None:
+                    failure = failure or future.exception()
+                else:
+                    results[name] = future.result()
+    if failure is not None:
+        raise failure
+    return results
+
+
+def timed_job(function, *args):
+    """A job's result with its wall seconds."""
+    start = time.monotonic()
+    return function(*args), time.monotonic() - start
+
+
+def search_periods(codes):
+    """Period guesses on the slow side, so that every segment holds enough edges."""
+    return [(1 + 4 * c / COARSE_MAX) / 5e9 for c, _ in codes]
+
+
+def band_jobs(setup, search, bands, tag, workers):
+    known = [(c, 1 / search[(c, FINE_SEARCH)]) for c in SEARCH_CODES]
+    codes = [(c, f) for c in bands for f in (FINE_LOW, FINE_HIGH)]
+    periods = [1.03e-9 * float(np.interp(c, *zip(*known))) for c, _ in codes]
+    jobs = []
+    for index, part in enumerate(chunks(list(zip(codes, periods)), workers)):
+        part_codes, part_periods = [c for c, _ in part], [p for _, p in part]
+        length = sum(s for _, _, s in timed_segments(part_codes, part_periods))
+        jobs.append((f"bands{tag}{index}", time_points(length, STEP_PS),
+                     timed_run, (setup, f"bands{tag}{index}", part_codes, part_periods)))
+    return jobs
+
+
+def tuning_record(corner, wire, search, table, coarse):
+    """The bench's frequency tables, for the tuning plot."""
+    return {
+        "corner":      corner,
+        "wire":        wire,
+        "fine_low":    FINE_LOW,
+        "fine_high":   FINE_HIGH,
+        "fine_search": FINE_SEARCH,
+        "drift_code":  coarse,
+        "search":      [{"coarse": c, "fine": f, "ghz": float(v)} for (c, f), v in sorted(search.items())],
+        "bands":       [{"coarse": c, "low_ghz": table[(c, FINE_LOW)], "high_ghz": table[(c, FINE_HIGH)]}
+                        for c in timed_bands(table)],
+    }
+
+
+def bench():
+    workers = spice.workers()
     header, netlist = spice.signoff_inputs()
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise spice.SimulationError("SIGNOFF_DIR is not set")
     folder = Path(folder).resolve()
     wire = float(os.environ.get("SIGNOFF_WIRE", "1"))
+    corner = os.environ.get("SIGNOFF_CORNER", "")
     setup = (header, netlist, f"{wire:g}", folder)
+    log = []
 
-    # coarse search and the all-off start-up
+    # coarse search with both extreme codes, which every later run needs
     search_codes = [(0, 0)] + [(c, FINE_SEARCH) for c in SEARCH_CODES] + [(COARSE_MAX, FINE_CELLS)]
-    # period guesses on the slow side, so that every segment holds enough edges
-    search_periods = [(1 + 4 * c / COARSE_MAX) / 5e9 for c, _ in search_codes]
-    with ThreadPoolExecutor(jobs) as pool:
-        search_job = pool.submit(timed_run, setup, "search", search_codes, search_periods)
-        fast_job = pool.submit(startup_run, setup, "startup_high", 0, 0, 1 / 4e9)
-        search = search_job.result()
-        f_max, f_min = search[(0, 0)], search[(COARSE_MAX, FINE_CELLS)]
+    periods = search_periods(search_codes)
+    length = sum(s for _, _, s in timed_segments(search_codes, periods))
+    found = run_longest_first([("search", time_points(length, STEP_PS), timed_run,
+                                (setup, "search", search_codes, periods))], 1)
+    search, seconds = found["search"]
+    log.append(("search", length, STEP_PS, seconds))
+    f_max, f_min = search[(0, 0)], search[(COARSE_MAX, FINE_CELLS)]
+    coarse = nearest_code({c: search[(c, FINE_SEARCH)] for c in SEARCH_CODES})
 
-        # Drift and dither go first. They are the longest runs, and the band
-        # runs then share whichever process is left.
-        coarse = nearest_code({c: search[(c, FINE_SEARCH)] for c in SEARCH_CODES})
-        msb_job = pool.submit(drift_run, setup, "drift_msb", coarse, True)
-        ramp_job = pool.submit(drift_run, setup, "drift_ramp", coarse, False)
-        dither_job = pool.submit(dither_run, setup, "dither", coarse)
-        slow_job = pool.submit(startup_run, setup, "startup_low", COARSE_MAX, FINE_CELLS, 1 / (f_min * 1e9))
+    # drift, start-up and bands
+    low_period = 1 / (f_min * 1e9)
+    jobs = [
+        ("drift_msb", time_points(drift_length(True), DRIFT_STEP_PS),
+         drift_run, (setup, "drift_msb", coarse, True)),
+        ("drift_ramp", time_points(drift_length(False), DRIFT_STEP_PS),
+         drift_run, (setup, "drift_ramp", coarse, False)),
+        ("startup_high", time_points(startup_length(1 / 4e9), STEP_PS),
+         startup_run, (setup, "startup_high", 0, 0, 1 / 4e9)),
+        ("startup_low", time_points(startup_length(low_period), STEP_PS),
+         startup_run, (setup, "startup_low", COARSE_MAX, FINE_CELLS, low_period)),
+    ]
+    bands = select_bands({c: search[(c, FINE_SEARCH)] for c in SEARCH_CODES})
+    jobs += band_jobs(setup, search, bands, 0, workers)
+    results = run_longest_first(jobs, workers)
+    for name, points, _, _ in jobs:
+        step = DRIFT_STEP_PS if name.startswith("drift") else STEP_PS
+        log.append((name, points * step * 1e-12, step, results[name][1]))
 
-        # bands around the window at fine codes 4 and 28
-        known = [(c, 1 / search[(c, FINE_SEARCH)]) for c in SEARCH_CODES]
-        bands = select_bands({c: search[(c, FINE_SEARCH)] for c in SEARCH_CODES})
-        table = {}
-        for attempt in range(3):
-            codes = [(c, f) for c in bands for f in (FINE_LOW, FINE_HIGH)]
-            periods = [1.03e-9 * float(np.interp(c, *zip(*known))) for c, _ in codes]
-            parts = chunks(list(zip(codes, periods)), max(1, jobs - 1))
-            band_jobs = [pool.submit(timed_run, setup, f"bands{attempt}{index}",
-                                     [c for c, _ in part], [p for _, p in part])
-                         for index, part in enumerate(parts)]
-            for job in band_jobs:
-                table.update(job.result())
-            try:
-                band_pairs(band_table(table))
-                break
-            except MeasurementError:
-                if attempt == 2:
-                    raise
-            timed = timed_bands(table)
-            touching = touching_bands(band_table(table))
-            wanted = set(range(max(0, touching[0] - 1), min(COARSE_MAX, touching[-1] + 1) + 1))
-            bands = sorted(wanted - set(timed))
-            if not bands:
-                raise MeasurementError("the timed bands do not bracket the window")
-        fast_ok, fast_spacing = fast_job.result()
-        slow_ok, slow_spacing = slow_job.result()
-        ramp_ppm, ramp_early, ramp_late = ramp_job.result()
-        msb_ppm, msb_early, msb_late = msb_job.result()
-        dither = dither_job.result()
+    # A band next to the window that the search missed is timed in a later run
+    table = {}
+    for name, (result, _) in results.items():
+        if name.startswith("bands"):
+            table.update(result)
+    for attempt in range(1, 3):
+        try:
+            band_pairs(band_table(table))
+            break
+        except MeasurementError:
+            pass
+        touching = touching_bands(band_table(table))
+        wanted = set(range(max(0, touching[0] - 1), min(COARSE_MAX, touching[-1] + 1) + 1))
+        missing = sorted(wanted - set(timed_bands(table)))
+        if not missing:
+            raise MeasurementError("the timed bands do not bracket the window")
+        more = band_jobs(setup, search, missing, attempt, workers)
+        extra = run_longest_first(more, workers)
+        for name, points, _, _ in more:
+            table.update(extra[name][0])
+            log.append((name, points * STEP_PS * 1e-12, STEP_PS, extra[name][1]))
+    fast_ok, fast_spacing = results["startup_high"][0]
+    slow_ok, slow_spacing = results["startup_low"][0]
+    ramp_ppm, ramp_early, ramp_late = results["drift_ramp"][0]
+    msb_ppm, msb_early, msb_late = results["drift_msb"][0]
 
     table = band_table(table)
     figures = {
@@ -551,30 +705,32 @@ def main():
         "dco.drift_ppm":        worst_drift_ppm(ramp_ppm, msb_ppm),
         "dco.drift_ramp_ppm":   abs(ramp_ppm),
         "dco.drift_msb_ppm":    abs(msb_ppm),
-        "dco.kfine_static_mhz": fine_step_mhz(dither["static_low"], dither["static_high"]),
-        "dco.kfine_dither_mhz": fine_step_mhz(dither["dither_low"], dither["dither_high"]),
     }
 
+    # tables
     lines = [f"{c:3d} {table[(c, FINE_LOW)]:.4f} {table[(c, FINE_HIGH)]:.4f}" for c in timed_bands(table)]
     spacing = " ".join(f"{s:.3f}" for s in fast_spacing + slow_spacing)
     Path(folder, "bands.txt").write_text(
         f"# wire={wire:g}  coarse  f(c,{FINE_LOW})  f(c,{FINE_HIGH})  GHz\n" + "\n".join(lines) +
         "\n# search " + " ".join(f"{c}/{f}:{v:.4f}" for (c, f), v in search.items()) +
         f"\n# start-up spacing, all off then all on: {spacing}\n")
+    Path(folder, "tuning.json").write_text(
+        json.dumps(tuning_record(corner, wire, search, table, coarse), indent=1) + "\n")
 
-    low, high = DITHER_CODES
     early = f"{DRIFT_EARLY * 1e9:g}-{(DRIFT_EARLY + DRIFT_WINDOW) * 1e9:g} ns"
     late = f"{DRIFT_LATE * 1e9:g}-{(DRIFT_LATE + DRIFT_WINDOW) * 1e9:g} ns"
     Path(folder, "drift.txt").write_text(
-        f"# wire={wire:g}  coarse {coarse}  fine {FINE_SEARCH}  windows after the start, GHz\n"
+        f"# wire={wire:g}  coarse {coarse}  fine {FINE_SEARCH}  step {DRIFT_STEP_PS} ps  "
+        f"MSB lead {MSB_LEAD * 1e9:g} ns  windows after the start, GHz\n"
         f"# start  {early:>12}  {late:>12}  change ppm\n"
         f"ramp     {ramp_early:12.7f}  {ramp_late:12.7f}  {ramp_ppm:+10.2f}\n"
-        f"msb      {msb_early:12.7f}  {msb_late:12.7f}  {msb_ppm:+10.2f}\n"
-        f"# dither at coarse {coarse}, GHz over each segment's timed part\n"
-        f"static {low:2d}  {dither['static_low']:.7f}\n"
-        f"dither {low:2d}  {dither['dither_low']:.7f}\n"
-        f"dither {high:2d}  {dither['dither_high']:.7f}\n"
-        f"static {high:2d}  {dither['static_high']:.7f}\n")
+        f"msb      {msb_early:12.7f}  {msb_late:12.7f}  {msb_ppm:+10.2f}\n")
+
+    # Wall seconds a run; with one worker they are the run's own CPU time
+    Path(folder, "runs.txt").write_text(
+        f"# workers {workers}\n# run           simulated ns  step ps  wall s\n" +
+        "".join(f"{name:<14} {length * 1e9:12.1f} {step:8d} {seconds:7.1f}\n"
+                for name, length, step, seconds in log))
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["dco.cpu_s"] = usage.ru_utime + usage.ru_stime
@@ -582,6 +738,53 @@ def main():
         if not math.isfinite(value):
             raise MeasurementError(f"{name} could not be measured")
         print(f"{name.split('.', 1)[1]} = {value:.6g}")
+
+
+def dither(corner, wire, out):
+    """Static and dithered fine step at the band nearest 4 GHz, on the corner's hand-run header."""
+    header = CORNERS / f"{corner}.sp"
+    if not header.is_file():
+        raise spice.SimulationError(f"no corner header {header}")
+    folder = Path(out).resolve()
+    setup = (header, NETLIST, f"{wire:g}", folder)
+
+    codes = [(c, FINE_SEARCH) for c in SEARCH_CODES]
+    search = timed_run(setup, "search", codes, search_periods(codes))
+    coarse = nearest_code({c: search[(c, FINE_SEARCH)] for c in SEARCH_CODES})
+    found = dither_run(setup, "dither", coarse)
+
+    figures = {
+        "coarse":           coarse,
+        "kfine_static_mhz": fine_step_mhz(found["static_low"], found["static_high"]),
+        "kfine_dither_mhz": fine_step_mhz(found["dither_low"], found["dither_high"]),
+    }
+    low, high = DITHER_CODES
+    Path(folder, "dither.txt").write_text(
+        f"# corner {corner}  wire={wire:g}  coarse {coarse}  GHz over each segment's timed part\n"
+        f"static {low:2d}  {found['static_low']:.7f}\n"
+        f"dither {low:2d}  {found['dither_low']:.7f}\n"
+        f"dither {high:2d}  {found['dither_high']:.7f}\n"
+        f"static {high:2d}  {found['static_high']:.7f}\n")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} could not be measured")
+        print(f"{name} = {value:.6g}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="kfc_dco sign-off bench")
+    modes = parser.add_subparsers(dest="mode")
+    dithered = modes.add_parser("dither", help="static and dithered fine step, off the sign-off rows")
+    dithered.add_argument("--corner", required=True, choices=("tt", "slow", "fast"))
+    dithered.add_argument("--wire", type=float, default=1.0)
+    dithered.add_argument("--out", required=True)
+    args = parser.parse_args()
+    if args.mode == "dither":
+        dither(args.corner, args.wire, args.out)
+    else:
+        bench()
 
 
 if __name__ == "__main__":

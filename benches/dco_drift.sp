@@ -11,14 +11,17 @@
 * ------------------------------------------------------------------------------
 * With toggled = 0 the ring starts from the supply ramp at coarse and the
 * windows are timed from 0. With toggled = 1 it starts with c6 inverted and
-* c6 steps back to coarse at t_msb, from which the windows are timed.
+* c6 steps back to coarse at t_msb, from which the windows are timed. At
+* slow the ramp start is within 0.5 ppm of its end 40 ns after the ramp, so
+* the 20 ns lead leaves the MSB windows clear of it.
 
 .param wire    = 1
 .param coarse  = 34
 .param fine    = 16
 .param toggled = 0
 .param edge    = 15p
-.param t_msb   = 32n
+.param step    = 4p
+.param t_msb   = 20n
 .param t_start = {toggled ? t_msb : 0}
 .param t_stop  = {t_start + 60.2n}
 
@@ -199,10 +202,10 @@ CCW4a clk4a 0   {0.15f*wire*cspread}
 * Run
 * ------------------------------------------------------------------------------
 
-* At tt a 1 ps step moved the ring by 330 ppm but its drift by 0.3 ppm,
-* and the crossings in a 10 ns window resolve better than 1 ppm at 2 ps.
+* At 4 ps a line through every edge of a window, each placed on a cubic,
+* held the slow corner's ramp drift within 0.6 ppm of a 1 ps run.
 .options method=trap
-.tran 2p {t_stop} 0 2p
+.tran {step} {t_stop} 0 {step}
 
 .control
 run

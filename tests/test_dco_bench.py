@@ -2,8 +2,11 @@
 # test_dco_bench.py   band, drift and dither measures of the kfc_dco bench
 # ------------------------------------------------------------------------------
 
+import json
 import math
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -245,9 +248,73 @@ def test_drift_is_timed_from_the_start():
     assert dco.drift_ppm(edges, 0.0)[0] == pytest.approx(0.0, abs=0.05)
 
 
-def test_window_times_whole_periods():
+def test_window_fit_of_a_steady_ring():
     edges = edge_train([(0.0, 4.0e9)], offset=0.9)
     assert dco.window_frequency(edges, 20e-9) == pytest.approx(4.0e9, rel=1e-12)
+
+
+def drifting_train(frequency, slope, offset=0.37, stop=70e-9):
+    """Rising edges of a ring whose frequency rises by slope (relative, per second) from time zero.
+
+    The phase is frequency * (t + slope * t**2 / 2), so edge n lies where it reaches n - offset.
+    """
+    count = np.arange(1, int(frequency * stop * (1 + slope * stop)) + 2)
+    phase = count - offset
+    if slope == 0:
+        edges = phase / frequency
+    else:
+        edges = (np.sqrt(1 + 2 * slope * phase / frequency) - 1) / slope
+    return edges[edges < stop]
+
+
+@pytest.mark.parametrize("ppm_per_ns", [0.5, -0.5, 0.05])
+def test_fit_follows_a_linear_drift(ppm_per_ns):
+    # a line through a window of steadily drifting edges gives the frequency at its middle
+    slope = ppm_per_ns * 1e-6 / 1e-9
+    edges = drifting_train(4.0e9, slope)
+    early = dco.window_frequency(edges, 20e-9)
+    late = dco.window_frequency(edges, 50e-9)
+    assert early == pytest.approx(4.0e9 * (1 + slope * 25e-9), rel=2e-8)
+    assert late == pytest.approx(4.0e9 * (1 + slope * 55e-9), rel=2e-8)
+    drift, _, _ = dco.drift_ppm(edges, 0.0)
+    assert drift == pytest.approx(30 * ppm_per_ns, abs=0.02)
+
+
+def test_fit_averages_the_error_of_each_edge():
+    # Edge times jittered by up to 40 fs, as the crossings of a 4 ps step are,
+    # would move a two-edge frequency by up to 8 ppm. The line holds the drift.
+    rng = np.random.default_rng(11)
+    edges = drifting_train(3.9e9, 0.2e-6 / 1e-9)
+    noisy = edges + rng.uniform(-40e-15, 40e-15, edges.size)
+    drift, _, _ = dco.drift_ppm(noisy, 0.0)
+    assert drift == pytest.approx(6.0, abs=1.5)
+
+
+def test_fit_weighs_one_late_edge_lightly():
+    edges = edge_train([(0.0, 4.0e9)], offset=0.9)
+    inside = np.nonzero((edges >= 20e-9) & (edges <= 30e-9))[0]
+    moved = edges.copy()
+    moved[inside[-1]] += 100e-15
+    two_edge = 1e6 * (waveform_frequency(moved[inside]) / 4.0e9 - 1)
+    fitted = 1e6 * (dco.window_frequency(moved, 20e-9) / 4.0e9 - 1)
+    assert two_edge == pytest.approx(-10.26, abs=0.05)
+    assert abs(fitted) < 2.0
+
+
+def waveform_frequency(edges):
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+@pytest.mark.parametrize("change", ["drop", "double"])
+def test_fit_rejects_a_lost_or_doubled_edge(change):
+    edges = edge_train([(0.0, 4.0e9)])
+    index = np.searchsorted(edges, 25e-9)
+    if change == "drop":
+        edges = np.delete(edges, index)
+    else:
+        edges = np.insert(edges, index, (edges[index - 1] + edges[index]) / 2)
+    with pytest.raises(dco.MeasurementError):
+        dco.window_frequency(edges, 20e-9)
 
 
 def test_drift_with_too_few_edges_raises():
@@ -381,7 +448,7 @@ def test_fill_deck_without_a_value_raises():
 
 
 @pytest.mark.parametrize("deck, values", [
-    (dco.DRIFT_DECK, {"wire": 1, "coarse": 34, "fine": 16, "toggled": 1}),
+    (dco.DRIFT_DECK, {"wire": 1, "coarse": 34, "fine": 16, "toggled": 1, "step": "4p", "t_msb": "20n"}),
     (dco.DITHER_DECK, {"wire": 1, "coarse": 34, "low": 12, "high": 20}),
 ])
 def test_bench_decks_take_every_value(deck, values):
@@ -423,3 +490,212 @@ def test_load_check_sees_a_bare_sampler_gate():
     text = dco.deck("h.sp", "n.sp", 1, [(34, 16, 1e-9)])[0] + "\nNSXa 0 ph3 0 0 nmos_lvt l=20n nfin=2\n"
     on_phase, _ = phase_loads(text)
     assert [name for name, drain, _ in on_phase if drain == "0"] == ["NSXa"]
+
+
+# ------------------------------------------------------------------------------
+# Run order
+# ------------------------------------------------------------------------------
+
+class Recorder:
+    """Jobs that log their start and end and count the ones running at once."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.running = 0
+        self.most = 0
+        self.started = []
+
+    def job(self, name, fail=False):
+        with self.lock:
+            self.running += 1
+            self.most = max(self.most, self.running)
+            self.started.append(name)
+        time.sleep(0.02)
+        with self.lock:
+            self.running -= 1
+        if fail:
+            raise dco.spice.SimulationError(f"{name} failed")
+        return name.upper()
+
+
+def recorded_jobs(recorder, points, fail=()):
+    return [(name, count, recorder.job, (name, name in fail)) for name, count in points.items()]
+
+
+POINTS = {"startup_high": 1200, "drift_ramp": 15050, "bands00": 13400, "drift_msb": 23050}
+
+
+@pytest.mark.parametrize("points", [POINTS, dict(reversed(list(POINTS.items())))])
+def test_one_worker_runs_longest_first_one_at_a_time(points):
+    recorder = Recorder()
+    results = dco.run_longest_first(recorded_jobs(recorder, points), 1)
+    assert recorder.started == ["drift_msb", "drift_ramp", "bands00", "startup_high"]
+    assert recorder.most == 1
+    assert {name: value for name, (value, _) in results.items()} == {n: n.upper() for n in points}
+
+
+def test_two_workers_never_run_three():
+    recorder = Recorder()
+    points = {f"run{k}": 100 * k for k in range(6)}
+    dco.run_longest_first(recorded_jobs(recorder, points), 2)
+    assert recorder.most == 2
+    assert recorder.started[:2] == ["run5", "run4"]
+
+
+def test_failed_run_stops_the_runs_behind_it():
+    recorder = Recorder()
+    with pytest.raises(dco.spice.SimulationError, match="drift_ramp failed"):
+        dco.run_longest_first(recorded_jobs(recorder, POINTS, fail=("drift_ramp",)), 1)
+    assert recorder.started == ["drift_msb", "drift_ramp"]
+
+
+def test_no_workers_raises():
+    with pytest.raises(dco.spice.SimulationError):
+        dco.run_longest_first(recorded_jobs(Recorder(), POINTS), 0)
+
+
+def test_bench_takes_its_workers_from_signoff(monkeypatch):
+    monkeypatch.setenv("OMP_NUM_THREADS", "1")
+    assert dco.spice.workers() == 1
+    monkeypatch.setenv("OMP_NUM_THREADS", "none")
+    with pytest.raises(dco.spice.SimulationError):
+        dco.spice.workers()
+
+
+# ------------------------------------------------------------------------------
+# Tuning record and plot
+# ------------------------------------------------------------------------------
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc" / "plots"))
+import plot_dco_tuning  # noqa: E402
+
+SEARCH = {(0, 0): 7.0, (0, 16): 6.6, (32, 16): 4.0, (64, 16): 2.9, (96, 16): 2.2,
+          (127, 16): 1.85, (127, 32): 1.8}
+
+
+def record_file(folder, corner, wire=1, scale=1.0, change=None):
+    table = table_of({c: (top * scale, bottom * scale) for c, (top, bottom) in BANDS.items()})
+    record = dco.tuning_record(corner, wire, {k: v * scale for k, v in SEARCH.items()}, table, 32)
+    if change:
+        change(record)
+    path = Path(folder, f"{corner}_w{wire}", "tuning.json")
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(record))
+    return path
+
+
+def test_tuning_record_reads_back(tmp_path):
+    record = plot_dco_tuning.read_record(record_file(tmp_path, "slow", wire=2, scale=0.8))
+    assert record["corner"] == "slow" and record["wire"] == 2.0
+    assert record["bands"][0] == (9, pytest.approx(4.66 * 0.8), pytest.approx(4.56 * 0.8))
+    assert (32, 16, pytest.approx(3.2)) in record["search"]
+    assert record["fine_search"] == dco.FINE_SEARCH
+
+
+def test_tuning_plot_of_three_corners(tmp_path):
+    for corner, scale in (("tt", 1.0), ("slow", 0.75), ("fast", 1.3)):
+        record_file(tmp_path, corner, scale=scale)
+    target = tmp_path / "tuning.png"
+    assert plot_dco_tuning.main([str(tmp_path), "--out", str(target)]) == 0
+    assert target.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_tuning_plot_without_a_corner_fails(tmp_path):
+    record_file(tmp_path, "tt")
+    record_file(tmp_path, "slow")
+    assert plot_dco_tuning.main([str(tmp_path), "--out", str(tmp_path / "t.png")]) == 1
+    assert not (tmp_path / "t.png").exists()
+    assert plot_dco_tuning.main([str(tmp_path), "--out", str(tmp_path / "t.png"), "--corners", "tt"]) == 0
+
+
+def garble_frequency(record):
+    record["bands"][1]["low_ghz"] = float("nan")
+
+
+def garble_band(record):
+    record["bands"][1]["low_ghz"], record["bands"][1]["high_ghz"] = 4.0, 4.1
+
+
+def garble_corner(record):
+    record["corner"] = "ss"
+
+
+def garble_search(record):
+    del record["search"][2]["ghz"]
+
+
+def garble_code(record):
+    record["search"][2]["coarse"] = 128
+
+
+@pytest.mark.parametrize("change", [garble_frequency, garble_band, garble_corner, garble_search, garble_code])
+def test_garbled_tuning_record_fails(tmp_path, change):
+    with pytest.raises(plot_dco_tuning.PlotError):
+        plot_dco_tuning.read_record(record_file(tmp_path, "tt", change=change))
+
+
+def test_tuning_plot_of_a_missing_or_empty_source_fails(tmp_path):
+    with pytest.raises(plot_dco_tuning.PlotError):
+        plot_dco_tuning.find_records([tmp_path / "absent"])
+    with pytest.raises(plot_dco_tuning.PlotError):
+        plot_dco_tuning.find_records([tmp_path])
+    path = tmp_path / "tuning.json"
+    path.write_text("{\"corner\": \"tt\",")
+    with pytest.raises(plot_dco_tuning.PlotError):
+        plot_dco_tuning.find_records([path])
+
+
+def test_two_records_of_one_corner_fail(tmp_path):
+    record_file(tmp_path / "a", "tt")
+    record_file(tmp_path / "b", "tt")
+    with pytest.raises(plot_dco_tuning.PlotError):
+        plot_dco_tuning.find_records([tmp_path])
+
+
+# ------------------------------------------------------------------------------
+# Edge times on the cubic
+# ------------------------------------------------------------------------------
+
+def sampled_ring(frequency=4e9, step=4e-12, stop=20e-9, seed=3):
+    """A steep-edged periodic waveform on an uneven grid near step, and its rising crossings of 0.2."""
+    rng = np.random.default_rng(seed)
+    time = np.concatenate([[0.0], np.cumsum(step * (1 + 0.2 * rng.uniform(-1, 1, int(1.3 * stop / step))))])
+    time = time[time < stop]
+    value = 0.35 * (1 + np.tanh(4 * np.sin(2 * np.pi * frequency * time)))
+    phase = np.arcsin(np.arctanh(0.2 / 0.35 - 1) / 4) / (2 * np.pi)
+    truth = (np.arange(1, int(frequency * stop) + 1) + phase) / frequency
+    return time, value, truth[truth < time[-3]]
+
+
+def crossing_error(edges, truth):
+    nearest = truth[np.argmin(np.abs(truth[:, None] - edges[None, :]), axis=0)]
+    return np.max(np.abs(edges - nearest))
+
+
+def test_cubic_crossings_of_a_sampled_edge():
+    time, value, truth = sampled_ring()
+    linear = dco.waveform.crossings(time, value, 0.2)
+    cubic = dco.cubic_crossings(time, value, 0.2)
+    assert cubic.size == truth.size
+    assert crossing_error(linear, truth) > 150e-15
+    assert crossing_error(cubic, truth) < 60e-15
+
+
+def test_drift_fit_on_sampled_crossings():
+    time, value, _ = sampled_ring(stop=70e-9)
+    edges = dco.cubic_crossings(time, value, 0.2)
+    assert dco.window_frequency(edges, 20e-9) == pytest.approx(4e9, rel=1e-6)
+    assert dco.drift_ppm(edges, 0.0)[0] == pytest.approx(0.0, abs=1.0)
+
+
+@pytest.mark.parametrize("garble", ["backwards", "nan", "short"])
+def test_cubic_crossings_of_a_garbled_waveform_raise(garble):
+    time, value, _ = sampled_ring(stop=2e-9)
+    if garble == "backwards":
+        time[40], time[41] = time[41], time[40]
+    elif garble == "nan":
+        value[40] = float("nan")
+    else:
+        time, value = time[:1], value[:1]
+    with pytest.raises((dco.MeasurementError, dco.waveform.WaveformError)):
+        dco.cubic_crossings(time, value, 0.2)
