@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -138,7 +139,12 @@ def draw(records, target, source):
         fine = record["fine_search"]
         middle = [(c, g) for c, f, g in record["search"] if f == fine]
         ends = [(c, g) for c, f, g in record["search"] if f != fine]
-        whole.plot([c for c, _ in middle], [g for _, g in middle], style, marker="o", markersize=3,
+        # The period is close to linear in the coarse code, so the curve between
+        # the searched codes is drawn through the interpolated period.
+        grid = np.arange(middle[0][0], middle[-1][0] + 1)
+        period = np.interp(grid, [c for c, _ in middle], [1 / g for _, g in middle])
+        whole.plot(grid, 1 / period, style, color=colour, linewidth=0.8)
+        whole.plot([c for c, _ in middle], [g for _, g in middle], "o", markersize=4,
                    color=colour, label=f"{label}, fine {fine}")
         whole.plot([c for c, _ in ends], [g for _, g in ends], "^", markersize=5, color=colour,
                    markerfacecolor="none")
@@ -157,7 +163,7 @@ def draw(records, target, source):
                     label=f"{label}, fine {record['fine_high']}")
 
     whole.set_xlim(-2, COARSE_MAX + 2)
-    whole.set_title("Whole range (triangles: every capacitor off, then on)", fontsize=9)
+    whole.set_title("Whole range (dots: search, triangles: every capacitor off, then on)", fontsize=9)
     whole.legend(fontsize=7)
     window.set_xlim(min(codes_seen) - 1, max(codes_seen) + 1)
     window.set_ylim(WINDOW[0] - 0.4, WINDOW[1] + 0.4)
