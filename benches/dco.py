@@ -548,11 +548,6 @@ def dither_run(setup, name, coarse):
     return dict(zip(("static_low", "dither_low", "dither_high", "static_high"), found))
 
 
-def chunks(items, count):
-    size = math.ceil(len(items) / count)
-    return [items[i:i + size] for i in range(0, len(items), size)]
-
-
 def time_points(length, step_ps):
     return length / (step_ps * 1e-12)
 
@@ -598,17 +593,18 @@ def search_periods(codes):
     return [(1 + 4 * c / COARSE_MAX) / 5e9 for c, _ in codes]
 
 
-def band_jobs(setup, search, bands, tag, workers):
+def band_job(setup, search, bands, name):
+    """One timed run of every band at both fine codes.
+
+    The bands stay in one run whatever the workers. The first segment after
+    a run's .ic lead reads about 1800 ppm low at slow, and a pair split
+    between two runs lost 4% of its overlap.
+    """
     known = [(c, 1 / search[(c, FINE_SEARCH)]) for c in SEARCH_CODES]
     codes = [(c, f) for c in bands for f in (FINE_LOW, FINE_HIGH)]
     periods = [1.03e-9 * float(np.interp(c, *zip(*known))) for c, _ in codes]
-    jobs = []
-    for index, part in enumerate(chunks(list(zip(codes, periods)), workers)):
-        part_codes, part_periods = [c for c, _ in part], [p for _, p in part]
-        length = sum(s for _, _, s in timed_segments(part_codes, part_periods))
-        jobs.append((f"bands{tag}{index}", time_points(length, STEP_PS),
-                     timed_run, (setup, f"bands{tag}{index}", part_codes, part_periods)))
-    return jobs
+    length = sum(s for _, _, s in timed_segments(codes, periods))
+    return (name, time_points(length, STEP_PS), timed_run, (setup, name, codes, periods))
 
 
 def tuning_record(corner, wire, search, table, coarse):
@@ -662,17 +658,15 @@ def bench():
          startup_run, (setup, "startup_low", COARSE_MAX, FINE_CELLS, low_period)),
     ]
     bands = select_bands({c: search[(c, FINE_SEARCH)] for c in SEARCH_CODES})
-    jobs += band_jobs(setup, search, bands, 0, workers)
+    jobs.append(band_job(setup, search, bands, "bands0"))
     results = run_longest_first(jobs, workers)
     for name, points, _, _ in jobs:
         step = DRIFT_STEP_PS if name.startswith("drift") else STEP_PS
         log.append((name, points * step * 1e-12, step, results[name][1]))
 
-    # A band next to the window that the search missed is timed in a later run
-    table = {}
-    for name, (result, _) in results.items():
-        if name.startswith("bands"):
-            table.update(result)
+    # A band next to the window that the search missed widens the set, which
+    # is then timed again in one run
+    table = dict(results["bands0"][0])
     for attempt in range(1, 3):
         try:
             band_pairs(band_table(table))
@@ -681,14 +675,12 @@ def bench():
             pass
         touching = touching_bands(band_table(table))
         wanted = set(range(max(0, touching[0] - 1), min(COARSE_MAX, touching[-1] + 1) + 1))
-        missing = sorted(wanted - set(timed_bands(table)))
-        if not missing:
+        timed = set(timed_bands(table))
+        if wanted <= timed:
             raise MeasurementError("the timed bands do not bracket the window")
-        more = band_jobs(setup, search, missing, attempt, workers)
-        extra = run_longest_first(more, workers)
-        for name, points, _, _ in more:
-            table.update(extra[name][0])
-            log.append((name, points * STEP_PS * 1e-12, STEP_PS, extra[name][1]))
+        again = band_job(setup, search, sorted(wanted | timed), f"bands{attempt}")
+        table, seconds = run_longest_first([again], 1)[again[0]]
+        log.append((again[0], again[1] * STEP_PS * 1e-12, STEP_PS, seconds))
     fast_ok, fast_spacing = results["startup_high"][0]
     slow_ok, slow_spacing = results["startup_low"][0]
     ramp_ppm, ramp_early, ramp_late = results["drift_ramp"][0]

@@ -699,3 +699,77 @@ def test_cubic_crossings_of_a_garbled_waveform_raise(garble):
         time, value = time[:1], value[:1]
     with pytest.raises((dco.MeasurementError, dco.waveform.WaveformError)):
         dco.cubic_crossings(time, value, 0.2)
+
+
+# ------------------------------------------------------------------------------
+# Whole bench on stand-in runs
+# ------------------------------------------------------------------------------
+
+def stand_in_ghz(coarse, fine):
+    # period linear in both codes: a band spans 24 fine codes, a coarse step 10,
+    # and bands 12 to 34 meet 3.5 to 4.5 GHz
+    return 1 / (0.18 + 0.003 * coarse + 0.0003 * fine)
+
+
+class StandIn:
+    def __init__(self):
+        self.recorder = Recorder()
+        self.band_runs = []
+
+    def timed_run(self, setup, name, codes, periods):
+        self.recorder.job(name)
+        if name.startswith("bands"):
+            self.band_runs.append(sorted({c for c, _ in codes}))
+        return {code: stand_in_ghz(*code) for code in codes}
+
+    def drift_run(self, setup, name, coarse, toggled):
+        self.recorder.job(name)
+        return (2.5, 4.0, 4.00001) if toggled else (-11.0, 4.0, 3.99996)
+
+    def startup_run(self, setup, name, coarse, fine, period):
+        self.recorder.job(name)
+        return True, [1.0] * 8
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    runs = StandIn()
+    for name in ("timed_run", "drift_run", "startup_run"):
+        monkeypatch.setattr(dco, name, getattr(runs, name))
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{key.lower()}.sp"
+        path.write_text("* stand-in\n")
+        monkeypatch.setenv(key, str(path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
+    monkeypatch.setenv("SIGNOFF_WIRE", "2")
+    monkeypatch.setenv("OMP_NUM_THREADS", "1")
+    return runs, tmp_path
+
+
+def printed_figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines()}
+
+
+def test_bench_runs_one_at_a_time_longest_first(stand_in, capsys):
+    runs, folder = stand_in
+    dco.bench()
+    assert runs.recorder.most == 1
+    assert runs.recorder.started[:2] == ["search", "drift_msb"]
+    assert runs.recorder.started[-2:] == ["startup_low", "startup_high"]
+    assert runs.band_runs == [list(range(11, 36))]
+    figures = printed_figures(capsys.readouterr().out)
+    assert figures["drift_ppm"] == pytest.approx(11.0)
+    assert figures["overlap_min_pct"] == pytest.approx(100 * 14 / 24, rel=0.02)
+    assert "kfine_static_mhz" not in figures and "kfine_dither_mhz" not in figures
+    record = plot_dco_tuning.read_record(folder / "tuning.json")
+    assert record["corner"] == "slow" and record["wire"] == 2.0
+    assert [c for c, _, _ in record["bands"]] == list(range(11, 36))
+
+
+def test_bench_times_a_missed_band_with_the_rest(stand_in, monkeypatch, capsys):
+    runs, _ = stand_in
+    monkeypatch.setattr(dco, "select_bands", lambda search: list(range(12, 35)))
+    dco.bench()
+    assert runs.band_runs == [list(range(12, 35)), list(range(11, 36))]
+    assert printed_figures(capsys.readouterr().out)["step_max_codes"] == pytest.approx(10.0, rel=0.02)
