@@ -117,7 +117,7 @@ The same drift runs took 120 and 137 s by hand with fewer runs beside them, agai
 | KFINE near 4 GHz, MHz | | 6.98 | 6.99 | 6.38 | 6.40 |
 | dco_startup | 1 | 1 | 1 | 1 | 1 |
 
-Every row is met. The band overlap and coarse step moved because the bands are now timed in one run in place of three (doc/notes/kfc_dco-band-settling.md).
+Every row is met. The band overlap and coarse step moved because the bands are now timed in one run in place of three (doc/notes/kfc_dco-band-split.md).
 
 ## 8. Other corners and the remaining gap
 
