@@ -1,6 +1,6 @@
 # DCO bench: CPU time of the drift and dither runs
 
-The DCO bench (benches/dco.py) runs its ngspice decks one after another on the cores that signoff gives it (OMP_NUM_THREADS through spice.workers(), one in CI), most time points first, after the coarse search that every other run needs. The drift runs take a 4 ps maximum step and time each window with a least-squares line through every ring edge, and the dithered fine step has left the bench for `make dco-dither` (doc/notes/kfc_dco-dither-kfine.md). At slow the bench took 783 CPU seconds at wire 1 and 830 s at wire 2 (section 7), against the 8 CPU minutes (480 s) that the architecture's budget gives it, so it is still over its budget. Sections 1 to 4 record the earlier bench, which ran up to four processes at once at a 2 ps step and took 1199 to 1652 CPU seconds a corner and wire load in the CI run at 1c5b59a and 1611 to 2160 s in the CI run at f9c3455.
+The DCO bench (benches/dco.py) runs its ngspice decks one after another on the cores that signoff gives it (OMP_NUM_THREADS through spice.workers(), one in CI), most time points first, after the coarse search that every other run needs. The drift runs take a 4 ps maximum step and time each window with a least-squares line through every ring edge, and the dithered fine step has left the bench for `make dco-dither` (doc/notes/kfc_dco-dither-kfine.md). At slow the bench took 742 and 783 CPU seconds in two runs at wire 1 and 830 s at wire 2 (section 7), against the 8 CPU minutes (480 s) that the architecture's budget gives it, so it is still over its budget. Sections 1 to 4 record the earlier bench, which ran up to four processes at once at a 2 ps step and took 1199 to 1652 CPU seconds a corner and wire load in the CI run at 1c5b59a and 1611 to 2160 s in the CI run at f9c3455.
 
 ## 1. Cause
 
@@ -61,7 +61,7 @@ The drift deck was run by hand at slow, coarse 9, fine 16, wire 1, supply ramp, 
 | 4 ps | 15067 | 120 | -16.45 ppm | -16.64 ppm | -23.31 ppm | -19.77 ppm |
 | 5 ps | 12057 | 101 | -16.68 ppm | -17.74 ppm | -36.59 ppm | -22.54 ppm |
 
-At 4 ps the line with cubic edges reads 0.55 ppm above the 1 ps run, while the two-edge estimate of the earlier bench reads 7.4 ppm above it. A 1 ps run of the bench's own deck (header.spice and cells.spice of the signoff run in section 7, which lists the same devices in another order) gave -15.90 ppm in 703 CPU seconds on a loaded machine, and the bench's 4 ps run gave -15.89 ppm. The 4 ps figure thus moves by about 0.6 ppm with the device order alone. The slow corner's margin to the 20 ppm limit is 4.1 ppm.
+At 4 ps the line with cubic edges reads 0.55 ppm above the 1 ps run, while the earlier bench's two-edge estimate would read 7.4 ppm above it at that step. A 1 ps run of the bench's own deck (header.spice and cells.spice of the signoff run in section 7, which lists the same devices in another order) gave -15.90 ppm in 703 CPU seconds on a loaded machine, and the bench's 4 ps run gave -15.89 ppm. The 4 ps figure thus moves by about 0.6 ppm with the device order alone. At wire 2 (coarse 8) a 1 ps run of the bench's deck gave -7.84 ppm in 653 CPU seconds, against -8.27 ppm from the bench at 4 ps, where the two-edge estimate would read -14.34 ppm. The slow corner's margin to the 20 ppm limit is 4.1 ppm.
 
 Frequencies from 10 ns windows every 2.5 ns, each against the window from 50 ns, show where the error lies. The following table gives them for the supply ramp at slow (line through cubic edges). At 1 ps they fall smoothly with a time constant of about 5.4 ns. At 4 ps they follow the same curve within 1 ppm once the ring has settled, where both device orders give the same figures, but while it settles they leave it by up to 3.3 ppm (hand run, 22.5 ns), and the window from 20 ns, which sets the figure, was 0.5 ppm off in the hand run and 0.0 ppm in the bench's.
 
@@ -73,7 +73,7 @@ Frequencies from 10 ns windows every 2.5 ns, each against the window from 50 ns,
 | 4 ps, bench | +15.9 | +10.5 | +5.8 | +3.3 | +2.5 | +0.2 | +0.5 | -0.9 |
 | 5 ps, hand | +16.7 | +11.8 | +12.7 | +11.3 | +6.9 | +0.7 | +0.3 | +0.3 |
 
-The bench keeps 4 ps, the step that the figure was checked at. A corner whose drift comes within about 3 ppm of the limit must be checked at 3 ps, which holds every window within 0.9 ppm of the 1 ps run at 1.4 times the CPU time of 4 ps. The 5 ps step leaves the settling windows up to 7 ppm off and gives fewer than the 50 steps a cycle that a frequency needs at 4 GHz.
+The bench keeps 4 ps, the step that the figure was checked at. A corner whose drift comes within about 3 ppm of the limit must be checked at 3 ps, which holds every window within 0.9 ppm of the 1 ps run at 1.4 times the CPU time of 4 ps. The 5 ps step leaves the settling windows up to 7 ppm off.
 
 ## 6. Coarse MSB lead
 
@@ -87,11 +87,11 @@ The MSB run starts from a supply ramp with c6 inverted and steps c6 back to the 
 | 10 ns | hand | 127 | -0.98 ppm |
 | 20 ns, 1 ps step | hand | 883 | +1.35 ppm |
 
-The ramp start leaves 1.1 ppm at 35 ns and 0.4 ppm at 40 ns after the ramp (section 5, 1 ps run), and its tail lowers the MSB drift because both windows see it with opposite effect. A 10 ns lead flips the sign of the figure, a 16 ns lead lowers it by 0.9 ppm, and a 20 ns lead holds the 32 ns figure. The 1 ps run at the 20 ns lead reads 1.1 ppm below the bench's 4 ps figure, within the scatter of section 5, and the MSB drift stays far below the ramp drift, which sets dco_drift.
+The ramp start leaves 1.1 ppm at 35 ns and 0.4 ppm at 40 ns after the ramp (section 5, 1 ps run), and its tail raises the early window of the MSB run more than the late one, which lowers the MSB drift. A 10 ns lead flips the sign of the figure, a 16 ns lead lowers it by 0.9 ppm, and a 20 ns lead holds the 32 ns figure. The 1 ps run at the 20 ns lead reads 1.1 ppm below the bench's 4 ps figure, within the scatter of section 5, and the MSB drift stays far below the ramp drift, which sets dco_drift.
 
 ## 7. Serial bench at slow
 
-The bench was run with `OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml dco --corner slow --at wire=1 --out build/sim-dco-slow` and the same with `--at wire=2` at commit d8f9ced (schematic), each beside three other engineers' runs (load average 5 to 6 on 8 cores). The following table gives every run's time (runs.txt of the run folder), which with one worker is the run's own CPU time, against the earlier bench's runs from section 1.
+The bench was run with `OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml dco --corner slow --at wire=1 --out build/sim-dco-slow` and the same with `--at wire=2` at commit d8f9ced (schematic), each beside other engineers' runs (load average 5 to 6 on 8 cores). The following table gives every run's time (runs.txt of the run folder), which with one worker is the run's own CPU time, against the earlier bench's runs from section 1.
 
 | run | simulated | step | CPU before (wire 1, four at once) | CPU, wire 1 | CPU, wire 2 |
 |-----|-----------|------|-----------------------------------|-------------|-------------|
@@ -104,7 +104,7 @@ The bench was run with `OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.to
 | dither | 44.5 ns | 2 ps | 254 s | off the bench | off the bench |
 | whole bench (dco.cpu_s) | | | 1326 s | 783 s | 830 s |
 
-The same drift runs took 120 and 137 s by hand with fewer runs beside them, against 219 and 304 s in the bench, so the CPU time of a run still grows by up to 80% with the load on the machine. On a quiet machine the bench would take about 450 s at slow. The following table gives the figures of both runs against the CI run at f9c3455.
+A repeat of the wire 1 run at commit 8bc3167, which only changes how a missed band is retimed, gave the same figures in 742 CPU seconds (search 74 s, drift_msb 312 s, drift_ramp 212 s, bands 110 s, start-up runs 37 s). The same drift runs took 120 and 137 s by hand with fewer runs beside them, against 219 and 304 s in the bench, so the CPU time of a run still grows by up to 80% with the load on the machine. On a quiet machine the bench would take about 450 s at slow. The following table gives the figures of both runs against the CI run at f9c3455.
 
 | figure | limit | slow, f9c3455 | slow, d8f9ced | slow wire 2, f9c3455 | slow wire 2, d8f9ced |
 |--------|-------|---------------|---------------|----------------------|----------------------|
@@ -121,14 +121,14 @@ Every row is met. The band overlap and coarse step moved because the bands are n
 
 ## 8. Other corners and the remaining gap
 
-Only slow was run. The drift runs simulate the same time at every corner, but the band run grows with the number of coarse codes over 3.5 to 4.5 GHz. From the CI run's KFINE and coarse steps that is about 16 codes at slow, 20 at tt and 45 at fast, so the band run at fast will hold about 65 ns, and the bench there is expected to take about 1000 CPU seconds under CI's load. Further cuts were weighed and not made, each for the reason given.
+Only slow was run. The drift runs simulate the same time at every corner, but the band run grows with the number of coarse codes over 3.5 to 4.5 GHz. From the CI run's KFINE and coarse steps that is 16 codes at slow and about 23 at tt and 40 at fast, so the band run at fast will hold about 60 ns, and the bench there is expected to take 900 to 1000 CPU seconds under CI's load. Further cuts were weighed and not made, each for the reason given.
 
 | cut | saving at slow | reason it was not made |
 |-----|----------------|------------------------|
-| drift runs at 5 ps | about 15% of the drift runs | settling windows up to 7 ppm off the 1 ps run (section 5) |
+| drift runs at 5 ps | about a fifth of the drift runs | settling windows up to 7 ppm off the 1 ps run (section 5) |
 | 16 ns MSB lead | 5% of the MSB run | lowers the MSB figure by 0.9 ppm (section 6) |
 | bands at 3 ps or 4 ps | about a third of the band run | overlap and step move by three to four times their noise (section 2) |
 | one transient for both drift starts | none left once the lead is 20 ns | section 3 |
 | no TDC stand-in load | 16% of the devices | the load moves the ramp drift by 1.9 ppm (section 4) |
 
-The best figure is therefore 783 CPU seconds at slow, wire 1, under load, and the bench stays over its 8 minutes.
+The best figure is therefore 742 CPU seconds at slow, wire 1, under load, and the bench stays over its 8 minutes.
