@@ -145,7 +145,8 @@ def draw(records, target, source):
         period = np.interp(grid, [c for c, _ in middle], [1 / g for _, g in middle])
         whole.plot(grid, 1 / period, style, color=colour, linewidth=0.8)
         whole.plot([c for c, _ in middle], [g for _, g in middle], "o", markersize=4,
-                   color=colour, label=f"{label}, fine {fine}")
+                   color=colour, markerfacecolor=colour if wire == 1 else "none",
+                   label=f"{label}, fine {fine}")
         whole.plot([c for c, _ in ends], [g for _, g in ends], "^", markersize=5, color=colour,
                    markerfacecolor="none")
 
