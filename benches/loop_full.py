@@ -58,6 +58,11 @@ def summary(log_text, figures, rows):
     return fed, unfed
 
 
+def met(status):
+    """signoff's word for a met row, on the schematic or not."""
+    return status == "met" or status.startswith("met on ")
+
+
 def main(log_path, cycles_path):
     log_path, cycles_path = Path(log_path), Path(cycles_path)
     if not log_path.is_file():
@@ -78,7 +83,7 @@ def main(log_path, cycles_path):
         print(f"  row {name:<24} {status}: {words}")
     for name in unfed:
         print(f"  row {name:<24} not fed by the whole run")
-    missed = [name for name, (status, _) in fed.items() if status != "met"]
+    missed = [name for name, (status, _) in fed.items() if not met(status)]
     if missed:
         print(f"whole run: {', '.join(missed)} not met")
         return 1

@@ -195,7 +195,9 @@ The findings of the review are listed in the following table.
      - misleading pending rows
      - The rows, the README and the preset-offset note name the measured
        cause (L1).
-     - The DCO bench prints kfine_dither_mhz beside kfine_static_mhz.
+     - The make target dco-dither prints kfine_dither_mhz beside
+       kfine_static_mhz (slow, schematic: 6.965 against 6.946 MHz). The
+       run feeds no row, so it left the DCO bench (CI time).
    * - L3
      - The response check took the tuning words and the frequencies over the
        same cycles, so a word step was judged against frequencies that the

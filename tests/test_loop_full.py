@@ -16,7 +16,7 @@ FIGURES = {"settle_cycles": 8, "count_errors": 0}
 def log(lock="met", count="met"):
     return "\n".join([
         "loop tt: settle_cycles=8, count_errors=0",
-        f"row lock_tt, {lock}: 8 (at most 40) at tt",
+        f"row lock_tt, {lock} on the schematic: 8 (at most 40) at tt",
         f"row lock, {lock}: 8 (at most 40) at tt",
         f"row count, {count}: 0 (at most 0) at tt",
         "row model_agreement, failed: no figure at tt",
@@ -34,6 +34,11 @@ def test_fed_rows_take_signoff_verdicts_and_unfed_rows_stand_apart():
     fed, unfed = loop_full.summary(log(), FIGURES, ROWS)
     assert fed["count"][0] == "met"
     assert unfed == ["model_agreement"]
+
+
+def test_met_on_the_schematic_is_met():
+    assert loop_full.met("met") and loop_full.met("met on the schematic")
+    assert not loop_full.met("failed") and not loop_full.met("not measured") and not loop_full.met("metre")
 
 
 def test_a_missed_row_is_not_met():
