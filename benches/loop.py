@@ -57,6 +57,9 @@ START_RANGE = (1.2, 1.75)  # accepted start in steps: at least 54 degrees, and e
 SYNC_EDGES = 2           # reference edges the logic spends leaving reset
 REPORT_LAG = 2           # a sample's line is printed two reference edges later
 LOOP_DELAY = 2.85        # reference cycles from a sample to the fine bank, measured in the logic
+RESPONSE_CYCLES = MOVE_AFTER - int(np.ceil(LOOP_DELAY))   # cycles compared after the correction
+WHOLE_CYCLES = 8         # whole run: cycles compared after the first correction
+QUIET_CYCLES = 16        # whole run: locked cycles at its end that set the response's noise
 # The walk, KFINE and the fine step compare runs over the same window, so the
 # ring's own drift after a start cancels and a short run will do.
 FIT_SETTLE = 1.0e-9
@@ -581,8 +584,15 @@ def run_full(context, fitted, gains):
 # ------------------------------------------------------------------------------
 
 
-def trace(log, data, vdd, cycles, names=PHASES, tdc_delay=None, bank=False):
-    """Logged rows and the waveform phase error of each loop cycle, with the bank's applied code if saved."""
+def trace(log, data, vdd, cycles, names=PHASES, threshold=None, bank=False):
+    """Logged rows and the waveform phase error of each loop cycle, with the bank's applied code if saved.
+
+    The waveform is sampled at threshold, the measured delay from the reference
+    edge to the samplers' decision. The delay that best fits the decoded
+    phases is found as well, and kept for the count check.
+    """
+    if threshold is None or not np.isfinite(threshold):
+        raise BenchError("the waveform needs a sampling threshold to be counted against")
     every = loop_metrics.parse_log(log)
     aligned = aligned_edge(every)
     if aligned != SYNC_EDGES:
@@ -599,11 +609,10 @@ def trace(log, data, vdd, cycles, names=PHASES, tdc_delay=None, bank=False):
     if edges.size < cycles + 1:
         raise BenchError("the run ended before the last reference edge")
 
-    # waveform phase at the samplers' own instant, in the logic's count
+    # waveform phase at the samplers' instant, in the logic's count
     decoded = np.array([rows[0]["phv"] + loop_metrics.wrap(row["phv"] - rows[0]["phv"]) for row in rows], float)
-    if tdc_delay is None:
-        tdc_delay, _ = loop_metrics.sampling_offset(boundaries, first_index, edges[:cycles], decoded)
-    phase = waveform.step_phase(boundaries, first_index, edges + tdc_delay)
+    delay, _ = loop_metrics.sampling_offset(boundaries, first_index, edges[:cycles], decoded, threshold)
+    phase = waveform.step_phase(boundaries, first_index, edges + threshold)
     offset = 8 * np.round(np.median(decoded - np.floor(phase[:cycles])) / 8)
     seen = phase[:cycles] + offset
     reference = rows[0]["phr"] + 8 * FCW * np.arange(cycles)
@@ -611,10 +620,16 @@ def trace(log, data, vdd, cycles, names=PHASES, tdc_delay=None, bank=False):
     if np.any(logged != reference):
         raise BenchError("the logged reference phase does not advance by 8 * FCW")
     result = dict(rows=rows, aligned=aligned, ref_edges=ref_edges, boundaries=boundaries, first_index=first_index,
-                  edges=edges, decoded=decoded, seen=seen, delay=tdc_delay, error_steps=reference - seen,
+                  edges=edges, decoded=decoded, seen=seen, delay=delay, threshold=threshold,
+                  error_steps=reference - seen,
                   errors=np.array([row["e"] for row in rows], float),
                   tune=np.array([row["tw"] for row in rows], float) / 4096,
                   frequency=np.diff(phase) / (8 * np.diff(edges)))
+
+    # cycles from the first reference edge to the aligned one, the ring at the preset
+    lead = ref_edges[:aligned + 1]
+    lead_phase = waveform.step_phase(boundaries, first_index, lead + threshold)
+    result["lead"] = dict(frequency=np.diff(lead_phase) / (8 * np.diff(lead)), durations=np.diff(lead))
     if bank:
         missing = [name for name in BANK if f"v({name})" not in data]
         if missing:
@@ -628,22 +643,70 @@ def filter_check(run, fitted, gains):
                                       round(fitted["tune"] * 4096) / 4096)
 
 
-def checks(run, fitted, gains):
-    """Count and sign checks of one run's cycles, the DCO judged against the bank's applied code."""
-    response = loop_metrics.response_errors(run["tune"], run["code"], run["frequency"], fitted["step"],
-                                            int(np.ceil(LOOP_DELAY)))
+def move_direction(run):
+    """Cycle of the reference move, read from the REF edges, and the way the ring must go to undo it.
+
+    A later reference edge leaves the ring early against it, so the ring must slow down.
+    """
+    periods = np.diff(run["edges"])
+    step = 1 / (8 * np.median(run["frequency"]))
+    moves = (periods - np.median(periods)) / step
+    moved = np.nonzero(np.abs(moves) > 0.5)[0]
+    if moved.tolist() != [MOVE_CYCLE - 1] or not 0.5 < abs(moves[MOVE_CYCLE - 1]) < 1.5:
+        found = ", ".join(f"{moves[k]:+.2f} steps before cycle {k + 1}" for k in moved) or "none"
+        raise BenchError(f"the reference should move by one step at cycle {MOVE_CYCLE} and moved {found}")
+    return MOVE_CYCLE, -int(np.sign(moves[MOVE_CYCLE - 1]))
+
+
+def checks(run, fitted, gains, whole=False):
+    """Count and sign checks of one run's cycles, the ring judged on its response to the move or the start."""
+    step = 1 / (8 * np.median(run["frequency"]))
+    offside = loop_metrics.delay_offside(run["delay"], run["threshold"], step)
+    if offside:
+        print(f"loop bench: the decoded phases fit a sampling delay of {run['delay'] * 1e12:.2f} ps, more than "
+              f"a quarter step from the threshold of {run['threshold'] * 1e12:.2f} ps", file=sys.stderr)
+
+    # The whole run has no move, so the ring is judged on its answer to the
+    # start's error. Only four cycles, two of them in reset, come before the
+    # first correction, so the noise is taken from the locked cycles at the end
+    # of the run, and the eight cycles in which the loop settles are compared.
+    frequency, durations = run["frequency"], np.diff(run["edges"])
+    if whole:
+        start = float(run["error_steps"][0])
+        frequency = np.concatenate([run["lead"]["frequency"], frequency])
+        durations = np.concatenate([run["lead"]["durations"], durations])
+        event = run["lead"]["durations"].size
+        direction = 1 if start > 0 else -1
+        after, quiet = WHOLE_CYCLES, slice(-QUIET_CYCLES, None)
+    else:
+        event, direction = move_direction(run)
+        after, quiet = RESPONSE_CYCLES, None
+    response = loop_metrics.response(frequency, durations, direction, event, LOOP_DELAY, after, quiet)
+    if whole and abs(start) < 0.5:
+        print(f"loop bench: the whole run started {start:.2f} steps from the lock point, too close to judge "
+              f"the ring's response", file=sys.stderr)
+        response["errors"] = 1
+    elif not response["judged"]:
+        counts = response["cycles"]
+        print(f"loop bench: no response of the ring could be judged ({counts[0]} cycles before, {counts[1]} after, "
+              f"{counts[2]} quiet, change {response['change_hz'] / 1e3:.1f} kHz against a floor of "
+              f"{response['floor_hz'] / 1e3:.1f} kHz)", file=sys.stderr)
+
     figures = {
-        "count_errors": loop_metrics.count_errors(run["decoded"], run["seen"]),
+        "count_errors": loop_metrics.count_errors(run["decoded"], run["seen"]) + int(offside),
+        "tdc_delay_ps": run["delay"] * 1e12,
+        "tdc_threshold_ps": run["threshold"] * 1e12,
         "filter_errors": filter_check(run, fitted, gains),
-        "response_errors": response["errors"],
-        "response_judged": response["judged"],
-        "response_held": response["held"],
-        "response_noise_khz": response["noise_hz"] / 1e3,
         "formula_errors": loop_metrics.error_formula_errors(run["rows"]),
-        "phase_sign_errors": loop_metrics.phase_sign_errors(run["errors"], run["error_steps"]),
+        "response_errors": response["errors"],
+        "response_direction": response["direction"],
+        "response_before_ghz": response["before_hz"] / 1e9,
+        "response_after_ghz": response["after_hz"] / 1e9,
+        "response_change_khz": response["change_hz"] / 1e3,
+        "response_floor_khz": response["floor_hz"] / 1e3,
+        "response_noise_steps": response["noise_steps"],
     }
-    figures["sign_errors"] = sum(figures[name] for name in
-                                 ("filter_errors", "response_errors", "formula_errors", "phase_sign_errors"))
+    figures["sign_errors"] = sum(figures[name] for name in ("filter_errors", "formula_errors", "response_errors"))
     return figures
 
 
@@ -753,7 +816,8 @@ def report(figures):
 def cycle_table(run):
     table = dict(k=list(range(run["error_steps"].size)), error_steps=run["error_steps"].tolist(),
                  e=run["errors"].tolist(), tune=run["tune"].tolist(), code=[row["code"] for row in run["rows"]],
-                 frequency=run["frequency"].tolist(), time=run["edges"][:-1].tolist())
+                 frequency=run["frequency"].tolist(), time=run["edges"][:-1].tolist(),
+                 decoded=run["decoded"].tolist(), seen=run["seen"].tolist())
     if "code" in run:
         table["applied_code"] = run["code"].tolist()
     return table
@@ -781,13 +845,58 @@ def preset_figures(run, data, vdd, fitted):
 
 def main_full(context, fitted, gains):
     log, data, cpu = run_full(context, fitted, gains)
-    run = trace(log, data, context["vdd"], CYCLES, bank=True)
-    figures = settle_figures(run, "whole") | checks(run, fitted, gains)
+    # This mode runs no sweep, so the count is judged against the corner's
+    # threshold estimate, within the same quarter step.
+    run = trace(log, data, context["vdd"], CYCLES, threshold=tdc_delay_guess(), bank=True)
+    figures = settle_figures(run, "whole") | checks(run, fitted, gains, whole=True)
     figures |= preset_figures(run, data, context["vdd"], fitted)
-    figures |= {"tdc_delay_ps": run["delay"] * 1e12, "run_cpu_s": cpu}
+    figures |= {"run_cpu_s": cpu}
     figures = {key.replace("settle_start_deg", "start_error_deg").replace("settle_first_error", "first_error"): value
                for key, value in figures.items()}
     return figures, dict(full=cycle_table(run))
+
+
+def replay(folder):
+    """Count and sign checks again on a finished two-run folder, from its saved files alone."""
+    folder = Path(folder)
+    needed = [folder / name for name in ("header.spice", "fit.json", "transistor/loop.log", "transistor/run.raw",
+                                         "sweep/run.raw")]
+    missing = [str(path) for path in needed if not path.is_file()]
+    if missing:
+        raise BenchError(f"the run folder lacks {', '.join(missing)}")
+    match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", needed[0].read_text(), re.MULTILINE)
+    if not match:
+        raise BenchError(f"{needed[0]} sets no vdd")
+    vdd = float(match.group(1))
+    fitted = json.loads(needed[1].read_text())
+    gains = loop_gains.design(fitted["kfine"], FREF, LOOP_DELAY)
+    log = needed[2].read_text(errors="replace")
+
+    # The run started 0.1 step into the lock slot, so its first decoded slot,
+    # or the next one if the guessed threshold was late, names the sweep's edge.
+    rows = [row for row in loop_metrics.parse_log(log) if row["k"] == REPORT_LAG]
+    if len(rows) != 1:
+        raise BenchError("the transistor log holds no single first loop cycle")
+    sweep_data = spice.read_raw(needed[4])
+    readings = []
+    for slot in (rows[0]["phv"] % 8, (rows[0]["phv"] + 1) % 8):
+        try:
+            readings.append(sweep_threshold(sweep_data, slot, vdd))
+        except (BenchError, loop_metrics.MetricsError):
+            pass
+    if len(readings) != 1:
+        raise BenchError(f"the sweep crosses {len(readings)} of the two slot edges next to the first sample")
+    measured = readings[0]
+    saved = folder / "loop_cycles.json"
+    if saved.is_file():
+        printed = json.loads(saved.read_text())["figures"].get("tdc_threshold_ps")
+        if printed is not None and abs(printed - measured["threshold"] * 1e12) > 0.01:
+            raise BenchError(f"the sweep reads {measured['threshold'] * 1e12:.2f} ps, the run printed {printed:.2f}")
+
+    run = trace(log, spice.read_raw(needed[3]), vdd, MOVE_CYCLE + MOVE_AFTER, threshold=measured["threshold"],
+                bank=True)
+    report(checks(run, fitted, gains))
+    return 0
 
 
 def main_two_runs(context, fitted, gains):
@@ -802,7 +911,8 @@ def main_two_runs(context, fitted, gains):
         measured = sweep_job.result()
         transistor_log, transistor_data, transistor_cpu = transistor_job.result()
 
-    transistor = trace(transistor_log, transistor_data, vdd, MOVE_CYCLE + MOVE_AFTER, bank=True)
+    transistor = trace(transistor_log, transistor_data, vdd, MOVE_CYCLE + MOVE_AFTER, threshold=measured["threshold"],
+                       bank=True)
     if not LOCK_RANGE[0] <= transistor["error_steps"][0] <= LOCK_RANGE[1]:
         raise BenchError(f"the transistor run started {transistor['error_steps'][0]:.3f} steps from the lock "
                          f"point, outside {LOCK_RANGE[0]} to {LOCK_RANGE[1]}")
@@ -845,7 +955,10 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--fit-only", action="store_true", help="stop after the preset fit")
     parser.add_argument("--fit-file", help="fit.json of an earlier run at the same corner, to skip the fit")
+    parser.add_argument("--replay", metavar="DIR", help="checks again on the finished run folder DIR")
     options = parser.parse_args()
+    if options.replay:
+        return replay(options.replay)
     started = time.time()
     header, netlist = spice.signoff_inputs()
     if not COSIM.is_file():

@@ -63,13 +63,31 @@ def settle_cycles(error_steps, window, signs=None):
     return last + 1
 
 
-def count_errors(decoded, waveform):
-    """Cycles whose decoded phase is more than one step from floor(waveform phase)."""
+def count_errors(decoded, waveform, guard=0.25):
+    """Cycles whose decoded phase is not floor(waveform phase).
+
+    waveform is the ring's phase in steps at the samplers' measured instant. A
+    phase within guard steps of a slot edge may decode on either side of it,
+    because the instant is known only that well.
+    """
     decoded = np.asarray(decoded, dtype=float)
     waveform = np.asarray(waveform, dtype=float)
-    if decoded.shape != waveform.shape or decoded.size == 0:
+    if decoded.shape != waveform.shape or decoded.ndim != 1 or decoded.size == 0:
         raise MetricsError("decoded and waveform phases must be equal non-empty series")
-    return int(np.count_nonzero(np.abs(decoded - np.floor(waveform)) > 1))
+    if not (np.all(np.isfinite(decoded)) and np.all(np.isfinite(waveform))):
+        raise MetricsError("a decoded or waveform phase is not finite")
+    if not 0 <= guard < 0.5:
+        raise MetricsError("the guard must be under half a step")
+    inside = (waveform >= decoded - guard) & (waveform < decoded + 1 + guard)
+    return int(np.count_nonzero(~inside))
+
+
+def delay_offside(delay, threshold, step, allowance=0.25):
+    """True where the fitted sampling delay lies more than allowance steps from the threshold."""
+    values = np.array([delay, threshold, step], dtype=float)
+    if not np.all(np.isfinite(values)) or not step > 0:
+        raise MetricsError("the delay, threshold and step must be finite, the step positive")
+    return bool(abs(delay - threshold) > allowance * step)
 
 
 def filter_errors(errors, tune, alpha, rho, preset, lsb=2.0 ** -12, span=(3.0, 28.0)):
@@ -127,58 +145,71 @@ def applied_codes(time, levels, vdd, edges, rail=0.1, undecided=0.05):
     return np.array(codes)
 
 
-def response_errors(tune, code, frequency, kfine_hz, delay, threshold=0.3, width=3, margin=4.0, floor_hz=1e3):
-    """Windows where the DCO frequency did not follow the fine bank's applied code.
+def window_mean(frequency, durations, cycles):
+    return float(np.sum(frequency[cycles] * durations[cycles]) / np.sum(durations[cycles]))
 
-    tune[k] is the word written after reference edge k, and code[k] and
-    frequency[k] are the bank's mean applied code and the DCO's mean frequency
-    over reference cycle k. Windows are chosen where the word steps by
-    threshold codes or more and are moved on by delay, as the word reaches the
-    bank that late. The applied code, not the word, sets the expected change,
-    because the MASH dither over a window is as large as a word step.
 
-    Where the expected change reaches margin times the noise of a difference of
-    two window means, the window is judged and the frequency must move that
-    way by at least half of it. Otherwise the window is held and the frequency
-    must stay within that band of the expected change. Windows taken with none
-    judged count one error, since nothing then shows that the DCO follows.
+def phase_noise(frequency, durations, cycles):
+    """Rms of the ring's phase (cycles) at the edges of the given cycles about a straight line."""
+    time = np.concatenate([[0.0], np.cumsum(durations[cycles])])
+    phase = np.concatenate([[0.0], np.cumsum(frequency[cycles] * durations[cycles])])
+    basis = np.stack([np.ones_like(time), time - time.mean()], axis=1)
+    residual = phase - basis @ np.linalg.lstsq(basis, phase, rcond=None)[0]
+    return float(np.sqrt(np.sum(residual ** 2) / (time.size - 2)))
+
+
+def response(frequency, durations, direction, event, delay, after=None, quiet=None, margin=3.0,
+             floor_ppm=2.0, least=(2, 3, 3)):
+    """The ring's frequency change after a phase error, against the direction that removes it.
+
+    frequency[k] is the ring's mean frequency over reference cycle k and
+    durations[k] that cycle's length. The sample at cycle event sees the error,
+    and the correction reaches the bank delay cycles later. The cycles before
+    it and the after cycles from the first one wholly past it are compared.
+    direction is +1 where the ring must speed up (it is late) and -1 where it
+    must slow down.
+
+    The noise is the phase wobble of the quiet cycles (the cycles before the
+    correction unless given) about a straight line. A window mean then carries
+    sqrt(2) times it over its own length, and the change must exceed margin
+    times the noise of the difference and floor_ppm of the ring. A change
+    below that, a wrong direction or too few cycles (least before, after and
+    quiet) each count one error.
     """
-    tune = np.asarray(tune, dtype=float)
-    code = np.asarray(code, dtype=float)
     frequency = np.asarray(frequency, dtype=float)
-    if not (tune.shape == code.shape == frequency.shape) or tune.ndim != 1 or tune.size < delay + 2 * width + 1:
-        raise MetricsError("tuning words, applied codes and frequencies must be equal series longer than the windows")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(tune)) and np.all(np.isfinite(code))):
-        raise MetricsError("a tuning word, applied code or frequency is not finite")
-    if not kfine_hz > 0:
-        raise MetricsError("the fine step must be positive")
+    durations = np.asarray(durations, dtype=float)
+    if frequency.shape != durations.shape or frequency.ndim != 1 or frequency.size == 0:
+        raise MetricsError("frequencies and cycle lengths must be equal non-empty series")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(durations))):
+        raise MetricsError("a cycle frequency or length is not finite")
+    if np.any(durations <= 0) or np.any(frequency <= 0):
+        raise MetricsError("cycle frequencies and lengths must be positive")
+    if direction not in (-1, 1):
+        raise MetricsError("the expected direction is +1 or -1")
+    if not (0 <= event < frequency.size and delay > 0):
+        raise MetricsError("the event must lie in the run and the loop delay be positive")
 
-    # frequency noise left after code and drift
-    basis = np.stack([np.ones_like(code), code, np.arange(code.size, dtype=float)], axis=1)
-    solution = np.linalg.lstsq(basis, frequency, rcond=None)[0]
-    residual = frequency - basis @ solution
-    noise = max(float(np.sqrt(np.sum(residual ** 2) / (code.size - basis.shape[1]))), floor_hz)
-    spread = noise * np.sqrt(2.0 / width)
+    size = frequency.size
+    before = np.arange(0, min(event + int(np.floor(delay)), size))
+    start = event + int(np.ceil(delay))
+    after = np.arange(start, size if after is None else min(start + after, size))
+    quiet = before if quiet is None else np.arange(size)[quiet]
+    result = dict(errors=1, judged=False, direction=direction, before_hz=np.nan, after_hz=np.nan,
+                  change_hz=np.nan, floor_hz=np.nan, noise_steps=np.nan,
+                  cycles=(int(before.size), int(after.size), int(quiet.size)))
+    if before.size < least[0] or after.size < least[1] or quiet.size < least[2]:
+        return result
 
-    errors, judged, held = 0, 0, 0
-    for k in range(width - 1, tune.size - delay - width):
-        before = slice(k - width + 1, k + 1)
-        after = slice(k + 1, k + 1 + width)
-        if abs(tune[after].mean() - tune[before].mean()) < threshold:
-            continue
-        answered_before = slice(k - width + 1 + delay, k + 1 + delay)
-        answered_after = slice(k + 1 + delay, k + 1 + width + delay)
-        expected = -kfine_hz * (code[answered_after].mean() - code[answered_before].mean())
-        change = frequency[answered_after].mean() - frequency[answered_before].mean()
-        if abs(expected) >= margin * spread:
-            judged += 1
-            errors += int(change * np.sign(expected) < abs(expected) / 2)
-        else:
-            held += 1
-            errors += int(abs(change - expected) > margin * spread)
-    if held and not judged:
-        errors += 1
-    return dict(errors=errors, judged=judged, held=held, noise_hz=noise)
+    before_hz = window_mean(frequency, durations, before)
+    after_hz = window_mean(frequency, durations, after)
+    noise = phase_noise(frequency, durations, quiet)
+    spread = np.sqrt(2) * noise * np.hypot(1 / durations[before].sum(), 1 / durations[after].sum())
+    floor = max(margin * spread, floor_ppm * 1e-6 * before_hz)
+    change = after_hz - before_hz
+    judged = bool(abs(change) > floor)
+    result |= dict(judged=judged, errors=int(not judged or np.sign(change) != direction), before_hz=before_hz,
+                   after_hz=after_hz, change_hz=change, floor_hz=float(floor), noise_steps=8 * noise)
+    return result
 
 
 def error_formula_errors(rows, limit=(-128, 127)):
@@ -191,24 +222,6 @@ def error_formula_errors(rows, limit=(-128, 127)):
         if row["e"] != expected:
             count += 1
     return count
-
-
-def phase_sign_errors(errors, error_steps, margin=0.1):
-    """Cycles whose decoded e has the opposite sign to the waveform phase error.
-
-    error_steps is the reference phase less the waveform DCO phase at the
-    samplers' instant, in TDC steps, so a late DCO is positive, as e must be.
-    Within margin steps of the slot edge the TDC's own offset decides, and no
-    cycle there is counted.
-    """
-    errors = np.asarray(errors, dtype=float)
-    error_steps = np.asarray(error_steps, dtype=float)
-    if errors.shape != error_steps.shape or errors.size == 0:
-        raise MetricsError("decoded errors and waveform errors must be equal non-empty series")
-    if not np.all(np.isfinite(errors)) or not np.all(np.isfinite(error_steps)):
-        raise MetricsError("a decoded or waveform error is not finite")
-    clear = np.abs(error_steps) > margin
-    return int(np.count_nonzero(clear & (np.sign(errors) != np.sign(error_steps))))
 
 
 def window_frequency(boundaries, start, stop):
@@ -224,13 +237,14 @@ def window_frequency(boundaries, start, stop):
     return frequency(inside) / 8
 
 
-def sampling_offset(boundaries, first_index, edges, decoded, span=40e-12, resolution=0.25e-12):
+def sampling_offset(boundaries, first_index, edges, decoded, centre=0.0, span=40e-12, resolution=0.25e-12):
     """Delay from the reference edge to the TDC's effective sampling instant.
 
-    For each trial delay the waveform phase at every edge plus that delay is
-    compared with the decoded phase (as one constant multiple of 8 apart); the
-    middle of the widest run of delays with the fewest mismatches is returned
-    with that count. In lock the phase sits on a slot edge, which pins it.
+    For each trial delay within span of centre the waveform phase at every
+    edge plus that delay is compared with the decoded phase (as one constant
+    multiple of 8 apart); the middle of the widest run of delays with the
+    fewest mismatches is returned with that count. In lock the phase sits on a
+    slot edge, which pins it.
     """
     from waveform import step_phase
 
@@ -238,7 +252,7 @@ def sampling_offset(boundaries, first_index, edges, decoded, span=40e-12, resolu
     decoded = np.asarray(decoded, dtype=float)
     if edges.shape != decoded.shape or edges.size == 0:
         raise MetricsError("edges and decoded phases must be equal non-empty series")
-    trials = np.arange(-span, span + resolution / 2, resolution)
+    trials = centre + np.arange(-span, span + resolution / 2, resolution)
     misses = []
     for delay in trials:
         seen = np.floor(step_phase(boundaries, first_index, edges + delay))

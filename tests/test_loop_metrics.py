@@ -61,17 +61,51 @@ def test_settle_refuses_bad_input():
 
 # Decoded count
 
-def test_count_errors_allows_one_step():
-    waveform = np.array([10.75, 20.5, 31.1, 40.9])
+def test_count_errors_accepts_the_waveform_slot():
+    waveform = np.array([10.5, 20.3, 31.6, 40.5])
     assert metrics.count_errors([10, 20, 31, 40], waveform) == 0
-    assert metrics.count_errors([11, 21, 32, 39], waveform) == 0
+
+
+def test_count_errors_catches_a_decoder_one_step_late_or_early():
+    waveform = np.array([10.5, 20.3, 31.6, 40.5])
+    assert metrics.count_errors([11, 21, 32, 41], waveform) == 4
+    assert metrics.count_errors([9, 19, 30, 39], waveform) == 4
     assert metrics.count_errors([10, 28, 31, 40], waveform) == 1
-    assert metrics.count_errors([10, 20, 31, 42], waveform) == 1
 
 
-def test_count_errors_refuses_unequal_series():
+def test_count_errors_allows_either_side_within_the_guard_only():
+    assert metrics.count_errors([19, 20], [20.2, 19.8]) == 0
+    assert metrics.count_errors([19, 20], [20.3, 19.7]) == 2
+    assert metrics.count_errors([20, 19], [20.3, 19.7]) == 0
+    assert metrics.count_errors([19, 20], [20.3, 19.7], guard=0.35) == 0
+
+
+def test_count_errors_refuses_unequal_or_garbled_series():
     with pytest.raises(metrics.MetricsError):
         metrics.count_errors([1, 2], [1.5])
+    with pytest.raises(metrics.MetricsError):
+        metrics.count_errors([], [])
+    with pytest.raises(metrics.MetricsError):
+        metrics.count_errors([1, 2], [1.5, np.nan])
+    with pytest.raises(metrics.MetricsError):
+        metrics.count_errors([1], [1.5], guard=0.5)
+
+
+def test_delay_offside_beyond_a_quarter_step_either_way():
+    step = 31.25e-12
+    assert not metrics.delay_offside(10.1e-12, 7.65e-12, step)
+    assert not metrics.delay_offside(7.65e-12 - 7.7e-12, 7.65e-12, step)
+    assert metrics.delay_offside(7.65e-12 + 7.9e-12, 7.65e-12, step)
+    assert metrics.delay_offside(7.65e-12 - 7.9e-12, 7.65e-12, step)
+    assert metrics.delay_offside(7.65e-12 + step, 7.65e-12, step)
+    assert metrics.delay_offside(7.65e-12 - step, 7.65e-12, step)
+
+
+def test_delay_offside_refuses_garbled_input():
+    with pytest.raises(metrics.MetricsError):
+        metrics.delay_offside(np.nan, 7.65e-12, 31.25e-12)
+    with pytest.raises(metrics.MetricsError):
+        metrics.delay_offside(8e-12, 7.65e-12, 0.0)
 
 # Filter arithmetic
 
@@ -107,98 +141,88 @@ def test_filter_errors_holds_the_clamp():
     assert metrics.filter_errors(errors, free, alpha, rho, preset) >= 5
 
 
-# Transistor response
+# Ring response to a phase error
 
-KFINE = 4.0e6
-
-
-def bank_follows(tune, delay):
-    """Applied code of a bank that takes each word delay cycles late (fractional), without dither."""
-    tune = np.asarray(tune, dtype=float)
-    whole, part = int(np.floor(delay)), delay - np.floor(delay)
-    seen = np.empty_like(tune)
-    for k in range(tune.size):
-        old, new = tune[max(k - whole - 1, 0)], tune[max(k - whole, 0)]
-        seen[k] = (1 - part) * new + part * old
-    return seen
+MOVE, DELAY, PERIOD, RING = 5, 2.85, 4e-9, 4.0e9
 
 
-def ring(code, sign=1.0, noise=39e3, seed=3):
-    """Cycle frequencies of a DCO that follows the applied code, sign +1 for the right way."""
-    code = np.asarray(code, dtype=float)
-    jitter = np.random.default_rng(seed).normal(0.0, noise, code.size)
-    return 4.0e9 - sign * KFINE * (code - code[0]) + jitter
+def answering_ring(answer=1.0, lag=0.0, wobble=0.05, cycles=22, event=MOVE, settle=30e-9, seed=5):
+    """Cycle frequencies and lengths of a ring in lock that answers a reference move one step late.
+
+    From DELAY + lag cycles after the event the ring loses answer steps of
+    phase (gains them if negative), with the time constant settle. The lock's
+    own phase wobble of wobble steps rms rides on top.
+    """
+    durations = np.full(cycles, PERIOD)
+    if event > 0:
+        durations[event - 1] += 1 / (8 * RING)
+    edges = np.concatenate([[0.0], np.cumsum(durations)])
+    start = edges[event] + (DELAY + lag) * PERIOD
+    lost = answer / 8 * (1 - np.exp(-np.clip(edges - start, 0.0, None) / settle))
+    phase = RING * edges - lost + np.random.default_rng(seed).normal(0.0, wobble / 8, edges.size)
+    return np.diff(phase) / durations, durations
 
 
-LOOP_WORDS = np.array([20.0] * 3 + [19.2, 19.3, 19.4, 19.4, 19.5, 20.1, 20.0, 20.4, 20.3]
-                      + [20.3] * 4 + [19.6] * 6 + [20.2] * 6)
-
-# words of a move in lock and the bank's applied mean code in each cycle: the
-# word rises by 0.46 codes at cycle 5, yet the applied mean over cycles 8 to 10
-# is 0.06 codes below that over cycles 5 to 7, because of the MASH dither
-MOVE_WORDS = np.array([21.86] * 5 + [22.32] * 3 + [21.90] * 14)
-MOVE_CODES = np.array([21.50, 21.57, 21.50, 22.00, 21.21, 22.01, 22.37, 22.37, 22.00, 22.50, 22.07,
-                       21.57, 22.00, 22.36, 22.00, 21.50, 22.07, 21.93, 21.64, 21.93, 22.07, 21.93])
+def test_response_accepts_a_ring_that_slows_after_a_late_reference():
+    result = metrics.response(*answering_ring(), -1, MOVE, DELAY)
+    assert result["errors"] == 0 and result["judged"]
+    assert result["before_hz"] == pytest.approx(RING, abs=0.3e6)
+    assert result["change_hz"] == pytest.approx(-1.85e6, abs=0.4e6)
+    assert result["noise_steps"] == pytest.approx(0.05, rel=0.6)
+    assert result["cycles"] == (7, 14, 7)
 
 
-def test_response_errors_accepts_a_bank_of_the_right_sign():
-    code = bank_follows(LOOP_WORDS, 2.85)
-    result = metrics.response_errors(LOOP_WORDS, code, ring(code), KFINE, delay=3)
-    assert result["errors"] == 0 and result["judged"] >= 3
-    assert result["noise_hz"] == pytest.approx(39e3, rel=0.4)
+def test_response_catches_a_reversed_ring():
+    result = metrics.response(*answering_ring(answer=-1.0), -1, MOVE, DELAY)
+    assert result["judged"] and result["change_hz"] > 0 and result["errors"] == 1
+    # the same ring is right where the reference moved the other way
+    assert metrics.response(*answering_ring(answer=-1.0), 1, MOVE, DELAY)["errors"] == 0
 
 
-def test_response_errors_catches_reversed_and_unresponsive_dcos():
-    code = bank_follows(LOOP_WORDS, 2.85)
-    assert metrics.response_errors(LOOP_WORDS, code, ring(code, sign=-1.0), KFINE, delay=3)["errors"] >= 3
-    assert metrics.response_errors(LOOP_WORDS, code, ring(code, sign=0.0), KFINE, delay=3)["errors"] >= 3
+def test_response_catches_a_dead_ring():
+    result = metrics.response(*answering_ring(answer=0.0), -1, MOVE, DELAY)
+    assert not result["judged"] and result["errors"] == 1
+    still = metrics.response(*answering_ring(answer=0.0, wobble=0.0), -1, MOVE, DELAY)
+    assert not still["judged"] and still["errors"] == 1
 
 
-def test_response_errors_follows_the_applied_code_through_dither():
-    result = metrics.response_errors(MOVE_WORDS, MOVE_CODES, ring(MOVE_CODES), KFINE, delay=3)
-    assert result["errors"] == 0 and result["judged"] == 3 and result["held"] == 0
-    # judged against the word, as before, the window after the move fails
-    words = metrics.response_errors(MOVE_WORDS, bank_follows(MOVE_WORDS, 2.85), ring(MOVE_CODES), KFINE,
-                                    delay=3)
-    assert words["errors"] >= 1
+def test_response_too_small_to_judge_fails():
+    result = metrics.response(*answering_ring(answer=0.1), -1, MOVE, DELAY)
+    assert not result["judged"] and result["errors"] == 1
+    assert abs(result["change_hz"]) < result["floor_hz"]
 
 
-def test_response_errors_catches_a_dco_against_a_dithered_bank():
-    reversed_dco = metrics.response_errors(MOVE_WORDS, MOVE_CODES, ring(MOVE_CODES, sign=-1.0), KFINE, delay=3)
-    assert reversed_dco["errors"] == 3
-    stuck = metrics.response_errors(MOVE_WORDS, MOVE_CODES, ring(MOVE_CODES, sign=0.0), KFINE, delay=3)
-    assert stuck["errors"] == 3
+def test_response_accepts_a_late_answer():
+    assert metrics.response(*answering_ring(lag=3.0), -1, MOVE, DELAY)["errors"] == 0
 
 
-def test_response_errors_holds_a_window_whose_code_stays():
-    # the word steps at cycle 4 and the dither takes it up, so the applied mean
-    # stays exactly; the step at cycle 14 reaches the bank at cycle 17
-    words = np.array([20.0] * 4 + [20.5] * 10 + [19.5] * 10)
-    codes = np.array([20.0] * 17 + [19.5] * 7) + np.tile([0.3, -0.1, -0.2], 8)
-    result = metrics.response_errors(words, codes, ring(codes), KFINE, delay=3)
-    assert (result["errors"], result["judged"], result["held"]) == (0, 5, 3)
-    # a ring that moves while the code is held is wrong
-    moved = ring(codes)
-    moved[8:] += 1.0e6
-    assert metrics.response_errors(words, codes, moved, KFINE, delay=3)["errors"] >= 1
-    # a run whose windows are all held shows nothing, and counts one error
-    alone = metrics.response_errors(words[:14], codes[:14], ring(codes[:14]), KFINE, delay=3)
-    assert (alone["errors"], alone["judged"], alone["held"]) == (1, 0, 3)
+def test_response_needs_enough_cycles():
+    short = metrics.response(*answering_ring(cycles=10), -1, MOVE, DELAY)
+    assert short["errors"] == 1 and short["cycles"][1] == 2
+    early = metrics.response(*answering_ring(event=0), -1, 0, DELAY)
+    assert early["errors"] == 1 and early["cycles"][0] == 2
 
 
-def test_response_errors_skips_small_word_steps():
-    tune = np.array([20.0] * 4 + [19.9] * 8)
-    result = metrics.response_errors(tune, tune, np.full(12, 4.0e9), KFINE, delay=1)
-    assert result == dict(errors=0, judged=0, held=0, noise_hz=1e3)
+def test_response_to_a_start_with_the_noise_from_the_lock():
+    # a start 1.4 steps late, judged over eight cycles, the noise from the last sixteen
+    frequency, durations = answering_ring(answer=-1.4, event=2, cycles=50, settle=20e-9)
+    result = metrics.response(frequency, durations, 1, 2, DELAY, after=8, quiet=slice(-16, None))
+    assert result["errors"] == 0 and result["cycles"] == (4, 8, 16)
+    assert metrics.response(frequency, durations, -1, 2, DELAY, after=8, quiet=slice(-16, None))["errors"] == 1
 
 
-def test_response_errors_refuses_short_input():
+def test_response_refuses_garbled_input():
+    frequency, durations = answering_ring()
     with pytest.raises(metrics.MetricsError):
-        metrics.response_errors([20.0, 19.0], [20.0, 19.0], [4.0, 4.0], KFINE, delay=3)
+        metrics.response(frequency[:-1], durations, -1, MOVE, DELAY)
     with pytest.raises(metrics.MetricsError):
-        metrics.response_errors(LOOP_WORDS, LOOP_WORDS, np.full(LOOP_WORDS.size, np.nan), KFINE, delay=3)
+        metrics.response(np.where(np.arange(frequency.size) == 3, np.nan, frequency), durations, -1, MOVE, DELAY)
     with pytest.raises(metrics.MetricsError):
-        metrics.response_errors(LOOP_WORDS, LOOP_WORDS[:-1], ring(LOOP_WORDS), KFINE, delay=3)
+        metrics.response(frequency, -durations, -1, MOVE, DELAY)
+    with pytest.raises(metrics.MetricsError):
+        metrics.response(frequency, durations, 0, MOVE, DELAY)
+    with pytest.raises(metrics.MetricsError):
+        metrics.response(frequency, durations, -1, 40, DELAY)
 
 # Applied code from the bank inputs
 
@@ -265,32 +289,6 @@ def test_error_formula_catches_an_inverted_or_whole_step_error():
     with pytest.raises(metrics.MetricsError):
         metrics.error_formula_errors([])
 
-
-def test_phase_sign_accepts_the_right_sign():
-    waveform = np.array([1.4, 0.9, 0.3, -0.2, 0.05, -0.05, -0.6])
-    decoded = np.array([3, 1, 1, -1, -1, 1, -1])
-    assert metrics.phase_sign_errors(decoded, waveform) == 0
-
-
-def test_phase_sign_catches_an_inverted_e():
-    # the DCO is 0.6 step late for ten cycles and e reads -1
-    waveform = np.full(10, 0.6)
-    assert metrics.phase_sign_errors(np.full(10, -1), waveform) == 10
-    assert metrics.phase_sign_errors(np.full(10, 1), -waveform) == 10
-    assert metrics.phase_sign_errors(np.full(10, 1), waveform) == 0
-
-
-def test_phase_sign_ignores_the_slot_edge_only():
-    waveform = np.array([0.08, -0.08, 0.12, -0.12])
-    decoded = np.array([-1, 1, -1, 1])
-    assert metrics.phase_sign_errors(decoded, waveform) == 2
-
-
-def test_phase_sign_refuses_bad_input():
-    with pytest.raises(metrics.MetricsError):
-        metrics.phase_sign_errors([1, -1], [0.5])
-    with pytest.raises(metrics.MetricsError):
-        metrics.phase_sign_errors([1, -1], [0.5, np.inf])
 
 # Ring frequency over a window
 

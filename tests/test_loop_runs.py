@@ -24,17 +24,21 @@ SAMPLE = 1e-12
 # ------------------------------------------------------------------------------
 
 
-def ring_run(error_steps, delay=8e-12, ref_first=7e-9, fcw=16):
+def ring_run(error_steps, delay=8e-12, ref_first=7e-9, fcw=16, move_edge=None, decoder_shift=0):
     """Waveforms and log of a loop whose phase error (steps, DCO late) is known at each edge.
 
     The ring runs at RING between reference edges and takes up each cycle's
     change of error evenly over the cycle before the next edge. The logic's
     lines follow benches/loop.sp: two edges leaving reset, then two edges of lag.
+    From move_edge on the reference edges come one step late, and the decoder
+    reads decoder_shift steps more than the ring's phase.
     """
     error_steps = np.asarray(error_steps, dtype=float)
     cycles = error_steps.size
     count = loop.SYNC_EDGES + cycles + loop.REPORT_LAG + 1
     edges = ref_first + loop.TREF * np.arange(count)
+    if move_edge is not None:
+        edges[move_edge:] += 1 / (8 * RING)
     sample = edges + delay
     # DCO phase in steps at each sampling instant, the target being 8 * fcw a cycle
     target = 1000.0 + 8 * fcw * np.arange(count)
@@ -60,7 +64,7 @@ def ring_run(error_steps, delay=8e-12, ref_first=7e-9, fcw=16):
     for n in range(1, count + 1):
         k = n - 1 - loop.SYNC_EDGES
         index = min(max(k - loop.REPORT_LAG, 0), cycles - 1) + loop.SYNC_EDGES
-        phv = int(np.floor(phase_at[index] + 2e-9))
+        phv = int(np.floor(phase_at[index] + 2e-9)) + decoder_shift
         phr = int(target[index])
         e = int(np.clip(2 * (phr - phv) - 1, -128, 127))
         lines.append(f"KFC n={n} k={k if k >= 0 else -1} phv={phv % 65536} phr={phr % 65536} "
@@ -600,16 +604,20 @@ def test_preset_needs_the_bank_inputs():
 
 
 def test_whole_run_reports_its_settling_from_the_waveform(monkeypatch):
-    errors = np.array([1.4, 1.3, 1.1, 0.8, 0.5, 0.2, -0.1, 0.1, -0.05, 0.05, -0.1, 0.1])
+    # the first correction reaches the ring after the loop delay, then it locks
+    errors = np.array([1.4, 1.42, 1.38, 1.2, 0.9, 0.6, 0.35, 0.15, 0.02, -0.05, 0.05, -0.05]
+                      + [0.05, -0.05] * 14)
     log, data = ring_run(errors)
     data = {key.replace("v(ph", "v(xa.ph"): value for key, value in data.items()}
     data |= {f"v(f{cell})": np.full(data["time"].size, VDD if cell < 21 else 0.0) for cell in range(32)}
     monkeypatch.setattr(loop, "CYCLES", errors.size)
     monkeypatch.setattr(loop, "TDC_DELAY", {"tt": 8e-12 - SAMPLE / 2})
     monkeypatch.setattr(loop, "run_full", lambda context, fitted, gains: (log, data, 1234.0))
-    figures, tables = loop.main_full(dict(vdd=VDD), dict(FITTED, tune=21.5), dict(alpha=0.21875, rho=0.0029296875))
-    assert figures["settle_cycles"] == 3
+    figures, tables = loop.main_full(dict(vdd=VDD), dict(FITTED, tune=21.5), dict(alpha=0.0, rho=0.0))
+    assert figures["settle_cycles"] == 4 and figures["settle_quarter_cycles"] == 7
     assert figures["first_error"] == 3 and figures["start_error_deg"] == pytest.approx(63, abs=2)
     assert figures["count_errors"] == 0 and figures["run_cpu_s"] == 1234.0
-    assert figures["response_errors"] == 0 and figures["response_judged"] == 0
+    assert figures["tdc_threshold_ps"] == pytest.approx((8e-12 - SAMPLE / 2) * 1e12)
+    assert figures["response_errors"] == 0 and figures["sign_errors"] == 0
+    assert figures["response_direction"] == 1 and figures["response_change_khz"] > figures["response_floor_khz"]
     assert len(tables["full"]["k"]) == errors.size
