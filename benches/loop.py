@@ -634,7 +634,9 @@ def trace(log, data, vdd, cycles, names=PHASES, threshold=None, bank=False):
         missing = [name for name in BANK if f"v({name})" not in data]
         if missing:
             raise BenchError(f"the run did not save the fine-bank inputs {', '.join(missing)}")
-        result["code"] = loop_metrics.applied_codes(t, [data[f"v({name})"] for name in BANK], vdd, edges)
+        levels = [data[f"v({name})"] for name in BANK]
+        result["code"] = loop_metrics.applied_codes(t, levels, vdd, edges)
+        result["lead"]["code"] = loop_metrics.applied_codes(t, levels, vdd, lead)
     return result
 
 
@@ -666,22 +668,33 @@ def checks(run, fitted, gains, whole=False):
         print(f"loop bench: the decoded phases fit a sampling delay of {run['delay'] * 1e12:.2f} ps, more than "
               f"a quarter step from the threshold of {run['threshold'] * 1e12:.2f} ps", file=sys.stderr)
 
-    # The whole run has no move, so the ring is judged on its answer to the
-    # start's error. Only four cycles, two of them in reset, come before the
-    # first correction, so the noise is taken from the locked cycles at the end
-    # of the run, and the eight cycles in which the loop settles are compared.
-    frequency, durations = run["frequency"], np.diff(run["edges"])
+    # ring's answer to the move or the start
+    if "code" not in run:
+        raise BenchError("the response check needs the fine bank's applied code")
+    preset = round(fitted["tune"] * 4096) / 4096
+    frequency, durations, code, tune = run["frequency"], np.diff(run["edges"]), run["code"], run["tune"]
     if whole:
+        # No move here, so the ring answers the start's error. Only four
+        # cycles, two of them in reset, come before the first correction, so
+        # the noise comes from the locked cycles at the end of the run, and
+        # the eight cycles in which the loop settles are compared.
         start = float(run["error_steps"][0])
-        frequency = np.concatenate([run["lead"]["frequency"], frequency])
-        durations = np.concatenate([run["lead"]["durations"], durations])
-        event = run["lead"]["durations"].size
-        direction = 1 if start > 0 else -1
+        lead = run["lead"]
+        frequency = np.concatenate([lead["frequency"], frequency])
+        durations = np.concatenate([lead["durations"], durations])
+        code = np.concatenate([lead["code"], code])
+        tune = np.concatenate([np.full(lead["durations"].size, preset), tune])
+        event, first, direction = lead["durations"].size, 0, (1 if start > 0 else -1)
         after, quiet = WHOLE_CYCLES, slice(-QUIET_CYCLES, None)
     else:
+        # compared from the start's own first correction on
         event, direction = move_direction(run)
-        after, quiet = RESPONSE_CYCLES, None
-    response = loop_metrics.response(frequency, durations, direction, event, LOOP_DELAY, after, quiet)
+        first, after, quiet = int(np.ceil(LOOP_DELAY)), RESPONSE_CYCLES, None
+
+    # The MASH moves the ring by MHz within a cycle, far more than its answer
+    # to a one-step move, so the dither is taken out first.
+    frequency = loop_metrics.undithered(frequency, code, tune, preset, fitted["step"], LOOP_DELAY)
+    response = loop_metrics.response(frequency, durations, direction, event, LOOP_DELAY, first, after, quiet)
     if whole and abs(start) < 0.5:
         print(f"loop bench: the whole run started {start:.2f} steps from the lock point, too close to judge "
               f"the ring's response", file=sys.stderr)
@@ -817,7 +830,7 @@ def cycle_table(run):
     table = dict(k=list(range(run["error_steps"].size)), error_steps=run["error_steps"].tolist(),
                  e=run["errors"].tolist(), tune=run["tune"].tolist(), code=[row["code"] for row in run["rows"]],
                  frequency=run["frequency"].tolist(), time=run["edges"][:-1].tolist(),
-                 decoded=run["decoded"].tolist(), seen=run["seen"].tolist())
+                 period=np.diff(run["edges"]).tolist(), decoded=run["decoded"].tolist(), seen=run["seen"].tolist())
     if "code" in run:
         table["applied_code"] = run["code"].tolist()
     return table
@@ -895,7 +908,11 @@ def replay(folder):
 
     run = trace(log, spice.read_raw(needed[3]), vdd, MOVE_CYCLE + MOVE_AFTER, threshold=measured["threshold"],
                 bank=True)
-    report(checks(run, fitted, gains))
+    figures = checks(run, fitted, gains)
+    report(figures)
+    (folder / "replay_cycles.json").write_text(json.dumps(dict(
+        source=f"benches/loop.py --replay {folder}", preset=round(fitted["tune"] * 4096) / 4096,
+        kfine_hz=fitted["step"], figures=figures, cycles=cycle_table(run)), indent=1))
     return 0
 
 

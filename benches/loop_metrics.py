@@ -145,6 +145,32 @@ def applied_codes(time, levels, vdd, edges, rail=0.1, undecided=0.05):
     return np.array(codes)
 
 
+def undithered(frequency, code, tune, preset, kfine_hz, delay):
+    """Cycle frequencies of the ring with the MASH's dither taken out.
+
+    code[k] is the bank's mean applied code over reference cycle k and tune[k]
+    the word written after edge k, which reaches the bank delay cycles later;
+    the preset holds before the first. The applied code less the word in
+    effect is the dither, and the ring is moved back by kfine_hz a code (more
+    cells slower). A ring that follows its bank then keeps its answer to the
+    words and loses the dither; one that does not keeps or doubles it.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    code = np.asarray(code, dtype=float)
+    tune = np.asarray(tune, dtype=float)
+    if not (frequency.shape == code.shape == tune.shape) or frequency.ndim != 1 or frequency.size == 0:
+        raise MetricsError("frequencies, applied codes and tuning words must be equal non-empty series")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(code)) and np.all(np.isfinite(tune))):
+        raise MetricsError("a frequency, applied code or tuning word is not finite")
+    if not (kfine_hz > 0 and delay > 0 and np.isfinite(preset)):
+        raise MetricsError("the fine step and the loop delay must be positive and the preset finite")
+    whole, part = int(np.floor(delay)), delay - np.floor(delay)
+    words = np.concatenate([np.full(whole + 1, float(preset)), tune])
+    index = np.arange(frequency.size)
+    in_effect = part * words[index] + (1 - part) * words[index + 1]
+    return frequency + kfine_hz * (code - in_effect)
+
+
 def window_mean(frequency, durations, cycles):
     return float(np.sum(frequency[cycles] * durations[cycles]) / np.sum(durations[cycles]))
 
@@ -158,23 +184,23 @@ def phase_noise(frequency, durations, cycles):
     return float(np.sqrt(np.sum(residual ** 2) / (time.size - 2)))
 
 
-def response(frequency, durations, direction, event, delay, after=None, quiet=None, margin=3.0,
-             floor_ppm=2.0, least=(2, 3, 3)):
+def response(frequency, durations, direction, event, delay, first=0, after=None, quiet=None, margin=3.0,
+             floor_ppm=2.0, least=(3, 3, 4)):
     """The ring's frequency change after a phase error, against the direction that removes it.
 
     frequency[k] is the ring's mean frequency over reference cycle k and
     durations[k] that cycle's length. The sample at cycle event sees the error,
-    and the correction reaches the bank delay cycles later. The cycles before
-    it and the after cycles from the first one wholly past it are compared.
-    direction is +1 where the ring must speed up (it is late) and -1 where it
-    must slow down.
+    and the correction reaches the bank delay cycles later. The cycles from
+    first up to it are compared with the after cycles from the first one
+    wholly past it. direction is +1 where the ring must speed up (it is late)
+    and -1 where it must slow down.
 
-    The noise is the phase wobble of the quiet cycles (the cycles before the
-    correction unless given) about a straight line. A window mean then carries
-    sqrt(2) times it over its own length, and the change must exceed margin
-    times the noise of the difference and floor_ppm of the ring. A change
-    below that, a wrong direction or too few cycles (least before, after and
-    quiet) each count one error.
+    The noise is the phase wobble of the quiet cycles (the cycles before
+    unless given) about a straight line. A window mean then carries sqrt(2)
+    times it over its own length, and the change must exceed margin times the
+    noise of the difference and floor_ppm of the ring. A change below that, a
+    wrong direction or too few cycles (least before, after and quiet) each
+    count one error.
     """
     frequency = np.asarray(frequency, dtype=float)
     durations = np.asarray(durations, dtype=float)
@@ -186,11 +212,11 @@ def response(frequency, durations, direction, event, delay, after=None, quiet=No
         raise MetricsError("cycle frequencies and lengths must be positive")
     if direction not in (-1, 1):
         raise MetricsError("the expected direction is +1 or -1")
-    if not (0 <= event < frequency.size and delay > 0):
-        raise MetricsError("the event must lie in the run and the loop delay be positive")
+    if not (0 <= first <= event < frequency.size and delay > 0):
+        raise MetricsError("the event must lie in the run after the first compared cycle, the delay be positive")
 
     size = frequency.size
-    before = np.arange(0, min(event + int(np.floor(delay)), size))
+    before = np.arange(first, min(event + int(np.floor(delay)), size))
     start = event + int(np.ceil(delay))
     after = np.arange(start, size if after is None else min(start + after, size))
     quiet = before if quiet is None else np.arange(size)[quiet]

@@ -35,9 +35,18 @@ def moved_errors(answer=1.0, lag=0.0, wobble=0.03, settle=7.5):
     return error + answer * (1 - np.exp(-np.clip(k - start, 0.0, None) / settle))
 
 
+def with_bank(data, cells=21):
+    return data | {f"v(f{cell})": np.full(data["time"].size, VDD if cell < cells else 0.0) for cell in range(32)}
+
+
 def moved_run(errors, **options):
     log, data = ring_run(errors, move_edge=loop.SYNC_EDGES + loop.MOVE_CYCLE, **options)
-    return loop.trace(log, data, VDD, errors.size, loop.SETTLE_PHASES, THRESHOLD)
+    return loop.trace(log, with_bank(data), VDD, errors.size, loop.SETTLE_PHASES, THRESHOLD, bank=True)
+
+
+def whole_run(errors):
+    log, data = ring_run(errors)
+    return loop.trace(log, with_bank(data), VDD, errors.size, loop.SETTLE_PHASES, THRESHOLD, bank=True)
 
 
 def whole_errors(start=1.4, answer=1.4, cycles=40, wobble=0.03, settle=5.0):
@@ -91,8 +100,9 @@ def test_sign_accepts_a_ring_that_slows_after_the_move():
     figures = loop.checks(moved_run(moved_errors()), FITTED, HELD)
     assert figures["response_errors"] == 0 and figures["sign_errors"] == 0
     assert figures["response_direction"] == -1
-    # the lock's wobble of 0.03 step moves a window mean by up to 270 kHz
-    assert figures["response_before_ghz"] == pytest.approx(RING / 1e9, abs=0.3e-3)
+    # the bank holds 21 cells under a word of 21.5, which refers the ring half
+    # a code (2 MHz) lower, and the lock's wobble moves a window by 270 kHz
+    assert figures["response_before_ghz"] == pytest.approx((RING - 2.0e6) / 1e9, abs=0.3e-3)
     assert figures["response_change_khz"] < -figures["response_floor_khz"]
 
 
@@ -107,24 +117,21 @@ def test_sign_catches_a_reversed_dead_or_faint_ring(answer):
     assert figures["response_errors"] == 1 and figures["sign_errors"] >= 1
 
 
-def test_sign_needs_the_planned_move():
-    log, data = ring_run(moved_errors())
+def test_sign_needs_the_planned_move_and_the_bank():
+    with pytest.raises(loop.BenchError):
+        loop.checks(whole_run(moved_errors()), FITTED, HELD)
+    log, data = ring_run(moved_errors(), move_edge=loop.SYNC_EDGES + loop.MOVE_CYCLE)
     run = loop.trace(log, data, VDD, CYCLES, loop.SETTLE_PHASES, THRESHOLD)
     with pytest.raises(loop.BenchError):
         loop.checks(run, FITTED, HELD)
 
 
 def test_whole_run_judges_the_answer_to_its_start():
-    errors = whole_errors()
-    log, data = ring_run(errors)
-    run = loop.trace(log, data, VDD, errors.size, loop.SETTLE_PHASES, THRESHOLD)
-    figures = loop.checks(run, FITTED, HELD, whole=True)
+    figures = loop.checks(whole_run(whole_errors()), FITTED, HELD, whole=True)
     assert figures["response_errors"] == 0 and figures["response_direction"] == 1
     assert figures["response_change_khz"] > figures["response_floor_khz"]
     for answer in (-1.0, 0.0):
-        log, data = ring_run(whole_errors(answer=answer))
-        run = loop.trace(log, data, VDD, errors.size, loop.SETTLE_PHASES, THRESHOLD)
-        assert loop.checks(run, FITTED, HELD, whole=True)["response_errors"] == 1
+        assert loop.checks(whole_run(whole_errors(answer=answer)), FITTED, HELD, whole=True)["response_errors"] == 1
 
 # ------------------------------------------------------------------------------
 # Replay of a finished run
@@ -134,8 +141,7 @@ def test_whole_run_judges_the_answer_to_its_start():
 def run_folder(tmp_path, monkeypatch, errors, printed=None):
     """A finished run folder whose raw files are handed over in memory."""
     log, data = ring_run(errors, move_edge=loop.SYNC_EDGES + loop.MOVE_CYCLE)
-    data = {key.replace("v(ph", "v(xa.ph"): value for key, value in data.items()}
-    data |= {f"v(f{cell})": np.full(data["time"].size, VDD if cell < 21 else 0.0) for cell in range(32)}
+    data = with_bank({key.replace("v(ph", "v(xa.ph"): value for key, value in data.items()})
     (tmp_path / "transistor").mkdir()
     (tmp_path / "sweep").mkdir()
     (tmp_path / "header.spice").write_text("* tt\n.temp 27\n.param vdd=0.7\n")
@@ -163,6 +169,8 @@ def test_replay_reports_the_checks_of_a_saved_run(tmp_path, monkeypatch, capsys)
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert lines["count_errors"] == "0" and lines["sign_errors"] == "0"
     assert float(lines["tdc_threshold_ps"]) == pytest.approx(THRESHOLD * 1e12, abs=1e-3)
+    saved = json.loads((tmp_path / "replay_cycles.json").read_text())
+    assert saved["figures"]["sign_errors"] == 0 and len(saved["cycles"]["period"]) == CYCLES
 
 
 def test_replay_refuses_a_folder_that_is_short_or_disagrees(tmp_path, monkeypatch):

@@ -2,6 +2,9 @@
 # test_loop_metrics.py   settling, count and sign figures
 # ------------------------------------------------------------------------------
 
+import json
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -223,6 +226,60 @@ def test_response_refuses_garbled_input():
         metrics.response(frequency, durations, 0, MOVE, DELAY)
     with pytest.raises(metrics.MetricsError):
         metrics.response(frequency, durations, -1, 40, DELAY)
+
+# Dither taken out of the ring
+
+def test_undithered_leaves_a_following_ring_at_its_word():
+    kfine, preset = 7.0e6, 13.625
+    tune = np.array([13.75, 13.75, 13.75, 14.0, 13.75, 13.75, 13.75, 13.75])
+    dither = np.array([0.2, -0.3, 0.5, -0.1, -0.4, 0.3, 0.0, -0.2])
+    # words reach the bank 2.85 cycles after their sample
+    words = np.array([preset, preset, 0.85 * preset + 0.15 * 13.75, 13.75, 13.75, 0.85 * 13.75 + 0.15 * 14.0,
+                      0.85 * 14.0 + 0.15 * 13.75, 13.75])
+    code = words + dither
+    ring = 4.0e9 - kfine * (code - preset)
+    assert metrics.undithered(ring, code, tune, preset, kfine, 2.85) == \
+        pytest.approx(4.0e9 - kfine * (words - preset), abs=1.0)
+    # a dead ring gains the dither, a reversed one doubles it
+    dead = metrics.undithered(np.full(8, 4.0e9), code, tune, preset, kfine, 2.85)
+    assert dead - 4.0e9 == pytest.approx(kfine * dither, abs=1.0)
+    reversed_ring = metrics.undithered(8.0e9 - ring, code, tune, preset, kfine, 2.85)
+    assert reversed_ring - 4.0e9 == pytest.approx(kfine * (words - preset + 2 * dither), abs=1.0)
+
+
+def test_undithered_refuses_garbled_input():
+    with pytest.raises(metrics.MetricsError):
+        metrics.undithered([4e9, 4e9], [13.0], [13.0, 13.0], 13.0, 7e6, 2.85)
+    with pytest.raises(metrics.MetricsError):
+        metrics.undithered([4e9, np.nan], [13.0, 13.0], [13.0, 13.0], 13.0, 7e6, 2.85)
+    with pytest.raises(metrics.MetricsError):
+        metrics.undithered([4e9, 4e9], [13.0, 13.0], [13.0, 13.0], 13.0, -7e6, 2.85)
+
+# Answer to the reference move in the transistor run at slow
+
+SLOW = json.loads((Path(__file__).parent / "cases" / "loop_move_slow.json").read_text())
+
+
+def slow_response(frequency):
+    cycles = SLOW["cycles"]
+    ring = metrics.undithered(frequency, cycles["applied_code"], cycles["tune"], SLOW["preset"], SLOW["kfine_hz"],
+                              DELAY)
+    return metrics.response(ring, cycles["period"], -1, MOVE, DELAY, first=3, after=14)
+
+
+def test_slow_run_answers_the_move():
+    result = slow_response(SLOW["cycles"]["frequency"])
+    assert result["errors"] == 0 and result["judged"]
+    assert result["change_hz"] == pytest.approx(-226e3, abs=5e3)
+    assert result["floor_hz"] == pytest.approx(64e3, abs=5e3)
+
+
+def test_slow_run_with_a_dead_reversed_or_weak_ring_fails():
+    frequency = np.array(SLOW["cycles"]["frequency"])
+    for ring in (np.full(frequency.size, frequency.mean()), 8.0e9 - frequency,
+                 4.0e9 + 0.1 * (frequency - 4.0e9), 4.0e9 + 0.5 * (frequency - 4.0e9)):
+        result = slow_response(ring)
+        assert result["errors"] == 1 and not result["judged"]
 
 # Applied code from the bank inputs
 
