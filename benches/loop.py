@@ -60,6 +60,7 @@ LOOP_DELAY = 2.85        # reference cycles from a sample to the fine bank, meas
 RESPONSE_CYCLES = MOVE_AFTER - int(np.ceil(LOOP_DELAY))   # cycles compared after the correction
 WHOLE_CYCLES = 8         # whole run: cycles compared after the first correction
 QUIET_CYCLES = 16        # whole run: locked cycles at its end that set the response's noise
+SAMPLING_SPAN = 48e-12   # fitted sampling delay searched over 0 +- 1.5 steps
 # The walk, KFINE and the fine step compare runs over the same window, so the
 # ring's own drift after a start cancels and a short run will do.
 FIT_SETTLE = 1.0e-9
@@ -584,13 +585,16 @@ def run_full(context, fitted, gains):
 # ------------------------------------------------------------------------------
 
 
-def trace(log, data, vdd, cycles, names=PHASES, threshold=None, bank=False):
+def trace(log, data, vdd, cycles, names=PHASES, tdc_delay=None, bank=False, threshold=None):
     """Logged rows and the waveform phase error of each loop cycle, with the bank's applied code if saved.
 
-    The waveform is sampled at threshold, the measured delay from the reference
-    edge to the samplers' decision. The delay that best fits the decoded
-    phases is found as well, and kept for the count check.
+    The decoded phases are counted against the waveform at threshold, the
+    measured delay from the reference edge to the samplers' decision (at
+    tdc_delay if none is given). The delay that best fits the decoded phases
+    is found as well. The phase error is taken at tdc_delay, or where none is
+    given at that fitted delay, which is where the decoder took its decisions.
     """
+    threshold = tdc_delay if threshold is None else threshold
     if threshold is None or not np.isfinite(threshold):
         raise BenchError("the waveform needs a sampling threshold to be counted against")
     every = loop_metrics.parse_log(log)
@@ -611,24 +615,29 @@ def trace(log, data, vdd, cycles, names=PHASES, threshold=None, bank=False):
 
     # waveform phase at the samplers' instant, in the logic's count
     decoded = np.array([rows[0]["phv"] + loop_metrics.wrap(row["phv"] - rows[0]["phv"]) for row in rows], float)
-    delay, _ = loop_metrics.sampling_offset(boundaries, first_index, edges[:cycles], decoded, threshold)
-    phase = waveform.step_phase(boundaries, first_index, edges + threshold)
-    offset = 8 * np.round(np.median(decoded - np.floor(phase[:cycles])) / 8)
-    seen = phase[:cycles] + offset
+    delay, _ = loop_metrics.sampling_offset(boundaries, first_index, edges[:cycles], decoded, span=SAMPLING_SPAN)
+
+    def counted(instant):
+        phase = waveform.step_phase(boundaries, first_index, edges + instant)
+        return phase + 8 * np.round(np.median(decoded - np.floor(phase[:cycles])) / 8)
+
+    instant = delay if tdc_delay is None else tdc_delay
+    seen = counted(threshold)[:cycles]
+    phase = counted(instant)
     reference = rows[0]["phr"] + 8 * FCW * np.arange(cycles)
     logged = np.array([rows[0]["phr"] + loop_metrics.wrap(row["phr"] - rows[0]["phr"]) for row in rows], float)
     if np.any(logged != reference):
         raise BenchError("the logged reference phase does not advance by 8 * FCW")
     result = dict(rows=rows, aligned=aligned, ref_edges=ref_edges, boundaries=boundaries, first_index=first_index,
                   edges=edges, decoded=decoded, seen=seen, delay=delay, threshold=threshold,
-                  error_steps=reference - seen,
+                  error_steps=reference - phase[:cycles],
                   errors=np.array([row["e"] for row in rows], float),
                   tune=np.array([row["tw"] for row in rows], float) / 4096,
                   frequency=np.diff(phase) / (8 * np.diff(edges)))
 
     # cycles from the first reference edge to the aligned one, the ring at the preset
     lead = ref_edges[:aligned + 1]
-    lead_phase = waveform.step_phase(boundaries, first_index, lead + threshold)
+    lead_phase = waveform.step_phase(boundaries, first_index, lead + instant)
     result["lead"] = dict(frequency=np.diff(lead_phase) / (8 * np.diff(lead)), durations=np.diff(lead))
     if bank:
         missing = [name for name in BANK if f"v({name})" not in data]

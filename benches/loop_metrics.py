@@ -263,14 +263,14 @@ def window_frequency(boundaries, start, stop):
     return frequency(inside) / 8
 
 
-def sampling_offset(boundaries, first_index, edges, decoded, centre=0.0, span=40e-12, resolution=0.25e-12):
+def sampling_offset(boundaries, first_index, edges, decoded, span=40e-12, resolution=0.25e-12):
     """Delay from the reference edge to the TDC's effective sampling instant.
 
-    For each trial delay within span of centre the waveform phase at every
-    edge plus that delay is compared with the decoded phase (as one constant
-    multiple of 8 apart); the middle of the widest run of delays with the
-    fewest mismatches is returned with that count. In lock the phase sits on a
-    slot edge, which pins it.
+    For each trial delay within span the waveform phase at every edge plus
+    that delay is compared with the decoded phase (as one constant multiple of
+    8 apart); the middle of the widest run of delays with the fewest
+    mismatches is returned with that count. In lock the phase sits on a slot
+    edge, which pins it.
     """
     from waveform import step_phase
 
@@ -278,7 +278,7 @@ def sampling_offset(boundaries, first_index, edges, decoded, centre=0.0, span=40
     decoded = np.asarray(decoded, dtype=float)
     if edges.shape != decoded.shape or edges.size == 0:
         raise MetricsError("edges and decoded phases must be equal non-empty series")
-    trials = centre + np.arange(-span, span + resolution / 2, resolution)
+    trials = np.arange(-span, span + resolution / 2, resolution)
     misses = []
     for delay in trials:
         seen = np.floor(step_phase(boundaries, first_index, edges + delay))

@@ -41,12 +41,12 @@ def with_bank(data, cells=21):
 
 def moved_run(errors, **options):
     log, data = ring_run(errors, move_edge=loop.SYNC_EDGES + loop.MOVE_CYCLE, **options)
-    return loop.trace(log, with_bank(data), VDD, errors.size, loop.SETTLE_PHASES, THRESHOLD, bank=True)
+    return loop.trace(log, with_bank(data), VDD, errors.size, loop.SETTLE_PHASES, threshold=THRESHOLD, bank=True)
 
 
 def whole_run(errors):
     log, data = ring_run(errors)
-    return loop.trace(log, with_bank(data), VDD, errors.size, loop.SETTLE_PHASES, THRESHOLD, bank=True)
+    return loop.trace(log, with_bank(data), VDD, errors.size, loop.SETTLE_PHASES, threshold=THRESHOLD, bank=True)
 
 
 def whole_errors(start=1.4, answer=1.4, cycles=40, wobble=0.03, settle=5.0):
@@ -84,12 +84,22 @@ def test_count_catches_a_fitted_delay_beyond_a_quarter_step():
         assert loop.checks(shifted, FITTED, HELD)["count_errors"] == errors
 
 
+def test_phase_error_is_taken_where_the_decoder_sampled():
+    errors = moved_errors()
+    log, data = ring_run(errors, move_edge=loop.SYNC_EDGES + loop.MOVE_CYCLE)
+    early = 5e-12
+    run = loop.trace(log, with_bank(data), VDD, CYCLES, loop.SETTLE_PHASES, threshold=THRESHOLD - early, bank=True)
+    assert run["error_steps"] == pytest.approx(errors, abs=0.04)
+    seen_error = run["rows"][0]["phr"] + 8 * 16 * np.arange(CYCLES) - run["seen"]
+    assert seen_error - errors == pytest.approx(np.full(CYCLES, early * 8 * RING), abs=0.04)
+
+
 def test_trace_needs_a_threshold():
     log, data = ring_run(moved_errors(), move_edge=loop.SYNC_EDGES + loop.MOVE_CYCLE)
     with pytest.raises(loop.BenchError):
         loop.trace(log, data, VDD, CYCLES, loop.SETTLE_PHASES)
     with pytest.raises(loop.BenchError):
-        loop.trace(log, data, VDD, CYCLES, loop.SETTLE_PHASES, float("nan"))
+        loop.trace(log, data, VDD, CYCLES, loop.SETTLE_PHASES, threshold=float("nan"))
 
 # ------------------------------------------------------------------------------
 # Correction sign
@@ -121,7 +131,7 @@ def test_sign_needs_the_planned_move_and_the_bank():
     with pytest.raises(loop.BenchError):
         loop.checks(whole_run(moved_errors()), FITTED, HELD)
     log, data = ring_run(moved_errors(), move_edge=loop.SYNC_EDGES + loop.MOVE_CYCLE)
-    run = loop.trace(log, data, VDD, CYCLES, loop.SETTLE_PHASES, THRESHOLD)
+    run = loop.trace(log, data, VDD, CYCLES, loop.SETTLE_PHASES, threshold=THRESHOLD)
     with pytest.raises(loop.BenchError):
         loop.checks(run, FITTED, HELD)
 
