@@ -62,6 +62,24 @@ The run's cycle table is kept as a test case, tests/cases/loop_move_slow.json, w
 | a tenth of its answer | +59.9 | 1155.5 | 1 |
 | half of its answer | -65.3 | 665.7 | 1 |
 
-## 5. Not run
+## 5. Whole run at slow
 
-The whole-run response was checked only on synthetic runs here, and the new checks were not run at tt or fast.
+The whole 48-cycle transistor run was made at slow at commit d3ab446 with `KFC_LOOP_FULL=1 OMP_NUM_THREADS=2 KFC_LOOP_WORKERS=2 signoff sim signoff/kelforwardclock.toml loop --corner slow --out build/sim-loopfull-slow` (schematic, gear). It took 5140 CPU seconds (the run itself 3585 s) and 4798 s of wall time. The following table lists its count and sign figures.
+
+| figure | value |
+|--------|-------|
+| loop.settle_cycles | 8 |
+| loop.settle_quarter_cycles | 22 |
+| loop.start_error_deg | 61.3 |
+| loop.count_errors | 0 |
+| loop.tdc_delay_ps (fitted) | 11.13 |
+| loop.tdc_threshold_ps (corner estimate) | 9.90 |
+| loop.response_direction | +1 (speed up) |
+| loop.response_before_ghz | 3.99970 |
+| loop.response_after_ghz | 4.00282 |
+| loop.response_change_khz | +3182 |
+| loop.response_floor_khz | 1316 |
+| loop.response_noise_steps | 0.036 |
+| loop.sign_errors | 0 |
+
+This mode prints no loop.step_error_pct or loop.tdc_load_ppm, so those rows have no figure from it. The new checks were not run at tt or fast.
