@@ -79,8 +79,11 @@ STARTUP = 0.4e-9         # the ring's first crossings are not yet in order
 # release, 4.1 ns into the run at slow, since the divider's first rise waits
 # for eight ring cycles. The reference domain only follows on the REF edges
 # after that.
-RESET_RELEASE = 0.2e-9
-REF_FIRST = 4.7e-9       # nominal first reference edge of the loop runs
+# The step twin counts the divided edges after the release on the slot
+# boundaries, which begin at STARTUP, so the release must come after it. At
+# fast a release at 0.2 ns hid one edge and the twin's MASH state was wrong.
+RESET_RELEASE = 1.0e-9
+REF_FIRST = 7.0e-9       # nominal first reference edge of the loop runs
 RELEASE_MARGIN = 0.3e-9
 REPORT_PULSE = 0.15e-9   # REF high and low time of the edges that only print the last cycles
 CHECK_WORD = 0x4B464331

@@ -259,14 +259,15 @@ def div_clk_run(first_rise):
 
 
 def test_release_edges_count_div_clk_after_the_reset_release():
-    released, dithered = loop.release_edges(div_clk_run(0.7e-9), VDD)
-    assert released == pytest.approx(2.7e-9, abs=2e-12)
-    assert dithered == pytest.approx(6.7e-9, abs=2e-12)
+    first = loop.RESET_RELEASE + 0.5e-9
+    released, dithered = loop.release_edges(div_clk_run(first), VDD)
+    assert released == pytest.approx(first + 2e-9, abs=2e-12)
+    assert dithered == pytest.approx(first + 6e-9, abs=2e-12)
 
 
 def test_release_edges_refuse_a_release_near_the_first_reference_edge():
     with pytest.raises(loop.BenchError):
-        loop.release_edges(div_clk_run(2.5e-9), VDD)
+        loop.release_edges(div_clk_run(loop.REF_FIRST - 2.1e-9), VDD)
 
 # ------------------------------------------------------------------------------
 # Preset check

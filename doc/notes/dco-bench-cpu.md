@@ -52,7 +52,7 @@ The bench's decks and its deck writer load each phase with one inverter (pmos_lv
 
 Each drift window is now timed by a least-squares line through the times of every rising edge of ph0 inside it, so that the interpolation error of the single edges averages out, in place of the two edges at its ends. Each edge is placed on the cubic through the two time points either side of its crossing, which halves the scatter that a straight line between points 4 ps apart leaves. The fit fails on fewer than 10 edges in a window, on a garbled edge list, and on any edge more than a tenth of a period off the line (a lost or doubled edge).
 
-The drift deck was run by hand at slow, coarse 9, fine 16, wire 1, supply ramp, at several steps (benches/corners/slow.sp, which holds the same lines as signoff's slow header, and analog/kfc_dco.sp, deck of commit d8f9ced with step set, schematic). The following table gives the signed ramp drift from each estimator. The CPU times were taken beside other engineers' runs, and the 3 ps and 4 ps runs ran side by side at the same time (3.9 and 4.2 Newton iterations a point).
+The drift deck was run at slow, coarse 9, fine 16, wire 1, supply ramp, at several steps (benches/corners/slow.sp, which holds the same lines as signoff's slow header, and analog/kfc_dco.sp, deck of commit d8f9ced with step set, schematic). The following table gives the signed ramp drift from each estimator. The CPU times were taken beside other bench runs, and the 3 ps and 4 ps runs ran side by side at the same time (3.9 and 4.2 Newton iterations a point).
 
 | maximum step | points | CPU s | line, cubic edges | line, linear edges | two edges, linear | two edges, cubic |
 |--------------|--------|-------|-------------------|--------------------|-------------------|------------------|
@@ -91,7 +91,7 @@ The ramp start leaves 1.1 ppm at 35 ns and 0.4 ppm at 40 ns after the ramp (sect
 
 ## 7. Serial bench at slow
 
-The bench was run with `OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml dco --corner slow --at wire=1 --out build/sim-dco-slow` and the same with `--at wire=2` at commit d8f9ced (schematic), each beside other engineers' runs (load average 5 to 6 on 8 cores). The following table gives every run's time (runs.txt of the run folder), which with one worker is the run's own CPU time, against the earlier bench's runs from section 1.
+The bench was run with `OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml dco --corner slow --at wire=1 --out build/sim-dco-slow` and the same with `--at wire=2` at commit d8f9ced (schematic), each beside other bench runs (load average 5 to 6 on 8 cores). The following table gives every run's time (runs.txt of the run folder), which with one worker is the run's own CPU time, against the earlier bench's runs from section 1.
 
 | run | simulated | step | CPU before (wire 1, four at once) | CPU, wire 1 | CPU, wire 2 |
 |-----|-----------|------|-----------------------------------|-------------|-------------|

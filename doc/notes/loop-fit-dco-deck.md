@@ -20,7 +20,7 @@ The stand-in gates behind the TDC's input inverters carry the evaluation state o
 
 ## 2. Fit
 
-Two coarse probes and a walk of three codes at fine code 16, 2.5 ns each, choose the band as before. An anchor run at a fine code beside the preset, chosen with KFINE from the DCO bench as the first guess, then runs with REF toggling from 4.7 ns through the window in which the transistor run's figure loop.preset_offset_ppm is taken (REF edge 1 to edge 4, 8.7 to 20.7 ns). A 2.5 ns run at the other fine code beside the preset gives the fine step, which is also KFINE, over 1 to 2.5 ns where the start's drift cancels between the two runs. The preset is the anchor's frequency in that window moved to 4 GHz at that step. The probes of fine codes 12 and 20 and the dithered run of 36.6 ns are gone.
+Two coarse probes and a walk of three codes at fine code 16, 2.5 ns each, choose the band as before. An anchor run at a fine code beside the preset, chosen with KFINE from the DCO bench as the first guess, then runs with REF toggling from the transistor run's first REF edge through the window in which its figure loop.preset_offset_ppm is taken (REF edge 1 to edge 4, 8.7 to 20.7 ns in the runs below, with the first edge at 4.7 ns, and 11 to 23 ns since the first edge went back to 7 ns, doc/notes/loop-run-cpu-time.md). A 2.5 ns run at the other fine code beside the preset gives the fine step, which is also KFINE, over 1 to 2.5 ns where the start's drift cancels between the two runs. The preset is the anchor's frequency in that window moved to 4 GHz at that step. The probes of fine codes 12 and 20 and the dithered run of 36.6 ns are gone.
 
 The anchor is timed in the figure's own window because the ring still drifts there. At slow, coarse 9, fine 13, it ran at 4.001412 GHz from 1 to 2.5 ns and at 4.003297, 4.003862 and 4.004126 GHz over 8 ns from 4.7, 8.7 and 12.7 ns. The old fit timed two MASH repeats from 20 ns, where the ring had moved on from the transistor run's window: its dithered run at coarse 9 read 4.000421 GHz over the MASH repeat from 8.7 ns and 4.000899 GHz over the two from 20 ns. This is the likely cause of the −38.0 ppm at slow in the CI run at f9c3455, whose window ran from 11 to 23 ns.
 

@@ -33,13 +33,15 @@ The divided domain leaves reset on the second div_clk rise after the release, 4.
 
 Keeping only the written nodes cut the memory of the transistor run from over 700 MB to 31 MB. It did not change the CPU time a simulated ns within the spread of the machine (17.8 against 17.6 s over the same stretch of both runs side by side).
 
+The earlier release did not hold at fast. A run of the bench there (`OMP_NUM_THREADS=2 signoff sim signoff/kelforwardclock.toml loop --corner fast`, schematic, at 28dfe26) met every check up to the step twin, which stopped: the bank's first codes fitted the modulator's pattern after five updates, but only four divided edges were counted after the release. The ring at fast puts its first divided edge before 0.4 ns, where the slot boundaries that the count reads begin (STARTUP), so a release at 0.2 ns hid one edge. The release and the first REF edge are back at 1.0 ns and 7.0 ns, which cost about 2.3 ns of the run, and a comment beside the release says why it must come after STARTUP. The same fast run took 2062 CPU seconds for the transistor run and 2730 s for the bench, with 420 s of fit.
+
 ## 3. Not tried
 
 The transistor run took 50987 time points over 101.1 ns, an average step of 1.98 ps, so the 2 ps maximum step sets its length. A larger step was not tried. Under gear the ring's frequency moves with the step (by about 1100 ppm against trap at 2 ps), and the REF-half figure loop.tdc_load_ppm rests on crossings interpolated between time points, whose error grew from 13 fs to 47 fs from 2 ps to 4 ps in the DCO bench (doc/notes/dco-bench-cpu.md). Compressing the two REF edges that only release the reference domain would save 7 ns more, but it moves the preset window and the move into the ring's start-up drift (section 6 of doc/notes/loop-fit-dco-deck.md).
 
 ## 4. Result
 
-The bench was run at slow with `OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml loop --corner slow --out build/sim-loop-slow` at 2b5c5a7, on the schematic, on this 8-core machine shared with three other engineers' runs (load about 5). The same short fit-deck run took 15.9 CPU seconds at one time of that morning and 26 to 35 s at others, so the machine's speed varied by up to a factor of two. To compare like with like, the transistor run of the previous timing (reset released at 1 ns, first REF edge at 7 ns, both report periods, every node kept) was run by hand beside it on the same fitted codes. The following table lists the bench's CPU seconds.
+The bench was run at slow with `OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml loop --corner slow --out build/sim-loop-slow` at 2b5c5a7, on the schematic, on this 8-core machine beside other bench runs (load about 5). The same short fit-deck run took 15.9 CPU seconds at one time of that morning and 26 to 35 s at others, so the machine's speed varied by up to a factor of two. To compare like with like, the transistor run of the previous timing (reset released at 1 ns, first REF edge at 7 ns, both report periods, every node kept) was run by hand beside it on the same fitted codes. The following table lists the bench's CPU seconds.
 
 | figure | CI at f9c3455 | this run |
 |--------|---------------|----------|
