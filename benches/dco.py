@@ -726,10 +726,15 @@ def bench():
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["dco.cpu_s"] = usage.ru_utime + usage.ru_stime
+    report({name.split(".", 1)[1]: value for name, value in figures.items()})
+
+
+def report(figures):
+    """Print each figure as 'name = number'; a figure that is not a number stops the bench there."""
     for name, value in figures.items():
         if not math.isfinite(value):
             raise MeasurementError(f"{name} could not be measured")
-        print(f"{name.split('.', 1)[1]} = {value:.6g}")
+        print(f"{name} = {value:.6g}")
 
 
 def dither(corner, wire, out):
@@ -759,10 +764,7 @@ def dither(corner, wire, out):
         f"static {high:2d}  {found['static_high']:.7f}\n")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise MeasurementError(f"{name} could not be measured")
-        print(f"{name} = {value:.6g}")
+    report(figures)
 
 
 def main():
