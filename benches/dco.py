@@ -48,6 +48,7 @@ DRIFT_LATE    = 50e-9
 DRIFT_WINDOW  = 10e-9
 DRIFT_STOP    = 60.2e-9
 DRIFT_STEP_PS = 4
+DRIFT_FALLBACK_PS = 2
 MSB_LEAD      = 20e-9
 WINDOW_EDGES  = 10
 FIT_RESIDUAL  = 0.1
@@ -519,12 +520,30 @@ def drift_length(toggled):
 
 
 def drift_run(setup, name, coarse, toggled):
-    """Drift after a supply ramp at coarse, or after a step of c6 back to coarse."""
-    header, netlist, wire, folder = setup
+    """Drift after a supply ramp at coarse, or after a step of c6 back to coarse.
+
+    At fast the MSB run stopped 0.49 ns in with too small a step at 4 ps, so
+    a run that stops that way is run again at the fallback step, in its own
+    folder beside the first.
+    """
+    for step in (DRIFT_STEP_PS, DRIFT_FALLBACK_PS):
+        run_folder = Path(setup[3], name if step == DRIFT_STEP_PS else f"{name}_{step}ps")
+        try:
+            return drift_at(setup, run_folder, coarse, toggled, step)
+        except spice.SimulationError:
+            log = run_folder / "dco_drift.log"
+            stalled = log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()
+            if not stalled or step == DRIFT_FALLBACK_PS:
+                raise
+            print(f"dco bench: {name} stopped with too small a step at {step} ps, run again at "
+                  f"{DRIFT_FALLBACK_PS} ps", file=sys.stderr)
+
+
+def drift_at(setup, run_folder, coarse, toggled, step):
+    header, netlist, wire, _ = setup
     values = {"wire": wire, "coarse": coarse, "fine": FINE_SEARCH, "toggled": int(toggled),
-              "step": f"{DRIFT_STEP_PS}p", "t_msb": f"{MSB_LEAD * 1e9:g}n"}
+              "step": f"{step}p", "t_msb": f"{MSB_LEAD * 1e9:g}n"}
     text = fill_deck(DRIFT_DECK.read_text(), header, netlist, values)
-    run_folder = Path(folder, name)
     log = spice.run(text, run_folder, "dco_drift")
     start = spice.measures(log, ["t_start"])["t_start"]
     data = spice.read_raw(run_folder / "dco_drift.raw")

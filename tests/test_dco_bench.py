@@ -773,3 +773,48 @@ def test_bench_times_a_missed_band_with_the_rest(stand_in, monkeypatch, capsys):
     dco.bench()
     assert runs.band_runs == [list(range(12, 35)), list(range(11, 36))]
     assert printed_figures(capsys.readouterr().out)["step_max_codes"] == pytest.approx(10.0, rel=0.02)
+
+
+# ------------------------------------------------------------------------------
+# Drift run step fallback
+# ------------------------------------------------------------------------------
+
+
+def fake_drift(stalls, calls):
+    """A drift_at stand-in that stops with the given log text at the steps listed in stalls."""
+    def drift_at(setup, run_folder, coarse, toggled, step):
+        calls.append((run_folder.name, step))
+        if step in stalls:
+            run_folder.mkdir(parents=True, exist_ok=True)
+            (run_folder / "dco_drift.log").write_text(stalls[step])
+            raise dco.spice.SimulationError(f"dco_drift: ngspice exited 1, see {run_folder}")
+        return 3.5 if step == dco.DRIFT_FALLBACK_PS else 1.5
+    return drift_at
+
+
+def test_drift_run_takes_the_fallback_step_after_a_stall(tmp_path, monkeypatch):
+    calls = []
+    stall = "doAnalyses: TRAN:  Timestep too small; time = 4.9e-10\n"
+    monkeypatch.setattr(dco, "drift_at", fake_drift({dco.DRIFT_STEP_PS: stall}, calls))
+    assert dco.drift_run((None, None, "1", tmp_path), "drift_msb", 9, True) == 3.5
+    assert calls == [("drift_msb", dco.DRIFT_STEP_PS),
+                     (f"drift_msb_{dco.DRIFT_FALLBACK_PS}ps", dco.DRIFT_FALLBACK_PS)]
+
+
+def test_drift_run_keeps_the_first_step_when_it_runs(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(dco, "drift_at", fake_drift({}, calls))
+    assert dco.drift_run((None, None, "1", tmp_path), "drift_ramp", 9, False) == 1.5
+    assert calls == [("drift_ramp", dco.DRIFT_STEP_PS)]
+
+
+def test_drift_run_raises_other_failures_and_a_second_stall(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(dco, "drift_at", fake_drift({dco.DRIFT_STEP_PS: "Error: unknown subckt\n"}, calls))
+    with pytest.raises(dco.spice.SimulationError):
+        dco.drift_run((None, None, "1", tmp_path / "a"), "drift_msb", 9, True)
+    assert len(calls) == 1
+    stall = "Timestep too small\n"
+    monkeypatch.setattr(dco, "drift_at", fake_drift({dco.DRIFT_STEP_PS: stall, dco.DRIFT_FALLBACK_PS: stall}, calls))
+    with pytest.raises(dco.spice.SimulationError):
+        dco.drift_run((None, None, "1", tmp_path / "b"), "drift_msb", 9, True)
