@@ -11,7 +11,10 @@ reported faults that they could show. A second reading of the plan added the
 cases C1 to C4. The first loop on transistors was then reviewed from its
 netlists, its bench and its lock waveform (L1 to L6), and the plan's changes
 after it were read with a discrete-time model of the quantized loop (P1 to
-P4). Each fault below names its failing case, its severity, the fix and the
+P4). The second landing was reviewed from its netlists, benches and clean-clone
+runs (V1 to V19), and the plan's second changes with the quantized loop and
+the Verilator cold start (F1 to F5). Of these, V16 to V19, F4 and the CI time
+are fixed and listed here, and the others are not fixed yet. Each fault below names its failing case, its severity, the fix and the
 run or test that covers it. A test that is not built yet says so, and its row
 stands in signoff/pending.
 
@@ -280,6 +283,108 @@ The findings of the review are listed in the following table.
      - Each bench prints its CPU seconds and the README tables them with CI's wall
        time. At tt the transistor run took 1456 CPU seconds, within 25
        minutes, but the loop bench took 3263, over 35 (pending).
+   * - V16
+     - The loop decks integrate with gear, which moves the ring by about
+       1100 ppm against trap, while the DCO bench runs trap. A preset fit
+       on a deck run with trap would sit far outside the 40 ppm tolerance.
+     - figure validity
+     - Every loop figure is a gear figure and the bench prints
+       integration_gear = 1. The reason stands once beside the method in
+       the loop deck. KFC_LOOP_METHOD=trap runs the fit and loop decks with
+       trap for a recorded comparison.
+     - The bench loop at tt with KFC_LOOP_METHOD=trap (signoff sim, commit
+       f9e45a5, schematic) ran through with every row met: settled in 5
+       cycles (21 within a quarter step), no count or sign error (the ring
+       answered the move by -547 kHz against a floor of 24 kHz), agreement
+       1.76%, REF-state split 39.6 ppm, ring 11.5 ppm above its trap fit,
+       transistor run 1865 CPU seconds. Trap fitted the preset at coarse 35,
+       tune 10.15, where gear fits a band lower.The gear run at tt of
+       the CI run at d067d4f gave 6 cycles (22), agreement 11.78%, REF-state
+       split 28.9 ppm and ring 20.3 ppm above its fit, so the rows hold under
+       either method (README, section 2).
+   * - V17
+     - The count check fitted the sampling delay over +/-40 ps, more than a
+       TDC step, so a decoder one step late was absorbed by a 31 ps delay.
+     - count can pass a TDC one step off
+     - The decoded phase is counted against the waveform at the threshold
+       that the sweep measures. The delay that best fits the decoded phases
+       is printed beside it, and one more than a quarter step away adds a
+       count error.
+     - Known-answer tests with the decoded phase one step late and one step
+       early (errors), and with a fitted delay beyond a quarter step of the
+       threshold (error). The slow run replayed with the new check gave 0
+       errors, a fitted delay of 10.75 ps against a threshold of 8.59 ps
+       (schematic, doc/notes/loop-count-and-sign-checks.md).In the CI
+       run at d067d4f: 0 errors at every corner, fitted delay 9.12, 11.25
+       and 8.38 ps against thresholds of 7.80, 8.73 and 6.64 ps at tt, slow
+       and fast.
+   * - V18
+     - The response part of correction_sign judged no window at slow and
+       returned 0 errors, and the phase-sign part repeated the decode check.
+     - correction_sign can pass on nothing
+     - The ring's frequency over the cycles after the move, with the MASH
+       dither taken out at the fitted fine step, is compared with the
+       cycles before it against the direction that removes the move's phase
+       error. A change under three times the noise floor, a change the wrong
+       way, or too few cycles each count as an error. The phase-sign part is
+       dropped.
+     - Known-answer tests with a dead, a reversed, a tenth and a half of the
+       answer (errors) and with the right answer, also delayed (no error).
+       Replayed on the slow run: -221.8 kHz against a floor of 65.8 kHz, no
+       error.In the CI run at
+       d067d4f the ring slowed by 304, 520 and 497 kHz after the move against
+       floors of 11, 36 and 78 kHz at tt, slow and fast, with no error.
+   * - V19
+     - On a fresh machine make unit and make lock failed for want of pytest
+       and Matplotlib, make lock and make lock-full shared their run
+       folder, and make lock-full ended in an error with the loop locked.
+     - newcomer's path
+     - One install step of the Makefile (deps) serves make lock, make test
+       and CI. make lock-full runs in build/lock-full and ends with
+       benches/loop_full.py, which prints the figures and signoff's verdict
+       on each row that the whole run feeds.
+     - make lock-full at 71a29d1 (schematic, gear) ended with its figures
+       once its report read signoff's "met on the schematic" as met
+       (doc/notes/loop-full-report.md): settled in 8 cycles, 23 within a
+       quarter step, no count or sign error, 3773 CPU seconds for the 48
+       cycles. Tests of the report: a missed row, a row without a verdict, a
+       log without the run, a missing or garbled file.
+   * - F4
+     - Preset fits on a deck run differently from the loop deck would miss
+       the loop by far more than the 40 ppm tolerance.
+     - breaks model_agreement
+     - The preset and the fine step are fitted on benches/loop_fit.sp, the
+       DCO with every load that its phases drive in kfc_analog, the codes
+       from the logic in reset through the loop deck's bridges, and the loop
+       deck's method, shunt, step and initial conditions. The preset is
+       timed in the transistor run's own preset window. The bench fails
+       when the ring at the preset word is more than 40 ppm off the fit.
+     - At slow the fit deck matched the loop deck within 0.06 ppm at fixed
+       codes, and the ring at the preset word sat +0.55 ppm off the fit
+       against -38.0 ppm with the old fit (signoff sim of the bench loop,
+       schematic, doc/notes/loop-fit-dco-deck.md).In the CI run at
+       d067d4f the ring sat +20.3, +22.8 and +8.9 ppm off the fit at tt,
+       slow and fast, and the agreement was 11.78%, 12.05% and 1.52%, larger
+       than before at tt and slow because the ring still drifts up after the
+       preset window (doc/notes/loop-fit-dco-deck.md, section 6).
+   * - CI time
+     - Each bench started parallel ngspice runs on the one core that
+       signoff gave it, so CI ran 20 to 30 processes on 8 cores, and the
+       DCO bench spent 16% of its time on a run that fed no row.
+     - cuts the CI margin
+     - Every bench runs its processes one after another on the cores that
+       signoff gives it (OMP_NUM_THREADS), longest first. The dithered
+       KFINE run is the make target dco-dither. The drift runs fit a line
+       through every edge at a 4 ps step. The loop bench fits on the DCO
+       deck and drops its KFINE probes, its dithered run and its placement
+       run.
+     - Every bench prints its CPU seconds and CI prints them in a table with
+       its total and wall time. The CI run at d067d4f printed 306 CPU
+       minutes for the benches and faults (406 for the benches alone at
+       f9c3455) and took 82 minutes of wall time. The DCO bench (816 to
+       1631 s) and the loop bench (2406 to 2678 s) stay over their budgets
+       (pending). The least-squares drift at 4 ps read -15.89 ppm at slow
+       against -15.90 ppm at 1 ps (doc/notes/dco-bench-cpu.md).
 
 3. Loop runs
 ============
@@ -378,3 +483,18 @@ made outside CI, except where the CI run is named.
        planned for the two-run route: the settling run on the fitted
        behavioural oscillator and dividers, and a short run on transistors
        started in lock.
+   * - Fast, signoff sim of the bench loop at 28dfe26, preset fitted on the
+       DCO deck, reset released at 0.2 ns and first REF edge at 4.7 ns
+     - Settled in 6 cycles (21 within a quarter step), no count or sign
+       error, REF-state split 24.7 ppm, ring 9.5 ppm above the fit. The step
+       twin stopped, because the first divided edge came before the slot
+       boundaries begin at 0.4 ns and the count after the release missed it.
+       Release and first edge went back to 1.0 and 7.0 ns
+       (doc/notes/loop-run-cpu-time.md). Transistor run 2062 CPU seconds.
+   * - Two runs in the CI run at d067d4f, tt, slow and fast, with the DCO-deck
+       fit and the new count and sign checks
+     - tt: settled in 6 cycles (22 within a quarter step), no count or sign
+       error, agreement 11.78%, REF-state split 28.9 ppm, ring 20.3 ppm
+       above the fit, 2559 CPU seconds (transistor run 1815 s). slow: 6
+       (30), no error, 12.05%, 21.8 ppm, +22.8 ppm, 2406 s (1707 s). fast: 6
+       (20), no error, 1.52%, 26.9 ppm, +8.9 ppm, 2678 s (1880 s).

@@ -49,61 +49,98 @@ The corners are tt (0.700 V, 25 °C), slow (ss, 0.665 V, 110 °C, passives
 layout. Each table names the run that made it.
 
 The DCO bench (benches/dco.py, bench dco) gave the following figures in the
-run of `.ci/run` on a clean clone at commit f9c3455 (schematic). Each phase is
-loaded by the TDC's input inverter, as in kfc_tdc.
+run of `.ci/run` on a clean clone at commit d067d4f (schematic). Each phase is
+loaded by the TDC's input inverter, as in kfc_tdc. The drift figures come from
+a least-squares line through every ring edge of each 10 ns window, simulated
+at a 4 ps step (2 ps where a run stops with too small a step at 4 ps).
 
 | figure | limit | tt | slow | fast | tt, wire 2 | slow, wire 2 | fast, wire 2 |
 |--------|-------|----|------|------|------------|--------------|--------------|
 | lowest frequency, all capacitors on, GHz | ≤ 3.5 | 1.863 | 1.106 | 3.175 | 1.858 | 1.103 | 3.168 |
 | highest frequency, all off, GHz | ≥ 4.5 | 7.004 | 5.067 | 9.302 | 6.854 | 4.927 | 9.162 |
-| smallest band overlap, % | ≥ 25 | 43.2 | 43.3 | 44.5 | 31.8 | 35.2 | 34.4 |
-| largest coarse step, fine codes | ≤ 18 | 13.6 | 13.6 | 13.3 | 16.4 | 15.6 | 15.8 |
-| drift after a start, ppm (dco_drift) | ≤ 20 | 2.2 | 16.7 | 0.3 | 0.4 | 10.1 | 3.4 |
-| drift after a supply ramp, ppm | | 2.2 | 16.7 | 0.1 | 0.0 | 10.1 | 3.4 |
-| drift after a coarse MSB step, ppm | | 0.2 | 1.8 | 0.3 | 0.4 | 1.6 | 1.6 |
-| KFINE near 4 GHz, MHz | | 3.96 | 6.98 | 2.12 | 3.64 | 6.38 | 1.96 |
-| KFINE static / dithered at 500 MHz, MHz | | 3.96 / 3.96 | 6.95 / 6.97 | 2.12 / 2.12 | 3.65 / 3.65 | 6.34 / 6.36 | 1.96 / 1.96 |
+| smallest band overlap, % | ≥ 25 | 46.8 | 46.3 | 46.5 | 32.8 | 35.6 | 35.9 |
+| largest coarse step, fine codes | ≤ 18 | 12.8 | 12.9 | 12.8 | 16.1 | 15.5 | 15.4 |
+| drift after a start, ppm (dco_drift) | ≤ 20 | 5.1 | 15.9 | 1.0 | 1.2 | 8.3 | 1.2 |
+| drift after a supply ramp, ppm |  | 5.1 | 15.9 | 0.4 | 1.1 | 8.3 | 1.0 |
+| drift after a coarse MSB step, ppm |  | 2.5 | 2.4 | 1.0 | 1.2 | 1.5 | 1.2 |
+| KFINE near 4 GHz, MHz |  | 3.97 | 6.99 | 2.12 | 3.66 | 6.40 | 1.98 |
 | eight-phase start-up | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| CPU time, s | 480 | 995 | 827 | 1631 | 913 | 816 | 1214 |
 
-The slow corner's drift after a supply ramp is the closest margin of the
-bench. A 150 ns run of the same deck by hand showed the ring settling with a
-time constant of about 5 ns after the ramp, so the 20 to 30 ns window still
-holds the tail of the start.
+The tuning curves of the three corners are plotted in doc/plots/dco_tuning.png
+from the same run. The slow corner's drift after a supply ramp is the closest
+margin of the bench. The dithered fine step is measured by `make dco-dither`,
+outside CI, and it feeds no row. At slow it gave 6.965 MHz a code with the
+bank dithered at 500 MHz against 6.946 MHz static (commit d8f9ced,
+doc/notes/kfc_dco-dither-kfine.md).
 
-The loop bench (benches/loop.py, bench loop) makes the two runs that stand
-in for the whole transistor loop at FCW 16. The settling run has the DCO and
-the divider as behavioural models fitted at the corner and the TDC as its
-fitted model (model), and starts 56° behind the lock point. The transistor
-run has every block on transistors (637 devices, schematic), starts in lock,
-and moves REF by one TDC step after five cycles. The logic is in d_cosim in
-both. The figures come from the run of `.ci/run` on a clean clone at commit
-f9c3455.
+The loop bench (benches/loop.py, bench loop) makes the two runs that stand in
+for the whole transistor loop at FCW 16. It fits the preset codes and the fine
+step on benches/loop_fit.sp, the DCO with every load that its phases drive in
+kfc_analog and with the loop deck's integration method, shunt and step, and
+fails when the ring at the preset word is more than 40 ppm off that fit. The
+settling run has the DCO and the divider as behavioural models fitted at the
+corner and the TDC as its fitted model (model), and starts 56° behind the lock
+point. The transistor run has every block on transistors (637 devices,
+schematic), starts in lock, and moves REF by one TDC step after five cycles.
+The logic is in d_cosim in both. The loop decks integrate with gear, because
+trap stopped there on a small step, so every transistor figure of the loop is
+a gear figure. The figures come from the run of `.ci/run` on a clean clone at
+commit d067d4f.
 
 | figure | limit | tt | slow | fast |
 |--------|-------|----|------|------|
 | cycles to settle within one step, e both signs (settling run; lock_tt, lock) | ≤ 40 | 6 | 6 | 6 |
-| cycles to settle within a quarter step (settling run; lock_quarter_step) | ≤ 40 | 23 | 28 | 20 |
-| decoded phase off the waveform by more than a step (transistor run; count) | 0 | 0 | 0 | 0 |
+| cycles to settle within a quarter step (settling run; lock_quarter_step) | ≤ 40 | 22 | 30 | 20 |
+| decoded phase off the waveform at the swept threshold (transistor run; count) | 0 | 0 | 0 | 0 |
+| TDC threshold from the sweep / delay fitted to the decoded phases, ps | within 7.8 | 7.80 / 9.12 | 8.73 / 11.25 | 6.64 / 8.38 |
 | corrections of the wrong sign (transistor run; correction_sign) | 0 | 0 | 0 | 0 |
-| response windows judged in the sign check | | 3 | 0 | 5 |
-| largest gap from the step twin, % of the step (model_agreement) | ≤ 20 | 0.55 | 1.93 | 10.45 |
-| ring in REF-high against REF-low halves, ppm (tdc_load) | ≤ 50 | 13.8 | 26.2 | 26.6 |
-| ring at the preset word, off the fit, ppm | | +1.6 | −38.0 | +3.5 |
-| TDC threshold from the sweep, ps | | 7.65 | 8.59 | 6.50 |
-| CPU time of the transistor run / whole bench, s | 1500 / 2100 | 1752 / 3606 | 1683 / 3430 | 1858 / 3783 |
+| ring's answer to the REF move / noise floor, kHz | | -304 / 11 | -520 / 36 | -497 / 78 |
+| largest gap from the step twin, % of the step (model_agreement) | ≤ 20 | 11.78 | 12.05 | 1.52 |
+| ring in REF-high against REF-low halves, ppm (tdc_load) | ≤ 50 | 28.9 | 21.8 | 26.9 |
+| ring at the preset word, off the fit, ppm | ±40 | +20.3 | +22.8 | +8.9 |
+| CPU time of the transistor run / whole bench, s | 1500 / 2100 | 1815 / 2559 | 1707 / 2406 | 1880 / 2678 |
 
-The preset fit runs the loop deck with the logic out of reset at zero gains and
-the fine word at a half code, and times two whole repeats of the MASH pattern
-from 20 ns. The ring's offset at the preset word is referred to the preset
-through the bank's applied mean code (doc/notes/loop-preset-offset.md). The
-step twin starts its MASH in the transistor run's state, read from the bank's
-code, so that both runs carry the same dither. Before that it missed by 19.4%
-and 13.0% of the step at tt and fast in the CI run at 1c5b59a, and by 20.1% at
-slow in a run of the bench (doc/notes/loop-twin-mash-phase.md). The response
-part of the sign check took no window at slow, because with alpha at 0.125 no
-three-cycle mean of the tuning word moved by the 0.3 codes that a window needs,
-so the sign rests there on the filter, formula and phase checks. The plot
-doc/plots/lock_tt.png shows both runs at tt from the CI run.
+The count compares each decoded phase with the waveform sampled at the
+threshold that the bench's sweep measures, and the delay that best fits the
+decoded phases must lie within a quarter step of it. The sign check judges
+the ring's frequency, with the MASH dither taken out at the fitted fine step,
+over the cycles after the REF move against those before it. A change smaller
+than three times the noise floor or of the wrong sign is an error, so a run
+with no judged response fails. Both checks are described in
+doc/notes/loop-count-and-sign-checks.md. The plot doc/plots/lock_tt.png shows
+both runs at tt.
+
+One run of the bench at tt with trap in place of gear (`KFC_LOOP_METHOD=trap`,
+`signoff sim` at commit f9e45a5, schematic) ran to its end with every row met.
+The following table sets it beside the gear run at tt of the CI run above.
+Trap fits the preset a band higher (coarse 35, tune 10.15), because gear slows
+the ring by about 0.1%.
+
+| figure | gear (CI run) | trap |
+|--------|---------------|------|
+| cycles to settle within one step / a quarter step | 6 / 22 | 5 / 21 |
+| count errors, corrections of the wrong sign | 0, 0 | 0, 0 |
+| ring's answer to the REF move / noise floor, kHz | −304 / 11 | −547 / 24 |
+| largest gap from the step twin, % of the step | 11.78 | 1.76 |
+| ring in REF-high against REF-low halves, ppm | 28.9 | 39.6 |
+| ring at the preset word, off the fit, ppm | +20.3 | +11.5 |
+| CPU time of the transistor run, s | 1815 | 1865 |
+
+`make lock-full` runs the whole 48-cycle transistor loop at tt in its own
+folder, build/lock-full, and ends with its figures. It is not part of CI. The
+following table gives its run at commit 71a29d1 (schematic, gear), in which
+the preset was still fitted on the loop deck and the count and sign checks
+were those before the ones above. It started 61.7° behind the lock point.
+
+| figure | limit | whole run at tt |
+|--------|-------|-----------------|
+| cycles to settle within one step (lock_tt) | ≤ 40 | 8 |
+| cycles to settle within a quarter step | ≤ 40 | 23 |
+| decoded phase off the waveform by more than a step | 0 | 0 |
+| corrections of the wrong sign | 0 | 0 |
+| ring at the preset word, off the fit, ppm | | −10.8 |
+| CPU time of the 48 cycles / whole target, s | | 3773 / 4887 |
 
 The model bench (benches/model.py, bench model) measures the blocks at the
 corner, writes the fit of the real-number models and runs the logic on them in
@@ -111,7 +148,7 @@ Verilator. Bandwidth and peaking are the worst over FCW 14 to 18, modulation
 of 0.3 and 3 steps, and the KFINE count as calibrated and forced 2 steps high
 and low, with the DCO's estimated phase noise in the model (the slow corner's
 estimate at every corner). Its figures come from the model fitted to
-schematic runs, in the CI run at commit f9c3455.
+schematic runs, in the CI run at commit d067d4f.
 
 | figure | limit | tt | slow | fast |
 |--------|-------|----|------|------|
@@ -121,7 +158,7 @@ schematic runs, in the CI run at commit f9c3455.
 | bandwidth and peaking with the calibrated count only | | 3.05 to 3.84, 1.74 | 3.01 to 3.51, 1.68 | 3.06 to 3.51, 1.53 |
 | bring-up cases failed of run | 0 | 0 of 6 | 0 of 6 | 0 of 6 |
 | KFINE, MHz | | 4.01 | 7.01 | 2.12 |
-| CPU time, s | | 633 | 837 | 658 |
+| CPU time, s | | 616 | 790 | 639 |
 
 The random jitter at the slow corner, 10 kHz to 125 MHz, is estimated at
 1.41 ps rms at FCW 14 (limit 5 ps, stretch 4 ps). The estimate combines the
@@ -135,43 +172,56 @@ simulation within 0.72 dB and differs from the LTI prediction by 5.8 to 6.5 dB
 below 30 kHz (doc/plots/noise_example.png, model).
 
 The logic bench (benches/logic.py, bench logic) closes the loops of kfc_top
-around the fitted models of the three corners. In the same CI run it passed all 82
-checks, among them lock at FCW 14 to 18 on each fit, FCW 13
-and 19 rejected, a calibration that cannot succeed, a duty trim with ±30 mV
+around the fitted models of the three corners. In the same CI run it passed all
+82 checks, among them lock at FCW 14 to 18 on each fit, FCW 13 and 19
+rejected, a calibration that cannot succeed, a duty trim with ±30 mV
 comparator offsets, a stopped reference and a temperature ramp from −40 to
 110 °C with 13 band hops and no loss of lock. The largest phase excursion in a
-hop was 9.0 TDC steps, on the first crossing of a transition whose step differs
-from the calibrated one. The Icarus reset test (bench reset) found no unknown
-output.
+hop was 9.0 TDC steps, on the first crossing of a transition whose step
+differs from the calibrated one. The Icarus reset test (bench reset) found no
+unknown output.
 
-Every bench prints its CPU seconds. The following table lists them for the
-CI run at f9c3455, which took about 95 minutes of wall time on 8 cores.
+Every bench runs its ngspice processes one after another on the cores that
+signoff gives it, one in CI, longest first, so that CI never runs more
+simulations than cores. Every bench prints its CPU seconds, and CI prints them
+in a table with its total and its wall time. The following table lists them
+for the CI run at d067d4f.
 
 | bench | plan | tt | slow | fast | tt, wire 2 | slow, wire 2 | fast, wire 2 |
 |-------|------|----|------|------|------------|--------------|--------------|
-| dco | 8 min | 1792 s | 1676 s | 2160 s | 1751 s | 1611 s | 2071 s |
-| loop | 35 min | 3606 s | 3430 s | 3783 s | | | |
-| model | 15 min | 633 s | 837 s | 658 s | | | |
-| logic | | 331 s (one run, no corner) | | | | | |
+| dco | 8 min | 995 s | 827 s | 1631 s | 913 s | 816 s | 1215 s |
+| loop | 35 min | 2559 s | 2406 s | 2678 s | | | |
+| model | 15 min | 616 s | 790 s | 639 s | | | |
+| logic | | 324 s (one run, no corner) | | | | | |
 | reset | | 0.1 s (one run, no corner) | | | | | |
+| faults | | 1950 s (model at three corners, logic, reset) | | | | | |
 
-The benches printed 406 CPU minutes before the planted faults, over the plan's
-320 minutes for benches and faults together. Each bench takes 20 to 40% more
-CPU time in CI, where all of them run at once, than it takes alone (the DCO
-bench took 1199 to 1652 s a run at 1c5b59a and 965 s at slow alone with a
-quieter machine). The loop bench is over its 35 minutes and the DCO bench over
-its 8 at every corner (signoff/pending). The 30-minute aim is missed.
-
+The benches and faults took 306 CPU minutes (5100 s of faults and benches
+other than the loop, 7644 s of loop), within the plan's 320 minutes but over
+the aim of 300, and the whole CI run took 312 CPU minutes and 82 minutes of
+wall time on 8 cores, so the specification's 30-minute aim is missed. The
+DCO bench is over its 8 minutes at every corner, most at fast, where both drift
+runs stopped with too small a step at 4 ps and ran again at 2 ps. The loop
+bench is over its 35 minutes and its transistor run over its 25
+(signoff/pending). signoff orders the runs by the rows of the locked limits,
+so the loop's three runs start only after the DCO and model runs, and each
+then takes about 45 minutes alone. Before these changes the CI run at f9c3455
+printed 406 CPU minutes for the benches alone and took 95 minutes of wall
+time.
 
 ## 3. Use
 
-Two commands serve day to day:
+Two commands serve day to day. Both install the Debian packages that they need
+(the Makefile's deps step, which CI shares) and build the logic first.
 
-| command          | what it does                                                                       |
-|------------------|------------------------------------------------------------------------------------|
-| `make lock`      | runs the loop bench's two runs at the typical corner and writes doc/plots/lock_tt.png |
-| `make test`      | builds everything from source, runs the project's tests, then `signoff run` on each configuration in signoff/, as CI does |
-| `make lock-full` | runs the whole 48-cycle transistor loop at the typical corner (not part of CI)      |
+| command     | what it does                                                                        |
+|-------------|-------------------------------------------------------------------------------------|
+| `make lock` | runs the loop bench's two runs at the typical corner and writes doc/plots/lock_tt.png |
+| `make test` | builds everything from source, runs the project's tests, then `signoff run` on each configuration in signoff/, as CI does |
+
+Runs that feed no row are make targets outside CI, whose results are recorded:
+`make lock-full` (the whole transistor loop, section 2) and
+`make dco-dither CORNER=slow` (the dithered fine step).
 
 The project needs these tools on the PATH: ngspice 45 with d_cosim and its
 vlnggen script, Verilator, Icarus Verilog, gcc and g++, Python 3 with NumPy,

@@ -109,12 +109,13 @@ section 2. They come from the schematic or from the model fitted to schematic
 runs, as each sentence says, and none from a layout.
 
 The DCO covers 3.5 to 4.5 GHz at all three corners with wire loads single and
-doubled, with adjacent bands overlapping by at least 31.9% and a coarse step
-of at most 16.4 fine codes. At fixed codes its frequency holds within 16.7 ppm
+doubled, with adjacent bands overlapping by at least 32.8% and a coarse step
+of at most 16.1 fine codes. At fixed codes its frequency holds within 15.9 ppm
 between 20 and 60 ns after a start (slow corner, supply ramp). The fine step
-KFINE near 4 GHz is 3.96 MHz at tt, 6.98 MHz at slow and 2.12 MHz at fast, the
-same within 0.3% when the bank is dithered at 500 MHz (DCO bench, schematic,
-CI run at f9c3455).
+KFINE near 4 GHz is 3.97 MHz at tt, 6.99 MHz at slow and 2.12 MHz at fast (DCO
+bench, schematic, CI run at d067d4f). With the bank dithered at 500 MHz the
+step at slow is 6.965 MHz against 6.946 MHz static (`make dco-dither`,
+schematic, commit d8f9ced).
 
 On the model fitted at each corner, the sequencer raises the lock flag 1.31 to
 1.81 µs after reset release (worst of FCW 14 to 18, at the slow corner), within
@@ -126,7 +127,7 @@ run at 1c5b59a). With the DCO's estimated phase noise in the model and with
 the KFINE count of the calibration also forced 2 steps high and low, the
 bandwidth lies between 2.91 and 3.93 MHz with at most 1.74 dB of peaking over
 the three corners (model bench, model fitted to schematic runs, CI run at
-f9c3455). The DCO noise is estimated at the slow corner only, and tt and fast
+d067d4f). The DCO noise is estimated at the slow corner only, and tt and fast
 run with that estimate, which is 3.5 and 6.9 dB above their own. The bring-up code locks at
 each corner and returns its error codes for FCW 13 and 19 and a stopped
 reference. The random jitter at the slow corner is estimated at 1.41 ps rms
@@ -136,15 +137,17 @@ DCO's noise from transistor .noise and impulse sensitivity
 multi-rate noise budget, and it leaves out resistor and supply noise.
 doc/plots/phase_noise.png shows the phase noise by source.
 
-The closed loop was run by the loop bench in CI (commit f9c3455) as the two
+The closed loop was run by the loop bench in CI (commit d067d4f) as the two
 runs that the specification allows, at FCW 16. The settling run, on the DCO
 and divider models fitted at the corner, settled within one TDC step in 6
-cycles at every corner, and within a quarter step in 23, 28 and 20 cycles at
+cycles at every corner, and within a quarter step in 22, 30 and 20 cycles at
 tt, slow and fast (model). The transistor run, started in lock with REF moved
-by one step, decoded every phase right and made no correction of the wrong
-sign at every corner, and its DCO phase followed the step twin's within
-0.55%, 1.93% and 10.45% of the step (schematic against model, with the
-twin's MASH started in the transistor run's state).
+by one step, decoded every phase as the waveform at the swept threshold gave
+it, and the ring slowed by 304, 520 and 497 kHz after the move, against noise
+floors of 11, 36 and 78 kHz, so every correction had the right sign. Its DCO
+phase followed the step twin's within 11.78%, 12.05% and 1.52% of the step
+(schematic against model). These are gear figures, and a run at tt with trap
+met the same rows (README, section 2).
 
 The TDC's samplers hold their decision while REF is low, from 33 to 67 ps
 after the REF edge over the corners until the next edge. With one inverter in
