@@ -132,3 +132,7 @@ Only slow was run. The drift runs simulate the same time at every corner, but th
 | no TDC stand-in load | 16% of the devices | the load moves the ramp drift by 1.9 ppm (section 4) |
 
 The best figure is therefore 742 CPU seconds at slow, wire 1, under load, and the bench stays over its 8 minutes.
+
+## 9. Stall at fast with the 4 ps step
+
+In the CI run at ccd79f8 the bench failed at fast, wire 1: the MSB drift run stopped 0.49 ns after its start with too small a step at 4 ps (ngspice named node xdco.enb), so the fast rows had no figure. Only slow had been run with the 4 ps step. A drift run that stops this way now runs again at 2 ps, the step of the earlier bench, in its own folder beside the first, and says so on standard error; any other failure still stops the bench. In the CI run at d067d4f both fast drift runs at wire 1 took the 2 ps path and gave dco_drift 1.0 ppm, and the run took 1631 CPU seconds, the most of the six. Wire 2 at fast and every other corner ran at 4 ps.
