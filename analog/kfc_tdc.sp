@@ -14,8 +14,8 @@
 
 * tail and input pair
 NMT  tail     clk      vss      vss  nmos_lvt  l=20n  nfin=4   $ sets regeneration speed
-NMP  stack_p  inp      tail     vss  nmos_lvt  l=20n  nfin=2   $ equal load on every phase
-NMN  stack_n  inn      tail     vss  nmos_lvt  l=20n  nfin=2   $ equal load on every phase
+NMP  stack_p  inp      tail     vss  nmos_lvt  l=20n  nfin=2   $ each phd node drives one NMP
+NMN  stack_n  inn      tail     vss  nmos_lvt  l=20n  nfin=2   $ and one NMN, so loads match
 
 * cross-coupled pairs
 NMA  sense_b  sense    stack_p  vss  nmos_lvt  l=20n  nfin=2   $ regeneration gain
