@@ -73,10 +73,17 @@ CTAP6   ring6    vss      {1f*wire*cspread}
 CTAP7   ring7    vss      {1f*wire*cspread}
 
 * ------------------------------------------------------------------------------
-* Phase buffers and dummy clock loads
+* Phase buffers, output latches and dummy clock loads
 * ------------------------------------------------------------------------------
 * Each buffer inverts, so ph<k> is taken from ring<k+4 mod 8>.
-NBP0    ph0      ring4    vdd    vdd   pmos_lvt  l=20n  nfin=6    $ drives about 2 fF
+*
+* The starved pull-up is the ring's slower edge, so ring<k> and ring<k+4>
+* cross below the middle of their swing, at 217 to 284 mV over the codes and
+* corners, and no inverter threshold on vdd meets that crossing at every code.
+* Each antiphase pair ph<k>, ph<k+4> is therefore latched by inverters as
+* strong as its buffers, and it switches where its ring pair crosses, which
+* is exactly half a period apart.
+NBP0    ph0      ring4    vdd    vdd   pmos_lvt  l=20n  nfin=6    $ as strong as the latch
 NBN0    ph0      ring4    vss    vss   nmos_lvt  l=20n  nfin=6
 NBP1    ph1      ring5    vdd    vdd   pmos_lvt  l=20n  nfin=6
 NBN1    ph1      ring5    vss    vss   nmos_lvt  l=20n  nfin=6
@@ -92,6 +99,24 @@ NBP6    ph6      ring2    vdd    vdd   pmos_lvt  l=20n  nfin=6
 NBN6    ph6      ring2    vss    vss   nmos_lvt  l=20n  nfin=6
 NBP7    ph7      ring3    vdd    vdd   pmos_lvt  l=20n  nfin=6
 NBN7    ph7      ring3    vss    vss   nmos_lvt  l=20n  nfin=6
+
+* output latches
+NLP0    ph0      ph4      vdd    vdd   pmos_lvt  l=20n  nfin=6    $ matches the buffer
+NLN0    ph0      ph4      vss    vss   nmos_lvt  l=20n  nfin=6
+NLP1    ph1      ph5      vdd    vdd   pmos_lvt  l=20n  nfin=6
+NLN1    ph1      ph5      vss    vss   nmos_lvt  l=20n  nfin=6
+NLP2    ph2      ph6      vdd    vdd   pmos_lvt  l=20n  nfin=6
+NLN2    ph2      ph6      vss    vss   nmos_lvt  l=20n  nfin=6
+NLP3    ph3      ph7      vdd    vdd   pmos_lvt  l=20n  nfin=6
+NLN3    ph3      ph7      vss    vss   nmos_lvt  l=20n  nfin=6
+NLP4    ph4      ph0      vdd    vdd   pmos_lvt  l=20n  nfin=6
+NLN4    ph4      ph0      vss    vss   nmos_lvt  l=20n  nfin=6
+NLP5    ph5      ph1      vdd    vdd   pmos_lvt  l=20n  nfin=6
+NLN5    ph5      ph1      vss    vss   nmos_lvt  l=20n  nfin=6
+NLP6    ph6      ph2      vdd    vdd   pmos_lvt  l=20n  nfin=6
+NLN6    ph6      ph2      vss    vss   nmos_lvt  l=20n  nfin=6
+NLP7    ph7      ph3      vdd    vdd   pmos_lvt  l=20n  nfin=6
+NLN7    ph7      ph3      vss    vss   nmos_lvt  l=20n  nfin=6
 
 * The dummies bring every phase to two standard clock inputs, matching the
 * divider and I/Q buffer inputs on ph0, ph2 and ph4.
@@ -135,13 +160,18 @@ CWD7b   dummy7b  vss      {0.15f*wire*cspread}
 * ------------------------------------------------------------------------------
 * Capacitor banks
 * ------------------------------------------------------------------------------
-* The switch nodes of the banks sit at vbias, about a third of vdd. An open
-* switch then stays off over its full swing and a closed one keeps its drive.
+* The switch nodes of the banks sit at vbias, about a third of vdd, which
+* keeps the drive of a closed switch. An open fine switch stays off, because
+* its 1 fF load holds its nodes between 110 and 340 mV at tt. The nodes of an
+* open coarse switch follow the ring almost fully, from about -90 to 560 mV
+* at tt, so that switch is in weak inversion at the bottom of each swing.
 * Every start and code change couples the ring's mean voltage into the switch
-* nodes through about 3 pF of bank, and vbias must return within a few
-* nanoseconds or the ring drifts for tens of them. The divider's 880 ohm
-* against that load settles in 2.6 ns at 175 uA.
-RB1     vdd      vbias    {2.68k*rspread}                  $ 175 uA with RB2
+* nodes through about 2.7 pF of bank, and vbias must return within a few
+* nanoseconds or the ring drifts for tens of them. The divider's 884 ohm
+* against the coarse bank and CB (2.65 pF) gives a time constant of 2.3 ns
+* at tt and 3.1 ns at slow. Behind it the coarse cells return through their
+* own resistors in 1 ns and the fine cells in 2.9 ns (1.3 and 3.9 ns at slow).
+RB1     vdd      vbias    {2.68k*rspread}                  $ 175 uA with RB2 at tt
 RB2     vbias    vss      {1.32k*rspread}                  $ vbias = 0.33 vdd
 CB      vbias    vss      {100f*cspread}
 CWBIAS  vbias    vss      {0.15f*wire*cspread}
