@@ -414,6 +414,9 @@ def deck(header, netlist, wire, segments, startup=False, probes=("ph0",)):
         lines.append(f"RD{node} {node}_drive {node} 100")
 
     lines.append("")
+    lines.append("* routing to the other blocks")
+    for k in range(8):
+        lines.append(f"CWP{k} ph{k} 0 {{1f*wire*cspread}}")
     lines.append("* TDC input inverter on every phase, driving two sampler gates")
     for k in range(8):
         lines.append(f"NTP{k} tdc{k} ph{k} vdd vdd pmos_lvt l=20n nfin=2")

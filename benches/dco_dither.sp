@@ -146,6 +146,16 @@ XF31  f31  fine_drive index=31
 * Phase loads
 * ------------------------------------------------------------------------------
 
+* routing to the other blocks
+CWP0  ph0  0  {1f*wire*cspread}
+CWP1  ph1  0  {1f*wire*cspread}
+CWP2  ph2  0  {1f*wire*cspread}
+CWP3  ph3  0  {1f*wire*cspread}
+CWP4  ph4  0  {1f*wire*cspread}
+CWP5  ph5  0  {1f*wire*cspread}
+CWP6  ph6  0  {1f*wire*cspread}
+CWP7  ph7  0  {1f*wire*cspread}
+
 * TDC input inverter on every phase, driving two sampler gates as in kfc_tdc
 NTP0  tdc0 ph0 vdd vdd pmos_lvt l=20n nfin=2
 NTN0  tdc0 ph0 0   0   nmos_lvt l=20n nfin=2

@@ -208,14 +208,17 @@ xdcdq vdd vss clk_q dcd_input
 * ------------------------------------------------------------------------------
 * Wiring between blocks, as in kfc_analog
 * ------------------------------------------------------------------------------
-Cw_ph0      ph0      vss {0.15f*wire*cspread}
-Cw_ph1      ph1      vss {0.15f*wire*cspread}
-Cw_ph2      ph2      vss {0.15f*wire*cspread}
-Cw_ph3      ph3      vss {0.15f*wire*cspread}
-Cw_ph4      ph4      vss {0.15f*wire*cspread}
-Cw_ph5      ph5      vss {0.15f*wire*cspread}
-Cw_ph6      ph6      vss {0.15f*wire*cspread}
-Cw_ph7      ph7      vss {0.15f*wire*cspread}
+* phase routing to the TDC, divider and I/Q buffer
+Cw_ph0      ph0      vss {1f*wire*cspread}
+Cw_ph1      ph1      vss {1f*wire*cspread}
+Cw_ph2      ph2      vss {1f*wire*cspread}
+Cw_ph3      ph3      vss {1f*wire*cspread}
+Cw_ph4      ph4      vss {1f*wire*cspread}
+Cw_ph5      ph5      vss {1f*wire*cspread}
+Cw_ph6      ph6      vss {1f*wire*cspread}
+Cw_ph7      ph7      vss {1f*wire*cspread}
+
+* local nets
 Cw_st0      st0      vss {0.15f*wire*cspread}
 Cw_st1      st1      vss {0.15f*wire*cspread}
 Cw_st2      st2      vss {0.15f*wire*cspread}

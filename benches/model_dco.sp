@@ -137,6 +137,16 @@ XDCO vdd 0 en c0 c1 c2 c3 c4 c5 c6
 +    f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 +    ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 kfc_dco
 
+* routing to the other blocks
+CWP0 ph0 0 {1f*wire*cspread}
+CWP1 ph1 0 {1f*wire*cspread}
+CWP2 ph2 0 {1f*wire*cspread}
+CWP3 ph3 0 {1f*wire*cspread}
+CWP4 ph4 0 {1f*wire*cspread}
+CWP5 ph5 0 {1f*wire*cspread}
+CWP6 ph6 0 {1f*wire*cspread}
+CWP7 ph7 0 {1f*wire*cspread}
+
 * TDC input inverter on every phase, driving two sampler gates as in kfc_tdc
 NTP0 tdc0 ph0 vdd vdd pmos_lvt l=20n nfin=2
 NTN0 tdc0 ph0 0   0   nmos_lvt l=20n nfin=2

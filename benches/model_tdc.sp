@@ -47,9 +47,9 @@ CREF   ref     0      {0.15f*wire*cspread}
 * ------------------------------------------------------------------------------
 * Phases
 * ------------------------------------------------------------------------------
-* Each phase comes through an inverter with a ring tap's capacitance and two
-* more clock inputs, as in the DCO. ph0 rises and ph4 falls at phase_at plus
-* whole periods.
+* Each phase comes through an inverter with the routing of a phase output
+* and two more clock inputs, as in the DCO. ph0 rises and ph4 falls at
+* phase_at plus whole periods.
 
 .subckt model_phase in ph vdd vss
 XDRV  in   ph     vdd  vss  model_inv  nfin_n=2  nfin_p=2

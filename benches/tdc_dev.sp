@@ -53,8 +53,9 @@ CREF   ref      0        {0.15f*wire*cspread}
 * Phase drivers
 * ------------------------------------------------------------------------------
 * ph4..ph7 start high, so every phase leaves the operating point at its
-* steady-state level. Each phase carries the DCO tap wire and the two
-* standard clock inputs that the other blocks or the DCO dummies present.
+* steady-state level. Each phase carries the routing of a DCO phase output
+* and the two standard clock inputs that the other blocks or the DCO dummies
+* present.
 
 .subckt tdc_dev_phase in ph vdd vss
 XDRV  in   ph     vdd  vss  tdc_dev_inv  nfin_n=2  nfin_p=2

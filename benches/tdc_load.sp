@@ -82,14 +82,17 @@ CIN2  clk_in2  0    {0.15f*wire*cspread}
 * Wiring between blocks and logic inputs
 * ------------------------------------------------------------------------------
 
-CWP0  ph0  0  {0.15f*wire*cspread}
-CWP1  ph1  0  {0.15f*wire*cspread}
-CWP2  ph2  0  {0.15f*wire*cspread}
-CWP3  ph3  0  {0.15f*wire*cspread}
-CWP4  ph4  0  {0.15f*wire*cspread}
-CWP5  ph5  0  {0.15f*wire*cspread}
-CWP6  ph6  0  {0.15f*wire*cspread}
-CWP7  ph7  0  {0.15f*wire*cspread}
+* phase routing
+CWP0  ph0  0  {1f*wire*cspread}
+CWP1  ph1  0  {1f*wire*cspread}
+CWP2  ph2  0  {1f*wire*cspread}
+CWP3  ph3  0  {1f*wire*cspread}
+CWP4  ph4  0  {1f*wire*cspread}
+CWP5  ph5  0  {1f*wire*cspread}
+CWP6  ph6  0  {1f*wire*cspread}
+CWP7  ph7  0  {1f*wire*cspread}
+
+* local nets
 CWS0  st0  0  {0.15f*wire*cspread}
 CWS1  st1  0  {0.15f*wire*cspread}
 CWS2  st2  0  {0.15f*wire*cspread}

@@ -493,6 +493,45 @@ def test_load_check_sees_a_bare_sampler_gate():
 
 
 # ------------------------------------------------------------------------------
+# Phase routing
+# ------------------------------------------------------------------------------
+
+ROUTING = "{1f*wire*cspread}"
+BENCHES = Path(dco.__file__).resolve().parent
+ROUTED_DECKS = [dco.deck("h.sp", "n.sp", 1, [(34, 16, 1e-9)])[0],
+                dco.DRIFT_DECK.read_text(), dco.DITHER_DECK.read_text(),
+                (BENCHES / "dco_isf.sp").read_text(), (BENCHES / "model_dco.sp").read_text(),
+                (BENCHES / "dco_duty_dev.sp").read_text()]
+
+
+def phase_capacitors(text):
+    """Values of the capacitors on each phase node, keyed by phase number."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 4 or not words[0].upper().startswith("C"):
+            continue
+        for node in words[1:3]:
+            if node.startswith("ph") and node[2:].isdigit():
+                found.setdefault(int(node[2:]), []).append(words[3])
+    return found
+
+
+@pytest.mark.parametrize("text", ROUTED_DECKS)
+def test_every_phase_carries_its_routing(text):
+    assert phase_capacitors(text) == {k: [ROUTING] for k in range(8)}
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("CWP3 ", "* CWP3 "),
+    lambda text: text.replace("CWP5 ph5 0 {1f*", "CWP5 ph5 0 {0.15f*"),
+    lambda text: text + "\nCXP ph0 0 {1f*wire*cspread}\n",
+])
+def test_routing_check_sees_a_missing_small_or_doubled_load(change):
+    assert phase_capacitors(change(ROUTED_DECKS[0])) != {k: [ROUTING] for k in range(8)}
+
+
+# ------------------------------------------------------------------------------
 # Run order
 # ------------------------------------------------------------------------------
 

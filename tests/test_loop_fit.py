@@ -59,6 +59,35 @@ def test_decks_refuse_a_run_that_saves_nothing(tmp_path):
     with pytest.raises(loop.BenchError):
         loop.deck("corner.sp", "cells.sp", VDD, 1, 2e-9)
 
+
+ANALOG = Path(__file__).resolve().parents[1] / "analog" / "kfc_analog.sp"
+
+
+def wire_loads(text):
+    """Node and value of every Cw_ capacitor and of the divider's logic input, keyed by name."""
+    loads = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 4 and (words[0].startswith("Cw_") or words[0] == "Cl_div_clk"):
+            loads[words[0]] = (words[1], words[2], words[3])
+    return loads
+
+
+def test_fit_deck_mirrors_the_wire_loads_of_kfc_analog():
+    analog = wire_loads(ANALOG.read_text())
+    assert analog["Cw_ph3"] == ("ph3", "vss", "{1f*wire*cspread}")
+    assert wire_loads(loop.FIT_DECK.read_text()) == analog
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("Cw_ph6      ph6      vss {1f*", "Cw_ph6      ph6      vss {0.15f*"),
+    lambda text: text.replace("Cw_st1 ", "* Cw_st1 "),
+])
+def test_mirror_check_sees_a_changed_or_missing_load(change):
+    text = loop.FIT_DECK.read_text()
+    assert change(text) != text
+    assert wire_loads(change(text)) != wire_loads(ANALOG.read_text())
+
 # ------------------------------------------------------------------------------
 # Divider delays
 # ------------------------------------------------------------------------------
