@@ -35,8 +35,10 @@ kfc_dco phase duty development testbench
 * Supply, enable and codes
 * ------------------------------------------------------------------------------
 
-VDD   vdd  0  {vdd}
-VEN   en   0  {vdd}
+* the loads have their own supply, so that i(VDD) is the DCO's alone
+VDD   vdd    0  {vdd}
+VLOAD vload  0  {vdd}
+VEN   en     0  {vdd}
 
 XDCO  vdd 0 en
 +     c0 c1 c2 c3 c4 c5 c6
@@ -106,58 +108,58 @@ CWP6  ph6  0  {1f*wire*cspread}
 CWP7  ph7  0  {1f*wire*cspread}
 
 * TDC input inverter on every phase, driving two sampler gates as in kfc_tdc
-NTP0  tdc0 ph0 vdd vdd pmos_lvt l=20n nfin=2
+NTP0  tdc0 ph0 vload vload pmos_lvt l=20n nfin=2
 NTN0  tdc0 ph0 0   0   nmos_lvt l=20n nfin=2
 NS0a  0    tdc0 0 0 nmos_lvt l=20n nfin=2
 NS0b  0    tdc0 0 0 nmos_lvt l=20n nfin=2
 CWT0  tdc0 0   {0.15f*wire*cspread}
-NTP1  tdc1 ph1 vdd vdd pmos_lvt l=20n nfin=2
+NTP1  tdc1 ph1 vload vload pmos_lvt l=20n nfin=2
 NTN1  tdc1 ph1 0   0   nmos_lvt l=20n nfin=2
 NS1a  0    tdc1 0 0 nmos_lvt l=20n nfin=2
 NS1b  0    tdc1 0 0 nmos_lvt l=20n nfin=2
 CWT1  tdc1 0   {0.15f*wire*cspread}
-NTP2  tdc2 ph2 vdd vdd pmos_lvt l=20n nfin=2
+NTP2  tdc2 ph2 vload vload pmos_lvt l=20n nfin=2
 NTN2  tdc2 ph2 0   0   nmos_lvt l=20n nfin=2
 NS2a  0    tdc2 0 0 nmos_lvt l=20n nfin=2
 NS2b  0    tdc2 0 0 nmos_lvt l=20n nfin=2
 CWT2  tdc2 0   {0.15f*wire*cspread}
-NTP3  tdc3 ph3 vdd vdd pmos_lvt l=20n nfin=2
+NTP3  tdc3 ph3 vload vload pmos_lvt l=20n nfin=2
 NTN3  tdc3 ph3 0   0   nmos_lvt l=20n nfin=2
 NS3a  0    tdc3 0 0 nmos_lvt l=20n nfin=2
 NS3b  0    tdc3 0 0 nmos_lvt l=20n nfin=2
 CWT3  tdc3 0   {0.15f*wire*cspread}
-NTP4  tdc4 ph4 vdd vdd pmos_lvt l=20n nfin=2
+NTP4  tdc4 ph4 vload vload pmos_lvt l=20n nfin=2
 NTN4  tdc4 ph4 0   0   nmos_lvt l=20n nfin=2
 NS4a  0    tdc4 0 0 nmos_lvt l=20n nfin=2
 NS4b  0    tdc4 0 0 nmos_lvt l=20n nfin=2
 CWT4  tdc4 0   {0.15f*wire*cspread}
-NTP5  tdc5 ph5 vdd vdd pmos_lvt l=20n nfin=2
+NTP5  tdc5 ph5 vload vload pmos_lvt l=20n nfin=2
 NTN5  tdc5 ph5 0   0   nmos_lvt l=20n nfin=2
 NS5a  0    tdc5 0 0 nmos_lvt l=20n nfin=2
 NS5b  0    tdc5 0 0 nmos_lvt l=20n nfin=2
 CWT5  tdc5 0   {0.15f*wire*cspread}
-NTP6  tdc6 ph6 vdd vdd pmos_lvt l=20n nfin=2
+NTP6  tdc6 ph6 vload vload pmos_lvt l=20n nfin=2
 NTN6  tdc6 ph6 0   0   nmos_lvt l=20n nfin=2
 NS6a  0    tdc6 0 0 nmos_lvt l=20n nfin=2
 NS6b  0    tdc6 0 0 nmos_lvt l=20n nfin=2
 CWT6  tdc6 0   {0.15f*wire*cspread}
-NTP7  tdc7 ph7 vdd vdd pmos_lvt l=20n nfin=2
+NTP7  tdc7 ph7 vload vload pmos_lvt l=20n nfin=2
 NTN7  tdc7 ph7 0   0   nmos_lvt l=20n nfin=2
 NS7a  0    tdc7 0 0 nmos_lvt l=20n nfin=2
 NS7b  0    tdc7 0 0 nmos_lvt l=20n nfin=2
 CWT7  tdc7 0   {0.15f*wire*cspread}
 
 * divider and I/Q buffer clock inputs
-NCP0a clk0a ph0 vdd vdd pmos_lvt l=20n nfin=2
+NCP0a clk0a ph0 vload vload pmos_lvt l=20n nfin=2
 NCN0a clk0a ph0 0   0   nmos_lvt l=20n nfin=2
 CCW0a clk0a 0   {0.15f*wire*cspread}
-NCP0b clk0b ph0 vdd vdd pmos_lvt l=20n nfin=2
+NCP0b clk0b ph0 vload vload pmos_lvt l=20n nfin=2
 NCN0b clk0b ph0 0   0   nmos_lvt l=20n nfin=2
 CCW0b clk0b 0   {0.15f*wire*cspread}
-NCP2a clk2a ph2 vdd vdd pmos_lvt l=20n nfin=2
+NCP2a clk2a ph2 vload vload pmos_lvt l=20n nfin=2
 NCN2a clk2a ph2 0   0   nmos_lvt l=20n nfin=2
 CCW2a clk2a 0   {0.15f*wire*cspread}
-NCP4a clk4a ph4 vdd vdd pmos_lvt l=20n nfin=2
+NCP4a clk4a ph4 vload vload pmos_lvt l=20n nfin=2
 NCN4a clk4a ph4 0   0   nmos_lvt l=20n nfin=2
 CCW4a clk4a 0   {0.15f*wire*cspread}
 
@@ -210,6 +212,7 @@ BMID  mid4  0  V = v(xdco.ring4) - 0.5*v(xdco.vring)
 .meas tran ring_max max v(xdco.ring4) from={t_meas} to={t_stop}
 .meas tran ring_min min v(xdco.ring4) from={t_meas} to={t_stop}
 .meas tran vring avg v(xdco.vring) from={t_meas} to={t_stop}
+.meas tran current avg i(VDD) from={t_meas} to={t_stop}
 .meas tran cross find v(xdco.ring0) when v(xdco.ring0)=v(xdco.ring4) td={t_meas}
 .meas tran c6_min min v(xdco.xc6.mid0) from={t_meas} to={t_stop}
 .meas tran c6_max max v(xdco.xc6.mid0) from={t_meas} to={t_stop}
@@ -226,6 +229,7 @@ BMID  mid4  0  V = v(xdco.ring4) - 0.5*v(xdco.vring)
 .meas tran duty.ph6_pct param='100*(f1_6 > r1_6 ? f1_6 - r1_6 : f2_6 - r1_6)/(r2_6 - r1_6)'
 .meas tran duty.ph7_pct param='100*(f1_7 > r1_7 ? f1_7 - r1_7 : f2_7 - r1_7)/(r2_7 - r1_7)'
 .meas tran duty.cross_mv param='1000*cross'
+.meas tran duty.power_mw param='-1000*current*vdd'
 .meas tran duty.ring4_low_pct param='100 - 100*(f1_ring > r1_ring ? f1_ring - r1_ring : f2_ring - r1_ring)/(r2_ring - r1_ring)'
 .meas tran bank.c6_min_mv  param='1000*c6_min'
 .meas tran bank.c6_max_mv  param='1000*c6_max'
