@@ -78,7 +78,7 @@ CTAP7   ring7    vss      {1f*wire*cspread}
 * Each buffer inverts, so ph<k> is taken from ring<k+4 mod 8>.
 *
 * The starved pull-up is the ring's slower edge, so ring<k> and ring<k+4>
-* cross below the middle of their swing, at 217 to 284 mV over the codes and
+* cross below the middle of their swing, at 217 to 303 mV over the codes and
 * corners, and no inverter threshold on vdd meets that crossing at every code.
 * Each antiphase pair ph<k>, ph<k+4> is therefore latched by inverters as
 * strong as its buffers, and it switches where its ring pair crosses, which
@@ -162,8 +162,8 @@ CWD7b   dummy7b  vss      {0.15f*wire*cspread}
 * ------------------------------------------------------------------------------
 * The switch nodes of the banks sit at vbias, about a third of vdd, which
 * keeps the drive of a closed switch. An open fine switch stays off, because
-* its 1 fF load holds its nodes between 110 and 340 mV at tt. The nodes of an
-* open coarse switch follow the ring almost fully, from about -90 to 560 mV
+* its 1 fF load holds its nodes between 109 and 346 mV at tt. The nodes of an
+* open coarse switch follow the ring almost fully, from about -95 to 570 mV
 * at tt, so that switch is in weak inversion at the bottom of each swing.
 * Every start and code change couples the ring's mean voltage into the switch
 * nodes through about 2.7 pF of bank, and vbias must return within a few
