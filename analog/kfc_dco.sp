@@ -81,8 +81,8 @@ CTAP7   ring7    vss      {1f*wire*cspread}
 * cross below the middle of their swing, at 217 to 303 mV over the codes and
 * corners, and no inverter threshold on vdd meets that crossing at every code.
 * Each antiphase pair ph<k>, ph<k+4> is therefore latched by inverters as
-* strong as its buffers, and it switches where its ring pair crosses, which
-* is exactly half a period apart.
+* strong as its buffers. It switches where its ring pair crosses, the one
+* level at which the rising and falling edges are half a period apart.
 NBP0    ph0      ring4    vdd    vdd   pmos_lvt  l=20n  nfin=6    $ as strong as the latch
 NBN0    ph0      ring4    vss    vss   nmos_lvt  l=20n  nfin=6
 NBP1    ph1      ring5    vdd    vdd   pmos_lvt  l=20n  nfin=6
