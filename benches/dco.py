@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import div8_low  # noqa: E402
 import spice  # noqa: E402
 import waveform  # noqa: E402
 
@@ -705,6 +706,9 @@ def bench():
     ramp_ppm, ramp_early, ramp_late = results["drift_ramp"][0]
     msb_ppm, msb_early, msb_late = results["drift_msb"][0]
 
+    # divider at the corner, after the ring runs
+    divider_min, _, divider_seconds = div8_low.measure(header, netlist, folder / "divider")
+
     table = band_table(table)
     figures = {
         "dco.f_min_ghz":        f_min,
@@ -716,6 +720,9 @@ def bench():
         "dco.drift_ppm":        worst_drift_ppm(ramp_ppm, msb_ppm),
         "dco.drift_ramp_ppm":   abs(ramp_ppm),
         "dco.drift_msb_ppm":    abs(msb_ppm),
+        "dco.divider_min_ghz":    divider_min,
+        "dco.divider_margin_ghz": f_min - divider_min,
+        "dco.divider_cpu_s":      divider_seconds,
     }
 
     # tables
@@ -786,6 +793,18 @@ def dither(corner, wire, out):
     report(figures)
 
 
+def divider(corner, out):
+    """The bench's divider sweep alone, on a hand-run header and the committed kfc_div8."""
+    header = CORNERS / f"{corner}.sp"
+    if not header.is_file():
+        raise spice.SimulationError(f"no corner header {header}")
+    folder = Path(out).resolve()
+    lowest, found, seconds = div8_low.measure(header, div8_low.NETLIST, folder)
+    for freq, (errors, checked) in found.items():
+        print(f"{freq:5g} GHz  {errors:3d} count errors of {checked}", file=sys.stderr)
+    report({"divider_min_ghz": lowest, "divider_cpu_s": seconds})
+
+
 def main():
     parser = argparse.ArgumentParser(description="kfc_dco sign-off bench")
     modes = parser.add_subparsers(dest="mode")
@@ -793,9 +812,15 @@ def main():
     dithered.add_argument("--corner", required=True, choices=("tt", "slow", "fast"))
     dithered.add_argument("--wire", type=float, default=1.0)
     dithered.add_argument("--out", required=True)
+    divided = modes.add_parser("divider", help="the divider's lowest working frequency alone")
+    divided.add_argument("--corner", required=True,
+                         choices=sorted(path.stem for path in CORNERS.glob("*.sp")))
+    divided.add_argument("--out", required=True)
     args = parser.parse_args()
     if args.mode == "dither":
         dither(args.corner, args.wire, args.out)
+    elif args.mode == "divider":
+        divider(args.corner, args.out)
     else:
         bench()
 
@@ -803,6 +828,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, MeasurementError, waveform.WaveformError) as error:
+    except (spice.SimulationError, MeasurementError, waveform.WaveformError,
+            div8_low.SweepError) as error:
         print(f"dco bench failed: {error}", file=sys.stderr)
         sys.exit(1)
