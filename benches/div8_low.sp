@@ -9,7 +9,7 @@ kfc_div8 lowest working frequency testbench
 
 .param freq   = 1g
 .param period = {1/freq}
-.param cycles = 27
+.param cycles = 26
 .param ramp   = 100p
 .param start  = 300p
 .param tstop  = {start + cycles*period}
@@ -80,8 +80,10 @@ Cdiv_clk  div_clk  0  {(0.5f+0.15f*wire)*cspread}
 * Analysis
 * ------------------------------------------------------------------------------
 
+* Gear at a 5 ps maximum step, because trap stalled with too small a step on
+* the first driver inverter at fast, at 5 ps and at 10 ps.
 .tran {step} {tstop} 0 {step}
-.option method=trap
+.option method=gear
 
 .control
 run
