@@ -13,7 +13,7 @@ kfc_div8 lowest working frequency testbench
 .param ramp   = 100p
 .param start  = 300p
 .param tstop  = {start + cycles*period}
-.param step   = {min(period/50, 5p)}
+.param step   = {min(period/50, 4p)}
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -80,8 +80,8 @@ Cdiv_clk  div_clk  0  {(0.5f+0.15f*wire)*cspread}
 * Analysis
 * ------------------------------------------------------------------------------
 
-* Gear at a 5 ps maximum step, because trap stalled with too small a step on
-* the first driver inverter at fast, at 5 ps and at 10 ps.
+* Gear at a 4 ps maximum step. At 5 ps both trap and gear stalled with too
+* small a step on the first driver inverter at fast, shortly after a ph0 rise.
 .tran {step} {tstop} 0 {step}
 .option method=gear
 
