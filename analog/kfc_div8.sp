@@ -8,52 +8,64 @@
 * Negative-edge TSPC. The output is dynamic while clock is high. The precharged
 * node carry rises as soon as out is about to fall, so it clocks the next stage
 * one gate earlier than out would. It returns low when clock rises.
+* Where the output holds for longer than half a ph0 period, kfc_div8 adds a
+* keeper on it.
 
 .subckt kfc_div8_toggle_fall vdd vss clock out carry
 
 * input latch, transparent while clock is high
 NMN1  feed    out    vss     vss  nmos_lvt l=20n nfin=1   $ half a cycle to settle
 NMN2  sense   clock  feed    vss  nmos_lvt l=20n nfin=1   $ half a cycle to settle
-NMP1  sense   out    vdd     vdd  pmos_lvt l=20n nfin=1   $ half a cycle to settle
+NP1   sense   out    vdd     vdd  pmos_lvt l=20n nfin=1   $ half a cycle to settle
 
 * precharge-low stage
 NMN3  carry   clock  vss     vss  nmos_lvt l=20n nfin=1   $ half a cycle to discharge
-NMP2  carry   sense  pull    vdd  pmos_lvt l=20n nfin=5   $ carry path, gate not on a clock
-NMP3  pull    clock  vdd     vdd  pmos_lvt l=20n nfin=4   $ carry path, limited by clock load
+NP2   carry   sense  pull    vdd  pmos_lvt l=20n nfin=5   $ carry path, gate not on a clock
+NP3   pull    clock  vdd     vdd  pmos_lvt l=20n nfin=4   $ carry path, limited by clock load
+
+* Carry restore. Once out falls, sense cuts the pull-up and carry floats near
+* 0.8 of the supply, which leaves the next stage's clocked PMOS partly on. The
+* feedback device pulls carry to the rail through the clocked pull-up, so the
+* precharge never fights it.
+NMN5  carry_bar  carry      vss   vss  nmos_lvt l=20n nfin=1   $ smallest load on carry
+NP6   carry_bar  carry      vdd   vdd  pmos_lvt l=20n nfin=1   $ smallest load on carry
+NP7   carry      carry_bar  pull  vdd  pmos_lvt l=20n nfin=1   $ holds carry only
 
 * output stage
-NMN4  out     carry  vss     vss  nmos_lvt l=20n nfin=3   $ st0 fall
-NMP4  out     clock  hold    vdd  pmos_lvt l=20n nfin=2   $ series pull-up
-NMP5  hold    carry  vdd     vdd  pmos_lvt l=20n nfin=2   $ series pull-up
+NMN4  out     carry  vss     vss  nmos_lvt l=20n nfin=3   $ out fall, st2 ends the carry path
+NP4   out     clock  hold    vdd  pmos_lvt l=20n nfin=2   $ series pull-up
+NP5   hold    carry  vdd     vdd  pmos_lvt l=20n nfin=2   $ series pull-up
 
 * wire loads
-Cfeed   feed   vss  {0.15f*wire*cspread}
-Csense  sense  vss  {0.15f*wire*cspread}
-Ccarry  carry  vss  {0.15f*wire*cspread}
-Cpull   pull   vss  {0.15f*wire*cspread}
-Chold   hold   vss  {0.15f*wire*cspread}
+Cfeed       feed       vss  {0.15f*wire*cspread}
+Csense      sense      vss  {0.15f*wire*cspread}
+Ccarry      carry      vss  {0.15f*wire*cspread}
+Ccarry_bar  carry_bar  vss  {0.15f*wire*cspread}
+Cpull       pull       vss  {0.15f*wire*cspread}
+Chold       hold       vss  {0.15f*wire*cspread}
 
 .ends kfc_div8_toggle_fall
 
 * ------------------------------------------------------------------------------
 * Toggle stage on the rising clock edge
 * ------------------------------------------------------------------------------
-* Positive-edge TSPC. The output is dynamic while clock is low.
+* Positive-edge TSPC. The output is dynamic while clock is low, and kfc_div8
+* keeps it.
 
 .subckt kfc_div8_toggle_rise vdd vss clock out early
 
 * input latch, transparent while clock is low
-NMP1  feed    out    vdd     vdd  pmos_lvt l=20n nfin=1   $ half a cycle to settle
-NMP2  sense   clock  feed    vdd  pmos_lvt l=20n nfin=1   $ half a cycle to settle
+NP1   feed    out    vdd     vdd  pmos_lvt l=20n nfin=1   $ half a cycle to settle
+NP2   sense   clock  feed    vdd  pmos_lvt l=20n nfin=1   $ half a cycle to settle
 NMN1  sense   out    vss     vss  nmos_lvt l=20n nfin=1   $ half a cycle to settle
 
 * precharge-high stage
-NMP3  early   clock  vdd     vdd  pmos_lvt l=20n nfin=1   $ half a cycle to precharge
+NP3   early   clock  vdd     vdd  pmos_lvt l=20n nfin=1   $ half a cycle to precharge
 NMN2  early   sense  pull    vss  nmos_lvt l=20n nfin=5   $ carry path, series pair
 NMN3  pull    clock  vss     vss  nmos_lvt l=20n nfin=5   $ carry path, series pair
 
 * output stage
-NMP4  out     early  vdd     vdd  pmos_lvt l=20n nfin=3   $ out rise, then st1 fall
+NP4   out     early  vdd     vdd  pmos_lvt l=20n nfin=3   $ out rise, then st1 fall
 NMN4  out     clock  hold    vss  nmos_lvt l=20n nfin=2   $ off carry path, light load on carry0
 NMN5  hold    early  vss     vss  nmos_lvt l=20n nfin=2   $ off carry path, light load on early1
 
@@ -75,14 +87,14 @@ Chold   hold   vss  {0.15f*wire*cspread}
 .subckt kfc_div8_retime vdd vss rise_clock fall_clock d q
 
 * master, transparent while rise_clock is low
-NMP1  master_p  d           vdd       vdd  pmos_lvt l=20n nfin=1   $ timing has two slots of slack
-NMP2  master    rise_clock  master_p  vdd  pmos_lvt l=20n nfin=1   $ light clock load
+NP1   master_p  d           vdd       vdd  pmos_lvt l=20n nfin=1   $ timing has two slots of slack
+NP2   master    rise_clock  master_p  vdd  pmos_lvt l=20n nfin=1   $ light clock load
 NMN1  master    fall_clock  master_n  vss  nmos_lvt l=20n nfin=1   $ light clock load
 NMN2  master_n  d           vss       vss  nmos_lvt l=20n nfin=1   $ light load on st
 
 * slave, transparent while rise_clock is high
-NMP3  slave_p   master      vdd       vdd  pmos_lvt l=20n nfin=2   $ drives TDC gate
-NMP4  q         fall_clock  slave_p   vdd  pmos_lvt l=20n nfin=2   $ drives TDC gate
+NP3   slave_p   master      vdd       vdd  pmos_lvt l=20n nfin=2   $ drives TDC gate
+NP4   q         fall_clock  slave_p   vdd  pmos_lvt l=20n nfin=2   $ drives TDC gate
 NMN3  q         rise_clock  slave_n   vss  nmos_lvt l=20n nfin=2   $ drives TDC gate
 NMN4  slave_n   master      vss       vss  nmos_lvt l=20n nfin=2   $ drives TDC gate
 
@@ -103,9 +115,9 @@ Cslave_n   slave_n   vss  {0.15f*wire*cspread}
 
 * clock inputs, one standard inverter on each phase
 NMN1  ph0_bar  ph0  vss  vss  nmos_lvt l=20n nfin=2   $ standard clock input
-NMP1  ph0_bar  ph0  vdd  vdd  pmos_lvt l=20n nfin=2   $ standard clock input
+NP1   ph0_bar  ph0  vdd  vdd  pmos_lvt l=20n nfin=2   $ standard clock input
 NMN2  ph4_bar  ph4  vss  vss  nmos_lvt l=20n nfin=2   $ standard clock input
-NMP2  ph4_bar  ph4  vdd  vdd  pmos_lvt l=20n nfin=2   $ standard clock input
+NP2   ph4_bar  ph4  vdd  vdd  pmos_lvt l=20n nfin=2   $ standard clock input
 
 * ripple count
 Xbit0  vdd vss ph0_bar  st0     carry0  kfc_div8_toggle_fall
@@ -113,8 +125,20 @@ Xbit1  vdd vss carry0   state1  early1  kfc_div8_toggle_rise
 Xbit2  vdd vss early1   st2     carry2  kfc_div8_toggle_fall
 
 * bit 1 output
-NMN3  st1  state1  vss  vss  nmos_lvt l=20n nfin=2   $ drives TDC gate and flop
-NMP3  st1  state1  vdd  vdd  pmos_lvt l=20n nfin=2   $ drives TDC gate and flop
+NMN3  st1  state1  vss  vss  nmos_lvt l=20n nfin=2   $ drives TDC gate, flop and keeper
+NP3   st1  state1  vdd  vdd  pmos_lvt l=20n nfin=2   $ drives TDC gate, flop and keeper
+
+* Keepers on the two outputs that hold for more than half a ph0 period. With
+* carry0 as its clock, state1 holds for 1.5 ph0 periods, and with early1, st2
+* holds for 3.5. Both drooped past the count's threshold at ff, 110 C and
+* 0.665 V near the ring's lowest frequency. The keepers are weak, so that the
+* stages overdrive them without slowing the carry.
+NMN4  state1  st1      vss  vss  nmos_lvt l=70n nfin=1   $ weak, holds state1 low
+NP4   state1  st1      vdd  vdd  pmos_lvt l=70n nfin=1   $ weak, holds state1 high
+NMN5  st2_bar st2      vss  vss  nmos_lvt l=20n nfin=1   $ smallest load on st2
+NP5   st2_bar st2      vdd  vdd  pmos_lvt l=20n nfin=1   $ smallest load on st2
+NMN6  st2     st2_bar  vss  vss  nmos_lvt l=70n nfin=1   $ weak, holds st2 low
+NP6   st2     st2_bar  vdd  vdd  pmos_lvt l=70n nfin=1   $ weak, holds st2 high
 
 * retiming on ph4 rise, with ph0_bar standing in for the true ph4
 Xsr0  vdd vss ph0_bar ph4_bar st0 sr0  kfc_div8_retime
@@ -129,5 +153,6 @@ Rdiv_clk  sr2  div_clk  {100*rspread}   $ short local wire
 Cph0_bar  ph0_bar  vss  {0.15f*wire*cspread}
 Cph4_bar  ph4_bar  vss  {0.15f*wire*cspread}
 Cstate1   state1   vss  {0.15f*wire*cspread}
+Cst2_bar  st2_bar  vss  {0.15f*wire*cspread}
 
 .ends kfc_div8
