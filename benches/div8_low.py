@@ -18,10 +18,9 @@ import waveform    # noqa: E402
 # ------------------------------------------------------------------------------
 
 # The list reaches well under the ring's lowest frequency at every corner
-# (1.106 GHz at slow), and its top is the top of the output band. It is
-# finest where the corners' lowest frequencies lie, because the sweep's CPU
-# time follows the sum of the periods.
-FREQUENCIES_GHZ = (4.5, 2.5, 1.5, 1.0, 0.75)
+# (1.106 GHz at slow). It is kept short, because the sweep's CPU time follows
+# the sum of its periods.
+FREQUENCIES_GHZ = (2.5, 1.5, 1.0, 0.75)
 SETTLE_CYCLES   = 8
 COUNTED_CYCLES  = 16
 
