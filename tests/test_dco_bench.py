@@ -715,6 +715,7 @@ class StandIn:
     def __init__(self):
         self.recorder = Recorder()
         self.band_runs = []
+        self.divider_folders = []
 
     def timed_run(self, setup, name, codes, periods):
         self.recorder.job(name)
@@ -730,12 +731,18 @@ class StandIn:
         self.recorder.job(name)
         return True, [1.0] * 8
 
+    def divider(self, header, netlist, folder):
+        # runs after the pool, alone, so the recorder does not see it
+        self.divider_folders.append(folder)
+        return 0.75, {2.5: (0, 16), 0.75: (0, 16)}, 12.5
+
 
 @pytest.fixture
 def stand_in(tmp_path, monkeypatch):
     runs = StandIn()
     for name in ("timed_run", "drift_run", "startup_run"):
         monkeypatch.setattr(dco, name, getattr(runs, name))
+    monkeypatch.setattr(dco.div8_low, "measure", runs.divider)
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         path = tmp_path / f"{key.lower()}.sp"
         path.write_text("* stand-in\n")
@@ -765,6 +772,25 @@ def test_bench_runs_one_at_a_time_longest_first(stand_in, capsys):
     record = plot_dco_tuning.read_record(folder / "tuning.json")
     assert record["corner"] == "slow" and record["wire"] == 2.0
     assert [c for c, _, _ in record["bands"]] == list(range(11, 36))
+
+
+def test_bench_prints_the_divider_margin_below_the_ring(stand_in, capsys):
+    runs, folder = stand_in
+    dco.bench()
+    assert runs.divider_folders == [folder.resolve() / "divider"]
+    figures = printed_figures(capsys.readouterr().out)
+    f_min = stand_in_ghz(dco.COARSE_MAX, dco.FINE_CELLS)
+    assert figures["divider_min_ghz"] == pytest.approx(0.75)
+    assert figures["divider_margin_ghz"] == pytest.approx(f_min - 0.75, abs=1e-5)
+    assert figures["divider_cpu_s"] == pytest.approx(12.5)
+
+
+def test_bench_fails_when_the_divider_cannot_be_judged(stand_in, monkeypatch):
+    def unjudged(header, netlist, folder):
+        raise dco.div8_low.SweepError("no waveforms in div8_low.raw")
+    monkeypatch.setattr(dco.div8_low, "measure", unjudged)
+    with pytest.raises(dco.div8_low.SweepError):
+        dco.bench()
 
 
 def test_bench_times_a_missed_band_with_the_rest(stand_in, monkeypatch, capsys):
