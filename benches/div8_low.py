@@ -11,7 +11,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import div8_check  # noqa: E402
 import spice       # noqa: E402
-import waveform    # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Sweep settings
@@ -65,7 +64,7 @@ def judge(waves):
     """Count errors and checked ph0 cycles of one run; a run too short to judge fails."""
     try:
         errors, checked = div8_check.count_errors(waves, SETTLE_CYCLES, COUNTED_CYCLES)
-    except (div8_check.CheckError, waveform.WaveformError, IndexError) as error:
+    except (ValueError, IndexError) as error:
         raise SweepError(f"the count cannot be judged: {error}") from None
     return errors, checked
 
