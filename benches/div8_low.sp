@@ -3,9 +3,11 @@ kfc_div8 lowest working frequency testbench
 * div8_low.sp   divider count at one frequency of the low sweep
 * ------------------------------------------------------------------------------
 
+* The wire load defaults to 1 ahead of the header, so that a header setting
+* wire=2 overrides it, since the last .param of a name wins.
+.param wire=1
 .include corners/tt.sp
 .include ../analog/kfc_div8.sp
-.param wire=1
 
 .param freq   = 1g
 .param period = {1/freq}
