@@ -89,6 +89,8 @@ At a 5 ps maximum step both trap and gear stopped with too small a step at fast,
 | fast | 59.5 |
 | crossing | 58.1 |
 
+In its first form the deck set wire=1 after the corner's header. The last .param of a name wins in ngspice, so the signoff header's wire=2 was overridden and the DCO bench's wire-2 runs would have swept the divider at wire 1. The default now stands ahead of the header (a64fc19). The hand runs of sections 2 and 5 use headers without wire and are not affected.
+
 ## 8. Not run
 
 The sweep was not run at wire 2 or with mismatch seeds, and no other crossing was run. The divider's own delays feed the model bench's fits and the logic bench's committed fit files, which were not regenerated here.
