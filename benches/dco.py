@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# dco.py   kfc_dco range, bands, fine step and drift, kfc_div8 floor
+# dco.py   kfc_dco range, bands, start-up and drift, kfc_div8 floor
 # ------------------------------------------------------------------------------
 
 import argparse

@@ -91,6 +91,17 @@ At a 5 ps maximum step both trap and gear stopped with too small a step at fast,
 
 In its first form the deck set wire=1 after the corner's header. The last .param of a name wins in ngspice, so the signoff header's wire=2 was overridden and the DCO bench's wire-2 runs would have swept the divider at wire 1. The default now stands ahead of the header (a64fc19). The hand runs of sections 2 and 5 use headers without wire and are not affected.
 
-## 8. Not run
+## 8. DCO bench at tt
+
+`OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml dco --corner tt -j 1 --out build/sim-dco-tt` ran the whole bench on the schematic at a64fc19, with the wire-1 and wire-2 rows one after the other. The row divider_bottom was met, and its figures are listed in the following table.
+
+| wire | dco.f_min_ghz | dco.divider_min_ghz | dco.divider_margin_ghz | dco.divider_cpu_s | dco.cpu_s |
+|------|---------------|---------------------|------------------------|-------------------|-----------|
+| 1 | 1.86336 | 0.75 | 1.11336 | 52.0 | 1010.9 |
+| 2 | 1.85849 | 0.75 | 1.10849 | 43.2 | 768.0 |
+
+Every other row of the bench was met at tt. The bench was not run at slow or fast, where the divider sweep alone was run (section 5).
+
+## 9. Not run
 
 The sweep was not run at wire 2 or with mismatch seeds, and no other crossing was run. The divider's own delays feed the model bench's fits and the logic bench's committed fit files, which were not regenerated here.
