@@ -76,7 +76,13 @@ The ripple was measured with `python3 benches/div8_check.py --run --corner slow 
 | this version (305615f) | 1 | 44.18 | 46.3 | 0 of 30 | 10.62 |
 | this version (305615f) | 2 | 52.76 | 54.3 | 0 of 30 | 14.89 |
 
-This version settles within two slots (55 ps) at slow with both wire loads, with 0.7 ps to spare at wire 2.
+This version settles within two slots (55 ps) at slow with both wire loads, with 0.7 ps to spare at wire 2. The same command at tt and fast on this version (after ad47c12, schematic) gave the ripple and retiming delay listed in the following table, with no count error in 30 cycles.
+
+| corner | ripple, wire 1 / 2 | retime delay, wire 1 |
+|--------|--------------------|----------------------|
+| tt | 33.22 / 37.58 ps | 18.58 ps |
+| slow | 44.18 / 52.76 ps | 26.47 ps |
+| fast | 25.64 / 27.55 ps | 13.52 ps |
 
 ## 7. Time step and CPU time
 
