@@ -16,7 +16,7 @@ The divider holds 66 devices, 9 more than before. Its PMOS devices are now named
 
 ## 2. Failing case
 
-At ff, 110 °C and 0.665 V, div8_check gave 23 count errors of 30 at 1.1 GHz (st2 floating for 3.5 of every 4 DCO periods and drooping 47%) and none from 1.5 GHz up. The band search visits the lowest codes, so the divider must count at the ring's lowest frequency at every corner and crossing.
+In the kelforwardclock design review (finding V15), at ff, 110 °C and 0.665 V, div8_check gave 23 count errors of 30 at 1.1 GHz (st2 floating for 3.5 of every 4 DCO periods and drooping 47%) and none from 1.5 GHz up. The band search visits the lowest codes, so the divider must count at the ring's lowest frequency at every corner and crossing.
 
 The DCO bench's divider sweep (section 5) on the crossing header benches/corners/crossing_ff_hot_low.sp (7nm_FF, 0.665 V, 110 °C, rspread and cspread 1.0) reproduced it before the change. It counted cleanly down to 1.5 GHz and gave 16 count errors of 16 at 1.0 GHz and 10 of 16 at 0.5 GHz. The largest distance of a sampled output from its rail (div8_check's level error) was 6.0% at 2.0 GHz, 10.3% at 1.5 GHz and 45.8% at 1.0 GHz.
 
@@ -59,7 +59,7 @@ The runs were made with three frequency lists, so a figure is the lowest of its 
 | 4315cc7 | 4315cc7 | low-threshold keepers, both carries restored | 4.5, 2.5, 1.5, 1.0, 0.75 |
 | this version | 305615f | this version | 2.5, 1.5, 1.0, 0.75 |
 
-At 0.75 GHz the bottom of the final list is reached at every corner, so the divider's true limit lies lower and was not searched. The level error of this version was at most 6.2% at the crossing and 5.0% at slow, and it fell with frequency, so no output droops. Before the change the crossing's ring (1.938 GHz) stayed above the divider's 1.5 GHz, so the row would have passed there by 0.44 GHz. The divider failed only below the crossing's ring range, which the change makes robust to a slower ring.
+At 0.75 GHz the bottom of the final list is reached at every corner, so the divider's true limit lies lower and was not searched. The level error of this version was at most 6.2% at the crossing and 5.0% at slow, and it fell with frequency, so no output droops. Before the change the crossing's ring (1.938 GHz) stayed above the divider's 1.5 GHz, so the row would have passed there by 0.44 GHz. The divider failed only below the range of that crossing's ring, and it now counts well below the ring's lowest frequency at every corner that was run.
 
 A trap run of the crossing at 0.75 GHz with a 1 ps maximum step, made by hand from the final deck, gave the same clean count (0 errors of 16) and a level error of 4.57% against 4.53% under gear at 4 ps.
 
@@ -76,7 +76,7 @@ The ripple was measured with `python3 benches/div8_check.py --run --corner slow 
 | this version (305615f) | 1 | 44.18 | 46.3 | 0 of 30 | 10.62 |
 | this version (305615f) | 2 | 52.76 | 54.3 | 0 of 30 | 14.89 |
 
-This version settles within two slots (55 ps) at slow with both wire loads, with 0.7 ps to spare at wire 2. The same command at tt and fast on this version (after ad47c12, schematic) gave the ripple and retiming delay listed in the following table, with no count error in 30 cycles.
+This version settles within two slots (55 ps) at slow with both wire loads, with 0.7 ps to spare at wire 2. The same command at tt and fast on this version (at ad47c12, schematic) gave the ripple and retiming delay listed in the following table, with no count error in 30 cycles.
 
 | corner | ripple, wire 1 / 2 | retime delay, wire 1 |
 |--------|--------------------|----------------------|
@@ -110,4 +110,4 @@ Every other row of the bench was met at tt. The bench was not run at slow or fas
 
 ## 9. Not run
 
-The sweep was not run at wire 2 or with mismatch seeds, and no other crossing was run. The divider's own delays feed the model bench's fits and the logic bench's committed fit files, which were not regenerated here.
+The sweep ran at wire 2 only inside the DCO bench at tt. It was not run with mismatch seeds, and no other crossing was run. The divider's own delays feed the model bench's fits and the logic bench's committed fit files, which were not regenerated here.
