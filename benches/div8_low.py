@@ -25,7 +25,6 @@ COUNTED_CYCLES  = 16
 
 BENCHES      = Path(__file__).resolve().parent
 DECK         = BENCHES / "div8_low.sp"
-CORNERS      = BENCHES / "corners"
 NETLIST      = BENCHES.parent / "analog" / "kfc_div8.sp"
 HEADER_LINE  = ".include corners/tt.sp"
 NETLIST_LINE = ".include ../analog/kfc_div8.sp"
