@@ -131,22 +131,25 @@ NP5   carry0      carry0_bar  pull0  vdd  pmos_lvt l=20n nfin=1   $ off in the p
 * Keepers on the two outputs that hold for more than half a ph0 period. With
 * carry0 as its clock, state1 holds for 1.5 ph0 periods, and with early1, st2
 * holds for 3.5. Both float long enough to droop at ff, 110 C and 0.665 V near
-* the ring's lowest frequency. The keepers are long regular-threshold devices,
-* the weakest in the kit, because every stage must overdrive its keeper on the
-* carry path.
-NMN5  state1   st1      vss  vss  nmos_rvt l=70n nfin=1   $ weak, holds state1 low
-NP6   state1   st1      vdd  vdd  pmos_rvt l=70n nfin=1   $ weak, holds state1 high
-NMN6  st2_bar  st2      vss  vss  nmos_lvt l=20n nfin=1   $ smallest load on st2
-NP7   st2_bar  st2      vdd  vdd  pmos_lvt l=20n nfin=1   $ smallest load on st2
-NMN7  st2      st2_bar  vss  vss  nmos_rvt l=70n nfin=1   $ weak, holds st2 low
-NP8   st2      st2_bar  vdd  vdd  pmos_rvt l=70n nfin=1   $ weak, holds st2 high
+* the ring's lowest frequency. Each keeper is two long devices in series,
+* because every stage must overdrive its keeper on the carry path.
+NMN5  state1   st1      keep1n  vss  nmos_lvt l=70n nfin=1   $ weak, holds state1 low
+NMN6  keep1n   st1      vss     vss  nmos_lvt l=70n nfin=1   $ weak, holds state1 low
+NP6   state1   st1      keep1p  vdd  pmos_lvt l=70n nfin=1   $ weak, holds state1 high
+NP7   keep1p   st1      vdd     vdd  pmos_lvt l=70n nfin=1   $ weak, holds state1 high
+NMN7  st2_bar  st2      vss     vss  nmos_lvt l=20n nfin=1   $ smallest load on st2
+NP8   st2_bar  st2      vdd     vdd  pmos_lvt l=20n nfin=1   $ smallest load on st2
+NMN8  st2      st2_bar  keep2n  vss  nmos_lvt l=70n nfin=1   $ weak, holds st2 low
+NMN9  keep2n   st2_bar  vss     vss  nmos_lvt l=70n nfin=1   $ weak, holds st2 low
+NP9   st2      st2_bar  keep2p  vdd  pmos_lvt l=70n nfin=1   $ weak, holds st2 high
+NP10  keep2p   st2_bar  vdd     vdd  pmos_lvt l=70n nfin=1   $ weak, holds st2 high
 
 * retiming on ph4 rise, with ph0_bar standing in for the true ph4
 Xsr0  vdd vss ph0_bar ph4_bar st0 sr0  kfc_div8_retime
 Xsr1  vdd vss ph0_bar ph4_bar st1 sr1  kfc_div8_retime
 Xsr2  vdd vss ph0_bar ph4_bar st2 sr2  kfc_div8_retime
 
-* div_clk is sr2 on its own port, since a buffer would exceed the device cap
+* div_clk is sr2 on its own port, with no buffer
 Rdiv_clk  sr2  div_clk  {100*rspread}   $ short local wire
 
 * wire loads, internal nets only because the top level loads every route
@@ -156,5 +159,9 @@ Cph4_bar     ph4_bar     vss  {0.15f*wire*cspread}
 Cstate1      state1      vss  {0.15f*wire*cspread}
 Cst2_bar     st2_bar     vss  {0.15f*wire*cspread}
 Ccarry0_bar  carry0_bar  vss  {0.15f*wire*cspread}
+Ckeep1n      keep1n      vss  {0.15f*wire*cspread}
+Ckeep1p      keep1p      vss  {0.15f*wire*cspread}
+Ckeep2n      keep2n      vss  {0.15f*wire*cspread}
+Ckeep2p      keep2p      vss  {0.15f*wire*cspread}
 
 .ends kfc_div8

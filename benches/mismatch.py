@@ -72,9 +72,8 @@ def with_mismatch(netlist, subckts, sigma=SIGMA_V):
     missing = sorted(wanted - set(counts))
     if missing:
         raise MismatchError(f"no subcircuit {', '.join(missing)} in the netlist")
-    empty = sorted(name for name, count in counts.items() if count == 0)
-    if empty:
-        raise MismatchError(f"no device in {', '.join(empty)}")
+    if sum(counts.values()) == 0:
+        raise MismatchError(f"no device in {', '.join(sorted(counts))}")
     return "\n".join(out) + "\n", counts
 
 

@@ -41,6 +41,12 @@ def test_every_device_of_named_subckt_gets_one_draw():
     assert "delvtrand" not in lines[8]
 
 
+def test_wrapper_without_devices_is_counted():
+    wrapped = NETLIST + ".subckt wrapper a b\nX1 a b other\n.ends wrapper\n"
+    _, counts = mismatch.with_mismatch(wrapped, ["pair", "wrapper"])
+    assert counts == {"pair": 2, "wrapper": 0}
+
+
 def test_sigma_is_written_as_given():
     text, _ = mismatch.with_mismatch(NETLIST, ["pair"], sigma=0.03)
     assert "agauss(0,0.03,1)" in text

@@ -35,8 +35,9 @@ Keepers were added on state1 and st2, and carry0 is restored to the rail by a PM
 | low-threshold keepers on state1 and st2 | not committed (working copy on 15aac3c) | 1.5 GHz | not run |
 | the same, with the carry restored in both falling-edge stages | 4315cc7 | 0.75 GHz | 59.0 ps |
 | regular-threshold keepers, carry0 restored alone | 305615f | 0.75 GHz | 54.3 ps |
+| low-threshold keepers of two long devices in series, carry0 restored alone (final) | the commit of this note | 0.75 GHz | 53.7 ps |
 
-The second version counted cleanly at every corner but put the last state edge at slow and wire 2 beyond the two slots (55 ps). Weaker keepers and one restore fewer brought it back within them (section 6).
+The second version counted cleanly at every corner but put the last state edge at slow and wire 2 beyond the two slots (55 ps). Weaker keepers and one restore fewer brought it back within them (section 6). The third version used regular-threshold devices, which the design does not otherwise use, so the keepers were made of two long low-threshold devices in series instead. That version counted cleanly down to 0.75 GHz at tt, slow, fast and the crossing (`benches/dco.py divider`, 64 to 68 CPU seconds a corner), and `benches/div8_check.py --run --corner slow --freq 4.5 --wire 2` gave a ripple of 52.77 ps, a last state edge of 53.65 ps and no count error in 30 cycles.
 
 ## 5. Lowest working frequency
 
@@ -44,7 +45,7 @@ The DCO bench runs benches/div8_low.sp at a list of frequencies from the top dow
 
 The results are listed in the following table, from schematic runs of that command. The ring's lowest frequency is dco.f_min_ghz of the CI run at d067d4f, except at the crossing, which CI does not run. There it comes from a hand run of the DCO bench's coarse search (dco.timed_run on the crossing header, kfc_dco of 0cf3daf), whose lowest code (127, 32) ran at 1.938 GHz.
 
-| corner | ring's lowest, GHz | before, GHz | 4315cc7, GHz | this version, GHz | margin, GHz |
+| corner | ring's lowest, GHz | before, GHz | 4315cc7, GHz | 305615f, GHz | margin, GHz |
 |--------|--------------------|-------------|--------------|-------------------|-------------|
 | tt | 1.863 | 0.5 | 0.75 | 0.75 | 1.113 |
 | slow | 1.106 | 0.5 | 0.75 | 0.75 | 0.356 |
@@ -57,9 +58,9 @@ The runs were made with three frequency lists, so a figure is the lowest of its 
 |--------|-------------------|----------|------------------|
 | before | 1b98291 | as of 0320b2b | 4.5, 2.5, 2.0, 1.5, 1.0, 0.5 |
 | 4315cc7 | 4315cc7 | low-threshold keepers, both carries restored | 4.5, 2.5, 1.5, 1.0, 0.75 |
-| this version | 305615f | this version | 2.5, 1.5, 1.0, 0.75 |
+| 305615f | 305615f | regular-threshold keepers | 2.5, 1.5, 1.0, 0.75 |
 
-At 0.75 GHz the bottom of the final list is reached at every corner, so the divider's true limit lies lower and was not searched. The level error of this version was at most 6.2% at the crossing and 5.0% at slow, and it fell with frequency, so no output droops. Before the change the crossing's ring (1.938 GHz) stayed above the divider's 1.5 GHz, so the row would have passed there by 0.44 GHz. The divider failed only below the range of that crossing's ring, and it now counts well below the ring's lowest frequency at every corner that was run.
+At 0.75 GHz the bottom of the final list is reached at every corner, so the divider's true limit lies lower and was not searched. The level error of 305615f was at most 6.2% at the crossing and 5.0% at slow, and it fell with frequency, so no output droops. Before the change the crossing's ring (1.938 GHz) stayed above the divider's 1.5 GHz, so the row would have passed there by 0.44 GHz. The divider failed only below the range of that crossing's ring, and it now counts well below the ring's lowest frequency at every corner that was run.
 
 A trap run of the crossing at 0.75 GHz with a 1 ps maximum step, made by hand from the final deck, gave the same clean count (0 errors of 16) and a level error of 4.57% against 4.53% under gear at 4 ps.
 
@@ -73,10 +74,11 @@ The ripple was measured with `python3 benches/div8_check.py --run --corner slow 
 | as of 0320b2b | 2 | 50.49 | 50.5 | 0 of 30 | 13.40 |
 | 4315cc7 | 1 | 45.99 | 50.4 | 0 of 30 | 10.92 |
 | 4315cc7 | 2 | 54.29 | 59.0 | 0 of 30 | 15.28 |
-| this version (305615f) | 1 | 44.18 | 46.3 | 0 of 30 | 10.62 |
-| this version (305615f) | 2 | 52.76 | 54.3 | 0 of 30 | 14.89 |
+| 305615f | 1 | 44.18 | 46.3 | 0 of 30 | 10.62 |
+| 305615f | 2 | 52.76 | 54.3 | 0 of 30 | 14.89 |
+| final, series low-threshold keepers | 2 | 52.77 | 53.65 | 0 of 30 | 15.02 |
 
-This version settles within two slots (55 ps) at slow with both wire loads, with 0.7 ps to spare at wire 2. The same command at tt and fast on this version (at ad47c12, schematic) gave the ripple and retiming delay listed in the following table, with no count error in 30 cycles.
+305615f settles within two slots (55 ps) at slow with both wire loads, with 0.7 ps to spare at wire 2. The same command at tt and fast on 305615f (at ad47c12, schematic) gave the ripple and retiming delay listed in the following table, with no count error in 30 cycles.
 
 | corner | ripple, wire 1 / 2 | retime delay, wire 1 |
 |--------|--------------------|----------------------|
