@@ -112,4 +112,12 @@ CWDQ  dcd_q  0      {0.15f*wire*cspread}
 .meas tran iq.duty_q_pct       param='100*high_q/per'
 .meas tran iq.power_mw         param='-1e3*current*vdd'
 
+* iqbuf_sweep.py reads the outputs from the raw file, which is written to the
+* working directory, so every run needs its own folder
+.control
+run
+write iqbuf_dev.raw v(ph0) v(ph2) v(clk_i) v(clk_q)
+quit
+.endc
+
 .end
