@@ -202,17 +202,53 @@ def sweep(folder, corner, header_text, netlist_text, freq_ghz, wire=1):
     return duty_i, duty_q, power, cpu
 
 
-def seeds(folder, corner, header_text, netlist_text, freq_ghz, seed_list, code_i, code_q,
-          cells, wire=1):
+def seed_jobs(folder, corner, header_text, netlist, freq_ghz, seed_list, codes, wire=1):
     period = 1 / (freq_ghz * 1e9)
-    netlist, _ = mismatch.with_mismatch(netlist_text, cells)
     jobs = []
-    for seed in seed_list:
+    for seed, (code_i, code_q) in zip(seed_list, codes):
         name = f"iqbuf_{corner}_{freq_ghz:g}g_seed{seed}_c{code_i}_{code_q}"
         deck = build_deck(mismatch.seeded_header(header_text, seed), netlist, freq_ghz,
                           code_i, code_q, wire)
         jobs.append((Path(folder) / name, name, deck, period))
-    return run_jobs(jobs)
+    return jobs
+
+
+def seeds(folder, corner, header_text, netlist_text, freq_ghz, seed_list, code_i, code_q,
+          cells, wire=1):
+    netlist, _ = mismatch.with_mismatch(netlist_text, cells)
+    codes = [(code_i, code_q)] * len(seed_list)
+    return run_jobs(seed_jobs(folder, corner, header_text, netlist, freq_ghz, seed_list,
+                                  codes, wire))
+
+
+def search_step(codes, duties, bit):
+    """One successive-approximation decision for each chain of each seed.
+
+    The duty cycle rises with the code, so a trial bit is kept while the duty
+    at the trial code is still at or below 50%.
+    """
+    kept = []
+    for (code_i, code_q), (duty_i, duty_q) in zip(codes, duties):
+        kept.append((code_i if duty_i <= 50 else code_i & ~(1 << bit),
+                     code_q if duty_q <= 50 else code_q & ~(1 << bit)))
+    return kept
+
+
+def trimmed(folder, corner, header_text, netlist_text, freq_ghz, seed_list, cells, wire=1):
+    """Spacing at the codes that a 6-bit search to 50% duty finds for each chain and seed."""
+    netlist, _ = mismatch.with_mismatch(netlist_text, cells)
+    codes = [(0, 0)] * len(seed_list)
+    cpu = 0.0
+    for bit in range(5, -1, -1):
+        trial = [(code_i | 1 << bit, code_q | 1 << bit) for code_i, code_q in codes]
+        jobs = seed_jobs(Path(folder) / f"search{bit}", corner, header_text, netlist,
+                             freq_ghz, seed_list, trial, wire)
+        results, used = run_jobs(jobs)
+        cpu += used
+        codes = search_step(trial, [(r["duty_i"], r["duty_q"]) for r in results], bit)
+    results, used = run_jobs(seed_jobs(folder, corner, header_text, netlist, freq_ghz,
+                                           seed_list, codes, wire))
+    return codes, results, cpu + used
 
 
 # ------------------------------------------------------------------------------
@@ -244,15 +280,17 @@ def print_sweep(corner, freq_ghz, duty_i, duty_q, power, cpu):
     sys.stdout.flush()
 
 
-def print_seeds(corner, freq_ghz, seed_list, code_i, code_q, results, cpu):
-    print(f"\n== mismatch {corner} {freq_ghz:g} GHz   codes {code_i}/{code_q}   "
-          f"CPU {cpu:.1f} s for {len(seed_list)} runs")
-    print(f"{'seed':>4} {'rise_ps':>8} {'fall_ps':>8} {'error_ps':>8} {'duty_i':>7} {'duty_q':>7}")
+def print_seeds(corner, freq_ghz, seed_list, codes, results, cpu, label):
+    print(f"\n== mismatch {corner} {freq_ghz:g} GHz   {label}   "
+          f"CPU {cpu:.1f} s for {len(seed_list)} seeds")
+    print(f"{'seed':>4} {'codes':>7} {'rise_ps':>8} {'fall_ps':>8} {'error_ps':>8} "
+          f"{'duty_i':>7} {'duty_q':>7}")
     worst = None
-    for seed, result in zip(seed_list, results):
+    for seed, (code_i, code_q), result in zip(seed_list, codes, results):
         signed = worst_signed(result["iq.spacing_rise_ps"], result["iq.spacing_fall_ps"])
-        print(f"{seed:4d} {result['iq.spacing_rise_ps']:8.3f} {result['iq.spacing_fall_ps']:8.3f} "
-              f"{result['iq.spacing_error_ps']:8.3f} {result['duty_i']:7.2f} {result['duty_q']:7.2f}")
+        print(f"{seed:4d} {code_i:3d}/{code_q:<3d} {result['iq.spacing_rise_ps']:8.3f} "
+              f"{result['iq.spacing_fall_ps']:8.3f} {result['iq.spacing_error_ps']:8.3f} "
+              f"{result['duty_i']:7.2f} {result['duty_q']:7.2f}")
         if worst is None or abs(signed) > abs(worst[1]):
             worst = (seed, signed)
     print(f"iq.spacing_error_ps worst {abs(worst[1]):.3f} ps ({worst[1]:+.3f} ps, seed {worst[0]})")
@@ -267,6 +305,8 @@ def main(argv=None):
     parser.add_argument("--seeds", nargs="+", type=int, help="mismatch seeds in place of the sweep")
     parser.add_argument("--codes", nargs=2, type=int, default=[CENTRE, CENTRE],
                         metavar=("I", "Q"), help="trim codes of the mismatch runs")
+    parser.add_argument("--trim", action="store_true",
+                        help="search each chain of each seed to 50%% duty first")
     parser.add_argument("--cells", nargs="+", default=MISMATCH_CELLS,
                         help="subcircuits whose devices get a threshold offset")
     parser.add_argument("--wire", type=int, default=1)
@@ -281,10 +321,18 @@ def main(argv=None):
         header_text = Path(args.header or HEADERS / f"{corner}.sp").read_text()
         for freq in args.freq:
             folder = Path(args.folder) / corner
-            if args.seeds:
+            if args.seeds and args.trim:
+                codes, results, cpu = trimmed(folder / "trimmed", corner, header_text,
+                                              netlist_text, freq, args.seeds, args.cells,
+                                              args.wire)
+                worst = max(worst, print_seeds(corner, freq, args.seeds, codes, results, cpu,
+                                               "codes searched to 50% duty"))
+            elif args.seeds:
                 results, cpu = seeds(folder, corner, header_text, netlist_text, freq, args.seeds,
                                      *args.codes, args.cells, args.wire)
-                worst = max(worst, print_seeds(corner, freq, args.seeds, *args.codes, results, cpu))
+                codes = [tuple(args.codes)] * len(args.seeds)
+                worst = max(worst, print_seeds(corner, freq, args.seeds, codes, results, cpu,
+                                               f"codes {args.codes[0]}/{args.codes[1]}"))
             else:
                 print_sweep(corner, freq, *sweep(folder, corner, header_text, netlist_text, freq,
                                                  args.wire))
