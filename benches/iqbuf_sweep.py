@@ -218,7 +218,7 @@ def seeds(folder, corner, header_text, netlist_text, freq_ghz, seed_list, code_i
     netlist, _ = mismatch.with_mismatch(netlist_text, cells)
     codes = [(code_i, code_q)] * len(seed_list)
     return run_jobs(seed_jobs(folder, corner, header_text, netlist, freq_ghz, seed_list,
-                                  codes, wire))
+                              codes, wire))
 
 
 def search_step(codes, duties, bit):
@@ -242,12 +242,12 @@ def trimmed(folder, corner, header_text, netlist_text, freq_ghz, seed_list, cell
     for bit in range(5, -1, -1):
         trial = [(code_i | 1 << bit, code_q | 1 << bit) for code_i, code_q in codes]
         jobs = seed_jobs(Path(folder) / f"search{bit}", corner, header_text, netlist,
-                             freq_ghz, seed_list, trial, wire)
+                         freq_ghz, seed_list, trial, wire)
         results, used = run_jobs(jobs)
         cpu += used
         codes = search_step(trial, [(r["duty_i"], r["duty_q"]) for r in results], bit)
     results, used = run_jobs(seed_jobs(folder, corner, header_text, netlist, freq_ghz,
-                                           seed_list, codes, wire))
+                                       seed_list, codes, wire))
     return codes, results, cpu + used
 
 
@@ -295,7 +295,6 @@ def print_seeds(corner, freq_ghz, seed_list, codes, results, cpu, label):
             worst = (seed, signed)
     print(f"iq.spacing_error_ps worst {abs(worst[1]):.3f} ps ({worst[1]:+.3f} ps, seed {worst[0]})")
     sys.stdout.flush()
-    return abs(worst[1])
 
 
 def main(argv=None):
@@ -316,7 +315,6 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     netlist_text = Path(args.netlist).read_text()
-    worst = 0.0
     for corner in args.corner:
         header_text = Path(args.header or HEADERS / f"{corner}.sp").read_text()
         for freq in args.freq:
@@ -325,14 +323,14 @@ def main(argv=None):
                 codes, results, cpu = trimmed(folder / "trimmed", corner, header_text,
                                               netlist_text, freq, args.seeds, args.cells,
                                               args.wire)
-                worst = max(worst, print_seeds(corner, freq, args.seeds, codes, results, cpu,
-                                               "codes searched to 50% duty"))
+                print_seeds(corner, freq, args.seeds, codes, results, cpu,
+                            "codes searched to 50% duty")
             elif args.seeds:
                 results, cpu = seeds(folder, corner, header_text, netlist_text, freq, args.seeds,
                                      *args.codes, args.cells, args.wire)
                 codes = [tuple(args.codes)] * len(args.seeds)
-                worst = max(worst, print_seeds(corner, freq, args.seeds, codes, results, cpu,
-                                               f"codes {args.codes[0]}/{args.codes[1]}"))
+                print_seeds(corner, freq, args.seeds, codes, results, cpu,
+                            f"codes {args.codes[0]}/{args.codes[1]}")
             else:
                 print_sweep(corner, freq, *sweep(folder, corner, header_text, netlist_text, freq,
                                                  args.wire))
