@@ -33,13 +33,13 @@ Vclock4  clock4  0  pulse(0 {vdd} {start+period/2}     15p 15p {period/2-15p} {p
 
 .subckt bench_inverter in out vdd_local fins=2
 NMN1  out  in  0          0          nmos_lvt l=20n nfin={fins}
-NMP1  out  in  vdd_local  vdd_local  pmos_lvt l=20n nfin={fins}
+NP1   out  in  vdd_local  vdd_local  pmos_lvt l=20n nfin={fins}
 .ends bench_inverter
 
 Xdrive0a  clock0  drive0  vdd_driver  bench_inverter fins=2
-Xdrive0b  drive0  ph0     vdd_driver  bench_inverter fins=4
+Xdrive0b  drive0  ph0     vdd_driver  bench_inverter fins=6
 Xdrive4a  clock4  drive4  vdd_driver  bench_inverter fins=2
-Xdrive4b  drive4  ph4     vdd_driver  bench_inverter fins=4
+Xdrive4b  drive4  ph4     vdd_driver  bench_inverter fins=6
 
 * other loads on each phase: one standard clock input and two TDC gates
 Xother0  ph0  other0  vdd_driver  bench_inverter fins=2
@@ -50,8 +50,8 @@ NMT41  0  ph4  0  0  nmos_lvt l=20n nfin=2
 NMT42  0  ph4  0  0  nmos_lvt l=20n nfin=2
 Cother0  other0  0  {0.15f*wire*cspread}
 Cother4  other4  0  {0.15f*wire*cspread}
-Cph0     ph0     0  {0.15f*wire*cspread}
-Cph4     ph4     0  {0.15f*wire*cspread}
+Cph0     ph0     0  {1f*wire*cspread}
+Cph4     ph4     0  {1f*wire*cspread}
 
 * ------------------------------------------------------------------------------
 * Divider and its loads

@@ -26,7 +26,7 @@ Vclock4  clock4  0  pulse(0 {vdd} {start+period/2}     15p 15p {period/2-15p} {p
 
 .subckt bench_inverter in out vdd_local fins=2
 NMN1  out  in  0          0          nmos_lvt l=20n nfin={fins}
-NMP1  out  in  vdd_local  vdd_local  pmos_lvt l=20n nfin={fins}
+NP1   out  in  vdd_local  vdd_local  pmos_lvt l=20n nfin={fins}
 .ends bench_inverter
 
 Xdrive0a  clock0  drive0  vdd_driver  bench_inverter fins=2

@@ -113,3 +113,14 @@ Every other row of the bench was met at tt. The bench was not run at slow or fas
 ## 9. Not run
 
 The sweep ran at wire 2 only inside the DCO bench at tt. It was not run with mismatch seeds, and no other crossing was run. The divider's own delays feed the model bench's fits and the logic bench's committed fit files, which were not regenerated here.
+
+## 7. Phase routing in the divider decks
+
+benches/div8_dev.sp and benches/div8_low.sp gave ph0 and ph4 only 0.15 fF, while every other deck that loads the phases carries 1 fF of routing on each phase output, as kfc_analog does. With 1 fF on each phase the slow ripple at wire 2 grew from 52.77 ps to 56.38 ps (last state edge 57.37 ps), because the bench's 4-fin phase driver is weaker than the DCO's 6-fin phase buffer and its output latch. The driver was raised to 6 fins, the size of the phase buffer. The final divider then gave the following figures (`python3 benches/div8_check.py --run --corner slow --freq 4.5 --wire W`, schematic).
+
+| wire | ripple, ps | last state edge, ps | count errors |
+|------|------------|---------------------|--------------|
+| 1 | 45.00 | 45.81 | 0 of 30 |
+| 2 | 54.79 | 55.72 | 0 of 30 |
+
+At wire 2 the last state edge lies 0.1 ps past two slots at 4.5 GHz (55.6 ps). The divider sweep with 1 fF on each phase and the 4-fin driver counted cleanly down to 0.75 GHz at slow and at the crossing.
