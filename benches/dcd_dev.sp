@@ -13,9 +13,13 @@
 .param wire      = 1
 .param freq      = 4.5g
 .param period    = {1/freq}
-.param duty_i    = 0.495
-.param duty_q    = 0.505
 .param duty_step = 0.004
+* centre is the duty of the sources. The drivers add 0.3 to 0.6% of duty by
+* corner, so each corner's run sets centre to put the lanes either side of
+* the flip, and dcd.straddle confirms it.
+.param centre    = 0.5
+.param duty_i    = {centre - duty_step/2}
+.param duty_q    = {centre + duty_step/2}
 .param edge      = 10p
 .param t_step    = {(floor(41n*freq) + 0.9)*period}
 .csparam t_step  = {t_step}
@@ -93,6 +97,10 @@ SHOLD  sampled_buffer held copy 0 hold_switch
 CHOLD  held    0       1p
 .model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e12
 
+* lower of each node pair of the I comparator
+BLOWER  lower_i       0 V = min(v(xdut.xi.latch_plus), v(xdut.xi.latch_minus))
+BDRAIN  lower_drain_i 0 V = min(v(xdut.xi.drain_plus), v(xdut.xi.drain_minus))
+
 * ------------------------------------------------------------------------------
 * Run and measurements
 * ------------------------------------------------------------------------------
@@ -135,23 +143,47 @@ let gain_mv = 10*(u_q0 - u_i0)/(duty_q - duty_i)
 let duty_i_pct = 100*duty_i
 let duty_q_pct = 100*duty_q
 
-* decisions 1 ns after each rising edge and just before the falling edge
+* decisions 1 ns after each rising edge
 meas tran out_i0 find v(cmp_i) at=26n
 meas tran out_q0 find v(cmp_q) at=26n
-meas tran end_i0 find v(cmp_i) at=29.9n
-meas tran end_q0 find v(cmp_q) at=29.9n
 meas tran out_i1 find v(cmp_i) at=36n
 meas tran out_q1 find v(cmp_q) at=36n
-meas tran end_i1 find v(cmp_i) at=39.9n
-meas tran end_q1 find v(cmp_q) at=39.9n
 let decide_i0 = out_i0 gt half
 let decide_q0 = out_q0 gt half
 let decide_i1 = out_i1 gt half
 let decide_q1 = out_q1 gt half
-let hold_i0 = end_i0 gt half
-let hold_q0 = end_q0 gt half
-let hold_i1 = end_i1 gt half
-let hold_q1 = end_q1 gt half
+
+* I lies below the flip and Q above it in both chop states
+let straddle = (flip_0 gt duty_i)*(flip_0 lt duty_q)*(flip_1 gt duty_i)*(flip_1 lt duty_q)
+let correct = (decide_i0 eq 0)*(decide_q0 eq 1)*(decide_i1 eq 1)*(decide_q1 eq 0)
+
+* The output latch must keep each decision through the precharge that
+* follows it, up to the next rising edge and to the end of the run.
+meas tran low_i0  min v(cmp_i) from=26n to=35n
+meas tran high_i0 max v(cmp_i) from=26n to=35n
+meas tran low_q0  min v(cmp_q) from=26n to=35n
+meas tran high_q0 max v(cmp_q) from=26n to=35n
+meas tran low_i1  min v(cmp_i) from=36n to=56n
+meas tran high_i1 max v(cmp_i) from=36n to=56n
+meas tran low_q1  min v(cmp_q) from=36n to=56n
+meas tran high_q1 max v(cmp_q) from=36n to=56n
+let hold_i0 = decide_i0 ? low_i0 gt 0.9*supply : high_i0 lt 0.1*supply
+let hold_q0 = decide_q0 ? low_q0 gt 0.9*supply : high_q0 lt 0.1*supply
+let hold_i1 = decide_i1 ? low_i1 gt 0.9*supply : high_i1 lt 0.1*supply
+let hold_q1 = decide_q1 ? low_q1 gt 0.9*supply : high_q1 lt 0.1*supply
+
+* decision and precharge times of the 25 ns cycle, lane I
+meas tran clock_rise when v(cmp_clk)=$&half rise=3
+meas tran clock_fall when v(cmp_clk)=$&half fall=1 td=$&clock_rise
+meas tran decided    when v(lower_i)=$&half fall=1 td=$&clock_rise
+let high_level = 0.9*supply
+meas tran latch_low find v(lower_i) at=$&clock_fall
+meas tran drain_low find v(lower_drain_i) at=$&clock_fall
+meas tran latch_back when v(lower_i)=$&high_level rise=1 td=$&clock_fall
+meas tran drain_back when v(lower_drain_i)=$&high_level rise=1 td=$&clock_fall
+let decide_ps = (decided - clock_rise)*1e12
+let precharge_ns = (latch_back - clock_fall)*1e9
+let drain_ns = (drain_back - clock_fall)*1e9
 
 * settling to within a tenth of the step
 meas tran held_start find v(held) at=$&t_step
@@ -168,6 +200,8 @@ let flip_1_pct = 100*flip_1
 echo "dcd.flip_0_pct = $&flip_0_pct"
 echo "dcd.flip_1_pct = $&flip_1_pct"
 echo "dcd.error_pct = $&error_pct"
+echo "dcd.straddle = $&straddle"
+echo "dcd.correct = $&correct"
 echo "dcd.cmp_i0 = $&decide_i0"
 echo "dcd.cmp_q0 = $&decide_q0"
 echo "dcd.cmp_i1 = $&decide_i1"
@@ -176,6 +210,9 @@ echo "dcd.hold_i0 = $&hold_i0"
 echo "dcd.hold_q0 = $&hold_q0"
 echo "dcd.hold_i1 = $&hold_i1"
 echo "dcd.hold_q1 = $&hold_q1"
+echo "dcd.decide_ps = $&decide_ps"
+echo "dcd.precharge_ns = $&precharge_ns"
+echo "dcd.drain_precharge_ns = $&drain_ns"
 echo "dcd.settle_ns = $&settle_ns"
 .endc
 

@@ -1,0 +1,238 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# dcd_offset.py   kfc_dcd decision thresholds over mismatch seeds
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import mismatch  # noqa: E402
+import spice  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+
+DECK         = HERE / "dcd_offset.sp"
+HEADER_LINE  = ".include corners/slow.sp"
+NETLIST_LINE = ".include ../analog/kfc_dcd.sp"
+BLOCKS       = ("kfc_dcd", "kfc_dcd_lane")
+CORNERS      = ("tt", "slow", "fast")
+LANES        = ("i", "q")
+CHOPS        = (0, 1)
+
+LOW   = 0.452    # duty search range, native error and three offset sigmas
+HIGH  = 0.548
+STEPS = 6
+
+DECISION_NAMES = ([f"offset.{name}_{lane}" for name in ("decide", "margin") for lane in LANES]
+                  + [f"offset.{name}_{lane}_mv" for name in ("input", "drift") for lane in LANES])
+MIN_MARGIN = 0.8   # cmp within a tenth of a rail of vdd or vss
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Search
+# ------------------------------------------------------------------------------
+
+def duty_above(decision, chop):
+    """True when a decision says the duty is above the lane's threshold.
+
+    cmp is high for a duty above the threshold with chop low, and the
+    swapped inputs invert it with chop high.
+    """
+    if decision not in (0, 1) or chop not in CHOPS:
+        raise MeasurementError(f"decision {decision!r} or chop {chop!r} is not 0 or 1")
+    return bool(decision) != bool(chop)
+
+
+def search(decide, low=LOW, high=HIGH, steps=STEPS):
+    """Threshold duty of every lane and chop state by bisection.
+
+    decide(chop, duties) runs one decision of each lane at the given duties
+    and returns {lane: 0 or 1}. A threshold whose bracket still touches the
+    search range is outside it, which fails.
+    """
+    if not low < high or steps < 1:
+        raise MeasurementError(f"search range {low}..{high} in {steps} steps is empty")
+    brackets = {(lane, chop): [low, high] for lane in LANES for chop in CHOPS}
+    for _ in range(steps):
+        for chop in CHOPS:
+            duties = {lane: sum(brackets[lane, chop]) / 2 for lane in LANES}
+            decisions = decide(chop, duties)
+            if set(decisions) != set(LANES):
+                raise MeasurementError(f"decisions for lanes {sorted(decisions)}, not {list(LANES)}")
+            for lane in LANES:
+                bracket = brackets[lane, chop]
+                if duty_above(decisions[lane], chop):
+                    bracket[1] = duties[lane]
+                else:
+                    bracket[0] = duties[lane]
+    thresholds = {}
+    for key, (bottom, top) in brackets.items():
+        if bottom == low or top == high:
+            raise MeasurementError(f"lane {key[0]} chop {key[1]}: threshold outside "
+                                   f"{100 * low:.1f} to {100 * high:.1f}% duty")
+        thresholds[key] = (bottom + top) / 2
+    return thresholds
+
+
+def lane_errors(thresholds):
+    """Residual duty error after chopping and unchopped offset, in % of duty, per lane."""
+    errors = {}
+    for lane in LANES:
+        straight = thresholds[lane, 0]
+        swapped = thresholds[lane, 1]
+        errors[lane] = {"residual": 100 * ((straight + swapped) / 2 - 0.5),
+                        "offset": 100 * (straight - swapped) / 2}
+    return errors
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values:
+        raise MeasurementError("no value to pick a worst from")
+    return max(values, key=abs)
+
+
+def sigma(values):
+    """Sample standard deviation, from two values up."""
+    values = np.asarray(list(values), dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise MeasurementError("a sigma needs at least two finite values")
+    return float(np.std(values, ddof=1))
+
+
+def decisions_from(log):
+    """Each lane's decision from one run's log, which must be clear of mid-rail."""
+    found = spice.measures(log, DECISION_NAMES)
+    decisions = {}
+    for lane in LANES:
+        value = found[f"offset.decide_{lane}"]
+        if value not in (0.0, 1.0):
+            raise MeasurementError(f"lane {lane} decision is {value}, not 0 or 1")
+        margin = found[f"offset.margin_{lane}"]
+        if margin < MIN_MARGIN:
+            raise MeasurementError(f"lane {lane} output is {margin:.2f} of half a rail from mid-rail")
+        decisions[lane] = int(value)
+    return decisions, found
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def fill_deck(template, header, netlist, values):
+    """The deck with the seeded header and netlist included and .param values set."""
+    text = template
+    for line, path in ((HEADER_LINE, header), (NETLIST_LINE, netlist)):
+        if text.count(line) != 1:
+            raise spice.SimulationError(f"the deck holds {text.count(line)} lines '{line}'")
+        text = text.replace(line, f".include {path}")
+    for name, value in values.items():
+        pattern = re.compile(rf"^(\.param {re.escape(name)}\s*=).*$", re.MULTILINE)
+        text, count = pattern.subn(lambda match: f"{match.group(1)} {value}", text)
+        if count != 1:
+            raise spice.SimulationError(f"the deck sets .param {name} {count} times, not once")
+    return text
+
+
+def inputs(corner):
+    """Header and netlist: signoff's when it sets them, else the corner's hand-run files."""
+    if os.environ.get("SIGNOFF_HEADER") or os.environ.get("SIGNOFF_NETLIST"):
+        return spice.signoff_inputs()
+    header = HERE / "corners" / f"{corner}.sp"
+    netlist = HERE.parent / "analog" / "kfc_dcd.sp"
+    for path in (header, netlist):
+        if not path.is_file():
+            raise spice.SimulationError(f"{path} is not a file")
+    return header, netlist
+
+
+def seed_run(seed, header, netlist, folder, wire, log_lines):
+    """Thresholds of both lanes for one seed, and the CPU seconds spent."""
+    folder.mkdir(parents=True, exist_ok=True)
+    seeded = folder / "header.sp"
+    seeded.write_text(mismatch.seeded_header(Path(header).read_text(), seed))
+    text, counts = mismatch.with_mismatch(Path(netlist).read_text(), BLOCKS)
+    drawn = folder / "kfc_dcd_mismatch.sp"
+    drawn.write_text(text)
+    template = DECK.read_text()
+    runs = []
+
+    def decide(chop, duties):
+        values = {"wire": f"{wire:g}", "chop": chop,
+                  "duty_i": f"{duties['i']:.6f}", "duty_q": f"{duties['q']:.6f}"}
+        name = f"run{len(runs):02d}"
+        log = spice.run(fill_deck(template, seeded, drawn, values), folder, name, minutes=10)
+        decisions, found = decisions_from(log)
+        runs.append(name)
+        log_lines.append(f"seed {seed} {name} chop {chop} duty_i {100 * duties['i']:.3f} "
+                         f"duty_q {100 * duties['q']:.3f} cmp {decisions['i']}{decisions['q']} "
+                         f"input_mv {found['offset.input_i_mv']:.2f} {found['offset.input_q_mv']:.2f} "
+                         f"drift_mv {found['offset.drift_i_mv']:.3f} {found['offset.drift_q_mv']:.3f}")
+        return decisions
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    thresholds = search(decide)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return thresholds, cpu, counts
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description="kfc_dcd decision thresholds over mismatch seeds")
+    parser.add_argument("--corner", choices=CORNERS, default="slow")
+    parser.add_argument("--seeds", type=int, nargs="+", default=list(range(1, 9)))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "dcd_offset_run"))
+    parser.add_argument("--wire", type=float, default=float(os.environ.get("SIGNOFF_WIRE", "1")))
+    args = parser.parse_args()
+
+    residuals, offsets = [], []
+    try:
+        header, netlist = inputs(args.corner)
+        for seed in args.seeds:
+            log_lines = []
+            folder = Path(args.dir).resolve() / f"seed{seed}"
+            try:
+                thresholds, cpu, counts = seed_run(seed, header, netlist, folder, args.wire, log_lines)
+            finally:
+                for line in log_lines:
+                    print(line, flush=True)
+            for lane, error in lane_errors(thresholds).items():
+                residuals.append(error["residual"])
+                offsets.append(error["offset"])
+                print(f"dcd_offset.seed{seed}_{lane}.straight_pct = {100 * thresholds[lane, 0]:.3f}")
+                print(f"dcd_offset.seed{seed}_{lane}.swapped_pct = {100 * thresholds[lane, 1]:.3f}")
+                print(f"dcd_offset.seed{seed}_{lane}.residual_pct = {error['residual']:.3f}")
+                print(f"dcd_offset.seed{seed}_{lane}.offset_pct = {error['offset']:.3f}")
+            print(f"dcd_offset.seed{seed}.devices = {sum(counts.values())}")
+            print(f"dcd_offset.seed{seed}.cpu_s = {cpu:.0f}", flush=True)
+        print(f"dcd_offset.residual_worst_pct = {worst(residuals):.3f}")
+        print(f"dcd_offset.offset_worst_pct = {worst(offsets):.3f}")
+        print(f"dcd_offset.residual_sigma_pct = {sigma(residuals):.3f}")
+        print(f"dcd_offset.offset_sigma_pct = {sigma(offsets):.3f}")
+    except (spice.SimulationError, mismatch.MismatchError, MeasurementError) as error:
+        print(f"dcd_offset: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

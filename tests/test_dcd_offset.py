@@ -1,0 +1,172 @@
+# ------------------------------------------------------------------------------
+# test_dcd_offset.py   threshold search of the kfc_dcd offset bench
+# ------------------------------------------------------------------------------
+
+import pytest
+
+import dcd_offset
+import spice
+
+RESOLUTION = (dcd_offset.HIGH - dcd_offset.LOW) / 2 ** dcd_offset.STEPS
+
+
+def comparator(thresholds, calls=None):
+    """A lane model whose cmp follows the duty against a fixed threshold per chop state."""
+    def decide(chop, duties):
+        if calls is not None:
+            calls.append(chop)
+        decisions = {}
+        for lane, duty in duties.items():
+            above = duty > thresholds[lane, chop]
+            decisions[lane] = int(above != bool(chop))
+        return decisions
+    return decide
+
+
+def log_text(decide_i=1, decide_q=0, margin=0.98):
+    return "\n".join([
+        f"offset.decide_i = {decide_i}",
+        f"offset.decide_q = {decide_q}",
+        f"offset.margin_i = {margin}",
+        f"offset.margin_q = {margin}",
+        "offset.input_i_mv = 3.1",
+        "offset.input_q_mv = -2.4",
+        "offset.drift_i_mv = 0.02",
+        "offset.drift_q_mv = -0.01",
+    ])
+
+
+# ------------------------------------------------------------------------------
+# Search
+# ------------------------------------------------------------------------------
+
+def test_known_thresholds_found_within_resolution():
+    truth = {("i", 0): 0.512, ("i", 1): 0.491, ("q", 0): 0.473, ("q", 1): 0.5205}
+    calls = []
+    found = dcd_offset.search(comparator(truth, calls))
+    for key, value in truth.items():
+        assert found[key] == pytest.approx(value, abs=RESOLUTION / 2 + 1e-12)
+    assert calls == [0, 1] * dcd_offset.STEPS
+
+
+def test_errors_of_known_thresholds():
+    truth = {("i", 0): 0.512, ("i", 1): 0.491, ("q", 0): 0.473, ("q", 1): 0.5205}
+    errors = dcd_offset.lane_errors(dcd_offset.search(comparator(truth)))
+    assert errors["i"]["residual"] == pytest.approx(0.15, abs=0.1)
+    assert errors["i"]["offset"] == pytest.approx(1.05, abs=0.1)
+    assert errors["q"]["residual"] == pytest.approx(-0.325, abs=0.1)
+    assert errors["q"]["offset"] == pytest.approx(-2.375, abs=0.1)
+
+
+def test_errors_catch_factor_of_two_and_sign():
+    errors = dcd_offset.lane_errors({("i", 0): 0.52, ("i", 1): 0.49, ("q", 0): 0.49, ("q", 1): 0.52})
+    assert errors["i"]["offset"] == pytest.approx(1.5, abs=1e-9)
+    assert errors["q"]["offset"] == pytest.approx(-1.5, abs=1e-9)
+    assert errors["i"]["residual"] == pytest.approx(0.5, abs=1e-9)
+    assert errors["q"]["residual"] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_duty_above_reads_swapped_decisions_inverted():
+    assert dcd_offset.duty_above(1, 0) is True
+    assert dcd_offset.duty_above(0, 0) is False
+    assert dcd_offset.duty_above(1, 1) is False
+    assert dcd_offset.duty_above(0, 1) is True
+
+
+def test_swapped_sign_runs_out_of_range():
+    truth = {("i", 0): 0.51, ("i", 1): 0.49, ("q", 0): 0.5, ("q", 1): 0.5}
+
+    def inverted(chop, duties):
+        return {lane: 1 - value for lane, value in comparator(truth)(chop, duties).items()}
+
+    with pytest.raises(dcd_offset.MeasurementError, match="outside"):
+        dcd_offset.search(inverted)
+
+
+def test_threshold_outside_range_fails():
+    truth = {("i", 0): 0.56, ("i", 1): 0.49, ("q", 0): 0.5, ("q", 1): 0.5}
+    with pytest.raises(dcd_offset.MeasurementError, match="lane i chop 0"):
+        dcd_offset.search(comparator(truth))
+
+
+def test_missing_lane_fails():
+    with pytest.raises(dcd_offset.MeasurementError, match="lanes"):
+        dcd_offset.search(lambda chop, duties: {"i": 1})
+
+
+# ------------------------------------------------------------------------------
+# Worst and sigma
+# ------------------------------------------------------------------------------
+
+def test_worst_keeps_sign_in_both_orders():
+    assert dcd_offset.worst([0.2, -0.7, 0.5]) == -0.7
+    assert dcd_offset.worst([0.5, -0.7, 0.2]) == -0.7
+    assert dcd_offset.worst([0.9, -0.3]) == 0.9
+    assert dcd_offset.worst([-0.3, 0.9]) == 0.9
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(dcd_offset.MeasurementError):
+        dcd_offset.worst([])
+
+
+def test_sigma_known_answer():
+    assert dcd_offset.sigma([1.0, -1.0, 1.0, -1.0]) == pytest.approx(1.1547, abs=1e-4)
+    assert dcd_offset.sigma([2.0, -2.0, 2.0, -2.0]) == pytest.approx(2.3094, abs=1e-4)
+
+
+def test_sigma_of_one_value_fails():
+    with pytest.raises(dcd_offset.MeasurementError):
+        dcd_offset.sigma([0.4])
+
+
+# ------------------------------------------------------------------------------
+# Run logs
+# ------------------------------------------------------------------------------
+
+def test_decisions_read_from_log():
+    decisions, found = dcd_offset.decisions_from(log_text(1, 0))
+    assert decisions == {"i": 1, "q": 0}
+    assert found["offset.input_q_mv"] == pytest.approx(-2.4)
+
+
+def test_missing_decision_fails():
+    text = log_text().replace("offset.decide_q = 0\n", "")
+    with pytest.raises(spice.SimulationError, match="offset.decide_q"):
+        dcd_offset.decisions_from(text)
+
+
+def test_garbled_decision_fails():
+    with pytest.raises(dcd_offset.MeasurementError, match="not 0 or 1"):
+        dcd_offset.decisions_from(log_text(decide_i=0.5))
+
+
+def test_mid_rail_output_fails():
+    with pytest.raises(dcd_offset.MeasurementError, match="mid-rail"):
+        dcd_offset.decisions_from(log_text(margin=0.3))
+
+
+def test_empty_log_fails():
+    with pytest.raises(spice.SimulationError):
+        dcd_offset.decisions_from("")
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def test_deck_filled_once():
+    template = dcd_offset.DECK.read_text()
+    text = dcd_offset.fill_deck(template, "/run/header.sp", "/run/dcd.sp",
+                                {"chop": 1, "duty_i": "0.512000", "duty_q": "0.480000"})
+    assert ".include /run/header.sp" in text
+    assert ".include /run/dcd.sp" in text
+    assert ".param chop     = 1" not in template
+    assert ".param chop = 1" in text or ".param chop     = 1" in text
+    assert "corners/slow.sp" not in text
+
+
+def test_deck_without_parameter_fails():
+    template = dcd_offset.DECK.read_text()
+    with pytest.raises(spice.SimulationError, match="duty_x"):
+        dcd_offset.fill_deck(template, "h.sp", "n.sp", {"duty_x": 1})
