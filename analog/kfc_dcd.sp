@@ -58,7 +58,7 @@ NMSW3 in_plus  chop  avg_slow vss nmos_lvt l=20n nfin=1   $ same as NMSW1
 NMSW4 in_minus chop  ref_slow vss nmos_lvt l=20n nfin=1   $ same as NMSW1
 
 * StrongARM tail
-NMTAIL tail cmp_clk vss vss nmos_lvt l=20n nfin=8   $ DECIDE
+NMTAIL tail cmp_clk vss vss nmos_lvt l=20n nfin=8   $ decides 35 ps after cmp_clk at slow
 
 * input pair
 NMINP1   drain_plus  in_plus     tail        vss nmos_lvt l=20n nfin=1   $ 16 x 1 fin a side
@@ -109,8 +109,8 @@ NPLPM1   latch_minus latch_plus  vdd         vdd pmos_lvt l=20n nfin=1
 NPLPM2   latch_minus latch_plus  vdd         vdd pmos_lvt l=20n nfin=1
 
 * precharge
-NPPRP  latch_plus  cmp_clk vdd vdd pmos_lvt l=20n nfin=1   $ PRECHARGE
-NPPRM  latch_minus cmp_clk vdd vdd pmos_lvt l=20n nfin=1   $ PRECHARGE
+NPPRP  latch_plus  cmp_clk vdd vdd pmos_lvt l=20n nfin=1   $ precharged 23 ps after cmp_clk falls at slow
+NPPRM  latch_minus cmp_clk vdd vdd pmos_lvt l=20n nfin=1   $ precharged 23 ps after cmp_clk falls at slow
 NPPDP  drain_plus  cmp_clk vdd vdd pmos_lvt l=20n nfin=1   $ clears the last decision
 NPPDM  drain_minus cmp_clk vdd vdd pmos_lvt l=20n nfin=1   $ clears the last decision
 

@@ -29,6 +29,10 @@ CORNERS      = ("tt", "slow", "fast")
 LANES        = ("i", "q")
 CHOPS        = (0, 1)
 
+# Duty that the drivers add plus the native error, both from benches/dcd_dev.sp
+# without mismatch. It only sets the .ic of the averages.
+IC_SHIFT = {"tt": 0.0043, "slow": 0.0084, "fast": 0.0020}
+
 LOW   = 0.452    # duty search range, native error and three offset sigmas
 HIGH  = 0.548
 STEPS = 6
@@ -161,7 +165,7 @@ def inputs(corner):
     return header, netlist
 
 
-def seed_run(seed, header, netlist, folder, wire, log_lines):
+def seed_run(seed, header, netlist, folder, wire, ic_shift):
     """Thresholds of both lanes for one seed, and the CPU seconds spent."""
     folder.mkdir(parents=True, exist_ok=True)
     seeded = folder / "header.sp"
@@ -173,16 +177,16 @@ def seed_run(seed, header, netlist, folder, wire, log_lines):
     runs = []
 
     def decide(chop, duties):
-        values = {"wire": f"{wire:g}", "chop": chop,
+        values = {"wire": f"{wire:g}", "chop": chop, "ic_shift": ic_shift,
                   "duty_i": f"{duties['i']:.6f}", "duty_q": f"{duties['q']:.6f}"}
         name = f"run{len(runs):02d}"
         log = spice.run(fill_deck(template, seeded, drawn, values), folder, name, minutes=10)
         decisions, found = decisions_from(log)
         runs.append(name)
-        log_lines.append(f"seed {seed} {name} chop {chop} duty_i {100 * duties['i']:.3f} "
+        print(f"seed {seed} {name} chop {chop} duty_i {100 * duties['i']:.3f} "
                          f"duty_q {100 * duties['q']:.3f} cmp {decisions['i']}{decisions['q']} "
                          f"input_mv {found['offset.input_i_mv']:.2f} {found['offset.input_q_mv']:.2f} "
-                         f"drift_mv {found['offset.drift_i_mv']:.3f} {found['offset.drift_q_mv']:.3f}")
+                         f"drift_mv {found['offset.drift_i_mv']:.3f} {found['offset.drift_q_mv']:.3f}", flush=True)
         return decisions
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -208,13 +212,9 @@ def main():
     try:
         header, netlist = inputs(args.corner)
         for seed in args.seeds:
-            log_lines = []
             folder = Path(args.dir).resolve() / f"seed{seed}"
-            try:
-                thresholds, cpu, counts = seed_run(seed, header, netlist, folder, args.wire, log_lines)
-            finally:
-                for line in log_lines:
-                    print(line, flush=True)
+            thresholds, cpu, counts = seed_run(seed, header, netlist, folder, args.wire,
+                                               IC_SHIFT[args.corner])
             for lane, error in lane_errors(thresholds).items():
                 residuals.append(error["residual"])
                 offsets.append(error["offset"])

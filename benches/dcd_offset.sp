@@ -17,6 +17,7 @@ kfc_dcd decision threshold under mismatch
 .param duty_i   = 0.5
 .param duty_q   = 0.5
 .param chop     = 0
+.param ic_shift = 0
 .param edge     = 10p
 .param early    = 6n
 .param decide   = 8n
@@ -71,9 +72,10 @@ CLQ cmp_q 0 {0.5f*cspread}
 
 XDUT vdd 0 clk_i clk_q cmp_clk chop cmp_i cmp_q kfc_dcd
 
-* Both averages start at their ideal values, so only the native error settles.
-.ic v(xdut.xi.avg) = {vdd*(1 - duty_i)} v(xdut.xi.avg_slow) = {vdd*(1 - duty_i)}
-+   v(xdut.xq.avg) = {vdd*(1 - duty_q)} v(xdut.xq.avg_slow) = {vdd*(1 - duty_q)}
+* The averages start where the drivers and the sharpening inverter without
+* mismatch put them (ic_shift), so that mostly the mismatch is left to settle.
+.ic v(xdut.xi.avg) = {vdd*(1 - duty_i - ic_shift)} v(xdut.xi.avg_slow) = {vdd*(1 - duty_i - ic_shift)}
++   v(xdut.xq.avg) = {vdd*(1 - duty_q - ic_shift)} v(xdut.xq.avg_slow) = {vdd*(1 - duty_q - ic_shift)}
 
 * ------------------------------------------------------------------------------
 * Run and measurements
