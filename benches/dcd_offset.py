@@ -38,6 +38,7 @@ HIGH  = 0.548
 STEPS = 6
 
 DECISION_NAMES = ([f"offset.{name}_{lane}" for name in ("decide", "margin") for lane in LANES]
+                  + [f"offset.duty_{lane}_pct" for lane in LANES]
                   + [f"offset.{name}_{lane}_mv" for name in ("input", "drift") for lane in LANES])
 MIN_MARGIN = 0.8   # cmp within a tenth of a rail of vdd or vss
 
@@ -90,6 +91,28 @@ def search(decide, low=LOW, high=HIGH, steps=STEPS):
                                    f"{100 * low:.1f} to {100 * high:.1f}% duty")
         thresholds[key] = (bottom + top) / 2
     return thresholds
+
+
+def at_pins(threshold, samples):
+    """A source-duty threshold moved to the duty at the lane's clock pin.
+
+    samples are (source duty, pin duty) pairs of the runs. The drivers' shift
+    is interpolated between the nearest runs on either side, which the
+    bisection always leaves at the ends of its bracket.
+    """
+    below = [pair for pair in samples if pair[0] <= threshold]
+    above = [pair for pair in samples if pair[0] >= threshold]
+    if not below or not above:
+        raise MeasurementError(f"no run on both sides of source duty {100 * threshold:.3f}%")
+    low = max(below)
+    high = min(above)
+    for source, pin in (low, high):
+        if not np.isfinite(pin) or abs(pin - source) > 0.02:
+            raise MeasurementError(f"pin duty {pin!r} at source duty {source!r} is not a measured duty")
+    if high[0] == low[0]:
+        return threshold + low[1] - low[0]
+    weight = (threshold - low[0]) / (high[0] - low[0])
+    return threshold + (1 - weight) * (low[1] - low[0]) + weight * (high[1] - high[0])
 
 
 def lane_errors(thresholds):
@@ -165,35 +188,74 @@ def inputs(corner):
     return header, netlist
 
 
-def seed_run(seed, header, netlist, folder, wire, ic_shift):
-    """Thresholds of both lanes for one seed, and the CPU seconds spent."""
+def stored_file(path, text):
+    """Check that a stored run file holds exactly the text that a run would write."""
+    if not path.is_file():
+        raise spice.SimulationError(f"{path} is not stored")
+    if path.read_text() != text:
+        raise spice.SimulationError(f"{path} differs from what this script writes")
+
+
+def stored_run(deck, folder, name):
+    """The log of a stored run, after the same checks as a fresh one."""
+    stored_file(folder / f"{name}.sp", deck)
+    log_path = folder / f"{name}.log"
+    if not log_path.is_file():
+        raise spice.SimulationError(f"{log_path} is not stored")
+    log = log_path.read_text()
+    for line in log.splitlines():
+        if spice.FATAL.search(line) and "warning" not in line.lower():
+            raise spice.SimulationError(f"{name}: {line.strip()} (see {log_path})")
+    return log
+
+
+def seed_run(seed, header, netlist, folder, wire, ic_shift, stored=False):
+    """Thresholds of both lanes for one seed, and the CPU seconds spent.
+
+    With stored set, the runs already in folder are read back instead of
+    being run, and the CPU time is not known.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     seeded = folder / "header.sp"
-    seeded.write_text(mismatch.seeded_header(Path(header).read_text(), seed))
-    text, counts = mismatch.with_mismatch(Path(netlist).read_text(), BLOCKS)
     drawn = folder / "kfc_dcd_mismatch.sp"
-    drawn.write_text(text)
+    header_text = mismatch.seeded_header(Path(header).read_text(), seed)
+    text, counts = mismatch.with_mismatch(Path(netlist).read_text(), BLOCKS)
+    if stored:
+        stored_file(seeded, header_text)
+        stored_file(drawn, text)
+    else:
+        seeded.write_text(header_text)
+        drawn.write_text(text)
     template = DECK.read_text()
     runs = []
+    samples = {(lane, chop): [] for lane in LANES for chop in CHOPS}
 
     def decide(chop, duties):
         values = {"wire": f"{wire:g}", "chop": chop, "ic_shift": ic_shift,
                   "duty_i": f"{duties['i']:.6f}", "duty_q": f"{duties['q']:.6f}"}
         name = f"run{len(runs):02d}"
-        log = spice.run(fill_deck(template, seeded, drawn, values), folder, name, minutes=10)
+        deck = fill_deck(template, seeded, drawn, values)
+        if stored:
+            log = stored_run(deck, folder, name)
+        else:
+            log = spice.run(deck, folder, name, minutes=10)
         decisions, found = decisions_from(log)
         runs.append(name)
+        for lane in LANES:
+            samples[lane, chop].append((duties[lane], found[f"offset.duty_{lane}_pct"] / 100))
         print(f"seed {seed} {name} chop {chop} duty_i {100 * duties['i']:.3f} "
-                         f"duty_q {100 * duties['q']:.3f} cmp {decisions['i']}{decisions['q']} "
-                         f"input_mv {found['offset.input_i_mv']:.2f} {found['offset.input_q_mv']:.2f} "
-                         f"drift_mv {found['offset.drift_i_mv']:.3f} {found['offset.drift_q_mv']:.3f}", flush=True)
+              f"duty_q {100 * duties['q']:.3f} cmp {decisions['i']}{decisions['q']} "
+              f"pins {found['offset.duty_i_pct']:.3f} {found['offset.duty_q_pct']:.3f} "
+              f"input_mv {found['offset.input_i_mv']:.2f} {found['offset.input_q_mv']:.2f} "
+              f"drift_mv {found['offset.drift_i_mv']:.3f} {found['offset.drift_q_mv']:.3f}", flush=True)
         return decisions
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    thresholds = search(decide)
+    sources = search(decide)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    return thresholds, cpu, counts
+    cpu = None if stored else (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    thresholds = {key: at_pins(value, samples[key]) for key, value in sources.items()}
+    return sources, thresholds, cpu, counts
 
 
 # ------------------------------------------------------------------------------
@@ -206,6 +268,8 @@ def main():
     parser.add_argument("--seeds", type=int, nargs="+", default=list(range(1, 9)))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "dcd_offset_run"))
     parser.add_argument("--wire", type=float, default=float(os.environ.get("SIGNOFF_WIRE", "1")))
+    parser.add_argument("--stored", action="store_true",
+                        help="read back the runs stored in --dir instead of running them")
     args = parser.parse_args()
 
     residuals, offsets = [], []
@@ -213,17 +277,20 @@ def main():
         header, netlist = inputs(args.corner)
         for seed in args.seeds:
             folder = Path(args.dir).resolve() / f"seed{seed}"
-            thresholds, cpu, counts = seed_run(seed, header, netlist, folder, args.wire,
-                                               IC_SHIFT[args.corner])
+            sources, thresholds, cpu, counts = seed_run(seed, header, netlist, folder, args.wire,
+                                                        IC_SHIFT[args.corner], args.stored)
             for lane, error in lane_errors(thresholds).items():
                 residuals.append(error["residual"])
                 offsets.append(error["offset"])
+                print(f"dcd_offset.seed{seed}_{lane}.straight_source_pct = {100 * sources[lane, 0]:.3f}")
+                print(f"dcd_offset.seed{seed}_{lane}.swapped_source_pct = {100 * sources[lane, 1]:.3f}")
                 print(f"dcd_offset.seed{seed}_{lane}.straight_pct = {100 * thresholds[lane, 0]:.3f}")
                 print(f"dcd_offset.seed{seed}_{lane}.swapped_pct = {100 * thresholds[lane, 1]:.3f}")
                 print(f"dcd_offset.seed{seed}_{lane}.residual_pct = {error['residual']:.3f}")
                 print(f"dcd_offset.seed{seed}_{lane}.offset_pct = {error['offset']:.3f}")
             print(f"dcd_offset.seed{seed}.devices = {sum(counts.values())}")
-            print(f"dcd_offset.seed{seed}.cpu_s = {cpu:.0f}", flush=True)
+            if cpu is not None:
+                print(f"dcd_offset.seed{seed}.cpu_s = {cpu:.0f}", flush=True)
         print(f"dcd_offset.residual_worst_pct = {worst(residuals):.3f}")
         print(f"dcd_offset.offset_worst_pct = {worst(offsets):.3f}")
         print(f"dcd_offset.residual_sigma_pct = {sigma(residuals):.3f}")

@@ -94,6 +94,14 @@ meas tran early_i find input_i at=$&early
 meas tran early_q find input_q at=$&early
 meas tran input_i_mv find input_i when v(pulse_cmp)=$&half rise=1
 meas tran input_q_mv find input_q when v(pulse_cmp)=$&half rise=1
+meas tran rise_i when v(clk_i)=$&half rise=1 td=$&early
+meas tran fall_i when v(clk_i)=$&half fall=1 td=$&rise_i
+meas tran next_i when v(clk_i)=$&half rise=2 td=$&early
+meas tran rise_q when v(clk_q)=$&half rise=1 td=$&early
+meas tran fall_q when v(clk_q)=$&half fall=1 td=$&rise_q
+meas tran next_q when v(clk_q)=$&half rise=2 td=$&early
+let duty_i_pct = 100*(fall_i - rise_i)/(next_i - rise_i)
+let duty_q_pct = 100*(fall_q - rise_q)/(next_q - rise_q)
 meas tran out_i find v(cmp_i) at=$&check
 meas tran out_q find v(cmp_q) at=$&check
 let decide_i = out_i gt half
@@ -109,6 +117,8 @@ echo "offset.decide_i = $&decide_i"
 echo "offset.decide_q = $&decide_q"
 echo "offset.margin_i = $&margin_i"
 echo "offset.margin_q = $&margin_q"
+echo "offset.duty_i_pct = $&duty_i_pct"
+echo "offset.duty_q_pct = $&duty_q_pct"
 echo "offset.input_i_mv = $&u_i"
 echo "offset.input_q_mv = $&u_q"
 echo "offset.drift_i_mv = $&drift_i"

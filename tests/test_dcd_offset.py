@@ -29,6 +29,8 @@ def log_text(decide_i=1, decide_q=0, margin=0.98):
         f"offset.decide_q = {decide_q}",
         f"offset.margin_i = {margin}",
         f"offset.margin_q = {margin}",
+        "offset.duty_i_pct = 50.61",
+        "offset.duty_q_pct = 49.87",
         "offset.input_i_mv = 3.1",
         "offset.input_q_mv = -2.4",
         "offset.drift_i_mv = 0.02",
@@ -94,6 +96,30 @@ def test_missing_lane_fails():
         dcd_offset.search(lambda chop, duties: {"i": 1})
 
 
+def test_threshold_moved_to_pins_by_interpolated_shift():
+    samples = [(0.476, 0.4820), (0.500, 0.5060), (0.4775, 0.4835), (0.488, 0.4940)]
+    assert dcd_offset.at_pins(0.47675, samples) == pytest.approx(0.48275, abs=1e-9)
+    uneven = [(0.48, 0.486), (0.49, 0.494)]
+    assert dcd_offset.at_pins(0.4825, uneven) == pytest.approx(0.4825 + 0.0055, abs=1e-9)
+
+
+def test_threshold_shift_sign_kept():
+    samples = [(0.50, 0.497), (0.51, 0.507)]
+    assert dcd_offset.at_pins(0.505, samples) == pytest.approx(0.502, abs=1e-9)
+
+
+def test_threshold_without_run_on_one_side_fails():
+    with pytest.raises(dcd_offset.MeasurementError, match="both sides"):
+        dcd_offset.at_pins(0.52, [(0.48, 0.486), (0.50, 0.506)])
+
+
+def test_threshold_with_garbled_pin_duty_fails():
+    with pytest.raises(dcd_offset.MeasurementError, match="not a measured duty"):
+        dcd_offset.at_pins(0.49, [(0.48, 48.6), (0.50, 0.506)])
+    with pytest.raises(dcd_offset.MeasurementError, match="not a measured duty"):
+        dcd_offset.at_pins(0.49, [(0.48, float("nan")), (0.50, 0.506)])
+
+
 # ------------------------------------------------------------------------------
 # Worst and sigma
 # ------------------------------------------------------------------------------
@@ -128,6 +154,7 @@ def test_decisions_read_from_log():
     decisions, found = dcd_offset.decisions_from(log_text(1, 0))
     assert decisions == {"i": 1, "q": 0}
     assert found["offset.input_q_mv"] == pytest.approx(-2.4)
+    assert found["offset.duty_i_pct"] == pytest.approx(50.61)
 
 
 def test_missing_decision_fails():
@@ -170,3 +197,34 @@ def test_deck_without_parameter_fails():
     template = dcd_offset.DECK.read_text()
     with pytest.raises(spice.SimulationError, match="duty_x"):
         dcd_offset.fill_deck(template, "h.sp", "n.sp", {"duty_x": 1})
+
+
+# ------------------------------------------------------------------------------
+# Stored runs
+# ------------------------------------------------------------------------------
+
+def test_stored_run_read_back(tmp_path):
+    (tmp_path / "run00.sp").write_text("deck\n")
+    (tmp_path / "run00.log").write_text(log_text(0, 1))
+    log = dcd_offset.stored_run("deck\n", tmp_path, "run00")
+    assert dcd_offset.decisions_from(log)[0] == {"i": 0, "q": 1}
+
+
+def test_stored_run_with_other_deck_fails(tmp_path):
+    (tmp_path / "run00.sp").write_text("deck with duty_i 0.48\n")
+    (tmp_path / "run00.log").write_text(log_text())
+    with pytest.raises(spice.SimulationError, match="differs"):
+        dcd_offset.stored_run("deck with duty_i 0.49\n", tmp_path, "run00")
+
+
+def test_stored_run_without_log_fails(tmp_path):
+    (tmp_path / "run00.sp").write_text("deck\n")
+    with pytest.raises(spice.SimulationError, match="not stored"):
+        dcd_offset.stored_run("deck\n", tmp_path, "run00")
+
+
+def test_stored_run_with_aborted_log_fails(tmp_path):
+    (tmp_path / "run00.sp").write_text("deck\n")
+    (tmp_path / "run00.log").write_text(log_text() + "\ndoAnalyses: TRAN:  Timestep too small\n")
+    with pytest.raises(spice.SimulationError, match="Timestep too small"):
+        dcd_offset.stored_run("deck\n", tmp_path, "run00")
