@@ -41,6 +41,9 @@ DECISION_NAMES = ([f"offset.{name}_{lane}" for name in ("decide", "margin") for 
                   + [f"offset.duty_{lane}_pct" for lane in LANES]
                   + [f"offset.{name}_{lane}_mv" for name in ("input", "drift") for lane in LANES])
 MIN_MARGIN = 0.8   # cmp within a tenth of a rail of vdd or vss
+MIN_GAIN    = 3.0  # filter gain, mV a % of duty
+MAX_GAIN    = 15.0
+MAX_SCATTER = 0.3  # mV
 
 
 class MeasurementError(ValueError):
@@ -113,6 +116,32 @@ def at_pins(threshold, samples):
         return threshold + low[1] - low[0]
     weight = (threshold - low[0]) / (high[0] - low[0])
     return threshold + (1 - weight) * (low[1] - low[0]) + weight * (high[1] - high[0])
+
+
+def filter_line(points):
+    """Gain (mV a % of duty) and native pin duty of a lane's filter.
+
+    points are (pin duty, comparator input in mV with the chop sign taken
+    out) of the runs, which start settled to well under 0.1 mV. The native
+    duty is where the filter output crosses zero, whatever the comparator.
+    """
+    points = np.asarray(list(points), dtype=float)
+    if points.ndim != 2 or points.shape[0] < 3 or not np.all(np.isfinite(points)):
+        raise MeasurementError("a filter line needs three finite points or more")
+    duty, input_mv = 100 * points[:, 0], points[:, 1]
+    gain, intercept = np.polyfit(duty, input_mv, 1)
+    scatter = float(np.max(np.abs(input_mv - (gain * duty + intercept))))
+    if not MIN_GAIN <= gain <= MAX_GAIN or scatter > MAX_SCATTER:
+        raise MeasurementError(f"filter line of {gain:.2f} mV/% with {scatter:.2f} mV scatter "
+                               "is not a settled RC average")
+    return float(gain), float(-intercept / gain / 100)
+
+
+def comparator_thresholds(thresholds, gain, native):
+    """Straight and swapped thresholds of one lane in mV at the comparator input."""
+    straight = gain * 100 * (thresholds[0] - native)
+    swapped = -gain * 100 * (thresholds[1] - native)
+    return straight, swapped
 
 
 def lane_errors(thresholds):
@@ -229,6 +258,7 @@ def seed_run(seed, header, netlist, folder, wire, ic_shift, stored=False):
     template = DECK.read_text()
     runs = []
     samples = {(lane, chop): [] for lane in LANES for chop in CHOPS}
+    points = {lane: [] for lane in LANES}
 
     def decide(chop, duties):
         values = {"wire": f"{wire:g}", "chop": chop, "ic_shift": ic_shift,
@@ -242,7 +272,9 @@ def seed_run(seed, header, netlist, folder, wire, ic_shift, stored=False):
         decisions, found = decisions_from(log)
         runs.append(name)
         for lane in LANES:
-            samples[lane, chop].append((duties[lane], found[f"offset.duty_{lane}_pct"] / 100))
+            pin = found[f"offset.duty_{lane}_pct"] / 100
+            samples[lane, chop].append((duties[lane], pin))
+            points[lane].append((pin, (-1 if chop else 1) * found[f"offset.input_{lane}_mv"]))
         print(f"seed {seed} {name} chop {chop} duty_i {100 * duties['i']:.3f} "
               f"duty_q {100 * duties['q']:.3f} cmp {decisions['i']}{decisions['q']} "
               f"pins {found['offset.duty_i_pct']:.3f} {found['offset.duty_q_pct']:.3f} "
@@ -255,7 +287,8 @@ def seed_run(seed, header, netlist, folder, wire, ic_shift, stored=False):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = None if stored else (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     thresholds = {key: at_pins(value, samples[key]) for key, value in sources.items()}
-    return sources, thresholds, cpu, counts
+    lines = {lane: filter_line(points[lane]) for lane in LANES}
+    return sources, thresholds, lines, cpu, counts
 
 
 # ------------------------------------------------------------------------------
@@ -272,12 +305,12 @@ def main():
                         help="read back the runs stored in --dir instead of running them")
     args = parser.parse_args()
 
-    residuals, offsets = [], []
+    residuals, offsets, natives = [], [], []
     try:
         header, netlist = inputs(args.corner)
         for seed in args.seeds:
             folder = Path(args.dir).resolve() / f"seed{seed}"
-            sources, thresholds, cpu, counts = seed_run(seed, header, netlist, folder, args.wire,
+            sources, thresholds, lines, cpu, counts = seed_run(seed, header, netlist, folder, args.wire,
                                                         IC_SHIFT[args.corner], args.stored)
             for lane, error in lane_errors(thresholds).items():
                 residuals.append(error["residual"])
@@ -288,6 +321,14 @@ def main():
                 print(f"dcd_offset.seed{seed}_{lane}.swapped_pct = {100 * thresholds[lane, 1]:.3f}")
                 print(f"dcd_offset.seed{seed}_{lane}.residual_pct = {error['residual']:.3f}")
                 print(f"dcd_offset.seed{seed}_{lane}.offset_pct = {error['offset']:.3f}")
+                gain, native = lines[lane]
+                straight_mv, swapped_mv = comparator_thresholds(
+                    (thresholds[lane, 0], thresholds[lane, 1]), gain, native)
+                natives.append(100 * (native - 0.5))
+                print(f"dcd_offset.seed{seed}_{lane}.gain_mv_pct = {gain:.3f}")
+                print(f"dcd_offset.seed{seed}_{lane}.native_pct = {100 * (native - 0.5):.3f}")
+                print(f"dcd_offset.seed{seed}_{lane}.straight_mv = {straight_mv:.2f}")
+                print(f"dcd_offset.seed{seed}_{lane}.swapped_mv = {swapped_mv:.2f}")
             print(f"dcd_offset.seed{seed}.devices = {sum(counts.values())}")
             if cpu is not None:
                 print(f"dcd_offset.seed{seed}.cpu_s = {cpu:.0f}", flush=True)
@@ -295,6 +336,7 @@ def main():
         print(f"dcd_offset.offset_worst_pct = {worst(offsets):.3f}")
         print(f"dcd_offset.residual_sigma_pct = {sigma(residuals):.3f}")
         print(f"dcd_offset.offset_sigma_pct = {sigma(offsets):.3f}")
+        print(f"dcd_offset.native_worst_pct = {worst(natives):.3f}")
     except (spice.SimulationError, mismatch.MismatchError, MeasurementError) as error:
         print(f"dcd_offset: {error}", file=sys.stderr)
         return 1

@@ -228,3 +228,47 @@ def test_stored_run_with_aborted_log_fails(tmp_path):
     (tmp_path / "run00.log").write_text(log_text() + "\ndoAnalyses: TRAN:  Timestep too small\n")
     with pytest.raises(spice.SimulationError, match="Timestep too small"):
         dcd_offset.stored_run("deck\n", tmp_path, "run00")
+
+
+# ------------------------------------------------------------------------------
+# Filter line
+# ------------------------------------------------------------------------------
+
+def line_points(gain=6.7, native=0.4978):
+    duties = [0.490, 0.496, 0.502, 0.508, 0.514]
+    return [(duty, gain * 100 * (duty - native)) for duty in duties]
+
+
+def test_filter_line_known_answer():
+    gain, native = dcd_offset.filter_line(line_points())
+    assert gain == pytest.approx(6.7, rel=1e-6)
+    assert native == pytest.approx(0.4978, abs=1e-9)
+
+
+def test_filter_line_gain_doubled_and_sign():
+    gain, _ = dcd_offset.filter_line(line_points(gain=13.4))
+    assert gain == pytest.approx(13.4, rel=1e-6)
+    with pytest.raises(dcd_offset.MeasurementError, match="not a settled"):
+        dcd_offset.filter_line(line_points(gain=-6.7))
+
+
+def test_filter_line_scatter_fails():
+    points = line_points()
+    points[2] = (points[2][0], points[2][1] + 1.0)
+    with pytest.raises(dcd_offset.MeasurementError, match="scatter"):
+        dcd_offset.filter_line(points)
+
+
+def test_filter_line_too_few_or_garbled_fails():
+    with pytest.raises(dcd_offset.MeasurementError):
+        dcd_offset.filter_line(line_points()[:2])
+    points = line_points()
+    points[0] = (float("nan"), 1.0)
+    with pytest.raises(dcd_offset.MeasurementError):
+        dcd_offset.filter_line(points)
+
+
+def test_comparator_thresholds_known_answer():
+    straight, swapped = dcd_offset.comparator_thresholds((0.484, 0.508), 6.7, 0.498)
+    assert straight == pytest.approx(-9.38, abs=1e-6)
+    assert swapped == pytest.approx(-6.7, abs=1e-6)
