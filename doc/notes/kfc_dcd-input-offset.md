@@ -14,7 +14,7 @@ The StrongARM comparator of each kfc_dcd lane is built from one-fin devices in p
 | devices in the lane | 19 | 65 |
 | devices in kfc_dcd | 40 | 132 |
 
-The input pair alone then contributes 15 mV x sqrt(2/16) = 5.3 mV, or 0.78% of duty at the 6.8 mV a percent of the slow corner. The tail was doubled to keep the decision time near its previous value with the larger drain capacitance. The output latch is described in doc/notes/kfc_dcd-output-latch.md.
+The input pair alone then contributes 15 mV x sqrt(2/16) = 5.3 mV, or 0.78% of duty at the 6.8 mV a percent of the slow corner. The tail was doubled for the larger drain capacitance, and the decision time of the previous stage was not measured. The output latch is described in doc/notes/kfc_dcd-output-latch.md.
 
 ## 2. Failing case
 

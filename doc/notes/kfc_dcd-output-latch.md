@@ -6,7 +6,7 @@ Each lane of kfc_dcd ends in a StrongARM stage whose two sense nodes, latch_plus
 
 ## 2. Failing case
 
-kfc_duty_trim samples cmp_i and cmp_q on the clock edge that lowers cmp_clk. In the previous netlist cmp was itself the StrongARM's sense node, so it was pulled back to vdd as soon as cmp_clk fell, 23 ps later at the slow corner by the figures below. A low decision was then read correctly only because the d_cosim bridge delays the fall of cmp_clk against the logic's sampling edge. The previous development testbench looked at cmp only during evaluation (at 29.9 ns and 39.9 ns), so it could not show the loss.
+kfc_duty_trim samples cmp_i and cmp_q on the clock edge that lowers cmp_clk. In the previous netlist cmp was itself the StrongARM's sense node, so it was pulled back to vdd as soon as cmp_clk fell (the present stage, with precharge devices of the same size, is back at 90% of the supply 23 ps after the fall at slow). A low decision was then read correctly only because the d_cosim bridge delays the fall of cmp_clk against the logic's sampling edge. The previous development testbench looked at cmp only during evaluation (at 29.9 ns and 39.9 ns), so it could not show the loss.
 
 ## 3. Fix
 
