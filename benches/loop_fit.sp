@@ -179,7 +179,7 @@ CWD7  phd7  vss  {0.15f*wire*cspread}
 * ------------------------------------------------------------------------------
 * The sharpening inverter of each kfc_dcd lane and its first pole, copied.
 .subckt dcd_input vdd vss clk
-NMSHP sharp clk vdd vdd pmos_lvt l=20n nfin=1
+NPSHP sharp clk vdd vdd pmos_lvt l=20n nfin=1
 NMSHN sharp clk vss vss nmos_lvt l=20n nfin=1
 RAVG  sharp avg {100k*rspread}
 CAVG  avg   vss {12f*cspread}
