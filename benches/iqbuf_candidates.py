@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# iqbuf_candidates.py   switched-capacitor trim candidates for kfc_iqbuf
+# iqbuf_candidates.py   duty trim candidates for kfc_iqbuf
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -142,7 +142,110 @@ def one_sided(drive=6, resistor_k=3, helper=16, mos_fins=4, leak_meg=40):
     return "\n".join(lines) + "\n"
 
 
-CANDIDATES = {"offset-binary": offset_binary, "one-sided": one_sided}
+def ladder_side(lines, side, end, unit_k, base_k, switch_fins, small_at_node):
+    """Series ladder from the skew device to the skew node, one switch across each weight.
+
+    A pull-down switch is an NMOS gated by its bit and a pull-up switch a PMOS
+    gated by its bit, so a 1 shorts a pull-down weight and opens a pull-up one.
+    """
+    kind, device, model, rail = (("n", "NM", N, "vss") if side == "down"
+                                 else ("p", "NP", P, "vdd"))
+    order = list(range(6)) if small_at_node else list(range(5, -1, -1))
+    nets = []
+    lines.append(f"R{kind.upper()}BASE    skew   lad{kind}b  {{{base_k:g}k*rspread}}")
+    previous = f"lad{kind}b"
+    nets.append(previous)
+    for position, index in enumerate(order):
+        following = end if position == 5 else f"lad{kind}{index}"
+        lines.append(f"R{kind.upper()}LAD{index}   {previous:6s} {following:6s} "
+                     f"{{{unit_k * 2 ** index:g}k*rspread}}")
+        lines.append(f"{device}SW{index}   {previous:6s} t{index}     {following:6s} {rail}  "
+                     f"{model} nfin={switch_fins[index]}")
+        if following != end:
+            nets.append(following)
+        previous = following
+    return nets
+
+
+def series_ladder(drive=12, unit_k=0.25, base_k=1.0, fins=(32, 16, 8, 4, 2, 1),
+                  small_at_node=False):
+    """R pull-down = R0 + (63 - c) Ru and R pull-up = R0 + c Ru, straight from the ports."""
+    lines = [".subckt kfc_iqbuf_chain vdd vss in t0 t1 t2 t3 t4 t5 out",
+             f"NMIN      first  in     vss  vss  {N} nfin=2",
+             f"NPIN      first  in     vdd  vdd  {P} nfin=2",
+             f"NMSKEW    lower  first  vss  vss  {N} nfin={drive}",
+             f"NPSKEW    upper  first  vdd  vdd  {P} nfin={drive}"]
+    nets = ["first", "lower", "upper", "skew"]
+    nets += ladder_side(lines, "down", "lower", unit_k, base_k, fins, small_at_node)
+    nets += ladder_side(lines, "up", "upper", unit_k, base_k, fins, small_at_node)
+    nets += output_stages(lines)
+    lines += [wire(net) for net in nets]
+    lines += [".ends kfc_iqbuf_chain", "", f".subckt kfc_iqbuf {BUFFER_PORTS}"]
+    for chain, source, output in (("i", "ph0", "clk_i"), ("q", "ph2", "clk_q")):
+        trims = " ".join(f"t{chain}{index}" for index in range(6))
+        lines.append(f"X{chain.upper()}  vdd vss {source} {trims} {output} kfc_iqbuf_chain")
+    lines.append(".ends kfc_iqbuf")
+    return "\n".join(lines) + "\n"
+
+
+def split_node(resistor_k=1.0, unit_f=0.1, slow_fins=6, fast_fins=8, slices=4,
+               switch_divisor=1):
+    """Two skew nodes, one for each output device, each with its own bank of full-swing capacitors.
+
+    rise is the gate of the output NMOS and fall that of the output PMOS. Each
+    node turns its device off through a strong driver and on through a
+    resistor, so the output devices never conduct together and each output
+    edge follows the slow edge of one node. A transmission gate connects each
+    capacitor over the whole swing, which keeps its switch threshold out of the
+    edge. Code c places c units on rise and 63 - c units on fall, and the
+    wire load of each capacitor's net is scaled with its weight.
+    """
+    lines = [".subckt kfc_iqbuf_chain vdd vss in t0 t1 t2 t3 t4 t5 out",
+             f"NMIN      first  in     vss    vss  {N} nfin=2",
+             f"NPIN      first  in     vdd    vdd  {P} nfin=2",
+             f"NMRISEOFF rise   first  vss    vss  {N} nfin={fast_fins}",
+             f"NPRISEON  riseon first  vdd    vdd  {P} nfin={slow_fins}",
+             f"RRISE     riseon rise   {{{resistor_k:g}k*rspread}}",
+             f"NPFALLOFF fall   first  vdd    vdd  {P} nfin={fast_fins}",
+             f"NMFALLON  fallon first  vss    vss  {N} nfin={slow_fins}",
+             f"RFALL     fallon fall   {{{resistor_k:g}k*rspread}}"]
+    nets = ["first", "rise", "riseon", "fall", "fallon"]
+    for index in range(6):
+        weight = 2 ** index
+        fins = max(1, weight // switch_divisor)
+        lines += [
+            f"NMINV{index}    tn{index}    t{index}     vss    vss  {N} nfin=1",
+            f"NPINV{index}    tn{index}    t{index}     vdd    vdd  {P} nfin=1",
+            f"NMRISE{index}   rise   t{index}     cr{index}    vss  {N} nfin={fins}",
+            f"NPRISE{index}   rise   tn{index}    cr{index}    vdd  {P} nfin={fins}",
+            f"CRISE{index}    cr{index}    vss    {{{unit_f * weight:g}f*cspread}}",
+            f"NMFALL{index}   fall   tn{index}    cf{index}    vss  {N} nfin={fins}",
+            f"NPFALL{index}   fall   t{index}     cf{index}    vdd  {P} nfin={fins}",
+            f"CFALL{index}    cf{index}    vss    {{{unit_f * weight:g}f*cspread}}",
+        ]
+        if weight > 1:
+            lines += [f"CWRISE{index}   cr{index}    vss    {{{weight - 1}*0.15f*wire*cspread}}",
+                      f"CWFALL{index}   cf{index}    vss    {{{weight - 1}*0.15f*wire*cspread}}"]
+        nets += [f"tn{index}", f"cr{index}", f"cf{index}"]
+    lines.append("* Parallel output devices, so that their threshold offsets average.")
+    for index in range(slices):
+        lines += [f"NMOUT{index}    out    rise   vss    vss  {N} nfin={8 // slices}",
+                  f"NPOUT{index}    out    fall   vdd    vdd  {P} nfin={8 // slices}"]
+    lines += [f"NMPAD     pad    out    vss    vss  {N} nfin=16",
+              f"NPPAD     pad    out    vdd    vdd  {P} nfin=16"]
+    nets += ["out", "pad"]
+    lines += [wire(net) for net in nets]
+    lines += [".ends kfc_iqbuf_chain", "", f".subckt kfc_iqbuf {BUFFER_PORTS}"]
+    for chain, source, output in (("i", "ph0", "clk_i"), ("q", "ph2", "clk_q")):
+        trims = " ".join(f"t{chain}{index}" for index in range(6))
+        lines.append(f"X{chain.upper()}  vdd vss {source} {trims} {output} kfc_iqbuf_chain")
+    lines.append(".ends kfc_iqbuf")
+    return "\n".join(lines) + "\n"
+
+
+CANDIDATES = {"offset-binary": offset_binary, "one-sided": one_sided,
+              "series-ladder": series_ladder,
+              "split-node": split_node}
 
 
 def main(argv=None):
