@@ -190,7 +190,7 @@ def series_ladder(drive=12, unit_k=0.25, base_k=1.0, fins=(32, 16, 8, 4, 2, 1),
 
 
 def split_node(resistor_k=1.0, unit_f=0.1, slow_fins=6, fast_fins=8, slices=4,
-               switch_divisor=1):
+               switch_divisor=1, scaled_wire=True):
     """Two skew nodes, one for each output device, each with its own bank of full-swing capacitors.
 
     rise is the gate of the output NMOS and fall that of the output PMOS. Each
@@ -224,7 +224,7 @@ def split_node(resistor_k=1.0, unit_f=0.1, slow_fins=6, fast_fins=8, slices=4,
             f"NPFALL{index}   fall   t{index}     cf{index}    vdd  {P} nfin={fins}",
             f"CFALL{index}    cf{index}    vss    {{{unit_f * weight:g}f*cspread}}",
         ]
-        if weight > 1:
+        if scaled_wire and weight > 1:
             lines += [f"CWRISE{index}   cr{index}    vss    {{{weight - 1}*0.15f*wire*cspread}}",
                       f"CWFALL{index}   cf{index}    vss    {{{weight - 1}*0.15f*wire*cspread}}"]
         nets += [f"tn{index}", f"cr{index}", f"cf{index}"]

@@ -75,3 +75,12 @@ def test_settings_reach_the_candidate(capsys):
 def test_garbled_setting_fails(pair):
     with pytest.raises(ValueError):
         iqbuf_candidates.settings([pair])
+
+
+def test_split_node_scales_the_wire_load_with_the_weight():
+    text = iqbuf_candidates.split_node()
+    assert not re.search(r"^CWRISE0\s", text, re.MULTILINE)
+    assert re.search(r"^CWRISE5\s+cr5\s+vss\s+\{31\*0\.15f", text, re.MULTILINE)
+    assert re.search(r"^CWFALL3\s+cf3\s+vss\s+\{7\*0\.15f", text, re.MULTILINE)
+    plain = iqbuf_candidates.split_node(scaled_wire=False)
+    assert not re.search(r"^CW(RISE|FALL)\d", plain, re.MULTILINE)
