@@ -166,3 +166,28 @@ dco-dither:
 dco-tuning:
 	$(PYTHON) doc/plots/plot_dco_tuning.py --out doc/plots/dco_tuning.png \
 	    $(if $(DCO_RUN),--run "$(DCO_RUN)") $(or $(DCO_RUNS),build/signoff)
+
+# ------------------------------------------------------------------------------
+# Duty trim on transistors
+# ------------------------------------------------------------------------------
+
+.PHONY: duty-cosim duty-dev
+
+DUTY_COSIM := build/duty-cosim/kfc_duty_cosim.so
+
+duty-cosim: $(DUTY_COSIM)
+
+$(DUTY_COSIM): rtl/kfc_duty_trim.sv tb/kfc_duty_cosim.sv
+	rm -rf build/duty-cosim && mkdir -p build/duty-cosim
+	cd build/duty-cosim && ngspice vlnggen -- --top-module kfc_duty_cosim \
+	    ../../rtl/kfc_duty_trim.sv ../../tb/kfc_duty_cosim.sv > vlnggen.log 2>&1 \
+	    || { cat vlnggen.log; exit 1; }
+	test -f build/duty-cosim/.so || { cat build/duty-cosim/vlnggen.log; exit 1; }
+	mv build/duty-cosim/.so $@
+
+# Mismatch seeds 1 to SEEDS of the trim at one corner and one native duty of
+# the phases (percent). The runs take OMP_NUM_THREADS cores; results are
+# recorded by hand, failures too.
+duty-dev: deps $(DUTY_COSIM)
+	$(PYTHON) benches/duty_dev.py --corner $(or $(CORNER),slow) --seeds $(or $(SEEDS),8) \
+	    --native $(or $(NATIVE),50)
