@@ -48,6 +48,7 @@ LANES = ("i", "q")
 
 DECISION_LINE = re.compile(r"^DUTY decision=(\d+) chop=([01]) cmp_i=([01]) cmp_q=([01]) "
                            r"trial_i=(\d+) trial_q=(\d+)\s*$")
+PRESET_LOST = re.compile(r"IC on non-existent node", re.IGNORECASE)
 RESULT_LINE = re.compile(r"^DUTY result straight_i=(\d+) swapped_i=(\d+) straight_q=(\d+) "
                          r"swapped_q=(\d+) result_i=(\d+) result_q=(\d+) failed=([01])\s*$")
 
@@ -248,10 +249,19 @@ def run_timed(text, folder, name, minutes=30):
     log = log_path.read_text(errors="replace")
     if code != 0:
         raise BenchError(f"ngspice exited {code} (a kill after {minutes} minutes exits -9), see {log_path}")
+    check_log(log, log_path)
+    return log, usage.ru_utime + usage.ru_stime
+
+
+def check_log(log, path):
+    """Fails on a log line that voids the run."""
     for line in log.splitlines():
         if spice.FATAL.search(line) and "warning" not in line.lower():
-            raise BenchError(f"{line.strip()} (see {log_path})")
-    return log, usage.ru_utime + usage.ru_stime
+            raise BenchError(f"{line.strip()} (see {path})")
+
+        # ngspice only warns when a preset names a node that a block no longer has
+        if PRESET_LOST.search(line):
+            raise BenchError(f"{line.strip()} (see {path})")
 
 
 def vdd_of(header):

@@ -125,6 +125,16 @@ def test_log_empty():
     with pytest.raises(duty_dev.BenchError):
         duty_dev.trim_log("")
 
+@pytest.mark.parametrize("line", [
+    "Warning : IC on non-existent node - xdcd.xi.latch_minus, ignored",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-07, timestep = 1.25e-22: trouble with node",
+])
+def test_log_voids_run(line):
+    text = (CASES / "duty_dev_log.txt").read_text() + line + "\n"
+    with pytest.raises(duty_dev.BenchError):
+        duty_dev.check_log(text, "duty.log")
+    duty_dev.check_log((CASES / "duty_dev_log.txt").read_text(), "duty.log")
+
 # ------------------------------------------------------------------------------
 # Waveform checks
 # ------------------------------------------------------------------------------
