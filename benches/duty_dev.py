@@ -285,17 +285,27 @@ def run_seed(seed, corner_text, netlist, native, folder):
         "WINDOW":  f"{WINDOW:.6e}",
         "STEP":    f"{STEP:.3e}",
     })
-    raw = folder / "run.raw"
-    raw.unlink(missing_ok=True)
-    log, cpu = run_timed(deck, folder, "duty")
+    (folder / "run.raw").unlink(missing_ok=True)
+    (folder / "cpu_s.txt").unlink(missing_ok=True)
+    _, cpu = run_timed(deck, folder, "duty")
+    (folder / "cpu_s.txt").write_text(f"{cpu:.1f}\n")
+    return judge_seed(seed, corner_text, folder)
+
+
+def judge_seed(seed, corner_text, folder):
+    """Codes and residuals of a finished run folder."""
+    log_path, raw = folder / "duty.log", folder / "run.raw"
+    if not log_path.is_file() or not raw.is_file():
+        raise BenchError(f"no log or waveform in {folder}")
+    log = log_path.read_text(errors="replace")
+    check_log(log, log_path)
     decisions, codes = trim_log(log)
     if len(decisions) != DECISIONS:
         raise BenchError(f"{len(decisions)} decisions, {DECISIONS} expected")
-
-    if not raw.is_file():
-        raise BenchError(f"no waveform in {folder}")
     figures = measure(spice.read_raw(raw), codes, vdd_of(corner_text) / 2, STOP)
-    figures.update(seed=seed, decisions=len(decisions), cpu_s=cpu, **codes)
+    cpu = folder / "cpu_s.txt"
+    figures.update(seed=seed, decisions=len(decisions), **codes,
+                   cpu_s=float(cpu.read_text()) if cpu.is_file() else float("nan"))
     return figures
 
 # ------------------------------------------------------------------------------
@@ -320,6 +330,7 @@ def main():
     parser.add_argument("--seeds", type=int, default=8, help="seeds 1 to N")
     parser.add_argument("--native", type=float, default=50.0, help="duty of ph0 and ph2 in percent")
     parser.add_argument("--out", help="run folder, build/duty-dev-CORNER by default")
+    parser.add_argument("--replay", action="store_true", help="judge the finished run folders again, no runs")
     options = parser.parse_args()
 
     corner = Path(options.corner)
@@ -345,8 +356,12 @@ def main():
     seeds = list(range(1, options.seeds + 1))
     rows, errors = {}, {}
     with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
-        jobs = {seed: pool.submit(run_seed, seed, corner_text, netlist, options.native / 100,
-                                  out / label / f"seed{seed}") for seed in seeds}
+        if options.replay:
+            jobs = {seed: pool.submit(judge_seed, seed, corner_text, out / label / f"seed{seed}")
+                    for seed in seeds}
+        else:
+            jobs = {seed: pool.submit(run_seed, seed, corner_text, netlist, options.native / 100,
+                                      out / label / f"seed{seed}") for seed in seeds}
         for seed, job in jobs.items():
             try:
                 rows[seed] = job.result()
@@ -369,7 +384,10 @@ def main():
         cpu = [row["cpu_s"] for row in rows.values()]
         print(f"duty.error_pct = {abs(value):.3f}")
         print(f"worst = seed {seed} clk_{lane} {value:+.3f}%")
-        print(f"cpu_per_seed_s = {np.mean(cpu):.0f} (largest {max(cpu):.0f})")
+        if np.all(np.isfinite(cpu)):
+            print(f"cpu_per_seed_s = {np.mean(cpu):.0f} (largest {max(cpu):.0f})")
+        else:
+            print("cpu_per_seed_s = not recorded for every seed")
         ended = sorted(seed for seed, row in rows.items() if row["failed"])
         if ended:
             print(f"trim failed (a code at the end of its range) for seeds {ended}")
