@@ -129,17 +129,19 @@ AOUT
 * The buffer inverts ph0 and the sharpening inverter inverts clk_i again, so
 * both averages start at the phases' native duty of the rail, where the first
 * trial code leaves them. The references start at mid-rail and the
-* comparator starts precharged with chop low.
+* comparator starts precharged with chop low. The output latch is left to
+* the operating point.
 .ic v(xdcd.xi.avg)={vdd*native}       v(xdcd.xi.avg_slow)={vdd*native}
 +   v(xdcd.xq.avg)={vdd*native}       v(xdcd.xq.avg_slow)={vdd*native}
-+   v(xdcd.xi.ref_mid)={vdd/2}   v(xdcd.xi.ref)={vdd/2}   v(xdcd.xi.ref_slow)={vdd/2}
-+   v(xdcd.xq.ref_mid)={vdd/2}   v(xdcd.xq.ref)={vdd/2}   v(xdcd.xq.ref_slow)={vdd/2}
-+   v(xdcd.xi.in_plus)={vdd/2}   v(xdcd.xi.in_minus)={vdd*native}
-+   v(xdcd.xq.in_plus)={vdd/2}   v(xdcd.xq.in_minus)={vdd*native}
-+   v(xdcd.xi.latch_plus)={vdd}  v(cmp_i)={vdd}
-+   v(xdcd.xq.latch_plus)={vdd}  v(cmp_q)={vdd}
-+   v(xdcd.xi.drain_plus)={vdd}  v(xdcd.xi.drain_minus)={vdd}
-+   v(xdcd.xq.drain_plus)={vdd}  v(xdcd.xq.drain_minus)={vdd}
++   v(xdcd.xi.ref)={vdd/2}            v(xdcd.xi.ref_slow)={vdd/2}
++   v(xdcd.xq.ref)={vdd/2}            v(xdcd.xq.ref_slow)={vdd/2}
++   v(xdcd.xi.ref_mid)={vdd/2}        v(xdcd.xq.ref_mid)={vdd/2}
++   v(xdcd.xi.in_plus)={vdd/2}        v(xdcd.xi.in_minus)={vdd*native}
++   v(xdcd.xq.in_plus)={vdd/2}        v(xdcd.xq.in_minus)={vdd*native}
++   v(xdcd.xi.latch_plus)={vdd}       v(xdcd.xi.latch_minus)={vdd}
++   v(xdcd.xq.latch_plus)={vdd}       v(xdcd.xq.latch_minus)={vdd}
++   v(xdcd.xi.drain_plus)={vdd}       v(xdcd.xi.drain_minus)={vdd}
++   v(xdcd.xq.drain_plus)={vdd}       v(xdcd.xq.drain_minus)={vdd}
 
 * ------------------------------------------------------------------------------
 * Run
