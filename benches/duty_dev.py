@@ -217,8 +217,8 @@ def mismatched_netlist(text):
         raise BenchError(f"mismatch: {error}") from None
 
 
-def fill(fields):
-    text = DECK.read_text()
+def fill(template, fields):
+    text = template
     for key, value in fields.items():
         text = text.replace(f"@{key}@", value)
     if re.search(r"@[A-Z_0-9]+@", text):
@@ -271,12 +271,12 @@ def vdd_of(header):
     return float(match.group(1))
 
 
-def run_seed(seed, corner_text, netlist, native, folder):
+def run_seed(seed, corner_text, netlist, template, native, folder):
     """Trim one mismatch seed and measure the duty that it leaves."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.sp").write_text(mismatch.seeded_header(corner_text, seed))
     (folder / "netlist.sp").write_text(netlist)
-    deck = fill({
+    deck = fill(template, {
         "HEADER":  "header.sp",
         "NETLIST": "netlist.sp",
         "NATIVE":  f"{native:.6f}",
@@ -345,7 +345,9 @@ def main():
     if not COSIM.is_file():
         raise BenchError(f"{COSIM} is missing; build it with make duty-cosim")
 
+    # Every input is read once, so that an edit during a run cannot reach its later seeds.
     corner_text = corner.read_text()
+    template = DECK.read_text()
     netlist, counts = mismatched_netlist(netlist_text())
     out = Path(options.out or ROOT / "build" / f"duty-dev-{corner.stem}")
     label = f"native{options.native:g}".replace(".", "p")
@@ -360,7 +362,7 @@ def main():
             jobs = {seed: pool.submit(judge_seed, seed, corner_text, out / label / f"seed{seed}")
                     for seed in seeds}
         else:
-            jobs = {seed: pool.submit(run_seed, seed, corner_text, netlist, options.native / 100,
+            jobs = {seed: pool.submit(run_seed, seed, corner_text, netlist, template, options.native / 100,
                                       out / label / f"seed{seed}") for seed in seeds}
         for seed, job in jobs.items():
             try:
