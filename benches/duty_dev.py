@@ -21,30 +21,29 @@ import mismatch  # noqa: E402
 import spice  # noqa: E402
 import waveform  # noqa: E402
 
-ROOT = Path(os.environ.get("ROOT", HERE.parent)).resolve()
-DECK = HERE / "duty_dev.sp"
-COSIM = ROOT / "build" / "duty-cosim" / "kfc_duty_cosim.so"
+ROOT   = Path(os.environ.get("ROOT", HERE.parent)).resolve()
+DECK   = HERE / "duty_dev.sp"
+COSIM  = ROOT / "build" / "duty-cosim" / "kfc_duty_cosim.so"
 BLOCKS = (ROOT / "analog" / "kfc_iqbuf.sp", ROOT / "analog" / "kfc_dcd.sp")
-TOPS = ("kfc_iqbuf", "kfc_dcd")
-NAMED = ("kfc_iqbuf", "kfc_iqbuf_chain", "kfc_dcd", "kfc_dcd_lane")
+TOPS   = ("kfc_iqbuf", "kfc_dcd")
 
 # ------------------------------------------------------------------------------
 # Timing of the deck and the trim
 # ------------------------------------------------------------------------------
 
-FREQ = 4.5e9
-TREF = 4e-9
-REF_FIRST = 2e-9          # the edge that takes start
-DECISIONS = 12
-DECISION_CYCLES = 4       # three settling cycles and one evaluation cycle
-RESULT_EDGE = REF_FIRST + DECISIONS * DECISION_CYCLES * TREF
-SETTLE = 1e-9             # result codes reach the buffer to the first measured edge
-CYCLES = 8                # clock cycles measured after the trim
-WINDOW = RESULT_EDGE - 1e-9
-STOP = RESULT_EDGE + SETTLE + (CYCLES + 2) / FREQ
-STEP = 2e-12             # within 0.03% of duty of a 1 ps run, at half its CPU
-LIMIT_PCT = 1.0
-LANES = ("i", "q")
+FREQ            = 4.5e9
+TREF            = 4e-9
+REF_FIRST       = 2e-9                          # the edge that takes start, as in the deck
+DECISIONS       = 12
+DECISION_CYCLES = 4                             # three settling cycles and one evaluation cycle
+RESULT_EDGE     = REF_FIRST + DECISIONS * DECISION_CYCLES * TREF
+SETTLE          = 1e-9                          # result codes reach the buffer to the first measured edge
+CYCLES          = 8                             # clock cycles measured after the trim
+WINDOW          = RESULT_EDGE - 1e-9
+STOP            = RESULT_EDGE + SETTLE + (CYCLES + 2) / FREQ
+STEP            = 2e-12                         # within 0.03% of duty of a 1 ps run, at half its CPU
+LIMIT_PCT       = 1.0
+LANES           = ("i", "q")
 
 DECISION_LINE = re.compile(r"^DUTY decision=(\d+) chop=([01]) cmp_i=([01]) cmp_q=([01]) "
                            r"trial_i=(\d+) trial_q=(\d+)\s*$")
