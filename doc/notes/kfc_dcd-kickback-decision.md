@@ -12,4 +12,4 @@ A copy of that seed's deck that saved the detector nodes for 120 ns (schematic, 
 
 When cmp_clk rises, in_plus and in_minus fall by 73 to 100 mV within 10 ps, as the tail pulls the sources of the 32 input devices down, and they recover through the one-fin chopper switches over about 100 ps. The tail's comment gives the decision 35 ps after cmp_clk, so the comparator decides while its inputs are still recovering. The recovery differs between the average and reference sides (their levels were 341 mV and 328 mV, so the switches' resistances differ, and each switch has its own threshold draw). The kick moved the decision toward "reference above average" in both chop states, so the swapped search repeats the straight one's error instead of mirroring it. Through the 4 ns of evaluation the filtered difference (avg_slow less ref_slow) stayed within 0.8 mV of its value before cmp_clk, so the filter itself is not the cause.
 
-The trim logic was not changed and the block belongs to its own development. Ways to take the kick out of the decision are capacitance on in_plus and in_minus behind the switches, so that the kick is divided down before it reaches the pair, stronger chopper switches, or a decision taken later after cmp_clk. Each must be checked on benches/dcd_dev.sp and on this deck.
+The block's own offset runs reached kickback as the likely cause from the thresholds alone (kfc_dcd: comparator offset under per-instance mismatch, section 5), and these waveforms show it at work. Their seed numbers do not match this deck's, because the draws follow the order of every device instance in the deck. The trim logic was not changed and the block belongs to its own development. Ways to take the kick out of the decision are capacitance on in_plus and in_minus behind the switches, so that the kick is divided down before it reaches the pair, stronger chopper switches, or a decision taken later after cmp_clk. Each must be checked on benches/dcd_dev.sp and on this deck.
