@@ -79,8 +79,8 @@ CLQ   cmp_q  0  {(0.5f+0.15f*wire)*cspread}
 * ------------------------------------------------------------------------------
 
 .subckt logic_inverter vdd vss in out fins=1
-NMP  out  in   vdd vdd pmos_lvt l=20n nfin={fins}
-NMN  out  in   vss vss nmos_lvt l=20n nfin={fins}
+NP1  out  in   vdd vdd pmos_lvt l=20n nfin={fins}
+NM1  out  in   vss vss nmos_lvt l=20n nfin={fins}
 .ends logic_inverter
 
 XCK1  vdd 0 cmp_clk_logic cmp_clk_b  logic_inverter fins=2
