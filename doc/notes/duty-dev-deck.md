@@ -83,14 +83,16 @@ The run on the merged blocks is the deck's result. It ran at 7b87798 (`OMP_NUM_T
 | 2 | 32 | 34 | 33 | 37 | 41 | 39 | -0.922% | +0.619% | 803 s |
 | 3 | 36 | 37 | 37 | 23 | 39 | 31 | +0.752% | -0.526% | 919 s |
 | 4 | 32 | 25 | 29 | 38 | 24 | 31 | +0.015% | -0.158% | 921 s |
+| 5 | 32 | 28 | 30 | 42 | 21 | 32 | -0.016% | -0.706% | 948 s |
+| 6 | 21 | 42 | 32 | 26 | 36 | 31 | -0.195% | +0.470% | 958 s |
 
-The worst residual was -1.671% (seed 1, clk_i), so the merged blocks miss the duty row, by more than the present blocks did (1.277%). 1 of the 8 residuals lies beyond 1%, and their mean is -0.308%. The straight and swapped codes now lie at most 16 codes apart against 54 before, so the comparator's offset is much smaller, but the trim settles where the detector reads 50%, and the detector's own error is not removed by the chop. In seed 1 the two searches of clk_i agree on codes 21 and 23, where clk_i runs at 48.3%. The cause looks like the input pair's kickback, on which the comparator decides (doc/notes/kfc_dcd-kickback-decision.md). The binary trim's uneven steps (0.23% a code near mid-scale, about 1% at the ends) add to the residual where the codes sit off centre. Seeds 5, 6, 7, 8 had not finished in the time available and are not judged.
+The worst residual was -1.671% (seed 1, clk_i), so the merged blocks miss the duty row, by more than the present blocks did (1.277%). 1 of the 12 residuals lies beyond 1%, and their mean is -0.243%. The straight and swapped codes now lie at most 21 codes apart against 54 before, so the comparator's offset is much smaller, but the trim settles where the detector reads 50%, and the detector's own error is not removed by the chop. In seed 1 the two searches of clk_i agree on codes 21 and 23, where clk_i runs at 48.3%. The cause looks like the input pair's kickback, on which the comparator decides (doc/notes/kfc_dcd-kickback-decision.md). The binary trim's uneven steps (0.23% a code near mid-scale, about 1% at the ends) add to the residual where the codes sit off centre. Seeds 7, 8 were stopped unfinished when the time for the run ran out, and are not judged.
 
-The run at a native duty of 53% was not made on the merged blocks, because eight seeds take about 55 minutes on two cores, more than the time that was left. The present blocks' run at 53% (section 3.1) stands in for it.
+The run at a native duty of 53% was not made on the merged blocks, because eight seeds take about an hour on two cores, more than the time that was left. The present blocks' run at 53% (section 3.1) stands in for it.
 
 ### 3.3 CPU time
 
-A seed took 865 CPU seconds on the merged blocks and 406 s on the present blocks, two seeds side by side on a machine shared with other runs. The larger kfc_dcd doubles the cost, and a seed now takes about 14.4 CPU minutes.
+A seed took 894 CPU seconds on the merged blocks and 406 s on the present blocks, two seeds side by side on a machine shared with other runs. The larger kfc_dcd doubles the cost, and a seed now takes about 14.9 CPU minutes.
 
 
 
@@ -108,5 +110,5 @@ The present kfc_dcd has no output latch, and kfc_duty_trim samples cmp_i and cmp
 
 benches/mismatch.py refuses a named subcircuit that holds no device, and kfc_iqbuf only instantiates its two chains. The script therefore walks the hierarchy under kfc_iqbuf and kfc_dcd and names every subcircuit that holds devices (kfc_iqbuf_chain, kfc_dcd and kfc_dcd_lane today), so every device of both blocks, the sharpening inverters included, gets its own draw, and a subcircuit added by a later block is drawn too.
 
-The architecture's CPU budget for the duty bench is 15 minutes a corner for at most 8 seeds. At about 14.4 CPU minutes a seed on the merged blocks, eight seeds take 115 minutes a corner, so the duty row cannot be judged at 8 seeds within that budget with this deck.
+The architecture's CPU budget for the duty bench is 15 minutes a corner for at most 8 seeds. At about 14.9 CPU minutes a seed on the merged blocks, eight seeds take 119 minutes a corner, so the duty row cannot be judged at 8 seeds within that budget with this deck.
 
