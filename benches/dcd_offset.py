@@ -155,6 +155,18 @@ def lane_errors(thresholds):
     return errors
 
 
+def residual_split(residual, native):
+    """A lane's residual split into the filter's native error and the comparator part.
+
+    Both are in % of duty. The comparator part is what its threshold keeps
+    through the chop, half the straight less the swapped threshold in duty.
+    """
+    for value in (residual, native):
+        if not np.isfinite(value):
+            raise MeasurementError(f"residual {residual!r} or native error {native!r} is not finite")
+    return {"native": native, "comparator": residual - native}
+
+
 def worst(values):
     """The value of largest magnitude, with its sign."""
     values = list(values)
@@ -305,7 +317,7 @@ def main():
                         help="read back the runs stored in --dir instead of running them")
     args = parser.parse_args()
 
-    residuals, offsets, natives = [], [], []
+    residuals, offsets, natives, comparators = [], [], [], []
     try:
         header, netlist = inputs(args.corner)
         for seed in args.seeds:
@@ -324,9 +336,12 @@ def main():
                 gain, native = lines[lane]
                 straight_mv, swapped_mv = comparator_thresholds(
                     (thresholds[lane, 0], thresholds[lane, 1]), gain, native)
-                natives.append(100 * (native - 0.5))
+                split = residual_split(error["residual"], 100 * (native - 0.5))
+                natives.append(split["native"])
+                comparators.append(split["comparator"])
                 print(f"dcd_offset.seed{seed}_{lane}.gain_mv_pct = {gain:.3f}")
-                print(f"dcd_offset.seed{seed}_{lane}.native_pct = {100 * (native - 0.5):.3f}")
+                print(f"dcd_offset.seed{seed}_{lane}.native_pct = {split['native']:.3f}")
+                print(f"dcd_offset.seed{seed}_{lane}.comparator_pct = {split['comparator']:.3f}")
                 print(f"dcd_offset.seed{seed}_{lane}.straight_mv = {straight_mv:.2f}")
                 print(f"dcd_offset.seed{seed}_{lane}.swapped_mv = {swapped_mv:.2f}")
             print(f"dcd_offset.seed{seed}.devices = {sum(counts.values())}")
@@ -337,6 +352,7 @@ def main():
         print(f"dcd_offset.residual_sigma_pct = {sigma(residuals):.3f}")
         print(f"dcd_offset.offset_sigma_pct = {sigma(offsets):.3f}")
         print(f"dcd_offset.native_worst_pct = {worst(natives):.3f}")
+        print(f"dcd_offset.comparator_worst_pct = {worst(comparators):.3f}")
     except (spice.SimulationError, mismatch.MismatchError, MeasurementError) as error:
         print(f"dcd_offset: {error}", file=sys.stderr)
         return 1

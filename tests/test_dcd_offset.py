@@ -272,3 +272,22 @@ def test_comparator_thresholds_known_answer():
     straight, swapped = dcd_offset.comparator_thresholds((0.484, 0.508), 6.7, 0.498)
     assert straight == pytest.approx(-9.38, abs=1e-6)
     assert swapped == pytest.approx(-6.7, abs=1e-6)
+
+
+def test_residual_split_known_answer():
+    split = dcd_offset.residual_split(-1.729, -0.605)
+    assert split["native"] == pytest.approx(-0.605)
+    assert split["comparator"] == pytest.approx(-1.124)
+
+
+def test_residual_split_keeps_signs():
+    split = dcd_offset.residual_split(0.598, -0.314)
+    assert split["comparator"] == pytest.approx(0.912)
+    assert dcd_offset.residual_split(-0.314, 0.598)["comparator"] == pytest.approx(-0.912)
+
+
+def test_residual_split_garbled_fails():
+    with pytest.raises(dcd_offset.MeasurementError):
+        dcd_offset.residual_split(float("nan"), -0.3)
+    with pytest.raises(dcd_offset.MeasurementError):
+        dcd_offset.residual_split(-0.3, float("inf"))
