@@ -52,10 +52,10 @@ CAVG2  avg_slow vss      {6f*cspread}
 CREF2  ref_slow vss      {6f*cspread}
 
 * chopper
-NMSW1 in_plus  chopb ref_slow vss nmos_lvt l=20n nfin=1   $ no dc current, 12k at mid-rail
-NMSW2 in_minus chopb avg_slow vss nmos_lvt l=20n nfin=1   $ same as NMSW1
-NMSW3 in_plus  chop  avg_slow vss nmos_lvt l=20n nfin=1   $ same as NMSW1
-NMSW4 in_minus chop  ref_slow vss nmos_lvt l=20n nfin=1   $ same as NMSW1
+NMSW1 in_plus  chopb ref_slow vss nmos_lvt l=20n nfin=4   $ no dc current, 12k at mid-rail
+NMSW2 in_minus chopb avg_slow vss nmos_lvt l=20n nfin=4   $ same as NMSW1
+NMSW3 in_plus  chop  avg_slow vss nmos_lvt l=20n nfin=4   $ same as NMSW1
+NMSW4 in_minus chop  ref_slow vss nmos_lvt l=20n nfin=4   $ same as NMSW1
 
 * StrongARM tail
 NMTAIL tail cmp_clk vss vss nmos_lvt l=20n nfin=8   $ decides 35 ps after cmp_clk at slow
