@@ -52,13 +52,16 @@ CAVG2  avg_slow vss      {6f*cspread}
 CREF2  ref_slow vss      {6f*cspread}
 
 * chopper
-NMSW1 in_plus  chopb ref_slow vss nmos_lvt l=20n nfin=4   $ no dc current, 12k at mid-rail
+* Four-fin switches (about 3k at mid-rail) let the kick of the input gates
+* settle back faster. The straight and swapped states each kick through their
+* own switches, and that part of the threshold does not cancel by chopping.
+NMSW1 in_plus  chopb ref_slow vss nmos_lvt l=20n nfin=4   $ no dc current
 NMSW2 in_minus chopb avg_slow vss nmos_lvt l=20n nfin=4   $ same as NMSW1
 NMSW3 in_plus  chop  avg_slow vss nmos_lvt l=20n nfin=4   $ same as NMSW1
 NMSW4 in_minus chop  ref_slow vss nmos_lvt l=20n nfin=4   $ same as NMSW1
 
 * StrongARM tail
-NMTAIL tail cmp_clk vss vss nmos_lvt l=20n nfin=8   $ decides 35 ps after cmp_clk at slow
+NMTAIL tail cmp_clk vss vss nmos_lvt l=20n nfin=8   $ decides 25 ps after cmp_clk at slow
 
 * input pair
 NMINP1   drain_plus  in_plus     tail        vss nmos_lvt l=20n nfin=1   $ 16 x 1 fin a side

@@ -76,9 +76,9 @@ CLQ cmp_q 0 {0.5f*cspread}
 
 XDUT vdd 0 clk_i clk_q cmp_clk chop cmp_i cmp_q kfc_dcd
 
-* Start both averages near their final values to shorten the run.
-.ic v(xdut.xi.avg) = {vdd*(1 - duty_i)} v(xdut.xi.avg_slow) = {vdd*(1 - duty_i)}
-+   v(xdut.xq.avg) = {vdd*(1 - duty_q)} v(xdut.xq.avg_slow) = {vdd*(1 - duty_q)}
+* The averages start from the operating point, 25 ns before the first checked
+* decision. Held by .ic, they made the operating point fail at fast (timestep
+* too small) once the chopper switches had four fins.
 
 * ------------------------------------------------------------------------------
 * Settling probe

@@ -67,3 +67,73 @@ The residual after chopping is larger than the filter's own error. The native du
 ## 6. Runs not made
 
 The offset bench ran at slow only. The trim itself was not run with the logic on this netlist.
+
+## 7. Attempt 2: split of the residual
+
+The residual after chopping has two parts that the chopper cannot remove. The native error is the filter's own, set by the sharpening inverter and the reference copies NPREFP and NMREFN ahead of the chopper. The comparator part is half the difference between the straight and swapped comparator thresholds, in duty, and is what is left when the native error is taken from the residual. benches/dcd_offset.py prints both for every lane since commit 1a981ae. The split of the runs of section 4 is listed in the following table.
+
+| seed | lane | residual | native | comparator part |
+| --- | --- | --- | --- | --- |
+| 1 | I | -0.377% | -0.075% | -0.302% |
+| 1 | Q | -0.978% | -0.208% | -0.770% |
+| 2 | I | -0.454% | -0.248% | -0.206% |
+| 2 | Q | -0.379% | -0.112% | -0.267% |
+| 3 | I | -1.054% | -0.286% | -0.768% |
+| 3 | Q | -0.302% | -0.097% | -0.205% |
+| 4 | I | -1.054% | -0.099% | -0.955% |
+| 4 | Q | -0.302% | -0.377% | 0.075% |
+| 5 | I | 0.598% | -0.314% | 0.912% |
+| 5 | Q | 0.146% | -0.512% | 0.658% |
+| 6 | I | -1.729% | -0.605% | -1.124% |
+| 6 | Q | -0.079% | -0.305% | 0.226% |
+| 7 | I | -0.153% | -0.309% | 0.156% |
+| 7 | Q | 0.149% | -0.079% | 0.228% |
+| 8 | I | -1.503% | -0.428% | -1.075% |
+| 8 | Q | -0.078% | -0.618% | 0.540% |
+
+The comparator part is the larger in 11 of the 16 lanes and in each of the four worst. Its sigma is 0.63% of duty with a mean of -0.18%, against a sigma of 0.18% and a mean of -0.29% for the native error.
+
+## 8. Attempt 2: chopper switches
+
+The four chopper switches of each lane were widened from one fin to four (commit fe011f5), which keeps the device count of kfc_dcd at 132. The on-resistance falls from about 12 kOhm to about 3 kOhm, so the kick of the 16 input gates decays through the switch about four times faster during the decision, and the switch's own threshold draw moves the decision less. Parallel one-fin switches would average the draw as well, at 12 more devices a lane, and were not tried.
+
+The thresholds were measured as in section 4, with `python3 benches/dcd_offset.py --corner slow --seeds N --dir build/dcd-sw4`, one seed a process and two processes at once, on the schematic of commit fe011f5. Seeds 6 and 8 ran on the same netlist before it was committed, and seeds 3, 4 and 5 ran at that commit. The table below was read back from those runs with `--stored` at commit fe011f5, which first checks that every stored deck and netlist is exactly the one that the script writes. The figures of attempt 1 (section 4) are given for comparison.
+
+| seed | lane | straight | swapped | unchopped offset | native | comparator part | residual | residual, attempt 1 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 3 | I | 49.922% | 48.572% | 0.675% | -0.280% | -0.473% | -0.753% | -1.054% |
+| 3 | Q | 50.672% | 49.170% | 0.751% | -0.093% | 0.014% | -0.079% | -0.302% |
+| 4 | I | 49.172% | 49.620% | -0.224% | -0.094% | -0.510% | -0.604% | -1.054% |
+| 4 | Q | 50.522% | 48.872% | 0.825% | -0.371% | 0.068% | -0.303% | -0.302% |
+| 5 | I | 51.573% | 48.872% | 1.351% | -0.307% | 0.530% | 0.223% | 0.598% |
+| 5 | Q | 49.020% | 50.672% | -0.826% | -0.504% | 0.350% | -0.154% | 0.146% |
+| 6 | I | 48.871% | 48.721% | 0.075% | -0.598% | -0.606% | -1.204% | -1.729% |
+| 6 | Q | 49.022% | 50.522% | -0.750% | -0.298% | 0.070% | -0.228% | -0.079% |
+| 8 | I | 48.421% | 49.471% | -0.525% | -0.422% | -0.632% | -1.054% | -1.503% |
+| 8 | Q | 49.471% | 50.069% | -0.299% | -0.609% | 0.379% | -0.230% | -0.078% |
+
+Over these ten lanes the comparator part keeps its sign and falls to about half (0.43% rms against 0.75% in attempt 1), and the native error is unchanged to within 0.01%. The worst residual is -1.204% (seed 6, lane I), against -1.729%, and 5 of the 10 lanes are within 0.3%. A fourfold lower switch resistance would remove most of a kick that settles through the switch, so only about half of the comparator part comes from that path. The rest was not traced. Each seed took 452 to 527 CPU seconds for its twelve runs, with seven to eight of the eight cores of the machine busy.
+
+## 9. Nominal corners after attempt 2
+
+The figures of the following table come from the schematic without mismatch, running ngspice -b on benches/dcd_dev.sp with the corner header in place of the tt header and .param centre as in section 3. The runs marked .ic used the testbench of commit fe011f5, whose .ic lines hold the averages at the start. That testbench failed its operating point at fast with the four-fin switches (doc/notes/kfc_dcd-dev-operating-point.md), and the runs marked op used the testbench without the .ic lines, on the same netlist.
+
+| figure | slow, .ic | slow, op | tt, .ic | fast, op |
+| --- | --- | --- | --- | --- |
+| settling to 10% of a 0.4% step | 9.28 ns | 9.28 ns | 7.72 ns | 5.73 ns |
+| power | 6.24 µW | 6.29 µW | 7.82 µW | 9.99 µW |
+| error after chopping, from the filter outputs | -0.239% | -0.199% | -0.130% | -0.065% |
+| gain | 6.80 mV/% | 6.79 mV/% | 7.02 mV/% | 7.42 mV/% |
+| decisions correct in both chop states | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 |
+| decisions held through precharge | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 |
+| decision time | 25 ps | 24 ps | 19 ps | 14 ps |
+| precharge time | 24 ps | 24 ps | 17 ps | 12 ps |
+| CPU time | 318 s | 321 s | 295 s | 308 s |
+
+Settling at slow is unchanged at 9.28 ns, 0.72 ns inside the 10 ns a trim step, and power stays far inside 0.3 mW. The decision is about 10 ps faster than with the one-fin switches at slow. The two slow runs differ by 0.04% in the interpolated error, which suggests that the averages are not fully settled by the decision of 25 ns when they start from the operating point. The tt corner was not rerun without the .ic lines.
+
+## 10. Status
+
+The error after chopping is still above the 0.3% of duty that the architecture gives kfc_dcd. The best figure is a worst case of -1.204% (seed 6, lane I) over seeds 3, 4, 5, 6 and 8 at slow, against -1.729% over seeds 1 to 8 in attempt 1. Seeds 1, 2 and 7 were not run on the four-fin switches, so no eight-seed sigma is given for this attempt.
+
+The native error alone exceeds 0.3% in 6 of the 10 lanes run, and its nominal value is -0.24% at slow, so both parts must fall for the limit to be met. The next steps are the sharpening inverter and the reference copies from parallel one-fin instances, for the native error, and parallel one-fin chopper switches, for the rest of the comparator part. Neither was tried. The trim was not run with the logic on this netlist.
