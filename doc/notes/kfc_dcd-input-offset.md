@@ -116,7 +116,7 @@ Over these ten lanes the comparator part keeps its sign and falls to about half 
 
 ## 9. Nominal corners after attempt 2
 
-The figures of the following table come from the schematic without mismatch, running ngspice -b on benches/dcd_dev.sp with the corner header in place of the tt header and .param centre as in section 3. The runs marked .ic used the testbench of commit fe011f5, whose .ic lines hold the averages at the start. That testbench failed its operating point at fast with the four-fin switches (doc/notes/kfc_dcd-dev-operating-point.md), and the runs marked op used the testbench without the .ic lines, on the same netlist.
+The figures of the following table come from the schematic without mismatch, running ngspice -b on benches/dcd_dev.sp with the corner header in place of the tt header and .param centre as in section 3. The runs marked .ic used the testbench of commit fe011f5, whose .ic lines hold the averages at the start. That testbench failed its operating point at fast with the four-fin switches (doc/notes/kfc_dcd-dev-operating-point.md), and the runs marked op used the testbench of commit 1cebfbb, without the .ic lines, on the same netlist. Commit 1cebfbb changes only the comments of the netlist.
 
 | figure | slow, .ic | slow, op | tt, .ic | fast, op |
 | --- | --- | --- | --- | --- |
