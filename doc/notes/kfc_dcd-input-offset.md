@@ -118,19 +118,19 @@ Over these ten lanes the comparator part keeps its sign and falls to about half 
 
 The figures of the following table come from the schematic without mismatch, running ngspice -b on benches/dcd_dev.sp with the corner header in place of the tt header and .param centre as in section 3. The runs marked .ic used the testbench of commit fe011f5, whose .ic lines hold the averages at the start. That testbench failed its operating point at fast with the four-fin switches (doc/notes/kfc_dcd-dev-operating-point.md), and the runs marked op used the testbench of commit 1cebfbb, without the .ic lines, on the same netlist. Commit 1cebfbb changes only the comments of the netlist.
 
-| figure | slow, .ic | slow, op | tt, .ic | fast, op |
-| --- | --- | --- | --- | --- |
-| settling to 10% of a 0.4% step | 9.28 ns | 9.28 ns | 7.72 ns | 5.73 ns |
-| power | 6.24 µW | 6.29 µW | 7.82 µW | 9.99 µW |
-| error after chopping, from the filter outputs | -0.239% | -0.199% | -0.130% | -0.065% |
-| gain | 6.80 mV/% | 6.79 mV/% | 7.02 mV/% | 7.42 mV/% |
-| decisions correct in both chop states | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 |
-| decisions held through precharge | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 |
-| decision time | 25 ps | 24 ps | 19 ps | 14 ps |
-| precharge time | 24 ps | 24 ps | 17 ps | 12 ps |
-| CPU time | 318 s | 321 s | 295 s | 308 s |
+| figure | slow, .ic | slow, op | tt, .ic | tt, op | fast, op |
+| --- | --- | --- | --- | --- | --- |
+| settling to 10% of a 0.4% step | 9.28 ns | 9.28 ns | 7.72 ns | 7.72 ns | 5.73 ns |
+| power | 6.24 µW | 6.29 µW | 7.82 µW | 7.87 µW | 9.99 µW |
+| error after chopping, from the filter outputs | -0.239% | -0.199% | -0.130% | -0.125% | -0.065% |
+| gain | 6.80 mV/% | 6.79 mV/% | 7.02 mV/% | 7.02 mV/% | 7.42 mV/% |
+| decisions correct in both chop states | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 |
+| decisions held through precharge | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 |
+| decision time | 25 ps | 24 ps | 19 ps | 19 ps | 14 ps |
+| precharge time | 24 ps | 24 ps | 17 ps | 17 ps | 12 ps |
+| CPU time | 318 s | 321 s | 295 s | 318 s | 308 s |
 
-Settling at slow is unchanged at 9.28 ns, 0.72 ns inside the 10 ns a trim step, and power stays far inside 0.3 mW. The decision is about 10 ps faster than with the one-fin switches at slow. The two slow runs differ by 0.04% in the interpolated error, which suggests that the averages are not fully settled by the decision of 25 ns when they start from the operating point. The tt corner was not rerun without the .ic lines.
+Settling at slow is unchanged at 9.28 ns, 0.72 ns inside the 10 ns a trim step, and power stays far inside 0.3 mW. The decision is about 10 ps faster than with the one-fin switches at slow. The two slow runs differ by 0.04% in the interpolated error, which suggests that the averages are not fully settled by the decision of 25 ns when they start from the operating point.
 
 ## 10. Status
 
