@@ -44,16 +44,18 @@ METHOD = os.environ.get("KFC_LOOP_METHOD", "gear")      # integration method of 
 START_SLOT = 0.6         # whole run: aligned sample this far into a slot, 1.4 steps from the lock point
 SETTLE_SLOT = 0.75       # settling run: 1.25 steps (56 degrees) from the lock point
 PHASE_OFFSET = 2         # steps added to PHV at alignment, so e(0) = 3
-LOCK_SLOT = 0.1          # transistor run: 0.1 step past the lock point's slot edge
+LOCK_SLOT = 0.2          # transistor run: 0.2 step past the lock point's slot edge
 LOCK_OFFSET = 0          # so PHR sits on that edge and e(0) = -1
 LOCK_RANGE = (-0.5, 0.5)  # accepted start of the transistor run in steps
 MOVE_CYCLE = 5           # transistor run: cycles in lock before the reference moves
 MOVE_AFTER = 17          # cycles after the move
 SETTLED_FROM = 20e-9     # the ring's own settling after a start
-# reference edge to the samplers' decision: 8.1 ps from the threshold sweep at
-# tt with the latched samplers, the other corners moved by the change of
-# benches/tdc_dev.sp's threshold against tt (slow +1.8 ps, fast -1.0 ps)
-TDC_DELAY = {"tt": 8.1e-12, "ss": 9.9e-12, "ff": 7.1e-12}
+# Reference edge to the samplers' decision: 5.5 ps from the threshold sweep at
+# slow with the latched phase outputs, the other corners moved by the change of
+# benches/tdc_dev.sp's threshold against tt (slow +1.8 ps, fast -1.0 ps). The
+# sweep at slow read 8.7 ps before the phase outputs were latched, and a guess
+# 4.4 ps late put the transistor run's first sample a step early.
+TDC_DELAY = {"tt": 3.7e-12, "ss": 5.5e-12, "ff": 2.7e-12}
 START_RANGE = (1.2, 1.75)  # accepted start in steps: at least 54 degrees, and e(0) = 3
 SYNC_EDGES = 2           # reference edges the logic spends leaving reset
 REPORT_LAG = 2           # a sample's line is printed two reference edges later
@@ -992,7 +994,7 @@ def replay(folder):
     gains = loop_gains.design(fitted["kfine"], FREF, LOOP_DELAY)
     log = needed[2].read_text(errors="replace")
 
-    # The run started 0.1 step into the lock slot, so its first decoded slot,
+    # The run started 0.2 step into the lock slot, so its first decoded slot,
     # or the next one if the guessed threshold was late, names the sweep's edge.
     rows = [row for row in loop_metrics.parse_log(log) if row["k"] == REPORT_LAG]
     if len(rows) != 1:
