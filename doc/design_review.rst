@@ -13,8 +13,8 @@ netlists, its bench and its lock waveform (L1 to L6), and the plan's changes
 after it were read with a discrete-time model of the quantized loop (P1 to
 P4). The second landing was reviewed from its netlists, benches and clean-clone
 runs (V1 to V19), and the plan's second changes with the quantized loop and
-the Verilator cold start (F1 to F5). Of these, V16 to V19, F4 and the CI time
-are fixed and listed here, and the others are not fixed yet. Each fault below names its failing case, its severity, the fix and the
+the Verilator cold start (F1 to F5). Of these, V13 to V19, F4 and the CI time
+are fixed, V12, F2 and F3 are in part, and the others are not fixed yet. Each fault below names its failing case, its severity, the fix and the
 run or test that covers it. A test that is not built yet says so, and its row
 stands in signoff/pending.
 
@@ -283,6 +283,62 @@ The findings of the review are listed in the following table.
      - Each bench prints its CPU seconds and the README tables them with CI's wall
        time. At tt the transistor run took 1456 CPU seconds, within 25
        minutes, but the loop bench took 3263, over 35 (pending).
+   * - V12
+     - At slow the ring runs on the starved rail while the phase buffers
+       switch on vdd, so ph0 had 52.98% duty. The trim moved 0.23% a code
+       at mid code and about 1% at the ends, the logic takes the mean of
+       two codes, and the comparator pair gave an estimated 21 to 25 mV of
+       offset, so a 2 sigma offset left -1.63%.
+     - breaks duty
+     - The phase buffers were kept and each antiphase pair of phase
+       outputs is latched, so each pair switches where its ring pair
+       crosses, which is 50% duty whatever the code. The comparator is
+       built from parallel one-fin instances. A linear trim was tried
+       three times and not found (doc/notes/kfc_iqbuf-linear-trim.md).
+     - benches/dco_duty_dev.sp at tt, slow and fast, codes at the range
+       ends and near 4.3 GHz: every phase between 49.89% and 50.08%, against
+       52.16% to 54.69% before (schematic, doc/notes/kfc_dco-phase-buffer-threshold.md).
+       The duty development deck at slow over eight seeds gave -1.277% worst
+       with the old detector and -1.671% worst of six seeds with the
+       parallel-instance one, beyond 1% (pending, duty-dev-residual).
+   * - V13
+     - The trim logic samples the comparator on the edge that starts its
+       precharge, and only the bridge delay of d_cosim hid the race.
+     - race
+     - Each lane's StrongARM drives a NAND latch, as in kfc_tdc, that holds
+       the decision while cmp_clk is low.
+     - benches/dcd_dev.sp checks that cmp holds from 1 ns after each
+       decision to the next rise of cmp_clk: 4 of 4 decisions held at tt,
+       slow and fast (schematic, doc/notes/kfc_dcd-output-latch.md). The
+       duty bench with the bridges at their smallest delays is not built.
+   * - V14
+     - kfc_analog gave the phases 0.15 fF while the TDC and I/Q decks put
+       1 fF on them, so the blocks were measured with loads that the loop
+       did not have.
+     - figures from different circuits
+     - Each ring node keeps its 1 fF tap inside kfc_dco, and each phase
+       output carries 1 fF of routing in kfc_analog and in every deck that
+       loads the phases (DCO, fit, model, TDC, I/Q, divider and duty decks).
+     - A test reads every DCO, fit and model deck that loads the phases and
+       fails on a missing, smaller or doubled phase load, and another
+       checks that the fit deck mirrors kfc_analog. The DCO bench at slow
+       met every row (schematic, doc/notes/kfc_dco-phase-buffer-threshold.md).
+       The loop bench at slow then placed its transistor run a step early,
+       because the sampler delay fell from 8.7 to 5.5 ps
+       (doc/notes/loop-lock-slot-threshold.md).
+   * - V15
+     - At ff, 110 C and 0.665 V the divider missed counts below 1.5 GHz,
+       because st2 and state1 float for 3.5 and 1.5 ph0 periods and a
+       floating carry0 let bit 1 creep until bit 2 toggled.
+     - breaks the crossings
+     - Keepers of two long low-threshold devices in series on state1 and
+       st2, and carry0 restored to the rail through bit 0's clocked
+       pull-up.
+     - The DCO bench runs the divider at 2.5, 1.5, 1.0 and 0.75 GHz and
+       prints its lowest working frequency beside the ring's lowest (project
+       row divider_bottom). By hand at tt, slow, fast and the crossing the
+       divider counted cleanly down to 0.75 GHz, against 1.5 GHz at the
+       crossing before (schematic, doc/notes/kfc_div8-keepers.md).
    * - V16
      - The loop decks integrate with gear, which moves the ring by about
        1100 ppm against trap, while the DCO bench runs trap. A preset fit
@@ -349,6 +405,30 @@ The findings of the review are listed in the following table.
        quarter step, no count or sign error, 3773 CPU seconds for the 48
        cycles. Tests of the report: a missed row, a row without a verdict, a
        log without the run, a missing or garbled file.
+   * - F2
+     - A trim of 12 decisions with the DCO on transistors would cost 23
+       CPU minutes a seed, and the iq bench 72 minutes against 10.
+     - cuts the CI margin
+     - The duty deck starts from .ic with the detector preset and drives
+       the buffer from phase drivers that reproduce the ring's phases, with
+       the trim logic in d_cosim. The iq runs take a few cycles each.
+     - make duty-dev at slow: 366 to 431 CPU seconds a seed with the old
+       detector and 803 to 958 with the parallel-instance one, under load
+       (doc/notes/duty-dev-deck.md). At 8 seeds that is over the 15 CPU
+       minutes that the plan gives the duty bench, which is not built. An
+       untrimmed iq seed run takes 3 to 4 CPU seconds.
+   * - F3
+     - The 15 mV sigma draw is per instance, so a wider pair keeps its
+       offset, and the sharpening inverter sat outside the seeds.
+     - breaks duty
+     - The input pair is 16 one-fin instances a side and the latch pairs
+       are parallel one-fin instances too. Every device of kfc_dcd, the
+       sharpening inverter and the reference copies included, takes a draw
+       in the seeds (benches/mismatch.py).
+     - benches/dcd_offset.py at slow, seeds 1 to 8: unchopped offset sigma
+       1.24% of duty. The error after chopping reached -1.729% and, with
+       four-fin chopper switches, -1.204% over seeds 3, 4, 5, 6 and 8,
+       against 0.3% (pending, dcd-chopped-error).
    * - F4
      - Preset fits on a deck run differently from the loop deck would miss
        the loop by far more than the 40 ppm tolerance.

@@ -159,19 +159,45 @@ front of each sampler input, the ring's frequency differs by +0.2, +2.5 and
 
 The block figures in the following table come from the development decks in
 benches/ on the schematic, as run while the blocks were designed. They are
-not sign-off benches and are not rerun by CI.
+not sign-off benches and are not rerun by CI. The phase duty comes from
+benches/dco_duty_dev.sp at c5a91c9, the divider figures from
+`benches/div8_check.py --run --freq 4.5` at ec9c13c (slow at 6262753 with the
+same divider and deck), the detector figures from benches/dcd_dev.sp at
+1cebfbb and from benches/dcd_offset.py at fe011f5, and the other rows from
+the runs that designed the earlier blocks.
 
 | block | figure | tt | slow | fast | deck |
 |-------|--------|----|------|------|------|
-| kfc_div8 | carry ripple at 4.5 GHz, wire 1 / 2 | 31.3 / 35.8 ps | 41.9 / 50.5 ps | 24.0 / 26.0 ps | div8_dev.sp |
-| kfc_div8 | retime delay at 4.5 GHz, wire 1 | 18.5 ps | 26.4 ps | 13.5 ps | div8_dev.sp |
+| kfc_dco | duty of ph0 to ph7, range ends and near 4.3 GHz | 49.92 to 50.06% | 49.89 to 50.08% | 49.94 to 50.06% | dco_duty_dev.sp |
+| kfc_div8 | last state edge at 4.5 GHz, wire 1 / 2 | 34.3 / 39.7 ps | 45.8 / 55.7 ps | 27.0 / 29.5 ps | div8_dev.sp |
+| kfc_div8 | retime delay at 4.5 GHz, wire 1 | 19.0 ps | 27.3 ps | 13.6 ps | div8_dev.sp |
+| kfc_div8 | lowest working frequency of the sweep's list | 0.75 GHz | 0.75 GHz | 0.75 GHz | div8_low.sp |
 | kfc_tdc | q valid after the REF edge | 47.5 ps | 66.8 ps | 33.0 ps | tdc_dev.sp |
 | kfc_tdc | slowest resolve time in the threshold search | 237 ps | 240 ps | 125 ps | tdc_dev.sp |
 | kfc_tdc | REF-high against REF-low ring frequency | +0.2 ppm | +2.5 ppm | −0.5 ppm | tdc_load.sp |
 | kfc_iqbuf | duty at code 32, 4.5 GHz | 49.7% | 50.0% | 49.6% | iqbuf_dev.sp |
 | kfc_iqbuf | duty at codes 0 / 63, 4.5 GHz | 36.5 / 61.3% | 36.2 / 62.2% | 36.7 / 60.9% | iqbuf_dev.sp |
-| kfc_dcd | error after chopping, 4.5 GHz | −0.18% | −0.27% | −0.13% | dcd_dev.sp |
-| kfc_dcd | settling after a 0.4% step | 7.1 ns | 8.6 ns | 5.1 ns | dcd_dev.sp |
+| kfc_iqbuf | untrimmed I/Q spacing, worst of seeds 1 to 8, 3.5 / 4.5 GHz | | 2.34 / 2.34 ps | | iqbuf_sweep.py |
+| kfc_dcd | error after chopping without mismatch, from the filter | −0.13% | −0.20% | −0.07% | dcd_dev.sp |
+| kfc_dcd | error after chopping, worst of seeds 3, 4, 5, 6 and 8 | | −1.20% | | dcd_offset.py |
+| kfc_dcd | settling after a 0.4% step | 7.7 ns | 9.3 ns | 5.7 ns | dcd_dev.sp |
+| kfc_dcd | decision and precharge time | 19 / 17 ps | 24 / 24 ps | 14 / 12 ps | dcd_dev.sp |
+
+The divider's last state edge at slow and wire 2 lies 0.1 ps past two slots
+at 4.5 GHz, and the detector's error after chopping is beyond the 0.3% that
+the architecture gives it, so both stand in signoff/pending. The detector's
+comparator is split into parallel one-fin instances, because the mismatch
+model draws one threshold offset for every instance. The split of each lane
+is listed in the following table.
+
+| devices of a lane | instances |
+|-------------------|-----------|
+| input pair, each side | 16 × 1 fin |
+| cross-coupled NMOS, each side | 4 × 1 fin |
+| cross-coupled PMOS, each side | 2 × 1 fin |
+| tail | 1 × 8 fins |
+| chopper switches | 4 switches of 4 fins |
+| output latch | 8 devices |
 
 ## 6. Verification status
 
@@ -180,3 +206,12 @@ signoff/kelforwardclock.toml. The rows that are not met or not built yet are
 listed with their reasons in signoff/pending, which CI prints. The duty cycle
 after trim and the I/Q spacing over mismatch on transistors, the TDC decode
 bench, power and the flow are not built yet.
+
+The duty trim has run on transistors only in its development deck (`make
+duty-dev CORNER=slow`, schematic, trim logic in d_cosim, every device of
+kfc_iqbuf and kfc_dcd with a 15 mV sigma threshold draw). Over seeds 1 to 8
+at a native duty of 50% it left −1.277% at worst with the detector of
+0320b2b, and over seeds 1 to 6 −1.671% with the parallel-instance detector of
+8878499, both beyond the specification's 1% (doc/notes/duty-dev-deck.md). The
+detector with four-fin chopper switches, which lowered its own error after
+chopping from −1.73% to −1.20%, has not run in that deck.
