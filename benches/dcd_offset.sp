@@ -38,7 +38,7 @@ VDRIVE drive  0 {vdd}
 * ------------------------------------------------------------------------------
 
 .subckt offset_inverter vdd vss in out fins=1
-NMP out in vdd vdd pmos_lvt l=20n nfin={fins}
+NP  out in vdd vdd pmos_lvt l=20n nfin={fins}
 NMN out in vss vss nmos_lvt l=20n nfin={fins}
 .ends offset_inverter
 
