@@ -33,11 +33,11 @@ The blocks are listed in the following table.
 
 | block     | file                 | contents                                                            |
 |-----------|----------------------|---------------------------------------------------------------------|
-| kfc_dco   | analog/kfc_dco.sp    | four-stage pseudo-differential ring, 7-bit coarse and 32-cell fine bank, eight phase buffers |
-| kfc_div8  | analog/kfc_div8.sp   | three TSPC toggle stages from ph0, state retimed on ph4             |
+| kfc_dco   | analog/kfc_dco.sp    | four-stage pseudo-differential ring, 7-bit coarse and 32-cell fine bank, eight phase buffers whose antiphase outputs are latched in pairs |
+| kfc_div8  | analog/kfc_div8.sp   | three TSPC toggle stages from ph0 with keepers on the long-held outputs, state retimed on ph4 |
 | kfc_tdc   | analog/kfc_tdc.sp    | 14 sense-amplifier flip-flops on REF behind input inverters: eight phases and the divider state |
 | kfc_iqbuf | analog/kfc_iqbuf.sp  | two inverter chains with 6-bit duty trim, pad-driver input copies   |
-| kfc_dcd   | analog/kfc_dcd.sp    | RC duty detector into a chopped StrongARM comparator                |
+| kfc_dcd   | analog/kfc_dcd.sp    | RC duty detector into a chopped StrongARM comparator of parallel one-fin instances, with an output latch |
 | kfc_top   | rtl/                 | loop logic, sequencer, watchdog, duty trim and register block (kfc_core is its loop datapath) |
 | models    | model/               | real-number SystemVerilog models of kfc_dco, kfc_div8 and kfc_tdc, the noise budget |
 | bring-up  | sw/                  | C bring-up code on the registers                                    |
@@ -220,8 +220,10 @@ Two commands serve day to day. Both install the Debian packages that they need
 | `make test` | builds everything from source, runs the project's tests, then `signoff run` on each configuration in signoff/, as CI does |
 
 Runs that feed no row are make targets outside CI, whose results are recorded:
-`make lock-full` (the whole transistor loop, section 2) and
-`make dco-dither CORNER=slow` (the dithered fine step).
+`make lock-full` (the whole transistor loop, section 2),
+`make dco-dither CORNER=slow` (the dithered fine step) and
+`make duty-dev CORNER=slow SEEDS=8` (the duty trim on transistors over
+mismatch seeds, doc/notes/duty-dev-deck.md).
 
 The project needs these tools on the PATH: ngspice 45 with d_cosim and its
 vlnggen script, Verilator, Icarus Verilog, gcc and g++, Python 3 with NumPy,
