@@ -5,7 +5,6 @@
 
 import argparse
 import os
-import re
 import resource
 import sys
 from pathlib import Path
@@ -204,17 +203,7 @@ def decisions_from(log):
 
 def fill_deck(template, header, netlist, values):
     """The deck with the seeded header and netlist included and .param values set."""
-    text = template
-    for line, path in ((HEADER_LINE, header), (NETLIST_LINE, netlist)):
-        if text.count(line) != 1:
-            raise spice.SimulationError(f"the deck holds {text.count(line)} lines '{line}'")
-        text = text.replace(line, f".include {path}")
-    for name, value in values.items():
-        pattern = re.compile(rf"^(\.param {re.escape(name)}\s*=).*$", re.MULTILINE)
-        text, count = pattern.subn(lambda match: f"{match.group(1)} {value}", text)
-        if count != 1:
-            raise spice.SimulationError(f"the deck sets .param {name} {count} times, not once")
-    return text
+    return spice.fill_deck(template, {HEADER_LINE: header, NETLIST_LINE: netlist}, values)
 
 
 def inputs(corner):

@@ -6,7 +6,6 @@ import argparse
 import json
 import math
 import os
-import re
 import resource
 import sys
 import time
@@ -358,17 +357,7 @@ def cubic_crossings(time, value, level):
 
 def fill_deck(template, header, netlist, values):
     """A development deck with the corner's header and netlist included and .param values set."""
-    text = template
-    for line, path in ((HEADER_LINE, header), (NETLIST_LINE, netlist)):
-        if text.count(line) != 1:
-            raise spice.SimulationError(f"the deck holds {text.count(line)} lines '{line}', not one")
-        text = text.replace(line, f".include {path}")
-    for name, value in values.items():
-        pattern = re.compile(rf"^(\.param {re.escape(name)}\s*=).*$", re.MULTILINE)
-        text, count = pattern.subn(lambda match: f"{match.group(1)} {value}", text)
-        if count != 1:
-            raise spice.SimulationError(f"the deck sets .param {name} {count} times, not once")
-    return text
+    return spice.fill_deck(template, {HEADER_LINE: header, NETLIST_LINE: netlist}, values)
 
 
 def bit_source(name, node, levels, times, edge=15e-12):

@@ -6,9 +6,7 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -169,19 +167,7 @@ def measure(data, codes, level, stop):
 
 def block_subckts(netlist, tops):
     """Subcircuits under the tops that hold devices of their own."""
-    bodies, current = {}, None
-    for line in spice.joined_lines(netlist):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            current = words[1].lower()
-            bodies[current] = []
-        elif head == ".ends":
-            current = None
-        elif current is not None:
-            bodies[current].append(words)
+    bodies = spice.subckt_bodies(netlist)
 
     found, pending = [], [top.lower() for top in tops]
     while pending:
@@ -225,33 +211,6 @@ def fill(template, fields):
     return text
 
 
-def run_timed(text, folder, name, minutes=30):
-    """One ngspice run and the CPU seconds of that process alone.
-
-    Seeds run in threads side by side, so the children's total cannot be
-    split between them and each process is reaped here with wait4.
-    """
-    folder.mkdir(parents=True, exist_ok=True)
-    spice.write_spiceinit(folder)
-    (folder / f"{name}.sp").write_text(text)
-    log_path = folder / f"{name}.log"
-    with open(log_path, "wb") as output:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        timer = threading.Timer(minutes * 60, process.kill)
-        timer.start()
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        finally:
-            timer.cancel()
-    code = os.waitstatus_to_exitcode(status)
-    log = log_path.read_text(errors="replace")
-    if code != 0:
-        raise BenchError(f"ngspice exited {code} (a kill after {minutes} minutes exits -9), see {log_path}")
-    check_log(log, log_path)
-    return log, usage.ru_utime + usage.ru_stime
-
-
 def check_log(log, path):
     """Fails on a log line that voids the run."""
     for line in log.splitlines():
@@ -286,7 +245,7 @@ def run_seed(seed, corner_text, netlist, template, native, folder):
     })
     (folder / "run.raw").unlink(missing_ok=True)
     (folder / "cpu_s.txt").unlink(missing_ok=True)
-    _, cpu = run_timed(deck, folder, "duty")
+    _, cpu = spice.run_timed(deck, folder, "duty")
     (folder / "cpu_s.txt").write_text(f"{cpu:.1f}\n")
     return judge_seed(seed, corner_text, folder)
 

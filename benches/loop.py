@@ -9,7 +9,6 @@ import json
 import os
 import re
 import resource
-import subprocess
 import sys
 import threading
 import time
@@ -115,35 +114,7 @@ def phase_slots(data, names=PHASES):
     return waveform.slot_edges(data["time"][keep], [data[f"v({name})"][keep] for name in names])
 
 
-def run_timed(text, folder, name, minutes=30):
-    """spice.run, also returning the CPU seconds of this ngspice process alone.
-
-    The runs of the bench overlap in threads, so the children's total cannot
-    be split between them; the process is therefore reaped here with wait4.
-    """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    spice.write_spiceinit(folder)
-    (folder / f"{name}.sp").write_text(text)
-    log_path = folder / f"{name}.log"
-    with open(log_path, "wb") as output:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        timer = threading.Timer(minutes * 60, process.kill)
-        timer.start()
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        finally:
-            timer.cancel()
-    process.returncode = os.waitstatus_to_exitcode(status)
-    log = log_path.read_text(errors="replace")
-    if process.returncode != 0:
-        raise spice.SimulationError(f"{name}: ngspice exited {process.returncode} (a kill after {minutes} "
-                                    f"minutes exits -9), see {log_path}")
-    for line in log.splitlines():
-        if spice.FATAL.search(line) and "warning" not in line.lower():
-            raise spice.SimulationError(f"{name}: {line.strip()} (see {log_path})")
-    return log, usage.ru_utime + usage.ru_stime
+run_timed = spice.run_timed
 
 # ------------------------------------------------------------------------------
 # Decks

@@ -100,6 +100,52 @@ def measures(log, names):
     return {name: found[name.lower()] for name in names}
 
 
+def fill_deck(template, includes, values):
+    """A deck with each placeholder .include line pointed at its file and .param values set."""
+    text = template
+    for line, path in includes.items():
+        if text.count(line) != 1:
+            raise SimulationError(f"the deck holds {text.count(line)} lines '{line}', not one")
+        text = text.replace(line, f".include {path}")
+    for name, value in values.items():
+        pattern = re.compile(rf"^(\.param {re.escape(name)}\s*=).*$", re.MULTILINE)
+        text, count = pattern.subn(lambda match: f"{match.group(1)} {value}", text)
+        if count != 1:
+            raise SimulationError(f"the deck sets .param {name} {count} times, not once")
+    return text
+
+
+def run_timed(text, folder, name, minutes=30):
+    """One ngspice run in its folder, returning the log and the CPU seconds of that process alone.
+
+    Runs of a bench can overlap in threads, so the children's total cannot be
+    split between them; the process is therefore reaped here with wait4.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    (folder / f"{name}.sp").write_text(text)
+    log_path = folder / f"{name}.log"
+    with open(log_path, "wb") as output:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        timer = threading.Timer(minutes * 60, process.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    code = os.waitstatus_to_exitcode(status)
+    log = log_path.read_text(errors="replace")
+    if code != 0:
+        raise SimulationError(f"{name}: ngspice exited {code} (a kill after {minutes} "
+                              f"minutes exits -9), see {log_path}")
+    for line in log.splitlines():
+        if FATAL.search(line) and "warning" not in line.lower():
+            raise SimulationError(f"{name}: {line.strip()} (see {log_path})")
+    return log, usage.ru_utime + usage.ru_stime
+
+
 def read_raw(path):
     """Vectors of an ngspice binary raw file, by lower-case name."""
     data = Path(path).read_bytes()
@@ -148,8 +194,8 @@ def joined_lines(text):
     return lines
 
 
-def transistor_count(text, top):
-    """Transistors under one instance of top, through every level of subcircuit."""
+def subckt_bodies(text):
+    """The element lines of every subcircuit, split into words, by lower-case name."""
     bodies, current = {}, None
     for line in joined_lines(text):
         words = line.split()
@@ -163,6 +209,12 @@ def transistor_count(text, top):
             current = None
         elif current is not None:
             bodies[current].append(words)
+    return bodies
+
+
+def transistor_count(text, top):
+    """Transistors under one instance of top, through every level of subcircuit."""
+    bodies = subckt_bodies(text)
 
     def count(name, trail=()):
         if name not in bodies:
