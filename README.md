@@ -171,6 +171,25 @@ The budget's check on the published example agrees with its own time-domain
 simulation within 0.72 dB and differs from the LTI prediction by 5.8 to 6.5 dB
 below 30 kHz (doc/plots/noise_example.png, model).
 
+The duty trim has run on transistors in its development deck only (`make
+duty-dev CORNER=slow SEEDS=8`, schematic, slow corner): the trim logic in
+d_cosim sets the codes of kfc_iqbuf, whose outputs kfc_dcd judges, with a
+threshold offset of 15 mV sigma drawn for every device of both blocks, from
+.ic with the detector preset. The deck's runs are listed in the following
+table, with the worst duty error of clk_i and clk_q after trim.
+
+| blocks | seeds | worst error after trim | CPU a seed |
+|--------|-------|------------------------|------------|
+| kfc_iqbuf and kfc_dcd of 0320b2b | 1 to 8 | −1.277% (seed 8, clk_q) | 366 to 431 s |
+| kfc_dcd of 8878499 (parallel one-fin comparator, output latch) | 1 to 6 | −1.671% (seed 1, clk_i) | 803 to 958 s |
+
+Both miss the specification's 1% (signoff/pending, duty-dev-residual). The
+detector's own error after chopping, which the comparator's kickback through
+the chopper switches dominates, fell from −1.73% to −1.20% over the worst
+seeds with four-fin switches (benches/dcd_offset.py, doc/notes/kfc_dcd-input-offset.md),
+and that detector has not run in the deck. The duty bench of the
+specification's row is not built.
+
 The logic bench (benches/logic.py, bench logic) closes the loops of kfc_top
 around the fitted models of the three corners. In the same CI run it passed all
 82 checks, among them lock at FCW 14 to 18 on each fit, FCW 13 and 19
