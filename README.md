@@ -184,9 +184,9 @@ table, with the worst duty error of clk_i and clk_q after trim.
 | kfc_dcd of 8878499 (parallel one-fin comparator, output latch) | 1 to 6 | −1.671% (seed 1, clk_i) | 803 to 958 s |
 
 Both miss the specification's 1% (signoff/pending, duty-dev-residual). The
-detector's own error after chopping, which the comparator's kickback through
-the chopper switches dominates, fell from −1.73% to −1.20% over the worst
-seeds with four-fin switches (benches/dcd_offset.py, doc/notes/kfc_dcd-input-offset.md),
+detector's own error after chopping, in which the comparator's share was the
+larger in 11 of 16 lanes, fell from −1.73% to −1.20% over the worst seeds with
+four-fin chopper switches (benches/dcd_offset.py, doc/notes/kfc_dcd-input-offset.md),
 and that detector has not run in the deck. The duty bench of the
 specification's row is not built.
 
