@@ -49,12 +49,12 @@ LOCK_RANGE = (-0.5, 0.5)  # accepted start of the transistor run in steps
 MOVE_CYCLE = 5           # transistor run: cycles in lock before the reference moves
 MOVE_AFTER = 17          # cycles after the move
 SETTLED_FROM = 20e-9     # the ring's own settling after a start
-# Reference edge to the samplers' decision: 5.5 ps from the threshold sweep at
-# slow with the latched phase outputs, the other corners moved by the change of
+# Reference edge to the samplers' decision: 8.1 ps from the threshold sweep at
+# tt with the latched samplers, the other corners moved by the change of
 # benches/tdc_dev.sp's threshold against tt (slow +1.8 ps, fast -1.0 ps). The
-# sweep at slow read 8.7 ps before the phase outputs were latched, and a guess
-# 4.4 ps late put the transistor run's first sample a step early.
-TDC_DELAY = {"tt": 3.7e-12, "ss": 5.5e-12, "ff": 2.7e-12}
+# run is placed 0.2 step past the edge, so that a guess up to 6 ps late or 9 ps
+# early still starts it in the lock slot.
+TDC_DELAY = {"tt": 8.1e-12, "ss": 9.9e-12, "ff": 7.1e-12}
 START_RANGE = (1.2, 1.75)  # accepted start in steps: at least 54 degrees, and e(0) = 3
 SYNC_EDGES = 2           # reference edges the logic spends leaving reset
 REPORT_LAG = 2           # a sample's line is printed two reference edges later
