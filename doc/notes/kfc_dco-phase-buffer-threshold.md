@@ -64,3 +64,7 @@ The drift at wire 1 is the supply-ramp case and rose by 0.7 ppm, about the 0.6 p
 ## 6. Runs
 
 Every duty figure comes from hand runs of benches/dco_duty_dev.sp on the schematic (trap, 1 ps step, `ngspice -b` with the header of benches/corners for the corner named), with the codes set in the deck. The "before" rows ran the deck of commit 4b22208 on kfc_dco.sp of commit 0320b2b and the "after" rows on kfc_dco.sp of commit 3f6fac1. The attempts of section 3 ran an earlier state of the same deck, with the same circuit, on kfc_dco.sp of 0320b2b with the buffer and latch sizes changed by hand. The deck measures one period from the first rise after 5 ns, which is long enough for the duty but not for the frequency to settle to the ppm.
+
+## 7. Latch taken out after the CI run
+
+The clean-clone CI run at ec9c13c stopped the loop bench at tt. Its fit deck at coarse 60 and fine 16 (benches/loop_fit.sp, gear, the DCO with every load of kfc_analog) ended with "Timestep too small" at its initial time point, every branch current NaN, while the same deck ran at slow and fast and in the hand run of the loop bench at slow. The fit deck presets the ring nodes with .ic, and the latched antiphase pairs add a bistable node pair to that operating point, which is the likely cause but was not traced. The latch was taken out at 8c7f52b, so the phase outputs have the duty of section 2 again (52.98% at slow), and the finding stands in signoff/pending (phase-duty). The comment corrections of section 4 and the phase routing of V14 stay.

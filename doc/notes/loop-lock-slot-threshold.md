@@ -11,3 +11,5 @@ The bench places the transistor run's first reference edge so that the aligned s
 ## Fix
 
 The guessed delays were set from the new sweep (slow 5.5 ps, tt and fast moved by the offsets of the earlier table), and the run is placed 0.2 step past the edge instead of 0.1, which tolerates a guess 6 ps early or 9 ps late. The loop bench was not rerun at slow before the CI run that follows this change.
+
+The latched phase outputs were taken out after the CI run at ec9c13c (doc/notes/kfc_dco-phase-buffer-threshold.md, section 7), and the guesses went back to 8.1, 9.9 and 7.1 ps. The run stays placed 0.2 step past the edge, which starts it in the lock slot for a guess up to 6 ps late or 9 ps early.
