@@ -13,8 +13,9 @@ netlists, its bench and its lock waveform (L1 to L6), and the plan's changes
 after it were read with a discrete-time model of the quantized loop (P1 to
 P4). The second landing was reviewed from its netlists, benches and clean-clone
 runs (V1 to V19), and the plan's second changes with the quantized loop and
-the Verilator cold start (F1 to F5). Of these, V13 to V19, F4 and the CI time
-are fixed, V12, F2 and F3 are in part, and the others are not fixed yet. Each fault below names its failing case, its severity, the fix and the
+the Verilator cold start (F1 to F5). Of these, V13, V14, V16 to V19, F4 and the
+CI time are fixed, V12, F2 and F3 are in part, and the others are not fixed
+yet. Each fault below names its failing case, its severity, the fix and the
 run or test that covers it. A test that is not built yet says so, and its row
 stands in signoff/pending.
 
@@ -290,17 +291,20 @@ The findings of the review are listed in the following table.
        two codes, and the comparator pair gave an estimated 21 to 25 mV of
        offset, so a 2 sigma offset left -1.63%.
      - breaks duty
-     - The phase buffers were kept and each antiphase pair of phase
-       outputs is latched, so each pair switches where its ring pair
-       crosses, which is 50% duty whatever the code. The comparator is
-       built from parallel one-fin instances. A linear trim was tried
-       three times and not found (doc/notes/kfc_iqbuf-linear-trim.md).
-     - benches/dco_duty_dev.sp at tt, slow and fast, codes at the range
-       ends and near 4.3 GHz: every phase between 49.89% and 50.08%, against
-       52.16% to 54.69% before (schematic, doc/notes/kfc_dco-phase-buffer-threshold.md).
-       The duty development deck at slow over eight seeds gave -1.277% worst
-       with the old detector and -1.671% worst of six seeds with the
-       parallel-instance one, beyond 1% (pending, duty-dev-residual).
+     - The comparator is built from parallel one-fin instances. Latching
+       each antiphase pair of phase outputs centred every phase, but the
+       loop's fit deck stopped on it at tt, so it was taken out. A linear
+       trim was tried three times and not found
+       (doc/notes/kfc_iqbuf-linear-trim.md). Open in signoff/pending
+       (phase-duty, iq-trim-linear, duty-dev-residual).
+     - benches/dco_duty_dev.sp with the latch at c5a91c9: every phase
+       between 49.89% and 50.08% at tt, slow and fast, against 52.16% to
+       54.69% without it (schematic). The CI run at ec9c13c stopped the loop
+       bench at tt in the latched fit deck
+       (doc/notes/kfc_dco-phase-buffer-threshold.md, section 7). The duty
+       development deck at slow gave -1.277% worst of eight seeds with the
+       old detector and -1.671% worst of six seeds with the parallel-instance
+       one, beyond 1%.
    * - V13
      - The trim logic samples the comparator on the edge that starts its
        precharge, and only the bridge delay of d_cosim hid the race.
@@ -323,22 +327,26 @@ The findings of the review are listed in the following table.
        fails on a missing, smaller or doubled phase load, and another
        checks that the fit deck mirrors kfc_analog. The DCO bench at slow
        met every row (schematic, doc/notes/kfc_dco-phase-buffer-threshold.md).
-       The loop bench at slow then placed its transistor run a step early,
-       because the sampler delay fell from 8.7 to 5.5 ps
+       With the latched phase outputs the loop bench at slow placed its
+       transistor run a step early, because the sampler delay fell from 8.7
+       to 5.5 ps, so the run is now placed 0.2 step past the edge
        (doc/notes/loop-lock-slot-threshold.md).
    * - V15
      - At ff, 110 C and 0.665 V the divider missed counts below 1.5 GHz,
        because st2 and state1 float for 3.5 and 1.5 ph0 periods and a
        floating carry0 let bit 1 creep until bit 2 toggled.
      - breaks the crossings
-     - Keepers of two long low-threshold devices in series on state1 and
-       st2, and carry0 restored to the rail through bit 0's clocked
-       pull-up.
+     - Keepers on state1 and st2 and carry0 restored to the rail fixed the
+       count, but slowed st1 behind st2, which the divider model's
+       ripple-order assertion stopped on, so they were taken out. Open in
+       signoff/pending (divider-crossing).
      - The DCO bench runs the divider at 2.5, 1.5, 1.0 and 0.75 GHz and
        prints its lowest working frequency beside the ring's lowest (project
-       row divider_bottom). By hand at tt, slow, fast and the crossing the
-       divider counted cleanly down to 0.75 GHz, against 1.5 GHz at the
-       crossing before (schematic, doc/notes/kfc_div8-keepers.md).
+       row divider_bottom). With the keepers the divider counted cleanly
+       down to 0.75 GHz at tt, slow, fast and the crossing, against 1.5 GHz
+       at the crossing without them (hand runs, schematic). The CI run at
+       ec9c13c stopped the model bench at slow on the ripple order (st1
+       46.93 ps, st2 46.77 ps, doc/notes/kfc_div8-keepers.md).
    * - V16
      - The loop decks integrate with gear, which moves the ring by about
        1100 ppm against trap, while the DCO bench runs trap. A preset fit

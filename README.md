@@ -33,8 +33,8 @@ The blocks are listed in the following table.
 
 | block     | file                 | contents                                                            |
 |-----------|----------------------|---------------------------------------------------------------------|
-| kfc_dco   | analog/kfc_dco.sp    | four-stage pseudo-differential ring, 7-bit coarse and 32-cell fine bank, eight phase buffers whose antiphase outputs are latched in pairs |
-| kfc_div8  | analog/kfc_div8.sp   | three TSPC toggle stages from ph0 with keepers on the long-held outputs, state retimed on ph4 |
+| kfc_dco   | analog/kfc_dco.sp    | four-stage pseudo-differential ring, 7-bit coarse and 32-cell fine bank, eight phase buffers |
+| kfc_div8  | analog/kfc_div8.sp   | three TSPC toggle stages from ph0, state retimed on ph4             |
 | kfc_tdc   | analog/kfc_tdc.sp    | 14 sense-amplifier flip-flops on REF behind input inverters: eight phases and the divider state |
 | kfc_iqbuf | analog/kfc_iqbuf.sp  | two inverter chains with 6-bit duty trim, pad-driver input copies   |
 | kfc_dcd   | analog/kfc_dcd.sp    | RC duty detector into a chopped StrongARM comparator of parallel one-fin instances, with an output latch |

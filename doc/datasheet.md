@@ -160,17 +160,17 @@ front of each sampler input, the ring's frequency differs by +0.2, +2.5 and
 The block figures in the following table come from the development decks in
 benches/ on the schematic, as run while the blocks were designed. They are
 not sign-off benches and are not rerun by CI. The phase duty comes from
-benches/dco_duty_dev.sp at c5a91c9, the divider figures from
-`benches/div8_check.py --run --freq 4.5` at ec9c13c (slow at 6262753 with the
-same divider and deck), the detector figures from benches/dcd_dev.sp at
+benches/dco_duty_dev.sp at 4b22208 on the phase buffers of this design, the
+divider figures from `benches/div8_check.py --run --freq 4.5` at 8c7f52b, the
+detector figures from benches/dcd_dev.sp at
 1cebfbb and from benches/dcd_offset.py at fe011f5, and the other rows from
 the runs that designed the earlier blocks.
 
 | block | figure | tt | slow | fast | deck |
 |-------|--------|----|------|------|------|
-| kfc_dco | duty of ph0 to ph7, range ends and near 4.3 GHz | 49.92 to 50.06% | 49.89 to 50.08% | 49.94 to 50.06% | dco_duty_dev.sp |
-| kfc_div8 | last state edge at 4.5 GHz, wire 1 / 2 | 34.3 / 39.7 ps | 45.8 / 55.7 ps | 27.0 / 29.5 ps | div8_dev.sp |
-| kfc_div8 | retime delay at 4.5 GHz, wire 1 | 19.0 ps | 27.3 ps | 13.6 ps | div8_dev.sp |
+| kfc_dco | duty of ph0 to ph7 near 4.3 GHz | 53.2% | 53.1% | 53.0% | dco_duty_dev.sp |
+| kfc_div8 | carry ripple at 4.5 GHz, wire 1 / 2 | 31.7 / 36.9 ps | 42.7 / 52.5 ps | 24.2 / 26.5 ps | div8_dev.sp |
+| kfc_div8 | retime delay at 4.5 GHz, wire 1 | 18.9 ps | 27.2 ps | 13.6 ps | div8_dev.sp |
 | kfc_div8 | lowest working frequency of the sweep's list | 0.75 GHz | 0.75 GHz | 0.75 GHz | div8_low.sp |
 | kfc_tdc | q valid after the REF edge | 47.5 ps | 66.8 ps | 33.0 ps | tdc_dev.sp |
 | kfc_tdc | slowest resolve time in the threshold search | 237 ps | 240 ps | 125 ps | tdc_dev.sp |
@@ -183,9 +183,11 @@ the runs that designed the earlier blocks.
 | kfc_dcd | settling after a 0.4% step | 7.7 ns | 9.3 ns | 5.7 ns | dcd_dev.sp |
 | kfc_dcd | decision and precharge time | 19 / 17 ps | 24 / 24 ps | 14 / 12 ps | dcd_dev.sp |
 
-The divider's last state edge at slow and wire 2 lies 0.1 ps past two slots
-at 4.5 GHz, and the detector's error after chopping is beyond the 0.3% that
-the architecture gives it, so both stand in signoff/pending. The detector's
+The phase outputs keep 3% of duty error from the ring's starved rail, the
+divider still miscounts below 1.5 GHz at ff, 110 °C and 0.665 V, and the
+detector's error after chopping is beyond the 0.3% that the architecture
+gives it. The fixes tried for the first two broke the loop's fit deck and the
+divider model, and all three stand in signoff/pending. The detector's
 comparator is split into parallel one-fin instances, because the mismatch
 model draws one threshold offset for every instance. The split of each lane
 is listed in the following table.

@@ -127,4 +127,4 @@ At wire 2 the last state edge lies 0.1 ps past two slots at 4.5 GHz (55.6 ps). T
 
 ## 8. Keepers taken out after the CI run
 
-The clean-clone CI run at ec9c13c stopped the model bench at slow. The divider model fitted from benches/model_div8.sp stops on an assertion that the state bits ripple in order, and the keepers had made st1 settle after st2 (st0 29.85 ps, st1 46.93 ps, st2 46.77 ps). The four long keeper gates hang on st1, the output of bit 1's 2-fin inverter, which slowed it by about 11 ps at slow. The keepers and the carry restore were taken out at 8c7f52b, and the divider is that of 0320b2b with its PMOS devices named NP. The finding stands in signoff/pending (divider-crossing). A keeper whose second series device is gated by the supply rail would halve the load on st1, but it has not been run. The divider sweep and its row (divider_bottom) stay, and the old divider counts cleanly down to 0.5 GHz at tt, slow and fast (section 5, column "before").
+The clean-clone CI run at ec9c13c stopped the model bench at slow. The divider model fitted from benches/model_div8.sp stops on an assertion that the state bits ripple in order, and the keepers had made st1 settle after st2 (st0 29.85 ps, st1 46.93 ps, st2 46.77 ps). The four long keeper gates hang on st1, the output of bit 1's 2-fin inverter, which slowed it by about 11 ps at slow. The keepers and the carry restore were taken out at 8c7f52b, and the divider is that of 0320b2b with its PMOS devices named NP. The finding stands in signoff/pending (divider-crossing). A keeper whose second series device is gated by the supply rail would halve the load on st1, but it has not been run. The divider sweep and its row (divider_bottom) stay, and the old divider counted cleanly down to 0.5 GHz at tt, slow and fast on a longer list (section 5, column "before").
