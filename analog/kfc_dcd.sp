@@ -5,8 +5,8 @@
 .subckt kfc_dcd vdd vss clk_i clk_q cmp_clk chop cmp_i cmp_q
 
 * chop complement
-NPCHOPP chopb chop vdd vdd pmos_lvt l=20n nfin=1   $ four switch gates, no hurry
-NMCHOPN chopb chop vss vss nmos_lvt l=20n nfin=1   $ pairs with NPCHOPP
+NPCHOP  chopb chop vdd vdd pmos_lvt l=20n nfin=1   $ four switch gates, no hurry
+NMCHOPN chopb chop vss vss nmos_lvt l=20n nfin=1   $ pairs with NPCHOP 
 CWCHOPB chopb vss {0.15f*wire*cspread}
 
 * detectors
@@ -18,9 +18,6 @@ XQ vdd vss clk_q cmp_clk chop chopb cmp_q kfc_dcd_lane
 * ------------------------------------------------------------------------------
 * Detector lane
 * ------------------------------------------------------------------------------
-* cmp is high for in_plus above in_minus. The threshold draw of the mismatch
-* model is per instance whatever its fins, so the input pair and the latch
-* are built from parallel one-fin instances and their offsets average down.
 
 .subckt kfc_dcd_lane vdd vss clk cmp_clk chop chopb cmp
 
@@ -52,83 +49,26 @@ CAVG2  avg_slow vss      {6f*cspread}
 CREF2  ref_slow vss      {6f*cspread}
 
 * chopper
-* Four-fin switches (about 3k at mid-rail) let the kick of the input gates
-* settle back faster. The straight and swapped states each kick through their
-* own switches, and that part of the threshold does not cancel by chopping.
-NMSW1 in_plus  chopb ref_slow vss nmos_lvt l=20n nfin=4   $ no dc current
-NMSW2 in_minus chopb avg_slow vss nmos_lvt l=20n nfin=4   $ same as NMSW1
-NMSW3 in_plus  chop  avg_slow vss nmos_lvt l=20n nfin=4   $ same as NMSW1
-NMSW4 in_minus chop  ref_slow vss nmos_lvt l=20n nfin=4   $ same as NMSW1
+NMSW1 in_plus  chopb ref_slow vss nmos_lvt l=20n nfin=1   $ no dc current, 12k at mid-rail
+NMSW2 in_minus chopb avg_slow vss nmos_lvt l=20n nfin=1   $ same as NMSW1
+NMSW3 in_plus  chop  avg_slow vss nmos_lvt l=20n nfin=1   $ same as NMSW1
+NMSW4 in_minus chop  ref_slow vss nmos_lvt l=20n nfin=1   $ same as NMSW1
 
-* StrongARM tail
-NMTAIL tail cmp_clk vss vss nmos_lvt l=20n nfin=8   $ decides 25 ps after cmp_clk at slow
+* StrongARM comparator
+NMTAIL tail        cmp_clk    vss         vss nmos_lvt l=20n nfin=4   $ tail
+NMINP  drain_plus  in_plus    tail        vss nmos_lvt l=20n nfin=2   $ small kickback
+NMINM  drain_minus in_minus   tail        vss nmos_lvt l=20n nfin=2   $ small kickback
+NMLNP  latch_plus  cmp        drain_plus  vss nmos_lvt l=20n nfin=2   $ regeneration
+NMLNM  cmp         latch_plus drain_minus vss nmos_lvt l=20n nfin=2   $ regeneration
+NPLP   latch_plus  cmp        vdd         vdd pmos_lvt l=20n nfin=2   $ holds the high side
+NPLM   cmp         latch_plus vdd         vdd pmos_lvt l=20n nfin=2   $ holds the high side
+NPPRP  latch_plus  cmp_clk    vdd         vdd pmos_lvt l=20n nfin=1   $ precharge
+NPPRM  cmp         cmp_clk    vdd         vdd pmos_lvt l=20n nfin=1   $ precharge
+NPPDP  drain_plus  cmp_clk    vdd         vdd pmos_lvt l=20n nfin=1   $ clears the last decision
+NPPDM  drain_minus cmp_clk    vdd         vdd pmos_lvt l=20n nfin=1   $ clears the last decision
 
-* input pair
-NMINP1   drain_plus  in_plus     tail        vss nmos_lvt l=20n nfin=1   $ 16 x 1 fin a side
-NMINP2   drain_plus  in_plus     tail        vss nmos_lvt l=20n nfin=1
-NMINP3   drain_plus  in_plus     tail        vss nmos_lvt l=20n nfin=1
-NMINP4   drain_plus  in_plus     tail        vss nmos_lvt l=20n nfin=1
-NMINP5   drain_plus  in_plus     tail        vss nmos_lvt l=20n nfin=1
-NMINP6   drain_plus  in_plus     tail        vss nmos_lvt l=20n nfin=1
-NMINP7   drain_plus  in_plus     tail        vss nmos_lvt l=20n nfin=1
-NMINP8   drain_plus  in_plus     tail        vss nmos_lvt l=20n nfin=1
-NMINP9   drain_plus  in_plus     tail        vss nmos_lvt l=20n nfin=1
-NMINP10  drain_plus  in_plus     tail        vss nmos_lvt l=20n nfin=1
-NMINP11  drain_plus  in_plus     tail        vss nmos_lvt l=20n nfin=1
-NMINP12  drain_plus  in_plus     tail        vss nmos_lvt l=20n nfin=1
-NMINP13  drain_plus  in_plus     tail        vss nmos_lvt l=20n nfin=1
-NMINP14  drain_plus  in_plus     tail        vss nmos_lvt l=20n nfin=1
-NMINP15  drain_plus  in_plus     tail        vss nmos_lvt l=20n nfin=1
-NMINP16  drain_plus  in_plus     tail        vss nmos_lvt l=20n nfin=1
-NMINM1   drain_minus in_minus    tail        vss nmos_lvt l=20n nfin=1
-NMINM2   drain_minus in_minus    tail        vss nmos_lvt l=20n nfin=1
-NMINM3   drain_minus in_minus    tail        vss nmos_lvt l=20n nfin=1
-NMINM4   drain_minus in_minus    tail        vss nmos_lvt l=20n nfin=1
-NMINM5   drain_minus in_minus    tail        vss nmos_lvt l=20n nfin=1
-NMINM6   drain_minus in_minus    tail        vss nmos_lvt l=20n nfin=1
-NMINM7   drain_minus in_minus    tail        vss nmos_lvt l=20n nfin=1
-NMINM8   drain_minus in_minus    tail        vss nmos_lvt l=20n nfin=1
-NMINM9   drain_minus in_minus    tail        vss nmos_lvt l=20n nfin=1
-NMINM10  drain_minus in_minus    tail        vss nmos_lvt l=20n nfin=1
-NMINM11  drain_minus in_minus    tail        vss nmos_lvt l=20n nfin=1
-NMINM12  drain_minus in_minus    tail        vss nmos_lvt l=20n nfin=1
-NMINM13  drain_minus in_minus    tail        vss nmos_lvt l=20n nfin=1
-NMINM14  drain_minus in_minus    tail        vss nmos_lvt l=20n nfin=1
-NMINM15  drain_minus in_minus    tail        vss nmos_lvt l=20n nfin=1
-NMINM16  drain_minus in_minus    tail        vss nmos_lvt l=20n nfin=1
-
-* cross-coupled pairs
-NMLNP1   latch_plus  latch_minus drain_plus  vss nmos_lvt l=20n nfin=1   $ 4 x 1 fin a side
-NMLNP2   latch_plus  latch_minus drain_plus  vss nmos_lvt l=20n nfin=1
-NMLNP3   latch_plus  latch_minus drain_plus  vss nmos_lvt l=20n nfin=1
-NMLNP4   latch_plus  latch_minus drain_plus  vss nmos_lvt l=20n nfin=1
-NMLNM1   latch_minus latch_plus  drain_minus vss nmos_lvt l=20n nfin=1
-NMLNM2   latch_minus latch_plus  drain_minus vss nmos_lvt l=20n nfin=1
-NMLNM3   latch_minus latch_plus  drain_minus vss nmos_lvt l=20n nfin=1
-NMLNM4   latch_minus latch_plus  drain_minus vss nmos_lvt l=20n nfin=1
-NPLPP1   latch_plus  latch_minus vdd         vdd pmos_lvt l=20n nfin=1   $ 2 x 1 fin a side
-NPLPP2   latch_plus  latch_minus vdd         vdd pmos_lvt l=20n nfin=1
-NPLPM1   latch_minus latch_plus  vdd         vdd pmos_lvt l=20n nfin=1
-NPLPM2   latch_minus latch_plus  vdd         vdd pmos_lvt l=20n nfin=1
-
-* precharge
-NPPRP  latch_plus  cmp_clk vdd vdd pmos_lvt l=20n nfin=1   $ precharged 23 ps after cmp_clk falls at slow
-NPPRM  latch_minus cmp_clk vdd vdd pmos_lvt l=20n nfin=1   $ precharged 23 ps after cmp_clk falls at slow
-NPPDP  drain_plus  cmp_clk vdd vdd pmos_lvt l=20n nfin=1   $ clears the last decision
-NPPDM  drain_minus cmp_clk vdd vdd pmos_lvt l=20n nfin=1   $ clears the last decision
-
-* output latch
-NPOSP   cmp       latch_plus  vdd       vdd pmos_lvt l=20n nfin=1   $ sets cmp as latch_plus falls
-NPOKP   cmp       cmp_b       vdd       vdd pmos_lvt l=20n nfin=1   $ keeper
-NMOKP   cmp       cmp_b       out_set   vss nmos_lvt l=20n nfin=2   $ stacked, matches the pull-up
-NMOSP   out_set   latch_plus  vss       vss nmos_lvt l=20n nfin=2   $ stacked, matches the pull-up
-NPOSM   cmp_b     latch_minus vdd       vdd pmos_lvt l=20n nfin=1   $ sets cmp_b as latch_minus falls
-NPOKM   cmp_b     cmp         vdd       vdd pmos_lvt l=20n nfin=1   $ keeper
-NMOKM   cmp_b     cmp         out_reset vss nmos_lvt l=20n nfin=2   $ stacked, matches the pull-up
-NMOSM   out_reset latch_minus vss       vss nmos_lvt l=20n nfin=2   $ stacked, matches the pull-up
-
-* cmp_b carries a copy of the logic input load on cmp to keep the latch balanced
-CDUMMY cmp_b vss {0.5f*cspread}
+* Load latch_plus like cmp, which drives one logic input, to keep the latch balanced.
+CDUMMY latch_plus vss {0.5f*cspread}
 
 * wire loads
 CW1  sharp       vss {0.15f*wire*cspread}
@@ -145,10 +85,6 @@ CW11 tail        vss {0.15f*wire*cspread}
 CW12 drain_plus  vss {0.15f*wire*cspread}
 CW13 drain_minus vss {0.15f*wire*cspread}
 CW14 latch_plus  vss {0.15f*wire*cspread}
-CW15 latch_minus vss {0.15f*wire*cspread}
-CW16 cmp         vss {0.15f*wire*cspread}
-CW17 cmp_b       vss {0.15f*wire*cspread}
-CW18 out_set     vss {0.15f*wire*cspread}
-CW19 out_reset   vss {0.15f*wire*cspread}
+CW15 cmp         vss {0.15f*wire*cspread}
 
 .ends kfc_dcd_lane
