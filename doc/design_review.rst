@@ -13,9 +13,8 @@ netlists, its bench and its lock waveform (L1 to L6), and the plan's changes
 after it were read with a discrete-time model of the quantized loop (P1 to
 P4). The second landing was reviewed from its netlists, benches and clean-clone
 runs (V1 to V19), and the plan's second changes with the quantized loop and
-the Verilator cold start (F1 to F5). Of these, V13, V14, V16 to V19, F4 and the
-CI time are fixed, V12, F2 and F3 are in part, and the others are not fixed
-yet. Each fault below names its failing case, its severity, the fix and the
+the Verilator cold start (F1 to F5). Of these, V14, V16 to V19, F4 and the CI
+time are fixed, V12 and F2 are in part, and the others are not fixed yet. Each fault below names its failing case, its severity, the fix and the
 run or test that covers it. A test that is not built yet says so, and its row
 stands in signoff/pending.
 
@@ -309,12 +308,12 @@ The findings of the review are listed in the following table.
      - The trim logic samples the comparator on the edge that starts its
        precharge, and only the bridge delay of d_cosim hid the race.
      - race
-     - Each lane's StrongARM drives a NAND latch, as in kfc_tdc, that holds
-       the decision while cmp_clk is low.
-     - benches/dcd_dev.sp checks that cmp holds from 1 ns after each
-       decision to the next rise of cmp_clk: 4 of 4 decisions held at tt,
-       slow and fast (schematic, doc/notes/kfc_dcd-output-latch.md). The
-       duty bench with the bridges at their smallest delays is not built.
+     - A NAND latch on each lane's StrongARM, as in kfc_tdc, held the
+       decision through precharge, but it left the design with the rest of
+       the parallel-instance detector (F3). Open in signoff/pending.
+     - benches/dcd_dev.sp with the latch at c43e17e: 4 of 4 decisions held
+       from 1 ns after each decision to the next rise of cmp_clk at tt,
+       slow and fast (schematic, doc/notes/kfc_dcd-output-latch.md).
    * - V14
      - kfc_analog gave the phases 0.15 fF while the TDC and I/Q decks put
        1 fF on them, so the blocks were measured with loads that the loop
@@ -429,14 +428,18 @@ The findings of the review are listed in the following table.
      - The 15 mV sigma draw is per instance, so a wider pair keeps its
        offset, and the sharpening inverter sat outside the seeds.
      - breaks duty
-     - The input pair is 16 one-fin instances a side and the latch pairs
-       are parallel one-fin instances too. Every device of kfc_dcd, the
-       sharpening inverter and the reference copies included, takes a draw
-       in the seeds (benches/mismatch.py).
-     - benches/dcd_offset.py at slow, seeds 1 to 8: unchopped offset sigma
-       1.24% of duty. The error after chopping reached -1.729% and, with
-       four-fin chopper switches, -1.204% over seeds 3, 4, 5, 6 and 8,
-       against 0.3% (pending, dcd-chopped-error).
+     - Every device of kfc_dcd, the sharpening inverter and the reference
+       copies included, takes a draw in the seeds (benches/mismatch.py). A
+       comparator of 16 one-fin instances a side was built and measured, but
+       with four-fin chopper switches it stopped the loop's transistor run
+       at its first time point, so the block went back to its 2-fin pair.
+       Open in signoff/pending (dcd-chopped-error).
+     - benches/dcd_offset.py at slow, seeds 1 to 8, parallel-instance
+       comparator: unchopped offset sigma 1.24% of duty, error after
+       chopping -1.729% at worst, and -1.204% over seeds 3, 4, 5, 6 and 8
+       with four-fin switches, against 0.3%. The CI run at 8c7f52b stopped
+       the loop bench at slow and fast on that block
+       (doc/notes/kfc_dcd-input-offset.md, section 11).
    * - F4
      - Preset fits on a deck run differently from the loop deck would miss
        the loop by far more than the 40 ppm tolerance.

@@ -178,28 +178,15 @@ the runs that designed the earlier blocks.
 | kfc_iqbuf | duty at code 32, 4.5 GHz | 49.7% | 50.0% | 49.6% | iqbuf_dev.sp |
 | kfc_iqbuf | duty at codes 0 / 63, 4.5 GHz | 36.5 / 61.3% | 36.2 / 62.2% | 36.7 / 60.9% | iqbuf_dev.sp |
 | kfc_iqbuf | untrimmed I/Q spacing, worst of seeds 1 to 8, 3.5 / 4.5 GHz | | 2.34 / 2.34 ps | | iqbuf_sweep.py |
-| kfc_dcd | error after chopping without mismatch, from the filter | −0.13% | −0.20% | −0.07% | dcd_dev.sp |
-| kfc_dcd | error after chopping, worst of seeds 3, 4, 5, 6 and 8 | | −1.20% | | dcd_offset.py |
-| kfc_dcd | settling after a 0.4% step | 7.7 ns | 9.3 ns | 5.7 ns | dcd_dev.sp |
-| kfc_dcd | decision and precharge time | 19 / 17 ps | 24 / 24 ps | 14 / 12 ps | dcd_dev.sp |
+| kfc_dcd | error after chopping without mismatch, from the filter | −0.14% | −0.24% | −0.09% | dcd_dev.sp |
+| kfc_dcd | settling after a 0.4% step | 7.1 ns | 8.6 ns | 5.1 ns | dcd_dev.sp |
 
 The phase outputs keep 3% of duty error from the ring's starved rail, the
 divider still miscounts below 1.5 GHz at ff, 110 °C and 0.665 V, and the
-detector's error after chopping is beyond the 0.3% that the architecture
-gives it. The fixes tried for the first two broke the loop's fit deck and the
-divider model, and all three stand in signoff/pending. The detector's
-comparator is split into parallel one-fin instances, because the mismatch
-model draws one threshold offset for every instance. The split of each lane
-is listed in the following table.
-
-| devices of a lane | instances |
-|-------------------|-----------|
-| input pair, each side | 16 × 1 fin |
-| cross-coupled NMOS, each side | 4 × 1 fin |
-| cross-coupled PMOS, each side | 2 × 1 fin |
-| tail | 1 × 8 fins |
-| chopper switches | 4 switches of 4 fins |
-| output latch | 8 devices |
+detector's comparator is a single 2-fin pair without an output latch. The
+fixes tried for these broke the loop's fit deck, the divider model and the
+loop's transistor run, and all three stand in signoff/pending with their
+figures.
 
 ## 6. Verification status
 

@@ -137,3 +137,7 @@ Settling at slow is unchanged at 9.28 ns, 0.72 ns inside the 10 ns a trim step, 
 The error after chopping is still above the 0.3% of duty that the architecture gives kfc_dcd. The best figure is a worst case of -1.204% (seed 6, lane I) over seeds 3, 4, 5, 6 and 8 at slow, against -1.729% over seeds 1 to 8 in attempt 1. Seeds 1, 2 and 7 were not run on the four-fin switches, so no eight-seed sigma is given for this attempt.
 
 The native error alone exceeds 0.3% in 6 of the 10 lanes run, and its nominal value is -0.24% at slow, so both parts must fall for the limit to be met. The next steps are the sharpening inverter and the reference copies from parallel one-fin instances, for the native error, and parallel one-fin chopper switches, for the rest of the comparator part. Neither was tried. The trim was not run with the logic on this netlist.
+
+## 11. Taken out after the CI run
+
+The clean-clone CI run at 8c7f52b carried the detector of this note with four-fin chopper switches in the loop deck. The loop bench's transistor run at slow and at fast ended with "Timestep too small" at its first time point, every branch current NaN, as benches/dcd_dev.sp had at fast with the same switches and its .ic lines (doc/notes/kfc_dcd-dev-operating-point.md); the loop deck presets its nodes with .ic too. The detector went back to the single-instance comparator of 0320b2b at 818a613, with its PMOS devices named NP, and the comparator's offset, its output latch and the error after chopping stand in signoff/pending.

@@ -32,3 +32,7 @@ The netlist comments had said that the comparator decided in under 0.1 ns and to
 ## 5. Top level
 
 The loop deck holds cmp_clk low, so the latch of each lane never evaluates there and powers up in whichever state the operating point gives. The duty trim does not read cmp in those runs. A stand-in or model of kfc_dcd whose outputs return high while cmp_clk is low no longer matches the block.
+
+## Taken out after the CI run
+
+The output latch left the design with the rest of this detector at 818a613, after the four-fin chopper switches of the same block stopped the loop's transistor run at its first time point in the CI run at 8c7f52b (doc/notes/kfc_dcd-input-offset.md, section 11). The race of the trim logic's sampling edge is open again in signoff/pending.

@@ -67,4 +67,4 @@ Every duty figure comes from hand runs of benches/dco_duty_dev.sp on the schemat
 
 ## 7. Latch taken out after the CI run
 
-The clean-clone CI run at ec9c13c stopped the loop bench at tt. Its fit deck at coarse 60 and fine 16 (benches/loop_fit.sp, gear, the DCO with every load of kfc_analog) ended with "Timestep too small" at its initial time point, every branch current NaN, while the same deck ran at slow and fast and in the hand run of the loop bench at slow. The fit deck presets the ring nodes with .ic, and the latched antiphase pairs add a bistable node pair to that operating point, which is the likely cause but was not traced. The latch was taken out at 8c7f52b, so the phase outputs have the duty of section 2 again (52.98% at slow), and the finding stands in signoff/pending (phase-duty). The comment corrections of section 4 and the phase routing of V14 stay.
+The clean-clone CI run at ec9c13c stopped the loop bench at tt. Its fit deck at coarse 60 and fine 16 (benches/loop_fit.sp, gear, the DCO with every load of kfc_analog) ended with "Timestep too small" at its initial time point, every branch current NaN, while the same deck ran at slow and fast and in the hand run of the loop bench at slow. The fit deck presets the ring nodes with .ic, and the latched antiphase pairs add a bistable node pair to that operating point. The same deck also held the divider's keepers of that commit (doc/notes/kfc_div8-keepers.md, section 8), so the cause was not traced to one block. The latch was taken out at 8c7f52b, so the phase outputs have the duty of section 2 again (52.98% at slow), and the finding stands in signoff/pending (phase-duty). The comment corrections of section 4 and the phase routing of V14 stay.
