@@ -49,23 +49,28 @@ The corners are tt (0.700 V, 25 °C), slow (ss, 0.665 V, 110 °C, passives
 layout. Each table names the run that made it.
 
 The DCO bench (benches/dco.py, bench dco) gave the following figures in the
-run of `.ci/run` on a clean clone at commit d067d4f (schematic). Each phase is
-loaded by the TDC's input inverter, as in kfc_tdc. The drift figures come from
+run of `.ci/run` on a clean clone at commit 8c7f52b (schematic), whose kfc_dco
+and kfc_div8 are those of this design. Each phase is loaded by 1 fF of
+routing and the TDC's input inverter, as in kfc_analog. The bench also runs
+the divider at a list of frequencies from the top down and prints the lowest
+at and above which it counts cleanly. The drift figures come from
 a least-squares line through every ring edge of each 10 ns window, simulated
 at a 4 ps step (2 ps where a run stops with too small a step at 4 ps).
 
 | figure | limit | tt | slow | fast | tt, wire 2 | slow, wire 2 | fast, wire 2 |
 |--------|-------|----|------|------|------------|--------------|--------------|
-| lowest frequency, all capacitors on, GHz | ≤ 3.5 | 1.863 | 1.106 | 3.175 | 1.858 | 1.103 | 3.168 |
-| highest frequency, all off, GHz | ≥ 4.5 | 7.004 | 5.067 | 9.302 | 6.854 | 4.927 | 9.162 |
-| smallest band overlap, % | ≥ 25 | 46.8 | 46.3 | 46.5 | 32.8 | 35.6 | 35.9 |
-| largest coarse step, fine codes | ≤ 18 | 12.8 | 12.9 | 12.8 | 16.1 | 15.5 | 15.4 |
-| drift after a start, ppm (dco_drift) | ≤ 20 | 5.1 | 15.9 | 1.0 | 1.2 | 8.3 | 1.2 |
-| drift after a supply ramp, ppm |  | 5.1 | 15.9 | 0.4 | 1.1 | 8.3 | 1.0 |
-| drift after a coarse MSB step, ppm |  | 2.5 | 2.4 | 1.0 | 1.2 | 1.5 | 1.2 |
-| KFINE near 4 GHz, MHz |  | 3.97 | 6.99 | 2.12 | 3.66 | 6.40 | 1.98 |
+| lowest frequency, all capacitors on, GHz | ≤ 3.5 | 1.863 | 1.106 | 3.175 | 1.859 | 1.103 | 3.169 |
+| highest frequency, all off, GHz | ≥ 4.5 | 7.005 | 5.069 | 9.303 | 6.857 | 4.930 | 9.166 |
+| smallest band overlap, % | ≥ 25 | 46.8 | 46.3 | 46.4 | 32.7 | 35.7 | 35.8 |
+| largest coarse step, fine codes | ≤ 18 | 12.8 | 12.9 | 12.9 | 16.2 | 15.4 | 15.4 |
+| drift after a start, ppm (dco_drift) | ≤ 20 | 3.0 | 16.2 | 0.2 | 1.7 | 7.9 | 0.6 |
+| drift after a supply ramp, ppm |  | 3.0 | 16.2 | 0.2 | 1.7 | 7.9 | 0.6 |
+| drift after a coarse MSB step, ppm |  | 0.2 | 1.1 | 0.1 | 0.4 | 1.7 | 0.3 |
+| KFINE near 4 GHz, MHz |  | 3.97 | 7.00 | 2.12 | 3.65 | 6.41 | 1.96 |
 | eight-phase start-up | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| CPU time, s | 480 | 995 | 827 | 1631 | 913 | 816 | 1214 |
+| CPU time, s | 480 | 1171 | 1022 | 1968 | 1109 | 990 | 1396 |
+| divider's lowest working frequency, GHz (of 2.5, 1.5, 1.0, 0.75) | | 0.75 | 0.75 | 0.75 | 0.75 | 0.75 | 0.75 |
+| ring's lowest less the divider's, GHz (divider_bottom) | ≥ 0 | 1.113 | 0.356 | 2.425 | 1.109 | 0.353 | 2.419 |
 
 The tuning curves of the three corners are plotted in doc/plots/dco_tuning.png
 from the same run. The slow corner's drift after a supply ramp is the closest
@@ -148,17 +153,17 @@ Verilator. Bandwidth and peaking are the worst over FCW 14 to 18, modulation
 of 0.3 and 3 steps, and the KFINE count as calibrated and forced 2 steps high
 and low, with the DCO's estimated phase noise in the model (the slow corner's
 estimate at every corner). Its figures come from the model fitted to
-schematic runs, in the CI run at commit d067d4f.
+schematic runs, in the CI run at commit 8c7f52b.
 
 | figure | limit | tt | slow | fast |
 |--------|-------|----|------|------|
-| lock flag after reset release, worst of FCW 14 to 18, µs (lock_time) | ≤ 2 | 1.67 | 1.81 | 1.31 |
-| bandwidth, lowest and highest, MHz | 2 to 12 | 3.00 to 3.86 | 2.99 to 3.93 | 2.91 to 3.66 |
-| jitter-transfer peaking, dB | < 2 | 1.74 | 1.70 | 1.72 |
-| bandwidth and peaking with the calibrated count only | | 3.05 to 3.84, 1.74 | 3.01 to 3.51, 1.68 | 3.06 to 3.51, 1.53 |
+| lock flag after reset release, worst of FCW 14 to 18, µs (lock_time) | ≤ 2 | 1.74 | 1.87 | 1.31 |
+| bandwidth, lowest and highest, MHz | 2 to 12 | 2.95 to 3.86 | 2.93 to 3.77 | 3.09 to 3.73 |
+| jitter-transfer peaking, dB | < 2 | 1.72 | 1.69 | 1.70 |
+| bandwidth and peaking with the calibrated count only | | 3.21 to 3.83, 1.72 | 2.93 to 3.58, 1.66 | 3.11 to 3.61, 1.58 |
 | bring-up cases failed of run | 0 | 0 of 6 | 0 of 6 | 0 of 6 |
-| KFINE, MHz | | 4.01 | 7.01 | 2.12 |
-| CPU time, s | | 616 | 790 | 639 |
+| KFINE, MHz | | 4.01 | 7.02 | 2.13 |
+| CPU time, s | | 692 | 913 | 742 |
 
 The random jitter at the slow corner, 10 kHz to 125 MHz, is estimated at
 1.41 ps rms at FCW 14 (limit 5 ps, stretch 4 ps). The estimate combines the
