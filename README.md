@@ -106,6 +106,15 @@ commit d067d4f.
 | ring at the preset word, off the fit, ppm | ±40 | +20.3 | +22.8 | +8.9 |
 | CPU time of the transistor run / whole bench, s | 1500 / 2100 | 1815 / 2559 | 1707 / 2406 | 1880 / 2678 |
 
+The CI run at 8c7f52b, with 1 fF of routing on each phase and the transistor
+run placed 0.2 step past the lock point's slot edge, met every loop row at tt
+(5 cycles, 18 within a quarter step, no count or sign error, agreement 8.70%,
+REF-state split 24.8 ppm, ring 35.3 ppm off the fit, transistor run 2487 CPU
+seconds with 729 devices, gear). At slow and fast its transistor run stopped
+at its first time point on a detector that has since been taken out
+(doc/notes/kfc_dcd-input-offset.md, section 11), and no clean-clone run has
+been made on the present design.
+
 The count compares each decoded phase with the waveform sampled at the
 threshold that the bench's sweep measures, and the delay that best fits the
 decoded phases must lie within a quarter step of it. The sign check judges
