@@ -127,11 +127,12 @@ def dco_term(frequency, loop, density):
     return direct + aliased, np.abs(lti) ** 2 * source[:, 0]
 
 
-def mash_term(frequency, loop, order=3):
+def mash_term(frequency, loop, order=3, aliasing=True):
     """MASH quantization noise at the output, multi-rate and LTI, two-sided cycles^2/Hz.
 
     The modulator's error is white with 1/12 LSB^2 at fs / R, so images whose
     offset l fref is a multiple of fs / R carry the same error and add coherently.
+    Without aliasing only the image at the frequency itself is kept.
     """
     share, lti = feedback(frequency, loop)
     n, r = int(loop["fcw"]), int(loop["mash_divide"])
@@ -146,6 +147,10 @@ def mash_term(frequency, loop, order=3):
     classes = (np.arange(n) * r) % n
     for key in np.unique(classes):
         members = np.nonzero(classes == key)[0]
+        if not aliasing:
+            members = members[members == 0]
+            if members.size == 0:
+                continue
         coefficient = -(share[:, 0][:, None] * shape[:, members]).sum(axis=1)
         if key == 0:
             coefficient = coefficient + shape[:, 0]
@@ -196,8 +201,8 @@ def simulate(loop, cycles, seed, dbc_1mhz, floor_dbc=None, mash=True, offset_lsb
     kdco = loop["kdco"]
     rng = np.random.default_rng(seed)
 
-    # free DCO
-    walk = math.sqrt(10.0 ** (dbc_1mhz / 10.0) * 1e12 / rate)
+    # free DCO, silent for a dither-only run
+    walk = 0.0 if dbc_1mhz is None else math.sqrt(10.0 ** (dbc_1mhz / 10.0) * 1e12 / rate)
     free = np.cumsum(walk * rng.standard_normal(samples))
     if floor_dbc is not None:
         free += math.sqrt(10.0 ** (floor_dbc / 10.0) * rate) / (2.0 * np.pi) * rng.standard_normal(samples)
@@ -295,25 +300,37 @@ EXAMPLE_DBC_1MHZ = -130.0
 EXAMPLE_FLOOR_DBC = -162.0
 
 
-def example_check(cycles=262144, seed=7, low_hz=10e3, high_hz=100e6, segment=524288):
+EXAMPLE_CASES = {"dco": (True, False), "total": (True, True), "dither": (False, True)}
+
+
+def example_check(cycles=262144, seed=7, low_hz=10e3, high_hz=100e6, segment=524288,
+                  cases=tuple(EXAMPLE_CASES), aliasing=True):
     """Model against its own time-domain run on the published example.
 
-    Returns, for the DCO alone and for DCO plus MASH, the largest band
-    difference of the model and of the LTI prediction from the run, and the
-    largest gap between model and LTI below half the reference, all in dB.
+    The cases are the DCO alone, DCO and MASH, and the MASH dither alone with
+    the DCO silent, which is the only one where the MASH's aliasing sum
+    decides the result. Each returns the largest band difference of the model
+    and of the LTI prediction from the run, and the largest gap between model
+    and LTI below half the reference, all in dB.
     """
     loop = dict(EXAMPLE)
     density = dco_density(EXAMPLE_DBC_1MHZ, 0.0, EXAMPLE_FLOOR_DBC, rf_rate(loop))
     settle = 4096 * loop["fcw"]
     result = {}
-    for name, mash in (("dco", False), ("total", True)):
-        phase = simulate(loop, cycles, seed, EXAMPLE_DBC_1MHZ, EXAMPLE_FLOOR_DBC, mash=mash)[settle:]
+    for name in cases:
+        if name not in EXAMPLE_CASES:
+            raise BudgetError(f"the published example has no case {name!r}")
+        dco_on, mash = EXAMPLE_CASES[name]
+        dbc, floor = (EXAMPLE_DBC_1MHZ, EXAMPLE_FLOOR_DBC) if dco_on else (None, None)
+        phase = simulate(loop, cycles, seed, dbc, floor, mash=mash)[settle:]
         frequency, measured = quantized_loop.psd(phase, rf_rate(loop), segment)
         inside = (frequency > 0) & (frequency <= high_hz * 1.5)
         frequency, measured = frequency[inside], measured[inside]
-        model, lti = dco_term(frequency, loop, density)
+        model, lti = np.zeros(frequency.size), np.zeros(frequency.size)
+        if dco_on:
+            model, lti = dco_term(frequency, loop, density)
         if mash:
-            extra_model, extra_lti = mash_term(frequency, loop)
+            extra_model, extra_lti = mash_term(frequency, loop, aliasing=aliasing)
             model, lti = model + extra_model, lti + extra_lti
         centres, (run_db, model_db, lti_db) = bands(frequency, (measured, model, lti), low_hz, high_hz)
         below = centres < loop["fref_hz"] / 2

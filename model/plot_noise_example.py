@@ -16,12 +16,13 @@ sys.path.insert(0, str(HERE))
 import noise_budget  # noqa: E402
 
 TARGET = HERE.parent / "doc" / "plots" / "noise_example.png"
-TITLES = {"dco": "DCO noise alone", "total": "DCO noise and MASH 1-1-1 at fRF/4"}
+TITLES = {"dco": "DCO noise alone", "total": "DCO noise and MASH 1-1-1 at fRF/4",
+          "dither": "MASH 1-1-1 alone, DCO silent"}
 
 
 def main(target=TARGET):
     result = noise_budget.example_check()
-    figure, panels = plt.subplots(1, 2, figsize=(9.0, 3.4), dpi=90, sharey=True)
+    figure, panels = plt.subplots(1, 3, figsize=(12.0, 3.4), dpi=90, sharey=True)
     for axes, (name, case) in zip(panels, result.items()):
         centres = case["centres_hz"]
         axes.semilogx(centres, case["model_db"], "-", label="multi-rate model")

@@ -180,8 +180,9 @@ The model is checked on the example of section V of the same paper: F(z) = 2^-3 
 | --- | --- | --- | --- |
 | DCO alone | 0.72 dB | 6.52 dB | 5.80 dB |
 | DCO and MASH | 0.72 dB | 6.64 dB | 6.45 dB |
+| MASH alone, DCO silent | 0.94 dB | 213.3 dB | 212.4 dB |
 
-The model agrees within 2 dB and the LTI prediction does not. The gap lies below about 30 kHz, where the DCO floor folded from the reference images exceeds the loop-suppressed DCO noise.
+The model agrees within 2 dB and the LTI prediction does not. With the DCO on, the gap lies below about 30 kHz, where the DCO floor folded from the reference images exceeds the loop-suppressed DCO noise, and the MASH term lies 8 dB or more under the DCO term below half the reference. A MASH term replaced by its LTI form, doubled or halved then still passes within 2 dB, so the MASH alone is compared as well. Its in-band noise is almost all folded from the images, near -154 dBc/Hz from 10 kHz to 600 kHz where the LTI shape gives -240 to -367 dBc/Hz. The same run compared with the model without its aliasing sum misses by 213 dB, and the model doubled or halved misses by more than 2 dB (tests/test_noise_example.py).
 
 ### 6.4 Slow corner
 
