@@ -59,11 +59,16 @@ TDC_LATCHED  = 1
 # Cold start and phase modulation
 LOCK_TIMEOUT = 2500            # reference cycles, 10 us
 HOLD_CYCLES  = 200
-AMPLITUDES   = (0.3, 3.0)
+AMPLITUDES   = (0.3, 0.6, 1.0, 1.5, 2.0, 3.0)
 TONES_MHZ    = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0, 7.0, 8.0, 10.0, 12.0, 15.0, 20.0, 30.0)
 TONE_PERIODS = 4               # the first is left out as settling
 KFINE_FORCED = (2, -2)         # offsets of the KFINE count, TDC steps
 NOISE_SEED   = 1
+NOISE_SEEDS  = (1, 2, 3)       # nominal modulation runs
+
+# The forced KFINE runs take the extremes and the middle of the FCW range
+# with the first seed, to stay within the bench's CPU budget.
+FORCED_FCWS  = (14, 16, 18)
 MODEL_SOURCES = [ROOT / "model" / name for name in
                  ("kfc_fit.sv", "kfc_dco_model.sv", "kfc_div8_model.sv", "kfc_tdc_model.sv", "kfc_model_tb.sv")]
 
@@ -332,9 +337,9 @@ def build_model(folder):
     return build / "obj" / "kfc_model_tb"
 
 
-def run_model(binary, fit_path, fcw, folder, name, timeout=LOCK_TIMEOUT, extra=()):
+def run_model(binary, fit_path, fcw, folder, name, timeout=LOCK_TIMEOUT, extra=(), seed=NOISE_SEED):
     args = [str(binary), f"+fit={fit_path}", f"+fcw={fcw}", f"+timeout_cycles={timeout}",
-            f"+dco_noise_seed={NOISE_SEED}", *extra]
+            f"+dco_noise_seed={seed}", *extra]
     done = subprocess.run(args, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=600)
     text = done.stdout.decode(errors="replace")
     Path(folder, f"{name}.log").write_text(text)
@@ -461,19 +466,20 @@ def bandwidth_peaking(tones_hz, response):
 # Phase modulation runs
 # ------------------------------------------------------------------------------
 
-def modulation_name(fcw, amplitude, offset):
-    return f"pm_fcw{fcw}_{amplitude:g}" + (f"_kfine{offset:+d}" if offset else "")
+def modulation_name(fcw, amplitude, offset, seed=NOISE_SEED):
+    return (f"pm_fcw{fcw}_{amplitude:g}" + (f"_kfine{offset:+d}" if offset else "")
+            + (f"_seed{seed}" if seed != NOISE_SEED else ""))
 
 
 def modulation_run(binary, fit_path, folder, case, timeout, nominal=None):
     """Bandwidth, peaking, KFINE and gains of one run; a forced run is checked against its nominal KFINE."""
-    fcw, amplitude, offset = case
+    fcw, amplitude, offset, seed = case
     tones, _ = tone_list()
     tones_hz = [mhz * 1e6 for mhz in TONES_MHZ]
-    name = modulation_name(fcw, amplitude, offset)
+    name = modulation_name(fcw, amplitude, offset, seed)
     text = run_model(binary, fit_path, fcw, folder, name, timeout,
                      (f"+amplitude={amplitude}", f"+tones={tones}", f"+hold_cycles={HOLD_CYCLES}",
-                      f"+kfine_offset={offset}"))
+                      f"+kfine_offset={offset}"), seed)
     if lock_time_us(text) is None:
         raise BenchError(f"{name}: no lock before the modulation")
     kfine = check_forced(text, offset, nominal)
@@ -483,20 +489,20 @@ def modulation_run(binary, fit_path, folder, case, timeout, nominal=None):
         "# tone MHz  gain dB  phase deg\n" +
         "".join(f"{hz / 1e6:8.3f} {20 * np.log10(abs(h)):8.3f} {np.degrees(np.angle(h)):8.2f}\n"
                 for hz, h in zip(tones_hz, response)))
-    return {"fcw": fcw, "amplitude": amplitude, "offset": offset, "kfine": kfine,
+    return {"fcw": fcw, "amplitude": amplitude, "offset": offset, "seed": seed, "kfine": kfine,
             "gains": calibrated_gains(text), "bandwidth": bandwidth, "peaking": peaking}
 
 
 def modulation_runs(binary, fit_path, folder, jobs=None):
-    """Every FCW and amplitude with the calibrated KFINE count, then with it forced."""
+    """Every FCW, amplitude and seed with the calibrated KFINE count, then some with it forced."""
     _, lengths = tone_list()
     timeout = LOCK_TIMEOUT + HOLD_CYCLES + sum(lengths) + 10
-    nominal_cases = [(fcw, amplitude, 0) for fcw in FCWS for amplitude in AMPLITUDES]
-    forced_cases = [(fcw, amplitude, offset)
-                    for offset in KFINE_FORCED for fcw in FCWS for amplitude in AMPLITUDES]
+    nominal_cases = [(fcw, amplitude, 0, seed) for fcw in FCWS for amplitude in AMPLITUDES for seed in NOISE_SEEDS]
+    forced_cases = [(fcw, amplitude, offset, NOISE_SEED)
+                    for offset in KFINE_FORCED for fcw in FORCED_FCWS for amplitude in AMPLITUDES]
     with ThreadPoolExecutor(jobs or spice.workers()) as pool:
         nominal = list(pool.map(lambda case: modulation_run(binary, fit_path, folder, case, timeout), nominal_cases))
-        counts = {(r["fcw"], r["amplitude"]): r["kfine"] for r in nominal}
+        counts = {(r["fcw"], r["amplitude"]): r["kfine"] for r in nominal if r["seed"] == NOISE_SEED}
         forced = list(pool.map(lambda case: modulation_run(binary, fit_path, folder, case, timeout,
                                                            counts[case[:2]]), forced_cases))
     return nominal + forced
@@ -518,12 +524,12 @@ def modulation_figures(results):
 
 
 def modulation_table(results):
-    lines = ["# FCW  steps  KFINE offset  KFINE   alpha      rho          bw MHz  peaking dB"]
-    for r in sorted(results, key=lambda r: (r["fcw"], r["amplitude"], r["offset"])):
+    lines = ["# FCW  steps  seed  KFINE offset  KFINE   alpha      rho          bw MHz  peaking dB"]
+    for r in sorted(results, key=lambda r: (r["fcw"], r["amplitude"], r["offset"], r["seed"])):
         g = r["gains"]
         alpha = g["alpha_mant"] * 2.0 ** -g["alpha_shift"]
         rho = g["rho_mant"] * 2.0 ** -g["rho_shift"]
-        lines.append(f"  {r['fcw']:3d}  {r['amplitude']:5g}  {r['offset']:+12d}  {r['kfine']:5d}  "
+        lines.append(f"  {r['fcw']:3d}  {r['amplitude']:5g}  {r['seed']:4d}  {r['offset']:+12d}  {r['kfine']:5d}  "
                      f"{alpha:9.6f}  {rho:11.8f}  {r['bandwidth'] / 1e6:6.3f}  {r['peaking']:10.3f}")
     return "\n".join(lines) + "\n"
 
@@ -549,7 +555,7 @@ def dco_phase_noise(header, netlist, folder, corner):
 
 
 def jitter_estimate(folder, values, gains, noise, fcw=FCWS[0]):
-    """Integrated jitter estimate in ps at the lowest FCW, with the DCO noise given."""
+    """Integrated jitter estimate in ps at one FCW, with the DCO noise given."""
     import noise_budget
 
     frequency = fcw * FREF
@@ -561,10 +567,18 @@ def jitter_estimate(folder, values, gains, noise, fcw=FCWS[0]):
         result = noise_budget.budget(params)
     except noise_budget.BudgetError as error:
         raise BenchError(f"jitter estimate: {error}") from None
-    Path(folder, "jitter.txt").write_text(
+    Path(folder, f"jitter_fcw{fcw}.txt").write_text(
         "".join(f"{key} = {value:.6g}\n" for key, value in {**params, **result}.items()
                 if isinstance(value, (int, float))))
     return result["rj_ps"]
+
+
+def worst_jitter(estimates):
+    """FCW and estimate of the largest jitter over the FCWs run."""
+    if not estimates or not all(math.isfinite(value) for value in estimates.values()):
+        raise BenchError("no finite jitter estimate to judge")
+    fcw = max(estimates, key=estimates.get)
+    return float(fcw), estimates[fcw]
 
 
 # ------------------------------------------------------------------------------
@@ -718,12 +732,16 @@ def main():
         print(f"model bench: no bring-up figures, {error}", file=sys.stderr)
     clock.mark("bring-up")
 
-    # jitter estimate at the noise corner only, with the gains calibration set
+    # jitter estimate at the noise corner only, worst over FCW, each with the
+    # gains that its calibration set
     if corner == NOISE_CORNER and noise is not None:
-        if lock_time_us(logs[FCWS[0]]) is None:
-            print(f"model bench: no jitter estimate, FCW {FCWS[0]} did not lock", file=sys.stderr)
+        unlocked = [fcw for fcw in FCWS if lock_time_us(logs[fcw]) is None]
+        if unlocked:
+            print(f"model bench: no jitter estimate, FCW {unlocked} did not lock", file=sys.stderr)
         else:
-            figures["model.rj_ps"] = jitter_estimate(folder, values, calibrated_gains(logs[FCWS[0]]), noise)
+            estimates = {fcw: jitter_estimate(folder, values, calibrated_gains(logs[fcw]), noise, fcw)
+                         for fcw in FCWS}
+            figures["model.rj_fcw"], figures["model.rj_ps"] = worst_jitter(estimates)
     clock.mark("jitter estimate")
 
     # bandwidth and peaking by phase modulation after the cold start, with the

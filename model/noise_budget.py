@@ -494,13 +494,16 @@ def tracking_response(params, amplitude_steps, shift, frequencies_hz, cycles=163
 # Command line
 # ------------------------------------------------------------------------------
 
+TRACKING_AMPLITUDES = (0.3, 0.6, 1.0, 1.5, 2.0, 3.0)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="jitter budget and tracking response at FCW 14 to 18")
     parser.add_argument("--kfine-4ghz", type=float, required=True, help="KFINE near 4 GHz in Hz")
     parser.add_argument("--dco-dbc", type=float, required=True,
                         help="white part of the DCO phase noise at 1 MHz from 4 GHz, dBc/Hz")
     parser.add_argument("--flicker-hz", type=float, required=True, help="DCO flicker corner in Hz")
-    parser.add_argument("--lock-shift", type=int, nargs="+", default=[1],
+    parser.add_argument("--lock-shift", type=int, nargs="+", default=[0],
                         help="LOCKCFG weight shifts of e = +-1 to run")
     parser.add_argument("--tracking", action="store_true", help="also print bandwidth and peaking")
     args = parser.parse_args(argv)
@@ -515,7 +518,7 @@ def main(argv=None):
                 if isinstance(value, float):
                     print(f"{label}.{key} = {value:.4g}")
             if args.tracking:
-                for amplitude in (0.3, 3.0):
+                for amplitude in TRACKING_AMPLITUDES:
                     bandwidth, peaking, ratio = tracking_response(params, amplitude, shift, frequencies)
                     print(f"{label}.pm{amplitude:g}.bandwidth_mhz = {bandwidth / 1e6:.4g}")
                     print(f"{label}.pm{amplitude:g}.peaking_db = {peaking:.4g}")

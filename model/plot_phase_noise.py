@@ -24,7 +24,7 @@ TARGET = HERE.parent / "doc" / "plots" / "phase_noise.png"
 # Slow corner. KFINE near 4 GHz is the DCO bench's slow figure.
 FCW            = 14
 KFINE_4GHZ_HZ  = 6.98e6
-LOCK_SHIFT     = 1
+LOCK_SHIFT     = 0
 
 # White part at 1 MHz from 4.00 GHz and 1/f^3 corner printed by model/dco_noise.py
 # at the slow corner (coarse 9, fine 14, schematic). A fresh report replaces them.

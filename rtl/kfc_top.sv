@@ -54,14 +54,14 @@ module kfc_top (
   localparam int ERROR_TRIM_FAILED = 2;
   localparam int ERROR_REF_LOST    = 3;
 
-  // The sign weight of 1 halves both gains for e = +/-1. The locked
-  // bang-bang gain is 3.9 to 5.4 times the linear one with noise alone, but
-  // only about 2 times under a modulation of 0.3 steps, where a weight of 2
-  // drops the bandwidth under 2 MHz. GAIN starts at the table's row for
-  // KFINE = 4 MHz, so manual mode has a working loop before any write.
+  // The locked loop keeps the acquisition gains (sign weight 0). A weight
+  // of 1 held 0.3 and 3 steps of modulation but dropped the bandwidth to
+  // 1.6 to 1.8 MHz at 0.6 and 1 step, where the bang-bang gain is lowest.
+  // GAIN starts at the table's row for KFINE = 4 MHz, so manual mode has a
+  // working loop before any write.
   localparam logic [5:0]  CTRL_RESET    = 6'b101001;
   localparam logic [5:0]  FCW_RESET     = 6'd16;
-  localparam logic [13:0] LOCKCFG_RESET = {4'd1, 6'd32, 4'd1};
+  localparam logic [13:0] LOCKCFG_RESET = {4'd0, 6'd32, 4'd1};
   localparam logic [11:0] TRIM_RESET    = {6'd32, 6'd32};
   localparam logic [6:0]  COARSE_RESET  = 7'd64;
   localparam logic [15:0] TUNE_RESET    = 16'h4000;

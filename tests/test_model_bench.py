@@ -266,7 +266,7 @@ def test_forced_count_must_move_kfine_by_the_offset():
 
 def test_figures_fold_nominal_and_forced_runs():
     def run(offset, bandwidth_mhz, peaking):
-        return {"fcw": 16, "amplitude": 0.3, "offset": offset, "kfine": 171 + offset,
+        return {"fcw": 16, "amplitude": 0.3, "offset": offset, "seed": 1, "kfine": 171 + offset,
                 "gains": {"alpha_mant": 1, "alpha_shift": 3, "rho_mant": 7, "rho_shift": 12},
                 "bandwidth": bandwidth_mhz * 1e6, "peaking": peaking}
     results = [run(0, 3.2, 1.1), run(0, 3.6, 1.4), run(2, 2.9, 0.9), run(-2, 3.9, 1.8)]
@@ -286,6 +286,15 @@ def test_figures_fold_nominal_and_forced_runs():
         model.modulation_figures(results[:2])
     assert model.modulation_name(16, 0.3, 0) == "pm_fcw16_0.3"
     assert model.modulation_name(16, 3.0, -2) == "pm_fcw16_3_kfine-2"
+    assert model.modulation_name(16, 0.6, 0, 3) == "pm_fcw16_0.6_seed3"
+
+
+def test_jitter_is_the_worst_over_fcw():
+    assert model.worst_jitter({14: 1.3, 16: 2.2, 18: 1.9}) == (16.0, 2.2)
+    assert model.worst_jitter({18: 2.2, 16: 1.3, 14: 1.9}) == (18.0, 2.2)
+    for bad in ({}, {14: float("nan"), 16: 1.0}):
+        with pytest.raises(model.BenchError):
+            model.worst_jitter(bad)
 
 
 def test_corners_without_a_noise_run_take_the_slow_estimate(tmp_path):

@@ -29,8 +29,10 @@ at fine code 16 and keeps the nearer of the chosen band and its neighbour. It
 then measures KFINE from 32-cycle counts at fine codes 4 and 28 and the band
 step from the neighbouring band, sets the gains from a table made on the
 discrete-time loop model, and closes the loop with the integrator preset from
-the last count. Lock is asserted after 32 cycles with |e| ≤ 1. In lock the
-weight of e = ±1 is halved, while |e| ≥ 3 keeps the acquisition gains. When
+the last count. Lock is asserted after 32 cycles with |e| ≤ 1. The loop
+keeps the acquisition gains in lock. LOCKCFG can lower the weight of e = ±1,
+but a weight of one half drops the bandwidth under 2 MHz at 0.6 and 1 step of
+phase modulation (model, section 6.5 of model/README.md). When
 the fine code stays beyond 6 or 26 for 16 cycles, the coarse code steps toward
 the middle and the integrator is preloaded by that transition's band step,
 both through the FIFO in one word. Each transition's step is learned after its
@@ -84,7 +86,7 @@ The registers are listed in the following table.
 | 6 | GAIN | 2:0 α mantissa, 6:3 α shift, 9:7 ρ mantissa, 13:10 ρ shift | 0x29AF |
 | 7 | KFINE | count difference between fine codes 4 and 28 over 32 cycles, TDC steps | |
 | 8 | TRIM | 5:0 I code, 11:6 Q code | 32, 32 |
-| 9 | LOCKCFG | 3:0 lock window, 9:4 lock count, 13:10 right shift of the gains for e = ±1 | 1, 32, 1 |
+| 9 | LOCKCFG | 3:0 lock window, 9:4 lock count, 13:10 right shift of the gains for e = ±1 | 1, 32, 0 |
 | 10 | PHSTEP | 7:0 signed one-time reference phase step, TDC steps | |
 
 The sequencer states read in STATUS are listed in the following table.

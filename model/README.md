@@ -98,8 +98,8 @@ The runs of the bench are listed in the following table.
 | cold_fcwN | cold start with FCW N written after reset release |
 | bringup | the C bring-up runner of sw/ on the same fit file |
 | dco_noise | DCO phase noise from model/dco_noise.py, at the slow corner only |
-| pm_fcwN_A | cold start, then 17 tones of A steps of reference phase modulation from 0.5 to 30 MHz |
-| pm_fcwN_A_kfine+2, pm_fcwN_A_kfine-2 | the same with the calibration's KFINE count forced 2 steps high or low by the testbench (`+kfine_offset`) |
+| pm_fcwN_A, pm_fcwN_A_seedS | cold start, then 17 tones of A steps of reference phase modulation from 0.5 to 30 MHz, for A of 0.3, 0.6, 1, 1.5, 2 and 3 and DCO noise seeds 1 (no suffix), 2 and 3 |
+| pm_fcwN_A_kfine+2, pm_fcwN_A_kfine-2 | the same at FCW 14, 16 and 18 and seed 1, with the calibration's KFINE count forced 2 steps high or low by the testbench (`+kfine_offset`) |
 
 The figures printed are listed in the following table.
 
@@ -112,13 +112,13 @@ The figures printed are listed in the following table.
 | tdc_slowest_ps | slowest decision of any sampler, which comes from a phase sampler near its threshold |
 | div_ripple_ps | ph0 to st2 in the 7 to 0 carry |
 | lock_us | worst lock time over FCW 14 to 18 from reset release, 10 us when a run does not lock |
-| bw_min_mhz, bw_max_mhz | lowest and highest -3 dB frequency of the jitter transfer over FCW 14 to 18, both amplitudes and the calibrated and forced KFINE counts |
+| bw_min_mhz, bw_max_mhz | lowest and highest -3 dB frequency of the jitter transfer over every modulation run: FCW 14 to 18, six amplitudes and three seeds with the calibrated KFINE count, and the forced runs |
 | peaking_db | largest gain of the jitter transfer over the same runs |
 | bw_nominal_min_mhz, bw_nominal_max_mhz, peaking_nominal_db | the same over the runs with the calibrated count |
 | bw_forced_min_mhz, bw_forced_max_mhz, peaking_forced_db | the same over the runs with the count forced |
 | noise_dbc | the DCO noise key that the model ran with |
 | bringup_failures, bringup_cases | failed and run cases of the C bring-up runner |
-| rj_ps | integrated jitter estimate from model/noise_budget.py at FCW 14 with the gains that calibration set there, slow corner only |
+| rj_ps, rj_fcw | largest integrated jitter estimate from model/noise_budget.py over FCW 14 to 18, each with the gains that its calibration set, and the FCW that gave it, slow corner only |
 | cpu_s | CPU seconds of the bench and every process it started |
 
 A run that does not lock leaves bw_min_mhz, bw_max_mhz and peaking_db unprinted, so their rows fail, and lock_us is then printed as 10 us. The DCO noise is measured at the slow corner only, because model/dco_noise.py takes 130 to 210 CPU seconds a run. The tt and fast corners run with the slow corner's estimate (-94.9 dBc/Hz), which lies 3.5 and 6.9 dB above their own estimates from hand runs, and the bench prints a line saying so.
@@ -186,30 +186,32 @@ The model agrees within 2 dB and the LTI prediction does not. With the DCO on, t
 
 ### 6.4 Slow corner
 
-The slow-corner figures use KFINE of 6.98 MHz near 4 GHz from the DCO bench, scaled as f², with the gains that `loop_gains.design` sets for that KFINE. The DCO noise is the schematic estimate of model/dco_noise.py at the slow corner (coarse 9, fine 14, 4.00 GHz), a white part of -94.9 dBc/Hz at 1 MHz with a 1/f³ corner at 76 kHz (doc/notes/model-dco-noise-estimate.md), scaled as f². The budget with the LOCKCFG shift of section 6.5 is listed in the following table (`model/noise_budget.py --kfine-4ghz 6.98e6 --dco-dbc -94.9 --flicker-hz 76e3 --lock-shift 0 1 2 3 --tracking`). doc/plots/phase_noise.png shows the spectra at FCW 14 (`model/plot_phase_noise.py`).
+The slow-corner figures use KFINE of 6.98 MHz near 4 GHz from the DCO bench, scaled as f², with the gains that `loop_gains.design` sets for that KFINE. The DCO noise is the schematic estimate of model/dco_noise.py at the slow corner (coarse 9, fine 14, 4.00 GHz), a white part of -94.9 dBc/Hz at 1 MHz with a 1/f³ corner at 76 kHz (doc/notes/model-dco-noise-estimate.md), scaled as f². The budget with the LOCKCFG shift of section 6.5 (0) is listed in the following table (`model/noise_budget.py --kfine-4ghz 6.98e6 --dco-dbc -94.9 --flicker-hz 76e3 --lock-shift 0 1 --tracking`). doc/plots/phase_noise.png shows the spectra at FCW 14 (`model/plot_phase_noise.py`).
 
 | FCW | rj_ps | run_ps | mash_edges_ps | tdc_dco_ps | dco_ps | tdc_ps | mash_ps |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 14 | 1.34 | 2.04 | 1.81 | 0.93 | 0.71 | 0.61 | 0.97 |
-| 15 | 1.39 | 2.06 | 1.81 | 0.98 | 0.71 | 0.68 | 0.99 |
-| 16 | 1.55 | 2.85 | 2.64 | 1.07 | 0.75 | 0.76 | 1.12 |
-| 17 | 1.28 | 2.03 | 1.81 | 0.92 | 0.72 | 0.58 | 0.89 |
-| 18 | 1.24 | 2.06 | 1.84 | 0.91 | 0.73 | 0.55 | 0.84 |
+| 14 | 2.18 | 2.66 | 2.01 | 1.75 | 0.79 | 1.56 | 1.30 |
+| 15 | 2.38 | 2.82 | 2.06 | 1.93 | 0.81 | 1.75 | 1.40 |
+| 16 | 2.24 | 3.27 | 2.89 | 1.53 | 0.71 | 1.35 | 1.63 |
+| 17 | 1.99 | 2.54 | 2.04 | 1.50 | 0.74 | 1.30 | 1.30 |
+| 18 | 1.83 | 2.45 | 2.05 | 1.34 | 0.73 | 1.12 | 1.26 |
 
-The estimate is largest at FCW 16, where the coherent images of section 6.1 raise the MASH noise that the TDC samples, which lowers the detector gain. The MASH term exceeds its LTI prediction (0.46 to 0.75 ps), because the modulator noise folded from the reference images fills the band up to the loop bandwidth. With the half step removed (e = 2(PHR - PHV)), FCW 14, KFINE 7 MHz and the acquisition gains, the same model gives 7.66 ps against 2.29 ps with it (tests/test_noise_quantized.py).
+The estimate is largest at FCW 15. With the full weight of e = ±1 the TDC and DCO part grows against the halved weight (1.24 to 1.55 ps with shift 1), because the loop follows the TDC's quantization more closely. At FCW 16 the coherent images of section 6.1 raise the MASH noise that the TDC samples (mash_edges_ps 2.89 ps). The MASH term exceeds its LTI prediction (0.46 to 0.75 ps), because the modulator noise folded from the reference images fills the band up to the loop bandwidth. With the half step removed (e = 2(PHR - PHV)), FCW 14, KFINE 7 MHz and the acquisition gains, the same model gives 7.66 ps against 2.29 ps with it (tests/test_noise_quantized.py).
 
 ### 6.5 Bang-bang gain and LOCKCFG shift
 
-In lock e is a sign, so its gain on the phase error rises as the jitter falls. On the quantized loop with the noise of section 6.4 the ratio to the linear gain is 3.85 to 5.39 over FCW 14 to 18 with the acquisition gains, and 4.45 to 6.93 with the shift below. A shift taken from that ratio alone (2) is too deep. Under phase modulation of 0.3 steps the error is set by the modulation, the ratio falls to about 2, and the bandwidth drops under 2 MHz. The bandwidth and peaking over FCW 14 to 18 (same command) are listed in the following table, with modulation frequencies of 0.3 to 60 MHz and 16384 cycles a point after 2048 to settle.
+In lock e is a sign, so its gain on the phase error rises as the jitter falls. On the quantized loop with the noise of section 6.4 the ratio to the linear gain is 3.85 to 5.39 over FCW 14 to 18 with the acquisition gains. Under phase modulation the error is set by the modulation instead, and the ratio falls to about 2 at 0.3 steps and to its lowest near 0.6 to 1 step, where the error sits on the edges of the ±1 code. A weight shift for e = ±1 taken from the noise-only ratio is therefore too deep. The bandwidth and peaking over FCW 14 to 18 at six amplitudes are listed in the following table (`model/noise_budget.py --kfine-4ghz 6.98e6 --dco-dbc -94.9 --flicker-hz 76e3 --lock-shift 0 1 --tracking`, model, modulation frequencies of 0.3 to 60 MHz and 16384 cycles a point after 2048 to settle).
 
-| shift | bandwidth, 0.3 steps | peaking, 0.3 steps | bandwidth, 3 steps | peaking, 3 steps |
+| amplitude, steps | bandwidth, shift 0 | peaking, shift 0 | bandwidth, shift 1 | peaking, shift 1 |
 | --- | --- | --- | --- | --- |
-| 0 | 6.22 to 7.26 MHz | 0.76 to 0.98 dB | 3.39 to 4.00 MHz | 0.85 to 1.10 dB |
-| 1 | 3.08 to 3.63 MHz | 0.66 to 1.03 dB | 3.37 to 3.98 MHz | 1.32 to 1.49 dB |
-| 2 | 1.60 to 1.84 MHz | 0.93 to 1.48 dB | 3.36 to 3.97 MHz | 1.75 to 1.89 dB |
-| 3 | 0.86 to 1.00 MHz | 1.44 to 2.26 dB | 3.36 to 3.97 MHz | 1.71 to 1.83 dB |
+| 0.3 | 6.22 to 7.26 MHz | 0.76 to 0.98 dB | 3.08 to 3.63 MHz | 0.66 to 1.03 dB |
+| 0.6 | 3.19 to 3.69 MHz | 0.50 to 0.67 dB | 1.66 to 1.89 MHz | 0.61 to 1.02 dB |
+| 1 | 3.42 to 4.26 MHz | 0.41 to 0.60 dB | 1.71 to 2.18 MHz | 0.51 to 1.01 dB |
+| 1.5 | 3.33 to 3.88 MHz | 0.33 to 0.52 dB | 3.15 to 3.70 MHz | 1.20 to 1.56 dB |
+| 2 | 3.46 to 4.10 MHz | 0.71 to 1.04 dB | 3.40 to 4.03 MHz | 1.44 to 1.79 dB |
+| 3 | 3.39 to 4.00 MHz | 0.85 to 1.10 dB | 3.37 to 3.98 MHz | 1.32 to 1.49 dB |
 
-The LOCKCFG weight shift (bits 13:10) is 1. It keeps the bandwidth within 2 to 12 MHz and the peaking under 2 dB for both amplitudes at every FCW, and it gives lower jitter than shift 0 (1.24 to 1.55 ps against 1.83 to 2.38 ps). It also met both limits with the DCO noise 5 and 9 dB higher with a 1 MHz corner (the same command with `--dco-dbc -90` or `-86`, `--flicker-hz 1e6` and shift 1), at 2.43 to 3.98 MHz with a peaking of at most 1.52 dB, and the estimate then rose to 1.77 to 2.03 ps and 2.60 to 2.97 ps.
+The LOCKCFG weight shift (bits 13:10) resets to 0, so the loop keeps the acquisition gains in lock. Shift 1 meets both limits at 0.3 and 3 steps, which is all that was measured before, but drops the bandwidth under 2 MHz at 0.6 and 1 step. The jitter estimate with shift 0 is 1.83 to 2.38 ps over FCW 14 to 18, against 1.24 to 1.55 ps with shift 1 (same command), both within the 4 ps stretch limit. The model bench measures the bandwidth and peaking at the same six amplitudes, at FCW 14 to 18 over noise seeds 1 to 3, and prints the worst (section 7).
 
 ### 6.6 Limits of the estimate
 
