@@ -13,8 +13,9 @@ netlists, its bench and its lock waveform (L1 to L6), and the plan's changes
 after it were read with a discrete-time model of the quantized loop (P1 to
 P4). The second landing was reviewed from its netlists, benches and clean-clone
 runs (V1 to V19), and the plan's second changes with the quantized loop and
-the Verilator cold start (F1 to F5). Of these, V14, V16 to V19, F4 and the CI
-time are fixed, V12 and F2 are in part, and the others are not fixed yet. Each fault below names its failing case, its severity, the fix and the
+the Verilator cold start (F1 to F5). Of these, V1, V3, V4, V14, V16 to V19, F4
+and the CI time are fixed, V12 and F2 are in part, and the others are not fixed
+yet. Each fault below names its failing case, its severity, the fix and the
 run or test that covers it. A test that is not built yet says so, and its row
 stands in signoff/pending.
 
@@ -283,6 +284,41 @@ The findings of the review are listed in the following table.
      - Each bench prints its CPU seconds and the README tables them with CI's wall
        time. At tt the transistor run took 1456 CPU seconds, within 25
        minutes, but the loop bench took 3263, over 35 (pending).
+   * - V1
+     - With the weight of e = ±1 halved in lock the bandwidth met its
+       limit at 0.3 and 3 steps of phase modulation, the only amplitudes
+       measured, but fell to 1.66 to 1.89 MHz at 0.6 and 1 step.
+     - breaks bandwidth_low
+     - The loop keeps the acquisition gains in lock (LOCKCFG shift resets
+       to 0). The model bench measures bandwidth and peaking at 0.3, 0.6,
+       1, 1.5, 2 and 3 steps, at FCW 14 to 18 over noise seeds 1 to 3,
+       with the forced KFINE counts at FCW 14, 16 and 18 and seed 1.
+     - Quantized loop at slow (model/noise_budget.py, model): 3.19 to 7.26
+       MHz and at most 1.10 dB with shift 0, against 1.66 MHz with shift 1
+       (tests/test_noise_tracking.py). Model bench at slow on the fitted
+       models (signoff sim at cd9eef8): 2.38 to 7.20 MHz, lowest at 1 step,
+       FCW 18, seed 3, and at most 1.35 dB of peaking.
+   * - V3
+     - The MASH term lay 8 dB or more under the DCO term in band, so the
+       published-example check passed with that term in its LTI form,
+       doubled or halved.
+     - check cannot fail
+     - The example also runs with the DCO silent, so that the MASH dither
+       alone is compared with its time-domain run.
+     - tests/test_noise_example.py: the dither-only model lies 0.94 dB from
+       its run and 213 dB from the LTI shape in band; without its aliasing
+       sum it misses by 213 dB, and doubled or halved by more than 2 dB
+       (model).
+   * - V4
+     - The jitter estimate was made at FCW 14 only, while FCW 16 gave more.
+     - minor
+     - rj_ps is the largest estimate over FCW 14 to 18, each with the gains
+       that its own calibration set, and the bench prints the FCW that gave
+       it. The DCO noise is measured at the slow corner, the only corner
+       whose rj_ps is judged; the other corners print no estimate.
+     - Model bench at slow (signoff sim at cd9eef8): 2.25 ps at FCW 16
+       with the acquisition gains in lock, an estimate from the model and
+       the schematic's DCO noise (-94.8 dBc/Hz at 1 MHz from 4 GHz).
    * - V12
      - At slow the ring runs on the starved rail while the phase buffers
        switch on vdd, so ph0 had 52.98% duty. The trim moved 0.23% a code
