@@ -45,7 +45,11 @@ SETTLE_SLOT = 0.75       # settling run: 1.25 steps (56 degrees) from the lock p
 PHASE_OFFSET = 2         # steps added to PHV at alignment, so e(0) = 3
 LOCK_SLOT = 0.2          # transistor run: 0.2 step past the lock point's slot edge
 LOCK_OFFSET = 0          # so PHR sits on that edge and e(0) = -1
-LOCK_RANGE = (-0.5, 0.5)  # accepted start of the transistor run in steps
+# Accepted start of the transistor run in steps. From a start in (0, 0.5] the
+# move leaves e at -1, where a loop of half the gain stays within the
+# agreement limit, so the start must lie on the side where the move takes e
+# to -3.
+LOCK_RANGE = (-0.5, 0.0)
 MOVE_CYCLE = 5           # transistor run: cycles in lock before the reference moves
 MOVE_AFTER = 17          # cycles after the move
 SETTLED_FROM = 20e-9     # the ring's own settling after a start
@@ -874,7 +878,8 @@ def agreement(context, fitted, gains, transistor_run, transistor_data, sweep_res
     """
     twin = importlib.import_module("step_twin")
     path = context["dir"] / "twin_fit.txt"
-    twin_fit(fitted, sweep_result, path)
+    ring = compared_ring(transistor_run, transistor_data, context["vdd"], fitted)
+    twin_fit(pinned_fit(fitted, ring), sweep_result, path)
     measured = transistor_run["error_steps"]
     missing = [name for name in BANK if f"v({name})" not in transistor_data]
     if missing:
@@ -894,7 +899,36 @@ def agreement(context, fitted, gains, transistor_run, transistor_data, sweep_res
                           int(measured.size), str(workdir), mash_updates=updates, place=place)
     if len(model) != measured.size:
         raise BenchError(f"the twin returned {len(model)} cycles, not {measured.size}")
-    return loop_metrics.step_error_pct(model, measured, MOVE_CYCLE), list(map(float, model))
+    return (loop_metrics.step_error_pct(model, measured, MOVE_CYCLE), list(map(float, model)),
+            (ring / fitted["f_fit"] - 1) * 1e6)
+
+
+def compared_ring(run, data, vdd, fitted):
+    """The transistor ring referred to the preset word over the cycles that the agreement compares.
+
+    After its start from .ic the ring settles for about 35 ns at slow, past
+    the preset window, and a twin held at the fit then drifts off the run by
+    the same amount whatever its gains. The twin runs at this frequency instead.
+    """
+    start, stop = run["edges"][MOVE_CYCLE], run["edges"][-1]
+    boundaries = np.asarray(run["boundaries"])
+    inside = boundaries[(boundaries >= start) & (boundaries <= stop)]
+    if inside.size < 3:
+        raise BenchError("the transistor run holds too few ring periods after the move")
+    missing = [name for name in BANK if f"v({name})" not in data]
+    if missing:
+        raise BenchError(f"the run did not save the fine-bank inputs {', '.join(missing)}")
+    code = sum(data[f"v({name})"] for name in BANK) / vdd
+    applied = waveform.time_average(data["time"], code, inside[0], inside[-1])
+    return loop_metrics.window_frequency(boundaries, start, stop) + (applied - fitted["tune"]) * fitted["step"]
+
+
+def pinned_fit(fitted, ring):
+    """The fit moved so that the preset word runs at ring."""
+    if not np.isfinite(ring) or ring <= 0:
+        raise BenchError(f"the ring frequency {ring} cannot pin the twin")
+    ratio = ring / fitted["f_fit"]
+    return dict(fitted, f_fit=ring, f_base=fitted["f_base"] * ratio)
 
 # ------------------------------------------------------------------------------
 # Main
@@ -1009,9 +1043,9 @@ def main_two_runs(context, fitted, gains):
 
     transistor = trace(transistor_log, transistor_data, vdd, MOVE_CYCLE + MOVE_AFTER, threshold=measured["threshold"],
                        bank=True)
-    if not LOCK_RANGE[0] <= transistor["error_steps"][0] <= LOCK_RANGE[1]:
-        raise BenchError(f"the transistor run started {transistor['error_steps'][0]:.3f} steps from the lock "
-                         f"point, outside {LOCK_RANGE[0]} to {LOCK_RANGE[1]}")
+    failure = lock_start_failure(transistor["error_steps"][0])
+    if failure:
+        raise BenchError(failure)
     preset = preset_figures(transistor, transistor_data, vdd, fitted)
 
     # the model ring runs at the transistor ring's own frequency at the preset codes
@@ -1034,8 +1068,8 @@ def main_two_runs(context, fitted, gains):
     failures = [message for message in [preset_failure(preset["preset_offset_ppm"])] if message]
     before = children_cpu()
     try:
-        figures["step_error_pct"], tables["twin"] = agreement(context, fitted, gains, transistor, transistor_data,
-                                                              measured)
+        figures["step_error_pct"], tables["twin"], figures["twin_ring_ppm"] = agreement(
+            context, fitted, gains, transistor, transistor_data, measured)
     except ModuleNotFoundError as error:
         if error.name != "step_twin":
             raise
@@ -1044,6 +1078,14 @@ def main_two_runs(context, fitted, gains):
         failures.append(f"the step twin failed: {error}")
     add_cpu(context, "twin", children_cpu() - before)
     return figures, tables, "; ".join(failures) or None
+
+
+def lock_start_failure(start):
+    """Why the transistor run's first phase error cannot start the agreement, or None."""
+    if np.isfinite(start) and LOCK_RANGE[0] <= start < LOCK_RANGE[1]:
+        return None
+    return (f"the transistor run started {start:.3f} steps from the lock point, outside "
+            f"{LOCK_RANGE[0]} to {LOCK_RANGE[1]} (exclusive)")
 
 
 def preset_failure(offset_ppm):

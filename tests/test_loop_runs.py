@@ -312,8 +312,10 @@ def test_twin_gets_the_bench_fit_and_the_same_move(tmp_path, monkeypatch):
     monkeypatch.setitem(sys.modules, "step_twin", types.SimpleNamespace(run_twin=run_twin))
     monkeypatch.setattr(loop.loop_metrics, "mash_updates", mash_updates)
     measured, data = transistor_record()
-    pct, model = loop.agreement(dict(dir=tmp_path, vdd=VDD), FITTED, GAINS, measured, data, SWEEP)
+    pct, model, ring_ppm = loop.agreement(dict(dir=tmp_path, vdd=VDD), FITTED, GAINS, measured, data, SWEEP)
     assert pct > 20 and len(model) == 22
+    ring = 4e9 - 0.69 * 4.02e6
+    assert ring_ppm == pytest.approx((ring / FITTED["f_fit"] - 1) * 1e6, abs=0.1)
     # the bank's code and the preset word go to the modulator's count, which reaches the twin with the place
     assert calls[0]["code"] == pytest.approx(21) and calls[0]["word"] == round(21.69 * 4096)
     assert calls[0]["instant"] == 15e-9 and calls[0]["release"] == pytest.approx(loop.RESET_RELEASE, abs=20e-12)
@@ -325,18 +327,66 @@ def test_twin_gets_the_bench_fit_and_the_same_move(tmp_path, monkeypatch):
     values = call["fit"]
     assert values["tdc_offset_ps_3"] == pytest.approx(8.25)
     assert values["div_st2_ps"] == pytest.approx(31.0)
-    # the twin's DCO sits at the clocked fit's frequencies in the preset band
-    assert 1e12 / model_fit.period_ps(values, 34, 21) == pytest.approx(FITTED["f_base"], rel=1e-6)
-    assert 1e12 / model_fit.period_ps(values, 34, 22) == pytest.approx(FITTED["f_base"] - 4.02e6, rel=1e-6)
+    # the twin's DCO runs at the transistor ring over the compared cycles, with the fit's step
+    ratio = ring / FITTED["f_fit"]
+    assert 1e12 / model_fit.period_ps(values, 34, 21) == pytest.approx(FITTED["f_base"] * ratio, rel=1e-6)
+    assert (1e12 / model_fit.period_ps(values, 34, 21) - 1e12 / model_fit.period_ps(values, 34, 22)
+            == pytest.approx(4.02e6, rel=1e-3))
 
 
-def transistor_record():
+def transistor_record(ring=4e9):
     """A transistor run's trace and waveforms as the agreement reads them, the bank at code 21."""
-    time = np.linspace(0.0, 20e-9, 11)
+    time = np.linspace(0.0, 110e-9, 56)
     data = {"time": time} | {f"v(f{cell})": np.full(time.size, VDD if cell < 21 else 0.0) for cell in range(32)}
-    run = dict(error_steps=quantized_loop(1.0), boundaries=np.arange(0.0, 20e-9, 31.25e-12),
-               edges=np.array([15e-9, 19e-9]), decoded=np.array([388.0, 516.0]))
+    run = dict(error_steps=quantized_loop(1.0), boundaries=np.arange(0.0, 110e-9, 1 / (8 * ring)),
+               edges=15e-9 + 4e-9 * np.arange(23), decoded=np.array([388.0, 516.0]))
     return run, data
+
+
+def test_compared_ring_is_referred_to_the_preset_word():
+    # code 21 against a preset word of 21.69 at 4.02 MHz a code
+    for ring in (4e9, 4e9 * (1 + 100e-6)):
+        run, data = transistor_record(ring)
+        referred = loop.compared_ring(run, data, VDD, FITTED)
+        assert referred == pytest.approx(ring - 0.69 * 4.02e6, rel=2e-6)
+    run, data = transistor_record()
+    run["edges"] = run["edges"][:3]
+    with pytest.raises((loop.BenchError, IndexError)):
+        loop.compared_ring(run, data, VDD, FITTED)
+
+
+def test_pinned_fit_moves_the_preset_word_and_keeps_the_step():
+    pinned = loop.pinned_fit(FITTED, FITTED["f_fit"] * (1 + 100e-6))
+    assert pinned["f_fit"] / FITTED["f_fit"] - 1 == pytest.approx(100e-6, rel=1e-6)
+    assert pinned["f_base"] / FITTED["f_base"] - 1 == pytest.approx(100e-6, rel=1e-6)
+    assert pinned["step"] == FITTED["step"]
+    for bad in (float("nan"), 0.0):
+        with pytest.raises(loop.BenchError):
+            loop.pinned_fit(FITTED, bad)
+
+
+def test_lock_start_must_take_e_beyond_one_at_the_move():
+    assert loop.lock_start_failure(-0.23) is None
+    assert loop.lock_start_failure(-0.5) is None
+    for start in (0.0, 0.2, -0.51, float("nan")):
+        assert loop.lock_start_failure(start)
+
+
+# The corners' KFINE near 4 GHz from the DCO bench (CI run at 8c7f52b)
+CORNER_KFINE = {"tt": 3.97e6, "slow": 7.00e6, "fast": 2.12e6}
+
+
+@pytest.mark.parametrize("corner", sorted(CORNER_KFINE))
+@pytest.mark.parametrize("start", [loop.LOCK_RANGE[0], loop.LOCK_RANGE[1] - 0.01])
+def test_agreement_fails_half_and_twice_the_gain_over_the_start_range(corner, start):
+    import loop_gains
+
+    kfine = CORNER_KFINE[corner]
+    gains = loop_gains.design(kfine, loop.FREF, loop.LOOP_DELAY)
+    shape = dict(start=start, alpha=gains["alpha"], rho=gains["rho"], kd=loop_gains.step_gain(kfine, loop.FREF))
+    known = quantized_loop(1.0, **shape)
+    assert metrics.step_error_pct(quantized_loop(0.5, **shape), known, 5) > 20
+    assert metrics.step_error_pct(quantized_loop(2.0, **shape), known, 5) > 20
 
 
 def test_twin_with_a_wrong_length_fails(tmp_path, monkeypatch):
