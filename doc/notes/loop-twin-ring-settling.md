@@ -14,7 +14,7 @@ The gap between the twin and the run grew by about 0.009 step a cycle from the m
 | 1 to 4 | 11 to 27 | -36 to +55 ppm |
 | 5 to 21, compared | 27 to 95 | +60 to +127 ppm, mean +85.7 ppm |
 
-A twin held at the fit therefore drifts off the run by about 86 ppm, 0.011 step a cycle at FCW 16, whatever its gains. The preset fit's note (doc/notes/loop-fit-dco-deck.md, section 6) had already recorded the ring drift up after the preset window at slow.
+A twin held at the fit therefore drifts off the run by about 86 ppm, 0.011 step a cycle at FCW 16, whatever its gains. The preset fit's note (doc/notes/loop-fit-dco-deck.md, section 6) had already recorded that the ring drifts up after the preset window at slow.
 
 ## Fix
 
