@@ -28,7 +28,9 @@ module kfc_core (
   output logic [15:0]        phr,
   output logic [15:0]        cycle,
   output logic [15:0]        bubbles,
-  output logic [5:0]         fine_code
+  output logic [5:0]         fine_code,
+  output logic               ref_rst_n,
+  output logic               div_rst_n
 );
 
   // The inputs from close to hold default to a closed loop on the preset
@@ -97,6 +99,11 @@ module kfc_core (
     .release_n  (rst_div_n),
     .sync_rst_n (rst_ref_n)
   );
+
+  // The register block and the sequencer take these two, so that each
+  // domain has one release
+  assign ref_rst_n = rst_ref_n;
+  assign div_rst_n = rst_div_n;
 
   // ---------------------------------------------------------------------------
   // Phase sampling

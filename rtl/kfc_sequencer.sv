@@ -31,6 +31,7 @@ module kfc_sequencer (
   output logic               loss_of_lock,
   output logic               band_above,
   output logic               band_below,
+  output logic               calibration_failed,
   output logic               closing,
   output logic [9:0]         kfine,
   output logic               gain_load,
@@ -74,7 +75,8 @@ module kfc_sequencer (
   localparam logic [5:0]  FCW_MIN        = 6'd14;
   localparam logic [5:0]  FCW_MAX        = 6'd18;
   localparam int          LOSS_ERROR     = 9;
-  localparam int          ACQUIRE_LIMIT  = 1023;
+  localparam int          ACQUIRE_LIMIT  = 255;
+  localparam logic [1:0]  ACQUIRE_TRIES  = 2'd3;
   localparam logic [5:0]  HOP_HIGH       = 6'd26;
   localparam logic [5:0]  HOP_LOW        = 6'd6;
   localparam int          HOP_RUN        = 16;
@@ -89,6 +91,12 @@ module kfc_sequencer (
   // KFINE is counted across 24 fine codes and the tuning word has 12
   // fraction bits, so a count difference times 24 * 4096 / KFINE is a word.
   localparam logic [17:0] WORD_PER_SPAN  = 18'd98304;
+
+  // The smallest fitted count is 39.6 (fast corner, FCW 14, 1.61 MHz a
+  // code), and the gain table starts at 32. A dead bank counts 0 to 2. The
+  // minimum of 16 leaves 2.5 times margin under the fast corner's fit and
+  // sits 8 times above a dead bank's count.
+  localparam logic [9:0]  KFINE_MIN      = 10'd16;
 
   // ---------------------------------------------------------------------------
   // Declarations
@@ -118,6 +126,7 @@ module kfc_sequencer (
   logic [15:0] best_count;
   logic [15:0] slow_count;
   logic [15:0] fast_count;
+  logic [9:0]  kfine_count;
 
   logic        divide_start;
   logic        divide_busy;
@@ -131,6 +140,7 @@ module kfc_sequencer (
   logic [17:0] band_step;
 
   logic [10:0] run;
+  logic [1:0]  timeouts;
   logic [5:0]  lock_run;
   logic [1:0]  closed_cycles;
   logic [9:0]  hop_timer;
@@ -204,15 +214,18 @@ module kfc_sequencer (
 
   assign divide_busy = preset_busy || step_busy;
 
+  // The limits are compared signed, so a word under zero clamps low
   function automatic logic [17:0] preset_word(input logic below, input logic [18:0] quotient);
     logic signed [20:0] word;
 
-    word = 21'(FAST_FINE) <<< 12;
-    word = below ? word - 21'(quotient) : word + 21'(quotient);
-    if (word < 21'(TUNE_MIN)) return TUNE_MIN;
-    if (word > 21'(TUNE_MAX)) return TUNE_MAX;
+    word = $signed(21'(FAST_FINE) << 12);
+    word = below ? word - $signed(21'(quotient)) : word + $signed(21'(quotient));
+    if (word < $signed(21'(TUNE_MIN))) return TUNE_MIN;
+    if (word > $signed(21'(TUNE_MAX))) return TUNE_MAX;
     return word[17:0];
   endfunction
+
+  assign kfine_count = count > slow_count ? 10'(limit(count - slow_count, 16'd1023)) : 10'd0;
 
   kfc_gain_table gain_table (
     .count (kfine),
@@ -281,6 +294,7 @@ module kfc_sequencer (
       loss_of_lock  <= 1'b0;
       band_above    <= 1'b0;
       band_below    <= 1'b0;
+      calibration_failed <= 1'b0;
       closing       <= 1'b0;
       kfine         <= '0;
       gain_load     <= 1'b0;
@@ -302,6 +316,7 @@ module kfc_sequencer (
       divide_start  <= 1'b0;
       band_step     <= '0;
       run           <= '0;
+      timeouts      <= '0;
       lock_run      <= '0;
       closed_cycles <= '0;
       hop_timer     <= '0;
@@ -315,6 +330,7 @@ module kfc_sequencer (
       enable_seen  <= enable;
       band_above   <= 1'b0;
       band_below   <= 1'b0;
+      calibration_failed <= 1'b0;
       closing      <= 1'b0;
       gain_load    <= 1'b0;
       divide_start <= 1'b0;
@@ -349,6 +365,7 @@ module kfc_sequencer (
         lock         <= 1'b0;
         loss_of_lock <= 1'b0;
         measuring    <= 1'b0;
+        timeouts     <= '0;
       end else if (start || !enable_seen) begin
         state        <= manual ? MANUAL : START;
         coarse_code  <= manual ? manual_coarse : MID_CODE;
@@ -359,6 +376,7 @@ module kfc_sequencer (
         measuring    <= 1'b0;
         hop_known    <= '0;
         run          <= '0;
+        timeouts     <= '0;
       end else if (ref_missing) begin
         state        <= REF_LOST;
         close        <= 1'b0;
@@ -500,10 +518,15 @@ module kfc_sequencer (
                 measuring   <= 1'b1;
                 timer       <= 6'(SETTLE_CYCLES + LONG_COUNT);
               end else begin
-                fast_count   <= count;
-                kfine        <= count > slow_count ? 10'(limit(count - slow_count, 16'd1023)) : 10'd0;
-                divide_start <= 1'b1;
-                state        <= CALC;
+                fast_count <= count;
+                kfine      <= kfine_count;
+                if (kfine_count < KFINE_MIN) begin
+                  calibration_failed <= 1'b1;
+                  state              <= FAILED;
+                end else begin
+                  divide_start <= 1'b1;
+                  state        <= CALC;
+                end
               end
             end
 
@@ -536,11 +559,17 @@ module kfc_sequencer (
               high_run     <= '0;
               low_run      <= '0;
               end_run      <= '0;
+              timeouts     <= '0;
               state        <= LOCKED;
             end else if (close && run == 11'(ACQUIRE_LIMIT)) begin
               loss_of_lock <= 1'b1;
               close        <= 1'b0;
-              state        <= SEARCH;
+              timeouts     <= timeouts + 2'd1;
+              if (timeouts == ACQUIRE_TRIES - 2'd1) begin
+                calibration_failed <= 1'b1;
+                state              <= FAILED;
+              end else
+                state <= SEARCH;
             end
           end
 

@@ -53,6 +53,7 @@ module kfc_top (
   localparam int ERROR_BAND_BELOW  = 1;
   localparam int ERROR_TRIM_FAILED = 2;
   localparam int ERROR_REF_LOST    = 3;
+  localparam int ERROR_CALIBRATION = 4;
 
   // The sign weight of 1 halves both gains for e = +/-1. The locked
   // bang-bang gain is 3.9 to 5.4 times the linear one with noise alone, but
@@ -72,10 +73,9 @@ module kfc_top (
   // Declarations
   // ---------------------------------------------------------------------------
 
-  // Both resets also feed logic as data, in a synchroniser and in the
-  // watchdog flags.
-  /* verilator lint_off SYNCASYNCNET */
+  // The reference reset also feeds the watchdog flags as data
   logic        rst_div_n;
+  /* verilator lint_off SYNCASYNCNET */
   logic        rst_ref_n;
   /* verilator lint_on SYNCASYNCNET */
 
@@ -88,7 +88,7 @@ module kfc_top (
   logic [13:0] lockcfg;
   logic [7:0]  phase_step;
   logic signed [7:0] phase_step_now;
-  logic [3:0]  error_flags;
+  logic [4:0]  error_flags;
   logic        start;
   logic        error_clear;
 
@@ -102,6 +102,7 @@ module kfc_top (
   logic        sequencer_loss;
   logic        band_above;
   logic        band_below;
+  logic        calibration_failed;
   logic        closing;
   logic [9:0]  kfine;
   logic        gain_load;
@@ -125,25 +126,8 @@ module kfc_top (
   logic        missing_meta;
   logic        missing_hold;
   logic        ref_missing;
-
-  // ---------------------------------------------------------------------------
-  // Resets
-  // ---------------------------------------------------------------------------
-
-  // Same order as inside the core: the divided domain is released first.
-  kfc_reset_sync div_reset (
-    .clk        (div_clk),
-    .rst_n      (rst_n),
-    .release_n  (1'b1),
-    .sync_rst_n (rst_div_n)
-  );
-
-  kfc_reset_sync ref_reset (
-    .clk        (ref_clk),
-    .rst_n      (rst_n),
-    .release_n  (rst_div_n),
-    .sync_rst_n (rst_ref_n)
-  );
+  logic [1:0]  missing_sync;
+  logic        missing_seen;
 
   // ---------------------------------------------------------------------------
   // Registers
@@ -191,8 +175,8 @@ module kfc_top (
     if (!rst_ref_n)
       error_flags <= '0;
     else
-      error_flags <= (error_flags & ~(error_clear ? bus_wdata[3:0] : 4'd0))
-                   | {ref_missing, trim_failed, band_below, band_above};
+      error_flags <= (error_flags & ~(error_clear ? bus_wdata[4:0] : 5'd0))
+                   | {calibration_failed, missing_seen, trim_failed, band_below, band_above};
 
   always_comb
     case (bus_addr)
@@ -200,7 +184,7 @@ module kfc_top (
       ADDR_FCW:     bus_rdata = {10'd0, fcw};
       ADDR_STATUS:  bus_rdata = {8'd0, ref_missing ? REF_LOST : state,
                                  trim_done, ref_lost, loss_of_lock, lock};
-      ADDR_ERROR:   bus_rdata = {12'd0, error_flags | {ref_missing, 3'd0}};
+      ADDR_ERROR:   bus_rdata = {11'd0, error_flags | {1'b0, ref_missing, 3'd0}};
       ADDR_COARSE:  bus_rdata = {9'd0, coarse_code};
       ADDR_TUNE:    bus_rdata = tune_word[17:2];
       ADDR_GAIN:    bus_rdata = {2'd0, gain};
@@ -223,7 +207,7 @@ module kfc_top (
     .manual        (ctrl[CTRL_MANUAL]),
     .hold_gains    (ctrl[CTRL_HOLD_GAINS]),
     .hop_enable    (ctrl[CTRL_HOP_ENABLE]),
-    .ref_missing   (ref_missing),
+    .ref_missing   (missing_seen),
     .fcw           (fcw),
     .manual_coarse (manual_coarse),
     .manual_tune   ({manual_tune, 2'b00}),
@@ -244,6 +228,7 @@ module kfc_top (
     .loss_of_lock  (sequencer_loss),
     .band_above    (band_above),
     .band_below    (band_below),
+    .calibration_failed (calibration_failed),
     .closing       (closing),
     .kfine         (kfine),
     .gain_load     (gain_load),
@@ -280,7 +265,9 @@ module kfc_top (
     .phr           (),
     .cycle         (),
     .bubbles       (),
-    .fine_code     ()
+    .fine_code     (),
+    .ref_rst_n     (rst_ref_n),
+    .div_rst_n     (rst_div_n)
   );
 
   // ---------------------------------------------------------------------------
@@ -348,6 +335,15 @@ module kfc_top (
     end
 
   assign ref_missing = missing_hold && rst_ref_n;
+
+  // The alarm sets missing_hold without a reference edge, so the sequencer
+  // and the sticky flag take it through two flops of their own. Lock, the
+  // pins and register reads keep the direct flag.
+  always_ff @(posedge ref_clk or negedge rst_ref_n)
+    if (!rst_ref_n) missing_sync <= '0;
+    else            missing_sync <= {missing_sync[0], ref_missing};
+
+  assign missing_seen = missing_sync[1];
 
   assign lock         = sequencer_lock && !ref_missing;
   assign loss_of_lock = sequencer_loss || ref_missing;
