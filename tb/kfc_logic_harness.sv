@@ -29,7 +29,11 @@ module kfc_logic_harness #(
   parameter int    PRESET_TUNE   = 16 << 10,
   parameter int    PRESET_GAIN   = 0,
   parameter int    EXPECT_ERROR  = 0,
-  parameter int    WAIT_CYCLES   = 40
+  parameter int    WAIT_CYCLES   = 40,
+  parameter bit    DEAD_FINE     = 1'b0,
+  parameter real   REF_WOBBLE_PS = 0.0,
+  parameter int    EXPECT_TRIES  = 0,
+  parameter int    EXPECT_PRESET = 0
 ) (
   output logic done,
   output int   cases,
@@ -47,6 +51,12 @@ module kfc_logic_harness #(
   localparam int REF_STOP  = 7;
   localparam int PRESET    = 8;
   localparam int RAMP_HOLD = 9;
+  localparam int CAL_FAIL  = 10;
+  localparam int CLAMP     = 11;
+
+  // Sequencer states
+  localparam logic [3:0] ACQUIRE_STATE = 4'd7;
+  localparam logic [3:0] FAILED_STATE  = 4'd11;
 
   // Registers
   localparam logic [3:0] CTRL    = 4'd0;
@@ -56,6 +66,7 @@ module kfc_logic_harness #(
   localparam logic [3:0] COARSE  = 4'd4;
   localparam logic [3:0] TUNE    = 4'd5;
   localparam logic [3:0] GAIN    = 4'd6;
+  localparam logic [3:0] KFINE_REG = 4'd7;
 
   localparam logic [15:0] CTRL_RESET  = 16'h0029;
   localparam logic [15:0] CTRL_START  = 16'h0002;
@@ -118,6 +129,17 @@ module kfc_logic_harness #(
     ) dco (.coarse (coarse), .fine (fine), .ph (ph));
   end else begin : oscillator
     kfc_dco_model #(.START_SLOT (START_SLOT)) dco (.coarse (coarse), .fine (fine), .ph (ph));
+
+    // A dead fine bank: the fit is read at time zero and its fine steps are
+    // cleared before the ring takes its first slot at 1 ps.
+    if (DEAD_FINE) begin : dead_bank
+      initial begin
+        #0.5;
+        dco.fine_ps = 0.0;
+        foreach (dco.band_fine_ps[code])
+          dco.band_fine_ps[code] = 0.0;
+      end
+    end
   end
 
   kfc_div8_model #(.START_SLOT (START_SLOT)) divider (
@@ -188,8 +210,13 @@ module kfc_logic_harness #(
     return real'(state) / 4294967296.0;
   endfunction
 
+  // REF_WOBBLE_PS delays every second rising edge. The counts span an even
+  // number of cycles, so they do not see it.
   initial begin
+    bit late;
+
     ref_clk = 1'b0;
+    late    = 1'b0;
     #(1000.0 + REF_PERIOD_PS * uniform(SEED));
     forever begin
       if (!ref_run)
@@ -197,7 +224,8 @@ module kfc_logic_harness #(
       ref_clk = 1'b1;
       #(REF_PERIOD_PS / 2.0);
       ref_clk = 1'b0;
-      #(REF_PERIOD_PS / 2.0);
+      #(REF_PERIOD_PS / 2.0 + (late ? -REF_WOBBLE_PS : REF_WOBBLE_PS));
+      late = !late;
     end
   end
 
@@ -298,6 +326,32 @@ module kfc_logic_harness #(
   always @(posedge loss_of_lock)
     if (watch_flags)
       loss_events++;
+
+  // ---------------------------------------------------------------------------
+  // Calibration attempts and preset
+  // ---------------------------------------------------------------------------
+
+  int          attempts;
+  logic [17:0] first_preset;
+  bit          preset_seen;
+  real         failed_time;
+
+  initial begin
+    attempts    = 0;
+    preset_seen = 1'b0;
+    failed_time = 0.0;
+  end
+
+  always @(posedge ref_clk) begin
+    if (dut.closing)
+      attempts++;
+    if (!preset_seen && dut.state == ACQUIRE_STATE) begin
+      first_preset = dut.preset_tune;
+      preset_seen  = 1'b1;
+    end
+    if (failed_time == 0.0 && dut.state == FAILED_STATE)
+      failed_time = $realtime;
+  end
 
   // ---------------------------------------------------------------------------
   // FIFO read age
@@ -436,6 +490,9 @@ module kfc_logic_harness #(
     logic [15:0] status;
     logic [15:0] error;
     logic [15:0] tune;
+    logic [15:0] kfine;
+    real         deadline;
+    string       side;
     bit          pass;
     real         start;
     real         took;
@@ -487,6 +544,32 @@ module kfc_logic_harness #(
         pass   = error == 16'(EXPECT_ERROR) && !lock && lock_time == 0.0;
         reason = $sformatf("ERROR %h after %0d cycles (expected %h), STATUS %h, lock %b", error,
                            WAIT_CYCLES, 16'(EXPECT_ERROR), status, lock);
+      end
+
+      CAL_FAIL: begin
+        deadline = $realtime + real'(WAIT_CYCLES) * REF_PERIOD_PS;
+        while (failed_time == 0.0 && $realtime < deadline)
+          @(posedge ref_clk);
+        repeat (4) @(posedge ref_clk);
+        read_register(ERROR, error);
+        read_register(STATUS, status);
+        read_register(KFINE_REG, kfine);
+        took = failed_time > 0.0 ? (failed_time - start) / 1000.0 : -1.0;
+        pass = took >= 0.0 && status[7:4] == FAILED_STATE && error == 16'(EXPECT_ERROR)
+            && attempts == EXPECT_TRIES && lock_time == 0.0;
+        reason = $sformatf("failed state after %.0f ns (limit %0d cycles), %0d acquisitions (expected %0d), KFINE %0d, ERROR %h (expected %h), STATUS %h",
+                           took, WAIT_CYCLES, attempts, EXPECT_TRIES, kfine, error, 16'(EXPECT_ERROR), status);
+      end
+
+      CLAMP: begin
+        deadline = $realtime + real'(WAIT_CYCLES) * REF_PERIOD_PS;
+        while (!preset_seen && $realtime < deadline)
+          @(posedge ref_clk);
+        side = dut.sequencer.preset_below ? "under" : "over";
+        pass = preset_seen && first_preset == 18'(EXPECT_PRESET);
+        reason = $sformatf("preset %.3f codes from the count at fine code 4, %s the span, expected %.3f (band %0d)",
+                           preset_seen ? real'(first_preset) / 4096.0 : -1.0,
+                           side, real'(EXPECT_PRESET) / 4096.0, coarse);
       end
 
       DUTY, TRIM_END: begin
@@ -558,7 +641,7 @@ module kfc_logic_harness #(
     failures = pass ? 0 : 1;
 
     // Every case that closes the loop also judges the FIFO.
-    if (CHECK != REJECT) begin
+    if (CHECK != REJECT && !(CHECK == CAL_FAIL && EXPECT_TRIES == 0)) begin
       $display("%s %s, FIFO read age: %s", fifo_clean() ? "PASS" : "FAIL", NAME, fifo_summary());
       cases    = cases + 1;
       failures = failures + (fifo_clean() ? 0 : 1);

@@ -24,8 +24,13 @@ module kfc_logic_tb #(
   localparam int REF_STOP  = 7;
   localparam int PRESET    = 8;
   localparam int RAMP_HOLD = 9;
+  localparam int CAL_FAIL  = 10;
+  localparam int CLAMP     = 11;
 
-  localparam int  RUNS       = GROUP == CORNER ? 5 : GROUP == CASES ? 13 : 1;
+  // ERROR bits
+  localparam int ERROR_CALIBRATION = 16;
+
+  localparam int  RUNS       = GROUP == CORNER ? 5 : GROUP == CASES ? 17 : 1;
   localparam real TIMEOUT_PS = 700.0e6;
   localparam real RAMP_NS    = 300000.0;
 
@@ -172,6 +177,30 @@ module kfc_logic_tb #(
       .DUTY_I (0.16)
     ) trim_end (.done (done[7]), .cases (cases[7]), .failures (failures[7]), .excursion (excursion[7]));
 
+    kfc_logic_harness #(
+      .NAME         ("calibration fails, dead fine bank"),
+      .CHECK        (CAL_FAIL),
+      .FCW          (14),
+      .SEED         (35),
+      .DEAD_FINE    (1'b1),
+      .EXPECT_ERROR (ERROR_CALIBRATION),
+      .EXPECT_TRIES (0),
+      .WAIT_CYCLES  (750)
+    ) dead_fine (.done (done[13]), .cases (cases[13]), .failures (failures[13]), .excursion (excursion[13]));
+
+    // Every second reference edge 160 ps late keeps |e| above 1 on
+    // alternate cycles, while the counts over 8 and 32 cycles stay exact.
+    kfc_logic_harness #(
+      .NAME          ("calibration fails, count passes and acquisition times out three times"),
+      .CHECK         (CAL_FAIL),
+      .FCW           (16),
+      .SEED          (36),
+      .REF_WOBBLE_PS (160.0),
+      .EXPECT_ERROR  (ERROR_CALIBRATION),
+      .EXPECT_TRIES  (3),
+      .WAIT_CYCLES   (2500)
+    ) acquire_fail (.done (done[14]), .cases (cases[14]), .failures (failures[14]), .excursion (excursion[14]));
+
     // Duty trim against comparator offsets
 
     kfc_logic_harness #(
@@ -230,6 +259,39 @@ module kfc_logic_tb #(
       .PRESET_TUNE   (16 << 10),
       .PRESET_GAIN   (GAIN_BAND)
     ) preset_slow (.done (done[12]), .cases (cases[12]), .failures (failures[12]), .excursion (excursion[12]));
+
+    // Presets clamped at the ends of the fine span
+
+    // Bands 48 fine codes apart at 4 MHz a code. The nearer band lies 20
+    // codes from the target at fine code 16, so fine code 4 is 8 codes slow
+    // in the first case and 32 codes fast in the second.
+    kfc_logic_harness #(
+      .NAME          ("preset under the fine span clamps to fine code 3"),
+      .CHECK         (CLAMP),
+      .FCW           (16),
+      .SEED          (37),
+      .BAND_DCO      (1'b1),
+      .F_TOP         (5.904e9),
+      .KFINE         (4.0e6),
+      .STEP_EVEN     (48),
+      .STEP_ODD      (48),
+      .EXPECT_PRESET (3 << 12),
+      .WAIT_CYCLES   (750)
+    ) clamp_under (.done (done[15]), .cases (cases[15]), .failures (failures[15]), .excursion (excursion[15]));
+
+    kfc_logic_harness #(
+      .NAME          ("preset over the fine span clamps to fine code 28"),
+      .CHECK         (CLAMP),
+      .FCW           (16),
+      .SEED          (38),
+      .BAND_DCO      (1'b1),
+      .F_TOP         (6.064e9),
+      .KFINE         (4.0e6),
+      .STEP_EVEN     (48),
+      .STEP_ODD      (48),
+      .EXPECT_PRESET (28 << 12),
+      .WAIT_CYCLES   (750)
+    ) clamp_over (.done (done[16]), .cases (cases[16]), .failures (failures[16]), .excursion (excursion[16]));
 
   end
 
