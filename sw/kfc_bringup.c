@@ -10,6 +10,7 @@ static int error_code(unsigned error)
 {
     if (error & KFC_ERROR_BAND_ABOVE)  return KFC_ERR_BAND_ABOVE;
     if (error & KFC_ERROR_BAND_BELOW)  return KFC_ERR_BAND_BELOW;
+    if (error & KFC_ERROR_CALIBRATION) return KFC_ERR_CALIBRATION;
     if (error & KFC_ERROR_REF_LOST)    return KFC_ERR_REF_LOST;
     if (error & KFC_ERROR_TRIM_FAILED) return KFC_ERR_TRIM_FAILED;
     return KFC_OK;
@@ -73,6 +74,7 @@ const char *kfc_error_name(int code)
     case KFC_ERR_REF_LOST:    return "reference lost";
     case KFC_ERR_TIMEOUT:     return "time-out";
     case KFC_ERR_BUS:         return "bus write not taken";
+    case KFC_ERR_CALIBRATION: return "calibration failed";
     default:                  return "unknown";
     }
 }

@@ -46,7 +46,8 @@ extern "C" {
 #define KFC_ERROR_BAND_BELOW   0x0002u
 #define KFC_ERROR_TRIM_FAILED  0x0004u
 #define KFC_ERROR_REF_LOST     0x0008u
-#define KFC_ERROR_ALL          0x000fu
+#define KFC_ERROR_CALIBRATION  0x0010u
+#define KFC_ERROR_ALL          0x001fu
 
 #define KFC_FCW_MIN  14u
 #define KFC_FCW_MAX  18u
@@ -62,9 +63,12 @@ extern "C" {
 #define KFC_ERR_REF_LOST     -4
 #define KFC_ERR_TIMEOUT      -5
 #define KFC_ERR_BUS          -6
+#define KFC_ERR_CALIBRATION  -7
 
-/* Polls of STATUS before kfc_bringup gives up, one every KFC_POLL_NS */
-#define KFC_POLL_LIMIT  400u
+/* Polls of STATUS before kfc_bringup gives up, one every KFC_POLL_NS. The
+ * third acquisition time-out ends calibration about 6.2 us after the start,
+ * and the polls run on to 12 us so that its error code is read. */
+#define KFC_POLL_LIMIT  600u
 #define KFC_POLL_NS     20u
 
 /* -----------------------------------------------------------------------------

@@ -80,10 +80,17 @@ module kfc_bringup_harness;
   // Reference and reset
   // ---------------------------------------------------------------------------
 
+  // wobble_ps delays every second rising edge
+  real wobble_ps;
+
   initial begin
-    ref_clk = 1'b0;
-    ref_run = 1'b1;
-    rst_n   = 1'b0;
+    bit late;
+
+    ref_clk   = 1'b0;
+    ref_run   = 1'b1;
+    rst_n     = 1'b0;
+    wobble_ps = 0.0;
+    late      = 1'b0;
     #(1370.0);
     forever begin
       if (!ref_run)
@@ -91,9 +98,21 @@ module kfc_bringup_harness;
       ref_clk = 1'b1;
       #(REF_PERIOD_PS / 2.0);
       ref_clk = 1'b0;
-      #(REF_PERIOD_PS / 2.0);
+      #(REF_PERIOD_PS / 2.0 + (late ? -wobble_ps : wobble_ps));
+      late = !late;
     end
   end
+
+  // ---------------------------------------------------------------------------
+  // Dead fine bank
+  // ---------------------------------------------------------------------------
+
+  // The fitted fine steps are kept here while the bank is dead
+  real fine_ps_kept;
+  real band_fine_ps_kept [int];
+  bit  fine_dead;
+
+  initial fine_dead = 1'b0;
 
   // ---------------------------------------------------------------------------
   // Bus
@@ -135,6 +154,8 @@ module kfc_bringup_harness;
   export "DPI-C" function harness_data;
   export "DPI-C" function harness_reset;
   export "DPI-C" function harness_reference;
+  export "DPI-C" function harness_fine_dead;
+  export "DPI-C" function harness_wobble;
 
   function void harness_write(input int address, input int data);
     posted_address = 4'(address);
@@ -165,6 +186,24 @@ module kfc_bringup_harness;
 
   function void harness_reference(input int running);
     ref_run = running != 0;
+  endfunction
+
+  function void harness_fine_dead(input int dead);
+    if (dead != 0 && !fine_dead) begin
+      fine_ps_kept      = dco.fine_ps;
+      band_fine_ps_kept = dco.band_fine_ps;
+      dco.fine_ps       = 0.0;
+      foreach (dco.band_fine_ps[code])
+        dco.band_fine_ps[code] = 0.0;
+    end else if (dead == 0 && fine_dead) begin
+      dco.fine_ps      = fine_ps_kept;
+      dco.band_fine_ps = band_fine_ps_kept;
+    end
+    fine_dead = dead != 0;
+  endfunction
+
+  function void harness_wobble(input int picoseconds);
+    wobble_ps = real'(picoseconds);
   endfunction
 
 endmodule

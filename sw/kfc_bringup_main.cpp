@@ -112,6 +112,16 @@ static void expect_code(const char *name, unsigned fcw, int expected)
     verdict(code == expected, name, detail);
 }
 
+// Both faults are set before the reset and cleared after the case
+static void calibration_failure(const char *name, unsigned fcw, int dead_fine, int wobble_ps)
+{
+    harness_fine_dead(dead_fine);
+    harness_wobble(wobble_ps);
+    expect_code(name, fcw, KFC_ERR_CALIBRATION);
+    harness_fine_dead(0);
+    harness_wobble(0);
+}
+
 static void stopped_reference()
 {
     char     detail[200];
@@ -152,6 +162,8 @@ int main(int argc, char **argv)
     expect_code("lock at FCW 18", 18, KFC_OK);
     expect_code("FCW 13 ends in band below", 13, KFC_ERR_BAND_BELOW);
     expect_code("FCW 19 ends in band above", 19, KFC_ERR_BAND_ABOVE);
+    calibration_failure("dead fine bank ends in calibration failed", 14, 1, 0);
+    calibration_failure("three acquisition time-outs end in calibration failed", 16, 0, 160);
     stopped_reference();
 
     std::printf("bringup_failures = %d\n", failures);
