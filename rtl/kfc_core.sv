@@ -2,7 +2,9 @@
 // kfc_core.sv   ADPLL loop logic, reference and divided domains
 // -----------------------------------------------------------------------------
 
-module kfc_core (
+module kfc_core #(
+  parameter bit OWN_RESETS = 1'b1
+) (
   input  logic               ref_clk,
   input  logic               div_clk,
   input  logic               rst_n,
@@ -20,6 +22,8 @@ module kfc_core (
   input  logic signed [18:0] preload     = '0,
   input  logic signed [7:0]  phase_step  = '0,
   input  logic               hold        = 1'b0,
+  input  logic               ref_rst_n   = 1'b1,
+  input  logic               div_rst_n   = 1'b1,
   output logic [6:0]         coarse,
   output logic [31:0]        fine,
   output logic signed [7:0]  phase_error,
@@ -28,14 +32,13 @@ module kfc_core (
   output logic [15:0]        phr,
   output logic [15:0]        cycle,
   output logic [15:0]        bubbles,
-  output logic [5:0]         fine_code,
-  output logic               ref_rst_n,
-  output logic               div_rst_n
+  output logic [5:0]         fine_code
 );
 
   // The inputs from close to hold default to a closed loop on the preset
   // codes, which is how the co-simulation wrapper and the core testbench
-  // instantiate the core.
+  // instantiate the core. With OWN_RESETS cleared, kfc_top passes in the
+  // released resets of its own synchronisers, so each domain has one.
 
   // rst_div_n is also the data input of the reference reset synchroniser,
   // which orders the two releases.
@@ -86,24 +89,28 @@ module kfc_core (
 
   // The reference domain leaves reset after the divided domain, so the cycle
   // counts are consistent by the first reference edge that is decoded.
-  kfc_reset_sync div_reset (
-    .clk        (div_clk),
-    .rst_n      (rst_n),
-    .release_n  (1'b1),
-    .sync_rst_n (rst_div_n)
-  );
+  if (OWN_RESETS) begin : resets
 
-  kfc_reset_sync ref_reset (
-    .clk        (ref_clk),
-    .rst_n      (rst_n),
-    .release_n  (rst_div_n),
-    .sync_rst_n (rst_ref_n)
-  );
+    kfc_reset_sync div_reset (
+      .clk        (div_clk),
+      .rst_n      (rst_n),
+      .release_n  (1'b1),
+      .sync_rst_n (rst_div_n)
+    );
 
-  // The register block and the sequencer take these two, so that each
-  // domain has one release
-  assign ref_rst_n = rst_ref_n;
-  assign div_rst_n = rst_div_n;
+    kfc_reset_sync ref_reset (
+      .clk        (ref_clk),
+      .rst_n      (rst_n),
+      .release_n  (rst_div_n),
+      .sync_rst_n (rst_ref_n)
+    );
+
+  end else begin : resets
+
+    assign rst_div_n = div_rst_n;
+    assign rst_ref_n = ref_rst_n;
+
+  end
 
   // ---------------------------------------------------------------------------
   // Phase sampling

@@ -73,9 +73,10 @@ module kfc_top (
   // Declarations
   // ---------------------------------------------------------------------------
 
-  // The reference reset also feeds the watchdog flags as data
-  logic        rst_div_n;
+  // Both resets also feed logic as data, in a synchroniser and in the
+  // watchdog flags.
   /* verilator lint_off SYNCASYNCNET */
+  logic        rst_div_n;
   logic        rst_ref_n;
   /* verilator lint_on SYNCASYNCNET */
 
@@ -128,6 +129,26 @@ module kfc_top (
   logic        ref_missing;
   logic [1:0]  missing_sync;
   logic        missing_seen;
+
+  // ---------------------------------------------------------------------------
+  // Resets
+  // ---------------------------------------------------------------------------
+
+  // These are the only two synchronisers, and the core takes both. The
+  // divided domain is released first.
+  kfc_reset_sync div_reset (
+    .clk        (div_clk),
+    .rst_n      (rst_n),
+    .release_n  (1'b1),
+    .sync_rst_n (rst_div_n)
+  );
+
+  kfc_reset_sync ref_reset (
+    .clk        (ref_clk),
+    .rst_n      (rst_n),
+    .release_n  (rst_div_n),
+    .sync_rst_n (rst_ref_n)
+  );
 
   // ---------------------------------------------------------------------------
   // Registers
@@ -239,7 +260,7 @@ module kfc_top (
   // Loop datapath
   // ---------------------------------------------------------------------------
 
-  kfc_core core (
+  kfc_core #(.OWN_RESETS (1'b0)) core (
     .ref_clk       (ref_clk),
     .div_clk       (div_clk),
     .rst_n         (rst_n),
@@ -257,6 +278,8 @@ module kfc_top (
     .preload       (preload),
     .phase_step    (phase_step_now),
     .hold          (alarm),
+    .ref_rst_n     (rst_ref_n),
+    .div_rst_n     (rst_div_n),
     .coarse        (coarse),
     .fine          (fine),
     .phase_error   (phase_error),
@@ -265,9 +288,7 @@ module kfc_top (
     .phr           (),
     .cycle         (),
     .bubbles       (),
-    .fine_code     (),
-    .ref_rst_n     (rst_ref_n),
-    .div_rst_n     (rst_div_n)
+    .fine_code     ()
   );
 
   // ---------------------------------------------------------------------------
