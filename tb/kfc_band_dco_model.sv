@@ -30,6 +30,7 @@ module kfc_band_dco_model #(
   real    slot_time;
   real    edge_time;
   longint slots;
+  bit     parked;
 
   // ---------------------------------------------------------------------------
   // Frequency
@@ -71,7 +72,9 @@ module kfc_band_dco_model #(
   // Ring
   // ---------------------------------------------------------------------------
 
+  // A testbench sets parked once its case has ended, which stops the ring
   initial begin
+    parked    = 1'b0;
     slots     = longint'(START_SLOT);
     edge_time = 0.0;
     for (int k = 0; k < 8; k++)
@@ -80,6 +83,8 @@ module kfc_band_dco_model #(
     slot_time = 1.0e12 / (8.0 * frequency(coarse, fine, $realtime));
     forever begin
       #(edge_time + slot_time - $realtime);
+      if (parked)
+        break;
       edge_time = edge_time + slot_time;
       slots     = slots + 1;
       ph[int'(slots % 8)]       = 1'b1;

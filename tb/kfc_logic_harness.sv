@@ -114,6 +114,9 @@ module kfc_logic_harness #(
   // Models and logic
   // ---------------------------------------------------------------------------
 
+  // The other cases of a build run on after this one, so a finished case
+  // stops its reference and its ring.
+
   if (BAND_DCO) begin : oscillator
     kfc_band_dco_model #(
       .F_TOP        (F_TOP),
@@ -127,8 +130,16 @@ module kfc_logic_harness #(
       .RETURN       (RETURN),
       .START_SLOT   (START_SLOT)
     ) dco (.coarse (coarse), .fine (fine), .ph (ph));
+
+    always @(posedge done)
+      dco.parked = 1'b1;
   end else begin : oscillator
     kfc_dco_model #(.START_SLOT (START_SLOT)) dco (.coarse (coarse), .fine (fine), .ph (ph));
+
+    // The fitted model has no stop, so its period is scaled by 1e9 and its
+    // next edge lies beyond the end of the build's run
+    always @(posedge done)
+      dco.scale = 1.0e9;
 
     // A dead fine bank: the fit is read at time zero and its fine steps are
     // cleared before the ring takes its first slot at 1 ps.
@@ -656,7 +667,8 @@ module kfc_logic_harness #(
     rst_n     = 1'b0;
     ref_run   = 1'b1;
     judge();
-    done = 1'b1;
+    done    = 1'b1;
+    ref_run = 1'b0;
   end
 
 endmodule

@@ -8,8 +8,8 @@ module kfc_logic_tb #(
   parameter int GROUP = 0
 );
 
-  // Each group is a build of its own, because every instance keeps its DCO
-  // running until the slowest case of its build ends.
+  // Each group is a build of its own. A finished case stops its reference
+  // and its ring, so the others run on alone.
   localparam int CORNER = 0;
   localparam int CASES  = 1;
   localparam int RAMP   = 2;
