@@ -534,9 +534,10 @@ module kfc_logic_harness #(
         repeat (HOLD_CYCLES) @(posedge ref_clk);
         held = kfc_logic_measure::spread(phase_log, HOLD_CYCLES);
         read_register(ERROR, error);
+        read_register(KFINE_REG, kfine);
         pass = lock && took >= 0.0 && lock_drops == 0 && loss_events == 0 && held <= HOLD_SPREAD && error == 0;
-        reason = $sformatf("lock after %.0f ns, phase spread %.2f steps over %0d cycles, %0d drops, coarse %0d, fine %0d, ERROR %h",
-                           took, held, HOLD_CYCLES, lock_drops, coarse, $countones(fine), error);
+        reason = $sformatf("lock after %.0f ns, phase spread %.2f steps over %0d cycles, %0d drops, coarse %0d, fine %0d, KFINE %0d, ERROR %h",
+                           took, held, HOLD_CYCLES, lock_drops, coarse, $countones(fine), kfine, error);
         if (CHECK == RANGE_END) begin
           pass   = pass && coarse == 7'd0;
           reason = {reason, ", must hold coarse 0"};
