@@ -13,8 +13,8 @@ netlists, its bench and its lock waveform (L1 to L6), and the plan's changes
 after it were read with a discrete-time model of the quantized loop (P1 to
 P4). The second landing was reviewed from its netlists, benches and clean-clone
 runs (V1 to V19), and the plan's second changes with the quantized loop and
-the Verilator cold start (F1 to F5). Of these, V1, V3, V4, V14, V16 to V19, F4
-and the CI time are fixed, V12 and F2 are in part, and the others are not fixed
+the Verilator cold start (F1 to F5). Of these, V1, V3 to V5, V7, V8, V14, V16 to
+V19, F4, F5 and the CI time are fixed, V12 and F2 are in part, and the others are not fixed
 yet. Each fault below names its failing case, its severity, the fix and the
 run or test that covers it. A test that is not built yet says so, and its row
 stands in signoff/pending.
@@ -319,6 +319,44 @@ The findings of the review are listed in the following table.
      - Model bench at slow (signoff sim at cd9eef8): 2.25 ps at FCW 16
        with the acquisition gains in lock, an estimate from the model and
        the schematic's DCO noise (-94.8 dBc/Hz at 1 MHz from 4 GHz).
+   * - V5
+     - From a start inside (0, 0.5] step, which the bench accepted, the
+       move leaves e at -1, and a twin of half the gain then stayed within
+       the agreement limit (11 to 14%).
+     - check can pass a broken loop
+     - The transistor run must start in [-0.5, 0) step, where the move
+       takes e to -3, or the bench fails. The twin runs at the transistor
+       ring's own frequency over the compared cycles, because after its .ic
+       start the ring settles past the preset window (+85.7 ppm over the
+       compared cycles at slow), which alone took the agreement to 20.17%
+       in the CI run at 4ac553a.
+     - tests/test_loop_runs.py: half and twice the gain miss 20% from both
+       ends of the accepted start range at the gains of each corner's KFINE
+       (bang-bang loop with the bench's delay), and a start at 0 or above
+       fails. The slow run of the bench at cd9eef8 (schematic), computed
+       again with the fix: start -0.231 step, agreement 3.57%, and 31.15%
+       and 57.92% with half and twice the gains
+       (doc/notes/loop-twin-ring-settling.md).
+   * - V7
+     - With the fine bank dead the KFINE count was 0, acquisition timed out
+       and the sequencer searched again for ever, with ERROR at 0.
+     - hangs
+     - A KFINE count under 16 TDC steps, and a third acquisition time-out in
+       a row, end in the failed state with the sticky ERROR bit 4
+       (calibration failed). The minimum is 0.4 of the smallest count of
+       the fitted models (39 at fast, FCW 14).
+     - Logic bench (model, tt fit): the dead fine bank ends in the failed
+       state after 1074 ns with ERROR 0010; the bring-up returns its own
+       code, -7, on the tt, slow and fast fits
+       (doc/notes/kfc_sequencer-calibration-failed.md).
+   * - V8
+     - The preset clamp compared a signed word with unsigned limits, so a
+       preset under the fine span clamped to 28.0 instead of 3.0.
+     - wrong preset
+     - The limits are compared signed.
+     - Logic bench: presets under and over the span clamp to 3.000 and
+       28.000. With the unsigned compare put back in a scratch clone the
+       under-span case read 28.
    * - V12
      - At slow the ring runs on the starved rail while the phase buffers
        switch on vdd, so ph0 had 52.98% duty. The trim moved 0.23% a code
@@ -494,6 +532,17 @@ The findings of the review are listed in the following table.
        slow and fast, and the agreement was 11.78%, 12.05% and 1.52%, larger
        than before at tt and slow because the ring still drifts up after the
        preset window (doc/notes/loop-fit-dco-deck.md, section 6).
+   * - F5
+     - The third acquisition time-out came near 15.7 us, after the C
+       bring-up had given up at 8 us with ERROR at 0.
+     - hangs
+     - The acquisition time-out is 256 cycles, the bring-up polls for 12 us
+       and maps bit 4 to its own code.
+     - Logic bench and bring-up (model): with every second REF edge 160 ps
+       late the count passes and acquisition times out three times; the
+       failed state comes after 6.2 us (about 5 us in the plan, since each
+       retry repeats the 1.1 us of search and calibration), and the
+       bring-up returns -7.
    * - CI time
      - Each bench started parallel ngspice runs on the one core that
        signoff gave it, so CI ran 20 to 30 processes on 8 cores, and the
