@@ -39,6 +39,12 @@ Ven     en     0 {vdd}
 .nodeset v(xa.xtdc.stb0)=@VDD@ v(xa.xtdc.stb1)=@VDD@ v(xa.xtdc.stb2)=@VDD@
 .nodeset v(xa.xtdc.srb0)=@VDD@ v(xa.xtdc.srb1)=@VDD@ v(xa.xtdc.srb2)=@VDD@
 
+* divider keepers
+* The kept nodes are held on their rails for the operating point only, which
+* failed at tt without them. Guesses (.nodeset) on the same nodes did not help.
+* The ring's start puts ph0 high, where bits 1 and 2 hold their outputs.
+.ic v(xa.xdiv.carry0)=0 v(xa.xdiv.state1)=0 v(xa.xdiv.st2_bar)=0
+
 * ------------------------------------------------------------------------------
 * Reference source and its driver
 * ------------------------------------------------------------------------------

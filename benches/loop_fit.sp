@@ -31,6 +31,12 @@ Ven     en     0 {vdd}
 .nodeset v(xtdc.stb0)=@VDD@ v(xtdc.stb1)=@VDD@ v(xtdc.stb2)=@VDD@
 .nodeset v(xtdc.srb0)=@VDD@ v(xtdc.srb1)=@VDD@ v(xtdc.srb2)=@VDD@
 
+* divider keepers
+* The kept nodes are held on their rails for the operating point only, which
+* failed at tt without them. Guesses (.nodeset) on the same nodes did not help.
+* The ring's start puts ph0 high, where bits 1 and 2 hold their outputs.
+.ic v(xdiv.carry0)=0 v(xdiv.state1)=0 v(xdiv.st2_bar)=0
+
 * ------------------------------------------------------------------------------
 * Codes
 * ------------------------------------------------------------------------------
