@@ -128,3 +128,72 @@ At wire 2 the last state edge lies 0.1 ps past two slots at 4.5 GHz (55.6 ps). T
 ## 8. Keepers taken out after the CI run
 
 The clean-clone CI run at ec9c13c stopped the model bench at slow. The divider model fitted from benches/model_div8.sp stops on an assertion that the state bits ripple in order, and the keepers had made st1 settle after st2 (st0 29.85 ps, st1 46.93 ps, st2 46.77 ps). The four long keeper gates hang on st1, the output of bit 1's 2-fin inverter, which slowed it by about 11 ps at slow. The keepers and the carry restore were taken out at 8c7f52b, and the divider is that of 0320b2b with its PMOS devices named NP. The finding stands in signoff/pending (divider-crossing). A keeper whose second series device is gated by the supply rail would halve the load on st1, but it has not been run. The divider sweep and its row (divider_bottom) stay, and the old divider counted cleanly down to 0.5 GHz at tt, slow and fast on a longer list (section 5, column "before").
+
+## 10. Keepers restored with st1 unloaded
+
+### 10.1 Circuit
+
+The keepers and the carry0 restore of 4d941a8 are back at fc1a143, with the state1 keeper rebuilt so that st1 carries no keeper gate. The keeper takes its gate from state1_bar, the output of its own 1-fin inverter on state1, in the same way as the st2 keeper takes its gate from st2_bar. The outer device of each half is a 1-fin, 20 nm device gated by carry0 (PMOS) or carry0_bar (NMOS), so the keeper is cut off while carry0 is high. Bit 1 drives state1 itself in that half period, and it no longer fights its keeper when state1 changes. carry0_bar already exists for the restore. Each half holds through one long device and is stronger than the two long devices of 4d941a8 while it is on. The carry0 restore stays, because the creep of section 3 does not depend on the keepers. The st2 keeper, the clock inputs on ph0 and ph4 and the three toggle stages are as in 4d941a8.
+
+The devices added to the divider of 8c7f52b are listed in the following table.
+
+| node | devices | gates |
+|------|---------|-------|
+| carry0 | inverter to carry0_bar (NMN4, NP4), restore PMOS through bit 0's clocked pull-up (NP5) | carry0, carry0_bar |
+| state1 | inverter to state1_bar (NMN5, NP6) | state1 |
+| state1 | long keeper devices, 70 nm (NMN6, NP7) | state1_bar |
+| state1 | series devices that cut the keeper off (NMN7, NP8) | carry0_bar, carry0 |
+| st2 | inverter to st2_bar (NMN8, NP9), two long devices in series on each side (NMN9, NMN10, NP10, NP11) | st2, st2_bar |
+
+The divider holds 72 devices, against 57 at 8c7f52b and 70 at 4d941a8.
+
+### 10.2 Ripple order
+
+The order was judged with the divider fit of the model bench, run alone on the hand-run corner headers, whose process, temperature, supply and spreads are those of signoff's headers. `python3 benches/div8_order.py --corner CORNER --wire W --out FOLDER` fills benches/model_div8.sp, runs it and measures it with the functions of benches/model.py, and prints the slack of st2 after st1. The candidates were run by hand through the same functions. The results at wire 1 are listed in the following table (schematic, delays from the ph0 edge).
+
+| divider | slow st1 / st2, ps | slack, ps | fast st1 / st2, ps | slack, ps |
+|---------|--------------------|-----------|--------------------|-----------|
+| 8c7f52b, no keepers | 41.42 / 43.84 | 2.42 | 23.29 / 24.62 | 1.33 |
+| 4d941a8, keeper gates on st1 | 46.93 / 46.77 | -0.16 | 27.49 / 27.04 | -0.45 |
+| state1 keeper on its own inverter, two long devices in series | 45.24 / 46.75 | 1.51 | 26.44 / 26.98 | 0.54 |
+| the same with a 3-fin st1 inverter | 44.87 / 46.75 | 1.88 | 26.85 / 26.95 | 0.10 |
+| fc1a143, keeper cut off by carry0 | 45.36 / 47.30 | 1.94 | 25.99 / 27.41 | 1.42 |
+
+The divider of 4d941a8 was out of order at fast as well as at slow. At slow the slowest st1 edge is its fall (state1 rising through bit 1's 3-fin PMOS), and at fast it is its rise (state1 falling through bit 1's two 2-fin NMOS in series), which the keeper's PMOS side fought. Moving the keeper's gate to its own inverter left state1 loaded by that inverter and by the keeper's drains, so st1 gained only 1.7 ps at slow and 1.1 ps at fast. A 3-fin st1 inverter sped the fall and slowed the rise, and left 0.1 ps at fast. Gating the outer long devices from the rails instead of from state1_bar changed no delay by more than 0.01 ps, so the gate load on state1_bar was not the cause. Cutting the keeper off with carry0 removed the fight and gave at least 1.4 ps at wire 1. Its two gates on carry0 and carry0_bar delay st0 by 0.4 to 0.6 ps.
+
+The slowest st2 edge is its rise at every corner, which its keeper slows (47.30 ps at slow against 39.10 ps without keepers), while the 7-to-0 carry ends on its fall (46.67 ps).
+
+The final divider gave the figures listed in the following table (`python3 benches/div8_order.py`, at e9ecef3 with kfc_div8 of fc1a143, schematic). The model bench runs at wire 1 only, and wire 2 is given for the margin.
+
+| corner | wire | st0, ps | st1, ps | st2, ps | slack of st2 after st1, ps |
+|--------|------|---------|---------|---------|----------------------------|
+| tt | 1 | 22.75 | 33.68 | 35.32 | 1.65 |
+| slow | 1 | 30.42 | 45.36 | 47.30 | 1.94 |
+| fast | 1 | 17.57 | 25.99 | 27.41 | 1.42 |
+| tt | 2 | 26.03 | 39.39 | 40.51 | 1.12 |
+| slow | 2 | 36.68 | 55.87 | 57.11 | 1.24 |
+| fast | 2 | 19.06 | 28.69 | 29.77 | 1.08 |
+
+The same command on the divider of 4d941a8 gave -0.17 ps at slow and -0.45 ps at fast, which reproduces the CI run's figures at slow. The whole model bench was not run.
+
+### 10.3 Lowest working frequency and ripple
+
+`python3 benches/dco.py divider --corner CORNER --out build/div-CORNER` at fc1a143 (schematic, crossing header benches/corners/crossing_ff_hot_low.sp) counted cleanly at 2.5, 1.5, 1.0 and 0.75 GHz at every corner, with 0 count errors of 16 in every run. The results are listed in the following table.
+
+| corner | lowest working, GHz | CPU, s |
+|--------|---------------------|--------|
+| tt | 0.75 | 64.9 |
+| slow | 0.75 | 67.2 |
+| fast | 0.75 | 70.0 |
+| crossing ff, 110 °C, 0.665 V | 0.75 | 69.9 |
+
+`python3 benches/div8_check.py --run --corner slow --freq 4.5 --wire W` at fc1a143 gave the figures listed in the following table (schematic, 1 fF on each phase and the 6-fin phase driver of section 7). The 8c7f52b and 4d941a8 rows are the same deck run with `--netlist` on those dividers.
+
+| divider | wire | ripple, ps | last state edge, ps | count errors | power, µW | level error, % |
+|---------|------|------------|---------------------|--------------|-----------|----------------|
+| fc1a143 | 1 | 45.52 | 46.13 | 0 of 30 | 10.87 | 5.1 |
+| fc1a143 | 2 | 55.27 | 55.35 | 0 of 30 | 15.25 | 11.3 |
+| 8c7f52b | 2 | 52.50 | 52.50 | 0 of 30 | 13.40 | 5.7 |
+| 4d941a8 | 2 | 54.79 | 55.72 | 0 of 30 | 15.02 | 11.0 |
+
+The last state edge at wire 2 lies 0.25 ps inside two slots at 4.5 GHz (55.6 ps), and it is the rise of st2. The level error at wire 2 is as large with the keepers of 4d941a8, and it stays within the count's 30% and 70% thresholds.
