@@ -197,3 +197,11 @@ The same command on the divider of 4d941a8 gave -0.17 ps at slow and -0.45 ps at
 | 4d941a8 | 2 | 54.79 | 55.72 | 0 of 30 | 15.02 | 11.0 |
 
 The last state edge at wire 2 lies 0.25 ps inside two slots at 4.5 GHz (55.6 ps), and it is the rise of st2. The level error at wire 2 is as large with the keepers of 4d941a8, and it stays within the count's 30% and 70% thresholds.
+
+### 10.4 Operating point of the loop decks
+
+The first gate run at tt (section 10.5) on fc1a143 stopped in its first two fit decks (codes 20 and 60) with "Timestep too small" at the initial time point and every branch current NaN. gmin stepping, source stepping and the transient operating point had all failed. The same decks filled by the bench's own deck functions and stopped at 20 ps reproduced it in seconds. The fit deck and the transistor deck failed at tt and converged at slow and fast, and the divider of 8c7f52b converged at tt by source stepping.
+
+The ring's .ic puts ph0 high at every corner (0.698 V at tt), so bit 0 is in its evaluating half, and bits 1 and 2 hold their outputs. Without help, carry0, state1 and early1 settled between the rails (0.30, 0.31 and 0.43 V at tt with the divider of 8c7f52b), and the keepers turn such nodes into bistable pairs. Parts of the divider were run alone at tt in the fit deck. The carry0 restore alone, the two keepers without the restore, and the restore with the state1 keeper all converged, while the restore with the st2 keeper failed.
+
+Guesses (.nodeset) did not help. Guesses on the three kept pairs, on every bit node of one consistent state, and on carry0 alone (low, or high with st0, bit 0's sense node and carry0_bar) all failed the same way. Holding carry0 low with .ic let source stepping converge, and holding it high did not. The decks therefore hold carry0 low, state1 low and st2_bar low (st2 high) with .ic, under their own label, in benches/loop_fit.sp and benches/loop.sp (2b91c7d). The condition is released at the first time point, and the block is unchanged. Bit 0's sense node is left to the solver, so carry0 may rise as the run starts, which is one count of the divider like any other. With these lines both decks converged by source stepping at tt, slow and fast in the short runs, with carry0, state1, st2 and their complements on the rails.
