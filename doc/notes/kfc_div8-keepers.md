@@ -205,3 +205,20 @@ The first gate run at tt (section 10.5) on fc1a143 stopped in its first two fit 
 The ring's .ic puts ph0 high at every corner (0.698 V at tt), so bit 0 is in its evaluating half, and bits 1 and 2 hold their outputs. Without help, carry0, state1 and early1 settled between the rails (0.30, 0.31 and 0.43 V at tt with the divider of 8c7f52b), and the keepers turn such nodes into bistable pairs. Parts of the divider were run alone at tt in the fit deck. The carry0 restore alone, the two keepers without the restore, and the restore with the state1 keeper all converged, while the restore with the st2 keeper failed.
 
 Guesses (.nodeset) did not help. Guesses on the three kept pairs, on every bit node of one consistent state, and on carry0 alone (low, or high with st0, bit 0's sense node and carry0_bar) all failed the same way. Holding carry0 low with .ic let source stepping converge, and holding it high did not. The decks therefore hold carry0 low, state1 low and st2_bar low (st2 high) with .ic, under their own label, in benches/loop_fit.sp and benches/loop.sp (2b91c7d). The condition is released at the first time point, and the block is unchanged. Bit 0's sense node is left to the solver, so carry0 may rise as the run starts, which is one count of the divider like any other. With these lines both decks converged by source stepping at tt, slow and fast in the short runs, with carry0, state1, st2 and their complements on the rails.
+
+### 10.5 Loop-deck gate
+
+Each corner was run with `KFC_LOOP_FULL=1 KFC_LOOP_CYCLES=3 OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml loop --corner CORNER --out build/gate-CORNER` on the schematic, after `make all`. The bench runs the fit decks of benches/loop_fit.sp, then the placement run and the 3-cycle transistor run of benches/loop.sp, all under gear with the 1 Gohm shunt. tt ran alone, and slow and fast ran side by side on two cores after it. The runs at a308dda hold the same circuit and decks as 2b91c7d. The results are listed in the following table, with CPU seconds as the bench printed them (fit_cpu_s, transistor_cpu_s for the placement and transistor runs together, run_cpu_s for the transistor run alone, cpu_s).
+
+| corner | commit | outcome | fit, s | placement and transistor, s | transistor run, s | bench, s |
+|--------|--------|---------|--------|-----------------------------|-------------------|----------|
+| tt | fc1a143 | stopped in fit decks c20 and c60, "Timestep too small" at the first time point (section 10.4) | none printed | not run | not run | none printed |
+| tt | 2b91c7d | passed | 513.4 | 971.5 | 710.6 | 1484.9 |
+| slow | a308dda | passed | 420.1 | 883.7 | 622.7 | 1303.8 |
+| fast | a308dda | passed | 525.5 | 948.2 | 648.5 | 1473.7 |
+
+In every passing run the seven fit decks, the placement run and the transistor run converged at their operating point by source stepping and ran to their stop time, with no "Timestep too small" and no NaN in any log. The transistor run printed eight KFC sample lines at each corner, with count errors 0, settle_cycles 4, first_error 3 and a preset offset of 27.3, 1.7 and -8.7 ppm at tt, slow and fast. The bench's own fit of the divider kept the ripple order (st1 29.9, 41.1 and 22.4 ps against st2 33.0, 45.2 and 25.5 ps at tt, slow and fast). The bench then stopped, as a 3-cycle run must, on "no response of the ring could be judged (4 cycles before, 0 after)". signoff therefore reported correction_sign as missed and model_agreement and tdc_load as not measured, while lock, lock_quarter_step and count were met.
+
+### 10.6 Not run
+
+The whole model bench, the whole DCO bench and the full 48-cycle loop were not run on this divider. The divider sweep ran at wire 1 only, and no mismatch seeds or other crossings were run. The model's committed fit files were not regenerated. The divider-crossing finding in signoff/pending was left as it stands.
