@@ -632,8 +632,12 @@ module kfc_sequencer (
               lock       <= 1'b0;
               state      <= FAILED;
             end else if (!close) begin
-              close   <= 1'b1;
-              closing <= 1'b1;
+              // The loop closes after the same start-up wait as step 1, so
+              // that the ring and div_clk run before the first word.
+              if (run >= 11'(START_CYCLES - 1)) begin
+                close   <= 1'b1;
+                closing <= 1'b1;
+              end
             end else if (lock && error_size > 8'(LOSS_ERROR)) begin
               lock         <= 1'b0;
               loss_of_lock <= 1'b1;

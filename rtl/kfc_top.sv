@@ -154,6 +154,8 @@ module kfc_top (
   // Registers
   // ---------------------------------------------------------------------------
 
+  // The sequencer samples start on the edge that writes CTRL, so the mode
+  // written with it comes from the bus, not from the register.
   assign start       = bus_write && bus_addr == ADDR_CTRL && bus_wdata[CTRL_START];
   assign error_clear = bus_write && bus_addr == ADDR_ERROR;
 
@@ -225,7 +227,7 @@ module kfc_top (
     .rst_n         (rst_ref_n),
     .enable        (ctrl[CTRL_ENABLE]),
     .start         (start),
-    .manual        (ctrl[CTRL_MANUAL]),
+    .manual        (start ? bus_wdata[CTRL_MANUAL] : ctrl[CTRL_MANUAL]),
     .hold_gains    (ctrl[CTRL_HOLD_GAINS]),
     .hop_enable    (ctrl[CTRL_HOP_ENABLE]),
     .ref_missing   (missing_seen),

@@ -55,6 +55,7 @@ module kfc_logic_harness #(
   localparam int CLAMP     = 11;
 
   // Sequencer states
+  localparam logic [3:0] SEARCH_STATE  = 4'd2;
   localparam logic [3:0] ACQUIRE_STATE = 4'd7;
   localparam logic [3:0] FAILED_STATE  = 4'd11;
 
@@ -345,12 +346,14 @@ module kfc_logic_harness #(
   int          attempts;
   logic [17:0] first_preset;
   bit          preset_seen;
+  bit          searched;
   real         failed_time;
 
   initial begin
     attempts    = 0;
     preset_seen = 1'b0;
     failed_time = 0.0;
+    searched    = 1'b0;
   end
 
   always @(posedge ref_clk) begin
@@ -362,6 +365,8 @@ module kfc_logic_harness #(
     end
     if (failed_time == 0.0 && dut.state == FAILED_STATE)
       failed_time = $realtime;
+    if (dut.state == SEARCH_STATE)
+      searched = 1'b1;
   end
 
   // ---------------------------------------------------------------------------
@@ -541,6 +546,10 @@ module kfc_logic_harness #(
         if (CHECK == RANGE_END) begin
           pass   = pass && coarse == 7'd0;
           reason = {reason, ", must hold coarse 0"};
+        end
+        if (CHECK == PRESET) begin
+          pass   = pass && !searched;
+          reason = {reason, searched ? ", ran the band search" : ", no band search"};
         end
         if (CHECK == STEP) begin
           read_register(TUNE, tune);

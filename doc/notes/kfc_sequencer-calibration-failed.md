@@ -94,3 +94,17 @@ The first change exported the core's two synchronised resets on two new output p
 With the four new cases the logic bench took 387.4 CPU seconds against 324 s before, because the acquisition case runs 6.2 µs and every model of the cases build ran until the last case ended. A finished case now stops its reference and its ring (the fitted model's period is scaled by 1e9, the band model has a stop), and the bench took 353.2 s.
 
 The band_search_farther run also failed the two manual preset cases, which showed that they do not run in manual mode. kfc_top takes CTRL's start bit from the bus write itself, while the sequencer reads the manual bit from the CTRL register, which that same write only updates on the edge that starts the sequencer. A write of start and manual together therefore starts the automatic search, and the manual preset cases lock through it. This is left as it stands here, since it lies outside the calibration exit, and the two cases still pass on the band search.
+
+## 7. Manual start
+
+A write of CTRL with start and manual together started the automatic search. The sequencer samples start on the edge that writes CTRL and read the manual bit from the register, which that write only updates on the same edge, so the two manual preset cases of the logic bench locked through the band search and passed. kfc_top now gives the sequencer the manual bit of the bus write when start is written, and the preset cases fail when the band search runs. With the mode fixed, both cases first dropped two tune words, because the loop closed in the first cycle after start, before the ring and div_clk ran, and the FIFO filled. The manual state now closes the loop after the same 16-cycle start-up wait as the automatic start.
+
+The runs are listed in the following table (`signoff sim signoff/kelforwardclock.toml logic --corner tt`, model).
+
+| tree | manual preset cases |
+| --- | --- |
+| old kfc_top, new preset check | both fail, "ran the band search" |
+| mode from the bus write | both fail the FIFO check, 2 words dropped |
+| mode from the bus write, start-up wait | both pass, lock after 206 and 226 ns with no band search, 0 dropped |
+
+The logic bench then gave 0 failures of 89 cases, a hop excursion of 9.89 steps and 333.4 CPU seconds, with the acquisition gains kept in lock.
