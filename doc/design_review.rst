@@ -13,8 +13,8 @@ netlists, its bench and its lock waveform (L1 to L6), and the plan's changes
 after it were read with a discrete-time model of the quantized loop (P1 to
 P4). The second landing was reviewed from its netlists, benches and clean-clone
 runs (V1 to V19), and the plan's second changes with the quantized loop and
-the Verilator cold start (F1 to F5). Of these, V1, V3 to V5, V7, V8, V14, V16 to
-V19, F4, F5 and the CI time are fixed, V12 and F2 are in part, and the others are not fixed
+the Verilator cold start (F1 to F5). Of these, V1, V3 to V5, V7, V8, V14 to V19,
+F4, F5 and the CI time are fixed, V12 and F2 are in part, and the others are not fixed
 yet. Each fault below names its failing case, its severity, the fix and the
 run or test that covers it. A test that is not built yet says so, and its row
 stands in signoff/pending.
@@ -409,17 +409,21 @@ The findings of the review are listed in the following table.
        because st2 and state1 float for 3.5 and 1.5 ph0 periods and a
        floating carry0 let bit 1 creep until bit 2 toggled.
      - breaks the crossings
-     - Keepers on state1 and st2 and carry0 restored to the rail fixed the
-       count, but slowed st1 behind st2, which the divider model's
-       ripple-order assertion stopped on, so they were taken out. Open in
-       signoff/pending (divider-crossing).
+     - Keepers on state1 and st2, and carry0 restored to the rail. The
+       state1 keeper takes its gate from its own inverter and is cut off
+       while carry0 is high, so st1 carries no keeper gate and still settles
+       ahead of st2 (a first version with the keeper gates on st1 put st1
+       after st2, which the divider model's ripple-order assertion stopped
+       on in the CI run at ec9c13c). The loop decks hold carry0, state1 and
+       st2_bar by .ic for their operating point, which failed at tt without
+       it.
      - The DCO bench runs the divider at 2.5, 1.5, 1.0 and 0.75 GHz and
        prints its lowest working frequency beside the ring's lowest (project
        row divider_bottom). With the keepers the divider counted cleanly
        down to 0.75 GHz at tt, slow, fast and the crossing, against 1.5 GHz
-       at the crossing without them (hand runs, schematic). The CI run at
-       ec9c13c stopped the model bench at slow on the ripple order (st1
-       46.93 ps, st2 46.77 ps, doc/notes/kfc_div8-keepers.md).
+       at the crossing without them, and st2 settled 1.42 to 1.94 ps after
+       st1 at wire 1 (benches/div8_order.py, hand runs, schematic,
+       doc/notes/kfc_div8-keepers.md, section 10).
    * - V16
      - The loop decks integrate with gear, which moves the ring by about
        1100 ppm against trap, while the DCO bench runs trap. A preset fit
