@@ -73,17 +73,10 @@ CTAP6   ring6    vss      {1f*wire*cspread}
 CTAP7   ring7    vss      {1f*wire*cspread}
 
 * ------------------------------------------------------------------------------
-* Phase buffers, output latches and dummy clock loads
+* Phase buffers and dummy clock loads
 * ------------------------------------------------------------------------------
 * Each buffer inverts, so ph<k> is taken from ring<k+4 mod 8>.
-*
-* The starved pull-up is the ring's slower edge, so ring<k> and ring<k+4>
-* cross below the middle of their swing, at 217 to 303 mV over the codes and
-* corners, and no inverter threshold on vdd meets that crossing at every code.
-* Each antiphase pair ph<k>, ph<k+4> is therefore latched by inverters as
-* strong as its buffers. It switches where its ring pair crosses, the one
-* level at which the rising and falling edges are half a period apart.
-NBP0    ph0      ring4    vdd    vdd   pmos_lvt  l=20n  nfin=6    $ as strong as the latch
+NBP0    ph0      ring4    vdd    vdd   pmos_lvt  l=20n  nfin=6    $ drives the phase's route and gates
 NBN0    ph0      ring4    vss    vss   nmos_lvt  l=20n  nfin=6
 NBP1    ph1      ring5    vdd    vdd   pmos_lvt  l=20n  nfin=6
 NBN1    ph1      ring5    vss    vss   nmos_lvt  l=20n  nfin=6
@@ -99,24 +92,6 @@ NBP6    ph6      ring2    vdd    vdd   pmos_lvt  l=20n  nfin=6
 NBN6    ph6      ring2    vss    vss   nmos_lvt  l=20n  nfin=6
 NBP7    ph7      ring3    vdd    vdd   pmos_lvt  l=20n  nfin=6
 NBN7    ph7      ring3    vss    vss   nmos_lvt  l=20n  nfin=6
-
-* output latches
-NLP0    ph0      ph4      vdd    vdd   pmos_lvt  l=20n  nfin=6    $ matches the buffer
-NLN0    ph0      ph4      vss    vss   nmos_lvt  l=20n  nfin=6
-NLP1    ph1      ph5      vdd    vdd   pmos_lvt  l=20n  nfin=6
-NLN1    ph1      ph5      vss    vss   nmos_lvt  l=20n  nfin=6
-NLP2    ph2      ph6      vdd    vdd   pmos_lvt  l=20n  nfin=6
-NLN2    ph2      ph6      vss    vss   nmos_lvt  l=20n  nfin=6
-NLP3    ph3      ph7      vdd    vdd   pmos_lvt  l=20n  nfin=6
-NLN3    ph3      ph7      vss    vss   nmos_lvt  l=20n  nfin=6
-NLP4    ph4      ph0      vdd    vdd   pmos_lvt  l=20n  nfin=6
-NLN4    ph4      ph0      vss    vss   nmos_lvt  l=20n  nfin=6
-NLP5    ph5      ph1      vdd    vdd   pmos_lvt  l=20n  nfin=6
-NLN5    ph5      ph1      vss    vss   nmos_lvt  l=20n  nfin=6
-NLP6    ph6      ph2      vdd    vdd   pmos_lvt  l=20n  nfin=6
-NLN6    ph6      ph2      vss    vss   nmos_lvt  l=20n  nfin=6
-NLP7    ph7      ph3      vdd    vdd   pmos_lvt  l=20n  nfin=6
-NLN7    ph7      ph3      vss    vss   nmos_lvt  l=20n  nfin=6
 
 * The dummies bring every phase to two standard clock inputs, matching the
 * divider and I/Q buffer inputs on ph0, ph2 and ph4.
