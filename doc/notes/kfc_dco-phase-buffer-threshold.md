@@ -68,3 +68,76 @@ Every duty figure comes from hand runs of benches/dco_duty_dev.sp on the schemat
 ## 7. Latch taken out after the CI run
 
 The clean-clone CI run at ec9c13c stopped the loop bench at tt. Its fit deck at coarse 60 and fine 16 (benches/loop_fit.sp, gear, the DCO with every load of kfc_analog) ended with "Timestep too small" at its initial time point, every branch current NaN, while the same deck ran at slow and fast and in the hand run of the loop bench at slow. The fit deck presets the ring nodes with .ic, and the latched antiphase pairs add a bistable node pair to that operating point. The same deck also held the divider's keepers of that commit (doc/notes/kfc_div8-keepers.md, section 8), so the cause was not traced to one block. The latch was taken out at 8c7f52b, so the phase outputs have the duty of section 2 again (52.98% at slow), and the finding stands in signoff/pending (phase-duty). The comment corrections of section 4 and the phase routing of V14 stay.
+
+## 8. Latch restored and the loop deck gate
+
+The latch of section 4 was put back into kfc_dco at commit 3737552, with the text of c5a91c9, which already held the comment corrections of section 4. The CI failure of section 7 was traced to the divider keepers of that commit and not to the latch (section 8.2). The loop deck gate then passed at tt but stopped the transistor deck at its initial time point at slow (section 8.3), and no guess on the DCO nodes cured that (section 8.4). The latch was therefore taken out again (section 8.5).
+
+### 8.1 Duty
+
+The duty runs were repeated on the restored block with benches/dco_duty_dev.sp as in section 6 (trap, 1 ps step, `ngspice -b` with the corner's header, codes set in the deck, schematic, commit 3737552). The following table lists their results.
+
+| corner | coarse, fine | frequency | ring pair crossing | duty of ph0 to ph7 | DCO power | CPU time |
+| --- | --- | --- | --- | --- | --- | --- |
+| slow | 5, 21 | 4.316 GHz | 267 mV | 49.97 to 49.98% | 2.45 mW | 115 s |
+| slow | 0, 0 | 5.074 GHz | 271 mV | 49.89 to 49.92% | 2.43 mW | 119 s |
+| slow | 127, 32 | 1.106 GHz | 217 mV | 50.08% | 2.33 mW | 107 s |
+| tt | 60, 16 | 3.050 GHz | 251 mV | 50.05 to 50.06% | 3.97 mW | 122 s |
+
+The slow rows repeat section 4 to the last digit shown. The tt row is at the code of the loop's fit deck that stopped in the CI run.
+
+### 8.2 Cause of the CI failure at tt
+
+The fit deck of the tt gate run at coarse 60 and fine 16 (benches/loop_fit.sp as filled by the loop bench, gear, rshunt 1 Gohm) was run by hand with `ngspice -b` on the same netlist except for kfc_div8, which was taken from ec9c13c. The following table lists the outcome of each combination.
+
+| kfc_div8 | kfc_dco | outcome | CPU time |
+| --- | --- | --- | --- |
+| 3737552 (no keepers) | latched | ran to its stop time (gate run of section 8.3) | |
+| ec9c13c (keepers) | latched | gmin and source stepping failed, "Timestep too small" at the initial time point, every branch current NaN | 18 s |
+| ec9c13c (keepers) | without latch | the same failure | 22 s |
+
+The keepers alone reproduce the failure of the CI run at ec9c13c, and the latch alone does not. In the deck that ran, the operating point resolves every latched pair in the direction that the ring's .ic sets (ph0 to ph3 at 0.699 to 0.700 V and ph4 to ph7 at 0 to 0.8 mV, tt). Every deck of the gate at tt found its operating point only by source stepping after gmin stepping had failed. The same fit deck stopped at 50 ps did so with and without the latch (7 and 8 s of CPU), so that is not caused by the latch.
+
+### 8.3 Loop deck gate
+
+The corners were run with `KFC_LOOP_FULL=1 KFC_LOOP_CYCLES=3 OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml loop --corner CORNER --out build/gate-CORNER` on commit 3737552 (schematic, gear). The following table lists the outcome and the CPU time from the bench's figures.
+
+| corner | fit decks | transistor deck | fit CPU | transistor CPU | total CPU |
+| --- | --- | --- | --- | --- | --- |
+| tt | 7 runs, every one finished | operating point by source stepping, transient to 35.2 ns, samples printed | 503 s | 937 s | 1440 s |
+| slow | 7 runs, every one finished | placement run (benches/loop.sp): gmin and source stepping failed, "Timestep too small" at the initial time point, every node NaN | not printed | not printed | about 640 s (wall time on one core) |
+| fast | 7 runs, every one finished | operating point by source stepping, transient run, samples printed | 515 s | 956 s | 1471 s |
+
+At tt the bench stopped after the transient on a run too short for its response figures, as expected of three cycles. It printed "no response of the ring could be judged (4 cycles before, 0 after, 5 quiet, change nan kHz against a floor of nan kHz)", so correction_sign read 1 and model_agreement and tdc_load were not measured. The rows lock, lock_tt, lock_quarter_step (4 cycles) and count (0) were met. The run started 1.54 steps (69.4°) from the lock point with e(0) = 3, inside the accepted 1.2 to 1.75 steps. Its fitted sampling delay of 3.5 ps lies 4.6 ps before the bench's guess of 8.1 ps, which is within the 6 ps by which a late guess still starts the run in its lock slot, so the guess was left as it is. The fit rests on three cycles only.
+
+The fast run stopped at the same point as the tt run, with the same message and the same rows met and not measured. It started 1.50 steps (67.3°) from the lock point with e(0) = 3, and its fitted sampling delay was 4.1 ps against the guess of 7.1 ps.
+
+At slow the bench ended with "place: ngspice exited 1" and printed no CPU figure, so the table gives the wall time from its start to the last log, 23:35 to 23:46 UTC. Its fit decks ran at coarse 8 to 60.
+
+After the latch was taken out again (section 8.5), the same gate command was run at slow on commit 4eee8fb with `--out build/gate-slow-unlatched`. Its fit decks finished, the transistor deck found its operating point by source stepping and ran, and the bench stopped with the same message as at tt. The rows lock, lock_tt, lock_quarter_step (4 cycles) and count (0) were met, the run started 1.44 steps (64.7°) from the lock point, the fitted sampling delay was 8.75 ps against the guess of 9.9 ps, and the bench used 448 s of CPU for the fits, 857 s for the transistor decks and 1305 s in all. The unlatched block was not run through the gate at tt or fast here.
+
+### 8.4 Slow operating point
+
+The placement deck of the slow gate run was run by hand with `ngspice -b` and its stop time cut to 50 ps, which is enough to show whether the operating point is found. The following table lists each variant. The TDC guesses are the deck's own .nodeset lines on phd, stb and srb.
+
+| variant | outcome | CPU time |
+| --- | --- | --- |
+| as in the gate (latched) | gmin and source stepping failed, "Timestep too small" | 23 s |
+| without the latch | operating point by source stepping, ran | 13 s |
+| latched, .nodeset ph0 to ph3 at vdd and ph4 to ph7 at 0 | failed as in the gate | 31 s |
+| the same and .nodeset ring1 to ring3 at 0.62 V, ring5 to ring7 and vring at 0 and 0.62 V | failed as in the gate | 34 s |
+| latched, .ic ph0 to ph3 at vdd and ph4 to ph7 at 0 (in place of the .nodeset) | failed as in the gate | 37 s |
+| the same and .ic on every other ring node (ring1 to ring3 at 0.62 V, ring5 to ring7 at 0) | failed as in the gate | 30 s |
+| latched, kfc_dcd left empty | failed as in the gate | 25 s |
+| latched, TDC guesses on phd reversed to match the phases | failed as in the gate | 27 s |
+| latched, without the ring's .ic | operating point by source stepping, ran | 19 s |
+| latched, kfc_tdc cut down to the input stage of the fit deck | failed as in the gate | 18 s |
+| latched, kfc_tdc cut down as above and kfc_dcd left empty | failed as in the gate | 23 s |
+
+The phase pairs are therefore not left at their metastable point. Holding every ring node and every phase at the state that the ring's .ic implies still fails, so no .nodeset on DCO nodes can cure it. The failure needs the latch and the ring's .ic together. The last variant holds nearly the devices of the fit deck, which found its operating point at slow with the latch, and still failed. What remains different is mainly the hierarchy and order of the netlist in kfc_analog and the TDC outputs on the logic's bridges in place of a grounded input. The search at slow thus appears to be close to failing without the latch. Note that the TDC guesses of benches/loop.sp (phd0 to phd3 low, phd4 to phd7 high) are the reverse of the phases that the ring's .ic sets, with or without the latch (ph0 to ph3 at 0.658 to 0.665 V without it). The cause inside the operating point search was not found.
+
+### 8.5 Outcome
+
+The latch does not pass the loop deck gate at slow, so it was taken out again and kfc_dco is back to the unlatched block of 4ac553a. The phase duty of section 2 (52.98% at slow) stands, with its finding in signoff/pending (phase-duty). A circuit that keeps the latch's duty must first pass the transistor deck's operating point at slow with the ring's .ic.
+
+The DCO bench at slow was started after the tt gate run and stopped, unfinished, when the slow gate failed, so it gave no figures. It was not run on the unlatched block, which is the block of the CI run at 8c7f52b.
