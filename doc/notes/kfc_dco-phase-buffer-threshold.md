@@ -133,8 +133,10 @@ The placement deck of the slow gate run was run by hand with `ngspice -b` and it
 | latched, without the ring's .ic | operating point by source stepping, ran | 19 s |
 | latched, kfc_tdc cut down to the input stage of the fit deck | failed as in the gate | 18 s |
 | latched, kfc_tdc cut down as above and kfc_dcd left empty | failed as in the gate | 23 s |
+| the same, and the logic held in reset with grounded TDC inputs as in the fit deck | failed as in the gate | 19 s |
+| latched, the latch devices moved to the end of kfc_dco | failed as in the gate | 27 s |
 
-The phase pairs are therefore not left at their metastable point. Holding every ring node and every phase at the state that the ring's .ic implies still fails, so no .nodeset on DCO nodes can cure it. The failure needs the latch and the ring's .ic together. The last variant holds nearly the devices of the fit deck, which found its operating point at slow with the latch, and still failed. What remains different is mainly the hierarchy and order of the netlist in kfc_analog and the TDC outputs on the logic's bridges in place of a grounded input. The search at slow thus appears to be close to failing without the latch. Note that the TDC guesses of benches/loop.sp (phd0 to phd3 low, phd4 to phd7 high) are the reverse of the phases that the ring's .ic sets, with or without the latch (ph0 to ph3 at 0.658 to 0.665 V without it). The cause inside the operating point search was not found.
+The phase pairs are therefore not left at their metastable point. Holding every ring node and every phase at the state that the ring's .ic implies still fails, so no .nodeset on DCO nodes can cure it. The failure needs the latch and the ring's .ic together. The variant with the logic held in reset differs from the fit deck, which found its operating point at slow with the latch, mainly in the hierarchy of kfc_analog, the loads that kfc_analog puts on the TDC and detector outputs and the detector's missing input stages, and it still failed. The search at slow thus appears to be close to failing without the latch. Note that the TDC guesses of benches/loop.sp (phd0 to phd3 low, phd4 to phd7 high) are the reverse of the phases that the ring's .ic sets, with or without the latch (ph0 to ph3 at 0.658 to 0.665 V without it). The cause inside the operating point search was not found.
 
 ### 8.5 Outcome
 
