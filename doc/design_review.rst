@@ -366,15 +366,17 @@ The findings of the review are listed in the following table.
      - breaks duty
      - The comparator is built from parallel one-fin instances. Latching
        each antiphase pair of phase outputs centred every phase, but the
-       loop's fit deck stopped on it at tt, so it was taken out. A linear
+       loop's transistor deck then finds no operating point at slow, so it
+       stays out (the fit-deck stop at tt in the CI run at ec9c13c came from
+       the divider's keepers of that commit). A linear
        trim was tried three times and not found
        (doc/notes/kfc_iqbuf-linear-trim.md). Open in signoff/pending
        (phase-duty, iq-trim-linear, duty-dev-residual).
      - benches/dco_duty_dev.sp with the latch at c5a91c9: every phase
        between 49.89% and 50.08% at tt, slow and fast, against 52.16% to
-       54.69% without it (schematic). The CI run at ec9c13c stopped the loop
-       bench at tt in the latched fit deck
-       (doc/notes/kfc_dco-phase-buffer-threshold.md, section 7). The duty
+       54.69% without it (schematic). With the latch the loop deck ran at
+       tt and fast and failed its operating point at slow in twelve variants
+       (doc/notes/kfc_dco-phase-buffer-threshold.md, section 8). The duty
        development deck at slow gave -1.277% worst of eight seeds with the
        old detector and -1.671% worst of six seeds with the parallel-instance
        one, beyond 1%.
