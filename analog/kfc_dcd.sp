@@ -6,7 +6,7 @@
 
 * chop complement
 NPCHOP  chopb chop vdd vdd pmos_lvt l=20n nfin=1   $ four switch gates, no hurry
-NMCHOPN chopb chop vss vss nmos_lvt l=20n nfin=1   $ pairs with NPCHOP 
+NMCHOPN chopb chop vss vss nmos_lvt l=20n nfin=1   $ pairs with NPCHOP
 CWCHOPB chopb vss {0.15f*wire*cspread}
 
 * detectors
@@ -55,20 +55,30 @@ NMSW3 in_plus  chop  avg_slow vss nmos_lvt l=20n nfin=1   $ same as NMSW1
 NMSW4 in_minus chop  ref_slow vss nmos_lvt l=20n nfin=1   $ same as NMSW1
 
 * StrongARM comparator
-NMTAIL tail        cmp_clk    vss         vss nmos_lvt l=20n nfin=4   $ tail
-NMINP  drain_plus  in_plus    tail        vss nmos_lvt l=20n nfin=2   $ small kickback
-NMINM  drain_minus in_minus   tail        vss nmos_lvt l=20n nfin=2   $ small kickback
-NMLNP  latch_plus  cmp        drain_plus  vss nmos_lvt l=20n nfin=2   $ regeneration
-NMLNM  cmp         latch_plus drain_minus vss nmos_lvt l=20n nfin=2   $ regeneration
-NPLP   latch_plus  cmp        vdd         vdd pmos_lvt l=20n nfin=2   $ holds the high side
-NPLM   cmp         latch_plus vdd         vdd pmos_lvt l=20n nfin=2   $ holds the high side
-NPPRP  latch_plus  cmp_clk    vdd         vdd pmos_lvt l=20n nfin=1   $ precharge
-NPPRM  cmp         cmp_clk    vdd         vdd pmos_lvt l=20n nfin=1   $ precharge
-NPPDP  drain_plus  cmp_clk    vdd         vdd pmos_lvt l=20n nfin=1   $ clears the last decision
-NPPDM  drain_minus cmp_clk    vdd         vdd pmos_lvt l=20n nfin=1   $ clears the last decision
+NMTAIL tail        cmp_clk     vss         vss nmos_lvt l=20n nfin=4   $ tail
+NMINP  drain_plus  in_plus     tail        vss nmos_lvt l=20n nfin=2   $ small kickback
+NMINM  drain_minus in_minus    tail        vss nmos_lvt l=20n nfin=2   $ small kickback
+NMLNP  latch_plus  latch_minus drain_plus  vss nmos_lvt l=20n nfin=2   $ regeneration
+NMLNM  latch_minus latch_plus  drain_minus vss nmos_lvt l=20n nfin=2   $ regeneration
+NPLP   latch_plus  latch_minus vdd         vdd pmos_lvt l=20n nfin=2   $ holds the high side
+NPLM   latch_minus latch_plus  vdd         vdd pmos_lvt l=20n nfin=2   $ holds the high side
+NPPRP  latch_plus  cmp_clk     vdd         vdd pmos_lvt l=20n nfin=1   $ precharge
+NPPRM  latch_minus cmp_clk     vdd         vdd pmos_lvt l=20n nfin=1   $ precharge
+NPPDP  drain_plus  cmp_clk     vdd         vdd pmos_lvt l=20n nfin=1   $ clears the last decision
+NPPDM  drain_minus cmp_clk     vdd         vdd pmos_lvt l=20n nfin=1   $ clears the last decision
 
-* Load latch_plus like cmp, which drives one logic input, to keep the latch balanced.
-CDUMMY latch_plus vss {0.5f*cspread}
+* output latch
+NPOSP  cmp       latch_plus  vdd       vdd pmos_lvt l=20n nfin=1   $ sets cmp as latch_plus falls
+NPOKP  cmp       cmp_b       vdd       vdd pmos_lvt l=20n nfin=1   $ keeper
+NMOKP  cmp       cmp_b       out_set   vss nmos_lvt l=20n nfin=2   $ stacked, matches the pull-up
+NMOSP  out_set   latch_plus  vss       vss nmos_lvt l=20n nfin=2   $ stacked, matches the pull-up
+NPOSM  cmp_b     latch_minus vdd       vdd pmos_lvt l=20n nfin=1   $ sets cmp_b as latch_minus falls
+NPOKM  cmp_b     cmp         vdd       vdd pmos_lvt l=20n nfin=1   $ keeper
+NMOKM  cmp_b     cmp         out_reset vss nmos_lvt l=20n nfin=2   $ stacked, matches the pull-up
+NMOSM  out_reset latch_minus vss       vss nmos_lvt l=20n nfin=2   $ stacked, matches the pull-up
+
+* cmp_b carries a copy of the logic input on cmp to keep the latch balanced
+CDUMMY cmp_b vss {0.5f*cspread}
 
 * wire loads
 CW1  sharp       vss {0.15f*wire*cspread}
@@ -85,6 +95,10 @@ CW11 tail        vss {0.15f*wire*cspread}
 CW12 drain_plus  vss {0.15f*wire*cspread}
 CW13 drain_minus vss {0.15f*wire*cspread}
 CW14 latch_plus  vss {0.15f*wire*cspread}
-CW15 cmp         vss {0.15f*wire*cspread}
+CW15 latch_minus vss {0.15f*wire*cspread}
+CW16 cmp         vss {0.15f*wire*cspread}
+CW17 cmp_b       vss {0.15f*wire*cspread}
+CW18 out_set     vss {0.15f*wire*cspread}
+CW19 out_reset   vss {0.15f*wire*cspread}
 
 .ends kfc_dcd_lane

@@ -39,6 +39,13 @@ Ven     en     0 {vdd}
 .nodeset v(xa.xtdc.stb0)=@VDD@ v(xa.xtdc.stb1)=@VDD@ v(xa.xtdc.stb2)=@VDD@
 .nodeset v(xa.xtdc.srb0)=@VDD@ v(xa.xtdc.srb1)=@VDD@ v(xa.xtdc.srb2)=@VDD@
 
+* detector output latch
+* cmp_clk is held low, so both sense nodes sit at the supply and each lane's
+* NAND latch is a bare inverter pair. The guesses keep the operating point
+* off its metastable point.
+.nodeset v(xa.xdcd.xi.cmp)=0 v(xa.xdcd.xi.cmp_b)=@VDD@
+.nodeset v(xa.xdcd.xq.cmp)=0 v(xa.xdcd.xq.cmp_b)=@VDD@
+
 * ------------------------------------------------------------------------------
 * Reference source and its driver
 * ------------------------------------------------------------------------------
