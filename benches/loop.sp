@@ -42,9 +42,9 @@ Ven     en     0 {vdd}
 * detector output latch
 * cmp_clk is held low, so both sense nodes sit at the supply and each lane's
 * NAND latch is a bare inverter pair. The guesses keep the operating point
-* off its metastable point.
-.nodeset v(xa.xdcd.xi.cmp)=0 v(xa.xdcd.xi.cmp_b)=@VDD@
-.nodeset v(xa.xdcd.xq.cmp)=0 v(xa.xdcd.xq.cmp_b)=@VDD@
+* off its metastable point. cmp of each lane is the top-level cmp_i or cmp_q.
+.nodeset v(cmp_i)=0 v(xa.xdcd.xi.cmp_b)=@VDD@
+.nodeset v(cmp_q)=0 v(xa.xdcd.xq.cmp_b)=@VDD@
 
 * ------------------------------------------------------------------------------
 * Reference source and its driver
