@@ -41,8 +41,10 @@ Ven     en     0 {vdd}
 
 * detector output latch
 * cmp_clk is held low, so both sense nodes sit at the supply and each lane's
-* NAND latch is a bare inverter pair. The guesses keep the operating point
-* off its metastable point. cmp of each lane is the top-level cmp_i or cmp_q.
+* NAND latch is a bare inverter pair. The guesses pick its state when the
+* direct iteration converges. Source stepping drops them, and the latch then
+* leaves its metastable point early in the transient. cmp of each lane is the
+* top-level cmp_i or cmp_q.
 .nodeset v(cmp_i)=0 v(xa.xdcd.xi.cmp_b)=@VDD@
 .nodeset v(cmp_q)=0 v(xa.xdcd.xq.cmp_b)=@VDD@
 
