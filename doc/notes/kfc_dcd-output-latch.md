@@ -60,7 +60,7 @@ The figures of the following table come from the schematic, running `ngspice -b`
 | gain | 6.98 mV/% | 6.76 mV/% | 7.38 mV/% |
 | CPU time | 124 s | 153 s | 139 s |
 
-The decision takes 1.4 to 1.7 times as long as with the 16-instance comparator of section 4, which had twice the tail, and stays far inside the 5 ns evaluation phase. Settling and the error after chopping are those of the single-pair detector without the latch (8.61 ns and -0.244% at slow, doc/notes/kfc_dcd-input-offset.md, section 3), because the latch sits after the comparator.
+The decision takes 1.4 to 1.7 times as long as with the 16-instance comparator of section 4, which had twice the tail, and stays far inside the 5 ns evaluation phase. Settling and the error after chopping are those of the single-pair detector without the latch (8.61 ns and -0.244% at slow, in kfc_dcd: comparator offset under per-instance mismatch, section 3), because the latch sits after the comparator.
 
 ### 6.2 Trim with the logic
 
@@ -71,7 +71,7 @@ The decision takes 1.4 to 1.7 times as long as with the 16-instance comparator o
 | 1 | 40 | 20 | 30 | 44 | 23 | 34 | +0.109% | -0.089% | 536 s |
 | 2 | 40 | 26 | 33 | 27 | 43 | 35 | -0.921% | -0.328% | 462 s |
 
-The worst residual is -0.921% (seed 2, clk_i). It is within the script's 1% but above the 0.3% that the architecture gives the detector, as with the single pair before (doc/notes/kfc_dcd-input-offset.md, section 10). Seeds 3 to 8 were not run.
+The worst residual is -0.921% (seed 2, clk_i). It is within the script's 1% but above the 0.3% that the architecture gives the detector, as with the single pair before (kfc_dcd: comparator offset under per-instance mismatch, section 10). Seeds 3 to 8 were not run.
 
 ### 6.3 Offset over mismatch seeds
 
@@ -83,7 +83,7 @@ The worst residual is -0.921% (seed 2, clk_i). It is within the script's 1% but 
 | 2 | lane i chop 0: threshold outside 45.2 to 54.8% duty | 224 s |
 | 3 | lane i chop 0: threshold outside 45.2 to 54.8% duty | 197 s |
 
-The single 2-fin pair keeps its estimated offset of 21 mV sigma, or 3.1% of duty (doc/notes/kfc_dcd-input-offset.md, section 2), and a threshold more than about 4.8% from the centre lies outside the range, so one of the four thresholds of a seed often falls outside it. Seed 3 ran by itself because the second command stopped at seed 2.
+The single 2-fin pair keeps its estimated offset of 21 mV sigma, or 3.1% of duty (kfc_dcd: comparator offset under per-instance mismatch, section 2), and a threshold more than about 4.8% from the centre lies outside the range, so one of the four thresholds of a seed often falls outside it. Seed 3 ran by itself because the second command stopped at seed 2.
 
 ### 6.4 Loop-deck gate
 
@@ -92,15 +92,24 @@ The gate is the loop bench with every block on transistors, `KFC_LOOP_FULL=1 KFC
 | corner | commit | fit decks | operating point, transistor runs | transient | fit CPU | transistor CPU | bench CPU |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | tt | 5a778db | 7 of 7 finished | passed (source stepping) | ran to its end | 519 s | 990 s | 1509 s |
-| slow | 5a778db | GATE_SLOW |
-| fast | 752ac8d | GATE_FAST |
+| slow | 5a778db | 7 of 7 finished | passed (source stepping) | ran to its end | 426 s | 859 s | 1285 s |
+| fast | 786fe42 | GATE_FAST |
 
-Commit 752ac8d differs from 5a778db only in a comment of benches/loop.sp.
+Commit 786fe42 differs from 5a778db only in a comment of benches/loop.sp and in this note.
 
-At every corner the bench then stopped with "no response of the ring could be judged", because three cycles are too short for the response after the reference moves. This is expected of a short run. At tt it printed count_errors = 0, settle_cycles = 4, preset_offset_ppm = 27.45, response_errors = 1 and sign_errors = 1 (the last two from the missing response), and model_agreement and tdc_load were not measured.
+At every corner the bench then stopped with "no response of the ring could be judged", because three cycles are too short for the response after the reference moves. This is expected of a short run. The figures that the bench printed are listed in the following table. response_errors and sign_errors come from the missing response, and model_agreement and tdc_load were not measured.
+
+| figure | tt | slow | fast |
+| --- | --- | --- | --- |
+| count_errors | 0 | 0 | FC |
+| first_error | 3 | 3 | FF |
+| settle_cycles | 4 | 4 | FS |
+| preset_offset_ppm | 27.45 | 0.68 | FP |
+| response_errors | 1 | 1 | FR |
+| sign_errors | 1 | 1 | FG |
 
 ### 6.5 Latch state in the loop deck
 
 The loop deck holds cmp_clk low, so both sense nodes sit at the supply and each lane's NAND latch is a bare pair of cross-coupled inverters. benches/loop.sp guesses cmp low and cmp_b high for both lanes. In the first tt run, at 565a1b5, the guess on cmp was made through the hierarchy (xa.xdcd.xi.cmp), and ngspice dropped it with "Nodeset on non-existent node", because cmp is a port of the lane and exists only as the top-level net cmp_i. That run was stopped, and the guesses were moved to cmp_i and cmp_q at 5a778db. tests/test_dcd_latch_guess.py checks that every guess through the hierarchy names an internal node of the lane.
 
-With the corrected guesses the operating point of the tt runs still left both latches at their metastable point, cmp_i, cmp_b, cmp_q and its cmp_b all at 0.322 V. The operating point of this deck fails its direct iteration and gmin stepping and is found by source stepping. In ngspice's Gillespie source stepping the node guesses are applied only to the first solution, with every source at zero, and scaled by the source factor, so they cannot select a state (cktop.c and cktload.c of ngspice). A copy of the tt placement deck of the gate, saving cmp_i, cmp_q and the I lane's cmp_b and stopped at 6 ns (ngspice -b, schematic, commit 5a778db, 130 s of CPU), showed both latches leaving that point at the start of the transient and settling with cmp high, opposite to the guess, 0.15 ns into the run. The loop does not read cmp_i or cmp_q, and the gate passed with the latches in that state. The guesses are kept for a run whose direct iteration converges, in which ngspice does apply them.
+With the corrected guesses the operating point of the transistor runs still left both latches at their metastable point, with cmp_i, cmp_q and both cmp_b at 0.322 V at tt and 0.308 V at slow. The operating point of this deck fails its direct iteration and gmin stepping and is found by source stepping. In ngspice's Gillespie source stepping the node guesses are applied only to the first solution, with every source at zero, and scaled by the source factor, so they cannot select a state (ngspice source, gillespie_src and CKTload). A copy of the tt placement deck of the gate, saving cmp_i, cmp_q and the I lane's cmp_b and stopped at 6 ns (ngspice -b, schematic, commit 5a778db, 130 s of CPU), showed both latches leaving that point at the start of the transient and settling with cmp high, opposite to the guess, 0.15 ns into the run. The loop does not read cmp_i or cmp_q, and the gate passed with the latches in that state. The guesses are kept for a run whose direct iteration converges, in which ngspice does apply them.
