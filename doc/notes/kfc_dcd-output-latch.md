@@ -93,23 +93,25 @@ The gate is the loop bench with every block on transistors, `KFC_LOOP_FULL=1 KFC
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | tt | 5a778db | 7 of 7 finished | passed (source stepping) | ran to its end | 519 s | 990 s | 1509 s |
 | slow | 5a778db | 7 of 7 finished | passed (source stepping) | ran to its end | 426 s | 859 s | 1285 s |
-| fast | 786fe42 | GATE_FAST |
+| fast | 786fe42 | 7 of 7 finished | passed (source stepping) | ran to its end | 537 s | 969 s | 1507 s |
 
 Commit 786fe42 differs from 5a778db only in a comment of benches/loop.sp and in this note.
 
-At every corner the bench then stopped with "no response of the ring could be judged", because three cycles are too short for the response after the reference moves. This is expected of a short run. The figures that the bench printed are listed in the following table. response_errors and sign_errors come from the missing response, and model_agreement and tdc_load were not measured.
+At every corner the bench then stopped with "no response of the ring could be judged", because three cycles are too short for the response after the reference moves. This is expected of a short run. The figures that the bench printed are listed in the following table. response_errors and sign_errors come from the missing response, which also left the correction_sign row missed (1 against at most 0) at every corner, and model_agreement and tdc_load were not measured.
 
 | figure | tt | slow | fast |
 | --- | --- | --- | --- |
-| count_errors | 0 | 0 | FC |
-| first_error | 3 | 3 | FF |
-| settle_cycles | 4 | 4 | FS |
-| preset_offset_ppm | 27.45 | 0.68 | FP |
-| response_errors | 1 | 1 | FR |
-| sign_errors | 1 | 1 | FG |
+| count_errors | 0 | 0 | 0 |
+| first_error | 3 | 3 | 3 |
+| settle_cycles | 4 | 4 | 4 |
+| preset_offset_ppm | 27.45 | 0.68 | -4.50 |
+| response_errors | 1 | 1 | 1 |
+| sign_errors | 1 | 1 | 1 |
 
 ### 6.5 Latch state in the loop deck
 
 The loop deck holds cmp_clk low, so both sense nodes sit at the supply and each lane's NAND latch is a bare pair of cross-coupled inverters. benches/loop.sp guesses cmp low and cmp_b high for both lanes. In the first tt run, at 565a1b5, the guess on cmp was made through the hierarchy (xa.xdcd.xi.cmp), and ngspice dropped it with "Nodeset on non-existent node", because cmp is a port of the lane and exists only as the top-level net cmp_i. That run was stopped, and the guesses were moved to cmp_i and cmp_q at 5a778db. tests/test_dcd_latch_guess.py checks that every guess through the hierarchy names an internal node of the lane.
 
-With the corrected guesses the operating point of the transistor runs still left both latches at their metastable point, with cmp_i, cmp_q and both cmp_b at 0.322 V at tt and 0.308 V at slow. The operating point of this deck fails its direct iteration and gmin stepping and is found by source stepping. In ngspice's Gillespie source stepping the node guesses are applied only to the first solution, with every source at zero, and scaled by the source factor, so they cannot select a state (ngspice source, gillespie_src and CKTload). A copy of the tt placement deck of the gate, saving cmp_i, cmp_q and the I lane's cmp_b and stopped at 6 ns (ngspice -b, schematic, commit 5a778db, 130 s of CPU), showed both latches leaving that point at the start of the transient and settling with cmp high, opposite to the guess, 0.15 ns into the run. The loop does not read cmp_i or cmp_q, and the gate passed with the latches in that state. The guesses are kept for a run whose direct iteration converges, in which ngspice does apply them.
+With the corrected guesses the operating point of the transistor runs still left both latches at their metastable point, with cmp_i, cmp_q and both cmp_b at 0.322 V at tt, 0.308 V at slow and 0.337 V at fast. The operating point of this deck fails its direct iteration and gmin stepping and is found by source stepping. In ngspice's Gillespie source stepping the node guesses are applied only to the first solution, with every source at zero, and scaled by the source factor, so they cannot select a state (ngspice source, gillespie_src and CKTload). A copy of the tt placement deck of the gate, saving cmp_i, cmp_q and the I lane's cmp_b and stopped at 6 ns (ngspice -b, schematic, commit 5a778db, 130 s of CPU), showed both latches leaving that point at the start of the transient and settling with cmp high, opposite to the guess, 0.15 ns into the run. The loop does not read cmp_i or cmp_q, and the gate passed at all three corners with the latches in that state. The guesses are kept for a run whose direct iteration converges, in which ngspice does apply them.
+
+The gate passed at tt, slow and fast, so the latch of this section may land. Its hold check (section 6.1) shows the decision kept through precharge at all three corners. The duty bench with the bridges' delays at their smallest was not run, and the race's entry in signoff/pending still stands.
