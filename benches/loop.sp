@@ -45,6 +45,15 @@ Ven     en     0 {vdd}
 * The ring's start puts ph0 high, where bits 1 and 2 hold their outputs.
 .ic v(xa.xdiv.carry0)=0 v(xa.xdiv.state1)=0 v(xa.xdiv.st2_bar)=0
 
+* detector output latch
+* cmp_clk is held low, so both sense nodes sit at the supply and each lane's
+* NAND latch is a bare inverter pair. The guesses pick its state when the
+* direct iteration converges. Source stepping drops them, and the latch then
+* leaves its metastable point early in the transient. cmp of each lane is the
+* top-level cmp_i or cmp_q.
+.nodeset v(cmp_i)=0 v(xa.xdcd.xi.cmp_b)=@VDD@
+.nodeset v(cmp_q)=0 v(xa.xdcd.xq.cmp_b)=@VDD@
+
 * ------------------------------------------------------------------------------
 * Reference source and its driver
 * ------------------------------------------------------------------------------
