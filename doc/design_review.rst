@@ -14,7 +14,7 @@ after it were read with a discrete-time model of the quantized loop (P1 to
 P4). The second landing was reviewed from its netlists, benches and clean-clone
 runs (V1 to V19), and the plan's second changes with the quantized loop and
 the Verilator cold start (F1 to F5). Of these, V1, V3 to V5, V7, V8, V14 to V19,
-F4, F5 and the CI time are fixed, V12 and F2 are in part, and the others are not fixed
+F4, F5 and the CI time are fixed, V12, V13 and F2 are in part, and the others are not fixed
 yet. Each fault below names its failing case, its severity, the fix and the
 run or test that covers it. A test that is not built yet says so, and its row
 stands in signoff/pending.
@@ -384,12 +384,16 @@ The findings of the review are listed in the following table.
      - The trim logic samples the comparator on the edge that starts its
        precharge, and only the bridge delay of d_cosim hid the race.
      - race
-     - A NAND latch on each lane's StrongARM, as in kfc_tdc, held the
-       decision through precharge, but it left the design with the rest of
-       the parallel-instance detector (F3). Open in signoff/pending.
-     - benches/dcd_dev.sp with the latch at c43e17e: 4 of 4 decisions held
-       from 1 ns after each decision to the next rise of cmp_clk at tt,
-       slow and fast (schematic, doc/notes/kfc_dcd-output-latch.md).
+     - A NAND latch on each lane's StrongARM, as in kfc_tdc, holds the
+       decision through precharge, now on the single-pair comparator. The
+       review's test, the duty bench with the bridge delays at their
+       smallest, comes with the duty bench and is open in signoff/pending.
+     - benches/dcd_dev.sp at 565a1b5: 4 of 4 decisions held from 1 ns after
+       each decision to the next rise of cmp_clk at tt, slow and fast,
+       decision 30 to 60 ps, precharge 10 to 18 ps (schematic). The loop's
+       fit decks and transistor deck ran at every corner with the latch,
+       and make duty-dev at slow closed the trim within -0.921% on seeds 1
+       and 2 (doc/notes/kfc_dcd-output-latch.md, section 6).
    * - V14
      - kfc_analog gave the phases 0.15 fF while the TDC and I/Q decks put
        1 fF on them, so the blocks were measured with loads that the loop
