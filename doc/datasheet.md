@@ -163,32 +163,35 @@ The block figures in the following table come from the development decks in
 benches/ on the schematic, as run while the blocks were designed. They are
 not sign-off benches and are not rerun by CI. The phase duty comes from
 benches/dco_duty_dev.sp at 4b22208 on the phase buffers of this design, the
-divider figures from `benches/div8_check.py --run --freq 4.5` at 8c7f52b, the
-detector figures from benches/dcd_dev.sp at
-1cebfbb and from benches/dcd_offset.py at fe011f5, and the other rows from
-the runs that designed the earlier blocks.
+divider's ripple from `benches/div8_check.py --run --freq 4.5` at fc1a143 with
+the keepers (slow only; tt and fast are the divider of 8c7f52b without them),
+its lowest working frequency from the DCO bench's divider sweep at fc1a143,
+the detector figures from benches/dcd_dev.sp at 565a1b5 with the output latch,
+and the other rows from the runs that designed the earlier blocks.
 
 | block | figure | tt | slow | fast | deck |
 |-------|--------|----|------|------|------|
 | kfc_dco | duty of ph0 to ph7 near 4.3 GHz | 53.2% | 53.1% | 53.0% | dco_duty_dev.sp |
-| kfc_div8 | carry ripple at 4.5 GHz, wire 1 / 2 | 31.7 / 36.9 ps | 42.7 / 52.5 ps | 24.2 / 26.5 ps | div8_dev.sp |
-| kfc_div8 | retime delay at 4.5 GHz, wire 1 | 18.9 ps | 27.2 ps | 13.6 ps | div8_dev.sp |
-| kfc_div8 | lowest working frequency of the sweep's list | 0.75 GHz | 0.75 GHz | 0.75 GHz | div8_low.sp |
+| kfc_div8 | carry ripple at 4.5 GHz, wire 1 / 2 | 31.7 / 36.9 ps (no keepers) | 45.5 / 55.3 ps | 24.2 / 26.5 ps (no keepers) | div8_dev.sp |
+| kfc_div8 | retime delay at 4.5 GHz, wire 1, no keepers | 18.9 ps | 27.2 ps | 13.6 ps | div8_dev.sp |
+| kfc_div8 | lowest working frequency of the sweep's list, also at ff, 110 °C, 0.665 V | 0.75 GHz | 0.75 GHz | 0.75 GHz | div8_low.sp |
 | kfc_tdc | q valid after the REF edge | 47.5 ps | 66.8 ps | 33.0 ps | tdc_dev.sp |
 | kfc_tdc | slowest resolve time in the threshold search | 237 ps | 240 ps | 125 ps | tdc_dev.sp |
 | kfc_tdc | REF-high against REF-low ring frequency | +0.2 ppm | +2.5 ppm | −0.5 ppm | tdc_load.sp |
 | kfc_iqbuf | duty at code 32, 4.5 GHz | 49.7% | 50.0% | 49.6% | iqbuf_dev.sp |
 | kfc_iqbuf | duty at codes 0 / 63, 4.5 GHz | 36.5 / 61.3% | 36.2 / 62.2% | 36.7 / 60.9% | iqbuf_dev.sp |
 | kfc_iqbuf | untrimmed I/Q spacing, worst of seeds 1 to 8, 3.5 / 4.5 GHz | | 2.34 / 2.34 ps | | iqbuf_sweep.py |
-| kfc_dcd | error after chopping without mismatch, from the filter | −0.14% | −0.24% | −0.09% | dcd_dev.sp |
-| kfc_dcd | settling after a 0.4% step | 7.1 ns | 8.6 ns | 5.1 ns | dcd_dev.sp |
+| kfc_dcd | error after chopping without mismatch, from the filter | −0.13% | −0.22% | −0.07% | dcd_dev.sp |
+| kfc_dcd | settling after a 0.4% step | 6.8 ns | 8.6 ns | 5.1 ns | dcd_dev.sp |
+| kfc_dcd | decision / precharge time, decision held through precharge | 44 / 13 ps, 4 of 4 | 60 / 18 ps, 4 of 4 | 30 / 10 ps, 4 of 4 | dcd_dev.sp |
 
-The phase outputs keep 3% of duty error from the ring's starved rail, the
-divider still miscounts below 1.5 GHz at ff, 110 °C and 0.665 V, and the
-detector's comparator is a single 2-fin pair without an output latch. The
-fixes tried for these broke the loop's fit deck, the divider model and the
-loop's transistor run, and all three stand in signoff/pending with their
-figures.
+The phase outputs keep 3% of duty error from the ring's starved rail, and the
+detector's comparator is a single 2-fin pair. A latch on the phase outputs
+left the loop's transistor deck without an operating point at slow, and a
+comparator of parallel instances stopped it at slow and fast, so both stand
+in signoff/pending with their figures. The divider carries keepers and counts
+down to 0.75 GHz at ff, 110 °C and 0.665 V, and the detector holds its
+decision in an output latch.
 
 ## 6. Verification status
 
