@@ -34,10 +34,10 @@ The blocks are listed in the following table.
 | block     | file                 | contents                                                            |
 |-----------|----------------------|---------------------------------------------------------------------|
 | kfc_dco   | analog/kfc_dco.sp    | four-stage pseudo-differential ring, 7-bit coarse and 32-cell fine bank, eight phase buffers |
-| kfc_div8  | analog/kfc_div8.sp   | three TSPC toggle stages from ph0, state retimed on ph4             |
+| kfc_div8  | analog/kfc_div8.sp   | three TSPC toggle stages from ph0 with keepers on the held outputs, state retimed on ph4 |
 | kfc_tdc   | analog/kfc_tdc.sp    | 14 sense-amplifier flip-flops on REF behind input inverters: eight phases and the divider state |
 | kfc_iqbuf | analog/kfc_iqbuf.sp  | two inverter chains with 6-bit duty trim, pad-driver input copies   |
-| kfc_dcd   | analog/kfc_dcd.sp    | RC duty detector into a chopped StrongARM comparator                |
+| kfc_dcd   | analog/kfc_dcd.sp    | RC duty detector into a chopped StrongARM comparator with an output latch |
 | kfc_top   | rtl/                 | loop logic, sequencer, watchdog, duty trim and register block (kfc_core is its loop datapath) |
 | models    | model/               | real-number SystemVerilog models of kfc_dco, kfc_div8 and kfc_tdc, the noise budget |
 | bring-up  | sw/                  | C bring-up code on the registers                                    |
