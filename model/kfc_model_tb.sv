@@ -152,6 +152,9 @@ module kfc_model_tb;
     bus_write = 1'b0;
     bus_addr  = 4'd2;
     bus_wdata = 16'd0;
+    // The synchronised reset can power up high before the first clock, so
+    // the release is awaited after the reset input's own release.
+    wait (rst_n);
     wait (dut.rst_ref_n);
     @(negedge ref_clk);
     bus_write = 1'b1;
