@@ -347,7 +347,19 @@ def run_model(binary, fit_path, fcw, folder, name, timeout=LOCK_TIMEOUT, extra=(
         raise BenchError(f"{name}: the model run exited {done.returncode}")
     if not re.search(r"^DONE ", text, re.MULTILINE):
         raise BenchError(f"{name}: the model run did not finish")
+    check_locked_fcw(text, fcw, name)
     return text
+
+
+def check_locked_fcw(text, fcw, name):
+    """A run that locked must have locked at the FCW that it was given."""
+    if lock_time_us(text) is None:
+        return
+    match = re.search(r"^FCW (\d+)$", text, re.MULTILINE)
+    if not match:
+        raise BenchError(f"{name}: the model log gives no FCW at lock")
+    if int(match.group(1)) != fcw:
+        raise BenchError(f"{name}: locked at FCW {match.group(1)}, not {fcw}")
 
 
 def calibrated_gains(text):

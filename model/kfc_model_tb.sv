@@ -175,6 +175,7 @@ module kfc_model_tb;
     lock_time = $realtime - RELEASE_PS;
     $display("LOCK %.1f", lock_time);
     $display("GAIN %0d LOCKCFG %0d", dut.gain, dut.lockcfg);
+    $display("FCW %0d", dut.fcw);
     $display("KFINE %0d", dut.kfine);
   end
 

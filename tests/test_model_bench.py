@@ -195,6 +195,11 @@ def test_bandwidth_needs_a_crossing_inside_the_tones():
 
 def test_lock_time_parse():
     assert model.lock_time_us("LOCK 1310400.0\nDONE x") == pytest.approx(1.3104)
+    model.check_locked_fcw("LOCK 1310400.0\nFCW 14\nDONE x", 14, "cold_fcw14")
+    model.check_locked_fcw("NOLOCK\nDONE x", 14, "cold_fcw14")
+    for text in ("LOCK 1310400.0\nFCW 16\nDONE x", "LOCK 1310400.0\nDONE x", "LOCK 1310400.0\nFCW x\nDONE x"):
+        with pytest.raises(model.BenchError):
+            model.check_locked_fcw(text, 14, "cold_fcw14")
     assert model.lock_time_us("NOLOCK\nDONE x") is None
     with pytest.raises(model.BenchError):
         model.lock_time_us("DONE x")
