@@ -364,7 +364,8 @@ The findings of the review are listed in the following table.
        two codes, and the comparator pair gave an estimated 21 to 25 mV of
        offset, so a 2 sigma offset left -1.63%.
      - breaks duty
-     - The comparator is built from parallel one-fin instances. Latching
+     - A comparator of parallel one-fin instances was built and taken out
+       again (F3), and the single pair stays. Latching
        each antiphase pair of phase outputs centred every phase, but the
        loop's transistor deck then finds no operating point at slow, so it
        stays out (the fit-deck stop at tt in the CI run at ec9c13c came from
@@ -379,7 +380,9 @@ The findings of the review are listed in the following table.
        (doc/notes/kfc_dco-phase-buffer-threshold.md, section 8). The duty
        development deck at slow gave -1.277% worst of eight seeds with the
        old detector and -1.671% worst of six seeds with the parallel-instance
-       one, beyond 1%.
+       one at a native duty of 50%. With the detector's output latch it gave
+       -0.921% at 50% and -2.370% at the phases' own 53% over seeds 1 to 8
+       (doc/notes/duty-dev-deck.md, section 3.4).
    * - V13
      - The trim logic samples the comparator on the edge that starts its
        precharge, and only the bridge delay of d_cosim hid the race.

@@ -96,6 +96,38 @@ A seed took 894 CPU seconds on the merged blocks and 406 s on the present blocks
 
 
 
+### 3.4 Detector with its output latch
+
+The runs of this section used kfc_dcd with its output latch on the single-pair comparator (565a1b5) and kfc_iqbuf of 0320b2b, at de00bd7, with two seeds side by side on a machine shared with other runs. At a native duty of 50% (`OMP_NUM_THREADS=2 make duty-dev CORNER=slow SEEDS=8 NATIVE=50`) every residual lay within 1%, and the results are listed in the following table.
+
+| seed | si | wi | ri | sq | wq | rq | clk_i | clk_q | CPU |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 1 | 40 | 20 | 30 | 44 | 23 | 34 | +0.109% | -0.089% | 477 s |
+| 2 | 40 | 26 | 33 | 27 | 43 | 35 | -0.921% | -0.328% | 497 s |
+| 3 | 47 | 22 | 35 | 44 | 25 | 35 | +0.347% | +0.300% | 510 s |
+| 4 | 22 | 32 | 27 | 40 | 28 | 34 | -0.460% | +0.350% | 496 s |
+| 5 | 11 | 50 | 31 | 8 | 56 | 32 | +0.241% | -0.705% | 450 s |
+| 6 | 47 | 19 | 33 | 49 | 9 | 29 | +0.023% | +0.022% | 466 s |
+| 7 | 29 | 35 | 32 | 51 | 13 | 32 | -0.285% | +0.308% | 350 s |
+| 8 | 19 | 45 | 32 | 19 | 51 | 35 | +0.265% | -0.558% | 328 s |
+
+The worst residual was -0.921% (seed 2, clk_i). The latch adds sixteen devices that take draws of their own, so a seed need not give the same offsets as in section 3.1, and the two runs do not compare the latch alone.
+
+At a native duty of 53%, the duty that the ring's phases have at slow (`OMP_NUM_THREADS=2 python3 benches/duty_dev.py --corner slow --seeds 8 --native 53 --out build/duty-dev-slow-53`, same commit), the results are listed in the following table.
+
+| seed | si | wi | ri | sq | wq | rq | clk_i | clk_q | CPU |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 1 | 49 | 32 | 41 | 53 | 36 | 45 | -0.346% | -0.435% | 410 s |
+| 2 | 50 | 39 | 45 | 40 | 52 | 46 | -1.149% | -0.714% | 433 s |
+| 3 | 55 | 35 | 45 | 53 | 39 | 46 | -0.323% | -0.031% | 430 s |
+| 4 | 36 | 45 | 41 | 50 | 42 | 46 | -0.576% | +0.232% | 421 s |
+| 5 | 21 | 56 | 39 | 16 | 60 | 38 | -1.198% | -2.370% | 412 s |
+| 6 | 54 | 32 | 43 | 55 | 16 | 36 | -0.728% | -1.556% | 424 s |
+| 7 | 41 | 47 | 44 | 57 | 22 | 40 | -0.590% | -0.887% | 418 s |
+| 8 | 32 | 53 | 43 | 32 | 58 | 45 | -0.195% | -1.208% | 429 s |
+
+The worst residual was -2.370% (seed 5, clk_q), and 5 of the 16 residuals lie beyond 1%, all of them negative. The 3% of native error moves every code up by about 10, so the straight and swapped searches of the wider seeds end at codes 53 to 60, in the trim's upper end, where a code moves the duty by about 1% (doc/notes/kfc_iqbuf-linear-trim.md). The mean of the two codes then lies below the code of the mean duty. The duty row therefore stays missed at slow until the phase duty is centred or the trim is made linear, both of which stand in signoff/pending.
+
 ## 4. Failures and findings
 
 The failures met while the deck was built have their own notes, listed in the following table.
