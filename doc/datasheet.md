@@ -203,9 +203,8 @@ bench, power and the flow are not built yet.
 
 The duty trim has run on transistors only in its development deck (`make
 duty-dev CORNER=slow`, schematic, trim logic in d_cosim, every device of
-kfc_iqbuf and kfc_dcd with a 15 mV sigma threshold draw). Over seeds 1 to 8
-at a native duty of 50% it left −1.277% at worst with the detector of
-0320b2b, and over seeds 1 to 6 −1.671% with the parallel-instance detector of
-8878499, both beyond the specification's 1% (doc/notes/duty-dev-deck.md). The
-detector with four-fin chopper switches, which lowered its own error after
-chopping from −1.73% to −1.20%, has not run in that deck.
+kfc_iqbuf and kfc_dcd with a 15 mV sigma threshold draw). With the detector's
+output latch, over seeds 1 to 8, it left −0.921% at worst at a native duty of
+50% and −2.370% at the phases' own 53%, beyond the specification's 1%,
+because the 3% of native error pushes the wider seeds into the trim's
+non-linear upper end (doc/notes/duty-dev-deck.md, section 3.4).
