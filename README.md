@@ -186,23 +186,27 @@ simulation within 0.72 dB and differs from the LTI prediction by 5.8 to 6.5 dB
 below 30 kHz (doc/plots/noise_example.png, model).
 
 The duty trim has run on transistors in its development deck only (`make
-duty-dev CORNER=slow SEEDS=8`, schematic, slow corner): the trim logic in
-d_cosim sets the codes of kfc_iqbuf, whose outputs kfc_dcd judges, with a
+duty-dev CORNER=slow SEEDS=8 NATIVE=N`, schematic, slow corner): the trim logic
+in d_cosim sets the codes of kfc_iqbuf, whose outputs kfc_dcd judges, with a
 threshold offset of 15 mV sigma drawn for every device of both blocks, from
-.ic with the detector preset. The deck's runs are listed in the following
-table, with the worst duty error of clk_i and clk_q after trim.
+.ic with the detector preset, and with phases of N% duty from a driver. The
+deck's runs are listed in the following table, with the worst duty error of
+clk_i and clk_q after trim.
 
-| blocks | seeds | worst error after trim | CPU a seed |
-|--------|-------|------------------------|------------|
-| kfc_iqbuf and kfc_dcd of 0320b2b | 1 to 8 | −1.277% (seed 8, clk_q) | 366 to 431 s |
-| kfc_dcd of 8878499 (parallel one-fin comparator, output latch) | 1 to 6 | −1.671% (seed 1, clk_i) | 803 to 958 s |
+| blocks | native duty | seeds | worst error after trim | CPU a seed |
+|--------|-------------|-------|------------------------|------------|
+| kfc_iqbuf and kfc_dcd of 0320b2b | 50% | 1 to 8 | −1.277% (seed 8, clk_q) | 366 to 431 s |
+| kfc_iqbuf and kfc_dcd of 0320b2b | 53% | 1 to 6 | −2.426% (seed 1, clk_q, trim failed) | 317 to 462 s |
+| kfc_dcd of 8878499 (parallel one-fin comparator, output latch) | 50% | 1 to 6 | −1.671% (seed 1, clk_i) | 803 to 958 s |
+| kfc_dcd with its output latch on the single pair, at de00bd7 | 50% | 1 to 8 | −0.921% (seed 2, clk_i) | 328 to 510 s |
+| the same | 53% | 1 to 8 | −2.370% (seed 5, clk_q) | 410 to 433 s |
 
-Both miss the specification's 1% (signoff/pending, duty-dev-residual). The
-detector's own error after chopping, in which the comparator's share was the
-larger in 11 of 16 lanes, fell from −1.73% to −1.20% over the worst seeds with
-four-fin chopper switches (benches/dcd_offset.py, doc/notes/kfc_dcd-input-offset.md),
-and that detector has not run in the deck. The duty bench of the
-specification's row is not built.
+The ring's phases have about 53% duty at slow, so the duty row stays missed
+(signoff/pending, duty-dev-residual). The 3% of native error pushes the wider
+seeds into the trim's upper end, where a code moves the duty by about 1%, and
+the mean of the straight and swapped codes then lies under the code of the
+mean duty (doc/notes/duty-dev-deck.md). The duty bench of the specification's
+row is not built.
 
 The logic bench (benches/logic.py, bench logic) closes the loops of kfc_top
 around the fitted models of the three corners. In the same CI run it passed all
