@@ -49,9 +49,8 @@ The corners are tt (0.700 V, 25 °C), slow (ss, 0.665 V, 110 °C, passives
 layout. Each table names the run that made it.
 
 The DCO bench (benches/dco.py, bench dco) gave the following figures in the
-run of `.ci/run` on a clean clone at commit 8c7f52b (schematic), whose kfc_dco
-and kfc_div8 are those of this design. Each phase is loaded by 1 fF of
-routing and the TDC's input inverter, as in kfc_analog. The bench also runs
+run of `.ci/run` on a clean clone at commit de00bd7 (schematic). Each phase is
+loaded by 1 fF of routing and the TDC's input inverter, as in kfc_analog. The bench also runs
 the divider at a list of frequencies from the top down and prints the lowest
 at and above which it counts cleanly. The drift figures come from
 a least-squares line through every ring edge of each 10 ns window, simulated
@@ -68,7 +67,7 @@ at a 4 ps step (2 ps where a run stops with too small a step at 4 ps).
 | drift after a coarse MSB step, ppm |  | 0.2 | 1.1 | 0.1 | 0.4 | 1.7 | 0.3 |
 | KFINE near 4 GHz, MHz |  | 3.97 | 7.00 | 2.12 | 3.65 | 6.41 | 1.96 |
 | eight-phase start-up | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| CPU time, s | 480 | 1171 | 1022 | 1968 | 1109 | 990 | 1396 |
+| CPU time, s | 480 | 807 | 691 | 1344 | 763 | 697 | 984 |
 | divider's lowest working frequency, GHz (of 2.5, 1.5, 1.0, 0.75) | | 0.75 | 0.75 | 0.75 | 0.75 | 0.75 | 0.75 |
 | ring's lowest less the divider's, GHz (divider_bottom) | ≥ 0 | 1.113 | 0.356 | 2.425 | 1.109 | 0.353 | 2.419 |
 
@@ -86,34 +85,35 @@ kfc_analog and with the loop deck's integration method, shunt and step, and
 fails when the ring at the preset word is more than 40 ppm off that fit. The
 settling run has the DCO and the divider as behavioural models fitted at the
 corner and the TDC as its fitted model (model), and starts 56° behind the lock
-point. The transistor run has every block on transistors (637 devices,
-schematic), starts in lock, and moves REF by one TDC step after five cycles.
-The logic is in d_cosim in both. The loop decks integrate with gear, because
-trap stopped there on a small step, so every transistor figure of the loop is
-a gear figure. The figures come from the run of `.ci/run` on a clean clone at
-commit d067d4f.
+point. The transistor run has every block on transistors (668 devices,
+schematic), starts in lock 0.2 step past the lock point's slot edge, and moves
+REF by one TDC step after five cycles. It must start where that move takes e
+to -3, or the bench fails. The logic is in d_cosim in both. The loop decks
+integrate with gear, because trap stopped there on a small step, so every
+transistor figure of the loop is a gear figure. The figures come from the run
+of `.ci/run` on a clean clone at commit de00bd7.
 
 | figure | limit | tt | slow | fast |
 |--------|-------|----|------|------|
-| cycles to settle within one step, e both signs (settling run; lock_tt, lock) | ≤ 40 | 6 | 6 | 6 |
-| cycles to settle within a quarter step (settling run; lock_quarter_step) | ≤ 40 | 22 | 30 | 20 |
+| cycles to settle within one step, e both signs (settling run; lock_tt, lock) | ≤ 40 | 5 | 6 | 6 |
+| cycles to settle within a quarter step (settling run; lock_quarter_step) | ≤ 40 | 20 | 23 | 21 |
 | decoded phase off the waveform at the swept threshold (transistor run; count) | 0 | 0 | 0 | 0 |
-| TDC threshold from the sweep / delay fitted to the decoded phases, ps | within 7.8 | 7.80 / 9.12 | 8.73 / 11.25 | 6.64 / 8.38 |
+| TDC threshold from the sweep / delay fitted to the decoded phases, ps | within 7.8 | 7.78 / 9.88 | 8.74 / 11.62 | 6.65 / 7.62 |
 | corrections of the wrong sign (transistor run; correction_sign) | 0 | 0 | 0 | 0 |
-| ring's answer to the REF move / noise floor, kHz | | -304 / 11 | -520 / 36 | -497 / 78 |
-| largest gap from the step twin, % of the step (model_agreement) | ≤ 20 | 11.78 | 12.05 | 1.52 |
-| ring in REF-high against REF-low halves, ppm (tdc_load) | ≤ 50 | 28.9 | 21.8 | 26.9 |
-| ring at the preset word, off the fit, ppm | ±40 | +20.3 | +22.8 | +8.9 |
-| CPU time of the transistor run / whole bench, s | 1500 / 2100 | 1815 / 2559 | 1707 / 2406 | 1880 / 2678 |
+| ring's answer to the REF move / noise floor, kHz |  | -686 / 28 | -653 / 32 | -784 / 52 |
+| largest gap from the step twin, % of the step (model_agreement) | ≤ 20 | 12.90 | 3.53 | 1.31 |
+| transistor ring over the compared cycles, off the fit, ppm (the twin runs at it) |  | +31.7 | +84.7 | -1.3 |
+| ring in REF-high against REF-low halves, ppm (tdc_load) | ≤ 50 | 19.5 | 17.3 | 21.2 |
+| ring at the preset word, off the fit, ppm | ±40 | +34.8 | +13.2 | -3.2 |
+| CPU time of the transistor run / whole bench, s | 1500 / 2100 | 1461 / 2091 | 1383 / 1982 | 1631 / 2331 |
 
-The CI run at 8c7f52b, with 1 fF of routing on each phase and the transistor
-run placed 0.2 step past the lock point's slot edge, met every loop row at tt
-(5 cycles, 18 within a quarter step, no count or sign error, agreement 8.70%,
-REF-state split 24.8 ppm, ring 35.3 ppm off the fit, transistor run 2487 CPU
-seconds with 729 devices, gear). At slow and fast its transistor run stopped
-at its first time point on a detector that has since been taken out
-(doc/notes/kfc_dcd-input-offset.md, section 11), and no clean-clone run has
-been made on the present design.
+The step twin runs at the transistor ring's own frequency over the compared
+cycles, referred to the preset word. After its start from .ic the ring
+settles past the preset window, by +84.7 ppm at slow, which alone had taken
+the agreement to 20.17% in the CI run at 4ac553a
+(doc/notes/loop-twin-ring-settling.md). At fast the transistor run and the
+whole bench are over their 25 and 35 CPU minutes (signoff/pending,
+loop-bench-cpu).
 
 The count compares each decoded phase with the waveform sampled at the
 threshold that the bench's sweep measures, and the delay that best fits the
@@ -127,7 +127,7 @@ both runs at tt.
 
 One run of the bench at tt with trap in place of gear (`KFC_LOOP_METHOD=trap`,
 `signoff sim` at commit f9e45a5, schematic) ran to its end with every row met.
-The following table sets it beside the gear run at tt of the CI run above.
+The following table sets it beside the gear run at tt of the CI run at d067d4f.
 Trap fits the preset a band higher (coarse 35, tune 10.15), because gear slows
 the ring by about 0.1%.
 
@@ -158,32 +158,39 @@ were those before the ones above. It started 61.7° behind the lock point.
 
 The model bench (benches/model.py, bench model) measures the blocks at the
 corner, writes the fit of the real-number models and runs the logic on them in
-Verilator. Bandwidth and peaking are the worst over FCW 14 to 18, modulation
-of 0.3 and 3 steps, and the KFINE count as calibrated and forced 2 steps high
-and low, with the DCO's estimated phase noise in the model (the slow corner's
-estimate at every corner). Its figures come from the model fitted to
-schematic runs, in the CI run at commit 8c7f52b.
+Verilator. Bandwidth and peaking are the worst over FCW 14 to 18, phase
+modulation of 0.3, 0.6, 1, 1.5, 2 and 3 steps and DCO noise seeds 1 to 3, with
+the KFINE count as calibrated, and with it forced 2 steps high and low at FCW
+14, 16 and 18 and seed 1. The DCO's estimated phase noise is in the model (the
+slow corner's estimate at every corner). The loop keeps its acquisition gains
+in lock (LOCKCFG shift 0), because a halved weight of e = ±1 dropped the
+bandwidth to 1.66 MHz at 0.6 step in the quantized loop (model/README.md,
+section 6.5). Its figures come from the model fitted to schematic runs, in the
+CI run at commit de00bd7.
 
 | figure | limit | tt | slow | fast |
 |--------|-------|----|------|------|
 | lock flag after reset release, worst of FCW 14 to 18, µs (lock_time) | ≤ 2 | 1.74 | 1.87 | 1.31 |
-| bandwidth, lowest and highest, MHz | 2 to 12 | 2.95 to 3.86 | 2.93 to 3.77 | 3.09 to 3.73 |
-| jitter-transfer peaking, dB | < 2 | 1.72 | 1.69 | 1.70 |
-| bandwidth and peaking with the calibrated count only | | 3.21 to 3.83, 1.72 | 2.93 to 3.58, 1.66 | 3.11 to 3.61, 1.58 |
-| bring-up cases failed of run | 0 | 0 of 6 | 0 of 6 | 0 of 6 |
+| bandwidth, lowest and highest, MHz | 2 to 12 | 2.34 to 7.60 | 2.23 to 8.04 | 2.63 to 7.28 |
+| jitter-transfer peaking, dB | < 2 | 1.32 | 1.35 | 1.14 |
+| bandwidth and peaking with the calibrated count only | | 2.55 to 7.26, 1.32 | 2.43 to 7.21, 1.18 | 2.63 to 7.28, 1.14 |
+| bring-up cases failed of run | 0 | 0 of 8 | 0 of 8 | 0 of 8 |
 | KFINE, MHz | | 4.01 | 7.02 | 2.13 |
-| CPU time, s | | 692 | 913 | 742 |
+| CPU time, s | | 648 | 811 | 697 |
 
 The random jitter at the slow corner, 10 kHz to 125 MHz, is estimated at
-1.41 ps rms at FCW 14 (limit 5 ps, stretch 4 ps). The estimate combines the
-DCO's phase noise from transistor .noise at 32 bias points and its impulse
-sensitivity from 47 charge kicks (−94.5 dBc/Hz at 1 MHz from 4 GHz, 1/f³
-corner 76 kHz), the TDC term from a time-domain run of the quantized loop and
-the MASH term of the multi-rate model with its aliasing. It is an estimate, and
-it leaves out resistor and supply noise (doc/notes/model-dco-noise-estimate.md).
-The budget's check on the published example agrees with its own time-domain
-simulation within 0.72 dB and differs from the LTI prediction by 5.8 to 6.5 dB
-below 30 kHz (doc/plots/noise_example.png, model).
+2.25 ps rms, the worst of FCW 14 to 18, at FCW 16 (limit 5 ps, stretch 4 ps),
+each FCW with the gains that its own calibration set. The estimate combines
+the DCO's phase noise from transistor .noise at 32 bias points and its
+impulse sensitivity from 47 charge kicks (−94.8 dBc/Hz at 1 MHz from 4 GHz,
+1/f³ corner 76 kHz), the TDC term from a time-domain run of the quantized loop
+and the MASH term of the multi-rate model with its aliasing. It is an
+estimate, and it leaves out resistor and supply noise
+(doc/notes/model-dco-noise-estimate.md). The budget's check on the published
+example agrees with its own time-domain simulation within 0.72 dB with the DCO
+noise on and 0.94 dB with the MASH dither alone, and the dither alone lies 213
+dB from the LTI prediction in band, so a model without its aliasing sum fails
+the check (doc/plots/noise_example.png, model).
 
 The duty trim has run on transistors in its development deck only (`make
 duty-dev CORNER=slow SEEDS=8 NATIVE=N`, schematic, slow corner): the trim logic
@@ -210,41 +217,41 @@ row is not built.
 
 The logic bench (benches/logic.py, bench logic) closes the loops of kfc_top
 around the fitted models of the three corners. In the same CI run it passed all
-82 checks, among them lock at FCW 14 to 18 on each fit, FCW 13 and 19
-rejected, a calibration that cannot succeed, a duty trim with ±30 mV
-comparator offsets, a stopped reference and a temperature ramp from −40 to
-110 °C with 13 band hops and no loss of lock. The largest phase excursion in a
-hop was 9.0 TDC steps, on the first crossing of a transition whose step
-differs from the calibrated one. The Icarus reset test (bench reset) found no
-unknown output.
+89 checks, among them lock at FCW 14 to 18 on each fit, FCW 13 and 19
+rejected, a dead fine bank and three acquisition time-outs that end in the
+calibration-failed state, presets under and over the fine span, manual
+presets that lock without a band search, a duty trim with ±30 mV comparator
+offsets, a stopped reference and a temperature ramp from −40 to 110 °C with
+band hops and no loss of lock. The largest phase excursion in a hop was 9.89
+TDC steps, on the first crossing of a transition whose step differs from the
+calibrated one (signoff/pending, hop-first-crossing). The Icarus reset test
+(bench reset) found no unknown output.
 
 Every bench runs its ngspice processes one after another on the cores that
 signoff gives it, one in CI, longest first, so that CI never runs more
 simulations than cores. Every bench prints its CPU seconds, and CI prints them
 in a table with its total and its wall time. The following table lists them
-for the CI run at d067d4f.
+for the CI run at de00bd7.
 
 | bench | plan | tt | slow | fast | tt, wire 2 | slow, wire 2 | fast, wire 2 |
 |-------|------|----|------|------|------------|--------------|--------------|
-| dco | 8 min | 995 s | 827 s | 1631 s | 913 s | 816 s | 1215 s |
-| loop | 35 min | 2559 s | 2406 s | 2678 s | | | |
-| model | 15 min | 616 s | 790 s | 639 s | | | |
-| logic | | 324 s (one run, no corner) | | | | | |
+| dco | 8 min | 807 s | 691 s | 1344 s | 763 s | 697 s | 984 s |
+| loop | 35 min | 2091 s | 1982 s | 2331 s | | | |
+| model | 15 min | 648 s | 811 s | 697 s | | | |
+| logic | | 297 s (one run, no corner) | | | | | |
 | reset | | 0.1 s (one run, no corner) | | | | | |
-| faults | | 1950 s (model at three corners, logic, reset) | | | | | |
+| faults | | 1442 s (model at three corners, logic, reset) | | | | | |
 
-The benches and faults took 306 CPU minutes (5100 s of faults and benches
-other than the loop, 7644 s of loop), within the plan's 320 minutes but over
-the aim of 300, and the whole CI run took 312 CPU minutes and 82 minutes of
-wall time on 8 cores, so the specification's 30-minute aim is missed. The
-DCO bench is over its 8 minutes at every corner, most at fast, where both drift
-runs stopped with too small a step at 4 ps and ran again at 2 ps. The loop
-bench is over its 35 minutes and its transistor run over its 25
-(signoff/pending). signoff orders the runs by the rows of the locked limits,
-so the loop's three runs start only after the DCO and model runs, and each
-then takes about 45 minutes alone. Before these changes the CI run at f9c3455
-printed 406 CPU minutes for the benches alone and took 95 minutes of wall
-time.
+The benches and faults took 260 CPU minutes, within the plan's 320 minutes
+and the aim of 300, and the whole CI run took 266 CPU minutes and 72 minutes
+(4328 s) of wall time on 8 cores, so the specification's 30-minute aim is
+missed. The DCO bench is over its 8 minutes at every corner, most at fast,
+where both drift runs stopped with too small a step at 4 ps and ran again at
+2 ps. At fast the loop bench is over its 35 minutes and its transistor run
+(1631 s) over its 25 (signoff/pending). signoff orders the runs by the rows of
+the locked limits, so the loop's three runs start only after the DCO and model
+runs. The CI run at d067d4f had taken 306 CPU minutes for its benches and
+faults and 82 minutes of wall time.
 
 ## 3. Use
 
