@@ -295,9 +295,9 @@ The findings of the review are listed in the following table.
        with the forced KFINE counts at FCW 14, 16 and 18 and seed 1.
      - Quantized loop at slow (model/noise_budget.py, model): 3.19 to 7.26
        MHz and at most 1.10 dB with shift 0, against 1.66 MHz with shift 1
-       (tests/test_noise_tracking.py). Model bench at slow on the fitted
-       models (signoff sim at cd9eef8): 2.38 to 7.20 MHz, lowest at 1 step,
-       FCW 18, seed 3, and at most 1.35 dB of peaking.
+       (tests/test_noise_tracking.py). Model bench on the fitted models in
+       the clean-clone CI run at de00bd7: 2.34 to 7.60, 2.23 to 8.04 and
+       2.63 to 7.28 MHz at tt, slow and fast, and at most 1.35 dB of peaking.
    * - V3
      - The MASH term lay 8 dB or more under the DCO term in band, so the
        published-example check passed with that term in its LTI form,
@@ -316,7 +316,7 @@ The findings of the review are listed in the following table.
        that its own calibration set, and the bench prints the FCW that gave
        it. The DCO noise is measured at the slow corner, the only corner
        whose rj_ps is judged; the other corners print no estimate.
-     - Model bench at slow (signoff sim at cd9eef8): 2.25 ps at FCW 16
+     - Model bench at slow (CI run at de00bd7): 2.25 ps at FCW 16
        with the acquisition gains in lock, an estimate from the model and
        the schematic's DCO noise (-94.8 dBc/Hz at 1 MHz from 4 GHz).
    * - V5
@@ -336,7 +336,9 @@ The findings of the review are listed in the following table.
        fails. The slow run of the bench at cd9eef8 (schematic), computed
        again with the fix: start -0.231 step, agreement 3.57%, and 31.15%
        and 57.92% with half and twice the gains
-       (doc/notes/loop-twin-ring-settling.md).
+       (doc/notes/loop-twin-ring-settling.md). The CI run at de00bd7 gave
+       12.90%, 3.53% and 1.31% at tt, slow and fast, with starts of -5.9,
+       -11.1 and -8.8 degrees.
    * - V7
      - With the fine bank dead the KFINE count was 0, acquisition timed out
        and the sequencer searched again for ever, with ERROR at 0.
