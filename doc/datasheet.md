@@ -111,45 +111,48 @@ section 2. They come from the schematic or from the model fitted to schematic
 runs, as each sentence says, and none from a layout.
 
 The DCO covers 3.5 to 4.5 GHz at all three corners with wire loads single and
-doubled, with adjacent bands overlapping by at least 32.8% and a coarse step
-of at most 16.1 fine codes. At fixed codes its frequency holds within 15.9 ppm
+doubled, with adjacent bands overlapping by at least 32.7% and a coarse step
+of at most 16.2 fine codes. At fixed codes its frequency holds within 16.2 ppm
 between 20 and 60 ns after a start (slow corner, supply ramp). The fine step
-KFINE near 4 GHz is 3.97 MHz at tt, 6.99 MHz at slow and 2.12 MHz at fast (DCO
-bench, schematic, CI run at d067d4f). With the bank dithered at 500 MHz the
+KFINE near 4 GHz is 3.97 MHz at tt, 7.00 MHz at slow and 2.12 MHz at fast (DCO
+bench, schematic, CI run at de00bd7). The divider counts cleanly down to
+0.75 GHz, the bottom of the bench's list, at every corner and wire load, and
+at ff, 110 °C and 0.665 V by hand. With the bank dithered at 500 MHz the
 step at slow is 6.965 MHz against 6.946 MHz static (`make dco-dither`,
 schematic, commit d8f9ced).
 
 On the model fitted at each corner, the sequencer raises the lock flag 1.31 to
-1.81 µs after reset release (worst of FCW 14 to 18, at the slow corner), within
-the 2 µs of the specification and over the plan's 1.0 µs budget. The
-closed-loop bandwidth lies between 3.09 and 3.88 MHz over FCW 14 to 18 and the
-three corners, with at most 1.69 dB of peaking, both measured by phase
-modulation of the reference by 0.3 and 3 TDC steps on the noiseless model (CI
-run at 1c5b59a). With the DCO's estimated phase noise in the model and with
-the KFINE count of the calibration also forced 2 steps high and low, the
-bandwidth lies between 2.91 and 3.93 MHz with at most 1.74 dB of peaking over
-the three corners (model bench, model fitted to schematic runs, CI run at
-d067d4f). The DCO noise is estimated at the slow corner only, and tt and fast
-run with that estimate, which is 3.5 and 6.9 dB above their own. The bring-up code locks at
-each corner and returns its error codes for FCW 13 and 19 and a stopped
-reference. The random jitter at the slow corner is estimated at 1.41 ps rms
-from 10 kHz to 125 MHz (limit 5 ps, stretch 4 ps). The estimate rests on the
-DCO's noise from transistor .noise and impulse sensitivity
-(−94.5 dBc/Hz at 1 MHz from 4 GHz) and on the TDC and MASH terms of the
-multi-rate noise budget, and it leaves out resistor and supply noise.
-doc/plots/phase_noise.png shows the phase noise by source.
+1.87 µs after reset release (worst of FCW 14 to 18, at the slow corner),
+within the 2 µs of the specification and over the plan's 1.0 µs budget. The
+loop keeps its acquisition gains in lock. With the DCO's estimated phase noise
+in the model, phase modulation of the reference by 0.3, 0.6, 1, 1.5, 2 and 3
+TDC steps over noise seeds 1 to 3, and the KFINE count of the calibration also
+forced 2 steps high and low, the bandwidth lies between 2.23 and 8.04 MHz with
+at most 1.35 dB of peaking over FCW 14 to 18 and the three corners (model
+bench, model fitted to schematic runs, CI run at de00bd7). The DCO noise is
+estimated at the slow corner only, and tt and fast run with that estimate,
+which is 3.5 and 6.9 dB above their own. The bring-up code locks at each
+corner and returns its error codes for FCW 13 and 19, a dead fine bank, three
+acquisition time-outs and a stopped reference. The random jitter at the slow
+corner is estimated at 2.25 ps rms from 10 kHz to 125 MHz, the worst of FCW
+14 to 18 (limit 5 ps, stretch 4 ps). The estimate rests on the DCO's noise
+from transistor .noise and impulse sensitivity (−94.8 dBc/Hz at 1 MHz from
+4 GHz) and on the TDC and MASH terms of the multi-rate noise budget, and it
+leaves out resistor and supply noise. doc/plots/phase_noise.png shows the
+phase noise by source at FCW 14.
 
-The closed loop was run by the loop bench in CI (commit d067d4f) as the two
+The closed loop was run by the loop bench in CI (commit de00bd7) as the two
 runs that the specification allows, at FCW 16. The settling run, on the DCO
-and divider models fitted at the corner, settled within one TDC step in 6
-cycles at every corner, and within a quarter step in 22, 30 and 20 cycles at
-tt, slow and fast (model). The transistor run, started in lock with REF moved
-by one step, decoded every phase as the waveform at the swept threshold gave
-it, and the ring slowed by 304, 520 and 497 kHz after the move, against noise
-floors of 11, 36 and 78 kHz, so every correction had the right sign. Its DCO
-phase followed the step twin's within 11.78%, 12.05% and 1.52% of the step
-(schematic against model). These are gear figures, and a run at tt with trap
-met the same rows (README, section 2).
+and divider models fitted at the corner, settled within one TDC step in 5, 6
+and 6 cycles and within a quarter step in 20, 23 and 21 cycles at tt, slow
+and fast (model). The transistor run, started in lock with REF moved by one
+step, decoded every phase as the waveform at the swept threshold gave it, and
+the ring slowed by 686, 653 and 784 kHz after the move, against noise floors
+of 28, 32 and 52 kHz, so every correction had the right sign. Its DCO phase
+followed the step twin's within 12.90%, 3.53% and 1.31% of the step
+(schematic against model, the twin at the transistor ring's frequency over
+the compared cycles). These are gear figures, and a run at tt with trap met
+the same rows at d067d4f (README, section 2).
 
 The TDC's samplers hold their decision while REF is low, from 33 to 67 ps
 after the REF edge over the corners until the next edge. With one inverter in
