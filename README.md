@@ -123,7 +123,7 @@ over the cycles after the REF move against those before it. A change smaller
 than three times the noise floor or of the wrong sign is an error, so a run
 with no judged response fails. Both checks are described in
 doc/notes/loop-count-and-sign-checks.md. The plot doc/plots/lock_tt.png shows
-both runs at tt.
+both runs at tt of the CI run at de00bd7.
 
 One run of the bench at tt with trap in place of gear (`KFC_LOOP_METHOD=trap`,
 `signoff sim` at commit f9e45a5, schematic) ran to its end with every row met.
