@@ -910,17 +910,22 @@ def compared_ring(run, data, vdd, fitted):
     the preset window, and a twin held at the fit then drifts off the run by
     the same amount whatever its gains. The twin runs at this frequency instead.
     """
-    start, stop = run["edges"][MOVE_CYCLE], run["edges"][-1]
+    return referred_ring(run, data, vdd, fitted, run["edges"][MOVE_CYCLE], run["edges"][-1])[0]
+
+
+def referred_ring(run, data, vdd, fitted, start, stop):
+    """The ring's frequency from start to stop referred to the preset word, and the bank's mean code."""
     boundaries = np.asarray(run["boundaries"])
     inside = boundaries[(boundaries >= start) & (boundaries <= stop)]
     if inside.size < 3:
-        raise BenchError("the transistor run holds too few ring periods after the move")
+        raise BenchError(f"the run holds too few ring periods from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
     missing = [name for name in BANK if f"v({name})" not in data]
     if missing:
         raise BenchError(f"the run did not save the fine-bank inputs {', '.join(missing)}")
     code = sum(data[f"v({name})"] for name in BANK) / vdd
     applied = waveform.time_average(data["time"], code, inside[0], inside[-1])
-    return loop_metrics.window_frequency(boundaries, start, stop) + (applied - fitted["tune"]) * fitted["step"]
+    ring = loop_metrics.window_frequency(boundaries, start, stop)
+    return ring + (applied - fitted["tune"]) * fitted["step"], applied
 
 
 def pinned_fit(fitted, ring):
@@ -957,15 +962,7 @@ def preset_figures(run, data, vdd, fitted):
     referred from the code that the bank applied in the window to the preset.
     """
     start, stop = run["ref_edges"][1], run["ref_edges"][run["aligned"] + int(LOOP_DELAY)]
-    boundaries = np.asarray(run["boundaries"])
-    inside = boundaries[(boundaries >= start) & (boundaries <= stop)]
-    ring = loop_metrics.window_frequency(boundaries, start, stop)
-    missing = [name for name in BANK if f"v({name})" not in data]
-    if missing:
-        raise BenchError(f"the run did not save the fine-bank inputs {', '.join(missing)}")
-    code = sum(data[f"v({name})"] for name in BANK) / vdd
-    applied = waveform.time_average(data["time"], code, inside[0], inside[-1])
-    preset = ring + (applied - fitted["tune"]) * fitted["step"]
+    preset, applied = referred_ring(run, data, vdd, fitted, start, stop)
     return {"preset_ghz": preset / 1e9, "preset_code": applied,
             "preset_offset_ppm": (preset / fitted["f_fit"] - 1) * 1e6}
 
