@@ -70,7 +70,8 @@ NOISE_SEEDS  = (1, 2, 3)       # nominal modulation runs
 # with the first seed, to stay within the bench's CPU budget.
 FORCED_FCWS  = (14, 16, 18)
 MODEL_SOURCES = [ROOT / "model" / name for name in
-                 ("kfc_fit.sv", "kfc_dco_model.sv", "kfc_div8_model.sv", "kfc_tdc_model.sv", "kfc_model_tb.sv")]
+                 ("kfc_fit.sv", "kfc_dco_model.sv", "kfc_div8_model.sv", "kfc_tdc_model.sv", "kfc_model_tb.sv")] + \
+                [ROOT / "tb" / name for name in ("kfc_band_dco_model.sv", "kfc_duty_model.sv", "kfc_fitted_harness.sv")]
 
 # DCO phase noise. model/dco_noise.py costs 130 to 210 CPU seconds a run,
 # more than a corner's allowance, so it runs at the slow corner alone. The

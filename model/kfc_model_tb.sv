@@ -68,17 +68,6 @@ module kfc_model_tb;
 
   logic        ref_clk;
   logic        rst_n;
-  logic [7:0]  ph;
-  logic [2:0]  st;
-  logic [2:0]  sr;
-  logic        div_clk;
-  logic [13:0] tdc_q;
-  logic [6:0]  coarse;
-  logic [31:0] fine;
-  logic [5:0]  trim_i;
-  logic [5:0]  trim_q;
-  logic        cmp_clk;
-  logic        chop;
   logic        lock;
   logic        loss_of_lock;
   logic        ref_lost;
@@ -87,47 +76,18 @@ module kfc_model_tb;
   logic [15:0] bus_wdata;
   logic [15:0] bus_rdata;
 
-  kfc_dco_model #(.START_SLOT(START_SLOT)) dco (
-    .coarse (coarse),
-    .fine   (fine),
-    .ph     (ph)
-  );
-
-  kfc_div8_model #(.START_SLOT(START_SLOT)) divider (
-    .ph0     (ph[0]),
-    .ph4     (ph[4]),
-    .st      (st),
-    .sr      (sr),
-    .div_clk (div_clk)
-  );
-
-  kfc_tdc_model tdc (
-    .ref_clk (ref_clk),
-    .ph      (ph),
-    .st      (st),
-    .sr      (sr),
-    .q       (tdc_q)
-  );
-
   // The duty comparators follow their chop input, so the trim settles at
   // mid-range and takes no part in these runs.
-  kfc_top dut (
+  kfc_fitted_harness #(
+    .START_SLOT  (START_SLOT),
+    .COMPARATORS (1'b0)
+  ) harness (
     .ref_clk      (ref_clk),
-    .div_clk      (div_clk),
     .rst_n        (rst_n),
-    .tdc_q        (tdc_q),
-    .cmp_i        (chop),
-    .cmp_q        (chop),
     .bus_write    (bus_write),
     .bus_addr     (bus_addr),
     .bus_wdata    (bus_wdata),
     .bus_rdata    (bus_rdata),
-    .coarse       (coarse),
-    .fine         (fine),
-    .trim_i       (trim_i),
-    .trim_q       (trim_q),
-    .cmp_clk      (cmp_clk),
-    .chop         (chop),
     .lock         (lock),
     .loss_of_lock (loss_of_lock),
     .ref_lost     (ref_lost)
@@ -155,7 +115,7 @@ module kfc_model_tb;
     // The synchronised reset can power up high before the first clock, so
     // the release is awaited after the reset input's own release.
     wait (rst_n);
-    wait (dut.rst_ref_n);
+    wait (harness.dut.rst_ref_n);
     @(negedge ref_clk);
     bus_write = 1'b1;
     bus_addr  = 4'd1;
@@ -174,9 +134,9 @@ module kfc_model_tb;
     @(posedge lock);
     lock_time = $realtime - RELEASE_PS;
     $display("LOCK %.1f", lock_time);
-    $display("GAIN %0d LOCKCFG %0d", dut.gain, dut.lockcfg);
-    $display("FCW %0d", dut.fcw);
-    $display("KFINE %0d", dut.kfine);
+    $display("GAIN %0d LOCKCFG %0d", harness.dut.gain, harness.dut.lockcfg);
+    $display("FCW %0d", harness.dut.fcw);
+    $display("KFINE %0d", harness.dut.kfine);
   end
 
   // ---------------------------------------------------------------------------
@@ -197,15 +157,15 @@ module kfc_model_tb;
   initial miscounted = 1'b0;
 
   always @(negedge ref_clk)
-    if (dut.sequencer.state != KFINE_STATE)
+    if (harness.dut.sequencer.state != KFINE_STATE)
       miscounted = 1'b0;
-    else if (kfine_offset != 0 && !miscounted && dut.sequencer.measuring
-             && dut.sequencer.preset_tune[17:12] == FAST_FINE) begin
-      slow_count = dut.sequencer.slow_count;
-      force dut.sequencer.slow_count = slow_count - 16'(kfine_offset);
-      release dut.sequencer.slow_count;
+    else if (kfine_offset != 0 && !miscounted && harness.dut.sequencer.measuring
+             && harness.dut.sequencer.preset_tune[17:12] == FAST_FINE) begin
+      slow_count = harness.dut.sequencer.slow_count;
+      force harness.dut.sequencer.slow_count = slow_count - 16'(kfine_offset);
+      release harness.dut.sequencer.slow_count;
       miscounted = 1'b1;
-      $display("MISCOUNT %0d %0d", slow_count, dut.sequencer.slow_count);
+      $display("MISCOUNT %0d %0d", slow_count, harness.dut.sequencer.slow_count);
     end
 
   // ---------------------------------------------------------------------------
@@ -266,7 +226,7 @@ module kfc_model_tb;
 
   always @(posedge ref_clk)
     if (tone >= 0 && tone < tones)
-      $display("PM %0d %0d %.6f %.6f", tone, edge_index - tone_start, dco.phase_at($realtime), phase_in);
+      $display("PM %0d %0d %.6f %.6f", tone, edge_index - tone_start, harness.blocks.phase_at($realtime), phase_in);
 
   initial begin
     wait (rst_n);
@@ -278,8 +238,8 @@ module kfc_model_tb;
       end
       wait (lock_time >= 0.0 && (tones == 0 || tone >= tones));
     join_any
-    $display("DONE untimed=%0d mixed=%0d aperture=%0d loss=%0d", dco.untimed_changes,
-             divider.mixed_retimes, tdc.aperture_hits, loss_of_lock);
+    $display("DONE untimed=%0d mixed=%0d aperture=%0d loss=%0d", harness.blocks.untimed_changes,
+             harness.blocks.divider.mixed_retimes, harness.blocks.tdc.aperture_hits, loss_of_lock);
     $finish;
   end
 

@@ -90,26 +90,15 @@ module kfc_twin_tb;
   logic [15:0] bubbles;
   logic [5:0]  fine_code;
 
-  kfc_dco_model #(.START_SLOT(START_SLOT)) dco (
-    .coarse (coarse),
-    .fine   (fine),
-    .ph     (ph)
-  );
-
-  kfc_div8_model #(.START_SLOT(START_SLOT)) divider (
-    .ph0     (ph[0]),
-    .ph4     (ph[4]),
-    .st      (st),
-    .sr      (sr),
-    .div_clk (div_clk)
-  );
-
-  kfc_tdc_model tdc (
+  kfc_fitted_blocks #(.START_SLOT (START_SLOT)) blocks (
     .ref_clk (ref_clk),
+    .coarse  (coarse),
+    .fine    (fine),
     .ph      (ph),
     .st      (st),
     .sr      (sr),
-    .q       (tdc_q)
+    .div_clk (div_clk),
+    .tdc_q   (tdc_q)
   );
 
   kfc_core dut (
@@ -139,15 +128,6 @@ module kfc_twin_tb;
   // ---------------------------------------------------------------------------
   // Reference
   // ---------------------------------------------------------------------------
-
-  // Sampling instant of the phase samplers after a reference edge
-  function automatic real sampler_offset();
-    real sum;
-    sum = 0.0;
-    for (int k = 0; k < 8; k++)
-      sum = sum + tdc.offset_ps[k];
-    return sum / 8.0;
-  endfunction
 
   initial begin
     rst_n = 1'b0;
@@ -184,8 +164,8 @@ module kfc_twin_tb;
     @(ph);
     repeat (slot_shift) @(ph);
     fraction   = real'(phase_offset) - start_steps;
-    target     = dco.edge_time + (1.0 + fraction) * dco.slot_time - sampler_offset();
-    first_edge = target > $realtime ? target : target + 8.0 * dco.slot_time;
+    target     = blocks.edge_time() + (1.0 + fraction) * blocks.slot_time() - blocks.sampler_offset();
+    first_edge = target > $realtime ? target : target + 8.0 * blocks.slot_time();
     #(first_edge - $realtime);
     if (mash_updates >= 0)
       fork
@@ -277,7 +257,7 @@ module kfc_twin_tb;
 
   always @(posedge ref_clk) begin
     if (edge_index >= 0)
-      true_phase.push_back(dco.phase_at($realtime + sampler_offset()));
+      true_phase.push_back(blocks.phase_at($realtime + blocks.sampler_offset()));
     if (edge_index >= 1 && logged < cycles) begin
       real    truth;
       longint decoded;
@@ -296,7 +276,7 @@ module kfc_twin_tb;
       logged++;
       if (logged == cycles) begin
         $display("TWIN_DONE decode_errors=%0d bubbles=%0d aperture_hits=%0d", decode_errors,
-                 bubbles, tdc.aperture_hits);
+                 bubbles, blocks.tdc.aperture_hits);
         $finish;
       end
     end

@@ -13,7 +13,8 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 MODELS = [HERE / name for name in ("kfc_fit.sv", "kfc_dco_model.sv", "kfc_div8_model.sv", "kfc_tdc_model.sv",
-                                   "kfc_twin_tb.sv")]
+                                   "kfc_twin_tb.sv")] + \
+         [ROOT / "tb" / name for name in ("kfc_band_dco_model.sv", "kfc_duty_model.sv", "kfc_fitted_harness.sv")]
 GAIN_KEYS = ("alpha_mant", "alpha_shift", "rho_mant", "rho_shift")
 LINE = re.compile(r"^TWIN (\d+) (\S+) (-?\d+) (-?\d+)$")
 DONE = re.compile(r"^TWIN_DONE decode_errors=(\d+) bubbles=(\d+) aperture_hits=(\d+)$")

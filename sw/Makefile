@@ -9,7 +9,7 @@ CFLAGS  := -std=c99 -O2 -Wall -Wextra -Werror
 
 RTL     := $(wildcard $(ROOT)/rtl/*.sv)
 MODELS  := $(ROOT)/model/kfc_fit.sv $(ROOT)/model/kfc_dco_model.sv $(ROOT)/model/kfc_div8_model.sv $(ROOT)/model/kfc_tdc_model.sv \
-           $(ROOT)/tb/kfc_duty_model.sv
+           $(ROOT)/tb/kfc_duty_model.sv $(ROOT)/tb/kfc_band_dco_model.sv $(ROOT)/tb/kfc_fitted_harness.sv
 RUNNER  := $(BUILD)/kfc_bringup
 
 .PHONY: all clean

@@ -14,23 +14,10 @@ module kfc_bringup_harness;
   logic        ref_clk;
   logic        ref_run;
   logic        rst_n;
-  logic [7:0]  ph;
-  logic [2:0]  st;
-  logic [2:0]  sr;
-  logic        div_clk;
-  logic [13:0] tdc_q;
-  logic        cmp_i;
-  logic        cmp_q;
   logic        bus_write;
   logic [3:0]  bus_addr;
   logic [15:0] bus_wdata;
   logic [15:0] bus_rdata;
-  logic [6:0]  coarse;
-  logic [31:0] fine;
-  logic [5:0]  trim_i;
-  logic [5:0]  trim_q;
-  logic        cmp_clk;
-  logic        chop;
   logic        lock;
   logic        loss_of_lock;
   logic        ref_lost;
@@ -39,38 +26,13 @@ module kfc_bringup_harness;
   // Models and logic
   // ---------------------------------------------------------------------------
 
-  kfc_dco_model #(.START_SLOT (START_SLOT)) dco (.coarse (coarse), .fine (fine), .ph (ph));
-
-  kfc_div8_model #(.START_SLOT (START_SLOT)) divider (
-    .ph0     (ph[0]),
-    .ph4     (ph[4]),
-    .st      (st),
-    .sr      (sr),
-    .div_clk (div_clk)
-  );
-
-  kfc_tdc_model tdc (.ref_clk (ref_clk), .ph (ph), .st (st), .sr (sr), .q (tdc_q));
-
-  kfc_duty_model duty_i (.cmp_clk (cmp_clk), .chop (chop), .trim (trim_i), .cmp (cmp_i));
-  kfc_duty_model duty_q (.cmp_clk (cmp_clk), .chop (chop), .trim (trim_q), .cmp (cmp_q));
-
-  kfc_top dut (
+  kfc_fitted_harness #(.START_SLOT (START_SLOT)) harness (
     .ref_clk      (ref_clk),
-    .div_clk      (div_clk),
     .rst_n        (rst_n),
-    .tdc_q        (tdc_q),
-    .cmp_i        (cmp_i),
-    .cmp_q        (cmp_q),
     .bus_write    (bus_write),
     .bus_addr     (bus_addr),
     .bus_wdata    (bus_wdata),
     .bus_rdata    (bus_rdata),
-    .coarse       (coarse),
-    .fine         (fine),
-    .trim_i       (trim_i),
-    .trim_q       (trim_q),
-    .cmp_clk      (cmp_clk),
-    .chop         (chop),
     .lock         (lock),
     .loss_of_lock (loss_of_lock),
     .ref_lost     (ref_lost)
@@ -102,17 +64,6 @@ module kfc_bringup_harness;
       late = !late;
     end
   end
-
-  // ---------------------------------------------------------------------------
-  // Dead fine bank
-  // ---------------------------------------------------------------------------
-
-  // The fitted fine steps are kept here while the bank is dead
-  real fine_ps_kept;
-  real band_fine_ps_kept [int];
-  bit  fine_dead;
-
-  initial fine_dead = 1'b0;
 
   // ---------------------------------------------------------------------------
   // Bus
@@ -189,17 +140,7 @@ module kfc_bringup_harness;
   endfunction
 
   function void harness_fine_dead(input int dead);
-    if (dead != 0 && !fine_dead) begin
-      fine_ps_kept      = dco.fine_ps;
-      band_fine_ps_kept = dco.band_fine_ps;
-      dco.fine_ps       = 0.0;
-      foreach (dco.band_fine_ps[code])
-        dco.band_fine_ps[code] = 0.0;
-    end else if (dead == 0 && fine_dead) begin
-      dco.fine_ps      = fine_ps_kept;
-      dco.band_fine_ps = band_fine_ps_kept;
-    end
-    fine_dead = dead != 0;
+    harness.blocks.fine_dead = dead != 0;
   endfunction
 
   function void harness_wobble(input int picoseconds);

@@ -33,7 +33,8 @@ module kfc_logic_harness #(
   parameter bit    DEAD_FINE     = 1'b0,
   parameter real   REF_WOBBLE_PS = 0.0,
   parameter int    EXPECT_TRIES  = 0,
-  parameter int    EXPECT_PRESET = 0
+  parameter int    EXPECT_PRESET = 0,
+  parameter real   SKEW_PS       = 0.0
 ) (
   output logic done,
   output int   cases,
@@ -53,6 +54,7 @@ module kfc_logic_harness #(
   localparam int RAMP_HOLD = 9;
   localparam int CAL_FAIL  = 10;
   localparam int CLAMP     = 11;
+  localparam int DECODE    = 12;
 
   // Sequencer states
   localparam logic [3:0] SEARCH_STATE  = 4'd2;
@@ -90,121 +92,69 @@ module kfc_logic_harness #(
   logic        ref_clk;
   logic        ref_run;
   logic        rst_n;
-  logic [7:0]  ph;
-  logic [2:0]  st;
-  logic [2:0]  sr;
-  logic        div_clk;
-  logic [13:0] tdc_q;
-  logic        cmp_i;
-  logic        cmp_q;
   logic        bus_write;
   logic [3:0]  bus_addr;
   logic [15:0] bus_wdata;
   logic [15:0] bus_rdata;
+  logic        lock;
+  logic        loss_of_lock;
+  logic        ref_lost;
   logic [6:0]  coarse;
   logic [31:0] fine;
   logic [5:0]  trim_i;
   logic [5:0]  trim_q;
-  logic        cmp_clk;
-  logic        chop;
-  logic        lock;
-  logic        loss_of_lock;
-  logic        ref_lost;
 
   // ---------------------------------------------------------------------------
   // Models and logic
   // ---------------------------------------------------------------------------
 
-  // The other cases of a build run on after this one, so a finished case
-  // stops its reference and its ring.
-
-  if (BAND_DCO) begin : oscillator
-    kfc_band_dco_model #(
-      .F_TOP        (F_TOP),
-      .KFINE        (KFINE),
-      .STEP_EVEN    (STEP_EVEN),
-      .STEP_ODD     (STEP_ODD),
-      .TEMP_START   (TEMP_START),
-      .TEMP_STOP    (TEMP_STOP),
-      .RAMP_FROM_PS (RAMP_FROM_PS),
-      .RAMP_PS      (RAMP_NS * 1000.0),
-      .RETURN       (RETURN),
-      .START_SLOT   (START_SLOT)
-    ) dco (.coarse (coarse), .fine (fine), .ph (ph));
-
-    always @(posedge done)
-      dco.parked = 1'b1;
-  end else begin : oscillator
-    kfc_dco_model #(.START_SLOT (START_SLOT)) dco (.coarse (coarse), .fine (fine), .ph (ph));
-
-    // The fitted model has no stop, so its period is scaled by 1e9 and its
-    // next edge lies beyond the end of the build's run
-    always @(posedge done)
-      dco.scale = 1.0e9;
-
-    // A dead fine bank: the fit is read at time zero and its fine steps are
-    // cleared before the ring takes its first slot at 1 ps.
-    if (DEAD_FINE) begin : dead_bank
-      initial begin
-        #0.5;
-        dco.fine_ps = 0.0;
-        foreach (dco.band_fine_ps[code])
-          dco.band_fine_ps[code] = 0.0;
-      end
-    end
-  end
-
-  kfc_div8_model #(.START_SLOT (START_SLOT)) divider (
-    .ph0     (ph[0]),
-    .ph4     (ph[4]),
-    .st      (st),
-    .sr      (sr),
-    .div_clk (div_clk)
-  );
-
-  kfc_tdc_model tdc (
-    .ref_clk (ref_clk),
-    .ph      (ph),
-    .st      (st),
-    .sr      (sr),
-    .q       (tdc_q)
-  );
-
-  kfc_duty_model #(.NATIVE (DUTY_I), .OFFSET_MV (OFFSET_I_MV)) duty_i (
-    .cmp_clk (cmp_clk),
-    .chop    (chop),
-    .trim    (trim_i),
-    .cmp     (cmp_i)
-  );
-
-  kfc_duty_model #(.NATIVE (DUTY_Q), .OFFSET_MV (OFFSET_Q_MV)) duty_q (
-    .cmp_clk (cmp_clk),
-    .chop    (chop),
-    .trim    (trim_q),
-    .cmp     (cmp_q)
-  );
-
-  kfc_top dut (
+  kfc_fitted_harness #(
+    .START_SLOT   (START_SLOT),
+    .BAND_DCO     (BAND_DCO),
+    .F_TOP        (F_TOP),
+    .KFINE        (KFINE),
+    .STEP_EVEN    (STEP_EVEN),
+    .STEP_ODD     (STEP_ODD),
+    .TEMP_START   (TEMP_START),
+    .TEMP_STOP    (TEMP_STOP),
+    .RAMP_FROM_PS (RAMP_FROM_PS),
+    .RAMP_PS      (RAMP_NS * 1000.0),
+    .RETURN       (RETURN),
+    .DUTY_I       (DUTY_I),
+    .DUTY_Q       (DUTY_Q),
+    .OFFSET_I_MV  (OFFSET_I_MV),
+    .OFFSET_Q_MV  (OFFSET_Q_MV),
+    .SKEW_PS      (SKEW_PS)
+  ) harness (
     .ref_clk      (ref_clk),
-    .div_clk      (div_clk),
     .rst_n        (rst_n),
-    .tdc_q        (tdc_q),
-    .cmp_i        (cmp_i),
-    .cmp_q        (cmp_q),
     .bus_write    (bus_write),
     .bus_addr     (bus_addr),
     .bus_wdata    (bus_wdata),
     .bus_rdata    (bus_rdata),
-    .coarse       (coarse),
-    .fine         (fine),
-    .trim_i       (trim_i),
-    .trim_q       (trim_q),
-    .cmp_clk      (cmp_clk),
-    .chop         (chop),
     .lock         (lock),
     .loss_of_lock (loss_of_lock),
     .ref_lost     (ref_lost)
   );
+
+  assign coarse = harness.coarse;
+  assign fine   = harness.fine;
+  assign trim_i = harness.trim_i;
+  assign trim_q = harness.trim_q;
+
+  // The other cases of a build run on after this one, so a finished case
+  // stops its reference and its ring.
+  always @(posedge done)
+    harness.blocks.parked = 1'b1;
+
+  // A dead fine bank: the fit is read at time zero and its fine steps are
+  // cleared before the ring takes its first slot at 1 ps.
+  if (DEAD_FINE) begin : dead_bank
+    initial begin
+      #0.5;
+      harness.blocks.fine_dead = 1'b1;
+    end
+  end
 
   // ---------------------------------------------------------------------------
   // Reference
@@ -289,7 +239,7 @@ module kfc_logic_harness #(
     ref_edges  = 0;
   end
 
-  always @(posedge ph[0]) begin
+  always @(posedge harness.ph[0]) begin
     if (dco_last > 0.0)
       dco_period = $realtime - dco_last;
     dco_last   = $realtime;
@@ -357,15 +307,15 @@ module kfc_logic_harness #(
   end
 
   always @(posedge ref_clk) begin
-    if (dut.closing)
+    if (harness.dut.closing)
       attempts++;
-    if (!preset_seen && dut.state == ACQUIRE_STATE) begin
-      first_preset = dut.preset_tune;
+    if (!preset_seen && harness.dut.state == ACQUIRE_STATE) begin
+      first_preset = harness.dut.preset_tune;
       preset_seen  = 1'b1;
     end
-    if (failed_time == 0.0 && dut.state == FAILED_STATE)
+    if (failed_time == 0.0 && harness.dut.state == FAILED_STATE)
       failed_time = $realtime;
-    if (dut.state == SEARCH_STATE)
+    if (harness.dut.state == SEARCH_STATE)
       searched = 1'b1;
   end
 
@@ -411,28 +361,28 @@ module kfc_logic_harness #(
     return fast_cycles >= RANGE_CYCLES;
   endfunction
 
-  always @(posedge ref_clk)
-    if (dut.core.tune_fifo.write) begin
-      if (dut.core.tune_fifo.full)
+  always @(posedge harness.ref_logic)
+    if (harness.dut.core.tune_fifo.write) begin
+      if (harness.dut.core.tune_fifo.full)
         drops++;
       else begin
-        write_time[dut.core.tune_fifo.write_binary[1:0]] = $realtime;
-        write_word[dut.core.tune_fifo.write_binary[1:0]] = dut.core.tune_fifo.write_data;
+        write_time[harness.dut.core.tune_fifo.write_binary[1:0]] = $realtime;
+        write_word[harness.dut.core.tune_fifo.write_binary[1:0]] = harness.dut.core.tune_fifo.write_data;
       end
     end
 
   // Reads are judged only while the reference runs, because a stopped
   // reference leaves the divided domain on its last word.
-  always @(posedge div_clk) begin
+  always @(posedge harness.div_logic) begin
     real age;
 
     if (div_last > 0.0)
       div_period = $realtime - div_last;
     div_last    = $realtime;
     fast_cycles = div_period > 0.0 && div_period <= IN_RANGE_PS ? fast_cycles + 1 : 0;
-    if (dut.core.tune_fifo.read && ref_run) begin
-      age = $realtime - write_time[dut.core.tune_fifo.read_binary[1:0]];
-      if (dut.core.tune_fifo.read_data != write_word[dut.core.tune_fifo.read_binary[1:0]])
+    if (harness.dut.core.tune_fifo.read && ref_run) begin
+      age = $realtime - write_time[harness.dut.core.tune_fifo.read_binary[1:0]];
+      if (harness.dut.core.tune_fifo.read_data != write_word[harness.dut.core.tune_fifo.read_binary[1:0]])
         torn_reads++;
       if (in_range()) begin
         reads++;
@@ -454,6 +404,57 @@ module kfc_logic_harness #(
     return $sformatf("%0d reads, age %.0f to %.0f ps, divided period %.0f ps, %0d early, %0d late, %0d torn, %0d dropped",
                      reads, age_min, age_max, div_period, early_reads, late_reads, torn_reads, drops);
   endfunction
+
+  // ---------------------------------------------------------------------------
+  // Decoded cycle counts
+  // ---------------------------------------------------------------------------
+
+  // The ring's phase is taken where the samplers look after each REF edge,
+  // and the decoded phase is read 1 ps after the logic has taken that edge's
+  // TDC word. The first decoded edge after the reference domain's release
+  // sets the origin. A later offset of half a divided cycle or more is a
+  // misread cycle count (64 steps each), a smaller one a misread slot.
+  real    ring_phase;
+  bit     origin_set;
+  longint origin;
+  int     decoded_edges;
+  int     count_misreads;
+  int     slot_misreads;
+  int     worst_offset;
+
+  initial begin
+    origin_set     = 1'b0;
+    decoded_edges  = 0;
+    count_misreads = 0;
+    slot_misreads  = 0;
+    worst_offset   = 0;
+  end
+
+  if (CHECK == DECODE) begin : decode_watch
+    always @(posedge ref_clk)
+      ring_phase = harness.blocks.phase_at($realtime + harness.blocks.sampler_offset());
+
+    always @(negedge harness.ref_logic) begin
+      logic signed [15:0] offset;
+
+      #1;
+      if (!harness.dut.core.rst_ref_n || !harness.dut.core.sampled || !ref_run || done)
+        origin_set = 1'b0;
+      else if (!origin_set) begin
+        origin     = longint'(harness.dut.core.phase) - longint'($floor(ring_phase));
+        origin_set = 1'b1;
+      end else begin
+        offset = 16'(longint'(harness.dut.core.phase) - longint'($floor(ring_phase)) - origin);
+        decoded_edges++;
+        if (offset >= 16'sd32 || offset <= -16'sd32)
+          count_misreads++;
+        else if (offset != 16'sd0)
+          slot_misreads++;
+        if (int'(offset) > worst_offset || -int'(offset) > worst_offset)
+          worst_offset = offset < 0 ? -int'(offset) : int'(offset);
+      end
+    end
+  end
 
   // ---------------------------------------------------------------------------
   // Band hops
@@ -582,11 +583,23 @@ module kfc_logic_harness #(
                            took, WAIT_CYCLES, attempts, EXPECT_TRIES, kfine, error, 16'(EXPECT_ERROR), status);
       end
 
+      DECODE: begin
+        wait_lock(LOCK_LIMIT_PS);
+        took = lock_time > 0.0 ? (lock_time - start) / 1000.0 : -1.0;
+        repeat (HOLD_CYCLES) @(posedge ref_clk);
+        read_register(ERROR, error);
+        pass = lock && took >= 0.0 && error == 0 && decoded_edges > HOLD_CYCLES
+            && count_misreads == 0 && slot_misreads == 0 && harness.dut.core.bubbles == 0;
+        reason = $sformatf("div_clk %s ps against REF at the logic, lock after %.0f ns, %0d decoded edges, %0d counts and %0d slots misread (largest offset %0d steps), %0d bubbles, ERROR %h",
+                           $sformatf(SKEW_PS > 0.0 ? "+%0d" : "%0d", int'(SKEW_PS)), took, decoded_edges, count_misreads, slot_misreads, worst_offset,
+                           harness.dut.core.bubbles, error);
+      end
+
       CLAMP: begin
         deadline = $realtime + real'(WAIT_CYCLES) * REF_PERIOD_PS;
         while (!preset_seen && $realtime < deadline)
           @(posedge ref_clk);
-        side = dut.sequencer.preset_below ? "under" : "over";
+        side = harness.dut.sequencer.preset_below ? "under" : "over";
         pass = preset_seen && first_preset == 18'(EXPECT_PRESET);
         reason = $sformatf("preset %.3f codes from the count at fine code 4, %s the span, expected %.3f (band %0d)",
                            preset_seen ? real'(first_preset) / 4096.0 : -1.0,
@@ -598,8 +611,8 @@ module kfc_logic_harness #(
         wait_trim(4.0e6);
         read_register(ERROR, error);
         read_register(STATUS, status);
-        duty_error_i = duty_i.duty() - 0.5;
-        duty_error_q = duty_q.duty() - 0.5;
+        duty_error_i = harness.duty_i.duty() - 0.5;
+        duty_error_q = harness.duty_q.duty() - 0.5;
         if (CHECK == DUTY)
           pass = status[3] && error == 0 && lock &&
                  duty_error_i <= DUTY_LIMIT && -duty_error_i <= DUTY_LIMIT &&
