@@ -49,7 +49,7 @@ def model_sources(root):
     names = ["kfc_fit.sv", "kfc_dco_model.sv", "kfc_div8_model.sv", "kfc_tdc_model.sv"]
     sources = [root / "model" / name for name in names]
     sources += [root / "tb" / name for name in ["kfc_logic_measure.sv", "kfc_band_dco_model.sv", "kfc_duty_model.sv",
-                                                "kfc_logic_harness.sv", "kfc_logic_tb.sv"]]
+                                                "kfc_fitted_harness.sv", "kfc_logic_harness.sv", "kfc_logic_tb.sv"]]
     return sources
 
 
@@ -69,6 +69,7 @@ def builds(root):
         "corner": ("kfc_logic_tb", ["-GGROUP=0"], logic),
         "cases": ("kfc_logic_tb", ["-GGROUP=1"], logic),
         "ramp": ("kfc_logic_tb", ["-GGROUP=2"], logic),
+        "skew": ("kfc_logic_tb", ["-GGROUP=3"], logic),
     }
     for name, (_, _, sources) in table.items():
         missing = [str(path) for path in sources if not path.is_file()]
@@ -176,7 +177,7 @@ def plan(root, binaries, fits=FITS):
         runs.append((binaries["core"], [], "core"))
     if "corner" in binaries:
         runs += [(binaries["corner"], [f"+fit={paths[name]}"], f"corner_{name}") for name in fits]
-    for group in ("cases", "ramp"):
+    for group in ("cases", "ramp", "skew"):
         if group in binaries:
             runs.append((binaries[group], [f"+fit={first}"], f"{group}_{fits[0]}"))
     return runs
@@ -184,8 +185,8 @@ def plan(root, binaries, fits=FITS):
 
 def main():
     parser = argparse.ArgumentParser(description="self-checking logic bench")
-    parser.add_argument("--groups", default="core,corner,cases,ramp",
-                        help="builds to make and run, a comma list of core, corner, cases and ramp")
+    parser.add_argument("--groups", default="core,corner,cases,ramp,skew",
+                        help="builds to make and run, a comma list of core, corner, cases, ramp and skew")
     parser.add_argument("--fits", default=",".join(FITS), help="fit files by corner, a comma list")
     arguments = parser.parse_args()
     groups = arguments.groups.split(",")

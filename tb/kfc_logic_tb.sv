@@ -13,6 +13,7 @@ module kfc_logic_tb #(
   localparam int CORNER = 0;
   localparam int CASES  = 1;
   localparam int RAMP   = 2;
+  localparam int SKEW   = 3;
 
   // Checks, as numbered in kfc_logic_harness
   localparam int LOCK      = 1;
@@ -26,6 +27,7 @@ module kfc_logic_tb #(
   localparam int RAMP_HOLD = 9;
   localparam int CAL_FAIL  = 10;
   localparam int CLAMP     = 11;
+  localparam int DECODE    = 12;
 
   // ERROR bits
   localparam int ERROR_CALIBRATION = 16;
@@ -316,6 +318,65 @@ module kfc_logic_tb #(
       .RAMP_NS    (RAMP_NS),
       .RETURN     (1'b1)
     ) ramp (.done (done[0]), .cases (cases[0]), .failures (failures[0]), .excursion (excursion[0]));
+
+  end
+
+  // ---------------------------------------------------------------------------
+  // Cycle counts with REF and div_clk 300 ps apart at the logic
+  // ---------------------------------------------------------------------------
+
+  // The group's four cases report as its one run.
+  if (GROUP == SKEW) begin : skew_group
+
+    logic [3:0] skew_done;
+    int         skew_cases     [4];
+    int         skew_failures  [4];
+    real        skew_excursion [4];
+
+    kfc_logic_harness #(
+      .NAME       ("decode, div_clk 300 ps early, FCW 18"),
+      .CHECK      (DECODE),
+      .FCW        (18),
+      .START_SLOT (37),
+      .SEED       (41),
+      .SKEW_PS    (-300.0)
+    ) early_fcw18 (.done (skew_done[0]), .cases (skew_cases[0]), .failures (skew_failures[0]),
+                   .excursion (skew_excursion[0]));
+
+    kfc_logic_harness #(
+      .NAME       ("decode, div_clk 300 ps late, FCW 18"),
+      .CHECK      (DECODE),
+      .FCW        (18),
+      .START_SLOT (37),
+      .SEED       (42),
+      .SKEW_PS    (300.0)
+    ) late_fcw18 (.done (skew_done[1]), .cases (skew_cases[1]), .failures (skew_failures[1]),
+                  .excursion (skew_excursion[1]));
+
+    kfc_logic_harness #(
+      .NAME       ("decode, div_clk 300 ps early, FCW 14"),
+      .CHECK      (DECODE),
+      .FCW        (14),
+      .START_SLOT (9),
+      .SEED       (43),
+      .SKEW_PS    (-300.0)
+    ) early_fcw14 (.done (skew_done[2]), .cases (skew_cases[2]), .failures (skew_failures[2]),
+                   .excursion (skew_excursion[2]));
+
+    kfc_logic_harness #(
+      .NAME       ("decode, div_clk 300 ps late, FCW 14"),
+      .CHECK      (DECODE),
+      .FCW        (14),
+      .START_SLOT (9),
+      .SEED       (44),
+      .SKEW_PS    (300.0)
+    ) late_fcw14 (.done (skew_done[3]), .cases (skew_cases[3]), .failures (skew_failures[3]),
+                  .excursion (skew_excursion[3]));
+
+    assign done[0]      = &skew_done;
+    assign cases[0]     = skew_cases[0] + skew_cases[1] + skew_cases[2] + skew_cases[3];
+    assign failures[0]  = skew_failures[0] + skew_failures[1] + skew_failures[2] + skew_failures[3];
+    assign excursion[0] = -1.0;
 
   end
 
