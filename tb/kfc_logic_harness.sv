@@ -521,6 +521,7 @@ module kfc_logic_harness #(
     bit          seen;
     logic [2:0]  flags;
     bit          locked_once;
+    string       skew_text;
 
     reason = "";
 
@@ -588,10 +589,13 @@ module kfc_logic_harness #(
         took = lock_time > 0.0 ? (lock_time - start) / 1000.0 : -1.0;
         repeat (HOLD_CYCLES) @(posedge ref_clk);
         read_register(ERROR, error);
+        skew_text = $sformatf("%0d", int'(SKEW_PS));
+        if (SKEW_PS > 0.0)
+          skew_text = {"+", skew_text};
         pass = lock && took >= 0.0 && error == 0 && decoded_edges > HOLD_CYCLES
             && count_misreads == 0 && slot_misreads == 0 && harness.dut.core.bubbles == 0;
         reason = $sformatf("div_clk %s ps against REF at the logic, lock after %.0f ns, %0d decoded edges, %0d counts and %0d slots misread (largest offset %0d steps), %0d bubbles, ERROR %h",
-                           $sformatf(SKEW_PS > 0.0 ? "+%0d" : "%0d", int'(SKEW_PS)), took, decoded_edges, count_misreads, slot_misreads, worst_offset,
+                           skew_text, took, decoded_edges, count_misreads, slot_misreads, worst_offset,
                            harness.dut.core.bubbles, error);
       end
 
