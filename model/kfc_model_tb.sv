@@ -81,17 +81,7 @@ module kfc_model_tb;
   kfc_fitted_harness #(
     .START_SLOT  (START_SLOT),
     .COMPARATORS (1'b0)
-  ) harness (
-    .ref_clk      (ref_clk),
-    .rst_n        (rst_n),
-    .bus_write    (bus_write),
-    .bus_addr     (bus_addr),
-    .bus_wdata    (bus_wdata),
-    .bus_rdata    (bus_rdata),
-    .lock         (lock),
-    .loss_of_lock (loss_of_lock),
-    .ref_lost     (ref_lost)
-  );
+  ) harness (.*);
 
   // ---------------------------------------------------------------------------
   // Reset and cold start

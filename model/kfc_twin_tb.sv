@@ -90,16 +90,7 @@ module kfc_twin_tb;
   logic [15:0] bubbles;
   logic [5:0]  fine_code;
 
-  kfc_fitted_blocks #(.START_SLOT (START_SLOT)) blocks (
-    .ref_clk (ref_clk),
-    .coarse  (coarse),
-    .fine    (fine),
-    .ph      (ph),
-    .st      (st),
-    .sr      (sr),
-    .div_clk (div_clk),
-    .tdc_q   (tdc_q)
-  );
+  kfc_fitted_blocks #(.START_SLOT (START_SLOT)) blocks (.*);
 
   kfc_core dut (
     .ref_clk       (ref_clk),

@@ -26,17 +26,7 @@ module kfc_bringup_harness;
   // Models and logic
   // ---------------------------------------------------------------------------
 
-  kfc_fitted_harness #(.START_SLOT (START_SLOT)) harness (
-    .ref_clk      (ref_clk),
-    .rst_n        (rst_n),
-    .bus_write    (bus_write),
-    .bus_addr     (bus_addr),
-    .bus_wdata    (bus_wdata),
-    .bus_rdata    (bus_rdata),
-    .lock         (lock),
-    .loss_of_lock (loss_of_lock),
-    .ref_lost     (ref_lost)
-  );
+  kfc_fitted_harness #(.START_SLOT (START_SLOT)) harness (.*);
 
   // ---------------------------------------------------------------------------
   // Reference and reset

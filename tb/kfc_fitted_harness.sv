@@ -214,16 +214,7 @@ module kfc_fitted_harness #(
     .RAMP_FROM_PS (RAMP_FROM_PS),
     .RAMP_PS      (RAMP_PS),
     .RETURN       (RETURN)
-  ) blocks (
-    .ref_clk (ref_clk),
-    .coarse  (coarse),
-    .fine    (fine),
-    .ph      (ph),
-    .st      (st),
-    .sr      (sr),
-    .div_clk (div_clk),
-    .tdc_q   (tdc_q)
-  );
+  ) blocks (.*);
 
   // Without comparator models each decision follows chop, so the trim
   // settles at mid-range and takes no part in the run.
@@ -276,25 +267,12 @@ module kfc_fitted_harness #(
   // ---------------------------------------------------------------------------
 
   kfc_top dut (
-    .ref_clk      (ref_logic),
-    .div_clk      (div_logic),
-    .rst_n        (rst_n),
-    .tdc_q        (tdc_logic),
-    .cmp_i        (COMPARATORS ? cmp_i : chop),
-    .cmp_q        (COMPARATORS ? cmp_q : chop),
-    .bus_write    (bus_write),
-    .bus_addr     (bus_addr),
-    .bus_wdata    (bus_wdata),
-    .bus_rdata    (bus_rdata),
-    .coarse       (coarse),
-    .fine         (fine),
-    .trim_i       (trim_i),
-    .trim_q       (trim_q),
-    .cmp_clk      (cmp_clk),
-    .chop         (chop),
-    .lock         (lock),
-    .loss_of_lock (loss_of_lock),
-    .ref_lost     (ref_lost)
+    .ref_clk (ref_logic),
+    .div_clk (div_logic),
+    .tdc_q   (tdc_logic),
+    .cmp_i   (COMPARATORS ? cmp_i : chop),
+    .cmp_q   (COMPARATORS ? cmp_q : chop),
+    .*
   );
 
 endmodule

@@ -70,6 +70,7 @@ module kfc_logic_harness #(
   localparam logic [3:0] TUNE    = 4'd5;
   localparam logic [3:0] GAIN    = 4'd6;
   localparam logic [3:0] KFINE_REG = 4'd7;
+  localparam logic [3:0] PHSTEP    = 4'd10;
 
   localparam logic [15:0] CTRL_RESET  = 16'h0029;
   localparam logic [15:0] CTRL_START  = 16'h0002;
@@ -86,6 +87,7 @@ module kfc_logic_harness #(
   localparam int  HOLD_CYCLES    = 256;
   localparam int  HOPS_MIN       = 5;
   localparam int  HOP_WINDOW     = 64;
+  localparam int  WALK_CYCLES    = 16;
   localparam real STOP_PS        = 1.0e6;
   localparam real RAMP_FROM_PS   = RELEASE_PS + 5.0e6;
 
@@ -125,17 +127,7 @@ module kfc_logic_harness #(
     .OFFSET_I_MV  (OFFSET_I_MV),
     .OFFSET_Q_MV  (OFFSET_Q_MV),
     .SKEW_PS      (SKEW_PS)
-  ) harness (
-    .ref_clk      (ref_clk),
-    .rst_n        (rst_n),
-    .bus_write    (bus_write),
-    .bus_addr     (bus_addr),
-    .bus_wdata    (bus_wdata),
-    .bus_rdata    (bus_rdata),
-    .lock         (lock),
-    .loss_of_lock (loss_of_lock),
-    .ref_lost     (ref_lost)
-  );
+  ) harness (.*);
 
   assign coarse = harness.coarse;
   assign fine   = harness.fine;
@@ -413,16 +405,21 @@ module kfc_logic_harness #(
   // and the decoded phase is read 1 ps after the logic has taken that edge's
   // TDC word. The first decoded edge after the reference domain's release
   // sets the origin. A later offset of half a divided cycle or more is a
-  // misread cycle count (64 steps each), a smaller one a misread slot.
-  real    ring_phase;
-  bit     origin_set;
-  longint origin;
-  int     decoded_edges;
-  int     count_misreads;
-  int     slot_misreads;
-  int     worst_offset;
+  // misread cycle count (64 steps each), a smaller one a misread slot. The
+  // places of REF in the divided period are noted while PHSTEP walks it.
+  real         ring_phase;
+  bit          walking;
+  logic [63:0] places;
+  bit          origin_set;
+  longint      origin;
+  int          decoded_edges;
+  int          count_misreads;
+  int          slot_misreads;
+  int          worst_offset;
 
   initial begin
+    walking        = 1'b0;
+    places         = '0;
     origin_set     = 1'b0;
     decoded_edges  = 0;
     count_misreads = 0;
@@ -446,6 +443,8 @@ module kfc_logic_harness #(
       end else begin
         offset = 16'(longint'(harness.dut.core.phase) - longint'($floor(ring_phase)) - origin);
         decoded_edges++;
+        if (walking)
+          places[harness.dut.core.phase[5:0]] = 1'b1;
         if (offset >= 16'sd32 || offset <= -16'sd32)
           count_misreads++;
         else if (offset != 16'sd0)
@@ -587,16 +586,25 @@ module kfc_logic_harness #(
       DECODE: begin
         wait_lock(LOCK_LIMIT_PS);
         took = lock_time > 0.0 ? (lock_time - start) / 1000.0 : -1.0;
+
+        // walk REF through all 64 places of the divided period
+        walking = 1'b1;
+        repeat (64) begin
+          write_register(PHSTEP, 16'd1);
+          repeat (WALK_CYCLES) @(posedge ref_clk);
+        end
+        walking = 1'b0;
+
         repeat (HOLD_CYCLES) @(posedge ref_clk);
         read_register(ERROR, error);
         skew_text = $sformatf("%0d", int'(SKEW_PS));
         if (SKEW_PS > 0.0)
           skew_text = {"+", skew_text};
-        pass = lock && took >= 0.0 && error == 0 && decoded_edges > HOLD_CYCLES
+        pass = lock && took >= 0.0 && error == 0 && $countones(places) == 64
             && count_misreads == 0 && slot_misreads == 0 && harness.dut.core.bubbles == 0;
-        reason = $sformatf("div_clk %s ps against REF at the logic, lock after %.0f ns, %0d decoded edges, %0d counts and %0d slots misread (largest offset %0d steps), %0d bubbles, ERROR %h",
-                           skew_text, took, decoded_edges, count_misreads, slot_misreads, worst_offset,
-                           harness.dut.core.bubbles, error);
+        reason = $sformatf("div_clk %s ps against REF at the logic, lock after %.0f ns, %0d decoded edges with REF at %0d of 64 places after lock, %0d counts and %0d slots misread (largest offset %0d steps), %0d bubbles, ERROR %h",
+                           skew_text, took, decoded_edges, $countones(places), count_misreads, slot_misreads,
+                           worst_offset, harness.dut.core.bubbles, error);
       end
 
       CLAMP: begin

@@ -328,50 +328,27 @@ module kfc_logic_tb #(
   // The group's four cases report as its one run.
   if (GROUP == SKEW) begin : skew_group
 
+    localparam int    FCWS        [4] = '{18, 18, 14, 14};
+    localparam int    START_SLOTS [4] = '{37, 37, 9, 9};
+    localparam real   SKEWS_PS    [4] = '{-300.0, 300.0, -300.0, 300.0};
+    localparam string SIDES       [4] = '{"early", "late", "early", "late"};
+
     logic [3:0] skew_done;
     int         skew_cases     [4];
     int         skew_failures  [4];
     real        skew_excursion [4];
 
-    kfc_logic_harness #(
-      .NAME       ("decode, div_clk 300 ps early, FCW 18"),
-      .CHECK      (DECODE),
-      .FCW        (18),
-      .START_SLOT (37),
-      .SEED       (41),
-      .SKEW_PS    (-300.0)
-    ) early_fcw18 (.done (skew_done[0]), .cases (skew_cases[0]), .failures (skew_failures[0]),
-                   .excursion (skew_excursion[0]));
-
-    kfc_logic_harness #(
-      .NAME       ("decode, div_clk 300 ps late, FCW 18"),
-      .CHECK      (DECODE),
-      .FCW        (18),
-      .START_SLOT (37),
-      .SEED       (42),
-      .SKEW_PS    (300.0)
-    ) late_fcw18 (.done (skew_done[1]), .cases (skew_cases[1]), .failures (skew_failures[1]),
-                  .excursion (skew_excursion[1]));
-
-    kfc_logic_harness #(
-      .NAME       ("decode, div_clk 300 ps early, FCW 14"),
-      .CHECK      (DECODE),
-      .FCW        (14),
-      .START_SLOT (9),
-      .SEED       (43),
-      .SKEW_PS    (-300.0)
-    ) early_fcw14 (.done (skew_done[2]), .cases (skew_cases[2]), .failures (skew_failures[2]),
-                   .excursion (skew_excursion[2]));
-
-    kfc_logic_harness #(
-      .NAME       ("decode, div_clk 300 ps late, FCW 14"),
-      .CHECK      (DECODE),
-      .FCW        (14),
-      .START_SLOT (9),
-      .SEED       (44),
-      .SKEW_PS    (300.0)
-    ) late_fcw14 (.done (skew_done[3]), .cases (skew_cases[3]), .failures (skew_failures[3]),
-                  .excursion (skew_excursion[3]));
+    for (genvar i = 0; i < 4; i++) begin : decode
+      kfc_logic_harness #(
+        .NAME       ($sformatf("decode, div_clk 300 ps %s, FCW %0d", SIDES[i], FCWS[i])),
+        .CHECK      (DECODE),
+        .FCW        (FCWS[i]),
+        .START_SLOT (START_SLOTS[i]),
+        .SEED       (41 + i),
+        .SKEW_PS    (SKEWS_PS[i])
+      ) run (.done (skew_done[i]), .cases (skew_cases[i]), .failures (skew_failures[i]),
+             .excursion (skew_excursion[i]));
+    end
 
     assign done[0]      = &skew_done;
     assign cases[0]     = skew_cases[0] + skew_cases[1] + skew_cases[2] + skew_cases[3];

@@ -14,8 +14,9 @@ import logic
 ROOT = Path(__file__).resolve().parents[1]
 FIT = ROOT / "tests" / "cases" / "fit_tt.txt"
 PROBE = ROOT / "tests" / "cases" / "kfc_decode_probe_tb.sv"
-VERDICT = re.compile(r"^(PASS|FAIL) probe (\d): div_clk (\S+) ps against REF at the logic, .*?(\d+) decoded edges, "
-                     r"(\d+) counts and (\d+) slots misread \(largest offset (\d+) steps\)", re.MULTILINE)
+VERDICT = re.compile(r"^(PASS|FAIL) probe (\d): div_clk (\S+) ps against REF at the logic, .*?(\d+) decoded edges "
+                     r"with REF at (\d+) of 64 places after lock, (\d+) counts and (\d+) slots misread "
+                     r"\(largest offset (\d+) steps\)", re.MULTILINE)
 
 
 @pytest.fixture(scope="module")
@@ -43,16 +44,16 @@ def test_counts_are_read_right_without_skew_and_misread_a_cycle_beyond_the_margi
     found = {int(match[1]): match for match in VERDICT.findall(done.stdout)}
     assert sorted(found) == [0, 1, 2], done.stdout
 
-    verdict, _, skew, edges, counts, slots, largest = found[0]
-    assert (verdict, skew, counts, slots, largest) == ("PASS", "0", "0", "0", "0")
-    assert int(edges) > 256
+    verdict, _, skew, edges, places, counts, slots, largest = found[0]
+    assert (verdict, skew, places, counts, slots, largest) == ("PASS", "0", "64", "0", "0", "0")
+    assert int(edges) > 64 * 16
 
     # div_clk a whole nanosecond early or late crosses the count's update,
     # which moves the decoded phase by one divided cycle of 64 steps
     for index, sign in ((1, "-1000"), (2, "+1000")):
-        verdict, _, skew, edges, counts, slots, largest = found[index]
+        verdict, _, skew, edges, places, counts, slots, largest = found[index]
         assert (verdict, skew, largest) == ("FAIL", sign, "64")
-        assert int(counts) > 0 and int(edges) > 256
+        assert int(counts) > 0 and int(edges) > 64 * 16
 
 
 def test_missing_or_garbled_fit_fails(probe, tmp_path):
