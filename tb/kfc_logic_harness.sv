@@ -353,6 +353,8 @@ module kfc_logic_harness #(
     return fast_cycles >= RANGE_CYCLES;
   endfunction
 
+  // Both ends are timed on the clocks as the logic receives them, so a
+  // skewed case keeps the same limits.
   always @(posedge harness.ref_logic)
     if (harness.dut.core.tune_fifo.write) begin
       if (harness.dut.core.tune_fifo.full)
