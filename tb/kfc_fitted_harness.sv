@@ -216,8 +216,8 @@ module kfc_fitted_harness #(
     .RETURN       (RETURN)
   ) blocks (.*);
 
-  // Without comparator models each decision follows chop, so the trim
-  // settles at mid-range and takes no part in the run.
+  // The models always run. With COMPARATORS clear kfc_top's decisions follow
+  // chop instead, so the trim settles at mid-range and takes no part.
   kfc_duty_model #(.NATIVE (DUTY_I), .OFFSET_MV (OFFSET_I_MV)) duty_i (
     .cmp_clk (cmp_clk),
     .chop    (chop),
