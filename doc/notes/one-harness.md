@@ -73,7 +73,7 @@ The following table gives the group's verdicts from the logic bench run at commi
 | 18 | 300 ps early | 1682 ns | 1767 | 64 | 0 | 0 | pass |
 | 18 | 300 ps late | 1382 ns | 1692 | 64 | 0 | 0 | pass |
 
-Every count was read right, so no case is listed as a miss. The margin beyond 300 ps was found with tests/cases/kfc_decode_sweep_tb.sv, which runs the same cases from 320 to 500 ps in steps of 20 ps. It was built by Verilator from the sources of the logic bench's skew build with the sweep in place of tb/kfc_logic_tb.sv (top kfc_decode_sweep_tb) and run with `+fit=tests/cases/fit_tt.txt`, a hand run at commit 22e0808 on the model. The following table gives the skews at which counts were misread. No slot was misread at any skew.
+Every count was read right, so no case is listed as a miss. The margin beyond 300 ps was found with the sweep build of tests/cases/kfc_decode_probe_tb.sv (`-GSWEEP=1`), which runs the same cases from 320 to 500 ps in steps of 20 ps. It was built by Verilator from the sources of the logic bench's skew build with the probe in place of tb/kfc_logic_tb.sv (top kfc_decode_probe_tb) and run with `+fit=tests/cases/fit_tt.txt`, a hand run at commit 7354b5b on the model. The following table gives the skews at which counts were misread. No slot was misread at any skew.
 
 | FCW | div_clk early | div_clk late |
 |-----|---------------|--------------|
@@ -82,4 +82,4 @@ Every count was read right, so no case is listed as a miss. The margin beyond 30
 
 At FCW 18 the early side therefore holds only 20 to 40 ps beyond the 300 ps, while the late side holds to 480 ps. The window of correct reads is centred near 80 ps of div_clk lateness rather than at zero skew, so the clock trees have more room if div_clk arrives late than early. These figures come from the fitted tt models alone. The slow and fast fits were not run with skew.
 
-tests/test_logic_decode.py gives the check its known answers on tests/cases/kfc_decode_probe_tb.sv at FCW 18: no misread at zero skew with all 64 places visited, misread counts of exactly 64 steps with div_clk 1 ns early and 1 ns late, and a failed run on a missing or garbled fit.
+tests/test_logic_decode.py gives the check its known answers on the probe build of the same testbench at FCW 18: no misread at zero skew with all 64 places visited, misread counts of exactly 64 steps with div_clk 1 ns early and 1 ns late, and a failed run on a missing or garbled fit.
