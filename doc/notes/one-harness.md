@@ -56,13 +56,13 @@ Every user was run at commit 3e21c51 (before) and at commit 3d09ccd (after), eac
 | C bring-up | `make -C sw BUILD=DIR`, then `DIR/kfc_bringup +fit=FIT` on fit_tt, fit_slow and fit_fast of tests/cases and on the model bench's tt fit | 8 cases, 0 failures on each fit | the same output byte for byte |
 | step twin | `step_twin.run_twin` at FCW 16, coarse 34, tune 16.25 codes, alpha 1 >> 3, rho 7 >> 12, phase offset 2, start 1.5 steps, move 1 step at cycle 20, 120 cycles, on the three fits, with and without the MASH state of 37 updates at place 21 | 720 TWIN lines, no decode error or bubble | the same TWIN lines |
 
-The run logs of the model bench differ only in Verilator's closing report (the source line of $finish and the wall time). Both model bench runs end with exit 1, because the jitter rows have no figure at tt (the noise runs are made at slow alone), which this change does not touch. The logic bench took 280 CPU seconds before and 265 s after with the skew group, and the model bench 560 s and 483 s, on a shared machine.
+The run logs of the model bench differ only in Verilator's closing report (the source line of $finish and the wall time). Both model bench runs end with exit 1, because the jitter rows have no figure at tt (the noise runs are made at slow alone), which this change does not touch. The logic bench took 280 CPU seconds before and 265 s after with the skew group, and the model bench 560 s and 458 s, on a shared machine.
 
 ## 4. Count crossing
 
 count_rise and count_fall enter the reference domain without a synchroniser, and the decoder reads the one that is at least 13 TDC steps from its update (361 ps at 4.5 GHz). The decode case must read every count right with REF and div_clk up to 300 ps apart in either direction (design review, V10).
 
-The skew group of kfc_logic_tb (GROUP 3, one build, run on the tt fit) runs check DECODE at FCW 14 and 18 with div_clk 300 ps early and 300 ps late at the logic. Each case locks, then walks REF through all 64 places of the divided period with 64 writes of +1 step to PHSTEP, 16 cycles apart, and holds for 256 cycles. Every decoded phase after the first is compared with the floor of the ring's phase at the samplers' instant, less the offset of the first decoded edge. An offset of 32 steps or more counts as a misread count, a smaller one as a misread slot. A case passes when it is locked with ERROR 0, REF has visited all 64 places, and no count, slot or bubble is wrong. The FIFO of each case is judged on the clocks as the logic receives them.
+The skew group of kfc_logic_tb (GROUP 3, one build, run on the tt fit) runs check DECODE at FCW 14 and 18 with div_clk 300 ps early and 300 ps late at the logic. Each case locks, then walks REF through all 64 places of the divided period with 64 writes of +1 step to PHSTEP, 16 cycles apart, and holds for 256 cycles. Every decoded phase after the first is compared with the floor of the ring's phase at the samplers' instant, less the offset of the first decoded edge. An offset of 32 steps or more counts as a misread count, a smaller one as a misread slot. A case passes when it is locked with ERROR 0, REF has visited all 64 places, and no count, slot or bubble is wrong. The FIFO of each case is judged on the clocks as the logic receives them. The first build printed the skew of each verdict as two large integers, because Verilator 5.046 took a format string chosen by a conditional (`SKEW_PS > 0.0 ? "+%0d" : "%0d"`) as a number, so the sign is now put in front of the formatted string.
 
 The following table gives the group's verdicts from the logic bench run at commit 3d09ccd (model, tt fit).
 
