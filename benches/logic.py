@@ -49,7 +49,7 @@ def model_sources(root):
     names = ["kfc_fit.sv", "kfc_dco_model.sv", "kfc_div8_model.sv", "kfc_tdc_model.sv"]
     sources = [root / "model" / name for name in names]
     sources += [root / "tb" / name for name in ["kfc_logic_measure.sv", "kfc_band_dco_model.sv", "kfc_duty_model.sv",
-                                                "kfc_logic_harness.sv", "kfc_logic_tb.sv"]]
+                                                "kfc_logic_harness.sv", "kfc_bank_edge_case.sv", "kfc_logic_tb.sv"]]
     return sources
 
 

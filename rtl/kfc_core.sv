@@ -81,6 +81,7 @@ module kfc_core #(
   logic [6:0]  word_coarse_data;
   logic [17:0] word;
   logic [6:0]  word_coarse;
+  logic [6:0]  coarse_reg;
   logic signed [3:0] offset;
 
   // ---------------------------------------------------------------------------
@@ -264,7 +265,14 @@ module kfc_core #(
       word_coarse <= word_coarse_data;
     end
 
-  assign coarse = rst_div_n ? word_coarse : preset_coarse;
+  // The coarse code takes one more register so that it reaches the bank on
+  // the same div_clk edge as the fine word it was written with, which the
+  // fine encoder registers once more after the word.
+  always_ff @(posedge div_clk)
+    if (!div_running) coarse_reg <= preset_coarse;
+    else              coarse_reg <= word_coarse;
+
+  assign coarse = rst_div_n ? coarse_reg : preset_coarse;
 
   // ---------------------------------------------------------------------------
   // Fine bank

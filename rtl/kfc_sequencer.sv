@@ -82,6 +82,12 @@ module kfc_sequencer (
   localparam int          HOP_RUN        = 16;
   localparam int          HOP_SETTLE     = 8;
   localparam int          HOP_LIMIT      = 512;
+
+  // Steps are kept for the 24 transitions on either side of the calibrated
+  // band. A ramp from -40 to 110 degC crosses at most 21 transitions (fast
+  // corner) and may start at either end, so 3 are left for margin.
+  localparam int          HOP_REACH      = 24;
+  localparam int          HOP_SLOTS      = 2 * HOP_REACH;
   localparam logic [5:0]  END_HIGH       = 6'd28;
   localparam logic [5:0]  END_LOW        = 6'd3;
   localparam int          END_RUN        = 64;
@@ -120,6 +126,11 @@ module kfc_sequencer (
   logic [15:0] code_count;
   logic [6:0]  other;
   logic [15:0] other_count;
+  logic        pair_done;
+  logic [6:0]  pair;
+  logic [6:0]  far;
+  logic        far_valid;
+  logic [15:0] far_difference;
   logic [6:0]  chosen;
   logic        pick_other;
   logic [6:0]  best;
@@ -132,12 +143,16 @@ module kfc_sequencer (
   logic        divide_busy;
   logic [27:0] preset_numerator;
   logic [27:0] step_numerator;
+  logic [27:0] far_numerator;
   logic [18:0] preset_quotient;
   logic [18:0] step_quotient;
+  logic [18:0] far_quotient;
   logic        preset_below;
   logic        preset_busy;
   logic        step_busy;
+  logic        far_busy;
   logic [17:0] band_step;
+  logic [17:0] far_step;
 
   logic [10:0] run;
   logic [1:0]  timeouts;
@@ -147,10 +162,11 @@ module kfc_sequencer (
   logic [4:0]  high_run;
   logic [4:0]  low_run;
   logic [6:0]  end_run;
-  logic [6:0]  hop_index;
+  logic [5:0]  hop_slot;
+  logic        hop_learn;
   logic [17:0] hop_before;
-  logic [11:0] hop_steps [127];
-  logic [126:0] hop_known;
+  logic [11:0] hop_steps [HOP_SLOTS];
+  logic [HOP_SLOTS-1:0] hop_known;
 
   logic [7:0]  error_size;
   logic        small_error;
@@ -161,6 +177,10 @@ module kfc_sequencer (
   logic [17:0] learned;
   logic [6:0]  up_index;
   logic [6:0]  down_index;
+  logic [7:0]  up_slot;
+  logic [7:0]  down_slot;
+  logic        up_known;
+  logic        down_known;
   logic [17:0] up_step;
   logic [17:0] down_step;
 
@@ -191,6 +211,7 @@ module kfc_sequencer (
   assign preset_below     = fast_count < target;
   assign preset_numerator = 28'(limit(distance(fast_count, target), 16'd1023)) * 28'(WORD_PER_SPAN);
   assign step_numerator   = 28'(limit(distance(code_count, other_count), 16'd511)) * 28'(WORD_PER_SPAN) << 2;
+  assign far_numerator    = 28'(limit(far_difference, 16'd511)) * 28'(WORD_PER_SPAN) << 2;
 
   kfc_divider preset_divider (
     .clk         (clk),
@@ -212,7 +233,17 @@ module kfc_sequencer (
     .quotient    (step_quotient)
   );
 
-  assign divide_busy = preset_busy || step_busy;
+  kfc_divider far_divider (
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .start       (divide_start),
+    .numerator   (far_numerator),
+    .denominator (kfine),
+    .busy        (far_busy),
+    .quotient    (far_quotient)
+  );
+
+  assign divide_busy = preset_busy || step_busy || far_busy;
 
   // The limits are compared signed, so a word under zero clamps low
   function automatic logic [17:0] preset_word(input logic below, input logic [18:0] quotient);
@@ -266,10 +297,34 @@ module kfc_sequencer (
   assign best       = pick_other ? other : code;
   assign best_count = pick_other ? other_count : code_count;
 
+  // The calibration measures the transition of the counted pair and the
+  // one on the other side of the chosen band. Alternate transitions differ
+  // by the carries of the binary bank, so an unlearned transition takes the
+  // calibrated step of the same parity.
+  assign pair = code == 7'd127 ? 7'd126 : code;
+  assign far  = best == pair ? pair - 7'd1 : pair + 7'd2;
+
+  function automatic logic [17:0] calibrated_step(input logic [6:0] transition);
+    return transition[0] == pair[0] ? band_step : far_step;
+  endfunction
+
+  // Table slot of a transition, counted from HOP_REACH below the chosen band
+  function automatic logic [7:0] slot(input logic [6:0] transition);
+    return 8'(transition) - 8'(chosen) + 8'(HOP_REACH);
+  endfunction
+
+  function automatic logic in_window(input logic [7:0] index);
+    return !index[7] && index < 8'(HOP_SLOTS);
+  endfunction
+
   assign up_index   = coarse_code;
   assign down_index = coarse_code - 7'd1;
-  assign up_step    = hop_known[up_index]   ? {hop_steps[up_index],   6'd0} : band_step;
-  assign down_step  = hop_known[down_index] ? {hop_steps[down_index], 6'd0} : band_step;
+  assign up_slot    = slot(up_index);
+  assign down_slot  = slot(down_index);
+  assign up_known   = in_window(up_slot)   && hop_known[up_slot[5:0]];
+  assign down_known = in_window(down_slot) && hop_known[down_slot[5:0]];
+  assign up_step    = up_known   ? {hop_steps[up_slot[5:0]],   6'd0} : calibrated_step(up_index);
+  assign down_step  = down_known ? {hop_steps[down_slot[5:0]], 6'd0} : calibrated_step(down_index);
 
   // ---------------------------------------------------------------------------
   // Sequencer
@@ -279,8 +334,8 @@ module kfc_sequencer (
                       state == MANUAL && lock && !hold_gains ? lock_shift : 4'd0;
 
   always_ff @(posedge clk)
-    if (state == HOP && hop_timer >= 10'(HOP_SETTLE) && small_error)
-      hop_steps[hop_index] <= learned[17:6];
+    if (state == HOP && hop_timer >= 10'(HOP_SETTLE) && small_error && hop_learn)
+      hop_steps[hop_slot] <= learned[17:6];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -310,11 +365,15 @@ module kfc_sequencer (
       code_count    <= '0;
       other         <= '0;
       other_count   <= '0;
+      pair_done     <= 1'b0;
+      far_valid     <= 1'b0;
+      far_difference <= '0;
       chosen        <= '0;
       slow_count    <= '0;
       fast_count    <= '0;
       divide_start  <= 1'b0;
       band_step     <= '0;
+      far_step      <= '0;
       run           <= '0;
       timeouts      <= '0;
       lock_run      <= '0;
@@ -323,7 +382,8 @@ module kfc_sequencer (
       high_run      <= '0;
       low_run       <= '0;
       end_run       <= '0;
-      hop_index     <= '0;
+      hop_slot      <= '0;
+      hop_learn     <= 1'b0;
       hop_before    <= '0;
       hop_known     <= '0;
     end else begin
@@ -336,6 +396,8 @@ module kfc_sequencer (
       divide_start <= 1'b0;
       preload      <= '0;
       run          <= run + 11'd1;
+      if (state != NEAREST)
+        pair_done <= 1'b0;
 
       // count window
       if (measuring) begin
@@ -447,12 +509,12 @@ module kfc_sequencer (
           // at most one of the pair still needs a count. Code 127 is paired
           // with 126.
           NEAREST:
-            if (!measuring) begin
+            if (!measuring && !pair_done) begin
               other <= code == 7'd127 ? 7'd126 : code + 7'd1;
               if (code != 7'd127 && last_trial == code + 7'd1) begin
                 other_count <= last_count;
                 if (have_code) begin
-                  state <= REACH;
+                  pair_done <= 1'b1;
                 end else begin
                   coarse_code <= code;
                   measuring   <= 1'b1;
@@ -463,12 +525,28 @@ module kfc_sequencer (
                 measuring   <= 1'b1;
                 timer       <= 6'(SETTLE_CYCLES + SHORT_COUNT);
               end
+            end else if (!measuring) begin
+              // band on the far side of the nearer one, for its step
+              far_valid <= best == pair ? pair != 7'd0 : pair != 7'd126;
+              if (best == pair ? pair != 7'd0 : pair != 7'd126) begin
+                coarse_code <= far;
+                measuring   <= 1'b1;
+                timer       <= 6'(SETTLE_CYCLES + SHORT_COUNT);
+              end else
+                state <= REACH;
             end else if (count_done) begin
-              if (coarse_code == code)
-                code_count <= count;
-              else
-                other_count <= count;
-              state <= REACH;
+              // The difference is taken now, because best follows the
+              // target and changes once KFINE counts 32 cycles.
+              if (pair_done) begin
+                far_difference <= distance(count, best_count);
+                state          <= REACH;
+              end else begin
+                if (coarse_code == code)
+                  code_count <= count;
+                else
+                  other_count <= count;
+                pair_done <= 1'b1;
+              end
             end
 
           // -------------------------------------------------------------------
@@ -538,6 +616,9 @@ module kfc_sequencer (
           CALC:
             if (!divide_start && !divide_busy) begin
               band_step   <= step_quotient[18] ? '1 : step_quotient[17:0];
+              far_step    <= !far_valid ? (step_quotient[18] ? '1 : step_quotient[17:0])
+                                        : far_quotient[18] ? '1 : far_quotient[17:0];
+              hop_known   <= '0;
               preset_tune <= preset_word(preset_below, preset_quotient);
               gain_load   <= 1'b1;
               state       <= ACQUIRE;
@@ -591,14 +672,16 @@ module kfc_sequencer (
             end else if (hop_enable && small_error && high_run == 5'(HOP_RUN) && coarse_code != 7'd127) begin
               coarse_code <= coarse_code + 7'd1;
               preload     <= -19'(up_step);
-              hop_index   <= up_index;
+              hop_slot    <= up_slot[5:0];
+              hop_learn   <= in_window(up_slot);
               hop_before  <= integral_estimate;
               hop_timer   <= '0;
               state       <= HOP;
             end else if (hop_enable && small_error && low_run == 5'(HOP_RUN) && coarse_code != 7'd0) begin
               coarse_code <= coarse_code - 7'd1;
               preload     <= 19'(down_step);
-              hop_index   <= down_index;
+              hop_slot    <= down_slot[5:0];
+              hop_learn   <= in_window(down_slot);
               hop_before  <= integral_estimate;
               hop_timer   <= '0;
               state       <= HOP;
@@ -613,8 +696,9 @@ module kfc_sequencer (
             low_run   <= '0;
             end_run   <= '0;
             if (hop_timer >= 10'(HOP_SETTLE) && small_error) begin
-              hop_known[hop_index] <= 1'b1;
-              state                <= LOCKED;
+              if (hop_learn)
+                hop_known[hop_slot] <= 1'b1;
+              state <= LOCKED;
             end else if (hop_timer == 10'(HOP_LIMIT - 1))
               state <= LOCKED;
           end

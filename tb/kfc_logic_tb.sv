@@ -30,7 +30,7 @@ module kfc_logic_tb #(
   // ERROR bits
   localparam int ERROR_CALIBRATION = 16;
 
-  localparam int  RUNS       = GROUP == CORNER ? 5 : GROUP == CASES ? 17 : 1;
+  localparam int  RUNS       = GROUP == CORNER ? 5 : GROUP == CASES ? 18 : 1;
   localparam real TIMEOUT_PS = 700.0e6;
   localparam real RAMP_NS    = 300000.0;
 
@@ -292,6 +292,16 @@ module kfc_logic_tb #(
       .EXPECT_PRESET (28 << 12),
       .WAIT_CYCLES   (750)
     ) clamp_over (.done (done[16]), .cases (cases[16]), .failures (failures[16]), .excursion (excursion[16]));
+
+    // Bank codes of one FIFO word
+
+    kfc_bank_edge_case #(
+      .NAME        ("coarse 40 to 41 and fine 16 to 10 on one div_clk edge"),
+      .COARSE_FROM (40),
+      .COARSE_TO   (41),
+      .FINE_FROM   (16),
+      .FINE_TO     (10)
+    ) bank_edge (.done (done[17]), .cases (cases[17]), .failures (failures[17]), .excursion (excursion[17]));
 
   end
 
