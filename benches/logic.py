@@ -27,6 +27,8 @@ FITS = ("tt", "slow", "fast")
 VERDICT = re.compile(r"^(PASS|FAIL) (.+?): (.*)$")
 CLOSING = re.compile(r"^(\d+) passed, (\d+) failed$")
 EXCURSION = re.compile(r"^hop_excursion_steps = (-?\d+(?:\.\d+)?)$")
+HOP_LIST = re.compile(r"excursion in steps: ([^)]*)\)")
+HOP = re.compile(r"^(\d+)>(\d+):(\d+\.\d+)$")
 ERRORS = re.compile(r"^(%Error|%Fatal|\[\d+\] %Fatal|\[\d+\] %Error)", re.MULTILINE)
 
 
@@ -160,6 +162,52 @@ def summarise(results):
 
 
 # ------------------------------------------------------------------------------
+# First and later crossings of a transition
+# ------------------------------------------------------------------------------
+
+def crossings(hop_list):
+    """Worst excursion on the first crossing of each band transition and on
+    every later one, from a hop list such as "14>13:1.3 13>14:0.4". The
+    later figure is None when no transition was crossed twice."""
+    first = None
+    later = None
+    seen = set()
+    words = hop_list.split()
+    if not words:
+        raise BenchError("the hop list is empty")
+    for word in words:
+        match = HOP.match(word)
+        if not match:
+            raise BenchError(f"unreadable hop {word!r}")
+        before, after, excursion = int(match.group(1)), int(match.group(2)), float(match.group(3))
+        if abs(before - after) != 1:
+            raise BenchError(f"hop {word!r} does not cross one transition")
+        transition = min(before, after)
+        if transition in seen:
+            later = excursion if later is None else max(later, excursion)
+        else:
+            seen.add(transition)
+            first = excursion if first is None else max(first, excursion)
+    return first, later
+
+
+def crossing_figures(results, excursion):
+    """First- and later-crossing worst of the one hop list among the verdicts,
+    checked against the printed worst excursion, or None without a ramp."""
+    lists = [match.group(1) for _, verdicts, _ in results for _, _, reason in verdicts
+             if (match := HOP_LIST.search(reason))]
+    if excursion is None:
+        return None
+    if len(lists) != 1:
+        raise BenchError(f"{len(lists)} hop lists beside the hop excursion instead of one")
+    first, later = crossings(lists[0])
+    # The list gives each excursion to 0.1 step
+    if abs(max(first, later if later is not None else first) - excursion) > 0.051:
+        raise BenchError(f"the hop list's worst does not match hop_excursion_steps = {excursion:.2f}")
+    return first, later
+
+
+# ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 
@@ -217,12 +265,16 @@ def main():
         for ok, name, reason in verdicts:
             print(f"{'PASS' if ok else 'FAIL'} [{label}] {name}: {reason}")
     figures = summarise(results)
+    crossed = crossing_figures(results, figures["hop_excursion_steps"])
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"failures = {figures['failures']}")
     print(f"cases = {figures['cases']}")
     # A ramp that never locked has no excursion, and its case counts as failed.
     if figures["hop_excursion_steps"] is not None:
         print(f"hop_excursion_steps = {figures['hop_excursion_steps']:.2f}")
+        print(f"hop_first_crossing_steps = {crossed[0]:.1f}")
+        if crossed[1] is not None:
+            print(f"hop_later_crossing_steps = {crossed[1]:.1f}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
 

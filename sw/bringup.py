@@ -15,6 +15,11 @@ ROOT = HERE.parent
 BUILD_TIMEOUT = 900
 RUN_TIMEOUT = 300
 
+# The ring of the reach cases runs 10% under FCW 14's 3.5 GHz at code 0 and
+# fine code 4, its fastest setting that the band search tries.
+REACH_FREQUENCY = 0.9 * 3.5e9
+REACH_FINE = 4
+
 VERDICT = re.compile(r"^(PASS|FAIL) (.+?): (.*)$")
 FIGURE = re.compile(r"^(bringup_failures|bringup_cases) = (\d+)$")
 
@@ -61,17 +66,78 @@ def build(folder):
     return binary
 
 
-def run(binary, fit):
-    fit = Path(fit).resolve()
-    if not fit.is_file():
-        raise BringupError(f"fit file {fit} is missing")
+# ------------------------------------------------------------------------------
+# Fit of a ring that cannot reach the target
+# ------------------------------------------------------------------------------
+
+def fit_values(text):
+    """Name and value of every key line of a fit file."""
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        try:
+            if len(words) != 2:
+                raise ValueError
+            values[words[0]] = float(words[1])
+        except ValueError:
+            raise BringupError(f"fit line {number} is not a name and a number: {line!r}") from None
+    return values
+
+
+def slow_ring_fit(text, source):
+    """The fit text with the DCO period scaled so that code 0 at fine code 4
+    runs at REACH_FREQUENCY, and the factor used."""
+    values = fit_values(text)
     try:
-        done = subprocess.run([str(binary), f"+fit={fit}"], capture_output=True, text=True, timeout=RUN_TIMEOUT)
+        if "dco_band_ps_0" in values:
+            period = values["dco_band_ps_0"] + REACH_FINE * values["dco_band_fine_ps_0"]
+        else:
+            period = values["dco_t0_ps"] + REACH_FINE * values["dco_fine_ps"]
+        scale = values["dco_period_scale"]
+    except KeyError as missing:
+        raise BringupError(f"the fit has no key {missing}") from None
+    if period <= 0.0 or scale <= 0.0:
+        raise BringupError(f"the fit gives a period of {period * scale:.3f} ps at code 0")
+    factor = 1.0e12 / REACH_FREQUENCY / (period * scale)
+    lines = [f"# Written by sw/bringup.py from {source}: the DCO period is scaled by",
+             f"# {factor:.6f}, so code 0 at fine code {REACH_FINE} runs at {REACH_FREQUENCY / 1e9:.3f} GHz.", ""]
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == "dco_period_scale":
+            line = f"dco_period_scale         {scale * factor:.6f}"
+        lines.append(line)
+    return "\n".join(lines) + "\n", factor
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def run_once(binary, arguments):
+    try:
+        done = subprocess.run([str(binary), *arguments], capture_output=True, text=True, timeout=RUN_TIMEOUT)
     except subprocess.TimeoutExpired:
         raise BringupError(f"the runner did not end within {RUN_TIMEOUT} s") from None
     if done.returncode != 0:
         raise BringupError(f"the runner exited {done.returncode}:\n{done.stdout}{done.stderr}")
     return parse(done.stdout)
+
+
+def run(binary, fit):
+    """Cases on the corner's fit, then the reach cases on its slowed copy,
+    written beside the runner."""
+    fit = Path(fit).resolve()
+    if not fit.is_file():
+        raise BringupError(f"fit file {fit} is missing")
+    main = run_once(binary, [f"+fit={fit}"])
+    text, _ = slow_ring_fit(fit.read_text(), fit.name)
+    slow = Path(binary).resolve().parent / f"{fit.stem}_ring_slow.txt"
+    slow.write_text(text)
+    reach = run_once(binary, [f"+fit={slow}", "+reach"])
+    return {"failures": main["failures"] + reach["failures"], "cases": main["cases"] + reach["cases"],
+            "verdicts": main["verdicts"] + reach["verdicts"]}
 
 
 def main():

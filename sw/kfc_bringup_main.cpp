@@ -157,14 +157,20 @@ int main(int argc, char **argv)
     svSetScope(svGetScopeFromName("TOP.kfc_bringup_harness"));
     model->eval();
 
-    expect_code("lock at FCW 16", 16, KFC_OK);
-    expect_code("lock at FCW 14", 14, KFC_OK);
-    expect_code("lock at FCW 18", 18, KFC_OK);
-    expect_code("FCW 13 ends in band below", 13, KFC_ERR_BAND_BELOW);
-    expect_code("FCW 19 ends in band above", 19, KFC_ERR_BAND_ABOVE);
-    calibration_failure("dead fine bank ends in calibration failed", 14, 1, 0);
-    calibration_failure("three acquisition time-outs end in calibration failed", 16, 0, 160);
-    stopped_reference();
+    // A fit whose ring cannot reach the target is run on its own with +reach
+    if (context->commandArgsPlusMatch("reach")[0] != '\0') {
+        expect_code("ring too slow, FCW 14 ends its band search in band above", 14, KFC_ERR_BAND_ABOVE);
+        expect_code("ring too slow, FCW 18 ends its band search in band above", 18, KFC_ERR_BAND_ABOVE);
+    } else {
+        expect_code("lock at FCW 16", 16, KFC_OK);
+        expect_code("lock at FCW 14", 14, KFC_OK);
+        expect_code("lock at FCW 18", 18, KFC_OK);
+        expect_code("FCW 13 ends in band below", 13, KFC_ERR_BAND_BELOW);
+        expect_code("FCW 19 ends in band above", 19, KFC_ERR_BAND_ABOVE);
+        calibration_failure("dead fine bank ends in calibration failed", 14, 1, 0);
+        calibration_failure("three acquisition time-outs end in calibration failed", 16, 0, 160);
+        stopped_reference();
+    }
 
     std::printf("bringup_failures = %d\n", failures);
     std::printf("bringup_cases = %d\n", cases);

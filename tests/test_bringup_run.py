@@ -24,6 +24,13 @@ def test_every_case_passes_at_tt(runner):
     assert result["failures"] == 0, result["verdicts"]
 
 
+def test_band_search_fails_on_a_slow_ring(runner):
+    result = bringup.run(runner, ROOT / "tests" / "cases" / "fit_tt.txt")
+    reach = [(ok, detail) for ok, name, detail in result["verdicts"] if name.startswith("ring too slow")]
+    assert len(reach) == 2
+    assert all(ok and "gave -1 (band above)" in detail for ok, detail in reach), reach
+
+
 def test_missing_fit_fails(runner, tmp_path):
     with pytest.raises(bringup.BringupError):
         bringup.run(runner, tmp_path / "fit_nokit.txt")

@@ -76,3 +76,56 @@ def test_builds_need_their_sources(tmp_path):
     (tmp_path / "rtl" / "kfc_top.sv").write_text("module kfc_top; endmodule\n")
     with pytest.raises(logic.BenchError):
         logic.builds(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# First and later crossings
+# ------------------------------------------------------------------------------
+
+RAMP = ("PASS temperature ramp: lock after 1404 ns, 6 hops (band, excursion in steps: "
+        "14>13:1.8 13>12:9.9 12>11:1.8 11>12:1.3 12>13:2.6 13>14:0.4), 0 lock drops")
+
+
+def test_crossings_split_first_from_later():
+    assert logic.crossings("14>13:1.8 13>12:9.9 12>11:1.8 11>12:1.3 12>13:2.6 13>14:0.4") == (9.9, 2.6)
+
+
+def test_crossings_in_both_orders():
+    assert logic.crossings("40>41:0.7 41>42:4.0 42>41:1.5 41>40:3.0") == (4.0, 3.0)
+    assert logic.crossings("40>41:4.0 41>42:0.7 42>41:3.0 41>40:1.5") == (4.0, 3.0)
+    assert logic.crossings("40>41:0.5 41>40:6.0") == (0.5, 6.0)
+
+
+def test_transition_is_the_lower_band_either_way():
+    assert logic.crossings("20>21:1.0 22>21:5.0") == (5.0, None)
+    assert logic.crossings("21>20:1.0 20>21:5.0") == (1.0, 5.0)
+
+
+@pytest.mark.parametrize("hop_list", ["", "14>13:x", "14>12:1.0", "14-13:1.0", "14>13:1.0 13>13:0.2", "14>13:-1.0"])
+def test_garbled_hop_list_fails(hop_list):
+    with pytest.raises(logic.BenchError):
+        logic.crossings(hop_list)
+
+
+def test_crossing_figures_from_the_ramp_verdict():
+    results = [("cases", [(True, "lock", "lock after 1296 ns")], None), ("ramp", [(True, "ramp", RAMP[5:])], 9.89)]
+    assert logic.crossing_figures(results, 9.89) == (9.9, 2.6)
+
+
+def test_crossing_figures_without_a_ramp():
+    assert logic.crossing_figures([("cases", [(True, "lock", "lock after 1296 ns")], None)], None) is None
+
+
+@pytest.mark.parametrize("excursion", [4.95, 19.8])
+def test_crossing_figures_must_match_the_worst(excursion):
+    results = [("ramp", [(True, "ramp", RAMP[5:])], excursion)]
+    with pytest.raises(logic.BenchError):
+        logic.crossing_figures(results, excursion)
+
+
+def test_crossing_figures_need_one_list():
+    verdict = (True, "ramp", RAMP[5:])
+    with pytest.raises(logic.BenchError):
+        logic.crossing_figures([("ramp", [verdict, verdict], 9.89)], 9.89)
+    with pytest.raises(logic.BenchError):
+        logic.crossing_figures([("ramp", [(True, "ramp", "lock after 1404 ns")], 9.89)], 9.89)
