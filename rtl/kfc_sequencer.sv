@@ -129,6 +129,7 @@ module kfc_sequencer (
   logic        pair_done;
   logic [6:0]  pair;
   logic [6:0]  far;
+  logic        far_exists;
   logic        far_valid;
   logic [15:0] far_difference;
   logic [6:0]  chosen;
@@ -301,8 +302,9 @@ module kfc_sequencer (
   // one on the other side of the chosen band. Alternate transitions differ
   // by the carries of the binary bank, so an unlearned transition takes the
   // calibrated step of the same parity.
-  assign pair = code == 7'd127 ? 7'd126 : code;
-  assign far  = best == pair ? pair - 7'd1 : pair + 7'd2;
+  assign pair       = code == 7'd127 ? 7'd126 : code;
+  assign far        = best == pair ? pair - 7'd1 : pair + 7'd2;
+  assign far_exists = best == pair ? pair != 7'd0 : pair != 7'd126;
 
   function automatic logic [17:0] calibrated_step(input logic [6:0] transition);
     return transition[0] == pair[0] ? band_step : far_step;
@@ -527,8 +529,8 @@ module kfc_sequencer (
               end
             end else if (!measuring) begin
               // band on the far side of the nearer one, for its step
-              far_valid <= best == pair ? pair != 7'd0 : pair != 7'd126;
-              if (best == pair ? pair != 7'd0 : pair != 7'd126) begin
+              far_valid <= far_exists;
+              if (far_exists) begin
                 coarse_code <= far;
                 measuring   <= 1'b1;
                 timer       <= 6'(SETTLE_CYCLES + SHORT_COUNT);
