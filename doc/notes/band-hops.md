@@ -43,7 +43,7 @@ yosys -p "read_slang $(echo rtl/*.sv) --top kfc_top; synth -top kfc_top -flatten
 | tree | flip-flops | cells |
 | --- | --- | --- |
 | before, commit 3e21c51 (127 transitions) | 2648 | 13731 |
-| after, commit 40ec504 (48 transitions) | 1745 | 10985 |
+| after, commit 9a1b88d (48 transitions) | 1745 | 10985 |
 
 The table and its valid bits fell from 1651 to 624 flip-flops. The far count, its divider, the far step and the coarse register of section 1 take about 125 of the saving back.
 
@@ -54,11 +54,11 @@ The ramp of the logic bench runs a band DCO whose steps alternate between 10 and
 | tree | first crossing (steps) | later crossings (steps) | worst (steps) | hops |
 | --- | --- | --- | --- | --- |
 | before, commit 3e21c51 | 9.9 | 1.7 | 9.89 | 13 |
-| after, commit 40ec504 | 1.3 | 1.1 | 1.26 | 13 |
+| after, commit 9a1b88d | 1.3 | 1.1 | 1.26 | 13 |
 
 Before the change the first crossings of the transitions whose step differs from the calibrated one moved the phase by 9.7 to 9.9 steps, and all other hops by 1.3 to 1.8 steps. After it no hop exceeded 1.3 steps, and the later crossings of the learned transitions, which no longer see the coarse code a divided cycle early, gave 0.3 to 1.1 steps.
 
-The figures before the change come from `OMP_NUM_THREADS=1 python3 benches/logic.py --groups ramp --fits tt` on commit 3e21c51, and those after it from `OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml logic --corner tt --out build/sim-logic` on commit 40ec504. The bench prints `hop_excursion_steps`, `hop_first_crossing_steps` and `hop_later_crossing_steps`.
+The figures before the change come from `OMP_NUM_THREADS=1 python3 benches/logic.py --groups ramp --fits tt` on commit 3e21c51, and those after it from `OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml logic --corner tt --out build/sim-logic` on commit 9a1b88d. The bench prints `hop_excursion_steps`, `hop_first_crossing_steps` and `hop_later_crossing_steps`.
 
 ## 4. Band search that fails
 
@@ -79,20 +79,20 @@ The new logic bench case runs kfc_core with its loop open, so that the preset co
 | --- | --- | --- |
 | coarse 40 to 41 and fine 16 to 10 on one div_clk edge | cases | both on the fifth divided edge after the write |
 
-The following runs were made on commit 40ec504.
+The following runs were made on commit 9a1b88d.
 
 | run | result |
 | --- | --- |
 | `make all` | built |
-| `python3 -m pytest -q -p no:cacheprovider tests` | 619 passed in 220 s |
-| logic bench at tt (command of section 3) | 0 failures of 90 cases, 233 CPU seconds |
+| `python3 -m pytest -q -p no:cacheprovider tests` | 619 passed in 168 s |
+| logic bench at tt (command of section 3) | 0 failures of 90 cases, 209 CPU seconds |
 | bring-up on fit_tt.txt (`python3 sw/bringup.py tests/cases/fit_tt.txt`) | 0 failures of 10 cases |
 | bring-up on fit_slow.txt and fit_fast.txt (`bringup.run`, as the model bench calls it) | 0 failures of 10 cases each, lock at FCW 14 to 18 after 1824 to 1884 ns at slow |
 | reset bench at tt | 0 unknown outputs |
 | fault band_search_farther on a scratch clone, logic bench at tt | logic_bench missed, 5 failures |
 | fault sequencer_state_unreset on a scratch clone, reset bench at tt | reset_unknowns missed, 1 unknown output |
 
-Every patch in tests/faults applies to the tree (`git apply --check` in a scratch clone). The model bench, which runs the bring-up at every corner and measures the lock time over noise seeds, was not run here.
+Every patch in tests/faults applies to the tree (`git apply --check` in a scratch clone). The model bench, which runs the bring-up at every corner and measures the lock time over noise seeds, was not run here, and neither was the loop bench, whose co-simulated runs hold the coarse code fixed.
 
 ## 6. Failures met
 
