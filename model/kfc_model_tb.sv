@@ -264,6 +264,15 @@ module kfc_model_tb;
   // Log and end
   // ---------------------------------------------------------------------------
 
+  // +trace_states logs every sequencer state from reset release
+  bit trace_states;
+
+  initial trace_states = $test$plusargs("trace_states");
+
+  always @(dut.sequencer.state)
+    if (trace_states && rst_n)
+      $display("STATE %.1f %0d", $realtime - RELEASE_PS, dut.sequencer.state);
+
   always @(posedge ref_clk)
     if (tone >= 0 && tone < tones)
       $display("PM %0d %0d %.6f %.6f", tone, edge_index - tone_start, dco.phase_at($realtime), phase_in);

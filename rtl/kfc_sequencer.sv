@@ -60,11 +60,15 @@ module kfc_sequencer (
   // Timing and limits
   // ---------------------------------------------------------------------------
 
-  // A code written at edge n reaches the banks by n+5 (FIFO read within
-  // 16 ns) and the DCO settles 20 ns later. PHV reaches this block two edges
-  // after its TDC sample, so the first count sample is taken 12 edges after
-  // the change.
-  localparam int          SETTLE_CYCLES  = 11;
+  // A code written at edge n reaches the banks within 16 ns through the
+  // tuning-word FIFO, and the DCO is within 20 ppm 20 ns later. PHV reaches
+  // this block two edges after its TDC sample, so a wait of 10 puts the first
+  // counted sample at n+9, 36 ns after the change.
+  localparam int          SETTLE_CYCLES  = 10;
+  // The open loop holds the preset for 6 cycles before it closes, so the
+  // bank runs at the preset (16 ns) and the DCO has settled for 1.5 time
+  // constants (8 ns) when the error starts to count.
+  localparam int          CLOSE_WAIT     = 6;
   localparam int          START_CYCLES   = 16;
   localparam int          SHORT_COUNT    = 8;
   localparam int          LONG_COUNT     = 32;
@@ -90,7 +94,9 @@ module kfc_sequencer (
 
   // KFINE is counted across 24 fine codes and the tuning word has 12
   // fraction bits, so a count difference times 24 * 4096 / KFINE is a word.
+  // Over the 32-cycle target of 256 * FCW, 24 * 4096 / target is 384 / FCW.
   localparam logic [17:0] WORD_PER_SPAN  = 18'd98304;
+  localparam logic [9:0]  SPAN_PER_FCW   = 10'd384;
 
   // The smallest fitted count is 39.6 (fast corner, FCW 14, 1.61 MHz a
   // code), and the gain table starts at 32. A dead bank counts 0 to 2. The
@@ -103,6 +109,7 @@ module kfc_sequencer (
   // ---------------------------------------------------------------------------
 
   logic        enable_seen;
+  logic        warm;
 
   logic        measuring;
   logic        long_count;
@@ -129,14 +136,26 @@ module kfc_sequencer (
   logic [9:0]  kfine_count;
 
   logic        divide_start;
-  logic        divide_busy;
+  logic        span_start;
+  logic        span_busy;
+  logic [27:0] span_numerator;
+  logic [18:0] span_quotient;
+  logic [17:0] span_word;
   logic [27:0] preset_numerator;
   logic [27:0] step_numerator;
   logic [18:0] preset_quotient;
   logic [18:0] step_quotient;
   logic        preset_below;
   logic        preset_busy;
+  logic [2:0]  preset_rounds;
+  logic [27:0] preset_rest;
+  logic [28:0] preset_divisor;
+  logic [19:0] preset_bits;
+  logic [27:0] rest_next;
+  logic [28:0] divisor_next;
+  logic [19:0] bits_next;
   logic        step_busy;
+  logic        step_pending;
   logic [17:0] band_step;
 
   logic [10:0] run;
@@ -182,24 +201,30 @@ module kfc_sequencer (
   // Preset and band step
   // ---------------------------------------------------------------------------
 
-  // preset = 4 + (count at fine 4 - target) * 24 / KFINE codes, and the band
-  // step scales the 8-cycle difference of the two bands to 32 cycles.
+  // The period, not the frequency, is linear in the fine code, so the preset
+  // is interpolated in 1 / count: preset = 4 + (count at fine 4 - target) *
+  // 24 / KFINE * (count at fine 28 / target) codes. A straight line through
+  // the two counts put the preset 0.2 to 0.4 codes high. The band step scales
+  // the 8-cycle difference of the two bands to 32 cycles.
   function automatic logic [15:0] limit(input logic [15:0] value, input logic [15:0] most);
     return value > most ? most : value;
   endfunction
 
+  assign span_numerator   = 28'(slow_count) * 28'(SPAN_PER_FCW);
+  assign span_word        = span_quotient[18] ? '1 : span_quotient[17:0];
   assign preset_below     = fast_count < target;
-  assign preset_numerator = 28'(limit(distance(fast_count, target), 16'd1023)) * 28'(WORD_PER_SPAN);
+  assign preset_numerator = 28'(limit(distance(fast_count, target), 16'd1023)) * 28'(span_word);
   assign step_numerator   = 28'(limit(distance(code_count, other_count), 16'd511)) * 28'(WORD_PER_SPAN) << 2;
 
-  kfc_divider preset_divider (
+  // The span's word is divided out while the count at fine code 4 runs
+  kfc_divider span_divider (
     .clk         (clk),
     .rst_n       (rst_n),
-    .start       (divide_start),
-    .numerator   (preset_numerator),
-    .denominator (kfine),
-    .busy        (preset_busy),
-    .quotient    (preset_quotient)
+    .start       (span_start),
+    .numerator   (span_numerator),
+    .denominator ({4'd0, fcw}),
+    .busy        (span_busy),
+    .quotient    (span_quotient)
   );
 
   kfc_divider step_divider (
@@ -212,7 +237,42 @@ module kfc_sequencer (
     .quotient    (step_quotient)
   );
 
-  assign divide_busy = preset_busy || step_busy;
+  // Preset division, four quotient bits a cycle over 20 bits. A quotient of
+  // 2^19 or more saturates, as in kfc_divider.
+  always_comb begin
+    rest_next    = preset_rest;
+    divisor_next = preset_divisor;
+    bits_next    = preset_bits;
+    for (int i = 0; i < 4; i++) begin
+      bits_next = bits_next << 1;
+      if (29'(rest_next) >= divisor_next) begin
+        rest_next    = rest_next - 28'(divisor_next);
+        bits_next[0] = 1'b1;
+      end
+      divisor_next = divisor_next >> 1;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      preset_rounds  <= '0;
+      preset_rest    <= '0;
+      preset_divisor <= '0;
+      preset_bits    <= '0;
+    end else if (divide_start) begin
+      preset_rest    <= preset_numerator;
+      preset_divisor <= 29'(kfine) << 19;
+      preset_bits    <= '0;
+      preset_rounds  <= 3'd5;
+    end else if (preset_rounds != 3'd0) begin
+      preset_rest    <= rest_next;
+      preset_divisor <= divisor_next;
+      preset_bits    <= bits_next;
+      preset_rounds  <= preset_rounds - 3'd1;
+    end
+
+  assign preset_busy     = divide_start || preset_rounds != 3'd0;
+  assign preset_quotient = preset_bits[19] ? '1 : preset_bits[18:0];
 
   // The limits are compared signed, so a word under zero clamps low
   function automatic logic [17:0] preset_word(input logic below, input logic [18:0] quotient);
@@ -314,6 +374,9 @@ module kfc_sequencer (
       slow_count    <= '0;
       fast_count    <= '0;
       divide_start  <= 1'b0;
+      span_start    <= 1'b0;
+      warm          <= 1'b0;
+      step_pending  <= 1'b0;
       band_step     <= '0;
       run           <= '0;
       timeouts      <= '0;
@@ -334,8 +397,16 @@ module kfc_sequencer (
       closing      <= 1'b0;
       gain_load    <= 1'b0;
       divide_start <= 1'b0;
+      span_start   <= 1'b0;
+      warm         <= 1'b0;
       preload      <= '0;
       run          <= run + 11'd1;
+
+      // band step, first needed by a hop after lock
+      if (step_pending && !divide_start && !step_busy) begin
+        band_step    <= step_quotient[18] ? '1 : step_quotient[17:0];
+        step_pending <= 1'b0;
+      end
 
       // count window
       if (measuring) begin
@@ -393,9 +464,12 @@ module kfc_sequencer (
           // Step 1, mid-scale start
           // -------------------------------------------------------------------
 
+          // The first trial is the start code, so its count needs no wait
           START:
-            if (run == 11'(START_CYCLES - 1))
+            if (run == 11'(START_CYCLES - 1)) begin
+              warm  <= 1'b1;
               state <= SEARCH;
+            end
 
           // -------------------------------------------------------------------
           // Step 2, range check and binary search
@@ -418,7 +492,7 @@ module kfc_sequencer (
                 preset_tune <= {SEARCH_FINE, 12'd0};
                 long_count  <= 1'b0;
                 measuring   <= 1'b1;
-                timer       <= 6'(SETTLE_CYCLES + SHORT_COUNT);
+                timer       <= warm ? 6'(SHORT_COUNT) : 6'(SETTLE_CYCLES + SHORT_COUNT);
               end
             end else if (count_done) begin
               // A DCO still faster than the target keeps the bit
@@ -514,6 +588,7 @@ module kfc_sequencer (
             end else if (count_done) begin
               if (preset_tune[17:12] == SLOW_FINE) begin
                 slow_count  <= count;
+                span_start  <= 1'b1;
                 preset_tune <= {FAST_FINE, 12'd0};
                 measuring   <= 1'b1;
                 timer       <= 6'(SETTLE_CYCLES + LONG_COUNT);
@@ -525,6 +600,7 @@ module kfc_sequencer (
                   state              <= FAILED;
                 end else begin
                   divide_start <= 1'b1;
+                  step_pending <= 1'b1;
                   state        <= CALC;
                 end
               end
@@ -536,10 +612,10 @@ module kfc_sequencer (
 
           // The dividers start on the edge that leaves KFINE
           CALC:
-            if (!divide_start && !divide_busy) begin
-              band_step   <= step_quotient[18] ? '1 : step_quotient[17:0];
+            if (!preset_busy && !span_busy) begin
               preset_tune <= preset_word(preset_below, preset_quotient);
               gain_load   <= 1'b1;
+              run         <= '0;
               state       <= ACQUIRE;
             end
 
@@ -547,8 +623,9 @@ module kfc_sequencer (
           // Step 4 and 5, closed loop until lock
           // -------------------------------------------------------------------
 
+          // The loop closes once the preset has reached the bank
           ACQUIRE: begin
-            if (!close) begin
+            if (!close && run == 11'(CLOSE_WAIT - 1)) begin
               close   <= 1'b1;
               closing <= 1'b1;
               run     <= '0;
