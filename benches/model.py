@@ -65,6 +65,15 @@ TONE_PERIODS = 4               # the first is left out as settling
 KFINE_FORCED = (2, -2)         # offsets of the KFINE count, TDC steps
 NOISE_SEED   = 1
 NOISE_SEEDS  = (1, 2, 3)       # nominal modulation runs
+LOCK_SEEDS   = tuple(range(1, 21))
+
+# Lock time steps by sequencer state, as read in STATUS. The acquisition
+# ends where the last lock count starts.
+STEPS        = ("start", "search", "nearer band", "KFINE", "calculation", "acquisition", "lock count",
+                "failed", "reference lost")
+STATE_STEPS  = {0: "start", 1: "start", 2: "search", 3: "nearer band", 4: "nearer band", 5: "KFINE",
+                6: "calculation", 7: "acquisition", 11: "failed", 12: "reference lost"}
+LOCKED_STATE = 8
 
 # The forced KFINE runs take the extremes and the middle of the FCW range
 # with the first seed, to stay within the bench's CPU budget.
@@ -415,6 +424,94 @@ def lock_time_us(text):
     raise BenchError("the model log has neither LOCK nor NOLOCK")
 
 
+def trace_times(text, key):
+    """Times in us of the trace lines KEY t [state], with the state where there is one."""
+    rows = []
+    for line in text.splitlines():
+        if line.split(" ", 1)[0] != key:
+            continue
+        match = re.fullmatch(key + r" (\d+(?:\.\d*)?)(?: (\d+))?", line)
+        if not match or (key == "STATE") != (match.group(2) is not None):
+            raise BenchError(f"unreadable trace line '{line}'")
+        rows.append((float(match.group(1)) * 1e-6, None if match.group(2) is None else int(match.group(2))))
+    if any(later[0] < earlier[0] for earlier, later in zip(rows, rows[1:])):
+        raise BenchError(f"the {key} lines of the trace go back in time")
+    return rows
+
+
+def step_times(text, timeout_us):
+    """Time in us spent in each step from reset release to lock, or to the time-out without lock."""
+    lock = lock_time_us(text)
+    end = timeout_us if lock is None else lock
+    states = trace_times(text, "STATE")
+    before = [(time, state) for time, state in states if time < end]
+    if not before:
+        raise BenchError("the model log holds no state trace before its end")
+    if any(state == LOCKED_STATE for _, state in before):
+        raise BenchError("the state trace reaches lock before the lock flag")
+    steps = dict.fromkeys(STEPS, 0.0)
+    steps["start"] = before[0][0]
+    for (begin, state), (finish, _) in zip(before, before[1:] + [(end, None)]):
+        if state not in STATE_STEPS:
+            raise BenchError(f"state {state} before lock is not a step of the cold start")
+        steps[STATE_STEPS[state]] += finish - begin
+    if lock is not None:
+        if before[-1][1] != 7:
+            raise BenchError("the state trace does not end in acquisition at lock")
+        counts = [time for time, _ in trace_times(text, "LOCKRUN") if before[-1][0] <= time <= lock]
+        if not counts:
+            raise BenchError("the trace gives no start of the lock count in the last acquisition")
+        steps["lock count"] = lock - counts[-1]
+        steps["acquisition"] -= steps["lock count"]
+    return steps
+
+
+def worst_lock(runs, timeout_us):
+    """The run with the longest lock time, a run without lock taken at the time-out.
+
+    Ties go to the lowest FCW and seed, so the pick does not depend on the order of the runs.
+    """
+    if not runs:
+        raise BenchError("no cold start to judge")
+
+    def key(run):
+        lock = timeout_us if run["lock_us"] is None else run["lock_us"]
+        return (-lock, run["fcw"], run["seed"])
+
+    worst = min(runs, key=key)
+    return -key(worst)[0], worst
+
+
+def cold_start(binary, fit_path, folder, fcw, seed):
+    name = f"cold_fcw{fcw}" + (f"_seed{seed}" if seed != NOISE_SEED else "")
+    text = run_model(binary, fit_path, fcw, folder, name, extra=("+trace_states",), seed=seed)
+    return {"fcw": fcw, "seed": seed, "lock_us": lock_time_us(text),
+            "steps": step_times(text, LOCK_TIMEOUT / FREF * 1e6), "log": text}
+
+
+def cold_starts(binary, fit_path, folder, jobs=None):
+    """Every FCW at every lock seed, in FCW order."""
+    cases = [(fcw, seed) for fcw in FCWS for seed in LOCK_SEEDS]
+    with ThreadPoolExecutor(jobs or spice.workers()) as pool:
+        return list(pool.map(lambda case: cold_start(binary, fit_path, folder, *case), cases))
+
+
+def lock_report(runs, timeout_us):
+    """Lock time of every cold start, then the steps of the worst."""
+    lock, worst = worst_lock(runs, timeout_us)
+    lines = ["# cold starts, lock time from reset release, us",
+             "# FCW  seed  lock us"]
+    for run in sorted(runs, key=lambda run: (run["fcw"], run["seed"])):
+        shown = "no lock" if run["lock_us"] is None else f"{run['lock_us']:.4f}"
+        lines.append(f"  {run['fcw']:3d}  {run['seed']:4d}  {shown}")
+    lines += ["", f"# steps of the worst run, FCW {worst['fcw']} seed {worst['seed']}, "
+                  f"{lock:.4f} us{'' if worst['lock_us'] is not None else ' (no lock, time-out)'}",
+              "# step            us"]
+    lines += [f"{name:<16} {seconds:6.4f}" for name, seconds in worst["steps"].items()
+              if seconds > 0 or name not in ("failed", "reference lost")]
+    return "\n".join(lines) + "\n"
+
+
 def tone_list():
     lengths = [int(math.ceil(TONE_PERIODS * FREF / (mhz * 1e6))) for mhz in TONES_MHZ]
     return ",".join(f"{mhz * 1e6:.6g}:{length}" for mhz, length in zip(TONES_MHZ, lengths)), lengths
@@ -721,17 +818,22 @@ def main():
     if noise is not None:
         figures["model.noise_dbc"] = values[fit.NOISE_KEY]
 
-    # cold start at every FCW
+    # cold start at every FCW and lock seed
     binary = build_model(folder)
-    locks, logs = [], {}
-    for fcw in FCWS:
-        logs[fcw] = run_model(binary, fit_path, fcw, folder, f"cold_fcw{fcw}")
-        locked = lock_time_us(logs[fcw])
-        locks.append(LOCK_TIMEOUT / FREF * 1e6 if locked is None else locked)
-        if locked is None:
-            print(f"model bench: no lock at FCW {fcw} within {LOCK_TIMEOUT} cycles", file=sys.stderr)
-    figures["model.lock_us"] = max(locks)
-    clock.mark("build and cold start")
+    clock.mark("build")
+    timeout_us = LOCK_TIMEOUT / FREF * 1e6
+    runs = cold_starts(binary, fit_path, folder)
+    logs = {run["fcw"]: run["log"] for run in runs if run["seed"] == NOISE_SEED}
+    for run in runs:
+        if run["lock_us"] is None:
+            print(f"model bench: no lock at FCW {run['fcw']} seed {run['seed']} within {LOCK_TIMEOUT} cycles",
+                  file=sys.stderr)
+    lock, worst = worst_lock(runs, timeout_us)
+    figures["model.lock_us"] = lock
+    figures["model.lock_fcw"] = worst["fcw"]
+    figures["model.lock_seed"] = worst["seed"]
+    Path(folder, "lock.txt").write_text(lock_report(runs, timeout_us))
+    clock.mark("cold start")
 
     # bring-up cases of the C runner on the same fit
     try:
@@ -759,7 +861,7 @@ def main():
     # bandwidth and peaking by phase modulation after the cold start, with the
     # calibrated KFINE count and with it forced; an FCW that did not lock
     # leaves these figures unprinted, so their rows fail
-    unlocked = [fcw for fcw, lock in zip(FCWS, locks) if lock >= LOCK_TIMEOUT / FREF * 1e6]
+    unlocked = sorted({run["fcw"] for run in runs if run["lock_us"] is None})
     if unlocked:
         print(f"model bench: no bandwidth or peaking, FCW {unlocked} did not lock", file=sys.stderr)
     elif noise is not None:

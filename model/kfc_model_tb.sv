@@ -264,7 +264,8 @@ module kfc_model_tb;
   // Log and end
   // ---------------------------------------------------------------------------
 
-  // +trace_states logs every sequencer state from reset release
+  // +trace_states logs every sequencer state and each start of the lock
+  // count, in ps from reset release
   bit trace_states;
 
   initial trace_states = $test$plusargs("trace_states");
@@ -272,6 +273,10 @@ module kfc_model_tb;
   always @(dut.sequencer.state)
     if (trace_states && rst_n)
       $display("STATE %.1f %0d", $realtime - RELEASE_PS, dut.sequencer.state);
+
+  always @(dut.sequencer.lock_run)
+    if (trace_states && rst_n && dut.sequencer.lock_run == 6'd1)
+      $display("LOCKRUN %.1f", $realtime - RELEASE_PS);
 
   always @(posedge ref_clk)
     if (tone >= 0 && tone < tones)
