@@ -57,7 +57,7 @@ The 100 cold starts took 6.3, 7.0 and 6.0 CPU seconds at slow, tt and fast (cpu.
 
 ## 5. Other checks
 
-The logic bench (`signoff sim signoff/kelforwardclock.toml logic --corner tt --out build/sim-logic`, commit 403aebe) gave 0 failures in 89 cases, so the lock, loss-of-lock and calibration-failed cases hold with the new timing. The bring-up gave 0 failures in 8 cases at every corner. Every patch in tests/faults applies. tests/faults/sequencer_state_unreset.patch fails reset_unknowns (1 unknown output) and tests/faults/band_search_farther.patch fails logic_bench (6 failures), each run in a scratch copy at commit 00ae122. tests/faults/fine_cap_tenth.patch, which fails lock_time, was not run, because it costs a model bench at every corner. A Yosys synthesis of kfc_sequencer alone gave 11994 generic cells against 10026 before. The OpenROAD flow is not built, so the timing of the four-bit divider step at 250 MHz is not checked.
+The logic bench (`signoff sim signoff/kelforwardclock.toml logic --corner tt --out build/sim-logic`, commit 403aebe) gave 0 failures in 89 cases, so the lock, loss-of-lock and calibration-failed cases hold with the new timing. The bring-up gave 0 failures in 8 cases at every corner. Every patch in tests/faults applies. tests/faults/sequencer_state_unreset.patch fails reset_unknowns (1 unknown output) and tests/faults/band_search_farther.patch fails logic_bench (6 failures), each run in a scratch copy at commit 00ae122. tests/faults/fine_cap_tenth.patch fails lock_time at slow, tt and fast (lock_us 10 µs, because every cold start ends in the failed state after a KFINE count under its minimum and counts as the time-out) and also fails bringup with 4 failures, in a scratch copy at commit 2cf9511 that took 442, 360 and 367 CPU seconds. A Yosys synthesis of kfc_sequencer alone gave 11994 generic cells against 10026 before. The OpenROAD flow is not built, so the timing of the four-bit divider step at 250 MHz is not checked.
 
 ## 6. Failure met: bandwidth_low at fast
 
