@@ -54,11 +54,15 @@ module kfc_core #(
   logic [9:0]  count_fall_sample;
   logic [13:0] tdc_sample;
   logic        sampled;
+  logic        decoded;
   logic        aligned;
 
   logic [15:0] phase;
   logic        bubble;
   logic [15:0] target;
+  logic [15:0] decoded_phase;
+  logic        decoded_bubble;
+  logic [15:0] reference;
   logic [15:0] difference;
   logic signed [17:0] error_wide;
   logic signed [7:0]  error_next;
@@ -148,38 +152,63 @@ module kfc_core #(
   );
 
   // ---------------------------------------------------------------------------
-  // Reference phase and error
+  // Reference phase
   // ---------------------------------------------------------------------------
 
   // While the loop is open the reference follows the DCO, so the error is
   // small again on the first closed cycle.
-  assign target     = aligned ? phr + {7'd0, fcw, 3'd0} + 16'(phase_step)
-                              : phase + {12'd0, phase_offset};
-  assign difference = target - phase;
+  assign target = aligned ? reference + {7'd0, fcw, 3'd0} + 16'(phase_step)
+                          : phase + {12'd0, phase_offset};
+
+  // Timing: only the decoder and the target lie in the half period after the
+  // falling edge. The error, the filter and the FIFO write start from these
+  // registers one edge later and have a whole period.
+  always_ff @(posedge ref_clk or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      sampled        <= 1'b0;
+      decoded        <= 1'b0;
+      aligned        <= 1'b0;
+      decoded_phase  <= '0;
+      decoded_bubble <= 1'b0;
+      reference      <= '0;
+    end else begin
+      sampled <= 1'b1;
+      decoded <= sampled;
+      if (sampled) begin
+        aligned        <= close;
+        decoded_phase  <= phase;
+        decoded_bubble <= bubble;
+        reference      <= target;
+      end
+    end
+
+  // ---------------------------------------------------------------------------
+  // Phase error
+  // ---------------------------------------------------------------------------
+
+  // aligned still holds the close that the target of decoded_phase saw, and
+  // it closes the filter for exactly that sample.
+  assign difference = reference - decoded_phase;
   assign error_wide = {difference[15], difference, 1'b1} - 18'sd2;
   assign error_next = error_wide > 127  ? 8'sd127  :
                       error_wide < -128 ? -8'sd128 : error_wide[7:0];
 
-  // Timing: the path from tdc_sample through the decoder and the filter to
-  // these registers is half a reference period.
+  // PHV, PHR, e and the tuning word all belong to the sample of the edge two
+  // before the one that registers them.
   always_ff @(posedge ref_clk or negedge rst_ref_n)
     if (!rst_ref_n) begin
-      sampled     <= 1'b0;
-      aligned     <= 1'b0;
       phv         <= '0;
       phr         <= '0;
       phase_error <= '0;
       cycle       <= '0;
       bubbles     <= '0;
     end else begin
-      sampled <= 1'b1;
-      cycle   <= cycle + 16'd1;
-      if (sampled) begin
-        aligned     <= close;
-        phv         <= phase;
-        phr         <= target;
+      cycle <= cycle + 16'd1;
+      if (decoded) begin
+        phv         <= decoded_phase;
+        phr         <= reference;
         phase_error <= error_next;
-        if (bubble && bubbles != '1)
+        if (decoded_bubble && bubbles != '1)
           bubbles <= bubbles + 16'd1;
       end
     end
@@ -190,7 +219,7 @@ module kfc_core #(
 
   // An error of one half step is weighted down by sign_shift on both paths,
   // which saturates at the filter's smallest gain.
-  assign update           = sampled && close;
+  assign update           = decoded && aligned;
   assign small_error      = error_next == 8'sd1 || error_next == -8'sd1;
   assign alpha_shift_sum  = {1'b0, alpha_shift} + (small_error ? {1'b0, sign_shift} : 5'd0);
   assign rho_shift_sum    = {1'b0, rho_shift}   + (small_error ? {1'b0, sign_shift} : 5'd0);
