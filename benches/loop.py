@@ -61,8 +61,8 @@ SETTLED_FROM = 20e-9     # the ring's own settling after a start
 TDC_DELAY = {"tt": 8.1e-12, "ss": 9.9e-12, "ff": 7.1e-12}
 START_RANGE = (1.2, 1.75)  # accepted start in steps: at least 54 degrees, and e(0) = 3
 SYNC_EDGES = 2           # reference edges the logic spends leaving reset
-REPORT_LAG = 2           # a sample's line is printed two reference edges later
-LOOP_DELAY = 2.85        # reference cycles from a sample to the fine bank, measured in the logic
+REPORT_LAG = 3           # a sample's line is printed three reference edges later
+LOOP_DELAY = loop_gains.DELAY_CYCLES   # reference cycles from a sample to the fine bank
 PRESET_TOLERANCE_PPM = 40  # ring at the preset word in the transistor run against the fit
 RESPONSE_CYCLES = MOVE_AFTER - int(np.ceil(LOOP_DELAY))   # cycles compared after the correction
 WHOLE_CYCLES = 8         # whole run: cycles compared after the first correction

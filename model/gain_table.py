@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop_gains  # noqa: E402
 
 FREF_HZ      = 250e6
-DELAY        = 3.3
+DELAY        = loop_gains.DELAY_CYCLES
 BANDWIDTH_HZ = 3.5e6
 ZETA         = 1.2
 

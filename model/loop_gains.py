@@ -11,6 +11,11 @@
 
 import numpy as np
 
+# Sample edge to the fine bank, in reference cycles, as the loop bench measures
+# it at FCW 16: the FIFO write two edges after the sample, the read and the
+# encoder register in the divided domain.
+DELAY_CYCLES = 3.85
+
 
 def step_gain(kfine_hz, fref_hz):
     return 8.0 * kfine_hz / fref_hz

@@ -347,7 +347,7 @@ def example_check(cycles=262144, seed=7, low_hz=10e3, high_hz=100e6, segment=524
 # Budget of the design
 # ------------------------------------------------------------------------------
 
-DEFAULTS = {"delay_cycles": 3.3, "mash_divide": 8, "lock_shift": 0, "half_step": True,
+DEFAULTS = {"delay_cycles": loop_gains.DELAY_CYCLES, "mash_divide": 8, "lock_shift": 0, "half_step": True,
             "cycles": 262144, "seed": 1, "dco_floor_dbc": None}
 
 
@@ -456,7 +456,7 @@ def budget(params):
 # Tracking response of the quantized loop
 # ------------------------------------------------------------------------------
 
-def operating_point(fcw, kfine_4ghz_hz, dbc_4ghz, flicker_hz, fref_hz=250e6, delay_cycles=3.3):
+def operating_point(fcw, kfine_4ghz_hz, dbc_4ghz, flicker_hz, fref_hz=250e6, delay_cycles=loop_gains.DELAY_CYCLES):
     """Budget parameters at one FCW, with KFINE scaled as f^2 and the DCO noise as f^2
     from their values at 4 GHz, and the gains that the calibration sets for that KFINE."""
     ratio = fcw * fref_hz / 4e9
