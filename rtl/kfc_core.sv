@@ -60,9 +60,6 @@ module kfc_core #(
   logic [15:0] phase;
   logic        bubble;
   logic [15:0] target;
-  logic [15:0] decoded_phase;
-  logic        decoded_bubble;
-  logic [15:0] reference;
   logic [15:0] difference;
   logic signed [17:0] error_wide;
   logic signed [7:0]  error_next;
@@ -157,28 +154,31 @@ module kfc_core #(
 
   // While the loop is open the reference follows the DCO, so the error is
   // small again on the first closed cycle.
-  assign target = aligned ? reference + {7'd0, fcw, 3'd0} + 16'(phase_step)
+  assign target = aligned ? phr + {7'd0, fcw, 3'd0} + 16'(phase_step)
                           : phase + {12'd0, phase_offset};
 
   // Timing: only the decoder and the target lie in the half period after the
-  // falling edge. The error, the filter and the FIFO write start from these
-  // registers one edge later and have a whole period.
+  // falling edge. PHV and PHR of the sample taken at edge k are registered
+  // at edge k+1.
   always_ff @(posedge ref_clk or negedge rst_ref_n)
     if (!rst_ref_n) begin
-      sampled        <= 1'b0;
-      decoded        <= 1'b0;
-      aligned        <= 1'b0;
-      decoded_phase  <= '0;
-      decoded_bubble <= 1'b0;
-      reference      <= '0;
+      sampled <= 1'b0;
+      decoded <= 1'b0;
+      aligned <= 1'b0;
+      phv     <= '0;
+      phr     <= '0;
+      cycle   <= '0;
+      bubbles <= '0;
     end else begin
       sampled <= 1'b1;
       decoded <= sampled;
+      cycle   <= cycle + 16'd1;
       if (sampled) begin
-        aligned        <= close;
-        decoded_phase  <= phase;
-        decoded_bubble <= bubble;
-        reference      <= target;
+        aligned <= close;
+        phv     <= phase;
+        phr     <= target;
+        if (bubble && bubbles != '1)
+          bubbles <= bubbles + 16'd1;
       end
     end
 
@@ -186,32 +186,18 @@ module kfc_core #(
   // Phase error
   // ---------------------------------------------------------------------------
 
-  // aligned still holds the close that the target of decoded_phase saw, and
-  // it closes the filter for exactly that sample.
-  assign difference = reference - decoded_phase;
+  // The error, the filter and the FIFO write start from PHV and PHR and have
+  // a whole period, so e and the tuning word of the sample taken at edge k
+  // are registered at edge k+2. aligned still holds the close that this
+  // sample's target saw, and it closes the filter for exactly that sample.
+  assign difference = phr - phv;
   assign error_wide = {difference[15], difference, 1'b1} - 18'sd2;
   assign error_next = error_wide > 127  ? 8'sd127  :
                       error_wide < -128 ? -8'sd128 : error_wide[7:0];
 
-  // PHV, PHR, e and the tuning word all belong to the sample of the edge two
-  // before the one that registers them.
   always_ff @(posedge ref_clk or negedge rst_ref_n)
-    if (!rst_ref_n) begin
-      phv         <= '0;
-      phr         <= '0;
-      phase_error <= '0;
-      cycle       <= '0;
-      bubbles     <= '0;
-    end else begin
-      cycle <= cycle + 16'd1;
-      if (decoded) begin
-        phv         <= decoded_phase;
-        phr         <= reference;
-        phase_error <= error_next;
-        if (decoded_bubble && bubbles != '1)
-          bubbles <= bubbles + 16'd1;
-      end
-    end
+    if (!rst_ref_n)   phase_error <= '0;
+    else if (decoded) phase_error <= error_next;
 
   // ---------------------------------------------------------------------------
   // Loop filter
