@@ -61,7 +61,8 @@ SETTLED_FROM = 20e-9     # the ring's own settling after a start
 TDC_DELAY = {"tt": 8.1e-12, "ss": 9.9e-12, "ff": 7.1e-12}
 START_RANGE = (1.2, 1.75)  # accepted start in steps: at least 54 degrees, and e(0) = 3
 SYNC_EDGES = 2           # reference edges the logic spends leaving reset
-REPORT_LAG = 3           # a sample's line is printed three reference edges later
+PHASE_LAG = 2            # a sample's PHV and PHR are printed two reference edges later,
+REPORT_LAG = 3           # its e and tuning word three
 LOOP_DELAY = loop_gains.DELAY_CYCLES   # reference cycles from a sample to the fine bank
 PRESET_TOLERANCE_PPM = 40  # ring at the preset word in the transistor run against the fit
 RESPONSE_CYCLES = MOVE_AFTER - int(np.ceil(LOOP_DELAY))   # cycles compared after the correction
@@ -676,9 +677,7 @@ def trace(log, data, vdd, cycles, names=PHASES, tdc_delay=None, bank=False, thre
     aligned = aligned_edge(every)
     if aligned != SYNC_EDGES:
         raise BenchError(f"the loop aligned on reference edge {aligned}, not {SYNC_EDGES}")
-    rows = [row for row in every if REPORT_LAG <= row["k"] < cycles + REPORT_LAG]
-    if [row["k"] - REPORT_LAG for row in rows] != list(range(cycles)):
-        raise BenchError(f"the logic did not log loop cycles 0 to {cycles - 1} in order")
+    rows = sample_rows(every, cycles)
 
     t = data["time"]
     ref_edges = waveform.crossings(t, data["v(ref)"], vdd / 2, "rise")
@@ -722,6 +721,16 @@ def trace(log, data, vdd, cycles, names=PHASES, tdc_delay=None, bank=False, thre
         result["code"] = loop_metrics.applied_codes(t, levels, vdd, edges)
         result["lead"]["code"] = loop_metrics.applied_codes(t, levels, vdd, lead)
     return result
+
+
+def sample_rows(every, cycles):
+    """One row a loop cycle, with PHV, PHR and the code from the line PHASE_LAG edges on and e and tw REPORT_LAG."""
+    phases = [row for row in every if PHASE_LAG <= row["k"] < cycles + PHASE_LAG]
+    errors = [row for row in every if REPORT_LAG <= row["k"] < cycles + REPORT_LAG]
+    if ([row["k"] - PHASE_LAG for row in phases] != list(range(cycles))
+            or [row["k"] - REPORT_LAG for row in errors] != list(range(cycles))):
+        raise BenchError(f"the logic did not log loop cycles 0 to {cycles - 1} in order")
+    return [dict(phase, e=error["e"], tw=error["tw"]) for phase, error in zip(phases, errors)]
 
 
 def filter_check(run, fitted, gains):
@@ -903,6 +912,20 @@ def agreement(context, fitted, gains, transistor_run, transistor_data, sweep_res
             (ring / fitted["f_fit"] - 1) * 1e6)
 
 
+def loop_delay_figures(run, data, vdd, fitted):
+    """Reference cycles from a sample's edge to the bank update that first applies its word."""
+    missing = [name for name in BANK if f"v({name})" not in data]
+    if missing:
+        raise BenchError(f"the run did not save the fine-bank inputs {', '.join(missing)}")
+    code = sum(data[f"v({name})"] for name in BANK) / vdd
+    word = int(round(fitted["tune"] * 4096))
+    warmup = loop_metrics.mash_updates(data["time"], code, run["boundaries"], run["edges"][0], word,
+                                       RESET_RELEASE + 7.5e-12)
+    low, high = loop_metrics.word_delay(data["time"], code, run["boundaries"], run["edges"][:len(run["rows"])],
+                                        [row["tw"] for row in run["rows"]], word, warmup, TREF)
+    return {"loop_delay_cycles": high, "loop_delay_low_cycles": low}
+
+
 def compared_ring(run, data, vdd, fitted):
     """The transistor ring referred to the preset word over the cycles that the agreement compares.
 
@@ -998,7 +1021,7 @@ def replay(folder):
 
     # The run started 0.2 step into the lock slot, so its first decoded slot,
     # or the next one if the guessed threshold was late, names the sweep's edge.
-    rows = [row for row in loop_metrics.parse_log(log) if row["k"] == REPORT_LAG]
+    rows = [row for row in loop_metrics.parse_log(log) if row["k"] == PHASE_LAG]
     if len(rows) != 1:
         raise BenchError("the transistor log holds no single first loop cycle")
     sweep_data = spice.read_raw(needed[4])
@@ -1063,6 +1086,10 @@ def main_two_runs(context, fitted, gains):
     figures["tdc_load_ppm"] = abs(tdc_load_ppm(transistor, transistor_data, vdd, fitted["step"]))
     tables = dict(settle=cycle_table(settle), transistor=cycle_table(transistor), move_cycle=MOVE_CYCLE)
     failures = [message for message in [preset_failure(preset["preset_offset_ppm"])] if message]
+    try:
+        figures |= loop_delay_figures(transistor, transistor_data, vdd, fitted)
+    except loop_metrics.MetricsError as error:
+        failures.append(f"the loop delay could not be measured: {error}")
     before = children_cpu()
     try:
         figures["step_error_pct"], tables["twin"], figures["twin_ring_ppm"] = agreement(

@@ -386,29 +386,42 @@ def mash_offsets(fraction, count):
     """Offsets of kfc_mash after reset for a held 12-bit fraction, one per div_clk update."""
     if not 0 <= int(fraction) < 4096 or count < 0:
         raise MetricsError(f"fraction {fraction} is not 12 bits or count {count} is negative")
-    sums = [0, 0, 0]
-    carry2_delayed = carry3_delayed = carry3_delayed_twice = 0
+    return _mash_steps([int(fraction)] * count)
+
+
+def _mash_steps(fractions, state=None):
+    sums, carries = (state or ([0, 0, 0], [0, 0, 0]))
+    sums, carries = list(sums), list(carries)
     offsets = []
-    for _ in range(count):
-        next1 = sums[0] + int(fraction)
+    for fraction in fractions:
+        next1 = sums[0] + fraction
         next2 = sums[1] + (next1 & 4095)
         next3 = sums[2] + (next2 & 4095)
         carry1, carry2, carry3 = next1 >> 12, next2 >> 12, next3 >> 12
+        carry2_delayed, carry3_delayed, carry3_delayed_twice = carries
         offsets.append(carry1 + carry2 - carry2_delayed + carry3 - 2 * carry3_delayed + carry3_delayed_twice)
         sums = [next1 & 4095, next2 & 4095, next3 & 4095]
-        carry2_delayed, carry3_delayed_twice, carry3_delayed = carry2, carry3_delayed, carry3
+        carries = [carry2, carry3, carry3_delayed]
+    if state is not None:
+        state[0][:], state[1][:] = sums, carries
     return offsets
 
 
-def mash_updates(time, code, boundaries, instant, word, release, most=32, guard=150e-12):
-    """kfc_mash updates made before instant, read from the fine bank's code.
+def mash_codes(words, preset, warmup):
+    """Codes that kfc_mash and the fine encoder apply, one word an update, after warmup updates on preset."""
+    if warmup < 0 or not 0 <= int(preset) < 2 ** 18 or any(not 0 <= int(word) < 2 ** 18 for word in words):
+        raise MetricsError("the words must be 18 bits and the warm-up count not negative")
+    state = ([0, 0, 0], [0, 0, 0])
+    _mash_steps([int(preset) & 4095] * warmup, state)
+    offsets = _mash_steps([int(word) & 4095 for word in words], state)
+    return [min(max((int(word) >> 12) + offset, 0), 32) for word, offset in zip(words, offsets)]
+
+
+def update_instants(time, code, boundaries):
+    """Instants at which the fine bank takes a new code, one a divided period.
 
     code is the bank's code over time (cells switched in). Its steps fall on
-    one slot edge of the divided period, 64 slot edges apart. The modulator
-    leaves reset two div_clk edges after release (kfc_reset_sync) and updates
-    from the third, and under the held preset word the codes of every period
-    since then follow its pattern from the start. Of the counts whose codes fit
-    the pattern, exactly one must agree with the updates counted after release.
+    one slot edge of the divided period, 64 slot edges apart.
     """
     time = np.asarray(time, dtype=float)
     code = np.asarray(code, dtype=float)
@@ -423,16 +436,36 @@ def mash_updates(time, code, boundaries, instant, word, release, most=32, guard=
     index = np.searchsorted(boundaries, steps) - 1
     place = int(np.bincount(index % 64, minlength=64).argmax())
     delay = float(np.median((steps - boundaries[index])[index % 64 == place]))
-    updates = boundaries[place::64] + delay
-    last = int(np.searchsorted(updates, instant)) - 1
-    if last < 1 or last + 1 >= updates.size:
-        raise MetricsError(f"no bank update before {instant * 1e9:.3f} ns")
+    return boundaries[place::64] + delay
+
+
+def held_codes(time, code, updates):
+    """The bank's code between each update and the next, read mid-period."""
     seen = []
-    for start, stop in zip(updates[:last + 1], updates[1:last + 2]):
+    for start, stop in zip(updates[:-1], updates[1:]):
         value = float(np.interp((start + stop) / 2, time, code))
         if abs(value - round(value)) > 0.1:
             raise MetricsError(f"the bank code reads {value:.2f} mid-period at {(start + stop) / 2 * 1e9:.3f} ns")
         seen.append(round(value))
+    return seen
+
+
+def mash_updates(time, code, boundaries, instant, word, release, most=32, guard=150e-12):
+    """kfc_mash updates made before instant, read from the fine bank's code.
+
+    The modulator leaves reset two div_clk edges after release (kfc_reset_sync)
+    and updates from the third, and under the held preset word the codes of
+    every period since then follow its pattern from the start. Of the counts
+    whose codes fit the pattern, exactly one must agree with the updates
+    counted after release.
+    """
+    time = np.asarray(time, dtype=float)
+    code = np.asarray(code, dtype=float)
+    updates = update_instants(time, code, boundaries)
+    last = int(np.searchsorted(updates, instant)) - 1
+    if last < 1 or last + 1 >= updates.size:
+        raise MetricsError(f"no bank update before {instant * 1e9:.3f} ns")
+    seen = held_codes(time, code, updates[:last + 2])
     offsets = mash_offsets(word & 4095, most)
     whole = word >> 12
     found = [count for count in range(1, min(most, len(seen)) + 1)
@@ -445,3 +478,48 @@ def mash_updates(time, code, boundaries, instant, word, release, most=32, guard=
         raise MetricsError(f"the bank codes {seen} up to {instant * 1e9:.3f} ns fit the modulator's pattern "
                            f"after {found} updates, against {counted} counted after release")
     return agreeing[0]
+
+
+def word_delay(time, code, boundaries, edges, words, preset, warmup, period, span=(2.0, 6.0)):
+    """Delays from a sample's reference edge to the bank update that first applies its word, in periods.
+
+    edges[k] is the reference edge of the sample whose tuning word is
+    words[k], and the bank holds preset, after warmup modulator updates on
+    it, until the first word comes. The run's own codes are compared, update
+    by update, with those of the modulator fed with each word from the first
+    update at least d after its edge. Returns the lowest and highest d at
+    which all agree; the highest is the delay of the earliest word.
+    """
+    time = np.asarray(time, dtype=float)
+    code = np.asarray(code, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 4 or len(words) != edges.size or np.any(np.diff(edges) <= 0):
+        raise MetricsError("one rising reference edge is needed for every word, in order")
+    if not period > 0 or not 0 < span[0] < span[1]:
+        raise MetricsError("the reference period and the span of delays must be positive")
+    updates = update_instants(time, code, boundaries)
+    updates = updates[(updates > edges[0]) & (updates < time[-1])]
+    held = held_codes(time, code, updates)
+    compared = [j for j in range(len(held)) if updates[j] < edges[-1] + (1 + span[0]) * period]
+    if len(compared) < 8:
+        raise MetricsError(f"only {len(compared)} bank updates lie inside the words' reach")
+    updates, held = updates[compared], [held[j] for j in compared]
+
+    # The words in effect change only where d crosses an update less an edge
+    crossings = (updates[:, None] - edges[None, :]).ravel()
+    crossings = np.unique(crossings[(crossings > span[0] * period) & (crossings < span[1] * period)])
+    bounds = np.concatenate([[span[0] * period], crossings, [span[1] * period]])
+    fits = []
+    for upper in bounds[1:]:
+        latest = np.searchsorted(edges + upper, updates, side="right") - 1
+        applied = [int(preset) if k < 0 else int(words[k]) for k in latest]
+        fits.append(mash_codes(applied, preset, warmup) == held)
+    fits = np.array(fits)
+    if not fits.any():
+        raise MetricsError("no delay makes the bank's codes follow the logged words")
+    first, last = np.nonzero(fits)[0][[0, -1]]
+    if not fits[first:last + 1].all():
+        raise MetricsError("the delays that fit the bank's codes are not one interval")
+    if first == 0 or last == fits.size - 1:
+        raise MetricsError("the bank's codes fit delays up to the end of the span, so the words did not tell")
+    return float(bounds[first] / period), float(bounds[last + 1] / period)

@@ -447,3 +447,86 @@ def test_mash_updates_refuses_a_code_off_the_pattern_or_garbled():
         metrics.mash_updates(time, garbled, boundaries, instant, word, 1.0e-9)
     with pytest.raises(metrics.MetricsError):
         metrics.mash_updates(time, np.full(time.size, 13.0), boundaries, instant, word, 1.0e-9)
+
+
+# Sample to bank delay
+
+SLOT = 31.25e-12
+REF_PERIOD = 4e-9
+
+
+def delayed_bank(delay_cycles, words, preset=21 * 4096 + 2827, first_edge=7.0e-9, place=5, update_lag=60e-12,
+                 stop=40e-9):
+    """Bank code of a run whose words reach the bank at the first update delay_cycles after their edge.
+
+    Returns the record, the edges and the delay of the first word, and the
+    modulator's updates before the first edge.
+    """
+    boundaries = np.arange(0.0, stop, SLOT)
+    updates = boundaries[place::64] + update_lag
+    edges = first_edge + REF_PERIOD * np.arange(len(words))
+    latest = np.searchsorted(edges + delay_cycles * REF_PERIOD, updates, side="right") - 1
+    codes = metrics.mash_codes([preset if k < 0 else words[k] for k in latest], preset, 0)
+    time = np.arange(0.0, stop, 2e-12)
+    code = np.full(time.size, float(preset >> 12))
+    for instant, value in zip(updates, codes):
+        code[time >= instant] = value
+    arrival = updates[np.searchsorted(updates, edges[0] + delay_cycles * REF_PERIOD)]
+    return time, code, boundaries, edges, arrival - edges[0], int(np.sum(updates <= edges[0]))
+
+
+def toggling_words(count=16, preset=21 * 4096 + 2827):
+    return [preset + (-1) ** k * 1500 - 90 * k for k in range(count)]
+
+
+@pytest.mark.parametrize("delay", [2.85, 3.85, 1.9 * 2])
+def test_word_delay_finds_the_update_that_applies_each_word(delay):
+    words = toggling_words()
+    time, code, boundaries, edges, first, warmup = delayed_bank(delay, words)
+    low, high = metrics.word_delay(time, code, boundaries, edges, words, 21 * 4096 + 2827, warmup, REF_PERIOD)
+    # within the 2 ps grid on which the record finds its update instants
+    assert high == pytest.approx(first / REF_PERIOD, abs=1e-3)
+    assert high - low == pytest.approx(0.5, abs=1e-6)
+    assert low < delay <= high
+
+
+def test_word_delay_tells_a_word_one_cycle_late_or_words_out_of_order():
+    words = toggling_words()
+    time, code, boundaries, edges, first, warmup = delayed_bank(3.85, words)
+    # the same bank against edges a cycle early; two more updates then fall after the first edge
+    _, high = metrics.word_delay(time, code, boundaries, edges - REF_PERIOD, words, 21 * 4096 + 2827, warmup - 2,
+                                 REF_PERIOD)
+    assert high == pytest.approx(first / REF_PERIOD + 1, abs=1e-3)
+    with pytest.raises(metrics.MetricsError):
+        metrics.word_delay(time, code, boundaries, edges, words[::-1], 21 * 4096 + 2827, warmup, REF_PERIOD)
+
+
+def test_word_delay_refuses_a_bank_that_does_not_follow_or_garbled_input():
+    words = toggling_words()
+    preset = 21 * 4096 + 2827
+    time, code, boundaries, edges, _, warmup = delayed_bank(3.85, words)
+    # held words tell no delay
+    _, still, _, _, _, _ = delayed_bank(3.85, [preset] * 16)
+    with pytest.raises(metrics.MetricsError):
+        metrics.word_delay(time, still, boundaries, edges, [preset] * 16, preset, warmup, REF_PERIOD)
+    # wrong modulator state
+    with pytest.raises(metrics.MetricsError):
+        metrics.word_delay(time, code, boundaries, edges, words, preset, warmup - 3, REF_PERIOD)
+    with pytest.raises(metrics.MetricsError):
+        metrics.word_delay(time, code, boundaries, edges, words[:-1], preset, warmup, REF_PERIOD)
+    with pytest.raises(metrics.MetricsError):
+        metrics.word_delay(time, code[:-5], boundaries, edges, words, preset, warmup, REF_PERIOD)
+    for garble in (1.0, 0.5):
+        flipped = code.copy()
+        flipped[(time > 28e-9) & (time < 34e-9)] += garble
+        with pytest.raises(metrics.MetricsError):
+            metrics.word_delay(time, flipped, boundaries, edges, words, preset, warmup, REF_PERIOD)
+
+
+def test_mash_codes_follow_the_held_offsets():
+    word = 21 * 4096 + 2048
+    assert metrics.mash_codes([word] * 8, word, 0) == [21 + offset for offset in [0, 2, -1, 1, 0, 2, -1, 1]]
+    assert metrics.mash_codes([word] * 4, word, 4) == [21 + offset for offset in [0, 2, -1, 1]]
+    assert metrics.mash_codes([31 * 4096 + 4000] * 3, 0, 0)[1] == 32
+    with pytest.raises(metrics.MetricsError):
+        metrics.mash_codes([2 ** 18], 0, 0)

@@ -29,7 +29,8 @@ def ring_run(error_steps, delay=8e-12, ref_first=7e-9, fcw=16, move_edge=None, d
 
     The ring runs at RING between reference edges and takes up each cycle's
     change of error evenly over the cycle before the next edge. The logic's
-    lines follow benches/loop.sp: two edges leaving reset, then two edges of lag.
+    lines follow benches/loop.sp: two edges leaving reset, then two edges of lag
+    for PHV and PHR and three for e and the tuning word.
     From move_edge on the reference edges come one step late, and the decoder
     reads decoder_shift steps more than the ring's phase.
     """
@@ -63,10 +64,12 @@ def ring_run(error_steps, delay=8e-12, ref_first=7e-9, fcw=16, move_edge=None, d
     lines = []
     for n in range(1, count + 1):
         k = n - 1 - loop.SYNC_EDGES
-        index = min(max(k - loop.REPORT_LAG, 0), cycles - 1) + loop.SYNC_EDGES
-        phv = int(np.floor(phase_at[index] + 2e-9)) + decoder_shift
-        phr = int(target[index])
-        e = int(np.clip(2 * (phr - phv) - 1, -128, 127))
+        decoded = []
+        for lag in (loop.PHASE_LAG, loop.REPORT_LAG):
+            index = min(max(k - lag, 0), cycles - 1) + loop.SYNC_EDGES
+            decoded.append((int(np.floor(phase_at[index] + 2e-9)) + decoder_shift, int(target[index])))
+        (phv, phr), (earlier_phv, earlier_phr) = decoded
+        e = int(np.clip(2 * (earlier_phr - earlier_phv) - 1, -128, 127))
         lines.append(f"KFC n={n} k={k if k >= 0 else -1} phv={phv % 65536} phr={phr % 65536} "
                      f"e={e} tw={int(21.5 * 4096)} code=21")
     return "\n".join(lines) + "\n", data
@@ -118,13 +121,32 @@ def test_trace_frequency_ignores_a_reference_move():
     lines = []
     for n in range(1, count + 1):
         k = n - 1 - loop.SYNC_EDGES
-        index = min(max(k - loop.REPORT_LAG, 0), cycles - 1) + loop.SYNC_EDGES
-        phv = int(np.floor(sampled[index]))
-        phr = int(np.floor(sampled[loop.SYNC_EDGES])) + 128 * (index - loop.SYNC_EDGES)
-        lines.append(f"KFC n={n} k={k if k >= 0 else -1} phv={phv} phr={phr} e={2 * (phr - phv) - 1} tw=88000 code=21")
+        pairs = []
+        for lag in (loop.PHASE_LAG, loop.REPORT_LAG):
+            index = min(max(k - lag, 0), cycles - 1) + loop.SYNC_EDGES
+            pairs.append((int(np.floor(sampled[index])),
+                          int(np.floor(sampled[loop.SYNC_EDGES])) + 128 * (index - loop.SYNC_EDGES)))
+        (phv, phr), (earlier_phv, earlier_phr) = pairs
+        lines.append(f"KFC n={n} k={k if k >= 0 else -1} phv={phv} phr={phr} "
+                     f"e={2 * (earlier_phr - earlier_phv) - 1} tw=88000 code=21")
     run = loop.trace("\n".join(lines) + "\n", data, VDD, cycles, loop.SETTLE_PHASES, delay - SAMPLE / 2)
     assert run["frequency"] == pytest.approx(np.full(cycles, RING), rel=2e-6)
     assert run["error_steps"][5] - run["error_steps"][4] == pytest.approx(-1.0, abs=0.04)
+
+
+def test_sample_rows_pair_each_phase_with_its_own_error():
+    lines = "".join(f"KFC n={k + 3} k={k} phv={100 + k} phr={200 + k} e={k * 10} tw={4096 + k} code=21\n"
+                    for k in range(12))
+    rows = loop.sample_rows(metrics.parse_log(lines), 6)
+    assert [row["phv"] for row in rows] == [100 + c + loop.PHASE_LAG for c in range(6)]
+    assert [row["e"] for row in rows] == [(c + loop.REPORT_LAG) * 10 for c in range(6)]
+    assert [row["tw"] for row in rows] == [4096 + c + loop.REPORT_LAG for c in range(6)]
+    with pytest.raises(loop.BenchError):
+        loop.sample_rows(metrics.parse_log(lines), 10)
+    shuffled = metrics.parse_log(lines)
+    shuffled[4], shuffled[5] = shuffled[5], shuffled[4]
+    with pytest.raises(loop.BenchError):
+        loop.sample_rows(shuffled, 6)
 
 
 def test_trace_refuses_a_garbled_or_short_log():
@@ -384,6 +406,8 @@ def test_agreement_fails_half_and_twice_the_gain_over_the_start_range(corner, st
     kfine = CORNER_KFINE[corner]
     gains = loop_gains.design(kfine, loop.FREF, loop.LOOP_DELAY)
     shape = dict(start=start, alpha=gains["alpha"], rho=gains["rho"], kd=loop_gains.step_gain(kfine, loop.FREF))
+    # a word reaches the bank LOOP_DELAY after its edge and moves the phase mostly over the cycle after
+    shape["delay"] = int(round(loop.LOOP_DELAY))
     known = quantized_loop(1.0, **shape)
     assert metrics.step_error_pct(quantized_loop(0.5, **shape), known, 5) > 20
     assert metrics.step_error_pct(quantized_loop(2.0, **shape), known, 5) > 20
