@@ -13,8 +13,8 @@ import loop_gains  # noqa: E402
 
 FREF_HZ      = 250e6
 DELAY        = loop_gains.DELAY_CYCLES
-BANDWIDTH_HZ = 3.5e6
-ZETA         = 1.2
+BANDWIDTH_HZ = loop_gains.BANDWIDTH_HZ
+ZETA         = loop_gains.ZETA
 
 # The count is the PHV difference between 32 reference cycles at fine code 4
 # and 32 at fine code 28, in TDC steps (8 per DCO cycle).

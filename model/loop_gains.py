@@ -15,6 +15,11 @@ import numpy as np
 # it at FCW 16: the FIFO write two edges after the sample, the read and the
 # encoder register in the divided domain.
 DELAY_CYCLES = 3.85
+BANDWIDTH_HZ = 3.5e6
+
+# Damping raised from 1.2, because with the registered error a band hop onto
+# an unlearned step rang back past |e| = 9 after HOP_SETTLE and lost lock.
+ZETA = 1.5
 
 
 def step_gain(kfine_hz, fref_hz):
@@ -59,7 +64,7 @@ def quantise(value):
     return best[1], best[2]
 
 
-def design(kfine_hz, fref_hz, delay, bandwidth_hz=3.5e6, zeta=1.2):
+def design(kfine_hz, fref_hz, delay, bandwidth_hz=BANDWIDTH_HZ, zeta=ZETA):
     """alpha and rho for the target bandwidth, then quantised; returns a dict."""
     kd = step_gain(kfine_hz, fref_hz)
     natural = 2 * np.pi * bandwidth_hz / np.sqrt(1 + 2 * zeta ** 2 + np.sqrt((1 + 2 * zeta ** 2) ** 2 + 1))
