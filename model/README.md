@@ -133,7 +133,7 @@ The samplers are identical and equally loaded, so the threshold measured on ph0 
 
 The random jitter of kelforwardclock is estimated by `model/noise_budget.py`, and every figure of this section is an estimate from the model. The loop is described at the DCO rate after I. L. Syllaios and P. T. Balsara, "Multi-Clock Domain Analysis and Modeling of All-Digital Frequency Synthesizers" (sections III and IV). The tuning word is held for a reference cycle (HR1), the MASH 1-1-1 output is held for eight DCO cycles (HR2, clock fRF/8), and the DCO integrates both. Sampling at the reference couples every offset with its FCW images at multiples of fREF. Equation (2) of that paper is solved exactly over those images rather than through the approximation of its equation (10). The LTI prediction is the time-invariant part alone, the first term of its equation (9). Two images whose spacing is a multiple of fRF/8 carry the same modulator error and are added coherently. This happens at every even FCW, and at FCW 16 for every second image, because the MASH clock is then exactly twice fREF.
 
-The TDC is not modelled as white quantization noise. The ring drifts well under 1 ps in a reference cycle against a 28 to 36 ps step, so the loop locks to a slot edge and the TDC acts as a bang-bang detector. DCO and TDC are therefore taken together from a time-domain run of the quantized loop in `model/quantized_loop.py`. It decodes e = 2(PHR - PHV) - 1 with the tuning word reaching the bank 3.3 reference cycles after its edge. The DCO drifts by a seeded Gaussian walk plus flicker shaped in frequency, and the MASH 1-1-1 moves its phase between reference edges as the multi-rate model has it, so the TDC sees the modulator noise too. The run has 262144 reference cycles (seed 1 for the DCO, 2 for the MASH), and its first 8192 are dropped.
+The TDC is not modelled as white quantization noise. The ring drifts well under 1 ps in a reference cycle against a 28 to 36 ps step, so the loop locks to a slot edge and the TDC acts as a bang-bang detector. DCO and TDC are therefore taken together from a time-domain run of the quantized loop in `model/quantized_loop.py`. It decodes e = 2(PHR - PHV) - 1 with the tuning word reaching the bank 3.85 reference cycles after its edge (`loop_gains.DELAY_CYCLES`). The DCO drifts by a seeded Gaussian walk plus flicker shaped in frequency, and the MASH 1-1-1 moves its phase between reference edges as the multi-rate model has it, so the TDC sees the modulator noise too. The run has 262144 reference cycles (seed 1 for the DCO, 2 for the MASH), and its first 8192 are dropped.
 
 The gain of e on the continuous phase error, measured on that run, is the detector gain of the multi-rate model, which gives the DCO term alone and the MASH term. The run holds the MASH only as the reference edges sample it, folded from above 125 MHz. That part is found by running the same loop, made linear with the measured gain, on the MASH alone, and its power is taken out of the run and replaced by the MASH term of the multi-rate model. A quantized run on the MASH alone agrees with its linear twin within 10% at FCW 14 and 16 (tests/test_noise_quantized.py). The TDC term is the part of the remainder above the DCO term, and it is given as zero where the linear DCO term exceeds the remainder. Jitter is integrated from 10 kHz to 125 MHz.
 
@@ -149,7 +149,7 @@ The gain of e on the continuous phase error, measured on that run, is the detect
 | alpha, rho | filter gains in fine codes a half step (or alpha_mant, alpha_shift, rho_mant, rho_shift) | required |
 | dco_dbc_1mhz | white part of the DCO phase noise at 1 MHz at the operating frequency, dBc/Hz | required |
 | dco_flicker_hz | flicker corner of the DCO phase noise | required |
-| delay_cycles | loop delay in reference cycles | 3.3 |
+| delay_cycles | loop delay in reference cycles | 3.85 |
 | mash_divide, or mash_hz | MASH clock as a divisor of fRF, or in Hz | 8 |
 | lock_shift | LOCKCFG right shift of both gains for e = ±1 | 0 |
 | half_step | decode with the half step | true |
@@ -186,33 +186,33 @@ The model agrees within 2 dB and the LTI prediction does not. With the DCO on, t
 
 ### 6.4 Slow corner
 
-The slow-corner figures use KFINE of 6.98 MHz near 4 GHz from the DCO bench, scaled as f², with the gains that `loop_gains.design` sets for that KFINE. The DCO noise is the schematic estimate of model/dco_noise.py at the slow corner (coarse 9, fine 14, 4.00 GHz), a white part of -94.9 dBc/Hz at 1 MHz with a 1/f³ corner at 76 kHz (doc/notes/model-dco-noise-estimate.md), scaled as f². The budget with the LOCKCFG shift of section 6.5 (0) is listed in the following table (`model/noise_budget.py --kfine-4ghz 6.98e6 --dco-dbc -94.9 --flicker-hz 76e3 --lock-shift 0 1 --tracking`). doc/plots/phase_noise.png shows the spectra at FCW 14 (`model/plot_phase_noise.py`).
+The slow-corner figures use KFINE of 6.98 MHz near 4 GHz from the DCO bench, scaled as f², with the gains that `loop_gains.design` sets for that KFINE (3.5 MHz, ζ = 1.5, delay 3.85 cycles). The DCO noise is the schematic estimate of model/dco_noise.py at the slow corner (coarse 9, fine 14, 4.00 GHz), a white part of -94.9 dBc/Hz at 1 MHz with a 1/f³ corner at 76 kHz (doc/notes/model-dco-noise-estimate.md), scaled as f². The budget with the LOCKCFG shift of section 6.5 (0) is listed in the following table (`model/noise_budget.py --kfine-4ghz 6.98e6 --dco-dbc -94.9 --flicker-hz 76e3 --lock-shift 0 1 --tracking`). doc/plots/phase_noise.png shows the spectra at FCW 14 (`model/plot_phase_noise.py`).
 
 | FCW | rj_ps | run_ps | mash_edges_ps | tdc_dco_ps | dco_ps | tdc_ps | mash_ps |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 14 | 2.18 | 2.66 | 2.01 | 1.75 | 0.79 | 1.56 | 1.30 |
-| 15 | 2.38 | 2.82 | 2.06 | 1.93 | 0.81 | 1.75 | 1.40 |
-| 16 | 2.24 | 3.27 | 2.89 | 1.53 | 0.71 | 1.35 | 1.63 |
-| 17 | 1.99 | 2.54 | 2.04 | 1.50 | 0.74 | 1.30 | 1.30 |
-| 18 | 1.83 | 2.45 | 2.05 | 1.34 | 0.73 | 1.12 | 1.26 |
+| 14 | 2.45 | 2.90 | 2.04 | 2.06 | 0.89 | 1.86 | 1.33 |
+| 15 | 2.67 | 3.07 | 2.10 | 2.25 | 0.90 | 2.06 | 1.43 |
+| 16 | 2.37 | 3.37 | 2.94 | 1.64 | 0.77 | 1.45 | 1.71 |
+| 17 | 2.17 | 2.70 | 2.08 | 1.71 | 0.82 | 1.50 | 1.34 |
+| 18 | 1.99 | 2.57 | 2.09 | 1.51 | 0.80 | 1.28 | 1.30 |
 
-The estimate is largest at FCW 15. With the full weight of e = ±1 the TDC and DCO part grows against the halved weight (1.24 to 1.55 ps with shift 1), because the loop follows the TDC's quantization more closely. At FCW 16 the coherent images of section 6.1 raise the MASH noise that the TDC samples (mash_edges_ps 2.89 ps). The MASH term exceeds its LTI prediction (0.46 to 0.75 ps), because the modulator noise folded from the reference images fills the band up to the loop bandwidth. With the half step removed (e = 2(PHR - PHV)), FCW 14, KFINE 7 MHz and the acquisition gains, the same model gives 7.66 ps against 2.29 ps with it (tests/test_noise_quantized.py).
+The estimate is largest at FCW 15. With the full weight of e = ±1 the TDC and DCO part grows against the halved weight (1.28 to 1.58 ps with shift 1), because the loop follows the TDC's quantization more closely. At FCW 16 the coherent images of section 6.1 raise the MASH noise that the TDC samples (mash_edges_ps 2.94 ps). The MASH term exceeds its LTI prediction (0.46 to 0.75 ps), because the modulator noise folded from the reference images fills the band up to the loop bandwidth. With the half step removed (e = 2(PHR - PHV)), FCW 14, KFINE 7 MHz and the acquisition gains, the same model gives 7.66 ps against 2.29 ps with it (tests/test_noise_quantized.py).
 
 ### 6.5 Bang-bang gain and LOCKCFG shift
 
-In lock e is a sign, so its gain on the phase error rises as the jitter falls. On the quantized loop with the noise of section 6.4 the ratio to the linear gain is 3.85 to 5.39 over FCW 14 to 18 with the acquisition gains. Under phase modulation the error is set by the modulation instead, and the ratio falls to about 2 at 0.3 steps and to its lowest near 0.6 to 1 step, where the error sits on the edges of the ±1 code. A weight shift for e = ±1 taken from the noise-only ratio is therefore too deep. The bandwidth and peaking over FCW 14 to 18 at six amplitudes are listed in the following table (`model/noise_budget.py --kfine-4ghz 6.98e6 --dco-dbc -94.9 --flicker-hz 76e3 --lock-shift 0 1 --tracking`, model, modulation frequencies of 0.3 to 60 MHz and 16384 cycles a point after 2048 to settle).
+In lock e is a sign, so its gain on the phase error rises as the jitter falls. On the quantized loop with the noise of section 6.4 the ratio to the linear gain is 3.74 to 4.99 over FCW 14 to 18 with the acquisition gains. Under phase modulation the error is set by the modulation instead, and the ratio falls to about 2 at 0.3 steps and to its lowest near 0.6 to 1 step, where the error sits on the edges of the ±1 code. A weight shift for e = ±1 taken from the noise-only ratio is therefore too deep. The bandwidth and peaking over FCW 14 to 18 at six amplitudes are listed in the following table (`model/noise_budget.py --kfine-4ghz 6.98e6 --dco-dbc -94.9 --flicker-hz 76e3 --lock-shift 0 1 --tracking`, model, modulation frequencies of 0.3 to 60 MHz and 16384 cycles a point after 2048 to settle).
 
 | amplitude, steps | bandwidth, shift 0 | peaking, shift 0 | bandwidth, shift 1 | peaking, shift 1 |
 | --- | --- | --- | --- | --- |
-| 0.3 | 6.22 to 7.26 MHz | 0.76 to 0.98 dB | 3.08 to 3.63 MHz | 0.66 to 1.03 dB |
-| 0.6 | 3.19 to 3.69 MHz | 0.50 to 0.67 dB | 1.66 to 1.89 MHz | 0.61 to 1.02 dB |
-| 1 | 3.42 to 4.26 MHz | 0.41 to 0.60 dB | 1.71 to 2.18 MHz | 0.51 to 1.01 dB |
-| 1.5 | 3.33 to 3.88 MHz | 0.33 to 0.52 dB | 3.15 to 3.70 MHz | 1.20 to 1.56 dB |
-| 2 | 3.46 to 4.10 MHz | 0.71 to 1.04 dB | 3.40 to 4.03 MHz | 1.44 to 1.79 dB |
-| 3 | 3.39 to 4.00 MHz | 0.85 to 1.10 dB | 3.37 to 3.98 MHz | 1.32 to 1.49 dB |
+| 0.3 | 6.22 to 7.26 MHz | 0.81 to 0.93 dB | 3.06 to 3.60 MHz | 0.52 to 0.83 dB |
+| 0.6 | 3.16 to 3.66 MHz | 0.47 to 0.55 dB | 1.61 to 1.85 MHz | 0.42 to 0.69 dB |
+| 1 | 3.58 to 4.39 MHz | 0.32 to 0.54 dB | 1.67 to 2.12 MHz | 0.32 to 0.61 dB |
+| 1.5 | 3.30 to 3.86 MHz | 0.28 to 0.47 dB | 3.10 to 3.68 MHz | 0.26 to 1.00 dB |
+| 2 | 3.43 to 4.10 MHz | 0.21 to 0.57 dB | 3.36 to 4.03 MHz | 0.70 to 1.27 dB |
+| 3 | 3.35 to 3.99 MHz | 0.41 to 0.79 dB | 3.33 to 3.97 MHz | 0.89 to 1.26 dB |
 
-The LOCKCFG weight shift (bits 13:10) resets to 0, so the loop keeps the acquisition gains in lock. Shift 1 meets both limits at 0.3 and 3 steps, which is all that was measured before, but drops the bandwidth under 2 MHz at 0.6 and 1 step. The jitter estimate with shift 0 is 1.83 to 2.38 ps over FCW 14 to 18, against 1.24 to 1.55 ps with shift 1 (same command), both within the 4 ps stretch limit. The model bench measures the bandwidth and peaking at the same six amplitudes, at FCW 14 to 18 over noise seeds 1 to 3, and prints the worst (section 7).
+The LOCKCFG weight shift (bits 13:10) resets to 0, so the loop keeps the acquisition gains in lock. Shift 1 meets both limits at 0.3 and 3 steps, which is all that was measured before, but drops the bandwidth under 2 MHz at 0.6 and 1 step. The jitter estimate with shift 0 is 1.99 to 2.67 ps over FCW 14 to 18, against 1.28 to 1.58 ps with shift 1 (same command), both within the 4 ps stretch limit. The model bench measures the bandwidth and peaking at the same six amplitudes, at FCW 14 to 18 over noise seeds 1 to 3, and prints the worst (section 7).
 
 ### 6.6 Limits of the estimate
 
-Reference and supply noise are not included. The quantized run samples the DCO at the reference edges, so its DCO noise above 125 MHz is folded into the band, and the MASH part that is taken out of it rests on the linearized loop. The filter is taken in floating point, and the FIFO delay is a fixed 3.3 cycles. The DCO noise was estimated at one code and corner and is scaled as f² to the other FCWs.
+Reference and supply noise are not included. The quantized run samples the DCO at the reference edges, so its DCO noise above 125 MHz is folded into the band, and the MASH part that is taken out of it rests on the linearized loop. The filter is taken in floating point, and the loop delay is a fixed 3.85 cycles, while the logic's runs from 3.3 to 4.3 cycles with the FCW and the phase of div_clk. The DCO noise was estimated at one code and corner and is scaled as f² to the other FCWs.

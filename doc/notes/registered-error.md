@@ -1,0 +1,84 @@
+# Registered phase error
+
+## 1. Design
+
+The TDC word is captured on the falling REF edge, because it is only valid while REF is high. Until this change the decoder, the reference phase, the error, the gain products and the two clamped 25-bit adds of the filter all lay between that capture and the rising edge that wrote the tuning word into the FIFO, which is half a reference period (2 ns). kfc_core now registers the decoded phase and the reference phase (PHV and PHR) on the rising edge after the capture, as before, and forms the error, the filter update and the FIFO write from those two registers over the following whole period. The filter is closed for a sample by the close that its target saw, so opening and closing the loop keep their old order, one edge later.
+
+The edge at which each output of kfc_core is registered, for the sample of REF edge k, is listed in the following table.
+
+| output | read by | registered at | before |
+| --- | --- | --- | --- |
+| phv, phr | sequencer (frequency counts), register block, loop bench log | k+1 | k+1 |
+| bubbles | register block | k+1 | k+1 |
+| phase_error | sequencer (lock, loss of lock, hop settling), loop bench log | k+2 | k+1 |
+| tune_word | sequencer (hop step learning, hop thresholds), register block TUNE | k+2 | k+1 |
+| FIFO write of the word | divided domain | k+2 | k+1 |
+
+phase_error and tune_word belong to the same sample, so the sequencer's integrator estimate (TW + α·e) stays exact. PHV keeps its edge, so the frequency counts of the band search and the gain calibration keep their settling time. On the co-simulation log line of edge k, phv and phr therefore come from the sample of edge k-2 and e and tw from that of edge k-3. The loop bench pairs them per sample (`loop.sample_rows`).
+
+## 2. Logic depth
+
+The depth of the longest path from a register to a register was taken with Yosys on kfc_core alone (`read_slang` of rtl/*.sv, `synth -top kfc_core`, `ltp -noff`). The half-period path after the change was found with the error tied off in a scratch copy, so that the full-period path could not mask it. The results are listed in the following table.
+
+| path | before | after |
+| --- | --- | --- |
+| tdc_sample to the FIFO memory, half period | 206 levels | none |
+| tdc_sample through the decoder and the target to phr, half period | part of the above | 57 levels |
+| phv and phr through the error and the filter to the FIFO memory, whole period | none | 164 levels |
+
+The flow's setup_slack row was not run here.
+
+## 3. Loop delay
+
+A word now enters the FIFO two edges after its sample. The divided domain synchronises the write pointer in two div_clk flops, loads the word on the next div_clk edge and registers the bank code on the one after, so the bank takes the word 2 reference periods plus three divided periods plus the wait for the first div_clk edge after the write. That is 3.5 to 4.0 cycles at FCW 16, 3.71 to 4.29 at FCW 14 and 3.33 to 3.78 at FCW 18, one cycle more than before. The earlier figure of 2.85 cycles plus this cycle gives 3.85, which is the one delay (`loop_gains.DELAY_CYCLES`) that the gain table, the noise budget, the jitter estimate and the loop bench now use.
+
+The loop bench measures the delay in its transistor run (loop.loop_delay_cycles). The fine bank's code at every divided update is compared with that of the MASH 1-1-1 and the encoder fed with each logged tuning word from the first update at least d after its sample's REF edge, the modulator starting in the state that the agreement reads from the same record. The highest d at which every update agrees is the delay of the earliest word, and the lowest (loop.loop_delay_low_cycles) lies one divided period under it.
+
+| corner | loop_delay_cycles | loop_delay_low_cycles |
+| --- | --- | --- |
+| tt | | |
+| slow | | |
+| fast | | |
+
+## 4. Loop gains
+
+α and ρ were fitted again on the discrete-time model with the delay of 3.85 cycles and regenerated into rtl/kfc_gain_table.sv by model/gain_table.py. The bandwidth stays at 3.5 MHz. The damping was raised from 1.2 to 1.5, because the logic bench's temperature ramp lost lock with 1.2 (section 6.2). On the linear model the quantized gains give 2.98 to 4.47 MHz and at most 1.27 dB of peaking over the whole count range for true delays from 3.35 to 4.85 cycles.
+
+## 5. Runs
+
+The runs made for this change are listed in the following table. Every figure comes from the fitted models and the logic, or from the schematic where the bench is the loop bench.
+
+| run | command | commit | figures | CPU |
+| --- | --- | --- | --- | --- |
+| logic bench, tt | `OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml logic --corner tt --out build/sim-logic` | 771c52f | 0 failures of 89 cases, largest hop excursion 8.89 steps | 224.8 s |
+| unit tests | `/usr/bin/python3 -m pytest -q -p no:cacheprovider tests` | 771c52f | 603 passed | 166.7 s wall |
+| model bench, slow | `OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml model --corner slow --out build/sim-model-slow` | 771c52f | | |
+| loop bench, tt | `OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml loop --corner tt --out build/sim-loop-tt` | | | |
+| loop bench, slow | the same with `--corner slow` | | | |
+| loop bench, fast | the same with `--corner fast` | | | |
+
+Every patch in tests/faults applies with `git apply --check` to a scratch copy of the tree.
+
+## 6. Failures met
+
+### 6.1 Logic bench decode with every output one edge later
+
+The first version registered the decoded phase and moved PHV and PHR with the error, so that all four outputs were registered at edge k+2. The logic bench at tt failed its eight decode cases (259 of 259 samples off in each), because its harness reads PHV at the fall after edge k+1 as the phase of sample k. Fix: PHV and PHR are the stage register themselves and keep edge k+1, and only e and the tuning word move to k+2. The decode cases then passed.
+
+### 6.2 Band hop onto an unlearned step loses lock
+
+With PHV on its old edge and the gains of the delay of 3.85 cycles at ζ = 1.2, the logic bench's temperature ramp at tt failed: the hop from band 13 to 12 (the band step from the calibration, not yet learned) went through |e| ≤ 1 after the hop's settling wait, returned to tracking and then rang back past |e| = 9, so loss of lock started a new search (2 lock drops, largest excursion 3063 steps). The same ramp on the previous kfc_core passed with 9.9 steps, and the gain word at the tt count is the same for the delays of 3.3 and 3.85, so the cause is the cycle of delay added to a loop whose damping was already low after quantization. The ramp was run alone (`benches/logic.py --groups ramp --fits tt`) with gain tables of other targets, listed in the following table.
+
+| gain table | ramp at tt |
+| --- | --- |
+| 3.5 MHz, ζ 1.2, delay 3.3 (previous table) | fails, excursion 3063 steps |
+| 3.5 MHz, ζ 1.2, delay 3.85 | fails, excursion 3063 steps |
+| 3.0 MHz, ζ 1.2, delay 3.85 | fails, excursion 3064 steps |
+| 3.5 MHz, ζ 1.5, delay 3.85 | passes, largest excursion 8.89 steps |
+| 3.5 MHz, ζ 1.8, delay 3.85 | passes, largest excursion 9.38 steps |
+
+Fix: ζ = 1.5, the lowest damping tried that passes, which keeps the most integral gain for the bandwidth rows.
+
+## 7. Open points
+
+The comment of the co-simulation wrapper's log line still gives one edge of lag for e and tw. The sequencer's note on the count's settling (PHV two edges after its sample) stays true. The settling waits planned for the lock time should keep in mind that e now reaches the sequencer three edges after its sample.
