@@ -456,23 +456,24 @@ REF_PERIOD = 4e-9
 
 
 def delayed_bank(delay_cycles, words, preset=21 * 4096 + 2827, first_edge=7.0e-9, place=5, update_lag=60e-12,
-                 stop=40e-9):
+                 stop=40e-9, idle=0):
     """Bank code of a run whose words reach the bank at the first update delay_cycles after their edge.
 
-    Returns the record, the edges and the delay of the first word, and the
-    modulator's updates before the first edge.
+    The modulator makes its first update on the bank's update idle, and the
+    preset's integer code holds before. Returns the record, the edges and the
+    delay of the first word, and the modulator's updates before the first edge.
     """
     boundaries = np.arange(0.0, stop, SLOT)
     updates = boundaries[place::64] + update_lag
     edges = first_edge + REF_PERIOD * np.arange(len(words))
     latest = np.searchsorted(edges + delay_cycles * REF_PERIOD, updates, side="right") - 1
-    codes = metrics.mash_codes([preset if k < 0 else words[k] for k in latest], preset, 0)
+    codes = metrics.mash_codes([preset if k < 0 else words[k] for k in latest[idle:]], preset, 0)
     time = np.arange(0.0, stop, 2e-12)
     code = np.full(time.size, float(preset >> 12))
-    for instant, value in zip(updates, codes):
+    for instant, value in zip(updates[idle:], codes):
         code[time >= instant] = value
     arrival = updates[np.searchsorted(updates, edges[0] + delay_cycles * REF_PERIOD)]
-    return time, code, boundaries, edges, arrival - edges[0], int(np.sum(updates <= edges[0]))
+    return time, code, boundaries, edges, arrival - edges[0], int(np.sum(updates[idle:] <= edges[0]))
 
 
 def toggling_words(count=16, preset=21 * 4096 + 2827):

@@ -365,6 +365,27 @@ def transistor_record(ring=4e9):
     return run, data
 
 
+def test_loop_delay_reads_the_bank_against_the_logged_words():
+    from test_loop_metrics import delayed_bank
+
+    preset = round(21.69 * 4096)
+    words = [preset + (-1) ** k * 900 - 60 * k for k in range(16)]
+    # release at 1 ns: updates at 0.216 and 2.216 ns pass in reset, the modulator starts on the third after
+    time, code, boundaries, edges, first, _ = delayed_bank(3.85, words, preset=preset, idle=3)
+    data = {"time": time} | {f"v(f{cell})": VDD * (code > cell) for cell in range(32)}
+    run = dict(boundaries=boundaries, edges=np.append(edges, edges[-1] + loop.TREF),
+               rows=[dict(tw=word) for word in words])
+    figures = loop.loop_delay_figures(run, data, VDD, dict(FITTED, tune=21.69))
+    assert figures["loop_delay_cycles"] == pytest.approx(first / loop.TREF, abs=1e-3)
+    assert figures["loop_delay_cycles"] - figures["loop_delay_low_cycles"] == pytest.approx(0.5, abs=1e-6)
+    with pytest.raises(metrics.MetricsError):
+        loop.loop_delay_figures(dict(run, rows=[dict(tw=word) for word in words[::-1]]), data, VDD,
+                                dict(FITTED, tune=21.69))
+    del data["v(f3)"]
+    with pytest.raises(loop.BenchError):
+        loop.loop_delay_figures(run, data, VDD, dict(FITTED, tune=21.69))
+
+
 def test_compared_ring_is_referred_to_the_preset_word():
     # code 21 against a preset word of 21.69 at 4.02 MHz a code
     for ring in (4e9, 4e9 * (1 + 100e-6)):
