@@ -8,10 +8,11 @@ The edge at which each output of kfc_core is registered, for the sample of REF e
 
 | output | read by | registered at | before |
 | --- | --- | --- | --- |
-| phv, phr | sequencer (frequency counts), register block, loop bench log | k+1 | k+1 |
-| bubbles | register block | k+1 | k+1 |
-| phase_error | sequencer (lock, loss of lock, hop settling), loop bench log | k+2 | k+1 |
-| tune_word | sequencer (hop step learning, hop thresholds), register block TUNE | k+2 | k+1 |
+| phv | sequencer (band search and KFINE counts), co-simulation log | k+1 | k+1 |
+| phr | co-simulation log | k+1 | k+1 |
+| bubbles | testbenches | k+1 | k+1 |
+| phase_error | sequencer (lock, loss of lock, hop settling), co-simulation log | k+2 | k+1 |
+| tune_word | sequencer (hop thresholds and step learning), register TUNE, co-simulation log | k+2 | k+1 |
 | FIFO write of the word | divided domain | k+2 | k+1 |
 
 phase_error and tune_word belong to the same sample, so the sequencer's integrator estimate (TW + α·e) stays exact. PHV keeps its edge, so the frequency counts of the band search and the gain calibration keep their settling time. On the co-simulation log line of edge k, phv and phr therefore come from the sample of edge k-2 and e and tw from that of edge k-3. The loop bench pairs them per sample (`loop.sample_rows`).
@@ -52,12 +53,14 @@ The runs made for this change are listed in the following table. Every figure co
 | --- | --- | --- | --- | --- |
 | logic bench, tt | `OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml logic --corner tt --out build/sim-logic` | 771c52f | 0 failures of 89 cases, largest hop excursion 8.89 steps | 224.8 s |
 | unit tests | `/usr/bin/python3 -m pytest -q -p no:cacheprovider tests` | 771c52f | 603 passed | 166.7 s wall |
-| model bench, slow | `OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml model --corner slow --out build/sim-model-slow` | 771c52f | | |
-| loop bench, tt | `OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml loop --corner tt --out build/sim-loop-tt` | | | |
-| loop bench, slow | the same with `--corner slow` | | | |
-| loop bench, fast | the same with `--corner fast` | | | |
+| model bench, slow | `OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml model --corner slow --out build/sim-model-slow` | 771c52f | every row met: rj 2.49 ps at FCW 14, bandwidth 2.95 to 7.63 MHz, peaking 1.62 dB (1.34 dB with the calibrated count), lock 1.998 µs, bring-up 0 failed of 8 | 563 s |
+| loop bench, tt | `OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml loop --corner tt --out build/sim-loop-tt` | e2214d6 | | |
+| loop bench, slow | the same with `--corner slow` | e2214d6 | | |
+| loop bench, fast | the same with `--corner fast` | e2214d6 | | |
 
-Every patch in tests/faults applies with `git apply --check` to a scratch copy of the tree.
+The model bench's lock time at slow rose from 1.87 µs (CI run at de00bd7) to 1.998 µs, 1.6 ns under the limit of 2 µs. Its fixed steps are unchanged, so the rise lies in acquisition and the lock count, where e now reaches the sequencer one edge later and ρ is lower. The margin is recorded here rather than bought with the damping that the band hops need. The noise budget and tracking tables of the model notes (sections 6.4 and 6.5) were run again with the new gains and delay at 771c52f.
+
+Every patch in tests/faults applies with `git apply --check` to a scratch copy of the tree at e2214d6.
 
 ## 6. Failures met
 
