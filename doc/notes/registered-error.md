@@ -37,9 +37,11 @@ The loop bench measures the delay in its transistor run (loop.loop_delay_cycles)
 
 | corner | loop_delay_cycles | loop_delay_low_cycles |
 | --- | --- | --- |
-| tt | | |
-| slow | | |
-| fast | | |
+| tt | 4.004 | 3.512 |
+| slow | 3.579 | 3.086 |
+| fast | not measured (section 6.3) | |
+
+Both lie inside the span of 3.5 to 4.0 cycles (plus the flops' clock to output) that the logic gives at FCW 16, at the two ends of it, because the phase of div_clk against REF at the lock point differs between the corners. The design delay of 3.85 cycles lies between them and was kept.
 
 ## 4. Loop gains
 
@@ -54,8 +56,8 @@ The runs made for this change are listed in the following table. Every figure co
 | logic bench, tt | `OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml logic --corner tt --out build/sim-logic` | 771c52f | 0 failures of 89 cases, largest hop excursion 8.89 steps | 224.8 s |
 | unit tests | `/usr/bin/python3 -m pytest -q -p no:cacheprovider tests` | 771c52f | 603 passed | 166.7 s wall |
 | model bench, slow | `OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml model --corner slow --out build/sim-model-slow` | 771c52f | every row met: rj 2.49 ps at FCW 14, bandwidth 2.95 to 7.63 MHz, peaking 1.62 dB (1.34 dB with the calibrated count), lock 1.998 µs, bring-up 0 failed of 8 | 563 s |
-| loop bench, tt | `OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml loop --corner tt --out build/sim-loop-tt` | e2214d6 | | |
-| loop bench, slow | the same with `--corner slow` | e2214d6 | | |
+| loop bench, tt | `OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml loop --corner tt --out build/sim-loop-tt` | e2214d6 | every row met: settling 7 cycles (21 to a quarter step), count 0, sign 0, model_agreement 19.20%, tdc_load 30.8 ppm, preset +23.8 ppm | 1673 s (transistor run 1178 s) |
+| loop bench, slow | the same with `--corner slow` | e2214d6 | every row met: settling 6 cycles (33 to a quarter step), count 0, sign 0, model_agreement 3.76%, tdc_load 42.0 ppm, preset +17.9 ppm | 1614 s (transistor run 1122 s) |
 | loop bench, fast | the same with `--corner fast` | e2214d6 | | |
 
 The model bench's lock time at slow rose from 1.87 µs (CI run at de00bd7) to 1.998 µs, 1.6 ns under the limit of 2 µs. Its fixed steps are unchanged, so the rise lies in acquisition and the lock count, where e now reaches the sequencer one edge later and ρ is lower. The margin is recorded here rather than bought with the damping that the band hops need. The noise budget and tracking tables of the model notes (sections 6.4 and 6.5) were run again with the new gains and delay at 771c52f.
