@@ -58,7 +58,7 @@ The runs made for this change are listed in the following table. Every figure co
 | model bench, slow | `OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml model --corner slow --out build/sim-model-slow` | 771c52f | every row met: rj 2.49 ps at FCW 14, bandwidth 2.95 to 7.63 MHz, peaking 1.62 dB (1.34 dB with the calibrated count), lock 1.998 µs, bring-up 0 failed of 8 | 563 s |
 | loop bench, tt | `OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml loop --corner tt --out build/sim-loop-tt` | e2214d6 | every row met: settling 7 cycles (21 to a quarter step), count 0, sign 0, model_agreement 19.20%, tdc_load 30.8 ppm, preset +23.8 ppm | 1673 s (transistor run 1178 s) |
 | loop bench, slow | the same with `--corner slow` | e2214d6 | every row met: settling 6 cycles (33 to a quarter step), count 0, sign 0, model_agreement 3.76%, tdc_load 42.0 ppm, preset +17.9 ppm | 1614 s (transistor run 1122 s) |
-| loop bench, fast | the same with `--corner fast` | e2214d6 | | |
+| loop bench, fast | the same with `--corner fast` | e2214d6 | no figures: the transistor run stopped at 15.04 ns with "Timestep too small" (section 6.3), so every loop row at fast is unmeasured | fits and sweep only |
 
 The model bench's lock time at slow rose from 1.87 µs (CI run at de00bd7) to 1.998 µs, 1.6 ns under the limit of 2 µs. Its fixed steps are unchanged, so the rise lies in acquisition and the lock count, where e now reaches the sequencer one edge later and ρ is lower. The margin is recorded here rather than bought with the damping that the band hops need. The noise budget and tracking tables of the model notes (sections 6.4 and 6.5) were run again with the new gains and delay at 771c52f.
 
@@ -83,6 +83,19 @@ With PHV on its old edge and the gains of the delay of 3.85 cycles at ζ = 1.2, 
 | 3.5 MHz, ζ 1.8, delay 3.85 | passes, largest excursion 9.38 steps |
 
 Fix: ζ = 1.5, the lowest damping tried that passes, which keeps the most integral gain for the bandwidth rows.
+
+### 6.3 Transistor run at fast stops at the aligned edge
+
+The fast corner's transistor run (benches/loop.sp, gear, 668 devices) stopped with "Timestep too small; time = 1.50436e-08, timestep = 2.49875e-24" at the third REF edge, the aligned one, while REF crossed mid-rail and ph7 and ph3 crossed each other, that is with the sampler on that pair clocked at its threshold as the lock point intends. Before that edge the logic drives nothing that differs from the previous kfc_core, since the first closed word reaches the bank about 3.9 cycles after it. The same deck was run again by hand up to 15.6 ns with these changes, listed in the following table.
+
+| deck | result |
+| --- | --- |
+| as the bench wrote it | stops at 15.0436 ns, 34021 iterations |
+| logic of the previous kfc_core (commit 3e21c51) in d_cosim | stops at 15.0436 ns, 34021 iterations |
+| preset word 64822 in place of 64828 (the preset of the previous, shorter preset window) | stops at 15.0436 ns, 34021 iterations |
+| every REF corner 10 fs later | stops at 15.0436 ns, 34017 iterations |
+
+The stop therefore does not come from the registered error. The node that fails was not identified, because the deck saves only REF, the phases and the bank.
 
 ## 7. Open points
 
