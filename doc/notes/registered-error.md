@@ -95,7 +95,11 @@ The fast corner's transistor run (benches/loop.sp, gear, 668 devices) stopped wi
 | preset word 64822 in place of 64828 (the preset of the previous, shorter preset window) | stops at 15.0436 ns, 34021 iterations |
 | every REF corner 10 fs later | stops at 15.0436 ns, 34017 iterations |
 
-The stop therefore does not come from the registered error. The node that fails was not identified, because the deck saves only REF, the phases and the bank.
+The stop therefore does not come from the registered error. A run of the same deck saving every node showed, at the last accepted point (15.0436 ns), the fastest change on the Q pad output of kfc_iqbuf (xa.xiq.xq.pad, 0.70 to 0.26 V in 1.6 ps) and on the tail nodes of the TDC samplers that REF had just clocked, so the pad driver switches in the same picoseconds as the samplers decide. Which of them stops the solver was not found.
+
+### 6.4 Margins that shrank
+
+At tt the agreement of the step twin fell from 12.90% (CI run at de00bd7) to 19.20% against 20%, and tdc_load rose from 19.5 to 30.8 ppm at tt and from 17.3 to 42.0 ppm at slow against 50 ppm. Both rows are met. With the extra cycle the loop's answer to the REF move is larger and rings longer, so a given error of the twin's ring or gain shows more. The causes were not traced further.
 
 ## 7. Open points
 
