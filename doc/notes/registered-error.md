@@ -99,7 +99,7 @@ The stop therefore does not come from the registered error. A run of the same de
 
 ### 6.4 Margins that shrank
 
-At tt the agreement of the step twin fell from 12.90% (CI run at de00bd7) to 19.20% against 20%, and tdc_load rose from 19.5 to 30.8 ppm at tt and from 17.3 to 42.0 ppm at slow against 50 ppm. Both rows are met. With the extra cycle the loop's answer to the REF move is larger and rings longer, so a given error of the twin's ring or gain shows more. The causes were not traced further.
+At tt the agreement of the step twin fell from 12.90% (CI run at de00bd7) to 19.20% against 20%, and tdc_load rose from 19.5 to 30.8 ppm at tt and from 17.3 to 42.0 ppm at slow against 50 ppm. Both rows are met. The causes were not traced. A likely one, not checked, is that with the extra cycle the loop's answer to the REF move is larger and rings longer, so the same error of the twin's ring or gain shows more.
 
 ## 7. Open points
 
