@@ -214,6 +214,20 @@ module kfc_model_tb;
   // Log and end
   // ---------------------------------------------------------------------------
 
+  // +trace_states logs every sequencer state and each start of the lock
+  // count, in ps from reset release
+  bit trace_states;
+
+  initial trace_states = $test$plusargs("trace_states");
+
+  always @(harness.dut.sequencer.state)
+    if (trace_states && rst_n)
+      $display("STATE %.1f %0d", $realtime - RELEASE_PS, harness.dut.sequencer.state);
+
+  always @(harness.dut.sequencer.lock_run)
+    if (trace_states && rst_n && harness.dut.sequencer.lock_run == 6'd1)
+      $display("LOCKRUN %.1f", $realtime - RELEASE_PS);
+
   always @(posedge ref_clk)
     if (tone >= 0 && tone < tones)
       $display("PM %0d %0d %.6f %.6f", tone, edge_index - tone_start, harness.blocks.phase_at($realtime), phase_in);

@@ -54,6 +54,7 @@ module kfc_core #(
   logic [9:0]  count_fall_sample;
   logic [13:0] tdc_sample;
   logic        sampled;
+  logic        decoded;
   logic        aligned;
 
   logic [15:0] phase;
@@ -81,6 +82,7 @@ module kfc_core #(
   logic [6:0]  word_coarse_data;
   logic [17:0] word;
   logic [6:0]  word_coarse;
+  logic [6:0]  coarse_reg;
   logic signed [3:0] offset;
 
   // ---------------------------------------------------------------------------
@@ -148,41 +150,55 @@ module kfc_core #(
   );
 
   // ---------------------------------------------------------------------------
-  // Reference phase and error
+  // Reference phase
   // ---------------------------------------------------------------------------
 
   // While the loop is open the reference follows the DCO, so the error is
   // small again on the first closed cycle.
-  assign target     = aligned ? phr + {7'd0, fcw, 3'd0} + 16'(phase_step)
-                              : phase + {12'd0, phase_offset};
-  assign difference = target - phase;
-  assign error_wide = {difference[15], difference, 1'b1} - 18'sd2;
-  assign error_next = error_wide > 127  ? 8'sd127  :
-                      error_wide < -128 ? -8'sd128 : error_wide[7:0];
+  assign target = aligned ? phr + {7'd0, fcw, 3'd0} + 16'(phase_step)
+                          : phase + {12'd0, phase_offset};
 
-  // Timing: the path from tdc_sample through the decoder and the filter to
-  // these registers is half a reference period.
+  // Timing: only the decoder and the target lie in the half period after the
+  // falling edge. PHV and PHR of the sample taken at edge k are registered
+  // at edge k+1.
   always_ff @(posedge ref_clk or negedge rst_ref_n)
     if (!rst_ref_n) begin
-      sampled     <= 1'b0;
-      aligned     <= 1'b0;
-      phv         <= '0;
-      phr         <= '0;
-      phase_error <= '0;
-      cycle       <= '0;
-      bubbles     <= '0;
+      sampled <= 1'b0;
+      decoded <= 1'b0;
+      aligned <= 1'b0;
+      phv     <= '0;
+      phr     <= '0;
+      cycle   <= '0;
+      bubbles <= '0;
     end else begin
       sampled <= 1'b1;
+      decoded <= sampled;
       cycle   <= cycle + 16'd1;
       if (sampled) begin
-        aligned     <= close;
-        phv         <= phase;
-        phr         <= target;
-        phase_error <= error_next;
+        aligned <= close;
+        phv     <= phase;
+        phr     <= target;
         if (bubble && bubbles != '1)
           bubbles <= bubbles + 16'd1;
       end
     end
+
+  // ---------------------------------------------------------------------------
+  // Phase error
+  // ---------------------------------------------------------------------------
+
+  // The error, the filter and the FIFO write start from PHV and PHR and have
+  // a whole period, so e and the tuning word of the sample taken at edge k
+  // are registered at edge k+2. aligned still holds the close that this
+  // sample's target saw, and it closes the filter for exactly that sample.
+  assign difference = phr - phv;
+  assign error_wide = {difference[15], difference, 1'b1} - 18'sd2;
+  assign error_next = error_wide > 127  ? 8'sd127  :
+                      error_wide < -128 ? -8'sd128 : error_wide[7:0];
+
+  always_ff @(posedge ref_clk or negedge rst_ref_n)
+    if (!rst_ref_n)   phase_error <= '0;
+    else if (decoded) phase_error <= error_next;
 
   // ---------------------------------------------------------------------------
   // Loop filter
@@ -190,7 +206,7 @@ module kfc_core #(
 
   // An error of one half step is weighted down by sign_shift on both paths,
   // which saturates at the filter's smallest gain.
-  assign update           = sampled && close;
+  assign update           = decoded && aligned;
   assign small_error      = error_next == 8'sd1 || error_next == -8'sd1;
   assign alpha_shift_sum  = {1'b0, alpha_shift} + (small_error ? {1'b0, sign_shift} : 5'd0);
   assign rho_shift_sum    = {1'b0, rho_shift}   + (small_error ? {1'b0, sign_shift} : 5'd0);
@@ -264,7 +280,14 @@ module kfc_core #(
       word_coarse <= word_coarse_data;
     end
 
-  assign coarse = rst_div_n ? word_coarse : preset_coarse;
+  // The coarse code takes one more register so that it reaches the bank on
+  // the same div_clk edge as the fine word it was written with, which the
+  // fine encoder registers once more after the word.
+  always_ff @(posedge div_clk)
+    if (!div_running) coarse_reg <= preset_coarse;
+    else              coarse_reg <= word_coarse;
+
+  assign coarse = rst_div_n ? coarse_reg : preset_coarse;
 
   // ---------------------------------------------------------------------------
   // Fine bank

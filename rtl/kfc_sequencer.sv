@@ -60,11 +60,15 @@ module kfc_sequencer (
   // Timing and limits
   // ---------------------------------------------------------------------------
 
-  // A code written at edge n reaches the banks by n+5 (FIFO read within
-  // 16 ns) and the DCO settles 20 ns later. PHV reaches this block two edges
-  // after its TDC sample, so the first count sample is taken 12 edges after
-  // the change.
-  localparam int          SETTLE_CYCLES  = 11;
+  // A code written at edge n reaches the banks within 16 ns through the
+  // tuning-word FIFO, and the DCO is within 20 ppm 20 ns later. PHV reaches
+  // this block two edges after its TDC sample, so a wait of 10 puts the first
+  // counted sample at n+9, 36 ns after the change.
+  localparam int          SETTLE_CYCLES  = 10;
+  // The open loop holds the preset for 6 cycles before it closes, so the
+  // bank runs at the preset (16 ns) and the DCO has settled for 1.5 time
+  // constants (8 ns) when the error starts to count.
+  localparam int          CLOSE_WAIT     = 6;
   localparam int          START_CYCLES   = 16;
   localparam int          SHORT_COUNT    = 8;
   localparam int          LONG_COUNT     = 32;
@@ -82,6 +86,12 @@ module kfc_sequencer (
   localparam int          HOP_RUN        = 16;
   localparam int          HOP_SETTLE     = 8;
   localparam int          HOP_LIMIT      = 512;
+
+  // Steps are kept for the 24 transitions on either side of the calibrated
+  // band. A ramp from -40 to 110 degC crosses at most 21 transitions (fast
+  // corner) and may start at either end, so 3 are left for margin.
+  localparam int          HOP_REACH      = 24;
+  localparam int          HOP_SLOTS      = 2 * HOP_REACH;
   localparam logic [5:0]  END_HIGH       = 6'd28;
   localparam logic [5:0]  END_LOW        = 6'd3;
   localparam int          END_RUN        = 64;
@@ -90,7 +100,9 @@ module kfc_sequencer (
 
   // KFINE is counted across 24 fine codes and the tuning word has 12
   // fraction bits, so a count difference times 24 * 4096 / KFINE is a word.
+  // Over the 32-cycle target of 256 * FCW, 24 * 4096 / target is 384 / FCW.
   localparam logic [17:0] WORD_PER_SPAN  = 18'd98304;
+  localparam logic [9:0]  SPAN_PER_FCW   = 10'd384;
 
   // The smallest fitted count is 39.6 (fast corner, FCW 14, 1.61 MHz a
   // code), and the gain table starts at 32. A dead bank counts 0 to 2. The
@@ -103,6 +115,7 @@ module kfc_sequencer (
   // ---------------------------------------------------------------------------
 
   logic        enable_seen;
+  logic        warm;
 
   logic        measuring;
   logic        long_count;
@@ -120,6 +133,12 @@ module kfc_sequencer (
   logic [15:0] code_count;
   logic [6:0]  other;
   logic [15:0] other_count;
+  logic        pair_done;
+  logic [6:0]  pair;
+  logic [6:0]  far;
+  logic        far_exists;
+  logic        far_valid;
+  logic [15:0] far_difference;
   logic [6:0]  chosen;
   logic        pick_other;
   logic [6:0]  best;
@@ -129,15 +148,31 @@ module kfc_sequencer (
   logic [9:0]  kfine_count;
 
   logic        divide_start;
-  logic        divide_busy;
+  logic        span_start;
+  logic        span_busy;
+  logic [27:0] span_numerator;
+  logic [18:0] span_quotient;
+  logic [17:0] span_word;
   logic [27:0] preset_numerator;
   logic [27:0] step_numerator;
+  logic [27:0] far_numerator;
   logic [18:0] preset_quotient;
   logic [18:0] step_quotient;
+  logic [18:0] far_quotient;
   logic        preset_below;
   logic        preset_busy;
+  logic [2:0]  preset_rounds;
+  logic [27:0] preset_rest;
+  logic [28:0] preset_divisor;
+  logic [19:0] preset_bits;
+  logic [27:0] rest_next;
+  logic [28:0] divisor_next;
+  logic [19:0] bits_next;
   logic        step_busy;
+  logic        far_busy;
+  logic        step_pending;
   logic [17:0] band_step;
+  logic [17:0] far_step;
 
   logic [10:0] run;
   logic [1:0]  timeouts;
@@ -147,10 +182,11 @@ module kfc_sequencer (
   logic [4:0]  high_run;
   logic [4:0]  low_run;
   logic [6:0]  end_run;
-  logic [6:0]  hop_index;
+  logic [5:0]  hop_slot;
+  logic        hop_learn;
   logic [17:0] hop_before;
-  logic [11:0] hop_steps [127];
-  logic [126:0] hop_known;
+  logic [11:0] hop_steps [HOP_SLOTS];
+  logic [HOP_SLOTS-1:0] hop_known;
 
   logic [7:0]  error_size;
   logic        small_error;
@@ -161,6 +197,10 @@ module kfc_sequencer (
   logic [17:0] learned;
   logic [6:0]  up_index;
   logic [6:0]  down_index;
+  logic [7:0]  up_slot;
+  logic [7:0]  down_slot;
+  logic        up_known;
+  logic        down_known;
   logic [17:0] up_step;
   logic [17:0] down_step;
 
@@ -182,24 +222,31 @@ module kfc_sequencer (
   // Preset and band step
   // ---------------------------------------------------------------------------
 
-  // preset = 4 + (count at fine 4 - target) * 24 / KFINE codes, and the band
-  // step scales the 8-cycle difference of the two bands to 32 cycles.
+  // The period, not the frequency, is linear in the fine code, so the preset
+  // is interpolated in 1 / count: preset = 4 + (count at fine 4 - target) *
+  // 24 / KFINE * (count at fine 28 / target) codes. A straight line through
+  // the two counts put the preset 0.2 to 0.4 codes high. The band step scales
+  // the 8-cycle difference of the two bands to 32 cycles.
   function automatic logic [15:0] limit(input logic [15:0] value, input logic [15:0] most);
     return value > most ? most : value;
   endfunction
 
+  assign span_numerator   = 28'(slow_count) * 28'(SPAN_PER_FCW);
+  assign span_word        = span_quotient[18] ? '1 : span_quotient[17:0];
   assign preset_below     = fast_count < target;
-  assign preset_numerator = 28'(limit(distance(fast_count, target), 16'd1023)) * 28'(WORD_PER_SPAN);
+  assign preset_numerator = 28'(limit(distance(fast_count, target), 16'd1023)) * 28'(span_word);
   assign step_numerator   = 28'(limit(distance(code_count, other_count), 16'd511)) * 28'(WORD_PER_SPAN) << 2;
+  assign far_numerator    = 28'(limit(far_difference, 16'd511)) * 28'(WORD_PER_SPAN) << 2;
 
-  kfc_divider preset_divider (
+  // The span's word is divided out while the count at fine code 4 runs
+  kfc_divider span_divider (
     .clk         (clk),
     .rst_n       (rst_n),
-    .start       (divide_start),
-    .numerator   (preset_numerator),
-    .denominator (kfine),
-    .busy        (preset_busy),
-    .quotient    (preset_quotient)
+    .start       (span_start),
+    .numerator   (span_numerator),
+    .denominator ({4'd0, fcw}),
+    .busy        (span_busy),
+    .quotient    (span_quotient)
   );
 
   kfc_divider step_divider (
@@ -212,7 +259,52 @@ module kfc_sequencer (
     .quotient    (step_quotient)
   );
 
-  assign divide_busy = preset_busy || step_busy;
+  kfc_divider far_divider (
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .start       (divide_start),
+    .numerator   (far_numerator),
+    .denominator (kfine),
+    .busy        (far_busy),
+    .quotient    (far_quotient)
+  );
+
+  // Preset division, four quotient bits a cycle over 20 bits. A quotient of
+  // 2^19 or more saturates, as in kfc_divider.
+  always_comb begin
+    rest_next    = preset_rest;
+    divisor_next = preset_divisor;
+    bits_next    = preset_bits;
+    for (int i = 0; i < 4; i++) begin
+      bits_next = bits_next << 1;
+      if (29'(rest_next) >= divisor_next) begin
+        rest_next    = rest_next - 28'(divisor_next);
+        bits_next[0] = 1'b1;
+      end
+      divisor_next = divisor_next >> 1;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      preset_rounds  <= '0;
+      preset_rest    <= '0;
+      preset_divisor <= '0;
+      preset_bits    <= '0;
+    end else if (divide_start) begin
+      preset_rest    <= preset_numerator;
+      preset_divisor <= 29'(kfine) << 19;
+      preset_bits    <= '0;
+      preset_rounds  <= 3'd5;
+    end else if (preset_rounds != 3'd0) begin
+      preset_rest    <= rest_next;
+      preset_divisor <= divisor_next;
+      preset_bits    <= bits_next;
+      preset_rounds  <= preset_rounds - 3'd1;
+    end
+
+  assign preset_busy     = divide_start || preset_rounds != 3'd0;
+  assign preset_quotient = preset_bits[19] ? '1 : preset_bits[18:0];
 
   // The limits are compared signed, so a word under zero clamps low
   function automatic logic [17:0] preset_word(input logic below, input logic [18:0] quotient);
@@ -266,10 +358,35 @@ module kfc_sequencer (
   assign best       = pick_other ? other : code;
   assign best_count = pick_other ? other_count : code_count;
 
+  // The calibration measures the transition of the counted pair and the
+  // one on the other side of the chosen band. Alternate transitions differ
+  // by the carries of the binary bank, so an unlearned transition takes the
+  // calibrated step of the same parity.
+  assign pair       = code == 7'd127 ? 7'd126 : code;
+  assign far        = best == pair ? pair - 7'd1 : pair + 7'd2;
+  assign far_exists = best == pair ? pair != 7'd0 : pair != 7'd126;
+
+  function automatic logic [17:0] calibrated_step(input logic [6:0] transition);
+    return transition[0] == pair[0] ? band_step : far_step;
+  endfunction
+
+  // Table slot of a transition, counted from HOP_REACH below the chosen band
+  function automatic logic [7:0] slot(input logic [6:0] transition);
+    return 8'(transition) - 8'(chosen) + 8'(HOP_REACH);
+  endfunction
+
+  function automatic logic in_window(input logic [7:0] index);
+    return !index[7] && index < 8'(HOP_SLOTS);
+  endfunction
+
   assign up_index   = coarse_code;
   assign down_index = coarse_code - 7'd1;
-  assign up_step    = hop_known[up_index]   ? {hop_steps[up_index],   6'd0} : band_step;
-  assign down_step  = hop_known[down_index] ? {hop_steps[down_index], 6'd0} : band_step;
+  assign up_slot    = slot(up_index);
+  assign down_slot  = slot(down_index);
+  assign up_known   = in_window(up_slot)   && hop_known[up_slot[5:0]];
+  assign down_known = in_window(down_slot) && hop_known[down_slot[5:0]];
+  assign up_step    = up_known   ? {hop_steps[up_slot[5:0]],   6'd0} : calibrated_step(up_index);
+  assign down_step  = down_known ? {hop_steps[down_slot[5:0]], 6'd0} : calibrated_step(down_index);
 
   // ---------------------------------------------------------------------------
   // Sequencer
@@ -279,8 +396,8 @@ module kfc_sequencer (
                       state == MANUAL && lock && !hold_gains ? lock_shift : 4'd0;
 
   always_ff @(posedge clk)
-    if (state == HOP && hop_timer >= 10'(HOP_SETTLE) && small_error)
-      hop_steps[hop_index] <= learned[17:6];
+    if (state == HOP && hop_timer >= 10'(HOP_SETTLE) && small_error && hop_learn)
+      hop_steps[hop_slot] <= learned[17:6];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -310,11 +427,18 @@ module kfc_sequencer (
       code_count    <= '0;
       other         <= '0;
       other_count   <= '0;
+      pair_done     <= 1'b0;
+      far_valid     <= 1'b0;
+      far_difference <= '0;
       chosen        <= '0;
       slow_count    <= '0;
       fast_count    <= '0;
       divide_start  <= 1'b0;
+      span_start    <= 1'b0;
+      warm          <= 1'b0;
+      step_pending  <= 1'b0;
       band_step     <= '0;
+      far_step      <= '0;
       run           <= '0;
       timeouts      <= '0;
       lock_run      <= '0;
@@ -323,7 +447,8 @@ module kfc_sequencer (
       high_run      <= '0;
       low_run       <= '0;
       end_run       <= '0;
-      hop_index     <= '0;
+      hop_slot      <= '0;
+      hop_learn     <= 1'b0;
       hop_before    <= '0;
       hop_known     <= '0;
     end else begin
@@ -334,8 +459,20 @@ module kfc_sequencer (
       closing      <= 1'b0;
       gain_load    <= 1'b0;
       divide_start <= 1'b0;
+      span_start   <= 1'b0;
+      warm         <= 1'b0;
       preload      <= '0;
       run          <= run + 11'd1;
+      if (state != NEAREST)
+        pair_done <= 1'b0;
+
+      // band steps, first needed by a hop after lock
+      if (step_pending && !divide_start && !step_busy && !far_busy) begin
+        band_step    <= step_quotient[18] ? '1 : step_quotient[17:0];
+        far_step     <= !far_valid ? (step_quotient[18] ? '1 : step_quotient[17:0])
+                                   : far_quotient[18] ? '1 : far_quotient[17:0];
+        step_pending <= 1'b0;
+      end
 
       // count window
       if (measuring) begin
@@ -393,9 +530,12 @@ module kfc_sequencer (
           // Step 1, mid-scale start
           // -------------------------------------------------------------------
 
+          // The first trial is the start code, so its count needs no wait
           START:
-            if (run == 11'(START_CYCLES - 1))
+            if (run == 11'(START_CYCLES - 1)) begin
+              warm  <= 1'b1;
               state <= SEARCH;
+            end
 
           // -------------------------------------------------------------------
           // Step 2, range check and binary search
@@ -418,7 +558,7 @@ module kfc_sequencer (
                 preset_tune <= {SEARCH_FINE, 12'd0};
                 long_count  <= 1'b0;
                 measuring   <= 1'b1;
-                timer       <= 6'(SETTLE_CYCLES + SHORT_COUNT);
+                timer       <= warm ? 6'(SHORT_COUNT) : 6'(SETTLE_CYCLES + SHORT_COUNT);
               end
             end else if (count_done) begin
               // A DCO still faster than the target keeps the bit
@@ -447,12 +587,12 @@ module kfc_sequencer (
           // at most one of the pair still needs a count. Code 127 is paired
           // with 126.
           NEAREST:
-            if (!measuring) begin
+            if (!measuring && !pair_done) begin
               other <= code == 7'd127 ? 7'd126 : code + 7'd1;
               if (code != 7'd127 && last_trial == code + 7'd1) begin
                 other_count <= last_count;
                 if (have_code) begin
-                  state <= REACH;
+                  pair_done <= 1'b1;
                 end else begin
                   coarse_code <= code;
                   measuring   <= 1'b1;
@@ -463,12 +603,28 @@ module kfc_sequencer (
                 measuring   <= 1'b1;
                 timer       <= 6'(SETTLE_CYCLES + SHORT_COUNT);
               end
+            end else if (!measuring) begin
+              // band on the far side of the nearer one, for its step
+              far_valid <= far_exists;
+              if (far_exists) begin
+                coarse_code <= far;
+                measuring   <= 1'b1;
+                timer       <= 6'(SETTLE_CYCLES + SHORT_COUNT);
+              end else
+                state <= REACH;
             end else if (count_done) begin
-              if (coarse_code == code)
-                code_count <= count;
-              else
-                other_count <= count;
-              state <= REACH;
+              // The difference is taken now, because best follows the
+              // target and changes once KFINE counts 32 cycles.
+              if (pair_done) begin
+                far_difference <= distance(count, best_count);
+                state          <= REACH;
+              end else begin
+                if (coarse_code == code)
+                  code_count <= count;
+                else
+                  other_count <= count;
+                pair_done <= 1'b1;
+              end
             end
 
           // -------------------------------------------------------------------
@@ -514,6 +670,7 @@ module kfc_sequencer (
             end else if (count_done) begin
               if (preset_tune[17:12] == SLOW_FINE) begin
                 slow_count  <= count;
+                span_start  <= 1'b1;
                 preset_tune <= {FAST_FINE, 12'd0};
                 measuring   <= 1'b1;
                 timer       <= 6'(SETTLE_CYCLES + LONG_COUNT);
@@ -525,6 +682,7 @@ module kfc_sequencer (
                   state              <= FAILED;
                 end else begin
                   divide_start <= 1'b1;
+                  step_pending <= 1'b1;
                   state        <= CALC;
                 end
               end
@@ -536,10 +694,11 @@ module kfc_sequencer (
 
           // The dividers start on the edge that leaves KFINE
           CALC:
-            if (!divide_start && !divide_busy) begin
-              band_step   <= step_quotient[18] ? '1 : step_quotient[17:0];
+            if (!preset_busy && !span_busy) begin
+              hop_known   <= '0;
               preset_tune <= preset_word(preset_below, preset_quotient);
               gain_load   <= 1'b1;
+              run         <= '0;
               state       <= ACQUIRE;
             end
 
@@ -547,8 +706,9 @@ module kfc_sequencer (
           // Step 4 and 5, closed loop until lock
           // -------------------------------------------------------------------
 
+          // The loop closes once the preset has reached the bank
           ACQUIRE: begin
-            if (!close) begin
+            if (!close && run == 11'(CLOSE_WAIT - 1)) begin
               close   <= 1'b1;
               closing <= 1'b1;
               run     <= '0;
@@ -591,14 +751,16 @@ module kfc_sequencer (
             end else if (hop_enable && small_error && high_run == 5'(HOP_RUN) && coarse_code != 7'd127) begin
               coarse_code <= coarse_code + 7'd1;
               preload     <= -19'(up_step);
-              hop_index   <= up_index;
+              hop_slot    <= up_slot[5:0];
+              hop_learn   <= in_window(up_slot);
               hop_before  <= integral_estimate;
               hop_timer   <= '0;
               state       <= HOP;
             end else if (hop_enable && small_error && low_run == 5'(HOP_RUN) && coarse_code != 7'd0) begin
               coarse_code <= coarse_code - 7'd1;
               preload     <= 19'(down_step);
-              hop_index   <= down_index;
+              hop_slot    <= down_slot[5:0];
+              hop_learn   <= in_window(down_slot);
               hop_before  <= integral_estimate;
               hop_timer   <= '0;
               state       <= HOP;
@@ -613,8 +775,9 @@ module kfc_sequencer (
             low_run   <= '0;
             end_run   <= '0;
             if (hop_timer >= 10'(HOP_SETTLE) && small_error) begin
-              hop_known[hop_index] <= 1'b1;
-              state                <= LOCKED;
+              if (hop_learn)
+                hop_known[hop_slot] <= 1'b1;
+              state <= LOCKED;
             end else if (hop_timer == 10'(HOP_LIMIT - 1))
               state <= LOCKED;
           end
