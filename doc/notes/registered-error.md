@@ -94,8 +94,9 @@ The fast corner's transistor run (benches/loop.sp, gear, 668 devices) stopped wi
 | logic of the previous kfc_core (commit 3e21c51) in d_cosim | stops at 15.0436 ns, 34021 iterations |
 | preset word 64822 in place of 64828 (the preset of the previous, shorter preset window) | stops at 15.0436 ns, 34021 iterations |
 | every REF corner 10 fs later | stops at 15.0436 ns, 34017 iterations |
+| first REF edge 5 fs earlier (7.020575 ns, as the previous tree's bench placed it) | runs through 15.6 ns |
 
-The stop therefore does not come from the registered error. A run of the same deck saving every node showed, at the last accepted point (15.0436 ns), the fastest change on the Q pad output of kfc_iqbuf (xa.xiq.xq.pad, 0.70 to 0.26 V in 1.6 ps) and on the tail nodes of the TDC samplers that REF had just clocked, so the pad driver switches in the same picoseconds as the samplers decide. Which of them stops the solver was not found.
+The stop therefore does not come from the registered error. It is a solver accident that the first REF edge's placement decides at the level of femtoseconds. The previous tree's own fast bench run (commit 3e21c51, started in a scratch copy) placed that edge 5 fs earlier, because its preset window ended one edge sooner and gave a preset 0.0014 codes lower, and its transistor run went through. A run of the same deck saving every node showed, at the last accepted point (15.0436 ns), the fastest change on the Q pad output of kfc_iqbuf (xa.xiq.xq.pad, 0.70 to 0.26 V in 1.6 ps) and on the tail nodes of the TDC samplers that REF had just clocked, so the pad driver switches in the same picoseconds as the samplers decide. Which of them stops the solver was not found.
 
 ### 6.4 Margins that shrank
 
