@@ -11,9 +11,9 @@
 
 import numpy as np
 
-# Sample edge to the fine bank, in reference cycles, as the loop bench measures
-# it at FCW 16: the FIFO write two edges after the sample, the read and the
-# encoder register in the divided domain.
+# Sample edge to the fine bank in reference cycles. The FIFO write two edges
+# after the sample, the read and the encoder register put it at 3.5 to 4.0 at
+# FCW 16, and the loop bench measured 3.58 at slow and 4.00 at tt.
 DELAY_CYCLES = 3.85
 BANDWIDTH_HZ = 3.5e6
 
