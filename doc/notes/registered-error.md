@@ -86,7 +86,7 @@ Fix: ζ = 1.5, the lowest damping tried that passes, which keeps the most integr
 
 ### 6.3 Transistor run at fast stops at the aligned edge
 
-The fast corner's transistor run (benches/loop.sp, gear, 668 devices) stopped with "Timestep too small; time = 1.50436e-08, timestep = 2.49875e-24" at the third REF edge, the aligned one, while REF crossed mid-rail and ph7 and ph3 crossed each other, that is with the sampler on that pair clocked at its threshold as the lock point intends. Before that edge the logic drives nothing that differs from the previous kfc_core, since the first closed word reaches the bank about 3.9 cycles after it. The same deck was run again by hand up to 15.6 ns with these changes, listed in the following table.
+The fast corner's transistor run (benches/loop.sp, gear, 668 devices) stopped with "Timestep too small; time = 1.50436e-08, timestep = 2.49875e-24" at the third REF edge, the aligned one, while REF crossed mid-rail and ph7 and ph3 crossed each other, that is with the sampler on that pair clocked close to its threshold, where the lock point puts it. Before that edge the logic drives nothing that differs from the previous kfc_core, since the first closed word reaches the bank about 3.9 cycles after it. The same deck was run again by hand up to 15.6 ns with these changes, listed in the following table.
 
 | deck | result |
 | --- | --- |
@@ -100,8 +100,8 @@ The stop therefore does not come from the registered error. It is a solver accid
 
 ### 6.4 Margins that shrank
 
-At tt the agreement of the step twin fell from 12.90% (CI run at de00bd7) to 19.20% against 20%, and tdc_load rose from 19.5 to 30.8 ppm at tt and from 17.3 to 42.0 ppm at slow against 50 ppm. Both rows are met. The causes were not traced. A likely one, not checked, is that with the extra cycle the loop's answer to the REF move is larger and rings longer, so the same error of the twin's ring or gain shows more.
+At tt the step twin's gap (model_agreement) rose from 12.90% (CI run at de00bd7) to 19.20% against 20%, and tdc_load rose from 19.5 to 30.8 ppm at tt and from 17.3 to 42.0 ppm at slow against 50 ppm. Both rows are met. The causes were not traced. A likely one, not checked, is that with the extra cycle the loop's answer to the REF move is larger and rings longer, so the same error of the twin's ring or gain shows more.
 
 ## 7. Open points
 
-The comment of the co-simulation wrapper's log line still gives one edge of lag for e and tw. The sequencer's note on the count's settling (PHV two edges after its sample) stays true. The settling waits planned for the lock time should keep in mind that e now reaches the sequencer three edges after its sample.
+The comment on the co-simulation wrapper's log line (tb/kfc_cosim.sv) still says that e and tw come from the sample of edge k-2, where they now come from that of edge k-3. The sequencer's note on the count's settling (PHV two edges after its sample) stays true. The settling waits planned for the lock time should allow for e coming one edge after PHV. The lock time at slow has 1.6 ns of margin.
