@@ -39,7 +39,7 @@ The loop bench measures the delay in its transistor run (loop.loop_delay_cycles)
 | --- | --- | --- |
 | tt | 4.004 | 3.512 |
 | slow | 3.579 | 3.086 |
-| fast | not measured (section 6.3) | |
+| fast | not measured by the bench; 3.987 in the hand run of section 6.3 | 3.495 |
 
 Both lie inside the span of 3.5 to 4.0 cycles (plus the flops' clock to output) that the logic gives at FCW 16, at the two ends of it, because the phase of div_clk against REF at the lock point differs between the corners. The design delay of 3.85 cycles lies between them and was kept.
 
@@ -96,7 +96,19 @@ The fast corner's transistor run (benches/loop.sp, gear, 668 devices) stopped wi
 | every REF corner 10 fs later | stops at 15.0436 ns, 34017 iterations |
 | first REF edge 5 fs earlier (7.020575 ns, as the previous tree's bench placed it) | runs through 15.6 ns |
 
-The stop therefore does not come from the registered error. It is a solver accident that the first REF edge's placement decides at the level of femtoseconds. The previous tree's own fast bench run (commit 3e21c51, started in a scratch copy) placed that edge 5 fs earlier, because its preset window ended one edge sooner and gave a preset 0.0014 codes lower, and its transistor run went through. A run of the same deck saving every node showed, at the last accepted point (15.0436 ns), the fastest change on the Q pad output of kfc_iqbuf (xa.xiq.xq.pad, 0.70 to 0.26 V in 1.6 ps) and on the tail nodes of the TDC samplers that REF had just clocked, so the pad driver switches in the same picoseconds as the samplers decide. Which of them stops the solver was not found.
+The stop therefore does not come from the registered error but is a solver accident that the first REF edge's placement decides at the level of femtoseconds. The previous tree's own fast bench run (commit 3e21c51, in a scratch copy, `OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml loop --corner fast`) placed that edge 5 fs earlier, because its preset window ended one edge sooner and gave a preset 0.0014 codes lower. Its transistor run went through and met every loop row (settling 6 cycles, count 0, sign 0, model_agreement 1.31%, tdc_load 21.2 ppm). A run of the same deck saving every node showed, at the last accepted point (15.0436 ns), the fastest change on the Q pad output of kfc_iqbuf (xa.xiq.xq.pad, 0.70 to 0.26 V in 1.6 ps) and on the tail nodes of the TDC samplers that REF had just clocked, so the pad driver switches in the same picoseconds as the samplers decide. Which of them stops the solver was not found.
+
+The deck of this tree with only the first REF edge moved those 5 fs was then run by hand to its end, and its log and waveforms were put through the bench's own code (loop.main_two_runs with the transistor run and the sweep taken from the files, and the settling run made afresh). That deck carried the previous bench's REF source, which lacks the last of the short edges that print the last cycle's e and tw, so 21 cycles were compared instead of 22 (16 after the move). The figures, from the schematic but not from a bench run, are listed in the following table.
+
+| figure | hand run at fast | limit |
+| --- | --- | --- |
+| settling, cycles (to a quarter step) | 7 (22) | 40 |
+| count errors | 0 | 0 |
+| sign errors | 0 | 0 |
+| model_agreement | 1.22% | 20% |
+| tdc_load | 29.3 ppm | 50 ppm |
+| ring at the preset word, off the fit | -1.9 ppm | ±40 ppm |
+| loop_delay_cycles | 3.987 | |
 
 ### 6.4 Margins that shrank
 
