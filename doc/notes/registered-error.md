@@ -55,6 +55,7 @@ The runs made for this change are listed in the following table. Every figure co
 | --- | --- | --- | --- | --- |
 | logic bench, tt | `OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml logic --corner tt --out build/sim-logic` | 771c52f | 0 failures of 89 cases, largest hop excursion 8.89 steps | 224.8 s |
 | unit tests | `/usr/bin/python3 -m pytest -q -p no:cacheprovider tests` | 771c52f | 603 passed | 166.7 s wall |
+| unit tests | the same | 1a4c6fd | 604 passed | 209.3 s wall |
 | model bench, slow | `OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml model --corner slow --out build/sim-model-slow` | 771c52f | every row met: rj 2.49 ps at FCW 14, bandwidth 2.95 to 7.63 MHz, peaking 1.62 dB (1.34 dB with the calibrated count), lock 1.998 µs, bring-up 0 failed of 8 | 563 s |
 | loop bench, tt | `OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml loop --corner tt --out build/sim-loop-tt` | e2214d6 | every row met: settling 7 cycles (21 to a quarter step), count 0, sign 0, model_agreement 19.20%, tdc_load 30.8 ppm, preset +23.8 ppm | 1673 s (transistor run 1178 s) |
 | loop bench, slow | the same with `--corner slow` | e2214d6 | every row met: settling 6 cycles (33 to a quarter step), count 0, sign 0, model_agreement 3.76%, tdc_load 42.0 ppm, preset +17.9 ppm | 1614 s (transistor run 1122 s) |
