@@ -39,7 +39,7 @@ The loop bench measures the delay in its transistor run (loop.loop_delay_cycles)
 | --- | --- | --- |
 | tt | 4.004 | 3.512 |
 | slow | 3.579 | 3.086 |
-| fast | not measured (section 6.3) | |
+| fast | not measured by the bench; 3.987 in the hand run of section 6.3 | 3.495 |
 
 Both lie inside the span of 3.5 to 4.0 cycles (plus the flops' clock to output) that the logic gives at FCW 16, at the two ends of it, because the phase of div_clk against REF at the lock point differs between the corners. The design delay of 3.85 cycles lies between them and was kept.
 
@@ -55,6 +55,7 @@ The runs made for this change are listed in the following table. Every figure co
 | --- | --- | --- | --- | --- |
 | logic bench, tt | `OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml logic --corner tt --out build/sim-logic` | 771c52f | 0 failures of 89 cases, largest hop excursion 8.89 steps | 224.8 s |
 | unit tests | `/usr/bin/python3 -m pytest -q -p no:cacheprovider tests` | 771c52f | 603 passed | 166.7 s wall |
+| unit tests | the same | 1a4c6fd | 604 passed | 209.3 s wall |
 | model bench, slow | `OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml model --corner slow --out build/sim-model-slow` | 771c52f | every row met: rj 2.49 ps at FCW 14, bandwidth 2.95 to 7.63 MHz, peaking 1.62 dB (1.34 dB with the calibrated count), lock 1.998 µs, bring-up 0 failed of 8 | 563 s |
 | loop bench, tt | `OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml loop --corner tt --out build/sim-loop-tt` | e2214d6 | every row met: settling 7 cycles (21 to a quarter step), count 0, sign 0, model_agreement 19.20%, tdc_load 30.8 ppm, preset +23.8 ppm | 1673 s (transistor run 1178 s) |
 | loop bench, slow | the same with `--corner slow` | e2214d6 | every row met: settling 6 cycles (33 to a quarter step), count 0, sign 0, model_agreement 3.76%, tdc_load 42.0 ppm, preset +17.9 ppm | 1614 s (transistor run 1122 s) |
@@ -86,7 +87,7 @@ Fix: ζ = 1.5, the lowest damping tried that passes, which keeps the most integr
 
 ### 6.3 Transistor run at fast stops at the aligned edge
 
-The fast corner's transistor run (benches/loop.sp, gear, 668 devices) stopped with "Timestep too small; time = 1.50436e-08, timestep = 2.49875e-24" at the third REF edge, the aligned one, while REF crossed mid-rail and ph7 and ph3 crossed each other, that is with the sampler on that pair clocked at its threshold as the lock point intends. Before that edge the logic drives nothing that differs from the previous kfc_core, since the first closed word reaches the bank about 3.9 cycles after it. The same deck was run again by hand up to 15.6 ns with these changes, listed in the following table.
+The fast corner's transistor run (benches/loop.sp, gear, 668 devices) stopped with "Timestep too small; time = 1.50436e-08, timestep = 2.49875e-24" at the third REF edge, the aligned one, while REF crossed mid-rail and ph7 and ph3 crossed each other, that is with the sampler on that pair clocked close to its threshold, where the lock point puts it. Before that edge the logic drives nothing that differs from the previous kfc_core, since the first closed word reaches the bank about 3.9 cycles after it. The same deck was run again by hand up to 15.6 ns with these changes, listed in the following table.
 
 | deck | result |
 | --- | --- |
@@ -94,13 +95,26 @@ The fast corner's transistor run (benches/loop.sp, gear, 668 devices) stopped wi
 | logic of the previous kfc_core (commit 3e21c51) in d_cosim | stops at 15.0436 ns, 34021 iterations |
 | preset word 64822 in place of 64828 (the preset of the previous, shorter preset window) | stops at 15.0436 ns, 34021 iterations |
 | every REF corner 10 fs later | stops at 15.0436 ns, 34017 iterations |
+| first REF edge 5 fs earlier (7.020575 ns, as the previous tree's bench placed it) | runs through 15.6 ns |
 
-The stop therefore does not come from the registered error. A run of the same deck saving every node showed, at the last accepted point (15.0436 ns), the fastest change on the Q pad output of kfc_iqbuf (xa.xiq.xq.pad, 0.70 to 0.26 V in 1.6 ps) and on the tail nodes of the TDC samplers that REF had just clocked, so the pad driver switches in the same picoseconds as the samplers decide. Which of them stops the solver was not found.
+The stop therefore does not come from the registered error but is a solver accident that the first REF edge's placement decides at the level of femtoseconds. The previous tree's own fast bench run (commit 3e21c51, in a scratch copy, `OMP_NUM_THREADS=1 signoff sim signoff/kelforwardclock.toml loop --corner fast`) placed that edge 5 fs earlier, because its preset window ended one edge sooner and gave a preset 0.0014 codes lower. Its transistor run went through and met every loop row (settling 6 cycles, count 0, sign 0, model_agreement 1.31%, tdc_load 21.2 ppm). A run of the same deck saving every node showed, at the last accepted point (15.0436 ns), the fastest change on the Q pad output of kfc_iqbuf (xa.xiq.xq.pad, 0.70 to 0.26 V in 1.6 ps) and on the tail nodes of the TDC samplers that REF had just clocked, so the pad driver switches in the same picoseconds as the samplers decide. Which of them stops the solver was not found.
+
+The deck of this tree with only the first REF edge moved those 5 fs was then run by hand to its end, and its log and waveforms were put through the bench's own code (loop.main_two_runs with the transistor run and the sweep taken from the files, and the settling run made afresh). That deck carried the previous bench's REF source, which lacks the last of the short edges that print the last cycle's e and tw, so 21 cycles were compared instead of 22 (16 after the move). The figures, from the schematic but not from a bench run, are listed in the following table.
+
+| figure | hand run at fast | limit |
+| --- | --- | --- |
+| settling, cycles (to a quarter step) | 7 (22) | 40 |
+| count errors | 0 | 0 |
+| sign errors | 0 | 0 |
+| model_agreement | 1.22% | 20% |
+| tdc_load | 29.3 ppm | 50 ppm |
+| ring at the preset word, off the fit | -1.9 ppm | ±40 ppm |
+| loop_delay_cycles | 3.987 | |
 
 ### 6.4 Margins that shrank
 
-At tt the agreement of the step twin fell from 12.90% (CI run at de00bd7) to 19.20% against 20%, and tdc_load rose from 19.5 to 30.8 ppm at tt and from 17.3 to 42.0 ppm at slow against 50 ppm. Both rows are met. The causes were not traced. A likely one, not checked, is that with the extra cycle the loop's answer to the REF move is larger and rings longer, so the same error of the twin's ring or gain shows more.
+At tt the step twin's gap (model_agreement) rose from 12.90% (CI run at de00bd7) to 19.20% against 20%, and tdc_load rose from 19.5 to 30.8 ppm at tt and from 17.3 to 42.0 ppm at slow against 50 ppm. Both rows are met. The causes were not traced. A likely one, not checked, is that with the extra cycle the loop's answer to the REF move is larger and rings longer, so the same error of the twin's ring or gain shows more.
 
 ## 7. Open points
 
-The comment of the co-simulation wrapper's log line still gives one edge of lag for e and tw. The sequencer's note on the count's settling (PHV two edges after its sample) stays true. The settling waits planned for the lock time should keep in mind that e now reaches the sequencer three edges after its sample.
+The comment on the co-simulation wrapper's log line (tb/kfc_cosim.sv) still says that e and tw come from the sample of edge k-2, where they now come from that of edge k-3. The sequencer's note on the count's settling (PHV two edges after its sample) stays true. The settling waits planned for the lock time should allow for e coming one edge after PHV. The lock time at slow has 1.6 ns of margin.
