@@ -29,7 +29,10 @@ Ven     en     0 {vdd}
 * gear (KFC_LOOP_METHOD selects trap for a recorded comparison). Gear moves
 * the ring by about 1100 ppm against trap, so every figure of the bench is a
 * gear figure and the preset fit runs under the same method.
-.options rshunt=1e9 gminsteps=200 method=@METHOD@
+* At fast the default reltol of 1e-3 stopped the transistor run with too small
+* a step at a reference edge whose placement decided it at the femtosecond
+* level; 5e-4 runs through. The fit decks take the same tolerance.
+.options rshunt=1e9 gminsteps=200 method=@METHOD@ reltol=5e-4
 
 * The samplers' input inverters sit at their switching point with the ring,
 * and the operating point then fails at the slow corner. Guesses on the rails

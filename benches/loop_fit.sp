@@ -24,7 +24,7 @@ Ven     en     0 {vdd}
 
 * Method, shunt and step as in benches/loop.sp, so that the ring runs here as
 * it runs in the loop.
-.options rshunt=1e9 gminsteps=200 method=@METHOD@
+.options rshunt=1e9 gminsteps=200 method=@METHOD@ reltol=5e-4
 
 .nodeset v(xtdc.phd0)=0     v(xtdc.phd1)=0     v(xtdc.phd2)=0     v(xtdc.phd3)=0
 .nodeset v(xtdc.phd4)=@VDD@ v(xtdc.phd5)=@VDD@ v(xtdc.phd6)=@VDD@ v(xtdc.phd7)=@VDD@

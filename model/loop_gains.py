@@ -15,7 +15,11 @@ import numpy as np
 # after the sample, the read and the encoder register put it at 3.5 to 4.0 at
 # FCW 16, and the loop bench measured 3.58 at slow and 4.00 at tt.
 DELAY_CYCLES = 3.85
-BANDWIDTH_HZ = 3.5e6
+
+# Designed for 4 MHz, because the quantized loop's bandwidth at 0.6 to 1 step
+# of modulation dips well under the linear figure in some lock states; at
+# 3.5 MHz one state at fast gave 1.98 MHz.
+BANDWIDTH_HZ = 4.0e6
 
 # Damping raised from 1.2, because with the registered error a band hop onto
 # an unlearned step rang back past |e| = 9 after HOP_SETTLE and lost lock.
