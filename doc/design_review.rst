@@ -13,9 +13,10 @@ netlists, its bench and its lock waveform (L1 to L6), and the plan's changes
 after it were read with a discrete-time model of the quantized loop (P1 to
 P4). The second landing was reviewed from its netlists, benches and clean-clone
 runs (V1 to V19), and the plan's second changes with the quantized loop and
-the Verilator cold start (F1 to F5). Of these, V1, V3 to V5, V7, V8, V14 to V19,
-F4, F5 and the CI time are fixed, V12, V13 and F2 are in part, and the others are not fixed
-yet. Each fault below names its failing case, its severity, the fix and the
+the Verilator cold start (F1 to F5). Of these, V1 to V11, V14 to V19, F1,
+F4, F5 and the CI time are fixed, V12, V13 and F2 are in part, and F3 is not
+fixed yet. The flow's parts of V9 and V10 (setup slack and the SDC) come with
+the flow. Each fault below names its failing case, its severity, the fix and the
 run or test that covers it. A test that is not built yet says so, and its row
 stands in signoff/pending.
 
@@ -298,6 +299,24 @@ The findings of the review are listed in the following table.
        (tests/test_noise_tracking.py). Model bench on the fitted models in
        the clean-clone CI run at de00bd7: 2.34 to 7.60, 2.23 to 8.04 and
        2.63 to 7.28 MHz at tt, slow and fast, and at most 1.35 dB of peaking.
+       With the registered error and the 4 MHz gains (tree of 2c3c303):
+       3.33 to 8.18, 3.21 to 8.15 and 3.40 to 8.01 MHz, and at most 1.91 dB
+       (doc/notes/loop-gains-bandwidth.md).
+   * - V2
+     - The lock time was judged on one noise seed. Over seeds 1 to 3 at
+       slow the cold start took up to 1.88 µs, of which 1.20 µs were fixed
+       steps.
+     - lock_time at risk
+     - The first search count needs no wait, the settling waits are 10
+       cycles (the first counted sample 36 ns after a code change), the
+       preset is interpolated in period and divided four bits a cycle while
+       the band step is taken during acquisition, and the loop closes once
+       the preset has reached the bank. The model bench takes lock_us as the
+       worst of FCW 14 to 18 over noise seeds 1 to 20.
+     - Model bench (model, schematic fits, tree of 2c3c303): 1.302, 1.310
+       and 1.282 µs at tt, slow and fast, against 1.80, 1.93 and 1.32 µs
+       for the old sequencer on the same fits
+       (doc/notes/lock-time.md, doc/notes/loop-gains-bandwidth.md).
    * - V3
      - The MASH term lay 8 dB or more under the DCO term in band, so the
        published-example check passed with that term in its LTI form,
@@ -318,7 +337,9 @@ The findings of the review are listed in the following table.
        whose rj_ps is judged; the other corners print no estimate.
      - Model bench at slow (CI run at de00bd7): 2.25 ps at FCW 16
        with the acquisition gains in lock, an estimate from the model and
-       the schematic's DCO noise (-94.8 dBc/Hz at 1 MHz from 4 GHz).
+       the schematic's DCO noise (-94.8 dBc/Hz at 1 MHz from 4 GHz). With
+       the registered error and the 4 MHz gains (tree of 2c3c303): 3.03 ps
+       at FCW 14, an estimate.
    * - V5
      - From a start inside (0, 0.5] step, which the bench accepted, the
        move leaves e at -1, and a twin of half the gain then stayed within
@@ -339,6 +360,16 @@ The findings of the review are listed in the following table.
        (doc/notes/loop-twin-ring-settling.md). The CI run at de00bd7 gave
        12.90%, 3.53% and 1.31% at tt, slow and fast, with starts of -5.9,
        -11.1 and -8.8 degrees.
+   * - V6
+     - The coarse code reached the bank one divided cycle before its fine
+       word, which the fine encoder registered once more.
+     - hop error
+     - kfc_core registers the coarse code beside the fine encoder's
+       register, so both codes leave the divided domain on the same div_clk
+       edge.
+     - Logic bench: coarse 40 to 41 with fine 16 to 10 change on the same
+       divided edge; the code before the change moved them on the fourth
+       and fifth (doc/notes/band-hops.md).
    * - V7
      - With the fine bank dead the KFINE count was 0, acquisition timed out
        and the sequencer searched again for ever, with ERROR at 0.
@@ -359,6 +390,47 @@ The findings of the review are listed in the following table.
      - Logic bench: presets under and over the span clamp to 3.000 and
        28.000. With the unsigned compare put back in a scratch clone the
        under-span case read 28.
+   * - V9
+     - The decoder, the error, the gain products and the clamped adds of
+       the filter lay in the half reference period between the TDC capture
+       on the falling edge and the FIFO write (206 generic levels).
+     - breaks setup_slack
+     - PHV and PHR are registered on the rising edge after the capture, and
+       the error, the filter and the FIFO write start from them over a whole
+       period. The loop delay rises by one cycle to 3.85, and the gains are
+       designed for it at 4 MHz and ζ = 1.5. The loop decks run at reltol
+       5e-4, because the fast transistor deck stopped on a reference edge at
+       the default tolerance.
+     - Yosys on kfc_core: 57 levels in the half period and 164 in the whole
+       period. Loop bench delay 4.00 and 3.58 cycles at tt and slow. The
+       flow's setup_slack row is not built (doc/notes/registered-error.md,
+       doc/notes/loop-gains-bandwidth.md).
+   * - V10
+     - The divided counts enter the reference domain without a
+       synchroniser, on a 13-step margin that clock skew eats into, and
+       nothing tested it.
+     - loss of lock
+     - The logic bench's fitted harness takes a skew between REF and
+       div_clk. The flow's SDC, which will bound the two trees' latency,
+       is not written yet.
+     - Logic bench (model, tt fit): the decode case with div_clk 300 ps
+       early and late at FCW 14 and 18 reads all 64 places of the divided
+       period right. A hand sweep misread counts from 340 ps early at FCW
+       18, so the early side keeps 20 to 40 ps (doc/notes/one-harness.md).
+   * - V11
+     - The band-step table held 127 transitions (1,524 of 2,642
+       flip-flops), and no bring-up case failed a band search.
+     - area
+     - Steps are learned for 24 transitions on either side of the
+       calibrated band, sized from the 21 that a ramp crosses at fast. The
+       calibration also measures the transition on the far side of the
+       chosen band, and an unlearned transition takes the calibrated step
+       of its parity. A bring-up case runs on a fit whose ring cannot reach
+       FCW 14 or 18.
+     - Yosys generic synthesis of kfc_top: 1,745 flip-flops against 2,648.
+       Logic bench at tt: largest hop excursion 1.44 steps (first crossings
+       9.89 before). Bring-up: both unreachable cases end in the band error
+       (doc/notes/band-hops.md).
    * - V12
      - At slow the ring runs on the starved rail while the phase buffers
        switch on vdd, so ph0 had 52.98% duty. The trim moved 0.23% a code
@@ -501,6 +573,16 @@ The findings of the review are listed in the following table.
        quarter step, no count or sign error, 3773 CPU seconds for the 48
        cycles. Tests of the report: a missed row, a row without a verdict, a
        log without the run, a missing or garbled file.
+   * - F1
+     - The counts take only 0.22 µs of the cold start, so a shorter count
+       alone could not bring it near 1.2 µs.
+     - lock_time at risk
+     - Shorter settling waits, the calculation overlapped with the last
+       count and a shorter acquisition, as under V2.
+     - Steps of the worst run at slow: calculation 0.084 to 0.028 µs,
+       acquisition 0.620 to 0.052 µs, search 0.564 to 0.496 µs
+       (doc/notes/lock-time.md, before the band-step window added one
+       8-cycle count).
    * - F2
      - A trim of 12 decisions with the DCO on transistors would cost 23
        CPU minutes a seed, and the iq bench 72 minutes against 10.

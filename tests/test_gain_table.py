@@ -51,7 +51,8 @@ def test_word_layout():
 
 @pytest.mark.parametrize("count", [32, 49, 98, 150, 197, 319])
 def test_table_matches_design(count):
-    expected = loop_gains.design(gain_table.kfine_hz(count), 250e6, loop_gains.DELAY_CYCLES, 3.5e6, 1.5)
+    expected = loop_gains.design(gain_table.kfine_hz(count), 250e6, loop_gains.DELAY_CYCLES,
+                                 loop_gains.BANDWIDTH_HZ, loop_gains.ZETA)
     word = look_up(read_table(), count)
     assert word == gain_table.gain_word(expected)
 

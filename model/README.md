@@ -186,32 +186,32 @@ The model agrees within 2 dB and the LTI prediction does not. With the DCO on, t
 
 ### 6.4 Slow corner
 
-The slow-corner figures use KFINE of 6.98 MHz near 4 GHz from the DCO bench, scaled as f², with the gains that `loop_gains.design` sets for that KFINE (3.5 MHz, ζ = 1.5, delay 3.85 cycles). The DCO noise is the schematic estimate of model/dco_noise.py at the slow corner (coarse 9, fine 14, 4.00 GHz), a white part of -94.9 dBc/Hz at 1 MHz with a 1/f³ corner at 76 kHz (doc/notes/model-dco-noise-estimate.md), scaled as f². The budget with the LOCKCFG shift of section 6.5 (0) is listed in the following table (`model/noise_budget.py --kfine-4ghz 6.98e6 --dco-dbc -94.9 --flicker-hz 76e3 --lock-shift 0 1 --tracking`). doc/plots/phase_noise.png shows the spectra at FCW 14 (`model/plot_phase_noise.py`).
+The slow-corner figures use KFINE of 6.98 MHz near 4 GHz from the DCO bench, scaled as f², with the gains that `loop_gains.design` sets for that KFINE (4 MHz, ζ = 1.5, delay 3.85 cycles). The DCO noise is the schematic estimate of model/dco_noise.py at the slow corner (coarse 9, fine 14, 4.00 GHz), a white part of -94.9 dBc/Hz at 1 MHz with a 1/f³ corner at 76 kHz (doc/notes/model-dco-noise-estimate.md), scaled as f². The budget with the LOCKCFG shift of section 6.5 (0) is listed in the following table (`model/noise_budget.py --kfine-4ghz 6.98e6 --dco-dbc -94.9 --flicker-hz 76e3 --lock-shift 0 1 --tracking`). doc/plots/phase_noise.png shows the spectra at FCW 14 (`model/plot_phase_noise.py`).
 
 | FCW | rj_ps | run_ps | mash_edges_ps | tdc_dco_ps | dco_ps | tdc_ps | mash_ps |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 14 | 2.45 | 2.90 | 2.04 | 2.06 | 0.89 | 1.86 | 1.33 |
-| 15 | 2.67 | 3.07 | 2.10 | 2.25 | 0.90 | 2.06 | 1.43 |
-| 16 | 2.37 | 3.37 | 2.94 | 1.64 | 0.77 | 1.45 | 1.71 |
-| 17 | 2.17 | 2.70 | 2.08 | 1.71 | 0.82 | 1.50 | 1.34 |
-| 18 | 1.99 | 2.57 | 2.09 | 1.51 | 0.80 | 1.28 | 1.30 |
+| 14 | 2.97 | 3.34 | 2.11 | 2.59 | 0.95 | 2.41 | 1.44 |
+| 15 | 2.68 | 3.08 | 2.10 | 2.26 | 0.90 | 2.07 | 1.44 |
+| 16 | 2.38 | 3.38 | 2.95 | 1.65 | 0.78 | 1.46 | 1.72 |
+| 17 | 2.47 | 2.94 | 2.16 | 2.00 | 0.85 | 1.81 | 1.45 |
+| 18 | 2.29 | 2.81 | 2.17 | 1.79 | 0.83 | 1.59 | 1.43 |
 
-The estimate is largest at FCW 15. With the full weight of e = ±1 the TDC and DCO part grows against the halved weight (1.28 to 1.58 ps with shift 1), because the loop follows the TDC's quantization more closely. At FCW 16 the coherent images of section 6.1 raise the MASH noise that the TDC samples (mash_edges_ps 2.94 ps). The MASH term exceeds its LTI prediction (0.46 to 0.75 ps), because the modulator noise folded from the reference images fills the band up to the loop bandwidth. With the half step removed (e = 2(PHR - PHV)), FCW 14, KFINE 7 MHz and the acquisition gains, the same model gives 7.66 ps against 2.29 ps with it (tests/test_noise_quantized.py).
+The estimate is largest at FCW 14. With the full weight of e = ±1 the TDC and DCO part grows against the halved weight (1.01 to 1.15 ps with shift 1), because the loop follows the TDC's quantization more closely. At FCW 16 the coherent images of section 6.1 raise the MASH noise that the TDC samples (mash_edges_ps 2.95 ps). The MASH term exceeds its LTI prediction (0.46 to 0.75 ps), because the modulator noise folded from the reference images fills the band up to the loop bandwidth. With the half step removed (e = 2(PHR - PHV)), FCW 14, KFINE 7 MHz and the acquisition gains, the same model gives 7.66 ps against 2.29 ps with it (tests/test_noise_quantized.py).
 
 ### 6.5 Bang-bang gain and LOCKCFG shift
 
-In lock e is a sign, so its gain on the phase error rises as the jitter falls. On the quantized loop with the noise of section 6.4 the ratio to the linear gain is 3.74 to 4.99 over FCW 14 to 18 with the acquisition gains. Under phase modulation the error is set by the modulation instead, and the ratio falls to about 2 at 0.3 steps and to its lowest near 0.6 to 1 step, where the error sits on the edges of the ±1 code. A weight shift for e = ±1 taken from the noise-only ratio is therefore too deep. The bandwidth and peaking over FCW 14 to 18 at six amplitudes are listed in the following table (`model/noise_budget.py --kfine-4ghz 6.98e6 --dco-dbc -94.9 --flicker-hz 76e3 --lock-shift 0 1 --tracking`, model, modulation frequencies of 0.3 to 60 MHz and 16384 cycles a point after 2048 to settle).
+In lock e is a sign, so its gain on the phase error rises as the jitter falls. On the quantized loop with the noise of section 6.4 the ratio to the linear gain is 3.73 to 4.41 over FCW 14 to 18 with the acquisition gains. Under phase modulation the error is set by the modulation instead, and the ratio falls to about 2 at 0.3 steps and to its lowest near 0.6 to 1 step, where the error sits on the edges of the ±1 code. A weight shift for e = ±1 taken from the noise-only ratio is therefore too deep. The bandwidth and peaking over FCW 14 to 18 at six amplitudes are listed in the following table (`model/noise_budget.py --kfine-4ghz 6.98e6 --dco-dbc -94.9 --flicker-hz 76e3 --lock-shift 0 1 --tracking`, model, modulation frequencies of 0.3 to 60 MHz and 16384 cycles a point after 2048 to settle).
 
 | amplitude, steps | bandwidth, shift 0 | peaking, shift 0 | bandwidth, shift 1 | peaking, shift 1 |
 | --- | --- | --- | --- | --- |
-| 0.3 | 6.22 to 7.26 MHz | 0.81 to 0.93 dB | 3.06 to 3.60 MHz | 0.52 to 0.83 dB |
-| 0.6 | 3.16 to 3.66 MHz | 0.47 to 0.55 dB | 1.61 to 1.85 MHz | 0.42 to 0.69 dB |
-| 1 | 3.58 to 4.39 MHz | 0.32 to 0.54 dB | 1.67 to 2.12 MHz | 0.32 to 0.61 dB |
-| 1.5 | 3.30 to 3.86 MHz | 0.28 to 0.47 dB | 3.10 to 3.68 MHz | 0.26 to 1.00 dB |
-| 2 | 3.43 to 4.10 MHz | 0.21 to 0.57 dB | 3.36 to 4.03 MHz | 0.70 to 1.27 dB |
-| 3 | 3.35 to 3.99 MHz | 0.41 to 0.79 dB | 3.33 to 3.97 MHz | 0.89 to 1.26 dB |
+| 0.3 | 6.55 to 7.61 MHz | 0.92 to 1.05 dB | 3.22 to 3.78 MHz | 0.56 to 0.96 dB |
+| 0.6 | 3.34 to 3.83 MHz | 0.56 to 0.63 dB | 1.72 to 1.95 MHz | 0.49 to 0.86 dB |
+| 1 | 3.97 to 4.88 MHz | 0.37 to 0.62 dB | 2.32 to 3.70 MHz | 0.40 to 0.72 dB |
+| 1.5 | 3.55 to 4.07 MHz | 0.29 to 0.51 dB | 3.37 to 3.87 MHz | 0.46 to 1.28 dB |
+| 2 | 3.81 to 4.41 MHz | 0.31 to 0.87 dB | 3.75 to 4.33 MHz | 0.87 to 1.57 dB |
+| 3 | 3.72 to 4.26 MHz | 0.55 to 0.98 dB | 3.70 to 4.24 MHz | 0.95 to 1.38 dB |
 
-The LOCKCFG weight shift (bits 13:10) resets to 0, so the loop keeps the acquisition gains in lock. Shift 1 meets both limits at 0.3 and 3 steps, which is all that was measured before, but drops the bandwidth under 2 MHz at 0.6 and 1 step. The jitter estimate with shift 0 is 1.99 to 2.67 ps over FCW 14 to 18, against 1.28 to 1.58 ps with shift 1 (same command), both within the 4 ps stretch limit. The model bench measures the bandwidth and peaking at the same six amplitudes, at FCW 14 to 18 over noise seeds 1 to 3, and prints the worst (section 7).
+The LOCKCFG weight shift (bits 13:10) resets to 0, so the loop keeps the acquisition gains in lock. Shift 1 meets both limits at 0.3 and 3 steps, which is all that was measured before, but drops the bandwidth under 2 MHz at 0.6 step. The jitter estimate with shift 0 is 2.29 to 2.97 ps over FCW 14 to 18, against 1.37 to 1.59 ps with shift 1 (same command), both within the 4 ps stretch limit. The model bench measures the bandwidth and peaking at the same six amplitudes, at FCW 14 to 18 over noise seeds 1 to 3, and prints the worst (section 7).
 
 ### 6.6 Limits of the estimate
 
