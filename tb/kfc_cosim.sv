@@ -83,9 +83,9 @@ module kfc_cosim (
   // ---------------------------------------------------------------------------
 
   // Printed before this edge updates the registers. On the line of edge k,
-  // phv, phr, e and tw were registered at edge k-1 and come from the TDC
-  // sample of edge k-2. k counts edges after the reference domain leaves
-  // reset, from 0.
+  // every value was registered at edge k-1. phv and phr come from the TDC
+  // sample of edge k-2, and e and tw, which take a cycle more, from that of
+  // edge k-3. k counts edges after the reference domain leaves reset, from 0.
   always @(posedge ref_clk) begin
     edges <= edges + 1;
     $display("KFC n=%0d k=%0d phv=%0d phr=%0d e=%0d tw=%0d code=%0d",

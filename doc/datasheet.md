@@ -18,7 +18,11 @@ PHV = 64·W + 8·S + P in TDC steps. The reference accumulator adds 8·FCW a
 cycle, and the phase error is taken in half steps, e = 2·(PHR − PHV) − 1, so
 the loop locks to a slot edge, where e alternates between −1 and +1. A P+I
 filter sets the tuning word TW in fine-bank codes with 12 fractional bits,
-held between 3.0 and 28.0 codes. TW crosses into the divided domain through a
+held between 3.0 and 28.0 codes. The decoded phase is registered on the
+rising reference edge after the TDC capture, and the error and the filter take
+the following whole cycle, so the loop delay from a sample to the fine bank is
+about 3.85 reference cycles. The gains are designed on the discrete-time loop
+with that delay for 4 MHz at ζ = 1.5. TW crosses into the divided domain through a
 four-entry Gray-pointer FIFO, and a MASH 1-1-1 clocked by div_clk (fRF/8)
 dithers the 32-cell fine bank with its fraction. More fine cells lower the
 frequency, so a positive e lowers TW.
@@ -27,16 +31,21 @@ After reset the sequencer of kfc_top starts the DCO at coarse code 64, rejects
 an FCW outside 14 to 18, finds the band by a binary search of frequency counts
 at fine code 16 and keeps the nearer of the chosen band and its neighbour. It
 then measures KFINE from 32-cycle counts at fine codes 4 and 28 and the band
-step from the neighbouring band, sets the gains from a table made on the
-discrete-time loop model, and closes the loop with the integrator preset from
-the last count. Lock is asserted after 32 cycles with |e| ≤ 1. The loop
+steps of the transitions on both sides of the chosen band, sets the gains from
+a table made on the discrete-time loop model, and presets the integrator by
+interpolating the two counts in period. The loop closes six cycles later,
+once the preset has reached the bank. Lock is asserted after 32 cycles with
+|e| ≤ 1. A KFINE count under 16 TDC steps, or a third acquisition time-out of
+256 cycles in a row, ends in the failed state with ERROR bit 4 set. The loop
 keeps the acquisition gains in lock. LOCKCFG can lower the weight of e = ±1,
-but a weight of one half drops the bandwidth under 2 MHz at 0.6 and 1 step of
+but a weight of one half drops the bandwidth under 2 MHz at 0.6 step of
 phase modulation (model, section 6.5 of model/README.md). When
 the fine code stays beyond 6 or 26 for 16 cycles, the coarse code steps toward
 the middle and the integrator is preloaded by that transition's band step,
-both through the FIFO in one word. Each transition's step is learned after its
-first crossing. A reference watchdog on div_clk clears lock and flags the
+both through the FIFO in one word, and both bank codes leave the divided
+domain on the same div_clk edge. A transition not yet crossed takes the
+calibrated step of its own parity, and each step is learned after its first
+crossing for the 24 transitions on either side of the calibrated band. A reference watchdog on div_clk clears lock and flags the
 reference lost after 64 divided cycles without a reference toggle. The duty
 trim runs two interleaved 6-bit searches for each output, one with the
 comparator straight and one swapped, and programs their mean.
@@ -80,7 +89,7 @@ The registers are listed in the following table.
 | 0 | CTRL | 0 enable, 1 start (reads 0), 2 manual, 3 trim enable, 4 hold gains, 5 hop enable | 0x29 |
 | 1 | FCW | 5:0 frequency control word | 16 |
 | 2 | STATUS | 0 lock, 1 loss of lock, 2 reference lost, 3 trim done, 7:4 sequencer state | |
-| 3 | ERROR | sticky, cleared by writing 1: 0 band above, 1 band below, 2 trim failed, 3 reference lost | 0 |
+| 3 | ERROR | sticky, cleared by writing 1: 0 band above, 1 band below, 2 trim failed, 3 reference lost, 4 calibration failed | 0 |
 | 4 | COARSE | 6:0 band in use, written in manual mode | |
 | 5 | TUNE | tuning word bits 17:2, written as the manual preset | |
 | 6 | GAIN | 2:0 α mantissa, 6:3 α shift, 9:7 ρ mantissa, 13:10 ρ shift | 0x29AF |
@@ -102,7 +111,9 @@ The sequencer states read in STATUS are listed in the following table.
 | 6 | preset, band step and gains | | |
 
 The C bring-up code (sw/kfc_bringup.c) drives these registers. It returns 0
-on lock, −1 for band above, −2 for band below and −4 for reference lost.
+on lock, −1 for band above, −2 for band below, −3 for a failed trim, −4 for
+reference lost, −5 when STATUS shows no result within 12 µs, −6 for a bus
+fault and −7 for calibration failed.
 
 ## 4. Performance
 
