@@ -88,9 +88,13 @@ corner and the TDC as its fitted model (model), and starts 56° behind the lock
 point. The transistor run has every block on transistors (668 devices,
 schematic), starts in lock 0.2 step past the lock point's slot edge, and moves
 REF by one TDC step after five cycles. It must start where that move takes e
-to -3, or the bench fails. The logic is in d_cosim in both. The loop decks
-integrate with gear, because trap stopped there on a small step, so every
-transistor figure of the loop is a gear figure. The figures come from the run
+to -3, or the bench fails. The logic is in d_cosim in both, with the decoded
+phase registered on the rising reference edge, so the loop delay from a sample
+to the fine bank is about 3.85 cycles, which the bench measures from the bank's
+codes. The loop decks integrate with gear, because trap stopped there on a
+small step, so every transistor figure of the loop is a gear figure. They run
+at reltol 5e-4, because at the default the fast transistor deck stopped on a
+reference edge (doc/notes/registered-error.md, doc/notes/loop-gains-bandwidth.md). The figures come from the run
 of `.ci/run` on a clean clone at commit de00bd7.
 
 | figure | limit | tt | slow | fast |
@@ -161,11 +165,22 @@ corner, writes the fit of the real-number models and runs the logic on them in
 Verilator. Bandwidth and peaking are the worst over FCW 14 to 18, phase
 modulation of 0.3, 0.6, 1, 1.5, 2 and 3 steps and DCO noise seeds 1 to 3, with
 the KFINE count as calibrated, and with it forced 2 steps high and low at FCW
-14, 16 and 18 and seed 1. The DCO's estimated phase noise is in the model (the
-slow corner's estimate at every corner). The loop keeps its acquisition gains
-in lock (LOCKCFG shift 0), because a halved weight of e = ±1 dropped the
-bandwidth to 1.66 MHz at 0.6 step in the quantized loop (model/README.md,
-section 6.5). Its figures come from the model fitted to schematic runs, in the
+14, 16 and 18 and seed 1. The lock time is the worst of 100 cold starts, FCW
+14 to 18 over noise seeds 1 to 20. The DCO's estimated phase noise is in the
+model (the slow corner's estimate at every corner). The loop keeps its
+acquisition gains in lock (LOCKCFG shift 0), because a halved weight of e = ±1
+dropped the bandwidth to 1.66 MHz at 0.6 step in the quantized loop
+(model/README.md, section 6.5). The gains are designed for 4 MHz at ζ = 1.5
+with the loop delay of 3.85 cycles, because at 3.5 MHz one lock state at fast
+dipped to 1.98 MHz at 1 step (doc/notes/loop-gains-bandwidth.md). The cold
+start's fixed steps were shortened (doc/notes/lock-time.md). The tables below
+still hold the CI run at de00bd7. On the tree of 2c3c303, `signoff sim` of the
+model bench gave lock times of 1.302, 1.310 and 1.282 µs, bandwidths of 3.33
+to 8.18, 3.21 to 8.15 and 3.40 to 8.01 MHz and peaking of 1.78, 1.91 and 1.60 dB
+at tt, slow and fast, and rj 3.03 ps at slow (an estimate). The loop bench
+there met every row: settling 6, 8 and 7 cycles, 20, 36 and 22 to a quarter
+step, model_agreement 12.50%, 2.83% and 2.19%, tdc_load 25.8, 35.7 and 21.2
+ppm, loop delay 4.00, 3.58 and 3.99 cycles, bench CPU 2472, 2269 and 2931 s. Its figures come from the model fitted to schematic runs, in the
 CI run at commit de00bd7.
 
 | figure | limit | tt | slow | fast |
@@ -217,14 +232,18 @@ row is not built.
 
 The logic bench (benches/logic.py, bench logic) closes the loops of kfc_top
 around the fitted models of the three corners. In the same CI run it passed all
-89 checks, among them lock at FCW 14 to 18 on each fit, FCW 13 and 19
+89 checks of that commit, among them lock at FCW 14 to 18 on each fit, FCW 13 and 19
 rejected, a dead fine bank and three acquisition time-outs that end in the
 calibration-failed state, presets under and over the fine span, manual
 presets that lock without a band search, a duty trim with ±30 mV comparator
-offsets, a stopped reference and a temperature ramp from −40 to 110 °C with
-band hops and no loss of lock. The largest phase excursion in a hop was 9.89
-TDC steps, on the first crossing of a transition whose step differs from the
-calibrated one (signoff/pending, hop-first-crossing). The Icarus reset test
+offsets, a stopped reference, coarse and fine codes that reach the bank on the
+same divided edge, the decode case with div_clk 300 ps early and late against
+REF, and a temperature ramp from −40 to 110 °C with band hops and no loss of
+lock. The calibration measures the band steps on both sides of the chosen
+band, so the largest phase excursion in a hop, first crossings included, fell
+from 9.89 TDC steps to 1.44 in the logic bench at tt on the tree of 2c3c303,
+which ran 98 checks with none failed (`signoff sim`, model,
+doc/notes/band-hops.md). The Icarus reset test
 (bench reset) found no unknown output.
 
 Every bench runs its ngspice processes one after another on the cores that
