@@ -16,7 +16,11 @@ runs (V1 to V19), and the plan's second changes with the quantized loop and
 the Verilator cold start (F1 to F5). Of these, V1 to V11, V14 to V19, F1,
 F4, F5 and the CI time are fixed, V12, V13 and F2 are in part, and F3 is not
 fixed yet. The flow's parts of V9 and V10 (setup slack and the SDC) come with
-the flow. Each fault below names its failing case, its severity, the fix and the
+the flow. The third landing was then reviewed from its netlists, benches and
+clean-clone runs (W1 to W18), and the plan's third changes with the gain
+design and scaled CPU figures (G1 to G5); none of these is fixed yet, they are
+not in the table below yet, and W1 to W18 stand in signoff/pending. Each fault
+below names its failing case, its severity, the fix and the
 run or test that covers it. A test that is not built yet says so, and its row
 stands in signoff/pending.
 

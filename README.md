@@ -46,15 +46,17 @@ The blocks are listed in the following table.
 
 The corners are tt (0.700 V, 25 °C), slow (ss, 0.665 V, 110 °C, passives
 +15%) and fast (ff, 0.735 V, −40 °C, passives −15%). No figure comes from a
-layout. Each table names the run that made it.
+layout. The tables of this section hold one run: `.ci/run` on a clean clone of
+commit 84f2f8d, with an empty HOME. Runs outside CI are named where they
+stand, and older runs are in the notes.
 
-The DCO bench (benches/dco.py, bench dco) gave the following figures in the
-run of `.ci/run` on a clean clone at commit de00bd7 (schematic). Each phase is
-loaded by 1 fF of routing and the TDC's input inverter, as in kfc_analog. The bench also runs
-the divider at a list of frequencies from the top down and prints the lowest
-at and above which it counts cleanly. The drift figures come from
-a least-squares line through every ring edge of each 10 ns window, simulated
-at a 4 ps step (2 ps where a run stops with too small a step at 4 ps).
+The DCO bench (benches/dco.py, bench dco) gave the following figures
+(schematic). Each phase is loaded by 1 fF of routing and the TDC's input
+inverter, as in kfc_analog. The bench also runs the divider at a list of
+frequencies from the top down and prints the lowest at and above which it
+counts cleanly. The drift figures come from a least-squares line through
+every ring edge of each 10 ns window, simulated at a 4 ps step (2 ps where a
+run stops with too small a step at 4 ps, as both drift runs at fast did).
 
 | figure | limit | tt | slow | fast | tt, wire 2 | slow, wire 2 | fast, wire 2 |
 |--------|-------|----|------|------|------------|--------------|--------------|
@@ -67,9 +69,9 @@ at a 4 ps step (2 ps where a run stops with too small a step at 4 ps).
 | drift after a coarse MSB step, ppm |  | 0.2 | 1.1 | 0.1 | 0.4 | 1.7 | 0.3 |
 | KFINE near 4 GHz, MHz |  | 3.97 | 7.00 | 2.12 | 3.65 | 6.41 | 1.96 |
 | eight-phase start-up | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| CPU time, s | 480 | 807 | 691 | 1344 | 763 | 697 | 984 |
 | divider's lowest working frequency, GHz (of 2.5, 1.5, 1.0, 0.75) | | 0.75 | 0.75 | 0.75 | 0.75 | 0.75 | 0.75 |
 | ring's lowest less the divider's, GHz (divider_bottom) | ≥ 0 | 1.113 | 0.356 | 2.425 | 1.109 | 0.353 | 2.419 |
+| CPU time, s | 480 | 365 | 317 | 601 | 346 | 298 | 442 |
 
 The tuning curves of the three corners are plotted in doc/plots/dco_tuning.png
 from the same run. The slow corner's drift after a supply ramp is the closest
@@ -88,36 +90,35 @@ corner and the TDC as its fitted model (model), and starts 56° behind the lock
 point. The transistor run has every block on transistors (668 devices,
 schematic), starts in lock 0.2 step past the lock point's slot edge, and moves
 REF by one TDC step after five cycles. It must start where that move takes e
-to -3, or the bench fails. The logic is in d_cosim in both, with the decoded
+to −3, or the bench fails. The logic is in d_cosim in both, with the decoded
 phase registered on the rising reference edge, so the loop delay from a sample
 to the fine bank is about 3.85 cycles, which the bench measures from the bank's
 codes. The loop decks integrate with gear, because trap stopped there on a
-small step, so every transistor figure of the loop is a gear figure. They run
-at reltol 5e-4, because at the default the fast transistor deck stopped on a
-reference edge (doc/notes/registered-error.md, doc/notes/loop-gains-bandwidth.md). The figures come from the run
-of `.ci/run` on a clean clone at commit de00bd7.
+small step, so every transistor figure of the loop is a gear figure
+(doc/notes/loop-gear-and-trap.md). They run at reltol 5e-4, because at the
+default the fast transistor deck stopped on a reference edge
+(doc/notes/registered-error.md, doc/notes/loop-gains-bandwidth.md).
 
 | figure | limit | tt | slow | fast |
 |--------|-------|----|------|------|
-| cycles to settle within one step, e both signs (settling run; lock_tt, lock) | ≤ 40 | 5 | 6 | 6 |
-| cycles to settle within a quarter step (settling run; lock_quarter_step) | ≤ 40 | 20 | 23 | 21 |
+| cycles to settle within one step, e both signs (settling run; lock_tt, lock) | ≤ 40 | 6 | 8 | 7 |
+| cycles to settle within a quarter step (settling run; lock_quarter_step) | ≤ 40 | 20 | 36 | 22 |
 | decoded phase off the waveform at the swept threshold (transistor run; count) | 0 | 0 | 0 | 0 |
-| TDC threshold from the sweep / delay fitted to the decoded phases, ps | within 7.8 | 7.78 / 9.88 | 8.74 / 11.62 | 6.65 / 7.62 |
+| TDC threshold from the sweep / delay fitted to the decoded phases, ps | within 7.8 | 7.93 / 8.88 | 8.76 / 12.00 | 6.85 / 7.50 |
 | corrections of the wrong sign (transistor run; correction_sign) | 0 | 0 | 0 | 0 |
-| ring's answer to the REF move / noise floor, kHz |  | -686 / 28 | -653 / 32 | -784 / 52 |
-| largest gap from the step twin, % of the step (model_agreement) | ≤ 20 | 12.90 | 3.53 | 1.31 |
-| transistor ring over the compared cycles, off the fit, ppm (the twin runs at it) |  | +31.7 | +84.7 | -1.3 |
-| ring in REF-high against REF-low halves, ppm (tdc_load) | ≤ 50 | 19.5 | 17.3 | 21.2 |
-| ring at the preset word, off the fit, ppm | ±40 | +34.8 | +13.2 | -3.2 |
-| CPU time of the transistor run / whole bench, s | 1500 / 2100 | 1461 / 2091 | 1383 / 1982 | 1631 / 2331 |
+| ring's answer to the REF move / noise floor, kHz |  | −935 / 29 | −1005 / 51 | −957 / 77 |
+| loop delay from a sample to the fine bank, cycles |  | 4.00 | 3.58 | 3.99 |
+| largest gap from the step twin, % of the step (model_agreement) | ≤ 20 | 12.50 | 2.83 | 2.19 |
+| transistor ring over the compared cycles, off the fit, ppm (the twin runs at it) |  | +20.7 | +65.3 | −9.0 |
+| ring in REF-high against REF-low halves, ppm (tdc_load) | ≤ 50 | 25.8 | 35.7 | 21.2 |
+| ring at the preset word, off the fit, ppm | ±40 | +19.2 | +5.1 | −2.1 |
+| CPU time of the transistor run / whole bench, s | 1500 / 2100 | 731 / 1030 | 710 / 981 | 1016 / 1396 |
 
 The step twin runs at the transistor ring's own frequency over the compared
-cycles, referred to the preset word. After its start from .ic the ring
-settles past the preset window, by +84.7 ppm at slow, which alone had taken
-the agreement to 20.17% in the CI run at 4ac553a
-(doc/notes/loop-twin-ring-settling.md). At fast the transistor run and the
-whole bench are over their 25 and 35 CPU minutes (signoff/pending,
-loop-bench-cpu).
+cycles, referred to the preset word, because after its start from .ic the
+ring settles past the preset window (doc/notes/loop-twin-ring-settling.md).
+The quarter-step figure at slow, 36 of 40 cycles, is the closest margin of the
+bench.
 
 The count compares each decoded phase with the waveform sampled at the
 threshold that the bench's sweep measures, and the delay that best fits the
@@ -127,38 +128,13 @@ over the cycles after the REF move against those before it. A change smaller
 than three times the noise floor or of the wrong sign is an error, so a run
 with no judged response fails. Both checks are described in
 doc/notes/loop-count-and-sign-checks.md. The plot doc/plots/lock_tt.png shows
-both runs at tt of the CI run at de00bd7.
-
-One run of the bench at tt with trap in place of gear (`KFC_LOOP_METHOD=trap`,
-`signoff sim` at commit f9e45a5, schematic) ran to its end with every row met.
-The following table sets it beside the gear run at tt of the CI run at d067d4f.
-Trap fits the preset a band higher (coarse 35, tune 10.15), because gear slows
-the ring by about 0.1%.
-
-| figure | gear (CI run) | trap |
-|--------|---------------|------|
-| cycles to settle within one step / a quarter step | 6 / 22 | 5 / 21 |
-| count errors, corrections of the wrong sign | 0, 0 | 0, 0 |
-| ring's answer to the REF move / noise floor, kHz | −304 / 11 | −547 / 24 |
-| largest gap from the step twin, % of the step | 11.78 | 1.76 |
-| ring in REF-high against REF-low halves, ppm | 28.9 | 39.6 |
-| ring at the preset word, off the fit, ppm | +20.3 | +11.5 |
-| CPU time of the transistor run, s | 1815 | 1865 |
+both runs at tt of this run.
 
 `make lock-full` runs the whole 48-cycle transistor loop at tt in its own
-folder, build/lock-full, and ends with its figures. It is not part of CI. The
-following table gives its run at commit 71a29d1 (schematic, gear), in which
-the preset was still fitted on the loop deck and the count and sign checks
-were those before the ones above. It started 61.7° behind the lock point.
-
-| figure | limit | whole run at tt |
-|--------|-------|-----------------|
-| cycles to settle within one step (lock_tt) | ≤ 40 | 8 |
-| cycles to settle within a quarter step | ≤ 40 | 23 |
-| decoded phase off the waveform by more than a step | 0 | 0 |
-| corrections of the wrong sign | 0 | 0 |
-| ring at the preset word, off the fit, ppm | | −10.8 |
-| CPU time of the 48 cycles / whole target, s | | 3773 / 4887 |
+folder, build/lock-full, and ends with its figures. It is not part of CI and
+has not been run on the registered error; its last run, at commit 71a29d1
+before the present count and sign checks, settled within one step in 8 cycles
+and within a quarter step in 23 (schematic, doc/notes/loop-full-report.md).
 
 The model bench (benches/model.py, bench model) measures the blocks at the
 corner, writes the fit of the real-number models and runs the logic on them in
@@ -173,28 +149,25 @@ dropped the bandwidth to 1.66 MHz at 0.6 step in the quantized loop
 (model/README.md, section 6.5). The gains are designed for 4 MHz at ζ = 1.5
 with the loop delay of 3.85 cycles, because at 3.5 MHz one lock state at fast
 dipped to 1.98 MHz at 1 step (doc/notes/loop-gains-bandwidth.md). The cold
-start's fixed steps were shortened (doc/notes/lock-time.md). The tables below
-still hold the CI run at de00bd7. On the tree of 2c3c303, `signoff sim` of the
-model bench gave lock times of 1.302, 1.310 and 1.282 µs, bandwidths of 3.33
-to 8.18, 3.21 to 8.15 and 3.40 to 8.01 MHz and peaking of 1.78, 1.91 and 1.60 dB
-at tt, slow and fast, and rj 3.03 ps at slow (an estimate). The loop bench
-there met every row: settling 6, 8 and 7 cycles, 20, 36 and 22 to a quarter
-step, model_agreement 12.50%, 2.83% and 2.19%, tdc_load 25.8, 35.7 and 21.2
-ppm, loop delay 4.00, 3.58 and 3.99 cycles, bench CPU 2472, 2269 and 2931 s. Its figures come from the model fitted to schematic runs, in the
-CI run at commit de00bd7.
+start's fixed steps were shortened (doc/notes/lock-time.md). The figures come
+from the model fitted to schematic runs.
 
 | figure | limit | tt | slow | fast |
 |--------|-------|----|------|------|
-| lock flag after reset release, worst of FCW 14 to 18, µs (lock_time) | ≤ 2 | 1.74 | 1.87 | 1.31 |
-| bandwidth, lowest and highest, MHz | 2 to 12 | 2.34 to 7.60 | 2.23 to 8.04 | 2.63 to 7.28 |
-| jitter-transfer peaking, dB | < 2 | 1.32 | 1.35 | 1.14 |
-| bandwidth and peaking with the calibrated count only | | 2.55 to 7.26, 1.32 | 2.43 to 7.21, 1.18 | 2.63 to 7.28, 1.14 |
-| bring-up cases failed of run | 0 | 0 of 8 | 0 of 8 | 0 of 8 |
+| lock flag after reset release, worst of FCW 14 to 18 and seeds 1 to 20, µs (lock_time) | ≤ 2 | 1.30 | 1.31 | 1.28 |
+| bandwidth, lowest and highest, MHz | 2 to 12 | 3.33 to 8.18 | 3.21 to 8.15 | 3.40 to 8.01 |
+| jitter-transfer peaking, dB | < 2 | 1.78 | 1.91 | 1.60 |
+| bandwidth and peaking with the calibrated count only | | 3.33 to 8.18, 1.52 | 3.33 to 8.15, 1.91 | 3.40 to 8.01, 1.60 |
+| bring-up cases failed of run | 0 | 0 of 10 | 0 of 10 | 0 of 10 |
 | KFINE, MHz | | 4.01 | 7.02 | 2.13 |
-| CPU time, s | | 648 | 811 | 697 |
+| CPU time, s | 900 | 318 | 405 | 335 |
+
+The peaking at slow, 1.91 dB against the limit of 2, is the closest margin of
+the bench, and it comes from a case with the calibrated count, not from the
+forced ones.
 
 The random jitter at the slow corner, 10 kHz to 125 MHz, is estimated at
-2.25 ps rms, the worst of FCW 14 to 18, at FCW 16 (limit 5 ps, stretch 4 ps),
+3.03 ps rms, the worst of FCW 14 to 18, at FCW 14 (limit 5 ps, stretch 4 ps),
 each FCW with the gains that its own calibration set. The estimate combines
 the DCO's phase noise from transistor .noise at 32 bias points and its
 impulse sensitivity from 47 charge kicks (−94.8 dBc/Hz at 1 MHz from 4 GHz,
@@ -205,72 +178,65 @@ estimate, and it leaves out resistor and supply noise
 example agrees with its own time-domain simulation within 0.72 dB with the DCO
 noise on and 0.94 dB with the MASH dither alone, and the dither alone lies 213
 dB from the LTI prediction in band, so a model without its aliasing sum fails
-the check (doc/plots/noise_example.png, model).
+the check (model/plot_noise_example.py and tests/test_noise_example.py, model;
+doc/plots/noise_example.png).
 
 The duty trim has run on transistors in its development deck only (`make
 duty-dev CORNER=slow SEEDS=8 NATIVE=N`, schematic, slow corner): the trim logic
 in d_cosim sets the codes of kfc_iqbuf, whose outputs kfc_dcd judges, with a
 threshold offset of 15 mV sigma drawn for every device of both blocks, from
-.ic with the detector preset, and with phases of N% duty from a driver. The
-deck's runs are listed in the following table, with the worst duty error of
-clk_i and clk_q after trim.
-
-| blocks | native duty | seeds | worst error after trim | CPU a seed |
-|--------|-------------|-------|------------------------|------------|
-| kfc_iqbuf and kfc_dcd of 0320b2b | 50% | 1 to 8 | −1.277% (seed 8, clk_q) | 366 to 431 s |
-| kfc_iqbuf and kfc_dcd of 0320b2b | 53% | 1 to 6 | −2.426% (seed 1, clk_q, trim failed) | 317 to 462 s |
-| kfc_dcd of 8878499 (parallel one-fin comparator, output latch) | 50% | 1 to 6 | −1.671% (seed 1, clk_i) | 803 to 958 s |
-| kfc_dcd with its output latch on the single pair, at de00bd7 | 50% | 1 to 8 | −0.921% (seed 2, clk_i) | 328 to 510 s |
-| the same | 53% | 1 to 8 | −2.370% (seed 5, clk_q) | 410 to 433 s |
-
-The ring's phases have about 53% duty at slow, so the duty row stays missed
+.ic with the detector preset, and with phases of N% duty from a driver. Its
+last runs, on the blocks of de00bd7, left −0.921% at worst after trim (seed 2,
+clk_i) at a native duty of 50%, and −2.370% (seed 5, clk_q) at the phases' own
+53%, beyond the specification's 1%, so the duty row stays missed
 (signoff/pending, duty-dev-residual). The 3% of native error pushes the wider
 seeds into the trim's upper end, where a code moves the duty by about 1%, and
 the mean of the straight and swapped codes then lies under the code of the
-mean duty (doc/notes/duty-dev-deck.md). The duty bench of the specification's
-row is not built.
+mean duty. Every run of the deck is listed in doc/notes/duty-dev-deck.md. The
+duty bench of the specification's row is not built.
 
 The logic bench (benches/logic.py, bench logic) closes the loops of kfc_top
-around the fitted models of the three corners. In the same CI run it passed all
-89 checks of that commit, among them lock at FCW 14 to 18 on each fit, FCW 13 and 19
-rejected, a dead fine bank and three acquisition time-outs that end in the
-calibration-failed state, presets under and over the fine span, manual
-presets that lock without a band search, a duty trim with ±30 mV comparator
-offsets, a stopped reference, coarse and fine codes that reach the bank on the
-same divided edge, the decode case with div_clk 300 ps early and late against
-REF, and a temperature ramp from −40 to 110 °C with band hops and no loss of
-lock. The calibration measures the band steps on both sides of the chosen
-band, so the largest phase excursion in a hop, first crossings included, fell
-from 9.89 TDC steps to 1.44 in the logic bench at tt on the tree of 2c3c303,
-which ran 98 checks with none failed (`signoff sim`, model,
-doc/notes/band-hops.md). The Icarus reset test
-(bench reset) found no unknown output.
+around the fitted models of the three corners. It passed all 98 of its checks,
+among them lock at FCW 14 to 18 on each fit, FCW 13 and 19 rejected, a dead
+fine bank and three acquisition time-outs that end in the calibration-failed
+state, presets under and over the fine span, manual presets that lock without
+a band search, a duty trim with ±30 mV comparator offsets, a stopped
+reference, coarse and fine codes that reach the bank on the same divided edge,
+the decode case with div_clk 300 ps early and late against REF, and a
+temperature ramp from −40 to 110 °C with band hops and no loss of lock. The
+calibration measures the band steps on both sides of the chosen band, so the
+largest phase excursion in a hop, first crossings included, is 1.44 TDC steps
+(model, doc/notes/band-hops.md). The Icarus reset test (bench reset) found no
+unknown output. The three planted faults (tests/faults) were each caught by
+the row that they aim at: band_search_farther failed 4 logic bench checks,
+sequencer_state_unreset left 1 unknown output, and fine_cap_tenth took the
+lock time to 10 µs at every corner.
 
 Every bench runs its ngspice processes one after another on the cores that
 signoff gives it, one in CI, longest first, so that CI never runs more
 simulations than cores. Every bench prints its CPU seconds, and CI prints them
-in a table with its total and its wall time. The following table lists them
-for the CI run at de00bd7.
+in a table with its total and its wall time, listed in the following table.
 
 | bench | plan | tt | slow | fast | tt, wire 2 | slow, wire 2 | fast, wire 2 |
 |-------|------|----|------|------|------------|--------------|--------------|
-| dco | 8 min | 807 s | 691 s | 1344 s | 763 s | 697 s | 984 s |
-| loop | 35 min | 2091 s | 1982 s | 2331 s | | | |
-| model | 15 min | 648 s | 811 s | 697 s | | | |
-| logic | | 297 s (one run, no corner) | | | | | |
+| dco | 8 min | 365 s | 317 s | 601 s | 346 s | 298 s | 442 s |
+| loop | 35 min | 1030 s | 981 s | 1396 s | | | |
+| model | 15 min | 318 s | 405 s | 335 s | | | |
+| logic | | 172 s (one run, no corner) | | | | | |
 | reset | | 0.1 s (one run, no corner) | | | | | |
-| faults | | 1442 s (model at three corners, logic, reset) | | | | | |
+| faults | | 972 s (model at three corners, logic, reset) | | | | | |
 
-The benches and faults took 260 CPU minutes, within the plan's 320 minutes
-and the aim of 300, and the whole CI run took 266 CPU minutes and 72 minutes
-(4328 s) of wall time on 8 cores, so the specification's 30-minute aim is
-missed. The DCO bench is over its 8 minutes at every corner, most at fast,
-where both drift runs stopped with too small a step at 4 ps and ran again at
-2 ps. At fast the loop bench is over its 35 minutes and its transistor run
-(1631 s) over its 25 (signoff/pending). signoff orders the runs by the rows of
-the locked limits, so the loop's three runs start only after the DCO and model
-runs. The CI run at d067d4f had taken 306 CPU minutes for its benches and
-faults and 82 minutes of wall time.
+The benches and faults took 133 CPU minutes, within the plan's 320 and the
+aim of 300, and the whole CI run took 135 CPU minutes and 34 minutes (2053 s)
+of wall time on 8 cores, so the specification's 30-minute aim is still missed
+(signoff/pending, ci-cpu-total). The locked limits of this run list the
+closed-loop rows first, so signoff starts the three loop runs before the
+others. The DCO bench at fast is over its 8 minutes, because both drift runs
+stopped with too small a step at 4 ps and ran again at 2 ps. These seconds
+follow the machine: the DCO bench gave the same figures to the last digit in
+the CI run at de00bd7 with about twice the seconds (807 s against 365 s at
+tt), so the budgets are to be held as device-iterations, which the benches do
+not print yet (signoff/pending, review-open-findings).
 
 ## 3. Use
 

@@ -126,50 +126,60 @@ doubled, with adjacent bands overlapping by at least 32.7% and a coarse step
 of at most 16.2 fine codes. At fixed codes its frequency holds within 16.2 ppm
 between 20 and 60 ns after a start (slow corner, supply ramp). The fine step
 KFINE near 4 GHz is 3.97 MHz at tt, 7.00 MHz at slow and 2.12 MHz at fast (DCO
-bench, schematic, CI run at de00bd7). The divider counts cleanly down to
+bench, schematic, CI run at 84f2f8d). The divider counts cleanly down to
 0.75 GHz, the bottom of the bench's list, at every corner and wire load, and
 at ff, 110 °C and 0.665 V by hand. With the bank dithered at 500 MHz the
 step at slow is 6.965 MHz against 6.946 MHz static (`make dco-dither`,
 schematic, commit d8f9ced).
 
-On the model fitted at each corner, the sequencer raises the lock flag 1.31 to
-1.87 µs after reset release (worst of FCW 14 to 18, at the slow corner),
-within the 2 µs of the specification and over the plan's 1.0 µs budget. The
+On the model fitted at each corner, the sequencer raises the lock flag 1.28 to
+1.31 µs after reset release (worst of FCW 14 to 18 over noise seeds 1 to 20,
+1.31 µs at the slow corner), within the 2 µs of the specification and over
+the plan's 1.0 µs budget. The
 loop keeps its acquisition gains in lock. With the DCO's estimated phase noise
 in the model, phase modulation of the reference by 0.3, 0.6, 1, 1.5, 2 and 3
 TDC steps over noise seeds 1 to 3, and the KFINE count of the calibration also
-forced 2 steps high and low, the bandwidth lies between 2.23 and 8.04 MHz with
-at most 1.35 dB of peaking over FCW 14 to 18 and the three corners (model
-bench, model fitted to schematic runs, CI run at de00bd7). The DCO noise is
+forced 2 steps high and low, the bandwidth lies between 3.21 and 8.18 MHz with
+at most 1.91 dB of peaking (at slow) over FCW 14 to 18 and the three corners
+(model bench, model fitted to schematic runs, CI run at 84f2f8d). The DCO noise is
 estimated at the slow corner only, and tt and fast run with that estimate,
 which is 3.5 and 6.9 dB above their own. The bring-up code locks at each
 corner and returns its error codes for FCW 13 and 19, a dead fine bank, three
-acquisition time-outs and a stopped reference. The random jitter at the slow
-corner is estimated at 2.25 ps rms from 10 kHz to 125 MHz, the worst of FCW
-14 to 18 (limit 5 ps, stretch 4 ps). The estimate rests on the DCO's noise
+acquisition time-outs, a failed band search and a stopped reference. The
+random jitter at the slow corner is estimated at 3.03 ps rms from 10 kHz to
+125 MHz, the worst of FCW 14 to 18, at FCW 14 (limit 5 ps, stretch 4 ps; same
+run). The estimate rests on the DCO's noise
 from transistor .noise and impulse sensitivity (−94.8 dBc/Hz at 1 MHz from
 4 GHz) and on the TDC and MASH terms of the multi-rate noise budget, and it
 leaves out resistor and supply noise. doc/plots/phase_noise.png shows the
 phase noise by source at FCW 14.
 
-The closed loop was run by the loop bench in CI (commit de00bd7) as the two
-runs that the specification allows, at FCW 16. The settling run, on the DCO
-and divider models fitted at the corner, settled within one TDC step in 5, 6
-and 6 cycles and within a quarter step in 20, 23 and 21 cycles at tt, slow
-and fast (model). The transistor run, started in lock with REF moved by one
-step, decoded every phase as the waveform at the swept threshold gave it, and
-the ring slowed by 686, 653 and 784 kHz after the move, against noise floors
-of 28, 32 and 52 kHz, so every correction had the right sign. Its DCO phase
-followed the step twin's within 12.90%, 3.53% and 1.31% of the step
+The closed loop was run by the loop bench in CI (commit 84f2f8d) as the two
+runs that the specification allows, at FCW 16, with the decoded phase
+registered on the rising reference edge. The settling run, on the DCO and
+divider models fitted at the corner, settled within one TDC step in 6, 8 and
+7 cycles and within a quarter step in 20, 36 and 22 cycles at tt, slow and
+fast (model). The transistor run, started in lock with REF moved by one step,
+decoded every phase as the waveform at the swept threshold gave it, and the
+ring slowed by 935, 1005 and 957 kHz after the move, against noise floors of
+29, 51 and 77 kHz, so every correction had the right sign. The loop delay from
+a sample to the fine bank measured 4.00, 3.58 and 3.99 cycles. The DCO phase
+followed the step twin's within 12.50%, 2.83% and 2.19% of the step
 (schematic against model, the twin at the transistor ring's frequency over
-the compared cycles). These are gear figures, and a run at tt with trap met
-the same rows at d067d4f (README, section 2).
+the compared cycles). These are gear figures; a run at tt with trap met the
+same rows on an earlier tree (doc/notes/loop-gear-and-trap.md).
 
 The TDC's samplers hold their decision while REF is low, from 33 to 67 ps
 after the REF edge over the corners until the next edge. With one inverter in
 front of each sampler input, the ring's frequency differs by +0.2, +2.5 and
 −0.5 ppm between the REF-high and REF-low halves at tt, slow and fast
-(benches/tdc_load.sp, schematic), against the limit of 50 ppm.
+(benches/tdc_load.sp, schematic, a development deck with the ring alone). In
+the loop bench's transistor run the same split reads 25.8, 35.7 and 21.2 ppm
+(CI run at 84f2f8d, limit 50 ppm). That figure takes out the MASH dither's
+change between the halves at the fitted fine step, a correction of about
+1400 ppm, so it is not yet the samplers' load alone; the load at static codes
+with the real kfc_tdc is not measured yet (signoff/pending,
+review-open-findings).
 
 ## 5. Block figures
 
@@ -201,9 +211,14 @@ and the other rows from the runs that designed the earlier blocks.
 
 The phase outputs keep 3% of duty error from the ring's starved rail, and the
 detector's comparator is a single 2-fin pair. A latch on the phase outputs
-left the loop's transistor deck without an operating point at slow, and a
-comparator of parallel instances stopped it at slow and fast, so both stand
-in signoff/pending with their figures. The divider carries keepers and counts
+left the loop's transistor deck without an operating point at slow on the
+divider without keepers, and a comparator of parallel instances stopped it at
+slow and fast, so both stand in signoff/pending with their figures. The review
+of the third landing ran the loop's transistor deck at slow with the latch on
+the present divider and found its operating point by source stepping; the
+latch is not restored yet. The untrimmed I/Q spacing above drives ph0 and ph2
+from ideal sources; with the ring, its phase buffers and kfc_iqbuf all drawn
+the review measured up to 5.17 ps at slow (signoff/pending). The divider carries keepers and counts
 down to 0.75 GHz at ff, 110 °C and 0.665 V, and the detector holds its
 decision in an output latch.
 
@@ -213,7 +228,11 @@ Every row of the specification is judged by `signoff run` on
 signoff/kelforwardclock.toml. The rows that are not met or not built yet are
 listed with their reasons in signoff/pending, which CI prints. The duty cycle
 after trim and the I/Q spacing over mismatch on transistors, the TDC decode
-bench, power and the flow are not built yet.
+bench, power and the flow are not built yet. The findings W1 to W18 of the
+review of the third landing, among them the step twin's referral through the
+fitted fine step, the ideal bank drivers and supply of the loop decks and the
+drift at the slow-and-cold crossing, are not fixed yet and stand in
+signoff/pending.
 
 The duty trim has run on transistors only in its development deck (`make
 duty-dev CORNER=slow`, schematic, trim logic in d_cosim, every device of

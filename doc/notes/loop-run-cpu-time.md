@@ -61,3 +61,7 @@ The following table compares the two transistor runs of that run and of the hand
 | this bench | 101.1 ns | 50987 | 192090 | 1822 s |
 
 The new timing takes 5.7% fewer points and iterations. Its CPU time fell by only 1.5%, most likely because it ran 12 minutes earlier on a machine whose speed varied by more than that. Scaled by the points from the CI run at f9c3455 (1683 s), the transistor run would take about 1590 s at slow, still over its 1500 s. With the rest of the bench scaled by the hand run's speed against CI (1683 s against 1850 s), the bench would take about 2230 s against 2100 s. Both budgets are missed in this run (1822 s and 2532 s). The rest of the bench took 710 s against about 1750 s in the CI run at f9c3455 (3430 s less 1683 s), of which the fit took 406 s (197 s of them the anchor run), the sweep 214 s, the settling run 66 s and the twin 24 s.
+
+## The CI run at 84f2f8d
+
+In `.ci/run` on a clean clone of 84f2f8d (reltol 5e-4, the registered error) the transistor runs took 731, 710 and 1016 CPU seconds and the bench 1030, 981 and 1396 s at tt, slow and fast, within both budgets, with every loop figure equal to those of the hand runs on the tree of 2c3c303, which had taken 1762, 1605 and 2169 s and 2472, 2269 and 2931 s. The circuits and the decks did not change between the two; the machine did. The DCO bench, unchanged since de00bd7, took 365 s at tt in this run against 807 s in the CI run at de00bd7 with the same figures. The budgets in seconds are therefore met on this machine only, and the pending row was removed; holding them as device-iterations, which the benches do not print yet, stands under review-open-findings in signoff/pending.
