@@ -176,8 +176,8 @@ front of each sampler input, the ring's frequency differs by +0.2, +2.5 and
 (benches/tdc_load.sp, schematic, a development deck with the ring alone). In
 the loop bench's transistor run the same split reads 25.8, 35.7 and 21.2 ppm
 (CI run at 84f2f8d, limit 50 ppm). That figure takes out the MASH dither's
-change between the halves at the fitted fine step, a correction of about
-1400 ppm, so it is not yet the samplers' load alone; the load at static codes
+change between the halves at the fitted fine step, a correction that the
+review of the third landing puts at about 1400 ppm, so it is not yet the samplers' load alone; the load at static codes
 with the real kfc_tdc is not measured yet (signoff/pending,
 review-open-findings).
 
@@ -212,13 +212,15 @@ and the other rows from the runs that designed the earlier blocks.
 The phase outputs keep 3% of duty error from the ring's starved rail, and the
 detector's comparator is a single 2-fin pair. A latch on the phase outputs
 left the loop's transistor deck without an operating point at slow on the
-divider without keepers, and a comparator of parallel instances stopped it at
+tree of that time, and a comparator of parallel instances stopped it at
 slow and fast, so both stand in signoff/pending with their figures. The review
 of the third landing ran the loop's transistor deck at slow with the latch on
-the present divider and found its operating point by source stepping; the
+the present divider with keepers and found its operating point by source
+stepping; the
 latch is not restored yet. The untrimmed I/Q spacing above drives ph0 and ph2
 from ideal sources; with the ring, its phase buffers and kfc_iqbuf all drawn
-the review measured up to 5.17 ps at slow (signoff/pending). The divider carries keepers and counts
+the review measured up to 5.17 ps at slow (signoff/pending). The divider
+carries keepers and counts
 down to 0.75 GHz at ff, 110 °C and 0.665 V, and the detector holds its
 decision in an output latch.
 
