@@ -142,12 +142,16 @@ CWD7b   dummy7b  vss      {0.15f*wire*cspread}
 * at tt, so that switch is in weak inversion at the bottom of each swing.
 * Every start and code change couples the ring's mean voltage into the switch
 * nodes through about 2.7 pF of bank, and vbias must return within a few
-* nanoseconds or the ring drifts for tens of them. The divider's 884 ohm
-* against the coarse bank and CB (2.65 pF) gives a time constant of 2.3 ns
-* at tt and 3.1 ns at slow. Behind it the coarse cells return through their
+* nanoseconds or the ring drifts for tens of them. The divider's 442 ohm
+* against the coarse bank and CB (2.65 pF) gives a time constant of 1.2 ns
+* at tt and 1.5 ns at slow. Behind it the coarse cells return through their
 * own resistors in 1 ns and the fine cells in 2.9 ns (1.3 and 3.9 ns at slow).
-RB1     vdd      vbias    {2.68k*rspread}                  $ 175 uA with RB2 at tt
-RB2     vbias    vss      {1.32k*rspread}                  $ vbias = 0.33 vdd
+* The slow-and-cold crossing (ss, 0.665 V, -40 C) needs this stiffness: its
+* faster ring sits at coarse code 22, where about 55 fF of closed bank on each
+* node returns to vbias, and a divider of twice these resistances left the
+* ring 31 ppm from its final frequency 20 ns after a start.
+RB1     vdd      vbias    {1.34k*rspread}                  $ 350 uA with RB2 at tt, 0.25 mW
+RB2     vbias    vss      {0.66k*rspread}                  $ vbias = 0.33 vdd
 CB      vbias    vss      {100f*cspread}
 CWBIAS  vbias    vss      {0.15f*wire*cspread}
 
