@@ -23,6 +23,7 @@ sys.path.insert(0, str(HERE.parent / "model"))
 
 import loop_gains  # noqa: E402
 import loop_metrics  # noqa: E402
+import kitcell  # noqa: E402
 import spice  # noqa: E402
 import waveform  # noqa: E402
 
@@ -119,7 +120,28 @@ def phase_slots(data, names=PHASES):
     return waveform.slot_edges(data["time"][keep], [data[f"v({name})"][keep] for name in names])
 
 
-run_timed = spice.run_timed
+KIT_CELLS = "kit_cells.sp"
+USAGE = {"device_iterations": 0, "iterations": 0}
+USAGE_LOCK = threading.Lock()
+
+
+def run_timed(text, folder, name, minutes=30):
+    """One ngspice run, with the kit's buffer written beside a deck that holds the bank drivers.
+
+    Each run's devices times its Newton iterations add to the bench's count,
+    which the architecture's CPU budget is held in.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if KIT_CELLS in text:
+        kitcell.write_kit_cells(folder)
+    log, cpu = spice.run_timed(text, folder, name, minutes)
+    iterations = spice.total_iterations(log)
+    devices = spice.deck_devices(text, folder)
+    with USAGE_LOCK:
+        USAGE["iterations"] += iterations
+        USAGE["device_iterations"] += devices * iterations
+    return log, cpu
 
 # ------------------------------------------------------------------------------
 # Decks
@@ -167,6 +189,8 @@ def deck(header, netlist, vdd, wire, stop, ref_first=None, release=None, saves=(
         "HEADER":     str(header),
         "NETLIST":    str(netlist),
         "ANALOG":     str(ROOT / "analog" / "kfc_analog.sp"),
+        "KITCELLS":   KIT_CELLS,
+        "BENCHES":    str(HERE),
         "WIRE":       f"{wire:g}",
         "METHOD":     METHOD,
         "REF_SOURCE": reference_source(ref_first, edges),
@@ -230,6 +254,8 @@ def fit_deck(context, folder, coarse, fine, stop, ref_first=None, saves=()):
     return fill(FIT_DECK, {
         "HEADER":     str(context["header"]),
         "NETLIST":    str(context["netlist"]),
+        "KITCELLS":   KIT_CELLS,
+        "BENCHES":    str(HERE),
         "WIRE":       f"{context['wire']:g}",
         "METHOD":     METHOD,
         "REF_SOURCE": reference_source(ref_first, None),
@@ -832,24 +858,6 @@ def settle_figures(run, window_name="settle"):
     }
 
 
-def tdc_load_ppm(run, data, vdd, kfine):
-    """Ring frequency in the REF-high halves against the REF-low halves, fine-bank code taken out."""
-    t = data["time"]
-    rises = waveform.crossings(t, data["v(ref)"], vdd / 2, "rise")
-    falls = waveform.crossings(t, data["v(ref)"], vdd / 2, "fall")
-    halves = [row for row in waveform.half_periods(rises, falls, SETTLED_FROM) if row[1] <= run["edges"][-1]]
-    if len(halves) < 8:
-        raise BenchError(f"only {len(halves)} settled REF halves to compare")
-    begin = np.array([row[0] for row in halves])
-    end = np.array([row[1] for row in halves])
-    high = np.array([row[2] for row in halves])
-    advances = np.diff(waveform.step_phase(run["boundaries"], run["first_index"],
-                                           np.stack([begin, end]).ravel()).reshape(2, -1), axis=0)[0] / 8
-    code = sum(data[f"v({name})"] for name in BANK) / vdd
-    codes = [waveform.time_average(t, code, start, stop) for start, stop in zip(begin, end)]
-    return loop_metrics.ref_state_split_ppm(end - begin, advances, high, codes, kfine)
-
-
 def twin_fit(fitted, sweep_result, path):
     """Fit file of the real-number models from this bench's own measurements at the corner."""
     import fit as model_fit
@@ -1083,7 +1091,6 @@ def main_two_runs(context, fitted, gains):
     figures["start_error_deg"] = float(transistor["error_steps"][0] * 45)
     figures["tdc_delay_ps"] = transistor["delay"] * 1e12
     figures["tdc_threshold_ps"] = measured["threshold"] * 1e12
-    figures["tdc_load_ppm"] = abs(tdc_load_ppm(transistor, transistor_data, vdd, fitted["step"]))
     tables = dict(settle=cycle_table(settle), transistor=cycle_table(transistor), move_cycle=MOVE_CYCLE)
     failures = [message for message in [preset_failure(preset["preset_offset_ppm"])] if message]
     try:
@@ -1147,9 +1154,11 @@ def main():
     if METHOD not in ("gear", "trap"):
         raise BenchError(f"KFC_LOOP_METHOD is {METHOD!r}, not gear or trap")
 
-    text = Path(netlist).read_text() + (ROOT / "analog" / "kfc_analog.sp").read_text() + DECK.read_text()
+    text = (Path(netlist).read_text() + (ROOT / "analog" / "kfc_analog.sp").read_text() + DECK.read_text()
+            + (HERE / "bank_drivers.sp").read_text() + kitcell.write_kit_cells(folder).read_text())
     driver = spice.transistor_count(text, "ref_inverter_small") + spice.transistor_count(text, "ref_inverter_large")
-    print(f"devices = {spice.transistor_count(text, 'kfc_analog') + driver}")
+    bank = spice.transistor_count(text, "kfc_bank_drivers")
+    print(f"devices = {spice.transistor_count(text, 'kfc_analog') + driver + bank}")
 
     if options.fit_file:
         fitted = json.loads(Path(options.fit_file).read_text())
@@ -1165,6 +1174,7 @@ def main():
     report({"integration_gear": int(METHOD == "gear")})
     if options.fit_only:
         report({f"{group}_cpu_s": seconds for group, seconds in context["cpu"].items()})
+        report(USAGE)
         print(f"cpu_s = {children_cpu():.1f}")
         return 0
 
@@ -1175,6 +1185,7 @@ def main():
         gains=gains, figures=figures, cycles=tables), indent=1))
     report(figures)
     report({f"{group}_cpu_s": seconds for group, seconds in context["cpu"].items()})
+    report(USAGE)
     print(f"cpu_s = {children_cpu():.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
     if failure:

@@ -4,18 +4,28 @@
 * ------------------------------------------------------------------------------
 * benches/loop.py fills the marked fields: the corner's header and netlist,
 * the wire load, the integration method, the bridge levels, the reference and
-* reset timing, the stop time and the saved nodes. The logic reads its preset
+* reset timing, the stop time and the saved nodes, and points the kit-cell
+* field at the flow's buffer that it writes into the run folder. The logic reads its preset
 * codes from kfc_preset.hex in the run folder.
 
 .include @HEADER@
 .include @NETLIST@
 .include @ANALOG@
+.include @KITCELLS@
+.include @BENCHES@/bank_drivers.sp
+.include @BENCHES@/supply.sp
 .param wire=@WIRE@
 
 * ------------------------------------------------------------------------------
-* Supply, enable and a running ring
+* Supplies, enable and a running ring
 * ------------------------------------------------------------------------------
-Vdd     vdd    0 {vdd}
+* The IP's blocks and the REF buffer sit on vdd behind the supply network of
+* the IP's supply requirement, so the kickback of the samplers and of the REF
+* buffer on each REF edge reaches the ring. The bank drivers belong to the
+* logic and sit on its own supply.
+Vboard  vboard 0 {vdd}
+xsupply vboard vss vdd kfc_supply
+Vddl    vddl   0 {vdd}
 Vss     vss    0 0
 Ven     en     0 {vdd}
 
@@ -119,9 +129,23 @@ Aout
 + [d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_f31 d_f30 d_f29 d_f28 d_f27 d_f26 d_f25 d_f24 d_f23
 + d_f22 d_f21 d_f20 d_f19 d_f18 d_f17 d_f16 d_f15 d_f14 d_f13 d_f12 d_f11 d_f10 d_f9 d_f8
 + d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0]
-+ [c6 c5 c4 c3 c2 c1 c0 f31 f30 f29 f28 f27 f26 f25 f24 f23 f22 f21 f20 f19 f18 f17 f16 f15
-+ f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0]
++ [cin6 cin5 cin4 cin3 cin2 cin1 cin0 fin31 fin30 fin29 fin28 fin27 fin26 fin25 fin24 fin23
++ fin22 fin21 fin20 fin19 fin18 fin17 fin16 fin15 fin14 fin13 fin12 fin11 fin10 fin9 fin8
++ fin7 fin6 fin5 fin4 fin3 fin2 fin1 fin0]
 + to_analog
+
+* ------------------------------------------------------------------------------
+* Bank drivers
+* ------------------------------------------------------------------------------
+xbank vddl vss
++ cin0 cin1 cin2 cin3 cin4 cin5 cin6
++ fin0 fin1 fin2 fin3 fin4 fin5 fin6 fin7 fin8 fin9 fin10 fin11 fin12 fin13 fin14 fin15
++ fin16 fin17 fin18 fin19 fin20 fin21 fin22 fin23 fin24 fin25 fin26 fin27 fin28 fin29
++ fin30 fin31
++ c0 c1 c2 c3 c4 c5 c6
++ f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
++ f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
++ kfc_bank_drivers
 
 * ------------------------------------------------------------------------------
 * Analog top level

@@ -4,17 +4,23 @@
 * ------------------------------------------------------------------------------
 * benches/loop.py fills the marked fields: the corner's header and netlist,
 * the wire load, the integration method, the bridge levels, the reference
-* timing, the stop time and the saved nodes. The logic reads the codes from
+* timing, the stop time and the saved nodes, and points the kit-cell field at
+* the flow's buffer that it writes into the run folder. The logic reads the codes from
 * kfc_preset.hex in the run folder.
 
 .include @HEADER@
 .include @NETLIST@
+.include @KITCELLS@
+.include @BENCHES@/bank_drivers.sp
+.include @BENCHES@/supply.sp
 .param wire=@WIRE@
 
 * ------------------------------------------------------------------------------
-* Supply, enable and a running ring
+* Supplies, enable and a running ring, as in benches/loop.sp
 * ------------------------------------------------------------------------------
-Vdd     vdd    0 {vdd}
+Vboard  vboard 0 {vdd}
+xsupply vboard vss vdd kfc_supply
+Vddl    vddl   0 {vdd}
 Vss     vss    0 0
 Ven     en     0 {vdd}
 
@@ -69,9 +75,20 @@ Aout
 + [d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_f31 d_f30 d_f29 d_f28 d_f27 d_f26 d_f25 d_f24 d_f23
 + d_f22 d_f21 d_f20 d_f19 d_f18 d_f17 d_f16 d_f15 d_f14 d_f13 d_f12 d_f11 d_f10 d_f9 d_f8
 + d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0]
-+ [c6 c5 c4 c3 c2 c1 c0 f31 f30 f29 f28 f27 f26 f25 f24 f23 f22 f21 f20 f19 f18 f17 f16 f15
-+ f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0]
++ [cin6 cin5 cin4 cin3 cin2 cin1 cin0 fin31 fin30 fin29 fin28 fin27 fin26 fin25 fin24 fin23
++ fin22 fin21 fin20 fin19 fin18 fin17 fin16 fin15 fin14 fin13 fin12 fin11 fin10 fin9 fin8
++ fin7 fin6 fin5 fin4 fin3 fin2 fin1 fin0]
 + to_analog
+
+xbank vddl vss
++ cin0 cin1 cin2 cin3 cin4 cin5 cin6
++ fin0 fin1 fin2 fin3 fin4 fin5 fin6 fin7 fin8 fin9 fin10 fin11 fin12 fin13 fin14 fin15
++ fin16 fin17 fin18 fin19 fin20 fin21 fin22 fin23 fin24 fin25 fin26 fin27 fin28 fin29
++ fin30 fin31
++ c0 c1 c2 c3 c4 c5 c6
++ f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
++ f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
++ kfc_bank_drivers
 
 * trim at mid-scale, detector idle, as in benches/loop.sp
 Vti0     ti0    0 0
@@ -104,83 +121,6 @@ Nrn     out    in     vss    vss   nmos_lvt  l=20n  nfin=16
 .ends
 
 * ------------------------------------------------------------------------------
-* TDC inputs
-* ------------------------------------------------------------------------------
-* The input inverters of kfc_tdc, copied. Behind each inverter the sampler
-* input gates are one device of their total fins with its channel on ground,
-* which is the gate of the evaluation phase. The inverters hide the state of
-* that gate from the phase: the ring moves by at most 2.5 ppm between the
-* REF-high and REF-low halves (tdc_load.sp). The reference drives the clock
-* gates of the 14 samplers in the same way. A device whose drain and source
-* share a node leaves the operating point singular, so each drain goes
-* through 1 ohm.
-.subckt tdc_inputs vdd vss ref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
-+ st0 st1 st2 sr0 sr1 sr2
-
-NIP0  phd4   ph0  vdd  vdd  pmos_lvt  l=20n  nfin=2
-NIN0  phd4   ph0  vss  vss  nmos_lvt  l=20n  nfin=2
-NIP1  phd5   ph1  vdd  vdd  pmos_lvt  l=20n  nfin=2
-NIN1  phd5   ph1  vss  vss  nmos_lvt  l=20n  nfin=2
-NIP2  phd6   ph2  vdd  vdd  pmos_lvt  l=20n  nfin=2
-NIN2  phd6   ph2  vss  vss  nmos_lvt  l=20n  nfin=2
-NIP3  phd7   ph3  vdd  vdd  pmos_lvt  l=20n  nfin=2
-NIN3  phd7   ph3  vss  vss  nmos_lvt  l=20n  nfin=2
-NIP4  phd0   ph4  vdd  vdd  pmos_lvt  l=20n  nfin=2
-NIN4  phd0   ph4  vss  vss  nmos_lvt  l=20n  nfin=2
-NIP5  phd1   ph5  vdd  vdd  pmos_lvt  l=20n  nfin=2
-NIN5  phd1   ph5  vss  vss  nmos_lvt  l=20n  nfin=2
-NIP6  phd2   ph6  vdd  vdd  pmos_lvt  l=20n  nfin=2
-NIN6  phd2   ph6  vss  vss  nmos_lvt  l=20n  nfin=2
-NIP7  phd3   ph7  vdd  vdd  pmos_lvt  l=20n  nfin=2
-NIN7  phd3   ph7  vss  vss  nmos_lvt  l=20n  nfin=2
-
-NIP8  stb0   st0  vdd  vdd  pmos_lvt  l=20n  nfin=2
-NIN8  stb0   st0  vss  vss  nmos_lvt  l=20n  nfin=2
-NIP9  stb1   st1  vdd  vdd  pmos_lvt  l=20n  nfin=2
-NIN9  stb1   st1  vss  vss  nmos_lvt  l=20n  nfin=2
-NIP10 stb2   st2  vdd  vdd  pmos_lvt  l=20n  nfin=2
-NIN10 stb2   st2  vss  vss  nmos_lvt  l=20n  nfin=2
-NIP11 srb0   sr0  vdd  vdd  pmos_lvt  l=20n  nfin=2
-NIN11 srb0   sr0  vss  vss  nmos_lvt  l=20n  nfin=2
-NIP12 srb1   sr1  vdd  vdd  pmos_lvt  l=20n  nfin=2
-NIN12 srb1   sr1  vss  vss  nmos_lvt  l=20n  nfin=2
-NIP13 srb2   sr2  vdd  vdd  pmos_lvt  l=20n  nfin=2
-NIN13 srb2   sr2  vss  vss  nmos_lvt  l=20n  nfin=2
-
-* sampler input gates, two on each delayed phase and one on each state
-NG0   gd    phd0  vss  vss  nmos_lvt  l=20n  nfin=4
-NG1   gd    phd1  vss  vss  nmos_lvt  l=20n  nfin=4
-NG2   gd    phd2  vss  vss  nmos_lvt  l=20n  nfin=4
-NG3   gd    phd3  vss  vss  nmos_lvt  l=20n  nfin=4
-NG4   gd    phd4  vss  vss  nmos_lvt  l=20n  nfin=4
-NG5   gd    phd5  vss  vss  nmos_lvt  l=20n  nfin=4
-NG6   gd    phd6  vss  vss  nmos_lvt  l=20n  nfin=4
-NG7   gd    phd7  vss  vss  nmos_lvt  l=20n  nfin=4
-NG8   gd    stb0  vss  vss  nmos_lvt  l=20n  nfin=2
-NG9   gd    stb1  vss  vss  nmos_lvt  l=20n  nfin=2
-NG10  gd    stb2  vss  vss  nmos_lvt  l=20n  nfin=2
-NG11  gd    srb0  vss  vss  nmos_lvt  l=20n  nfin=2
-NG12  gd    srb1  vss  vss  nmos_lvt  l=20n  nfin=2
-NG13  gd    srb2  vss  vss  nmos_lvt  l=20n  nfin=2
-
-* sampler clock gates, 14 tails and 28 precharge devices
-NGT   gd    ref   vss  vss  nmos_lvt  l=20n  nfin=56
-NGP   gdp   ref   vdd  vdd  pmos_lvt  l=20n  nfin=28
-RGD   gd    vss   1
-RGDP  gdp   vdd   1
-
-CWD0  phd0  vss  {0.15f*wire*cspread}
-CWD1  phd1  vss  {0.15f*wire*cspread}
-CWD2  phd2  vss  {0.15f*wire*cspread}
-CWD3  phd3  vss  {0.15f*wire*cspread}
-CWD4  phd4  vss  {0.15f*wire*cspread}
-CWD5  phd5  vss  {0.15f*wire*cspread}
-CWD6  phd6  vss  {0.15f*wire*cspread}
-CWD7  phd7  vss  {0.15f*wire*cspread}
-
-.ends tdc_inputs
-
-* ------------------------------------------------------------------------------
 * Detector inputs
 * ------------------------------------------------------------------------------
 * The sharpening inverter of each kfc_dcd lane and its first pole, copied.
@@ -202,7 +142,14 @@ xdco vdd vss en
 
 xdiv vdd vss ph0 ph4 st0 st1 st2 sr0 sr1 sr2 div_clk kfc_div8
 
-xtdc vdd vss ref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 st0 st1 st2 sr0 sr1 sr2 tdc_inputs
+* The real TDC, clocked by REF, so that the phases carry the samplers' load
+* in both states of REF as in the loop deck. A copy of its input inverters
+* with the sampler gates lumped moved the ring by 2 ppm between the REF
+* states where kfc_tdc moves it by about 20 ppm at slow.
+xtdc vdd vss ref
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 st0 st1 st2 sr0 sr1 sr2 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9
++ q10 q11 q12 q13
++ kfc_tdc
 
 xiq vdd vss ph0 ph2
 + ti0 ti1 ti2 ti3 ti4 ti5 tq0 tq1 tq2 tq3 tq4 tq5 clk_i clk_q
@@ -233,6 +180,22 @@ Cw_sr1      sr1      vss {0.15f*wire*cspread}
 Cw_sr2      sr2      vss {0.15f*wire*cspread}
 Cw_clk_i    clk_i    vss {0.15f*wire*cspread}
 Cw_clk_q    clk_q    vss {0.15f*wire*cspread}
+
+* logic inputs, one standard-cell pin and its wire
+Cl_q0       q0       vss {(0.5f+0.15f*wire)*cspread}
+Cl_q1       q1       vss {(0.5f+0.15f*wire)*cspread}
+Cl_q2       q2       vss {(0.5f+0.15f*wire)*cspread}
+Cl_q3       q3       vss {(0.5f+0.15f*wire)*cspread}
+Cl_q4       q4       vss {(0.5f+0.15f*wire)*cspread}
+Cl_q5       q5       vss {(0.5f+0.15f*wire)*cspread}
+Cl_q6       q6       vss {(0.5f+0.15f*wire)*cspread}
+Cl_q7       q7       vss {(0.5f+0.15f*wire)*cspread}
+Cl_q8       q8       vss {(0.5f+0.15f*wire)*cspread}
+Cl_q9       q9       vss {(0.5f+0.15f*wire)*cspread}
+Cl_q10      q10      vss {(0.5f+0.15f*wire)*cspread}
+Cl_q11      q11      vss {(0.5f+0.15f*wire)*cspread}
+Cl_q12      q12      vss {(0.5f+0.15f*wire)*cspread}
+Cl_q13      q13      vss {(0.5f+0.15f*wire)*cspread}
 Cl_div_clk  div_clk  vss {(0.5f+0.15f*wire)*cspread}
 
 .control

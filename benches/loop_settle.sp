@@ -197,5 +197,6 @@ Cl_f31  f31    0   0.5f
 set filetype=binary
 tran 1p @STOP@ 0 @STEP@
 write run.raw time @SAVES@
+rusage totiter
 .endc
 .end

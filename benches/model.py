@@ -24,6 +24,7 @@ sys.path.insert(0, str(ROOT / "sw"))
 
 import bringup  # noqa: E402
 import fit  # noqa: E402
+import kitcell  # noqa: E402
 import spice  # noqa: E402
 import waveform  # noqa: E402
 
@@ -34,6 +35,8 @@ import waveform  # noqa: E402
 FREF        = 250e6
 FCWS        = (14, 15, 16, 17, 18)
 HEADER_LINE = ".include corners/tt.sp"
+BANK_LINE   = ".include bank_drivers.sp"
+KIT_LINE    = ".include kit_cells.sp"
 
 DCO_DECK    = HERE / "model_dco.sp"
 DIV_DECK    = HERE / "model_div8.sp"
@@ -103,7 +106,10 @@ def fill(template, header, netlist, block, values):
     """A plain deck with the corner's header and netlist included and .param values set."""
     text = Path(template).read_text()
     netlist_line = f".include ../analog/{block}.sp"
-    for line, path in ((HEADER_LINE, header), (netlist_line, netlist)):
+    lines = [(HEADER_LINE, header), (netlist_line, netlist)]
+    if BANK_LINE in text:
+        lines.append((BANK_LINE, HERE / "bank_drivers.sp"))
+    for line, path in lines:
         if text.count(line) != 1:
             raise BenchError(f"{Path(template).name} holds {text.count(line)} lines '{line}', not one")
         text = text.replace(line, f".include {path}")
@@ -119,6 +125,8 @@ def simulate(setup, name, template, block, values):
     header, netlist, wire, folder = setup
     text = fill(template, header, netlist, block, dict(values, wire=wire))
     run_folder = Path(folder, name)
+    if KIT_LINE in text:
+        kitcell.write_kit_cells(run_folder)
     spice.run(text, run_folder, name)
     raw = run_folder / f"{Path(template).stem}.raw"
     if not raw.is_file():

@@ -5,6 +5,8 @@ kfc_dco model fit, ten codes in one transient
 
 .include corners/tt.sp
 .include ../analog/kfc_dco.sp
+.include kit_cells.sp
+.include bank_drivers.sp
 
 * ------------------------------------------------------------------------------
 * Codes and times
@@ -54,7 +56,8 @@ kfc_dco model fit, ten codes in one transient
 * ------------------------------------------------------------------------------
 * Control bits
 * ------------------------------------------------------------------------------
-* Each bit is driven through 100 ohm with 15 ps edges at the segment bounds.
+* Each bit is driven through 100 ohm with 15 ps edges at the segment bounds,
+* into the flow's buffer that drives the bank as the logic does.
 
 .subckt coarse_bit out params: i=0
 VB   drive  0  PWL(0 {vdd*cbit(code1, i)}
@@ -84,52 +87,62 @@ VB   drive  0  PWL(0 {vdd*fbit(fine1, j)}
 RB   drive  out  100
 .ends fine_cell
 
-XC0  c0  coarse_bit i=0
-XC1  c1  coarse_bit i=1
-XC2  c2  coarse_bit i=2
-XC3  c3  coarse_bit i=3
-XC4  c4  coarse_bit i=4
-XC5  c5  coarse_bit i=5
-XC6  c6  coarse_bit i=6
+XC0  cin0  coarse_bit i=0
+XC1  cin1  coarse_bit i=1
+XC2  cin2  coarse_bit i=2
+XC3  cin3  coarse_bit i=3
+XC4  cin4  coarse_bit i=4
+XC5  cin5  coarse_bit i=5
+XC6  cin6  coarse_bit i=6
 
-XF0  f0   fine_cell j=0
-XF1  f1   fine_cell j=1
-XF2  f2   fine_cell j=2
-XF3  f3   fine_cell j=3
-XF4  f4   fine_cell j=4
-XF5  f5   fine_cell j=5
-XF6  f6   fine_cell j=6
-XF7  f7   fine_cell j=7
-XF8  f8   fine_cell j=8
-XF9  f9   fine_cell j=9
-XF10 f10  fine_cell j=10
-XF11 f11  fine_cell j=11
-XF12 f12  fine_cell j=12
-XF13 f13  fine_cell j=13
-XF14 f14  fine_cell j=14
-XF15 f15  fine_cell j=15
-XF16 f16  fine_cell j=16
-XF17 f17  fine_cell j=17
-XF18 f18  fine_cell j=18
-XF19 f19  fine_cell j=19
-XF20 f20  fine_cell j=20
-XF21 f21  fine_cell j=21
-XF22 f22  fine_cell j=22
-XF23 f23  fine_cell j=23
-XF24 f24  fine_cell j=24
-XF25 f25  fine_cell j=25
-XF26 f26  fine_cell j=26
-XF27 f27  fine_cell j=27
-XF28 f28  fine_cell j=28
-XF29 f29  fine_cell j=29
-XF30 f30  fine_cell j=30
-XF31 f31  fine_cell j=31
+XF0  fin0   fine_cell j=0
+XF1  fin1   fine_cell j=1
+XF2  fin2   fine_cell j=2
+XF3  fin3   fine_cell j=3
+XF4  fin4   fine_cell j=4
+XF5  fin5   fine_cell j=5
+XF6  fin6   fine_cell j=6
+XF7  fin7   fine_cell j=7
+XF8  fin8   fine_cell j=8
+XF9  fin9   fine_cell j=9
+XF10 fin10  fine_cell j=10
+XF11 fin11  fine_cell j=11
+XF12 fin12  fine_cell j=12
+XF13 fin13  fine_cell j=13
+XF14 fin14  fine_cell j=14
+XF15 fin15  fine_cell j=15
+XF16 fin16  fine_cell j=16
+XF17 fin17  fine_cell j=17
+XF18 fin18  fine_cell j=18
+XF19 fin19  fine_cell j=19
+XF20 fin20  fine_cell j=20
+XF21 fin21  fine_cell j=21
+XF22 fin22  fine_cell j=22
+XF23 fin23  fine_cell j=23
+XF24 fin24  fine_cell j=24
+XF25 fin25  fine_cell j=25
+XF26 fin26  fine_cell j=26
+XF27 fin27  fine_cell j=27
+XF28 fin28  fine_cell j=28
+XF29 fin29  fine_cell j=29
+XF30 fin30  fine_cell j=30
+XF31 fin31  fine_cell j=31
 
 * ------------------------------------------------------------------------------
 * DCO and its loads
 * ------------------------------------------------------------------------------
 
 VDD  vdd  0  {vdd}
+VDDL vddl 0  {vdd}
+XBANK vddl 0
++    cin0 cin1 cin2 cin3 cin4 cin5 cin6
++    fin0 fin1 fin2 fin3 fin4 fin5 fin6 fin7 fin8 fin9 fin10 fin11 fin12 fin13 fin14 fin15
++    fin16 fin17 fin18 fin19 fin20 fin21 fin22 fin23 fin24 fin25 fin26 fin27 fin28 fin29
++    fin30 fin31
++    c0 c1 c2 c3 c4 c5 c6
++    f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
++    f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
++    kfc_bank_drivers
 VEN  en_drive  0  {vdd}
 REN  en_drive  en  100
 XDCO vdd 0 en c0 c1 c2 c3 c4 c5 c6

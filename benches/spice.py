@@ -232,3 +232,51 @@ def transistor_count(text, top):
         return total
 
     return count(top.lower())
+
+
+def deck_devices(text, folder="."):
+    """Transistors of a whole deck, its .include files read and every subcircuit expanded.
+
+    Relative includes are read from the run folder, as ngspice reads them.
+    """
+    texts, seen = [], set()
+
+    def read(body, where):
+        texts.append(body)
+        for line in joined_lines(body):
+            words = line.split()
+            if len(words) >= 2 and words[0].lower() == ".include":
+                path = Path(words[1].strip("'\""))
+                path = path if path.is_absolute() else Path(where, path)
+                if path.suffix.lower() in (".pm", ".lib") or path in seen:
+                    continue
+                if not path.is_file():
+                    raise SimulationError(f"the deck includes {path}, which is not there")
+                seen.add(path)
+                read(path.read_text(errors="replace"), path.parent)
+
+    read(text, folder)
+    top, inside = [], 0
+    for line in joined_lines(text):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside += 1
+        elif head == ".ends":
+            inside -= 1
+        elif head == ".control":
+            break
+        elif inside == 0 and not head.startswith("."):
+            top.append(line)
+    whole = "\n".join(texts) + "\n.subckt deck_top_level\n" + "\n".join(top) + "\n.ends\n"
+    return transistor_count(whole, "deck_top_level")
+
+
+def total_iterations(log):
+    """Newton iterations that ngspice's 'rusage totiter' printed; a log without them fails."""
+    found = re.findall(r"^\s*Total iterations\s*=\s*(\d+)\s*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise SimulationError(f"the log prints {len(found)} iteration totals, not one")
+    return int(found[0])

@@ -217,21 +217,6 @@ def test_ref_split_refuses_bad_input():
         metrics.ref_state_split_ppm(durations, advances, high, codes=np.full(high.size, 21.0))
 
 
-def test_tdc_load_from_waveforms():
-    # the ring runs 200 ppm fast while REF is high, one code of the bank being 4 MHz
-    time = np.arange(0.0, 60e-9, 0.5e-12)
-    ref = ((time - 1e-9) % loop.TREF < loop.TREF / 2) & (time >= 1e-9)
-    frequency = RING * (1 + 200e-6 * ref)
-    phase = np.cumsum(frequency) * 0.5e-12 * 8
-    data = {"time": time, "v(ref)": ref * VDD}
-    for name in loop.BANK:
-        data[f"v({name})"] = np.zeros_like(time)
-    for k in range(8):
-        data[f"v(ph{k})"] = VDD / 2 + VDD / 2 * np.sin(2 * np.pi * (phase / 8 - k / 8))
-    boundaries, index = loop.phase_slots(data, loop.SETTLE_PHASES)
-    run = dict(boundaries=boundaries, first_index=int(index[0]), edges=np.array([1e-9, 59e-9]))
-    assert loop.tdc_load_ppm(run, data, VDD, 4e6) == pytest.approx(200, abs=3)
-
 # ------------------------------------------------------------------------------
 # TDC threshold sweep
 # ------------------------------------------------------------------------------

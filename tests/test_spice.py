@@ -110,3 +110,25 @@ def test_workers_refuse_a_garbled_count(monkeypatch, value):
     monkeypatch.setenv("OMP_NUM_THREADS", value)
     with pytest.raises(spice.SimulationError):
         spice.workers()
+
+
+def test_deck_devices_expands_includes_and_subcircuits(tmp_path):
+    (tmp_path / "cells.sp").write_text(".subckt inv a y vdd vss\nNP y a vdd vdd pmos_lvt l=20n nfin=2\n"
+                                       "NN y a vss vss nmos_lvt l=20n nfin=2\n.ends\n"
+                                       ".subckt two a y vdd vss\nX1 a m vdd vss inv\nX2 m y vdd vss inv\n.ends\n")
+    deck = ("* deck\n.include cells.sp\n.include /nowhere/7nm_TT.pm\nX1 a b vdd 0 two\nX2 b c vdd 0 inv\n"
+            "NT c a 0 0 nmos_lvt l=20n nfin=1\nR1 a 0 1k\n.control\nX9 a b vdd 0 two\n.endc\n.end\n")
+    assert spice.deck_devices(deck, tmp_path) == 4 + 2 + 1
+
+
+def test_deck_devices_fails_on_a_missing_include(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.deck_devices(".include cells.sp\nX1 a b inv\n", tmp_path)
+
+
+def test_total_iterations():
+    assert spice.total_iterations("Circuit: x\nTotal iterations = 210844\n") == 210844
+    with pytest.raises(spice.SimulationError):
+        spice.total_iterations("Circuit: x\n")
+    with pytest.raises(spice.SimulationError):
+        spice.total_iterations("Total iterations = 5\nTotal iterations = 6\n")
