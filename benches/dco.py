@@ -6,8 +6,10 @@ import argparse
 import json
 import math
 import os
+import re
 import resource
 import sys
+import threading
 import time
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
@@ -16,6 +18,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import div8_low  # noqa: E402
+import kitcell  # noqa: E402
 import spice  # noqa: E402
 import waveform  # noqa: E402
 
@@ -57,10 +60,20 @@ DITHER_CODES  = (12, 20)
 BENCHES      = Path(__file__).resolve().parent
 DRIFT_DECK   = BENCHES / "dco_drift.sp"
 DITHER_DECK  = BENCHES / "dco_dither.sp"
+BANK_DRIVERS = BENCHES / "bank_drivers.sp"
 CORNERS      = BENCHES / "corners"
 NETLIST      = BENCHES.parent / "analog" / "kfc_dco.sp"
+KIT_CELLS    = "kit_cells.sp"
 HEADER_LINE  = ".include corners/tt.sp"
 NETLIST_LINE = ".include ../analog/kfc_dco.sp"
+KIT_LINE     = ".include kit_cells.sp"
+BANK_LINE    = ".include bank_drivers.sp"
+
+# slow-and-cold crossing: the slow corner's header at -40 C
+COLD_HEADER  = "crossing_slow_cold.sp"
+COLD_TEMP    = -40
+SLOW_MODELS  = "7nm_SS.pm"
+SLOW_PARAMS  = {"vdd": 0.665, "rspread": 1.15, "cspread": 1.15}
 
 
 class MeasurementError(ValueError):
@@ -352,12 +365,127 @@ def cubic_crossings(time, value, level):
 
 
 # ------------------------------------------------------------------------------
+# Slow-and-cold crossing
+# ------------------------------------------------------------------------------
+
+def cold_header(text):
+    """The slow corner's header with its temperature set to -40 C.
+
+    The crossing is defined on the slow corner alone, so a header that is not
+    the ss models at 0.665 V with passives +15% fails, as does one that
+    cannot be read.
+    """
+    lines = text.splitlines()
+    models, temps, params = [], [], {}
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head in (".include", ".lib"):
+            models.append(Path(words[1].strip("'\"")).name if len(words) > 1 else "")
+        elif head == ".temp":
+            temps.append(index)
+        elif head == ".param":
+            match = re.fullmatch(r"\.param\s+(\w+)\s*=\s*(\S+)", line.strip(), re.IGNORECASE)
+            if not match:
+                raise MeasurementError(f"header line not read: {line.strip()}")
+            params[match.group(1).lower()] = match.group(2)
+        elif head not in (".option", ".options"):
+            raise MeasurementError(f"header line not read: {line.strip()}")
+    if models != [SLOW_MODELS]:
+        raise MeasurementError(f"the header loads {models or 'no models'}, not {SLOW_MODELS} alone")
+    for name, wanted in SLOW_PARAMS.items():
+        try:
+            value = float(params[name])
+        except (KeyError, ValueError):
+            raise MeasurementError(f"the header sets no number for {name}") from None
+        if not math.isclose(value, wanted, rel_tol=1e-9):
+            raise MeasurementError(f"the header sets {name} = {value:g}, not the slow corner's {wanted:g}")
+    if len(temps) != 1:
+        raise MeasurementError(f"the header sets .temp {len(temps)} times, not once")
+    words = lines[temps[0]].split()
+    try:
+        float(words[1])
+    except (IndexError, ValueError):
+        raise MeasurementError(f"header line not read: {lines[temps[0]].strip()}") from None
+    lines[temps[0]] = f".temp {COLD_TEMP}"
+    return "\n".join(lines) + "\n"
+
+
+def write_cold_header(header, folder):
+    """The crossing's header, written into the run folder; returns its path."""
+    text = cold_header(Path(header).read_text(errors="replace"))
+    target = Path(folder, COLD_HEADER)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(f"* {Path(header).name} of the slow corner at {COLD_TEMP} C, written by "
+                      f"benches/dco.py for the slow-and-cold crossing\n" + text)
+    return target
+
+
+# ------------------------------------------------------------------------------
+# Run usage
+# ------------------------------------------------------------------------------
+
+TIME_POINTS = re.compile(r"^\s*Transient timepoints\s*=\s*(\d+)\s*$", re.MULTILINE)
+USAGE = []
+USAGE_LOCK = threading.Lock()
+
+
+def run_usage(log):
+    """Newton iterations and time points that 'rusage totiter tranpoints' printed in a log."""
+    iterations = spice.total_iterations(log)
+    if iterations == 0:
+        raise spice.SimulationError("the log prints no Newton iteration")
+    points = TIME_POINTS.findall(log)
+    if len(points) != 1:
+        raise spice.SimulationError(f"the log prints {len(points)} time point totals, not one")
+    return iterations, int(points[0])
+
+
+def record_usage(label, devices, iterations, points):
+    with USAGE_LOCK:
+        USAGE.append((label, devices, iterations, points))
+
+
+def count_run(folder, name, label=None):
+    """Devices, iterations and time points of the run that spice.run left in folder, added to the count.
+
+    A run that stopped early prints its usage too, and counts.
+    """
+    folder = Path(folder)
+    log = Path(folder, f"{name}.log")
+    if not log.is_file():
+        raise spice.SimulationError(f"{log} is not there")
+    iterations, points = run_usage(log.read_text(errors="replace"))
+    devices = spice.deck_devices(Path(folder, f"{name}.sp").read_text(), folder)
+    record_usage(label or name, devices, iterations, points)
+    return devices, iterations, points
+
+
+def usage_totals():
+    with USAGE_LOCK:
+        if not USAGE:
+            raise MeasurementError("no run was counted")
+        return (sum(devices * iterations for _, devices, iterations, _ in USAGE),
+                sum(points for _, _, _, points in USAGE))
+
+
+def counted_run(text, folder, name, label=None):
+    """spice.run, with the run counted."""
+    log = spice.run(text, folder, name)
+    count_run(folder, name, label)
+    return log
+
+
+# ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
 
-def fill_deck(template, header, netlist, values):
-    """A development deck with the corner's header and netlist included and .param values set."""
-    return spice.fill_deck(template, {HEADER_LINE: header, NETLIST_LINE: netlist}, values)
+def fill_deck(template, header, netlist, kit_cells, values):
+    """A bench deck with the corner's header, the netlist, the kit's buffer and the bank drivers included."""
+    includes = {HEADER_LINE: header, NETLIST_LINE: netlist, KIT_LINE: kit_cells, BANK_LINE: BANK_DRIVERS}
+    return spice.fill_deck(template, includes, values)
 
 
 def bit_source(name, node, levels, times, edge=15e-12):
@@ -372,7 +500,7 @@ def bit_source(name, node, levels, times, edge=15e-12):
     return f"{name} {node}_drive 0 PWL({' '.join(points)})"
 
 
-def deck(header, netlist, wire, segments, startup=False, probes=("ph0",)):
+def deck(header, netlist, wire, segments, startup=False, probes=("ph0",), kit_cells=KIT_CELLS):
     """One transient through a list of (coarse, fine, seconds) segments, cut to whole picoseconds."""
     times = [0.0]
     for _, _, length in segments:
@@ -380,6 +508,8 @@ def deck(header, netlist, wire, segments, startup=False, probes=("ph0",)):
     lines = [f"* kfc_dco bench, {len(segments)} segments",
              f".include {header}",
              f".include {netlist}",
+             f".include {kit_cells}",
+             f".include {BANK_DRIVERS}",
              f".param wire={wire}",
              ""]
 
@@ -387,9 +517,13 @@ def deck(header, netlist, wire, segments, startup=False, probes=("ph0",)):
         lines += ["VDD  vdd 0 PWL(0 0 200p {vdd})", "VEN  en_drive vdd 0"]
     else:
         lines += ["VDD  vdd 0 {vdd}", "VEN  en_drive 0 {vdd}"]
-    ports = " ".join([f"c{i}" for i in range(COARSE_BITS)] + [f"f{j}" for j in range(FINE_CELLS)] +
-                     [f"ph{k}" for k in range(8)])
+    lines.append("VDDL vddl 0 {vdd}")
+    coarse_bits = [f"c{i}" for i in range(COARSE_BITS)]
+    fine_bits = [f"f{j}" for j in range(FINE_CELLS)]
+    ports = " ".join(coarse_bits + fine_bits + [f"ph{k}" for k in range(8)])
     lines.append(f"XDCO vdd 0 en {ports} kfc_dco")
+    inputs = [f"cin{i}" for i in range(COARSE_BITS)] + [f"fin{j}" for j in range(FINE_CELLS)]
+    lines.append(f"XBANK vddl 0 {' '.join(inputs + coarse_bits + fine_bits)} kfc_bank_drivers")
 
     # Every control source drives through 100 ohm. Tied straight to the gates,
     # their near-zero branch currents stalled ngspice with "timestep too small".
@@ -399,9 +533,9 @@ def deck(header, netlist, wire, segments, startup=False, probes=("ph0",)):
     for j in range(FINE_CELLS):
         levels = [int(j < fine) for _, fine, _ in segments]
         lines.append(bit_source(f"VF{j}", f"f{j}", levels, times))
-    controls = ["en"] + [f"c{i}" for i in range(COARSE_BITS)] + [f"f{j}" for j in range(FINE_CELLS)]
-    for node in controls:
-        lines.append(f"RD{node} {node}_drive {node} 100")
+    lines.append("RDen en_drive en 100")
+    for node, bank_input in zip(coarse_bits + fine_bits, inputs):
+        lines.append(f"RD{node} {node}_drive {bank_input} 100")
 
     lines.append("")
     lines.append("* routing to the other blocks")
@@ -434,6 +568,7 @@ def deck(header, netlist, wire, segments, startup=False, probes=("ph0",)):
               ".control",
               "run",
               f"write {{raw}} {' '.join(f'v({p})' for p in probes)}",
+              "rusage totiter tranpoints",
               ".endc",
               ".end",
               ""]
@@ -442,7 +577,7 @@ def deck(header, netlist, wire, segments, startup=False, probes=("ph0",)):
 
 def simulate(folder, name, text, probes):
     text = text.replace("{raw}", f"{name}.raw")
-    spice.run(text, folder, name)
+    counted_run(text, folder, name)
     data = spice.read_raw(Path(folder, f"{name}.raw"))
     return data["time"], [data[f"v({p})"] for p in probes]
 
@@ -528,16 +663,17 @@ def drift_run(setup, name, coarse, toggled):
             stalled = log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()
             if not stalled or step == DRIFT_FALLBACK_PS:
                 raise
+            count_run(run_folder, "dco_drift", run_folder.name)
             print(f"dco bench: {name} stopped with too small a step at {step} ps, run again at "
                   f"{DRIFT_FALLBACK_PS} ps", file=sys.stderr)
 
 
 def drift_at(setup, run_folder, coarse, toggled, step):
-    header, netlist, wire, _ = setup
+    header, netlist, wire, folder = setup
     values = {"wire": wire, "coarse": coarse, "fine": FINE_SEARCH, "toggled": int(toggled),
               "step": f"{step}p", "t_msb": f"{MSB_LEAD * 1e9:g}n"}
-    text = fill_deck(DRIFT_DECK.read_text(), header, netlist, values)
-    log = spice.run(text, run_folder, "dco_drift")
+    text = fill_deck(DRIFT_DECK.read_text(), header, netlist, Path(folder, KIT_CELLS), values)
+    log = counted_run(text, run_folder, "dco_drift", run_folder.name)
     start = spice.measures(log, ["t_start"])["t_start"]
     data = spice.read_raw(run_folder / "dco_drift.raw")
     edges = ring_edges(data["time"], data["v(ph0)"], start + DRIFT_EARLY)
@@ -549,9 +685,9 @@ def dither_run(setup, name, coarse):
     header, netlist, wire, folder = setup
     low, high = DITHER_CODES
     values = {"wire": wire, "coarse": coarse, "low": low, "high": high}
-    text = fill_deck(DITHER_DECK.read_text(), header, netlist, values)
+    text = fill_deck(DITHER_DECK.read_text(), header, netlist, Path(folder, KIT_CELLS), values)
     run_folder = Path(folder, name)
-    log = spice.run(text, run_folder, "dco_dither")
+    log = counted_run(text, run_folder, "dco_dither", name)
     bounds = spice.measures(log, ["end1", "end2", "end3", "end4", "timed"])
     ends = [bounds[key] for key in ("end1", "end2", "end3", "end4")]
     data = spice.read_raw(run_folder / "dco_dither.raw")
@@ -645,15 +781,30 @@ def bench():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     setup = (header, netlist, f"{wire:g}", folder)
     log = []
+    USAGE.clear()
+    kitcell.write_kit_cells(folder)
+
+    # At slow the bench also runs its search and drift decks at the
+    # slow-and-cold crossing, on a header that it writes into the run folder
+    cold = corner == "slow"
+    if cold:
+        cold_setup = (write_cold_header(header, folder), netlist, f"{wire:g}", folder)
 
     # coarse search with both extreme codes, which every later run needs
     search_codes = [(0, 0)] + [(c, FINE_SEARCH) for c in SEARCH_CODES] + [(COARSE_MAX, FINE_CELLS)]
     periods = search_periods(search_codes)
     length = sum(s for _, _, s in timed_segments(search_codes, periods))
-    found = run_longest_first([("search", time_points(length, STEP_PS), timed_run,
-                                (setup, "search", search_codes, periods))], 1)
-    search, seconds = found["search"]
-    log.append(("search", length, STEP_PS, seconds))
+    searches = [("search", time_points(length, STEP_PS), timed_run, (setup, "search", search_codes, periods))]
+    if cold:
+        cold_codes = [(c, FINE_SEARCH) for c in SEARCH_CODES]
+        cold_periods = search_periods(cold_codes)
+        cold_length = sum(s for _, _, s in timed_segments(cold_codes, cold_periods))
+        searches.append(("cold_search", time_points(cold_length, STEP_PS), timed_run,
+                         (cold_setup, "cold_search", cold_codes, cold_periods)))
+    found = run_longest_first(searches, workers)
+    for name, points, _, _ in searches:
+        log.append((name, points * STEP_PS * 1e-12, STEP_PS, found[name][1]))
+    search = found["search"][0]
     f_max, f_min = search[(0, 0)], search[(COARSE_MAX, FINE_CELLS)]
     coarse = nearest_code({c: search[(c, FINE_SEARCH)] for c in SEARCH_CODES})
 
@@ -671,9 +822,14 @@ def bench():
     ]
     bands = select_bands({c: search[(c, FINE_SEARCH)] for c in SEARCH_CODES})
     jobs.append(band_job(setup, search, bands, "bands0"))
+    if cold:
+        cold_coarse = nearest_code({c: v for (c, _), v in found["cold_search"][0].items()})
+        for toggled, name in ((True, "cold_drift_msb"), (False, "cold_drift_ramp")):
+            jobs.append((name, time_points(drift_length(toggled), DRIFT_STEP_PS),
+                         drift_run, (cold_setup, name, cold_coarse, toggled)))
     results = run_longest_first(jobs, workers)
     for name, points, _, _ in jobs:
-        step = DRIFT_STEP_PS if name.startswith("drift") else STEP_PS
+        step = DRIFT_STEP_PS if "drift" in name else STEP_PS
         log.append((name, points * step * 1e-12, step, results[name][1]))
 
     # A band next to the window that the search missed widens the set, which
@@ -695,11 +851,13 @@ def bench():
         log.append((again[0], again[1] * STEP_PS * 1e-12, STEP_PS, seconds))
     fast_ok, fast_spacing = results["startup_high"][0]
     slow_ok, slow_spacing = results["startup_low"][0]
-    ramp_ppm, ramp_early, ramp_late = results["drift_ramp"][0]
-    msb_ppm, msb_early, msb_late = results["drift_msb"][0]
+    ramp_ppm, msb_ppm = results["drift_ramp"][0][0], results["drift_msb"][0][0]
 
-    # divider at the corner, after the ring runs
+    # divider at the corner, after the ring runs. Its deck prints no iteration
+    # count, so its runs are in divider_cpu_s and not in device_iterations.
     divider_min, _, divider_seconds = div8_low.measure(header, netlist, folder / "divider")
+    for run_folder in sorted(Path(folder, "divider").glob("f*g")):
+        count_run(run_folder, "div8_low", f"divider_{run_folder.name}")
 
     table = band_table(table)
     figures = {
@@ -727,24 +885,44 @@ def bench():
     Path(folder, "tuning.json").write_text(
         json.dumps(tuning_record(corner, wire, search, table, coarse), indent=1) + "\n")
 
+    # slow-and-cold crossing
+    drifts = [("ramp", coarse, results["drift_ramp"][0]), ("msb", coarse, results["drift_msb"][0])]
+    if cold:
+        cold_ramp, cold_msb = results["cold_drift_ramp"][0], results["cold_drift_msb"][0]
+        figures["dco.drift_cold_ppm"] = worst_drift_ppm(cold_ramp[0], cold_msb[0])
+        figures["dco.drift_cold_code"] = cold_coarse
+        drifts += [("cold ramp", cold_coarse, cold_ramp), ("cold msb", cold_coarse, cold_msb)]
+
     early = f"{DRIFT_EARLY * 1e9:g}-{(DRIFT_EARLY + DRIFT_WINDOW) * 1e9:g} ns"
     late = f"{DRIFT_LATE * 1e9:g}-{(DRIFT_LATE + DRIFT_WINDOW) * 1e9:g} ns"
     Path(folder, "drift.txt").write_text(
-        f"# wire={wire:g}  coarse {coarse}  fine {FINE_SEARCH}  step {DRIFT_STEP_PS} ps  "
+        f"# wire={wire:g}  fine {FINE_SEARCH}  step {DRIFT_STEP_PS} ps  "
         f"MSB lead {MSB_LEAD * 1e9:g} ns  windows after the start, GHz\n"
-        f"# start  {early:>12}  {late:>12}  change ppm\n"
-        f"ramp     {ramp_early:12.7f}  {ramp_late:12.7f}  {ramp_ppm:+10.2f}\n"
-        f"msb      {msb_early:12.7f}  {msb_late:12.7f}  {msb_ppm:+10.2f}\n")
+        + (f"# cold: {COLD_HEADER}, {COLD_TEMP} C\n" if cold else "")
+        + f"# start    coarse  {early:>12}  {late:>12}  change ppm\n"
+        + "".join(f"{start:<10} {code:5d}  {first:12.7f}  {last:12.7f}  {ppm:+10.2f}\n"
+                  for start, code, (ppm, first, last) in drifts))
 
     # Wall seconds a run; with one worker they are the run's own CPU time
     Path(folder, "runs.txt").write_text(
-        f"# workers {workers}\n# run           simulated ns  step ps  wall s\n" +
-        "".join(f"{name:<14} {length * 1e9:12.1f} {step:8d} {seconds:7.1f}\n"
-                for name, length, step, seconds in log))
+        f"# workers {workers}\n# run              simulated ns  step ps  wall s\n" +
+        "".join(f"{name:<17} {length * 1e9:12.1f} {step:8d} {seconds:7.1f}\n"
+                for name, length, step, seconds in log) +
+        usage_table())
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["dco.device_iterations"], figures["dco.time_points"] = usage_totals()
     figures["dco.cpu_s"] = usage.ru_utime + usage.ru_stime
     report({name.split(".", 1)[1]: value for name, value in figures.items()})
+
+
+def usage_table():
+    """Devices, Newton iterations and time points of every counted run."""
+    with USAGE_LOCK:
+        rows = list(USAGE)
+    return ("# run              devices  iterations  time points  device-iterations\n" +
+            "".join(f"{label:<17} {devices:8d} {iterations:11d} {points:12d} {devices * iterations:18d}\n"
+                    for label, devices, iterations, points in rows))
 
 
 def report(figures):
@@ -752,7 +930,7 @@ def report(figures):
     for name, value in figures.items():
         if not math.isfinite(value):
             raise MeasurementError(f"{name} could not be measured")
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
 
 
 def dither(corner, wire, out):
@@ -762,6 +940,8 @@ def dither(corner, wire, out):
         raise spice.SimulationError(f"no corner header {header}")
     folder = Path(out).resolve()
     setup = (header, NETLIST, f"{wire:g}", folder)
+    USAGE.clear()
+    kitcell.write_kit_cells(folder)
 
     codes = [(c, FINE_SEARCH) for c in SEARCH_CODES]
     search = timed_run(setup, "search", codes, search_periods(codes))
@@ -780,7 +960,9 @@ def dither(corner, wire, out):
         f"dither {low:2d}  {found['dither_low']:.7f}\n"
         f"dither {high:2d}  {found['dither_high']:.7f}\n"
         f"static {high:2d}  {found['static_high']:.7f}\n")
+    Path(folder, "runs.txt").write_text(usage_table())
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["device_iterations"], figures["time_points"] = usage_totals()
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     report(figures)
 
@@ -821,6 +1003,6 @@ if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, MeasurementError, waveform.WaveformError,
-            div8_low.SweepError) as error:
+            div8_low.SweepError, kitcell.KitCellError) as error:
         print(f"dco bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -5,6 +5,8 @@
 
 .include corners/tt.sp
 .include ../analog/kfc_dco.sp
+.include kit_cells.sp
+.include bank_drivers.sp
 
 * ------------------------------------------------------------------------------
 * Parameters
@@ -72,7 +74,7 @@ RD    cell    drive   100
 .ends fine_drive
 
 * ------------------------------------------------------------------------------
-* Supply, enable and coarse code
+* Supply and enable
 * ------------------------------------------------------------------------------
 
 VDD   vdd       0 {vdd}
@@ -85,6 +87,30 @@ XDCO  vdd 0 en
 +     ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 +     kfc_dco
 
+* ------------------------------------------------------------------------------
+* Bank drivers
+* ------------------------------------------------------------------------------
+* Each bank bit reaches kfc_dco through the kit's buffer and 0.15 fF of wire,
+* on the logic's supply vddl, an ideal source at the corner's vdd. The bench
+* writes the buffer's netlist, kit_cells.sp, into the run folder
+* (benches/kitcell.py).
+
+VDDL  vddl      0 {vdd}
+
+XBANK vddl 0
++     cin0 cin1 cin2 cin3 cin4 cin5 cin6
++     fin0 fin1 fin2 fin3 fin4 fin5 fin6 fin7 fin8 fin9 fin10 fin11 fin12 fin13 fin14 fin15
++     fin16 fin17 fin18 fin19 fin20 fin21 fin22 fin23 fin24 fin25 fin26 fin27 fin28 fin29
++     fin30 fin31
++     c0 c1 c2 c3 c4 c5 c6
++     f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
++     f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
++     kfc_bank_drivers
+
+* ------------------------------------------------------------------------------
+* Coarse code
+* ------------------------------------------------------------------------------
+
 VC0   c0_drive  0 {vdd*b0}
 VC1   c1_drive  0 {vdd*b1}
 VC2   c2_drive  0 {vdd*b2}
@@ -93,54 +119,54 @@ VC4   c4_drive  0 {vdd*b4}
 VC5   c5_drive  0 {vdd*b5}
 VC6   c6_drive  0 {vdd*b6}
 
-* Every control bit drives its gate through 100 ohm, the fine cells inside
-* fine_drive. Tied straight to the gates, the near-zero branch currents
-* stalled ngspice with too small a step.
-RDen  en  en_drive  100
-RDc0  c0  c0_drive  100
-RDc1  c1  c1_drive  100
-RDc2  c2  c2_drive  100
-RDc3  c3  c3_drive  100
-RDc4  c4  c4_drive  100
-RDc5  c5  c5_drive  100
-RDc6  c6  c6_drive  100
+* Every control bit drives its gate through 100 ohm, the bank bits at their
+* buffers and the fine cells inside fine_drive. Tied straight to the gates,
+* the near-zero branch currents stalled ngspice with too small a step.
+RDen  en    en_drive  100
+RDc0  cin0  c0_drive  100
+RDc1  cin1  c1_drive  100
+RDc2  cin2  c2_drive  100
+RDc3  cin3  c3_drive  100
+RDc4  cin4  c4_drive  100
+RDc5  cin5  c5_drive  100
+RDc6  cin6  c6_drive  100
 
 * ------------------------------------------------------------------------------
 * Fine codes
 * ------------------------------------------------------------------------------
 
-XF0   f0   fine_drive index=0
-XF1   f1   fine_drive index=1
-XF2   f2   fine_drive index=2
-XF3   f3   fine_drive index=3
-XF4   f4   fine_drive index=4
-XF5   f5   fine_drive index=5
-XF6   f6   fine_drive index=6
-XF7   f7   fine_drive index=7
-XF8   f8   fine_drive index=8
-XF9   f9   fine_drive index=9
-XF10  f10  fine_drive index=10
-XF11  f11  fine_drive index=11
-XF12  f12  fine_drive index=12
-XF13  f13  fine_drive index=13
-XF14  f14  fine_drive index=14
-XF15  f15  fine_drive index=15
-XF16  f16  fine_drive index=16
-XF17  f17  fine_drive index=17
-XF18  f18  fine_drive index=18
-XF19  f19  fine_drive index=19
-XF20  f20  fine_drive index=20
-XF21  f21  fine_drive index=21
-XF22  f22  fine_drive index=22
-XF23  f23  fine_drive index=23
-XF24  f24  fine_drive index=24
-XF25  f25  fine_drive index=25
-XF26  f26  fine_drive index=26
-XF27  f27  fine_drive index=27
-XF28  f28  fine_drive index=28
-XF29  f29  fine_drive index=29
-XF30  f30  fine_drive index=30
-XF31  f31  fine_drive index=31
+XF0   fin0  fine_drive index=0
+XF1   fin1  fine_drive index=1
+XF2   fin2  fine_drive index=2
+XF3   fin3  fine_drive index=3
+XF4   fin4  fine_drive index=4
+XF5   fin5  fine_drive index=5
+XF6   fin6  fine_drive index=6
+XF7   fin7  fine_drive index=7
+XF8   fin8  fine_drive index=8
+XF9   fin9  fine_drive index=9
+XF10  fin10 fine_drive index=10
+XF11  fin11 fine_drive index=11
+XF12  fin12 fine_drive index=12
+XF13  fin13 fine_drive index=13
+XF14  fin14 fine_drive index=14
+XF15  fin15 fine_drive index=15
+XF16  fin16 fine_drive index=16
+XF17  fin17 fine_drive index=17
+XF18  fin18 fine_drive index=18
+XF19  fin19 fine_drive index=19
+XF20  fin20 fine_drive index=20
+XF21  fin21 fine_drive index=21
+XF22  fin22 fine_drive index=22
+XF23  fin23 fine_drive index=23
+XF24  fin24 fine_drive index=24
+XF25  fin25 fine_drive index=25
+XF26  fin26 fine_drive index=26
+XF27  fin27 fine_drive index=27
+XF28  fin28 fine_drive index=28
+XF29  fin29 fine_drive index=29
+XF30  fin30 fine_drive index=30
+XF31  fin31 fine_drive index=31
 
 * ------------------------------------------------------------------------------
 * Phase loads
@@ -229,6 +255,7 @@ CCW4a clk4a 0   {0.15f*wire*cspread}
 run
 print end1 end2 end3 end4 timed
 write dco_dither.raw v(ph0)
+rusage totiter tranpoints
 .endc
 
 .end

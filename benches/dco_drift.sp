@@ -5,6 +5,8 @@
 
 .include corners/tt.sp
 .include ../analog/kfc_dco.sp
+.include kit_cells.sp
+.include bank_drivers.sp
 
 * ------------------------------------------------------------------------------
 * Parameters
@@ -51,6 +53,26 @@ XDCO  vdd 0 en
 +     kfc_dco
 
 * ------------------------------------------------------------------------------
+* Bank drivers
+* ------------------------------------------------------------------------------
+* Each bank bit reaches kfc_dco through the kit's buffer and 0.15 fF of wire,
+* on the logic's supply vddl, an ideal source at the corner's vdd. The bench
+* writes the buffer's netlist, kit_cells.sp, into the run folder
+* (benches/kitcell.py).
+
+VDDL  vddl      0 {vdd}
+
+XBANK vddl 0
++     cin0 cin1 cin2 cin3 cin4 cin5 cin6
++     fin0 fin1 fin2 fin3 fin4 fin5 fin6 fin7 fin8 fin9 fin10 fin11 fin12 fin13 fin14 fin15
++     fin16 fin17 fin18 fin19 fin20 fin21 fin22 fin23 fin24 fin25 fin26 fin27 fin28 fin29
++     fin30 fin31
++     c0 c1 c2 c3 c4 c5 c6
++     f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
++     f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
++     kfc_bank_drivers
+
+* ------------------------------------------------------------------------------
 * Coarse and fine codes
 * ------------------------------------------------------------------------------
 
@@ -95,48 +117,49 @@ VF29  f29_drive 0 {fine > 29 ? vdd : 0}
 VF30  f30_drive 0 {fine > 30 ? vdd : 0}
 VF31  f31_drive 0 {fine > 31 ? vdd : 0}
 
-* Every control bit drives its gate through 100 ohm. Tied straight to the
-* gates, the near-zero branch currents stalled ngspice with too small a step.
-RDen  en  en_drive  100
-RDc0  c0  c0_drive  100
-RDc1  c1  c1_drive  100
-RDc2  c2  c2_drive  100
-RDc3  c3  c3_drive  100
-RDc4  c4  c4_drive  100
-RDc5  c5  c5_drive  100
-RDc6  c6  c6_drive  100
-RDf0  f0  f0_drive  100
-RDf1  f1  f1_drive  100
-RDf2  f2  f2_drive  100
-RDf3  f3  f3_drive  100
-RDf4  f4  f4_drive  100
-RDf5  f5  f5_drive  100
-RDf6  f6  f6_drive  100
-RDf7  f7  f7_drive  100
-RDf8  f8  f8_drive  100
-RDf9  f9  f9_drive  100
-RDf10 f10 f10_drive 100
-RDf11 f11 f11_drive 100
-RDf12 f12 f12_drive 100
-RDf13 f13 f13_drive 100
-RDf14 f14 f14_drive 100
-RDf15 f15 f15_drive 100
-RDf16 f16 f16_drive 100
-RDf17 f17 f17_drive 100
-RDf18 f18 f18_drive 100
-RDf19 f19 f19_drive 100
-RDf20 f20 f20_drive 100
-RDf21 f21 f21_drive 100
-RDf22 f22 f22_drive 100
-RDf23 f23 f23_drive 100
-RDf24 f24 f24_drive 100
-RDf25 f25 f25_drive 100
-RDf26 f26 f26_drive 100
-RDf27 f27 f27_drive 100
-RDf28 f28 f28_drive 100
-RDf29 f29 f29_drive 100
-RDf30 f30 f30_drive 100
-RDf31 f31 f31_drive 100
+* Every control bit drives its gate through 100 ohm, the bank bits at their
+* buffers. Tied straight to the gates, the near-zero branch currents stalled
+* ngspice with too small a step.
+RDen  en    en_drive  100
+RDc0  cin0  c0_drive  100
+RDc1  cin1  c1_drive  100
+RDc2  cin2  c2_drive  100
+RDc3  cin3  c3_drive  100
+RDc4  cin4  c4_drive  100
+RDc5  cin5  c5_drive  100
+RDc6  cin6  c6_drive  100
+RDf0  fin0  f0_drive  100
+RDf1  fin1  f1_drive  100
+RDf2  fin2  f2_drive  100
+RDf3  fin3  f3_drive  100
+RDf4  fin4  f4_drive  100
+RDf5  fin5  f5_drive  100
+RDf6  fin6  f6_drive  100
+RDf7  fin7  f7_drive  100
+RDf8  fin8  f8_drive  100
+RDf9  fin9  f9_drive  100
+RDf10 fin10 f10_drive 100
+RDf11 fin11 f11_drive 100
+RDf12 fin12 f12_drive 100
+RDf13 fin13 f13_drive 100
+RDf14 fin14 f14_drive 100
+RDf15 fin15 f15_drive 100
+RDf16 fin16 f16_drive 100
+RDf17 fin17 f17_drive 100
+RDf18 fin18 f18_drive 100
+RDf19 fin19 f19_drive 100
+RDf20 fin20 f20_drive 100
+RDf21 fin21 f21_drive 100
+RDf22 fin22 f22_drive 100
+RDf23 fin23 f23_drive 100
+RDf24 fin24 f24_drive 100
+RDf25 fin25 f25_drive 100
+RDf26 fin26 f26_drive 100
+RDf27 fin27 f27_drive 100
+RDf28 fin28 f28_drive 100
+RDf29 fin29 f29_drive 100
+RDf30 fin30 f30_drive 100
+RDf31 fin31 f31_drive 100
 
 * ------------------------------------------------------------------------------
 * Phase loads
@@ -221,6 +244,7 @@ CCW4a clk4a 0   {0.15f*wire*cspread}
 run
 print t_start
 write dco_drift.raw v(ph0)
+rusage totiter tranpoints
 .endc
 
 .end

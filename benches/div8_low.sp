@@ -90,6 +90,7 @@ Cdiv_clk  div_clk  0  {(0.5f+0.15f*wire)*cspread}
 .control
 run
 write div8_low.raw v(ph0) v(ph4) v(st0) v(st1) v(st2) v(sr0) v(sr1) v(sr2) v(div_clk) v(vdd_divider)
+rusage totiter tranpoints
 quit
 .endc
 

@@ -425,6 +425,8 @@ def test_phase_frequency_with_too_few_edges_raises():
 TEMPLATE = """* title
 .include corners/tt.sp
 .include ../analog/kfc_dco.sp
+.include kit_cells.sp
+.include bank_drivers.sp
 .param wire    = 1
 .param coarse  = 34
 .param coarse2 = 3
@@ -432,9 +434,11 @@ TEMPLATE = """* title
 
 
 def test_fill_deck_sets_includes_and_values():
-    text = dco.fill_deck(TEMPLATE, "/h/slow.sp", "/n/kfc_dco.sp", {"wire": 2, "coarse": 9})
+    text = dco.fill_deck(TEMPLATE, "/h/slow.sp", "/n/kfc_dco.sp", "/r/kit_cells.sp", {"wire": 2, "coarse": 9})
     assert ".include /h/slow.sp" in text
     assert ".include /n/kfc_dco.sp" in text
+    assert ".include /r/kit_cells.sp" in text
+    assert f".include {dco.BANK_DRIVERS}" in text
     assert ".param wire    = 2" in text
     assert ".param coarse  = 9" in text
     assert ".param coarse2 = 3" in text
@@ -442,9 +446,11 @@ def test_fill_deck_sets_includes_and_values():
 
 def test_fill_deck_without_a_value_raises():
     with pytest.raises(dco.spice.SimulationError):
-        dco.fill_deck(TEMPLATE, "/h", "/n", {"fine": 16})
+        dco.fill_deck(TEMPLATE, "/h", "/n", "/k", {"fine": 16})
     with pytest.raises(dco.spice.SimulationError):
-        dco.fill_deck(TEMPLATE.replace("corners/tt.sp", "tt.sp"), "/h", "/n", {})
+        dco.fill_deck(TEMPLATE.replace("corners/tt.sp", "tt.sp"), "/h", "/n", "/k", {})
+    with pytest.raises(dco.spice.SimulationError):
+        dco.fill_deck(TEMPLATE.replace(".include kit_cells.sp\n", ""), "/h", "/n", "/k", {})
 
 
 @pytest.mark.parametrize("deck, values", [
@@ -452,8 +458,9 @@ def test_fill_deck_without_a_value_raises():
     (dco.DITHER_DECK, {"wire": 1, "coarse": 34, "low": 12, "high": 20}),
 ])
 def test_bench_decks_take_every_value(deck, values):
-    text = dco.fill_deck(deck.read_text(), "/h", "/n", values)
+    text = dco.fill_deck(deck.read_text(), "/h", "/n", "/k", values)
     assert text.count(".include /h") == 1 and text.count(".include /n") == 1
+    assert text.count(".include /k") == 1
 
 
 # ------------------------------------------------------------------------------
@@ -529,6 +536,184 @@ def test_every_phase_carries_its_routing(text):
 ])
 def test_routing_check_sees_a_missing_small_or_doubled_load(change):
     assert phase_capacitors(change(ROUTED_DECKS[0])) != {k: [ROUTING] for k in range(8)}
+
+
+# ------------------------------------------------------------------------------
+# Bank drivers
+# ------------------------------------------------------------------------------
+
+COARSE_NODES = [f"c{i}" for i in range(dco.COARSE_BITS)]
+FINE_NODES = [f"f{j}" for j in range(dco.FINE_CELLS)]
+BANK_PORTS = (["vddl", "0"] + [f"cin{i}" for i in range(dco.COARSE_BITS)] +
+              [f"fin{j}" for j in range(dco.FINE_CELLS)] + COARSE_NODES + FINE_NODES)
+BANK_DECKS = [dco.deck("h.sp", "n.sp", 1, [(34, 16, 1e-9), (35, 4, 1e-9)])[0],
+              dco.deck("h.sp", "n.sp", 1, [(0, 0, 1e-9)], startup=True)[0],
+              dco.DRIFT_DECK.read_text(), dco.DITHER_DECK.read_text()]
+
+
+def bank_wiring(text):
+    """Port lists of the bank driver instances, and the top-level elements that touch a bank code node."""
+    drivers, touching, inside = [], [], False
+    for line in dco.spice.joined_lines(text):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head in (".subckt", ".ends"):
+            inside = head == ".subckt"
+            continue
+        if inside or head.startswith("."):
+            continue
+        if words[-1] == "kfc_bank_drivers":
+            drivers.append(words[1:-1])
+        elif words[-1] != "kfc_dco" and set(words[1:]) & set(COARSE_NODES + FINE_NODES):
+            touching.append(words[0])
+    return drivers, touching
+
+
+@pytest.mark.parametrize("text", BANK_DECKS)
+def test_every_bank_bit_passes_a_buffer(text):
+    drivers, touching = bank_wiring(text)
+    assert drivers == [BANK_PORTS]
+    assert touching == []
+    assert any(line.split()[:4] == ["VDDL", "vddl", "0", "{vdd}"] for line in text.splitlines())
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace(" cin3 100", " c3 100"),
+    lambda text: text.replace(" fin31 c0 ", " f31 c0 "),
+    lambda text: text + "\nXBANK2 vddl 0 " + " ".join(BANK_PORTS[2:]) + " kfc_bank_drivers\n",
+])
+def test_bank_check_sees_a_bit_driven_straight_or_twice(change):
+    drivers, touching = bank_wiring(change(BANK_DECKS[0]))
+    assert drivers != [BANK_PORTS] or touching
+
+
+def test_timed_deck_includes_the_kit_buffer_and_the_drivers():
+    text = dco.deck("h.sp", "n.sp", 1, [(34, 16, 1e-9)], kit_cells="/run/kit_cells.sp")[0]
+    assert ".include /run/kit_cells.sp" in text.splitlines()
+    assert f".include {dco.BANK_DRIVERS}" in text.splitlines()
+    assert text.splitlines().count("rusage totiter tranpoints") == 1
+
+
+# ------------------------------------------------------------------------------
+# Slow-and-cold crossing header
+# ------------------------------------------------------------------------------
+
+SLOW_HEADER = """* slow
+.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
+.option seed=1
+.temp 110
+.param vdd=0.665
+.param rspread=1.15
+.param cspread=1.15
+"""
+
+
+def test_cold_header_is_the_slow_header_at_minus_40():
+    cold = dco.cold_header(SLOW_HEADER)
+    assert cold.splitlines() == [".temp -40" if line == ".temp 110" else line
+                                 for line in SLOW_HEADER.splitlines()]
+
+
+def test_cold_header_is_written_into_the_run_folder(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(SLOW_HEADER)
+    path = dco.write_cold_header(header, tmp_path / "run")
+    assert path == tmp_path / "run" / dco.COLD_HEADER
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("*") and ".temp -40" in lines and ".temp 110" not in lines
+    assert header.read_text() == SLOW_HEADER
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("7nm_SS.pm", "7nm_FF.pm"),
+    lambda text: text.replace("7nm_SS.pm", "7nm_TT.pm"),
+    lambda text: text.replace("/opt/pdk/asap7/models/ngspice/7nm_SS.pm", "/nokit/models/7nm_SS.pm")
+                     .replace("7nm_SS.pm", "nokit_ss.pm"),
+    lambda text: text.replace("vdd=0.665", "vdd=0.7"),
+    lambda text: text.replace("vdd=0.665", "vdd=0.735").replace("7nm_SS", "7nm_FF"),
+    lambda text: text.replace("rspread=1.15", "rspread=0.85"),
+    lambda text: text.replace("cspread=1.15", "cspread=1.0"),
+    lambda text: text.replace(".param cspread=1.15\n", ""),
+    lambda text: text.replace(".temp 110\n", ""),
+    lambda text: text + ".temp 27\n",
+    lambda text: text.replace(".temp 110", ".temp hot"),
+    lambda text: text.replace("vdd=0.665", "vdd=0.665v1"),
+    lambda text: text + ".include /opt/pdk/asap7/models/ngspice/7nm_FF.pm\n",
+    lambda text: text + "R1 a 0 1k\n",
+    lambda text: "",
+])
+def test_cold_header_of_another_corner_or_a_garbled_one_fails(change):
+    with pytest.raises(dco.MeasurementError):
+        dco.cold_header(change(SLOW_HEADER))
+
+
+# ------------------------------------------------------------------------------
+# Run usage
+# ------------------------------------------------------------------------------
+
+USAGE_LOG = """Circuit: * kfc_dco drift bench
+No. of Data Rows : 15067
+Total iterations = 61234
+
+Transient timepoints = 15067
+Note: Simulation executed from .control section
+"""
+
+
+def test_run_usage_reads_iterations_and_time_points():
+    assert dco.run_usage(USAGE_LOG) == (61234, 15067)
+
+
+@pytest.mark.parametrize("log", [
+    USAGE_LOG.replace("Total iterations = 61234\n", ""),
+    USAGE_LOG.replace("Transient timepoints = 15067\n", ""),
+    USAGE_LOG + "Total iterations = 5\n",
+    USAGE_LOG.replace("61234", "many"),
+    USAGE_LOG.replace("61234", "0"),
+    "",
+])
+def test_run_usage_of_a_log_without_one_total_each_fails(log):
+    with pytest.raises(dco.spice.SimulationError):
+        dco.run_usage(log)
+
+
+def write_run(folder, name, log):
+    """A deck of nine transistors, two buffers of four behind an include and one at the top, and its log."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.sp").write_text(
+        ".subckt buf a y vdd vss\nN1 m a vss vss nmos_rvt l=20n nfin=2\nN2 m a vdd vdd pmos_rvt l=20n nfin=2\n"
+        "N3 y m vss vss nmos_rvt l=20n nfin=6\nN4 y m vdd vdd pmos_rvt l=20n nfin=6\n.ends buf\n")
+    (folder / f"{name}.sp").write_text(
+        "* run\n.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm\n.include cells.sp\n"
+        "X1 a b vdd 0 buf\nX2 b c vdd 0 buf\nNT c a 0 0 nmos_lvt l=20n nfin=2\nV1 vdd 0 0.7\n"
+        ".control\nrun\nrusage totiter tranpoints\n.endc\n.end\n")
+    if log is not None:
+        (folder / f"{name}.log").write_text(log)
+
+
+def test_count_run_multiplies_devices_and_iterations(tmp_path, monkeypatch):
+    monkeypatch.setattr(dco, "USAGE", [])
+    write_run(tmp_path / "a", "deck", USAGE_LOG)
+    write_run(tmp_path / "b", "deck", USAGE_LOG.replace("61234", "1000").replace("15067", "300"))
+    assert dco.count_run(tmp_path / "a", "deck", "first") == (9, 61234, 15067)
+    assert dco.count_run(tmp_path / "b", "deck") == (9, 1000, 300)
+    assert dco.USAGE == [("first", 9, 61234, 15067), ("deck", 9, 1000, 300)]
+    assert dco.usage_totals() == (9 * 62234, 15367)
+
+
+def test_count_run_without_its_log_or_its_total_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(dco, "USAGE", [])
+    write_run(tmp_path / "a", "deck", None)
+    with pytest.raises(dco.spice.SimulationError):
+        dco.count_run(tmp_path / "a", "deck")
+    write_run(tmp_path / "b", "deck", "Circuit: * run\n")
+    with pytest.raises(dco.spice.SimulationError):
+        dco.count_run(tmp_path / "b", "deck")
+    assert dco.USAGE == []
+    with pytest.raises(dco.MeasurementError):
+        dco.usage_totals()
 
 
 # ------------------------------------------------------------------------------
@@ -750,24 +935,43 @@ def stand_in_ghz(coarse, fine):
     return 1 / (0.18 + 0.003 * coarse + 0.0003 * fine)
 
 
+# The crossing's ring runs 1.3 times faster, so 4 GHz lies at coarse 47
+# against 22 at the corner.
+COLD_SPEED = 1.3
+COLD_DRIFTS = {"cold_drift_msb": (-14.5, 4.0, 3.99994), "cold_drift_ramp": (9.0, 4.0, 4.00004)}
+
+
 class StandIn:
     def __init__(self):
         self.recorder = Recorder()
         self.band_runs = []
         self.divider_folders = []
+        self.headers = {}
+        self.drift_codes = {}
+        self.cold_drifts = dict(COLD_DRIFTS)
+
+    def counted(self, name):
+        self.recorder.job(name)
+        dco.record_usage(name, 400, 1000, 250)
 
     def timed_run(self, setup, name, codes, periods):
-        self.recorder.job(name)
+        self.counted(name)
+        self.headers[name] = setup[0]
         if name.startswith("bands"):
             self.band_runs.append(sorted({c for c, _ in codes}))
-        return {code: stand_in_ghz(*code) for code in codes}
+        speed = COLD_SPEED if name.startswith("cold") else 1.0
+        return {code: speed * stand_in_ghz(*code) for code in codes}
 
     def drift_run(self, setup, name, coarse, toggled):
-        self.recorder.job(name)
+        self.counted(name)
+        self.headers[name] = setup[0]
+        self.drift_codes[name] = coarse
+        if name.startswith("cold"):
+            return self.cold_drifts[name]
         return (2.5, 4.0, 4.00001) if toggled else (-11.0, 4.0, 3.99996)
 
     def startup_run(self, setup, name, coarse, fine, period):
-        self.recorder.job(name)
+        self.counted(name)
         return True, [1.0] * 8
 
     def divider(self, header, netlist, folder):
@@ -782,9 +986,10 @@ def stand_in(tmp_path, monkeypatch):
     for name in ("timed_run", "drift_run", "startup_run"):
         monkeypatch.setattr(dco, name, getattr(runs, name))
     monkeypatch.setattr(dco.div8_low, "measure", runs.divider)
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+    monkeypatch.setattr(dco.kitcell, "write_kit_cells", lambda folder: Path(folder, dco.KIT_CELLS))
+    for key, text in (("SIGNOFF_HEADER", SLOW_HEADER), ("SIGNOFF_NETLIST", "* stand-in\n")):
         path = tmp_path / f"{key.lower()}.sp"
-        path.write_text("* stand-in\n")
+        path.write_text(text)
         monkeypatch.setenv(key, str(path))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "slow")
@@ -801,7 +1006,7 @@ def test_bench_runs_one_at_a_time_longest_first(stand_in, capsys):
     runs, folder = stand_in
     dco.bench()
     assert runs.recorder.most == 1
-    assert runs.recorder.started[:2] == ["search", "drift_msb"]
+    assert runs.recorder.started[:4] == ["search", "cold_search", "drift_msb", "cold_drift_msb"]
     assert runs.recorder.started[-2:] == ["startup_low", "startup_high"]
     assert runs.band_runs == [list(range(11, 36))]
     figures = printed_figures(capsys.readouterr().out)
@@ -811,6 +1016,53 @@ def test_bench_runs_one_at_a_time_longest_first(stand_in, capsys):
     record = plot_dco_tuning.read_record(folder / "tuning.json")
     assert record["corner"] == "slow" and record["wire"] == 2.0
     assert [c for c, _, _ in record["bands"]] == list(range(11, 36))
+
+
+@pytest.mark.parametrize("msb, ramp, worst", [(-14.5, 9.0, 14.5), (3.0, -21.25, 21.25)])
+def test_bench_prints_the_cold_drift_at_its_own_code(stand_in, capsys, msb, ramp, worst):
+    runs, folder = stand_in
+    runs.cold_drifts = {"cold_drift_msb": (msb, 4.0, 4.0), "cold_drift_ramp": (ramp, 4.0, 4.0)}
+    dco.bench()
+    figures = printed_figures(capsys.readouterr().out)
+    assert figures["drift_cold_ppm"] == pytest.approx(worst)
+    assert figures["drift_cold_code"] == 47
+    assert figures["drift_ppm"] == pytest.approx(11.0)
+    assert runs.drift_codes == {"drift_msb": 22, "drift_ramp": 22, "cold_drift_msb": 47, "cold_drift_ramp": 47}
+    cold = folder.resolve() / dco.COLD_HEADER
+    assert {name for name, header in runs.headers.items() if header == cold} == \
+        {"cold_search", "cold_drift_msb", "cold_drift_ramp"}
+    assert ".temp -40" in cold.read_text().splitlines()
+    assert "cold msb" in (folder / "drift.txt").read_text()
+
+
+def test_bench_prints_its_device_iterations(stand_in, capsys):
+    runs, _ = stand_in
+    dco.bench()
+    figures = printed_figures(capsys.readouterr().out)
+    runs_counted = len(runs.recorder.started)
+    assert runs_counted == 9
+    assert figures["device_iterations"] == 400 * 1000 * runs_counted
+    assert figures["time_points"] == 250 * runs_counted
+    assert "cpu_s" in figures
+
+
+def test_bench_runs_no_crossing_at_tt(stand_in, capsys, monkeypatch):
+    runs, _ = stand_in
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    Path(dco.os.environ["SIGNOFF_HEADER"]).write_text(SLOW_HEADER.replace("7nm_SS", "7nm_TT"))
+    dco.bench()
+    figures = printed_figures(capsys.readouterr().out)
+    assert "drift_cold_ppm" not in figures and "drift_cold_code" not in figures
+    assert not [name for name in runs.recorder.started if name.startswith("cold")]
+
+
+def test_bench_at_slow_on_another_header_fails_before_any_run(stand_in, monkeypatch):
+    runs, _ = stand_in
+    Path(dco.os.environ["SIGNOFF_HEADER"]).write_text(SLOW_HEADER.replace(".temp 110", ".temp 25")
+                                                      .replace("7nm_SS", "7nm_TT"))
+    with pytest.raises(dco.MeasurementError):
+        dco.bench()
+    assert runs.recorder.started == []
 
 
 def test_bench_prints_the_divider_margin_below_the_ring(stand_in, capsys):
@@ -845,13 +1097,15 @@ def test_bench_times_a_missed_band_with_the_rest(stand_in, monkeypatch, capsys):
 # ------------------------------------------------------------------------------
 
 
+STALL_USAGE = "Total iterations = 700\nTransient timepoints = 120\n"
+
+
 def fake_drift(stalls, calls):
     """A drift_at stand-in that stops with the given log text at the steps listed in stalls."""
     def drift_at(setup, run_folder, coarse, toggled, step):
         calls.append((run_folder.name, step))
         if step in stalls:
-            run_folder.mkdir(parents=True, exist_ok=True)
-            (run_folder / "dco_drift.log").write_text(stalls[step])
+            write_run(run_folder, "dco_drift", stalls[step])
             raise dco.spice.SimulationError(f"dco_drift: ngspice exited 1, see {run_folder}")
         return 3.5 if step == dco.DRIFT_FALLBACK_PS else 1.5
     return drift_at
@@ -859,11 +1113,23 @@ def fake_drift(stalls, calls):
 
 def test_drift_run_takes_the_fallback_step_after_a_stall(tmp_path, monkeypatch):
     calls = []
-    stall = "doAnalyses: TRAN:  Timestep too small; time = 4.9e-10\n"
+    monkeypatch.setattr(dco, "USAGE", [])
+    stall = "doAnalyses: TRAN:  Timestep too small; time = 4.9e-10\n" + STALL_USAGE
     monkeypatch.setattr(dco, "drift_at", fake_drift({dco.DRIFT_STEP_PS: stall}, calls))
     assert dco.drift_run((None, None, "1", tmp_path), "drift_msb", 9, True) == 3.5
     assert calls == [("drift_msb", dco.DRIFT_STEP_PS),
                      (f"drift_msb_{dco.DRIFT_FALLBACK_PS}ps", dco.DRIFT_FALLBACK_PS)]
+    assert dco.USAGE == [("drift_msb", 9, 700, 120)]
+
+
+def test_drift_run_fails_on_a_stall_that_printed_no_count(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(dco, "USAGE", [])
+    stall = "doAnalyses: TRAN:  Timestep too small; time = 4.9e-10\n"
+    monkeypatch.setattr(dco, "drift_at", fake_drift({dco.DRIFT_STEP_PS: stall}, calls))
+    with pytest.raises(dco.spice.SimulationError, match="iteration totals"):
+        dco.drift_run((None, None, "1", tmp_path), "drift_msb", 9, True)
+    assert len(calls) == 1
 
 
 def test_drift_run_keeps_the_first_step_when_it_runs(tmp_path, monkeypatch):
@@ -879,7 +1145,7 @@ def test_drift_run_raises_other_failures_and_a_second_stall(tmp_path, monkeypatc
     with pytest.raises(dco.spice.SimulationError):
         dco.drift_run((None, None, "1", tmp_path / "a"), "drift_msb", 9, True)
     assert len(calls) == 1
-    stall = "Timestep too small\n"
+    stall = "Timestep too small\n" + STALL_USAGE
     monkeypatch.setattr(dco, "drift_at", fake_drift({dco.DRIFT_STEP_PS: stall, dco.DRIFT_FALLBACK_PS: stall}, calls))
     with pytest.raises(dco.spice.SimulationError):
         dco.drift_run((None, None, "1", tmp_path / "b"), "drift_msb", 9, True)
