@@ -136,3 +136,7 @@ The best figure is therefore 742 CPU seconds at slow, wire 1, under load, and th
 ## 9. Stall at fast with the 4 ps step
 
 In the CI run at ccd79f8 the bench failed at fast, wire 1: the MSB drift run stopped 0.49 ns after its start with too small a step at 4 ps (ngspice named node xdco.enb), so the fast rows had no figure. Only slow had been run with the 4 ps step. A drift run that stops this way now runs again at 2 ps, the step of the earlier bench, in its own folder beside the first, and says so on standard error; any other failure still stops the bench. In the CI run at d067d4f both fast drift runs at wire 1 took the 2 ps path and gave dco_drift 1.0 ppm, and the run took 1631 CPU seconds, the most of the six. Wire 2 at fast and every other corner ran at 4 ps.
+
+## 10. Counts with the bank drivers and the crossing
+
+The budget is now held in device-iterations, 48 million a corner at 10 µs each. Every bank bit of the bench's decks now passes through the kit's buffer, which adds 156 devices to the 270 of each ring deck, and at slow the bench also runs its search and both drift starts at the slow-and-cold crossing. `signoff sim signoff/kelforwardclock.toml dco --corner slow` on the tree of bae8001 counted 165.0 million device-iterations at wire 1 and 156.8 million at wire 2 (99,396 and 99,530 time points, 760 and 733 CPU seconds beside other runs). Newton iterations barely moved with the drivers (61,932 against 61,680 on the drift deck), so each ring run costs about 1.58 times as much, and the slow bench without the crossing would take about 60 million. The crossing's search and two drift runs add 70.9 million. Sharing decks saves nothing, because the two drift starts need the same 140.4 ns in one transient and two rings in one deck double the devices, and the low start-up run cannot be shorter, since its phase spacing is still settling at eight cycles. The bench stays over its budget, and the row stays in signoff/pending.
