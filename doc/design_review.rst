@@ -18,8 +18,9 @@ F4, F5 and the CI time are fixed, V12, V13 and F2 are in part, and F3 is not
 fixed yet. The flow's parts of V9 and V10 (setup slack and the SDC) come with
 the flow. The third landing was then reviewed from its netlists, benches and
 clean-clone runs (W1 to W18), and the plan's third changes with the gain
-design and scaled CPU figures (G1 to G5); none of these is fixed yet, they are
-not in the table below yet, and W1 to W18 stand in signoff/pending. Each fault
+design and scaled CPU figures (G1 to G5). Of these, W2, W3, W5 and W18 are
+fixed and in the table below; the others are not fixed yet and stand in
+signoff/pending. Each fault
 below names its failing case, its severity, the fix and the
 run or test that covers it. A test that is not built yet says so, and its row
 stands in signoff/pending.
@@ -662,6 +663,62 @@ The findings of the review are listed in the following table.
        1631 s) and the loop bench (2406 to 2678 s) stay over their budgets
        (pending). The least-squares drift at 4 ps read -15.89 ppm at slow
        against -15.90 ppm at 1 ps (doc/notes/dco-bench-cpu.md).
+
+   * - W2
+     - At FCW 16 each REF half holds one MASH output, so the mean code
+       differs by 0.8 codes between the halves (about 1400 ppm), and the
+       loop bench's tdc_load was the leftover of that correction, moving
+       from +35.7 to -35 and +106 ppm with KFINE at x0.95 and x1.05.
+     - wrong row
+     - tdc_load is measured by the TDC bench at static codes, the ring's
+       frequency in the REF-high halves against the REF-low halves with the
+       real kfc_tdc clocked by REF at 250 MHz, the IP behind its supply
+       network and the bank bits through the kit's buffer. The loop bench no
+       longer prints a REF-state split.
+     - TDC bench (benches/tdc.py), row tdc_load at every corner. Its
+       analysis takes no fine step, and a test shows the figure unchanged
+       on a synthetic ring with a known split when KFINE is scaled by
+       +/-5%. Figures in the README, section 2.
+   * - W3
+     - The fit deck's TDC stand-in (the input inverters with the sampler
+       gates lumped) moved the ring by 2 ppm between the REF states,
+       against about 20 ppm with kfc_tdc in the loop deck.
+     - preset off by about 10 ppm
+     - The fit deck holds the real kfc_tdc clocked by REF, its outputs
+       loaded as in kfc_analog.
+     - Loop bench at slow, `signoff sim` on the tree of 9800a6d (schematic,
+       gear): the ring over the compared cycles sits 16.3 ppm off the fit
+       against 65.3 ppm in the CI run at 84f2f8d, and the preset word 16.7
+       ppm (limit 40). doc/notes/loop-bank-drivers-and-supply.md.
+   * - W5
+     - The bank's 39 code bits came straight from the d_cosim bridges or
+       ideal sources, and one ideal vdd fed the ring, the TDC and the REF
+       buffer, so the samplers' kickback could not reach the ring.
+     - untested environment
+     - Every bank bit passes through the kit's BUFx2_ASAP7_75t_R, read from
+       the kit's netlist, with 0.15 fF of wire, in the DCO bench's decks,
+       the loop and fit decks, the model bench's DCO deck, the TDC bench
+       and the power bench. The IP is fed through 1 ohm with 50 pF of
+       decoupling (the supply requirement of the datasheet, section 3) in
+       the loop, fit, TDC and power decks.
+     - The loop rows at slow with both (table of W3's run): settled in 7
+       cycles, 23 within a quarter step, no count or sign error, agreement
+       1.57%. The DCO bench at slow moved its band figures by under 0.6%
+       and its drift by 0.2 ppm at most. Every corner in the CI run of the
+       README, section 2.
+   * - W18
+     - At ss, 0.665 V, -40 C with passives +15% the ring drifted 31.27 ppm
+       (wire 1) and 20.40 ppm (wire 2) after a start, because the faster
+       cold ring sits at coarse code 22 and vbias settled too slowly.
+     - breaks dco_drift at the crossing
+     - The bank bias divider is halved to 1.34k and 0.66k (350 uA, 0.25 mW
+       at tt). At the slow corner the DCO bench also runs its search and
+       both drift starts at that crossing and prints dco.drift_cold_ppm.
+     - Rows dco_drift_cold and dco_drift_cold_wire2 (20 ppm). DCO bench at
+       slow, `signoff sim` on the tree of bae8001 (schematic): code 22,
+       2.28 ppm at wire 1; code 21, 6.09 ppm at wire 2. The slow corner's
+       own ramp drift fell from 16.2 to 2.2 ppm
+       (doc/notes/kfc_dco-bias-drift.md).
 
 3. Loop runs
 ============
