@@ -901,10 +901,9 @@ def agreement(context, fitted, gains, transistor_run, transistor_data, sweep_res
     missing = [name for name in BANK if f"v({name})" not in transistor_data]
     if missing:
         raise BenchError(f"the transistor run did not save the fine-bank inputs {', '.join(missing)}")
-    code = sum(transistor_data[f"v({name})"] for name in BANK) / context["vdd"]
-    word = int(round(fitted["tune"] * 4096))
-    updates = loop_metrics.mash_updates(transistor_data["time"], code, transistor_run["boundaries"],
-                                        transistor_run["edges"][0], word, RESET_RELEASE + 7.5e-12)
+    if "mash_updates" not in transistor_run:
+        raise BenchError("the loop delay did not settle the modulator's count, so the twin cannot start in step")
+    updates = transistor_run["mash_updates"]
     place = int(transistor_run["decoded"][0]) % 64
     workdir = context["dir"] / "twin"
     workdir.mkdir(parents=True, exist_ok=True)
@@ -927,10 +926,23 @@ def loop_delay_figures(run, data, vdd, fitted):
         raise BenchError(f"the run did not save the fine-bank inputs {', '.join(missing)}")
     code = sum(data[f"v({name})"] for name in BANK) / vdd
     word = int(round(fitted["tune"] * 4096))
-    warmup = loop_metrics.mash_updates(data["time"], code, run["boundaries"], run["edges"][0], word,
-                                       RESET_RELEASE + 7.5e-12)
-    low, high = loop_metrics.word_delay(data["time"], code, run["boundaries"], run["edges"][:len(run["rows"])],
-                                        [row["tw"] for row in run["rows"]], word, warmup, TREF)
+    candidates = loop_metrics.mash_candidates(data["time"], code, run["boundaries"], run["edges"][0], word,
+                                              RESET_RELEASE + 7.5e-12)
+    # Two counts can fit a preset word whose fraction holds one code through
+    # the start, and then the codes that follow the logged words decide.
+    delays, failures = {}, []
+    for warmup in candidates:
+        try:
+            delays[warmup] = loop_metrics.word_delay(data["time"], code, run["boundaries"],
+                                                     run["edges"][:len(run["rows"])],
+                                                     [row["tw"] for row in run["rows"]], word, warmup, TREF)
+        except loop_metrics.MetricsError as error:
+            failures.append(f"after {warmup} updates: {error}")
+    if len(delays) != 1:
+        raise loop_metrics.MetricsError(f"the bank's codes follow the logged words for {len(delays)} of the "
+                                        f"modulator counts {candidates}, not one ({'; '.join(failures)})")
+    (warmup, (low, high)), = delays.items()
+    run["mash_updates"] = warmup
     return {"loop_delay_cycles": high, "loop_delay_low_cycles": low}
 
 

@@ -451,13 +451,24 @@ def held_codes(time, code, updates):
 
 
 def mash_updates(time, code, boundaries, instant, word, release, most=32, guard=150e-12):
-    """kfc_mash updates made before instant, read from the fine bank's code.
+    """kfc_mash updates made before instant; exactly one count may agree (see mash_candidates)."""
+    agreeing = mash_candidates(time, code, boundaries, instant, word, release, most, guard)
+    if len(agreeing) != 1:
+        raise MetricsError(f"the bank codes up to {instant * 1e9:.3f} ns fit the modulator's pattern after "
+                           f"{agreeing} updates, not one count")
+    return agreeing[0]
+
+
+def mash_candidates(time, code, boundaries, instant, word, release, most=32, guard=150e-12):
+    """Counts of kfc_mash updates made before instant that the fine bank's code allows.
 
     The modulator leaves reset two div_clk edges after release (kfc_reset_sync)
     and updates from the third, and under the held preset word the codes of
-    every period since then follow its pattern from the start. Of the counts
-    whose codes fit the pattern, exactly one must agree with the updates
-    counted after release.
+    every period since then follow its pattern from the start. The counts
+    whose codes fit the pattern and agree with the updates counted after
+    release are returned, a neighbour of the counted one too when release
+    lies within the guard of an update. A word whose fraction holds one code
+    for many updates can leave two, which later codes must tell apart.
     """
     time = np.asarray(time, dtype=float)
     code = np.asarray(code, dtype=float)
@@ -474,10 +485,10 @@ def mash_updates(time, code, boundaries, instant, word, release, most=32, guard=
     counted = int(np.sum(after > release)) - 2
     near = np.any(np.abs(after - release) < guard)
     agreeing = [count for count in found if count == counted or (near and abs(count - counted) == 1)]
-    if len(agreeing) != 1:
+    if not agreeing:
         raise MetricsError(f"the bank codes {seen} up to {instant * 1e9:.3f} ns fit the modulator's pattern "
                            f"after {found} updates, against {counted} counted after release")
-    return agreeing[0]
+    return agreeing
 
 
 def word_delay(time, code, boundaries, edges, words, preset, warmup, period, span=(2.0, 6.0)):

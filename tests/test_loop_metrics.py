@@ -432,6 +432,22 @@ def test_mash_updates_counts_the_modulator_from_its_release():
         assert metrics.mash_updates(time, code, boundaries, instant, word, release) == updates_before
 
 
+def test_mash_candidates_keep_both_counts_that_a_held_code_allows():
+    # a small fraction holds one code through the start, and release falls
+    # within the guard of an update, so the counted one and the one before fit
+    word = 11 * 4096 + 109
+    time, code, boundaries, updates, first = mash_record(word, 1.0e-9)
+    release = updates[first - 2] - 50e-12
+    code[(time > updates[first + 6]) & (time < updates[first + 7])] += 1.0
+    instant = updates[first + 4] + 0.7e-9
+    counted = int(np.sum(updates[:np.searchsorted(updates, instant)] > release)) - 2
+    assert metrics.mash_candidates(time, code, boundaries, instant, word, release) == [counted - 1, counted]
+    with pytest.raises(metrics.MetricsError):
+        metrics.mash_updates(time, code, boundaries, instant, word, release)
+    # away from the guard only the counted one is left
+    assert metrics.mash_candidates(time, code, boundaries, instant, word, release - 0.5e-9) == [counted]
+
+
 def test_mash_updates_refuses_a_code_off_the_pattern_or_garbled():
     word = 13 * 4096 + 2573
     time, code, boundaries, updates, first = mash_record(word, 1.0e-9)

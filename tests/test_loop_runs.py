@@ -293,6 +293,28 @@ def test_agreement_ignores_the_cycles_before_the_move():
         metrics.step_error_pct(np.full(known.size, np.nan), known, 5)
 
 
+def test_loop_delay_takes_the_one_count_that_the_later_codes_allow(monkeypatch):
+    measured, data = transistor_record()
+    measured = dict(measured, rows=[dict(tw=21 * 4096)] * 6, edges=1e-9 + 4e-9 * np.arange(7))
+    def delays_for(good):
+        def word_delay(time, code, boundaries, edges, words, preset, warmup, period):
+            if warmup not in good:
+                raise metrics.MetricsError("no delay makes the bank's codes follow the logged words")
+            return 3.5, 4.0 + warmup / 100
+        return word_delay
+
+    monkeypatch.setattr(loop.loop_metrics, "mash_candidates", lambda *args: [4, 5])
+    for good, expected in (({4}, 4), ({5}, 5)):
+        monkeypatch.setattr(loop.loop_metrics, "word_delay", delays_for(good))
+        run = dict(measured)
+        figures = loop.loop_delay_figures(run, data, VDD, FITTED)
+        assert run["mash_updates"] == expected and figures["loop_delay_cycles"] == 4.0 + expected / 100
+    for good in (set(), {4, 5}):
+        monkeypatch.setattr(loop.loop_metrics, "word_delay", delays_for(good))
+        with pytest.raises(metrics.MetricsError):
+            loop.loop_delay_figures(dict(measured), data, VDD, FITTED)
+
+
 FITTED = dict(coarse=34, tune=21.69, base=21, kfine=4.05e6, step=4.02e6, coarse_step=12.3,
               f_base=4.00277e9, f_fit=4.00277e9 - 0.69 * 4.02e6,
               delays=dict(st0=15e-12, st1=23e-12, st2=31e-12, sr=15e-12, div_clk=18e-12))
@@ -312,21 +334,18 @@ def test_twin_gets_the_bench_fit_and_the_same_move(tmp_path, monkeypatch):
                           mash_updates=mash_updates, place=place))
         return list(quantized_loop(0.5, start=start_steps, cycles=cycles))
 
-    def mash_updates(time, code, boundaries, instant, word, release):
-        calls.append(dict(code=float(code[0]), instant=instant, word=word, release=release))
-        return 5
-
     monkeypatch.setitem(sys.modules, "step_twin", types.SimpleNamespace(run_twin=run_twin))
-    monkeypatch.setattr(loop.loop_metrics, "mash_updates", mash_updates)
     measured, data = transistor_record()
+    # the loop delay leaves the modulator's count in the run, and without it the twin does not start
+    with pytest.raises(loop.BenchError):
+        loop.agreement(dict(dir=tmp_path, vdd=VDD), FITTED, GAINS, measured, data, SWEEP)
+    measured["mash_updates"] = 5
     pct, model, ring_ppm = loop.agreement(dict(dir=tmp_path, vdd=VDD), FITTED, GAINS, measured, data, SWEEP)
     assert pct > 20 and len(model) == 22
     ring = 4e9 - 0.69 * 4.02e6
     assert ring_ppm == pytest.approx((ring / FITTED["f_fit"] - 1) * 1e6, abs=0.1)
-    # the bank's code and the preset word go to the modulator's count, which reaches the twin with the place
-    assert calls[0]["code"] == pytest.approx(21) and calls[0]["word"] == round(21.69 * 4096)
-    assert calls[0]["instant"] == 15e-9 and calls[0]["release"] == pytest.approx(loop.RESET_RELEASE, abs=20e-12)
-    call = calls[1]
+    # the modulator's count reaches the twin with the place
+    call = calls[0]
     assert (call["mash_updates"], call["place"]) == (5, 388 % 64)
     assert (call["fcw"], call["coarse"], call["tune_word"]) == (16, 34, round(21.69 * 4096))
     # the transistor run's edges come later, which the twin takes as a negative move
