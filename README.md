@@ -47,35 +47,48 @@ The blocks are listed in the following table.
 The corners are tt (0.700 V, 25 °C), slow (ss, 0.665 V, 110 °C, passives
 +15%) and fast (ff, 0.735 V, −40 °C, passives −15%). No figure comes from a
 layout. The tables of this section hold one run: `.ci/run` on a clean clone of
-commit 84f2f8d, with an empty HOME. Runs outside CI are named where they
+commit 4561bd2, with an empty HOME. Runs outside CI are named where they
 stand, and older runs are in the notes.
 
 The DCO bench (benches/dco.py, bench dco) gave the following figures
 (schematic). Each phase is loaded by 1 fF of routing and the TDC's input
-inverter, as in kfc_analog. The bench also runs the divider at a list of
-frequencies from the top down and prints the lowest at and above which it
-counts cleanly. The drift figures come from a least-squares line through
-every ring edge of each 10 ns window, simulated at a 4 ps step (2 ps where a
-run stops with too small a step at 4 ps, as both drift runs at fast did).
+inverter, as in kfc_analog, and every bank bit is driven by the kit's buffer
+(BUFx2_ASAP7_75t_R, read from the kit's netlist) over 0.15 fF of wire, as the
+logic drives it. The bench also runs the divider at a list of frequencies
+from the top down and prints the lowest at and above which it counts cleanly.
+At the slow corner it also runs its search and both drift starts at the
+slow-and-cold crossing (ss, 0.665 V, −40 °C, passives +15%), where the
+faster ring sits at the highest coarse codes. The drift figures come from a
+least-squares line through every ring edge of each 10 ns window, simulated at
+a 4 ps step (2 ps where a run stops with too small a step at 4 ps).
 
 | figure | limit | tt | slow | fast | tt, wire 2 | slow, wire 2 | fast, wire 2 |
 |--------|-------|----|------|------|------------|--------------|--------------|
-| lowest frequency, all capacitors on, GHz | ≤ 3.5 | 1.863 | 1.106 | 3.175 | 1.859 | 1.103 | 3.169 |
-| highest frequency, all off, GHz | ≥ 4.5 | 7.005 | 5.069 | 9.303 | 6.857 | 4.930 | 9.166 |
-| smallest band overlap, % | ≥ 25 | 46.8 | 46.3 | 46.4 | 32.7 | 35.7 | 35.8 |
-| largest coarse step, fine codes | ≤ 18 | 12.8 | 12.9 | 12.9 | 16.2 | 15.4 | 15.4 |
-| drift after a start, ppm (dco_drift) | ≤ 20 | 3.0 | 16.2 | 0.2 | 1.7 | 7.9 | 0.6 |
-| drift after a supply ramp, ppm |  | 3.0 | 16.2 | 0.2 | 1.7 | 7.9 | 0.6 |
-| drift after a coarse MSB step, ppm |  | 0.2 | 1.1 | 0.1 | 0.4 | 1.7 | 0.3 |
-| KFINE near 4 GHz, MHz |  | 3.97 | 7.00 | 2.12 | 3.65 | 6.41 | 1.96 |
+| lowest frequency, all capacitors on, GHz | ≤ 3.5 | 1.864 | 1.106 | 3.176 | 1.859 | 1.103 | 3.169 |
+| highest frequency, all off, GHz | ≥ 4.5 | 7.006 | 5.069 | 9.304 | 6.858 | 4.930 | 9.164 |
+| smallest band overlap, % | ≥ 25 | 46.8 | 46.1 | 46.3 | 33.3 | 35.9 | 35.7 |
+| largest coarse step, fine codes | ≤ 18 | 12.8 | 12.9 | 12.9 | 16.0 | 15.4 | 15.4 |
+| drift after a start, ppm (dco_drift) | ≤ 20 | 0.8 | 2.2 | 0.0 | 0.7 | 5.5 | 0.3 |
+| drift after a supply ramp, ppm |  | 0.8 | 2.2 | 0.0 | 0.7 | 5.5 | 0.1 |
+| drift after a coarse MSB step, ppm |  | 0.2 | 0.2 | 0.0 | 0.0 | 0.4 | 0.3 |
+| drift at the slow-and-cold crossing, ppm (dco_drift_cold) | ≤ 20 | | 2.28 | | | 6.09 | |
+| coarse code of that drift run | | | 22 | | | 21 | |
+| KFINE near 4 GHz, MHz |  | 3.97 | 7.00 | 2.13 | 3.66 | 6.43 | 1.96 |
 | eight-phase start-up | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| divider's lowest working frequency, GHz (of 2.5, 1.5, 1.0, 0.75) | | 0.75 | 0.75 | 0.75 | 0.75 | 0.75 | 0.75 |
-| ring's lowest less the divider's, GHz (divider_bottom) | ≥ 0 | 1.113 | 0.356 | 2.425 | 1.109 | 0.353 | 2.419 |
-| CPU time, s | 480 | 365 | 317 | 601 | 346 | 298 | 442 |
+| ring's lowest less the divider's, GHz (divider_bottom) | ≥ 0 | 1.114 | 0.356 | 2.426 | 1.109 | 0.353 | 2.419 |
+| device-iterations, millions | 48 | 116.9 | 170.5 | 192.6 | 110.2 | 162.4 | 139.6 |
+| CPU time, s | | 732 | 1012 | 1096 | 720 | 966 | 651 |
+
+The divider counted cleanly down to 0.75 GHz, the bottom of the bench's list,
+at every corner and wire load. The bank bias divider was halved to 1.34k and
+0.66k for the crossing, whose drift read 31.27 ppm with the earlier divider
+(design review, W18), and the slow corner's own drift fell from 16.2 to
+2.2 ppm with it (doc/notes/kfc_dco-bias-drift.md). The buffers add 156
+devices to each ring deck, so the bench is now over its budget in
+device-iterations at every corner (signoff/pending, dco-bench-cpu).
 
 The tuning curves of the three corners are plotted in doc/plots/dco_tuning.png
-from the same run. The slow corner's drift after a supply ramp is the closest
-margin of the bench. The dithered fine step is measured by `make dco-dither`,
+from the same run. The dithered fine step is measured by `make dco-dither`,
 outside CI, and it feeds no row. At slow it gave 6.965 MHz a code with the
 bank dithered at 500 MHz against 6.946 MHz static (commit d8f9ced,
 doc/notes/kfc_dco-dither-kfine.md).
@@ -83,12 +96,16 @@ doc/notes/kfc_dco-dither-kfine.md).
 The loop bench (benches/loop.py, bench loop) makes the two runs that stand in
 for the whole transistor loop at FCW 16. It fits the preset codes and the fine
 step on benches/loop_fit.sp, the DCO with every load that its phases drive in
-kfc_analog and with the loop deck's integration method, shunt and step, and
-fails when the ring at the preset word is more than 40 ppm off that fit. The
+kfc_analog, the real kfc_tdc clocked by REF among them, and with the loop
+deck's integration method, shunt and step, and fails when the ring at the
+preset word is more than 40 ppm off that fit. In the fit and loop decks every
+bank bit passes through the kit's buffer, and the blocks and the REF buffer
+sit behind the supply network of the datasheet, section 3 (1 Ω, 50 pF), so
+that the kickback of the samplers reaches the ring. The
 settling run has the DCO and the divider as behavioural models fitted at the
 corner and the TDC as its fitted model (model), and starts 56° behind the lock
-point. The transistor run has every block on transistors (668 devices,
-schematic), starts in lock 0.2 step past the lock point's slot edge, and moves
+point. The transistor run has every block on transistors (824 devices with
+the bank's buffers, schematic), starts in lock 0.2 step past the lock point's slot edge, and moves
 REF by one TDC step after five cycles. It must start where that move takes e
 to −3, or the bench fails. The logic is in d_cosim in both, with the decoded
 phase registered on the rising reference edge, so the loop delay from a sample
@@ -101,24 +118,30 @@ default the fast transistor deck stopped on a reference edge
 
 | figure | limit | tt | slow | fast |
 |--------|-------|----|------|------|
-| cycles to settle within one step, e both signs (settling run; lock_tt, lock) | ≤ 40 | 6 | 8 | 7 |
-| cycles to settle within a quarter step (settling run; lock_quarter_step) | ≤ 40 | 20 | 36 | 22 |
+| cycles to settle within one step, e both signs (settling run; lock_tt, lock) | ≤ 40 | 7 | 7 | 7 |
+| cycles to settle within a quarter step (settling run; lock_quarter_step) | ≤ 40 | 18 | 23 | 21 |
 | decoded phase off the waveform at the swept threshold (transistor run; count) | 0 | 0 | 0 | 0 |
-| TDC threshold from the sweep / delay fitted to the decoded phases, ps | within 7.8 | 7.93 / 8.88 | 8.76 / 12.00 | 6.85 / 7.50 |
+| TDC threshold from the sweep / delay fitted to the decoded phases, ps | within 7.8 | 8.19 / 9.00 | 8.93 / 10.88 | 6.85 / 8.12 |
 | corrections of the wrong sign (transistor run; correction_sign) | 0 | 0 | 0 | 0 |
-| ring's answer to the REF move / noise floor, kHz |  | −935 / 29 | −1005 / 51 | −957 / 77 |
-| loop delay from a sample to the fine bank, cycles |  | 4.00 | 3.58 | 3.99 |
-| largest gap from the step twin, % of the step (model_agreement) | ≤ 20 | 12.50 | 2.83 | 2.19 |
-| transistor ring over the compared cycles, off the fit, ppm (the twin runs at it) |  | +20.7 | +65.3 | −9.0 |
-| ring in REF-high against REF-low halves, ppm (tdc_load) | ≤ 50 | 25.8 | 35.7 | 21.2 |
-| ring at the preset word, off the fit, ppm | ±40 | +19.2 | +5.1 | −2.1 |
-| CPU time of the transistor run / whole bench, s | 1500 / 2100 | 731 / 1030 | 710 / 981 | 1016 / 1396 |
+| ring's answer to the REF move / noise floor, kHz |  | −927 / 53 | −836 / 24 | −857 / 44 |
+| loop delay from a sample to the fine bank, cycles |  | 4.00 | 3.58 | 3.98 |
+| largest gap from the step twin, % of the step (model_agreement) | ≤ 20 | 13.32 | 1.57 | 0.78 |
+| transistor ring over the compared cycles, off the fit, ppm (the twin runs at it) |  | +4.2 | +16.3 | +4.6 |
+| ring at the preset word, off the fit, ppm | ±40 | −6.0 | +16.7 | −10.6 |
+| preset coarse code / tuning word |  | 34 / 11.03 | 8 / 21.34 | 86 / 17.05 |
+| device-iterations of the whole bench, millions | 210 | 267.3 | 252.2 | 360.3 |
+| CPU time of the fit / transistor run / whole bench, s |  | 555 / 1021 / 1727 | 514 / 983 / 1642 | 790 / 1361 / 2336 |
 
 The step twin runs at the transistor ring's own frequency over the compared
 cycles, referred to the preset word, because after its start from .ic the
 ring settles past the preset window (doc/notes/loop-twin-ring-settling.md).
-The quarter-step figure at slow, 36 of 40 cycles, is the closest margin of the
-bench.
+The loop delay and the step twin take the modulator's count from the bank's
+codes. At tt the preset word's small fraction held code 11 through the start,
+so two counts fitted the first codes, and the codes after the logged words
+decide between them. With the bank's buffers, the supply network and the real
+TDC in the fit deck, the bench is over its budget in device-iterations at
+every corner, and so is its transistor run (signoff/pending,
+loop-bench-device-iterations; doc/notes/loop-bank-drivers-and-supply.md).
 
 The count compares each decoded phase with the waveform sampled at the
 threshold that the bench's sweep measures, and the delay that best fits the
@@ -135,6 +158,63 @@ folder, build/lock-full, and ends with its figures. It is not part of CI and
 has not been run on the registered error; its last run, at commit 71a29d1
 before the present count and sign checks, settled within one step in 8 cycles
 and within a quarter step in 23 (schematic, doc/notes/loop-full-report.md).
+
+The TDC bench (benches/tdc.py, bench tdc) runs the real kfc_tdc on kfc_dco at a
+static code near 4 GHz with kfc_div8 driven by the ring, the phases loaded as
+in kfc_analog, the bank bits through the kit's buffer and the blocks behind the
+supply network. REF comes from the loop deck's two-inverter driver. It is
+stepped by 2 ps over ±8 ps about each of the eight slot edges, one edge in
+each of nine consecutive DCO periods that hold the divider's 7 to 0 carry,
+and rtl/kfc_phase_decoder.sv decodes every sampled word in Verilator with the
+cycle counts taken from the div_clk edges. The true phase comes from the same
+waveform. A REF edge decoded more than one step from it is an error. The
+threshold is where a sampler's decision flips, and the aperture the span of
+REF positions without a settled common decision, so it cannot read under the
+2 ps step. The REF-state load is the ring's frequency in the REF-high halves
+against the REF-low halves at 250 MHz at the static code, so no fine step
+enters it. The bench gave the following figures (schematic, CI run at
+4561bd2; doc/notes/kfc_tdc-bench.md).
+
+| figure | limit | tt | slow | fast | tt, wire 2 | slow, wire 2 | fast, wire 2 |
+|--------|-------|----|------|------|------------|--------------|--------------|
+| REF positions decoded more than one step off (tdc_decode, tdc_decode_wire2) | 0 | 0 of 77 | 0 of 77 | 0 of 77 | 0 of 77 | 0 of 77 | 0 of 77 |
+| worst decoded phase against the true phase, steps |  | −0.685 | −0.634 | −0.720 | −0.646 | −0.538 | −0.686 |
+| samplers' thresholds against the phase crossings, ps |  | −9.43 to −9.41 | −10.69 to −10.65 | −7.91 to −7.89 | −10.27 to −10.26 | −13.62 to −13.59 | −9.03 to −9.01 |
+| aperture, ps (tdc_aperture) | ≤ 5 | 1.98 | 2.00 | 2.04 | 2.01 | 2.01 | 1.99 |
+| resolve time, ns (tdc_resolve) | ≤ 1 | 0.160 | 0.327 | 0.057 | 0.176 | 0.198 | 0.075 |
+| ring in REF-high against REF-low halves, ppm (tdc_load) | ≤ 50 | −3.87 ± 1.45 | −2.17 ± 3.56 | −4.33 ± 0.38 | −2.23 ± 1.25 | −0.24 ± 3.12 | −3.44 ± 0.27 |
+| ring at the static code, GHz (coarse code) |  | 3.9803 (34) | 4.0386 (8) | 3.9491 (88) | 3.9409 (34) | 3.9620 (8) | 3.9300 (88) |
+| device-iterations, millions | 30 | 270.0 | 248.5 | 281.9 | 255.1 | 238.1 | 271.7 |
+| CPU time, s |  | 1536 | 1404 | 1636 | 1568 | 1473 | 1661 |
+
+The samplers decide about 8 to 14 ps after REF crosses mid-rail at their
+clock, so the windows are centred on that instant. The 72 stepped edges each
+need a carry period of their own, about 2 ns, so the bench is eight to nine
+times over its budget in device-iterations (signoff/pending, tdc-bench-cpu).
+The planted fault tests/faults/tdc_sampler_swapped.patch swaps the inputs of
+one phase sampler, and the bench must report decode errors for it.
+
+The power bench (benches/power.py, bench power) runs every analog block on
+transistors at tt, wired as in kfc_analog but each on its own supply branch
+behind the supply network, with the ring at a static code found at 4.5 GHz
+(4.530 GHz), REF at 250 MHz, the trim at mid-scale and the
+detector clocked as the duty trim clocks it. Power is averaged over four REF
+periods. The bank buffers (0.09 µW) and the REF
+driver (0.90 µW) sit on their own supplies and are
+not in the total. It gave the figures in the following table (schematic, CI
+run at 4561bd2; doc/notes/power-bench.md).
+
+| block | mW | share, % | budget, mW |
+|-------|----|----------|------------|
+| kfc_dco | 3.939 | 96.65 | 4 |
+| kfc_div8 | 0.012 | 0.30 | 0.5 |
+| kfc_tdc | 0.023 | 0.56 | 0.3 |
+| kfc_iqbuf, both chains | 0.060 | 1.47 | 5 |
+| kfc_dcd, clocked as in the trim | 0.008 | 0.19 | 0.3 |
+| all analog blocks from the board, supply network included (power) | 4.076 | 100 | limit 32 |
+
+The bench took 24.2 million device-iterations against its
+18 million (signoff/pending, power-bench-cpu).
 
 The model bench (benches/model.py, bench model) measures the blocks at the
 corner, writes the fit of the real-number models and runs the logic on them in
@@ -154,17 +234,22 @@ from the model fitted to schematic runs.
 
 | figure | limit | tt | slow | fast |
 |--------|-------|----|------|------|
-| lock flag after reset release, worst of FCW 14 to 18 and seeds 1 to 20, µs (lock_time) | ≤ 2 | 1.30 | 1.31 | 1.28 |
-| bandwidth, lowest and highest, MHz | 2 to 12 | 3.33 to 8.18 | 3.21 to 8.15 | 3.40 to 8.01 |
-| jitter-transfer peaking, dB | < 2 | 1.78 | 1.91 | 1.60 |
-| bandwidth and peaking with the calibrated count only | | 3.33 to 8.18, 1.52 | 3.33 to 8.15, 1.91 | 3.40 to 8.01, 1.60 |
+| lock flag after reset release, worst of FCW 14 to 18 and seeds 1 to 20, µs (lock_time) | ≤ 2 | 1.31 | 1.29 | 1.22 |
+| bandwidth, lowest and highest, MHz | 2 to 12 | 3.36 to 8.18 | 3.26 to 8.25 | 3.14 to 7.89 |
+| jitter-transfer peaking, dB | < 2 | 1.69 | 2.07 | 1.94 |
+| bandwidth and peaking with the calibrated count only |  | 3.36 to 8.18, 1.69 | 3.33 to 8.25, 2.07 | 3.42 to 7.89, 1.94 |
 | bring-up cases failed of run | 0 | 0 of 10 | 0 of 10 | 0 of 10 |
-| KFINE, MHz | | 4.01 | 7.02 | 2.13 |
-| CPU time, s | 900 | 318 | 405 | 335 |
+| KFINE, MHz |  | 4.02 | 7.02 | 2.13 |
+| CPU time, s | 900 | 463 | 462 | 457 |
 
-The peaking at slow, 1.91 dB against the limit of 2, is the closest margin of
-the bench, and it comes from a case with the calibrated count, not from the
-forced ones.
+The peaking at slow, 2.07 dB, is over the limit of 2 dB, and it comes from a
+case with the calibrated count, not from the forced ones. It read 1.91 dB in
+the CI run at 84f2f8d, before the DCO's fit deck drove its bank through the
+kit's buffers. The review of the third landing showed that a peaking read from
+tone windows of four modulation periods is set by the noise seeds (one
+setting at slow read 0.90 to 1.91 dB over seeds 1 to 10), so the row stands
+in signoff/pending until the longer windows and the averaged response are
+built.
 
 The random jitter at the slow corner, 10 kHz to 125 MHz, is estimated at
 3.03 ps rms, the worst of FCW 14 to 18, at FCW 14 (limit 5 ps, stretch 4 ps),

@@ -68,6 +68,18 @@ The analog top level kfc_analog has the ports listed in the following table.
 | clk_i, clk_q | out | forwarded clocks |
 | cmp_i, cmp_q | out | detector decisions |
 
+The IP's supply must meet the requirement listed in the following table.
+Every bench that runs the loop, the TDC or the power feeds the blocks through
+this network, so that the kickback of the samplers and the REF buffer on each
+REF edge reaches the ring as it will on the die. The DCO bench feeds its ring
+from an ideal source.
+
+| item | requirement | network in the benches |
+|------|-------------|------------------------|
+| source resistance from the board to vdd, grid and bumps included | at most 1 Ω | 1 Ω × rspread |
+| decoupling on vdd at the blocks | at least 50 pF | 50 pF × cspread |
+| bank controls c[6:0], f[31:0] | each from the flow's buffer (BUFx2_ASAP7_75t_R) over at most 0.15 fF × wire | the kit's BUFx2 from its netlist, on the logic's supply |
+
 The logic top kfc_top has the ports listed in the following table.
 
 | port | width | function |
@@ -122,26 +134,33 @@ section 2. They come from the schematic or from the model fitted to schematic
 runs, as each sentence says, and none from a layout.
 
 The DCO covers 3.5 to 4.5 GHz at all three corners with wire loads single and
-doubled, with adjacent bands overlapping by at least 32.7% and a coarse step
-of at most 16.2 fine codes. At fixed codes its frequency holds within 16.2 ppm
-between 20 and 60 ns after a start (slow corner, supply ramp). The fine step
-KFINE near 4 GHz is 3.97 MHz at tt, 7.00 MHz at slow and 2.12 MHz at fast (DCO
-bench, schematic, CI run at 84f2f8d). The divider counts cleanly down to
+doubled, with adjacent bands overlapping by at least 33.3% and a coarse step
+of at most 16.0 fine codes. At fixed codes its frequency holds within 5.5 ppm
+between 20 and 60 ns after a start (slow corner, wire 2, supply ramp), and
+within 6.1 ppm at the slow-and-cold crossing (ss, 0.665 V, −40 °C, passives
++15%, wire 2). The fine step KFINE near 4 GHz is 3.97 MHz at tt, 7.00 MHz at
+slow and 2.13 MHz at fast. Every bank bit is driven by the kit's buffer in
+these runs (DCO bench, schematic, CI run at 4561bd2). The divider counts cleanly down to
 0.75 GHz, the bottom of the bench's list, at every corner and wire load, and
 at ff, 110 °C and 0.665 V by hand. With the bank dithered at 500 MHz the
 step at slow is 6.965 MHz against 6.946 MHz static (`make dco-dither`,
 schematic, commit d8f9ced).
 
-On the model fitted at each corner, the sequencer raises the lock flag 1.28 to
+On the model fitted at each corner, the sequencer raises the lock flag 1.22 to
 1.31 µs after reset release (worst of FCW 14 to 18 over noise seeds 1 to 20,
-1.31 µs at the slow corner), within the 2 µs of the specification and over
+1.29 µs at the slow corner), within the 2 µs of the specification and over
 the plan's 1.0 µs budget. The
 loop keeps its acquisition gains in lock. With the DCO's estimated phase noise
 in the model, phase modulation of the reference by 0.3, 0.6, 1, 1.5, 2 and 3
 TDC steps over noise seeds 1 to 3, and the KFINE count of the calibration also
-forced 2 steps high and low, the bandwidth lies between 3.21 and 8.18 MHz with
-at most 1.91 dB of peaking (at slow) over FCW 14 to 18 and the three corners
-(model bench, model fitted to schematic runs, CI run at 84f2f8d). The DCO noise is
+forced 2 steps high and low, the bandwidth lies between 3.14 and 8.25 MHz
+over FCW 14 to 18 and the three corners, with 1.69, 2.07 and 1.94 dB of
+peaking at tt, slow and fast (model bench, model fitted to schematic runs with
+the bank's buffers in the DCO deck, CI run at 4561bd2). The 2.07 dB at slow
+is over the specification's 2 dB. It is read from tone windows of four
+modulation periods, which the review of the third landing showed to be set by
+noise, and it stands in signoff/pending until the longer windows and the
+response averaged over the seeds are built. The DCO noise is
 estimated at the slow corner only, and tt and fast run with that estimate,
 which is 3.5 and 6.9 dB above their own. The bring-up code locks at each
 corner and returns its error codes for FCW 13 and 19, a dead fine bank, three
@@ -154,32 +173,42 @@ from transistor .noise and impulse sensitivity (−94.8 dBc/Hz at 1 MHz from
 leaves out resistor and supply noise. doc/plots/phase_noise.png shows the
 phase noise by source at FCW 14.
 
-The closed loop was run by the loop bench in CI (commit 84f2f8d) as the two
+The closed loop was run by the loop bench in CI (commit 4561bd2) as the two
 runs that the specification allows, at FCW 16, with the decoded phase
-registered on the rising reference edge. The settling run, on the DCO and
-divider models fitted at the corner, settled within one TDC step in 6, 8 and
-7 cycles and within a quarter step in 20, 36 and 22 cycles at tt, slow and
+registered on the rising reference edge, the bank's bits through the kit's
+buffer and the IP behind its supply network. The settling run, on the DCO and
+divider models fitted at the corner, settled within one TDC step in 7, 7 and 7
+cycles and within a quarter step in 18, 23 and 21 cycles at tt, slow and
 fast (model). The transistor run, started in lock with REF moved by one step,
 decoded every phase as the waveform at the swept threshold gave it, and the
-ring slowed by 935, 1005 and 957 kHz after the move, against noise floors of
-29, 51 and 77 kHz, so every correction had the right sign. The loop delay from
-a sample to the fine bank measured 4.00, 3.58 and 3.99 cycles. The DCO phase
-followed the step twin's within 12.50%, 2.83% and 2.19% of the step
+ring slowed by 927, 836 and 857 kHz after the move, against noise floors of
+53, 24 and 44 kHz, so every correction had the right sign. The loop delay from
+a sample to the fine bank measured 4.00, 3.58 and 3.98 cycles. The DCO phase
+followed the step twin's within 13.32, 1.57 and 0.78% of the step
 (schematic against model, the twin at the transistor ring's frequency over
 the compared cycles). These are gear figures; a run at tt with trap met the
 same rows on an earlier tree (doc/notes/loop-gear-and-trap.md).
 
-The TDC's samplers hold their decision while REF is low, from 33 to 67 ps
-after the REF edge over the corners until the next edge. With one inverter in
-front of each sampler input, the ring's frequency differs by +0.2, +2.5 and
-−0.5 ppm between the REF-high and REF-low halves at tt, slow and fast
-(benches/tdc_load.sp, schematic, a development deck with the ring alone). In
-the loop bench's transistor run the same split reads 25.8, 35.7 and 21.2 ppm
-(CI run at 84f2f8d, limit 50 ppm). That figure takes out the MASH dither's
-change between the halves at the fitted fine step, a correction that the
-review of the third landing puts at about 1400 ppm, so it is not yet the samplers' load alone; the load at static codes
-with the real kfc_tdc is not measured yet (signoff/pending,
-review-open-findings).
+The TDC decodes every REF position of its bench without error at every corner
+and wire load: REF stepped by 2 ps over ±8 ps about each slot edge in the DCO
+period that holds the divider's 7 to 0 carry, the RTL decoder deciding each
+sample. Its aperture is at most 2.04 ps, a bound set by the 2 ps step, and
+its samplers settle within 0.327 ns of REF. At a static code the ring runs
+3.9, 2.2 and 4.3 ppm slower in the REF-high halves than in the REF-low halves
+at tt, slow and fast, and at most 3.4 ppm with the wire loads doubled (limit
+50 ppm). The review of the third landing measured +18.6 ppm on the loop
+deck held in reset with an ideal supply. The TDC bench's deck differs from it
+in its supply network and in copies of the I/Q buffer's inputs in place of
+kfc_iqbuf and kfc_dcd, and the difference has not been traced. These figures carry the IP's supply network and the
+bank's buffers (TDC bench, schematic, CI run at 4561bd2).
+
+With the ring at 4.530 GHz at tt, the analog blocks draw
+4.076 mW from the board through the supply network, against the
+specification's 32 mW: kfc_dco 3.939 mW, kfc_div8 0.012 mW,
+kfc_tdc 0.023 mW, kfc_iqbuf 0.060 mW for both chains and
+kfc_dcd 0.008 mW with the detector clocked as in the trim (power bench,
+schematic, same run). The logic's power is not included, because the flow is
+not built yet.
 
 ## 5. Block figures
 
@@ -229,12 +258,13 @@ decision in an output latch.
 Every row of the specification is judged by `signoff run` on
 signoff/kelforwardclock.toml. The rows that are not met or not built yet are
 listed with their reasons in signoff/pending, which CI prints. The duty cycle
-after trim and the I/Q spacing over mismatch on transistors, the TDC decode
-bench, power and the flow are not built yet. The findings W1 to W18 of the
-review of the third landing, among them the step twin's referral through the
-fitted fine step, the ideal bank drivers and supply of the loop decks and the
-drift at the slow-and-cold crossing, are not fixed yet and stand in
-signoff/pending.
+after trim and the I/Q spacing over mismatch on transistors and the flow are
+not built yet. Of the findings of the review of the third landing, the TDC's
+load measured through the dither correction, the fit deck's TDC stand-in, the
+ideal bank drivers and supply and the drift at the slow-and-cold crossing
+(W2, W3, W5, W18) are fixed, and the others stand in signoff/pending. The
+DCO, loop, TDC and power benches are over their budgets in device-iterations,
+and those counts stand in signoff/pending too.
 
 The duty trim has run on transistors only in its development deck (`make
 duty-dev CORNER=slow`, schematic, trim logic in d_cosim, every device of
