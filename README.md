@@ -47,7 +47,11 @@ The blocks are listed in the following table.
 The corners are tt (0.700 V, 25 °C), slow (ss, 0.665 V, 110 °C, passives
 +15%) and fast (ff, 0.735 V, −40 °C, passives −15%). No figure comes from a
 layout. The tables of this section hold one run: `.ci/run` on a clean clone of
-commit 4561bd2, with an empty HOME. Runs outside CI are named where they
+commit 4561bd2, with an empty HOME. Its spec check failed 7 of 42 items.
+Six of them were rows on that commit's pending list: the flow's three, the
+I/Q spacing at wire 1 and 2, and duty. The seventh, the peaking at slow, was
+not on the list, so the run did not end in SIGNOFF OPEN. That row is now on
+the pending list (section on the model bench below). Runs outside CI are named where they
 stand, and older runs are in the notes.
 
 The DCO bench (benches/dco.py, bench dco) gave the following figures
@@ -292,36 +296,39 @@ temperature ramp from −40 to 110 °C with band hops and no loss of lock. The
 calibration measures the band steps on both sides of the chosen band, so the
 largest phase excursion in a hop, first crossings included, is 1.44 TDC steps
 (model, doc/notes/band-hops.md). The Icarus reset test (bench reset) found no
-unknown output. The three planted faults (tests/faults) were each caught by
-the row that they aim at: band_search_farther failed 4 logic bench checks,
-sequencer_state_unreset left 1 unknown output, and fine_cap_tenth took the
-lock time to 10 µs at every corner.
+unknown output. Of the four planted faults (tests/faults) of this run, band_search_farther
+failed 4 logic bench checks, sequencer_state_unreset left 1 unknown output,
+and fine_cap_tenth took the lock time to 10 µs at tt and slow. The fourth,
+tdc_sampler_swapped, swaps the inputs of one phase sampler. Its runs of the
+TDC bench and fine_cap_tenth's run at fast had not finished when this README
+was written. On a patched copy at slow, wire 1, `signoff sim` of the TDC bench
+gave 9 decode errors of 77 (doc/notes/kfc_tdc-bench.md).
 
 Every bench runs its ngspice processes one after another on the cores that
 signoff gives it, one in CI, longest first, so that CI never runs more
-simulations than cores. Every bench prints its CPU seconds, and CI prints them
-in a table with its total and its wall time, listed in the following table.
+simulations than cores. Every bench prints its CPU seconds, and the DCO, loop,
+TDC and power benches print their device-iterations, against which the
+architecture holds their budgets. CI prints the seconds in a table with its
+total and its wall time. The benches of this run took the seconds listed in
+the following table.
 
 | bench | plan | tt | slow | fast | tt, wire 2 | slow, wire 2 | fast, wire 2 |
 |-------|------|----|------|------|------------|--------------|--------------|
-| dco | 8 min | 365 s | 317 s | 601 s | 346 s | 298 s | 442 s |
-| loop | 35 min | 1030 s | 981 s | 1396 s | | | |
-| model | 15 min | 318 s | 405 s | 335 s | | | |
-| logic | | 172 s (one run, no corner) | | | | | |
+| dco | 8 min | 732 s | 1012 s | 1096 s | 720 s | 966 s | 651 s |
+| loop | 35 min | 1727 s | 1642 s | 2336 s | | | |
+| tdc | 5 min | 1536 s | 1404 s | 1636 s | 1568 s | 1473 s | 1661 s |
+| power | 3 min | 150 s | | | | | |
+| model | 15 min | 463 s | 462 s | 457 s | | | |
+| logic | | 218 s (one run, no corner) | | | | | |
 | reset | | 0.1 s (one run, no corner) | | | | | |
-| faults | | 972 s (model at three corners, logic, reset) | | | | | |
 
-The benches and faults took 133 CPU minutes, within the plan's 320 and the
-aim of 300, and the whole CI run took 135 CPU minutes and 34 minutes (2053 s)
-of wall time on 8 cores, so the specification's 30-minute aim is still missed
-(signoff/pending, ci-cpu-total). The locked limits of this run list the
-closed-loop rows first, so signoff starts the three loop runs before the
-others. The DCO bench at fast is over its 8 minutes, because both drift runs
-stopped with too small a step at 4 ps and ran again at 2 ps. These seconds
-follow the machine: the DCO bench gave the same figures to the last digit in
-the CI run at de00bd7 with about twice the seconds (807 s against 365 s at
-tt), so the budgets are to be held as device-iterations, which the benches do
-not print yet (signoff/pending, review-open-findings).
+The benches took 365 CPU minutes before the faults, over the plan's 320 for
+benches and faults together, and they finished about 58 minutes after the run
+began on 8 cores, so the specification's 30-minute aim is missed
+(signoff/pending, ci-cpu-total). The bank's buffers and the TDC bench, whose
+72 stepped REF edges each need a divider period of their own, make most of
+the rise from the 133 CPU minutes of the CI run at 84f2f8d. Seconds follow the
+machine and its load, so the budgets are held as device-iterations.
 
 ## 3. Use
 
