@@ -49,6 +49,27 @@ def signoff_inputs():
     return paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"]
 
 
+def bench_inputs(corner, netlists, cells):
+    """Header and netlists: signoff's when it sets them, else the corner's hand-run files.
+
+    A hand run reads benches/corners/<corner>.sp and the given netlists, or
+    analog/<cell>.sp for each cell.
+    """
+    if os.environ.get("SIGNOFF_HEADER") or os.environ.get("SIGNOFF_NETLIST"):
+        header, netlist = signoff_inputs()
+        return header, [netlist]
+    here = Path(__file__).resolve().parent
+    header = here / "corners" / f"{corner}.sp"
+    if netlists:
+        paths = [Path(path).resolve() for path in netlists]
+    else:
+        paths = [here.parent / "analog" / f"{cell}.sp" for cell in cells]
+    for path in [header, *paths]:
+        if not path.is_file():
+            raise SimulationError(f"{path} is not a file")
+    return header, paths
+
+
 def write_spiceinit(folder, extra=()):
     """The run folder's .spiceinit, replaced whole.
 

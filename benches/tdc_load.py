@@ -160,18 +160,7 @@ def fill_deck(template, header, netlists, values):
 
 def inputs(corner, netlists):
     """Header and netlists: signoff's when it sets them, else the corner's hand-run files."""
-    if os.environ.get("SIGNOFF_HEADER") or os.environ.get("SIGNOFF_NETLIST"):
-        header, netlist = spice.signoff_inputs()
-        return header, [netlist]
-    header = HERE / "corners" / f"{corner}.sp"
-    if netlists:
-        paths = [Path(path).resolve() for path in netlists]
-    else:
-        paths = [HERE.parent / "analog" / f"{block}.sp" for block in BLOCKS]
-    for path in [header, *paths]:
-        if not path.is_file():
-            raise spice.SimulationError(f"{path} is not a file")
-    return header, paths
+    return spice.bench_inputs(corner, netlists, BLOCKS)
 
 
 def supply(header):
