@@ -298,10 +298,9 @@ largest phase excursion in a hop, first crossings included, is 1.44 TDC steps
 (model, doc/notes/band-hops.md). The Icarus reset test (bench reset) found no
 unknown output. Of the four planted faults (tests/faults) of this run, band_search_farther
 failed 4 logic bench checks, sequencer_state_unreset left 1 unknown output,
-and fine_cap_tenth took the lock time to 10 µs at tt and slow. The fourth,
+and fine_cap_tenth took the lock time to 10 µs at every corner. The fourth,
 tdc_sampler_swapped, swaps the inputs of one phase sampler. Its runs of the
-TDC bench and fine_cap_tenth's run at fast had not finished when this README
-was written. On a patched copy at slow, wire 1, `signoff sim` of the TDC bench
+TDC bench had not finished when this README was written. On a patched copy at slow, wire 1, `signoff sim` of the TDC bench
 gave 9 decode errors of 77 (doc/notes/kfc_tdc-bench.md).
 
 Every bench runs its ngspice processes one after another on the cores that
