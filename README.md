@@ -299,9 +299,9 @@ largest phase excursion in a hop, first crossings included, is 1.44 TDC steps
 unknown output. Of the four planted faults (tests/faults) of this run, band_search_farther
 failed 4 logic bench checks, sequencer_state_unreset left 1 unknown output,
 and fine_cap_tenth took the lock time to 10 µs at every corner. The fourth,
-tdc_sampler_swapped, swaps the inputs of one phase sampler. Its runs of the
-TDC bench had not finished when this README was written. On a patched copy at slow, wire 1, `signoff sim` of the TDC bench
-gave 9 decode errors of 77 (doc/notes/kfc_tdc-bench.md).
+tdc_sampler_swapped, swaps the inputs of one phase sampler, and its TDC bench
+gave 10 and 9 decode errors of 77 at tt and slow. Its run at fast had not
+finished when this README was written (doc/notes/kfc_tdc-bench.md).
 
 Every bench runs its ngspice processes one after another on the cores that
 signoff gives it, one in CI, longest first, so that CI never runs more
