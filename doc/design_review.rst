@@ -719,6 +719,12 @@ The findings of the review are listed in the following table.
        2.28 ppm at wire 1; code 21, 6.09 ppm at wire 2. The slow corner's
        own ramp drift fell from 16.2 to 2.2 ppm
        (doc/notes/kfc_dco-bias-drift.md).
+   * - Reset
+     - A bus write before the reference domain left reset was lost, and the
+       sequencer locked at the reset FCW of 16.
+     - wrong frequency
+     - The datasheet, section 3, says when the registers take writes.
+     - No test; the logic is unchanged.
 
 3. Loop runs
 ============

@@ -94,7 +94,11 @@ The logic top kfc_top has the ports listed in the following table.
 | cmp_clk, chop | 1 | detector comparator clock and input swap |
 | lock, loss_of_lock, ref_lost | 1 | status |
 
-The registers are listed in the following table.
+The registers take writes only after the reference domain leaves reset, two
+div_clk edges and then two ref_clk edges after rst_n rises, so only with the
+DCO running; a write on the ref_clk edge of that release or before it is lost
+without a flag, and the sequencer then starts by itself with the reset values,
+CTRL enabled and FCW 16. The registers are listed in the following table.
 
 | address | name | contents | reset |
 |---------|------|----------|-------|
