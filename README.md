@@ -47,12 +47,13 @@ The blocks are listed in the following table.
 The corners are tt (0.700 V, 25 °C), slow (ss, 0.665 V, 110 °C, passives
 +15%) and fast (ff, 0.735 V, −40 °C, passives −15%). No figure comes from a
 layout. The tables of this section hold one run: `.ci/run` on a clean clone of
-commit 4561bd2, with an empty HOME. Its spec check failed 7 of 42 items.
-Six of them were rows on that commit's pending list: the flow's three, the
-I/Q spacing at wire 1 and 2, and duty. The seventh, the peaking at slow, was
-not on the list, so the run did not end in SIGNOFF OPEN. That row is now on
-the pending list (section on the model bench below). Runs outside CI are named where they
-stand, and older runs are in the notes.
+commit c110b3a, with an empty HOME. Its spec check failed 7 of 42 items, all
+on the pending list: the flow's three rows, the I/Q spacing at wire 1 and 2,
+duty, and the peaking at slow (section on the model bench below). Every
+planted fault was caught, and the run ended in SIGNOFF OPEN. Its circuits and
+benches are those of the CI run at 4561bd2, and every figure of this section
+other than CPU seconds came out the same to the digits printed. Runs outside
+CI are named where they stand, and older runs are in the notes.
 
 The DCO bench (benches/dco.py, bench dco) gave the following figures
 (schematic). Each phase is loaded by 1 fF of routing and the TDC's input
@@ -81,7 +82,7 @@ a 4 ps step (2 ps where a run stops with too small a step at 4 ps).
 | eight-phase start-up | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | ring's lowest less the divider's, GHz (divider_bottom) | ≥ 0 | 1.114 | 0.356 | 2.426 | 1.109 | 0.353 | 2.419 |
 | device-iterations, millions | 48 | 116.9 | 170.5 | 192.6 | 110.2 | 162.4 | 139.6 |
-| CPU time, s | | 732 | 1012 | 1096 | 720 | 966 | 651 |
+| CPU time, s | | 540 | 818 | 937 | 499 | 780 | 711 |
 
 The divider counted cleanly down to 0.75 GHz, the bottom of the bench's list,
 at every corner and wire load. The bank bias divider was halved to 1.34k and
@@ -92,7 +93,7 @@ devices to each ring deck, so the bench is now over its budget in
 device-iterations at every corner (signoff/pending, dco-bench-cpu).
 
 The tuning curves of the three corners are plotted in doc/plots/dco_tuning.png
-from the same run. The dithered fine step is measured by `make dco-dither`,
+from the CI run at 4561bd2. The dithered fine step is measured by `make dco-dither`,
 outside CI, and it feeds no row. At slow it gave 6.965 MHz a code with the
 bank dithered at 500 MHz against 6.946 MHz static (commit d8f9ced,
 doc/notes/kfc_dco-dither-kfine.md).
@@ -134,7 +135,7 @@ default the fast transistor deck stopped on a reference edge
 | ring at the preset word, off the fit, ppm | ±40 | −6.0 | +16.7 | −10.6 |
 | preset coarse code / tuning word |  | 34 / 11.03 | 8 / 21.34 | 86 / 17.05 |
 | device-iterations of the whole bench, millions | 210 | 267.3 | 252.2 | 360.3 |
-| CPU time of the fit / transistor run / whole bench, s |  | 555 / 1021 / 1727 | 514 / 983 / 1642 | 790 / 1361 / 2336 |
+| CPU time of the fit / transistor run / whole bench, s |  | 353 / 973 / 1453 | 324 / 918 / 1371 | 531 / 1256 / 1937 |
 
 The step twin runs at the transistor ring's own frequency over the compared
 cycles, referred to the preset word, because after its start from .ic the
@@ -155,7 +156,7 @@ over the cycles after the REF move against those before it. A change smaller
 than three times the noise floor or of the wrong sign is an error, so a run
 with no judged response fails. Both checks are described in
 doc/notes/loop-count-and-sign-checks.md. The plot doc/plots/lock_tt.png shows
-both runs at tt of this run.
+both runs at tt of the CI run at 4561bd2.
 
 `make lock-full` runs the whole 48-cycle transistor loop at tt in its own
 folder, build/lock-full, and ends with its figures. It is not part of CI and
@@ -177,7 +178,7 @@ REF positions without a settled common decision, so it cannot read under the
 2 ps step. The REF-state load is the ring's frequency in the REF-high halves
 against the REF-low halves at 250 MHz at the static code, so no fine step
 enters it. The bench gave the following figures (schematic, CI run at
-4561bd2; doc/notes/kfc_tdc-bench.md).
+c110b3a; doc/notes/kfc_tdc-bench.md).
 
 | figure | limit | tt | slow | fast | tt, wire 2 | slow, wire 2 | fast, wire 2 |
 |--------|-------|----|------|------|------------|--------------|--------------|
@@ -189,7 +190,7 @@ enters it. The bench gave the following figures (schematic, CI run at
 | ring in REF-high against REF-low halves, ppm (tdc_load) | ≤ 50 | −3.87 ± 1.45 | −2.17 ± 3.56 | −4.33 ± 0.38 | −2.23 ± 1.25 | −0.24 ± 3.12 | −3.44 ± 0.27 |
 | ring at the static code, GHz (coarse code) |  | 3.9803 (34) | 4.0386 (8) | 3.9491 (88) | 3.9409 (34) | 3.9620 (8) | 3.9300 (88) |
 | device-iterations, millions | 30 | 270.0 | 248.5 | 281.9 | 255.1 | 238.1 | 271.7 |
-| CPU time, s |  | 1536 | 1404 | 1636 | 1568 | 1473 | 1661 |
+| CPU time, s |  | 1419 | 1275 | 1444 | 1280 | 1204 | 1346 |
 
 The samplers decide about 8 to 14 ps after REF crosses mid-rail at their
 clock, so the windows are centred on that instant. The 72 stepped edges each
@@ -206,7 +207,7 @@ detector clocked as the duty trim clocks it. Power is averaged over four REF
 periods. The bank buffers (0.09 µW) and the REF
 driver (0.90 µW) sit on their own supplies and are
 not in the total. It gave the figures in the following table (schematic, CI
-run at 4561bd2; doc/notes/power-bench.md).
+run at c110b3a; doc/notes/power-bench.md).
 
 | block | mW | share, % | budget, mW |
 |-------|----|----------|------------|
@@ -244,7 +245,7 @@ from the model fitted to schematic runs.
 | bandwidth and peaking with the calibrated count only |  | 3.36 to 8.18, 1.69 | 3.33 to 8.25, 2.07 | 3.42 to 7.89, 1.94 |
 | bring-up cases failed of run | 0 | 0 of 10 | 0 of 10 | 0 of 10 |
 | KFINE, MHz |  | 4.02 | 7.02 | 2.13 |
-| CPU time, s | 900 | 463 | 462 | 457 |
+| CPU time, s | 900 | 371 | 428 | 386 |
 
 The peaking at slow, 2.07 dB, is over the limit of 2 dB, and it comes from a
 case with the calibrated count, not from the forced ones. It read 1.91 dB in
@@ -300,8 +301,8 @@ unknown output. Of the four planted faults (tests/faults) of this run, band_sear
 failed 4 logic bench checks, sequencer_state_unreset left 1 unknown output,
 and fine_cap_tenth took the lock time to 10 µs at every corner. The fourth,
 tdc_sampler_swapped, swaps the inputs of one phase sampler, and its TDC bench
-gave 10 and 9 decode errors of 77 at tt and slow. Its run at fast had not
-finished when this README was written (doc/notes/kfc_tdc-bench.md).
+gave 10, 9 and 11 decode errors of 77 at tt, slow and fast
+(doc/notes/kfc_tdc-bench.md).
 
 Every bench runs its ngspice processes one after another on the cores that
 signoff gives it, one in CI, longest first, so that CI never runs more
@@ -313,21 +314,23 @@ the following table.
 
 | bench | plan | tt | slow | fast | tt, wire 2 | slow, wire 2 | fast, wire 2 |
 |-------|------|----|------|------|------------|--------------|--------------|
-| dco | 8 min | 732 s | 1012 s | 1096 s | 720 s | 966 s | 651 s |
-| loop | 35 min | 1727 s | 1642 s | 2336 s | | | |
-| tdc | 5 min | 1536 s | 1404 s | 1636 s | 1568 s | 1473 s | 1661 s |
-| power | 3 min | 150 s | | | | | |
-| model | 15 min | 463 s | 462 s | 457 s | | | |
-| logic | | 218 s (one run, no corner) | | | | | |
+| dco | 8 min | 540 s | 818 s | 937 s | 499 s | 780 s | 711 s |
+| loop | 35 min | 1453 s | 1371 s | 1937 s | | | |
+| tdc | 5 min | 1419 s | 1275 s | 1444 s | 1280 s | 1204 s | 1346 s |
+| power | 3 min | 127 s | | | | | |
+| model | 15 min | 371 s | 428 s | 386 s | | | |
+| logic | | 154 s (one run, no corner) | | | | | |
 | reset | | 0.1 s (one run, no corner) | | | | | |
 
-The benches took 365 CPU minutes before the faults, over the plan's 320 for
-benches and faults together, and they finished about 58 minutes after the run
-began on 8 cores, so the specification's 30-minute aim is missed
-(signoff/pending, ci-cpu-total). The bank's buffers and the TDC bench, whose
-72 stepped REF edges each need a divider period of their own, make most of
-the rise from the 133 CPU minutes of the CI run at 84f2f8d. Seconds follow the
-machine and its load, so the budgets are held as device-iterations.
+The benches took 308 CPU minutes and the four faults 86 more, 394 in all,
+over the plan's 320 for benches and faults together. The benches finished 48
+minutes after the run began on 8 cores, so the specification's 30-minute aim
+is missed (signoff/pending, ci-cpu-total), and the whole CI run took 5674 s
+of wall time. The bank's buffers and the TDC bench, whose 72 stepped REF
+edges each need a divider period of their own, make most of the rise from the
+133 CPU minutes of the CI run at 84f2f8d. Seconds follow the machine and its
+load (the same benches took 365 CPU minutes in the CI run at 4561bd2), so the
+budgets are held as device-iterations.
 
 ## 3. Use
 
